@@ -24,6 +24,14 @@ class DcoTable:
 
     def __init__(self, rows):
         rows = np.asarray(rows, dtype=float)
+        self._check_rows(rows)
+        self.rows = rows
+        self.grids = {}
+        for range_code in sorted(set(rows[:, 0].astype(int))):
+            self.grids[range_code] = self._range_grid(rows[rows[:, 0] == range_code], range_code)
+
+    @staticmethod
+    def _check_rows(rows):
         if rows.ndim != 2 or rows.shape[1] != len(COLUMNS) or rows.shape[0] == 0:
             raise TableError(f"a DCO table needs rows of {', '.join(COLUMNS)}")
         if not np.all(np.isfinite(rows)):
@@ -40,11 +48,6 @@ class DcoTable:
             raise TableError("DCO table has a period that is not positive")
         if len({tuple(code) for code in codes.astype(int)}) != len(rows):
             raise TableError("DCO table has a code twice")
-
-        self.rows = rows
-        self.grids = {}
-        for range_code in sorted(set(codes[:, 0].astype(int))):
-            self.grids[range_code] = self._range_grid(rows[rows[:, 0] == range_code], range_code)
 
     def _range_grid(self, rows, range_code):
         base = rows[rows[:, 3] == 0]
@@ -191,3 +194,136 @@ class Dco:
         starts, origin, periods = map(np.asarray, (self.starts, self.phases, self.periods))
         i = np.clip(np.searchsorted(origin, phases, side="right") - 1, 0, None)
         return starts[i] + (phases - origin[i]) * periods[i]
+
+
+class TemperatureTable:
+    """DCO period against code and temperature, from tables at a few temperatures.
+
+    Between two measured temperatures the period is linear in temperature.
+    A range whose p = 0 rows hold two or more coarse and fine codes at one
+    temperature is a full DcoTable grid there, less any rows off the grid (the
+    bank's carries), which are counted in `extra`. A range measured at fewer codes
+    (the end temperatures often hold only the range's mid) answers at those
+    exact codes only, and any other code there raises TableError.
+    """
+
+    def __init__(self, tables):
+        if not tables:
+            raise TableError("a temperature table needs at least one temperature")
+        self.temperatures = sorted(float(temperature) for temperature in tables)
+        if len(set(self.temperatures)) != len(self.temperatures):
+            raise TableError("a temperature is given twice")
+        by_value = {float(temperature): rows for temperature, rows in tables.items()}
+        self.grids = []
+        self.points = []
+        self.extra = []
+        for temperature in self.temperatures:
+            grids, points, extra = self._split(by_value[temperature], temperature)
+            self.grids.append(grids)
+            self.points.append(points)
+            self.extra.append(extra)
+        self._cache = {}
+
+    @staticmethod
+    def _split(rows, temperature):
+        if isinstance(rows, DcoTable):
+            rows = rows.rows
+        rows = np.asarray(rows, dtype=float)
+        try:
+            DcoTable._check_rows(rows)
+        except TableError as error:
+            raise TableError(f"table at {temperature:g} C: {error}") from None
+        grids, points, extra = {}, {}, 0
+        for range_code in sorted(set(rows[:, 0].astype(int))):
+            subset = rows[rows[:, 0] == range_code]
+            base = subset[subset[:, 3] == 0]
+            if np.unique(base[:, 1]).size >= 2 and np.unique(base[:, 2]).size >= 2:
+                kept = TemperatureTable._grid_rows(subset, range_code, temperature)
+                extra += len(subset) - len(kept)
+                try:
+                    grids[range_code] = DcoTable(kept)
+                except TableError as error:
+                    raise TableError(f"table at {temperature:g} C: {error}") from None
+            else:
+                points[range_code] = {tuple(int(value) for value in row[1:4]): float(row[4]) for row in subset}
+        return grids, points, extra
+
+    @staticmethod
+    def _grid_rows(rows, range_code, temperature):
+        """Return a range's grid rows and its p = 1 rows, leaving out codes off the grid.
+
+        The grid's fine codes are those measured at the coarse code with the
+        most p = 0 rows, and its coarse codes are those measured at every one of
+        them. Rows at other codes (the bank's carries) are left out. The grid
+        must still reach the lowest and highest coarse and fine code measured.
+        """
+        base = rows[rows[:, 3] == 0]
+        coarse_values, counts = np.unique(base[:, 1], return_counts=True)
+        widest = coarse_values[np.argmax(counts)]
+        fine_points = set(base[base[:, 1] == widest][:, 2])
+        coarse_points = [coarse for coarse in coarse_values
+                         if fine_points <= set(base[base[:, 1] == coarse][:, 2])]
+        if (min(coarse_points) != coarse_values[0] or max(coarse_points) != coarse_values[-1]
+                or min(fine_points) != base[:, 2].min() or max(fine_points) != base[:, 2].max()):
+            raise TableError(f"table at {temperature:g} C: range {range_code}'s coarse and fine grid has a "
+                             "missing point")
+        on_grid = (rows[:, 3] == 1) | (np.isin(rows[:, 1], coarse_points) & np.isin(rows[:, 2], list(fine_points)))
+        return rows[on_grid]
+
+    def _at(self, index, range_code, coarse, fine, p):
+        """Return the period at one measured temperature, None when not measured."""
+        grid = self.grids[index].get(range_code)
+        if grid is not None:
+            return float(grid.period(range_code, coarse, fine, p))
+        points = self.points[index].get(range_code)
+        if points is None:
+            return None
+        return points.get((coarse, fine, p))
+
+    def periods(self, range_code, coarse, fine, p=0):
+        """Return the period at every measured temperature, None where not measured."""
+        key = (range_code, coarse, fine, p)
+        found = self._cache.get(key)
+        if found is None:
+            found = tuple(self._at(index, *key) for index in range(len(self.temperatures)))
+            self._cache[key] = found
+        return found
+
+    def bracket(self, temperature):
+        """Return the lower table index and the weight of the upper one."""
+        temperatures = self.temperatures
+        if not temperatures[0] <= temperature <= temperatures[-1]:
+            raise TableError(f"{temperature:g} C lies outside the measured {temperatures[0]:g} to "
+                             f"{temperatures[-1]:g} C")
+        if len(temperatures) == 1:
+            return 0, 0.0
+        index = min(bisect_right(temperatures, temperature) - 1, len(temperatures) - 2)
+        low, high = temperatures[index], temperatures[index + 1]
+        return index, (temperature - low) / (high - low)
+
+    def period(self, range_code, coarse, fine, p=0, temperature=25.0):
+        """Return the period in ps at a temperature, linear between measured ones."""
+        index, weight = self.bracket(temperature)
+        return self.interpolate(self.periods(range_code, coarse, fine, p), index, weight,
+                                (range_code, coarse, fine, p), temperature)
+
+    def interpolate(self, periods, index, weight, code, temperature):
+        low = periods[index] if weight < 1.0 else 0.0
+        high = periods[index + 1] if weight > 0.0 else 0.0
+        if low is None or high is None:
+            missing = self.temperatures[index] if low is None else self.temperatures[index + 1]
+            raise TableError(f"range {code[0]} coarse {code[1]} fine {code[2]} p {code[3]} is not measured at "
+                             f"{missing:g} C, needed at {temperature:g} C")
+        return low + weight * (high - low)
+
+    def table(self, temperature):
+        """Return the DcoTable of the ranges with a full grid at a measured temperature."""
+        index = self.temperatures.index(float(temperature))
+        grids = self.grids[index]
+        if not grids:
+            raise TableError(f"no range has a full grid at {temperature:g} C")
+        return DcoTable(np.concatenate([grids[range_code].rows for range_code in sorted(grids)]))
+
+    def mid_periods(self, temperature):
+        """Return each range's period at coarse 32, fine 16, p = 0."""
+        return [self.period(range_code, 32, 16, 0, temperature) for range_code in range(4)]

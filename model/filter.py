@@ -6,6 +6,8 @@ FRACTION_BITS = 6
 UNIT = 1 << FRACTION_BITS
 INTEGRATOR_MAX = 2047
 FINE_MAX = 31
+RECENTRE_CODES = 10
+RECENTRE_STEP = RECENTRE_CODES * UNIT
 GEARS = 3
 
 
@@ -60,7 +62,9 @@ class LoopFilter:
     Call release() for the held state, then clock() once a rising reference
     edge after release with the detector's early bit sampled in the cycle
     before. The decision taken at release-relative cycle k is applied at edge
-    k + 1 in gear(k).
+    k + 1 in gear(k). A recentring of +1 or -1 (timbre_pi's recentre_up or
+    recentre_down) moves the integrator by 10 fine codes in the same update
+    and keeps the fraction, the accumulator and the gear.
     """
 
     def __init__(self, gains=None, fine_preset=16):
@@ -78,16 +82,19 @@ class LoopFilter:
                                    accumulator=0, gear=0, sign=0)
         return self.output
 
-    def clock(self, early):
-        """Apply one decision and return the codes after the edge."""
+    def clock(self, early, recentre=0):
+        """Apply one decision and any recentring, and return the codes after the edge."""
         if early not in (0, 1, True, False):
             raise ValueError(f"early must be 0 or 1: {early!r}")
+        if recentre not in (-1, 0, 1):
+            raise ValueError(f"recentre must be -1, 0 or +1: {recentre!r}")
         gear = self.gains.gear(self.cycle)
         sign = -1 if early else 1
 
-        # Step and saturate the integrator
+        # Step, recentre and saturate the integrator
         step = UNIT >> self.gains.ki_shift[gear]
-        self.integrator = min(max(self.integrator + sign * step, 0), INTEGRATOR_MAX)
+        moved = self.integrator + sign * step + int(recentre) * RECENTRE_STEP
+        self.integrator = min(max(moved, 0), INTEGRATOR_MAX)
 
         # Accumulate the fraction
         total = self.accumulator + (self.integrator & (UNIT - 1))

@@ -7,6 +7,8 @@ module timbre_pi (
     input  logic        load,
     input  logic        track,
     input  logic        early,
+    input  logic        recentre_up,
+    input  logic        recentre_down,
     input  logic [4:0]  fine_preset,
     input  logic [2:0]  ki_shift0,
     input  logic [2:0]  ki_shift1,
@@ -32,9 +34,9 @@ module timbre_pi (
     logic [2:0]  ki_shift;
     logic [4:0]  kf;
     logic [1:0]  gear_next;
-    logic [6:0]  step;
-    logic [11:0] raised;
-    logic [11:0] lowered;
+    logic signed [12:0] step;
+    logic signed [12:0] recentring;
+    logic signed [12:0] moved;
     logic [10:0] integrator_next;
     logic [6:0]  carry_sum;
     logic [7:0]  fine_sum;
@@ -60,12 +62,25 @@ module timbre_pi (
         end
     end
 
-    // Step the integrator with saturation
-    assign step = 7'd64 >> ki_shift;
-    assign raised = {1'b0, integrator} + {5'd0, step};
-    assign lowered = {1'b0, integrator} - {5'd0, step};
-    assign integrator_next = !early ? (raised[11] ? 11'd2047 : raised[10:0])
-                                    : (lowered[11] ? 11'd0 : lowered[10:0]);
+    // Step the integrator by the decision
+    assign step = early ? -$signed(13'(7'd64 >> ki_shift)) : $signed(13'(7'd64 >> ki_shift));
+
+    // Add the recentring of 10 fine codes
+    always_comb begin
+        if (recentre_up && !recentre_down) begin
+            recentring = 13'sd640;
+        end else if (recentre_down && !recentre_up) begin
+            recentring = -13'sd640;
+        end else begin
+            recentring = 13'sd0;
+        end
+    end
+
+    // Saturate after both moves
+    assign moved = $signed({2'b00, integrator}) + step + recentring;
+    assign integrator_next = moved[12] ? 11'd0
+                           : moved[11] ? 11'd2047
+                           : moved[10:0];
 
     // Dither the last fine unit
     assign carry_sum = {1'b0, accumulator} + {1'b0, integrator_next[5:0]};

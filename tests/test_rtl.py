@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pytest
@@ -12,28 +13,38 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.filter import Gains, trace  # noqa: E402
+from model.control import (ALARM_COUNT, CODES, CONTROL, FINE_CODE, GATE_COUNT, GEAR0, GEAR1,  # noqa: E402
+                           KF, KI_SHIFTS, LAST_COUNT, MANUAL, STATUS, THRESHOLDS, Control,
+                           clamp_manual, fine_of)
+from model.counter import binary_to_gray  # noqa: E402
+from model.filter import Gains, LoopFilter, thermometer  # noqa: E402
+from model.sequencer import HOLD_CYCLES, SETTLE_CYCLES, State  # noqa: E402
 
-SOURCES = [ROOT / "rtl" / name for name in ("timbre_pi.sv", "timbre_seq.sv", "timbre_ctrl.sv")]
+MODULES = ("timbre_ctrl", "timbre_regs", "timbre_seq", "timbre_counter", "timbre_finder", "timbre_pi",
+           "timbre_drift", "timbre_lockdet", "timbre_monitor")
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in MODULES]
 TESTBENCH = ROOT / "tests" / "rtl" / "timbre_ctrl_tb.sv"
-FIELDS = ("cycle", "r", "c", "f", "p", "hold_n", "div_sel_out", "fine_integer", "gear",
-          "integrator", "accumulator")
-SETTLE_CYCLES = 8
+OUTPUTS = ("read_data", "r", "c", "f", "p", "hold_n", "div_sel", "locked", "alarm", "count_step")
+PROBES = ("state", "integrator", "accumulator", "gear", "coarse_up", "coarse_down")
+RESET_CYCLES = 2
+REFERENCE_GHZ = 0.25
 
 
-class Settings:
-    """Static inputs of timbre_ctrl."""
+@dataclass(frozen=True)
+class Line:
+    """Inputs of timbre_ctrl in one reference cycle."""
 
-    def __init__(self, range_preset=1, coarse_preset=40, fine_preset=20, gains=None):
-        self.range_preset = range_preset
-        self.coarse_preset = coarse_preset
-        self.fine_preset = fine_preset
-        self.gains = gains or Gains()
+    rst_n: int = 1
+    early: int = 0
+    g: int = 0
+    address: int = 0
+    write_enable: int = 0
+    write_data: int = 0
+    read_enable: int = 0
 
-    def line(self):
-        values = [self.range_preset, self.coarse_preset, self.fine_preset,
-                  *self.gains.ki_shift, *self.gains.kf, *self.gains.gear_length]
-        return " ".join(str(value) for value in values)
+    def text(self):
+        return " ".join(str(int(value)) for value in (self.rst_n, self.early, self.g, self.address,
+                                                      self.write_enable, self.write_data, self.read_enable))
 
 
 def tool(name):
@@ -44,22 +55,30 @@ def tool(name):
     return path
 
 
+def parse_bits(cycle, name, word):
+    if not re.fullmatch(r"[01]+", word):
+        raise ValueError(f"cycle {cycle}: {name} is unknown ({word})")
+    return int(word, 2)
+
+
 def parse_results(text):
-    """Return one dictionary of integers a cycle, failing on any unknown bit."""
+    """Return one record a cycle (before the edge, after it, probes), failing on any unknown bit."""
+    width = 1 + (1 + len(OUTPUTS)) * 2 + 1 + len(PROBES)
     records = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
-        if len(words) != len(FIELDS):
+        if len(words) != width:
             raise ValueError(f"result line {number} has {len(words)} fields: {line!r}")
-        record = {}
-        for name, word in zip(FIELDS, words):
-            if name == "cycle":
-                record[name] = int(word)
-                continue
-            if not re.fullmatch(r"[01]+", word):
-                raise ValueError(f"cycle {words[0]}: {name} is unknown ({word})")
-            record[name] = int(word, 2)
-        records.append(record)
+        cycle = int(words[0])
+        groups = {}
+        position = 1
+        for label, names in (("before", OUTPUTS), ("after", OUTPUTS), ("probe", PROBES)):
+            if words[position] != label:
+                raise ValueError(f"result line {number} lacks its {label} group")
+            values = words[position + 1:position + 1 + len(names)]
+            groups[label] = {name: parse_bits(cycle, name, word) for name, word in zip(names, values)}
+            position += 1 + len(names)
+        records.append({"cycle": cycle, **groups})
     if not records:
         raise ValueError("no result lines")
     return records
@@ -75,79 +94,210 @@ def fine_from_thermometer(word):
 
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
-    """Compile the testbench once and return a runner."""
+    """Compile the testbench once and return a runner of stimulus lines."""
     folder = tmp_path_factory.mktemp("rtl")
     image = folder / "timbre_ctrl_tb.vvp"
     print("compiling timbre_ctrl and its testbench in Icarus")
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES), str(TESTBENCH)],
-                   check=True, capture_output=True, text=True)
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES), str(TESTBENCH)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
     runs = {"count": 0}
 
-    def run(settings, rows):
+    def run(lines):
         runs["count"] += 1
         stimulus = folder / f"stimulus_{runs['count']}.txt"
         results = folder / f"results_{runs['count']}.txt"
-        lines = [settings.line()] + [" ".join(str(int(bit)) for bit in row) for row in rows]
-        stimulus.write_text("\n".join(lines) + "\n")
-        print(f"simulating {len(rows)} reference cycles")
+        stimulus.write_text("".join((line if isinstance(line, str) else line.text()) + "\n" for line in lines))
+        print(f"simulating {len(lines)} reference cycles")
         done = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={stimulus}", f"+results={results}"],
                               capture_output=True, text=True)
-        if done.returncode != 0:
+        if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
             raise RuntimeError(f"vvp failed: {done.stdout}{done.stderr}")
-        return parse_results(results.read_text())
+        records = parse_results(results.read_text())
+        if len(records) != len(lines):
+            raise RuntimeError(f"{len(records)} result lines for {len(lines)} stimulus lines")
+        return records
 
     return run
 
 
-def start(early_bits, reset_cycles=3, div_sel=1):
-    """Return stimulus rows: reset, release, then one decision a cycle."""
-    rows = [(0, 0, div_sel, 0)] * reset_cycles
-    rows += [(1, 0, div_sel, bit) for bit in early_bits]
-    return rows
+class Plant:
+    """Linear DCO, held dividers, detector and Gray front end, one reference cycle a step.
+
+    Each range's period falls linearly with the coarse code, by a ratio of 2.0
+    from code 0 to 63, with a fine code worth 1/10.03 of a coarse step and p a
+    quarter of a fine code. The feedback divides by 16 or 12 as div_sel says.
+    step is a relative change of the DCO's frequency from step_cycle on and
+    ramp a relative change a cycle from ramp_cycle on, for lock loss and drift.
+    """
+
+    def __init__(self, mid_ghz=(3.1, 4.15, 5.57, 7.46), step=0.0, step_cycle=None, ramp=0.0,
+                 ramp_cycle=0):
+        self.mid_ghz = mid_ghz
+        self.step = step
+        self.step_cycle = step_cycle
+        self.ramp = ramp
+        self.ramp_cycle = ramp_cycle
+        self.cycle = 0
+        self.phase = 0.0
+        self.base_count = 0
+        self.early = 1
+
+    def frequency_ghz(self, r, c, fine, p):
+        effective = c + (fine - 16 + 0.29 * p) / 10.03
+        frequency = self.mid_ghz[r] * 94.0 / (126.0 - effective)
+        if self.step_cycle is not None and self.cycle >= self.step_cycle:
+            frequency *= 1.0 + self.step
+        if self.cycle >= self.ramp_cycle:
+            frequency *= 1.0 + self.ramp * (self.cycle - self.ramp_cycle)
+        return frequency
+
+    def run(self, output):
+        """Run one reference cycle at the codes after the edge that opened it.
+
+        Return the decision of the opening edge and the Gray count at the closing edge.
+        """
+        early = self.early
+        n = 16 if output.div_sel else 12
+        if output.hold_n:
+            self.phase += self.frequency_ghz(output.r, output.c, output.fine, output.p) / REFERENCE_GHZ
+        else:
+            # Hold the prescaler and keep the count front end where it stopped
+            self.base_count += int(self.phase // 4)
+            self.phase = 0.0
+        count = self.base_count + int(self.phase // 4)
+
+        # Sample fb, held high, then high for the first half of every N DCO periods
+        self.early = int(not output.hold_n or self.phase % n < n / 2)
+        self.cycle += 1
+        return early, binary_to_gray(count)
 
 
-def release_cycle(records):
-    """Return the first cycle with the dividers released."""
+class Session:
+    """Drive the model cycle by cycle and keep the stimulus and the expected records."""
+
+    def __init__(self, plant=None, seed=None):
+        self.control = Control()
+        self.plant = plant
+        self.random = random.Random(seed)
+        self.lines = []
+        self.expected = []
+        self.output = self.control.output()
+        self.actions = []
+        self.address = 0
+
+    def write(self, address, data):
+        self.actions.append(("write", address, data))
+
+    def read(self, address):
+        self.actions.append(("read", address, None))
+
+    def cycle(self, rst_n=1, early=None, gray=None):
+        """Run one cycle with queued bus actions and the plant's or the given decision and count."""
+        control = self.control
+        if self.plant is not None:
+            plant_early, plant_gray = self.plant.run(self.output)
+            early = plant_early if early is None else early
+            gray = plant_gray if gray is None else gray
+        early = self.random.randint(0, 1) if early is None else early
+        gray = 0 if gray is None else gray
+        if not rst_n:
+            control.reset()
+
+        # Drive one queued access on the bus
+        line = Line(rst_n=rst_n, early=early, g=gray, address=self.address)
+        address, before = self.address, None
+        if self.actions:
+            kind, address, data = self.actions.pop(0)
+            if kind == "write":
+                control.write(address, data)
+                line = replace(line, address=address, write_enable=1, write_data=data)
+            else:
+                before = control.read(address)
+                line = replace(line, address=address, read_enable=1)
+        if before is None:
+            before = control.peek(address)
+
+        self.output = control.clock(early, gray, rst_n)
+        self.lines.append(line)
+        self.expected.append(self.record(before, address))
+        return self.output
+
+    def run(self, cycles, **inputs):
+        for _ in range(cycles):
+            self.cycle(**inputs)
+        return self.output
+
+    def until(self, condition, limit, **inputs):
+        """Run until condition(output, control) holds, failing after limit cycles."""
+        for _ in range(limit):
+            self.cycle(**inputs)
+            if condition(self.output, self.control):
+                return len(self.lines) - 1
+        raise AssertionError(f"condition not met within {limit} cycles")
+
+    def record(self, before, address):
+        control = self.control
+        output = self.output
+        integrator = control.filter.output.integrator
+        request = control.drift_request()
+        after = {"read_data": control.peek(address), "r": output.r, "c": output.c, "f": output.f,
+                 "p": output.p, "hold_n": output.hold_n, "div_sel": output.div_sel, "locked": output.locked,
+                 "alarm": output.alarm, "count_step": output.count_step}
+        probe = {"state": int(output.state), "integrator": integrator,
+                 "accumulator": control.filter.output.accumulator, "gear": control.filter.output.gear,
+                 "coarse_up": request.coarse_up, "coarse_down": request.coarse_down}
+        return {"before": before, "after": after, "probe": probe}
+
+    def start(self, reset_cycles=3):
+        """Assert the reset, then release it through the synchroniser.
+
+        The next cycle is the sequencer's first, in RESET, and a write in it lands.
+        """
+        self.run(reset_cycles, rst_n=0)
+        self.run(RESET_CYCLES)
+        return self
+
+    def status(self):
+        return self.control.peek(STATUS)
+
+
+def compare(records, expected):
+    """Fail at the first cycle where the logic and the model differ."""
+    assert len(records) == len(expected)
+    for record, want in zip(records, expected):
+        got = {"before": record["before"]["read_data"], "after": record["after"], "probe": record["probe"]}
+        if got != want:
+            differing = {group: {name: (got[group][name], want[group][name])
+                                 for name in want[group] if got[group][name] != want[group][name]}
+                         if isinstance(want[group], dict) else (got[group], want[group])
+                         for group in want if got[group] != want[group]}
+            raise AssertionError(f"cycle {record['cycle']}: logic and model differ (logic, model): {differing}")
+    print(f"{len(records)} cycles match model/control.py")
+
+
+def states_of(records):
+    """Return the sequence of states with the first cycle of each."""
+    visits = []
     for record in records:
-        if record["hold_n"] == 1:
+        state = record["probe"]["state"]
+        if not visits or visits[-1][0] != state:
+            visits.append((state, record["cycle"]))
+    return visits
+
+
+def first_cycle(records, condition):
+    for record in records:
+        if condition(record):
             return record["cycle"]
-    raise AssertionError("hold_n never rose")
+    raise AssertionError("condition never met")
 
 
-def random_decisions(count, seed):
-    generator = random.Random(seed)
-    return [generator.randint(0, 1) for _ in range(count)]
-
-
-def compare_with_model(simulator, settings, early_after_release):
-    """Run the logic and the model on one decision sequence and compare each cycle."""
-    lead = [0] * (2 + 1 + SETTLE_CYCLES)
-    rows = start(lead + early_after_release)
-    records = simulator(settings, rows)
-    release = release_cycle(records)
-    assert release == 3 + len(lead), f"release at cycle {release}"
-
-    # Decisions from the release edge on, as the detector gave them
-    early = [row[3] for row in rows][release:]
-    expected = trace(early[:-1], settings.gains, settings.fine_preset)
-    print(f"comparing {len(expected)} cycles with model/filter.py")
-
-    mismatches = []
-    for index, model in enumerate(expected):
-        record = records[release + 1 + index]
-        logic = {"fine": fine_from_thermometer(record["f"]), "p": record["p"], "gear": record["gear"],
-                 "integrator": record["integrator"], "accumulator": record["accumulator"],
-                 "fine_integer": record["fine_integer"]}
-        want = {"fine": model.fine, "p": model.p, "gear": model.gear, "integrator": model.integrator,
-                "accumulator": model.accumulator, "fine_integer": model.integrator >> 6}
-        if logic != want:
-            mismatches.append((index, logic, want))
-    assert not mismatches, f"{len(mismatches)} cycles differ, first {mismatches[0]}"
-    return records, release
+# Tools
 
 
 def test_lint_is_clean():
-    print("linting with verilator -Wall")
+    print("linting timbre_ctrl with verilator -Wall")
     done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "timbre_ctrl",
                            *map(str, SOURCES)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -161,109 +311,617 @@ def test_synthesis_is_clean(tmp_path):
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout
-
-
-def test_reset_leaves_no_unknown_output(simulator):
-    settings = Settings(range_preset=2, coarse_preset=17, fine_preset=9)
-    early = random_decisions(40, seed=11)
-    rows = start(early)
-
-    # Assert reset again mid-run, in the middle of a cycle
-    rows[30] = (0, 0, 1, 1)
-    records = simulator(settings, rows)
-
-    first = records[0]
-    assert (first["r"], first["c"], first["hold_n"], first["p"]) == (0, 32, 0, 0)
-    assert fine_from_thermometer(first["f"]) == 16
-    assert records[30]["hold_n"] == 0
-    assert fine_from_thermometer(records[30]["f"]) == 16
+    assert re.search(r"\$_DFF_NN0_", done.stdout), "the falling-edge sample of early is missing"
 
 
 def test_parser_fails_on_unknown_bit():
-    good = "0 00 100000 " + "0" * 16 + "1" * 15 + " 0 0 1 10000 00 10000000000 000000"
-    assert parse_results(good)[0]["c"] == 32
+    outputs = "0" * 16 + " 00 100000 " + "0" * 15 + "1" * 16 + " 0 0 1 0 0 0000"
+    good = f"0 before {outputs} after {outputs} probe 0000 10000000000 000000 00 0 0"
+    assert parse_results(good)[0]["after"]["c"] == 32
     with pytest.raises(ValueError, match="unknown"):
-        parse_results(good.replace(" 0 0 1 ", " x 0 1 "))
+        parse_results(good.replace(" 0 0 1 0 0 ", " x 0 1 0 0 ", 1))
+    with pytest.raises(ValueError, match="unknown"):
+        parse_results(good.replace("probe 0000", "probe 00z0"))
     with pytest.raises(ValueError, match="fields"):
         parse_results(good.rsplit(" ", 1)[0])
+    with pytest.raises(ValueError, match="after"):
+        parse_results(good.replace("after", "later"))
     with pytest.raises(ValueError):
         parse_results("")
 
 
 def test_garbled_stimulus_fails(simulator):
-    settings = Settings()
     with pytest.raises(RuntimeError, match="fields"):
-        simulator(settings, [(1, 0, 1)])
-    with pytest.raises(RuntimeError, match="other than 0 or 1"):
-        simulator(settings, [(1, 0, 1, 2)])
+        simulator(["1 0 0 0 0 0"])
+    with pytest.raises(RuntimeError, match="out of range"):
+        simulator(["1 0 16 0 0 0 0"])
+    with pytest.raises(RuntimeError, match="out of range"):
+        simulator(["1 0 0 0 1 70000 0"])
+
+
+def test_comparison_fails_on_a_difference(simulator):
+    session = Session(seed=5).start()
+    session.run(20)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+    records[12]["after"]["c"] ^= 1
+    with pytest.raises(AssertionError, match="cycle 12"):
+        compare(records, session.expected)
+
+
+# Model helpers
+
+
+def test_manual_clamp_in_both_orders():
+    assert clamp_manual(3, 40, 5) == (3, 32, 16)
+    assert clamp_manual(3, 32, 17) == (3, 32, 16)
+    assert clamp_manual(3, 32, 16) == (3, 32, 16)
+    assert clamp_manual(3, 32, 10) == (3, 32, 10)
+    assert clamp_manual(3, 31, 31) == (3, 31, 31)
+    assert clamp_manual(2, 63, 31) == (2, 63, 31)
+
+
+def test_fine_code_encoding():
+    for fine in range(32):
+        assert fine_of(thermometer(fine)) == fine
+
+
+def test_model_rejects_garbled_inputs():
+    control = Control()
+    with pytest.raises(ValueError, match="early"):
+        control.clock(2, 0)
+    with pytest.raises(ValueError, match="gray"):
+        control.clock(0, 16)
+    with pytest.raises(ValueError, match="address"):
+        control.write(32, 0)
+    with pytest.raises(ValueError, match="write_data"):
+        control.write(CONTROL, 1 << 16)
+    control.write(CONTROL, 0x13)
+    with pytest.raises(ValueError, match="already holds"):
+        control.read(STATUS)
+
+    # A ki shift of 7 is refused at the edge that would use it
+    control = Control()
+    for _ in range(RESET_CYCLES):
+        control.clock(0, 0)
+    control.write(KI_SHIFTS, 7)
+    control.clock(0, 0)
+    with pytest.raises(ValueError, match="ki_shift"):
+        control.clock(0, 0)
+
+
+def test_plant_counts_and_decides():
+    plant = Plant(mid_ghz=(4.0, 4.0, 4.0, 4.0))
+
+    @dataclass
+    class Codes:
+        r: int = 0
+        c: int = 32
+        fine: int = 16
+        p: int = 0
+        hold_n: int = 1
+        div_sel: int = 1
+
+    # 4 GHz at coarse 32 gives 16 DCO periods and 4 prescaler edges a cycle
+    assert plant.frequency_ghz(0, 32, 16, 0) == pytest.approx(4.0)
+    assert plant.frequency_ghz(0, 63, 16, 0) == pytest.approx(4.0 * 94 / 63)
+    grays = [plant.run(Codes())[1] for _ in range(4)]
+    assert grays == [binary_to_gray(4), binary_to_gray(8), binary_to_gray(12), binary_to_gray(0)]
+
+    # Held, fb stays high, so every decision is early
+    held = Plant()
+    assert all(held.run(Codes(hold_n=0))[0] == 1 for _ in range(3))
+
+    # A slow DCO is late after release, a fast one early
+    slow, fast = Plant(mid_ghz=(3.9,) * 4), Plant(mid_ghz=(4.1,) * 4)
+    decisions = [(slow.run(Codes())[0], fast.run(Codes())[0]) for _ in range(3)]
+    assert decisions[1:] == [(0, 1), (0, 1)]
+
+
+# Reset and registers
+
+LOCKED = 1 << 4
+LOCK_LOST = 1 << 5
+FINDER_ERROR = 1 << 6
+COARSE_LIMIT = 1 << 7
+ALARM = 1 << 8
+ARMED = 1 << 9
+RESET_OUTPUTS = {"r": 0, "c": 32, "f": (1 << 16) - 1, "p": 0, "hold_n": 0, "div_sel": 1, "locked": 0,
+                 "alarm": 0, "count_step": 0}
+
+
+def state_is(state):
+    return lambda output, control: output.state == state
+
+
+def test_reset_leaves_no_unknown_output(simulator):
+    session = Session(plant=Plant(), seed=3)
+    session.address = CONTROL
+
+    # Hold the reset with the detector, the count and the bus moving
+    generator = random.Random(3)
+    for _ in range(6):
+        session.write(CONTROL, generator.randrange(1 << 16))
+        session.cycle(rst_n=0, gray=generator.randrange(16))
+    session.run(RESET_CYCLES)
+
+    # Assert it again in a gate and again in lock, mid-cycle
+    session.run(300)
+    session.run(2, rst_n=0)
+    session.run(RESET_CYCLES)
+    session.until(lambda output, control: output.locked and control.monitor.armed, limit=1800)
+    session.run(70)
+    locked_line = len(session.lines)
+    session.run(3, rst_n=0)
+    session.run(RESET_CYCLES + 40)
+
+    # Every bit is known in every sample, or the parser fails
+    records = simulator(session.lines)
+    compare(records, session.expected)
+    assert records[locked_line - 1]["after"]["locked"] == 1
+    assert records[locked_line - 1]["after"]["hold_n"] == 1
+    for line, record in zip(session.lines, records):
+        if line.rst_n:
+            continue
+        for group in ("before", "after"):
+            got = {name: record[group][name] for name in RESET_OUTPUTS}
+            assert got == RESET_OUTPUTS, f"cycle {record['cycle']} {group} the edge: {got}"
+            assert record[group]["read_data"] == 0x13
+
+
+def test_register_reset_values(simulator):
+    session = Session(seed=4).start()
+
+    # Read the status in the sequencer's first cycle, then every address
+    session.read(STATUS)
+    for address in range(32):
+        session.read(address)
+    session.run(34)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    first = len(session.lines) - 34
+    assert records[first]["before"]["read_data"] == 0
+    words = {address: records[first + 1 + address]["before"]["read_data"] for address in range(32)}
+    expected = {CONTROL: 0x13, MANUAL: 0x1080, KI_SHIFTS: 0x119, KF: 0x22, GEAR0: 100, GEAR1: 100,
+                THRESHOLDS: 0x1042, CODES: 0x1080, FINE_CODE: 16}
+    for address in range(32):
+        if address == STATUS:
+            assert words[address] & ~0xF == 0 and words[address] & 0xF in (State.SETTLE, State.GATE)
+            continue
+        assert words[address] == expected.get(address, 0), f"address {address:#04x} reads {words[address]:#06x}"
+
+
+def test_register_write_and_read_back(simulator):
+    session = Session(seed=5).start()
+    session.run(4)
+
+    # Write every field with its spare bits set, then read it back
+    writes = [(MANUAL, 0xE000 | 2 | 45 << 2 | 9 << 8, 2 | 45 << 2 | 9 << 8),
+              (KI_SHIFTS, 0xFE00 | 6 | 0 << 3 | 5 << 6, 6 | 5 << 6),
+              (KF, 0x8000 | 31 | 0 << 5 | 17 << 10, 31 | 17 << 10),
+              (GEAR0, 0xFFFF, 511),
+              (GEAR1, 0xFE00, 0),
+              (THRESHOLDS, 0xC000 | 15 | 0 << 4 | 63 << 8, 15 | 63 << 8)]
+
+    # Clamp manual codes above range 3 coarse 32 fine 16
+    for range_code, coarse, fine, kept in ((3, 40, 5, (3, 32, 16)), (3, 32, 17, (3, 32, 16)),
+                                           (3, 32, 10, (3, 32, 10)), (3, 31, 31, (3, 31, 31)),
+                                           (2, 63, 31, (2, 63, 31))):
+        word = range_code | coarse << 2 | fine << 8
+        writes.append((MANUAL, word, kept[0] | kept[1] << 2 | kept[2] << 8))
+
+    # Write the unused addresses, which read 0
+    writes += [(address, 0xFFFF, 0) for address in (0x07, 0x0E, 0x1F)]
+    for address, word, _ in writes:
+        session.write(address, word)
+        session.read(address)
+
+    # Write the read-only addresses, which the model ignores cycle by cycle
+    for address in (STATUS, CODES, LAST_COUNT, ALARM_COUNT, FINE_CODE, GATE_COUNT):
+        session.write(address, 0xFFFF)
+        session.read(address)
+
+    # Restart reads back for one cycle
+    session.write(CONTROL, 0x17)
+    session.read(CONTROL)
+    session.read(CONTROL)
+    start = len(session.lines)
+    session.run(len(session.actions) + 3)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    reads = [record["before"]["read_data"] for record, line in zip(records[start:], session.lines[start:])
+             if line.read_enable]
+    for index, (address, _, expected) in enumerate(writes):
+        assert reads[index] == expected, f"address {address:#04x} reads {reads[index]:#06x}"
+    assert reads[-2:] == [0x17, 0x13]
+
+
+def test_read_strobe_clears_sticky_bits(simulator):
+    plant = Plant()
+    session = Session(plant=plant, seed=6).start()
+    session.address = STATUS
+
+    # Lock with auto relock off, then step the DCO by 2%
+    session.write(CONTROL, 0x03)
+    session.until(lambda output, control: control.monitor.armed, limit=2400)
+    plant.step, plant.step_cycle = 0.02, plant.cycle + 10
+    both = LOCK_LOST | ALARM
+    session.until(lambda output, control: control.peek(STATUS) & both == both, limit=400)
+
+    # Read another address, then the status three times
+    session.read(ALARM_COUNT)
+    session.read(STATUS)
+    session.read(STATUS)
+    session.read(STATUS)
+    start = len(session.lines)
+    session.run(4)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    words = [record["before"]["read_data"] for record in records[start:start + 4]]
+    assert abs(words[0] - 256) >= 2
+    assert words[1] & both == both
+    assert words[2] & both == 0 and words[3] & both == 0
+    assert words[2] & ARMED and not words[2] & LOCKED
+
+
+# Sequence
+
+SEQUENCE = [State.RESET] + [State.SETTLE, State.GATE] * 4 + [State.PICK, State.SETTLE, State.GATE, State.SOLVE,
+                                                             State.HOLD, State.TRACK]
+GATE_STATE_CYCLES = 257
+SOLVE_CYCLES = 35
+RELEASE_EDGES = 2 + 5 * (SETTLE_CYCLES + GATE_STATE_CYCLES) + 1 + SOLVE_CYCLES + HOLD_CYCLES
+LOCK_LIMIT = 2000
+
+
+def first_high_line(lines):
+    """Return the first line after the last reset, whose closing edge is the first to see rst_n high."""
+    return max(index for index, line in enumerate(lines) if not line.rst_n) + 1
+
+
+@pytest.mark.parametrize("n16", [1, 0])
+def test_full_sequence_matches_model(simulator, n16):
+    session = Session(plant=Plant(), seed=20 + n16).start()
+    session.address = STATUS
+    if not n16:
+        session.write(CONTROL, 0x11)
+    session.run(2400)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # Visit the states in order with the planned lengths, from the last entry to RESET
+    start = first_high_line(session.lines)
+    visits = states_of(records[start:])
+    last_reset = max(index for index, (state, _) in enumerate(visits) if state == State.RESET)
+    visits = visits[last_reset:]
+    assert [state for state, _ in visits] == SEQUENCE
+    lengths = [later - earlier for (_, earlier), (_, later) in zip(visits, visits[1:])]
+    assert lengths[1:9] == [SETTLE_CYCLES, GATE_STATE_CYCLES] * 4
+    assert lengths[9:14] == [1, SETTLE_CYCLES, GATE_STATE_CYCLES, SOLVE_CYCLES, HOLD_CYCLES]
+    release = visits[-1][1]
+    assert release - visits[1][1] == RELEASE_EDGES - 2
+    if n16:
+        assert release - start == RELEASE_EDGES
+    print(f"N = {16 if n16 else 12}: release {release - start} edges after the first edge with rst_n high")
+
+    # Measure the four mids, then the picked range's top, with the dividers running
+    picked = 1 if n16 else 0
+    gates = [cycle for state, cycle in visits if state == State.GATE]
+    codes = [(records[cycle]["after"]["r"], records[cycle]["after"]["c"],
+              fine_from_thermometer(records[cycle]["after"]["f"])) for cycle in gates]
+    assert codes == [(0, 32, 16), (1, 32, 16), (2, 32, 16), (3, 32, 16), (picked, 63, 16)]
+    hold = visits[-2][1]
+    assert all(record["after"]["hold_n"] == 1 for record in records[visits[1][1]:hold])
+    assert all(record["after"]["div_sel"] == n16 for record in records[visits[0][1]:])
+
+    # Hold at the solved code, then release on one edge
+    finder = session.control.finder.output
+    held = records[hold:release]
+    assert all(record["after"]["hold_n"] == 0 for record in held)
+    assert all((record["after"]["r"], record["after"]["c"]) == (picked, finder.coarse) for record in held)
+    assert all(fine_from_thermometer(record["after"]["f"]) == finder.fine for record in held[1:])
+    assert 18 <= finder.coarse <= 52
+    assert all(record["after"]["hold_n"] == 1 for record in records[release:])
+
+    # Lock inside the budget and arm the monitor at the first lock
+    locked = first_cycle(records, lambda record: record["after"]["locked"])
+    armed = first_cycle(records, lambda record: record["before"]["read_data"] & ARMED)
+    print(f"locked {locked - start} edges after the first edge with rst_n high")
+    assert locked - start < LOCK_LIMIT
+    assert armed == locked + 2
+    assert records[-1]["after"]["locked"] == 1 and not records[-1]["after"]["alarm"]
+
+
+def test_restart_and_change_of_n_mid_sequence(simulator):
+    session = Session(plant=Plant(), seed=8).start()
+    session.address = STATUS
+
+    # Restart in the second gate
+    session.run(400)
+    session.write(CONTROL, 0x17)
+    restart_line = len(session.lines)
+
+    # Change N in the fifth measurement, then again in lock
+    session.until(lambda output, control: output.state == State.GATE and output.c == 63, limit=1400)
+    session.write(CONTROL, 0x11)
+    n12_line = len(session.lines)
+    session.until(lambda output, control: control.monitor.armed, limit=2400)
+    session.run(20)
+    session.write(CONTROL, 0x13)
+    n16_line = len(session.lines)
+    session.until(lambda output, control: not control.monitor.armed, limit=4)
+    session.until(lambda output, control: control.monitor.armed, limit=2400)
+    session.run(10)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # The restart bit is seen one edge after the write, and measuring starts again at range 0
+    after = [record["after"] for record in records]
+    assert after[restart_line]["hold_n"] == 1
+    assert records[restart_line + 1]["probe"]["state"] == State.RESET and after[restart_line + 1]["hold_n"] == 0
+    assert records[restart_line + 2]["probe"]["state"] == State.SETTLE
+    assert (after[restart_line + 2]["r"], after[restart_line + 2]["c"]) == (0, 32)
+
+    # div_sel follows N on the edge that lowers hold_n
+    for line, n16 in ((n12_line, 0), (n16_line, 1)):
+        assert (after[line]["div_sel"], after[line]["hold_n"]) == (1 - n16, 1)
+        assert (after[line + 1]["div_sel"], after[line + 1]["hold_n"]) == (n16, 0)
+        assert records[line + 1]["probe"]["state"] == State.RESET
+
+    # A change of N disarms the monitor, which arms again at the next lock
+    assert records[n16_line - 1]["before"]["read_data"] & ARMED
+    assert not records[n16_line + 2]["before"]["read_data"] & ARMED
+    assert records[-1]["before"]["read_data"] & ARMED and after[-1]["locked"]
+
+
+@pytest.mark.parametrize("case, mid_ghz", [("no count at the pick", (0.9, 0.9, 0.9, 0.9)),
+                                           ("too slow", (1.0, 1.34, 1.8, 2.4)),
+                                           ("too fast", (6.5, 6.8, 7.1, 7.4))])
+def test_error_state(simulator, case, mid_ghz):
+    session = Session(plant=Plant(mid_ghz=mid_ghz), seed=9).start()
+    session.address = STATUS
+    session.until(state_is(State.ERROR), limit=1400)
+    error_line = len(session.lines) - 1
+    session.run(300)
+
+    # Restart, measure again and fail again
+    session.write(CONTROL, 0x17)
+    session.until(state_is(State.SETTLE), limit=10)
+    session.until(state_is(State.ERROR), limit=1400)
+    session.run(20)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # Park at the safe code with the dividers held and the filter loaded
+    parked = [record for record in records[error_line:] if record["probe"]["state"] == State.ERROR]
+    assert len(parked) > 300
+    for record in parked:
+        after = record["after"]
+        assert (after["r"], after["c"], after["f"], after["p"], after["hold_n"], after["locked"]) == \
+            (0, 32, (1 << 16) - 1, 0, 0, 0)
+        assert record["probe"]["integrator"] == 16 * 64
+    assert records[error_line + 2]["before"]["read_data"] & FINDER_ERROR
+    print(f"{case}: error state entered at cycle {error_line}")
+
+
+def test_enable_low_parks_the_sequence(simulator):
+    session = Session(plant=Plant(), seed=10).start()
+    session.run(300)
+    session.write(CONTROL, 0x12)
+    off_line = len(session.lines)
+    session.run(100)
+    session.write(CONTROL, 0x13)
+    on_line = len(session.lines)
+    session.run(20)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    parked = records[off_line + 1:on_line + 1]
+    assert all(record["probe"]["state"] == State.RESET for record in parked)
+    assert all({name: record["after"][name] for name in ("r", "c", "f", "hold_n")} ==
+               {"r": 0, "c": 32, "f": (1 << 16) - 1, "hold_n": 0} for record in parked)
+    assert records[on_line + 1]["probe"]["state"] == State.SETTLE
+
+
+@pytest.mark.parametrize("written, held", [((2, 40, 7), (2, 40, 7)), ((3, 50, 20), (3, 32, 16))])
+def test_manual_hold_and_release(simulator, written, held):
+    session = Session(plant=Plant(), seed=11).start()
+    session.run(50)
+    session.write(MANUAL, written[0] | written[1] << 2 | written[2] << 8)
+    session.write(CONTROL, 0x1B)
+    session.until(state_is(State.TRACK), limit=20)
+    session.run(30)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # Hold the manual codes for the hold cycles, then release on one edge
+    visits = states_of(records)
+    assert [state for state, _ in visits[-3:]] == [State.RESET, State.HOLD, State.TRACK]
+    hold, release = visits[-2][1], visits[-1][1]
+    assert release - hold == HOLD_CYCLES
+    for record in records[hold:release]:
+        assert (record["after"]["r"], record["after"]["c"], record["after"]["hold_n"]) == (*held[:2], 0)
+    assert all(fine_from_thermometer(record["after"]["f"]) == held[2] for record in records[hold + 1:release])
+    assert records[release]["after"]["hold_n"] == 1
+
+
+# Filter in manual mode
+
+
+def manual_filter_run(simulator, gains, fine_preset, early_after_release, seed=12, coarse=40):
+    """Release at manual codes, feed decisions, and return the records from the release on.
+
+    The filter is checked against model/filter.py with the recentring that the
+    drift tracker requested in the cycle before each update.
+    """
+    session = Session(seed=seed).start()
+    session.write(KI_SHIFTS, gains.ki_shift[0] | gains.ki_shift[1] << 3 | gains.ki_shift[2] << 6)
+    session.write(KF, gains.kf[0] | gains.kf[1] << 5 | gains.kf[2] << 10)
+    session.write(GEAR0, gains.gear_length[0])
+    session.write(GEAR1, gains.gear_length[1])
+    session.write(MANUAL, 1 | coarse << 2 | fine_preset << 8)
+    session.write(CONTROL, 0x1B)
+    session.until(state_is(State.TRACK), limit=30)
+    release = len(session.lines) - 1
+    for bit in early_after_release:
+        session.cycle(early=bit, gray=0)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    loop_filter = LoopFilter(gains, fine_preset)
+    mismatches = []
+    for index, (line, record) in enumerate(zip(session.lines[release + 1:], records[release + 1:])):
+        previous = records[release + index]["probe"]
+        model = loop_filter.clock(line.early, previous["coarse_down"] - previous["coarse_up"])
+        logic = (fine_from_thermometer(record["after"]["f"]), record["after"]["p"], record["probe"]["gear"],
+                 record["probe"]["integrator"], record["probe"]["accumulator"])
+        want = (model.fine, model.p, model.gear, model.integrator, model.accumulator)
+        if logic != want:
+            mismatches.append((index, logic, want))
+    assert not mismatches, f"{len(mismatches)} cycles differ from model/filter.py, first {mismatches[0]}"
+    print(f"{len(early_after_release)} updates match model/filter.py")
+    return records[release + 1:]
+
+
+def random_decisions(count, seed):
+    generator = random.Random(seed)
+    return [generator.randint(0, 1) for _ in range(count)]
 
 
 def test_hand_worked_cycles(simulator):
-    settings = Settings(fine_preset=20, gains=Gains(ki_shift=(1, 3, 4), gear_length=(2, 2), kf=(2, 1, 0)))
+    gains = Gains(ki_shift=(1, 3, 4), gear_length=(2, 2), kf=(2, 1, 0))
 
     # Late, early, late, late, early, early: gears 0, 0, 1, 1, 2, 2
-    early = [0, 1, 0, 0, 1, 1, 0]
-    lead = [0] * (2 + 1 + SETTLE_CYCLES)
-    records = simulator(settings, start(lead + early))
-    release = release_cycle(records)
-    after = records[release + 1:release + 7]
-
-    integrators = [record["integrator"] for record in after]
-    assert integrators == [1312, 1280, 1288, 1296, 1292, 1288]
-    fines = [fine_from_thermometer(record["f"]) for record in after]
-    assert fines == [22, 18, 21, 21, 21, 20]
-    assert [record["p"] for record in after] == [1, 0, 1, 1, 0, 0]
-    assert [record["gear"] for record in after] == [0, 0, 1, 1, 2, 2]
+    after = manual_filter_run(simulator, gains, 20, [0, 1, 0, 0, 1, 1, 0])[:6]
+    assert [record["probe"]["integrator"] for record in after] == [1312, 1280, 1288, 1296, 1292, 1288]
+    assert [fine_from_thermometer(record["after"]["f"]) for record in after] == [22, 18, 21, 21, 21, 20]
+    assert [record["after"]["p"] for record in after] == [1, 0, 1, 1, 0, 0]
+    assert [record["probe"]["gear"] for record in after] == [0, 0, 1, 1, 2, 2]
 
 
-def test_matches_model_with_default_gains(simulator):
-    compare_with_model(simulator, Settings(fine_preset=16), random_decisions(700, seed=1))
+def test_filter_matches_model_with_default_gains(simulator):
+    manual_filter_run(simulator, Gains(), 16, random_decisions(700, seed=1))
 
 
-def test_matches_model_at_the_limits(simulator):
+def test_filter_matches_model_at_the_limits(simulator):
     gains = Gains(ki_shift=(0, 2, 6), gear_length=(40, 25), kf=(31, 5, 1))
-    settings = Settings(fine_preset=30, gains=gains)
 
-    # Pin the integrator high, then low, then dither
-    early = [0] * 60 + [1] * 120 + random_decisions(200, seed=7)
-    compare_with_model(simulator, settings, early)
+    # Pin the integrator at a rail where the drift tracker is blocked, then dither
+    high_first = [0] * 60 + [1] * 120 + random_decisions(200, seed=7)
+    low_first = [1 - bit for bit in high_first[:180]] + high_first[180:]
+    after = manual_filter_run(simulator, gains, 30, high_first, coarse=63)
+    assert max(record["probe"]["integrator"] for record in after) == 2047
+    after = manual_filter_run(simulator, gains, 1, low_first, coarse=0)
+    assert min(record["probe"]["integrator"] for record in after) == 0
+
+    # Recentre the same run away from the coarse limits
+    after = manual_filter_run(simulator, gains, 30, high_first, coarse=40)
+    assert sum(record["probe"]["coarse_up"] for record in after) >= 1
 
 
-def test_matches_model_from_both_ends(simulator):
+def test_filter_matches_model_from_both_ends(simulator):
     for preset, seed in ((0, 3), (31, 4)):
         gains = Gains(ki_shift=(1, 3, 4), gear_length=(0, 511), kf=(2, 2, 0))
-        compare_with_model(simulator, Settings(fine_preset=preset, gains=gains),
-                           random_decisions(600, seed=seed))
+        manual_filter_run(simulator, gains, preset, random_decisions(600, seed=seed))
 
 
-def test_hold_and_release(simulator):
-    settings = Settings(range_preset=3, coarse_preset=5, fine_preset=7)
-    records = simulator(settings, start([0] * 20))
-    release = release_cycle(records)
-
-    # Hold for the settle gap with the presets loaded
-    held = records[release - SETTLE_CYCLES:release]
-    assert all(record["hold_n"] == 0 for record in held)
-    assert all((record["r"], record["c"]) == (3, 5) for record in held)
-    assert all(fine_from_thermometer(record["f"]) == 7 for record in held)
-    assert all(record["hold_n"] == 1 for record in records[release:])
+# Tracking
 
 
-def test_restart_and_change_of_n(simulator):
-    settings = Settings(fine_preset=12)
-    rows = start([0] * 50)
+def test_drift_steps_the_coarse_code(simulator):
+    for ramp in (2e-5, -2e-5):
+        plant = Plant()
+        session = Session(plant=plant, seed=13).start()
+        session.until(lambda output, control: control.monitor.armed, limit=2400)
+        plant.ramp, plant.ramp_cycle = ramp, plant.cycle
+        session.run(2500)
+        records = simulator(session.lines)
+        compare(records, session.expected)
 
-    # Restart for one cycle, then change N later
-    rows[20] = (1, 1, 1, 0)
-    for index in range(32, len(rows)):
-        rows[index] = (1, 0, 0, 0)
-    records = simulator(settings, rows)
+        # Step the coarse code against the ramp with the integrator recentred on the same edge
+        steps = [(previous, record) for previous, record in zip(records, records[1:])
+                 if record["after"]["c"] != previous["after"]["c"] and record["probe"]["state"] == State.TRACK
+                 and previous["probe"]["state"] == State.TRACK]
+        assert len(steps) >= 2, f"ramp {ramp}: {len(steps)} coarse steps"
+        for previous, record in steps:
+            step = record["after"]["c"] - previous["after"]["c"]
+            assert step == (-1 if ramp > 0 else 1)
+            assert previous["probe"]["coarse_up" if step > 0 else "coarse_down"] == 1
+            moved = record["probe"]["integrator"] - previous["probe"]["integrator"]
+            assert abs(moved + 640 * step) <= 64, f"integrator moved {moved} with coarse step {step}"
+        assert all(record["probe"]["state"] == State.TRACK for record in records[steps[0][1]["cycle"]:])
+        print(f"ramp {ramp}: {len(steps)} coarse steps in lock")
 
-    first_release = release_cycle(records)
-    assert first_release < 20
-    assert records[21]["hold_n"] == 0
-    assert fine_from_thermometer(records[22]["f"]) == 12
-    assert release_cycle(records[21:]) == 21 + 1 + SETTLE_CYCLES
-    assert records[33]["hold_n"] == 0 and records[33]["div_sel_out"] == 0
-    assert records[32]["div_sel_out"] == 1
-    assert release_cycle(records[33:]) == 33 + 1 + SETTLE_CYCLES
+
+@pytest.mark.parametrize("coarse, ramp", [(63, -4e-5), (0, 4e-5)])
+def test_drift_blocked_at_the_coarse_limits(simulator, coarse, ramp):
+    # Put the target at the limit code of range 0
+    mid = 4.0 * (126.0 - coarse) / 94.0
+    plant = Plant(mid_ghz=(mid, mid, mid, mid))
+    session = Session(plant=plant, seed=14).start()
+    session.address = STATUS
+    session.write(MANUAL, 0 | coarse << 2 | 16 << 8)
+    session.write(CONTROL, 0x0B)
+    session.until(lambda output, control: control.monitor.armed, limit=800)
+    plant.ramp, plant.ramp_cycle = ramp, plant.cycle
+    session.until(lambda output, control: control.drift.limit, limit=2000)
+    session.run(20)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    assert all(record["after"]["c"] == coarse for record in records if record["probe"]["state"] == State.TRACK)
+    assert records[-1]["before"]["read_data"] & COARSE_LIMIT
+
+
+@pytest.mark.parametrize("auto_relock", [1, 0])
+def test_loss_of_lock(simulator, auto_relock):
+    plant = Plant()
+    session = Session(plant=plant, seed=15).start()
+    session.address = STATUS
+    session.write(CONTROL, 0x03 | auto_relock << 4)
+    session.until(lambda output, control: control.monitor.armed, limit=2400)
+    armed_line = len(session.lines)
+    plant.step, plant.step_cycle = 0.03, plant.cycle + 20
+    session.until(lambda output, control: control.lock_detector.lost, limit=400)
+    lost_line = len(session.lines)
+    session.run(1700 if auto_relock else 300)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # The monitor stays armed through the loss, the restart and the second lock
+    words = [record["before"]["read_data"] for record in records[armed_line + 1:]]
+    assert all(word & ARMED for word in words)
+    assert records[lost_line + 1]["before"]["read_data"] & LOCK_LOST
+    visits = [state for state, _ in states_of(records[lost_line - 1:])]
+    if auto_relock:
+        assert visits[:3] == [State.TRACK, State.RESET, State.SETTLE] and visits[-1] == State.TRACK
+        assert records[-1]["after"]["locked"] == 1
+    else:
+        assert visits == [State.TRACK]
+
+
+def test_random_bus_and_inputs(simulator):
+    generator = random.Random(16)
+    session = Session(seed=16).start()
+    count = 0
+    for _ in range(4000):
+        # Access the bus in one cycle of four, the control word rarely
+        if generator.random() < 0.25:
+            address = generator.choice([MANUAL, KI_SHIFTS, KF, GEAR0, GEAR1, THRESHOLDS, STATUS, CODES,
+                                        LAST_COUNT, ALARM_COUNT, FINE_CODE, GATE_COUNT, 0x07, 0x1F]
+                                       + [CONTROL] * (generator.random() < 0.05))
+            data = generator.randrange(1 << 16)
+            if address == KI_SHIFTS:
+                data = generator.randrange(7) | generator.randrange(7) << 3 | generator.randrange(7) << 6
+            if generator.random() < 0.5:
+                session.write(address, data)
+            else:
+                session.read(address)
+        count = (count + generator.choice((3, 4, 4, 5))) % 16
+        session.cycle(rst_n=int(generator.random() > 0.002), gray=binary_to_gray(count))
+    records = simulator(session.lines)
+    compare(records, session.expected)
+    assert len({record["probe"]["state"] for record in records}) >= 3

@@ -1,0 +1,431 @@
+"""Model figures of one corner"""
+
+import contextlib
+import json
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.dco import COLUMNS, TableError, TemperatureTable  # noqa: E402
+from model.plant import Delays  # noqa: E402
+
+END_TEMPERATURES = (-40.0, 125.0)
+TARGET_GHZ = {12: 3.0, 16: 4.0}
+PICK_RATIO = 0.95
+CARRIES = (8, 16, 32)
+
+# Delays the record must give, and those with a default when absent
+REQUIRED_DELAYS = ("fb_delay_n12_ps", "fb_delay_n16_ps", "bbpd_offset_rise_ps")
+DEFAULT_DELAYS = {"tap_buf_delay_ps": 0.0, "code_delay_ps": 150.0, "release_delay_ps": 40.0,
+                  "count_delay_ps": 30.0}
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner's tables and delays, read from the blocks bench's record."""
+
+    name: str
+    temperature: float
+    table: TemperatureTable
+    delays: Delays
+    defaulted: tuple
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(f"{where} must be a finite number: {value!r}")
+    return float(value)
+
+
+def load(record):
+    """Return the Corner of a record, a dict or the path of its JSON file."""
+    if isinstance(record, (str, Path)):
+        path = Path(record)
+        if not path.is_file():
+            raise RecordError(f"no corner record at {path}")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise RecordError(f"{path}: not JSON ({error})") from None
+    if not isinstance(record, dict):
+        raise RecordError("a corner record is a JSON object")
+    for key in ("corner", "temperature", "tables", "delays"):
+        if key not in record:
+            raise RecordError(f"the corner record has no '{key}'")
+    name = record["corner"]
+    if not isinstance(name, str) or not name:
+        raise RecordError(f"the corner's name must be a string: {name!r}")
+    temperature = number(record["temperature"], "temperature")
+
+    # Read the tables by temperature
+    tables = record["tables"]
+    if not isinstance(tables, dict) or not tables:
+        raise RecordError("'tables' must map temperatures to rows")
+    by_temperature = {}
+    for key, rows in tables.items():
+        try:
+            value = float(key)
+        except ValueError:
+            raise RecordError(f"table key {key!r} is not a temperature") from None
+        if not isinstance(rows, list) or not rows:
+            raise RecordError(f"the table at {key} C has no rows")
+        for row in rows:
+            if not isinstance(row, list) or len(row) != len(COLUMNS):
+                raise RecordError(f"the table at {key} C has a row that is not {', '.join(COLUMNS)}: {row!r}")
+            for entry in row:
+                number(entry, f"an entry of the table at {key} C")
+        by_temperature[value] = rows
+    if temperature not in by_temperature:
+        raise RecordError(f"no table at the corner's own temperature, {temperature:g} C")
+    for end in END_TEMPERATURES:
+        if end not in by_temperature:
+            raise RecordError(f"no table at {end:g} C for the temperature ramp")
+    try:
+        table = TemperatureTable(by_temperature)
+        table.table(temperature)
+    except TableError as error:
+        raise RecordError(str(error)) from None
+    own = table.grids[table.temperatures.index(temperature)]
+    if sorted(own) != [0, 1, 2, 3]:
+        raise RecordError(f"the table at {temperature:g} C lacks a full grid of range "
+                          f"{sorted(set(range(4)) - set(own))}")
+
+    # Read the delays
+    delays = record["delays"]
+    if not isinstance(delays, dict):
+        raise RecordError("'delays' must map names to ps")
+    values = {}
+    for key in REQUIRED_DELAYS:
+        if key not in delays:
+            raise RecordError(f"the record's delays lack '{key}'")
+        values[key] = number(delays[key], key)
+    defaulted = []
+    for key, default in DEFAULT_DELAYS.items():
+        if key in delays:
+            values[key] = number(delays[key], key)
+        else:
+            values[key] = default
+            defaulted.append(key)
+    tap = values["tap_buf_delay_ps"]
+    try:
+        plant_delays = Delays(divider_n12_ps=values["fb_delay_n12_ps"] + tap,
+                              divider_n16_ps=values["fb_delay_n16_ps"] + tap,
+                              detector_offset_ps=values["bbpd_offset_rise_ps"],
+                              code_delay_ps=values["code_delay_ps"],
+                              release_delay_ps=values["release_delay_ps"],
+                              count_delay_ps=values["count_delay_ps"])
+    except ValueError as error:
+        raise RecordError(str(error)) from None
+    return Corner(name=name, temperature=temperature, table=table, delays=plant_delays,
+                  defaulted=tuple(defaulted))
+
+
+def linear_period(range_code, coarse, fine, p, scale, range0_mid_ghz, range_ratio, period_ratio,
+                  fine_per_coarse, p_fraction):
+    """Return the period of a DCO whose period is linear in code, in ps."""
+    coarse_unit = (period_ratio - 1.0) / (32.0 + 31.0 * period_ratio)
+    fine_unit = coarse_unit / fine_per_coarse
+    mid = scale * 1e3 / (range0_mid_ghz * range_ratio ** range_code)
+    return mid * (1.0 - coarse_unit * (coarse - 32) - fine_unit * (fine - 16) - p * p_fraction * fine_unit)
+
+
+def synthetic_record(corner="tt", temperature=25.0, scales=None, delays=None, range0_mid_ghz=2.56,
+                     range_ratio=1.34, period_ratio=2.2, fine_per_coarse=10.03, p_fraction=0.29):
+    """Return a record of a DCO whose period is linear in code, shaped like the blocks bench's.
+
+    scales maps each temperature to the period's scale against the corner's
+    own. The codes are the blocks bench's. The corner's table holds every
+    range at coarse 0, 32 and 63 and fine 0, 16 and 31, p = 1 at coarse 32
+    fine 16, and the coarse bank's carries of bits 3 to 5. The end tables hold
+    every range's mid, and the same grid and p = 1 point for each range that
+    the range pick chooses at any of the three temperatures at N = 12 or 16.
+    """
+    scales = scales or {-40.0: 0.945, temperature: 1.0, 125.0: 1.09}
+    shape = dict(range0_mid_ghz=range0_mid_ghz, range_ratio=range_ratio, period_ratio=period_ratio,
+                 fine_per_coarse=fine_per_coarse, p_fraction=p_fraction)
+
+    def period(range_code, coarse, fine, p, scale):
+        return round(linear_period(range_code, coarse, fine, p, scale, **shape), 4)
+
+    # Pick the ranges the ramp can visit
+    picked = set()
+    for scale in scales.values():
+        mids = [1e3 / period(range_code, 32, 16, 0, scale) for range_code in range(4)]
+        for target in TARGET_GHZ.values():
+            picked.add(min(range(4), key=lambda range_code: abs(mids[range_code] / target - PICK_RATIO)))
+
+    tables = {}
+    for value, scale in sorted(scales.items()):
+        own = value == temperature
+        codes = []
+        for range_code in range(4):
+            if own or range_code in picked:
+                codes += [(range_code, coarse, fine, 0) for coarse in (0, 32, 63) for fine in (0, 16, 31)]
+                codes.append((range_code, 32, 16, 1))
+            else:
+                codes.append((range_code, 32, 16, 0))
+            if own:
+                for carry in CARRIES:
+                    codes += [(range_code, carry - 1, 31, 0), (range_code, carry, 0, 0)]
+        codes = sorted(set(codes))
+        tables[f"{value:g}"] = [[*code, period(*code, scale)] for code in codes]
+    delays = delays or {"fb_delay_n12_ps": 59.2, "fb_delay_n16_ps": 58.9, "bbpd_offset_rise_ps": 2.31,
+                        "tap_buf_delay_ps": 12.0, "code_delay_ps": 150.0}
+    return {"corner": corner, "temperature": temperature,
+            "source": "synthetic, period linear in code, from model/corner.py synthetic_record; not a measurement",
+            "tables": tables, "delays": delays}
+
+
+# Figures
+
+FINDER_ERROR_STEPS = 64.0
+BANDWIDTH_AMPLITUDE_PS = 5.0
+RAMPS = ((-40.0, 125.0), (125.0, -40.0))
+HOLD_CYCLES = 2048
+RUN = ROOT / "build" / "model"
+FIGURE_LINE = re.compile(r"^\w+ = ")
+
+
+def stderr_log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def finder_step(corner, log):
+    """Return the finder's worst error in coarse steps, worse of N = 12 and 16."""
+    from model.finder import finder_error_steps
+
+    table = corner.table.table(corner.temperature)
+    worst = 0.0
+    for n in (12, 16):
+        summary = finder_error_steps(table, n)
+        steps = summary.worst_steps
+        if not math.isfinite(steps):
+            log(f"  finder N = {n}: the error bit is set in {summary.error_cases} of {summary.cases} cases, "
+                f"counted as {FINDER_ERROR_STEPS:g} steps")
+            steps = FINDER_ERROR_STEPS
+        else:
+            log(f"  finder N = {n}: worst {steps:.3f} coarse steps over {summary.cases} count offsets, codes "
+                f"{summary.nominal_codes} at exact counts")
+        worst = max(worst, steps)
+    return worst
+
+
+def lock_step(corner, log):
+    """Return the cold starts at the corner's temperature."""
+    from model.system import DCO_PHASES, LOCK_LIMIT, cold_starts
+
+    results = cold_starts(corner.table, corner.delays, corner.temperature, DCO_PHASES, log=log)
+    figures = {}
+    for n in (12, 16):
+        cycles = [LOCK_LIMIT if result.lock_cycles is None else result.lock_cycles
+                  for result in results if result.n == n]
+        figures[n] = max(cycles)
+    return figures, results
+
+
+def bandwidth_step(corner, starts, log):
+    """Return the -3 dB tracking bandwidth at each N's locked codes."""
+    from model.bandwidth import bandwidth_mhz
+    from model.loop import LoopParameters
+
+    table = corner.table.table(corner.temperature)
+    found = {}
+    for n in (12, 16):
+        start = next((result for result in starts if result.n == n and result.lock_cycles is not None), None)
+        if start is None:
+            raise RuntimeError(f"N = {n} never locked, so there is no code to measure the bandwidth at")
+        parameters = LoopParameters(table=table, n=n, range_code=start.range_code, coarse=start.coarse,
+                                    fine_preset=start.fine_preset, divider_delay_ps=corner.delays.divider(n),
+                                    detector_offset_ps=corner.delays.detector_offset_ps,
+                                    code_delay_ps=corner.delays.code_delay_ps)
+        log(f"  bandwidth N = {n} at range {start.range_code} coarse {start.coarse} fine {start.fine_preset}")
+        found[n], _, _ = bandwidth_mhz(parameters, amplitude_ps=BANDWIDTH_AMPLITUDE_PS)
+        log(f"  bandwidth N = {n}: {found[n]:.2f} MHz")
+    return found
+
+
+def timed(function, *args):
+    started = time.process_time()
+    result = function(*args)
+    return result, time.process_time() - started
+
+
+def ramp_job(corner, n, start_c, end_c, cycles, folder):
+    """Run one ramp and replay its record into the RTL, in a worker process."""
+    from bench import monitor_run
+    from model.system import ramp
+
+    result, model_cpu = timed(ramp, corner.table, corner.delays, n, start_c, end_c, cycles)
+    trace = monitor_run.Trace.of(f"ramp N = {n} {start_c:g} to {end_c:g} C", result.record,
+                                 quiet_from=result.lock_cycle)
+    replay = monitor_run.run([trace], folder, log=lambda message: None)
+    if replay.false_alarms != result.alarms:
+        raise RuntimeError(f"{trace.name}: the closed loop raised {result.alarms} alarms, the replay "
+                           f"{replay.false_alarms}")
+    result.record = None
+    return result, model_cpu, replay
+
+
+def short_job(corner, folder):
+    """Run the finder, cold starts, bandwidth and monitor cases, in a worker process."""
+    from bench import monitor_run
+    from model.system import cold_start, monitor_cases
+
+    lines = []
+    log = lines.append
+    cpu = {}
+    finder, cpu["finder"] = timed(finder_step, corner, log)
+    (lock, starts), cpu["lock"] = timed(lock_step, corner, log)
+    bandwidth, cpu["bandwidth"] = timed(bandwidth_step, corner, starts, log)
+
+    # Step the DCO in lock, and hold a lock for the quiet count
+    started = time.process_time()
+    cases, traces = [], []
+    for n in (12, 16):
+        cases += monitor_cases(corner.table, corner.delays, n, corner.temperature, log=log)
+        system, locked = cold_start(corner.table, corner.delays, n, corner.temperature, 0.0)
+        if locked is None:
+            raise RuntimeError(f"N = {n} never locked, so the lock hold can't run")
+        system.run(HOLD_CYCLES)
+        traces.append(monitor_run.Trace.of(f"lock N = {n}", system.record(), quiet_from=locked))
+    cpu["monitor_model"] = time.process_time() - started
+    traces = monitor_run.step_traces(cases) + traces
+    replay = monitor_run.run(traces, folder, log=log)
+    cpu["monitor_rtl"] = replay.cpu_s
+
+    # Hold the closed loop's own alarm to the replay's
+    for case, traced in zip(cases, replay.traces):
+        if case.latency != traced.latency:
+            raise RuntimeError(f"{traced.name}: the closed loop's alarm came after {case.latency} cycles, the "
+                               f"replay's after {traced.latency}")
+    return {"finder": finder, "lock": lock, "starts": starts, "bandwidth": bandwidth, "replay": replay,
+            "cpu": cpu, "lines": lines}
+
+
+def quiet_short_job(corner, folder):
+    with contextlib.redirect_stdout(sys.stderr):
+        return short_job(corner, folder)
+
+
+def quiet_ramp_job(corner, n, start_c, end_c, cycles, folder):
+    with contextlib.redirect_stdout(sys.stderr):
+        return ramp_job(corner, n, start_c, end_c, cycles, folder)
+
+
+def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
+    """Return the model's figures of one corner record, printing each step and its CPU time.
+
+    The ramps run in `processes` worker processes beside the other steps.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from model.system import RAMP_CYCLES
+
+    wall = time.time()
+    corner = load(record)
+    folder = Path(folder) if folder else RUN / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles = ramp_cycles or RAMP_CYCLES
+    log(f"model: corner {corner.name} at {corner.temperature:g} C, tables at "
+        f"{', '.join(f'{value:g}' for value in corner.table.temperatures)} C, "
+        f"{sum(corner.table.extra)} rows off the grid left out")
+    if corner.defaulted:
+        log(f"model: the record gives no {', '.join(corner.defaulted)}, so the plant's defaults stand")
+
+    # Start the ramps and the other steps side by side
+    with ProcessPoolExecutor(max_workers=max(1, processes), mp_context=get_context("spawn")) as pool:
+        short = pool.submit(quiet_short_job, corner, folder / "monitor_steps")
+        ramps = [pool.submit(quiet_ramp_job, corner, n, start, end, cycles, folder / f"monitor_ramp_n{n}_{index}")
+                 for n in (12, 16) for index, (start, end) in enumerate(RAMPS)]
+        found = short.result()
+        for line in found["lines"]:
+            log(line)
+        ramp_results = [job.result() for job in ramps]
+
+    # Report each step
+    cpu = dict(found["cpu"])
+    log(f"model: finder {found['finder']:.3f} coarse steps ({cpu['finder']:.1f} CPU s)")
+    log(f"model: reset to lock {found['lock'][12]} cycles at N = 12, {found['lock'][16]} at N = 16 "
+        f"({cpu['lock']:.1f} CPU s)")
+    log(f"model: bandwidth {found['bandwidth'][12]:.2f} MHz at N = 12, {found['bandwidth'][16]:.2f} MHz at "
+        f"N = 16 ({cpu['bandwidth']:.1f} CPU s)")
+    slips = unlocks = ramp_alarms = 0
+    cpu["ramp_model"] = cpu["ramp_rtl"] = 0.0
+    for result, model_cpu, replay in ramp_results:
+        slips += result.slips
+        unlocks += result.unlocks
+        ramp_alarms += result.alarms
+        cpu["ramp_model"] += model_cpu
+        cpu["ramp_rtl"] += replay.cpu_s
+        log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C, locked at edge "
+            f"{result.lock_cycle}, {result.slips} slips, {result.unlocks} losses of lock, coarse "
+            f"{result.coarse_span[0]} to {result.coarse_span[1]}, RTL alarms {replay.false_alarms} "
+            f"({model_cpu:.1f} CPU s, replay {replay.cpu_s:.1f} CPU s)")
+    log(f"model: ramps {slips} slips, {unlocks} losses of lock ({cpu['ramp_model']:.1f} CPU s, replay "
+        f"{cpu['ramp_rtl']:.1f} CPU s)")
+    replay = found["replay"]
+    false_alarms = replay.false_alarms + sum(result[2].false_alarms for result in ramp_results)
+    log(f"model: monitor worst {replay.flag_cycles} cycles from a 2% DCO step to the alarm, "
+        f"{false_alarms} false alarms ({cpu['monitor_model']:.1f} CPU s, replay {cpu['monitor_rtl']:.1f} CPU s)")
+    total = sum(cpu.values())
+    log(f"model: {total:.1f} CPU s over every step, {time.time() - wall:.1f} s wall on {processes} processes")
+
+    result = {
+        "model_finder_steps": found["finder"],
+        "model_lock_cycles": max(found["lock"].values()),
+        "model_ramp_slips": slips,
+        "model_ramp_unlocks": unlocks,
+        "model_bandwidth_mhz": max(found["bandwidth"].values()),
+        "monitor_flag_cycles": replay.flag_cycles,
+        "monitor_false_alarms": false_alarms,
+        "model_lock_n12_cycles": found["lock"][12],
+        "model_lock_n16_cycles": found["lock"][16],
+        "model_bandwidth_n12_mhz": found["bandwidth"][12],
+        "model_bandwidth_n16_mhz": found["bandwidth"][16],
+        "model_ramp_alarms": ramp_alarms,
+    }
+    result.update({f"model_cpu_{name}_s": value for name, value in cpu.items()})
+    for name, value in result.items():
+        log(f"{name} = {value:.6g}")
+    return result
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Run the model's figures on a corner record")
+    parser.add_argument("record", nargs="?", help="corner record (JSON) of the blocks bench")
+    parser.add_argument("--processes", type=int, default=2)
+    parser.add_argument("--ramp-cycles", type=int, default=None)
+    parser.add_argument("--write-synthetic", metavar="PATH", help="write the synthetic tt-like record and stop")
+    arguments = parser.parse_args()
+    if arguments.write_synthetic:
+        Path(arguments.write_synthetic).write_text(json.dumps(synthetic_record(), indent=1) + "\n")
+        print(f"wrote {arguments.write_synthetic}", file=sys.stderr)
+        return 0
+    if not arguments.record:
+        parser.error("give a record, or --write-synthetic")
+    # Import by package name so the worker processes find the jobs
+    from model.corner import figures as corner_figures
+
+    found = corner_figures(arguments.record, processes=arguments.processes, ramp_cycles=arguments.ramp_cycles,
+                    log=lambda message: None if FIGURE_LINE.match(message) else stderr_log(message))
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

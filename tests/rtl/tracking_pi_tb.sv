@@ -1,0 +1,104 @@
+// Loop filter testbench
+`timescale 1ps/1ps
+
+module tracking_pi_tb;
+
+    localparam int PERIOD = 4000;
+    localparam int FIELDS = 15;
+
+    logic        clk = 1'b0;
+    logic        reset_n;
+    logic        load;
+    logic        track;
+    logic        early;
+    logic        recentre_up;
+    logic        recentre_down;
+    logic [4:0]  fine_preset;
+    logic [2:0]  ki_shift0;
+    logic [2:0]  ki_shift1;
+    logic [2:0]  ki_shift2;
+    logic [4:0]  kf0;
+    logic [4:0]  kf1;
+    logic [4:0]  kf2;
+    logic [8:0]  gear0_cycles;
+    logic [8:0]  gear1_cycles;
+    logic [30:0] f;
+    logic        p;
+    logic [4:0]  fine_integer;
+    logic [1:0]  gear;
+
+    timbre_pi dut (.*);
+
+    integer stimulus;
+    integer results;
+    integer fields;
+    integer cycle;
+    integer value [0:FIELDS-1];
+    integer width [0:FIELDS-1] = '{1, 1, 1, 1, 1, 1, 5, 3, 3, 3, 5, 5, 5, 9, 9};
+    string  line;
+    string  stimulus_path;
+    string  results_path;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_path)) begin
+            $fatal(1, "no +stimulus= file given");
+        end
+        if (!$value$plusargs("results=%s", results_path)) begin
+            $fatal(1, "no +results= file given");
+        end
+        stimulus = $fopen(stimulus_path, "r");
+        if (stimulus == 0) begin
+            $fatal(1, "cannot open %s", stimulus_path);
+        end
+        results = $fopen(results_path, "w");
+
+        // Drive one line a reference cycle
+        cycle = 0;
+        while ($fgets(line, stimulus) != 0) begin
+            fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             value[0], value[1], value[2], value[3], value[4], value[5], value[6],
+                             value[7], value[8], value[9], value[10], value[11], value[12], value[13],
+                             value[14]);
+            if (fields != FIELDS) begin
+                $fatal(1, "stimulus line %0d has %0d fields, expected %0d", cycle + 1, fields, FIELDS);
+            end
+            for (int index = 0; index < FIELDS; index++) begin
+                if ($isunknown(value[index]) || value[index] < 0 || value[index] >= (1 << width[index])) begin
+                    $fatal(1, "stimulus line %0d field %0d is unknown or out of range: %0d", cycle + 1, index + 1,
+                           value[index]);
+                end
+            end
+
+            // Change inputs after the rising edge
+            @(posedge clk);
+            #(PERIOD / 8);
+            reset_n = value[0][0];
+            load = value[1][0];
+            track = value[2][0];
+            early = value[3][0];
+            recentre_up = value[4][0];
+            recentre_down = value[5][0];
+            fine_preset = value[6][4:0];
+            ki_shift0 = value[7][2:0];
+            ki_shift1 = value[8][2:0];
+            ki_shift2 = value[9][2:0];
+            kf0 = value[10][4:0];
+            kf1 = value[11][4:0];
+            kf2 = value[12][4:0];
+            gear0_cycles = value[13][8:0];
+            gear1_cycles = value[14][8:0];
+
+            // Record the registers before the next edge
+            #(PERIOD * 3 / 4);
+            $fwrite(results, "%0d %b %b %b %b %b %b\n", cycle, f, p, fine_integer, gear,
+                    dut.integrator, dut.accumulator);
+            cycle = cycle + 1;
+        end
+
+        $fclose(results);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,150 @@
+// Drift and filter testbench
+`timescale 1ps/1ps
+
+module tracking_recentre_tb;
+
+    localparam int PERIOD = 4000;
+    localparam int FIELDS = 13;
+
+    logic        clk = 1'b0;
+    logic        reset_n;
+    logic        load;
+    logic        early;
+    logic [4:0]  fine_preset;
+    logic [5:0]  coarse_preset;
+    logic [2:0]  ki_shift0;
+    logic [2:0]  ki_shift1;
+    logic [2:0]  ki_shift2;
+    logic [4:0]  kf0;
+    logic [4:0]  kf1;
+    logic [4:0]  kf2;
+    logic [8:0]  gear0_cycles;
+    logic [8:0]  gear1_cycles;
+    logic [30:0] f;
+    logic        p;
+    logic [4:0]  fine_integer;
+    logic [1:0]  gear;
+    logic [5:0]  coarse;
+    logic        coarse_up;
+    logic        coarse_down;
+    logic        limit;
+
+    timbre_pi filter (
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .load          (load),
+        .track         (!load),
+        .early         (early),
+        .recentre_up   (coarse_down),
+        .recentre_down (coarse_up),
+        .fine_preset   (fine_preset),
+        .ki_shift0     (ki_shift0),
+        .ki_shift1     (ki_shift1),
+        .ki_shift2     (ki_shift2),
+        .kf0           (kf0),
+        .kf1           (kf1),
+        .kf2           (kf2),
+        .gear0_cycles  (gear0_cycles),
+        .gear1_cycles  (gear1_cycles),
+        .f             (f),
+        .p             (p),
+        .fine_integer  (fine_integer),
+        .gear          (gear)
+    );
+
+    timbre_drift drift (
+        .clk          (clk),
+        .reset_n      (reset_n),
+        .enable       (!load),
+        .clear        (load),
+        .fine_integer (fine_integer),
+        .coarse       (coarse),
+        .coarse_up    (coarse_up),
+        .coarse_down  (coarse_down),
+        .limit        (limit)
+    );
+
+    // Step the coarse code as timbre_seq does
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            coarse <= 6'd32;
+        end else if (load) begin
+            coarse <= coarse_preset;
+        end else if (coarse_up) begin
+            coarse <= coarse + 6'd1;
+        end else if (coarse_down) begin
+            coarse <= coarse - 6'd1;
+        end
+    end
+
+    integer stimulus;
+    integer results;
+    integer fields;
+    integer cycle;
+    integer value [0:FIELDS-1];
+    integer width [0:FIELDS-1] = '{1, 1, 1, 5, 6, 3, 3, 3, 5, 5, 5, 9, 9};
+    string  line;
+    string  stimulus_path;
+    string  results_path;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    initial begin
+        if (!$value$plusargs("stimulus=%s", stimulus_path)) begin
+            $fatal(1, "no +stimulus= file given");
+        end
+        if (!$value$plusargs("results=%s", results_path)) begin
+            $fatal(1, "no +results= file given");
+        end
+        stimulus = $fopen(stimulus_path, "r");
+        if (stimulus == 0) begin
+            $fatal(1, "cannot open %s", stimulus_path);
+        end
+        results = $fopen(results_path, "w");
+
+        // Drive one line a reference cycle
+        cycle = 0;
+        while ($fgets(line, stimulus) != 0) begin
+            fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             value[0], value[1], value[2], value[3], value[4], value[5], value[6],
+                             value[7], value[8], value[9], value[10], value[11], value[12]);
+            if (fields != FIELDS) begin
+                $fatal(1, "stimulus line %0d has %0d fields, expected %0d", cycle + 1, fields, FIELDS);
+            end
+            for (int index = 0; index < FIELDS; index++) begin
+                if ($isunknown(value[index]) || value[index] < 0 || value[index] >= (1 << width[index])) begin
+                    $fatal(1, "stimulus line %0d field %0d is unknown or out of range: %0d", cycle + 1, index + 1,
+                           value[index]);
+                end
+            end
+
+            // Change inputs after the rising edge
+            @(posedge clk);
+            #(PERIOD / 8);
+            reset_n = value[0][0];
+            load = value[1][0];
+            early = value[2][0];
+            fine_preset = value[3][4:0];
+            coarse_preset = value[4][5:0];
+            ki_shift0 = value[5][2:0];
+            ki_shift1 = value[6][2:0];
+            ki_shift2 = value[7][2:0];
+            kf0 = value[8][4:0];
+            kf1 = value[9][4:0];
+            kf2 = value[10][4:0];
+            gear0_cycles = value[11][8:0];
+            gear1_cycles = value[12][8:0];
+
+            // Record the outputs before the next edge
+            #(PERIOD * 3 / 4);
+            $fwrite(results, "%0d %b %b %b %b %b %b %b %b %b %b\n", cycle,
+                    f, p, fine_integer, gear, filter.integrator, filter.accumulator, coarse,
+                    coarse_up, coarse_down, limit);
+            cycle = cycle + 1;
+        end
+
+        $fclose(results);
+        $finish;
+    end
+
+endmodule

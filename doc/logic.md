@@ -1,53 +1,124 @@
 # Loop control logic
 
-The loop control logic is synthesisable SystemVerilog in rtl/ that runs on the reference clock (ref_clk, 250 MHz). It takes the bang-bang detector's early bit once a reference cycle and drives the oscillator's range, coarse, fine and proportional codes. After reset it loads preset codes, holds the prescaler and div34 for a settle gap, releases both on one reference edge, and then tracks with a geared proportional-integral filter. The frequency finder, counter, drift tracker, lock detector, monitor and register block are not written yet, so the presets and gains come in on ports for now.
+The loop control logic is synthesisable SystemVerilog in rtl/ that runs on the reference clock (ref_clk, 250 MHz). It starts the loop by frequency estimation. It counts the prescaler through count_fe's Gray code at the mid code of each of the four ranges, picks a range, counts that range at its top coarse code and solves the coarse and fine codes. It then holds the prescaler and div34, releases both on one reference edge and tracks the detector's early bit with a geared proportional-integral filter. While it tracks, a drift tracker steps the coarse code, a lock detector flags lock and its loss, and a frequency monitor compares every 64-cycle count with the target. A register block holds the settings and the status.
 
-| Module | File | Job |
-|---|---|---|
-| timbre_ctrl | rtl/timbre_ctrl.sv | Top level. Reset synchroniser, falling-edge sample of early, one timbre_seq and one timbre_pi. |
-| timbre_seq | rtl/timbre_seq.sv | Start-up order. Loads the range and coarse presets, holds the dividers, releases them, restarts on request or on a new N. |
-| timbre_pi | rtl/timbre_pi.sv | Proportional-integral filter with gears, sigma-delta dither of the fine code's last unit and the thermometer encoder. |
+The top is timbre_ctrl. It has plain ports only and every file carries `timescale 1ps/1ps`, so you can wrap it for ngspice's d_cosim with one input vector and one output vector. model/control.py is a Python model of the whole top that matches it cycle by cycle.
 
-Every file carries `timescale 1ps/1ps`, and timbre_ctrl has plain ports only, so you can wrap it for ngspice's d_cosim with one input vector and one output vector.
+| Module | File | Python model | Job |
+|---|---|---|---|
+| timbre_ctrl | rtl/timbre_ctrl.sv | model/control.py, Control | Top. Reset synchroniser, falling-edge sample of early, and the modules below |
+| timbre_regs | rtl/timbre_regs.sv | model/control.py, Registers | Register map, manual code clamp, sticky lock-lost bit |
+| timbre_seq | rtl/timbre_seq.sv | model/sequencer.py, Sequencer | Start-up order, hold and release, coarse steps in tracking, error state |
+| timbre_counter | rtl/timbre_counter.sv | model/counter.py, Counter | Gray count synchroniser, per-cycle difference, 256-cycle gate and 64-cycle windows |
+| timbre_finder | rtl/timbre_finder.sv | model/finder.py, Finder | Range pick and coarse and fine solve from the gate counts |
+| timbre_pi | rtl/timbre_pi.sv | model/filter.py, LoopFilter | Geared proportional-integral filter, sigma-delta dither, thermometer encoder |
+| timbre_drift | rtl/timbre_drift.sv | model/drift.py, Drift | Coarse steps with recentring of the integrator |
+| timbre_lockdet | rtl/timbre_lockdet.sv | model/lockdet.py, LockDetector | Lock and loss of lock |
+| timbre_monitor | rtl/timbre_monitor.sv | model/monitor.py, Monitor | Frequency alarm from the first lock on |
 
 ## Ports of timbre_ctrl
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | ref_clk from ref_buf |
-| rst_n | in | 1 | Asynchronous active-low reset, released inside on the second rising edge of clk |
+| rst_n | in | 1 | Asynchronous active-low reset. Every flop takes its reset value while rst_n is low, and the logic leaves reset on the second rising edge of clk with rst_n high |
 | early | in | 1 | Detector output q, sampled on the falling edge of clk |
-| restart | in | 1 | Synchronous restart of the sequence while high |
-| div_sel | in | 1 | Divide ratio, 1 for N = 16 and 0 for N = 12. A change restarts the sequence |
-| range_preset | in | 2 | Range loaded at start-up |
-| coarse_preset | in | 6 | Coarse code loaded at start-up |
-| fine_preset | in | 5 | Fine code loaded at start-up (integrator = fine_preset × 64) |
-| ki_shift0, ki_shift1, ki_shift2 | in | 3 each | Integral step of each gear, 64 >> ki_shift in units of 1/64 fine code (use 0 to 6) |
-| kf0, kf1, kf2 | in | 5 each | Whole fine codes of the decision's sign added to the fine code in each gear |
-| gear0_cycles, gear1_cycles | in | 9 each | Reference cycles spent in gears 0 and 1. Gear 2 lasts until the next restart |
+| g | in | 4 | Gray count of count_fe, g[0] least significant, asynchronous to clk |
+| address | in | 5 | Register address |
+| write_data | in | 16 | Register write data |
+| write_enable | in | 1 | Writes write_data at address on the rising edge |
+| read_enable | in | 1 | Read strobe. On the status address it clears the sticky lock-lost and alarm bits at the rising edge |
+| read_data | out | 16 | Register at address, combinational |
 | r | out | 2 | Range, 3 is fastest |
 | c | out | 6 | Coarse code, 63 is fastest |
 | f | out | 31 | Fine thermometer, f[i] = 1 for i below the fine code, more ones is faster |
 | p | out | 1 | Proportional element, 1 after a late decision (faster by a quarter fine unit) |
 | hold_n | out | 1 | Active-low hold of the prescaler and div34 |
-| div_sel_out | out | 1 | Registered divide ratio to div34's sel |
-| fine_integer | out | 5 | Integer part of the integrator, for observation |
-| gear | out | 2 | Gear of the last update, for observation |
+| div_sel | out | 1 | div34's sel, 1 for N = 16 and 0 for N = 12 |
+| locked | out | 1 | Lock flag, only ever high while tracking |
+| alarm | out | 1 | Frequency alarm, held until the status register is read |
+| count_step | out | 4 | Prescaler edges counted in the last reference cycle, modulo 16, for observation |
 
-The model's starting gains are ki_shift 1, 3 and 4 (Ki of 1/2, 1/8 and 1/16), gear lengths of 150 and 150 cycles, and kf 2, 0 and 0. The model of the loop owns these values.
+Under reset r = 0, c = 32, the fine code is 16, p = 0, hold_n = 0, div_sel = 1, and locked, alarm and count_step are 0.
 
-## Filter
+## Registers
 
-At each rising edge in tracking, the filter applies the decision that timbre_ctrl sampled in the cycle before. The sign s is -1 for early and +1 for late.
+A write takes effect on the rising edge with write_enable high. read_data follows address without a clock. Bits not listed read 0 and ignore writes, and so do addresses 0x07 and 0x0E to 0x1F.
 
-| Register | Width | Update |
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0x00 | control | [0] enable | 1 | Low parks the sequence in RESET with the dividers held |
+| | | [1] n16 | 1 | 1 for N = 16, 0 for N = 12. A change restarts the sequence |
+| | | [2] restart | 0 | Write 1 to restart. It reads 1 for one cycle and clears itself |
+| | | [3] manual | 0 | 1 skips the measurements and releases at the manual codes. A change restarts the sequence |
+| | | [4] auto_relock | 1 | 1 restarts the sequence when lock is lost |
+| 0x01 | manual codes | [1:0] range, [7:2] coarse, [12:8] fine | 0, 32, 16 | Codes of manual mode, clamped on write (see below) |
+| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 4 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code. Use 0 to 6, since 7 stops the integrator and the Python model refuses it |
+| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the fine code in gears 0, 1 and 2 |
+| 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
+| 0x05 | gear 1 cycles | [8:0] | 100 | Updates spent in gear 1. Gear 2 lasts until the next restart |
+| 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions |
+| 0x08 | status | see below | 0 | Read only |
+| 0x09 | codes | [1:0] range, [7:2] coarse, [12:8] fine integer part | 0, 32, 16 | Read only |
+| 0x0A | last window count | [9:0] | 0 | Read only, the count of the last 64-cycle window |
+| 0x0B | alarm count | [9:0] | 0 | Read only, the count of the window that raised the alarm |
+| 0x0C | fine code | [4:0] | 16 | Read only, the fine code that f encodes |
+| 0x0D | gate count | [11:0] | 0 | Read only, the count of the last 256-cycle gate |
+
+The manual code is clamped at range 3, coarse 32, fine 16, the fastest code the sequence measures at its range mids. A written code above it in the order (range, coarse, fine) is stored as that code, so range 3 coarse 40 fine 5 reads back as range 3 coarse 32 fine 16, and range 3 coarse 32 fine 10 is kept.
+
+| Status bit | Name | Function |
 |---|---|---|
-| Integrator I | 11 bits, 6 fractional | I + s × (64 >> ki_shift), saturated to 0 and 2047 |
-| Accumulator A | 6 bits | A + I[5:0] of the new I, whose carry c is added to the fine code for that cycle |
-| Fine code F | 5 bits | int(I) + c + kf × s, clamped to 0 and 31 |
-| p | 1 bit | 1 when late, 0 when early |
+| [3:0] | state | Sequencer state, from the table in the next section |
+| [4] | locked | As the locked port |
+| [5] | lock lost | Set when lock is lost, cleared by a read strobe on this address. A loss on the edge of the strobe keeps it set |
+| [6] | finder error | The sequence is in the error state |
+| [7] | coarse limit | The drift tracker was blocked at coarse 0 or 63 since the last restart |
+| [8] | alarm | As the alarm port, cleared by a read strobe on this address |
+| [9] | monitor armed | The monitor compares every window |
+| [10] | busy | The finder's divider is running |
 
-The gear of a decision follows a count of reference cycles since the release edge. The decision taken at the release edge is cycle 0 and uses gear 0. The count stops at 1023. The arithmetic matches model/filter.py bit for bit, which tests/test_rtl.py checks cycle by cycle.
+## Start-up sequence
+
+After reset the sequencer measures the four range mids, picks a range, measures its top code, solves, holds and releases. Each measurement sets the codes, waits a settle gap while the oscillator and the counter's synchroniser take the new code, and then starts a 256-cycle gate in timbre_counter. The dividers run through every measurement (hold_n = 1). The first reference cycle that a gate counts starts two edges after the codes change, so the oscillator has settled and the counter's synchroniser holds no count of the previous code.
+
+| Code | State | Length in cycles | Codes and outputs |
+|---|---|---|---|
+| 0 | RESET | 1, or while enable is low | r = 0, c = 32, fine 16, hold_n = 0, counter and finder cleared |
+| 1 | SETTLE | 4 (parameter SETTLE_CYCLES) | Range k at coarse 32 for the four mids, then the picked range at coarse 63, fine 16, hold_n = 1 |
+| 2 | GATE | 257 (until the counter's gate_done) | As SETTLE |
+| 3 | PICK | 1 (until the finder's pick_done) | As the last gate |
+| 4 | SOLVE | 35 (until the finder's solve_done) | As the last gate |
+| 5 | HOLD | 8 (parameter HOLD_CYCLES) | Solved range and coarse code, filter loaded with the solved fine code, hold_n = 0 |
+| 6 | TRACK | until a restart | hold_n = 1 from the release edge, filter, drift tracker, lock detector and windows running |
+| 7 | ERROR | until a restart | r = 0, c = 32, fine 16, p = 0, hold_n = 0, filter loaded, never tracking |
+
+The sequence as built takes these cycles at either N:
+
+| Step | Rising edges |
+|---|---|
+| Reset synchroniser and RESET | 2 |
+| Five measurements of settle gap and gate | 1305 |
+| Pick | 1 |
+| Solve | 35 |
+| Hold | 8 |
+| From the first edge that sees rst_n high to the release edge | 1351 |
+
+That leaves 649 cycles of the specification's 2,000 for acquisition and lock detection, which the start-up budget puts at 250 and 128 cycles. With the linear test oscillator of tests/test_rtl.py the logic locked 1545 edges after reset at N = 16 and 1547 at N = 12. That oscillator is not one of the measured DCO tables, so the model's lock rows give the figures that count.
+
+The filter is loaded with the fine code of the state's codes in every state but TRACK. In HOLD the fine code reaches the solved value one edge after the range and coarse code, since timbre_pi registers the preset. The release edge moves the state to TRACK and raises hold_n together, and the first filter update follows on the next edge.
+
+When the finder reports an error with the pick, the sequencer skips the top measurement and waits for the solve_done that carries the error. Both paths end in ERROR.
+
+### Restarts
+
+| Event | Effect |
+|---|---|
+| restart written, enable low, a change of n16 or of manual | RESET on the next edge. The monitor is disarmed. div_sel takes the new N on the edge that lowers hold_n |
+| Loss of lock in TRACK with auto_relock = 1 | RESET on the next edge. The monitor stays armed |
+| Loss of lock with auto_relock = 0 | The sequence keeps tracking with locked low and the lock-lost bit set |
+
+A written restart, enable, n16 or manual acts on the edge after the one that writes it, so hold_n falls one edge after the write. In manual mode RESET goes straight to HOLD at the manual codes and on to TRACK, and a loss of lock with auto_relock releases at the manual codes again.
 
 ## Timing of a decision
 
@@ -55,36 +126,116 @@ The gear of a decision follows a count of reference cycles since the release edg
 |---|---|
 | Rising edge k of ref_clk | The detector samples fb and its q resolves within half a period |
 | Falling edge after edge k | timbre_ctrl samples early into a falling-edge flop |
-| Rising edge k+1 | The filter updates I, A, F and p from that sample, so the codes change just after edge k+1 |
+| Rising edge k+1 | The filter and the lock detector use that sample, so the codes change just after edge k+1 |
 
-The falling-edge flop gives a half-cycle path (2 ns) into the filter. Note that it maps to an ASAP7 flop with an inverted clock, because the kit has no falling-edge flop with an asynchronous reset.
+The falling-edge flop gives a half-cycle path (2 ns) into the filter. It maps to an ASAP7 flop with an inverted clock, because the kit has no falling-edge flop with an asynchronous reset.
 
-## Sequence
+## Filter
 
-| State | Length | Outputs |
+timbre_pi applies one decision a rising edge while the sequencer tracks. The sign s is -1 for early and +1 for late.
+
+| Register | Width | Update |
 |---|---|---|
-| RESET | 1 cycle after the reset is released, or after a restart or a change of div_sel | hold_n = 0, codes keep their last values |
-| HOLD | 8 cycles (parameter SETTLE_CYCLES of timbre_seq) | hold_n = 0, r, c and F at the presets, I = fine_preset × 64, A = 0, p = 0 |
-| TRACK | until restart | hold_n = 1 from the release edge, filter tracking, r and c held |
+| Integrator I | 11 bits, 6 fractional | I + s × (64 >> ki_shift) + recentring, saturated to 0 and 2047 |
+| Accumulator A | 6 bits | A + I[5:0] of the new I, whose carry is added to the fine code for that cycle |
+| Fine code F | 5 bits | int(I) + carry + kf × s, clamped to 0 and 31 |
+| p | 1 bit | 1 when late, 0 when early |
 
-Under reset every flop takes a constant, so no output is unknown. The reset values are r = 0, c = 32, F = 16, p = 0, hold_n = 0 and div_sel_out = 1, the finder's starting codes at N = 16. The release edge is the tenth rising edge after the first one that sees rst_n high. A restart or a change of div_sel is seen at the next rising edge, and the release edge is the ninth after that one. div_sel_out changes on the same edge that lowers hold_n.
+The reset values of registers 0x02 to 0x05 are the model's gains: Ki of 1/2 with kf 2 for the first 100 updates, Ki of 1/8 with kf 1 for the next 100, then Ki of 1/16 with no kf. The gear follows a count of updates since the release, which stops at 1023. The decision sampled in the cycle after the release edge is update 0. A recentring moves I by exactly 640 (10 fine codes) in the same update and keeps A, the gear and the update count. Outside TRACK the filter holds I at the preset times 64 with A = 0, p = 0 and gear 0.
 
-The state register is 3 bits wide, so the finder's measurement, pick and solve states and an error state fit between RESET and HOLD later.
+## Counter
+
+timbre_counter samples g through two flops on every rising edge, converts the Gray word to binary and takes the difference with the previous sample modulo 16 (count_step). The first difference after reset is forced to 0 until the synchroniser holds two real samples. A gate_start pulse starts a 256-cycle gate on the next edge, and gate_done pulses one edge after its last sum with gate_count (12 bits). While window_enable is high, 64-cycle windows run back to back, each ending with a window_done pulse and window_count (10 bits). The sequencer drives window_enable with its TRACK state, so the windows start one edge after the release. clear drops a gate in progress and restarts the windows. The count is a difference of synchronised samples, so it does not truncate the prescaler's phase.
+
+## Finder
+
+timbre_finder takes the gate counts. Of the four mid counts it keeps the range whose R_mid/R_target is nearest 0.95 by comparing |20 R - 19 R_target| (ties keep the lower range) and pulses pick_done on the edge that takes the fourth count. One shared 16-cycle restoring divider forms W = 2^24/R for the picked mid, for the top count and for the interpolation x = 32 + 31 (W_mid - W_target)/(W_mid - W_top). The quotient is rounded by adding R/2 to the dividend. The finder holds x + 1/2 in 6.10 fixed point, so its integer part is the rounded coarse code and its fraction gives the remainder r, which sets the fine code to 16 + round(10.3125 r). A count of 256 or less, or a code outside -0.5 to 63.5, sets error, and solve_done then pulses with the safe code. Its Python model also gives pick_range, solve and closed_form as pure functions.
+
+## Drift tracker
+
+timbre_drift compares the integrator's integer part with the window 4 to 27 while the sequencer tracks. Above 27 it requests coarse_up and below 4 coarse_down, both combinational. On the next edge the sequencer steps c by one and timbre_pi moves the integrator 10 codes the other way (coarse_up drives recentre_down). At coarse 63 or 0 the move is blocked and the sticky limit bit is set, which the RESET state clears.
+
+## Lock detector
+
+timbre_lockdet runs while the sequencer tracks and starts afresh otherwise. A window is good when the integer part stays within lock_span codes, no run of more than run_limit equal decisions occurs, no loss rule fires and the window count is within 1 of 16 N (256 or 192). Two good windows in a row set locked. Once locked, lost pulses and locked falls when the integer part sits at 0 or 31 for 16 cycles, when more than 4 << ki_shift decisions in a row agree, or when a window count differs from 16 N by 2 or more. timbre_ctrl gives it the ki shift of the gear of the filter's last update. A move of more than one code in a cycle is taken as a recentring and restarts the span.
+
+## Monitor
+
+timbre_monitor is armed on the first lock after a restart and compares every window from then on, whatever the lock detector says. The alarm is set when a window count differs from 16 N by the threshold or more and holds until a read strobe on the status register. A raise on the strobe's edge wins. last_count follows every window and alarm_count keeps the count of the window that raised the alarm. A restart, enable low or a change of N or manual disarms it. A loss of lock with auto relock does not.
+
+## Python model
+
+model/control.py models the whole top. Each call of clock() is one reference cycle. The falling edge inside it samples early and the rising edge that ends it clocks every block with the Gray word g.
+
+| Call | Function |
+|---|---|
+| Control(settle_cycles=4, hold_cycles=8) | New model, in reset |
+| clock(early, gray, rst_n=1) | One cycle. Returns a ControlOutput (r, c, f, fine, p, hold_n, div_sel, locked, alarm, count_step, state) as it stands after the rising edge. rst_n = 0 holds the reset for the cycle |
+| write(address, data) | Drives a write for the next clock() |
+| read(address) | Returns read_data of the present cycle and drives the read strobe for the next clock() |
+| peek(address) | Returns read_data without a strobe |
+| reset() | Asserts the reset at once, as rst_n falling mid-cycle does |
+| sequencer_input(), drift_request() | timbre_seq's inputs and the drift tracker's requests in the present cycle |
+| monitor_arm, monitor_disarm | The monitor's arm and disarm inputs in the present cycle |
+
+A write and a read may share a cycle only on one address, as on the bus. The sub-models are reachable as control.registers, control.sequencer, control.counter, control.finder, control.filter, control.drift, control.lock_detector and control.monitor.
 
 ## Running the checks
 
-Run the tests from the repository with `build/venv/bin/python -m pytest -v tests/test_rtl.py`. They need iverilog, vvp, verilator and yosys on the PATH and fail when one is missing.
+Run `build/venv/bin/python -m pytest -v tests/test_rtl.py` and `make rtl` from the repository. The tests need iverilog, vvp, verilator and yosys on the PATH and fail when one is missing. Most tests drive the Python model in a closed loop with a linear oscillator, held dividers, a detector and a Gray count front end written in the test, record the stimulus, replay it into tests/rtl/timbre_ctrl_tb.sv in Icarus and compare every output and the probes of the state, integrator, accumulator, gear and drift requests with the model on every cycle.
 
 | Test | What it checks |
 |---|---|
-| test_lint_is_clean | verilator --lint-only -Wall gives no warning |
-| test_synthesis_is_clean | yosys read_slang and synth -top timbre_ctrl give no yosys warning and pass check -assert |
-| test_reset_leaves_no_unknown_output | Every output bit is 0 or 1 in every cycle, with a second reset mid-run, and the reset values are as above |
-| test_hand_worked_cycles | Six cycles worked by hand across all three gears, including a sigma-delta carry |
-| test_matches_model_* | 700, 380 and two runs of 600 fixed-seed random decisions against model/filter.py (fine code, p, I, A, gear), with default gains, at the saturation and clamp limits, and from fine presets 0 and 31 |
-| test_hold_and_release, test_restart_and_change_of_n | The hold length, the presets during the hold, and the return to reset |
-| test_parser_fails_on_unknown_bit, test_garbled_stimulus_fails | An unknown bit or a garbled stimulus line fails the run |
+| test_lint_is_clean | verilator --lint-only -Wall on timbre_ctrl gives no warning |
+| test_synthesis_is_clean | yosys read_slang and synth -top timbre_ctrl give no warning, pass check -assert and keep the falling-edge flop |
+| test_parser_fails_on_unknown_bit, test_garbled_stimulus_fails, test_comparison_fails_on_a_difference | An unknown bit, a garbled line or a one-bit difference fails the run |
+| test_manual_clamp_in_both_orders, test_fine_code_encoding, test_plant_counts_and_decides | The model's clamp and fine code read-back, and the test oscillator's counts and decisions against worked values |
+| test_reset_leaves_no_unknown_output | No output is X or Z before or after any edge, with the reset held for six cycles under bus writes, again in a gate and again in lock, and every output takes its reset value while rst_n is low |
+| test_register_reset_values | Every address after reset against the table above |
+| test_register_write_and_read_back | Every field written with its spare bits set, unused addresses, five manual codes around the clamp, writes to read-only addresses, and the self-clearing restart |
+| test_read_strobe_clears_sticky_bits | Lock lost and alarm after a 2% step, kept by a read of another address and cleared by a read of the status |
+| test_full_sequence_matches_model | The whole sequence at N = 16 and 12, with the state order, every state's length, the release edge above, the codes of each measurement, the hold at the solved code, lock within 2,000 cycles and the monitor armed at the first lock |
+| test_restart_and_change_of_n_mid_sequence | A restart in the second gate, a change to N = 12 in the top measurement and back to 16 in lock, div_sel with hold_n, and the monitor disarmed and armed again |
+| test_error_state | Counts too low for the divider, a target below and a target above every range, the safe code held for 300 cycles and a restart that fails again |
+| test_enable_low_parks_the_sequence | RESET with the dividers held while enable is low |
+| test_manual_hold_and_release | An 8-cycle hold at manual codes and one clamped to range 3 coarse 32 fine 16 |
+| test_hand_worked_cycles, test_filter_matches_model_* | Six updates worked by hand across the three gears, and 700, 3 × 380 and 2 × 600 fixed-seed decisions in manual mode against model/filter.py with the recentring that the drift tracker requested, at both rails and both coarse limits |
+| test_drift_steps_the_coarse_code | A frequency ramp of each sign in lock, with each coarse step and its recentring on one edge and the loop kept in TRACK |
+| test_drift_blocked_at_the_coarse_limits | Lock at coarse 63 and 0 with a ramp towards the limit, the code held and the status bit set |
+| test_loss_of_lock | A 3% step in lock with auto relock on (restart, measure and lock again, monitor armed throughout) and off (tracking on with the lock-lost bit) |
+| test_random_bus_and_inputs | 4,000 cycles of fixed-seed random bus accesses, Gray counts and decisions with rare resets |
 
-The testbench tests/rtl/timbre_ctrl_tb.sv reads one settings line and one line a cycle (rst_n, restart, div_sel, early) from a file, changes the inputs 500 ps after each rising edge and writes the outputs 500 ps before the next one.
+The logic has not been through the OpenROAD flow, and nothing here was simulated at gate level.
 
-The logic has not yet been through the OpenROAD flow, and nothing here was simulated at gate level.
+## Closed-loop bench
+
+The logic bench (bench logic of the sign-off configuration) runs timbre_ctrl in Icarus under cocotb, in a closed loop with the model's plant (model/plant.py), one reference edge at a time. The plant turns the logic's codes, hold_n and div_sel into the detector's early bit and count_fe's Gray count, from the DCO tables and delays of a typical-corner record. Every case starts from reset and checks what you expect of the IP as a user. A case that misses an expectation is counted in failures and listed with its reason. The rows hold failures at 0 and cases at 8 or more.
+
+| Part | File |
+|---|---|
+| Bench command | bench/logic.py |
+| Harness (plant in the loop, register bus, observation) | tests/cocotb/logic_harness.py |
+| Cases, one cocotb test each | tests/cocotb/logic_cases.py |
+| Plant record at tt | tests/cases/logic_tt_record.json, written by tests/cases/logic_tt_record.py from a blocks bench record |
+| Tests of the bench's parsing and counting | tests/test_logic_bench.py |
+
+After each rising edge the harness reads every output and fails the case on an X or Z bit or on a thermometer word with a gap. It hands the codes to the plant, and 500 ps after the edge it drives early with that edge's decision (timbre_ctrl samples it on the falling edge), g with the next edge's count, and the register bus. The harness counts prescaler edges from the Gray codes itself, independently of timbre_counter, and detects a cycle slip as a change of the pairing of reference and feedback edges.
+
+| Case | What it checks |
+|---|---|
+| reset | Every output bit 0 or 1 in every cycle while reset is held, after release and after a second reset mid-run, and every register at its reset value |
+| cold_start_n16, cold_start_n12 | Four gates at range 0 to 3 and the fifth at the picked range's coarse 63, the codes model/finder.py solves from the same counts, an 8-cycle hold, one release, lock within 2,000 cycles with no slip, window count within 1 of 16 N |
+| window_edges | A DCO scaled 1% either side of a tie between two ranges locks at the solved codes on both sides |
+| finder_error | A DCO whose fastest code runs at 0.7 of the target sets the finder error bit and parks at the safe code with the dividers held, with no lock and no alarm |
+| no_false_lock | Starts 6 and 12 fine codes off either way flag lock only with no slip and the right count |
+| drift_recentring | Temperature ramps in lock step the coarse code, move the integrator by exactly 640 against it on the same edge, keep gear 2 and keep lock |
+| coarse_limits | Drift at coarse 63 and 0 is blocked, sets the limit bit and never wraps |
+| pinned_loss | Lock falls within 18 cycles of the integer part pinning at 31 |
+| loss_and_relock | A 2% DCO step sets lock lost, restarts the sequence and locks again within 2,000 cycles |
+| monitor | At both N and both signs, four onsets each, the alarm comes within 128 cycles of a 2% step, shows the deviating count and is cleared by a status read |
+| restart_and_change_of_n | A restart and a change of N during a measurement and during tracking restart the sequence, which locks at the new N |
+| registers | Reset values, write and read back, the manual clamp at range 3 coarse 32 fine 16, and manual mode locking at given codes |
+
+You run it with `signoff sim signoff/timbre.toml logic` or alone with `build/venv/bin/python bench/logic.py`. It prints progress on stderr and "failures = N" and "cases = M" on stdout, and exits non-zero when it can't run (a missing tool, a build error, a simulator crash or a case that never reported). A register write in the first two edges after rst_n rises is lost, because the registers leave reset on the second edge, so the harness waits for it.
+
+The logic runs as RTL, not as a netlist, and the plant is the model, not the transistor blocks. Every case runs on the one tt record with the DCO's phase at reset fixed, no noise and no metastability in the synchroniser. The recentring case reads filter.integrator, and the cold-start cases read gate_done and gate_count inside timbre_ctrl, so a rename of those nets fails those cases.
