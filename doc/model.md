@@ -1,15 +1,19 @@
 # Loop model
 
-The loop model follows timbre-rx's bang-bang loop one reference edge at a time. It holds the DCO as a code-to-period table, the dividers and the detector as delays, and the filter as the exact integer logic that timbre_pi implements. You use it to choose the filter gains, to predict lock and tracking from the tables that the block benches measure, and to compare against the ngspice settling run. The model is plain Python with numpy and lives in model/.
+The loop model follows timbre-rx's bang-bang loop one reference edge at a time. It holds the DCO as a code-to-period table, the dividers and the detector as delays, and the filter as the exact integer logic that timbre_pi implements. You use it to choose the filter gains, to predict lock and tracking from the tables that the block benches measure, and to compare against the ngspice settling run. The closed-loop model pairs a plant on the measured tables with the whole control logic (model/control.py, cycle-exact with timbre_ctrl) and gives the blocks bench its model figures: finder error, cold start, temperature ramps, bandwidth and the frequency monitor, the last also replayed into the SystemVerilog under cocotb. The model is plain Python with numpy and lives in model/.
 
 | Module | Contents |
 |---|---|
 | model/filter.py | `Gains` and `LoopFilter`, the bit-exact filter with its sigma-delta |
-| model/dco.py | `DcoTable` (CSV or synthetic linear table) and `Dco`, the DCO phase between code changes |
-| model/loop.py | `Reference`, `Divider`, `Detector`, `simulate`, `step_response` |
+| model/dco.py | `DcoTable` (CSV or synthetic linear table), `TemperatureTable` (tables at several temperatures) and `Dco`, the DCO phase between code changes |
+| model/loop.py | `Reference`, `Divider`, `Detector`, `simulate`, `step_response`, the filter-only loop of the gain study |
 | model/bandwidth.py | tone fit, jitter transfer and its -3 dB point |
-| model/study.py | the gain study behind the results below |
-| model/plots.py | doc/plots/model_lock.png and doc/plots/model_bandwidth.png |
+| model/plant.py | `Plant` (DCO over temperature, held dividers, count_fe, detector), `Delays`, `TemperatureProfile` |
+| model/system.py | `System` (plant and `Control` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
+| model/corner.py | `load` and `figures` of a blocks bench record, `synthetic_record` |
+| bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus |
+| model/study.py | the gain study behind the first results below |
+| model/plots.py | the four plots under doc/plots named model_*.png |
 
 ## Equations
 
@@ -32,6 +36,72 @@ The filter takes the decision of edge k at edge k + 1 in gear g(k), with s = -1 
 Gear g(k) is 0 for k below the first gear length, 1 for the next gear length and 2 after. The decision sampled at the release edge sees the held divider and reads late. The sigma-delta moves only on edges that apply a decision.
 
 The phase error of cycle k is the time of the feedback edge nearest t(k) minus t(k), positive when the feedback is late. A slip is a change in which feedback edge pairs with each reference edge. The DCO frequency of a cycle is the phase it gains over that reference period.
+
+## Plant on measured tables
+
+The plant is the analog side of the closed loop, edge by edge. It starts at reset with the dividers held and the DCO at the logic's reset codes (range 0, coarse 32, fine 16).
+
+| Part | Model |
+|---|---|
+| DCO | The period comes from `TemperatureTable` at the codes and the die temperature, taken at each code change. The phase counts periods and is continuous across code changes, and its whole values are the DCO's rising edges. A DCO phase at reset between 0 and 1 places the first edge. |
+| Temperature | Between two measured temperatures the period is linear in temperature. Outside the measured span the table raises `TableError`. `TemperatureProfile` gives the die temperature against time, constant or a linear ramp. |
+| prescaler | Held, it stops. Released on a reference edge plus the release delay, it rises on the first DCO edge after the release and on every fourth edge after it. |
+| div34 | Held, fb is high, since div34's retiming flop is forced high (Dividers and counter front end, Design). Released, fb first rises N DCO periods after the releasing DCO edge, then every N periods, and is high for N/2 periods. |
+| count_fe | Counts the prescaler's rising edges, each seen after the count delay, and keeps its count through a hold. The logic reads the 4-bit reflected Gray code of the count at each reference edge, g0 the least significant bit. |
+| Detector | Samples fb at the reference edge plus the detector offset. early = 1 when fb is high. |
+| Codes | New codes from the logic take effect at the reference edge plus the code delay. |
+
+The plant holds fb high during a hold, as the schematic does. model/loop.py holds it low. Only the decision sampled on the release edge differs between the two.
+
+Each table temperature is read in its own right. A range whose p = 0 rows hold two or more coarse and fine codes at a temperature is a bilinear grid there, as in `DcoTable`. Rows off that grid (the coarse bank's carries that the blocks bench adds for band overlap) are left out and counted. A range measured at its mid alone answers at that code only, and any other code there raises `TableError` with the range, code and temperature. The ramps therefore need a range's grid at both ends of the span that the ramp crosses.
+
+The phase error of edge k is the lag of the fb edge paired with edge k at release, in ps at the present period, positive when fb is late. It is NaN while the logic is not tracking. It is not wrapped, so a slip shows as a jump of a whole reference period. A slip is a change of the fb edge nearest a reference edge, which is the same as a phase error beyond half a reference period.
+
+## Closed-loop runs
+
+`System` clocks the plant and `Control` once per reference edge. At edge k the plant samples the detector and count_fe, `Control.clock` runs the cycle that ends at edge k with the decision of edge k - 1 and the Gray code of edge k, and the plant takes the outputs after edge k. The reset pin rises before edge 1 and the logic leaves reset on edge 3. At N = 12 the control register is written on that edge, because its reset value selects N = 16, and the sequence restarts as it does for a change of N. The record holds, for every edge, the phase error, DCO frequency, temperature, codes, integrator, lock flag, loss pulse, alarm, state, decision, Gray code, the window count, and the inputs that timbre_ctrl gives its counter and monitor.
+
+| Run | What it does | Figure |
+|---|---|---|
+| Cold start | From reset through the five gates, pick, solve, hold, release, geared acquisition and lock detection at N = 12 and 16, with the DCO phase at reset 0, 0.2, 0.4, 0.6 and 0.8 (these place the first DCO edge after the release across a whole period). | model_lock_cycles, the latest edge of the lock flag |
+| Ramp | A cold start at -40 or 125 C, then from the first lock a linear ramp to the other end over 250,000 reference cycles (1 ms), and 512 cycles at the end, at N = 12 and 16. | model_ramp_slips and model_ramp_unlocks, totals over the four ramps from the first lock |
+| Monitor | Lock at the corner's temperature, then after 128 cycles a 2% step of the DCO's frequency, of each sign, at 64 onsets one cycle apart, so at every position in the 64-cycle window, at N = 12 and 16. | monitor_flag_cycles, the worst cycles from the onset to the alarm |
+| Lock hold | Lock at the corner's temperature and 2,048 cycles more, at N = 12 and 16. | part of monitor_false_alarms |
+
+The monitor cases step the DCO, not the reference. The monitor exists to tell the receiver that its clock is not N times the reference, and a DCO that moves by 2% (a supply or bank fault, or a jump the loop cannot follow) is that deviation in the receiver's own clock. A reference step is a change of target that the loop is meant to follow. To the counter and the loop the two are the same to first order, a 2% error of the DCO against the reference, so a reference step of the opposite sign gives the same latency. The loop keeps acting after the step. It slips, and lock is lost at the same window that raises the alarm.
+
+## Corner figures
+
+`figures(record)` in model/corner.py runs every step above on one corner's record and returns the blocks bench's model figures. The record is the blocks bench's JSON (a dict, or the path of its file).
+
+| Key | Content |
+|---|---|
+| corner | corner name |
+| temperature | the corner's temperature in C |
+| tables | temperature in C (as text, such as "-40") to rows `[range, coarse, fine, p, period_ps]`. The corner's own temperature holds every range's coarse 0, 32 and 63 at fine 0, 16 and 31, and p = 1 at coarse 32 fine 16. -40 and 125 C hold every range's mid, and the same grid for each range that the finder picks at any of the three temperatures at N = 12 or 16. |
+| delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40) and count_delay_ps (30) are optional, with the defaults in parentheses. Other keys are ignored. |
+| source | optional text on where the tables came from |
+
+A missing key, a table at neither end temperature or not at the corner's own, a row that is not five finite numbers, a grid with a missing point, a period that does not fall as the code rises, a code twice, or a missing or non-finite delay raises `RecordError`. The plant's divider delay is the fb delay plus tap_buf_delay_ps.
+
+| Figure | Step | Table it uses |
+|---|---|---|
+| model_finder_steps | `model.finder.finder_error_steps`, worse of N = 12 and 16. A case with the error bit set counts as 64 steps. | the corner's own temperature |
+| model_lock_cycles | cold starts, worst of both N and five phases | the corner's own temperature |
+| model_ramp_slips, model_ramp_unlocks | the four ramps | all three, linear in temperature |
+| model_bandwidth_mhz | `model.bandwidth` at 5 ps peak modulation, on model/loop.py at the codes where each N locked in the cold start, worse of N = 12 and 16 | the corner's own temperature |
+| monitor_flag_cycles | monitor cases, replayed into the RTL | the corner's own temperature |
+| monitor_false_alarms | alarms after the first lock in the lock holds, in the monitor cases before their onset, and in the four ramps, replayed into the RTL | all three |
+
+figures also returns each N's lock cycles and bandwidth, the closed loop's own alarms in the ramps, and the CPU time of each step. The ramps run in worker processes (two by default) beside the other steps. A lock that never comes counts as the 4,000 cycles the run waits, and an alarm that never comes counts as the cycles run after the onset, so either fails its limit.
+
+bench/monitor_run.py replays records into timbre_counter and timbre_monitor, wrapped in tests/cocotb/monitor_harness.sv, under cocotb on Icarus. The harness reads the Gray code and the counter and monitor inputs of every edge from a file and writes the alarm and window count after every edge, so no Python runs per edge. The cocotb test tests/cocotb/monitor_replay.py then compares both with the closed loop's model, whose monitor is model/monitor.py, and any difference fails the run. Records are concatenated with two reset cycles between them.
+
+| Function | Returns |
+|---|---|
+| `Trace.of(name, record, onset=None, quiet_from=None)` | a record's edges for the replay, with the edge of a step and of the first lock |
+| `run(traces, folder)` | `MonitorResult`: flag_cycles (worst latency), false_alarms (alarm rises from the first lock up to any onset), edges, CPU time, and each trace's result. Raises `MonitorRunError` on a mismatch, a missing source or a failed simulation. |
+| `step_traces(cases)` | a trace of each of `monitor_cases`' results |
 
 ## Parameters
 
@@ -73,8 +143,14 @@ Run everything from the repository root with the project's venv.
 | Command | What it does | CPU time |
 |---|---|---|
 | `build/venv/bin/python model/study.py` | gain study, prints every result below | 30 s |
-| `build/venv/bin/python model/plots.py` | redraws the two plots | 5 s |
-| `build/venv/bin/python -m pytest tests/test_model.py` | filter, lock, bandwidth and table tests | 1 s |
+| `build/venv/bin/python model/corner.py RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 80 s on two processes |
+| `build/venv/bin/python model/corner.py --write-synthetic PATH` | writes the synthetic tt-like record | 1 s |
+| `build/venv/bin/python bench/monitor_run.py RECORD` | the monitor cases and ramps of one record against the RTL alone, in one process | 75 s |
+| `build/venv/bin/python model/plots.py` | redraws the four plots (`--only NAME`, `--record RECORD`) | 20 s |
+| `build/venv/bin/python -m pytest tests/test_model.py tests/test_plant.py` | filter, lock, bandwidth, table and plant tests | 2 s |
+| `build/venv/bin/python -m pytest tests/test_system.py tests/test_corner.py` | closed loop, record, replay and figures tests (Icarus needed) | 15 s |
+
+tests/cases/model_corner_tt.json is the synthetic tt-like record, written by `model/corner.py --write-synthetic` and checked against its generator by tests/test_corner.py. Its period is linear in code (range 0 mid 2.56 GHz at 25 C, ranges 1.34 apart, a period ratio of 2.2 over each range, 10.03 fine codes a coarse step, p = 0.29 of a fine code), and its period is 5.5% shorter at -40 C and 9% longer at 125 C. Its delays are the schematic tt figures of Dividers and counter front end and of Detector and reference receiver, with a 12 ps tap_buf delay and a 150 ps code delay assumed. It is not a measurement.
 
 From your own script you call the model as follows.
 
@@ -91,9 +167,26 @@ response = step_response(parameters, step=0.005)
 
 `simulate` returns per-cycle arrays of phase error, decision, fine code, p, integrator, gear and DCO frequency, with the slip count. `step_response` locks for 1000 cycles, steps the reference frequency and returns cycle, DCO frequency, phase error and fine code from 50 cycles before the step. It raises an error when the loop has not locked before the step.
 
+The closed loop runs from a corner record as follows.
+
+```python
+from model.corner import figures, load
+from model.system import cold_start, ramp
+
+corner = load("tests/cases/model_corner_tt.json")
+system, locked = cold_start(corner.table, corner.delays, 16, corner.temperature, dco_phase=0.0)
+record = system.record()
+print(locked, record.slips(locked), record.wrapped_error_ps()[locked])
+result = ramp(corner.table, corner.delays, 16, -40.0, 125.0)
+print(result.slips, result.unlocks, result.coarse_span)
+print(figures("tests/cases/model_corner_tt.json", processes=2))
+```
+
+`System.run(cycles, stop_at_lock, stop_at_alarm, step)` continues a run, and `System.copy()` branches one, which is how the monitor cases share a lock.
+
 To compare the RTL with the filter, drive both with the same early bits and compare `trace(early_bits, gains, fine_preset)` from model/filter.py edge by edge.
 
-## Results
+## Gain study results
 
 Every figure here comes from the model on the synthetic linear table, in the run of model/study.py, and takes the worst over both signs of error and five DCO phases at release. No transistor table has been fed in yet. The settle cycle is the settling measure of bench/measure.py.
 
@@ -113,12 +206,45 @@ The study also tests the fixes of two faults found in the plan. The proportional
 
 Against the DCO and the delays (fine unit 0.07 to 0.14%, 9.1 to 11.9 fine codes a coarse step, proportional element 0.2 to 0.3 of a fine unit, code delay 100 to 300 ps, detector offset of 10 ps either way) the chosen gains acquire one coarse step within 112 cycles at a fine unit up to 0.1%. At 0.14% the worst case takes 379 cycles, over the start-up budget, so a measured fine unit that large needs a new gain choice.
 
+On a synthetic table N = 12 and N = 16 differ only through the DCO's phase at release, because a fine code moves the phase by the same amount each reference cycle at both ratios.
+
 The 0.5% step is slow to recover because only the quarter-unit proportional element damps the last gear. Its runs of equal decisions are longer than the lock detector's loss rule allows in the last gear, so expect a loss-of-lock flag during such a step. In lock the runs stay under the lock rule's limit.
 
 ![Lock from the finder's codes](plots/model_lock.png)
 
 ![Jitter transfer](plots/model_bandwidth.png)
 
+## Closed-loop results
+
+These figures come from the model on the synthetic tt-like record (tests/cases/model_corner_tt.json), in one run of `model/corner.py` with two processes. No transistor table has been fed in yet, so none of them is a figure of the design.
+
+| Figure | N = 12 | N = 16 | Specification's limit |
+|---|---|---|---|
+| finder error (coarse steps) | 0.150 | 0.108 | 1 |
+| cycles from reset to the lock flag | 1,612 | 1,546 | 2,000 |
+| cycle slips over both ramps | 0 | 0 | 0 |
+| losses of lock over both ramps | 0 | 0 | 0 |
+| tracking bandwidth | 16.1 MHz | 15.9 MHz | 25 MHz |
+| cycles from a 2% DCO step to the alarm, worst of 128 | 102 | 93 | 128 |
+| false alarms after the first lock | 0 | 0 | 0 |
+
+| Step | CPU time |
+|---|---|
+| finder, both N | 0.03 s |
+| ten cold starts | 0.9 s |
+| bandwidth, both N | 2.6 s |
+| four ramps, model | 50.0 s |
+| four ramps, RTL replay | 16.3 s |
+| monitor cases and lock holds, model | 1.9 s |
+| monitor cases and lock holds, RTL replay (459,480 edges) | 5.7 s |
+| every step | 77.4 s, in 43.2 s on two processes |
+
+A closed-loop edge costs about 50 us of CPU time, four fifths of it in `Control.clock`, so each ramp of 252,000 edges takes 12 to 16 s.
+
+![Cold start at N = 16](plots/model_cold_start_n16.png)
+
+![Ramp from -40 to 125 C at N = 16](plots/model_ramp_n16.png)
+
 ## Not yet modelled
 
-The finder, the drift tracker, the lock detector, the monitor, the temperature ramp and random jitter are not in the model yet. The DCO takes a code change at once, part way through a period, and the detector has no metastable region. On a synthetic table N = 12 and N = 16 differ only through the DCO's phase at release, because a fine code moves the phase by the same amount each reference cycle at both ratios.
+Random jitter is not in the model. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py has them. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
