@@ -1,9 +1,11 @@
 """Loop bench
 
-Measures the block figures the runs need at one corner, then runs the
-settling run at N = 16 and 12 (bench/settle.py), the ten-cycle transistor
-run (bench/transistor_run.py) and the 0.5% reference step in the settling
-setup against the model (model.loop.simulate). Prints each figure as
+Measures the block figures the runs need at one corner, lets the finder
+logic solve the preset codes from the DCO's gate counts
+(bench/finder_codes.py), then runs the settling run at N = 16 and 12
+(bench/settle.py), the ten-cycle transistor run (bench/transistor_run.py)
+and the 0.5% reference step in the settling setup against the model
+(model.loop.simulate). Prints each figure as
 "name = value" and exits non-zero when a simulation fails.
 """
 
@@ -26,11 +28,15 @@ import settle  # noqa: E402
 
 ROOT = spice.ROOT
 DIVIDES = (16, 12)
-TARGET_GHZ = {16: 4.0, 12: 3.0}
 
 # Fine codes measured at the finder's coarse code, and p = 1 at the middle one
 FIT_FINE = (0, 8, 16, 24, 31)
 PROPORTIONAL_FINE = 16
+
+# Prescaler phase at each gate's first sampling instant
+# The chip's phase is arbitrary and moves a count by one at most; the middle
+# of the period makes the count the rounded product.
+GATE_PHASE = 0.5
 
 # Start of the settling run: the specification's finder error and phase
 START_OFFSET = -0.004
@@ -71,11 +77,12 @@ def limit_processes(count):
 
 
 def oscillator_from_frequencies(divide, range_code, coarse, fine_ghz, proportional_ghz, divider_delay_ps,
-                                source="schematic"):
+                                source="schematic", coarse_step_ps=None):
     """Fit the behavioural oscillator to measured frequencies.
 
     fine_ghz maps fine codes to GHz at p = 0, proportional_ghz is the
-    frequency at PROPORTIONAL_FINE with p = 1.
+    frequency at PROPORTIONAL_FINE with p = 1, and coarse_step_ps the period
+    step of one coarse code (settle.COARSE_FINE_CODES fine codes when None).
     """
     codes = sorted(fine_ghz)
     if any(not np.isfinite(fine_ghz[code]) or fine_ghz[code] <= 0 for code in codes):
@@ -88,41 +95,72 @@ def oscillator_from_frequencies(divide, range_code, coarse, fine_ghz, proportion
     if not 0 < proportional_ps < fine_step_ps:
         raise LoopError(f"p = 1 must speed the DCO by less than a fine code: {proportional_ps:.4f} ps "
                         f"against a fine code of {fine_step_ps:.4f} ps")
+    if coarse_step_ps is None:
+        coarse_step_ps = settle.COARSE_FINE_CODES * fine_step_ps
+    if not np.isfinite(coarse_step_ps) or not coarse_step_ps > fine_step_ps:
+        raise LoopError(f"a coarse step must exceed a fine code: {coarse_step_ps} ps against {fine_step_ps:.4f} ps")
     return settle.Oscillator(divide=divide, periods_ps=periods, proportional_ps=proportional_ps,
                              divider_delay_ps=divider_delay_ps, range_code=range_code, coarse=coarse,
-                             source=source)
+                             source=source, coarse_step_ps=coarse_step_ps)
 
 
 def dco_figures(corner_name, folder):
-    """Find the finder's codes for both targets and measure the DCO around them."""
-    import dco
+    """Solve the finder's codes for both targets and measure the DCO around them.
 
-    # Pick the range and solve the coarse code, as the finder does
-    mids = dco.measure([(band, 32, 16, 0) for band in range(dco.RANGES)], corner_name, folder=folder)
+    The range mids and the picked ranges' coarse 63 are measured on
+    transistors, turned into gate counts and solved by the finder logic.
+    """
+    import dco
+    import finder_codes
+
+    folder = Path(folder)
+    dco_folder = folder / "dco"
+
+    def measure_tops(bands):
+        return dco.measure([(band, dco.COARSE_MAX, 16, 0) for band in bands], corner_name, folder=dco_folder)
+
+    # Let the finder logic pick the range and solve the codes
+    mids = dco.measure([(band, 32, 16, 0) for band in range(dco.RANGES)], corner_name, folder=dco_folder)
     report("loop: range mids " + ", ".join(f"{value:.3f}" for value in mids) + " GHz")
-    found = {}
-    for divide in DIVIDES:
-        band = dco.pick_range(mids, TARGET_GHZ[divide])
-        top = dco.measure([(band, dco.COARSE_MAX, 16, 0)], corner_name, folder=folder)[0]
-        coarse, _ = dco.solve_code(mids[band], top, TARGET_GHZ[divide])
-        found[divide] = (band, coarse)
-        report(f"loop: N = {divide} at range {band}, coarse {coarse}")
+    solved = finder_codes.find_codes(folder / "finder", mids, measure_tops, DIVIDES, GATE_PHASE)
 
     # Measure the fine bank and p at each solved coarse code
     codes = []
     for divide in DIVIDES:
-        band, coarse = found[divide]
+        band, coarse = solved[divide]["range"], solved[divide]["coarse"]
         codes += [(band, coarse, fine, 0) for fine in FIT_FINE]
         codes.append((band, coarse, PROPORTIONAL_FINE, 1))
-    values = dco.measure(codes, corner_name, folder=folder)
+    values = dco.measure(codes, corner_name, folder=dco_folder)
     table = dict(zip(codes, values))
     result = {}
     for divide in DIVIDES:
-        band, coarse = found[divide]
-        result[divide] = {"range": band, "coarse": coarse,
+        entry = solved[divide]
+        band, coarse = entry["range"], entry["coarse"]
+        mid_ps, top_ps = 1e3 / mids[band], 1e3 / entry["top_ghz"]
+        result[divide] = {"range": band, "coarse": coarse, "finder_fine": entry["fine"],
+                          "counts_mid": entry["counts_mid"], "count_top": entry["count_top"],
+                          "coarse_step_ps": (mid_ps - top_ps) / (dco.COARSE_MAX - 32),
                           "fine_ghz": {fine: table[(band, coarse, fine, 0)] for fine in FIT_FINE},
                           "proportional_ghz": table[(band, coarse, PROPORTIONAL_FINE, 1)]}
     return result
+
+
+def finder_miss(oscillator, finder_fine, coarse_step_ps):
+    """Return how far the finder's code lies from the target, in coarse steps.
+
+    The target's fine code comes from the fitted fine bank, extended linearly
+    beyond it. A positive miss is a code faster than the target.
+    """
+    periods = oscillator.periods_ps
+    target = settle.REFERENCE_PS / oscillator.divide
+    fine_step = (periods[0] - periods[-1]) / (settle.FINE_CODES - 1)
+    if not fine_step > 0 or not coarse_step_ps > 0:
+        raise LoopError(f"fine step {fine_step} ps and coarse step {coarse_step_ps} ps must be positive")
+    exact = settle.lock_fine(periods, target)
+    if exact is None:
+        end = 0 if target > periods[0] else settle.FINE_CODES - 1
+        exact = end + (periods[end] - target) / fine_step
+    return (finder_fine - exact) * fine_step / coarse_step_ps
 
 
 def block_figures(corner_name, folder):
@@ -135,7 +173,7 @@ def block_figures(corner_name, folder):
         detector_job = pool.submit(detector.measure, corner_name, folder / "detector")
 
         def oscillator_side():
-            found = dco_figures(corner_name, folder / "dco")
+            found = dco_figures(corner_name, folder)
             return found, dividers.measure(corner_name, folder / "dividers")
 
         dco_job = pool.submit(oscillator_side)
@@ -151,7 +189,7 @@ def oscillators(found, divider):
         entry = found[divide]
         result[divide] = oscillator_from_frequencies(
             divide, entry["range"], entry["coarse"], entry["fine_ghz"], entry["proportional_ghz"],
-            divider[f"fb_delay_n{divide}_ps"])
+            divider[f"fb_delay_n{divide}_ps"], coarse_step_ps=entry["coarse_step_ps"])
     return result
 
 
@@ -177,7 +215,11 @@ def settling_run(oscillator, folder, corner):
         report(f"loop: N = {oscillator.divide} did not hold lock for {settle.HOLD_CYCLES} cycles in {ran}")
     else:
         report(f"loop: N = {oscillator.divide} settled at cycle {cycles}, TIE {tie:.2f} ps peak to peak")
-    return {"cycles": cycles, "tie": tie, "ran": ran, "offset": offset,
+    flagged = np.nonzero(record["locked"] > 0)[0]
+    lock_flag = int(flagged[0]) + 1 if flagged.size else None
+    report(f"loop: N = {oscillator.divide} lock detector "
+           + (f"flagged lock at cycle {lock_flag}" if lock_flag else "never flagged lock"))
+    return {"cycles": cycles, "tie": tie, "ran": ran, "offset": offset, "lock_flag": lock_flag,
             "start_phase_ps": float(record["phase_error_ps"][0])}
 
 
@@ -318,7 +360,20 @@ def main():
         for divide, oscillator in fitted.items():
             report(f"loop: N = {divide} fitted, period {oscillator.periods_ps[16]:.3f} ps at fine 16, "
                    f"fine code {(oscillator.periods_ps[0] - oscillator.periods_ps[-1]) / 31:.4f} ps, "
+                   f"coarse code {oscillator.coarse_step_ps:.4f} ps, "
                    f"p {oscillator.proportional_ps:.4f} ps, divider {oscillator.divider_delay_ps:.1f} ps")
+
+        # Print the finder's codes and how far they land from the target
+        misses = []
+        for divide in DIVIDES:
+            entry = found[divide]
+            miss = finder_miss(fitted[divide], entry["finder_fine"], entry["coarse_step_ps"])
+            misses.append(abs(miss))
+            figures[f"finder_range_n{divide}"] = entry["range"]
+            figures[f"finder_coarse_n{divide}"] = entry["coarse"]
+            figures[f"finder_fine_n{divide}"] = entry["finder_fine"]
+            figures[f"finder_miss_n{divide}_steps"] = miss
+        figures["finder_miss_steps"] = max(misses)
 
         # Run the transistor run, the settling runs and the step side by side
         # The transistor run is the longest, so it takes the first slot.
@@ -361,10 +416,13 @@ def main():
             else:
                 figures["settle_cycles"] = max(entry["cycles"] for entry in settled)
                 figures["settle_tie_pp_ps"] = max(entry["tie"] for entry in settled)
+            flags = [entry["lock_flag"] or entry["ran"] + 1 for entry in settled]
+            figures["settle_lock_flag_cycles"] = max(flags)
         if "step" in results:
             figures["step_mismatch_pct"] = results["step"]
         if "transistor" in results:
-            for name in ("tran_count_errors", "tran_wrong_sign", "tran_power_mw", "tran_tie_pp_ps"):
+            for name in ("tran_count_errors", "tran_wrong_sign", "tran_power_mw", "tran_tie_pp_ps",
+                         "tran_counter_errors", "tran_counter_cycles"):
                 if name in results["transistor"]:
                     figures[name] = results["transistor"][name]
     except Exception as error:

@@ -205,3 +205,74 @@ def settle_cycle(phase_error_ps, fine_integer, hold=200, phase_ps=25.0, span=4):
             continue
         return start
     return None
+
+
+def gray_arrivals(prescaler_edges, bit_edges):
+    """Return when each prescaler rising edge reaches the logic as a Gray step.
+
+    bit_edges holds every transition of the count bits where the logic reads
+    them, either direction. Each prescaler edge takes the first transition
+    after it and before the next prescaler edge. An edge that moved no bit
+    takes its own time plus the median delay of the others, so the count the
+    logic should have seen still counts. Returns the arrivals and the number
+    of edges that moved no bit.
+    """
+    prescaler = _edges(prescaler_edges, 1, "prescaler edge list")
+    bits = np.sort(np.asarray(bit_edges, dtype=float).ravel())
+    if not np.all(np.isfinite(bits)):
+        raise MeasureError("count bit edge list has a non-finite edge")
+
+    # Take the first bit transition of each prescaler period
+    ends = np.append(prescaler[1:], np.inf)
+    first = np.searchsorted(bits, prescaler, side="right")
+    found = first < bits.size
+    found[found] = bits[first[found]] < ends[found]
+    if not np.any(found):
+        raise MeasureError("no prescaler edge moved a count bit")
+    delays = bits[first[found]] - prescaler[found]
+    arrivals = prescaler + np.median(delays)
+    arrivals[found] = bits[first[found]]
+    return arrivals, int(np.count_nonzero(~found))
+
+
+def counter_errors(instants, arrivals, read_steps, latency, tolerance=0.0):
+    """Return the sampling intervals whose count step disagrees with the waveform.
+
+    instants are the logic's sampling instants and arrivals the Gray steps at
+    its inputs (gray_arrivals). Interval k runs from instant k - 1, excluded,
+    to instant k. read_steps[j] is the count step the logic showed after
+    instant j, modulo 16, and the step of interval k appears after instant
+    k + latency. An arrival within tolerance of an instant may fall on either
+    side for the logic, so either count passes there. Returns the indices k
+    in error.
+    """
+    instants = _edges(instants, 2, "sampling instant list")
+    arrivals = np.sort(np.asarray(arrivals, dtype=float).ravel())
+    steps = np.asarray(read_steps)
+    if not np.all(np.isfinite(arrivals)):
+        raise MeasureError("arrival list has a non-finite time")
+    if steps.ndim != 1 or steps.size != instants.size:
+        raise MeasureError(f"{steps.size} count steps for {instants.size} sampling instants")
+    if not np.issubdtype(steps.dtype, np.integer) or np.any((steps < 0) | (steps > 15)):
+        raise MeasureError("count steps must be integers 0 to 15")
+    if int(latency) != latency or latency < 0:
+        raise MeasureError(f"latency must be a whole number of cycles, not {latency}")
+    if not np.isfinite(tolerance) or tolerance < 0:
+        raise MeasureError("tolerance must be finite and not negative")
+    latency = int(latency)
+    judged = np.arange(1, instants.size - latency)
+    if judged.size == 0:
+        raise MeasureError("no interval's count step lies inside the record")
+
+    # Count arrivals up to each instant, either side of the tolerance
+    low = np.searchsorted(arrivals, instants - tolerance, side="right")
+    high = np.searchsorted(arrivals, instants + tolerance, side="right")
+    least = low[judged] - high[judged - 1]
+    most = high[judged] - low[judged - 1]
+    if np.any(most - least >= 16):
+        raise MeasureError("the tolerance spans a whole count cycle")
+
+    # Compare modulo 16
+    read = steps[judged + latency].astype(int)
+    wrong = np.mod(read - least, 16) > most - least
+    return [int(index) for index in judged[wrong]]

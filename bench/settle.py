@@ -75,8 +75,17 @@ DONE_CYCLES = 220
 DONE_MARGIN = 10
 DONE_PHASE_PS = 23.0
 
-# Cycles from the first reference edge to the release (reset, sync, hold)
-RELEASE_CYCLES = 12
+# Cycles from the first reference edge to the release (reset, sync, one
+# measurement cycle, restart into manual mode, hold)
+RELEASE_CYCLES = 13
+
+# Fine codes a coarse step, where no coarse step was measured
+COARSE_FINE_CODES = 10.03
+
+# Keep the automatic relock on, as after reset
+# The behavioural prescaler gives the logic a real Gray count, so the lock
+# detector's window counts are the oscillator's own.
+AUTO_RELOCK = 1
 
 
 class SettleError(RuntimeError):
@@ -87,8 +96,9 @@ class SettleError(RuntimeError):
 class Oscillator:
     """Behavioural oscillator and dividers fitted to block figures.
 
-    periods_ps holds the period at each fine code 0 to 31 with p = 0;
-    p = 1 shortens it by proportional_ps.
+    periods_ps holds the period at each fine code 0 to 31 with p = 0 at the
+    preset coarse code. p = 1 shortens it by proportional_ps, and each coarse
+    code above the preset by coarse_step_ps.
     """
 
     divide: int
@@ -98,6 +108,12 @@ class Oscillator:
     range_code: int = 0
     coarse: int = 32
     source: str = "stand-in"
+    coarse_step_ps: float = None
+
+    def __post_init__(self):
+        if self.coarse_step_ps is None:
+            periods = np.asarray(self.periods_ps, dtype=float)
+            self.coarse_step_ps = COARSE_FINE_CODES * (periods[0] - periods[-1]) / (periods.size - 1)
 
 
 @dataclass
@@ -260,6 +276,10 @@ def config_text(setup):
         raise SettleError(f"N must be 12 or 16, not {divide}")
     if not 0 <= setup.fine_preset < FINE_CODES:
         raise SettleError(f"fine preset {setup.fine_preset} is outside the bank")
+    if not 0 <= oscillator.coarse <= 63 or not 0 <= oscillator.range_code <= 3:
+        raise SettleError(f"range {oscillator.range_code} and coarse {oscillator.coarse} lie outside the banks")
+    if not np.isfinite(oscillator.coarse_step_ps) or oscillator.coarse_step_ps <= 0:
+        raise SettleError(f"coarse step {oscillator.coarse_step_ps} ps must be positive")
     lines = ["// Settling run configuration, written by bench/settle.py",
              f"localparam integer DIVIDE = {divide};",
              f"localparam logic [1:0] RANGE_PRESET = 2'd{oscillator.range_code};",
@@ -277,6 +297,8 @@ def config_text(setup):
               f"localparam real DIVIDER_DELAY_PS = {oscillator.divider_delay_ps:.6f};",
               f"localparam real FB_DELAY_PS = {oscillator.divider_delay_ps - BRIDGE_PS:.6f};",
               f"localparam real PROPORTIONAL_PS = {oscillator.proportional_ps:.8f};",
+              f"localparam real COARSE_STEP_PS = {oscillator.coarse_step_ps:.8f};",
+              f"localparam logic AUTO_RELOCK = 1'b{AUTO_RELOCK};",
               f"localparam real DONE_PHASE_PS = {DONE_PHASE_PS:.4f};",
               f"localparam integer DONE_SPAN = {SPAN_CODES};",
               f"localparam integer DONE_CYCLES = {DONE_CYCLES if setup.early_stop else 1000000};",
@@ -317,7 +339,7 @@ def read_log(path):
                 edges.append(float(parts[1]))
             elif parts[0] == "B" and len(parts) == 2:
                 feedback.append(float(parts[1]))
-            elif parts[0] == "R" and len(parts) == 9:
+            elif parts[0] == "R" and len(parts) == 10:
                 cycles.append([float(value) for value in parts[1:]])
             else:
                 raise ValueError(line)
@@ -326,7 +348,7 @@ def read_log(path):
     if release is None or not cycles:
         raise SettleError(f"{path}: no release or no cycle records")
     table = np.array(cycles)
-    names = ["cycle", "reference_ps", "feedback_ps", "early", "fine_integer", "fine", "p", "gear"]
+    names = ["cycle", "reference_ps", "feedback_ps", "early", "fine_integer", "fine", "p", "coarse", "locked"]
     record = {name: table[:, column] for column, name in enumerate(names)}
     record["release_ps"] = release
     record["edges_ps"] = np.array(edges)
@@ -436,7 +458,8 @@ def analyse(folder, setup, vdd):
         raise SettleError(f"{folder}: the logic's record misses a reference edge")
     record = {"reference_ps": reference, "feedback_ps": feedback, "phase_error_ps": phase_error,
               "fine_integer": log["fine_integer"][match], "fine": log["fine"][match],
-              "early": log["early"][match], "p": log["p"][match], "gear": log["gear"][match],
+              "early": log["early"][match], "p": log["p"][match], "coarse": log["coarse"][match],
+              "locked": log["locked"][match],
               "edges_ps": log["edges_ps"], "release_ps": release, "lost_edges": lost}
     return record
 

@@ -12,12 +12,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice  # noqa: E402
-from measure import (average_power, count_errors, crossings, divider_counts,  # noqa: E402
-                     levels, phase_errors, tie_peak_to_peak, wrong_signs)
+from measure import (average_power, count_errors, counter_errors, crossings, divider_counts,  # noqa: E402
+                     gray_arrivals, levels, phase_errors, tie_peak_to_peak, wrong_signs)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "decks" / "tran_cycles.sp"
 RAW = "tran_cycles.raw"
+STEPS = "tran_steps.txt"
+COUNT_BITS = ("v(g0_in)", "v(g1_in)", "v(g2_in)", "v(g3_in)")
 
 DIVIDE = 16
 CYCLES = 10
@@ -39,8 +41,24 @@ FAST_PS = 500.0
 RESET_PS = 750.0
 RELEASE_LIMIT = 40
 
+# hold_n rises once for the finder's first gate and once at the release
+HOLD_RISES = 2
+RELEASE_MARGIN = 8
+
 # Read p this long after the edge that applies a decision
 SAMPLE_PS = 500.0
+
+# Counter check: read count_step this long after each logic clock edge, and
+# judge from this many cycles before the release, while the dividers are held
+STEP_READ_PS = 10.0
+COUNTER_BEFORE = 4
+
+# Logic clock edges to count_step: two synchroniser flops, then the
+# registered difference (rtl/timbre_counter.sv)
+COUNTER_LATENCY = 2
+
+# Pair a logged logic edge with the clock pin's crossing within this time
+PAIR_PS = 10.0
 
 # Tracking gains, as after the gears: Ki = 1/16, no acquisition term
 KI_SHIFT = 4
@@ -48,29 +66,44 @@ KF = 0
 
 # Logic wrapper for d_cosim
 # The Icarus bridge passes 32 bits of a port at most, so the outputs leave in
-# two halves. The deck lists both MSB first, high half first.
+# two halves. The deck lists both MSB first, high half first, and the input
+# as {clock, early, g3, g2, g1, g0}.
 LOGIC = """// Ten-cycle run logic
 `timescale 1ps/1fs
 
 module tran_logic (
-    input  logic [1:0]  in_bits,
+    input  logic [5:0]  in_bits,
     output logic [20:0] out_high,
     output logic [20:0] out_low
 );
 
     `include "tran_config.vh"
 
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] MANUAL = 5'h01;
+    localparam logic [4:0] KI_SHIFTS = 5'h02;
+    localparam logic [4:0] KF_GAINS = 5'h03;
+    localparam logic [4:0] CODES = 5'h09;
+    localparam integer WRITES = 4;
+
+    logic        clock;
     logic        rst_n;
+    logic [4:0]  address;
+    logic [15:0] write_data;
+    logic        write_enable;
+    logic [15:0] read_data;
     logic [1:0]  r;
     logic [5:0]  c;
     logic [30:0] f;
     logic        p;
     logic        hold_n;
-    logic        div_sel_out;
-    logic [4:0]  fine_integer;
-    logic [1:0]  gear;
+    logic        div_sel;
+    logic        locked;
+    logic        alarm;
+    logic [3:0]  count_step;
 
-    assign {out_high, out_low} = {r, c, f, p, hold_n, div_sel_out};
+    assign clock = in_bits[5];
+    assign {out_high, out_low} = {r, c, f, p, hold_n, div_sel};
 
     // Hold reset over the first reference edge
     initial begin
@@ -79,31 +112,77 @@ module tran_logic (
     end
 
     timbre_ctrl control (
-        .clk           (in_bits[1]),
-        .rst_n         (rst_n),
-        .early         (in_bits[0]),
-        .restart       (1'b0),
-        .div_sel       (DIVIDE == 16),
-        .range_preset  (RANGE_PRESET),
-        .coarse_preset (COARSE_PRESET),
-        .fine_preset   (FINE_PRESET),
-        .ki_shift0     (KI_SHIFT),
-        .ki_shift1     (KI_SHIFT),
-        .ki_shift2     (KI_SHIFT),
-        .kf0           (KF),
-        .kf1           (KF),
-        .kf2           (KF),
-        .gear0_cycles  (9'd150),
-        .gear1_cycles  (9'd150),
-        .r             (r),
-        .c             (c),
-        .f             (f),
-        .p             (p),
-        .hold_n        (hold_n),
-        .div_sel_out   (div_sel_out),
-        .fine_integer  (fine_integer),
-        .gear          (gear)
+        .clk          (clock),
+        .rst_n        (rst_n),
+        .early        (in_bits[4]),
+        .g            (in_bits[3:0]),
+        .address      (address),
+        .write_data   (write_data),
+        .write_enable (write_enable),
+        .read_enable  (1'b0),
+        .read_data    (read_data),
+        .r            (r),
+        .c            (c),
+        .f            (f),
+        .p            (p),
+        .hold_n       (hold_n),
+        .div_sel      (div_sel),
+        .locked       (locked),
+        .alarm        (alarm),
+        .count_step   (count_step)
     );
+
+    // Write the manual mode, codes and tracking gains
+    // The first write lands on the first edge after the reset synchroniser
+    // lets go. That edge also starts the finder's first measurement, so the
+    // dividers run for one cycle before the manual mode restarts the sequence.
+    logic [4:0]  write_address [0:WRITES-1];
+    logic [15:0] write_word [0:WRITES-1];
+    integer      write_index;
+
+    initial begin
+        write_address[0] = CONTROL;
+        write_word[0] = {11'd0, 1'b1, 1'b1, 1'b0, DIVIDE == 16, 1'b1};
+        write_address[1] = MANUAL;
+        write_word[1] = {3'd0, FINE_PRESET, COARSE_PRESET, RANGE_PRESET};
+        write_address[2] = KI_SHIFTS;
+        write_word[2] = {7'd0, KI_SHIFT, KI_SHIFT, KI_SHIFT};
+        write_address[3] = KF_GAINS;
+        write_word[3] = {1'b0, KF, KF, KF};
+        address = CODES;
+        write_data = 16'd0;
+        write_enable = 1'b0;
+        @(posedge rst_n);
+        repeat (2) @(posedge clock);
+        for (write_index = 0; write_index < WRITES; write_index = write_index + 1) begin
+            @(negedge clock);
+            address = write_address[write_index];
+            write_data = write_word[write_index];
+            write_enable = 1'b1;
+        end
+        @(negedge clock);
+        address = CODES;
+        write_data = 16'd0;
+        write_enable = 1'b0;
+    end
+
+    // Log each cycle's count step with its rising edge
+    // The step is read a little after the edge, so the last edge of the run
+    // is logged too.
+    integer step_file;
+    real    edge_time;
+
+    initial begin
+        step_file = $fopen("tran_steps.txt", "w");
+        $fdisplay(step_file, "# count_step after each rising edge of the logic clock");
+    end
+
+    always @(posedge clock) begin
+        edge_time = $realtime;
+        #(STEP_READ_PS);
+        $fdisplay(step_file, "S %0.4f %b", edge_time, count_step);
+        $fflush(step_file);
+    end
 
 endmodule
 
@@ -115,24 +194,26 @@ module tran_release;
     logic        clock = 1'b0;
     logic [20:0] out_high;
     logic [20:0] out_low;
+    logic        released = 1'b0;
     integer      count = 0;
 
-    tran_logic logic_top (.in_bits({clock, 1'b0}), .out_high(out_high), .out_low(out_low));
+    tran_logic logic_top (.in_bits({clock, 5'd0}), .out_high(out_high), .out_low(out_low));
 
+    // Take the last rise of hold_n
+    // The dividers run for one cycle before the manual mode takes over.
     initial begin
         #(FAST_PS);
         repeat (RELEASE_LIMIT) begin
             clock = 1'b1;
             count = count + 1;
             #1;
-            if (out_low[1] === 1'b1) begin
-                $display("release_edge = %0d", count);
-                $finish;
+            if (out_low[1] === 1'b1 && !released) begin
+                $display("hold_rise = %0d", count);
             end
+            released = out_low[1] === 1'b1;
             #(FAST_PS / 2 - 1) clock = 1'b0;
             #(FAST_PS / 2);
         end
-        $display("no release within %0d edges", RELEASE_LIMIT);
         $finish;
     end
 
@@ -162,7 +243,8 @@ def config_text(codes):
              f"localparam logic [4:0] KF = 5'd{KF};",
              f"localparam integer RESET_PS = {RESET_PS:.0f};",
              f"localparam integer FAST_PS = {FAST_PS:.0f};",
-             f"localparam integer RELEASE_LIMIT = {RELEASE_LIMIT};"]
+             f"localparam integer RELEASE_LIMIT = {RELEASE_LIMIT};",
+             f"localparam integer STEP_READ_PS = {STEP_READ_PS:.0f};"]
     return "\n".join(lines) + "\n"
 
 
@@ -182,13 +264,16 @@ def build_logic(folder, codes):
         if result.returncode != 0:
             raise RunError(f"iverilog failed on {top}:\n{result.stderr}")
 
-    # Count edges to the release
+    # Count edges to the release, the last rise of hold_n
     result = subprocess.run(["vvp", "-n", "tran_release.vvp"], cwd=folder, capture_output=True,
                             text=True)
-    match = re.search(r"release_edge = (\d+)", result.stdout)
-    if match is None:
+    rises = [int(value) for value in re.findall(r"hold_rise = (\d+)", result.stdout)]
+    if result.returncode != 0 or not rises:
         raise RunError(f"the logic never released the dividers:\n{result.stdout}{result.stderr}")
-    return int(match.group(1))
+    if len(rises) > HOLD_RISES or rises[-1] > RELEASE_LIMIT - RELEASE_MARGIN:
+        raise RunError(f"hold_n rose on edges {rises}, once or twice and by edge "
+                       f"{RELEASE_LIMIT - RELEASE_MARGIN} expected")
+    return rises[-1]
 
 
 def reference_edges(release, shift_ps, count):
@@ -249,13 +334,15 @@ def simulate(folder, edges, stop_ps, label, timeout, step_ps=MAX_STEP_PS):
     folder = Path(folder)
     (folder / "stimulus.spice").write_text(stimulus_text(edges, stop_ps, label, step_ps))
     (folder / RAW).unlink(missing_ok=True)
+    (folder / STEPS).unlink(missing_ok=True)
     report(f"transistor run: {label} to {stop_ps / 1000:.1f} ns, step {step_ps:g} ps at most")
     run_deck(folder, timeout)
     if not (folder / RAW).exists():
         raise spice.SimulationError(f"{DECK.name}: no waveforms written, see {folder}")
     waves = spice.read_raw_ascii(folder / RAW)
     missing = [name for name in ("time", "v(ref_clk)", "v(fb)", "v(xtop.tap)", "v(p)", "v(ph0)",
-                                 "v(hold_n)", "i(vanalog)") if name not in waves]
+                                 "v(hold_n)", "i(vanalog)", "v(xtop.quarter)", "v(clock_in)", *COUNT_BITS)
+               if name not in waves]
     if missing:
         raise spice.SimulationError(f"{RAW} lacks {', '.join(missing)}")
     return waves
@@ -266,15 +353,18 @@ def clock_edges(waves, name, vdd):
 
 
 def check_release(waves, edges, release, vdd):
-    """Check that hold_n rose in the cycle of the expected reference edge."""
+    """Check that hold_n last rose in the cycle of the expected reference edge and stayed high."""
     rise = crossings(waves["time"], waves["v(hold_n)"], vdd / 2)
-    if rise.size != 1:
-        raise RunError(f"hold_n rose {rise.size} times, once expected")
+    fall = crossings(waves["time"], waves["v(hold_n)"], vdd / 2, rising=False)
+    if not 1 <= rise.size <= HOLD_RISES:
+        raise RunError(f"hold_n rose {rise.size} times, once or twice expected")
+    if np.any(fall > rise[-1]):
+        raise RunError("hold_n fell after the release")
     clock = clock_edges(waves, "v(ref_clk)", vdd)
-    before = clock[clock < rise[0]]
-    if before.size != release or rise[0] - before[-1] > FAST_PS / 2:
+    before = clock[clock < rise[-1]]
+    if before.size != release or rise[-1] - before[-1] > FAST_PS / 2:
         raise RunError(f"hold_n rose after reference edge {before.size}, edge {release} expected")
-    return rise[0]
+    return rise[-1]
 
 
 def first_phase(waves, release, vdd):
@@ -326,6 +416,77 @@ def analyse(waves, release, vdd, offset_ps, window_ps):
         "tran_counts": counts,
         "tran_phase_errors_ps": 1e12 * errors,
         "tran_corrections": applied.astype(int),
+    }
+
+
+def read_steps(path):
+    """Read the logic's count steps: (edge time in s, step) a logic clock edge."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"{path}: no count steps from the logic")
+    times, steps = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 3 or words[0] != "S" or not re.fullmatch(r"[01]{4}", words[2]):
+            raise RunError(f"{path}:{number}: garbled or unknown count step '{line.strip()}'")
+        try:
+            times.append(float(words[1]) * 1e-12)
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: garbled time '{line.strip()}'") from error
+        steps.append(int(words[2], 2))
+    if not steps:
+        raise RunError(f"{path}: no count steps logged")
+    return np.array(times), np.array(steps, dtype=int)
+
+
+def counter_figures(waves, step_times, steps, release, vdd, tolerance_s):
+    """Return the counter figures: count_step against the prescaler edges on the waveform.
+
+    The logic's sampling instants are the crossings of its clock pin, and a
+    prescaler edge reaches it when the first count bit moves at its pins.
+    Intervals are judged from COUNTER_BEFORE cycles before the release to
+    the last one whose step the run logged. Each bridge turns a crossing into
+    an event up to one time step late, so an arrival within tolerance_s (one
+    step) of a sampling instant may count on either side.
+    """
+    time = waves["time"]
+    instants = crossings(time, waves["v(clock_in)"], vdd / 2)
+    prescaler = crossings(time, waves["v(xtop.quarter)"], vdd / 2)
+    bits = [crossings(time, waves[name], vdd / 2, rising=rising) for name in COUNT_BITS
+            for rising in (True, False)]
+    arrivals, missed = gray_arrivals(prescaler, np.concatenate(bits))
+
+    # Pair each clock pin crossing with the logic's logged edge
+    # Only the run's last edge may go unlogged, when the run ends first.
+    first = release - 1 - COUNTER_BEFORE
+    if first < 1:
+        raise RunError(f"the counter check would start at logic clock edge {first}")
+    paired = []
+    for instant in instants[first:]:
+        match = np.nonzero(np.abs(step_times - instant) <= PAIR_PS * 1e-12)[0]
+        if match.size != 1:
+            break
+        paired.append(match[0])
+    if len(paired) < instants.size - first - 1 or len(paired) <= COUNTER_LATENCY + COUNTER_BEFORE + 1:
+        raise RunError(f"the logic logged {len(paired)} count steps for {instants.size - first} logic clock edges")
+    judged_instants = instants[first:first + len(paired)]
+    judged_steps = steps[paired]
+
+    # Compare after the synchroniser's latency
+    errors = counter_errors(judged_instants, arrivals, judged_steps, COUNTER_LATENCY, tolerance_s)
+    expected = np.diff(np.searchsorted(arrivals, judged_instants, side="right"))
+    close = int(np.count_nonzero(np.min(np.abs(arrivals[:, None] - judged_instants[None, :]), axis=1)
+                                 <= tolerance_s))
+    return {
+        "tran_counter_errors": len(errors),
+        "tran_counter_cycles": judged_instants.size - 1 - COUNTER_LATENCY,
+        "tran_counter_missed": missed,
+        "tran_counter_close": close,
+        "tran_counter_expected": expected[:expected.size - COUNTER_LATENCY],
+        "tran_counter_read": judged_steps[1 + COUNTER_LATENCY:],
+        "tran_counter_wrong": np.array(errors, dtype=int) - COUNTER_BEFORE,
     }
 
 
@@ -392,20 +553,21 @@ def detector_figures(corner_name, folder):
 
 
 def lock_codes(corner_name, folder):
-    """Return (range, coarse, fine) nearest 4.0 GHz, measured on the DCO bench."""
+    """Return (range, coarse, fine) nearest 4.0 GHz: the finder logic's codes, fine from the DCO bench."""
     import dco
+    import finder_codes
 
-    folder = Path(folder) / "dco"
+    folder = Path(folder)
 
     # Measure one code at a time, so the run holds one ngspice process
     def frequency(code):
-        return dco.measure([code], corner_name, folder=folder)[0]
+        return dco.measure([code], corner_name, folder=folder / "dco")[0]
 
-    # Solve the coarse code as the finder does
+    # Let the finder logic solve the range and coarse code
     mids = [frequency((band, 32, 16, 0)) for band in range(4)]
-    band = dco.pick_range(mids, TARGET_GHZ)
-    top = frequency((band, 63, 16, 0))
-    coarse, fine = dco.solve_code(mids[band], top, TARGET_GHZ)
+    solved = finder_codes.find_codes(folder / "finder", mids,
+                                     lambda bands: [frequency((band, 63, 16, 0)) for band in bands], (DIVIDE,))
+    band, coarse, fine = (solved[DIVIDE][name] for name in ("range", "coarse", "fine"))
 
     # Interpolate the fine code in period between two measured codes
     other = fine - 8 if fine >= 8 else fine + 8
@@ -459,12 +621,22 @@ def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_
     waves = simulate(folder, edges, edges[release + CYCLES] + SAMPLE_PS + 100.0, "ten cycles", timeout, step)
     check_release(waves, edges, release, vdd)
     figures = analyse(waves, release, vdd, offset_ps, window_ps)
+    step_times, steps = read_steps(folder / STEPS)
+    tolerance = step * 1e-12
+    figures.update(counter_figures(waves, step_times, steps, release, vdd, tolerance))
     figures["tran_devices"] = devices
     figures["tran_cpu_s"] = spice.cpu_seconds() - cpu_start
     report("transistor run: counts " + " ".join(str(int(count)) for count in figures["tran_counts"]))
     report("transistor run: phase errors " + " ".join(f"{value:.1f}" for value in figures["tran_phase_errors_ps"])
            + " ps")
     report("transistor run: corrections p " + " ".join(str(int(value)) for value in figures["tran_corrections"]))
+    report("transistor run: prescaler edges a cycle from the waveform "
+           + " ".join(str(int(value)) for value in figures["tran_counter_expected"])
+           + ", count_step " + " ".join(str(int(value)) for value in figures["tran_counter_read"])
+           + f", from {COUNTER_BEFORE} cycles before the release")
+    report(f"transistor run: {figures['tran_counter_errors']} counter errors in {figures['tran_counter_cycles']} "
+           f"cycles, {figures['tran_counter_missed']} prescaler edges moved no count bit, "
+           f"{figures['tran_counter_close']} count steps within {tolerance * 1e12:.0f} ps of a logic clock edge")
     return figures
 
 
@@ -472,7 +644,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run ten reference cycles on transistors at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--codes", type=int, nargs=3, metavar=("RANGE", "COARSE", "FINE"),
-                        help="preset codes for 4.0 GHz, from the DCO bench when left out")
+                        help="preset codes for 4.0 GHz, from the finder logic on the DCO bench when left out")
     parser.add_argument("--detector", type=float, nargs=2, metavar=("OFFSET_PS", "WINDOW_PS"),
                         help="detector offset and resolve window, from the detector bench when left out")
     parser.add_argument("--step", type=float, help="step limit in ps, 3 (1.8 on the ff process) by default")

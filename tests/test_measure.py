@@ -233,3 +233,129 @@ def test_settle_cycle_refuses_garbled_records():
         measure.settle_cycle(np.zeros(10), np.zeros(9))
     with pytest.raises(MeasureError):
         measure.settle_cycle([np.nan] * 300, np.zeros(300))
+
+
+# Counter count steps
+
+def counter_record(counts, latency=2, period=4000.0, delay=35.0):
+    """Return sampling instants, Gray steps and the count steps a right counter shows.
+
+    counts[k] prescaler edges fall in each interval before instant k + 1,
+    spread over its first three quarters, and each reaches the logic delay
+    ps after its prescaler edge.
+    """
+    instants = period * np.arange(len(counts) + 1)
+    prescaler = []
+    for index, count in enumerate(counts):
+        prescaler += list(instants[index] + 100.0 + 0.75 * period * np.arange(count) / max(count, 1))
+    prescaler = np.array(prescaler)
+    steps = np.zeros(instants.size, dtype=int)
+    for index, count in enumerate(counts):
+        if index + 1 + latency < instants.size:
+            steps[index + 1 + latency] = count % 16
+    return instants, prescaler, prescaler + delay, steps
+
+
+def test_gray_arrivals_take_the_first_bit_edge():
+    prescaler = np.array([100.0, 1100.0, 2100.0])
+    bits = [[130.0, 1140.0], [2125.0, 2130.0]]
+    arrivals, missing = measure.gray_arrivals(prescaler, bits)
+    assert list(arrivals) == [130.0, 1140.0, 2125.0]
+    assert missing == 0
+
+
+def test_gray_arrivals_fill_a_missed_edge():
+    prescaler = np.array([100.0, 1100.0, 2100.0, 3100.0])
+    arrivals, missing = measure.gray_arrivals(prescaler, [130.0, 2130.0, 3130.0])
+    assert missing == 1
+    assert arrivals == pytest.approx([130.0, 1130.0, 2130.0, 3130.0])
+
+
+def test_gray_arrivals_refuse_a_silent_counter():
+    with pytest.raises(MeasureError):
+        measure.gray_arrivals([100.0, 1100.0], [])
+    with pytest.raises(MeasureError):
+        measure.gray_arrivals([], [130.0])
+    with pytest.raises(MeasureError):
+        measure.gray_arrivals([100.0, 1100.0], [np.nan])
+
+
+def test_counter_errors_none_on_a_right_counter():
+    counts = [0, 0, 2, 4, 5, 3, 4, 4, 1, 4, 4]
+    instants, _, arrivals, steps = counter_record(counts)
+    assert measure.counter_errors(instants, arrivals, steps, 2) == []
+
+
+def test_counter_errors_find_one_wrong_count_first_or_last():
+    counts = [0, 0, 2, 4, 5, 3, 4, 4, 1, 4, 4]
+    instants, _, arrivals, steps = counter_record(counts)
+    first = steps.copy()
+    first[1 + 2] = 1
+    last = steps.copy()
+    last[-1] = 3
+    assert measure.counter_errors(instants, arrivals, first, 2) == [1]
+    assert measure.counter_errors(instants, arrivals, last, 2) == [len(counts) - 2]
+
+
+def test_counter_errors_find_a_wrong_count_mid_record():
+    counts = [0, 0, 2, 4, 5, 3, 4, 4, 1, 4, 4]
+    instants, _, arrivals, steps = counter_record(counts)
+    steps[6 + 2] = 8
+    assert measure.counter_errors(instants, arrivals, steps, 2) == [6]
+
+
+def test_counter_errors_catch_a_latency_off_by_one():
+    counts = [0, 0, 2, 4, 5, 3, 4, 4, 1, 4, 4]
+    instants, _, arrivals, steps = counter_record(counts, latency=2)
+    assert len(measure.counter_errors(instants, arrivals, steps, 1)) >= 4
+    assert len(measure.counter_errors(instants, arrivals, steps, 3)) >= 4
+
+
+def test_counter_errors_follow_the_arrival_not_the_prescaler_edge():
+    # The last prescaler edge of interval 3 reaches the logic after instant 3
+    instants = np.array([0.0, 4000.0, 8000.0, 12000.0, 16000.0, 20000.0])
+    prescaler = np.array([4500.0, 8500.0, 11990.0, 12500.0])
+    arrivals = prescaler + 30.0
+    steps = np.array([0, 0, 0, 1, 1, 2])
+    assert measure.counter_errors(instants, arrivals, steps, 1) == []
+    wrong = np.array([0, 0, 0, 1, 2, 1])
+    assert measure.counter_errors(instants, arrivals, wrong, 1) == [3, 4]
+
+
+def test_counter_errors_accept_either_count_inside_the_tolerance():
+    instants = np.array([0.0, 4000.0, 8000.0, 12000.0])
+    arrivals = np.array([2000.0, 7999.0, 10000.0])
+    early = np.array([0, 1, 1, 1])
+    late = np.array([0, 1, 0, 2])
+    assert measure.counter_errors(instants, arrivals, early, 0, tolerance=3.0) == []
+    assert measure.counter_errors(instants, arrivals, late, 0, tolerance=3.0) == []
+    assert measure.counter_errors(instants, arrivals, late, 0) == [2, 3]
+    assert measure.counter_errors(instants, arrivals, np.array([0, 1, 3, 0]), 0, tolerance=3.0) == [2, 3]
+
+
+def test_counter_errors_wrap_modulo_16():
+    counts = [0, 15, 2]
+    instants, _, arrivals, steps = counter_record(counts, latency=0)
+    assert measure.counter_errors(instants, arrivals, steps, 0) == []
+    steps[2] = 0
+    assert measure.counter_errors(instants, arrivals, steps, 0) == [2]
+
+
+def test_counter_errors_refuse_garbled_records():
+    instants, _, arrivals, steps = counter_record([0, 2, 4, 4])
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, steps[:-1], 2)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, np.append(steps[:-1], 16), 2)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, steps.astype(float), 2)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, steps, -1)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, steps, 1.5)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, arrivals, steps, instants.size)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants[::-1], arrivals, steps, 2)
+    with pytest.raises(MeasureError):
+        measure.counter_errors(instants, [np.nan], steps, 2)

@@ -146,19 +146,22 @@ def test_read_log(tmp_path):
     say("log: release, cycles and edges read back")
     path = write_log(tmp_path / "settle_log.txt", [
         "# settle_top N=16 fine_preset=12", "H 45000.0", "D 45030.0",
-        "R 0 45000.0 -1000000000.0 0 12 12 0 0", "D 45280.0",
-        "R 1 49000.0 49100.0 1 13 14 1 0"])
+        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "D 45280.0",
+        "R 1 49000.0 49100.0 1 13 14 1 45 1"])
     record = settle.read_log(path)
     assert record["release_ps"] == 45000.0
     assert list(record["fine_integer"]) == [12, 13]
+    assert list(record["coarse"]) == [44, 45]
+    assert list(record["locked"]) == [0, 1]
     assert list(record["edges_ps"]) == [45030.0, 45280.0]
 
 
 @pytest.mark.parametrize("lines", [
     ["H 45000.0", "R 0 45000.0 0 0 12"],
-    ["H 45000.0", "R 0 45000.0 x 0 12 12 0 0"],
-    ["R 0 45000.0 0 0 12 12 0 0"],
-    ["H 1.0", "# error: the start phase puts the first edge before the release", "R 0 1 0 0 1 1 0 0"],
+    ["H 45000.0", "R 0 45000.0 0 0 12 12 0 0"],
+    ["H 45000.0", "R 0 45000.0 x 0 12 12 0 44 0"],
+    ["R 0 45000.0 0 0 12 12 0 44 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "# error: hold_n fell at 9.0 ps, the sequence restarted"],
     [],
 ])
 def test_read_log_refuses_garbled_logs(tmp_path, lines):
@@ -363,3 +366,104 @@ def test_pace_windows_widen_after_a_step():
     times = pace_times(settle.pace_pwl(edges, np.full(3, 4000.0), step_edge=2))
     assert not np.any((times > 5400.0) & (times < 6700.0))
     assert np.any((times > 8400.0) & (times < 8600.0))
+
+
+def test_config_carries_the_coarse_step_and_relock():
+    say("config: the coarse step defaults to 10.03 fine codes, relock stays on, bad codes fail")
+    setup = stand_in_setup()
+    oscillator = setup.oscillator
+    fine_step = (oscillator.periods_ps[0] - oscillator.periods_ps[-1]) / 31
+    assert oscillator.coarse_step_ps == pytest.approx(10.03 * fine_step)
+    text = settle.config_text(setup)
+    assert f"localparam real COARSE_STEP_PS = {oscillator.coarse_step_ps:.8f};" in text
+    assert "localparam logic AUTO_RELOCK = 1'b1;" in text
+    for change in ({"coarse": 64}, {"range_code": 4}, {"coarse_step_ps": -1.0}):
+        broken = stand_in_setup()
+        for name, value in change.items():
+            setattr(broken.oscillator, name, value)
+        with pytest.raises(settle.SettleError):
+            settle.config_text(broken)
+
+
+# Wrapper and logic closed around an ideal detector in Icarus
+
+IDEAL_TESTBENCH = """`timescale 1ps/1fs
+module ideal_tb;
+    logic logic_clk = 1'b0;
+    logic early = 1'b0;
+    logic [1:0] out_bits;
+    settle_top top (.in_bits({logic_clk, early}), .out_bits(out_bits));
+
+    // Sample fb at each detector edge, clock the logic 300 ps later
+    initial begin
+        #1000;
+        forever begin
+            early = out_bits[1];
+            #300 logic_clk = 1'b1;
+            #2000 logic_clk = 1'b0;
+            #1700;
+        end
+    end
+
+    initial begin
+        #(4000.0 * CYCLES);
+        $display("no done within %0d cycles", CYCLES);
+        $finish;
+    end
+
+    always @(posedge out_bits[0]) begin
+        $display("done");
+        $finish;
+    end
+endmodule
+"""
+
+
+def ideal_run(tmp_path, setup, cycles=1200):
+    """Run settle_top around an ideal detector in Icarus and return its log."""
+    import shutil
+    import subprocess
+
+    from cosim import build
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH, so the wrapper can't be checked")
+    (tmp_path / "settle_config.vh").write_text(settle.config_text(setup))
+    (tmp_path / "ideal_tb.sv").write_text(IDEAL_TESTBENCH.replace("CYCLES", str(cycles)))
+    image = tmp_path / "ideal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "ideal_tb", "-o", str(image),
+                    str(tmp_path / "ideal_tb.sv"), *map(str, build.sources())],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True, text=True)
+    return done.stdout, tmp_path / "settle_log.txt"
+
+
+def test_wrapper_writes_the_registers_and_counts_the_prescaler(tmp_path):
+    say("cosim: around an ideal detector the logic releases on edge 14, locks and flags lock")
+    setup = stand_in_setup(fine_preset=12, cycles=settle.SETTLE_LIMIT + settle.HOLD_CYCLES + 50)
+    output, log = ideal_run(tmp_path, setup)
+    assert "done" in output
+    record = settle.read_log(log)
+    release_edge = (record["release_ps"] - settle.FIRST_EDGE_PS - settle.REF_BUF_PS) / settle.REFERENCE_PS
+    assert release_edge == pytest.approx(settle.RELEASE_CYCLES)
+    assert record["fine_integer"][0] == 12
+    assert set(record["coarse"]) == {32}
+
+    # The lock detector needs window counts of 256, so it shows the count works
+    flagged = np.nonzero(record["locked"])[0]
+    assert flagged.size and 128 <= flagged[0] <= 400
+    assert np.all(record["locked"][flagged[0]:] == 1)
+
+
+def test_wrapper_follows_the_coarse_code(tmp_path):
+    say("cosim: a lock code beyond the fine bank drives the drift tracker, and the oscillator follows")
+    oscillator = settle.stand_in_oscillator(16)
+    oscillator.periods_ps = oscillator.periods_ps + 14 * (oscillator.periods_ps[0] - oscillator.periods_ps[1])
+    setup = settle.Setup(oscillator=oscillator, fine_preset=26, cycles=400, early_stop=False)
+    _, log = ideal_run(tmp_path, setup, cycles=420)
+    record = settle.read_log(log)
+    assert record["coarse"].max() == 33 and record["coarse"][-1] == 33
+    assert 4 <= record["fine_integer"][-1] <= 27
+    frequency = settle.cycle_frequency(record["feedback_ps"][-60:], 16)
+    assert np.mean(frequency) == pytest.approx(4.0, rel=2e-4)

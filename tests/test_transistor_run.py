@@ -103,10 +103,15 @@ def test_config_refuses_codes_outside_the_banks():
             transistor_run.config_text(codes)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-def test_logic_releases_on_the_twelfth_edge(tmp_path):
-    assert transistor_run.build_logic(tmp_path, (1, 32, 16)) == RELEASE
+def test_logic_releases_on_the_fourteenth_edge(tmp_path):
+    print("logic: the manual codes release the dividers on edge 14, after one measurement cycle")
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH, so this check can't run")
+    assert transistor_run.build_logic(tmp_path, (1, 32, 16)) == 14
     assert (tmp_path / "tran_logic.vvp").exists()
+    times, steps = transistor_run.read_steps(tmp_path / transistor_run.STEPS)
+    assert times[:3] * 1e12 == pytest.approx([500.0, 1000.0, 1500.0])
+    assert not np.any(steps)
 
 
 # Figures from known waveforms
@@ -234,3 +239,114 @@ def test_other_failures_still_stop_the_run(tmp_path, monkeypatch):
         monkeypatch.setattr(transistor_run.spice, "run", failing_run(text))
         with pytest.raises(transistor_run.spice.SimulationError):
             transistor_run.run_deck(tmp_path, 10)
+
+
+# Counter check
+
+def counter_waves(latency=transistor_run.COUNTER_LATENCY, delay_ps=35.0):
+    """Return a run's clock pin, prescaler and count pin waveforms and a right counter's log.
+
+    The prescaler starts 1.1 ns after the release edge and runs at 1 GHz, so
+    the count steps go 0 before the release, then 3 and 4 a cycle.
+    """
+    edges = 1e-12 * transistor_run.reference_edges(RELEASE, 0.0, RELEASE + CYCLES + 1)
+    stop = edges[-1] + 0.6 * REFERENCE_PS * 1e-12
+    time = np.arange(0.0, stop, STEP)
+    instants = edges + 10e-12
+    prescaler = np.arange(edges[RELEASE - 1] + 1100e-12, stop - 600e-12, 1000e-12)
+    arrivals = prescaler + delay_ps * 1e-12
+
+    # Gray count at the inverting count pins
+    gray = [count % 16 ^ (count % 16 >> 1) for count in range(1, prescaler.size + 1)]
+    data = {"time": time, "v(clock_in)": square(time, instants, 0.5 * FAST_PS),
+            "v(xtop.quarter)": square(time, prescaler, 500.0)}
+    for bit in range(4):
+        changes = [(when, 1 - (value >> bit & 1)) for when, value in zip(arrivals, gray)]
+        data[f"v(g{bit}_in)"] = level(time, changes, start=1)
+
+    # Count steps of a right counter, logged 1 ps after each edge
+    samples = np.searchsorted(arrivals, instants, side="right")
+    steps = np.zeros(instants.size, dtype=int)
+    for edge in range(latency + 1, instants.size):
+        steps[edge] = (samples[edge - latency] - samples[edge - latency - 1]) % 16
+    return data, instants + 1e-12, steps
+
+
+def counter(data, times, steps, tolerance=0.0):
+    return transistor_run.counter_figures(data, times, steps, RELEASE, VDD, tolerance)
+
+
+def test_counter_check_passes_a_right_counter():
+    print("counter: a right counter's steps match the prescaler edges on the waveform")
+    figures = counter(*counter_waves())
+    assert figures["tran_counter_errors"] == 0
+    assert figures["tran_counter_missed"] == 0
+    assert list(figures["tran_counter_expected"][:7]) == [0, 0, 0, 0, 3, 4, 4]
+    assert list(figures["tran_counter_read"]) == list(figures["tran_counter_expected"])
+
+
+def test_counter_check_finds_one_wrong_step_at_its_cycle():
+    print("counter: one wrong step is found in the cycle it counts")
+    data, times, steps = counter_waves()
+    latency = transistor_run.COUNTER_LATENCY
+    wrong = steps.copy()
+    wrong[RELEASE + 3 + latency - 1] = 5
+    figures = counter(data, times, wrong)
+    assert figures["tran_counter_errors"] == 1
+    assert list(figures["tran_counter_wrong"]) == [3]
+    first = steps.copy()
+    first[RELEASE - 1 - transistor_run.COUNTER_BEFORE + 1 + latency] = 1
+    assert counter(data, times, first)["tran_counter_errors"] == 1
+
+
+def test_counter_check_catches_a_latency_off_by_one():
+    print("counter: a counter one edge early or late fails at the release")
+    latency = transistor_run.COUNTER_LATENCY
+    for other in (latency - 1, latency + 1):
+        assert counter(*counter_waves(latency=other))["tran_counter_errors"] >= 2
+
+
+def test_counter_check_counts_a_missed_prescaler_edge():
+    print("counter: a prescaler edge that moves no count bit is counted and shows as a wrong step")
+    data, times, steps = counter_waves()
+    edges = 1e-12 * transistor_run.reference_edges(RELEASE, 0.0, RELEASE + CYCLES + 1)
+    quarter = np.arange(edges[RELEASE - 1] + 1100e-12, data["time"][-1] - 600e-12, 1000e-12)
+    extra = edges[RELEASE + 4] + 600e-12
+    data["v(xtop.quarter)"] = square(data["time"], np.sort(np.append(quarter, extra)), 200.0)
+    figures = counter(data, times, steps)
+    assert figures["tran_counter_missed"] == 1
+    assert figures["tran_counter_errors"] == 1
+
+
+def test_counter_check_refuses_a_broken_log():
+    print("counter: a log that misses an edge, or a garbled log, fails")
+    data, times, steps = counter_waves()
+    with pytest.raises(RunError):
+        counter(data, np.delete(times, RELEASE + 2), np.delete(steps, RELEASE + 2))
+    with pytest.raises(RunError):
+        counter(data, times[:RELEASE], steps[:RELEASE])
+
+
+@pytest.mark.parametrize("lines", [
+    ["S 500.0 0000", "S 1000.0 00x0"],
+    ["S 500.0 0000", "S 1000.0 000"],
+    ["S 500.0 0000", "T 1000.0 0000"],
+    ["S five 0000"],
+    ["# header only"],
+])
+def test_read_steps_refuses_garbled_logs(tmp_path, lines):
+    print(f"counter: refuses the log {lines}")
+    path = tmp_path / "tran_steps.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError):
+        transistor_run.read_steps(path)
+    with pytest.raises(RunError):
+        transistor_run.read_steps(tmp_path / "none.txt")
+
+
+def test_read_steps_reads_times_and_steps(tmp_path):
+    path = tmp_path / "tran_steps.txt"
+    path.write_text("# count_step\nS 500.0000 0000\nS 4500.0000 0100\nS 8500.0000 1111\n")
+    times, steps = transistor_run.read_steps(path)
+    assert times == pytest.approx([500e-12, 4500e-12, 8500e-12])
+    assert list(steps) == [0, 4, 15]

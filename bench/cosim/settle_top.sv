@@ -15,24 +15,44 @@ module settle_top (
 
     `include "settle_config.vh"
 
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] MANUAL = 5'h01;
+    localparam logic [4:0] KI_SHIFTS = 5'h02;
+    localparam logic [4:0] KF = 5'h03;
+    localparam logic [4:0] GEAR0 = 5'h04;
+    localparam logic [4:0] GEAR1 = 5'h05;
+    localparam logic [4:0] CODES = 5'h09;
+    localparam integer WRITES = 6;
+
     logic        ref_clk;
     logic        early;
     logic        fb;
     logic        done;
     logic        rst_n;
 
+    logic [3:0]  g;
+    logic [4:0]  address;
+    logic [15:0] write_data;
+    logic        write_enable;
+    logic [15:0] read_data;
     logic [1:0]  r;
     logic [5:0]  c;
     logic [30:0] f;
     logic        p;
     logic        hold_n;
-    logic        div_sel_out;
+    logic        div_sel;
+    logic        locked;
+    logic        alarm;
+    logic [3:0]  count_step;
     logic [4:0]  fine_integer;
-    logic [1:0]  gear;
+    logic        configured;
 
     assign ref_clk = in_bits[1];
     assign early = in_bits[0];
     assign out_bits = {fb, done};
+
+    // Read the integrator's integer part from the codes register
+    assign fine_integer = read_data[12:8];
 
     // Hold reset over the first reference edges
     initial begin
@@ -41,31 +61,66 @@ module settle_top (
     end
 
     timbre_ctrl control (
-        .clk           (ref_clk),
-        .rst_n         (rst_n),
-        .early         (early),
-        .restart       (1'b0),
-        .div_sel       (DIVIDE == 16),
-        .range_preset  (RANGE_PRESET),
-        .coarse_preset (COARSE_PRESET),
-        .fine_preset   (FINE_PRESET),
-        .ki_shift0     (KI_SHIFT0),
-        .ki_shift1     (KI_SHIFT1),
-        .ki_shift2     (KI_SHIFT2),
-        .kf0           (KF0),
-        .kf1           (KF1),
-        .kf2           (KF2),
-        .gear0_cycles  (GEAR0_CYCLES),
-        .gear1_cycles  (GEAR1_CYCLES),
-        .r             (r),
-        .c             (c),
-        .f             (f),
-        .p             (p),
-        .hold_n        (hold_n),
-        .div_sel_out   (div_sel_out),
-        .fine_integer  (fine_integer),
-        .gear          (gear)
+        .clk          (ref_clk),
+        .rst_n        (rst_n),
+        .early        (early),
+        .g            (g),
+        .address      (address),
+        .write_data   (write_data),
+        .write_enable (write_enable),
+        .read_enable  (1'b0),
+        .read_data    (read_data),
+        .r            (r),
+        .c            (c),
+        .f            (f),
+        .p            (p),
+        .hold_n       (hold_n),
+        .div_sel      (div_sel),
+        .locked       (locked),
+        .alarm        (alarm),
+        .count_step   (count_step)
     );
+
+    // Write the gains and the manual codes
+    // The first write lands on the first edge after the reset synchroniser
+    // lets go. That edge also starts the finder's first measurement, so the
+    // dividers run for one cycle before the manual mode restarts the
+    // sequence. The oscillator below starts only at the release that follows.
+    logic [4:0]  write_address [0:WRITES-1];
+    logic [15:0] write_word [0:WRITES-1];
+    integer      write_index;
+
+    initial begin
+        write_address[0] = CONTROL;
+        write_word[0] = {11'd0, AUTO_RELOCK, 1'b1, 1'b0, DIVIDE == 16, 1'b1};
+        write_address[1] = MANUAL;
+        write_word[1] = {3'd0, FINE_PRESET, COARSE_PRESET, RANGE_PRESET};
+        write_address[2] = KI_SHIFTS;
+        write_word[2] = {7'd0, KI_SHIFT2, KI_SHIFT1, KI_SHIFT0};
+        write_address[3] = KF;
+        write_word[3] = {1'b0, KF2, KF1, KF0};
+        write_address[4] = GEAR0;
+        write_word[4] = {7'd0, GEAR0_CYCLES};
+        write_address[5] = GEAR1;
+        write_word[5] = {7'd0, GEAR1_CYCLES};
+        address = CODES;
+        write_data = 16'd0;
+        write_enable = 1'b0;
+        configured = 1'b0;
+        @(posedge rst_n);
+        repeat (2) @(posedge ref_clk);
+        for (write_index = 0; write_index < WRITES; write_index = write_index + 1) begin
+            @(negedge ref_clk);
+            address = write_address[write_index];
+            write_data = write_word[write_index];
+            write_enable = 1'b1;
+        end
+        @(negedge ref_clk);
+        address = CODES;
+        write_data = 16'd0;
+        write_enable = 1'b0;
+        configured = 1'b1;
+    end
 
     // Count the fine thermometer
     function automatic integer fine_count(input logic [30:0] code);
@@ -77,14 +132,25 @@ module settle_top (
     endfunction
 
     // Look up the period of the present codes
+    // A coarse step of the drift tracker moves the whole fine table by one
+    // coarse step, linear in period as the bank is.
     function automatic real period_now();
-        period_now = table_period(fine_count(f)) - (p === 1'b1 ? PROPORTIONAL_PS : 0.0);
+        period_now = table_period(fine_count(f)) - (p === 1'b1 ? PROPORTIONAL_PS : 0.0)
+                     - COARSE_STEP_PS * ($itor(c) - $itor(COARSE_PRESET));
+    endfunction
+
+    // Convert the prescaler count to Gray code
+    function automatic logic [3:0] gray_of(input integer count);
+        logic [3:0] binary;
+        binary = count[3:0];
+        gray_of = binary ^ (binary >> 1);
     endfunction
 
     integer log_file;
     real    edge_time;
     real    period;
     integer edge_count;
+    integer quarter_count;
     real    ref_time;
     real    fb_time;
     integer cycle;
@@ -92,12 +158,15 @@ module settle_top (
     integer run_low;
     integer run_high;
     real    phase_error;
+    logic   started;
 
     initial begin
         log_file = $fopen("settle_log.txt", "w");
         $fdisplay(log_file, "# settle_top N=%0d fine_preset=%0d", DIVIDE, FINE_PRESET);
         fb = 1'b0;
         done = 1'b0;
+        started = 1'b0;
+        g = 4'd0;
         ref_time = 0.0;
         fb_time = -1.0e9;
         cycle = -1;
@@ -114,10 +183,13 @@ module settle_top (
     // they are logged at once and only the feedback output, one reference
     // period away, is scheduled.
     initial begin
+        wait (configured === 1'b1);
         @(posedge hold_n);
         edge_time = ref_time + REFERENCE_PS + START_PHASE_PS - DIVIDER_DELAY_PS - DIVIDE * period_now();
         $fdisplay(log_file, "H %0.4f", ref_time);
+        started = 1'b1;
         edge_count = 0;
+        quarter_count = 0;
         forever begin
             if (edge_time > $realtime) #(edge_time - $realtime);
             $fdisplay(log_file, "D %0.4f", edge_time);
@@ -138,7 +210,26 @@ module settle_top (
             if (edge_count > DIVIDE && edge_count % DIVIDE == DIVIDE / 2) begin
                 fb <= #(edge_time + period + FB_DELAY_PS - $realtime) 1'b0;
             end
+
+            // Count the prescaler's rising edges in Gray code
+            // Each one comes with the feedback edge's timing, since the
+            // prescaler's edge also clocks div34.
+            if (edge_count % 4 == 0) begin
+                quarter_count = quarter_count + 1;
+                g <= #(edge_time + period + DIVIDER_DELAY_PS - $realtime) gray_of(quarter_count);
+            end
             edge_time = edge_time + period;
+        end
+    end
+
+    // Stop on a restart of the sequence
+    // The behavioural dividers are not held again once started, so a relock
+    // after a loss of lock cannot be modelled and ends the run.
+    always @(negedge hold_n) begin
+        if (started === 1'b1) begin
+            $fdisplay(log_file, "# error: hold_n fell at %0.4f ps, the sequence restarted", $realtime);
+            $fflush(log_file);
+            done = 1'b1;
         end
     end
 
@@ -152,13 +243,15 @@ module settle_top (
     // The detector has resolved by the falling edge, and the feedback edge
     // nearest the reference edge has passed.
     always @(negedge ref_clk) begin
-        if (hold_n === 1'b1) begin
+        if (configured === 1'b1 && hold_n === 1'b1) begin
             cycle = cycle + 1;
             phase_error = fb_time - ref_time;
-            $fdisplay(log_file, "R %0d %0.4f %0.4f %0d %0d %0d %0d %0d", cycle, ref_time, fb_time,
-                      early, fine_integer, fine_count(f), p, gear);
+            $fdisplay(log_file, "R %0d %0.4f %0.4f %0d %0d %0d %0d %0d %0d", cycle, ref_time, fb_time,
+                      early, fine_integer, fine_count(f), p, c, locked);
 
             // Flag a long held lock to end the run early
+            // The logic's own lock flag must be up too, so a run whose lock
+            // detector never flags runs to its end.
             if (fine_integer < run_low) run_low = fine_integer;
             if (fine_integer > run_high) run_high = fine_integer;
             if (cycle > 0 && phase_error <= DONE_PHASE_PS && phase_error >= -DONE_PHASE_PS
@@ -169,7 +262,7 @@ module settle_top (
                 run_low = fine_integer;
                 run_high = fine_integer;
             end
-            if (held >= DONE_CYCLES && cycle >= DONE_AFTER) done = 1'b1;
+            if (held >= DONE_CYCLES && cycle >= DONE_AFTER && locked === 1'b1) done = 1'b1;
 
             // Give up once any lock would begin past the limit
             if (cycle - held > GIVE_UP) done = 1'b1;

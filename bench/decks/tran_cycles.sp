@@ -73,14 +73,15 @@ Xg2_pin g2 g2_in vdd_logic 0 data_pin
 Xg3_pin g3 g3_in vdd_logic 0 data_pin
 
 * Bridge into the logic
-* The early pin inverts, so the logic takes its bridge inverted.
-Alogic_in [clock_in early_in] [clock_d early_b_d] logic_in
+* The early and count pins invert, so the logic takes their bridges inverted.
+Alogic_in [clock_in early_in g3_in g2_in g1_in g0_in] [clock_d early_b_d g3_bd g2_bd g1_bd g0_bd] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * Run the logic
 * d_cosim lists each port MSB first, out_high before out_low. The outputs leave
-* inverted, and the output cells invert them back.
-Alogic [clock_d ~early_b_d]
+* inverted, and the output cells invert them back. The logic writes its
+* count steps to tran_steps.txt.
+Alogic [clock_d ~early_b_d ~g3_bd ~g2_bd ~g1_bd ~g0_bd]
 + [~r1_bd ~r0_bd ~c5_bd ~c4_bd ~c3_bd ~c2_bd ~c1_bd ~c0_bd ~f30_bd ~f29_bd ~f28_bd ~f27_bd ~f26_bd
 + ~f25_bd ~f24_bd ~f23_bd ~f22_bd ~f21_bd ~f20_bd ~f19_bd ~f18_bd ~f17_bd ~f16_bd ~f15_bd ~f14_bd
 + ~f13_bd ~f12_bd ~f11_bd ~f10_bd ~f9_bd ~f8_bd ~f7_bd ~f6_bd ~f5_bd ~f4_bd ~f3_bd ~f2_bd ~f1_bd
@@ -197,10 +198,11 @@ Cw_hold_n_b hold_n_b 0 {cwire}
 Cw_sel_b sel_b 0 {cwire}
 
 .control
-save v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog)
+save v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in)
+save v(g0_in) v(g1_in) v(g2_in) v(g3_in)
 tran $&max_step $&stop_time 0 $&max_step
 set filetype=ascii
-write tran_cycles.raw v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog)
+write tran_cycles.raw v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in) v(g0_in) v(g1_in) v(g2_in) v(g3_in)
 rusage all
 .endc
 

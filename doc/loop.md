@@ -2,11 +2,11 @@
 
 The loop bench closes the timbre-rx loop in ngspice at one corner. A full lock on transistors would take over an hour a corner, so two shorter runs stand in for it, as the specification allows, and a third compares the loop with the model.
 
-- The settling run keeps the transistor ref_buf and bbpd and replaces the oscillator and dividers by a behavioural model fitted to their transistor benches at the same corner. The logic (rtl/timbre_ctrl.sv) runs in Icarus inside d_cosim.
-- The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16.
+- The settling run keeps the transistor ref_buf and bbpd and replaces the oscillator and dividers by a behavioural model fitted to their transistor benches at the same corner. The whole control logic (rtl/timbre_ctrl.sv) runs in Icarus inside d_cosim.
+- The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16, and the control logic reads the transistor count_fe every cycle.
 - The step run applies a 0.5% reference frequency step in the settling setup and in the model (model/loop.py) and compares the two responses. It runs only when you ask for it (see Step run at tt).
 
-Before these runs the bench measures again, on transistors, every block figure they need. Benches share no results.
+Before these runs the bench measures again, on transistors, every block figure they need, and the finder logic (rtl/timbre_finder.sv) solves the preset codes of both runs from the DCO's measured frequencies, as the frequency-estimation start-up does on the chip. Benches share no results.
 
 ## Running it
 
@@ -36,12 +36,35 @@ build/venv/bin/python bench/settle.py --corner tt --divide 16
 
 | Figure | Bench called | Used for |
 |---|---|---|
-| Range and coarse code for 4.0 and 3.0 GHz | bench/dco.py, the finder's own procedure (range mids, coarse 63, interpolation in W) | the oscillator's fixed codes |
+| DCO frequency at every range's coarse 32 and the picked ranges' coarse 63, all at fine 16 | bench/dco.py | the gate counts from which the finder logic solves range, coarse and fine (see Finder codes) |
 | DCO frequency at fine 0, 8, 16, 24 and 31, and at fine 16 with p = 1 | bench/dco.py | the period of every fine code and the proportional step |
 | Divider delay beyond N periods, N = 12 and 16 | bench/dividers.py | the feedback edge's place after the DCO edge |
 | bbpd offset and resolve window, ref_buf delay | bench/detector.py | the transistor run's dead zone and the model's detector offset |
 
-The period is close to linear in switched capacitance, so the fit joins the five measured fine codes by straight lines.
+The period is close to linear in switched capacitance, so the fit joins the five measured fine codes by straight lines. One coarse code is the period difference between coarse 32 and 63 at fine 16 over 31 codes.
+
+## Finder codes
+
+bench/finder_codes.py turns each measured frequency into the count that timbre_counter reads over one 256-cycle gate (model/finder.py count_from_frequency) and feeds the counts to rtl/timbre_finder.sv in Icarus through a small testbench, bench/cosim/finder_run.sv. The testbench gives each count through the finder's count_valid protocol, 260 cycles apart as the sequence spaces its gates, and prints what comes with pick_done and solve_done.
+
+| Step | Counts given | Result |
+|---|---|---|
+| Pick | the four range mids (coarse 32, fine 16) | range, for N = 16 and N = 12 in turn |
+| Solve | the four mids and the picked range at coarse 63, fine 16 | range, coarse and fine preset |
+
+The bench measures coarse 63 only in the ranges the finder picked, then runs the finder again with all five counts and checks that it picks the same range. A finder error, an unknown or missing output, a run that does not end or a failed compile fails the bench.
+
+The prescaler's phase at a gate's first sampling instant is arbitrary on the chip and moves a count by one at most. The bench takes half a period, so each count is the rounded product of frequency and gate time.
+
+You can run the finder alone on counts of your own, for example the tt counts below:
+
+```
+build/venv/bin/python bench/finder_codes.py --n16 1 --mids 640 846 1136 1528 --top 1500
+```
+
+Without `--top` it prints the picked range only.
+
+The settling run starts from the finder's range and coarse code, and the ten-cycle run from its range and coarse code at N = 16. The finder's fine preset is printed but neither run starts there, since the specification starts the settling run 0.4% off and the ten-cycle run starts in lock.
 
 ## The settling run
 
@@ -56,11 +79,25 @@ bench/decks/settle_loop.sp holds the circuit and bench/settle.py writes its stim
 | Logic clock pins | 0.87 fF on ref_clk | four two-fin inverter inputs (doc/tables/inverter.csv) |
 | Logic data pins | 0.109 fF on q and qb | one one-fin inverter input each |
 | timbre_ctrl | RTL in Icarus, d_cosim | clocked by the reference lagging 300 ps |
-| Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, hold and release as the specification's timing |
+| Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, one coarse step per coarse code, hold and release as the specification's timing |
+| Prescaler count g | behavioural, bench/cosim/settle_top.sv | Gray count of every fourth oscillator edge, one divider delay after it |
 
 The wrapper bench/cosim/settle_top.sv has one input vector {ref_clk, early} and one output vector {fb, done}, since the bridge reorders ports. bench/cosim/build.py compiles it with every file of rtl/ and a settle_config.vh that settle.py writes (codes, gains, period table, delays) into the run folder.
 
-The behavioural oscillator fixes each period at its rising edge from the fine thermometer count and p. The dividers count rising edges from the release and raise fb N periods after the first edge, then every N periods with 50% duty, one divider delay after the DCO edge. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. While the dividers are held, fb is low, as the model and the loop timing say. The transistor div34 holds fb high, so the decision sampled at the release edge differs from the chip's.
+The wrapper writes timbre_ctrl's registers through its register port, one word a cycle from the first edge after the reset synchroniser lets go.
+
+| Address | Word |
+|---|---|
+| 0x00 control | enable, n16 for the run's N, manual = 1, auto_relock = 1 |
+| 0x01 manual codes | the finder's range and coarse code, the run's fine preset |
+| 0x02, 0x03 | ki shifts and kf of model/filter.py Gains() |
+| 0x04, 0x05 | gear lengths of Gains() |
+
+The first edge after reset also starts the finder's first measurement, so hold_n rises for one cycle before the manual mode restarts the sequence. The manual mode then holds the dividers at the written codes for 8 cycles and releases them on the 14th reference edge. The behavioural oscillator starts only at that release. The wrapper then holds the address at 0x09 and reads the integrator's integer part from read_data.
+
+The behavioural oscillator fixes each period at its rising edge from the fine thermometer count, p and the coarse code. The dividers count rising edges from the release and raise fb N periods after the first edge, then every N periods with 50% duty, one divider delay after the DCO edge. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. While the dividers are held, fb is low, as the model and the loop timing say. The transistor div34 holds fb high, so the decision sampled at the release edge differs from the chip's.
+
+The prescaler count gives the counter real window counts (4 a cycle at N = 16, 3 at N = 12), so the lock detector judges the oscillator's own frequency and the automatic relock stays on as after reset. The behavioural dividers are not held again once started, so a restart of the sequence (a loss of lock with the automatic relock) cannot be modelled. The wrapper then logs an error and ends the run, and the bench fails.
 
 ### Start and stop
 
@@ -68,13 +105,13 @@ Both runs, N = 16 and N = 12, start the same way.
 
 | Setting | Value |
 |---|---|
-| Range and coarse | the finder's solution at the corner |
-| Fine preset | the code nearest 0.4% slow |
+| Range and coarse | the finder logic's solution at the corner |
+| Fine preset | the code nearest 0.4% slow at that coarse code |
 | Start phase | fb 100 ps after the reference edge |
 | Gains | model/filter.py Gains() |
 | Run length | 950 cycles at most |
 
-The logic's wrapper estimates the phase error itself and raises done once its own lock test (23 ps) has held 220 cycles and the run is 110 cycles into the last gear, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
+The logic's wrapper estimates the phase error itself and raises done once its own lock test (23 ps) has held 220 cycles, the run is 110 cycles into the last gear and timbre_ctrl's lock detector has flagged lock, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
 
 ### Numerical settings
 
@@ -102,7 +139,11 @@ The model takes the logic clock lag plus half a DCO period as its code delay.
 |---|---|---|
 | settle_cycles | bench/measure.py settle_cycle on the settling run, counted from the release edge: the first reference cycle from which, for 200 cycles, every phase error at the bbpd pins is within 25 ps and the integrator's integer part stays within 4 codes. The worse of N = 16 and 12. A run that never holds lock reports its length plus one. | settling run, schematic blocks with behavioural oscillator and dividers |
 | settle_tie_pp_ps | bench/measure.py tie_peak_to_peak of the behavioural oscillator's rising edges against a grid of the reference period over N, over the held lock's cycles in the last gear (100 or more). The worse of N = 16 and 12. | settling run, as above |
-| tran_count_errors, tran_wrong_sign, tran_power_mw, tran_tie_pp_ps | as bench/transistor_run.py defines them | ten cycles on transistors, schematic |
+| settle_lock_flag_cycles | the first reference cycle after the release in which timbre_ctrl's lock detector flags lock, the later of N = 16 and 12, or the run's length plus one when it never does | settling run, as above |
+| finder_range_n16, finder_coarse_n16, finder_fine_n16, and the same at n12 | the codes the finder logic solves from the gate counts | finder run in Icarus on schematic DCO frequencies |
+| finder_miss_n16_steps, finder_miss_n12_steps | the finder's fine preset minus the fine code that meets the target at the finder's coarse code (from the fit, extended linearly beyond the bank), in coarse steps, positive when faster than the target | as above |
+| finder_miss_steps | the larger magnitude of the two | as above |
+| tran_count_errors, tran_wrong_sign, tran_power_mw, tran_tie_pp_ps, tran_counter_errors, tran_counter_cycles | as bench/transistor_run.py defines them (see the analog top guide) | ten cycles on transistors, schematic |
 | step_mismatch_pct | the largest difference between the settling run's and the model's DCO frequency per reference cycle, each averaged over 16 cycles, from 40 cycles before to 150 cycles after the step, as a share of the step (0.5% of 4 GHz) | step run at N = 16 against the model |
 
 Phase errors pair each ref_clk crossing at vdd/2 with the nearest feedback edge. The feedback edges are the ones the logic's wrapper scheduled, shifted by their median offset from the fb crossings in the waveform, so an edge that the bridge drops still counts; the run reports how many it dropped. The per-cycle frequency of the settling run is N over the time between feedback edges, and the model gives the DCO's phase advance over each reference period.
@@ -115,9 +156,49 @@ The 16-cycle average removes the bang-bang dither, which would otherwise set the
 
 ## Results
 
-### Settling run
+### Loop bench at tt
 
-Settling run, schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers. The tt column comes from `signoff sim signoff/timbre.toml loop --corner tt` with the transistor run left out (LOOP_SKIP=transistor), the others from `build/venv/bin/python bench/loop.py --corner CORNER --skip transistor`.
+From `signoff sim signoff/timbre.toml loop --corner tt`, the whole bench without the step run. The settling runs use the schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers, the ten-cycle run is the schematic top, and the finder ran in Icarus on the schematic DCO's frequencies. The bench took 1,370 CPU seconds. An earlier run of the same bench, before the settling wrapper's early stop also waited for the lock detector's flag, printed the same figures and took 1,602 CPU seconds.
+
+| Figure | N = 16 | N = 12 |
+|---|---|---|
+| Range mids, coarse 32 fine 16 (GHz) | 2.498, 3.305, 4.437, 5.968 | same |
+| Gate counts of the range mids | 640, 846, 1136, 1528 | same |
+| Gate count of the picked range at coarse 63 | 1500 | 1136 |
+| Finder's range, coarse and fine | 1, 44, 20 | 0, 44, 14 |
+| Fine code that meets the target at that coarse code | 20.15 | 15.36 |
+| Finder's miss (coarse steps) | -0.015 | -0.135 |
+| Period at fine 16 (ps) | 251.754 | 332.972 |
+| One fine code, one coarse code (ps) | 0.4237, 4.2531 | 0.5616, 5.6447 |
+| Proportional step (ps) | 0.1166 | 0.1618 |
+| Divider delay (ps) | 58.9 | 59.2 |
+| Settling run's fine preset and start frequency error | 18, -0.362% | 13, -0.395% |
+| First phase error (ps) | 108.8 | 108.8 |
+| Settling cycle | 103 | 199 |
+| Lock flagged by the lock detector (cycle) | 194 | 194 |
+| TIE in the last gear, peak to peak (ps) | 23.73 | 26.80 |
+
+| Figure | Value | Row |
+|---|---|---|
+| settle_cycles | 199 | met (700) |
+| settle_tie_pp_ps | 26.80 | stretch row missed (15) |
+| settle_lock_flag_cycles | 194 | none |
+| finder_miss_steps | 0.135 | none |
+| tran_count_errors | 0 | met (0) |
+| tran_wrong_sign | 0 | met (0) |
+| tran_counter_errors | 0 in 13 cycles | none at the time of this run |
+| tran_power_mw | 1.023 | met (24) |
+| tran_tie_pp_ps | 21.26 | stretch row missed (15) |
+| release_n16_periods, release_n12_periods | 16.24, 12.18 | met |
+| duty_n16_pct, duty_n12_pct | 49.88, 49.86 | met |
+
+The finder's codes agree with the earlier procedure's at tt (range 1 coarse 44 and range 0 coarse 44), and its fine preset lies within 0.14 coarse steps of the code that meets the target. The ten-cycle run's results are in the analog top guide.
+
+At N = 12 the held lock begins at cycle 199, where the earlier run below held it from cycle 101. The phase error reached 25.06 ps at cycle 181 and 25.17 ps at cycle 197, in gear 1, just outside the 25 ps window, and stayed within 17.4 ps from cycle 199 on. The logic's decisions are unchanged by the register port and the count: both wrappers, closed around an ideal detector in Icarus on the N = 12 fit, gave the same record cycle by cycle. The release now comes one reference cycle later, so the transient's time points fall differently on the detector's edges and the dither takes another path.
+
+### Earlier settling runs
+
+Settling run, schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers, from the bench before the finder logic and the counter were in it. Its codes came from the DCO bench's Python copy of the finder's procedure, and its logic had no register port, counter or lock detector. The tt column comes from `signoff sim signoff/timbre.toml loop --corner tt` with the transistor run left out (LOOP_SKIP=transistor), the others from `build/venv/bin/python bench/loop.py --corner CORNER --skip transistor`.
 
 | Figure | tt, N = 16 | tt, N = 12 | ss_hot, N = 16 | ss_hot, N = 12 | ff_cold, N = 16 | ff_cold, N = 12 |
 |---|---|---|---|---|---|---|
@@ -148,12 +229,11 @@ Step run against the model at tt, N = 16, run by a short driver that called benc
 
 | Part | State |
 |---|---|
-| Ten-cycle transistor run | bench/transistor_run.py's first run, 16.8 ns of the whole transistor top, did not finish within its 900 s limit at tt in an earlier signoff run, so with it the bench exits non-zero and signoff takes no loop figure. With it left out, signoff met lock_tt_settle and lock_settle at tt and printed tie_settled_stretch as missed |
+| ss_hot, ff_cold | the bench with the finder logic and the counter has not run there; the earlier settling runs above are the only figures. At tt the ten-cycle run's longer ngspice run took 413 to 476 s, and the earlier ff_cold run at a 1.8 ps step took about 1,000 CPU seconds in all, so its longer run may pass the 10-minute limit of one run |
 | Step run | left out by default, as above |
-| ss_hot, ff_cold | settling runs only, as above; the transistor and step runs were not run there |
-| Crossings | ss_cold ran once at N = 16 only (`bench/loop.py --corner ss_cold --skip transistor n12`): range 2, coarse 27, start -0.452% and 106.9 ps, settled at cycle 92, TIE 18.34 ps, 766 CPU seconds. ff_hot_low was not run |
-| CPU | about 1,000 to 1,200 s a corner for the block figures and both settling runs, near the plan's 20 core-minutes before the transistor run is added |
+| Crossings | ss_cold ran once at N = 16 only, with the earlier bench (`bench/loop.py --corner ss_cold --skip transistor n12`): range 2, coarse 27, start -0.452% and 106.9 ps, settled at cycle 92, TIE 18.34 ps, 766 CPU seconds. ff_hot_low was not run |
+| Doubled wire loads | the bench's decks take the corner's wire load as the header gives it, so its figures are the schematic estimate |
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. You run it with `build/venv/bin/python -m pytest -q tests/test_settle.py`.
+tests/test_settle.py checks the fit, the stimulus, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py`.

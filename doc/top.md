@@ -70,13 +70,13 @@ bench/transistor_run.py counts the devices again from the cells it runs and prin
 
 ## Ten cycles on transistors
 
-bench/transistor_run.py runs the whole top on transistors for ten reference cycles at N = 16, started in lock, with the logic (rtl/timbre_ctrl.sv) in Icarus inside ngspice's d_cosim. No behavioural block stands in the loop. The deck is bench/decks/tran_cycles.sp, and the script writes its stimulus, compiles the logic and reads the waveforms back. You run it at one corner with
+bench/transistor_run.py runs the whole top on transistors for ten reference cycles at N = 16, started in lock, with the whole control logic (rtl/timbre_ctrl.sv) in Icarus inside ngspice's d_cosim. No behavioural block stands in the loop. The logic reads the detector's decision and count_fe's Gray count from the transistor top every cycle, as on the chip. The deck is bench/decks/tran_cycles.sp, and the script writes its stimulus, compiles the logic and reads the waveforms back. You run it at one corner with
 
 ```
 build/venv/bin/python bench/transistor_run.py --corner tt
 ```
 
-It measures the 4.0 GHz codes on the DCO bench and the detector's offset and resolve window on the detector bench unless you pass them with `--codes RANGE COARSE FINE` and `--detector OFFSET_PS WINDOW_PS`. The loop bench calls `run(folder, corner_name, codes, detector)` with the figures it has already measured. The script reports its progress on stderr, prints each figure as `name = value` and keeps its files in build/transistor_run/CORNER/.
+Unless you pass them with `--codes RANGE COARSE FINE` and `--detector OFFSET_PS WINDOW_PS`, it measures the detector's offset and resolve window on the detector bench and takes the 4.0 GHz codes from the finder logic. The range and coarse code come from rtl/timbre_finder.sv on gate counts of the DCO bench's frequencies (bench/finder_codes.py, described in the loop bench guide), and the fine code is interpolated between two measured fine codes at that coarse code. The loop bench calls `run(folder, corner_name, codes, detector)` with the figures it has already measured. The script reports its progress on stderr, prints each figure as `name = value` and keeps its files in build/transistor_run/CORNER/.
 
 ### Bench
 
@@ -84,16 +84,17 @@ It measures the 4.0 GHz codes on the DCO bench and the detector's offset and res
 |---|---|
 | Reference | PWL source with 20 ps edges behind 50 ohm into ref_in |
 | Logic outputs | dac_bridge with 10 ps edges into one INVx1-sized inverter per code and control line, so no ideal source drives a port of the top |
-| Logic inputs | ref_clk loads four two-fin clock pins, and early, early_b and g0 .. g3 each load a one-fin data pin, as on the detector bench. The bridges read one clock pin and the early pin. |
+| Logic inputs | ref_clk loads four two-fin clock pins, and early, early_b and g0 .. g3 each load a one-fin data pin, as on the detector bench. The bridges read one clock pin, the early pin and the four count pins, so every bridge into the logic sees a cell's input devices. |
+| Logic registers | written by the wrapper through timbre_ctrl's register port, one word a cycle from the first edge after reset: control (manual = 1, n16 = 1), manual codes, ki shifts and kf |
 | Enable | a PWL register bit through the same output inverter, raised at 60 ps |
 | Supplies | the top on its own source, whose current gives the power, and the logic's cells on a second source |
 | Solver | trap, KLU, step limit 3 ps (1.8 ps on the ff process), 100 Mohm shunt on every node, ring nodes started in the held state |
 
-The logic runs with the tracking gains for the whole run (Ki = 1/16, kf = 0), since the loop is taken as already locked.
+The logic runs with the tracking gains in every gear (Ki = 1/16, kf = 0), since the loop is taken as already locked.
 
 ### Start in lock
 
-The logic is clocked at 2 GHz until the release, which saves about 40 ns of transistor time, and every later reference cycle is 4 ns long. The release edge comes from a short Icarus run of the same logic. A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
+The logic is clocked at 2 GHz until the release, which saves about 40 ns of transistor time, and every later reference cycle is 4 ns long. The release edge comes from a short Icarus run of the same logic. It is the 14th edge, the last rise of hold_n. The first edge after reset starts the finder's first measurement, so hold_n also rises for one cycle at edge 4, before the manual mode restarts the sequence and holds the dividers again. A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
 
 ### Figures
 
@@ -106,14 +107,48 @@ Reference edges 1 to 10 after the release are judged, with the feedback edges ne
 | tran_power_mw | mean supply power of the analog top over the ten cycles, logic not included |
 | tran_tie_pp_ps | peak-to-peak TIE of ph0's rising edges against a grid of the reference period over 16, phase fitted by least squares |
 | tran_first_phase_ps, tran_phase_min_ps, tran_phase_max_ps | phase error at the first judged edge, and its extremes |
+| tran_counter_errors | counter cycles in which timbre_ctrl's count_step differs from the prescaler edges counted on the waveform (see below) |
+| tran_counter_cycles | counter cycles judged |
+| tran_counter_missed, tran_counter_close | prescaler edges that moved no count bit, and Gray steps that reached the logic within one time step of a sampling instant |
 | tran_devices | transistors in the analog top |
 | tran_cpu_s | CPU time of the run, code search and pre-run included |
 
 p = 1 speeds the DCO up, so it is the right correction when fb arrives late. The p read after edge k + 1 carries the decision of edge k, because the logic samples early on the falling edge and acts on the next rising edge.
 
+### Counter check
+
+The logic samples g on each rising edge of its clock pin. A prescaler rising edge (the quarter net in the top) reaches the logic when the first count bit moves at the count pins after it, and an edge that moves no bit is placed one median delay after it, so it still counts. For each interval between two sampling instants the bench counts the prescaler edges that reached the logic, and compares the count with the count_step that timbre_ctrl shows two edges after the interval's end (the two-flop synchroniser, then the registered difference of timbre_counter). The wrapper logs count_step 10 ps after every edge into tran_steps.txt.
+
+Intervals are judged from four cycles before the release, while the dividers are held and the count is 0, to the last interval whose count_step the run logs. A count of the wrong cycle therefore shows at the release. Each bridge turns a crossing into an event up to one time step late, so a prescaler edge that reaches the logic within one time step of a sampling instant may count on either side. The run reports how many did.
+
+In lock the Gray step that follows the feedback edge reaches the count pins a few ps after the logic's clock pin, because count_fe and div34 are clocked by the same prescaler edge with similar delays. The synchroniser's first flop samples a bit that is changing, and the Gray code keeps either outcome a right count.
+
 ## Results
 
-Schematic, bench/transistor_run.py, one run at each corner. The detector offsets are those of the detector bench at the same corner (resolve window 0 ps at each), and the codes were measured on the DCO bench by the run itself, except at ss_hot and ff_cold where the same procedure's codes from an earlier attempt were passed in. The tt run had a 1 Gohm node shunt, the others 100 Mohm. ff_cold ran at a 1.8 ps step limit.
+### With the counter at tt
+
+Schematic, the ten-cycle run inside the loop bench's `signoff sim signoff/timbre.toml loop --corner tt`, at the finder logic's range 1 and coarse 44 with fine 20 (the lock code 20.15 rounded), detector offset 2.31 ps and resolve window 0 ps from the detector bench at tt. The pre-run took 83 s and the ten cycles 413 s of ngspice time.
+
+| Figure | Value |
+|---|---|
+| tran_count_errors | 0 (every count 16) |
+| tran_wrong_sign | 0 |
+| tran_power_mw | 1.023 |
+| tran_tie_pp_ps | 21.26 |
+| first phase error, phase error range (ps) | -0.02, -0.02 to 22.0 |
+| tran_counter_errors | 0 |
+| tran_counter_cycles | 13 |
+| Prescaler edges a cycle on the waveform, from four cycles before the release | 0 0 0 0 5 3 4 4 4 4 4 4 4 |
+| count_step in the same cycles | 0 0 0 0 5 3 4 4 4 4 4 4 4 |
+| count_fe delay, prescaler edge to the first count pin crossing (ps) | 34.5 to 42.8 |
+| Gray step after each feedback edge, arrival after the logic's clock pin crossing (ps) | 2.8 to 13.1 |
+| Arrivals within one 3 ps time step of a sampling instant | 1 |
+
+The first cycle after the release counts 5. Its first Gray step reaches the logic 184 ps after the release edge, the cycle is 4,193.5 ps long because the run moves every later reference edge by the start shift, and its fifth step arrives 10 ps before the next sampling instant. A cycle later the Gray steps come 13 ps later against the logic's clock, the matching step arrives 3 ps after the sampling instant, and that cycle counts 3. From then on one Gray step a cycle arrives 3 to 13 ps after the logic samples, and every cycle counts 4.
+
+### Earlier runs
+
+Schematic, bench/transistor_run.py, one run at each corner, before the logic read count_fe. The detector offsets are those of the detector bench at the same corner (resolve window 0 ps at each), and the codes came from the DCO bench through a Python copy of the finder's procedure, run by the script itself except at ss_hot and ff_cold where the same procedure's codes from an earlier attempt were passed in. The tt run had a 1 Gohm node shunt, the others 100 Mohm. ff_cold ran at a 1.8 ps step limit.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
