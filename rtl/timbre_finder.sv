@@ -99,6 +99,13 @@ module timbre_finder (
     assign top_value = (counts_seen == 3'd5) ? top_count : count;
     assign reciprocal_count = (state == COLLECT) ? chosen_count : top_value;
 
+    logic [15:0] numerator_high;
+    logic [6:0]  numerator_low;
+    logic        numerator_over;
+    logic [15:0] span_low;
+    logic        span_over;
+    logic [10:0] half_count;
+
     // Form 2 x + 1 as numerator / span
     // numerator = 127 W_mid - 62 W_target - 65 W_top, with W_top still in the quotient.
     assign w_target = n16 ? W_TARGET_N16 : W_TARGET_N12;
@@ -109,15 +116,22 @@ module timbre_finder (
     // The count is a difference of synchronised samples, so its mean over the
     // prescaler's phase is the true count and needs no half-count correction.
     // The integer quotient truncates, so R/2 is added to 2^24.
+    assign numerator_high = numerator[22:7];
+    assign numerator_low = numerator[6:0];
+    assign numerator_over = (numerator[24:23] != 2'd0);
+    assign span_low = span[15:0];
+    assign span_over = span[16];
+    assign half_count = reciprocal_count[11:1];
+
     always_comb begin
         if (state == FORM) begin
-            load_high = numerator[22:7];
-            load_low = {numerator[6:0], 9'd0};
-            load_divisor = span[15:0];
-            load_invalid = (numerator[24:23] != 2'd0) || span[16] || (numerator[22:7] >= span[15:0]);
+            load_high = numerator_high;
+            load_low = {numerator_low, 9'd0};
+            load_divisor = span_low;
+            load_invalid = numerator_over || span_over || (numerator_high >= span_low);
         end else begin
             load_high = DIVIDEND_HIGH;
-            load_low = {5'd0, reciprocal_count[11:1]};
+            load_low = {5'd0, half_count};
             load_divisor = {4'd0, reciprocal_count};
             load_invalid = DIVIDEND_HIGH >= {4'd0, reciprocal_count};
         end
