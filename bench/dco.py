@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -31,6 +32,16 @@ START_PS = 150.0
 PERIODS = 8.5
 RETRIES = 2
 
+# Largest time step: 80 a period, at most 4 ps
+STEP_LIMIT_PS = 4.0
+STEPS_PER_PERIOD = 80
+
+# Time after the enable before a settled run's timed edges
+# The period settles after the start with a time constant of about 200 ps,
+# so rises 3 to 7 read up to 0.24% off at range 3 (tt). A settled run skips
+# this much of the start, for comparisons at the 0.02% level.
+SETTLED_PS = 2500.0
+
 
 def check_code(code):
     """Return a (range, coarse, fine, p) tuple of ints, or raise ValueError."""
@@ -52,13 +63,28 @@ def guess_period_ps(code, process="tt"):
     return 1000.0 / mid * (1.0 - GUESS_CODE_SLOPE * offset)
 
 
-def deck_text(code, period_ps, step_scale=1.0):
-    """Return the frequency deck set to one code, run length and step."""
+def step_ps(period_ps):
+    """Return the largest time step for a period; a sweep matches it to agree with this bench."""
+    return min(STEP_LIMIT_PS, period_ps / STEPS_PER_PERIOD)
+
+
+def settled_skip(period_ps):
+    """Return the rises a settled run skips past the deck's own third rise."""
+    return int(math.ceil(SETTLED_PS / period_ps))
+
+
+def deck_text(code, period_ps, step_scale=1.0, skip=0, step=None):
+    """Return the frequency deck set to one code, run length and step.
+
+    A settled run skips `skip` more rises before its four timed periods; the
+    measures keep their names rise3 and rise7. A given step replaces the
+    bench's own, to compare with a sweep at its step.
+    """
     band, coarse, fine, proportional = code
     text = DECK.read_text()
     text = text.replace("../../analog/dco.sp", str(ROOT / "analog" / "dco.sp"))
-    step = min(4.0, period_ps / 80.0) * step_scale
-    stop = START_PS + PERIODS * period_ps
+    step = (step or step_ps(period_ps)) * step_scale
+    stop = START_PS + (PERIODS + skip) * period_ps
     text, count = re.subn(r"^\.param range=.*$",
                           f".param range={band} coarse={coarse} fine={fine} prop={proportional}",
                           text, flags=re.MULTILINE)
@@ -67,6 +93,12 @@ def deck_text(code, period_ps, step_scale=1.0):
                          text, flags=re.MULTILINE)
     if count != 1 or more != 1:
         raise spice.SimulationError(f"{DECK.name}: parameter lines not found")
+    if skip:
+        text, moved = re.subn(r"^(\.meas tran rise([37]) when v\(n0\)=\{vdd/2\} rise=)[37]$",
+                              lambda match: f"{match.group(1)}{int(match.group(2)) + skip}", text,
+                              flags=re.MULTILINE)
+        if moved != 2:
+            raise spice.SimulationError(f"{DECK.name}: timed edges not found")
     return text
 
 
@@ -85,14 +117,15 @@ def process_of(corner_name):
     return os.environ.get("SIGNOFF_PROCESS", "tt")
 
 
-def run_one(code, folder, header, process):
+def run_one(code, folder, header, process, settled=False, step=None):
     """Run one code in its own folder and return (GHz, mW)."""
     band, coarse, fine, proportional = code
-    run_folder = Path(folder) / f"r{band}_c{coarse}_f{fine}_p{proportional}"
+    run_folder = Path(folder) / (f"r{band}_c{coarse}_f{fine}_p{proportional}" + ("_settled" if settled else ""))
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "header.spice").write_text(header)
     spice.write_cells(run_folder)
     period = guess_period_ps(code, process)
+    skip = settled_skip(period) if settled else 0
 
     # Lengthen a run that ends early, shorten the step of an aborted one
     # ngspice on BSIM-CMG now and then aborts on a timestep too small; another
@@ -100,7 +133,7 @@ def run_one(code, folder, header, process):
     step_scale = 1.0
     for attempt in range(RETRIES + 1):
         deck = run_folder / "dco_frequency.sp"
-        deck.write_text(deck_text(code, period, step_scale))
+        deck.write_text(deck_text(code, period, step_scale, skip, step))
         try:
             text = spice.run(deck, run_folder)
             break
@@ -123,12 +156,17 @@ def run_one(code, folder, header, process):
     return frequency, values.get("power_mw", float("nan"))
 
 
-def measure(codes, corner_name=None, temp=None, folder=None, power=False):
+def measure(codes, corner_name=None, temp=None, folder=None, power=False, settled=False, steps_ps=None):
     """Return the DCO frequency in GHz for each (range, coarse, fine, p) code.
 
     With no corner name the corner comes from signoff's environment, else tt.
+    settled times the four periods past SETTLED_PS after the enable, and
+    steps_ps gives each code's largest time step in place of the bench's own.
     """
     codes = [check_code(code) for code in codes]
+    steps = steps_ps or [None] * len(codes)
+    if len(steps) != len(codes):
+        raise ValueError("steps_ps needs one step for each code")
     if folder is None:
         base = Path(os.environ["SIGNOFF_DIR"]) / "dco" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "dco" / "measure"
         label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
@@ -138,7 +176,8 @@ def measure(codes, corner_name=None, temp=None, folder=None, power=False):
     header = header_text(corner_name, temp)
     process = process_of(corner_name)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda code: run_one(code, folder, header, process), codes))
+        results = list(pool.map(lambda item: run_one(item[0], folder, header, process, settled, item[1]),
+                                zip(codes, steps)))
     if power:
         return results
     return [frequency for frequency, _ in results]

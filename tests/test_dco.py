@@ -137,3 +137,31 @@ def test_missing_carry_fails():
     del table[(3, 32, 0, 0)]
     with pytest.raises(KeyError):
         dco.band_overlaps(table)
+
+
+def test_step_rule():
+    assert dco.step_ps(400.0) == pytest.approx(4.0)
+    assert dco.step_ps(160.0) == pytest.approx(2.0)
+    assert dco.step_ps(1000.0) == pytest.approx(4.0)
+
+
+def test_settled_deck_times_later():
+    skip = dco.settled_skip(250.0)
+    assert skip == 10
+    text = dco.deck_text((2, 40, 7, 1), 250.0, skip=skip)
+    assert ".meas tran rise3 when v(n0)={vdd/2} rise=13" in text
+    assert ".meas tran rise7 when v(n0)={vdd/2} rise=17" in text
+    assert "tstop=4775.0p" in text
+    assert dco.deck_text((2, 40, 7, 1), 250.0).count("rise=3\n") == 1
+
+
+def test_step_override():
+    text = dco.deck_text((2, 40, 7, 1), 250.0, step=1.234)
+    assert "tstep=1.234p" in text
+    assert "tstep=1.111p" in dco.deck_text((2, 40, 7, 1), 250.0, step_scale=0.9, step=1.234)
+
+
+def test_measure_rejects_wrong_step_count(tmp_path):
+    with pytest.raises(ValueError):
+        dco.measure([(0, 32, 16, 0), (1, 32, 16, 0)], "tt", folder=tmp_path, steps_ps=[3.0])
+    assert not any(tmp_path.iterdir())

@@ -1,0 +1,826 @@
+"""Blocks bench"""
+
+import argparse
+import contextlib
+import json
+import math
+import multiprocessing
+import os
+import re
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent))
+
+import dco  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+SWEEP_DECK = ROOT / "bench" / "decks" / "dco_sweep.sp"
+RUN = ROOT / "build" / "blocks"
+PLOT = ROOT / "doc" / "plots" / "dco_tuning_corners.png"
+
+# Ends of the temperature range and the loop's targets
+ENDS_C = (-40.0, 125.0)
+TARGETS_GHZ = {12: 3.0, 16: 4.0}
+
+# Code lines in the DCO's port order
+LINES = ("r0", "r1", *(f"c{bit}" for bit in range(6)), *(f"f{unit}" for unit in range(31)), "p")
+
+# Sweep timing
+# After a fine or proportional change the first rise of n0 lands within a
+# period, so timing from the second rise leaves one to two periods to
+# settle. After the start the period settles with a time constant of about
+# 200 ps instead (0.16% off four periods in at range 3, the same with 20
+# ohm code lines), and a change of range or a carry into coarse bit 5 left
+# the next code's first and last timed periods 0.02% to 0.18% apart. So a
+# sweep holds one range and one coarse code, and its first code is timed
+# from the first rise 1.8 ns after the enable (1.5 ns left a slow code at
+# 125 C 0.013% off).
+START_PS = 150.0
+RAMP_PS = 50.0
+EDGE_PS = 20.0
+WARM_PS = 1800.0
+SETTLE_RISE = 2
+START_RISE = 1
+TIMED = 3
+
+# Extra rise of settling after a change of period above this fraction
+JUMP = 0.06
+
+# Window of a code over its guessed time to the last timed rise
+# Mids are timed from a rough guess. Every later code's guess is scaled by its
+# range's measured mid, which leaves a few percent of code slope to cover.
+MARGIN_GUESS = 1.25
+MARGIN_SCALED = 1.05
+DRIFT_PER_C = 0.0009
+ROUGH_STEP = 3.0
+
+# Time steps a period of a sweep's fastest code, and codes a sweep at most
+# The trap rule's error in period goes with the square of the step: 0.28%
+# short at 50 steps a period, 0.11% at 80, 0.07% at 100 and 0.02% at 200
+# (range 0 mid, tt). The first and last timed periods of a settled code
+# differ by up to 0.06% at 50 steps and 0.03% at 80. The fine bank spans at
+# most 7% of the period at one coarse code, so the codes of one sweep differ
+# in error by 0.015% at most.
+STEPS_PER_PERIOD = 80
+CHUNK = 10
+
+# Retries, and the largest difference of the first and last timed periods
+# The check finds a code still settling from a carry or the start (0.08% to
+# 0.18% seen) above the numerical jitter of single periods.
+RETRIES = 2
+SETTLE_LIMIT = 5e-4
+
+# ngspice processes at once over the transistor steps, and the model's processes
+PROCESSES = 3
+MODEL_PROCESSES = 2
+
+
+class SweepError(spice.SimulationError):
+    pass
+
+
+class WindowError(SweepError):
+    """A timed edge fell outside its code's window, so the periods were guessed short."""
+
+
+def report(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def temperature_key(temp):
+    return f"{float(temp):g}"
+
+
+# Code lines
+def code_levels(code):
+    """Return the logic level of every code line for a (range, coarse, fine, p) code."""
+    band, coarse, fine, proportional = dco.check_code(code)
+    levels = {"r0": band & 1, "r1": band >> 1, "p": proportional}
+    for bit in range(6):
+        levels[f"c{bit}"] = (coarse >> bit) & 1
+    for unit in range(31):
+        levels[f"f{unit}"] = int(unit < fine)
+    return levels
+
+
+def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0):
+    """Place each code's change and window in one transient.
+
+    Returns the segments (code, change_ps, after_ps, first_rise, end_ps), the
+    stop time and the largest step, STEPS_PER_PERIOD a period of the fastest
+    code. Each code is timed from its first_rise after after_ps.
+    """
+    if not codes or len(codes) != len(periods_ps):
+        raise ValueError("a sweep needs one guessed period for each code")
+    if not all(period > 0 for period in periods_ps):
+        raise ValueError(f"guessed periods {periods_ps} must be positive")
+    segments = []
+    change = START_PS
+    for index, (code, period) in enumerate(zip(codes, periods_ps)):
+        if index == 0:
+            first, after = START_RISE, START_PS + WARM_PS
+        else:
+            jump = abs(period / periods_ps[index - 1] - 1.0)
+            first, after = SETTLE_RISE + (1 if jump > JUMP else 0), change
+        end = after + EDGE_PS + (first + TIMED) * period * margin * stretch
+        segments.append({"code": tuple(code), "change_ps": change, "after_ps": after, "first_rise": first,
+                         "end_ps": end})
+        change = end
+    return {"segments": segments, "tstop_ps": change,
+            "tstep_ps": min(periods_ps) / STEPS_PER_PERIOD * step_scale}
+
+
+def sweep_lines(plan):
+    """Return sweep_codes.spice: the code line sources and the timed edges."""
+    segments = plan["segments"]
+    levels = [code_levels(segment["code"]) for segment in segments]
+    lines = [f"* Code lines and timed edges for {len(segments)} codes, written by bench/blocks.py"]
+
+    # Ramp each line with the supply, then step it with real edges
+    for name in LINES:
+        points = ["0 0", f"{RAMP_PS:g}p {{vdd*{levels[0][name]}}}"]
+        for before, after, segment in zip(levels, levels[1:], segments[1:]):
+            if before[name] != after[name]:
+                change = segment["change_ps"]
+                points.append(f"{change:.3f}p {{vdd*{before[name]}}}")
+                points.append(f"{change + EDGE_PS:.3f}p {{vdd*{after[name]}}}")
+        lines.append(f"v{name} {name}_source 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_source {name} 200")
+
+    # Time three periods of n0 after each change
+    # The edge times print to six digits, too coarse late in a sweep, so the
+    # periods are measured as differences.
+    for index, segment in enumerate(segments):
+        first, last, after = segment["first_rise"], segment["first_rise"] + TIMED, f"td={segment['after_ps']:.3f}p"
+        edge = "v(n0) val={vdd/2}"
+        lines.append(f".meas tran k{index}_start when v(n0)={{vdd/2}} rise={first} {after}")
+        lines.append(f".meas tran k{index}_end when v(n0)={{vdd/2}} rise={last} {after}")
+        lines.append(f".meas tran k{index}_span trig {edge} rise={first} {after} targ {edge} rise={last} {after}")
+        lines.append(f".meas tran k{index}_first trig {edge} rise={first} {after} targ {edge} rise={first + 1} {after}")
+        lines.append(f".meas tran k{index}_last trig {edge} rise={last - 1} {after} targ {edge} rise={last} {after}")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(plan):
+    """Return the sweep deck set to a plan's stop time and step."""
+    text = SWEEP_DECK.read_text().replace("../../analog/dco.sp", str(ROOT / "analog" / "dco.sp"))
+    text, count = re.subn(r"^\.param tstart=.*$",
+                          f".param tstart={START_PS:g}p tstop={plan['tstop_ps']:.3f}p "
+                          f"tstep={plan['tstep_ps']:.4f}p", text, flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError(f"{SWEEP_DECK.name}: parameter line not found")
+    return text
+
+
+def sweep_periods(text, plan):
+    """Return each code's period in ps and its settling from a sweep's log.
+
+    The settling is the difference of the first and last timed periods over
+    the mean. Every measure must be printed, the timed edges must lie inside
+    their code's window, and the periods must add up, else the sweep fails.
+    """
+    bad = spice.failures(text)
+    if bad:
+        raise SweepError(f"'{bad[0]}' in the sweep log")
+    values = spice.measures(text)
+    periods, settles = [], []
+    for index, segment in enumerate(plan["segments"]):
+        names = {part: f"k{index}_{part}" for part in ("start", "end", "span", "first", "last")}
+        missing = [name for name in names.values() if name not in values]
+        if missing:
+            raise SweepError(f"code {segment['code']}: {missing[0]} not in the sweep log")
+        found = {part: values[name] * 1e12 for part, name in names.items()}
+        if not all(math.isfinite(value) for value in found.values()):
+            raise SweepError(f"code {segment['code']}: a measure is not finite")
+        if not (0 < found["first"] < found["span"] and 0 < found["last"] < found["span"]):
+            raise SweepError(f"code {segment['code']}: periods {found} do not fit the timed span")
+        if abs(found["end"] - found["start"] - found["span"]) > 1e-3 * found["span"]:
+            raise SweepError(f"code {segment['code']}: edges {found['start']:.1f} and {found['end']:.1f} ps "
+                             f"do not match the span {found['span']:.3f} ps")
+        if found["start"] <= segment["after_ps"] or found["end"] >= segment["end_ps"]:
+            raise WindowError(f"code {segment['code']}: timed edges {found['start']:.1f} to {found['end']:.1f} ps "
+                              f"outside its window {segment['after_ps']:.1f} to {segment['end_ps']:.1f} ps")
+        period = found["span"] / TIMED
+        periods.append(period)
+        settles.append(abs(found["first"] - found["last"]) / period)
+    return periods, settles
+
+
+def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_limit=SETTLE_LIMIT):
+    """Run one sweep in its own folder; return {code: period_ps} and the worst settling.
+
+    A code whose edges leave its window reruns the sweep with every window
+    1.3 times as long, and a run that aborts on a timestep too small reruns
+    with a step 0.9 times as long.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    spice.write_cells(folder)
+    deck = folder / SWEEP_DECK.name
+    stretch = 1.0
+    for attempt in range(RETRIES + 1):
+        plan = plan_sweep(codes, periods_ps, margin, stretch, step_scale)
+        (folder / "sweep_codes.spice").write_text(sweep_lines(plan))
+        deck.write_text(sweep_deck(plan))
+        (folder / "plan.json").write_text(json.dumps(plan, indent=1))
+        try:
+            periods, settles = sweep_periods(spice.run(deck, folder), plan)
+            break
+        except spice.SimulationError as error:
+            log = folder / (deck.stem + ".log")
+            logged = log.read_text().lower() if log.exists() else ""
+            if attempt == RETRIES:
+                raise
+            if isinstance(error, WindowError) or "out of interval" in logged:
+                stretch *= 1.3
+            elif "timestep too small" in logged:
+                step_scale *= 0.9
+            else:
+                raise
+            report(f"  retrying {folder.name}: {error}")
+    worst = max(settles)
+    if settle_limit is not None and worst > settle_limit:
+        index = settles.index(worst)
+        raise SweepError(f"{folder.name}: code {codes[index]} still settling, first and last timed periods "
+                         f"differ by {worst * 1e6:.0f} ppm")
+    return dict(zip((tuple(code) for code in codes), periods)), worst
+
+
+# Codes
+def corner_codes():
+    """Return the corner temperature's codes: every range's grid at p = 0 and 1, and the carries."""
+    codes = [(band, coarse, fine, proportional) for band in range(dco.RANGES) for coarse in (0, 32, dco.COARSE_MAX)
+             for fine in (0, 16, dco.FINE_MAX) for proportional in (0, 1)]
+    return list(dict.fromkeys(codes + dco.carry_codes()))
+
+
+def mid_codes():
+    return [(band, 32, 16, 0) for band in range(dco.RANGES)]
+
+
+def end_codes(ranges):
+    """Return the codes measured at the other temperatures: the mids and the picked ranges' grids."""
+    codes = mid_codes()
+    for band in sorted(ranges):
+        codes += [(band, coarse, fine, 0) for coarse in (0, 32, dco.COARSE_MAX) for fine in (0, 16, dco.FINE_MAX)]
+        codes.append((band, 32, 16, 1))
+    return list(dict.fromkeys(codes))
+
+
+def picked_ranges(mids_ghz):
+    """Return the ranges the finder picks at N = 12 and 16 from the range mids.
+
+    The finder logic's own pick from the gate counts is taken as well where its
+    model is present, so the tables hold every range either rule chooses.
+    """
+    picks = {dco.pick_range(mids_ghz, target) for target in TARGETS_GHZ.values()}
+    try:
+        from model import finder
+    except ImportError:
+        return picks
+    if hasattr(finder, "pick_range"):
+        counts = [int(value * 256) for value in mids_ghz]
+        picks |= {int(finder.pick_range(counts, n == 16)) for n in TARGETS_GHZ}
+    return picks
+
+
+def guess_period_ps(code, process, temp, corner_temp):
+    """Return a rough period at a temperature, to size a sweep's windows."""
+    return dco.guess_period_ps(code, process) * (1.0 + DRIFT_PER_C * (temp - corner_temp))
+
+
+def chunks(codes, periods, size=CHUNK):
+    """Group codes into sweeps of one range and coarse code, each in order of period."""
+    order = sorted(range(len(codes)), key=lambda index: (codes[index][0], codes[index][1], periods[index]))
+    groups, current = [], []
+    for index in order:
+        if current and (len(current) == size or codes[current[0]][:2] != codes[index][:2]):
+            groups.append(current)
+            current = []
+        current.append(index)
+    if current:
+        groups.append(current)
+    return [[codes[index] for index in group] for group in groups]
+
+
+# Figures
+def frequencies(table_ps):
+    return {code: 1e3 / period for code, period in table_ps.items()}
+
+
+def band_overlap(table_ghz):
+    """Return the worst overlap of adjacent coarse bands in MHz and where it is (range, carry)."""
+    overlaps = dco.band_overlaps(table_ghz)
+    where = min(overlaps, key=overlaps.get)
+    return overlaps[where], where
+
+
+def range_overlaps(table_ghz):
+    """Return how far each range's top lies above the next range's bottom, in MHz.
+
+    The top is coarse 63 fine 31 and the bottom coarse 0 fine 0, both at p = 0;
+    a negative overlap is a gap.
+    """
+    overlaps = {}
+    for band in range(dco.RANGES - 1):
+        top = table_ghz[(band, dco.COARSE_MAX, dco.FINE_MAX, 0)]
+        bottom = table_ghz[(band + 1, 0, 0, 0)]
+        overlaps[(band, band + 1)] = (top - bottom) * 1e3
+    return overlaps
+
+
+def range_overlap(table_ghz):
+    """Return the worst range overlap in MHz and the pair of ranges."""
+    overlaps = range_overlaps(table_ghz)
+    where = min(overlaps, key=overlaps.get)
+    return overlaps[where], where
+
+
+def extremes(table_ghz):
+    """Return the lowest and highest frequency in GHz and their codes."""
+    low = min(table_ghz, key=table_ghz.get)
+    high = max(table_ghz, key=table_ghz.get)
+    return table_ghz[low], low, table_ghz[high], high
+
+
+def transistor_figures(record):
+    """Return the bench's transistor figures from a record, in print order."""
+    corner_table = table_from_rows(record["tables"][temperature_key(record["temperature"])])
+    table_ghz = frequencies(corner_table)
+    figures = {}
+    low, _, high, _ = extremes(table_ghz)
+    figures["dco_low_ghz"] = low
+    figures["dco_high_ghz"] = high
+    figures["band_overlap_mhz"], _ = band_overlap(table_ghz)
+    figures["range_overlap_mhz"], _ = range_overlap(table_ghz)
+
+    # Name the tables' temperatures
+    temps = sorted(float(key) for key in record["tables"])
+    figures["table_cold_c"] = temps[0]
+    figures["table_corner_c"] = float(record["temperature"])
+    figures["table_hot_c"] = temps[-1]
+    for temp in temps:
+        label = "corner" if temp == float(record["temperature"]) else ("cold" if temp == temps[0] else "hot")
+        figures[f"table_{label}_codes"] = len(record["tables"][temperature_key(temp)])
+
+    # Give each range's datasheet figures
+    for band, entry in dco.tuning_figures(table_ghz).items():
+        figures[f"range{band}_mid_ghz"] = entry["mid_ghz"]
+        figures[f"range{band}_period_ratio"] = entry["ratio"]
+        figures[f"range{band}_fine_step_mhz"] = entry["fine_step_mhz"]
+        figures[f"range{band}_fine_span_steps"] = entry["fine_span_steps"]
+        figures[f"range{band}_proportional_mhz"] = entry["proportional_mhz"]
+        figures[f"range{band}_proportional_units"] = entry["proportional_units"]
+    return figures
+
+
+# Record
+def table_rows(table_ps):
+    return [[*code, round(period, 5)] for code, period in sorted(table_ps.items())]
+
+
+def table_from_rows(rows):
+    """Return {code: period_ps} from rows [range, coarse, fine, p, period_ps]."""
+    table = {}
+    for row in rows:
+        if len(row) != 5:
+            raise ValueError(f"table row {row!r} is not [range, coarse, fine, p, period_ps]")
+        code = dco.check_code(row[:4])
+        period = float(row[4])
+        if not (math.isfinite(period) and period > 0):
+            raise ValueError(f"table row {row!r} has no positive period")
+        if code in table:
+            raise ValueError(f"code {code} appears twice")
+        table[code] = period
+    return table
+
+
+def read_record(path):
+    """Read a blocks record and check its tables."""
+    record = json.loads(Path(path).read_text())
+    for key in ("corner", "temperature", "tables", "delays"):
+        if key not in record:
+            raise ValueError(f"{path}: record has no {key}")
+    if temperature_key(record["temperature"]) not in record["tables"]:
+        raise ValueError(f"{path}: no table at the corner's own temperature")
+    for rows in record["tables"].values():
+        table_from_rows(rows)
+    return record
+
+
+# Steps
+class Gate:
+    """Slots for ngspice runs shared by the step processes; urgent runs go first.
+
+    The divider and detector runs are urgent, so their long runs start early
+    and the many DCO sweeps fill the slots around them.
+    """
+
+    def __init__(self, context, slots):
+        self.condition = context.Condition()
+        self.free = context.Value("i", slots, lock=False)
+        self.urgent = context.Value("i", 0, lock=False)
+
+    def acquire(self, urgent):
+        with self.condition:
+            if urgent:
+                self.urgent.value += 1
+            while self.free.value == 0 or (not urgent and self.urgent.value > 0):
+                self.condition.wait()
+            self.free.value -= 1
+            if urgent:
+                self.urgent.value -= 1
+
+    def release(self):
+        with self.condition:
+            self.free.value += 1
+            self.condition.notify_all()
+
+
+def gate_processes(gate, urgent):
+    """Route every ngspice run of this process through the gate."""
+    run = spice.run
+
+    def gated(*args, **kwargs):
+        gate.acquire(urgent)
+        try:
+            return run(*args, **kwargs)
+        finally:
+            gate.release()
+
+    spice.run = gated
+
+
+def dco_tables(corner_name, corner, folder):
+    """Measure the DCO tables at the corner's temperature and at both ends."""
+    folder = Path(folder)
+    corner_temp = float(corner["temp"])
+    temps = sorted({corner_temp, *ENDS_C})
+    headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp) for temp in temps}
+    process = corner["process"]
+    settles = []
+
+    def sweep(temp, label, codes, periods, margin, rough=False):
+        table, worst = run_sweep(codes, periods, folder / f"t{temperature_key(temp)}_{label}", headers[temp],
+                                 margin, ROUGH_STEP if rough else 1.0, None if rough else SETTLE_LIMIT)
+        if not rough:
+            settles.append(worst)
+        return temp, table
+
+    def sweeps(work):
+        tables = {temp: {} for temp in temps}
+        work = sorted(work, key=lambda item: -sum(item[3]) / min(item[3]))
+        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            for job in [pool.submit(sweep, *item, MARGIN_SCALED) for item in work]:
+                temp, table = job.result()
+                tables[temp].update(table)
+        return tables
+
+    def chunked(temp, codes, periods, prefix="sweep"):
+        return [(temp, f"{prefix}{index}", part, [periods[code] for code in part])
+                for index, part in enumerate(chunks(codes, [periods[code] for code in codes]))]
+
+    # Find the range mids roughly at every temperature
+    # These runs take three times the step and change range between codes,
+    # which the pick and the windows allow, and their values stay out of the
+    # tables.
+    mids = mid_codes()
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = [pool.submit(sweep, temp, "rough", mids, [guess_period_ps(code, process, temp, corner_temp)
+                                                          for code in mids], MARGIN_GUESS, True)
+                for temp in temps]
+        rough = dict(job.result() for job in jobs)
+    for temp in temps:
+        report(f"blocks: rough range mids at {temp:g} C: "
+               + ", ".join(f"{1e3 / rough[temp][code]:.3f}" for code in mids) + " GHz")
+
+    # Scale each guess by its range's rough mid
+    def scaled(code, temp):
+        mid = (code[0], 32, 16, 0)
+        return guess_period_ps(code, process, temp, corner_temp) * rough[temp][mid] / guess_period_ps(
+            mid, process, temp, corner_temp)
+
+    # Sweep the corner's codes and the picked ranges at both ends
+    ranges = set()
+    for temp in temps:
+        ranges |= picked_ranges([1e3 / rough[temp][code] for code in mids])
+    report(f"blocks: finder picks ranges {sorted(ranges)} at N = 12 and 16")
+    work = []
+    for temp in temps:
+        codes = corner_codes() if temp == corner_temp else end_codes(ranges)
+        work += chunked(temp, codes, {code: scaled(code, temp) for code in codes})
+    report(f"blocks: {sum(len(item[2]) for item in work)} codes in {len(work)} sweeps")
+    tables = sweeps(work)
+
+    # Add any range the measured mids pick that the rough ones missed
+    missing = set()
+    for temp in temps:
+        missing |= picked_ranges([1e3 / tables[temp][code] for code in mids]) - ranges
+    if missing:
+        report(f"blocks: measured mids also pick ranges {sorted(missing)}")
+        work = []
+        for temp in temps:
+            codes = [code for code in end_codes(missing) if code not in tables[temp]]
+            if codes:
+                work += chunked(temp, codes, {code: scaled(code, temp) for code in codes}, "added")
+        for temp, table in sweeps(work).items():
+            tables[temp].update(table)
+    return {"tables": tables, "settle_ppm": 1e6 * max(settles), "sweeps": len(settles)}
+
+
+def dividers_step(corner_name, folder):
+    import dividers
+
+    return dividers.measure(corner_name, Path(folder) / "dividers")
+
+
+def detector_step(corner_name, folder):
+    import detector
+
+    return detector.measure(corner_name, Path(folder) / "detector")
+
+
+def tap_step(corner_name, folder):
+    """Measure the tap buffer's delay, ring node to prescaler clock."""
+    import buffers
+
+    folder = Path(folder) / "tap"
+    vdd = buffers.prepare(folder, corner_name)
+    figures = buffers.tap_figures(buffers.run_deck(buffers.TAP_DECK, folder, buffers.TAP_MEASURES), vdd)
+    return {name: value for name, value in figures.items() if name.startswith("tap_buf_delay")}
+
+
+def step_worker(function, arguments, gate, urgent, connection):
+    """Run one step in its own process and send back (result, cpu seconds, wall seconds)."""
+    gate_processes(gate, urgent)
+    cpu, wall = spice.cpu_seconds(), time.time()
+    try:
+        result = function(*arguments)
+        connection.send(("ok", result, spice.cpu_seconds() - cpu, time.time() - wall))
+    except Exception as error:
+        traceback.print_exc(file=sys.stderr)
+        connection.send(("failed", f"{type(error).__name__}: {error}", spice.cpu_seconds() - cpu,
+                         time.time() - wall))
+    finally:
+        connection.close()
+
+
+def run_steps(steps, processes=PROCESSES):
+    """Run the steps side by side, each in a process, sharing `processes` ngspice slots.
+
+    steps maps a name to (function, arguments, urgent). Each step runs in its
+    own process so its CPU time, ngspice included, is its own.
+    """
+    context = multiprocessing.get_context("fork")
+    gate = Gate(context, processes)
+    started = {}
+    for name, (function, arguments, urgent) in steps.items():
+        receive, send = context.Pipe(duplex=False)
+        process = context.Process(target=step_worker, args=(function, arguments, gate, urgent, send), name=name,
+                                  daemon=True)
+        process.start()
+        send.close()
+        started[name] = (process, receive)
+    results = {}
+    for name, (process, receive) in started.items():
+        try:
+            results[name] = receive.recv()
+        except EOFError:
+            results[name] = ("failed", "step process ended without a result", float("nan"), float("nan"))
+        process.join()
+        if process.exitcode != 0 and results[name][0] == "ok":
+            results[name] = ("failed", f"step process exit {process.exitcode}", *results[name][2:])
+    return results
+
+
+def model_figures(record, folder=None):
+    """Run the model part on a record and return its figures."""
+    from model.corner import figures
+
+    # Keep the model's own lines off the figure stream
+    with contextlib.redirect_stdout(sys.stderr):
+        found = figures(record, folder=folder, processes=MODEL_PROCESSES)
+    if not isinstance(found, dict) or not found:
+        raise ValueError("model.corner.figures returned no figures")
+    for name, value in found.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"model figure {name} is {value!r}")
+    return found
+
+
+# Plot
+def plot_records(paths, output=PLOT):
+    """Draw the tuning curves of every record's corner table in one small figure."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
+
+    records = [read_record(path) for path in paths]
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    styles = ("-", "--", ":", "-.")
+    coarse = [0, 32, dco.COARSE_MAX]
+    for style, record in zip(styles, records):
+        table = frequencies(table_from_rows(record["tables"][temperature_key(record["temperature"])]))
+        for band in range(dco.RANGES):
+            axes.plot(coarse, [table[(band, code, 16, 0)] for code in coarse], style, marker="o", markersize=3,
+                      color=f"C{band}")
+            axes.fill_between(coarse, [table[(band, code, 0, 0)] for code in coarse],
+                              [table[(band, code, dco.FINE_MAX, 0)] for code in coarse],
+                              color=f"C{band}", alpha=0.12, linewidth=0)
+    axes.axhline(3.0, color="grey", linewidth=0.6)
+    axes.axhline(4.0, color="grey", linewidth=0.6)
+
+    # Label ranges by colour and corners by line
+    handles = [Line2D([], [], color=f"C{band}", label=f"range {band}") for band in range(dco.RANGES)]
+    handles += [Line2D([], [], color="black", linestyle=style, label=record["corner"])
+                for style, record in zip(styles, records)]
+    axes.legend(handles=handles, fontsize=7)
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("frequency (GHz)")
+    corners = ", ".join(record["corner"] for record in records)
+    axes.set_title(f"DCO tuning, blocks bench at {corners} (schematic)\n"
+                   "fine 16 marked, fine 0 to 31 shaded, p = 0", fontsize=8)
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    report(f"plot written to {output}")
+
+
+# Comparison with the single-code bench: codes, and the agreement asked of a settled run
+AGREEMENT_PCT = 0.02
+COMPARE = [((0, 0, 0, 0), None), ((3, 63, 31, 0), None), ((1, 32, 16, 1), None), ((2, 7, 31, 0), None),
+           ((2, 8, 0, 0), None), ((0, 63, 16, 0), None), ((1, 32, 16, 0), "cold"), ((1, 0, 31, 0), "hot")]
+
+
+def sweep_steps(folder):
+    """Return {(temperature, code): largest step in ps} from a run folder's sweep plans."""
+    steps = {}
+    for plan_path in sorted(Path(folder).glob("dco/t*_*/plan.json")):
+        if plan_path.parent.name.endswith("_rough"):
+            continue
+        temp = float(plan_path.parent.name[1:].split("_")[0])
+        plan = json.loads(plan_path.read_text())
+        for segment in plan["segments"]:
+            steps[(temp, tuple(segment["code"]))] = plan["tstep_ps"]
+    return steps
+
+
+def compare(record_path, output):
+    """Measure a few of a record's codes with the single-code bench, as it is and settled.
+
+    The settled runs take each code's step in its sweep. Prints each code's
+    difference and the worst of each, and returns the worst difference from
+    the settled runs in percent.
+    """
+    record = read_record(record_path)
+    corner_name = record["corner"]
+    steps = sweep_steps(Path(record_path).parent)
+    temps = sorted(float(key) for key in record["tables"])
+    chosen = []
+    for code, which in COMPARE:
+        temp = {None: float(record["temperature"]), "cold": temps[0], "hot": temps[-1]}[which]
+        table = table_from_rows(record["tables"][temperature_key(temp)])
+        if code not in table:
+            code = (min(key[0] for key in table if key[1:] == code[1:]), *code[1:])
+        if (temp, code) not in steps:
+            raise ValueError(f"no sweep plan holds {code} at {temp:g} C")
+        chosen.append((code, temp, 1e3 / table[code]))
+    results = []
+    for temp in sorted({temp for _, temp, _ in chosen}):
+        codes = [code for code, at, _ in chosen if at == temp]
+        sweep = [value for _, at, value in chosen if at == temp]
+        own = None if temp == float(record["temperature"]) else temp
+        folder = RUN / "compare" / f"{corner_name}_{temperature_key(temp)}"
+        report(f"compare: {len(codes)} codes at {temp:g} C with the single-code bench, as it is and settled")
+        single = dco.measure(codes, corner_name, own, folder=folder)
+        settled = dco.measure(codes, corner_name, own, folder=folder, settled=True,
+                              steps_ps=[steps[(temp, code)] for code in codes])
+        for code, swept, plain, late in zip(codes, sweep, single, settled):
+            results.append({"code": code, "temp": temp, "step_ps": steps[(temp, code)], "sweep_ghz": swept,
+                            "single_ghz": plain, "settled_ghz": late, "single_pct": 100 * (swept - plain) / plain,
+                            "settled_pct": 100 * (swept - late) / late})
+    print("code            temp  step_ps  sweep_ghz  single_ghz  settled_ghz  vs_single_pct  vs_settled_pct")
+    for entry in results:
+        print(f"{str(tuple(entry['code'])):15s} {entry['temp']:4g}  {entry['step_ps']:7.3f}  {entry['sweep_ghz']:9.5f}"
+              f"  {entry['single_ghz']:10.5f}  {entry['settled_ghz']:11.5f}  {entry['single_pct']:+13.4f}"
+              f"  {entry['settled_pct']:+14.4f}")
+    worst_single = max(abs(entry["single_pct"]) for entry in results)
+    worst_settled = max(abs(entry["settled_pct"]) for entry in results)
+    print(f"sweep_vs_single_pct = {worst_single:.4f}")
+    print(f"sweep_vs_settled_pct = {worst_settled:.4f}")
+    Path(output).write_text(json.dumps({"record": str(record_path), "codes": results}, indent=1))
+    return worst_settled
+
+
+# Bench
+def main():
+    parser = argparse.ArgumentParser(description="Run the blocks bench at one corner.")
+    parser.add_argument("--corner", default=None, choices=sorted(spice.corners()),
+                        help="corner outside signoff; signoff's environment sets it otherwise")
+    parser.add_argument("--plot", nargs="*", metavar="RECORD",
+                        help=f"draw {PLOT.relative_to(ROOT)} from blocks records (by default every one under "
+                             "build/signoff) and run nothing")
+    parser.add_argument("--compare", metavar="RECORD",
+                        help="measure a few of a record's codes with the single-code bench")
+    parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once, at most 3")
+    args = parser.parse_args()
+    if args.plot is not None:
+        paths = args.plot or sorted(str(path) for path in (ROOT / "build" / "signoff").glob("**/blocks_*.json"))
+        if not paths:
+            parser.error("no blocks record given or found under build/signoff")
+        plot_records(paths)
+        return 0
+    if args.compare:
+        worst = compare(args.compare, RUN / "compare.json")
+        return 0 if worst <= AGREEMENT_PCT else 1
+
+    # Find the corner and the run folder
+    under_signoff = "SIGNOFF_CORNER" in os.environ
+    if under_signoff and args.corner:
+        parser.error("the corner comes from signoff's environment under signoff")
+    corner_name = None if under_signoff else (args.corner or "tt")
+    corner = spice.corner_from_environment() if under_signoff else spice.corners()[corner_name]
+    label = corner["name"]
+    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else RUN / label
+    folder.mkdir(parents=True, exist_ok=True)
+    report(f"blocks bench at {label}, folder {folder}")
+    failed = False
+    cpu_start, wall_start = spice.cpu_seconds(), time.time()
+
+    # Measure the DCO, dividers, detector and tap buffer side by side
+    steps = {"dco": (dco_tables, (corner_name, corner, folder / "dco"), False),
+             "dividers": (dividers_step, (corner_name, folder), True),
+             "detector": (detector_step, (corner_name, folder), True),
+             "tap": (tap_step, (corner_name, folder), True)}
+    results = run_steps(steps, max(1, min(args.processes, PROCESSES)))
+    wall_transistor = time.time() - wall_start
+    for name, (status, result, cpu, wall) in results.items():
+        report(f"blocks: {name} {'done' if status == 'ok' else 'failed: ' + result}, "
+               f"{cpu:.0f} CPU s, {wall:.0f} s")
+        failed |= status != "ok"
+
+    # Form the record and the transistor figures from what was measured
+    # The record is written, and the model run, only when every step passed.
+    record = None
+    figures = {}
+    if results["dco"][0] == "ok":
+        tables = results["dco"][1]["tables"]
+        delays = {}
+        for name in ("dividers", "detector", "tap"):
+            if results[name][0] == "ok":
+                delays.update(results[name][1])
+        measured = {"corner": label, "temperature": float(corner["temp"]), "source": "schematic",
+                    "tables": {temperature_key(temp): table_rows(table) for temp, table in sorted(tables.items())},
+                    "delays": delays}
+        try:
+            figures.update(transistor_figures(measured))
+            figures["dco_sweep_settle_ppm"] = results["dco"][1]["settle_ppm"]
+            figures["dco_sweeps"] = results["dco"][1]["sweeps"]
+            figures.update(delays)
+            if not failed:
+                record = measured
+                path = folder / f"blocks_{label}.json"
+                path.write_text(json.dumps(record, indent=1))
+                report(f"blocks: record written to {path}")
+        except Exception as error:
+            failed = True
+            report(f"blocks: transistor figures failed: {error}")
+            traceback.print_exc(file=sys.stderr)
+    for name, (_, _, cpu, wall) in results.items():
+        figures[f"cpu_{name}_s"] = cpu
+    figures["wall_transistor_s"] = wall_transistor
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Run the model on this corner's tables
+    if record is None:
+        report("blocks: no record, so the model part is not run")
+        failed = True
+    else:
+        cpu_model, wall_model = spice.cpu_seconds(), time.time()
+        try:
+            found = model_figures(record, folder / "model")
+            for name, value in found.items():
+                print(f"{name} = {value:.6g}", flush=True)
+        except Exception as error:
+            failed = True
+            report(f"blocks: model part failed: {type(error).__name__}: {error}")
+            traceback.print_exc(file=sys.stderr)
+        print(f"cpu_model_s = {spice.cpu_seconds() - cpu_model:.1f}")
+        print(f"wall_model_s = {time.time() - wall_model:.1f}")
+    print(f"cpu_total_s = {spice.cpu_seconds() - cpu_start:.1f}")
+    print(f"wall_total_s = {time.time() - wall_start:.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

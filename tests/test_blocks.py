@@ -1,0 +1,370 @@
+"""Blocks bench arithmetic and sweep parser"""
+
+import json
+import multiprocessing
+import sys
+import threading
+import time
+import types
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import blocks  # noqa: E402
+import spice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "dco_sweep"
+SLOW_PART = 1.2
+
+
+def linear_period(band, coarse, fine, proportional=0, fine_span=3.0):
+    """Return a period linear in code: the range sets the scale, the codes count units out."""
+    unit = fine_span / (31 * 63)
+    scale = 1.0 / (2.0 * 1.34 ** band)
+    return scale * (1.0 + SLOW_PART * (63 - coarse) / 63 + SLOW_PART * unit * (31 - fine - 0.25 * proportional))
+
+
+def linear_table(fine_span=3.0, range_scale=1.34):
+    """Return {code: GHz} over the blocks bench's corner codes."""
+    table = {}
+    for code in blocks.corner_codes():
+        band = code[0]
+        period = linear_period(*code, fine_span=fine_span) * 2.0 * 1.34 ** band / (2.0 * range_scale ** band)
+        table[code] = 1.0 / period
+    return table
+
+
+# Band and range overlaps
+def test_band_overlap_known_answer():
+    worst, where = blocks.band_overlap(linear_table())
+    print(f"worst band overlap {worst:.1f} MHz at range {where[0]}, carry to {where[1]}")
+
+    # A three-step fine span overlaps the next band by two coarse steps
+    step = (1 / linear_period(0, 8, 31) - 1 / linear_period(0, 7, 31)) * 1e3
+    assert where == (0, 8)
+    assert worst == pytest.approx(2 * step, rel=0.05)
+
+
+def test_band_overlap_worst_either_order():
+    table = linear_table()
+
+    # Close the carry to 16 in range 3, then the one to 32 in range 1
+    narrowed = dict(table)
+    narrowed[(3, 15, 31, 0)] = narrowed[(3, 16, 0, 0)] + 0.001
+    assert blocks.band_overlap(narrowed) == (pytest.approx(1.0), (3, 16))
+    narrowed = dict(table)
+    narrowed[(1, 31, 31, 0)] = narrowed[(1, 32, 0, 0)] + 0.002
+    assert blocks.band_overlap(narrowed) == (pytest.approx(2.0), (1, 32))
+
+
+def test_band_gap_is_negative():
+    worst, _ = blocks.band_overlap(linear_table(fine_span=0.5))
+    print(f"half-step fine span: worst band overlap {worst:.1f} MHz")
+    assert worst < 0
+
+
+def test_range_overlap_known_answer():
+    table = {(band, 63, 31, 0): 4.0 + band for band in range(4)}
+    table.update({(band, 0, 0, 0): 2.0 + band for band in range(4)})
+    overlaps = blocks.range_overlaps(table)
+    assert overlaps == {(0, 1): pytest.approx(1000.0), (1, 2): pytest.approx(1000.0), (2, 3): pytest.approx(1000.0)}
+
+
+def test_range_overlap_worst_either_order():
+    table = {(band, 63, 31, 0): 4.0 + band for band in range(4)}
+    table.update({(band, 0, 0, 0): 2.0 + band for band in range(4)})
+    first = dict(table)
+    first[(1, 0, 0, 0)] = 3.9
+    assert blocks.range_overlap(first) == (pytest.approx(100.0), (0, 1))
+    last = dict(table)
+    last[(3, 0, 0, 0)] = 5.8
+    assert blocks.range_overlap(last) == (pytest.approx(200.0), (2, 3))
+
+
+def test_range_gap_is_negative():
+    table = {(band, 63, 31, 0): 4.0 + band for band in range(4)}
+    table.update({(band, 0, 0, 0): 2.0 + band for band in range(4)})
+    table[(2, 0, 0, 0)] = 5.25
+    assert blocks.range_overlap(table) == (pytest.approx(-250.0), (1, 2))
+
+
+def test_range_overlap_of_linear_table_follows_range_step():
+    # Ranges 2.0 apart leave a gap, 1.34 apart overlap
+    assert blocks.range_overlap(linear_table(range_scale=1.34))[0] > 0
+    assert blocks.range_overlap(linear_table(range_scale=3.0))[0] < 0
+
+
+def test_extremes():
+    table = linear_table()
+    low, low_code, high, high_code = blocks.extremes(table)
+    assert low_code == (0, 0, 0, 0)
+    assert high_code == (3, 63, 31, 1)
+    assert low == pytest.approx(1 / linear_period(0, 0, 0))
+
+
+def test_missing_code_fails():
+    table = linear_table()
+    del table[(2, 0, 0, 0)]
+    with pytest.raises(KeyError):
+        blocks.range_overlap(table)
+
+
+# Record
+def record_of(table_ghz, temperature=25.0):
+    rows = blocks.table_rows({code: 1e3 / value for code, value in table_ghz.items()})
+    return {"corner": "tt", "temperature": temperature, "tables": {"25": rows}, "delays": {"fb_delay_n16_ps": 59.0}}
+
+
+def test_transistor_figures_of_record():
+    figures = blocks.transistor_figures(record_of(linear_table()))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    assert figures["dco_low_ghz"] == pytest.approx(1 / linear_period(0, 0, 0), rel=1e-6)
+    assert figures["dco_high_ghz"] == pytest.approx(1 / linear_period(3, 63, 31, 1), rel=1e-6)
+    assert figures["table_corner_c"] == 25.0
+    assert figures["table_corner_codes"] == len(blocks.corner_codes())
+    assert figures["range2_fine_span_steps"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["range1_proportional_units"] == pytest.approx(0.25, rel=0.02)
+    assert figures["range0_period_ratio"] > 1.0
+
+
+def test_record_rows_checked(tmp_path):
+    record = record_of(linear_table())
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    assert blocks.read_record(path)["corner"] == "tt"
+
+    # Garble one row at a time
+    for garble in ([0, 0, 0, 0, -1.0], [0, 64, 0, 0, 300.0], [0, 0, 0, 300.0], record["tables"]["25"][0]):
+        broken = json.loads(json.dumps(record))
+        broken["tables"]["25"].append(garble)
+        path.write_text(json.dumps(broken))
+        with pytest.raises(ValueError):
+            blocks.read_record(path)
+
+    # Drop the corner's own table, then the delays
+    broken = dict(record, temperature=125.0)
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ValueError):
+        blocks.read_record(path)
+    broken = {key: value for key, value in record.items() if key != "delays"}
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ValueError):
+        blocks.read_record(path)
+
+
+# Codes and sweeps
+def test_corner_and_end_codes():
+    corner = blocks.corner_codes()
+    assert len(corner) == 72 + 24 - 4
+    assert len(set(corner)) == len(corner)
+    ends = blocks.end_codes({1, 2})
+    assert len(ends) == 4 + 2 * 10 - 2
+    assert (1, 32, 16, 1) in ends and (0, 32, 16, 0) in ends and (0, 0, 0, 0) not in ends
+
+
+def test_code_levels():
+    levels = blocks.code_levels((2, 37, 5, 1))
+    assert (levels["r0"], levels["r1"], levels["p"]) == (0, 1, 1)
+    assert [levels[f"c{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert [levels[f"f{unit}"] for unit in range(31)] == [1] * 5 + [0] * 26
+    with pytest.raises(ValueError):
+        blocks.code_levels((4, 0, 0, 0))
+
+
+def test_plan_and_lines():
+    codes = [(0, 32, 16, 0), (0, 32, 17, 0), (0, 32, 17, 1)]
+    plan = blocks.plan_sweep(codes, [400.0, 398.0, 397.0], 1.05)
+    segments = plan["segments"]
+    assert segments[0]["change_ps"] == blocks.START_PS
+    assert segments[0]["first_rise"] == blocks.START_RISE and segments[1]["first_rise"] == blocks.SETTLE_RISE
+    assert segments[1]["change_ps"] == segments[0]["end_ps"]
+    assert segments[1]["end_ps"] - segments[1]["change_ps"] == pytest.approx(
+        blocks.EDGE_PS + (blocks.SETTLE_RISE + blocks.TIMED) * 398.0 * 1.05)
+    assert plan["tstep_ps"] == pytest.approx(397.0 / blocks.STEPS_PER_PERIOD)
+
+    # Only the lines that change get edges
+    text = blocks.sweep_lines(plan)
+    f16 = next(line for line in text.splitlines() if line.startswith("vf16 "))
+    f15 = next(line for line in text.splitlines() if line.startswith("vf15 "))
+    vp = next(line for line in text.splitlines() if line.startswith("vp "))
+    assert f16.count("p {vdd*") == 3 and f15.count("p {vdd*") == 1 and vp.count("p {vdd*") == 3
+    assert text.count(".meas tran") == 5 * len(codes)
+    assert "rr0 r0_source r0 200" in text
+
+
+def test_sweep_deck_is_set():
+    plan = blocks.plan_sweep([(3, 63, 31, 0)], [92.0], 1.05)
+    text = blocks.sweep_deck(plan)
+    assert f"tstop={plan['tstop_ps']:.3f}p" in text
+    assert ".include sweep_codes.spice" in text
+    assert "../../analog" not in text
+
+
+def test_plan_rejects_bad_periods():
+    with pytest.raises(ValueError):
+        blocks.plan_sweep([(0, 0, 0, 0)], [0.0], 1.05)
+    with pytest.raises(ValueError):
+        blocks.plan_sweep([(0, 0, 0, 0), (0, 1, 0, 0)], [400.0], 1.05)
+
+
+def test_chunks_hold_one_range_and_coarse_code():
+    codes = [(0, 32, 16, 0), (1, 32, 16, 0), (0, 32, 0, 0), (0, 31, 31, 0), (0, 32, 31, 1), (0, 32, 31, 0)]
+    periods = [400.0, 300.0, 410.0, 401.0, 395.0, 396.0]
+    groups = blocks.chunks(codes, periods)
+    assert groups == [[(0, 31, 31, 0)], [(0, 32, 31, 1), (0, 32, 31, 0), (0, 32, 16, 0), (0, 32, 0, 0)],
+                      [(1, 32, 16, 0)]]
+
+    # Reversed input gives the same sweeps
+    assert blocks.chunks(codes[::-1], periods[::-1]) == groups
+    assert [len(group) for group in blocks.chunks(codes, periods, size=2)] == [1, 2, 2, 1]
+
+
+def test_picked_ranges_follow_targets():
+    assert blocks.picked_ranges([2.498, 3.305, 4.437, 5.967]) >= {0, 1}
+    assert blocks.picked_ranges([1.95, 2.588, 3.484, 4.701]) >= {1, 2}
+
+
+# Sweep log parser
+def measure_log(edges_ps, extra=""):
+    """Write an ngspice log holding the measures of a sweep with known edges."""
+    lines = ["", "  Measurements for Transient Analysis", ""]
+    for index, edges in enumerate(edges_ps):
+        start, end = edges[0], edges[-1]
+        lines.append(f"k{index}_start          =   {start * 1e-12:.5e}")
+        lines.append(f"k{index}_end            =   {end * 1e-12:.5e}")
+        lines.append(f"k{index}_span           =   {(end - start) * 1e-12:.5e} targ=  {end * 1e-12:.5e} "
+                     f"trig=  {start * 1e-12:.5e}")
+        lines.append(f"k{index}_first          =   {(edges[1] - edges[0]) * 1e-12:.5e}")
+        lines.append(f"k{index}_last           =   {(edges[-1] - edges[-2]) * 1e-12:.5e}")
+    lines.append(extra)
+    lines.append("Total analysis time (seconds) = 10.5")
+    return "\n".join(lines) + "\n"
+
+
+def known_sweep():
+    codes = [(0, 32, 16, 0), (3, 63, 31, 0)]
+    plan = blocks.plan_sweep(codes, [400.0, 200.0], 1.05)
+    first = plan["segments"][0]["after_ps"] + 300.0
+    second = plan["segments"][1]["change_ps"] + 300.0
+    edges = [[first + 400.0 * rise for rise in range(4)], [second + 200.0 * rise for rise in range(4)]]
+    return plan, edges
+
+
+def test_parser_known_periods():
+    plan, edges = known_sweep()
+    periods, settles = blocks.sweep_periods(measure_log(edges), plan)
+    assert periods == [pytest.approx(400.0, rel=1e-5), pytest.approx(200.0, rel=1e-5)]
+    assert max(settles) < 1e-4
+
+
+def test_parser_settling():
+    plan, edges = known_sweep()
+    edges[1][1] += 1.0
+    _, settles = blocks.sweep_periods(measure_log(edges), plan)
+    assert settles[1] == pytest.approx(1.0 / 200.0, rel=1e-3)
+
+
+def test_parser_window():
+    plan, edges = known_sweep()
+    late = [[edge + 1500.0 for edge in edges[0]], edges[1]]
+    with pytest.raises(blocks.WindowError):
+        blocks.sweep_periods(measure_log(late), plan)
+
+
+@pytest.mark.parametrize("garble", ["drop", "failed", "timestep", "empty", "text", "mismatch", "order"])
+def test_parser_garbled_log_fails(garble):
+    plan, edges = known_sweep()
+    text = measure_log(edges)
+    if garble == "drop":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("k1_last"))
+    elif garble == "failed":
+        text += "Error: measure  k1_end  when(WHEN) : out of interval\n"
+    elif garble == "timestep":
+        text += "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-20: trouble\n"
+    elif garble == "empty":
+        text = ""
+    elif garble == "text":
+        text = text.replace("k0_span           =   ", "k0_span           =   x")
+    elif garble == "mismatch":
+        text = text.replace(f"k0_end            =   {edges[0][-1] * 1e-12:.5e}",
+                            f"k0_end            =   {(edges[0][-1] + 50) * 1e-12:.5e}")
+    elif garble == "order":
+        text = text.replace(f"k1_first          =   {200e-12:.5e}", f"k1_first          =   {900e-12:.5e}")
+    with pytest.raises(blocks.SweepError):
+        blocks.sweep_periods(text, plan)
+
+
+def test_parser_real_log():
+    plan = json.loads((CASES / "plan.json").read_text())
+    text = (CASES / "dco_sweep.log").read_text()
+    periods, settles = blocks.sweep_periods(text, plan)
+    values = spice.measures(text)
+    for index, (segment, period) in enumerate(zip(plan["segments"], periods)):
+        print(f"{segment['code']}: {period:.3f} ps, settling {settles[index] * 1e6:.0f} ppm")
+        span = values[f"k{index}_end"] - values[f"k{index}_start"]
+        assert period == pytest.approx(span * 1e12 / blocks.TIMED, abs=0.05)
+        assert 50.0 < period < 700.0
+    assert max(settles) < blocks.SETTLE_LIMIT
+
+
+def test_parser_real_log_cut_short():
+    plan = json.loads((CASES / "plan.json").read_text())
+    text = (CASES / "dco_sweep.log").read_text()
+    with pytest.raises(blocks.SweepError):
+        blocks.sweep_periods(text[: len(text) // 2], plan)
+
+
+# Model part
+def test_model_figures_checked(monkeypatch):
+    record = record_of(linear_table())
+    corner = types.ModuleType("model.corner")
+    monkeypatch.setitem(sys.modules, "model.corner", corner)
+
+    corner.figures = lambda record, folder=None, processes=2: {"model_finder_steps": 0.4}
+    assert blocks.model_figures(record) == {"model_finder_steps": 0.4}
+    for bad in ({}, {"model_finder_steps": float("nan")}, {"model_lock_cycles": None}, None):
+        corner.figures = lambda record, folder=None, processes=2, bad=bad: bad
+        with pytest.raises(ValueError):
+            blocks.model_figures(record)
+
+
+def test_model_part_missing_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "model.corner", None)
+    with pytest.raises(ImportError):
+        blocks.model_figures(record_of(linear_table()))
+
+
+# Process slots
+def test_gate_lets_urgent_runs_first():
+    gate = blocks.Gate(multiprocessing.get_context("fork"), 1)
+    order = []
+
+    def take(name, urgent):
+        gate.acquire(urgent)
+        order.append(name)
+        gate.release()
+
+    gate.acquire(False)
+    normal = threading.Thread(target=take, args=("normal", False))
+    normal.start()
+    time.sleep(0.1)
+    urgent = threading.Thread(target=take, args=("urgent", True))
+    urgent.start()
+    time.sleep(0.1)
+    assert order == []
+    gate.release()
+    normal.join(5)
+    urgent.join(5)
+    assert order == ["urgent", "normal"]
+
+
+def test_sweep_steps_read_from_plans(tmp_path):
+    plan = blocks.plan_sweep([(0, 32, 16, 0), (0, 32, 16, 1)], [400.0, 399.9], 1.05)
+    for name in ("t-40_sweep0", "t25_rough"):
+        (tmp_path / "dco" / name).mkdir(parents=True)
+        (tmp_path / "dco" / name / "plan.json").write_text(json.dumps(plan))
+    steps = blocks.sweep_steps(tmp_path)
+    assert steps == {(-40.0, (0, 32, 16, 0)): pytest.approx(399.9 / blocks.STEPS_PER_PERIOD),
+                     (-40.0, (0, 32, 16, 1)): pytest.approx(399.9 / blocks.STEPS_PER_PERIOD)}

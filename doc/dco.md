@@ -61,8 +61,9 @@ The DCO has 504 transistors, of which 304 are bank varactors. bank_bias has one 
 | bench/decks/dco_frequency.sp | Ramps the supply in 50 ps with the ring held, releases en at 150 ps and times rising edges 3 to 7 of n0 (four periods). Codes come from `.param` lines through 200 ohm. Each node carries a real phase_buf and tap_buf, whose outputs carry 4 fF and 0.5 fF. |
 | bench/decks/dco_start.sp | Starts two rings at range 3 from the state with out_p equal to out_n at every stage. One is released by en, the other has en tied high. |
 | bench/decks/dco_capacitance.sp | Swings one node's parts across the supply in 20 ps and prints each part's charge as a capacitance. |
+| bench/decks/dco_sweep.sp | Starts the ring as the frequency deck does and keeps it running while the codes step through a list. bench/blocks.py writes the code lines into sweep_codes.spice, each a PWL source through 200 ohm with 20 ps edges, and the timed edges of n0 for each code. The loads are those of the frequency deck. It runs on KLU, which gave the frequency deck's edges to six digits in 60% of the time. |
 
-bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
+bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With `settled=True` it skips 2.5 ns worth of rises more before the same four periods, and `steps_ps` replaces each code's largest time step, which is how the sweep is compared with it. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
 
 You print the tuning table at one corner, and with `--targets` the codes the finder would load for 4.0 and 3.0 GHz, with
 
@@ -72,7 +73,129 @@ build/venv/bin/python bench/dco.py --corner tt --targets --plot
 
 `--plot` writes the tuning curves to doc/plots/dco_tuning_tt.png, and `--replot` redraws them from the last tt record without simulating. `--carries` measures the band overlap at the carries of coarse bits 3 to 5 in every range instead of the table (24 runs).
 
-## Results
+## Blocks bench
+
+bench/blocks.py is the command of the sign-off bench "blocks". At one corner it measures the DCO tables on transistors, the dividers' and detector's delays and the tap buffer's delay, writes them into one record, and then runs the loop model on that record (model/corner.py). It prints every figure as "name = value" and exits non-zero when a simulation fails, when a figure can't be formed or when the model part is missing. The DCO figures are printed whenever the tables were measured, but the record is written and the model run only when every step passed.
+
+The DCO is measured with the sweep deck at three temperatures, all at the corner's process, supply and passives. The corner's own temperature gets the full table, and the other two of -40, 25 and 125 C get the codes the temperature ramp needs.
+
+| Table | Codes |
+|---|---|
+| Corner's temperature | every range at coarse 0, 32 and 63, fine 0, 16 and 31, p = 0 and 1 (72), and the carries of coarse bits 3 to 5 (coarse 7 and 8, 15 and 16, 31 and 32 at fine 31 and 0, 24) |
+| Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures, coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
+
+The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period, 52 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). Three periods are timed for each code at 80 steps a period of the sweep's fastest code. A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows and a timestep too small reruns it with a shorter step, twice at most.
+
+The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure`) and the tap buffer's from the tap deck of bench/buffers.py. Every deck takes the wire loads of the corner's header, the schematic estimate, since the bench has no wire factor. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
+
+You run the bench at one corner under signoff, which leaves the decks, logs and the record under build/signoff/timbre.sim.blocks/spec/blocks/CORNER, with
+
+```
+signoff sim signoff/timbre.toml blocks --corner tt
+```
+
+Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any corner of bench/spice.py into build/blocks/NAME. `--plot` draws doc/plots/dco_tuning_corners.png from the records it is given, or from every record under build/signoff. `--compare RECORD` measures eight of a record's codes with the single-code bench, as it is and settled at each code's sweep step, and writes build/blocks/compare.json.
+
+| Figure | Meaning |
+|---|---|
+| dco_low_ghz, dco_high_ghz | lowest and highest frequency in the corner's table |
+| band_overlap_mhz | worst of the 12 carries, coarse c-1 at fine 31 less coarse c at fine 0, negative for a gap |
+| range_overlap_mhz | worst of the 3 range pairs, range r at coarse 63 fine 31 less range r+1 at coarse 0 fine 0 |
+| table_cold_c, table_corner_c, table_hot_c | the tables' temperatures |
+| table_cold_codes, table_corner_codes, table_hot_codes | codes in each table |
+| rangeN_mid_ghz, rangeN_period_ratio | mid frequency, and coarse 0 over coarse 63 in period at fine 16 |
+| rangeN_fine_step_mhz, rangeN_fine_span_steps | fine step at coarse 32, and the fine bank's span in coarse steps |
+| rangeN_proportional_mhz, rangeN_proportional_units | frequency step of p at coarse 32 fine 16, in MHz and in fine steps |
+| dco_sweep_settle_ppm, dco_sweeps | worst difference of a code's first and last timed periods, and the sweeps run |
+| the dividers', detector's and tap buffer's figures | as their own benches print them |
+| cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_model_s | CPU seconds of each step |
+| model_... and monitor_... | as model/corner.py returns them |
+
+The record is JSON with the keys below. The model reads it with model.corner.load.
+
+| Key | Value |
+|---|---|
+| corner | corner name |
+| temperature | the corner's own temperature in C |
+| source | "schematic" |
+| tables | one list of rows [range, coarse, fine, p, period_ps] for each temperature, keyed by the temperature ("-40", "25", "125") |
+| delays | the dividers', detector's and tap buffer's figures merged, among them fb_delay_n12_ps, fb_delay_n16_ps, bbpd_offset_rise_ps and tap_buf_delay_ps |
+
+### Accuracy of the sweep
+
+ngspice's trap rule gives a period that is short by an amount that goes with the square of the step. The frequency deck at range 0, coarse 32, fine 16 (tt, schematic, KLU) gave the following against a 1 ps step.
+
+| Largest step | Steps a period | Frequency (GHz) | Error |
+|---|---|---|---|
+| 8 ps | 50 | 2.49285 | -0.28% |
+| 4 ps | 100 | 2.49824 | -0.07% |
+| 2 ps | 200 | 2.49956 | -0.014% |
+| 1 ps | 400 | 2.49990 | |
+
+At 50 steps a period the first and last timed periods of a settled code differed by up to 0.06%, against 0.03% at 80 steps, so the bench takes 80 steps a period. The single-code bench takes 80 steps a period up to 320 ps and 4 ps above, so its slow codes are more exact.
+
+After the enable the period settles with a time constant of about 200 ps. At range 3, coarse 32, fine 16 (tt) the second period is 0.78% short and the fourth 0.16%, and it is within 0.01% only after about 1.4 ns. The same run with 20 ohm code lines settled the same way. A change of range or a carry into coarse bit 5 inside a sweep left the next code's first and last timed periods 0.02% to 0.18% apart, which is why a sweep holds one range and one coarse code. The single-code bench times rises 3 to 7, so its values carry part of this settling.
+
+`bench/blocks.py --compare` on the record of the tt run below took eight of its codes and measured each with the single-code bench as it is and settled at the code's sweep step (schematic, one run each). The sweep agrees with the settled single-code runs within 0.0062%. Against the single-code bench as it is it reads 0.03% to 0.08% lower where that bench takes the finer 4 ps step or still carries the start's settling, and 0.24% higher at range 3's fastest code, where rises 3 to 7 fall in the start's settling.
+
+| Code (range, coarse, fine, p) | Temperature (C) | Sweep step (ps) | Sweep (GHz) | Single-code bench (GHz) | Settled single-code run (GHz) | Sweep against settled |
+|---|---|---|---|---|---|---|
+| 1, 32, 16, 0 | -40 | 3.370 | 3.64143 | 3.64273 | 3.64136 | +0.0019% |
+| 0, 0, 0, 0 | 25 | 7.152 | 1.69922 | 1.70064 | 1.69918 | +0.0022% |
+| 3, 63, 31, 0 | 25 | 1.152 | 10.84900 | 10.82330 | 10.84890 | +0.0009% |
+| 1, 32, 16, 1 | 25 | 3.713 | 3.30510 | 3.30663 | 3.30503 | +0.0021% |
+| 2, 7, 31, 0 | 25 | 3.764 | 3.34264 | 3.34508 | 3.34265 | -0.0004% |
+| 2, 8, 0, 0 | 25 | 3.844 | 3.27114 | 3.27326 | 3.27094 | +0.0062% |
+| 0, 63, 16, 0 | 25 | 2.733 | 4.43726 | 4.43860 | 4.43715 | +0.0026% |
+| 1, 0, 31, 0 | 125 | 6.012 | 2.09527 | 2.09672 | 2.09525 | +0.0008% |
+
+The proportional step is a difference of about 0.04% in period, so the sweeps' numerical scatter moves it between runs. Two tt runs with 1.5 ns and 1.8 ns before the first timed edge gave range 1's step as 1.42 and 1.37 MHz, and the other ranges moved by as much as 5%.
+
+## Results of the blocks bench
+
+Schematic, `signoff sim signoff/timbre.toml blocks --corner tt`, one run. The run's record is build/signoff/timbre.sim.blocks/spec/blocks/tt/blocks_tt.json. The finder's rule picks ranges 0 and 1 at -40 and 25 C and ranges 1 and 2 at 125 C, so the tables at -40 and 125 C hold ranges 0 to 2.
+
+| Figure | tt |
+|---|---|
+| dco_low_ghz (range 0, codes 0) | 1.6992 |
+| dco_high_ghz (range 3, coarse 63, fine 31, p = 1) | 10.856 |
+| band_overlap_mhz (range 0, carry to coarse 8) | 40.4 |
+| range_overlap_mhz (ranges 0 and 1) | 2362 |
+| Tables (C, codes) | -40 (31), 25 (92), 125 (31) |
+| Range 0 to 3 mids at -40 C (GHz) | 2.759, 3.641, 4.874, 6.537 |
+| Range 0 to 3 mids at 25 C (GHz) | 2.497, 3.304, 4.432, 5.958 |
+| Range 0 to 3 mids at 125 C (GHz) | 2.240, 2.973, 4.004, 5.403 |
+| Period ratio, range 0 to 3 | 2.572, 2.561, 2.547, 2.528 |
+| Fine step at coarse 32, range 0 to 3 (MHz) | 3.49, 4.60, 6.14, 8.20 |
+| Fine span, range 0 to 3 (coarse steps) | 3.09, 3.09, 3.09, 3.09 |
+| Proportional step, range 0 to 3 (fine steps) | 0.280, 0.299, 0.280, 0.295 |
+| Worst first to last timed period (ppm) | 297 |
+| fb_delay_n12_ps, fb_delay_n16_ps | 59.2, 58.9 |
+| bbpd_offset_rise_ps | 2.31 |
+| tap_buf_delay_ps | 15.5 |
+| model_finder_steps | 0.110 |
+| model_lock_cycles | 1548 |
+| model_ramp_slips, model_ramp_unlocks | 0, 0 |
+| model_bandwidth_mhz | 17.4 |
+| monitor_flag_cycles, monitor_false_alarms | 102, 0 |
+
+The mids run 21% (range 3) to 23% (range 0) faster at -40 C than at 125 C, and 24% to 26% at coarse 63, against the 15% drift the Tuning plan of the architecture allows for. The model's ramps between -40 and 125 C still moved the coarse code only between 17 and 50 at this corner.
+
+| Step | CPU (s) | Wall (s) |
+|---|---|---|
+| DCO tables, 3 rough runs and 52 sweeps | 1068 | 429 |
+| Dividers | 122 | 84 |
+| Detector | 90 | 373 |
+| Tap buffer | 1 | 19 |
+| Transistor steps side by side | | 429 |
+| Model | 69 | 40 |
+| Whole bench | 1351 | 469 |
+
+The detector's 26 short runs wait behind DCO sweeps for a slot, so its wall time is long, while the three slots stay busy throughout.
+
+![DCO tuning at tt, schematic, blocks bench, bench/blocks.py --plot](plots/dco_tuning_corners.png)
+
+## Results of the single-code bench
 
 Schematic, `bench/dco.py --corner NAME --targets` at each corner, one run each. Mids are at coarse 32 and fine 16, and the period ratio is coarse 0 against coarse 63 at fine 16. The fine step is taken at coarse 32 over the whole fine bank. The 4.0 and 3.0 GHz codes are those the finder's rule solves from the range mids and coarse 63, and each is measured again. Power is the supply of the bench at the 4.0 GHz code, with the eight phase_buf, eight tap_buf and bank_bias included.
 
@@ -121,4 +244,4 @@ Adjacent ranges overlap widely at every corner, since each range's top (coarse 6
 
 ## Not yet done
 
-Random jitter (ISF and .noise), the carries at the other corners, the DCO at -40 and 125 C for each corner's process and supply, and doubled wire loads have not been run on this DCO. The ring is not starved, and the proportional step in frequency is 10 to 25% above a quarter of the fine step.
+Random jitter (ISF and .noise) and doubled wire loads have not been run on this DCO. The blocks bench, with the carries and the tables at -40 and 125 C, has been run at tt only, and its plot holds tt alone. The ring is not starved, and the proportional step in frequency is 10 to 25% above a quarter of the fine step.
