@@ -29,7 +29,8 @@ tables: venv
 
 # Regenerate the committed plots
 plots: venv
-	$(PY) model/plots.py
+	$(PY) model/plots.py --record tests/cases/logic_tt_record.json
+	$(PY) bench/blocks.py --plot
 	$(PY) bench/dco.py --plot --corner tt
 
 # Run the unit tests

@@ -27,15 +27,19 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
        2.0 and ranges sit 1.34 apart, so solved codes land in 18 to 52 with 16.5% headroom
        each way.
      - Model ramp from both ends at every corner, finder run at the starting temperature, and
-       a logic case at each window edge. Not built yet (blocks bench, finder, cocotb bench).
+       a logic case at each window edge. The blocks bench ramps the model both ways at N = 12
+       and 16 with the finder run at the starting temperature (model_ramp_slips,
+       model_ramp_unlocks), and the logic bench's window_edges case locks 1% either side of
+       a tie between two ranges.
    * - R2
      - Each corner is measured at one temperature, so the ramp's other end has no DCO table,
        and a probe ring's drift is not this DCO's.
      - serious
      - The blocks bench also measures the DCO at -40 and 125 C at each corner's process and
        supply, and the model interpolates in temperature.
-     - blocks bench prints its tables' temperatures. Not built yet. ``bench/dco.py`` already
-       takes a temperature.
+     - The blocks bench measures every range's mid and the picked ranges' grid at -40 and
+       125 C on transistors, prints the tables' temperatures, and the model's ramps
+       interpolate between them (``model/plant.py``).
    * - R3
      - Count error, integer rounding and curvature add to 1.2 to 1.4 coarse steps after the
        finder.
@@ -43,14 +47,19 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - Round the solved code, load the remainder into the fine code as 16 + round(10.3 r), add
        the half-count correction only where the counter truncates, hold curvature to 0.45 step.
      - Finder against the closed form on synthetic linear and bowed tables, then on transistor
-       tables. Not built yet (finder).
+       tables. ``tests/test_finder.py`` runs the finder against the closed form on synthetic
+       linear and bowed tables with counts off by one each way and targets at codes 18 and
+       52. The blocks bench measures the codes the finder solves on transistors and prints
+       the closed-form comparison (model_finder_steps).
    * - R4
      - A lock window on the filter output never closes because the output dithers over 5 to 7
        codes, and a slowly slipping loop passed the count test.
      - serious
      - Window on the integrator's integer part, no run over 16 equal decisions, window count
        within 1 of N/4 times 64, loss on a run over 4/Ki decisions.
-     - Model and cocotb cases for false lock, recentring and a pinned integrator. Not built yet
+     - Logic bench cases no_false_lock (starts 6 and 12 fine codes off both ways),
+       drift_recentring (no loss at five recentrings) and pinned_loss, and the hand-worked
+       cases of ``tests/test_tracking.py``.
        (lock detector). The settling measure of the loop bench already uses the integrator's
        integer part.
    * - R5
@@ -82,13 +91,16 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - Coarse units of about 8 to 10 fins, fine units of about one fin, and a per-node
        capacitance table.
      - ``bench/dco.py`` prints each range's period ratio, and ``doc/dco_capacitance.md`` keeps
-       the table. The dco_low, dco_high and range_overlap rows wait for the blocks bench.
+       the table. The blocks bench prints each range's period ratio and holds the dco_low,
+       dco_high, band_overlap and range_overlap rows.
    * - R9
      - A monitor that compares only in lock loses lock within 64 cycles of a 2% error and never
        flags a late onset.
      - serious
      - Arm the monitor at first lock, compare until restart or reset, hold the alarm until read.
-     - monitor_latency row with onsets spread over a window. Not built yet (monitor).
+     - monitor_latency row: the SystemVerilog monitor replayed under cocotb against the model,
+       64 onsets over a window, both signs, N = 12 and 16 (blocks bench), and the logic
+       bench's monitor case.
    * - R10
      - Without a hold, the first feedback edge after the finder lands anywhere in a prescaler
        period.
@@ -103,14 +115,16 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - The drift tracker could step past coarse 0 or 63.
      - moderate
      - Block both moves at the limits and set a status bit.
-     - cocotb case at each coarse limit. Not built yet (drift tracker).
+     - Logic bench case coarse_limits, at coarse 63 and 0, and the hand-worked limit cases
+       of ``tests/test_tracking.py``.
    * - R12
      - The prescaler and counter rates were below what range 3 reaches at ff and -40 C.
      - minor
      - The prescaler counts to 10 GHz at ff and -40 C, and manual codes above the fastest
        visited code are clamped.
      - Prescaler bench sweeps its highest working input frequency at each corner
-       (``bench/dividers.py``). The register clamp waits for the register block.
+       (``bench/dividers.py``). The clamp is checked by the logic bench's registers case and
+       ``tests/test_rtl.py``.
    * - R13
      - With a weak latch the ring has a static state with out_p equal to out_n at every stage.
      - moderate
@@ -144,7 +158,8 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - serious
      - Also declare loss of lock when a 64-cycle window count differs from N/4 times 64 by 2 or
        more. The locked count error is at most 1, so no false unlock is added.
-     - Model and cocotb case with a 2% step. Not built yet (lock detector).
+     - Logic bench case loss_and_relock (a 2% DCO step, loss flagged, relock), and the
+       fault_logic patch, which drops the window-count rule and fails that case.
    * - S3
      - The dividers' held state was undefined. Held low at count zero, the first feedback edge
        comes 2 ns after the reference edge, the edge of the correct-sign region, and the
@@ -164,3 +179,75 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - ``model/study.py`` acquisition from a full one-step finder error (without the geared
        term up to 3500 cycles, with it 98), and the acquisition term checked against the model
        in ``tests/test_rtl.py``.
+
+Review of the first loop
+------------------------
+
+Once the first loop had locked on transistors at the three corners, it was read again
+against the remaining rows, and the Python model was run on the measured step sizes. Cases
+L1 to L6 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - One 15 mV offset on the 3-fin first inverter of phase_buf moves an edge 1.17 ps on the
+       ring's 35 ps edge, and each ring stage adds about 1.2 ps sigma, so adjacent spacing
+       reaches about 5.4 ps worst of 30 seeds against 4 ps. The buffer bench drives each
+       buffer from a pulse source and never sees the ring's own mismatch.
+     - serious
+     - A circuit change that keeps one offset per schematic transistor: less delay per
+       offset in the sensing stage, complementary sensing, or averaging adjacent phases.
+     - The phases bench (ring, eight phase buffers and their sampler loads, 30 seeds, every
+       corner) comes with the layout stand-in. Not built yet.
+   * - L2
+     - The agreement figure (71%) compares the model with the settling run, whose oscillator
+       is the model's own fit and whose filter is bit-matched, so dither cannot explain it.
+     - serious
+     - Start both runs from the same logged state, fit the code delay from a transistor run,
+       and find the difference before averaging anything.
+     - step_mismatch_pct at every corner in the loop bench, with the cause in the failure
+       notes. Not built yet, it comes with the flow and release step.
+   * - L3
+     - The sigma-delta dithers a 6.7 ps-a-cycle fine unit at the reference rate and p is
+       registered, so held TIE stays at 30 to 33 ps in the model and gains alone cannot reach
+       15 ps.
+     - moderate (stretch)
+     - Clock the dither from the prescaler, drive p from the decision without a register, and
+       choose the final Ki in the model.
+     - Model sweep of held TIE over lock fractions, and the tie_stretch and
+       tie_settled_stretch rows. Not built yet, it comes with the flow and release step.
+   * - L4
+     - timbre_pi could move the integrator only through its load, which also clears the
+       gear, fraction and accumulator, so each drift recentring restarted acquisition. The
+       logic guide listed gains that put start-up near 2,033 cycles.
+     - moderate
+     - A recentring input that moves the integrator by exactly 640 (10 codes) and keeps
+       fraction, accumulator and gear. The guide takes the model's gains (100 and 100 cycles,
+       kf 2, 1, 0).
+     - Logic bench case drift_recentring, the recentring cases of ``tests/test_tracking.py``,
+       and the model's ramps in the blocks bench (model_ramp_slips, model_ramp_unlocks).
+   * - L5
+     - The settling deck passes the detector's output to the logic through an ideal
+       multiplying source, loads the detector with pin capacitors, and clocks the logic from
+       an ideal copy of the reference.
+     - moderate
+     - Remove the multiplying source, load the detector with the kit flop's input devices,
+       and clock the logic through a transistor clock-tree stand-in.
+     - Settling run at every corner after the change. Not built yet, it comes with the flow
+       and release step.
+   * - L6
+     - The frequency-estimation start-up was not in the landed loop: a Python helper picked
+       the preset codes, no logic counted the prescaler, and the ten-cycle run never read
+       count_fe.
+     - serious
+     - The finder logic solves the loop bench's preset codes from counts, and the ten-cycle
+       run reads count_fe through the counter logic every cycle.
+     - Loop bench at every corner: the finder logic's codes under Icarus (finder_loop row),
+       and the counter's count errors in the ten-cycle run (counter_tran row).

@@ -82,7 +82,12 @@ def source_of(record_path):
     """Return the corner and a few words on where its table came from."""
     corner = load(record_path)
     text = json.loads(Path(record_path).read_text()).get("source", "")
-    kind = "synthetic table" if text.startswith("synthetic") else f"{text} tables" if text else "tables"
+    if text.startswith("synthetic"):
+        kind = "synthetic table"
+    elif "schematic" in text:
+        kind = "schematic DCO tables"
+    else:
+        kind = "tables"
     return corner, f"{corner.name} {kind}"
 
 

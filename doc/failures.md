@@ -172,3 +172,26 @@ A 100 ps gate ramp on capacitors whose source and drain sit on vdd took about 22
 
 ### Batch control blocks print no analysis time
 A deck with a .control block that runs a .dc printed no "analysis time" line, so bench/spice.py reported it as unfinished. Each table deck now ends its control block with `rusage time`.
+
+## Start-up and blocks bench
+
+### DCO sweep read low at 50 steps a period
+The first sweep deck timed the DCO at about 50 time steps a period, as for any frequency bench, and read the range 0 mid 0.28% low with periods scattered by up to 0.06% (blocks bench at tt). That is more than a fine step's resolution needs. The sweep now takes 80 steps a period, which costs the transistor part of the blocks bench about 7 minutes at tt instead of 6.
+
+### DCO period settles slowly after the enable
+After the enable rises, and after a change of range or a carry into coarse bit 5, the period settles with a time constant of about 200 ps. The single-code bench times rising edges 3 to 7, inside that settling, so it reads up to 0.24% off a settled run at range 3, coarse 63 and fine 31 and 0.03 to 0.08% off on most codes. Each sweep now holds one range and one coarse code and times its first code 1.8 ns after the enable. The single-code bench, which the loop bench's fits still use, was not changed and stays off by that much.
+
+### Finder error judged on the table's own line
+model_finder_steps first took the frequency at the solved code from the DCO table, which holds coarse 0, 32 and 63 and interpolates linearly between them, the finder's own assumption. It read about 0.11 steps whatever the bank did, so it could not see curvature or a coarse bit of the wrong weight. The blocks bench now measures every code the finder solves on transistors and judges the row on those frequencies.
+
+### Register writes lost after reset
+A write in the first two edges after rst_n rose was dropped, because the registers leave reset on the second edge of the synchroniser. The logic bench's first write of N = 12 was dropped that way. Its harness now waits for the reset to clear, and the logic guide says so.
+
+### Monitor armed again after a change of N
+The monitor's arm came from the lock detector's flag, which stayed high for one cycle after a change of N, so the monitor re-armed in the cycle after the disarm. timbre_ctrl now gates the lock flag with the tracking state.
+
+### Settling run at N = 12 later by one release cycle
+With the whole timbre_ctrl in the settling run, the manual-code write restarts the sequence and the dividers are released one reference cycle later than before. At tt the N = 12 run then held its phase error at 25.06 ps and 25.17 ps at cycles 181 and 197, just outside the 25 ps window, and settle_cycles rose from 101 to 199. The logic gave the same record as before in a closed loop around an ideal detector in Icarus, so the shift is in the time points over the detector. The row (700 cycles) is met and nothing was changed.
+
+### Temperature drift wider than planned
+Between -40 and 125 C the DCO drifts 21 to 23% at the range mids and up to 26% at coarse 63 (blocks bench at tt), against the 15% the architecture's Tuning plan assumed. The drift tracker still keeps the coarse code between 17 and 50 in the model's ramps at tt, so no change was made.
