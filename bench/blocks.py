@@ -110,12 +110,13 @@ def code_levels(code):
     return levels
 
 
-def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0):
+def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=WARM_PS):
     """Place each code's change and window in one transient.
 
     Returns the segments (code, change_ps, after_ps, first_rise, end_ps), the
     stop time and the largest step, STEPS_PER_PERIOD a period of the fastest
-    code. Each code is timed from its first_rise after after_ps.
+    code. Each code is timed from its first_rise after after_ps, the first
+    code warm_ps after the enable.
     """
     if not codes or len(codes) != len(periods_ps):
         raise ValueError("a sweep needs one guessed period for each code")
@@ -125,7 +126,7 @@ def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0):
     change = START_PS
     for index, (code, period) in enumerate(zip(codes, periods_ps)):
         if index == 0:
-            first, after = START_RISE, START_PS + WARM_PS
+            first, after = START_RISE, START_PS + warm_ps
         else:
             jump = abs(period / periods_ps[index - 1] - 1.0)
             first, after = SETTLE_RISE + (1 if jump > JUMP else 0), change
@@ -218,21 +219,33 @@ def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_
 
     A code whose edges leave its window reruns the sweep with every window
     1.3 times as long, and a run that aborts on a timestep too small reruns
-    with a step 0.9 times as long.
+    with a step 0.9 times as long. A first code whose settling is the
+    sweep's worst and over the limit reruns the sweep with twice the time
+    before its first timed edge. The limit itself never changes.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     spice.write_cells(folder)
     deck = folder / SWEEP_DECK.name
-    stretch = 1.0
+    stretch, warm = 1.0, WARM_PS
     for attempt in range(RETRIES + 1):
-        plan = plan_sweep(codes, periods_ps, margin, stretch, step_scale)
+        plan = plan_sweep(codes, periods_ps, margin, stretch, step_scale, warm)
         (folder / "sweep_codes.spice").write_text(sweep_lines(plan))
         deck.write_text(sweep_deck(plan))
         (folder / "plan.json").write_text(json.dumps(plan, indent=1))
         try:
             periods, settles = sweep_periods(spice.run(deck, folder), plan)
+
+            # Wait longer for a first code still settling from the start
+            # Seen on the DCO with the circuit fault's coarse bank (range 1,
+            # coarse 31, fine 31, tt): 604 ppm after 1.8 ns, 88 ppm after 3.6 ns.
+            start_bound = settle_limit is not None and settles[0] > settle_limit and settles[0] == max(settles)
+            if start_bound and attempt < RETRIES:
+                warm *= 2
+                report(f"  retrying {folder.name}: code {codes[0]} still settling from the start "
+                       f"({settles[0] * 1e6:.0f} ppm), timed {warm:g} ps after the enable")
+                continue
             break
         except spice.SimulationError as error:
             log = folder / (deck.stem + ".log")
@@ -290,6 +303,36 @@ def picked_ranges(mids_ghz):
         counts = [int(value * 256) for value in mids_ghz]
         picks |= {int(finder.pick_range(counts, n == 16)) for n in TARGETS_GHZ}
     return picks
+
+
+def corner_model_table(rows, temp):
+    """Return the model's DcoTable of a corner's rows, read as model.corner.load reads the record."""
+    from model.dco import TemperatureTable
+
+    return TemperatureTable({float(temp): rows}).table(float(temp))
+
+
+def finder_codes(model_table):
+    """Return {N: codes} of the (range, coarse, fine) codes the finder solves at N = 12 and 16.
+
+    The codes are model.finder's, bit-exact, over every combination of count
+    offsets that the model's finder figure walks.
+    """
+    from model.finder import solved_codes
+
+    return {n: solved_codes(model_table, n) for n in TARGETS_GHZ}
+
+
+def finder_summaries(record):
+    """Return the finder's summary at N = 12 and 16 on a record's corner table and finder rows."""
+    from model.finder import finder_error_steps
+
+    if "finder_rows" not in record:
+        raise ValueError("the record has no finder_rows")
+    rows = record["tables"][temperature_key(record["temperature"])]
+    model_table = corner_model_table(rows, record["temperature"])
+    measured = {tuple(int(value) for value in row[:3]): float(row[4]) for row in record["finder_rows"]}
+    return {n: finder_error_steps(model_table, n, measured=measured) for n in TARGETS_GHZ}
 
 
 def guess_period_ps(code, process, temp, corner_temp):
@@ -413,7 +456,19 @@ def read_record(path):
         raise ValueError(f"{path}: no table at the corner's own temperature")
     for rows in record["tables"].values():
         table_from_rows(rows)
+    if "finder_rows" in record:
+        check_finder_rows(record["finder_rows"])
     return record
+
+
+def check_finder_rows(rows):
+    """Check the finder rows: [range, coarse, fine, 0, period_ps], each code once."""
+    if not isinstance(rows, list):
+        raise ValueError("finder_rows must be a list of rows")
+    table = table_from_rows(rows)
+    if any(code[3] != 0 for code in table):
+        raise ValueError("finder_rows must be at p = 0")
+    return table
 
 
 # Steps
@@ -475,11 +530,11 @@ def dco_tables(corner_name, corner, folder):
             settles.append(worst)
         return temp, table
 
-    def sweeps(work):
+    def sweeps(work, margin=MARGIN_SCALED):
         tables = {temp: {} for temp in temps}
         work = sorted(work, key=lambda item: -sum(item[3]) / min(item[3]))
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            for job in [pool.submit(sweep, *item, MARGIN_SCALED) for item in work]:
+            for job in [pool.submit(sweep, *item, margin) for item in work]:
                 temp, table = job.result()
                 tables[temp].update(table)
         return tables
@@ -533,7 +588,25 @@ def dco_tables(corner_name, corner, folder):
                 work += chunked(temp, codes, {code: scaled(code, temp) for code in codes}, "added")
         for temp, table in sweeps(work).items():
             tables[temp].update(table)
-    return {"tables": tables, "settle_ppm": 1e6 * max(settles), "sweeps": len(settles)}
+
+    # Measure the codes the finder solves on the corner's table
+    # The guesses come from the table's straight lines, which a bank with
+    # curvature or a coarse bit of the wrong weight misses by several
+    # percent, so these windows take the rough margin.
+    model_table = corner_model_table(table_rows(tables[corner_temp]), corner_temp)
+    solved = finder_codes(model_table)
+    for n, codes in solved.items():
+        report(f"blocks: finder at N = {n} solves {', '.join(map(str, codes)) or 'no code'} on the "
+               f"{corner_temp:g} C table")
+    codes = sorted({(*code, 0) for found in solved.values() for code in found})
+    fresh = [code for code in codes if code not in tables[corner_temp]]
+    work = chunked(corner_temp, fresh, {code: model_table.period(*code) for code in fresh}, "finder")
+    report(f"blocks: {len(fresh)} finder codes in {len(work)} sweeps, {len(codes) - len(fresh)} already in the "
+           "table")
+    found = dict(tables[corner_temp])
+    found.update(sweeps(work, MARGIN_GUESS)[corner_temp] if work else {})
+    finder_rows = table_rows({code: found[code] for code in codes})
+    return {"tables": tables, "finder_rows": finder_rows, "settle_ppm": 1e6 * max(settles), "sweeps": len(settles)}
 
 
 def dividers_step(corner_name, folder):
@@ -780,9 +853,16 @@ def main():
                 delays.update(results[name][1])
         measured = {"corner": label, "temperature": float(corner["temp"]), "source": "schematic",
                     "tables": {temperature_key(temp): table_rows(table) for temp, table in sorted(tables.items())},
-                    "delays": delays}
+                    "finder_rows": results["dco"][1]["finder_rows"], "delays": delays}
         try:
             figures.update(transistor_figures(measured))
+
+            # Compare the finder with the closed form at the measured codes
+            for row in measured["finder_rows"]:
+                report(f"blocks: finder code {tuple(row[:3])} measured at {1e3 / row[4]:.5f} GHz")
+            for summary in finder_summaries(measured).values():
+                report(f"blocks: finder {summary.line()}")
+            figures["finder_codes"] = len(measured["finder_rows"])
             figures["dco_sweep_settle_ppm"] = results["dco"][1]["settle_ppm"]
             figures["dco_sweeps"] = results["dco"][1]["sweeps"]
             figures.update(delays)

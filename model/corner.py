@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.dco import COLUMNS, TableError, TemperatureTable  # noqa: E402
+from model.dco import COLUMNS, LIMITS, TableError, TemperatureTable  # noqa: E402
 from model.plant import Delays  # noqa: E402
 
 END_TEMPERATURES = (-40.0, 125.0)
@@ -40,6 +40,7 @@ class Corner:
     table: TemperatureTable
     delays: Delays
     defaulted: tuple
+    finder_periods: dict = None
 
 
 def number(value, where):
@@ -127,8 +128,34 @@ def load(record):
                               count_delay_ps=values["count_delay_ps"])
     except ValueError as error:
         raise RecordError(str(error)) from None
+
+    # Read the periods at the finder's codes, when the record gives them
+    finder_periods = read_finder_rows(record["finder_rows"]) if "finder_rows" in record else None
     return Corner(name=name, temperature=temperature, table=table, delays=plant_delays,
-                  defaulted=tuple(defaulted))
+                  defaulted=tuple(defaulted), finder_periods=finder_periods)
+
+
+def read_finder_rows(rows):
+    """Return {(range, coarse, fine): period_ps} from finder rows [range, coarse, fine, 0, period_ps]."""
+    if not isinstance(rows, list):
+        raise RecordError("'finder_rows' must be a list of rows [range, coarse, fine, 0, period_ps]")
+    periods = {}
+    for row in rows:
+        if not isinstance(row, list) or len(row) != len(COLUMNS):
+            raise RecordError(f"a finder row is not {', '.join(COLUMNS)}: {row!r}")
+        values = [number(entry, "an entry of the finder rows") for entry in row]
+        code = tuple(int(value) for value in values[:4])
+        if list(code) != values[:4] or not all(0 <= value <= LIMITS[name]
+                                                for value, name in zip(code, COLUMNS[:4])):
+            raise RecordError(f"a finder row's code is out of range or not whole: {row!r}")
+        if code[3] != 0:
+            raise RecordError(f"a finder row must be at p = 0: {row!r}")
+        if values[4] <= 0:
+            raise RecordError(f"a finder row's period must be positive: {row!r}")
+        if code[:3] in periods:
+            raise RecordError(f"finder code {code[:3]} is given twice")
+        periods[code[:3]] = values[4]
+    return periods
 
 
 def linear_period(range_code, coarse, fine, p, scale, range0_mid_ghz, range_ratio, period_ratio,
@@ -150,6 +177,8 @@ def synthetic_record(corner="tt", temperature=25.0, scales=None, delays=None, ra
     fine 16, and the coarse bank's carries of bits 3 to 5. The end tables hold
     every range's mid, and the same grid and p = 1 point for each range that
     the range pick chooses at any of the three temperatures at N = 12 or 16.
+    The finder rows hold the period at every code the finder solves on the
+    corner's table at N = 12 and 16, as the blocks bench measures them.
     """
     scales = scales or {-40.0: 0.945, temperature: 1.0, 125.0: 1.09}
     shape = dict(range0_mid_ghz=range0_mid_ghz, range_ratio=range_ratio, period_ratio=period_ratio,
@@ -180,11 +209,18 @@ def synthetic_record(corner="tt", temperature=25.0, scales=None, delays=None, ra
                     codes += [(range_code, carry - 1, 31, 0), (range_code, carry, 0, 0)]
         codes = sorted(set(codes))
         tables[f"{value:g}"] = [[*code, period(*code, scale)] for code in codes]
+
+    # Give the period at every code the finder solves on the corner's table
+    from model.finder import solved_codes
+
+    corner_table = TemperatureTable({temperature: tables[f"{temperature:g}"]}).table(temperature)
+    solved = sorted({code for n in TARGET_GHZ for code in solved_codes(corner_table, n)})
+    finder_rows = [[*code, 0, period(*code, 0, scales[temperature])] for code in solved]
     delays = delays or {"fb_delay_n12_ps": 59.2, "fb_delay_n16_ps": 58.9, "bbpd_offset_rise_ps": 2.31,
                         "tap_buf_delay_ps": 12.0, "code_delay_ps": 150.0}
     return {"corner": corner, "temperature": temperature,
             "source": "synthetic, period linear in code, from model/corner.py synthetic_record; not a measurement",
-            "tables": tables, "delays": delays}
+            "tables": tables, "finder_rows": finder_rows, "delays": delays}
 
 
 # Figures
@@ -201,22 +237,39 @@ def stderr_log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def finder_periods(corner):
+    """Return the record's measured periods at the finder's codes, failing when it has none."""
+    if corner.finder_periods is None:
+        raise RecordError(f"the {corner.name} record has no 'finder_rows', the DCO measured at the finder's "
+                          "codes, so the finder can't be judged")
+    return corner.finder_periods
+
+
 def finder_step(corner, log):
-    """Return the finder's worst error in coarse steps, worse of N = 12 and 16."""
+    """Return the finder's worst error in coarse steps, worse of N = 12 and 16.
+
+    The frequency at each code the finder solves is the record's measured
+    one, and the coarse step there is the table's.
+    """
     from model.finder import finder_error_steps
 
+    measured = finder_periods(corner)
     table = corner.table.table(corner.temperature)
     worst = 0.0
     for n in (12, 16):
-        summary = finder_error_steps(table, n)
+        try:
+            summary = finder_error_steps(table, n, measured=measured)
+        except ValueError as error:
+            raise RecordError(f"finder N = {n}: {error}") from None
         steps = summary.worst_steps
         if not math.isfinite(steps):
             log(f"  finder N = {n}: the error bit is set in {summary.error_cases} of {summary.cases} cases, "
                 f"counted as {FINDER_ERROR_STEPS:g} steps")
             steps = FINDER_ERROR_STEPS
         else:
-            log(f"  finder N = {n}: worst {steps:.3f} coarse steps over {summary.cases} count offsets, codes "
-                f"{summary.nominal_codes} at exact counts")
+            log(f"  finder N = {n}: worst {steps:.3f} coarse steps measured over {summary.cases} count offsets, "
+                f"codes {summary.nominal_codes} at exact counts ({summary.nominal_steps:+.3f} measured, "
+                f"{summary.nominal_table_steps:+.3f} on the table)")
         worst = max(worst, steps)
     return worst
 
@@ -335,6 +388,11 @@ def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
 
     wall = time.time()
     corner = load(record)
+
+    # Refuse a record without finder rows before the long steps start
+    finder_periods(corner)
+
+    # Set up the run folder
     folder = Path(folder) if folder else RUN / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     cycles = ramp_cycles or RAMP_CYCLES
@@ -369,6 +427,9 @@ def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
         ramp_alarms += result.alarms
         cpu["ramp_model"] += model_cpu
         cpu["ramp_rtl"] += replay.cpu_s
+        if result.lock_cycle is None:
+            log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C never locked at its "
+                f"starting temperature, counted as 1 loss of lock")
         log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C, locked at edge "
             f"{result.lock_cycle}, {result.slips} slips, {result.unlocks} losses of lock, coarse "
             f"{result.coarse_span[0]} to {result.coarse_span[1]}, RTL alarms {replay.false_alarms} "

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 RANGES = 4
@@ -256,15 +257,17 @@ class Finder:
         return self.output
 
 
-def frequency_error_steps(table, range_code, coarse, fine, target_ghz):
+def frequency_error_steps(table, range_code, coarse, fine, target_ghz, period=None):
     """Return the frequency error at a code in coarse steps of that range at that code.
 
-    Positive is faster than the target. The step is taken to the next coarse
-    code up, or down from coarse 63.
+    Positive is faster than the target. The frequency comes from `period` in
+    ps when given, else from the table. The step is always the table's, taken
+    to the next coarse code up, or down from coarse 63.
     """
-    frequency = 1e3 / table.period(range_code, coarse, fine)
+    table_period = table.period(range_code, coarse, fine)
+    frequency = 1e3 / (table_period if period is None else period)
     neighbour = coarse + 1 if coarse < COARSE_MAX else coarse - 1
-    step = abs(1e3 / table.period(range_code, neighbour, fine) - frequency)
+    step = abs(1e3 / table.period(range_code, neighbour, fine) - 1e3 / table_period)
     if step <= 0:
         raise ValueError(f"range {range_code} has no frequency step at coarse {coarse}")
     return (frequency - target_ghz) / step
@@ -278,51 +281,53 @@ def worst_case(cases):
     return max(cases, key=lambda case: abs(case[0]))
 
 
-@dataclass(frozen=True)
-class FinderErrorSummary:
-    """Worst finder error on one table at one N, with the closed form for comparison."""
-
-    n: int
-    worst_steps: float
-    worst_signed_steps: float
-    worst_offsets: tuple
-    worst_codes: tuple
-    nominal_codes: tuple
-    nominal_steps: float
-    closed_form_code: float
-    closed_form_codes: tuple
-    closed_form_steps: float
-    cases: int
-    error_cases: int
-
-    def line(self):
-        if self.error_cases:
-            head = f"N = {self.n}: the error bit is set in {self.error_cases} of {self.cases} cases"
-        else:
-            head = (f"N = {self.n}: worst {self.worst_signed_steps:+.3f} coarse steps at codes {self.worst_codes} "
-                    f"with count offsets {self.worst_offsets} over {self.cases} cases")
-        return (f"{head}. Exact counts give {self.nominal_codes} ({self.nominal_steps:+.3f}), the closed form "
-                f"x = {self.closed_form_code:.3f} gives {self.closed_form_codes} ({self.closed_form_steps:+.3f})")
+def check_measured(measured):
+    """Return measured periods as {(range, coarse, fine): period_ps}, failing on a garbled entry."""
+    if not isinstance(measured, Mapping):
+        raise ValueError(f"measured periods must map (range, coarse, fine) to ps: {measured!r}")
+    checked = {}
+    for code, period in measured.items():
+        if (not isinstance(code, tuple) or len(code) != 3
+                or any(isinstance(value, bool) or not isinstance(value, int) for value in code)):
+            raise ValueError(f"a measured code is (range, coarse, fine): {code!r}")
+        if (isinstance(period, bool) or not isinstance(period, (int, float)) or not math.isfinite(period)
+                or period <= 0):
+            raise ValueError(f"the measured period at {code} must be positive: {period!r}")
+        checked[code] = float(period)
+    return checked
 
 
-def finder_error_steps(table, n, offsets=(-1, 0, 1)):
-    """Return the finder's worst frequency error on a DCO table at N, in coarse steps.
+def measured_period(measured, codes):
+    """Return the measured period at a solved code, failing when it was not measured."""
+    if codes not in measured:
+        range_code, coarse, fine = codes
+        raise ValueError(f"no measured period at range {range_code} coarse {coarse} fine {fine}, a code the "
+                         "finder solves")
+    return measured[codes]
 
-    The five counts are taken as the sequence takes them (range mids at coarse
-    32 fine 16, the picked range at coarse 63 fine 16), each the nearest whole
-    count (phase 0.5). Every combination of the offsets is added to the five
-    counts, clipped to 12 bits, and solved bit-exactly. worst_steps is the
-    largest |error| at the solved codes, or inf when any case sets the error
-    bit, and worst_signed_steps is that error with its sign (positive is fast).
-    """
+
+def check_finder_inputs(n, offsets):
     if n not in (12, 16):
         raise ValueError(f"N must be 12 or 16: {n!r}")
     offsets = tuple(offsets)
     if not offsets or any(int(offset) != offset for offset in offsets):
         raise ValueError(f"count offsets must be whole numbers: {offsets!r}")
+    return offsets
+
+
+def finder_cases(table, n, offsets=(-1, 0, 1)):
+    """Return the finder's codes on a DCO table at N over every combination of count offsets.
+
+    The five counts are taken as the sequence takes them (range mids at coarse
+    32 fine 16, the picked range at coarse 63 fine 16), each the nearest whole
+    count (phase 0.5). Every combination of the offsets is added to the five
+    counts, clipped to 12 bits, and solved bit-exactly. Returns the cases as
+    (offsets, (range, coarse, fine)), with None for the codes where the error
+    bit is set, the codes at exact counts (None on an error), and the picked
+    range's coarse 32 and 63 periods at exact counts.
+    """
+    offsets = check_finder_inputs(n, offsets)
     n16 = int(n == 16)
-    target_ghz = n / REFERENCE_NS
-    target_period = 1e3 / target_ghz
 
     # Count the range mids, and the top of a range once it is picked
     mid_periods = [table.period(range_code, MID_COARSE, MID_FINE) for range_code in range(RANGES)]
@@ -336,25 +341,112 @@ def finder_error_steps(table, n, offsets=(-1, 0, 1)):
         return tops[range_code]
 
     # Solve every combination of count offsets
-    cases, error_cases = [], 0
+    cases = []
     for combination in itertools.product(offsets, repeat=RANGES + 1):
         counts = [min(max(count + offset, 0), COUNT_MAX) for count, offset in zip(mids, combination)]
         range_code = pick_range(counts, n16)
         top = min(max(top_count(range_code) + combination[-1], 0), COUNT_MAX)
         coarse, fine, error = solve(counts[range_code], top, n16)
-        if error:
+        cases.append((combination, None if error else (range_code, coarse, fine)))
+
+    # Solve with exact counts
+    nominal_range = pick_range(mids, n16)
+    coarse, fine, error = solve(mids[nominal_range], top_count(nominal_range), n16)
+    nominal_codes = None if error else (nominal_range, coarse, fine)
+    return cases, nominal_codes, (nominal_range, mid_periods[nominal_range], top_periods[nominal_range])
+
+
+def solved_codes(table, n, offsets=(-1, 0, 1)):
+    """Return the distinct (range, coarse, fine) codes the finder solves on a table at N, sorted.
+
+    These are the codes of every combination of count offsets that
+    finder_error_steps walks, and the codes at exact counts, leaving out the
+    cases that set the error bit.
+    """
+    cases, nominal_codes, _ = finder_cases(table, n, offsets)
+    codes = {found for _, found in cases if found is not None}
+    if nominal_codes is not None:
+        codes.add(nominal_codes)
+    return sorted(codes)
+
+
+@dataclass(frozen=True)
+class FinderErrorSummary:
+    """Worst finder error on one table at one N, with the closed form for comparison.
+
+    source is "measured" when the frequency at the solved codes came from
+    measured periods, else "table". nominal_table_steps and the closed form's
+    steps are read on the table either way.
+    """
+
+    n: int
+    worst_steps: float
+    worst_signed_steps: float
+    worst_offsets: tuple
+    worst_codes: tuple
+    nominal_codes: tuple
+    nominal_steps: float
+    nominal_table_steps: float
+    closed_form_code: float
+    closed_form_codes: tuple
+    closed_form_steps: float
+    cases: int
+    error_cases: int
+    source: str
+
+    def line(self):
+        if self.error_cases:
+            head = f"N = {self.n}: the error bit is set in {self.error_cases} of {self.cases} cases"
+        else:
+            head = (f"N = {self.n}: worst {self.worst_signed_steps:+.3f} coarse steps ({self.source}) at codes "
+                    f"{self.worst_codes} with count offsets {self.worst_offsets} over {self.cases} cases")
+        if self.source == "measured":
+            nominal = f"{self.nominal_steps:+.3f} measured, {self.nominal_table_steps:+.3f} on the table"
+        else:
+            nominal = f"{self.nominal_steps:+.3f} on the table"
+        return (f"{head}. Exact counts give {self.nominal_codes} ({nominal}), the closed form "
+                f"x = {self.closed_form_code:.3f} gives {self.closed_form_codes} ({self.closed_form_steps:+.3f} on "
+                "the table)")
+
+
+def finder_error_steps(table, n, offsets=(-1, 0, 1), measured=None):
+    """Return the finder's worst frequency error on a DCO table at N, in coarse steps.
+
+    The codes are those of finder_cases. measured, when given, maps (range,
+    coarse, fine) to the DCO's measured period in ps at p = 0, and the
+    frequency at every solved code comes from it; a solved code it lacks
+    raises ValueError. The size of a coarse step at a code comes from the
+    table. worst_steps is the largest |error| at the solved codes, or inf when
+    any case sets the error bit, and worst_signed_steps is that error with its
+    sign (positive is fast).
+    """
+    offsets = check_finder_inputs(n, offsets)
+    if measured is not None:
+        measured = check_measured(measured)
+    target_ghz = n / REFERENCE_NS
+    target_period = 1e3 / target_ghz
+
+    def steps_at(codes):
+        period = None if measured is None else measured_period(measured, codes)
+        return frequency_error_steps(table, *codes, target_ghz, period)
+
+    # Read the error at every solved code
+    found, nominal_codes, (nominal_range, period_mid, period_top) = finder_cases(table, n, offsets)
+    cases, error_cases = [], 0
+    for combination, codes in found:
+        if codes is None:
             error_cases += 1
             continue
-        steps = frequency_error_steps(table, range_code, coarse, fine, target_ghz)
-        cases.append((steps, (combination, (range_code, coarse, fine))))
+        cases.append((steps_at(codes), (combination, codes)))
 
-    # Solve with exact counts and with the closed form
-    nominal_range = pick_range(mids, n16)
-    nominal = solve(mids[nominal_range], top_count(nominal_range), n16)
-    nominal_codes = (nominal_range, nominal[0], nominal[1])
-    nominal_steps = (math.nan if nominal[2]
-                     else frequency_error_steps(table, *nominal_codes, target_ghz))
-    code = closed_form(mid_periods[nominal_range], top_periods[nominal_range], target_period)
+    # Compare exact counts and the closed form
+    if nominal_codes is None:
+        nominal_codes = (nominal_range, MID_COARSE, MID_FINE)
+        nominal_steps = nominal_table_steps = math.nan
+    else:
+        nominal_steps = steps_at(nominal_codes)
+        nominal_table_steps = frequency_error_steps(table, *nominal_codes, target_ghz)
+    code = closed_form(period_mid, period_top, target_period)
     closed_coarse, closed_fine = round_code(code)
     if 0 <= closed_coarse <= COARSE_MAX and 0 <= closed_fine <= FINE_MAX:
         closed_steps = frequency_error_steps(table, nominal_range, closed_coarse, closed_fine, target_ghz)
@@ -368,7 +460,8 @@ def finder_error_steps(table, n, offsets=(-1, 0, 1)):
     worst_steps = math.inf if error_cases else abs(signed)
     return FinderErrorSummary(n=n, worst_steps=worst_steps, worst_signed_steps=signed,
                               worst_offsets=worst_offsets, worst_codes=worst_codes,
-                              nominal_codes=nominal_codes, nominal_steps=nominal_steps, closed_form_code=code,
+                              nominal_codes=nominal_codes, nominal_steps=nominal_steps,
+                              nominal_table_steps=nominal_table_steps, closed_form_code=code,
                               closed_form_codes=(nominal_range, closed_coarse, closed_fine),
                               closed_form_steps=closed_steps, cases=len(cases) + error_cases,
-                              error_cases=error_cases)
+                              error_cases=error_cases, source="table" if measured is None else "measured")

@@ -267,9 +267,15 @@ def ramp(table, delays, n, start_c, end_c, cycles=RAMP_CYCLES, tail=RAMP_TAIL_CY
          lock_limit=LOCK_LIMIT):
     """Lock at start_c from reset, then ramp linearly to end_c over `cycles` reference cycles."""
     system, locked = cold_start(table, delays, n, start_c, dco_phase, lock_limit)
+
+    # Count a start that never locks as one loss of lock
+    # The ramp can't run from there, and the loop held no lock at the
+    # starting temperature, which the ramp rows must not pass.
     if locked is None:
-        raise ClosedLoopError(f"N = {n} at {start_c:g} C never locked within {lock_limit} cycles, so the ramp "
-                          "can't run")
+        record = system.record()
+        return Ramp(n=n, start_c=start_c, end_c=end_c, lock_cycle=None, slips=0, unlocks=1, alarms=0,
+                    coarse_span=(int(record.coarse.min()), int(record.coarse.max())), cpu_s=system.cpu_s,
+                    record=record)
     start_ps = (locked + 1) * REFERENCE_PERIOD_PS
     system.plant.profile = TemperatureProfile.ramp(start_c, end_c, start_ps, cycles * REFERENCE_PERIOD_PS)
     system.run(cycles + tail)

@@ -154,6 +154,68 @@ def test_record_rows_checked(tmp_path):
         blocks.read_record(path)
 
 
+# Finder codes
+def synthetic():
+    from model.corner import synthetic_record
+
+    return json.loads(json.dumps(synthetic_record()))
+
+
+def test_finder_codes_match_the_model():
+    print("finder: the bench solves the model's codes on the corner's rows, carries left out as the model does")
+    from model.corner import load
+    from model.finder import solved_codes
+
+    record = synthetic()
+    found = blocks.finder_codes(blocks.corner_model_table(record["tables"]["25"], 25.0))
+    table = load(record).table.table(25.0)
+    for n, codes in found.items():
+        print(f"  N = {n}: {codes}")
+        assert codes == solved_codes(table, n) and codes
+    assert sorted(code for codes in found.values() for code in codes) == [
+        tuple(row[:3]) for row in record["finder_rows"]]
+
+
+def test_finder_summaries_read_the_measured_rows():
+    print("finder: rows one coarse step fast at N = 16 read one step more there, and N = 12 stays")
+    record = synthetic()
+    plain = blocks.finder_summaries(record)
+    table = blocks.corner_model_table(record["tables"]["25"], 25.0)
+    for row in record["finder_rows"]:
+        if row[0] == plain[16].nominal_codes[0]:
+            here = 1e3 / table.period(*row[:3])
+            row[4] = 1e3 / (here + (1e3 / table.period(row[0], row[1] + 1, row[2]) - here))
+    fast = blocks.finder_summaries(record)
+    for n in (12, 16):
+        print(f"  {fast[n].line()}")
+    assert fast[16].nominal_steps == pytest.approx(plain[16].nominal_steps + 1.0, abs=1e-3)
+    assert fast[12].worst_signed_steps == pytest.approx(plain[12].worst_signed_steps, abs=1e-12)
+
+    # A record without the rows, or short of a code, fails
+    with pytest.raises(ValueError):
+        blocks.finder_summaries({key: value for key, value in record.items() if key != "finder_rows"})
+    record["finder_rows"].pop(0)
+    with pytest.raises(ValueError, match="no measured period"):
+        blocks.finder_summaries(record)
+
+
+def test_finder_rows_checked(tmp_path):
+    record = synthetic()
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    assert len(blocks.read_record(path)["finder_rows"]) == len(record["finder_rows"])
+    for garble in ([1, 44, 15, 1, 250.0], [1, 44, 15, 0], [1, 44, 15, 0, -250.0], record["finder_rows"][0]):
+        broken = json.loads(json.dumps(record))
+        broken["finder_rows"].append(garble)
+        path.write_text(json.dumps(broken))
+        with pytest.raises(ValueError):
+            blocks.read_record(path)
+    broken = dict(record, finder_rows={"1": 250.0})
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ValueError):
+        blocks.read_record(path)
+
+
 # Codes and sweeps
 def test_corner_and_end_codes():
     corner = blocks.corner_codes()
@@ -264,6 +326,53 @@ def test_parser_settling():
     edges[1][1] += 1.0
     _, settles = blocks.sweep_periods(measure_log(edges), plan)
     assert settles[1] == pytest.approx(1.0 / 200.0, rel=1e-3)
+
+
+def fake_sweeps(monkeypatch, unsettled):
+    """Answer each sweep run with edges inside its windows, the codes in `unsettled(run)` 0.1% off at first."""
+    runs = []
+
+    def run(deck, folder):
+        plan = json.loads((Path(folder) / "plan.json").read_text())
+        runs.append(plan)
+        edges = []
+        for index, segment in enumerate(plan["segments"]):
+            start = segment["after_ps"] + 100.0
+            period = 300.0 - 10.0 * index
+            times = [start + period * rise for rise in range(4)]
+            if index in unsettled(len(runs)):
+                times[0] -= 0.001 * period
+            edges.append(times)
+        return measure_log(edges)
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "write_cells", lambda folder: None)
+    return runs
+
+
+def test_first_code_settling_reruns_later(monkeypatch, tmp_path):
+    print("sweep: a first code still settling from the start reruns with twice the time, the limit unchanged")
+    codes = [(1, 31, 31, 0), (1, 31, 16, 0)]
+    runs = fake_sweeps(monkeypatch, lambda run: {0} if run == 1 else set())
+    table, worst = blocks.run_sweep(codes, [300.0, 290.0], tmp_path / "first", "* header\n", 1.25)
+    assert len(runs) == 2 and worst < 1e-5
+    assert runs[0]["segments"][0]["after_ps"] == blocks.START_PS + blocks.WARM_PS
+    assert runs[1]["segments"][0]["after_ps"] == blocks.START_PS + 2 * blocks.WARM_PS
+    assert table[codes[0]] == pytest.approx(300.0, rel=1e-5)
+
+    # A first code that never settles still fails after the retries
+    runs = fake_sweeps(monkeypatch, lambda run: {0})
+    with pytest.raises(blocks.SweepError, match="still settling"):
+        blocks.run_sweep(codes, [300.0, 290.0], tmp_path / "never", "* header\n", 1.25)
+    assert len(runs) == blocks.RETRIES + 1
+
+
+def test_later_code_settling_fails_at_once(monkeypatch, tmp_path):
+    print("sweep: a later code still settling fails without a rerun")
+    runs = fake_sweeps(monkeypatch, lambda run: {1})
+    with pytest.raises(blocks.SweepError, match=r"code \(1, 31, 16, 0\) still settling"):
+        blocks.run_sweep([(1, 31, 31, 0), (1, 31, 16, 0)], [300.0, 290.0], tmp_path / "later", "* header\n", 1.25)
+    assert len(runs) == 1
 
 
 def test_parser_window():

@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 import sys
 from functools import lru_cache
 from pathlib import Path
@@ -13,10 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import monitor_run  # noqa: E402
-from model.corner import RecordError, figures, load, synthetic_record  # noqa: E402
+from model.corner import RecordError, figures, finder_step, load, synthetic_record  # noqa: E402
+from model.finder import finder_error_steps, solved_codes  # noqa: E402
 from model.system import cold_start  # noqa: E402
 
 RECORD = ROOT / "tests" / "cases" / "model_corner_tt.json"
+LOGIC_RECORD = ROOT / "tests" / "cases" / "logic_tt_record.json"
 GARBLED = ROOT / "tests" / "cases" / "model_corner_garbled.json"
 RUN = ROOT / "build" / "model" / "tests"
 
@@ -64,6 +67,90 @@ def test_record_at_an_end_temperature_loads():
     assert corner.table.temperatures == [-40.0, 125.0]
     assert corner.table.period(1, 32, 16, 0, 42.5) == pytest.approx(
         0.5 * (corner.table.period(1, 32, 16, 0, -40.0) + corner.table.period(1, 32, 16, 0, 125.0)))
+
+
+def test_finder_rows_round_trip():
+    print("record: the finder rows are the solved codes of both N, and read back as written")
+    written = json.loads(json.dumps(synthetic_record()))
+    corner = load(written)
+    table = corner.table.table(25.0)
+    codes = sorted({code for n in (12, 16) for code in solved_codes(table, n)})
+    assert [tuple(row[:3]) for row in written["finder_rows"]] == codes
+    assert corner.finder_periods == {tuple(row[:3]): row[4] for row in written["finder_rows"]}
+    assert all(row[3] == 0 for row in written["finder_rows"])
+
+    # Linear in code, so the measured codes read as the table does
+    logged = []
+    worst = finder_step(corner, logged.append)
+    plain = max(finder_error_steps(table, n).worst_steps for n in (12, 16))
+    print("\n".join(logged))
+    assert worst == pytest.approx(plain, abs=2e-3)
+    assert 0.05 < worst < 0.3
+
+
+def test_record_without_finder_rows_loads_but_is_not_judged():
+    print("record: the logic bench's record loads without finder rows, and the finder step then fails")
+    corner = load(LOGIC_RECORD)
+    assert "finder_rows" not in json.loads(LOGIC_RECORD.read_text())
+    assert corner.finder_periods is None
+    with pytest.raises(RecordError, match="finder_rows"):
+        finder_step(corner, print)
+    bare = {key: value for key, value in record().items() if key != "finder_rows"}
+    with pytest.raises(RecordError, match="finder_rows"):
+        figures(bare, folder=RUN / "figures_bare", processes=1, ramp_cycles=100)
+
+
+def test_missing_finder_code_fails():
+    print("record: finder rows that lack a solved code fail the finder step, naming the code")
+    broken = copy.deepcopy(record())
+    dropped = broken["finder_rows"].pop(1)
+    corner = load(broken)
+    with pytest.raises(RecordError, match=f"range {dropped[0]} coarse {dropped[1]} fine {dropped[2]}"):
+        finder_step(corner, print)
+
+
+def slowed(n_slow, steps):
+    """Return the synthetic record with the codes of one N made `steps` coarse steps slow."""
+    slow = copy.deepcopy(record())
+    table = load(slow).table.table(25.0)
+    codes = set(solved_codes(table, n_slow))
+    for row in slow["finder_rows"]:
+        if tuple(row[:3]) in codes:
+            range_code, coarse, fine = row[:3]
+            here = 1e3 / table.period(range_code, coarse, fine)
+            step = 1e3 / table.period(range_code, coarse + 1, fine) - here
+            row[4] = 1e3 / (here - steps * step)
+    return slow
+
+
+@pytest.mark.parametrize("n_slow", (12, 16))
+def test_finder_step_takes_the_worse_n(n_slow):
+    print(f"record: codes at N = {n_slow} two coarse steps slow give the finder figure, the other N's stay")
+    corner = load(slowed(n_slow, 2.0))
+    logged = []
+    worst = finder_step(corner, logged.append)
+    print("\n".join(logged))
+    assert 1.8 < worst < 2.2
+    found = {int(match[1]): float(match[2])
+             for match in re.finditer(r"finder N = (\d+): worst ([\d.]+)", "\n".join(logged))}
+    assert found[n_slow] == pytest.approx(worst, abs=1e-3)
+    assert found[28 - n_slow] < 0.3
+
+
+@pytest.mark.parametrize("name, change", [
+    ("finder rows not a list", lambda r: r.__setitem__("finder_rows", {"1": 250.0})),
+    ("short finder row", lambda r: r["finder_rows"][0].pop()),
+    ("finder row at p = 1", lambda r: r["finder_rows"][0].__setitem__(3, 1)),
+    ("finder row off the code range", lambda r: r["finder_rows"][0].__setitem__(1, 64)),
+    ("fractional finder code", lambda r: r["finder_rows"][0].__setitem__(2, 15.5)),
+    ("text finder period", lambda r: r["finder_rows"][0].__setitem__(4, "333")),
+    ("negative finder period", lambda r: r["finder_rows"][0].__setitem__(4, -333.0)),
+    ("finder code twice", lambda r: r["finder_rows"].append(list(r["finder_rows"][0]))),
+])
+def test_garbled_finder_rows_fail(name, change):
+    print(f"record: {name} is refused")
+    with pytest.raises(RecordError):
+        load(garble(change))
 
 
 def garble(change):

@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.dco import DcoTable, TableError, linear_table  # noqa: E402
-from model.finder import (Finder, closed_form, count_from_frequency, fine_preset,  # noqa: E402
+from model.finder import (Finder, closed_form, count_from_frequency, finder_cases, fine_preset,  # noqa: E402
                           finder_error_steps, frequency_error_steps, pick_range, position, reciprocal,
-                          round_code, solve, target_reciprocal, worst_case)
+                          round_code, solve, solved_codes, target_reciprocal, worst_case)
 
 SOURCE = ROOT / "rtl" / "timbre_finder.sv"
 TESTBENCH = ROOT / "tests" / "rtl" / "finder_tb.sv"
@@ -311,6 +311,113 @@ def test_finder_error_steps_known_answer():
         assert summary.worst_signed_steps == pytest.approx(expected, rel=0.03, abs=0.005)
         assert summary.worst_steps == abs(summary.worst_signed_steps)
         assert summary.closed_form_code == pytest.approx(40.4, abs=1e-9)
+
+
+# Finder at measured codes
+
+def grid_table():
+    """Return a table of the blocks bench's grid whose line meets 4 GHz at range 1 coarse 40 fine 16."""
+    return linear_table(4.0, range_code=1, coarse=40, fine=16)
+
+
+def shifted(table, codes, steps):
+    """Return measured periods at codes, each `steps` coarse steps faster than the table there."""
+    measured = {}
+    for code, step in zip(codes, steps):
+        range_code, coarse, fine = code
+        here = 1e3 / table.period(range_code, coarse, fine)
+        up = 1e3 / table.period(range_code, coarse + 1 if coarse < 63 else coarse - 1, fine)
+        measured[code] = 1e3 / (here + step * abs(up - here))
+    return measured
+
+
+def test_solved_codes_hold_every_case():
+    print("model: the solved codes are every case's codes and the exact counts' codes, each once")
+    table = grid_table()
+    codes = solved_codes(table, 16)
+    cases, nominal, _ = finder_cases(table, 16)
+    print(f"  {len(codes)} codes over {len(cases)} cases: {codes}")
+    assert codes == sorted({found for _, found in cases})
+    assert nominal in codes and len(cases) == 243
+    assert all(code[:2] == (1, 40) for code in codes) and 2 <= len(codes) <= 6
+    assert solved_codes(table, 16, offsets=(0,)) == [nominal]
+
+    # The table's own periods give the table's figure
+    measured = {code: table.period(*code) for code in codes}
+    plain = finder_error_steps(table, 16)
+    read = finder_error_steps(table, 16, measured=measured)
+    assert read.source == "measured" and plain.source == "table"
+    assert read.worst_signed_steps == pytest.approx(plain.worst_signed_steps, abs=1e-12)
+    assert read.nominal_steps == pytest.approx(read.nominal_table_steps, abs=1e-12)
+
+
+def test_out_of_range_target_solves_no_code():
+    assert solved_codes(table_for_target(16, 3, 70.0), 16) == []
+    summary = finder_error_steps(table_for_target(16, 3, 70.0), 16, measured={})
+    assert summary.worst_steps == math.inf
+
+
+def test_measured_step_fast_and_slow_known_answer():
+    print("model: a DCO one coarse step fast at every solved code reads one step more, one step slow one less")
+    table = grid_table()
+    codes = solved_codes(table, 16)
+    plain = finder_error_steps(table, 16)
+    print(f"  table: {plain.line()}")
+    assert plain.worst_steps < 0.2
+    for step in (1.0, -1.0):
+        summary = finder_error_steps(table, 16, measured=shifted(table, codes, [step] * len(codes)))
+        print(f"  {step:+.0f} step: {summary.line()}")
+        assert summary.nominal_steps == pytest.approx(summary.nominal_table_steps + step, abs=1e-9)
+        assert summary.worst_signed_steps == pytest.approx(
+            max((steps + step for steps in (frequency_error_steps(table, *code, 4.0) for code in codes)), key=abs),
+            abs=1e-9)
+        assert 0.8 < summary.worst_steps < 1.2
+        assert math.copysign(1.0, summary.worst_signed_steps) == step
+        assert summary.closed_form_steps == pytest.approx(plain.closed_form_steps, abs=1e-12)
+
+
+def test_measured_worst_in_both_orders():
+    print("model: the worst solved code wins whichever code carries it")
+    table = grid_table()
+    codes = solved_codes(table, 16)
+    first, last = codes[0], codes[-1]
+    assert first != last
+    for fast, slow in ((first, last), (last, first)):
+        steps = [3.0 if code == fast else -2.0 if code == slow else 0.0 for code in codes]
+        summary = finder_error_steps(table, 16, measured=shifted(table, codes, steps))
+        print(f"  fast {fast}, slow {slow}: {summary.line()}")
+        assert summary.worst_codes == fast
+        assert 2.8 < summary.worst_signed_steps < 3.2
+        steps = [-3.0 if code == slow else 2.0 if code == fast else 0.0 for code in codes]
+        summary = finder_error_steps(table, 16, measured=shifted(table, codes, steps))
+        assert summary.worst_codes == slow
+        assert -3.2 < summary.worst_signed_steps < -2.8
+
+
+def test_missing_measured_code_fails():
+    print("model: a solved code without a measured period fails, naming the code")
+    table = grid_table()
+    codes = solved_codes(table, 16)
+    measured = {code: table.period(*code) for code in codes}
+    for code in codes:
+        partial = {key: value for key, value in measured.items() if key != code}
+        with pytest.raises(ValueError, match=f"range {code[0]} coarse {code[1]} fine {code[2]}"):
+            finder_error_steps(table, 16, measured=partial)
+
+
+@pytest.mark.parametrize("name, measured", [
+    ("list", [((1, 40, 16), 250.0)]),
+    ("short code", {(1, 40): 250.0}),
+    ("text code", {("1", 40, 16): 250.0}),
+    ("fractional code", {(1, 40.5, 16): 250.0}),
+    ("negative period", {(1, 40, 16): -250.0}),
+    ("infinite period", {(1, 40, 16): math.inf}),
+    ("text period", {(1, 40, 16): "250"}),
+])
+def test_garbled_measured_periods_fail(name, measured):
+    print(f"model: measured periods refused, {name}")
+    with pytest.raises(ValueError):
+        finder_error_steps(grid_table(), 16, measured=measured)
 
 
 # Finder against the closed form

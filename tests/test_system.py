@@ -164,6 +164,13 @@ def test_short_ramp_tracks_without_slips():
     assert record.coarse[-1] == result.coarse_span[1]
 
 
+def test_ramp_that_never_locks_counts_one_loss():
+    print("system: ramp whose start is given too few cycles to lock")
+    result = ramp(corner().table, corner().delays, 16, -40.0, 125.0, cycles=2000, lock_limit=200)
+    assert result.lock_cycle is None
+    assert result.unlocks == 1 and result.slips == 0
+
+
 def test_copy_runs_apart_from_its_source():
     print("system: a copy continues on its own")
     system, _ = cold_start(corner().table, corner().delays, 16, 25.0, 0.0)

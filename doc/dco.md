@@ -83,8 +83,11 @@ The DCO is measured with the sweep deck at three temperatures, all at the corner
 |---|---|
 | Corner's temperature | every range at coarse 0, 32 and 63, fine 0, 16 and 31, p = 0 and 1 (72), and the carries of coarse bits 3 to 5 (coarse 7 and 8, 15 and 16, 31 and 32 at fine 31 and 0, 24) |
 | Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures, coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
+| Finder codes, corner's temperature | every code the finder solves on the corner's table at N = 12 and 16 with each of its five counts off by -1, 0 or +1, at p = 0 |
 
-The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period, 52 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). Three periods are timed for each code at 80 steps a period of the sweep's fastest code. A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows and a timestep too small reruns it with a shorter step, twice at most.
+The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period, 52 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). Three periods are timed for each code at 80 steps a period of the sweep's fastest code. A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows, a timestep too small reruns it with a shorter step, and a first code that is the sweep's worst and over the 0.05% reruns it with twice the time before its first timed edge, twice at most in all.
+
+Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
 The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure`) and the tap buffer's from the tap deck of bench/buffers.py. Every deck takes the wire loads of the corner's header, the schematic estimate, since the bench has no wire factor. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
 
@@ -107,6 +110,7 @@ Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any 
 | rangeN_fine_step_mhz, rangeN_fine_span_steps | fine step at coarse 32, and the fine bank's span in coarse steps |
 | rangeN_proportional_mhz, rangeN_proportional_units | frequency step of p at coarse 32 fine 16, in MHz and in fine steps |
 | dco_sweep_settle_ppm, dco_sweeps | worst difference of a code's first and last timed periods, and the sweeps run |
+| finder_codes | codes in finder_rows |
 | the dividers', detector's and tap buffer's figures | as their own benches print them |
 | cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_model_s | CPU seconds of each step |
 | model_... and monitor_... | as model/corner.py returns them |
@@ -119,6 +123,7 @@ The record is JSON with the keys below. The model reads it with model.corner.loa
 | temperature | the corner's own temperature in C |
 | source | "schematic" |
 | tables | one list of rows [range, coarse, fine, p, period_ps] for each temperature, keyed by the temperature ("-40", "25", "125") |
+| finder_rows | rows [range, coarse, fine, 0, period_ps] at the corner's temperature, one for each finder code |
 | delays | the dividers', detector's and tap buffer's figures merged, among them fb_delay_n12_ps, fb_delay_n16_ps, bbpd_offset_rise_ps and tap_buf_delay_ps |
 
 ### Accuracy of the sweep
@@ -153,7 +158,7 @@ The proportional step is a difference of about 0.04% in period, so the sweeps' n
 
 ## Results of the blocks bench
 
-Schematic, `signoff sim signoff/timbre.toml blocks --corner tt`, one run. The run's record is build/signoff/timbre.sim.blocks/spec/blocks/tt/blocks_tt.json. The finder's rule picks ranges 0 and 1 at -40 and 25 C and ranges 1 and 2 at 125 C, so the tables at -40 and 125 C hold ranges 0 to 2.
+Schematic, two runs of `signoff sim signoff/timbre.toml blocks --corner tt`. The first wrote build/signoff/timbre.sim.blocks/spec/blocks/tt/blocks_tt.json. The second, with `--out build/finderfix/clean_tt`, also measured the finder's codes. Its tables and delays equal the first run's in every digit, and so do its model figures other than model_finder_steps, which comes from the second run alone. The finder's rule picks ranges 0 and 1 at -40 and 25 C and ranges 1 and 2 at 125 C, so the tables at -40 and 125 C hold ranges 0 to 2.
 
 | Figure | tt |
 |---|---|
@@ -173,7 +178,7 @@ Schematic, `signoff sim signoff/timbre.toml blocks --corner tt`, one run. The ru
 | fb_delay_n12_ps, fb_delay_n16_ps | 59.2, 58.9 |
 | bbpd_offset_rise_ps | 2.31 |
 | tap_buf_delay_ps | 15.5 |
-| model_finder_steps | 0.110 |
+| model_finder_steps (second run) | 0.151 |
 | model_lock_cycles | 1548 |
 | model_ramp_slips, model_ramp_unlocks | 0, 0 |
 | model_bandwidth_mhz | 17.4 |
@@ -181,17 +186,39 @@ Schematic, `signoff sim signoff/timbre.toml blocks --corner tt`, one run. The ru
 
 The mids run 21% (range 3) to 23% (range 0) faster at -40 C than at 125 C, and 24% to 26% at coarse 63, against the 15% drift the Tuning plan of the architecture allows for. The model's ramps between -40 and 125 C still moved the coarse code only between 17 and 50 at this corner.
 
-| Step | CPU (s) | Wall (s) |
-|---|---|---|
-| DCO tables, 3 rough runs and 52 sweeps | 1068 | 429 |
-| Dividers | 122 | 84 |
-| Detector | 90 | 373 |
-| Tap buffer | 1 | 19 |
-| Transistor steps side by side | | 429 |
-| Model | 69 | 40 |
-| Whole bench | 1351 | 469 |
+| Step | First run, CPU (s) | First run, wall (s) | Second run, CPU (s) | Second run, wall (s) |
+|---|---|---|---|---|
+| DCO tables, 3 rough runs and 52 sweeps, and in the second run 2 sweeps of finder codes | 1068 | 429 | 975 | 391 |
+| Dividers | 122 | 84 | 91 | 61 |
+| Detector | 90 | 373 | 79 | 311 |
+| Tap buffer | 1 | 19 | 1 | 16 |
+| Transistor steps side by side | | 429 | | 391 |
+| Model | 69 | 40 | 75 | 43 |
+| Whole bench | 1351 | 469 | 1221 | 434 |
 
-The detector's 26 short runs wait behind DCO sweeps for a slot, so its wall time is long, while the three slots stay busy throughout.
+The detector's 26 short runs wait behind DCO sweeps for a slot, so its wall time is long, while the three slots stay busy throughout. The two finder sweeps run after the tables and took 17 and 19 s each.
+
+### The finder at its own codes
+
+The second run solved six codes over the 243 count cases of each N and measured them in two sweeps. The table's reading is the corner's table interpolated at the code, which is the finder's own straight line. The DCO runs 0.06 coarse steps slower at these codes than that line, so the error at exact counts moves from about +0.01 steps on the table to -0.05 measured.
+
+| Code (range, coarse, fine) | N | Measured (GHz) | On the table (GHz) | Coarse step there (MHz) | Error, measured (coarse steps) |
+|---|---|---|---|---|---|
+| 0, 44, 14 | 12 | 2.99223 | 2.99553 | 51.6 | -0.151 |
+| 0, 44, 15 | 12 | 2.99731 | 3.00060 | 51.7 | -0.052 |
+| 0, 44, 16 | 12 | 3.00228 | 3.00569 | 51.9 | +0.044 |
+| 1, 44, 19 | 16 | 3.98962 | 3.99385 | 69.0 | -0.150 |
+| 1, 44, 20 | 16 | 3.99632 | 4.00064 | 69.3 | -0.053 |
+| 1, 44, 21 | 16 | 4.00320 | 4.00745 | 69.5 | +0.046 |
+
+| Figure | N = 12 | N = 16 |
+|---|---|---|
+| Code at exact counts | 0, 44, 15 | 1, 44, 20 |
+| Closed-form code x | 43.888 | 44.390 |
+| Error at exact counts, on the table (coarse steps) | +0.012 | +0.009 |
+| Worst error over the 243 cases, measured (coarse steps) | -0.151 | -0.150 |
+
+The first run read model_finder_steps on the table alone (0.110), which is blind to the bank's shape between coarse 32 and 63.
 
 ![DCO tuning at tt, schematic, blocks bench, bench/blocks.py --plot](plots/dco_tuning_corners.png)
 

@@ -79,14 +79,15 @@ The monitor cases step the DCO, not the reference. The monitor exists to tell th
 | corner | corner name |
 | temperature | the corner's temperature in C |
 | tables | temperature in C (as text, such as "-40") to rows `[range, coarse, fine, p, period_ps]`. The corner's own temperature holds every range's coarse 0, 32 and 63 at fine 0, 16 and 31, and p = 1 at coarse 32 fine 16. -40 and 125 C hold every range's mid, and the same grid for each range that the finder picks at any of the three temperatures at N = 12 or 16. |
+| finder_rows | rows `[range, coarse, fine, 0, period_ps]` at the corner's own temperature, one for each code the finder solves there at N = 12 or 16. Optional for `load`, required by the figures. |
 | delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40) and count_delay_ps (30) are optional, with the defaults in parentheses. Other keys are ignored. |
 | source | optional text on where the tables came from |
 
-A missing key, a table at neither end temperature or not at the corner's own, a row that is not five finite numbers, a grid with a missing point, a period that does not fall as the code rises, a code twice, or a missing or non-finite delay raises `RecordError`. The plant's divider delay is the fb delay plus tap_buf_delay_ps.
+A missing key, a table at neither end temperature or not at the corner's own, a finder row off p = 0 or given twice, a row that is not five finite numbers, a grid with a missing point, a period that does not fall as the code rises, a code twice, or a missing or non-finite delay raises `RecordError`. The plant's divider delay is the fb delay plus tap_buf_delay_ps.
 
 | Figure | Step | Table it uses |
 |---|---|---|
-| model_finder_steps | `model.finder.finder_error_steps`, worse of N = 12 and 16. A case with the error bit set counts as 64 steps. | the corner's own temperature |
+| model_finder_steps | `model.finder.finder_error_steps` with the record's finder rows as `measured`, worse of N = 12 and 16. A case with the error bit set counts as 64 steps. | the corner's own temperature for the codes and the coarse step, the finder rows for the frequency |
 | model_lock_cycles | cold starts, worst of both N and five phases | the corner's own temperature |
 | model_ramp_slips, model_ramp_unlocks | the four ramps | all three, linear in temperature |
 | model_bandwidth_mhz | `model.bandwidth` at 5 ps peak modulation, on model/loop.py at the codes where each N locked in the cold start, worse of N = 12 and 16 | the corner's own temperature |
@@ -102,6 +103,22 @@ bench/monitor_run.py replays records into timbre_counter and timbre_monitor, wra
 | `Trace.of(name, record, onset=None, quiet_from=None)` | a record's edges for the replay, with the edge of a step and of the first lock |
 | `run(traces, folder)` | `MonitorResult`: flag_cycles (worst latency), false_alarms (alarm rises from the first lock up to any onset), edges, CPU time, and each trace's result. Raises `MonitorRunError` on a mismatch, a missing source or a failed simulation. |
 | `step_traces(cases)` | a trace of each of `monitor_cases`' results |
+
+### Finder row
+
+The finder solves its codes from five gate counts by a straight line through coarse 32 and 63, and the corner's table reads the period linearly between coarse 0, 32 and 63 too. An error read on the table therefore repeats the finder's own assumption and can't see the bank's curvature or a coarse bit of the wrong weight. So the figure takes the frequency at each solved code from the DCO itself.
+
+| Step | Function |
+|---|---|
+| Solve the codes on the corner's table over every combination of count offsets -1, 0 and +1 on the five counts (243 cases), bit-exact | `model.finder.solved_codes(table, n)` |
+| Measure those codes on transistors at the corner and write them as finder_rows | bench/blocks.py |
+| Read each case's error as the measured frequency less the target, over the table's coarse step at that code | `finder_error_steps(table, n, measured=periods)` |
+
+A solved code that the finder rows lack raises an error naming it, and a record without finder rows fails `figures` with `RecordError`. The summary's line also gives the error at exact counts read on the table, and the closed form's code and error on the table, so the difference between the two readings is the DCO's departure from the finder's line. The synthetic record's finder rows come from its own linear period, so there both readings agree.
+
+At tt the blocks bench's run `signoff sim signoff/timbre.toml blocks --corner tt --out build/finderfix/clean_tt` (schematic tables and finder rows, model figures) solved six codes, three at each N, and measured them 0.06 coarse steps slower than the table's line. It gave model_finder_steps = 0.151 where the table alone read 0.110. The codes are listed in DCO, The finder at its own codes.
+
+The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure.
 
 ## Parameters
 
