@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/timbre.toml
 
-.PHONY: all venv rtl tables plots test loop signoff clean
+.PHONY: all venv rtl tables plots test loop blocks logic signoff clean
 
 all: venv rtl
 
@@ -40,6 +40,14 @@ test: all
 # Run the loop bench at the typical corner
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Run the blocks bench at the typical corner
+blocks: all
+	$(SIGNOFF) sim $(CONFIG) blocks --corner tt
+
+# Run the logic bench
+logic: all
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # Run every sign-off check at every corner
 signoff: all

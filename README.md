@@ -5,10 +5,11 @@ timbre-rx is the shared receive clock of a four-lane 12 or 16 Gb/s serial receiv
 ```
 ref_in ─► ref_buf ─┬──────────────► bbpd ──── early ─────┐
                    │                 ▲ fb                 │   timbre_ctrl (SystemVerilog, ref_clk)
-                   │  hold_n ─► div34 ◄─ prescaler ◄─ tap_buf    seq, pi filter with sigma-delta
-                   │           (÷3/4)    (÷4)  │        ▲  │       │ r c f p hold_n sel
-                   │                           ▼        │  │       ▼
-                   │                       count_fe     │  │   bank_bias ─► vhi vlo
+                   │  hold_n ─► div34 ◄─ prescaler ◄─ tap_buf    seq, counter, finder, pi filter,
+                   │           (÷3/4)    (÷4)  │        ▲  │    drift, lockdet, monitor, regs
+                   │                           ▼        │  │       │ r c f p hold_n sel
+                   │                 count_fe ─ g ──────┼──┘       ▼
+                   │                                    │      bank_bias ─► vhi vlo
                    │                                    │  │       ▼
                    │                              n0 ◄──┴── dco: 4-stage pseudo-differential ring
                    │                                         with range, coarse, fine and p banks
@@ -17,29 +18,32 @@ ref_in ─► ref_buf ─┬──────────────► bbpd �
 
 ## Results
 
-All loop figures below come from the CI sign-off run of this tree (`signoff run signoff/timbre.toml`, bench loop, on the schematic). Model figures come from `model/study.py` on a synthetic linear DCO table. The datasheet (doc/datasheet.md) has the block figures at every corner.
+Each figure below comes from one `signoff sim signoff/timbre.toml BENCH --corner NAME` run of this tree, a bench and a corner at a time, and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
+| Figure | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Settling from the finder's codes, 0.4% and 100 ps off (cycles, worse of N = 12 and 16) | 103 | 100 | 107 | 700 | settling run | schematic detector, fitted oscillator |
-| Wrong divider counts in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
-| Wrong-sign corrections in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
-| Supply power at 4 GHz, analog top (mW) | 1.02 | 0.84 | 1.60 | 24 at tt | ten-cycle transistor run | schematic |
-| Deterministic TIE in held lock (ps pp) | 25.7 | 31.5 | 19.1 | 15, stretch | settling run | schematic detector, fitted oscillator |
-| Deterministic TIE in ten cycles (ps pp) | 21.2 | 19.1 | 12.7 | 15, stretch | ten-cycle transistor run | schematic |
-| First feedback edge after release, N = 16 (DCO periods) | 16.24 | 16.33 | 16.17 | 16 to 17 | divider release bench in the loop bench | schematic |
-| div34 duty at N = 12 (%) | 49.86 | 49.80 | 49.90 | 49 to 51 | divider release bench in the loop bench | schematic |
-| Loop bench CPU time (s) | 1468 | 1314 | 1945 | none | loop bench | |
-| Tracking bandwidth at 5 ps peak modulation (MHz) | 12.5 | | | 25 | model/study.py | model |
-| Acquisition from one coarse step (cycles) | 98 | | | 250, start-up budget | model/study.py | model |
+| Lowest and highest DCO frequency (GHz) | 1.70, 10.86 | 1.37, 7.91 | 1.97, 14.51 | 2.8, 4.3 | blocks | schematic |
+| Worst band overlap at the carries (MHz) | 40.4 | 29.9 | 51.4 | 0 | blocks | schematic |
+| Worst overlap of adjacent ranges (MHz) | 2362 | 1483 | 3644 | 0 | blocks | schematic |
+| Finder error at its solved codes (coarse steps) | 0.151 | 0.112 | 0.090 | 1 | blocks | model, DCO measured at those codes |
+| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model |
+| Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
+| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.4 | 15.7 | 17.1 | 25 | blocks | model |
+| Monitor latency after a 2% step (cycles) | 102 | 102 | 103 | 128 | blocks | model with logic |
+| Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
+| Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 199 | 100 | 107 | 700 | loop, settling run | schematic detector, fitted oscillator |
+| Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
+| Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
+| Supply power at 4 GHz, analog top (mW) | 1.02 | 0.84 | 1.60 | 24 at tt | loop, ten-cycle transistor run | schematic |
+| Deterministic TIE in held lock (ps pp) | 26.8 | 31.5 | 27.3 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
+| Deterministic TIE in ten cycles (ps pp) | 21.3 | 19.1 | 12.7 | 15, stretch | loop, ten-cycle transistor run | schematic |
+| Failed cases of 13 | 0 | | | 0 | logic | logic around the model |
 
-The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The TIE stretch rows are missed at every corner. Rows that are not met or not built yet, the blocks, phases, logic and flow benches among them, are listed in signoff/pending with their reasons, and CI prints that list.
-
-A whole CI run (`.ci/run` on a clean clone, 8 cores) took 22.5 minutes of wall time and 78 CPU minutes.
+The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The TIE stretch rows are missed at every corner. Random jitter, phase spacing, the model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, and fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row.
 
 ## Set-up and running
 
@@ -47,7 +51,9 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 
 | Command | What it does |
 |---|---|
+| `make blocks` | Builds the environment and the logic, then runs the blocks bench at the typical corner through `signoff sim` |
 | `make loop` | Builds the environment and the logic, then runs the loop bench at the typical corner through `signoff sim` |
+| `make logic` | Builds the environment and the logic, then runs the logic bench through `signoff sim` |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |
 | `make signoff` | Runs `signoff run signoff/timbre.toml`, every bench at every corner |
 | `make tables` | Regenerates the device and delay tables in doc/tables |
@@ -63,6 +69,6 @@ CI runs `.ci/run`, which installs its packages, builds, runs `make test` and the
 | rtl/ | The control logic in SystemVerilog |
 | model/ | The edge-by-edge loop model in Python |
 | bench/ | Bench drivers in Python and plain ngspice decks in bench/decks |
-| tests/ | Unit tests, with inputs written here in tests/cases |
+| tests/ | Unit tests, with inputs written here in tests/cases, cocotb modules in tests/cocotb and the planted faults in tests/faults |
 | doc/ | Block guides, the datasheet, the design review, failures, tables and plots |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
