@@ -674,6 +674,10 @@ def run_steps(steps, processes=PROCESSES):
     return results
 
 
+MODEL_ROWS = ("model_finder_steps", "model_lock_cycles", "model_ramp_slips", "model_ramp_unlocks",
+              "model_bandwidth_mhz", "monitor_flag_cycles", "monitor_false_alarms")
+
+
 def model_figures(record, folder=None):
     """Run the model part on a record and return its figures."""
     from model.corner import figures
@@ -686,6 +690,11 @@ def model_figures(record, folder=None):
     for name, value in found.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model figure {name} is {value!r}")
+
+    # Name the figures a loop that never locked left unmeasured
+    for name in MODEL_ROWS:
+        if name not in found:
+            report(f"blocks: {name} not measured, the model's loop never locked for it (see the model's log)")
     return found
 
 

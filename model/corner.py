@@ -297,7 +297,8 @@ def bandwidth_step(corner, starts, log):
     for n in (12, 16):
         start = next((result for result in starts if result.n == n and result.lock_cycles is not None), None)
         if start is None:
-            raise RuntimeError(f"N = {n} never locked, so there is no code to measure the bandwidth at")
+            log(f"  bandwidth N = {n}: not measured, since the loop never locked at the corner's temperature")
+            continue
         parameters = LoopParameters(table=table, n=n, range_code=start.range_code, coarse=start.coarse,
                                     fine_preset=start.fine_preset, divider_delay_ps=corner.delays.divider(n),
                                     detector_offset_ps=corner.delays.detector_offset_ps,
@@ -333,7 +334,7 @@ def ramp_job(corner, n, start_c, end_c, cycles, folder):
 def short_job(corner, folder):
     """Run the finder, cold starts, bandwidth and monitor cases, in a worker process."""
     from bench import monitor_run
-    from model.system import cold_start, monitor_cases
+    from model.system import ClosedLoopError, cold_start, monitor_cases
 
     lines = []
     log = lines.append
@@ -344,26 +345,34 @@ def short_job(corner, folder):
 
     # Step the DCO in lock, and hold a lock for the quiet count
     started = time.process_time()
-    cases, traces = [], []
+    # Leave out an N that never locks, whose monitor figures then stay unmeasured
+    cases, traces, monitored = [], [], []
     for n in (12, 16):
-        cases += monitor_cases(corner.table, corner.delays, n, corner.temperature, log=log)
+        try:
+            stepped = monitor_cases(corner.table, corner.delays, n, corner.temperature, log=log)
+        except ClosedLoopError as error:
+            log(f"  monitor N = {n}: not run, {error}")
+            continue
         system, locked = cold_start(corner.table, corner.delays, n, corner.temperature, 0.0)
         if locked is None:
-            raise RuntimeError(f"N = {n} never locked, so the lock hold can't run")
+            log(f"  monitor N = {n}: not run, the lock hold never locked")
+            continue
         system.run(HOLD_CYCLES)
+        cases += stepped
         traces.append(monitor_run.Trace.of(f"lock N = {n}", system.record(), quiet_from=locked))
+        monitored.append(n)
     cpu["monitor_model"] = time.process_time() - started
     traces = monitor_run.step_traces(cases) + traces
-    replay = monitor_run.run(traces, folder, log=log)
-    cpu["monitor_rtl"] = replay.cpu_s
+    replay = monitor_run.run(traces, folder, log=log) if traces else None
+    cpu["monitor_rtl"] = replay.cpu_s if replay else 0.0
 
     # Hold the closed loop's own alarm to the replay's
-    for case, traced in zip(cases, replay.traces):
+    for case, traced in zip(cases, replay.traces if replay else []):
         if case.latency != traced.latency:
             raise RuntimeError(f"{traced.name}: the closed loop's alarm came after {case.latency} cycles, the "
                                f"replay's after {traced.latency}")
     return {"finder": finder, "lock": lock, "starts": starts, "bandwidth": bandwidth, "replay": replay,
-            "cpu": cpu, "lines": lines}
+            "monitored": monitored, "cpu": cpu, "lines": lines}
 
 
 def quiet_short_job(corner, folder):
@@ -417,8 +426,8 @@ def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
     log(f"model: finder {found['finder']:.3f} coarse steps ({cpu['finder']:.1f} CPU s)")
     log(f"model: reset to lock {found['lock'][12]} cycles at N = 12, {found['lock'][16]} at N = 16 "
         f"({cpu['lock']:.1f} CPU s)")
-    log(f"model: bandwidth {found['bandwidth'][12]:.2f} MHz at N = 12, {found['bandwidth'][16]:.2f} MHz at "
-        f"N = 16 ({cpu['bandwidth']:.1f} CPU s)")
+    log("model: bandwidth " + ", ".join(f"{value:.2f} MHz at N = {n}" for n, value in sorted(found["bandwidth"].items()))
+        + f" ({cpu['bandwidth']:.1f} CPU s)")
     slips = unlocks = ramp_alarms = 0
     cpu["ramp_model"] = cpu["ramp_rtl"] = 0.0
     for result, model_cpu, replay in ramp_results:
@@ -437,26 +446,39 @@ def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
     log(f"model: ramps {slips} slips, {unlocks} losses of lock ({cpu['ramp_model']:.1f} CPU s, replay "
         f"{cpu['ramp_rtl']:.1f} CPU s)")
     replay = found["replay"]
-    false_alarms = replay.false_alarms + sum(result[2].false_alarms for result in ramp_results)
-    log(f"model: monitor worst {replay.flag_cycles} cycles from a 2% DCO step to the alarm, "
-        f"{false_alarms} false alarms ({cpu['monitor_model']:.1f} CPU s, replay {cpu['monitor_rtl']:.1f} CPU s)")
+    monitored = found["monitored"] == [12, 16]
+    if monitored:
+        false_alarms = replay.false_alarms + sum(result[2].false_alarms for result in ramp_results)
+        log(f"model: monitor worst {replay.flag_cycles} cycles from a 2% DCO step to the alarm, "
+            f"{false_alarms} false alarms ({cpu['monitor_model']:.1f} CPU s, replay {cpu['monitor_rtl']:.1f} CPU s)")
+    else:
+        log(f"model: monitor figures not measured, since only N = {found['monitored']} locked at the corner's "
+            "temperature")
     total = sum(cpu.values())
     log(f"model: {total:.1f} CPU s over every step, {time.time() - wall:.1f} s wall on {processes} processes")
 
+    # Leave out a figure whose run never locked
+    # Its row then reads as not measured, which fails it as a miss would.
+    bandwidth = found["bandwidth"]
     result = {
         "model_finder_steps": found["finder"],
         "model_lock_cycles": max(found["lock"].values()),
         "model_ramp_slips": slips,
         "model_ramp_unlocks": unlocks,
-        "model_bandwidth_mhz": max(found["bandwidth"].values()),
-        "monitor_flag_cycles": replay.flag_cycles,
-        "monitor_false_alarms": false_alarms,
-        "model_lock_n12_cycles": found["lock"][12],
-        "model_lock_n16_cycles": found["lock"][16],
-        "model_bandwidth_n12_mhz": found["bandwidth"][12],
-        "model_bandwidth_n16_mhz": found["bandwidth"][16],
-        "model_ramp_alarms": ramp_alarms,
     }
+    if sorted(bandwidth) == [12, 16]:
+        result["model_bandwidth_mhz"] = max(bandwidth.values())
+    else:
+        log("model: model_bandwidth_mhz not measured, since the loop never locked at N = "
+            f"{sorted({12, 16} - set(bandwidth))}")
+    if monitored:
+        result["monitor_flag_cycles"] = replay.flag_cycles
+        result["monitor_false_alarms"] = false_alarms
+    result["model_lock_n12_cycles"] = found["lock"][12]
+    result["model_lock_n16_cycles"] = found["lock"][16]
+    for n, value in sorted(bandwidth.items()):
+        result[f"model_bandwidth_n{n}_mhz"] = value
+    result["model_ramp_alarms"] = ramp_alarms
     result.update({f"model_cpu_{name}_s": value for name, value in cpu.items()})
     for name, value in result.items():
         log(f"{name} = {value:.6g}")

@@ -266,3 +266,19 @@ def test_figures_on_the_synthetic_record():
     assert found["model_bandwidth_mhz"] == max(found["model_bandwidth_n12_mhz"], found["model_bandwidth_n16_mhz"])
     assert 64 <= found["monitor_flag_cycles"] <= 128
     assert found["monitor_false_alarms"] == 0
+
+
+def test_bandwidth_leaves_out_an_n_that_never_locked():
+    from types import SimpleNamespace
+
+    from model.corner import bandwidth_step
+
+    print("corner: bandwidth with N = 12 never locked")
+    corner = load(record())
+    locked = SimpleNamespace(n=16, lock_cycles=1546, range_code=1, coarse=44, fine_preset=20)
+    unlocked = SimpleNamespace(n=12, lock_cycles=None, range_code=0, coarse=44, fine_preset=14)
+    lines = []
+    found = bandwidth_step(corner, [unlocked, locked], lines.append)
+    assert sorted(found) == [16]
+    assert 5.0 < found[16] < 25.0
+    assert any("N = 12: not measured" in line for line in lines)

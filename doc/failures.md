@@ -195,3 +195,6 @@ With the whole timbre_ctrl in the settling run, the manual-code write restarts t
 
 ### Temperature drift wider than planned
 Between -40 and 125 C the DCO drifts 21 to 23% at the range mids and up to 26% at coarse 63 (blocks bench at tt), against the 15% the architecture's Tuning plan assumed. The drift tracker still keeps the coarse code between 17 and 50 in the model's ramps at tt, so no change was made.
+
+### A faulty design stopped the model
+The fault with coarse bit 4 at bit 3's weight keeps the loop from ever locking at N = 12 at ff_cold and in the ramp from -40 C at N = 16 at tt. The model then raised an error where it needed a locked loop (the ramp's start, the bandwidth and the monitor cases), the blocks bench exited non-zero, and sign-off saw a crash rather than a missed finder row, so the fault was not caught. A ramp whose start never locks now counts as one loss of lock, and the bandwidth and monitor figures of an N that never locks are left out and read as not measured.

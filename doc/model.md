@@ -94,7 +94,7 @@ A missing key, a table at neither end temperature or not at the corner's own, a 
 | monitor_flag_cycles | monitor cases, replayed into the RTL | the corner's own temperature |
 | monitor_false_alarms | alarms after the first lock in the lock holds, in the monitor cases before their onset, and in the four ramps, replayed into the RTL | all three |
 
-figures also returns each N's lock cycles and bandwidth, the closed loop's own alarms in the ramps, and the CPU time of each step. The ramps run in worker processes (two by default) beside the other steps. A lock that never comes counts as the 4,000 cycles the run waits, and an alarm that never comes counts as the cycles run after the onset, so either fails its limit.
+figures also returns each N's lock cycles and bandwidth, the closed loop's own alarms in the ramps, and the CPU time of each step. The ramps run in worker processes (two by default) beside the other steps. A lock that never comes counts as the 4,000 cycles the run waits, and an alarm that never comes counts as the cycles run after the onset, so either fails its limit. A ramp whose start never locks counts as one loss of lock. When the loop never locks at the corner's own temperature at one N, the bandwidth and the monitor figures are not measured and are left out, so their rows read as not measured and fail.
 
 bench/monitor_run.py replays records into timbre_counter and timbre_monitor, wrapped in tests/cocotb/monitor_harness.sv, under cocotb on Icarus. The harness reads the Gray code and the counter and monitor inputs of every edge from a file and writes the alarm and window count after every edge, so no Python runs per edge. The cocotb test tests/cocotb/monitor_replay.py then compares both with the closed loop's model, whose monitor is model/monitor.py, and any difference fails the run. Records are concatenated with two reset cycles between them.
 
@@ -118,7 +118,7 @@ A solved code that the finder rows lack raises an error naming it, and a record 
 
 At tt the blocks bench's run `signoff sim signoff/timbre.toml blocks --corner tt --out build/finderfix/clean_tt` (schematic tables and finder rows, model figures) solved six codes, three at each N, and measured them 0.06 coarse steps slower than the table's line. It gave model_finder_steps = 0.151 where the table alone read 0.110. The codes are listed in DCO, The finder at its own codes.
 
-The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure.
+The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure. The ramp now counts as a loss of lock, and in the CI sign-off run of the fault the N = 12 loop never locked at ff_cold, so the bandwidth and monitor figures are now left out there instead of stopping the bench.
 
 ## Parameters
 
