@@ -118,7 +118,7 @@ A solved code that the finder rows lack raises an error naming it, and a record 
 
 At tt the blocks bench's run `signoff sim signoff/timbre.toml blocks --corner tt --out build/finderfix/clean_tt` (schematic tables and finder rows, model figures) solved six codes, three at each N, and measured them 0.06 coarse steps slower than the table's line. It gave model_finder_steps = 0.151 where the table alone read 0.110. The codes are listed in DCO, The finder at its own codes.
 
-The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure. The ramp now counts as a loss of lock, and in the CI sign-off run of the fault the N = 12 loop never locked at ff_cold, so the bandwidth and monitor figures are now left out there instead of stopping the bench.
+The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure. The ramp now counts as a loss of lock, and in a sign-off run of the fault on a clean clone the N = 12 loop never locked at ff_cold, so the bandwidth and monitor figures are now left out there instead of stopping the bench.
 
 ## Parameters
 
