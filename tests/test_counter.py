@@ -2,8 +2,6 @@
 
 import random
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.counter import Counter, binary_to_gray, gray_to_binary  # noqa: E402
 from model.finder import count_from_frequency  # noqa: E402
 
@@ -19,14 +19,6 @@ SOURCE = ROOT / "rtl" / "timbre_counter.sv"
 TESTBENCH = ROOT / "tests" / "rtl" / "counter_tb.sv"
 FIELDS = ("cycle", "step", "gate_done", "gate_count", "window_done", "window_count")
 OUTPUTS = FIELDS[1:]
-
-
-def tool(name):
-    """Return a tool's path, failing the test when it is missing."""
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so this check can't run")
-    return path
 
 
 def parse_results(text):
@@ -92,23 +84,13 @@ def with_controls(rows, start=None, clear=(), enable=()):
 def simulator(tmp_path_factory):
     """Compile the testbench once and return a runner."""
     folder = tmp_path_factory.mktemp("counter")
-    image = folder / "counter_tb.vvp"
     print("compiling timbre_counter and its testbench in Icarus")
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(SOURCE), str(TESTBENCH)],
-                   check=True, capture_output=True, text=True)
-    runs = {"count": 0}
+    image = compile_testbench([SOURCE, TESTBENCH], folder / "counter_tb.vvp")
+    runner = StimulusRunner(folder)
 
     def run(rows):
-        runs["count"] += 1
-        stimulus = folder / f"stimulus_{runs['count']}.txt"
-        results = folder / f"results_{runs['count']}.txt"
-        stimulus.write_text("".join(" ".join(str(int(value)) for value in row) + "\n" for row in rows))
-        print(f"simulating {len(rows)} reference cycles")
-        done = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={stimulus}", f"+results={results}"],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"vvp failed: {done.stdout}{done.stderr}")
-        records = parse_results(results.read_text())
+        lines = [" ".join(str(int(value)) for value in row) for row in rows]
+        records = parse_results(runner(image, lines, "reference cycles"))
         if len(records) != len(rows):
             raise RuntimeError(f"{len(records)} result lines for {len(rows)} stimulus lines")
         return records
@@ -231,16 +213,14 @@ def test_gate_reads_the_count_of_a_frequency():
 
 def test_lint_is_clean():
     print("linting timbre_counter with verilator -Wall")
-    done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "timbre_counter",
-                           str(SOURCE)], capture_output=True, text=True)
+    done = lint([SOURCE], "timbre_counter")
     assert done.returncode == 0, done.stderr
     assert "%Warning" not in done.stderr, done.stderr
 
 
 def test_synthesis_is_clean(tmp_path):
     print("synthesising timbre_counter in yosys")
-    script = f"read_slang {SOURCE}; synth -top timbre_counter; check -assert"
-    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    done = synthesise([SOURCE], "timbre_counter", tmp_path)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout

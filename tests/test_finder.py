@@ -4,8 +4,6 @@ import csv
 import math
 import random
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.dco import DcoTable, TableError, linear_table  # noqa: E402
 from model.finder import (Finder, closed_form, count_from_frequency, finder_cases, fine_preset,  # noqa: E402
                           finder_error_steps, frequency_error_steps, pick_range, position, reciprocal,
@@ -29,14 +29,6 @@ SOLVE_EDGES = 34
 FINDER_LIMIT_STEPS = 1.0
 CURVATURE_BUDGET_STEPS = 0.45
 COARSE_FRACTION = 1 / 94
-
-
-def tool(name):
-    """Return a tool's path, failing the test when it is missing."""
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so this check can't run")
-    return path
 
 
 def parse_results(text):
@@ -134,23 +126,13 @@ def table_for_target(n, range_code, code, **options):
 def simulator(tmp_path_factory):
     """Compile the testbench once and return a runner."""
     folder = tmp_path_factory.mktemp("finder")
-    image = folder / "finder_tb.vvp"
     print("compiling timbre_finder and its testbench in Icarus")
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(SOURCE), str(TESTBENCH)],
-                   check=True, capture_output=True, text=True)
-    runs = {"count": 0}
+    image = compile_testbench([SOURCE, TESTBENCH], folder / "finder_tb.vvp")
+    runner = StimulusRunner(folder)
 
     def run(rows):
-        runs["count"] += 1
-        stimulus = folder / f"stimulus_{runs['count']}.txt"
-        results = folder / f"results_{runs['count']}.txt"
-        stimulus.write_text("".join(" ".join(str(int(value)) for value in row) + "\n" for row in rows))
-        print(f"simulating {len(rows)} reference cycles")
-        done = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={stimulus}", f"+results={results}"],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"vvp failed: {done.stdout}{done.stderr}")
-        records = parse_results(results.read_text())
+        lines = [" ".join(str(int(value)) for value in row) for row in rows]
+        records = parse_results(runner(image, lines, "reference cycles"))
         if len(records) != len(rows):
             raise RuntimeError(f"{len(records)} result lines for {len(rows)} stimulus lines")
         return records
@@ -486,16 +468,14 @@ def test_out_of_range_target_sets_the_error_bit(n):
 
 def test_lint_is_clean():
     print("linting timbre_finder with verilator -Wall")
-    done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "timbre_finder",
-                           str(SOURCE)], capture_output=True, text=True)
+    done = lint([SOURCE], "timbre_finder")
     assert done.returncode == 0, done.stderr
     assert "%Warning" not in done.stderr, done.stderr
 
 
 def test_synthesis_is_clean(tmp_path):
     print("synthesising timbre_finder in yosys")
-    script = f"read_slang {SOURCE}; synth -top timbre_finder; check -assert"
-    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    done = synthesise([SOURCE], "timbre_finder", tmp_path)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout

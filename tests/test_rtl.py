@@ -2,8 +2,6 @@
 
 import random
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -12,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.control import (ALARM_COUNT, CODES, CONTROL, FINE_CODE, GATE_COUNT, GEAR0, GEAR1,  # noqa: E402
                            KF, KI_SHIFTS, LAST_COUNT, MANUAL, STATUS, THRESHOLDS, Control,
                            clamp_manual, fine_of)
@@ -45,14 +45,6 @@ class Line:
     def text(self):
         return " ".join(str(int(value)) for value in (self.rst_n, self.early, self.g, self.address,
                                                       self.write_enable, self.write_data, self.read_enable))
-
-
-def tool(name):
-    """Return a tool's path, failing the test when it is missing."""
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so this check can't run")
-    return path
 
 
 def parse_bits(cycle, name, word):
@@ -96,24 +88,13 @@ def fine_from_thermometer(word):
 def simulator(tmp_path_factory):
     """Compile the testbench once and return a runner of stimulus lines."""
     folder = tmp_path_factory.mktemp("rtl")
-    image = folder / "timbre_ctrl_tb.vvp"
     print("compiling timbre_ctrl and its testbench in Icarus")
-    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES), str(TESTBENCH)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    runs = {"count": 0}
+    image = compile_testbench([*SOURCES, TESTBENCH], folder / "timbre_ctrl_tb.vvp")
+    runner = StimulusRunner(folder)
 
     def run(lines):
-        runs["count"] += 1
-        stimulus = folder / f"stimulus_{runs['count']}.txt"
-        results = folder / f"results_{runs['count']}.txt"
-        stimulus.write_text("".join((line if isinstance(line, str) else line.text()) + "\n" for line in lines))
-        print(f"simulating {len(lines)} reference cycles")
-        done = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={stimulus}", f"+results={results}"],
-                              capture_output=True, text=True)
-        if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-            raise RuntimeError(f"vvp failed: {done.stdout}{done.stderr}")
-        records = parse_results(results.read_text())
+        text = [line if isinstance(line, str) else line.text() for line in lines]
+        records = parse_results(runner(image, text, "reference cycles"))
         if len(records) != len(lines):
             raise RuntimeError(f"{len(records)} result lines for {len(lines)} stimulus lines")
         return records
@@ -298,16 +279,14 @@ def first_cycle(records, condition):
 
 def test_lint_is_clean():
     print("linting timbre_ctrl with verilator -Wall")
-    done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "timbre_ctrl",
-                           *map(str, SOURCES)], capture_output=True, text=True)
+    done = lint(SOURCES, "timbre_ctrl")
     assert done.returncode == 0, done.stderr
     assert "%Warning" not in done.stderr, done.stderr
 
 
 def test_synthesis_is_clean(tmp_path):
     print("synthesising timbre_ctrl in yosys")
-    script = f"read_slang {' '.join(map(str, SOURCES))}; synth -top timbre_ctrl; check -assert"
-    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    done = synthesise(SOURCES, "timbre_ctrl", tmp_path)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout

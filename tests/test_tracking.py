@@ -2,8 +2,6 @@
 
 import random
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.drift import Drift  # noqa: E402
 from model.filter import Gains, LoopFilter  # noqa: E402
 from model.lockdet import LockDetector, window_target  # noqa: E402
@@ -79,14 +79,6 @@ MONITOR = Bench("tracking_monitor_tb", ("timbre_monitor",),
                  "window_count": 0, "clear_alarm": 0})
 
 
-def tool(name):
-    """Return a tool's path, failing the test when it is missing."""
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, so this check can't run")
-    return path
-
-
 def fine_from_thermometer(word):
     """Return the fine code of a thermometer word, failing on a bubble."""
     fine = bin(word).count("1")
@@ -122,28 +114,15 @@ def simulate(tmp_path_factory):
     """Compile each testbench once and return a runner."""
     folder = tmp_path_factory.mktemp("tracking")
     images = {}
-    runs = {"count": 0}
+    runner = StimulusRunner(folder)
 
     def run(bench, rows):
         if bench.name not in images:
-            image = folder / f"{bench.name}.vvp"
             sources = [RTL / f"{module}.sv" for module in bench.modules] + [TESTBENCHES / f"{bench.name}.sv"]
             print(f"compiling {bench.name} in Icarus")
-            done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
-                                  capture_output=True, text=True)
-            if done.returncode != 0:
-                raise RuntimeError(f"iverilog failed: {done.stdout}{done.stderr}")
-            images[bench.name] = image
-        runs["count"] += 1
-        stimulus = folder / f"stimulus_{runs['count']}.txt"
-        results = folder / f"results_{runs['count']}.txt"
-        stimulus.write_text("".join(" ".join(str(row[name]) for name in bench.inputs) + "\n" for row in rows))
-        print(f"simulating {len(rows)} cycles of {bench.name}")
-        done = subprocess.run([tool("vvp"), "-n", str(images[bench.name]), f"+stimulus={stimulus}",
-                               f"+results={results}"], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"vvp failed: {done.stdout}{done.stderr}")
-        return parse_results(results.read_text(), bench, len(rows))
+            images[bench.name] = compile_testbench(sources, folder / f"{bench.name}.vvp")
+        lines = [" ".join(str(row[name]) for name in bench.inputs) for row in rows]
+        return parse_results(runner(images[bench.name], lines, f"cycles of {bench.name}"), bench, len(rows))
 
     return run
 
@@ -432,25 +411,21 @@ def monitor_random_rows(seed, cycles):
 @pytest.mark.parametrize("module", MODULES)
 def test_lint_is_clean(module):
     print(f"linting {module} with verilator -Wall")
-    done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", module,
-                           str(RTL / f"{module}.sv")], capture_output=True, text=True)
+    done = lint([RTL / f"{module}.sv"], module)
     assert done.returncode == 0, done.stderr
     assert "%Warning" not in done.stderr, done.stderr
 
 
-def synthesise(source, top, folder):
+def synthesise_checked(source, top, folder):
     """Run yosys on one module and fail on a warning, a latch or a flop without reset."""
-    script = (f"read_slang {source}; synth -top {top}; check -assert; "
-              "select -assert-none t:*DLATCH* t:*dlatch*; "
-              "select -assert-none t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_P?_ t:$_DFFE_N?_ t:$_SDFF*; stat")
-    done = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=folder)
-    return done
+    return synthesise([source], top, folder, "; select -assert-none t:*DLATCH* t:*dlatch*; "
+                      "select -assert-none t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_P?_ t:$_DFFE_N?_ t:$_SDFF*; stat")
 
 
 @pytest.mark.parametrize("module", MODULES)
 def test_synthesis_is_clean(module, tmp_path):
     print(f"synthesising {module} in yosys")
-    done = synthesise(RTL / f"{module}.sv", module, tmp_path)
+    done = synthesise_checked(RTL / f"{module}.sv", module, tmp_path)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout
@@ -460,7 +435,7 @@ def test_synthesis_is_clean(module, tmp_path):
 @pytest.mark.parametrize("top", ("tracking_latch", "tracking_unreset"))
 def test_synthesis_check_catches_a_fault(top, tmp_path):
     print(f"synthesising the deliberate fault {top}")
-    done = synthesise(TESTBENCHES / "tracking_faults.sv", top, tmp_path)
+    done = synthesise_checked(TESTBENCHES / "tracking_faults.sv", top, tmp_path)
     assert done.returncode != 0, f"{top} passed the synthesis check"
 
 
