@@ -291,17 +291,14 @@ def end_codes(ranges):
 def picked_ranges(mids_ghz):
     """Return the ranges the finder picks at N = 12 and 16 from the range mids.
 
-    The finder logic's own pick from the gate counts is taken as well where its
-    model is present, so the tables hold every range either rule chooses.
+    The finder logic's own pick from the gate counts is taken as well, so the
+    tables hold every range either rule chooses.
     """
+    from model import finder
+
     picks = {dco.pick_range(mids_ghz, target) for target in TARGETS_GHZ.values()}
-    try:
-        from model import finder
-    except ImportError:
-        return picks
-    if hasattr(finder, "pick_range"):
-        counts = [int(value * 256) for value in mids_ghz]
-        picks |= {int(finder.pick_range(counts, n == 16)) for n in TARGETS_GHZ}
+    counts = [int(value * 256) for value in mids_ghz]
+    picks |= {int(finder.pick_range(counts, n == 16)) for n in TARGETS_GHZ}
     return picks
 
 

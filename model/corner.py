@@ -344,8 +344,8 @@ def short_job(corner, folder):
     bandwidth, cpu["bandwidth"] = timed(bandwidth_step, corner, starts, log)
 
     # Step the DCO in lock, and hold a lock for the quiet count
+    # An N that never locks is left out, and its monitor figures stay unmeasured.
     started = time.process_time()
-    # Leave out an N that never locks, whose monitor figures then stay unmeasured
     cases, traces, monitored = [], [], []
     for n in (12, 16):
         try:
@@ -436,11 +436,10 @@ def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
         ramp_alarms += result.alarms
         cpu["ramp_model"] += model_cpu
         cpu["ramp_rtl"] += replay.cpu_s
-        if result.lock_cycle is None:
-            log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C never locked at its "
-                f"starting temperature, counted as 1 loss of lock")
-        log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C, locked at edge "
-            f"{result.lock_cycle}, {result.slips} slips, {result.unlocks} losses of lock, coarse "
+        locked = ("never locked at its starting temperature, counted as" if result.lock_cycle is None
+                  else f"locked at edge {result.lock_cycle},")
+        log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C {locked} "
+            f"{result.slips} slips, {result.unlocks} losses of lock, coarse "
             f"{result.coarse_span[0]} to {result.coarse_span[1]}, RTL alarms {replay.false_alarms} "
             f"({model_cpu:.1f} CPU s, replay {replay.cpu_s:.1f} CPU s)")
     log(f"model: ramps {slips} slips, {unlocks} losses of lock ({cpu['ramp_model']:.1f} CPU s, replay "
