@@ -6,7 +6,14 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/timbre.toml
 
-.PHONY: all venv rtl tables plots test loop blocks logic signoff clean
+# Wire factor of the layout stand-in, as the locked limits set it
+WIRES := $(shell sed -n 's/^wires *= *"\([0-9.]*\)"$$/\1/p' signoff/timbre.limits.toml)
+ifeq ($(WIRES),)
+$(error signoff/timbre.limits.toml sets no wires in [vars])
+endif
+MARGINS := build/margins
+
+.PHONY: all venv rtl tables plots test loop blocks logic signoff margins margins-schematic margins-layout clean
 
 all: venv rtl
 
@@ -24,14 +31,15 @@ rtl: venv
 	verilator --lint-only -Wall rtl/*.sv --top-module timbre_ctrl
 
 # Regenerate the device and delay tables (committed)
+# You size from the schematic, so the tables keep its wire loads.
 tables: venv
-	$(PY) bench/tables.py
+	$(PY) bench/tables.py --wires 1
 
 # Regenerate the committed plots
 plots: venv
 	$(PY) model/plots.py --record tests/cases/logic_tt_record.json
-	$(PY) bench/blocks.py --plot
-	$(PY) bench/dco.py --plot --corner tt
+	$(PY) bench/blocks.py --plot --wires $(WIRES)
+	$(PY) bench/dco.py --plot --corner tt --wires $(WIRES)
 
 # Run the unit tests
 test: all
@@ -52,6 +60,29 @@ logic: all
 # Run every sign-off check at every corner
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Run the specification check once and save its report, values and commands
+# signoff exits 1 when a row fails, which still leaves a whole report.
+define save_run
+	rm -rf $(MARGINS)/$(1)
+	mkdir -p $(MARGINS)
+	$(SIGNOFF) run $(CONFIG) --only spec $(2) --out $(MARGINS)/$(1); test $$? -le 1
+	cp $(MARGINS)/$(1)/report.json $(MARGINS)/report_$(1).json
+	cp $(MARGINS)/$(1)/spec/values.csv $(MARGINS)/values_$(1).csv
+	cat $(MARGINS)/$(1)/spec/*/*/command.log.cmd > $(MARGINS)/commands_$(1).txt
+endef
+
+# Save the schematic estimate at wires 1 (about 30 minutes)
+margins-schematic: all
+	$(call save_run,wires1,-D wires=1)
+
+# Save the run at the locked wires (about 30 minutes)
+margins-layout: all
+	$(call save_run,wires$(WIRES),)
+
+# Write the datasheet's margin table from both saved runs
+margins: venv
+	$(PY) bench/margins.py --schematic $(MARGINS)/report_wires1.json --layout $(MARGINS)/report_wires$(WIRES).json
 
 clean:
 	rm -rf build

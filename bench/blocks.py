@@ -511,12 +511,12 @@ def gate_processes(gate, urgent):
     spice.run = gated
 
 
-def dco_tables(corner_name, corner, folder):
+def dco_tables(corner_name, corner, folder, wires):
     """Measure the DCO tables at the corner's temperature and at both ends."""
     folder = Path(folder)
     corner_temp = float(corner["temp"])
     temps = sorted({corner_temp, *ENDS_C})
-    headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp) for temp in temps}
+    headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp, wires) for temp in temps}
     process = corner["process"]
     settles = []
 
@@ -606,24 +606,24 @@ def dco_tables(corner_name, corner, folder):
     return {"tables": tables, "finder_rows": finder_rows, "settle_ppm": 1e6 * max(settles), "sweeps": len(settles)}
 
 
-def dividers_step(corner_name, folder):
+def dividers_step(corner_name, folder, wires):
     import dividers
 
-    return dividers.measure(corner_name, Path(folder) / "dividers")
+    return dividers.measure(corner_name, Path(folder) / "dividers", wires=wires)
 
 
-def detector_step(corner_name, folder):
+def detector_step(corner_name, folder, wires):
     import detector
 
-    return detector.measure(corner_name, Path(folder) / "detector")
+    return detector.measure(corner_name, Path(folder) / "detector", wires=wires)
 
 
-def tap_step(corner_name, folder):
+def tap_step(corner_name, folder, wires):
     """Measure the tap buffer's delay, ring node to prescaler clock."""
     import buffers
 
     folder = Path(folder) / "tap"
-    vdd = buffers.prepare(folder, corner_name)
+    vdd = buffers.prepare(folder, corner_name, wires)
     figures = buffers.tap_figures(buffers.run_deck(buffers.TAP_DECK, folder, buffers.TAP_MEASURES), vdd)
     return {name: value for name, value in figures.items() if name.startswith("tap_buf_delay")}
 
@@ -696,7 +696,7 @@ def model_figures(record, folder=None):
 
 
 # Plot
-def plot_records(paths, output=PLOT):
+def plot_records(paths, wires, output=PLOT):
     """Draw the tuning curves of every record's corner table in one small figure."""
     import matplotlib
     matplotlib.use("Agg")
@@ -704,6 +704,9 @@ def plot_records(paths, output=PLOT):
     from matplotlib.lines import Line2D
 
     records = [read_record(path) for path in paths]
+    for path, record in zip(paths, records):
+        if record.get("wires") != wires:
+            raise ValueError(f"{path}: record measured at wires {record.get('wires')}, not {wires:g}")
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     styles = ("-", "--", ":", "-.")
     coarse = [0, 32, dco.COARSE_MAX]
@@ -726,7 +729,7 @@ def plot_records(paths, output=PLOT):
     axes.set_xlabel("coarse code")
     axes.set_ylabel("frequency (GHz)")
     corners = ", ".join(record["corner"] for record in records)
-    axes.set_title(f"DCO tuning, blocks bench at {corners} (schematic)\n"
+    axes.set_title(f"DCO tuning, blocks bench at {corners} (schematic, wires {wires:g})\n"
                    "fine 16 marked, fine 0 to 31 shaded, p = 0", fontsize=8)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -753,7 +756,7 @@ def sweep_steps(folder):
     return steps
 
 
-def compare(record_path, output):
+def compare(record_path, output, wires):
     """Measure a few of a record's codes with the single-code bench, as it is and settled.
 
     The settled runs take each code's step in its sweep. Prints each code's
@@ -761,6 +764,8 @@ def compare(record_path, output):
     the settled runs in percent.
     """
     record = read_record(record_path)
+    if record.get("wires") != wires:
+        raise ValueError(f"{record_path}: record measured at wires {record.get('wires')}, not {wires:g}")
     corner_name = record["corner"]
     steps = sweep_steps(Path(record_path).parent)
     temps = sorted(float(key) for key in record["tables"])
@@ -780,8 +785,8 @@ def compare(record_path, output):
         own = None if temp == float(record["temperature"]) else temp
         folder = RUN / "compare" / f"{corner_name}_{temperature_key(temp)}"
         report(f"compare: {len(codes)} codes at {temp:g} C with the single-code bench, as it is and settled")
-        single = dco.measure(codes, corner_name, own, folder=folder)
-        settled = dco.measure(codes, corner_name, own, folder=folder, settled=True,
+        single = dco.measure(codes, corner_name, own, wires=wires, folder=folder)
+        settled = dco.measure(codes, corner_name, own, wires=wires, folder=folder, settled=True,
                               steps_ps=[steps[(temp, code)] for code in codes])
         for code, swept, plain, late in zip(codes, sweep, single, settled):
             results.append({"code": code, "temp": temp, "step_ps": steps[(temp, code)], "sweep_ghz": swept,
@@ -811,15 +816,17 @@ def main():
     parser.add_argument("--compare", metavar="RECORD",
                         help="measure a few of a record's codes with the single-code bench")
     parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once, at most 3")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
     if args.plot is not None:
-        paths = args.plot or sorted(str(path) for path in (ROOT / "build" / "signoff").glob("**/blocks_*.json"))
+        paths = args.plot or sorted(str(path) for path in (ROOT / "build" / "signoff").glob("**/blocks_*.json")
+                                    if json.loads(path.read_text()).get("wires") == args.wires)
         if not paths:
-            parser.error("no blocks record given or found under build/signoff")
-        plot_records(paths)
+            parser.error(f"no blocks record at wires {args.wires:g} given or found under build/signoff")
+        plot_records(paths, args.wires)
         return 0
     if args.compare:
-        worst = compare(args.compare, RUN / "compare.json")
+        worst = compare(args.compare, RUN / "compare.json", args.wires)
         return 0 if worst <= AGREEMENT_PCT else 1
 
     # Find the corner and the run folder
@@ -829,17 +836,18 @@ def main():
     corner_name = None if under_signoff else (args.corner or "tt")
     corner = spice.corner_from_environment() if under_signoff else spice.corners()[corner_name]
     label = corner["name"]
-    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else RUN / label
+    local = label if args.wires == 1.0 else f"{label}_wires{args.wires:g}"
+    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else RUN / local
     folder.mkdir(parents=True, exist_ok=True)
-    report(f"blocks bench at {label}, folder {folder}")
+    report(f"blocks bench at {label}, wires {args.wires:g}, folder {folder}")
     failed = False
     cpu_start, wall_start = spice.cpu_seconds(), time.time()
 
     # Measure the DCO, dividers, detector and tap buffer side by side
-    steps = {"dco": (dco_tables, (corner_name, corner, folder / "dco"), False),
-             "dividers": (dividers_step, (corner_name, folder), True),
-             "detector": (detector_step, (corner_name, folder), True),
-             "tap": (tap_step, (corner_name, folder), True)}
+    steps = {"dco": (dco_tables, (corner_name, corner, folder / "dco", args.wires), False),
+             "dividers": (dividers_step, (corner_name, folder, args.wires), True),
+             "detector": (detector_step, (corner_name, folder, args.wires), True),
+             "tap": (tap_step, (corner_name, folder, args.wires), True)}
     results = run_steps(steps, max(1, min(args.processes, PROCESSES)))
     wall_transistor = time.time() - wall_start
     for name, (status, result, cpu, wall) in results.items():
@@ -858,6 +866,7 @@ def main():
             if results[name][0] == "ok":
                 delays.update(results[name][1])
         measured = {"corner": label, "temperature": float(corner["temp"]), "source": "schematic",
+                    "wires": args.wires,
                     "tables": {temperature_key(temp): table_rows(table) for temp, table in sorted(tables.items())},
                     "finder_rows": results["dco"][1]["finder_rows"], "delays": delays}
         try:

@@ -179,14 +179,14 @@ def mismatch(folder, nominal):
     }
 
 
-def measure(corner_name=None, folder=None, with_mismatch=False, wire_factor=1.0):
+def measure(corner_name=None, folder=None, with_mismatch=False, *, wires):
     """Return the phase and tap buffer figures at one corner."""
     label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
-    if wire_factor != 1.0:
-        label += f"_wires{wire_factor:g}"
+    if wires != 1.0:
+        label += f"_wires{wires:g}"
     folder = Path(folder) if folder else ROOT / "build" / "buffers" / label
     cpu_start = spice.cpu_seconds()
-    vdd = prepare(folder, corner_name, wire_factor)
+    vdd = prepare(folder, corner_name, wires)
 
     # Run the phase buffer with four samplers
     report(f"buffers at {label}: phase buffer at 4 GHz")
@@ -211,9 +211,9 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--folder", help="run folder, build/buffers/CORNER by default")
     parser.add_argument("--mismatch", action="store_true", help="add the spacing error estimate")
-    parser.add_argument("--wires", type=float, default=1.0, help="wire load factor")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
-    figures = measure(args.corner, args.folder, args.mismatch, args.wires)
+    figures = measure(args.corner, args.folder, args.mismatch, wires=args.wires)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -102,13 +102,10 @@ def deck_text(code, period_ps, step_scale=1.0, skip=0, step=None):
     return text
 
 
-def header_text(corner_name, temp):
-    """Return the header: signoff's own under signoff unless a corner is named."""
-    if corner_name is None and temp is None and "SIGNOFF_HEADER" in os.environ:
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    corner = spice.corners()[corner_name] if corner_name else (spice.corner_from_environment()
-                                                                or spice.corners()["tt"])
-    return spice.header_text(corner, temp)
+def header_text(corner_name, temp, wires):
+    """Return the header: signoff's own under signoff unless a corner is named, wire loads scaled."""
+    corner = spice.corners()[corner_name] if corner_name else None
+    return spice.deck_header(wires, corner, temp)
 
 
 def process_of(corner_name):
@@ -156,10 +153,12 @@ def run_one(code, folder, header, process, settled=False, step=None):
     return frequency, values.get("power_mw", float("nan"))
 
 
-def measure(codes, corner_name=None, temp=None, folder=None, power=False, settled=False, steps_ps=None):
+def measure(codes, corner_name=None, temp=None, *, wires, folder=None, power=False, settled=False,
+            steps_ps=None):
     """Return the DCO frequency in GHz for each (range, coarse, fine, p) code.
 
     With no corner name the corner comes from signoff's environment, else tt.
+    wires scales every wire load (the layout stand-in).
     settled times the four periods past SETTLED_PS after the enable, and
     steps_ps gives each code's largest time step in place of the bench's own.
     """
@@ -172,8 +171,10 @@ def measure(codes, corner_name=None, temp=None, folder=None, power=False, settle
         label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
         if temp is not None:
             label += f"_{temp:g}C"
+        if wires != 1.0:
+            label += f"_wires{wires:g}"
         folder = base / label
-    header = header_text(corner_name, temp)
+    header = header_text(corner_name, temp, wires)
     process = process_of(corner_name)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda item: run_one(item[0], folder, header, process, settled, item[1]),
@@ -260,11 +261,11 @@ def band_overlaps(values):
     return overlaps
 
 
-def carry_overlaps(corner_name, temp=None):
+def carry_overlaps(corner_name, temp=None, *, wires):
     """Measure each range's band overlap at the carries of coarse bits 3 to 5."""
     codes = carry_codes()
-    print(f"measuring {len(codes)} carry codes at {corner_name}", flush=True)
-    overlaps = band_overlaps(dict(zip(codes, measure(codes, corner_name, temp))))
+    print(f"measuring {len(codes)} carry codes at {corner_name}, wires {wires:g}", flush=True)
+    overlaps = band_overlaps(dict(zip(codes, measure(codes, corner_name, temp, wires=wires))))
     for (band, carry), value in overlaps.items():
         print(f"  range {band} carry to {carry}: overlap {value:.1f} MHz")
     print(f"band_overlap_mhz = {min(overlaps.values()):.1f}")
@@ -289,7 +290,7 @@ def print_table(table, figures, corner_name):
     print(f"ratio_min = {min(entry['ratio'] for entry in figures.values()):.3f}")
 
 
-def target_codes(table, corner_name, targets=(4.0, 3.0)):
+def target_codes(table, corner_name, targets=(4.0, 3.0), *, wires):
     """Solve and measure the finder's codes for each target, as the sequence would."""
     mids = [table[(band, 32, 16, 0)] for band in range(RANGES)]
     found = {}
@@ -297,11 +298,11 @@ def target_codes(table, corner_name, targets=(4.0, 3.0)):
         band = pick_range(mids, target)
         top = table.get((band, COARSE_MAX, 16, 0))
         if top is None:
-            top = measure([(band, COARSE_MAX, 16, 0)], corner_name)[0]
+            top = measure([(band, COARSE_MAX, 16, 0)], corner_name, wires=wires)[0]
         coarse, fine = solve_code(mids[band], top, target)
         found[target] = (band, coarse, fine)
     codes = [(band, coarse, fine, 0) for band, coarse, fine in found.values()]
-    measured = measure(codes, corner_name)
+    measured = measure(codes, corner_name, wires=wires)
     result = {}
     for (target, code), frequency in zip(found.items(), measured):
         label = f"{target:.0f}"
@@ -311,7 +312,7 @@ def target_codes(table, corner_name, targets=(4.0, 3.0)):
     return result
 
 
-def plot(table, path):
+def plot(table, path, wires):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -327,7 +328,7 @@ def plot(table, path):
     axes.axhline(4.0, color="grey", linewidth=0.6)
     axes.set_xlabel("coarse code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO at tt, fine 0 (dotted), 16 and 31 (dashed), schematic", fontsize=8)
+    axes.set_title(f"DCO at tt, fine 0 (dotted), 16 and 31 (dashed), schematic, wires {wires:g}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -344,44 +345,48 @@ def main():
     parser.add_argument("--carries", action="store_true",
                         help="measure the band overlaps at the carries instead of the table")
     parser.add_argument("--replot", action="store_true", help="redraw the plot from the last tt record")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
 
     # Redraw from the record without simulating
+    suffix = "" if args.wires == 1.0 else f"_wires{args.wires:g}"
     if args.replot:
-        record = json.loads((ROOT / "build" / "dco" / "tuning_tt.json").read_text())
+        record = json.loads((ROOT / "build" / "dco" / f"tuning_tt{suffix}.json").read_text())
+        if record.get("wires") != args.wires:
+            raise SystemExit(f"the tt record was measured at wires {record.get('wires')}, not {args.wires:g}")
         table = {tuple(int(value) for value in row[:4]): row[4] for row in record["table"]}
-        plot(table, ROOT / "doc" / "plots" / "dco_tuning_tt.png")
+        plot(table, ROOT / "doc" / "plots" / "dco_tuning_tt.png", args.wires)
         return
 
     # Measure the band overlaps alone
     start = spice.cpu_seconds()
     if args.carries:
-        carry_overlaps(args.corner, args.temp)
+        carry_overlaps(args.corner, args.temp, wires=args.wires)
         print(f"cpu_seconds = {spice.cpu_seconds() - start:.0f}")
         return
 
     # Measure the tuning table
     codes = tuning_codes()
-    print(f"measuring {len(codes)} codes at {args.corner}", flush=True)
-    frequencies = measure(codes, args.corner, args.temp)
+    print(f"measuring {len(codes)} codes at {args.corner}, wires {args.wires:g}", flush=True)
+    frequencies = measure(codes, args.corner, args.temp, wires=args.wires)
     table = dict(zip(codes, frequencies))
     figures = tuning_figures(table)
     print_table(table, figures, args.corner)
 
     # Solve the loop's codes
-    result = {"corner": args.corner, "temp": args.temp,
+    result = {"corner": args.corner, "temp": args.temp, "wires": args.wires,
               "table": [[*code, value] for code, value in table.items()], "figures": figures}
     if args.targets:
-        targets = target_codes(table, args.corner)
+        targets = target_codes(table, args.corner, wires=args.wires)
         result["targets"] = {f"{key:.1f}": value for key, value in targets.items()}
 
     # Keep the figures for the documents
-    label = args.corner if args.temp is None else f"{args.corner}_{args.temp:g}C"
+    label = (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}C") + suffix
     record = ROOT / "build" / "dco" / f"tuning_{label}.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps(result, indent=1))
     if args.plot:
-        plot(table, ROOT / "doc" / "plots" / "dco_tuning_tt.png")
+        plot(table, ROOT / "doc" / "plots" / "dco_tuning_tt.png", args.wires)
     print(f"cpu_seconds = {spice.cpu_seconds() - start:.0f}")
 
 

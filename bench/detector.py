@@ -85,17 +85,15 @@ def worst_offset(offset_rise, offset_fall):
     return offset_rise if abs(offset_rise) >= abs(offset_fall) else offset_fall
 
 
-def prepare(folder, corner_name, wire_factor=1.0):
-    """Write header, cells and .spiceinit into the run folder and return vdd."""
+def prepare(folder, corner_name, wires):
+    """Write header, cells and .spiceinit into the run folder and return vdd.
+
+    The header is signoff's own under signoff unless a corner is named, and
+    wires scales every wire load (the layout stand-in).
+    """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if corner_name is None and wire_factor == 1.0 and "SIGNOFF_HEADER" in os.environ:
-        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    else:
-        corner = spice.corners()[corner_name] if corner_name else (
-            spice.corner_from_environment() or spice.corners()["tt"])
-        text = spice.header_text(corner, wire_factor=wire_factor)
-    (folder / "header.spice").write_text(text)
+    corner = spice.corners()[corner_name] if corner_name else None
+    text = spice.write_header(folder, wires, corner).read_text()
     spice.write_cells(folder)
     spice.write_spiceinit(folder)
     match = re.search(rf"vdd\s*=\s*({spice.NUMBER})", text)
@@ -123,14 +121,14 @@ def run_decide(folder, vdd, shift_rise, shift_fall):
     return values, rise, fall
 
 
-def measure(corner_name=None, folder=None, wire_factor=1.0):
+def measure(corner_name=None, folder=None, *, wires):
     """Return the detector and reference receiver figures at one corner."""
     label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
-    if wire_factor != 1.0:
-        label += f"_wires{wire_factor:g}"
+    if wires != 1.0:
+        label += f"_wires{wires:g}"
     folder = Path(folder) if folder else ROOT / "build" / "detector" / label
     cpu_start = spice.cpu_seconds()
-    vdd = prepare(folder, corner_name, wire_factor)
+    vdd = prepare(folder, corner_name, wires)
 
     # Decide with d settled early, then late
     report(f"detector at {label}: settled decisions")
@@ -208,9 +206,9 @@ def main():
     parser = argparse.ArgumentParser(description="Print the detector and reference receiver figures at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--folder", help="run folder, build/detector/CORNER by default")
-    parser.add_argument("--wires", type=float, default=1.0, help="wire load factor")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
-    figures = measure(args.corner, args.folder, args.wires)
+    figures = measure(args.corner, args.folder, wires=args.wires)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -148,14 +148,11 @@ def gray_errors(time, clk, bits, level, start):
     return bad, len(codes) - 1
 
 
-def prepare(folder, corner_name):
-    """Make a run folder with the header and cells for a corner."""
+def prepare(folder, corner_name, wires):
+    """Make a run folder with the header and cells for a corner, wire loads scaled by wires."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corners()[corner_name] if corner_name else None
-    header = spice.header_path(folder, corner)
-    if header.resolve() != (folder / "header.spice").resolve():
-        (folder / "header.spice").write_text(header.read_text())
+    spice.write_header(folder, wires, corner)
     spice.write_cells(folder)
     return folder
 
@@ -191,14 +188,14 @@ def run_release(folder, count, hold_shift=0.0):
     return found
 
 
-def release_window(corner_name=None, folder=RUN / "window", shifts=(85e-12, 100e-12, 110e-12, 120e-12)):
+def release_window(corner_name=None, folder=RUN / "window", shifts=(85e-12, 100e-12, 110e-12, 120e-12), *, wires):
     """Move hold_n's rise toward a clk edge at N = 16 and see which edge releases.
 
     Returns, for each shift, the lead of hold_n's rise before the next clk edge
     and the latency counted from that edge. A latency a whole period over N
     means that edge missed the release.
     """
-    folder = prepare(folder, corner_name)
+    folder = prepare(folder, corner_name, wires)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda shift: run_release(folder, 16, shift), shifts))
     figures = {}
@@ -209,9 +206,9 @@ def release_window(corner_name=None, folder=RUN / "window", shifts=(85e-12, 100e
     return figures
 
 
-def measure(corner_name=None, folder=RUN / "measure"):
+def measure(corner_name=None, folder=RUN / "measure", *, wires):
     """Measure both division ratios at one corner; return figures by name."""
-    folder = prepare(folder, corner_name)
+    folder = prepare(folder, corner_name, wires)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(MODES, pool.map(lambda count: run_release(folder, count), MODES)))
 
@@ -253,9 +250,9 @@ def works_at(folder, frequency):
     return prescaler_ok, counter_ok
 
 
-def highest_frequency(corner_name=None, folder=RUN / "speed"):
+def highest_frequency(corner_name=None, folder=RUN / "speed", *, wires):
     """Bisect the highest input frequency the prescaler and counter handle."""
-    folder = prepare(folder, corner_name)
+    folder = prepare(folder, corner_name, wires)
 
     # Bisect the prescaler and the counter on the same runs
     limits = {"prescaler": [SPEED_LOW, SPEED_HIGH], "count_fe": [SPEED_LOW, SPEED_HIGH]}
@@ -279,18 +276,20 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--run", default="release", choices=("release", "speed", "both", "window"),
                         help="release runs at N = 12 and 16, the speed bisection, or the release window")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
 
     figures = {}
+    label = args.corner if args.wires == 1.0 else f"{args.corner}_wires{args.wires:g}"
     if args.run in ("release", "both"):
-        log(f"release runs at {args.corner}")
-        figures.update(measure(args.corner, RUN / args.corner / "measure"))
+        log(f"release runs at {args.corner}, wires {args.wires:g}")
+        figures.update(measure(args.corner, RUN / label / "measure", wires=args.wires))
     if args.run in ("speed", "both"):
-        log(f"bisecting the highest input frequency at {args.corner}")
-        figures.update(highest_frequency(args.corner, RUN / args.corner / "speed"))
+        log(f"bisecting the highest input frequency at {args.corner}, wires {args.wires:g}")
+        figures.update(highest_frequency(args.corner, RUN / label / "speed", wires=args.wires))
     if args.run == "window":
-        log(f"moving the release toward a clk edge at {args.corner}")
-        figures.update(release_window(args.corner, RUN / args.corner / "window"))
+        log(f"moving the release toward a clk edge at {args.corner}, wires {args.wires:g}")
+        figures.update(release_window(args.corner, RUN / label / "window", wires=args.wires))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")

@@ -104,7 +104,7 @@ def oscillator_from_frequencies(divide, range_code, coarse, fine_ghz, proportion
                              source=source, coarse_step_ps=coarse_step_ps)
 
 
-def dco_figures(corner_name, folder):
+def dco_figures(corner_name, folder, wires):
     """Solve the finder's codes for both targets and measure the DCO around them.
 
     The range mids and the picked ranges' coarse 63 are measured on
@@ -117,10 +117,12 @@ def dco_figures(corner_name, folder):
     dco_folder = folder / "dco"
 
     def measure_tops(bands):
-        return dco.measure([(band, dco.COARSE_MAX, 16, 0) for band in bands], corner_name, folder=dco_folder)
+        return dco.measure([(band, dco.COARSE_MAX, 16, 0) for band in bands], corner_name, wires=wires,
+                           folder=dco_folder)
 
     # Let the finder logic pick the range and solve the codes
-    mids = dco.measure([(band, 32, 16, 0) for band in range(dco.RANGES)], corner_name, folder=dco_folder)
+    mids = dco.measure([(band, 32, 16, 0) for band in range(dco.RANGES)], corner_name, wires=wires,
+                       folder=dco_folder)
     report("loop: range mids " + ", ".join(f"{value:.3f}" for value in mids) + " GHz")
     solved = finder_codes.find_codes(folder / "finder", mids, measure_tops, DIVIDES, GATE_PHASE)
 
@@ -130,7 +132,7 @@ def dco_figures(corner_name, folder):
         band, coarse = solved[divide]["range"], solved[divide]["coarse"]
         codes += [(band, coarse, fine, 0) for fine in FIT_FINE]
         codes.append((band, coarse, PROPORTIONAL_FINE, 1))
-    values = dco.measure(codes, corner_name, folder=dco_folder)
+    values = dco.measure(codes, corner_name, wires=wires, folder=dco_folder)
     table = dict(zip(codes, values))
     result = {}
     for divide in DIVIDES:
@@ -163,18 +165,18 @@ def finder_miss(oscillator, finder_fine, coarse_step_ps):
     return (finder_fine - exact) * fine_step / coarse_step_ps
 
 
-def block_figures(corner_name, folder):
+def block_figures(corner_name, folder, wires):
     """Measure the DCO, divider and detector figures, three ngspice runs at most."""
     import detector
     import dividers
 
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        detector_job = pool.submit(detector.measure, corner_name, folder / "detector")
+        detector_job = pool.submit(detector.measure, corner_name, folder / "detector", wires=wires)
 
         def oscillator_side():
-            found = dco_figures(corner_name, folder)
-            return found, dividers.measure(corner_name, folder / "dividers")
+            found = dco_figures(corner_name, folder, wires)
+            return found, dividers.measure(corner_name, folder / "dividers", wires=wires)
 
         dco_job = pool.submit(oscillator_side)
         found, divider = dco_job.result()
@@ -205,10 +207,10 @@ def settle_setup(oscillator):
     return settle.Setup(oscillator=oscillator, fine_preset=preset, start_phase_ps=START_PHASE_PS), offset
 
 
-def settling_run(oscillator, folder, corner):
+def settling_run(oscillator, folder, corner, wires):
     """Run one settling run and return its figures."""
     setup, offset = settle_setup(oscillator)
-    record = settle.run(setup, folder, corner)
+    record = settle.run(setup, folder, corner, wires=wires)
     cycles, tie = settle.settle_figures(record, setup)
     ran = record["phase_error_ps"].size
     if cycles is None:
@@ -276,7 +278,7 @@ def step_mismatch(spice_ghz, model_ghz, base_ghz, step=STEP, width=STEP_SMOOTH):
     return float(100.0 * np.max(np.abs(difference)) / (step * base_ghz))
 
 
-def step_run(oscillator, detected, folder, corner):
+def step_run(oscillator, detected, folder, corner, wires):
     """Apply the 0.5% reference step in the settling setup and in the model.
 
     Both start at the lock code with no phase error and track in the last
@@ -294,7 +296,7 @@ def step_run(oscillator, detected, folder, corner):
 
     # Find the release edge, then step STEP_LOCK_CYCLES after it
     setup.step_cycle = settle.RELEASE_CYCLES + STEP_LOCK_CYCLES
-    record = settle.run(setup, folder, corner)
+    record = settle.run(setup, folder, corner, wires=wires)
     edges = settle.reference_edges(setup, settle.RELEASE_CYCLES + 4) + settle.REF_BUF_PS
     release_edge = int(np.argmin(np.abs(edges - record["release_ps"])))
     lock_cycles = setup.step_cycle - release_edge
@@ -335,6 +337,7 @@ def main():
                         help="run the reference step against the model")
     parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", PROCESSES)),
                         help="ngspice runs at once, at most 3 (LOOP_PROCESSES sets it under signoff)")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
     if args.skip and "SIGNOFF_CORNER" in os.environ:
         parser.error("--skip leaves out figures, so it is refused under signoff")
@@ -343,17 +346,18 @@ def main():
     corner_name = None if "SIGNOFF_CORNER" in os.environ else (args.corner or "tt")
     label = os.environ.get("SIGNOFF_CORNER", corner_name)
     corner = None if corner_name is None else spice.corners()[corner_name]
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "loop" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "loop" / label
+    local = label if args.wires == 1.0 else f"{label}_wires{args.wires:g}"
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "loop" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "loop" / local
     folder.mkdir(parents=True, exist_ok=True)
     limit_processes(max(1, min(args.processes, PROCESSES)))
-    report(f"loop bench at {label}, folder {folder}")
+    report(f"loop bench at {label}, wires {args.wires:g}, folder {folder}")
     failed = False
     figures = {}
 
     try:
         # Measure the blocks the runs need
         report("loop: measuring DCO, dividers and detector")
-        found, divider, detected = block_figures(corner_name, folder)
+        found, divider, detected = block_figures(corner_name, folder, args.wires)
         for name in ("release_n12_periods", "release_n16_periods", "duty_n12_pct", "duty_n16_pct"):
             figures[name] = divider[name]
         fitted = oscillators(found, divider)
@@ -387,17 +391,18 @@ def main():
                     fitted[16].periods_ps, settle.REFERENCE_PS / 16))))
                 dead_zone = (detected["bbpd_offset_rise_ps"], detected["bbpd_resolve_window_ps"])
                 jobs["transistor"] = pool.submit(transistor_run.run, folder / "transistor_run", corner_name,
-                                                 codes, dead_zone)
+                                                 codes, dead_zone, wires=args.wires)
             for divide in DIVIDES:
                 if divide == 12 and "n12" in args.skip:
                     continue
                 jobs[f"settle_n{divide}"] = pool.submit(settling_run, fitted[divide],
-                                                        folder / f"settle_n{divide}", corner)
+                                                        folder / f"settle_n{divide}", corner, args.wires)
             # Leave the step out unless asked
             # It takes about 8 CPU minutes at tt and its one step reads the
             # bang-bang dither at the step instant as much as the response.
             if args.step and "step" not in args.skip:
-                jobs["step"] = pool.submit(step_run, fitted[16], detected, folder / "step_n16", corner)
+                jobs["step"] = pool.submit(step_run, fitted[16], detected, folder / "step_n16", corner,
+                                           args.wires)
             results = {}
             for name, job in jobs.items():
                 try:

@@ -487,18 +487,19 @@ def settle_figures(record, setup):
     return cycles, tie
 
 
-def run(setup, folder, corner=None, timeout=None):
-    """Build and run one settling run in a folder and return its record."""
+def run(setup, folder, corner=None, timeout=None, *, wires):
+    """Build and run one settling run in a folder and return its record.
+
+    wires scales every wire load of the transistor blocks (the layout stand-in).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     oscillator = setup.oscillator
     print(f"settle: N = {oscillator.divide}, fine preset {setup.fine_preset}, "
-          f"{setup.cycles} cycles at most, folder {folder}", file=sys.stderr, flush=True)
+          f"{setup.cycles} cycles at most, wires {wires:g}, folder {folder}", file=sys.stderr, flush=True)
 
     # Header and cells as signoff gives them
-    header = spice.header_path(folder, corner)
-    if header.resolve() != (folder / "header.spice").resolve():
-        (folder / "header.spice").write_text(header.read_text())
+    spice.write_header(folder, wires, corner)
     spice.write_cells(folder)
     cells = (folder / "cells.spice").read_text()
     for cell in ("ref_buf", "bbpd"):
@@ -544,6 +545,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--divide", type=int, default=16, choices=(12, 16))
     parser.add_argument("--cycles", type=int, default=SETTLE_LIMIT + HOLD_CYCLES + 50)
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
 
     # Start 0.4% slow from stand-in figures
@@ -552,10 +554,11 @@ def main():
     preset, offset = preset_for(oscillator.periods_ps, target, -0.004)
     print(f"settle: stand-in oscillator, start {offset * 100:+.3f}% at fine {preset}", file=sys.stderr)
     setup = Setup(oscillator=oscillator, fine_preset=preset, cycles=args.cycles)
-    folder = ROOT / "build" / "loop" / args.corner / f"settle_n{args.divide}"
+    label = args.corner if args.wires == 1.0 else f"{args.corner}_wires{args.wires:g}"
+    folder = ROOT / "build" / "loop" / label / f"settle_n{args.divide}"
     corner = spice.corners()[args.corner]
     wall_cpu = spice.cpu_seconds()
-    record = run(setup, folder, corner)
+    record = run(setup, folder, corner, wires=args.wires)
     cycles, tie = settle_figures(record, setup)
     print(f"settle_cycles = {cycles if cycles is not None else 'none'}")
     print(f"settle_tie_pp_ps = {tie if tie is not None else 'none'}")

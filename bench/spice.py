@@ -1,5 +1,7 @@
 """ngspice run helpers"""
 
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -54,25 +56,83 @@ def corner_from_environment():
     }
 
 
-def header_text(corner, temp=None, wire_factor=1.0):
-    """Write a deck header for a corner, as signoff does."""
+def header_text(corner, temp=None):
+    """Return a deck header for a named corner, as signoff writes it."""
     model = KIT / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
-    params = dict(corner["params"])
-    params["cwire"] = params["cwire"] * wire_factor
     lines = [f"* {corner['name']}", f".include {model}",
              f".temp {corner['temp'] if temp is None else temp}",
              f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
 
 
-def header_path(folder, corner=None, temp=None, wire_factor=1.0):
-    """Return a header file for the deck: signoff's own where it is running."""
-    if corner is None and "SIGNOFF_HEADER" in os.environ and temp is None and wire_factor == 1.0:
-        return Path(os.environ["SIGNOFF_HEADER"])
-    corner = corner or corner_from_environment() or corners()["tt"]
+def check_wires(wires):
+    """Return the wire factor as a float, failing on anything but a positive finite number."""
+    if isinstance(wires, bool) or not isinstance(wires, (int, float)):
+        raise ValueError(f"wire factor {wires!r} is not a number")
+    if not math.isfinite(wires) or wires <= 0:
+        raise ValueError(f"wire factor {wires} is not positive")
+    return float(wires)
+
+
+def positive_wires(text):
+    """Parse --wires for argparse."""
+    try:
+        return check_wires(float(text))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+
+
+def add_wires_argument(parser):
+    """Add the required --wires of every bench entry point."""
+    parser.add_argument("--wires", type=positive_wires, required=True,
+                        help="wire load factor of the layout stand-in: 2 as signoff locks it, "
+                             "1 for the schematic estimate")
+
+
+def header_cwire(text):
+    """Return the one cwire a corner's header defines, failing on none or several."""
+    found = re.findall(rf"^\s*\.param\s+cwire\s*=\s*({NUMBER})\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SimulationError(f"the corner's header defines cwire {len(found)} times, once expected")
+    return float(found[0])
+
+
+def deck_header(wires, corner=None, temp=None):
+    """Return header.spice: the corner's header, then the wire loads scaled by wires.
+
+    Under signoff with no corner or temperature named, the corner's header is
+    signoff's own file and the wire load is $SIGNOFF_CWIRE. ngspice takes the
+    later .param, so the redefinition reaches every {cwire} of the netlists.
+    """
+    wires = check_wires(wires)
+    if corner is None and temp is None and "SIGNOFF_HEADER" in os.environ:
+        base = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if "SIGNOFF_CWIRE" not in os.environ:
+            raise SimulationError("SIGNOFF_HEADER is set but SIGNOFF_CWIRE is not")
+        cwire = float(os.environ["SIGNOFF_CWIRE"])
+    else:
+        corner = corner or corner_from_environment() or corners()["tt"]
+        base = header_text(corner, temp)
+        cwire = float(corner["params"]["cwire"])
+
+    # Refuse a header whose own wire load is not the one scaled
+    if not math.isclose(header_cwire(base), cwire, rel_tol=1e-9):
+        raise SimulationError(f"the corner's header gives cwire {header_cwire(base):g}, the corner {cwire:g}")
+    if not (math.isfinite(cwire) and cwire > 0):
+        raise SimulationError(f"wire load {cwire} is not positive")
+
+    stand_in = ["* Layout stand-in: every wire load scaled by wires",
+                f".param wires={wires:g}", f".param cwire={{{cwire:.6g}*wires}}"]
+    return base.rstrip("\n") + "\n" + "\n".join(stand_in) + "\n"
+
+
+def write_header(folder, wires, corner=None, temp=None):
+    """Write header.spice into a run folder and return its path."""
+    text = deck_header(wires, corner, temp)
     path = Path(folder) / "header.spice"
-    path.write_text(header_text(corner, temp, wire_factor))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
     return path
 
 
@@ -203,32 +263,29 @@ def write_cells(folder, cells=CELLS):
     return path
 
 
-def run_deck(deck, corner_name="tt", temp=None, wire_factor=1.0, tag=None, timeout=None):
+def run_deck(deck, *, wires, corner_name="tt", temp=None, tag=None, timeout=None):
     """Run a deck of bench/decks in its own folder under build/run and return its measures."""
     deck = Path(deck).resolve()
     corner = corners()[corner_name]
     label = tag or (corner_name if temp is None else f"{corner_name}_{temp}C")
-    if wire_factor != 1.0:
-        label += f"_wires{wire_factor:g}"
+    if wires != 1.0:
+        label += f"_wires{wires:g}"
     folder = ROOT / "build" / "run" / deck.stem / label
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_text(corner, temp, wire_factor))
+    write_header(folder, wires, corner, temp)
     write_cells(folder)
     text = run(deck, folder, timeout=timeout)
     return measures(text), folder
 
 
 def main():
-    import argparse
-
     parser = argparse.ArgumentParser(description="Run one bench deck at one corner.")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(corners()))
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--wires", type=float, default=1.0, help="wire load factor")
+    add_wires_argument(parser)
     args = parser.parse_args()
-    print(f"running {Path(args.deck).name} at {args.corner}", flush=True)
-    values, folder = run_deck(args.deck, args.corner, args.temp, args.wires)
+    print(f"running {Path(args.deck).name} at {args.corner}, wires {args.wires:g}", flush=True)
+    values, folder = run_deck(args.deck, wires=args.wires, corner_name=args.corner, temp=args.temp)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"folder {folder}")

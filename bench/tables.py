@@ -181,12 +181,15 @@ def on_resistance(volts, amps):
     return 1.0 / slope
 
 
-def simulate(table, corner_name):
-    """Run one table deck at one corner and return its raw vectors."""
+def simulate(table, corner_name, wires):
+    """Run one table deck at one corner and return its raw vectors.
+
+    Of the table decks only the inverter chain has wire loads ({cwire}), so
+    wires moves the inverter table alone.
+    """
     corner = spice.corners()[corner_name]
     folder = RUNS / corner_name / table
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.header_text(corner))
+    spice.write_header(folder, wires, corner)
     raw = folder / f"table_{table}.raw"
     if raw.exists():
         raw.unlink()
@@ -335,15 +338,16 @@ def main():
     parser = argparse.ArgumentParser(description="Simulate the device and delay tables.")
     parser.add_argument("--table", action="append", choices=TABLES,
                         help="table to make (default all)")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
     tables = args.table or list(TABLES)
     table_corners = spice.corners()
 
     # Run every deck at every corner, two at a time
     jobs = [(table, corner) for table in tables for corner in CORNERS]
-    print(f"running {len(jobs)} decks, two at a time", flush=True)
+    print(f"running {len(jobs)} decks, two at a time, wires {args.wires:g}", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+        results = list(pool.map(lambda job: simulate(*job, args.wires), jobs))
     raws = dict(zip(jobs, results))
 
     # Build and write each table

@@ -524,17 +524,15 @@ def count_devices(texts, top):
     return count(top.lower())
 
 
-def prepare(folder, corner_name):
-    """Write header, cells and .spiceinit into the folder and return vdd."""
+def prepare(folder, corner_name, wires):
+    """Write header, cells and .spiceinit into the folder and return vdd and the step limit.
+
+    The header is signoff's own under signoff unless a corner is named, and
+    wires scales every wire load (the layout stand-in).
+    """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if corner_name is None and "SIGNOFF_HEADER" in os.environ:
-        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    else:
-        corner = spice.corners()[corner_name] if corner_name else (
-            spice.corner_from_environment() or spice.corners()["tt"])
-        text = spice.header_text(corner)
-    (folder / "header.spice").write_text(text)
+    corner = spice.corners()[corner_name] if corner_name else None
+    text = spice.write_header(folder, wires, corner).read_text()
     spice.write_cells(folder)
     spice.write_spiceinit(folder)
     match = re.search(rf"vdd\s*=\s*({spice.NUMBER})", text)
@@ -544,15 +542,15 @@ def prepare(folder, corner_name):
     return float(match.group(1)), step
 
 
-def detector_figures(corner_name, folder):
+def detector_figures(corner_name, folder, wires):
     """Return the detector's offset and resolve window in ps, from its own bench."""
     import detector
 
-    figures = detector.measure(corner_name, Path(folder) / "detector")
+    figures = detector.measure(corner_name, Path(folder) / "detector", wires=wires)
     return figures["bbpd_offset_rise_ps"], figures["bbpd_resolve_window_ps"]
 
 
-def lock_codes(corner_name, folder):
+def lock_codes(corner_name, folder, wires):
     """Return (range, coarse, fine) nearest 4.0 GHz: the finder logic's codes, fine from the DCO bench."""
     import dco
     import finder_codes
@@ -561,7 +559,7 @@ def lock_codes(corner_name, folder):
 
     # Measure one code at a time, so the run holds one ngspice process
     def frequency(code):
-        return dco.measure([code], corner_name, folder=folder / "dco")[0]
+        return dco.measure([code], corner_name, wires=wires, folder=folder / "dco")[0]
 
     # Let the finder logic solve the range and coarse code
     mids = [frequency((band, 32, 16, 0)) for band in range(4)]
@@ -580,29 +578,29 @@ def lock_codes(corner_name, folder):
     return band, coarse, int(round(min(31.0, max(0.0, exact))))
 
 
-def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_ps=None):
+def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_ps=None, *, wires):
     """Run ten reference cycles on transistors started in lock and return the figures.
 
     codes is (range, coarse, fine) for 4.0 GHz, measured by the DCO bench when
     None. detector is (offset, resolve window) in ps, measured by the detector
-    bench when None.
+    bench when None. wires scales every wire load (the layout stand-in).
     """
     folder = Path(folder)
     cpu_start = spice.cpu_seconds()
     label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd, step = prepare(folder, corner_name)
+    vdd, step = prepare(folder, corner_name, wires)
     step = step_ps or step
 
     # Gather codes and the detector's dead zone
     if codes is None:
-        codes = lock_codes(corner_name, folder)
+        codes = lock_codes(corner_name, folder, wires)
     if detector is None:
-        detector = detector_figures(corner_name, folder)
+        detector = detector_figures(corner_name, folder, wires)
     offset_ps, window_ps = detector
     texts = [(folder / "cells.spice").read_text()] + [(ROOT / "analog" / name).read_text()
                                                      for name in ("dco.sp", "timbre_analog.sp")]
     devices = count_devices(texts, "timbre_analog")
-    report(f"transistor run at {label}: {devices} devices in the analog top, range {codes[0]}, "
+    report(f"transistor run at {label}, wires {wires:g}: {devices} devices in the analog top, range {codes[0]}, "
            f"coarse {codes[1]}, fine {codes[2]}, detector offset {offset_ps:.2f} ps, window {window_ps:.2g} ps")
 
     # Build the logic and find the release edge
@@ -649,9 +647,11 @@ def main():
                         help="detector offset and resolve window, from the detector bench when left out")
     parser.add_argument("--step", type=float, help="step limit in ps, 3 (1.8 on the ff process) by default")
     parser.add_argument("--folder", help="run folder, build/transistor_run/CORNER by default")
+    spice.add_wires_argument(parser)
     args = parser.parse_args()
-    folder = Path(args.folder) if args.folder else ROOT / "build" / "transistor_run" / args.corner
-    figures = run(folder, args.corner, args.codes, args.detector, step_ps=args.step)
+    label = args.corner if args.wires == 1.0 else f"{args.corner}_wires{args.wires:g}"
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "transistor_run" / label
+    figures = run(folder, args.corner, args.codes, args.detector, step_ps=args.step, wires=args.wires)
     for name, value in figures.items():
         if np.ndim(value) == 0:
             print(f"{name} = {value:.6g}")

@@ -116,8 +116,8 @@ def test_shifted_cells_touch_only_the_phase_buffer():
 # Decks on transistors
 
 def test_buffer_decks_run_at_tt(tmp_path):
-    print("phase and tap buffer decks at tt")
-    figures = buffers.measure("tt", tmp_path)
+    print("phase and tap buffer decks at tt, wires 2")
+    figures = buffers.measure("tt", tmp_path, wires=2)
     assert 5 < figures["phase_buf_delay_ps"] < 30
     assert 2 < figures["phase_buf_slew_ps"] < 20
     assert 2 < figures["tap_buf_delay_ps"] < 20

@@ -89,7 +89,7 @@ def test_garbled_code_fails(code):
 
 def test_measure_rejects_before_running(tmp_path):
     with pytest.raises(ValueError):
-        dco.measure([(0, 32, 16, 0), (0, -1, 0, 0)], "tt", folder=tmp_path)
+        dco.measure([(0, 32, 16, 0), (0, -1, 0, 0)], "tt", wires=2, folder=tmp_path)
     assert not any(tmp_path.iterdir())
 
 
@@ -163,5 +163,5 @@ def test_step_override():
 
 def test_measure_rejects_wrong_step_count(tmp_path):
     with pytest.raises(ValueError):
-        dco.measure([(0, 32, 16, 0), (1, 32, 16, 0)], "tt", folder=tmp_path, steps_ps=[3.0])
+        dco.measure([(0, 32, 16, 0), (1, 32, 16, 0)], "tt", wires=2, folder=tmp_path, steps_ps=[3.0])
     assert not any(tmp_path.iterdir())

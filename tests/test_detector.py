@@ -120,8 +120,8 @@ def test_worst_offset_keeps_the_larger_magnitude_in_both_orders():
 # Decision deck on transistors
 
 def test_decision_deck_follows_d_at_tt(tmp_path):
-    print("bbpd at tt with d 150 ps early, then 150 ps late")
-    vdd = detector.prepare(tmp_path, "tt")
+    print("bbpd at tt, wires 2, with d 150 ps early, then 150 ps late")
+    vdd = detector.prepare(tmp_path, "tt", 2)
     values, rise, fall = detector.run_decide(tmp_path, vdd, detector.EARLY, detector.EARLY)
     assert (rise[0], fall[0]) == (1, 0)
     assert 5e-12 < rise[2] < 100e-12 and 5e-12 < fall[2] < 100e-12

@@ -121,12 +121,13 @@ def test_dco_figures_take_the_finders_codes(tmp_path, monkeypatch, image):
 
     asked = []
 
-    def measure(codes, corner_name=None, folder=None):
+    def measure(codes, corner_name=None, *, wires, folder=None):
+        assert wires == 2
         asked.append(list(codes))
         return [linear_dco(*code) for code in codes]
 
     monkeypatch.setattr(dco, "measure", measure)
-    found = loop.dco_figures("tt", tmp_path)
+    found = loop.dco_figures("tt", tmp_path, 2)
     for divide in (16, 12):
         entry = found[divide]
         mids = [linear_dco(band, 32, 16) for band in range(4)]

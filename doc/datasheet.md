@@ -134,6 +134,14 @@ Only the detector and the buffers have been run with doubled wire loads so far (
 
 The DCO, the dividers and the closed loop have not been run with doubled wire loads. The sign-off configuration sets the wire factor to 2, but no bench takes it up yet, so every sign-off figure in this datasheet is at the schematic's wire loads.
 
+## Margins with doubled wire loads
+
+Nothing analog is drawn on ASAP7, so the layout stand-in doubles the wire load on every local net (wires 2, as the sign-off configuration locks it), and wires 1 is the schematic estimate.
+
+<!-- margins: begin, written by bench/margins.py -->
+The table is not written yet. `make margins-schematic` and `make margins-layout` each run the specification check once, and `make margins` writes the table here.
+<!-- margins: end -->
+
 ## Not yet met or not yet built
 
 signoff/pending lists every open row with its reason. The random jitter estimate, the phases bench, the flow and two of the four faults are still to come. The model's agreement with the settling run on a reference step is not measured in CI. The TIE stretch rows are missed at every corner.
