@@ -63,12 +63,12 @@ The DCO has 504 transistors, of which 304 are bank varactors. bank_bias has one 
 | bench/decks/dco_capacitance.sp | Swings one node's parts across the supply in 20 ps and prints each part's charge as a capacitance. |
 | bench/decks/dco_sweep.sp | Starts the ring as the frequency deck does and keeps it running while the codes step through a list. bench/blocks.py writes the code lines into sweep_codes.spice, each a PWL source through 200 ohm with 20 ps edges, and the timed edges of n0 for each code. The loads are those of the frequency deck. It runs on KLU, which gave the frequency deck's edges to six digits in 60% of the time. |
 
-bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With `settled=True` it skips 2.5 ns worth of rises more before the same four periods, and `steps_ps` replaces each code's largest time step, which is how the sweep is compared with it. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
+bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, wires=W, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With `settled=True` it skips 2.5 ns worth of rises more before the same four periods, and `steps_ps` replaces each code's largest time step, which is how the sweep is compared with it. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
 
 You print the tuning table at one corner, and with `--targets` the codes the finder would load for 4.0 and 3.0 GHz, with
 
 ```
-build/venv/bin/python bench/dco.py --corner tt --targets --plot
+build/venv/bin/python bench/dco.py --corner tt --wires 2 --targets --plot
 ```
 
 `--plot` writes the tuning curves to doc/plots/dco_tuning_tt.png, and `--replot` redraws them from the last tt record without simulating. `--carries` measures the band overlap at the carries of coarse bits 3 to 5 in every range instead of the table (24 runs).
@@ -89,7 +89,7 @@ The bench first times the four range mids roughly at each temperature (three tim
 
 Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
-The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure`) and the tap buffer's from the tap deck of bench/buffers.py. Every deck takes the wire loads of the corner's header, the schematic estimate, since the bench has no wire factor. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
+The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure`) and the tap buffer's from the tap deck of bench/buffers.py. Every deck takes the corner's wire load times the bench's `--wires`, which signoff sets to the locked 2. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
 
 You run the bench at one corner under signoff, which leaves the decks, logs and the record under build/signoff/timbre.sim.blocks/spec/blocks/CORNER, with
 
@@ -224,7 +224,7 @@ The first run read model_finder_steps on the table alone (0.110), which is blind
 
 ## Results of the single-code bench
 
-Schematic, `bench/dco.py --corner NAME --targets` at each corner, one run each. Mids are at coarse 32 and fine 16, and the period ratio is coarse 0 against coarse 63 at fine 16. The fine step is taken at coarse 32 over the whole fine bank. The 4.0 and 3.0 GHz codes are those the finder's rule solves from the range mids and coarse 63, and each is measured again. Power is the supply of the bench at the 4.0 GHz code, with the eight phase_buf, eight tap_buf and bank_bias included.
+Schematic, `bench/dco.py --corner NAME --wires 1 --targets` at each corner, one run each. Mids are at coarse 32 and fine 16, and the period ratio is coarse 0 against coarse 63 at fine 16. The fine step is taken at coarse 32 over the whole fine bank. The 4.0 and 3.0 GHz codes are those the finder's rule solves from the range mids and coarse 63, and each is measured again. Power is the supply of the bench at the 4.0 GHz code, with the eight phase_buf, eight tap_buf and bank_bias included.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
@@ -247,7 +247,7 @@ Every range spans a period ratio above 2.0, and range 0's mid at ff_cold sits at
 
 ![DCO tuning at tt, schematic, bench/dco.py --plot](plots/dco_tuning_tt.png)
 
-The start bench (`bench/spice.py bench/decks/dco_start.sp --corner NAME`, schematic, range 3) gave the following. The held levels are read 10 ps before en rises, and the ring with en tied high is read over the 2.2 ns after that.
+The start bench (`bench/spice.py bench/decks/dco_start.sp --corner NAME --wires 1`, schematic, range 3) gave the following. The held levels are read 10 ps before en rises, and the ring with en tied high is read over the 2.2 ns after that.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
@@ -259,7 +259,7 @@ The start bench (`bench/spice.py bench/decks/dco_start.sp --corner NAME`, schema
 
 The ring with en tied high stays in the equal-output state at every corner, and the released ring starts within its first period. The hold pulls n4 only to 0.48 to 0.53 V against stage 0's fixed leg, which is enough to split the stage.
 
-Adjacent coarse bands overlap at the carries of coarse bits 3 to 5 (`bench/dco.py --carries`, schematic). The smallest overlap in each range is at the carry to coarse 8.
+Adjacent coarse bands overlap at the carries of coarse bits 3 to 5 (`bench/dco.py --carries --wires 1`, schematic). The smallest overlap in each range is at the carry to coarse 8.
 
 | Figure | tt | ss_hot |
 |---|---|---|

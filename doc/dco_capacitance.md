@@ -5,7 +5,7 @@ Every ring node carries the same parts, so one node's table stands for all eight
 The figures come from bench/decks/dco_capacitance.sp (schematic), which swings each part's node across the supply in 20 ps and divides the charge by vdd. The next stage's gates are measured with their output driving 30 fF, so part of their Miller charge is in the figure. You rerun it with
 
 ```
-build/venv/bin/python bench/spice.py bench/decks/dco_capacitance.sp --corner tt
+build/venv/bin/python bench/spice.py bench/decks/dco_capacitance.sp --corner tt --wires 2
 ```
 
 ## Fixed part

@@ -25,10 +25,10 @@ bench/decks/bbpd_decide.sp holds two copies of the receiver and detector. One se
 bench/detector.py runs the deck with d 150 ps early and 150 ps late, checks both decisions, then halves the skew bracket 24 times for both edge orders together. You run it at one corner with
 
 ```
-build/venv/bin/python bench/detector.py --corner tt
+build/venv/bin/python bench/detector.py --corner tt --wires 2
 ```
 
-and add `--wires 2` for doubled wire loads. It prints `name = value` lines and keeps bbpd_probes.csv (every skew tried, its delay and whether it settled) in build/detector/CORNER/. The loop bench calls `measure(corner_name, folder)` and reads the same names.
+with `--wires 2` for the locked layout stand-in or `--wires 1` for the schematic estimate. It prints `name = value` lines and keeps bbpd_probes.csv (every skew tried, its delay and whether it settled) in build/detector/CORNER/. The loop bench calls `measure(corner_name, folder, wires=W)` and reads the same names.
 
 | Figure | Meaning |
 |---|---|

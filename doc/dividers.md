@@ -32,7 +32,7 @@ Every block has vdd and vss as its last two ports.
 
 You hold both dividers by driving hold_n low from timbre_seq. The prescaler needs two DCO edges to reach its held state. Release hold_n from a flop on a rising ref_clk edge. The release latency is the time from the first rising DCO edge that follows hold_n's rise to the first rising fb edge. It is N DCO periods plus the divider delay in the results below.
 
-hold_n must rise ahead of a DCO edge by the prescaler's setup time for that edge to release the dividers. When it rises later, the next edge releases them and fb comes one DCO period later. The window run (`bench/dividers.py --corner tt --run window`, schematic, N = 16) moved hold_n's rise toward a clk edge:
+hold_n must rise ahead of a DCO edge by the prescaler's setup time for that edge to release the dividers. When it rises later, the next edge releases them and fb comes one DCO period later. The window run (`bench/dividers.py --corner tt --wires 1 --run window`, schematic, N = 16) moved hold_n's rise toward a clk edge:
 
 | hold_n lead before the clk edge (ps) | Latency from that edge (DCO periods) |
 |---|---|
@@ -53,11 +53,11 @@ count_fe keeps counting from where it was when the prescaler stops and restarts,
 
 In every deck the clock comes from a 15 ps source behind 50 ohm through an nfin=3 inverter and a driver, as tap_buf drives it, and hold_n and sel come from logic-sized inverters. fb is loaded by an nfin=4 inverter and each g bit by an nfin=1 inverter. The decks start from 0 V with `uic`, because the chain's operating point does not converge, and hold_n sets the dividers before the release.
 
-You run one corner with `build/venv/bin/python bench/dividers.py --corner tt`. The loop bench calls `measure(corner_name=None, folder=...)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps. `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 110 to 155 CPU seconds and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
+You run one corner with `build/venv/bin/python bench/dividers.py --corner tt --wires 2`. The loop bench calls `measure(corner_name=None, folder=..., wires=W)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps. `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 110 to 155 CPU seconds and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
 
 ## Results
 
-The figures below come from the schematic. The release runs are `bench/dividers.py --corner CORNER` (div_release at N = 12 with a 3.0 GHz clock and at N = 16 with 4.0 GHz). The delay is the release latency less N DCO periods, so it is also the delay from a rising edge at the prescaler's clk pin to the fb edge it makes. The loop model adds tap_buf's own delay to it. Power is the chain's own supply (prescaler, div34 and count_fe) after release. The crossings ss_cold and ff_hot_low were run once, outside CI.
+The figures below come from the schematic. The release runs are `bench/dividers.py --corner CORNER --wires 1` (div_release at N = 12 with a 3.0 GHz clock and at N = 16 with 4.0 GHz). The delay is the release latency less N DCO periods, so it is also the delay from a rising edge at the prescaler's clk pin to the fb edge it makes. The loop model adds tap_buf's own delay to it. Power is the chain's own supply (prescaler, div34 and count_fe) after release. The crossings ss_cold and ff_hot_low were run once, outside CI.
 
 | Corner | Latency N = 12 (periods, ps) | Latency N = 16 (periods, ps) | Delay N = 12 / 16 (ps) | Duty N = 12 / 16 (%) | Power N = 12 / 16 (uW) |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures below come from the schematic. The release runs are `bench/dividers.
 
 Every release run at every corner stepped count_fe through its Gray sequence with one bit change per count and no wrong step (12 counts over the two runs).
 
-The speed runs are `bench/dividers.py --corner CORNER --run speed`, a six-step bisection of the input frequency between 4 and 36 GHz on div_speed. Each run checks 18 prescaler periods and 17 Gray steps, a whole cycle. The count_fe column is the prescaler output rate, and its bound is coarser because it follows the prescaler's bisection.
+The speed runs are `bench/dividers.py --corner CORNER --wires 1 --run speed`, a six-step bisection of the input frequency between 4 and 36 GHz on div_speed. Each run checks 18 prescaler periods and 17 Gray steps, a whole cycle. The count_fe column is the prescaler output rate, and its bound is coarser because it follows the prescaler's bisection.
 
 | Corner | Prescaler divides correctly up to (GHz) | count_fe counts correctly up to (GHz) |
 |---|---|---|

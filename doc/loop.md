@@ -13,7 +13,7 @@ Before these runs the bench measures again, on transistors, every block figure t
 signoff runs the bench as the command bench "loop" at each corner. You run it yourself at one corner with
 
 ```
-build/venv/bin/python bench/loop.py --corner tt
+build/venv/bin/python bench/loop.py --corner tt --wires 2
 ```
 
 or through signoff with `signoff sim signoff/timbre.toml loop --corner tt`. It reports progress on stderr, prints each figure as `name = value`, prints its CPU time as loop_cpu_s and exits non-zero when a simulation fails. It never has more than three ngspice runs going at once.
@@ -29,7 +29,7 @@ Run folders are build/loop/CORNER/ outside signoff and $SIGNOFF_DIR/loop/ under 
 bench/settle.py runs one settling run with stand-in figures (0.1% of period per fine code, p a quarter of that), which is handy while the block benches change:
 
 ```
-build/venv/bin/python bench/settle.py --corner tt --divide 16
+build/venv/bin/python bench/settle.py --corner tt --wires 2 --divide 16
 ```
 
 ## Block figures
@@ -198,7 +198,7 @@ At N = 12 the held lock begins at cycle 199, where the earlier run below held it
 
 ### Earlier settling runs
 
-Settling run, schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers, from the bench before the finder logic and the counter were in it. Its codes came from the DCO bench's Python copy of the finder's procedure, and its logic had no register port, counter or lock detector. The tt column comes from `signoff sim signoff/timbre.toml loop --corner tt` with the transistor run left out (LOOP_SKIP=transistor), the others from `build/venv/bin/python bench/loop.py --corner CORNER --skip transistor`.
+Settling run, schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers, from the bench before the finder logic and the counter were in it. Its codes came from the DCO bench's Python copy of the finder's procedure, and its logic had no register port, counter or lock detector. The tt column comes from `signoff sim signoff/timbre.toml loop --corner tt` with the transistor run left out (LOOP_SKIP=transistor), the others from `build/venv/bin/python bench/loop.py --corner CORNER --wires 1 --skip transistor`.
 
 | Figure | tt, N = 16 | tt, N = 12 | ss_hot, N = 16 | ss_hot, N = 12 | ff_cold, N = 16 | ff_cold, N = 12 |
 |---|---|---|---|---|---|---|

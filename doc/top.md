@@ -73,7 +73,7 @@ bench/transistor_run.py counts the devices again from the cells it runs and prin
 bench/transistor_run.py runs the whole top on transistors for ten reference cycles at N = 16, started in lock, with the whole control logic (rtl/timbre_ctrl.sv) in Icarus inside ngspice's d_cosim. No behavioural block stands in the loop. The logic reads the detector's decision and count_fe's Gray count from the transistor top every cycle, as on the chip. The deck is bench/decks/tran_cycles.sp, and the script writes its stimulus, compiles the logic and reads the waveforms back. You run it at one corner with
 
 ```
-build/venv/bin/python bench/transistor_run.py --corner tt
+build/venv/bin/python bench/transistor_run.py --corner tt --wires 2
 ```
 
 Unless you pass them with `--codes RANGE COARSE FINE` and `--detector OFFSET_PS WINDOW_PS`, it measures the detector's offset and resolve window on the detector bench and takes the 4.0 GHz codes from the finder logic. The range and coarse code come from rtl/timbre_finder.sv on gate counts of the DCO bench's frequencies (bench/finder_codes.py, described in the loop bench guide), and the fine code is interpolated between two measured fine codes at that coarse code. The loop bench calls `run(folder, corner_name, codes, detector)` with the figures it has already measured. The script reports its progress on stderr, prints each figure as `name = value` and keeps its files in build/transistor_run/CORNER/.

@@ -10,7 +10,7 @@ You regenerate all four tables with
 make tables
 ```
 
-which runs `build/venv/bin/python bench/tables.py`. To rerun one table, add `--table devices` (or inverter, moscap, switch). The script runs two ngspice processes at once, keeps its decks and logs under build/tables/<corner>/<table>/ and prints its CPU seconds at the end. A full run takes under 40 CPU seconds, nearly all of it in the inverter transient.
+which runs `build/venv/bin/python bench/tables.py --wires 1`, the schematic wire load, since you size from the schematic. To rerun one table, add `--table devices` (or inverter, moscap, switch). The script runs two ngspice processes at once, keeps its decks and logs under build/tables/<corner>/<table>/ and prints its CPU seconds at the end. A full run takes under 40 CPU seconds, nearly all of it in the inverter transient.
 
 You read a table in Python with `read_table(path)` from bench/tables.py, which checks the banner and returns one dict a row with numbers as floats. With numpy, pass `skip_header=1` to `genfromtxt`, since its `comments` option takes the banner for the column names.
 
