@@ -7,6 +7,7 @@ import math
 import multiprocessing
 import os
 import re
+import shutil
 import sys
 import time
 import traceback
@@ -39,9 +40,8 @@ LINES = ("r0", "r1", *(f"c{bit}" for bit in range(6)), *(f"f{unit}" for unit in 
 # 200 ps instead (0.16% off four periods in at range 3, the same with 20
 # ohm code lines), and a change of range or a carry into coarse bit 5 left
 # the next code's first and last timed periods 0.02% to 0.18% apart. So a
-# sweep holds one range and one coarse code, and its first code is timed
-# from the first rise 1.8 ns after the enable (1.5 ns left a slow code at
-# 125 C 0.013% off).
+# sweep holds one range, and its first code is timed from the first rise
+# 1.8 ns after the enable (1.5 ns left a slow code at 125 C 0.013% off).
 START_PS = 150.0
 RAMP_PS = 50.0
 EDGE_PS = 20.0
@@ -49,6 +49,20 @@ WARM_PS = 1800.0
 SETTLE_RISE = 2
 START_RISE = 1
 TIMED = 3
+
+# Carries inside a sweep
+# A carry code (c-1, fine 31) whose period lies within JOIN above the fastest
+# code of coarse c's sweep is timed at the end of that sweep instead of in a
+# sweep of its own, at a step up to JOIN shorter than its own. That reads it
+# up to 0.22 JOIN higher in frequency (the trap error of 0.11% at 80 steps
+# goes with the square of the step). A sweep whose codes changed phase moved
+# them by up to 90 ppm (range 3, tt), so JOIN leaves the pair (c-1, 31) and
+# (c, 0), 2% to 3% apart, in sweeps of their own. A carry into coarse
+# bit 5 at range 0 (tt) left the period 530 ppm long one period after the
+# change and 120 ppm two periods after, so the code after a carry is timed
+# from its second rise CARRY_PS after the change.
+JOIN = 0.02
+CARRY_PS = 500.0
 
 # Extra rise of settling after a change of period above this fraction
 JUMP = 0.06
@@ -63,7 +77,7 @@ ROUGH_STEP = 3.0
 
 # Time steps a period of a sweep's fastest code, and codes a sweep at most
 # The trap rule's error in period goes with the square of the step: 0.28%
-# short at 50 steps a period, 0.11% at 80, 0.07% at 100 and 0.02% at 200
+# long at 50 steps a period, 0.11% at 80, 0.07% at 100 and 0.02% at 200
 # (range 0 mid, tt). The first and last timed periods of a settled code
 # differ by up to 0.06% at 50 steps and 0.03% at 80. The fine bank spans at
 # most 7% of the period at one coarse code, so the codes of one sweep differ
@@ -116,7 +130,8 @@ def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=W
     Returns the segments (code, change_ps, after_ps, first_rise, end_ps), the
     stop time and the largest step, STEPS_PER_PERIOD a period of the fastest
     code. Each code is timed from its first_rise after after_ps, the first
-    code warm_ps after the enable.
+    code warm_ps after the enable and a code after a change of coarse code
+    CARRY_PS after its change. The rough runs change range without waiting.
     """
     if not codes or len(codes) != len(periods_ps):
         raise ValueError("a sweep needs one guessed period for each code")
@@ -129,7 +144,8 @@ def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=W
             first, after = START_RISE, START_PS + warm_ps
         else:
             jump = abs(period / periods_ps[index - 1] - 1.0)
-            first, after = SETTLE_RISE + (1 if jump > JUMP else 0), change
+            carry = code[0] == codes[index - 1][0] and code[1] != codes[index - 1][1]
+            first, after = SETTLE_RISE + (1 if jump > JUMP else 0), change + (CARRY_PS if carry else 0.0)
         end = after + EDGE_PS + (first + TIMED) * period * margin * stretch
         segments.append({"code": tuple(code), "change_ps": change, "after_ps": after, "first_rise": first,
                          "end_ps": end})
@@ -338,7 +354,13 @@ def guess_period_ps(code, process, temp, corner_temp):
 
 
 def chunks(codes, periods, size=CHUNK):
-    """Group codes into sweeps of one range and coarse code, each in order of period."""
+    """Group codes into sweeps of one range and coarse code, each in order of period.
+
+    A code alone at its coarse code joins the end of the sweep of the next or
+    previous coarse code when its period lies from that sweep's fastest to
+    JOIN above it. That sweep's step and its own codes' runs stay as they
+    were, and each sweep takes one such code at most.
+    """
     order = sorted(range(len(codes)), key=lambda index: (codes[index][0], codes[index][1], periods[index]))
     groups, current = [], []
     for index in order:
@@ -348,6 +370,26 @@ def chunks(codes, periods, size=CHUNK):
         current.append(index)
     if current:
         groups.append(current)
+
+    # Append each lone carry code to a neighbour's sweep
+    joined = set()
+    for group in list(groups):
+        if len(group) != 1 or id(group) in joined:
+            continue
+        band, coarse = codes[group[0]][:2]
+        period = periods[group[0]]
+        for step in (1, -1):
+            host = next((other for other in groups if other is not group
+                         and codes[other[0]][:2] == (band, coarse + step)
+                         and id(other) not in joined and len(other) < size), None)
+            if host is None:
+                continue
+            fastest = min(periods[member] for member in host)
+            if fastest <= period <= fastest * (1.0 + JOIN):
+                host.append(group[0])
+                joined.add(id(host))
+                groups.remove(group)
+                break
     return [[codes[index] for index in group] for group in groups]
 
 
@@ -511,11 +553,20 @@ def gate_processes(gate, urgent):
     spice.run = gated
 
 
+def clear_sweeps(folder):
+    """Remove an earlier run's sweep folders, whose plans would outlive a regrouping."""
+    for old in sorted(Path(folder).glob("t*_*")):
+        if old.is_dir() and (old / "plan.json").exists():
+            shutil.rmtree(old)
+
+
 def dco_tables(corner_name, corner, folder, wires):
     """Measure the DCO tables at the corner's temperature and at both ends."""
     folder = Path(folder)
     corner_temp = float(corner["temp"])
     temps = sorted({corner_temp, *ENDS_C})
+
+    clear_sweeps(folder)
     headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp, wires) for temp in temps}
     process = corner["process"]
     settles = []
@@ -529,7 +580,8 @@ def dco_tables(corner_name, corner, folder, wires):
 
     def sweeps(work, margin=MARGIN_SCALED):
         tables = {temp: {} for temp in temps}
-        work = sorted(work, key=lambda item: -sum(item[3]) / min(item[3]))
+        # Start the sweeps of most time steps first, the warm-up counted
+        work = sorted(work, key=lambda item: -(WARM_PS + (SETTLE_RISE + TIMED) * sum(item[3])) / min(item[3]))
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
             for job in [pool.submit(sweep, *item, margin) for item in work]:
                 temp, table = job.result()

@@ -2,6 +2,7 @@
 
 import json
 import multiprocessing
+import re
 import sys
 import threading
 import time
@@ -263,6 +264,9 @@ def test_sweep_deck_is_set():
     assert ".include sweep_codes.spice" in text
     assert "../../analog" not in text
 
+    # Stop the run at the last timed edge
+    assert re.search(r"^\.option .*\bautostop\b", text, re.MULTILINE)
+
 
 def test_plan_rejects_bad_periods():
     with pytest.raises(ValueError):
@@ -271,16 +275,59 @@ def test_plan_rejects_bad_periods():
         blocks.plan_sweep([(0, 0, 0, 0), (0, 1, 0, 0)], [400.0], 1.05)
 
 
-def test_chunks_hold_one_range_and_coarse_code():
-    codes = [(0, 32, 16, 0), (1, 32, 16, 0), (0, 32, 0, 0), (0, 31, 31, 0), (0, 32, 31, 1), (0, 32, 31, 0)]
-    periods = [400.0, 300.0, 410.0, 401.0, 395.0, 396.0]
+def test_chunks_hold_one_range_and_one_carry():
+    print("chunks: a lone carry code joins the end of the next coarse code's sweep, a range never does")
+    codes = [(0, 32, 16, 0), (1, 32, 16, 0), (0, 32, 0, 0), (0, 31, 31, 0), (0, 32, 31, 1), (0, 32, 31, 0),
+             (1, 31, 31, 0), (2, 31, 31, 0)]
+    periods = [400.0, 300.0, 410.0, 401.0, 395.0, 396.0, 303.0, 297.0]
     groups = blocks.chunks(codes, periods)
-    assert groups == [[(0, 31, 31, 0)], [(0, 32, 31, 1), (0, 32, 31, 0), (0, 32, 16, 0), (0, 32, 0, 0)],
-                      [(1, 32, 16, 0)]]
+    assert groups == [[(0, 32, 31, 1), (0, 32, 31, 0), (0, 32, 16, 0), (0, 32, 0, 0), (0, 31, 31, 0)],
+                      [(1, 32, 16, 0), (1, 31, 31, 0)], [(2, 31, 31, 0)]]
 
     # Reversed input gives the same sweeps
     assert blocks.chunks(codes[::-1], periods[::-1]) == groups
-    assert [len(group) for group in blocks.chunks(codes, periods, size=2)] == [1, 2, 2, 1]
+
+    # A full sweep takes no carry code
+    assert [len(group) for group in blocks.chunks(codes, periods, size=2)] == [1, 2, 2, 2, 1]
+
+
+def test_chunks_join_only_close_periods_once():
+    print("chunks: a carry code joins from the host's fastest period to JOIN above it, one a sweep")
+    close = 1.0 + 0.9 * blocks.JOIN
+    far = 1.0 + 1.1 * blocks.JOIN
+
+    # Within JOIN above the fastest joins, beyond it or faster does not
+    assert blocks.chunks([(2, 31, 31, 0), (2, 32, 31, 0)], [250.0 * close, 250.0]) == [
+        [(2, 32, 31, 0), (2, 31, 31, 0)]]
+    assert blocks.chunks([(2, 31, 31, 0), (2, 32, 31, 0)], [250.0 * far, 250.0]) == [
+        [(2, 31, 31, 0)], [(2, 32, 31, 0)]]
+    assert blocks.chunks([(2, 31, 31, 0), (2, 32, 16, 0), (2, 32, 31, 0)], [245.0, 252.0, 250.0]) == [
+        [(2, 31, 31, 0)], [(2, 32, 31, 0), (2, 32, 16, 0)]]
+
+    # The slower of a lone pair joins the faster
+    pair = [(0, 7, 31, 0), (0, 8, 0, 0)]
+    assert blocks.chunks(pair, [300.0, 300.0 * close]) == [[(0, 7, 31, 0), (0, 8, 0, 0)]]
+    assert blocks.chunks(pair[::-1], [300.0 * close, 300.0]) == [[(0, 7, 31, 0), (0, 8, 0, 0)]]
+
+    # A sweep takes one carry code, and coarse codes two apart never join
+    codes = [(2, 7, 31, 0), (2, 8, 16, 0), (2, 8, 0, 0), (2, 9, 0, 0), (2, 11, 0, 0)]
+    periods = [301.0, 300.0, 303.0, 302.0, 302.0]
+    assert blocks.chunks(codes, periods) == [[(2, 8, 16, 0), (2, 8, 0, 0), (2, 7, 31, 0)], [(2, 9, 0, 0)],
+                                             [(2, 11, 0, 0)]]
+
+
+def test_plan_waits_after_a_carry():
+    print("plan: the code after a carry is timed CARRY_PS later, a change of range is not")
+    codes = [(0, 32, 31, 0), (0, 32, 16, 0), (0, 31, 31, 0), (1, 31, 31, 0)]
+    plan = blocks.plan_sweep(codes, [392.6, 401.0, 398.3, 300.0], 1.05)
+    segments = plan["segments"]
+    assert segments[1]["after_ps"] == segments[1]["change_ps"]
+    assert segments[2]["after_ps"] == pytest.approx(segments[2]["change_ps"] + blocks.CARRY_PS)
+    assert segments[2]["first_rise"] == blocks.SETTLE_RISE
+    assert segments[2]["end_ps"] - segments[2]["change_ps"] == pytest.approx(
+        blocks.CARRY_PS + blocks.EDGE_PS + (blocks.SETTLE_RISE + blocks.TIMED) * 398.3 * 1.05)
+    assert segments[3]["after_ps"] == segments[3]["change_ps"]
+    assert plan["tstep_ps"] == pytest.approx(300.0 / blocks.STEPS_PER_PERIOD)
 
 
 def test_picked_ranges_follow_targets():
@@ -467,6 +514,17 @@ def test_gate_lets_urgent_runs_first():
     normal.join(5)
     urgent.join(5)
     assert order == ["urgent", "normal"]
+
+
+def test_earlier_sweeps_cleared(tmp_path):
+    print("dco tables: an earlier run's sweep folders go, other files stay")
+    for name in ("t25_sweep31", "t-40_finder2"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "plan.json").write_text("{}")
+    (tmp_path / "t25_notes").mkdir()
+    (tmp_path / "t25_table.json").write_text("{}")
+    blocks.clear_sweeps(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["t25_notes", "t25_table.json"]
 
 
 def test_sweep_steps_read_from_plans(tmp_path):

@@ -60,9 +60,10 @@ cl_out_phase7 out_phase7 0 {4f*cscale+cwire}
 xtap7 n7 out_tap7 vdd 0 tap_buf
 cl_out_tap7 out_tap7 0 {0.5f*cscale+cwire}
 
-* Solve with KLU
+* Solve with KLU, and stop at the last timed edge
 * KLU gives the same edges as the default solver here in 60% of the time.
-* Keep it out of any deck that runs .noise.
-.option method=trap klu
+* Keep it out of any deck that runs .noise. autostop ends the run once every
+* .meas is found, which drops the last code's window margin.
+.option method=trap klu autostop
 .tran {tstep} {tstop} 0 {tstep}
 .end

@@ -85,7 +85,7 @@ The DCO is measured with the sweep deck at three temperatures, all at the corner
 | Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures, coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
 | Finder codes, corner's temperature | every code the finder solves on the corner's table at N = 12 and 16 with each of its five counts off by -1, 0 or +1, at p = 0 |
 
-The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period, 52 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). Three periods are timed for each code at 80 steps a period of the sweep's fastest code. A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows, a timestep too small reruns it with a shorter step, and a first code that is the sweep's worst and over the 0.05% reruns it with twice the time before its first timed edge, twice at most in all.
+The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period. A carry code (coarse c-1, fine 31) whose period lies from the fastest code of coarse c to 2% above it is timed at the end of that sweep instead of in a sweep of its own, which leaves 48 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). After a change of coarse code the rises are counted from 500 ps after the change. Three periods are timed for each code at 80 steps a period of the sweep's fastest code, and ngspice stops at the sweep's last timed edge (the autostop option). A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows, a timestep too small reruns it with a shorter step, and a first code that is the sweep's worst and over the 0.05% reruns it with twice the time before its first timed edge, twice at most in all.
 
 Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
@@ -128,7 +128,7 @@ The record is JSON with the keys below. The model reads it with model.corner.loa
 
 ### Accuracy of the sweep
 
-ngspice's trap rule gives a period that is short by an amount that goes with the square of the step. The frequency deck at range 0, coarse 32, fine 16 (tt, schematic, KLU) gave the following against a 1 ps step.
+ngspice's trap rule gives a period that is long by an amount that goes with the square of the step. The frequency deck at range 0, coarse 32, fine 16 (tt, schematic, KLU) gave the following against a 1 ps step.
 
 | Largest step | Steps a period | Frequency (GHz) | Error |
 |---|---|---|---|
@@ -139,7 +139,7 @@ ngspice's trap rule gives a period that is short by an amount that goes with the
 
 At 50 steps a period the first and last timed periods of a settled code differed by up to 0.06%, against 0.03% at 80 steps, so the bench takes 80 steps a period. The single-code bench takes 80 steps a period up to 320 ps and 4 ps above, so its slow codes are more exact.
 
-After the enable the period settles with a time constant of about 200 ps. At range 3, coarse 32, fine 16 (tt) the second period is 0.78% short and the fourth 0.16%, and it is within 0.01% only after about 1.4 ns. The same run with 20 ohm code lines settled the same way. A change of range or a carry into coarse bit 5 inside a sweep left the next code's first and last timed periods 0.02% to 0.18% apart, which is why a sweep holds one range and one coarse code. The single-code bench times rises 3 to 7, so its values carry part of this settling.
+After the enable the period settles with a time constant of about 200 ps. At range 3, coarse 32, fine 16 (tt) the second period is 0.78% short and the fourth 0.16%, and it is within 0.01% only after about 1.4 ns. The same run with 20 ohm code lines settled the same way. A change of range or a carry into coarse bit 5 inside a sweep left the next code's first and last timed periods 0.02% to 0.18% apart, which is why a sweep holds one range and one coarse code and takes one carry code at most, timed late. A run that held each code for 3.5 ns at range 0 (tt) read the period after the carry from coarse 31 fine 31 to coarse 32 fine 0 530 ppm long one period after the change, 120 ppm long two periods after and settled after that. The single-code bench times rises 3 to 7, so its values carry part of this settling.
 
 `bench/blocks.py --compare` on the record of the tt run below took eight of its codes and measured each with the single-code bench as it is and settled at the code's sweep step (schematic, one run each). The sweep agrees with the settled single-code runs within 0.0062%. Against the single-code bench as it is it reads 0.03% to 0.08% lower where that bench takes the finer 4 ps step or still carries the start's settling, and 0.24% higher at range 3's fastest code, where rises 3 to 7 fall in the start's settling.
 
@@ -155,6 +155,33 @@ After the enable the period settles with a time constant of about 200 ps. At ran
 | 1, 0, 31, 0 | 125 | 6.012 | 2.09527 | 2.09672 | 2.09525 | +0.0008% |
 
 The proportional step is a difference of about 0.04% in period, so the sweeps' numerical scatter moves it between runs. Two tt runs with 1.5 ns and 1.8 ns before the first timed edge gave range 1's step as 1.42 and 1.37 MHz, and the other ranges moved by as much as 5%.
+
+A sweep that timed range 3's coarse 32 codes (tt) at other phases of the ring and a 0.7% shorter step moved them by -1 to +86 ppm, of which the step accounts for about 12 ppm. Two plans of the sweep therefore agree code by code to about 0.01% at best, and a plan that keeps a code's run as it was keeps its value to every digit.
+
+### Cost of the sweep
+
+A time point of the sweep deck costs about 9.4 ms of CPU, nearly all of it in the BSIM-CMG loads of four Newton iterations, so a sweep costs its stop time over its step. In the tt run at wires 2 before the carry codes joined other sweeps (schematic, 58 ngspice runs), the planned steps went as below.
+
+| Part of a sweep | Steps | Share |
+|---|---|---|
+| Warm-up, enable to the first code's timing | 35,074 | 34% |
+| Settling, change to the first timed rise | 16,077 | 16% |
+| Timed periods | 40,372 | 39% |
+| Window after the last timed rise | 11,990 | 12% |
+| All | 103,512 | |
+
+Joining the carry codes (c-1, fine 31) to the sweeps of coarse c and stopping at the last timed edge brought the tt run at wires 2 from 105,224 to 99,622 time points (53 runs, build/blocksfast/tt_run1). Its tables equal the earlier run's in every digit except the four joined codes and one finder code, which moved by -14 to +25 ppm, and every figure the bench prints other than dco_sweeps and the CPU and wall times is unchanged.
+
+At ff_cold the same plan took 2 rough runs and 38 sweeps, 76,740 time points, with no sweep rerun (wires 2, schematic, build/blocksfast/ff_cold_run1).
+
+The following were tried and left out.
+
+| Change | Steps or iterations | Frequencies |
+|---|---|---|
+| 50 steps a period instead of 80 | 37% fewer steps, counted on the tt plan | about 0.17% lower, from the table above |
+| Pairing (c-1, fine 31) with (c, fine 0) in one sweep | 2% fewer steps at tt | (c, fine 0) up to 113 ppm higher (range 3, tt) |
+| reltol 1e-2, abstol 1e-8, vntol 1e-3 | 16% fewer Newton iterations | a period 52 ppm shorter |
+| reltol 2e-3 or 5e-3 | 3% to 6% fewer Newton iterations | a period 6 to 8 ppm shorter |
 
 ## Results of the blocks bench
 
