@@ -598,7 +598,7 @@ def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_
         detector = detector_figures(corner_name, folder, wires)
     offset_ps, window_ps = detector
     texts = [(folder / "cells.spice").read_text()] + [(ROOT / "analog" / name).read_text()
-                                                     for name in ("dco.sp", "timbre_analog.sp")]
+                                                     for name in ("dco.sp", "phases.sp", "timbre_analog.sp")]
     devices = count_devices(texts, "timbre_analog")
     report(f"transistor run at {label}, wires {wires:g}: {devices} devices in the analog top, range {codes[0]}, "
            f"coarse {codes[1]}, fine {codes[2]}, detector offset {offset_ps:.2f} ps, window {window_ps:.2g} ps")

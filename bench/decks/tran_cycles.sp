@@ -6,6 +6,7 @@
 .include header.spice
 .include cells.spice
 .include ../../analog/dco.sp
+.include ../../analog/phases.sp
 .include ../../analog/timbre_analog.sp
 .include stimulus.spice
 

@@ -4,6 +4,8 @@ Every ring node drives one phase_buf and one tap_buf. Both start with the same i
 
 phase_buf is a two-inverter chain. Its second stage uses slvt devices of eight fins and drives four sampler_load, one for each lane. Two inversions keep the sampler clock in phase with its ring node. tap_buf has a second stage of four rvt fins and drives the prescaler's TSPC clock input.
 
+In the product each phase output also carries one side of a complement latch, a cross-coupled pair of eight-fin slvt inverters between ph(k) and ph(k+4) in the phase section (analog/phases.sp, described in the phase section guide). The latch adds eight fins of drain and eight of gate in each device type to every phase output. The buffers bench leaves it out, so its delay, slew and power are those of the buffer alone, and the phases bench gives the sampler clock's rise and the section's power with the latches in place.
+
 sampler_load is the clock side of one StrongARM sampler for a 12 to 16 Gb/s quarter-rate lane, where each sampler fires at 3 to 4 GHz. It holds the clocked tail, the input pair, the latch pull-downs and the four precharge devices. The inputs and latch gates are tied to vdd, so both halves discharge alike every cycle. Each matched pair is therefore drawn as one device of twice the fins, and each folded net carries twice the wire load. The clock pin sees the tail's 8 fins and 8 fins of precharge pmos.
 
 ## Ports
@@ -64,4 +66,6 @@ Schematic, bench/buffers.py with `--mismatch`, one run at each corner. The last 
 
 ss_cold and ff_hot_low are the crossings of the specification's ranges, run once outside CI. Power stays far inside the 3.0 mW budget of the architecture (Budgets).
 
-The spacing error misses the architecture's 2.0 ps buffer budget at every corner. Nearly all of it comes from the first inverter's nmos, whose threshold offset moves the output by 1.17 ps per 15 mV at tt on the ring's rising edge. The second stage's flavour and size change the estimate only slightly (rvt with twelve fins gives a spacing sigma of 1.74 ps at tt). Each schematic transistor draws its own offset, so the averaging over split devices that the architecture's phase spacing budget assumed is not available. A steeper ring edge or a first stage that senses a node against its complement would be needed. The estimate is linear and uses a shaped node rather than the ring, so the phases bench on the real ring is the figure of record. The buffers' random jitter was not estimated.
+The spacing rows above are the buffer alone, as a linear estimate, before the complement latch. The phases bench on the real ring, with one offset on every transistor of the section and the ring, is the figure of record (phase section guide, Results).
+
+The spacing error misses the architecture's 2.0 ps buffer budget at every corner. Nearly all of it comes from the first inverter's nmos, whose threshold offset moves the output by 1.17 ps per 15 mV at tt on the ring's rising edge. The second stage's flavour and size change the estimate only slightly (rvt with twelve fins gives a spacing sigma of 1.74 ps at tt). Each schematic transistor draws its own offset, so the averaging over split devices that the architecture's phase spacing budget assumed is not available. The estimate is linear and uses a shaped node rather than the ring. On the ring, the phases bench found the ring's own stage mismatch larger than the buffer term, and the complement latch was added for both. The buffers' random jitter was not estimated.

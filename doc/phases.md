@@ -1,0 +1,114 @@
+# Phase section
+
+The phase section turns the DCO's eight ring nodes into the eight sampler clocks of the four receive lanes. Each node n(k) drives one phase_buf, whose output ph(k) clocks four sampler_load, one for each lane. A complement latch ties each phase to the one 180 degrees away, ph(k) to ph(k+4). Each node also drives one tap_buf. Node 0's tap clocks the prescaler, and the other seven taps are dummies that give every node the same load.
+
+analog/phases.sp holds the section as one subcircuit, phases. The analog top (analog/timbre_analog.sp) places it, and so does the phases bench, so the bench runs the netlist the top uses. The buffers and the sampler replica are leaf cells, described in the buffer guide. The latch devices sit in phases.sp itself.
+
+## Design
+
+The ring is pseudo-differential, so ph(k) and ph(k+4) should switch at the same instant in opposite directions. Mismatch in the ring's stages breaks this. An offset in the device that pulls n(k) up moves the rise of n(k) but not the fall of n(k+4), and a node sensed alone passes the whole shift on to its sampler clock. The complement latch is a cross-coupled pair of slvt inverters, eight fins in each device, between ph(k) and ph(k+4). It makes the two outputs flip together, so each rising edge lands between the two buffers' own edges and most of this error cancels.
+
+The latch holds its pair at opposite levels at all times, also while the DCO is held, when n0 to n3 sit low and n4 to n7 high and the latches agree with them. It adds eight fins of drain and eight of gate in each device type to every phase output.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| n0 to n7 | input | ring nodes, n(k+4) the complement of n(k) |
+| tap | output | node 0 buffered for the prescaler clock |
+| ph0 to ph7 | output | sampler clocks, ph(k) rising k eighths of a period after ph0 |
+| vdd, vss | supply | 0.7 V nominal |
+
+The section has 240 transistors in eight phase_buf and eight tap_buf of four each, 32 sampler_load of five and four latches of four. Every net carries a wire load. Those of the phases, the tap and the dummy tap outputs are in phases.sp, and those of the ring nodes inside dco_stage.
+
+## The phases bench
+
+bench/phases.py runs the ring (analog/dco.sp with bank_bias), the phase section and the prescaler on the tap in one deck, bench/decks/phases.sp. The code lines and the prescaler's hold come through 200 ohm and the enable through 50 ohm, from sources with 20 ps edges, and each of these nets and the bias levels carries its wire load as in the analog top. The supply ramps up over 50 ps with the ring held. The prescaler's output carries 1.7 fF for the clock pins of div34 and count_fe.
+
+The bench first finds the codes at which the receiver works. One nominal run (no mismatch) times the four range mids, which pick each ratio's range as the finder does. A second times coarse 63 of the picked ranges, and the finder's interpolation and rounding give the coarse and fine codes for 3.0 GHz (N = 12) and 4.0 GHz (N = 16). The nominal spacing run then checks that each code runs within one coarse step of its target and gives the systematic error, the sampler clock's rise time and the section's power.
+
+Each of 30 fixed seeds runs both codes in one transient, N = 12 first and then N = 16, so the same offsets see both frequencies. The deck sets `.options seed=N`, and every transistor line of the ring, the bias cell, the section and the prescaler carries `delvtrand={agauss(0,0.015,1)}`, so each expanded instance draws one threshold offset of 15 mV sigma whatever its fin count. The bench prints this in its log.
+
+The ring is enabled 100 ps into the run. The first code is timed 900 ps after the enable and the second 600 ps after its code change, each over two whole cycles, at 125 steps a 4 GHz period. The rising edges of ph0 to ph7 are found at vdd/2 by a cubic through the samples either side. The spacing error of phase k is the time from ph(k) to ph(k+1), ph7 to the next ph0 included, less an eighth of that seed's own period at that code, averaged over the two cycles.
+
+You run it at one corner with
+
+```
+build/venv/bin/python bench/phases.py --wires 2 --corner tt
+```
+
+Under signoff it takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER. It runs two ngspice at once (`--processes 1` for one). It exits non-zero when a run fails, when an edge is missing or out of order, when a code misses its target by more than a coarse step, or when fewer than 30 seeds are measured. A run that stops on a timestep too small reruns with a step 0.8 times as long, twice at most.
+
+| Figure | Meaning |
+|---|---|
+| spacing_error_ps | worst spacing error over 30 seeds, eight spacings and both codes |
+| spacing_error_n12_ps, spacing_error_n16_ps | the same at one code |
+| spacing_sigma_ps | standard deviation of all spacing errors |
+| phase_spread_ps | largest spread of the eight phase errors about their mean in any seed and code |
+| nominal_spacing_error_ps | worst spacing error of the run with no mismatch |
+| period_ps, period_n12_ps, period_n16_ps | nominal period at the 4.0 GHz code, and at each code |
+| phase_rise_n12_ps, phase_rise_n16_ps | slowest 20 to 80% rise of any sampler clock, nominal run |
+| phase_power_n12_mw, phase_power_n16_mw | power of the whole section (taps, buffers, samplers, latches), nominal run |
+| seeds | seeds measured |
+| cpu_s | CPU seconds of the bench and its ngspice runs |
+
+tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. tests/cases/phases_raw.py writes its raw test files.
+
+### Step and settling
+
+Seeds 1616 and 606 at tt were run again at 280 steps a period, under half the step, with 2.0 ns and 1.2 ns of settling, over twice each. Against those runs the bench's settings moved seed 1616's worst spacing error by 0.044 ps at N = 12 and 0.03 ps at N = 16, and seed 606's by 0.005 ps. Single spacings moved by up to 0.084 ps and 0.06 ps. The step is set by the CPU budget. 140 steps a period moved single spacings by up to 0.064 ps and cost 11% more.
+
+## Results
+
+Schematic with the layout stand-in (wires = 2), one run of `build/venv/bin/python bench/phases.py --wires 2 --corner CORNER --processes 1` at each corner, with the complement latch. spacing_error_ps is the larger of the two codes, the 3.0 GHz one at every corner. The specification's limit is 4 ps (2.5 ps stretch), and no corner meets it.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| spacing_error_n12_ps | 6.76 | 7.22 | 6.71 |
+| spacing_error_n16_ps | 5.07 | 5.30 | 4.66 |
+| spacing_sigma_ps | 2.05 | 2.06 | 2.09 |
+| phase_spread_ps | 8.66 | 8.70 | 8.92 |
+| nominal_spacing_error_ps | 0.01 | 0.10 | 0.04 |
+| 4.0 GHz code (range, coarse, fine) | 1, 45, 11 | 2, 43, 12 | 1, 32, 20 |
+| 3.0 GHz code (range, coarse, fine) | 0, 44, 16 | 1, 43, 17 | 0, 32, 13 |
+| period_n16_ps | 250.08 | 249.73 | 249.96 |
+| period_n12_ps | 333.24 | 333.36 | 333.24 |
+| phase_rise_n16_ps | 8.4 | 10.5 | 8.9 |
+| phase_rise_n12_ps | 8.7 | 10.6 | 10.4 |
+| phase_power_n16_mw | 0.34 | 0.31 | 0.41 |
+| phase_power_n12_mw | 0.26 | 0.24 | 0.31 |
+| seeds | 30 | 30 | 30 |
+| cpu_s | 771 | 743 | 840 |
+
+Other ngspice runs shared the machine during these runs, so their CPU figures include some contention.
+
+The 3.0 GHz code has a stage delay a third longer, and its range drives each node with one leg fewer than the 4.0 GHz code's, so one offset moves a larger share of a stage's current. The section's power stays far inside the architecture's 3.0 mW budget for the phases (Budgets).
+
+## Test faults
+
+Two deliberate slips, each a patch under tests/faults/ applied to a copy of the tree, check that the bench catches a wrong phase section. fault_layout.patch gives ph5 10 fF of route that the other phases lack, as a line taken round one lane's samplers would add. fault_circuit.patch takes ph5's buffer input from n4 in place of n5. Each was run with `bench/phases.py --wires 2 --corner CORNER --processes 1` in its patched copy (schematic, wires = 2). Both show their error with no mismatch, so they stay caught once the section meets the limit.
+
+| Figure (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fault_layout spacing_error_ps | 13.03 | 17.16 | 8.73 |
+| fault_layout nominal_spacing_error_ps | 7.53 | 12.13 | 4.65 |
+| fault_circuit spacing_error_ps | 18.63 | 20.48 | 19.49 |
+| fault_circuit nominal_spacing_error_ps | 9.56 | 11.09 | 10.04 |
+
+## How the section got here
+
+Before the latch, the same bench at tt gave 11.99 ps (N = 12) and 9.31 ps (N = 16), with a spacing sigma of 4.17 ps. Trial runs of the same deck with offsets on one group of devices at a time (seeds 11 and 22, tt) showed the ring's fixed legs as the largest term, with up to 4.6 ps rms a spacing at N = 12 alone, then the phase buffers (about 1.1 ps rms), the switched legs, the varactor banks and the ring's latch (0.1 to 1.2 ps rms each). The samplers, the taps, the prescaler, the bias cell and the ring's decoder together moved no spacing by more than 0.05 ps.
+
+| Change, tt | N = 12 (ps) | N = 16 (ps) | Run |
+|---|---|---|---|
+| none | 11.99 | 9.31 | phases bench, 30 seeds, with 1.3 ns settling and straight-line crossings |
+| first inverter AC-coupled (0.8 fF) and self-biased (800 kohm), no latch | 7.5 | 5.4 | seed 1616 alone, the seed that set the figure above (7.42 ps at N = 16) |
+| complement latch, 4, 6, 8, 12 and 16 fins | 7.2, 6.1, 5.5, not run, 4.9 | 4.3, 3.6, 3.1, not run, 4.5 | seed 1616 alone |
+| complement latch, 6, 8 and 12 fins | 5.9, 5.4, 6.7 | 4.5, 4.4, 6.0 | seed 1414 alone, 11.25 ps before the latch |
+| complement latch, 8 fins | see Results | see Results | phases bench, 30 seeds |
+| latch with AC-coupled first inverter (300 kohm) | 5.8 | 4.3 | seed 1616 alone |
+| latch with 3 kohm between adjacent phases | 6.3 | 3.8 | seed 1616 alone |
+
+The single-seed rows are trial runs of the phases deck with the buffer cell or the section replaced, at step and settling settings that agree with the bench's within 0.1 ps. The AC-coupled first inverter senses each node against its own average and takes out its own offset and part of the ring's duty-cycle error. Its bias settles with a time constant near 1 ns after the ring starts, which would double the bench's run time, and its output sits at mid-rail while the DCO is held. With the latch it gave no further gain, so it was not kept. Eight fins was the best latch size on both seeds. A weaker latch averages less, and a stronger one adds more of its own offsets.
+
+An ideal average of adjacent phases, taken from the edges of the 30 latched seeds at tt, would give 4.33 ps at N = 12 and 3.12 ps at N = 16 before any mismatch of its own. The specification's 4 ps at 3.0 GHz therefore needs a smaller stage mismatch in the ring itself, which moves the DCO's range plan and is not part of this section. A trial with the ring's fixed legs in slvt in place of lvt, which raised the tt range mids by a fifth to a quarter, gave no gain on the first 14 seeds (worst 6.62 ps against 6.76 ps for the same seeds).
