@@ -680,6 +680,13 @@ def tap_step(corner_name, folder, wires):
     return {name: value for name, value in figures.items() if name.startswith("tap_buf_delay")}
 
 
+def jitter_step(corner_name, folder, wires):
+    """Measure the ring's ISF and device noise at 4.0 GHz, and the buffers' edge noise."""
+    import jitter
+
+    return jitter.measure(corner_name, Path(folder) / "jitter", wires)
+
+
 def step_worker(function, arguments, gate, urgent, connection):
     """Run one step in its own process and send back (result, cpu seconds, wall seconds)."""
     gate_processes(gate, urgent)
@@ -736,6 +743,19 @@ def model_figures(record, folder=None):
         found = figures(record, folder=folder, processes=MODEL_PROCESSES)
     if not isinstance(found, dict) or not found:
         raise ValueError("model.corner.figures returned no figures")
+
+    # Estimate the random jitter from the ISF and device noise
+    # A record without the jitter step's measurement leaves model_rj_ps
+    # unmeasured, which fails its row.
+    if "jitter" in record:
+        from model.jitter import figures as jitter_figures
+
+        with contextlib.redirect_stdout(sys.stderr):
+            estimate, _ = jitter_figures(record["jitter"], record, log=report,
+                                         bandwidth_mhz=found.get("model_bandwidth_n16_mhz"))
+        found.update(estimate)
+    else:
+        report("blocks: model_rj_ps not measured, the record has no jitter measurement")
     for name, value in found.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model figure {name} is {value!r}")
@@ -899,7 +919,8 @@ def main():
     steps = {"dco": (dco_tables, (corner_name, corner, folder / "dco", args.wires), False),
              "dividers": (dividers_step, (corner_name, folder, args.wires), True),
              "detector": (detector_step, (corner_name, folder, args.wires), True),
-             "tap": (tap_step, (corner_name, folder, args.wires), True)}
+             "tap": (tap_step, (corner_name, folder, args.wires), True),
+             "jitter": (jitter_step, (corner_name, folder, args.wires), True)}
     results = run_steps(steps, max(1, min(args.processes, PROCESSES)))
     wall_transistor = time.time() - wall_start
     for name, (status, result, cpu, wall) in results.items():
@@ -921,6 +942,9 @@ def main():
                     "wires": args.wires,
                     "tables": {temperature_key(temp): table_rows(table) for temp, table in sorted(tables.items())},
                     "finder_rows": results["dco"][1]["finder_rows"], "delays": delays}
+        if results["jitter"][0] == "ok":
+            measured["jitter"] = results["jitter"][1]
+            figures["isf_kicks"] = results["jitter"][1]["isf"]["kicks"]
         try:
             figures.update(transistor_figures(measured))
 

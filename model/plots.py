@@ -178,6 +178,36 @@ def ramp_plot(path, record_path=RECORD, cycles=RAMP_CYCLES):
     plt.close(figure)
 
 
+def phase_noise_plot(found, carrier_hz, path, run):
+    """Plot L(f) of each source group and the total, free-running and in the loop, from a jitter estimate."""
+    from model.jitter import GROUPS, phase_noise_dbc
+
+    frequency = found.frequency
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
+    free_total = sum(found.free_running.values())
+    loop_total = sum(found.in_loop.values())
+    for index, group in enumerate(GROUPS):
+        if np.max(found.free_running[group]) < 1e-3 * np.max(free_total):
+            continue
+        axis.semilogx(frequency, phase_noise_dbc(frequency, found.free_running[group], carrier_hz), lw=0.8,
+                      ls=":", color=f"C{index}", label=f"{group}, free-running")
+    axis.semilogx(frequency, phase_noise_dbc(frequency, free_total, carrier_hz), color="black", lw=1.0, ls="--",
+                  label="ring, free-running")
+    for name, label, colour in (("reference", "reference buffer", "tab:olive"), ("buffer", "phase buffer", "tab:cyan")):
+        axis.semilogx(frequency, phase_noise_dbc(frequency, found.in_loop[name], carrier_hz), color=colour, lw=0.8,
+                      label=f"{label}, in the loop")
+    axis.semilogx(frequency, phase_noise_dbc(frequency, loop_total, carrier_hz), color="black", lw=1.6,
+                  label=f"total in the loop, {found.total * 1e12:.2f} ps rms")
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise at {carrier_hz / 1e9:.3f} GHz, N = 16 (estimate)\n{run}", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=6, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 PLOTS = {
     "model_lock.png": lambda folder, arguments: lock_plot(folder / "model_lock.png"),
     "model_bandwidth.png": lambda folder, arguments: bandwidth_plot(folder / "model_bandwidth.png"),

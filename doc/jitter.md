@@ -1,0 +1,141 @@
+# Random jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The random jitter of timbre-rx is therefore an estimate. The ring's impulse sensitivity function (ISF) comes from small charge kicks in one transient, each device's noise comes from .noise at bias points of one cycle, and the model turns both into the DCO's phase noise and folds it through the loop's linear transfer at N = 16. The reference receiver and the phase buffer add their own edge noise. The result is model_rj_ps, the integrated random jitter from 10 kHz to 125 MHz that the specification's jitter row judges, with its parts.
+
+The transistor part is bench/jitter.py, one step of the blocks bench. The model part is model/jitter.py, which the blocks bench runs on the record after its other model figures.
+
+## Transistor measurements
+
+### Oscillator code
+
+The step runs the ring at the code where it oscillates at 4.0 GHz. Two short runs at coarse 32 give the mids of the two ranges that a rough guess puts nearest, and the finder's rule picks the range whose mid over 4.0 GHz is nearest 0.95. A third run at coarse 63 of that range gives the finder's closed-form interpolation in period (model/finder.py), and the code is rounded as the finder rounds it. The step reports the frequency that the kicked run then measures.
+
+Every run holds the real loads of the ring. The decks place the ring (analog/dco.sp), the bank bias, and the phase section of timbre_analog (analog/phases.sp) with its taps, phase buffers, sampler loads and whatever ties the phases together. The transient also clocks the prescaler from tap 0. Codes come through 200 ohm and the enable through 50 ohm, as in bench/decks/dco_sweep.sp.
+
+### ISF
+
+bench/decks/jitter_isf.sp runs one transient with 28 kicks at 100 steps a period.
+
+| Kicks | Node | Charge | Phases |
+|---|---|---|---|
+| 20 | n0 | 1 fC | one every 1/20 of a period |
+| 5 | n0 | 2 fC | spread over the period, for the linearity check |
+| 3 | n2 | 1 fC | spread over the period, for the symmetry check |
+
+Each kick is a current trapezoid of 1 ps edges and a 2 ps top from a bench current source. A kick follows the last by two periods and its step in phase, and the first period after a kick is left out while the amplitude settles. Every crossing of half the supply on the eight ring nodes, rising and falling, is fitted as a fixed offset per edge, one period, a small quadratic drift and one phase per stretch between kicks. The time shift of a kick is the phase after it less the phase before it, positive when the edges come later. The ISF is that shift over the kick's charge, against the kick's phase after the last rising edge of n0.
+
+By the ring's symmetry every node sees n0's ISF one node delay later, and its noise the same way, so the model counts n0's contribution eight times. The three kicks on n2 check this against n0's ISF shifted by n2's measured delay. The step fails when twice the charge moves the shift more than 10% from twice (kicks where the ISF is over half its peak), or when n2's kicks differ from the shifted ISF by more than 20% of its peak. A kick that creates or removes a crossing fails the step too.
+
+### Device noise
+
+bench/decks/jitter_noise.sp holds the eight ring nodes and the eight phases at their transient values at 20 equally spaced points of the cycle before the first kick. Each node is held by a source through a 1 ohm resistor, so a node's noise current flows through its resistor and the voltage across it reads that current. At each point .noise runs at 1 and 10 MHz with every source's contribution, and the step reads each device's thermal noise (every white source) and flicker noise (the 1/f source, as its density at 1 Hz). The step fails when the flicker noise does not fall as 1/f between the two frequencies, when the thermal noise is not flat, when a noise log is cut short, and when the devices read no noise.
+
+Newton, gmin stepping and source stepping fail or take minutes on the switched-out bank units, whose internal nodes are singular in DC. Each point's operating point is therefore a 300 ps transient after a 30 ps supply ramp (`optran`), integrated with Gear, since the trapezoidal rule rings on the held nodes and leaves a false current in the sense resistors. At one tt point the device noise matched a source-stepped operating point within 0.5%, and at ref_buf's edges the sense current matched a Newton operating point. The default sparse solver is kept, since KLU breaks .noise. The bench's own resistors are noiseless (`noisy=0`).
+
+The devices are grouped by their instance names.
+
+| Group | Devices |
+|---|---|
+| fixed | the fixed legs |
+| switched | the switched legs with their headers and footers |
+| latch | the cross-coupled latch of each stage |
+| banks | coarse, fine and proportional units and the plate switches |
+| inputs | the tap and phase buffers on the ring nodes |
+| others | everything else (decoder, selects, hold and dummy devices, bias, phase section behind the buffers) |
+
+### Buffer edges
+
+The phase buffer's edge is read in the same deck at the instants where phase 0 crosses half the supply, with its output sensed. bench/decks/jitter_reference.sp gives the reference receiver's edges from a 50 ohm source with 20 ps edges into the detector's clock, and bench/decks/jitter_edges.sp holds ref_buf's input and output at those instants. For each edge the step records the slew, the charging current (the DC current through the output's sense resistor) and the white and flicker noise current into the output.
+
+The detector's aperture noise is not estimated.
+
+## Model
+
+model/jitter.py states each step as an equation. h(θ) is the ISF in s/C, interpolated at the bias points, S_w(θ) a device's white noise current in A²/Hz and K(θ) its flicker noise at 1 Hz, so that S_i = K/f. The means are over the 20 bias points.
+
+| Quantity | Equation |
+|---|---|
+| white part, per device | W = mean(h² S_w) |
+| flicker part, per device | c = mean(h √K) |
+| ring's excess time | S_x(f) = 8 ΣW / (2πf)² + 8 Σc² / (f (2πf)²) |
+| phase noise | L(f) = (2π f0)² S_x(f) / 2 |
+| edge's white variance | σ² = (S_w / 2) τ / I², with τ = (vdd/2) / slew |
+| edge train's excess time | S_e(f) = 2σ² / f_edge + K τ² / (f I²) |
+| detector gain | K_bb = √(2/π) / σ_e, σ_e² = σ_lc² + ∫ (S_x + S_ref) \|1 - H\|² df |
+| open loop | A = N g K_bb ((1 - d) + d z⁻¹) z⁻¹ (K_i / (1 - z⁻¹) + K_p) / (z - 1) |
+| transfers | H = A / (1 + A) for the reference, 1 - H for the DCO |
+| output | S_out = S_x \|1 - H\|² + S_ref \|H\|² + S_phase |
+
+The flicker part takes only the dc of each device's effective ISF, since only that turns slow noise into phase. The edge train's white noise is each edge's own, so it lies flat up to half the edge rate (4 GHz for the phase buffer's rising edges, 250 MHz for the reference).
+
+The loop part comes from the blocks record. The model's cold start locks at N = 16 at the corner's temperature and holds 2048 cycles. σ_lc is the rms of the locked phase error there, the limit cycle of the dither. g is the table's fine step at the locked codes, K_p is the proportional step in fine codes over two (p follows the decision's sign), K_i is the final gear's 1/16, d is the code delay over the reference period and z = exp(j2πf/250 MHz). K_bb and σ_e are solved together. The model also gives the -3 dB bandwidth of H with this gain, and with the gain that 5 ps peak modulation and the limit cycle set, against the model's own measured bandwidth (model/bandwidth.py) as a check.
+
+## Running it
+
+You run the transistor step alone with
+
+```
+build/venv/bin/python bench/jitter.py --corner tt --wires 2
+```
+
+with `--wires 2` for the locked layout stand-in or `--wires 1` for the schematic estimate. It writes build/jitter/CORNER/jitter_CORNER.json and prints the figures below. You then run the model on a blocks record of the same corner, and draw the plot, with
+
+```
+build/venv/bin/python model/jitter.py BLOCKS_RECORD --jitter build/jitter/tt/jitter_tt.json --plot doc/plots/phase_noise_tt.png
+```
+
+A blocks record that already holds the step's measurement needs no `--jitter`.
+
+Inside the blocks bench the step runs beside the DCO sweeps through the bench's three shared ngspice slots, taking two at most. Its record goes into the blocks record as `jitter`, and the bench prints isf_kicks with the transistor figures and model_rj_ps with the model's.
+
+| Figure | Meaning |
+|---|---|
+| jitter_frequency_ghz | ring frequency in the kicked run |
+| isf_kicks | kicks in the transient |
+| isf_peak_ps_per_fc | largest ISF magnitude of the single kicks |
+| isf_linearity_pct | worst departure of a double kick from twice the ISF |
+| isf_symmetry_pct | worst departure of n2's kicks from n0's shifted ISF, in % of its peak |
+| model_rj_ps | random jitter, 10 kHz to 125 MHz, N = 16 |
+| rj_dco_ps, rj_reference_ps, rj_buffer_ps | its parts from the ring, the reference receiver and the phase buffer |
+| rj_bandwidth_mhz | -3 dB of H with the noise's detector gain |
+| rj_modulated_bandwidth_mhz | the same with the gain that 5 ps peak modulation sets |
+| rj_model_bandwidth_mhz | the model's own measured bandwidth at 5 ps peak modulation |
+| rj_limit_cycle_ps | rms of the locked phase error in the model |
+
+## Results
+
+Every figure is an estimate from the ISF and .noise of the schematic, folded through the model's linear loop. None comes from a noisy transient. The tt column is one run of the blocks bench at tt with wires 2 and two ngspice slots (`--processes 2`), with signoff's environment for tt set by hand, so the jitter step and the model ran inside it. The ss_hot column is bench/jitter.py at ss_hot with wires 1 and the model on a blocks record of ss_hot at wires 1, since no blocks run of ss_hot at wires 2 was at hand. The ff_cold column is bench/jitter.py at ff_cold with wires 2 and the model on a blocks record of ff_cold at wires 2.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| wire factor | 2 | 1 | 2 |
+| ring code (range, coarse, fine) | 1, 45, 11 | 2, 42, 19 | 1, 32, 20 |
+| ring frequency (GHz) | 3.998 | 3.998 | 4.000 |
+| ISF peak (ps/fC) | 0.691 | 0.868 | 0.419 |
+| linearity, twice the charge (%) | 2.1 | 2.0 | 2.7 |
+| n2 against n0's shifted ISF (% of peak) | 3.5 | 2.9 | 1.7 |
+| free-running L at 1 MHz (dBc/Hz) | -92.0 | -90.6 | -94.3 |
+| flicker corner of the ring (kHz) | 456 | 237 | 720 |
+| edge jitter, phase buffer rising (fs rms) | 33 | 51 | 28 |
+| edge jitter, reference receiver rising (fs rms) | 35 | 55 | 20 |
+| limit cycle (ps rms) | 3.09 | 4.27 | 3.24 |
+| -3 dB bandwidth, noise gain (MHz) | 30.9 | 20.1 | 28.9 |
+| -3 dB bandwidth, modulation gain (MHz) | 22.5 | 17.2 | 21.1 |
+| model's measured bandwidth (MHz) | 17.1 | 15.8 | 17.1 |
+| rj_dco_ps | 0.907 | 1.338 | 0.639 |
+| rj_reference_ps | 0.038 | 0.050 | 0.020 |
+| rj_buffer_ps | 0.008 | 0.013 | 0.007 |
+| model_rj_ps | 0.908 | 1.339 | 0.639 |
+| CPU of the step (s) | 177 | 180 | 263 |
+
+The fixed legs give most of the ring's noise, then the switched legs and the latch. The banks, the buffer inputs and the other devices add under 0.2 ps together at every corner. In the loop the DCO noise peaks near 15 MHz at tt, where |1 - H| rises above one, and the band from 5 to 40 MHz holds 96% of the DCO's share. The linear bandwidth with the modulation's gain lies 9% (ss_hot) to 32% (tt) above the model's measured one, since the detector's gain under a sinusoid and a dither is not the Gaussian one. The step's CPU time at ff_cold includes the short runs that were repeated at shorter steps after a timestep too small.
+
+Inside the blocks bench at tt the step added 177 CPU seconds to the 1254 of the other transistor steps. With two ngspice slots the bench took 762 s of wall time. It was not run with its own three slots here, so its wall time under signoff is not measured.
+
+![Phase noise at tt](plots/phase_noise_tt.png)
+
+The plot shows L(f) of each source group free-running, the ring's total free-running, the reference receiver and phase buffer in the loop, and the total in the loop. It comes from the tt run above, drawn by model/jitter.py with `--plot` from that run's blocks record.
+
+## Limits
+
+The estimate is linear in both the ring and the loop. It reads the cyclostationary noise at 20 points and interpolates the ISF linearly between 20 kicks. The phase buffer's edge noise is read with its internal node at its DC level, which is not its transient level at the output's crossing. The detector's aperture noise and the noise of the supply and the code lines are not included. The crossings (ss_cold, ff_hot_low) have not been estimated, and ss_hot has not been run at wires 2.
