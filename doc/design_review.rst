@@ -202,10 +202,16 @@ L1 to L6 came from that reading.
        reaches about 5.4 ps worst of 30 seeds against 4 ps. The buffer bench drives each
        buffer from a pulse source and never sees the ring's own mismatch.
      - serious
-     - A circuit change that keeps one offset per schematic transistor: less delay per
-       offset in the sensing stage, complementary sensing, or averaging adjacent phases.
-     - The phases bench (ring, eight phase buffers and their sampler loads, 30 seeds, every
-       corner) comes with the layout stand-in. Not built yet.
+     - A circuit change that keeps one offset per schematic transistor. The phase section
+       now ties each phase to its complement with a cross-coupled latch of eight slvt fins,
+       which averages a node's rise with its complement's fall. An AC-coupled self-biased
+       first inverter and resistors between adjacent phases were run and not kept.
+     - The phases bench (ring, eight phase buffers, their sampler loads, the latches and
+       taps, 30 seeds, N = 12 and 16, every corner, doubled wire loads). The latch took the
+       worst spacing at tt from 11.99 to 6.76 ps. The ring's fixed legs set most of what is
+       left, so the row stays open at 7.22 ps (ss_hot, N = 12) with its three attempts in
+       the failure notes. The nominal spacing row and the faults fault_layout and
+       fault_circuit guard the section's symmetry.
    * - L2
      - The agreement figure (71%) compares the model with the settling run, whose oscillator
        is the model's own fit and whose filter is bit-matched, so dither cannot explain it.

@@ -68,4 +68,4 @@ ss_cold and ff_hot_low are the crossings of the specification's ranges, run once
 
 The spacing rows above are the buffer alone, as a linear estimate, before the complement latch. The phases bench on the real ring, with one offset on every transistor of the section and the ring, is the figure of record (phase section guide, Results).
 
-The spacing error misses the architecture's 2.0 ps buffer budget at every corner. Nearly all of it comes from the first inverter's nmos, whose threshold offset moves the output by 1.17 ps per 15 mV at tt on the ring's rising edge. The second stage's flavour and size change the estimate only slightly (rvt with twelve fins gives a spacing sigma of 1.74 ps at tt). Each schematic transistor draws its own offset, so the averaging over split devices that the architecture's phase spacing budget assumed is not available. The estimate is linear and uses a shaped node rather than the ring. On the ring, the phases bench found the ring's own stage mismatch larger than the buffer term, and the complement latch was added for both. The buffers' random jitter was not estimated.
+The spacing error misses the architecture's 2.0 ps buffer budget at every corner. Nearly all of it comes from the first inverter's nmos, whose threshold offset moves the output by 1.17 ps per 15 mV at tt on the ring's rising edge. The second stage's flavour and size change the estimate only slightly (rvt with twelve fins gives a spacing sigma of 1.74 ps at tt). Each schematic transistor draws its own offset, so the averaging over split devices that the architecture's phase spacing budget assumed is not available. The estimate is linear and uses a shaped node rather than the ring. On the ring, the phases bench found the ring's own stage mismatch larger than the buffer term, and the complement latch was added for both. The phase buffer's edge noise is in the random jitter guide.

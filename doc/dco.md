@@ -298,4 +298,4 @@ Adjacent ranges overlap widely at every corner, since each range's top (coarse 6
 
 ## Not yet done
 
-Random jitter (ISF and .noise) and doubled wire loads have not been run on this DCO. The blocks bench, with the carries and the tables at -40 and 125 C, has been run at tt only, and its plot holds tt alone. The ring is not starved, and the proportional step in frequency is 10 to 25% above a quarter of the fine step.
+The random jitter guide holds the ring's ISF and noise, and every bench now runs with doubled wire loads. The ring is not starved, and the proportional step in frequency is 10 to 25% above a quarter of the fine step.

@@ -61,4 +61,4 @@ Schematic, bench/detector.py, one run at each corner. The last column is tt with
 
 ss_cold and ff_hot_low are the crossings of the specification's ranges, run once outside CI.
 
-Every skew tried settled well inside half a reference period, down to a search resolution of 1.8e-5 ps, so the resolve window reads 0 and is narrower than that resolution. Below about 10 fs from the flip the clock-to-q stops growing, because the simulator's own error then sets the sense amplifier's starting imbalance. For that reason the bench gives no extrapolated window. The detector's random jitter was not estimated.
+Every skew tried settled well inside half a reference period, down to a search resolution of 1.8e-5 ps, so the resolve window reads 0 and is narrower than that resolution. Below about 10 fs from the flip the clock-to-q stops growing, because the simulator's own error then sets the sense amplifier's starting imbalance. For that reason the bench gives no extrapolated window. The detector's aperture noise was not estimated. The reference buffer's edge noise is in the random jitter guide.

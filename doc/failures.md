@@ -198,3 +198,30 @@ Between -40 and 125 C the DCO drifts 21 to 23% at the range mids and up to 26% a
 
 ### A faulty design stopped the model
 The fault with coarse bit 4 at bit 3's weight keeps the loop from ever locking at N = 12 at ff_cold and in the ramp from -40 C at N = 16 at tt. The model then raised an error where it needed a locked loop (the ramp's start, the bandwidth and the monitor cases), the blocks bench exited non-zero, and sign-off saw a crash rather than a missed finder row, so the fault was not caught. A ramp whose start never locks now counts as one loss of lock, and the bandwidth and monitor figures of an N that never locks are left out and read as not measured.
+
+## Layout stand-in, phase spacing and random jitter
+
+### Phase spacing misses 4 ps after three attempts
+The phases bench on the first phase section (each ring node sensed alone by a two-inverter phase_buf) gave 11.99 ps at N = 12 and 9.31 ps at N = 16 at tt, with a spacing sigma of 4.17 ps, against the specification's 4 ps. Runs with offsets on one device group at a time showed the ring's fixed legs as the cause (up to 4.6 ps rms a spacing at N = 12), well above the 1.2 ps the architecture's budget assumed, because every transistor draws one 15 mV offset whatever its fin count. The phase buffers added about 1.1 ps rms. Three circuit changes were run on the phases bench (schematic, wires 2), and the phase section guide holds each one's figures.
+1. An AC-coupled first inverter self-biased at its own threshold took out its own offset, 7.5 and 5.4 ps on the worst seed at tt. Its bias settles with a time constant near 1 ns and it sits at mid-rail while the DCO is held, so it was dropped.
+2. A cross-coupled latch of eight slvt fins in each device between ph(k) and ph(k+4) averages a node's rise with its complement's fall. It is kept. Best figures are 6.76, 7.22 and 6.71 ps at N = 12 and 5.07, 5.30 and 4.66 ps at N = 16 at tt, ss_hot and ff_cold (30 seeds).
+3. The latch together with the AC-coupled inverter (5.8 and 4.3 ps) or with 3 kohm between adjacent phases (6.3 and 3.8 ps) did no better on the worst seed at N = 12.
+An ideal average of adjacent phases on the latched seeds would still give 4.33 ps at N = 12, and the ring's fixed legs in slvt gave 6.62 ps against 6.76 ps on 14 seeds. The row needs a ring stage with less delay per millivolt, which moves the DCO's range plan. spacing stays open with its best figure, 7.22 ps.
+
+### Every seed drew the same offsets under sign-off
+signoff's deck header sets `.option seed=1`, and ngspice keeps the first seed option it reads. The phases deck set its own seed after including the header, so under signoff all 30 seeds would have drawn the same offsets, while runs outside signoff, whose header has no seed, drew 30 different sets. The deck now sets its seed before the header, and a test runs two seeds under a header with its own seed and checks that they draw differently.
+
+### Layout fault too small at ff_cold
+The first fault_layout gave ph5 6 fF of extra route. At ff_cold its spacing error with no mismatch was only 2.94 ps, so it would not have been caught by a 4 ps row once the section meets it. It now carries 10 fF (about 50 um of route), 4.65 to 12.13 ps with no mismatch.
+
+### Ten-cycle run broken by the new phase section
+Moving the buffers, samplers and taps into analog/phases.sp left the ten-cycle transistor deck without the new subcircuit, and the run counted the analog top's devices without it. Both were found in the change itself, before any loop run reached the ten cycles. The deck now includes analog/phases.sp and the count takes it in.
+
+### Noise operating point of the ring
+.noise needs a DC operating point, and with the ring nodes held at a bias point of the cycle Newton, gmin stepping and source stepping took 2 to over 60 s a point, because switched-out bank units leave singular internal nodes. A 300 ps transient operating point after a 30 ps supply ramp, integrated with Gear, gives each point in about 2.6 s and matched a source-stepped point within 0.5% at tt. At 100 ps the select lines had not settled and one group's noise read 100 times too high. With the trapezoidal rule the ring-down left a false sense current (19 uA read for 191 uA), which Gear removed.
+
+### Charge kicks off their planned phase
+Kicks 2.5 periods apart put every other kick half a period off its planned phase, and the fit of the free-running period started at the first kick with no edges before it. Kicks are now two whole periods plus a phase step apart, and the fit starts 1.5 periods before the first.
+
+### Faster DCO sweeps moved the tables
+To keep the blocks bench under 12 minutes a corner with the jitter step, 50 steps a period were tried again. They cut the sweep's steps by 37% but read the DCO about 0.17% low, a fine code, so the sweep keeps 80. Lone carry codes now join their coarse code's sweep and each sweep stops at its last timed edge, which saves 5 to 6% of the steps and moved no code by more than 25 ppm.

@@ -264,4 +264,4 @@ A closed-loop edge costs about 50 us of CPU time, four fifths of it in `Control.
 
 ## Not yet modelled
 
-Random jitter is not in the model. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py has them. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
+The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py has them. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
