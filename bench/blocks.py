@@ -680,6 +680,22 @@ def tap_step(corner_name, folder, wires):
     return {name: value for name, value in figures.items() if name.startswith("tap_buf_delay")}
 
 
+# Checks of the ISF that a finished jitter run can fail
+ISF_CHECKS = ("twice the charge moved the shift", "kicks differ from node 0's shifted ISF")
+
+
+def jitter_unmeasured(name, status, result):
+    """Return whether a step is the jitter step whose ISF failed its linearity or symmetry check.
+
+    Its ngspice runs finished, so the other figures stand and the record is
+    written without the jitter measurement. model_rj_ps is then not printed,
+    which fails its row as unmeasured.
+    """
+    text = str(result)
+    return (name == "jitter" and status != "ok" and text.startswith("JitterError:")
+            and any(check in text for check in ISF_CHECKS))
+
+
 def jitter_step(corner_name, folder, wires):
     """Measure the ring's ISF and device noise at 4.0 GHz, and the buffers' edge noise."""
     import jitter
@@ -926,7 +942,8 @@ def main():
     for name, (status, result, cpu, wall) in results.items():
         report(f"blocks: {name} {'done' if status == 'ok' else 'failed: ' + result}, "
                f"{cpu:.0f} CPU s, {wall:.0f} s")
-        failed |= status != "ok"
+        failed |= status != "ok" and not jitter_unmeasured(name, status, result)
+
 
     # Form the record and the transistor figures from what was measured
     # The record is written, and the model run, only when every step passed.

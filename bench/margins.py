@@ -35,6 +35,8 @@ BEGIN = "<!-- margins: begin, written by bench/margins.py -->"
 END = "<!-- margins: end -->"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DASH = "\u2014"
+SCHEMATIC_RUN = "`make margins-schematic`"
+LAYOUT_RUN = "`make margins-layout`"
 
 
 class MarginError(RuntimeError):
@@ -282,11 +284,11 @@ def table_lines(corners, rows, schematic, layout):
     return lines
 
 
-def section_text(corners, rows, schematic, layout):
+def section_text(corners, rows, schematic, layout, schematic_run=SCHEMATIC_RUN, layout_run=LAYOUT_RUN):
     """Return the text that stands between the markers."""
-    lines = [f"Run {schematic.label} is `make margins-schematic` (signoff {schematic.version}, sources "
+    lines = [f"Run {schematic.label} is {schematic_run} (signoff {schematic.version}, sources "
              f"{schematic.sources}, verdict {schematic.verdict}) at wires {schematic.wires:g}. Run {layout.label} "
-             f"is `make margins-layout` (signoff {layout.version}, sources {layout.sources}, verdict "
+             f"is {layout_run} (signoff {layout.version}, sources {layout.sources}, verdict "
              f"{layout.verdict}) at wires {layout.wires:g}. The sources digest stands for the files signoff read.",
              "",
              f"A margin is the distance inside the row's limit in the row's unit, negative outside it. A row with "
@@ -310,7 +312,8 @@ def write_section(path, text):
     Path(path).write_text(document[:start] + "\n" + text + "\n" + document[end:])
 
 
-def margins(schematic_path, layout_path, config=CONFIG, datasheet=DATASHEET):
+def margins(schematic_path, layout_path, config=CONFIG, datasheet=DATASHEET, schematic_run=SCHEMATIC_RUN,
+            layout_run=LAYOUT_RUN):
     """Read both saved runs and write the table into the datasheet; return the section text."""
     corners, rows, locked = read_config(config)
     if locked == 1.0:
@@ -322,7 +325,7 @@ def margins(schematic_path, layout_path, config=CONFIG, datasheet=DATASHEET):
     layout = read_run(layout_path, locked, "L")
     check_run(layout, corners, rows, layout_path)
     report(f"margins: read {layout_path} at wires {locked:g}, values for {len(layout.values)} rows and corners")
-    text = section_text(corners, rows, schematic, layout)
+    text = section_text(corners, rows, schematic, layout, schematic_run, layout_run)
     write_section(datasheet, text)
     report(f"margins: table written into {datasheet}")
     return text
@@ -336,9 +339,11 @@ def main():
                         help="saved report of the run at the locked wires")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--datasheet", default=str(DATASHEET))
+    parser.add_argument("--schematic-run", default=SCHEMATIC_RUN, help="how the run at wires 1 was made")
+    parser.add_argument("--layout-run", default=LAYOUT_RUN, help="how the run at the locked wires was made")
     args = parser.parse_args()
     try:
-        margins(args.schematic, args.layout, args.config, args.datasheet)
+        margins(args.schematic, args.layout, args.config, args.datasheet, args.schematic_run, args.layout_run)
     except MarginError as error:
         report(f"margins failed: {error}")
         return 1

@@ -535,3 +535,14 @@ def test_sweep_steps_read_from_plans(tmp_path):
     steps = blocks.sweep_steps(tmp_path)
     assert steps == {(-40.0, (0, 32, 16, 0)): pytest.approx(399.9 / blocks.STEPS_PER_PERIOD),
                      (-40.0, (0, 32, 16, 1)): pytest.approx(399.9 / blocks.STEPS_PER_PERIOD)}
+
+
+def test_only_a_failed_isf_check_leaves_the_other_figures_standing():
+    print("an ISF linearity or symmetry miss leaves model_rj_ps unmeasured; any other failure fails the bench")
+    miss = "JitterError: twice the charge moved the shift 12.9% from twice, over 10%"
+    assert blocks.jitter_unmeasured("jitter", "failed", miss)
+    assert blocks.jitter_unmeasured("jitter", "failed", "JitterError: node 2's kicks differ from node 0's shifted ISF by 30%")
+    assert not blocks.jitter_unmeasured("dco", "failed", miss)
+    assert not blocks.jitter_unmeasured("jitter", "ok", miss)
+    assert not blocks.jitter_unmeasured("jitter", "failed", "JitterError: raw file is cut short")
+    assert not blocks.jitter_unmeasured("jitter", "failed", "SimulationError: jitter_isf.sp: ngspice exit 1")

@@ -105,6 +105,14 @@ def test_each_figure_names_its_run(runs):
     assert "Run L is `make margins-layout` (signoff 1.6c" in text and "verdict FAIL) at wires 2" in text
 
 
+def test_a_run_made_another_way_is_named_as_it_was_made(runs):
+    say("margins: a layout run taken from CI is named as CI, not as make margins-layout")
+    text = margins.margins(runs / "report_wires1.json", runs / "report_wires2.json", CONFIG, runs / "sheet.md",
+                           layout_run="the CI run")
+    assert "Run L is the CI run (signoff 1.6c" in text
+    assert "make margins-layout" not in text
+
+
 def test_rows_in_both_orders_give_the_same_table(runs):
     say("margins: report items and values in reverse order write the same section")
     first = written(runs)

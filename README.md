@@ -14,36 +14,40 @@ ref_in ─► ref_buf ─┬──────────────► bbpd �
                    │                              n0 ◄──┴── dco: 4-stage pseudo-differential ring
                    │                                         with range, coarse, fine and p banks
                    └── ref_clk to the logic          n0..n7 ─► phase_buf ×8 ─► ph0..ph7 ─► sampler_load ×4 each
+                                                                               (ph k latched to ph k+4)
 ```
 
 ## Results
 
-Each figure below comes from one `signoff sim signoff/timbre.toml BENCH --corner NAME` run of this tree, a bench and a corner at a time, and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
+Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone, which runs `signoff run -j 9 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest and highest DCO frequency (GHz) | 1.70, 10.86 | 1.37, 7.91 | 1.97, 14.51 | 2.8, 4.3 | blocks | schematic |
-| Worst band overlap at the carries (MHz) | 40.4 | 29.9 | 51.4 | 0 | blocks | schematic |
-| Worst overlap of adjacent ranges (MHz) | 2362 | 1483 | 3644 | 0 | blocks | schematic |
-| Finder error at its solved codes (coarse steps) | 0.151 | 0.112 | 0.090 | 1 | blocks | model, DCO measured at those codes |
-| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model |
+| Lowest and highest DCO frequency (GHz) | 1.70, 10.81 | 1.37, 7.86 | 1.97, 14.46 | 2.8, 4.3 | blocks | schematic |
+| Worst band overlap at the carries (MHz) | 40.3 | 29.9 | 51.3 | 0 | blocks | schematic |
+| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 | blocks | schematic |
+| Finder error at its solved codes (coarse steps) | 0.130 | 0.153 | 0.065 | 1 | blocks | model, DCO measured at those codes |
+| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1612 | 1548 | 2000 | blocks | model |
 | Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
-| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.4 | 15.7 | 17.1 | 25 | blocks | model |
-| Monitor latency after a 2% step (cycles) | 102 | 102 | 103 | 128 | blocks | model with logic |
+| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.98 | 17.37 | 17.59 | 25 | blocks | model |
+| Monitor latency after a 2% step (cycles) | 103 | 101 | 101 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
-| Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 199 | 100 | 107 | 700 | loop, settling run | schematic detector, fitted oscillator |
+| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.91 | 1.34 | 0.64 | 5 | blocks | estimate from ISF and .noise, schematic and model |
+| Worst adjacent phase spacing error, 30 seeds (ps) | 6.76 | 7.22 | 6.71 | 4 (2.5 stretch) | phases | schematic |
+| Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases | schematic |
+| Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 104 | 100 | 101 | 700 | loop, settling run | schematic detector, fitted oscillator |
 | Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
-| Supply power at 4 GHz, analog top (mW) | 1.02 | 0.84 | 1.60 | 24 at tt | loop, ten-cycle transistor run | schematic |
-| Deterministic TIE in held lock (ps pp) | 26.8 | 31.5 | 27.3 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
-| Deterministic TIE in ten cycles (ps pp) | 21.3 | 19.1 | 12.7 | 15, stretch | loop, ten-cycle transistor run | schematic |
+| Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt | loop, ten-cycle transistor run | schematic |
+| Deterministic TIE in held lock (ps pp) | 32.5 | 21.1 | 16.2 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
+| Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | loop, ten-cycle transistor run | schematic |
 | Failed cases of 13 | 0 | | | 0 | logic | logic around the model |
 
-The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The TIE stretch rows are missed at every corner. Random jitter, phase spacing, the model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
+The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The TIE and spacing stretch rows are missed at every corner. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, and fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row, fault_circuit takes one phase buffer's input from the wrong ring node, and fault_layout gives one phase line a long route that the others lack. The last two move the phases bench's spacing with no mismatch.
 
 ## Set-up and running
 
@@ -52,14 +56,16 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | Command | What it does |
 |---|---|
 | `make blocks` | Builds the environment and the logic, then runs the blocks bench at the typical corner through `signoff sim` |
+| `signoff sim signoff/timbre.toml phases --corner tt` | Runs the phases bench (30 mismatch seeds) at the typical corner |
 | `make loop` | Builds the environment and the logic, then runs the loop bench at the typical corner through `signoff sim` |
 | `make logic` | Builds the environment and the logic, then runs the logic bench through `signoff sim` |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |
-| `make signoff` | Runs `signoff run signoff/timbre.toml`, every bench at every corner |
+| `make signoff` | Runs `signoff run -j 9 signoff/timbre.toml`, every bench at every corner |
+| `make margins-schematic`, `make margins-layout`, `make margins` | Run the specification's rows at wires 1 and at the locked wires 2, then write the datasheet's margin table from both runs |
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/. A whole CI run of this tree (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed 515 tests and ended SIGNOFF OPEN in 32 minutes of wall time, of which the sign-off rows took 22 minutes and the two faults 9.
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed 647 tests, met every row that is not in signoff/pending and caught three of the four faults, and ended SIGNOFF FAIL after 84 minutes of wall time (sign-off rows 38 minutes, faults 44). fault_circuit_model was not caught because its blocks run at ff_cold stopped when the jitter step's ISF failed its linearity check on the faulty DCO. The blocks bench now leaves only model_rj_ps unmeasured in that case. That change and the run time are open (doc/failures.md).
 
 ## Layout of the repository
 

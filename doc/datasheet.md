@@ -2,7 +2,7 @@
 
 timbre-rx is an all-digital bang-bang PLL on ASAP7 that multiplies a 250 MHz reference by 12 or 16 and drives eight 45-degree phases at 3.0 or 4.0 GHz into the quarter-rate samplers of four receive lanes. A four-stage pseudo-differential ring with range, coarse, fine and proportional banks is the oscillator. A sense-amplifier detector samples the divided clock on each reference edge, and a geared proportional-integral filter with a sigma-delta on the fine code closes the loop. At start-up a frequency finder counts prescaler edges over 256 reference cycles at each range's mid code, picks the range, measures that range's fastest coarse code and solves the coarse and fine codes by linear interpolation in the reciprocal of the count, so the loop only has to acquire inside its fine range. In lock a drift tracker steps the coarse code as temperature moves, a lock detector watches the integrator, the decisions and the 64-cycle count, and a frequency monitor raises an alarm when the count strays.
 
-This is a pre-layout design. Every figure here names its run and says whether it comes from the schematic (transistor netlists in ngspice on the kit's BSIM-CMG models) or from the model (model/, the edge-by-edge loop model). Nothing is drawn yet, so no figure comes from an extracted layout.
+This is a pre-layout design. Every figure here names its run and says whether it comes from the schematic (transistor netlists in ngspice on the kit's BSIM-CMG models) or from the model (model/, the edge-by-edge loop model). Nothing is drawn yet, so no figure comes from an extracted layout. In its place every sign-off bench runs with the layout stand-in, which doubles the wire load on every local net, and the margin table near the end gives every row at both wire loads.
 
 ## Operating conditions
 
@@ -20,24 +20,24 @@ The analog top level is analog/timbre_analog.sp, whose ports are listed in the a
 
 ## Start-up and tracking
 
-The blocks bench measures the DCO on transistors at each corner and at -40 and 125 C, then runs the model and the SystemVerilog monitor on those tables. Every figure below comes from `signoff sim signoff/timbre.toml blocks --corner NAME`, one run a corner, with the oscillator figures from the schematic and the rest from the model (the monitor rows from the model with the logic).
+The blocks bench measures the DCO on transistors at each corner and at -40 and 125 C, then runs the model and the SystemVerilog monitor on those tables. Every figure below comes from the blocks bench of the CI run of this tree (`.ci/run`, which runs `signoff run -j 9 signoff/timbre.toml` with wires 2), one run a corner, with the oscillator figures from the schematic and the rest from the model (the monitor rows from the model with the logic).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (GHz) | 1.699 | 1.372 | 1.973 | 2.8 at most | schematic |
-| Highest DCO frequency (GHz) | 10.86 | 7.91 | 14.51 | 4.3 at least | schematic |
-| Worst band overlap at the carries (MHz) | 40.4 | 29.9 | 51.4 | 0 at least | schematic |
-| Worst overlap of adjacent ranges (MHz) | 2362 | 1483 | 3644 | 0 at least | schematic |
-| Finder error at the solved codes, counts off by one (coarse steps) | 0.151 | 0.112 | 0.090 | 1 | model, DCO measured at the solved codes |
-| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | model |
+| Lowest DCO frequency (GHz) | 1.697 | 1.369 | 1.971 | 2.8 at most | schematic |
+| Highest DCO frequency (GHz) | 10.81 | 7.86 | 14.46 | 4.3 at least | schematic |
+| Worst band overlap at the carries (MHz) | 40.3 | 29.9 | 51.3 | 0 at least | schematic |
+| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 at least | schematic |
+| Finder error at the solved codes, counts off by one (coarse steps) | 0.130 | 0.153 | 0.065 | 1 | model, DCO measured at the solved codes |
+| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1612 | 1548 | 2000 | model |
 | Cycle slips in four 1 ms ramps between -40 and 125 C | 0 | 0 | 0 | 0 | model |
 | Losses of lock in those ramps | 0 | 0 | 0 | 0 | model |
-| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.4 | 15.7 | 17.1 | 25 | model |
-| Monitor latency after a 2% step, worst of 64 onsets (cycles) | 102 | 102 | 103 | 128 | model with logic |
+| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.98 | 17.37 | 17.59 | 25 | model |
+| Monitor latency after a 2% step, worst of 64 onsets (cycles) | 103 | 101 | 101 | 128 | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | model with logic |
-| Bench CPU time (s) | 1221 | 910 | 1040 | none | |
+| Bench CPU time (s) | 2175 | 1731 | 1964 | none | |
 
-The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. Reset to lock is the same at every corner, because 1351 cycles of it are the fixed measurement, solve and hold sequence, and the lock detector flags lock at a window boundary.
+The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. Reset to lock moves in steps of the 64-cycle window, because 1351 cycles of it are the fixed measurement, solve and hold sequence and the lock detector flags lock at a window boundary. The bench's wall time was 27 to 30 minutes a corner in the CI run, where the three corners of the loop, blocks and phases benches share eight cores, and the random jitter step added 311 to 377 CPU seconds to it.
 
 ![DCO tuning at the three corners, blocks bench, schematic](plots/dco_tuning_corners.png)
 
@@ -47,37 +47,69 @@ The finder's row is judged on the frequencies the DCO gives on transistors at ev
 
 ## Oscillator
 
-From the same blocks bench runs, schematic. Mids are at coarse 32 and fine 16, and the period ratio is coarse 0 against coarse 63 at fine 16.
+From the same blocks bench runs, schematic with wires 2. Mids are at coarse 32 and fine 16, and the period ratio is coarse 0 against coarse 63 at fine 16.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Range 0 to 3 mids (GHz) | 2.497, 3.304, 4.432, 5.958 | 1.949, 2.587, 3.482, 4.697 | 3.015, 3.977, 5.322, 7.138 |
-| Period ratio, worst range | 2.528 | 2.281 | 2.899 |
-| Fine span (coarse steps) | 3.09 | 3.09 | 3.08 to 3.09 |
-| Proportional step (fine steps) | 0.280 to 0.299 | 0.246 to 0.285 | 0.274 to 0.319 |
+| Range 0 to 3 mids (GHz) | 2.494, 3.299, 4.424, 5.943 | 1.945, 2.581, 3.473, 4.681 | 3.012, 3.973, 5.315, 7.126 |
+| Period ratio, worst range | 2.521 | 2.274 | 2.893 |
+| Fine span (coarse steps) | 3.08 to 3.09 | 3.09 | 3.08 to 3.09 |
+| Proportional step (fine steps) | 0.282 to 0.290 | 0.282 to 0.300 | 0.252 to 0.302 |
 
 The DCO guide (doc/dco.md) holds the sweep deck, its agreement with the single-code bench, the crossings and the start from the equal-output state.
 
 ## Closed loop
 
-From `signoff sim signoff/timbre.toml loop --corner NAME`, one run a corner. The finder logic solves the preset codes in Icarus from counts of the schematic DCO at the corner.
+From the loop bench of the same CI run, one run a corner, with wires 2. The finder logic solves the preset codes in Icarus from counts of the schematic DCO at the corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Finder's codes at N = 16 (range, coarse, fine) | 1, 44, 20 | 2, 42, 18 | 1, 32, 19 | none | loop bench | logic on schematic counts |
-| Finder's codes at N = 12 (range, coarse, fine) | 0, 44, 14 | 1, 43, 14 | 0, 32, 13 | none | loop bench | logic on schematic counts |
-| Finder's miss, worse of N = 12 and 16 (coarse steps) | 0.135 | 0.149 | 0.029 | 1, project row | loop bench | schematic DCO |
-| Settling from 0.4% and 100 ps off (cycles) | 199 | 100 | 107 | 700 | settling run | schematic detector, fitted oscillator |
+| Finder's codes at N = 16 (range, coarse, fine) | 1, 44, 21 | 2, 42, 20 | 1, 32, 20 | none | loop bench | logic on schematic counts |
+| Finder's codes at N = 12 (range, coarse, fine) | 0, 44, 15 | 1, 43, 16 | 0, 32, 13 | none | loop bench | logic on schematic counts |
+| Finder's miss, worse of N = 12 and 16 (coarse steps) | 0.115 | 0.119 | 0.020 | 1, project row | loop bench | schematic DCO |
+| Settling from 0.4% and 100 ps off (cycles) | 104 | 100 | 101 | 700 | settling run | schematic detector, fitted oscillator |
 | Release to the lock flag (cycles) | 194 | 194 | 194 | 649, project row | settling run | schematic detector, fitted oscillator |
 | Wrong divider counts in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
 | Wrong-sign corrections in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0, project row | ten-cycle transistor run, N = 16 | schematic |
-| Power at 4 GHz, analog top (mW) | 1.02 | 0.84 | 1.60 | 24 at tt | ten-cycle transistor run | schematic |
-| Deterministic TIE in held lock (ps pp) | 26.8 | 31.5 | 27.3 | 15, stretch | settling run | schematic detector, fitted oscillator |
-| Deterministic TIE in ten cycles (ps pp) | 21.3 | 19.1 | 12.7 | 15, stretch | ten-cycle transistor run | schematic |
-| Loop bench CPU time (s) | 1370 | 1034 | 1333 | none | loop bench | |
+| Power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt | ten-cycle transistor run | schematic |
+| Deterministic TIE in held lock (ps pp) | 32.5 | 21.1 | 16.2 | 15, stretch | settling run | schematic detector, fitted oscillator |
+| Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | ten-cycle transistor run | schematic |
+| Loop bench CPU time (s) | 1643 | 1551 | 2035 | none | loop bench | |
 
-The settling run keeps the transistor ref_buf and bbpd and uses a behavioural oscillator and dividers fitted to their transistor benches at the same corner. The ten-cycle run has every analog block on transistors and the whole timbre_ctrl in Icarus through d_cosim, reading count_fe every cycle, and starts in lock at N = 16. Its power covers the analog top only. The logic's share is not simulated (the architecture budgets 0.5 mW for it). Both TIE figures come from runs without device noise, so they are deterministic TIE, never random jitter. The release-to-lock figure is the project's own bound, the specification's 2,000 cycles less the 1351 the sequence spends before the release.
+The settling run keeps the transistor ref_buf and bbpd and uses a behavioural oscillator and dividers fitted to their transistor benches at the same corner. The ten-cycle run has every analog block on transistors and the whole timbre_ctrl in Icarus through d_cosim, reading count_fe every cycle, and starts in lock at N = 16. Its power covers the analog top only, and it rose from 1.02 mW at tt with the complement latches and the doubled wire loads. The logic's share is not simulated (the architecture budgets 0.5 mW for it). Both TIE figures come from runs without device noise, so they are deterministic TIE, never random jitter. The release-to-lock figure is the project's own bound, the specification's 2,000 cycles less the 1351 the sequence spends before the release.
+
+## Phase spacing
+
+The phases bench runs the ring, the eight phase buffers with their sampler loads, the complement latches and the taps for 30 fixed seeds, each transistor with its own 15 mV sigma threshold offset (delvtrand), at the 3.0 and 4.0 GHz codes. The phase section guide (doc/phases.md) describes the bench and the circuit. Every figure below comes from the CI run's phases bench, schematic, one run a corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Worst adjacent spacing error, N = 12 (ps) | 6.76 | 7.22 | 6.71 | 4 (2.5 stretch) |
+| Worst adjacent spacing error, N = 16 (ps) | 5.07 | 5.30 | 4.66 | 4 (2.5 stretch) |
+| Spacing error sigma (ps) | 2.05 | 2.06 | 2.09 | none |
+| Worst spread of the eight phases in one seed (ps) | 8.66 | 8.70 | 8.92 | none |
+| Spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row |
+| Phase section power at 4 GHz (mW) | 0.34 | 0.31 | 0.41 | none |
+
+The specification's 4 ps is missed at every corner, at N = 12 most. The ring's own stage mismatch, mostly its fixed legs, sets the error. The complement latch halved it, and the attempts that did not meet the row are in the failure notes.
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter is an estimate. The blocks bench measures the ring's impulse sensitivity function with 28 charge kicks in one transient and each device's thermal and flicker noise with .noise at 20 bias points of the cycle, at the 4.0 GHz code. The model folds this phase noise into the loop's linear transfer with the bang-bang detector's gain at the locked dither and integrates it from 10 kHz to 125 MHz at N = 16. The random jitter guide (doc/jitter.md) gives the method. Every figure below comes from the CI run's blocks bench, schematic and model, one run a corner.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.91 | 1.34 | 0.64 | 5 |
+| DCO share (ps rms) | 0.91 | 1.34 | 0.64 | none |
+| Reference buffer share (ps rms) | 0.038 | 0.053 | 0.020 | none |
+| Phase buffer share (ps rms) | 0.008 | 0.013 | 0.007 | none |
+| Locked limit cycle at the detector (ps rms) | 3.09 | 4.85 | 3.24 | none |
+| -3 dB bandwidth of the linear transfer (MHz) | 30.9 | 18.6 | 28.9 | none |
+
+The fixed legs of the ring give most of the DCO's noise. The loop's error transfer peaks near 15 MHz, so most of the DCO's share comes from offset frequencies near the loop's bandwidth. The detector's aperture noise is not estimated.
+
+![Phase noise by source at 4.0 GHz, N = 16, tt, estimate from ISF and .noise (bench/jitter.py and the model on a tt blocks record, wires 2)](plots/phase_noise_tt.png)
 
 ## Logic
 
@@ -105,7 +137,7 @@ The model guide (doc/model.md) holds the gain study on a synthetic linear table 
 
 ## Dividers, detector and buffers
 
-From `bench/dividers.py`, `bench/detector.py` and `bench/buffers.py`, schematic. The block guides (doc/dividers.md, doc/detector.md, doc/buffers.md) hold the crossings too.
+From `bench/dividers.py`, `bench/detector.py` and `bench/buffers.py`, schematic at the schematic's wire loads (wires 1), run before the layout stand-in. The block guides (doc/dividers.md, doc/detector.md, doc/buffers.md) hold the crossings too.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -117,31 +149,137 @@ From `bench/dividers.py`, `bench/detector.py` and `bench/buffers.py`, schematic.
 | phase_buf delay with four sampler loads (ps) | 20.8 | 24.4 | 17.8 |
 | Phase spacing estimate, worst of 30 seeds (ps) | 4.2 | 4.5 | 4.0 |
 
-The phase spacing estimate is a linear sensitivity estimate from bench/buffers.py, with one 15 mV offset on each schematic transistor of a buffer driven by a shaped node. It is not the phases bench, which is not built yet, and it already misses the specification's 4 ps.
-
-## Doubled wire loads
-
-Only the detector and the buffers have been run with doubled wire loads so far (tt, schematic, `--wires 2`).
-
-| Figure | tt | tt, wires x2 | Change |
-|---|---|---|---|
-| bbpd clock-to-q, q rising (ps) | 18.2 | 22.4 | +23% |
-| bbpd timing offset, d rising (ps) | 2.31 | 2.84 | +23% |
-| ref_buf delay, rising (ps) | 15.2 | 16.8 | +11% |
-| phase_buf delay (ps) | 20.8 | 22.1 | +6% |
-| Eight phases with loads (mW) | 0.19 | 0.24 | +26% |
-| tap_buf delay (ps) | 15.5 | 17.8 | +15% |
-
-The DCO, the dividers and the closed loop have not been run with doubled wire loads. The sign-off configuration sets the wire factor to 2, but no bench takes it up yet, so every sign-off figure in this datasheet is at the schematic's wire loads.
+The phase spacing estimate is a linear sensitivity estimate from bench/buffers.py, with one 15 mV offset on each schematic transistor of a buffer driven by a shaped node. It holds the first buffer alone, before the complement latch. The phases bench above, on the ring itself, is the figure of record.
 
 ## Margins with doubled wire loads
 
 Nothing analog is drawn on ASAP7, so the layout stand-in doubles the wire load on every local net (wires 2, as the sign-off configuration locks it), and wires 1 is the schematic estimate.
 
+The phases bench has no figures at wires 1, because that run stopped at ff_cold on a timestep too small and signoff then leaves the bench's rows without values (failure notes). At wires 2 every row that was met before stays met.
+
 <!-- margins: begin, written by bench/margins.py -->
-The table is not written yet. `make margins-schematic` and `make margins-layout` each run the specification check once, and `make margins` writes the table here.
+Run S is `make margins-schematic` (signoff 1.6c, sources c23a5be5, verdict FAIL) at wires 1. Run L is the CI run of this tree (`.ci/run` on a clean clone, `signoff run -j 9 signoff/timbre.toml`) (signoff 1.6c, sources edec11f5, verdict FAIL) at wires 2. The sources digest stands for the files signoff read.
+
+A margin is the distance inside the row's limit in the row's unit, negative outside it. A row with two bounds takes the nearer one. Moved is the margin at wires 2 less the margin at wires 1. Status is signoff's verdict on the row in each run, over all its corners. A stretch row gates nothing and has no verdict. Each row's description in the specification says whether its figure comes from the schematic or the model, and none comes from an extracted layout.
+
+| Row | Limit | Corner | Run S, wires 1 | Margin | Run L, wires 2 | Margin | Moved | Status |
+|---|---|---|---|---|---|---|---|---|
+| dco_low | at most 2.8 GHz | tt | 1.6992 | +1.101 | 1.6972 | +1.103 | +0.00198 | S pass, L pass |
+|  |  | ss_hot | 1.3719 | +1.428 | 1.3692 | +1.431 | +0.00268 |  |
+|  |  | ff_cold | 1.9727 | +0.8273 | 1.9709 | +0.829 | +0.00173 |  |
+| dco_high | at least 4.3 GHz | tt | 10.856 | +6.556 | 10.808 | +6.508 | -0.0487 | S pass, L pass |
+|  |  | ss_hot | 7.9095 | +3.609 | 7.8645 | +3.564 | -0.04499 |  |
+|  |  | ff_cold | 14.512 | +10.21 | 14.464 | +10.16 | -0.048 |  |
+| band_overlap | at least 0 MHz | tt | 40.39 | +40.39 | 40.32 | +40.32 | -0.0705 | S pass, L pass |
+|  |  | ss_hot | 29.926 | +29.93 | 29.851 | +29.85 | -0.0753 |  |
+|  |  | ff_cold | 51.401 | +51.4 | 51.338 | +51.34 | -0.0626 |  |
+| range_overlap | at least 0 MHz | tt | 2361.8 | +2362 | 2359.8 | +2360 | -2.01 | S pass, L pass |
+|  |  | ss_hot | 1483.5 | +1483 | 1480 | +1480 | -3.48 |  |
+|  |  | ff_cold | 3644.4 | +3644 | 3643.5 | +3644 | -0.9 |  |
+| finder | at most 1 steps | tt | 0.15071 | +0.8493 | 0.13018 | +0.8698 | +0.02053 | S pass, L pass |
+|  |  | ss_hot | 0.11153 | +0.8885 | 0.15271 | +0.8473 | -0.04118 |  |
+|  |  | ff_cold | 0.090075 | +0.9099 | 0.064716 | +0.9353 | +0.02536 |  |
+| lock_time | at most 2000 cycles | tt | 1548 | +452 | 1548 | +452 | 0 | S pass, L pass |
+|  |  | ss_hot | 1548 | +452 | 1612 | +388 | -64 |  |
+|  |  | ff_cold | 1548 | +452 | 1548 | +452 | 0 |  |
+| ramp_slips | at most 0 slips | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| ramp_unlocks | at most 0 events | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| jitter | at most 5 ps | tt | 0.94336 | +4.057 | 0.90823 | +4.092 | +0.03513 | S pass, L pass |
+|  |  | ss_hot | 1.3386 | +3.661 | 1.344 | +3.656 | -0.00536 |  |
+|  |  | ff_cold | 0.62708 | +4.373 | 0.63894 | +4.361 | -0.01186 |  |
+| bandwidth | at most 25 MHz | tt | 17.416 | +7.584 | 17.985 | +7.015 | -0.569 | S pass, L pass |
+|  |  | ss_hot | 15.659 | +9.341 | 17.365 | +7.635 | -1.706 |  |
+|  |  | ff_cold | 17.138 | +7.862 | 17.59 | +7.41 | -0.4514 |  |
+| monitor_latency | at most 128 cycles | tt | 102 | +26 | 103 | +25 | -1 | S pass, L pass |
+|  |  | ss_hot | 102 | +26 | 101 | +27 | +1 |  |
+|  |  | ff_cold | 103 | +25 | 101 | +27 | +2 |  |
+| monitor_quiet | at most 0 alarms | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| spacing | at most 4 ps | tt | — (pending) | — | 6.7627 | -2.763 | — | S error (pending), L fail (pending) |
+|  |  | ss_hot | — (pending) | — | 7.2167 | -3.217 | — |  |
+|  |  | ff_cold | — (pending) | — | 6.7105 | -2.711 | — |  |
+| spacing_stretch | at most 2.5 ps | tt | — (not measured) | — | 6.7627 | -4.263 | — | stretch |
+|  |  | ss_hot | — (not measured) | — | 7.2167 | -4.717 | — |  |
+|  |  | ff_cold | — (not measured) | — | 6.7105 | -4.211 | — |  |
+| lock_tt_settle | at most 700 cycles | tt | 199 | +501 | 104 | +596 | +95 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| lock_tt_count | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| lock_tt_sign | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| lock_settle | at most 700 cycles | tt | 199 | +501 | 104 | +596 | +95 | S pass, L pass |
+|  |  | ss_hot | 100 | +600 | 100 | +600 | 0 |  |
+|  |  | ff_cold | 107 | +593 | 101 | +599 | +6 |  |
+| lock_count | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| lock_sign | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| agreement | at most 20 % | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+|  |  | ss_hot | — (pending) | — | — (pending) | — | — |  |
+|  |  | ff_cold | — (pending) | — | — (pending) | — | — |  |
+| power | at most 24 mW | tt | 1.0996 | +22.9 | 1.1617 | +22.84 | -0.06214 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| tie_stretch | at most 15 ps | tt | 21.43 | -6.43 | 21.512 | -6.512 | -0.0823 | stretch |
+|  |  | ss_hot | 19.347 | -4.347 | 24.409 | -9.409 | -5.062 |  |
+|  |  | ff_cold | 12.568 | +2.432 | 13.547 | +1.453 | -0.9795 |  |
+| tie_settled_stretch | at most 15 ps | tt | 26.801 | -11.8 | 32.45 | -17.45 | -5.649 | stretch |
+|  |  | ss_hot | 31.511 | -16.51 | 21.14 | -6.14 | +10.37 |  |
+|  |  | ff_cold | 27.35 | -12.35 | 16.195 | -1.195 | +11.16 |  |
+| logic_failures | at most 0 cases | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| logic_cases | at least 8 cases | tt | 13 | +5 | 13 | +5 | 0 | S pass, L pass |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| slack_setup | at least 0 ns | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| slack_hold | at least 0 ns | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| route_clean | at most 0 violations | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+|  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
+|  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
+| release_n16 | at least 16, at most 17 periods | tt | 16.235 | +0.2355 | 16.297 | +0.2966 | +0.0611 | S pass, L pass |
+|  |  | ss_hot | 16.334 | +0.3335 | 16.434 | +0.4344 | +0.1009 |  |
+|  |  | ff_cold | 16.172 | +0.1717 | 16.206 | +0.2062 | +0.0345 |  |
+| release_n12 | at least 12, at most 13 periods | tt | 12.178 | +0.1775 | 12.222 | +0.2216 | +0.0441 | S pass, L pass |
+|  |  | ss_hot | 12.252 | +0.2518 | 12.326 | +0.326 | +0.0742 |  |
+|  |  | ff_cold | 12.129 | +0.1293 | 12.155 | +0.1551 | +0.0258 |  |
+| duty_n12 | at least 49, at most 51 % | tt | 49.861 | +0.8607 | 49.824 | +0.8244 | -0.0363 | S pass, L pass |
+|  |  | ss_hot | 49.796 | +0.7959 | 49.731 | +0.7307 | -0.0652 |  |
+|  |  | ff_cold | 49.902 | +0.9017 | 49.873 | +0.8731 | -0.0286 |  |
+| duty_n16 | at least 49, at most 51 % | tt | 49.881 | +0.8809 | 49.707 | +0.7068 | -0.1741 | S pass, L pass |
+|  |  | ss_hot | 49.764 | +0.7639 | 49.506 | +0.5057 | -0.2582 |  |
+|  |  | ff_cold | 49.93 | +0.9302 | 49.839 | +0.8386 | -0.0916 |  |
+| spacing_nominal | at most 0.5 ps | tt | — (not measured) | — | 0.010853 | +0.4891 | — | S error, L pass |
+|  |  | ss_hot | — (not measured) | — | 0.098283 | +0.4017 | — |  |
+|  |  | ff_cold | — (not measured) | — | 0.042091 | +0.4579 | — |  |
+| finder_loop | at most 1 steps | tt | 0.13482 | +0.8652 | 0.11512 | +0.8849 | +0.0197 | S pass, L pass |
+|  |  | ss_hot | 0.14918 | +0.8508 | 0.1188 | +0.8812 | +0.03038 |  |
+|  |  | ff_cold | 0.029119 | +0.9709 | 0.020202 | +0.9798 | +0.008917 |  |
+| counter_tran | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
+|  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
+|  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
+| counter_tran_cycles | at least 12 cycles | tt | 13 | +1 | 13 | +1 | 0 | S pass, L pass |
+|  |  | ss_hot | 13 | +1 | 13 | +1 | 0 |  |
+|  |  | ff_cold | 13 | +1 | 13 | +1 | 0 |  |
+| lock_flag | at most 649 cycles | tt | 194 | +455 | 194 | +455 | 0 | S pass, L pass |
+|  |  | ss_hot | 194 | +455 | 194 | +455 | 0 |  |
+|  |  | ff_cold | 194 | +455 | 194 | +455 | 0 |  |
 <!-- margins: end -->
 
 ## Not yet met or not yet built
 
-signoff/pending lists every open row with its reason. The random jitter estimate, the phases bench, the flow and two of the four faults are still to come. The model's agreement with the settling run on a reference step is not measured in CI. The TIE stretch rows are missed at every corner.
+signoff/pending lists every open row with its reason. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (failure notes). The flow, and with it the logic's timing and power, is still to come. The model's agreement with the settling run on a reference step is not measured in CI. The TIE and spacing stretch rows are missed at every corner.

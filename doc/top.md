@@ -47,6 +47,9 @@ Buses are separate ports, LSB first, and the supplies come last.
 | count_fe | 1 | quarter | g0 .. g3 |
 | phase_buf | 8 | n0 .. n7 | ph0 .. ph7 |
 | sampler_load | 32 | ph0 .. ph7, four on each | none |
+| complement latch | 4 | ph(k) and ph(k+4) | ties each phase to its complement |
+
+The taps, phase buffers, sampler loads and complement latches form the phase section, the subcircuit phases in analog/phases.sp, which the top places once and the phases bench runs as it is (phase section guide).
 
 Every net of the top carries one wire capacitor {cwire}, ports included, so a bench adds none on them. The ring nodes carry theirs inside dco_stage.
 
@@ -64,7 +67,8 @@ Every net of the top carries one wire capacitor {cwire}, ports included, so a be
 | bbpd | 20 | 1 | 20 |
 | ref_buf | 4 | 1 | 4 |
 | bank_bias | 1 | 1 | 1 |
-| timbre_analog | | | 949 |
+| complement latch | 4 | 4 | 16 |
+| timbre_analog | | | 965 |
 
 bench/transistor_run.py counts the devices again from the cells it runs and prints the total as tran_devices.
 
