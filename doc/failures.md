@@ -233,4 +233,4 @@ With the phases bench, sign-off has nine corner jobs of three heavy benches. Wit
 The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. A start that holds the code lines until the supply has settled, or more retries with a changed step, is the next step, and neither was built.
 
 ### Circuit fault not caught once the jitter step was in the blocks bench
-In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. This change has unit tests but has not been through a CI run yet.
+In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet.
