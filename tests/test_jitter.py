@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 import jitter  # noqa: E402
 from model import jitter as estimate  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 PERIOD = 250e-12
 START = 1.0e-9
 PEAK = 0.6e3
@@ -205,9 +204,136 @@ def test_dco_noise_is_suppressed_as_f_squared_below_the_bandwidth():
 
 # Noise logs
 
-def test_noise_point_reads_each_source():
+# Typed-in noise logs in ngspice's ASCII raw format, written at test time
+NOISE_POINT = """Title: * two devices held at one bias point, typed in for tests/test_jitter.py
+Date: Mon Dec 21 00:00:00  2026
+Command: ngspice-45
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 9
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	voltage-density
+	2	onoise_n.xdco.xstage0.nfixpp	voltage-density
+	3	onoise_n.xdco.xstage0.nfixpp_1overf	voltage-density
+	4	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	5	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	6	onoise_n.xload0_0.npre_drain_1overf	voltage-density
+	7	onoise_n.xload0_0.npre_drain_id	voltage-density
+	8	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+06
+	1.000000000000000e-09
+	5.000000000000000e-12
+	3.000000000000000e-12
+	0.000000000000000e+00
+	4.000000000000000e-12
+	1.000000000000000e-12
+	2.000000000000000e-12
+	5.500000000000000e-12
+
+ 1	1.000000000000000e+07
+	1.000000000000000e-09
+	4.123105625617661e-12
+	9.486832980505138e-13
+	0.000000000000000e+00
+	4.000000000000000e-12
+	3.162277660168379e-13
+	2.000000000000000e-12
+	4.600000000000000e-12
+"""
+
+NOISE_SHORT = """Title: * two devices held at one bias point and cut short, typed in for tests/test_jitter.py
+Date: Mon Dec 21 00:00:00  2026
+Command: ngspice-45
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 9
+No. Points: 3
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	voltage-density
+	2	onoise_n.xdco.xstage0.nfixpp	voltage-density
+	3	onoise_n.xdco.xstage0.nfixpp_1overf	voltage-density
+	4	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	5	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	6	onoise_n.xload0_0.npre_drain_1overf	voltage-density
+	7	onoise_n.xload0_0.npre_drain_id	voltage-density
+	8	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+06
+	1.000000000000000e-09
+	5.000000000000000e-12
+	3.000000000000000e-12
+	0.000000000000000e+00
+	4.000000000000000e-12
+	1.000000000000000e-12
+	2.000000000000000e-12
+	5.500000000000000e-12
+
+ 1	1.000000000000000e+07
+	1.000000000000000e-09
+	4.123105625617661e-12
+	9.486832980505138e-13
+	0.000000000000000e+00
+	4.000000000000000e-12
+	3.162277660168379e-13
+	2.000000000000000e-12
+	4.600000000000000e-12
+"""
+
+NOISE_SILENT = """Title: * two silent devices, typed in for tests/test_jitter.py
+Date: Mon Dec 21 00:00:00  2026
+Command: ngspice-45
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 9
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	voltage-density
+	2	onoise_n.xdco.xstage0.nfixpp	voltage-density
+	3	onoise_n.xdco.xstage0.nfixpp_1overf	voltage-density
+	4	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	5	onoise_n.xdco.xstage0.nfixpp_id	voltage-density
+	6	onoise_n.xload0_0.npre_drain_1overf	voltage-density
+	7	onoise_n.xload0_0.npre_drain_id	voltage-density
+	8	onoise_spectrum	voltage-density
+Values:
+ 0	1.000000000000000e+06
+	1.000000000000000e-09
+	5.000000000000000e-12
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	5.500000000000000e-12
+
+ 1	1.000000000000000e+07
+	1.000000000000000e-09
+	4.123105625617661e-12
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	0.000000000000000e+00
+	4.600000000000000e-12
+"""
+
+
+@pytest.fixture(scope="module")
+def logs(tmp_path_factory):
+    """Write the typed-in noise logs into a temporary folder."""
+    folder = tmp_path_factory.mktemp("noise")
+    for name, text in (("point", NOISE_POINT), ("short", NOISE_SHORT), ("silent", NOISE_SILENT)):
+        (folder / f"jitter_noise_{name}.raw").write_text(text)
+    return folder
+
+def test_noise_point_reads_each_source(logs):
     print("typed-in noise point, two devices")
-    devices, frequencies = jitter.read_noise(CASES / "jitter_noise_point.raw")
+    devices, frequencies = jitter.read_noise(logs / "jitter_noise_point.raw")
     assert list(frequencies) == [1e6, 1e7]
     assert sorted(devices) == ["n.xdco.xstage0.nfixpp", "n.xload0_0.npre_drain"]
     split = jitter.split_noise(devices, frequencies)
@@ -217,20 +343,20 @@ def test_noise_point_reads_each_source():
     assert jitter.device_group("n.xphases.xphase3.nn1") == "inputs"
 
 
-def test_a_short_noise_log_fails():
+def test_a_short_noise_log_fails(logs):
     with pytest.raises(jitter.JitterError):
-        jitter.read_noise(CASES / "jitter_noise_short.raw")
+        jitter.read_noise(logs / "jitter_noise_short.raw")
 
 
-def test_a_silent_noise_log_fails():
-    devices, frequencies = jitter.read_noise(CASES / "jitter_noise_silent.raw")
+def test_a_silent_noise_log_fails(logs):
+    devices, frequencies = jitter.read_noise(logs / "jitter_noise_silent.raw")
     with pytest.raises(jitter.JitterError):
         jitter.split_noise(devices, frequencies)
 
 
-def test_a_missing_noise_log_fails():
+def test_a_missing_noise_log_fails(logs):
     with pytest.raises(jitter.JitterError):
-        jitter.read_noise(CASES / "jitter_noise_absent.raw")
+        jitter.read_noise(logs / "jitter_noise_absent.raw")
 
 
 def record(white=1e-23, flicker=1e-17):

@@ -139,29 +139,40 @@ def test_too_few_cycles_fail():
 
 # Raw files
 
-def test_raw_file_gives_the_edges():
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    """Write the raw test files into a temporary folder."""
+    sys.path.insert(0, str(CASES))
+    import phases_raw
+
+    folder = tmp_path_factory.mktemp("waves")
+    phases_raw.write(folder)
+    return folder
+
+
+def test_raw_file_gives_the_edges(waves):
     print("a written raw file with a 2 ps late ph1")
-    edges = phases.read_edges(CASES / "phases_raw_good.raw", 0.7, 1.2e-9)
+    edges = phases.read_edges(waves / "phases_raw_good.raw", 0.7, 1.2e-9)
     rows = phases.cycle_edges(edges, 0.0, 1.2e-9)
     _, errors = phases.spacing(rows)
     assert errors[0] == pytest.approx(2e-12, abs=1e-15)
     assert errors[1] == pytest.approx(-2e-12, abs=1e-15)
 
 
-def test_garbled_raw_file_fails():
+def test_garbled_raw_file_fails(waves):
     print("a raw file cut short, one with a phase missing, none at all")
     with pytest.raises(spice.SimulationError):
-        phases.read_edges(CASES / "phases_raw_garbled.raw", 0.7, 1.2e-9)
+        phases.read_edges(waves / "phases_raw_garbled.raw", 0.7, 1.2e-9)
     with pytest.raises(phases.PhaseError, match="ph7"):
-        phases.read_edges(CASES / "phases_raw_no_ph7.raw", 0.7, 1.2e-9)
+        phases.read_edges(waves / "phases_raw_no_ph7.raw", 0.7, 1.2e-9)
     with pytest.raises(phases.PhaseError):
-        phases.read_edges(CASES / "phases_no_such.raw", 0.7, 1.2e-9)
+        phases.read_edges(waves / "phases_no_such.raw", 0.7, 1.2e-9)
 
 
-def test_run_cut_short_fails():
+def test_run_cut_short_fails(waves):
     print("a raw file that ends before the stop time")
     with pytest.raises(phases.PhaseError, match="ends at"):
-        phases.read_edges(CASES / "phases_raw_good.raw", 0.7, 2e-9)
+        phases.read_edges(waves / "phases_raw_good.raw", 0.7, 2e-9)
 
 
 # Deck and netlists

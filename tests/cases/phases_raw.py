@@ -1,16 +1,15 @@
 """Phases bench raw test files
 
 Writes phases_raw_good.raw, phases_raw_garbled.raw and phases_raw_no_ph7.raw
-beside this script in ngspice's ASCII raw format: eight phases of a 250 ps
-clock with 20 ps linear edges, ph1 2 ps late, sampled every 2 ps to 1.2 ns.
-Run it with build/venv/bin/python tests/cases/phases_raw.py.
+into a folder in ngspice's ASCII raw format: eight phases of a 250 ps clock
+with 20 ps linear edges, ph1 2 ps late, sampled every 2 ps to 1.2 ns.
+tests/test_phases.py writes them into its temporary folder, so none is kept.
 """
 
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
 PERIOD = 250e-12
 EDGE = 20e-12
 VDD = 0.7
@@ -41,16 +40,13 @@ def raw_text(names, columns, cut=0):
     return "\n".join(lines + values) + "\n"
 
 
-def main():
+def write(folder):
+    """Write the three raw files into folder."""
+    folder = Path(folder)
     time = np.arange(0, STOP + 1e-12, 2e-12)
     delays = [100e-12 + phase * PERIOD / 8 + (2e-12 if phase == 1 else 0.0) for phase in range(8)]
     waves = [phase_wave(time, delay) for delay in delays]
     names = ["time"] + [f"v(ph{phase})" for phase in range(8)]
-    (HERE / "phases_raw_good.raw").write_text(raw_text(names, [time] + waves))
-    (HERE / "phases_raw_garbled.raw").write_text(raw_text(names, [time] + waves, cut=3))
-    (HERE / "phases_raw_no_ph7.raw").write_text(raw_text(names[:-1], [time] + waves[:-1]))
-    print("wrote phases_raw_good.raw, phases_raw_garbled.raw, phases_raw_no_ph7.raw")
-
-
-if __name__ == "__main__":
-    main()
+    (folder / "phases_raw_good.raw").write_text(raw_text(names, [time] + waves))
+    (folder / "phases_raw_garbled.raw").write_text(raw_text(names, [time] + waves, cut=3))
+    (folder / "phases_raw_no_ph7.raw").write_text(raw_text(names[:-1], [time] + waves[:-1]))

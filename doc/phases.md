@@ -52,7 +52,7 @@ Under signoff it takes the corner from signoff's environment and works in $SIGNO
 | seeds | seeds measured |
 | cpu_s | CPU seconds of the bench and its ngspice runs |
 
-tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. tests/cases/phases_raw.py writes its raw test files.
+tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. tests/cases/phases_raw.py writes its raw test files into a temporary folder when the tests run.
 
 ### Step and settling
 
