@@ -425,16 +425,6 @@ def kick_shifts(edges, kicks, period_guess, start):
     return period, offsets, np.array(shifts), np.array(kick_phases), residual
 
 
-def periodic_interpolate(phases, values, at):
-    """Interpolate a function of phase, periodic in 1, at the given phases."""
-    phases = np.asarray(phases, dtype=float) % 1.0
-    order = np.argsort(phases)
-    phases, values = phases[order], np.asarray(values, dtype=float)[order]
-    wrapped_phases = np.concatenate((phases[-1:] - 1.0, phases, phases[:1] + 1.0))
-    wrapped_values = np.concatenate((values[-1:], values, values[:1]))
-    return np.interp(np.asarray(at, dtype=float) % 1.0, wrapped_phases, wrapped_values)
-
-
 def isf_record(edges, kicks, period_guess, start):
     """Return the ISF of node 0 and the checks of linearity and symmetry.
 
@@ -447,7 +437,7 @@ def isf_record(edges, kicks, period_guess, start):
     single = (nodes == 0) & np.isclose(charges, CHARGE_FC * 1e-15, rtol=1e-6, atol=0)
     double = (nodes == 0) & np.isclose(charges, 2 * CHARGE_FC * 1e-15, rtol=1e-6, atol=0)
     second = nodes == SECOND_NODE
-    from model.jitter import isf_from_kicks
+    from model.jitter import isf_from_kicks, periodic_interpolate
 
     isf = isf_from_kicks(shifts[single], charges[single])
     peak = float(np.max(np.abs(isf)))
