@@ -944,9 +944,9 @@ def main():
                f"{cpu:.0f} CPU s, {wall:.0f} s")
         failed |= status != "ok" and not jitter_unmeasured(name, status, result)
 
-
     # Form the record and the transistor figures from what was measured
-    # The record is written, and the model run, only when every step passed.
+    # The record is written, and the model run, only when every step passed or
+    # the jitter step missed only its ISF checks.
     record = None
     figures = {}
     if results["dco"][0] == "ok":
