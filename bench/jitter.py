@@ -41,16 +41,25 @@ GUESS_PROCESS = {"ss": 0.75, "tt": 1.0, "ff": 1.15}
 START_PS = 150.0
 RAMP_PS = 50.0
 
-# Short runs: warm-up, timed periods and steps a period
-SHORT_WARM_PS = 800.0
-SHORT_PERIODS = 4
+# Short runs: least warm-up, timed periods, steps a period and the guess's margin
+# The timed periods are the last of the run, so the ring warms up for
+# 900 ps or more at tt when the guess is right. This gave the same code at
+# tt, (1, 45, 11), with the closed form 0.0004 coarse steps from 4 periods
+# after 800 ps. Timing right after 600 ps moved the code across the finder's
+# rounding. The ring's period may be up to MARGIN times its guess.
+SHORT_WARM_PS = 500.0
+SHORT_PERIODS = 3
 SHORT_STEPS = 50
+MARGIN = 1.4
 
 # Kicks
 # A kick of 1 fC stays in the linear range (twice the charge gave twice the
 # shift within 2.6% at tt). Each kick is a trapezoid of 1 ps edges and a 2 ps
-# top, and the next follows two periods and its step in phase later, the
-# first period of which is left to settle.
+# top, and the next follows one period and its step in phase later, the
+# first half period of which is left to settle. The ring's edges recover
+# from a kick with a time constant near 0.7 periods at tt, yet leaving out
+# half a period instead of a whole one, at one period instead of two between
+# kicks, moved model_rj_ps by under 1% (tt, wires 2).
 CHARGE_FC = 1.0
 KICK_EDGE_PS = 1.0
 KICK_TOP_PS = 2.0
@@ -58,18 +67,25 @@ KICKS = 20
 DOUBLE_KICKS = 5
 SECOND_NODE = 2
 SECOND_KICKS = 3
-SPACING_PERIODS = 2
-SETTLE_PERIODS = 1.0
-ISF_WARM_PS = 1200.0
+SPACING_PERIODS = 1.0
+SETTLE_PERIODS = 0.5
 FIT_PERIODS = 1.5
-ISF_STEPS = 100
 LINEARITY_LIMIT = 0.10
 SYMMETRY_LIMIT = 0.20
 
+# Warm-up and steps a period of the kicked run
+# A warm-up of 800 ps left the period drifting after the ring's start and
+# raised the fit's residual from 91 to 223 fs, so 1200 ps stays. 50 steps a
+# period stopped on a timestep too small early in the run (tt).
+ISF_WARM_PS = 1200.0
+ISF_STEPS = 70
+
 # Bias points of the noise runs and the sense resistor of each held node
-# The resistor is far below every node's impedance at the read frequencies,
-# so the node's noise current flows through it.
-BIAS_POINTS = 20
+# Ten points of the cycle and their ten midpoints gave model_rj_ps 0.9% below
+# and above the twenty together (tt, wires 2). The resistor is far below
+# every node's impedance at the read frequencies, so the node's noise current
+# flows through it.
+BIAS_POINTS = 10
 SENSE_OHM = 1.0
 NOISE_HZ = (1e6, 1e7)
 
@@ -78,8 +94,10 @@ NOISE_HZ = (1e6, 1e7)
 # bank units (their internal nodes are singular in DC), so each point's
 # operating point is a transient of 300 ps after a 30 ps supply ramp. At one
 # tt point the device noise matched a source-stepped operating point within
-# 0.5%. The decks integrate it with Gear.
-OPTRAN = "optran 0 0 0 2p 300p 30p"
+# 0.5%. The decks integrate it with Gear. Steps of 4 ps read every group's
+# noise as 2 ps steps do within 0.9% (tt). A 100 ps transient in 5 ps steps
+# left the others group's jitter 15 times too high.
+OPTRAN = "optran 0 0 0 4p 300p 30p"
 
 # Device groups by instance name
 GROUPS = ("fixed", "switched", "latch", "banks", "inputs", "others")
@@ -249,7 +267,7 @@ def run_short(code, folder, wires, corner_name, process):
     """Run the ring at one code for a few periods; return its period in ps."""
     folder = prepare(Path(folder) / "r{}_c{}_f{}_p{}".format(*code), wires, corner_name)
     guess = guess_period_ps(code, process)
-    stop = START_PS + SHORT_WARM_PS + (SHORT_PERIODS + 2) * guess * 1.4
+    stop = START_PS + SHORT_WARM_PS + (SHORT_PERIODS + 1) * guess * MARGIN
     (folder / "jitter_codes.spice").write_text(code_lines(code, ramped=True))
     (folder / "jitter_kicks.spice").write_text("* No kicks\n")
     deck = folder / ISF_DECK.name
@@ -264,11 +282,16 @@ def run_short(code, folder, wires, corner_name, process):
     from measure import crossings
 
     rises = crossings(wave["time"], wave["v(n0)"], vdd / 2)
-    rises = rises[rises > (START_PS + SHORT_WARM_PS) * 1e-12]
+    return last_period(rises, (START_PS + SHORT_WARM_PS) * 1e-12, folder.name) * 1e12
+
+
+def last_period(rises, after, name):
+    """Return the mean of the last SHORT_PERIODS periods of the rises after a time."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises > after]
     if rises.size < SHORT_PERIODS + 1:
-        raise JitterError(f"{folder.name}: {rises.size} rises of n0 after the warm-up, "
-                          f"{SHORT_PERIODS + 1} needed")
-    return (rises[SHORT_PERIODS] - rises[0]) / SHORT_PERIODS * 1e12
+        raise JitterError(f"{name}: {rises.size} rises of n0 after the warm-up, {SHORT_PERIODS + 1} needed")
+    return (rises[-1] - rises[-1 - SHORT_PERIODS]) / SHORT_PERIODS
 
 
 def find_code(folder, wires, corner_name, process, pool):
@@ -694,10 +717,11 @@ def environment_vdd(corner_name):
     return float(corner["vdd"]), corner
 
 
-def measure(corner_name, folder, wires):
+def measure(corner_name, folder, wires, processes=PROCESSES):
     """Measure the ring's ISF and device noise and the buffers' edge noise at a corner.
 
-    corner_name None takes signoff's environment. Returns a plain record.
+    corner_name None takes signoff's environment. processes is the number of
+    ngspice runs at once. Returns a plain record.
     """
     cpu, wall = spice.cpu_seconds(), time.time()
     folder = Path(folder)
@@ -705,7 +729,7 @@ def measure(corner_name, folder, wires):
     process = corner["process"]
     report(f"jitter: corner {corner['name']}, wires {wires:g}, folder {folder}")
 
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         # Find the 4.0 GHz code
         code, search = find_code(folder / "short", wires, corner_name, process, pool)
         guess = 1e3 / TARGET_GHZ
@@ -815,6 +839,8 @@ def main():
                         help="corner outside signoff; signoff's environment sets it otherwise")
     spice.add_wires_argument(parser)
     parser.add_argument("--out", help="folder for the runs and the record (build/jitter/CORNER by default)")
+    parser.add_argument("--processes", type=int, default=PROCESSES, choices=(1, 2),
+                        help=f"ngspice runs at once ({PROCESSES} by default)")
     args = parser.parse_args()
     under_signoff = "SIGNOFF_CORNER" in os.environ
     if under_signoff and args.corner:
@@ -822,7 +848,7 @@ def main():
     corner_name = None if under_signoff else (args.corner or "tt")
     label = os.environ["SIGNOFF_CORNER"] if under_signoff else corner_name
     folder = Path(args.out) if args.out else RUN / label
-    record = measure(corner_name, folder, args.wires)
+    record = measure(corner_name, folder, args.wires, args.processes)
     path = folder / f"jitter_{label}.json"
     path.write_text(json.dumps(record, indent=1))
     report(f"jitter: record written to {path}")

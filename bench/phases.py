@@ -20,6 +20,11 @@ DECK = ROOT / "bench" / "decks" / "phases.sp"
 RUN = ROOT / "build" / "phases"
 PARENTS = {"dco.spice": ROOT / "analog" / "dco.sp", "phases.spice": ROOT / "analog" / "phases.sp"}
 RAW = "phases.raw"
+STATE = "state.raw"
+START = "start.spice"
+
+# Span of the nominal run written to state.raw, ending at the state's time
+STATE_CUT_PS = 10.0
 
 PHASES = 8
 RANGES = 4
@@ -43,8 +48,8 @@ RAMP_PS = 50.0
 EDGE_PS = 20.0
 CODE_OHMS = 200
 
-# Spacing runs: settling after the enable and after a code change, timed
-# cycles, steps a period
+# Runs from the enable (the nominal run): settling after the enable and after
+# a code change, timed cycles, steps a period
 # After the enable the bank bias and the off legs' inner nodes settle for
 # about 0.6 ns, and the spacings until about 0.8 ns (tt). Against 280 steps a
 # period and 2.0 and 1.2 ns of settling, seed 1616 moved by 0.044 ps in its
@@ -55,6 +60,17 @@ SETTLE_PS = 600.0
 CYCLES = 2
 STEPS_PER_PERIOD = 125
 ORDER = (12, 16)
+
+# Seed runs: settling from the nominal run's state and after a code change
+# Each seed starts with the supply, the enable and the first code up and its
+# nodes at the nominal run's voltages at the end of its first window. Timed
+# in one long run from that state, seeds 606, 808, 1616, 101, 202 and 2424
+# (tt) came within 0.025 ps of their runs from the enable from 500 ps after
+# the start and 350 ps after the code change on, and within 0.07 ps at 450
+# and 300 ps. These settings moved their single spacings by up to 0.024 ps,
+# and 100 steps a period by up to 0.095 ps.
+SEED_SETTLE_PS = 600.0
+SEED_CODE_SETTLE_PS = 400.0
 
 # Periods a window holds beyond its timed cycles, for the guess's error
 WINDOW_SLACK = 1.1
@@ -122,12 +138,28 @@ def write_netlists(folder, mismatch):
         (folder / name).write_text(with_offsets(text) if mismatch else text)
 
 
-def deck_text(seed):
-    """Return the deck with the seed of its offsets."""
+def deck_text(seed, state_ps=None):
+    """Return the deck with the seed of its offsets.
+
+    With state_ps the run also keeps every node and writes state.raw, its
+    node voltages at the last sample up to state_ps.
+    """
     text, count = re.subn(r"^\.options seed=\d+$", f".options seed={seed}", DECK.read_text(), flags=re.M)
     if count != 1:
         raise PhaseError(f"{DECK.name}: seed line not found")
-    return text
+    if state_ps is None:
+        return text
+
+    # Keep every node, then cut the state out after the run
+    # ngspice reads cut-tstart and cut-tstop as vectors, so let sets them.
+    saves = re.findall(r"^save .*$", text, flags=re.M)
+    writes = re.findall(r"^write phases\.raw .*$", text, flags=re.M)
+    if len(saves) != 1 or len(writes) != 1:
+        raise PhaseError(f"{DECK.name}: save or write line not found")
+    text = text.replace(saves[0], "save all")
+    cut = [writes[0], f"let cut-tstart={(state_ps - STATE_CUT_PS) * 1e-12:.6e}",
+           f"let cut-tstop={state_ps * 1e-12:.6e}", "cutout", f"write {STATE}"]
+    return text.replace(writes[0], "\n".join(cut))
 
 
 # Codes
@@ -144,37 +176,40 @@ def code_levels(code):
     return levels
 
 
-def plan_run(codes, periods_ps, start_settle_ps, settle_ps, cycles, steps_per_period):
+def plan_run(codes, periods_ps, start_settle_ps, settle_ps, cycles, steps_per_period, running=False):
     """Place each code's window in one transient.
 
-    Returns the windows (code, change_ps, from_ps, to_ps), the stop time and
-    the step. The first code is set from the start and is timed
-    start_settle_ps after the enable. The others move at the end of the
-    window before and settle for settle_ps.
+    Returns the windows (code, change_ps, from_ps, to_ps), the stop time, the
+    step and whether the run starts running. The first code is set from the
+    start and is timed start_settle_ps after the enable, or after time 0 in a
+    run that starts running from a stored state. The others move at the end
+    of the window before and settle for settle_ps.
     """
     if not codes or len(codes) != len(periods_ps) or min(periods_ps) <= 0:
         raise ValueError("a run needs one positive guessed period for each code")
     windows = []
     change = 0.0
     for index, (code, period) in enumerate(zip(codes, periods_ps)):
-        begin = START_PS + start_settle_ps if index == 0 else change + EDGE_PS + settle_ps
+        begin = (0.0 if running else START_PS) + start_settle_ps if index == 0 else change + EDGE_PS + settle_ps
         end = begin + (cycles + WINDOW_SLACK) * period
         windows.append({"code": tuple(code), "change_ps": change, "from_ps": begin, "to_ps": end})
         change = end
-    return {"windows": windows, "tstop_ps": change,
+    return {"windows": windows, "tstop_ps": change, "running": running,
             "tstep_ps": min(STEP_LIMIT_PS, min(periods_ps) / steps_per_period)}
 
 
 def run_lines(plan):
-    """Return run.spice: the times, the step, and the code line sources and wire loads."""
+    """Return run.spice: the times, the step, the start, and the code line sources and wire loads."""
     windows = plan["windows"]
     levels = [code_levels(window["code"]) for window in windows]
+    running = int(plan.get("running", False))
     lines = ["* Run settings and code lines, written by bench/phases.py",
-             f".param ramp={RAMP_PS:g}p tstart={START_PS:g}p tstop={plan['tstop_ps']:.3f}p tstep={plan['tstep_ps']:.4f}p"]
+             f".param ramp={RAMP_PS:g}p tstart={START_PS:g}p tstop={plan['tstop_ps']:.3f}p "
+             f"tstep={plan['tstep_ps']:.4f}p running={running}"]
 
-    # Ramp each line with the supply, then move it with real edges
+    # Ramp each line with the supply, or hold it from the start, then move it with real edges
     for name in levels[0]:
-        points = ["0 0", f"{RAMP_PS:g}p {{vdd*{levels[0][name]}}}"]
+        points = [f"0 {{vdd*{levels[0][name]}}}"] if running else ["0 0", f"{RAMP_PS:g}p {{vdd*{levels[0][name]}}}"]
         for before, after, window in zip(levels, levels[1:], windows[1:]):
             if before[name] != after[name]:
                 points.append(f"{window['change_ps']:.3f}p {{vdd*{before[name]}}}")
@@ -381,23 +416,66 @@ def summarise(runs):
     return figures
 
 
+# Stored state
+def start_lines(path, time_ps):
+    """Return start.spice: an .ic line for every node of a stored state, at its last sample up to time_ps.
+
+    The models' internal nodes (names with '#') are left out, and ngspice
+    solves them in the operating point with the listed nodes held. A state
+    that is missing, garbled, short of the ring and phase nodes, or with no
+    sample within a step of time_ps fails.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise PhaseError(f"{path.name} was not written")
+    waves = spice.read_raw_ascii(path)
+    if "time" not in waves:
+        raise PhaseError(f"{path.name} holds no time")
+    time = waves["time"]
+    earlier = np.nonzero(time <= time_ps * 1e-12 * (1 + 1e-9))[0]
+    if earlier.size == 0 or time[earlier[-1]] < (time_ps - STEP_LIMIT_PS) * 1e-12:
+        raise PhaseError(f"{path.name} holds no sample within {STEP_LIMIT_PS:g} ps before {time_ps:.1f} ps")
+    index = earlier[-1]
+
+    # Keep the node voltages, and check the ones the bench times
+    nodes = {name: float(values[index]) for name, values in waves.items()
+             if name.startswith("v(") and "#" not in name}
+    needed = [f"v({prefix}{phase})" for prefix in ("n", "ph") for phase in range(PHASES)] + ["v(vhi)", "v(vlo)"]
+    missing = [name for name in needed if name not in nodes]
+    if missing:
+        raise PhaseError(f"{path.name} holds no {', '.join(missing)}")
+    if not all(np.isfinite(value) for value in nodes.values()):
+        raise PhaseError(f"{path.name} holds a node voltage that is not finite")
+    lines = [f"* Node voltages of the nominal run at {time[index] * 1e12:.3f} ps, written by bench/phases.py"]
+    lines += [f".ic {name}={value:.9g}" for name, value in sorted(nodes.items())]
+    return "\n".join(lines) + "\n"
+
+
 # Runs
-def run_plan(folder, header, plan, seed=None, cycles=CYCLES):
-    """Run one transient over a plan's codes and return each window's (period_ps, errors_ps)."""
+def run_plan(folder, header, plan, seed=None, cycles=CYCLES, start=None, state_ps=None):
+    """Run one transient over a plan's codes and return each window's (period_ps, errors_ps).
+
+    A plan that starts running needs start, the .ic lines of a stored state.
+    With state_ps the run also writes its own state at that time.
+    """
+    if plan.get("running", False) != (start is not None):
+        raise PhaseError("a run starts from a stored state exactly when its plan starts running")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     write_netlists(folder, mismatch=seed is not None)
     (folder / "run.spice").write_text(run_lines(plan))
+    (folder / START).write_text(start or "* Start from the supply ramp with the ring held\n")
     deck = folder / DECK.name
-    deck.write_text(deck_text(seed if seed is not None else 1))
+    deck.write_text(deck_text(seed if seed is not None else 1, state_ps))
     raw = folder / RAW
 
     # Shorten the step when ngspice stops on a timestep too small
     # BSIM-CMG runs now and then stop at one step size and pass at another.
     for attempt in range(RETRIES + 1):
-        if raw.exists():
-            raw.unlink()
+        for old in (raw, folder / STATE):
+            if old.exists():
+                old.unlink()
         try:
             spice.run(deck, folder)
             break
@@ -486,46 +564,98 @@ def check_codes(periods_ps, codes, steps_ps):
                              f"coarse step ({steps_ps[ratio]:.2f} ps) from {TARGETS_GHZ[ratio]} GHz")
 
 
-def spacing_plan(codes):
-    """Return the ratios in run order and the plan of a spacing run."""
+def spacing_plan(codes, seed_run=False):
+    """Return the ratios in run order and the plan of a spacing run.
+
+    The nominal run starts from the supply ramp and a seed run from the
+    nominal run's stored state.
+    """
     ratios = list(ORDER)
+    if seed_run:
+        settle = {"start_settle_ps": SEED_SETTLE_PS, "settle_ps": SEED_CODE_SETTLE_PS, "running": True}
+    else:
+        settle = {"start_settle_ps": START_SETTLE_PS, "settle_ps": SETTLE_PS}
     return ratios, plan_run([codes[ratio] for ratio in ratios], [1e3 / TARGETS_GHZ[ratio] for ratio in ratios],
-                            START_SETTLE_PS, SETTLE_PS, CYCLES, STEPS_PER_PERIOD)
+                            cycles=CYCLES, steps_per_period=STEPS_PER_PERIOD, **settle)
 
 
-def run_seed(folder, header, codes, seed):
-    """Return {N: (period_ps, errors_ps)} of one seed, or of the nominal run when seed is None."""
+def state_time_ps(codes):
+    """Return the time of the nominal run's stored state: the end of its first window."""
+    _, plan = spacing_plan(codes)
+    return plan["windows"][0]["to_ps"]
+
+
+def nominal_run(folder, header, codes, steps, state):
+    """Run both codes with no mismatch, check the codes, and return {N: (period_ps, errors_ps)}.
+
+    With state the run also stores its node voltages for the seed runs.
+    """
+    report("phases: nominal run at both codes, no mismatch")
     ratios, plan = spacing_plan(codes)
-    label = "nominal" if seed is None else f"seed_{seed}"
-    results = run_plan(Path(folder) / label, header, plan, seed)
+    results = run_plan(Path(folder) / "nominal", header, plan, None,
+                       state_ps=state_time_ps(codes) if state else None)
+    nominal = dict(zip(ratios, results))
+    check_codes({ratio: period for ratio, (period, _) in nominal.items()}, codes, steps)
+    for ratio, (period, errors) in nominal.items():
+        report(f"phases: nominal N = {ratio}, {1e3 / period:.4f} GHz, spacing errors "
+               + " ".join(f"{value:+.2f}" for value in errors) + " ps")
+    return nominal
+
+
+def run_seed(folder, header, codes, seed, start):
+    """Return {N: (period_ps, errors_ps)} of one seed, started from the nominal run's state."""
+    ratios, plan = spacing_plan(codes, seed_run=True)
+    results = run_plan(Path(folder) / f"seed_{seed}", header, plan, seed, start=start)
     return dict(zip(ratios, results))
 
 
+def measure_nominal(folder, header, process):
+    """Return the nominal run's figures: its worst spacing error, the periods, the rise and the power."""
+    cpu_start = spice.cpu_seconds()
+
+    # Find the codes and run them with no mismatch
+    codes, steps = find_codes(folder, header, process)
+    nominal = nominal_run(folder, header, codes, steps, state=False)
+
+    # Gather the figures
+    worst = {ratio: float(np.max(np.abs(errors))) for ratio, (_, errors) in nominal.items()}
+    figures = {"spacing_error_ps": max(worst.values())}
+    for ratio in sorted(worst):
+        figures[f"spacing_error_n{ratio}_ps"] = worst[ratio]
+    figures["period_ps"] = nominal[16][0]
+    for ratio, (period, _) in sorted(nominal.items()):
+        figures[f"period_n{ratio}_ps"] = period
+    figures.update(nominal_figures(folder, header, codes))
+    figures["cpu_s"] = spice.cpu_seconds() - cpu_start
+    return figures
+
+
 def measure(folder, header, process, seeds, processes):
-    """Return the bench's figures and the seeds that failed.
+    """Return the seeds' figures and the seeds that failed.
 
     The search and nominal runs must pass; a seed that fails is reported and
     left out of the figures.
     """
     cpu_start = spice.cpu_seconds()
 
-    # Find the codes and check them on the nominal run
+    # Find the codes, check them and store the state the seeds start from
     codes, steps = find_codes(folder, header, process)
-    report("phases: nominal run at both codes, no mismatch")
-    nominal = run_seed(folder, header, codes, None)
-    check_codes({ratio: period for ratio, (period, _) in nominal.items()}, codes, steps)
-    for ratio, (period, errors) in nominal.items():
-        report(f"phases: nominal N = {ratio}, {1e3 / period:.4f} GHz, spacing errors "
-               + " ".join(f"{value:+.2f}" for value in errors) + " ps")
-    nominal_extra = nominal_figures(folder, header, codes)
+    nominal_run(folder, header, codes, steps, state=True)
+    start = start_lines(Path(folder) / "nominal" / STATE, state_time_ps(codes))
+    report(f"phases: seeds start from {start.count('.ic ')} node voltages of the nominal run at "
+           f"{state_time_ps(codes):.1f} ps, settle {SEED_SETTLE_PS:g} ps and {SEED_CODE_SETTLE_PS:g} ps "
+           f"after the code change")
 
     # Run the seeds, two at a time by default
     def one(seed):
         try:
-            result = run_seed(folder, header, codes, seed)
+            result = run_seed(folder, header, codes, seed, start)
         except (spice.SimulationError, MeasureError) as error:
             report(f"phases: seed {seed} failed: {error}")
             return seed, None
+        for ratio, (_, errors) in result.items():
+            report(f"phases: seed {seed} N = {ratio} spacing errors "
+                   + " ".join(f"{value:+.3f}" for value in errors) + " ps")
         worst = max(float(np.max(np.abs(errors))) for _, errors in result.values())
         report(f"phases: seed {seed} worst spacing error {worst:.2f} ps")
         return seed, result
@@ -540,11 +670,6 @@ def measure(folder, header, process, seeds, processes):
 
     # Gather the figures
     figures = summarise(runs) if runs else {}
-    figures["nominal_spacing_error_ps"] = max(float(np.max(np.abs(errors))) for _, errors in nominal.values())
-    for ratio, (period, _) in nominal.items():
-        figures[f"period_n{ratio}_ps"] = period
-    figures["period_ps"] = nominal[16][0]
-    figures.update(nominal_extra)
     figures["seeds"] = len(runs)
     figures["cpu_s"] = spice.cpu_seconds() - cpu_start
     return figures, failed
@@ -558,6 +683,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds to run, for trials only")
     parser.add_argument("--processes", type=int, default=PROCESSES, choices=range(1, PROCESSES + 1),
                         help="ngspice runs at once")
+    parser.add_argument("--nominal", action="store_true",
+                        help="run the codes and the nominal run only, and print the nominal figures")
     args = parser.parse_args()
 
     # Find the corner and the run folder
@@ -570,10 +697,22 @@ def main():
     process = os.environ["SIGNOFF_PROCESS"] if under_signoff else spice.corners()[corner_name]["process"]
     header = spice.deck_header(args.wires, spice.corners()[corner_name] if corner_name else None)
     report(f"phases bench at {label}, wires {args.wires:g}, folder {folder}")
+
+    # Measure the nominal run alone
+    if args.nominal:
+        report("phases: nominal mode, codes and the nominal run only")
+        try:
+            figures = measure_nominal(folder, header, process)
+        except (spice.SimulationError, MeasureError, ValueError) as error:
+            report(f"phases: failed: {error}")
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    # Measure the seeds, and fail on any run that did not give its figures
     report(f"phases: mismatch is delvtrand at {1e3 * SIGMA_V:g} mV sigma on every transistor of the deck, "
            f"one draw an instance, {args.seeds} fixed seeds")
-
-    # Measure, and fail on any run that did not give its figures
     try:
         figures, failed = measure(folder, header, process, SEEDS[:args.seeds], args.processes)
     except (spice.SimulationError, MeasureError, ValueError) as error:

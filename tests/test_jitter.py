@@ -96,6 +96,30 @@ def test_linearity_takes_the_worst_double_kick_in_either_order():
         assert record["linearity"] == pytest.approx(max(expected, 0.03), abs=0.015)
 
 
+def test_kick_plan_leaves_half_a_period_settled_after_each_kick():
+    print("kick plan at 250 ps: 28 kicks, each one period and its step in phase after the last")
+    kicks = jitter.kick_plan(250.0, 1000.0)
+    starts = np.array([kick["start_ps"] for kick in kicks])
+    assert len(kicks) == jitter.KICKS + jitter.DOUBLE_KICKS + jitter.SECOND_KICKS == 28
+    assert (starts[-1] - starts[0]) / 250.0 == pytest.approx(29.75, abs=1e-9)
+
+    # Leave every node an edge between a kick's settling and the next kick
+    settled = (np.diff(starts) - jitter.kick_width_ps()) / 250.0 - jitter.SETTLE_PERIODS
+    assert settled.min() == pytest.approx(0.534, abs=1e-9)
+
+    # Land every kick at its phase
+    landed = (kicks[0]["phase"] + (starts - starts[0]) / 250.0) % 1.0
+    wanted = np.array([kick["phase"] for kick in kicks])
+    assert np.abs((landed - wanted + 0.5) % 1.0 - 0.5).max() < 1e-9
+
+
+def test_bias_points_split_the_cycle_evenly():
+    print("ten bias points on a ramp of 1 V a ns, one 250 ps cycle after 100 ps")
+    wave = {"time": np.linspace(0.0, 1e-9, 1001), "v(n0)": np.linspace(0.0, 1.0, 1001)}
+    points = jitter.bias_levels(wave, ["n0"], 100e-12, 250e-12, jitter.BIAS_POINTS)
+    assert [point["n0"] for point in points] == pytest.approx([0.1 + 0.025 * index for index in range(10)])
+
+
 def test_isf_of_each_kick_is_shift_over_charge():
     print("ISF of three kicks, one of each sign")
     found = estimate.isf_from_kicks([1e-12, -2e-12, 0.0], [1e-15, 2e-15, 1e-15])
@@ -395,6 +419,14 @@ def test_noise_control_sets_every_point_and_reads_noise():
     assert "write point1.raw" in text
     holds = jitter.hold_lines(points[0], {"n0"})
     assert "vhold_n0 hold_n0 0 dc 0.100000 ac 1" in holds and "noisy=0" in holds
+
+
+def test_short_run_times_its_last_periods():
+    print("rises of a ring that starts at 300 ps and settles to 250 ps")
+    rises = np.concatenate(([0.3e-9, 0.62e-9, 0.9e-9], 0.9e-9 + 250e-12 * np.arange(1, 6)))
+    assert jitter.last_period(rises, 0.5e-9, "settling") == pytest.approx(250e-12, rel=1e-12)
+    with pytest.raises(jitter.JitterError):
+        jitter.last_period(rises, 1.5e-9, "cut short")
 
 
 def test_range_pick_takes_the_nearest_in_either_order():

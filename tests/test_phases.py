@@ -211,6 +211,17 @@ def test_deck_sets_the_seed():
     assert text.count(".options seed=") == 1
     assert len(set(phases.SEEDS)) == len(phases.SEEDS) == 30
     assert text.index(".options seed=4242") < text.index(".include header.spice")
+    assert ".include start.spice" in text
+    assert "save all" not in text and "state.raw" not in text
+
+
+def test_state_deck_keeps_every_node():
+    print("the nominal run that stores its state saves every node and writes state.raw")
+    text = phases.deck_text(1, 2033.333)
+    assert "\nsave all\n" in text
+    assert text.count("state.raw") == 1
+    assert text.index("write phases.raw") < text.index("state.raw")
+    assert "2.033333e-09" in text
 
 
 def draws(folder, seed, header_seed):
@@ -248,7 +259,33 @@ def test_run_lines_move_the_codes():
     assert plan["tstep_ps"] == pytest.approx(2.0)
     r0 = next(line for line in text.splitlines() if line.startswith("vr0 "))
     assert r0.count("{vdd*1}") == 2 and r0.count("{vdd*0}") == 1
+    assert r0.startswith("vr0 r0_source 0 pwl(0 0 50p {vdd*1}")
     assert "rr0 r0_source r0 200" in text
+    assert " running=0" in text
+
+
+def test_running_plan_starts_at_its_code():
+    print("a run from a stored state: timed 300 ps after time 0, code lines up from the start")
+    plan = phases.plan_run([(0, 44, 16), (1, 45, 11)], [333.3, 250.0], 300.0, 400.0, 2, 125, running=True)
+    windows = plan["windows"]
+    assert windows[0]["from_ps"] == pytest.approx(300.0)
+    assert windows[1]["from_ps"] == pytest.approx(windows[0]["to_ps"] + phases.EDGE_PS + 400.0)
+    text = phases.run_lines(plan)
+    assert " running=1" in text
+    change = windows[1]["change_ps"]
+    r0 = next(line for line in text.splitlines() if line.startswith("vr0 "))
+    assert r0 == f"vr0 r0_source 0 pwl(0 {{vdd*0}} {change:.3f}p {{vdd*0}} {change + 20:.3f}p {{vdd*1}})"
+
+
+def test_seed_plan_is_shorter_than_the_nominal():
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    _, nominal = phases.spacing_plan(codes)
+    _, seed = phases.spacing_plan(codes, seed_run=True)
+    print(f"nominal run to {nominal['tstop_ps']:.0f} ps, seed run to {seed['tstop_ps']:.0f} ps")
+    assert not nominal["running"] and seed["running"]
+    assert seed["tstop_ps"] < nominal["tstop_ps"]
+    assert seed["tstep_ps"] == nominal["tstep_ps"]
+    assert phases.state_time_ps(codes) == pytest.approx(nominal["windows"][1]["change_ps"])
 
 
 def test_code_levels_and_range():
@@ -277,6 +314,94 @@ def test_vdd_from_the_header():
     assert phases.vdd_of("* tt\n.param vdd=0.7\n.param cwire=1\n") == pytest.approx(0.7)
     with pytest.raises(phases.PhaseError):
         phases.vdd_of("* no supply\n")
+
+
+def test_state_deck_needs_its_save_and_write(monkeypatch, tmp_path):
+    print("a deck without its save line cannot store a state")
+    deck = tmp_path / "phases.sp"
+    deck.write_text(".options seed=1\n.control\nrun\nwrite phases.raw v(ph0)\n.endc\n")
+    monkeypatch.setattr(phases, "DECK", deck)
+    assert "write phases.raw" in phases.deck_text(1)
+    with pytest.raises(phases.PhaseError, match="save"):
+        phases.deck_text(1, 1000.0)
+
+
+def test_state_cut_in_ngspice(monkeypatch, tmp_path):
+    import subprocess
+
+    print("an RC deck shaped as the phases deck: state.raw holds every node, only from 990 to 1000 ps")
+    deck = tmp_path / "phases.sp"
+    deck.write_text("* state check\n.options seed=1\n.subckt cell a b\nr1 a m 1k\nc1 m 0 1f\nr2 m b 1k\n.ends\n"
+                    "v1 a 0 pwl(0 0 500p 0.7)\nx1 a b cell\nc2 b 0 1f\n.tran 2p 1200p 0 2p\n"
+                    ".control\nsave v(b)\nrun\nset filetype=ascii\nwrite phases.raw v(b)\n.endc\n.end\n")
+    monkeypatch.setattr(phases, "DECK", deck)
+    (tmp_path / "state.sp").write_text(phases.deck_text(1, 1000.0))
+    result = subprocess.run(["ngspice", "-b", "state.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    waves = spice.read_raw_ascii(tmp_path / phases.STATE)
+    assert {"v(a)", "v(b)", "v(x1.m)"} <= set(waves)
+    assert waves["time"].size >= 3
+    assert waves["time"][0] >= 990e-12 * (1 - 1e-9) and waves["time"][-1] <= 1000e-12 * (1 + 1e-9)
+    assert waves["v(a)"][-1] == pytest.approx(0.7)
+
+
+# Stored state
+
+STATE_NODES = [f"v(n{phase})" for phase in range(8)] + [f"v(ph{phase})" for phase in range(8)] + ["v(vhi)", "v(vlo)"]
+
+
+def write_state(path, names=None, times=(0.998e-9, 1.0e-9, 1.002e-9), value=None, cut=0):
+    """Write a state raw file: node k at k/100 V plus a tenth of the sample's index."""
+    sys.path.insert(0, str(CASES))
+    import phases_raw
+
+    names = names or STATE_NODES + ["v(xdco.xstage0.nfix#dnode)", "i(vsupply)"]
+    time = np.array(times)
+    columns = [time] + [np.array([index / 100 + sample / 10 for sample in range(time.size)])
+                        for index in range(len(names))]
+    if value is not None:
+        columns[1][1] = value
+    path.write_text(phases_raw.raw_text(["time"] + names, columns, cut=cut))
+    return path
+
+
+def test_state_gives_one_ic_a_node(tmp_path):
+    print("a state with three samples: the one at 1000 ps gives the .ic values, internal nodes and currents left out")
+    text = phases.start_lines(write_state(tmp_path / "state.raw"), 1001.0)
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(lines) == len(STATE_NODES)
+    assert ".ic v(n3)=0.13" in lines
+    assert ".ic v(vlo)=0.27" in lines
+    assert not any("#" in line or "i(" in line for line in lines)
+    assert "1000.000 ps" in text
+
+
+def test_missing_or_garbled_state_fails(tmp_path):
+    print("no state, one cut short, one without n5, one with no sample near the time, one not finite")
+    with pytest.raises(phases.PhaseError):
+        phases.start_lines(tmp_path / "state.raw", 1001.0)
+    with pytest.raises(spice.SimulationError):
+        phases.start_lines(write_state(tmp_path / "cut.raw", cut=2), 1001.0)
+    with pytest.raises(phases.PhaseError, match="n5"):
+        phases.start_lines(write_state(tmp_path / "no_n5.raw", [name for name in STATE_NODES if name != "v(n5)"]),
+                           1001.0)
+    with pytest.raises(phases.PhaseError, match="no sample"):
+        phases.start_lines(write_state(tmp_path / "late.raw"), 990.0)
+    with pytest.raises(phases.PhaseError, match="no sample"):
+        phases.start_lines(write_state(tmp_path / "early.raw"), 1020.0)
+    with pytest.raises(phases.PhaseError, match="finite"):
+        phases.start_lines(write_state(tmp_path / "nan.raw", value=float("nan")), 1001.0)
+
+
+def test_running_plan_needs_a_state(tmp_path):
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    _, seed = phases.spacing_plan(codes, seed_run=True)
+    _, nominal = phases.spacing_plan(codes)
+    print("a seed plan with no state, and a nominal plan with one, both fail before any run")
+    with pytest.raises(phases.PhaseError):
+        phases.run_plan(tmp_path / "seed", "* no header\n", seed, 101)
+    with pytest.raises(phases.PhaseError):
+        phases.run_plan(tmp_path / "nominal", "* no header\n", nominal, None, start=".ic v(n0)=0\n")
 
 
 # Nominal run figures
@@ -336,6 +461,63 @@ def test_bench_needs_every_seed(monkeypatch, tmp_path, capsys):
     assert "spacing_error_ps = 3" in capsys.readouterr().out
     monkeypatch.setattr(phases, "measure", lambda *args: ({"spacing_error_ps": 3.0, "seeds": 30}, []))
     assert phases.main() == 0
+
+
+def test_mismatch_mode_gives_seed_figures_only(monkeypatch, tmp_path):
+    print("two seeds from a stored state: seed figures, no nominal figures")
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    errors = np.array([1.0, -1.0, 0, 0, 0, 0, 0, 0])
+    started = []
+
+    def seed_run(folder, header, codes_, seed, start):
+        started.append(start)
+        return {12: (333.3, errors * seed), 16: (250.0, errors)}
+
+    monkeypatch.setattr(phases, "find_codes", lambda *args: (codes, {12: 3.0, 16: 3.0}))
+    monkeypatch.setattr(phases, "nominal_run", lambda *args, **kwargs: {12: (333.3, errors), 16: (250.0, errors)})
+    monkeypatch.setattr(phases, "start_lines", lambda path, time_ps: ".ic v(n0)=0.1\n")
+    monkeypatch.setattr(phases, "run_seed", seed_run)
+    figures, failed = phases.measure(tmp_path, "* header\n", "tt", (1, 2), 1)
+    assert failed == [] and figures["seeds"] == 2
+    assert figures["spacing_error_ps"] == pytest.approx(2.0)
+    assert started == [".ic v(n0)=0.1\n"] * 2
+    assert not any(name.startswith(("nominal", "period", "phase_rise", "phase_power")) for name in figures)
+
+
+def test_nominal_mode_gives_the_nominal_figures(monkeypatch, tmp_path):
+    print("nominal errors of 0.3 ps at N = 12 and 0.2 ps at N = 16: spacing_error_ps 0.3")
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    n12 = np.array([0.1, -0.3, 0.2, 0, 0, 0, 0, 0])
+    n16 = np.array([0, 0, 0, 0, 0.2, -0.2, 0, 0])
+    monkeypatch.setattr(phases, "find_codes", lambda *args: (codes, {12: 3.0, 16: 3.0}))
+    monkeypatch.setattr(phases, "nominal_run", lambda *args, **kwargs: {12: (333.2, n12), 16: (250.1, n16)})
+    monkeypatch.setattr(phases, "nominal_figures", lambda *args: {"phase_rise_n16_ps": 8.4})
+    figures = phases.measure_nominal(tmp_path, "* header\n", "tt")
+    assert figures["spacing_error_ps"] == pytest.approx(0.3)
+    assert figures["spacing_error_n12_ps"] == pytest.approx(0.3)
+    assert figures["spacing_error_n16_ps"] == pytest.approx(0.2)
+    assert figures["period_ps"] == pytest.approx(250.1)
+    assert figures["period_n12_ps"] == pytest.approx(333.2)
+    assert figures["phase_rise_n16_ps"] == pytest.approx(8.4)
+    assert "seeds" not in figures
+
+
+def test_nominal_option_runs_the_nominal_alone(monkeypatch, tmp_path, capsys):
+    print("--nominal prints the nominal figures and exits 0, and 1 when a run fails")
+    monkeypatch.setattr(phases, "RUN", tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["phases.py", "--nominal", "--wires", "2", "--corner", "tt"])
+    monkeypatch.setattr(phases, "measure", lambda *args: pytest.fail("the seeds ran in nominal mode"))
+    monkeypatch.setattr(phases, "measure_nominal", lambda *args: {"spacing_error_ps": 0.01, "cpu_s": 90.0})
+    assert phases.main() == 0
+    assert "spacing_error_ps = 0.01" in capsys.readouterr().out
+
+    def broken(*args):
+        raise spice.SimulationError("phases.sp: ngspice exit 1")
+
+    monkeypatch.setattr(phases, "measure_nominal", broken)
+    assert phases.main() == 1
+    assert "spacing_error_ps" not in capsys.readouterr().out
 
 
 def test_wires_has_no_default(monkeypatch):

@@ -2,7 +2,8 @@
 
 * bench/phases.py writes the included files into the run folder: the leaf
 * cells and the parents, each transistor with its own threshold offset in a
-* mismatch run, and run.spice with the code lines, the times and the step.
+* mismatch run, run.spice with the code lines, the times and the step, and
+* start.spice with the node voltages a seed run starts from.
 
 * Fix the offsets' draw before the header
 * ngspice keeps the first seed option it reads, and signoff's header sets one
@@ -15,14 +16,17 @@
 .include dco.spice
 .include phases.spice
 .include run.spice
+.include start.spice
 
 * Ramp the supply with the bias enabled and the ring held
-* The operating point with the full supply failed in a code search at tt.
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+* The operating point with the full supply failed in a code search at tt. A
+* seed run (running=1) starts with the supply, the enable and the codes up,
+* and its operating point holds every node at the nominal run's state.
+vsupply vdd 0 pwl(0 {vdd*running} {ramp} {vdd})
 xbias vdd vhi vlo vdd 0 bank_bias
 
 * Release the enable with a real edge
-venable enable_source 0 pwl(0 0 {tstart} 0 {tstart+20p} {vdd})
+venable enable_source 0 pwl(0 {vdd*running} {tstart} {vdd*running} {tstart+20p} {vdd})
 renable enable_source en 50
 
 * Load the enable and the bias levels with wire, as the analog top does
@@ -34,11 +38,11 @@ cw_vlo vlo 0 {cwire}
 xdco en r0 r1 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 p vhi vlo n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 dco
 
 * Phase section, as the analog top places it, on its own supply source
-vphases vdd_phases 0 pwl(0 0 {ramp} {vdd})
+vphases vdd_phases 0 pwl(0 {vdd*running} {ramp} {vdd})
 xphases n0 n1 n2 n3 n4 n5 n6 n7 tap ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_phases 0 phases
 
 * Count tap edges in the prescaler, as in the analog top
-vhold hold_source 0 pwl(0 0 {ramp} {vdd})
+vhold hold_source 0 pwl(0 {vdd*running} {ramp} {vdd})
 rhold hold_source hold_n 200
 xprescaler tap hold_n quarter vdd 0 prescaler
 

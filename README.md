@@ -47,7 +47,7 @@ The power leaves out the logic, which is not simulated at transistor level. The 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row, fault_circuit takes one phase buffer's input from the wrong ring node, and fault_layout gives one phase line a long route that the others lack. The last two move the phases bench's spacing with no mismatch.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row, fault_circuit takes one phase buffer's input from the wrong ring node, and fault_layout gives one phase line a long route that the others lack. The last two move the spacing with no mismatch, which the short phases_nominal bench measures.
 
 ## Set-up and running
 
@@ -57,6 +57,7 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 |---|---|
 | `make blocks` | Builds the environment and the logic, then runs the blocks bench at the typical corner through `signoff sim` |
 | `signoff sim signoff/timbre.toml phases --corner tt` | Runs the phases bench (30 mismatch seeds) at the typical corner |
+| `signoff sim signoff/timbre.toml phases_nominal --corner tt` | Runs the phase section with no mismatch at the typical corner |
 | `make loop` | Builds the environment and the logic, then runs the loop bench at the typical corner through `signoff sim` |
 | `make logic` | Builds the environment and the logic, then runs the logic bench through `signoff sim` |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |

@@ -230,7 +230,10 @@ To keep the blocks bench under 12 minutes a corner with the jitter step, 50 step
 With the phases bench, sign-off has nine corner jobs of three heavy benches. With one slot a core the slowest loop corner waited for a free slot and ran alone at the end, which kept an earlier run's specification check going for over 45 minutes. CI now gives signoff nine slots. Even so the benches share eight cores, and in the CI run the blocks bench took 27 to 30 minutes of wall time a corner (1731 to 2175 CPU seconds with the jitter step) against the 12 minutes the architecture allows, and the specification check 38 minutes. Cutting the sweeps' start-up settle, a third of their steps, by starting each sweep from a saved ring state is the next step, and it was not built.
 
 ### Phases bench stopped at ff_cold with the schematic's wire loads
-The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. A start that holds the code lines until the supply has settled, or more retries with a changed step, is the next step, and neither was built.
+The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. A start that holds the code lines until the supply has settled, or more retries with a changed step, is the next step, and neither was built. Since the seeds start from the nominal run's stored state, only the code search and the nominal run still pass through the enable. The nominal bench alone at ff_cold, wires 1, still stopped in the coarse-63 search run at all three steps, about 96 ps after the enable (singular matrix at n6, trouble with node r0).
 
 ### Circuit fault not caught once the jitter step was in the blocks bench
 In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet.
+
+### Kicked ring stopped at 50 steps a period
+To cut the jitter step's CPU the kicked ring run was tried at 50 steps a period (5 ps at tt). It stopped on a timestep too small early in the run. It runs at 70 steps a period, which moved model_rj_ps by 0.2% against 100.

@@ -29,15 +29,22 @@ The bench first finds the codes at which the receiver works. One nominal run (no
 
 Each of 30 fixed seeds runs both codes in one transient, N = 12 first and then N = 16, so the same offsets see both frequencies. The deck sets `.options seed=N`, and every transistor line of the ring, the bias cell, the section and the prescaler carries `delvtrand={agauss(0,0.015,1)}`, so each expanded instance draws one threshold offset of 15 mV sigma whatever its fin count. The bench prints this in its log.
 
-The ring is enabled 100 ps into the run. The first code is timed 900 ps after the enable and the second 600 ps after its code change, each over two whole cycles, at 125 steps a 4 GHz period. The rising edges of ph0 to ph7 are found at vdd/2 by a cubic through the samples either side. The spacing error of phase k is the time from ph(k) to ph(k+1), ph7 to the next ph0 included, less an eighth of that seed's own period at that code, averaged over the two cycles.
+The nominal run starts from the supply ramp. The ring is enabled 100 ps into the run, the first code is timed 900 ps after the enable and the second 600 ps after its code change. A seed run starts where the nominal run's first window ends. The nominal run writes the voltage of every node at that instant, and each seed run takes them as initial conditions (`.ic`) with the supply, the enable and the 3.0 GHz code up from time 0. ngspice solves the models' internal nodes in the operating point with these nodes held, and the ring runs on from there with the seed's offsets. The seed's first code is timed 600 ps after the start and the second 400 ps after its code change. Every window holds two whole cycles at 125 steps a 4 GHz period. The rising edges of ph0 to ph7 are found at vdd/2 by a cubic through the samples either side. The spacing error of phase k is the time from ph(k) to ph(k+1), ph7 to the next ph0 included, less an eighth of that seed's own period at that code, averaged over the two cycles.
 
-You run it at one corner with
+### Running the bench
 
-```
-build/venv/bin/python bench/phases.py --wires 2 --corner tt
-```
+The bench has two modes. You run each at one corner.
 
-Under signoff it takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER. It runs two ngspice at once (`--processes 1` for one). It exits non-zero when a run fails, when an edge is missing or out of order, when a code misses its target by more than a coarse step, or when fewer than 30 seeds are measured. A run that stops on a timestep too small reruns with a step 0.8 times as long, twice at most.
+| Mode | Command | Runs |
+|---|---|---|
+| mismatch | `build/venv/bin/python bench/phases.py --wires 2 --corner tt` | code search, nominal run storing its state, 30 seeds |
+| nominal | `build/venv/bin/python bench/phases.py --nominal --wires 2 --corner tt` | code search, nominal run |
+
+A route or a connection that differs between phases shows in the nominal run before any offset is drawn, so nominal mode catches it without the seeds. Under signoff the bench takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER. It runs two ngspice at once (`--processes 1` for one), and `--seeds N` runs the first N seeds for trials.
+
+Both modes exit non-zero when a run fails, when an edge is missing or out of order, or when a code misses its target by more than a coarse step. Mismatch mode also fails when the stored state is missing, garbled or short of a ring or phase node, and when fewer than 30 seeds are measured. A run that stops on a timestep too small reruns with a step 0.8 times as long, twice at most.
+
+Mismatch mode prints the seeds' figures.
 
 | Figure | Meaning |
 |---|---|
@@ -45,18 +52,38 @@ Under signoff it takes the corner from signoff's environment and works in $SIGNO
 | spacing_error_n12_ps, spacing_error_n16_ps | the same at one code |
 | spacing_sigma_ps | standard deviation of all spacing errors |
 | phase_spread_ps | largest spread of the eight phase errors about their mean in any seed and code |
-| nominal_spacing_error_ps | worst spacing error of the run with no mismatch |
-| period_ps, period_n12_ps, period_n16_ps | nominal period at the 4.0 GHz code, and at each code |
-| phase_rise_n12_ps, phase_rise_n16_ps | slowest 20 to 80% rise of any sampler clock, nominal run |
-| phase_power_n12_mw, phase_power_n16_mw | power of the whole section (taps, buffers, samplers, latches), nominal run |
 | seeds | seeds measured |
 | cpu_s | CPU seconds of the bench and its ngspice runs |
 
-tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. tests/cases/phases_raw.py writes its raw test files into a temporary folder when the tests run.
+Nominal mode prints the nominal run's figures.
+
+| Figure | Meaning |
+|---|---|
+| spacing_error_ps | worst spacing error of the run with no mismatch, eight spacings and both codes |
+| spacing_error_n12_ps, spacing_error_n16_ps | the same at one code |
+| period_ps, period_n12_ps, period_n16_ps | nominal period at the 4.0 GHz code, and at each code |
+| phase_rise_n12_ps, phase_rise_n16_ps | slowest 20 to 80% rise of any sampler clock |
+| phase_power_n12_mw, phase_power_n16_mw | power of the whole section (taps, buffers, samplers, latches) |
+| cpu_s | CPU seconds of the bench and its ngspice runs |
+
+tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. It checks the .ic lines taken from a written state, the failures on a missing, cut-short or incomplete state, the cut of a state in ngspice on a small RC deck, and the figures and exit status of both modes. tests/cases/phases_raw.py writes its raw test files into a temporary folder when the tests run.
 
 ### Step and settling
 
-Seeds 1616 and 606 at tt were run again at 280 steps a period, under half the step, with 2.0 ns and 1.2 ns of settling, over twice each. Against those runs the bench's settings moved seed 1616's worst spacing error by 0.044 ps at N = 12 and 0.03 ps at N = 16, and seed 606's by 0.005 ps. Single spacings moved by up to 0.084 ps and 0.06 ps. The step is set by the CPU budget. 140 steps a period moved single spacings by up to 0.064 ps and cost 11% more.
+Seeds 1616 and 606 at tt were run again at 280 steps a period, under half the step, with 2.0 ns and 1.2 ns of settling, over twice each. Against those runs the settings of the runs from the enable moved seed 1616's worst spacing error by 0.044 ps at N = 12 and 0.03 ps at N = 16, and seed 606's by 0.005 ps. Single spacings moved by up to 0.084 ps and 0.06 ps. The step is set by the CPU budget. 140 steps a period moved single spacings by up to 0.064 ps and cost 11% more.
+
+The seed runs' settling from the stored state was set against the same seeds run from the enable with 900 and 600 ps, the first run of Results, Seeds from the stored state (tt, wires = 2, schematic). Seeds 606, 808, 1616, 101, 202 and 2424 each ran once from the state with five cycles at each code, and the bench's windows were placed on those waves at every settling time in 50 ps steps. From 500 ps after the start and 350 ps after the code change on, every spacing stayed within 0.025 ps of the baseline. At 450 ps and 300 ps one seed moved by 0.07 ps. Seeds 2424 and 1616 settled the same way with the legs' inner nodes and the bias left to the operating point, so these nodes do not set the settling.
+
+The bench's own seed runs then checked whole settings against the baseline.
+
+| Seed settling, start and code change | Seeds | Largest move of a single spacing (ps) | Largest move of a seed's worst (ps) | Timepoints a seed |
+|---|---|---|---|---|
+| 900 and 600 ps from the enable | all 30 | reference | reference | 1737 |
+| 500 and 400 ps from the state | the six above | 0.044 | 0.019 | 1387 |
+| 600 and 400 ps from the state | the six above | 0.024 | 0.019 | 1437 |
+| 600 and 400 ps from the state | all 30 | 0.029 | 0.019 | 1437 |
+
+The bench keeps 600 and 400 ps. At 500 ps seed 202 moved by 0.044 ps at N = 16, and at 600 ps by 0.010 ps. The seed runs keep 125 steps a period. At 100 steps a period with the same settling the six seeds moved single spacings by up to 0.095 ps and a seed's worst by 0.039 ps.
 
 ## Results
 
@@ -80,13 +107,34 @@ Schematic with the layout stand-in (wires = 2), one run of `build/venv/bin/pytho
 | seeds | 30 | 30 | 30 |
 | cpu_s | 771 | 743 | 840 |
 
-Other ngspice runs shared the machine during these runs, so their CPU figures include some contention.
+Other ngspice runs shared the machine during these runs, so their CPU figures include some contention. They started every seed from the enable. The nominal rows (nominal_spacing_error_ps, the codes, the periods, the rises and the powers) come from the nominal run, which nominal mode now runs alone and prints with nominal_spacing_error_ps as its spacing_error_ps.
 
 The 3.0 GHz code has a stage delay a third longer, and its range drives each node with one leg fewer than the 4.0 GHz code's, so one offset moves a larger share of a stage's current. The section's power stays far inside the architecture's 3.0 mW budget for the phases (Budgets).
 
+### Seeds from the stored state
+
+Two runs of `signoff sim signoff/timbre.toml phases --corner tt` in mismatch mode (schematic, wires = 2, two ngspice at once) give the bench before and after the seeds started from the nominal run's state.
+
+| Figure, tt | From the enable, 900 and 600 ps | From the stored state, 600 and 400 ps |
+|---|---|---|
+| spacing_error_ps (N = 12) | 6.763 | 6.767 |
+| spacing_error_n16_ps | 5.073 | 5.076 |
+| spacing_sigma_ps | 2.049 | 2.049 |
+| phase_spread_ps | 8.656 | 8.666 |
+| timepoints of the 30 seeds | 52113 | 43110 |
+| Newton iterations of the 30 seeds | 204043 | 170402 |
+| cpu_s | 1568 | 1113 |
+| wall time (min) | 14.1 | 10.2 |
+
+The machine carried other runs during both, with a load near 8 on its 8 cores during the first and near 5 during the second. The timepoints and iterations therefore give the saving better than the CPU seconds, 17% of the seeds' work. The nominal run is the same in both, its waves equal to the last digit.
+
+One run of nominal mode, `bench/phases.py --nominal --wires 2 --corner tt` (schematic), gave spacing_error_ps = 0.0109 ps and the tt nominal rows of the Results table, in 100 CPU seconds.
+
+One run of nominal mode at ff_cold with wires = 1 (schematic) failed. The range mids run passed at its second shorter step. The coarse 63 run stopped on a timestep too small at its step and at both shorter ones, the last time 96 ps after the enable with ngspice naming node r0. The seeds no longer pass through the enable, but the code search and the nominal run still do.
+
 ## Test faults
 
-Two deliberate slips, each a patch under tests/faults/ applied to a copy of the tree, check that the bench catches a wrong phase section. fault_layout.patch gives ph5 10 fF of route that the other phases lack, as a line taken round one lane's samplers would add. fault_circuit.patch takes ph5's buffer input from n4 in place of n5. Each was run with `bench/phases.py --wires 2 --corner CORNER --processes 1` in its patched copy (schematic, wires = 2). Both show their error with no mismatch, so they stay caught once the section meets the limit.
+Two deliberate slips, each a patch under tests/faults/ applied to a copy of the tree, check that the bench catches a wrong phase section. fault_layout.patch gives ph5 10 fF of route that the other phases lack, as a line taken round one lane's samplers would add. fault_circuit.patch takes ph5's buffer input from n4 in place of n5. Each was run with `bench/phases.py --wires 2 --corner CORNER --processes 1` in its patched copy (schematic, wires = 2). Both show their error with no mismatch, so they stay caught once the section meets the limit. Nominal mode was not run on the faulty copies.
 
 | Figure (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
