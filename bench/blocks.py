@@ -67,6 +67,26 @@ CARRY_PS = 500.0
 # Extra rise of settling after a change of period above this fraction
 JUMP = 0.06
 
+# Sweeps resumed from a saved state
+# Only the first sweep of a chain starts the ring from the enable. Every
+# sweep saves each node's voltage at its last timed rise, and the next sweep
+# of its chain starts from those voltages with the supply and enable already
+# up, changes to its own first code at once with real edges and times it
+# from the first rise RESUME_PS later, as long as a code after a carry
+# waits. After a jump from coarse 31 fine 31 to coarse 63 fine 31
+# (range 3, tt) the first code read within 10 ppm of its value after a
+# 1.8 ns warm-up, timed from the third rise 300, 800 or 1600 ps after the
+# change. A change of coarse bit 5 settles longer: timed from the first rise
+# 500 ps after the change from coarse 16 fine 0, range 3's coarse 32 fine
+# 31 read 149 ppm long (tt), so such a change waits RESUME_BIT5_PS.
+RESUME_PS = 500.0
+RESUME_BIT5_PS = 1200.0
+
+# Newton tolerance of the sweeps
+# reltol 1e-2 takes 12% fewer Newton iterations than the default 1e-3 and
+# reads periods 5 to 16 ppm shorter (range 1, coarse 63, tt).
+SWEEP_RELTOL = 1e-2
+
 # Window of a code over its guessed time to the last timed rise
 # Mids are timed from a rough guess. Every later code's guess is scaled by its
 # range's measured mid, which leaves a few percent of code slope to cover.
@@ -124,7 +144,7 @@ def code_levels(code):
     return levels
 
 
-def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=WARM_PS):
+def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=WARM_PS, resume=None):
     """Place each code's change and window in one transient.
 
     Returns the segments (code, change_ps, after_ps, first_rise, end_ps), the
@@ -132,16 +152,24 @@ def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=W
     code. Each code is timed from its first_rise after after_ps, the first
     code warm_ps after the enable and a code after a change of coarse code
     CARRY_PS after its change. The rough runs change range without waiting.
+
+    A resumed sweep (resume = (code, period_ps) of the saved state) holds
+    that code at the start, changes to its first code at once and times it
+    from the first rise warm_ps after the change.
     """
     if not codes or len(codes) != len(periods_ps):
         raise ValueError("a sweep needs one guessed period for each code")
     if not all(period > 0 for period in periods_ps):
         raise ValueError(f"guessed periods {periods_ps} must be positive")
+    if resume is not None and not resume[1] > 0:
+        raise ValueError(f"resumed state's period {resume[1]} must be positive")
     segments = []
-    change = START_PS
+    change = 0.0 if resume else START_PS
     for index, (code, period) in enumerate(zip(codes, periods_ps)):
-        if index == 0:
+        if index == 0 and resume is None:
             first, after = START_RISE, START_PS + warm_ps
+        elif index == 0:
+            first, after = START_RISE, change + warm_ps
         else:
             jump = abs(period / periods_ps[index - 1] - 1.0)
             carry = code[0] == codes[index - 1][0] and code[1] != codes[index - 1][1]
@@ -150,23 +178,43 @@ def plan_sweep(codes, periods_ps, margin, stretch=1.0, step_scale=1.0, warm_ps=W
         segments.append({"code": tuple(code), "change_ps": change, "after_ps": after, "first_rise": first,
                          "end_ps": end})
         change = end
-    return {"segments": segments, "tstop_ps": change,
+    plan = {"segments": segments, "tstop_ps": change,
             "tstep_ps": min(periods_ps) / STEPS_PER_PERIOD * step_scale}
+    if resume is not None:
+        plan["resume"] = {"code": tuple(resume[0]), "period_ps": resume[1]}
+    return plan
 
 
-def sweep_lines(plan):
-    """Return sweep_codes.spice: the code line sources and the timed edges."""
+def sweep_lines(plan, nodes=(), state=None):
+    """Return sweep_codes.spice: the code line sources, the timed edges and the saved state.
+
+    nodes names the nodes whose voltages are saved at the last timed rise,
+    and state gives a resumed sweep's starting node voltages.
+    """
     segments = plan["segments"]
+    resume = plan.get("resume")
+    if (resume is None) != (state is None):
+        raise ValueError("a resumed plan needs a state, and only a resumed plan takes one")
     levels = [code_levels(segment["code"]) for segment in segments]
     lines = [f"* Code lines and timed edges for {len(segments)} codes, written by bench/blocks.py"]
 
     # Ramp each line with the supply, then step it with real edges
+    # A resumed sweep holds the saved code from the start instead.
+    if resume is None:
+        starts, changes = levels[0], list(zip(levels, levels[1:], segments[1:]))
+    else:
+        saved = code_levels(resume["code"])
+        starts, changes = saved, list(zip([saved] + levels, levels, segments))
     for name in LINES:
-        points = ["0 0", f"{RAMP_PS:g}p {{vdd*{levels[0][name]}}}"]
-        for before, after, segment in zip(levels, levels[1:], segments[1:]):
+        if resume is None:
+            points = ["0 0", f"{RAMP_PS:g}p {{vdd*{starts[name]}}}"]
+        else:
+            points = [f"0 {{vdd*{starts[name]}}}"]
+        for before, after, segment in changes:
             if before[name] != after[name]:
                 change = segment["change_ps"]
-                points.append(f"{change:.3f}p {{vdd*{before[name]}}}")
+                if change > 0:
+                    points.append(f"{change:.3f}p {{vdd*{before[name]}}}")
                 points.append(f"{change + EDGE_PS:.3f}p {{vdd*{after[name]}}}")
         lines.append(f"v{name} {name}_source 0 pwl({' '.join(points)})")
         lines.append(f"r{name} {name}_source {name} 200")
@@ -182,17 +230,46 @@ def sweep_lines(plan):
         lines.append(f".meas tran k{index}_span trig {edge} rise={first} {after} targ {edge} rise={last} {after}")
         lines.append(f".meas tran k{index}_first trig {edge} rise={first} {after} targ {edge} rise={first + 1} {after}")
         lines.append(f".meas tran k{index}_last trig {edge} rise={last - 1} {after} targ {edge} rise={last} {after}")
+
+    # Save every node at the last timed rise
+    if nodes:
+        segment = segments[-1]
+        crossing = f"when v(n0)={{vdd/2}} rise={segment['first_rise'] + TIMED} td={segment['after_ps']:.3f}p"
+        lines += [f".meas tran s{index} find v({node}) {crossing}" for index, node in enumerate(nodes)]
+
+    # Start from the saved node voltages
+    if state is not None:
+        items = [f"v({node})={value:.9g}" for node, value in state.items()]
+        lines += [".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
     return "\n".join(lines) + "\n"
 
 
 def sweep_deck(plan):
-    """Return the sweep deck set to a plan's stop time and step."""
+    """Return the sweep deck set to a plan's stop time and step.
+
+    A resumed sweep's supply and enable are up from the start, since the
+    ring's state comes from the sweep before it.
+    """
     text = SWEEP_DECK.read_text().replace("../../analog/dco.sp", str(ROOT / "analog" / "dco.sp"))
     text, count = re.subn(r"^\.param tstart=.*$",
                           f".param tstart={START_PS:g}p tstop={plan['tstop_ps']:.3f}p "
                           f"tstep={plan['tstep_ps']:.4f}p", text, flags=re.MULTILINE)
     if count != 1:
         raise SweepError(f"{SWEEP_DECK.name}: parameter line not found")
+
+    # Set the sweeps' Newton tolerance
+    text, count = re.subn(r"^(\.option method=trap klu.*)$", rf"\1\n.option reltol={SWEEP_RELTOL:g}", text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError(f"{SWEEP_DECK.name}: option line not found")
+
+    # Hold the supply and enable up in a resumed sweep
+    if "resume" in plan:
+        text, supply = re.subn(r"^vsupply vdd 0 pwl\(.*\)$", "vsupply vdd 0 {vdd}", text, flags=re.MULTILINE)
+        text, enable = re.subn(r"^venable enable_source 0 pwl\(.*\)$", "venable enable_source 0 {vdd}", text,
+                               flags=re.MULTILINE)
+        if supply != 1 or enable != 1:
+            raise SweepError(f"{SWEEP_DECK.name}: supply or enable source not found")
     return text
 
 
@@ -230,7 +307,25 @@ def sweep_periods(text, plan):
     return periods, settles
 
 
-def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_limit=SETTLE_LIMIT):
+def sweep_state(text, nodes):
+    """Return {node: volts} saved at a sweep's last timed rise, failing on a missing or odd value."""
+    values = spice.measures(text)
+    state = {}
+    for index, node in enumerate(nodes):
+        value = values.get(f"s{index}")
+        if value is None or not math.isfinite(value) or abs(value) > 5.0:
+            raise SweepError(f"saved voltage of {node} is {value!r}")
+        state[node] = value
+    return state
+
+
+def resume_wait(saved, code):
+    """Return the time from a resumed sweep's change to its first code's timing."""
+    return RESUME_BIT5_PS if (saved[1] >> 5) != (code[1] >> 5) else RESUME_PS
+
+
+def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_limit=SETTLE_LIMIT, nodes=(),
+              resume=None):
     """Run one sweep in its own folder; return {code: period_ps} and the worst settling.
 
     A code whose edges leave its window reruns the sweep with every window
@@ -238,20 +333,28 @@ def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_
     with a step 0.9 times as long. A first code whose settling is the
     sweep's worst and over the limit reruns the sweep with twice the time
     before its first timed edge. The limit itself never changes.
+
+    With nodes the sweep saves those nodes' voltages at its last timed rise
+    in state.json. resume = {"code", "period_ps", "state"} starts the sweep
+    from a state another sweep saved, with resume_wait before its first
+    timed rise instead of WARM_PS.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
     spice.write_cells(folder)
     deck = folder / SWEEP_DECK.name
-    stretch, warm = 1.0, WARM_PS
+    saved = None if resume is None else (tuple(resume["code"]), resume["period_ps"])
+    stretch, warm = 1.0, (WARM_PS if resume is None else resume_wait(resume["code"], codes[0]))
     for attempt in range(RETRIES + 1):
-        plan = plan_sweep(codes, periods_ps, margin, stretch, step_scale, warm)
-        (folder / "sweep_codes.spice").write_text(sweep_lines(plan))
+        plan = plan_sweep(codes, periods_ps, margin, stretch, step_scale, warm, saved)
+        state = None if resume is None else resume["state"]
+        (folder / "sweep_codes.spice").write_text(sweep_lines(plan, nodes, state))
         deck.write_text(sweep_deck(plan))
         (folder / "plan.json").write_text(json.dumps(plan, indent=1))
         try:
-            periods, settles = sweep_periods(spice.run(deck, folder), plan)
+            text = spice.run(deck, folder)
+            periods, settles = sweep_periods(text, plan)
 
             # Wait longer for a first code still settling from the start
             # Seen on the DCO with the circuit fault's coarse bank (range 1,
@@ -260,7 +363,8 @@ def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_
             if start_bound and attempt < RETRIES:
                 warm *= 2
                 report(f"  retrying {folder.name}: code {codes[0]} still settling from the start "
-                       f"({settles[0] * 1e6:.0f} ppm), timed {warm:g} ps after the enable")
+                       f"({settles[0] * 1e6:.0f} ppm), timed {warm:g} ps after the "
+                       + ("enable" if resume is None else "change"))
                 continue
             break
         except spice.SimulationError as error:
@@ -280,7 +384,44 @@ def run_sweep(codes, periods_ps, folder, header, margin, step_scale=1.0, settle_
         index = settles.index(worst)
         raise SweepError(f"{folder.name}: code {codes[index]} still settling, first and last timed periods "
                          f"differ by {worst * 1e6:.0f} ppm")
+    if nodes:
+        (folder / "state.json").write_text(json.dumps(sweep_state(text, nodes)))
     return dict(zip((tuple(code) for code in codes), periods)), worst
+
+
+def state_nodes(folder, header):
+    """Return the sweep deck's nodes that a saved state holds, from an operating point.
+
+    The sources' own nodes and ground are left out, and so are device
+    internal nodes, which the operating point of a resumed sweep solves.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    spice.write_cells(folder)
+    plan = plan_sweep([mid_codes()[0]], [400.0], 1.0)
+    (folder / "sweep_codes.spice").write_text(sweep_lines(plan))
+    text, count = re.subn(r"^\.tran .*$", ".op", sweep_deck(plan), flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError(f"{SWEEP_DECK.name}: .tran line not found")
+    deck = folder / "state_nodes.sp"
+    deck.write_text(text)
+    log = spice.run(deck, folder, expect=())
+    table = re.search(r"^\s*Node\s+Voltage\s*$(.*?)^\s*Source\s+Current", log, re.MULTILINE | re.DOTALL)
+    if table is None:
+        raise SweepError(f"{deck.name}: no node table in the log")
+    nodes = []
+    for line in table.group(1).splitlines():
+        parts = line.split()
+        if len(parts) != 2 or set(parts[0]) <= set("-"):
+            continue
+        name = parts[0].lower()
+        if "#" in name or name == "vdd" or name.endswith("_source"):
+            continue
+        nodes.append(name)
+    if "n0" not in nodes or "vhi" not in nodes or len(nodes) < 50:
+        raise SweepError(f"{deck.name}: {len(nodes)} nodes read, the ring's among them expected")
+    return nodes
 
 
 # Codes
@@ -578,14 +719,51 @@ def dco_tables(corner_name, corner, folder, wires):
             settles.append(worst)
         return temp, table
 
+    # Save each sweep's last state for the next sweep of its chain, or the finder's
+    nodes = state_nodes(folder / "nodes", headers[corner_temp])
+    report(f"blocks: a saved state holds {len(nodes)} nodes")
+    states = {}
+
+    def chain(items, margin):
+        """Run one temperature and range's sweeps in turn, each resumed from the last one's state if any."""
+        found = []
+        for temp, label, codes, periods in items:
+            key = (temp, codes[0][0])
+            resume = None
+            if key in states:
+                code, period, saved = states[key]
+                resume = {"code": code, "period_ps": period, "state": json.loads(saved.read_text())}
+            sweep_folder = folder / f"t{temperature_key(temp)}_{label}"
+            table, worst = run_sweep(codes, periods, sweep_folder, headers[temp], margin, nodes=nodes, resume=resume)
+            settles.append(worst)
+            states[key] = (tuple(codes[-1]), table[tuple(codes[-1])], sweep_folder / "state.json")
+            found.append((temp, table))
+        return found
+
     def sweeps(work, margin=MARGIN_SCALED):
         tables = {temp: {} for temp in temps}
-        # Start the sweeps of most time steps first, the warm-up counted
-        work = sorted(work, key=lambda item: -(WARM_PS + (SETTLE_RISE + TIMED) * sum(item[3])) / min(item[3]))
+
+        # Chain the sweeps of each temperature and range, slowest coarse code first
+        # A chain never changes range. Resumed from range 0's coarse 63, range
+        # 1's coarse 0 (tt) left its first code 816 ppm apart in its first and
+        # last timed periods 420 ps after the change.
+        chains = {}
+        for item in work:
+            chains.setdefault((item[0], item[2][0][0]), []).append(item)
+
+        # Start the chains of most time steps first
+        def points(items):
+            total = 0.0
+            for index, (temp, _, codes, periods) in enumerate(items):
+                wait = RESUME_BIT5_PS if index or (temp, codes[0][0]) in states else START_PS + WARM_PS
+                total += (wait + (SETTLE_RISE + TIMED) * margin * sum(periods)) / min(periods)
+            return total
+
+        order = sorted(chains, key=lambda key: -points(chains[key]))
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            for job in [pool.submit(sweep, *item, margin) for item in work]:
-                temp, table = job.result()
-                tables[temp].update(table)
+            for job in [pool.submit(chain, chains[key], margin) for key in order]:
+                for temp, table in job.result():
+                    tables[temp].update(table)
         return tables
 
     def chunked(temp, codes, periods, prefix="sweep"):

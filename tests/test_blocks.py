@@ -264,8 +264,9 @@ def test_sweep_deck_is_set():
     assert ".include sweep_codes.spice" in text
     assert "../../analog" not in text
 
-    # Stop the run at the last timed edge
+    # Stop the run at the last timed edge, at the sweeps' Newton tolerance
     assert re.search(r"^\.option .*\bautostop\b", text, re.MULTILINE)
+    assert text.count(f".option reltol={blocks.SWEEP_RELTOL:g}\n") == 1
 
 
 def test_plan_rejects_bad_periods():
@@ -546,3 +547,214 @@ def test_only_a_failed_isf_check_leaves_the_other_figures_standing():
     assert not blocks.jitter_unmeasured("jitter", "ok", miss)
     assert not blocks.jitter_unmeasured("jitter", "failed", "JitterError: raw file is cut short")
     assert not blocks.jitter_unmeasured("jitter", "failed", "SimulationError: jitter_isf.sp: ngspice exit 1")
+
+
+# Resumed sweeps
+NODES = ["n0", "n4", "vhi", "xdco.xstage0.vp0p"]
+
+
+def test_plan_resumes_with_a_change():
+    print("plan: a resumed sweep holds the saved code, changes at once and times its first code from the first "
+          "rise RESUME_PS later")
+    codes = [(0, 7, 31, 0), (0, 8, 0, 0)]
+    plan = blocks.plan_sweep(codes, [530.0, 545.0], 1.05, warm_ps=blocks.RESUME_PS, resume=((0, 0, 0, 0), 590.0))
+    first, second = plan["segments"]
+    assert plan["resume"] == {"code": (0, 0, 0, 0), "period_ps": 590.0}
+    assert first["change_ps"] == 0.0 and first["after_ps"] == blocks.RESUME_PS
+    assert first["first_rise"] == blocks.START_RISE
+    assert first["end_ps"] == pytest.approx(
+        blocks.RESUME_PS + blocks.EDGE_PS + (blocks.START_RISE + blocks.TIMED) * 530.0 * 1.05)
+    assert second["change_ps"] == first["end_ps"]
+    assert second["after_ps"] == pytest.approx(second["change_ps"] + blocks.CARRY_PS)
+    assert second["first_rise"] == blocks.SETTLE_RISE
+
+    # The wait is the caller's, and a saved period must be positive
+    plan = blocks.plan_sweep(codes[:1], [530.0], 1.05, warm_ps=1000.0, resume=((0, 7, 30, 0), 532.0))
+    assert plan["segments"][0]["after_ps"] == 1000.0
+    with pytest.raises(ValueError):
+        blocks.plan_sweep(codes[:1], [530.0], 1.05, resume=((0, 0, 0, 0), 0.0))
+
+
+def test_resumed_lines_start_from_the_state():
+    print("lines: a resumed sweep starts at the saved code with its node voltages, and steps to its first code")
+    plan = blocks.plan_sweep([(0, 32, 16, 0), (0, 32, 16, 1)], [400.0, 399.0], 1.05, resume=((0, 31, 31, 0), 402.0))
+    state = {node: 0.1 * index for index, node in enumerate(NODES)}
+    text = blocks.sweep_lines(plan, NODES, state)
+    lines = text.splitlines()
+    c5 = next(line for line in lines if line.startswith("vc5 "))
+    c0 = next(line for line in lines if line.startswith("vc0 "))
+    f16 = next(line for line in lines if line.startswith("vf16 "))
+    vp = next(line for line in lines if line.startswith("vp "))
+    assert c5 == "vc5 c5_source 0 pwl(0 {vdd*0} 20.000p {vdd*1})"
+    assert c0.startswith("vc0 c0_source 0 pwl(0 {vdd*1} 20.000p {vdd*0})")
+    assert f16 == "vf16 f16_source 0 pwl(0 {vdd*1} 20.000p {vdd*0})"
+    assert vp.count("p {vdd*") == 2 and "0 0 " not in text
+
+    # Every line's time points increase, which ngspice warns about otherwise
+    for line in lines:
+        if " pwl(" in line:
+            times = [float(point.rstrip("p")) for point in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), line
+
+    # Every node is set at the start and saved at the last timed rise
+    ic = " ".join(line for line in lines if line.startswith(".ic "))
+    assert all(f"v({node})={value:.9g}" in ic for node, value in state.items())
+    saves = [line for line in lines if line.startswith(".meas tran s")]
+    assert len(saves) == len(NODES)
+    assert saves[2] == (f".meas tran s2 find v(vhi) when v(n0)={{vdd/2}} rise={blocks.SETTLE_RISE + blocks.TIMED} "
+                        f"td={plan['segments'][1]['after_ps']:.3f}p")
+
+    # A state goes only with a resumed plan
+    with pytest.raises(ValueError):
+        blocks.sweep_lines(plan)
+    with pytest.raises(ValueError):
+        blocks.sweep_lines(blocks.plan_sweep([(0, 32, 16, 0)], [400.0], 1.05), NODES, state)
+
+
+def test_resumed_deck_keeps_supply_and_enable_up():
+    print("deck: a resumed sweep's supply and enable are up from the start, a first sweep's ramp and release")
+    fresh = blocks.sweep_deck(blocks.plan_sweep([(3, 63, 31, 0)], [92.0], 1.05))
+    resumed = blocks.sweep_deck(blocks.plan_sweep([(3, 63, 31, 0)], [92.0], 1.05, resume=((3, 32, 0, 0), 160.0)))
+    assert re.search(r"^vsupply vdd 0 pwl\(0 0 50p \{vdd\}\)$", fresh, re.MULTILINE)
+    assert re.search(r"^venable enable_source 0 pwl\(", fresh, re.MULTILINE)
+    assert re.search(r"^vsupply vdd 0 \{vdd\}$", resumed, re.MULTILINE)
+    assert re.search(r"^venable enable_source 0 \{vdd\}$", resumed, re.MULTILINE)
+    assert re.search(r"^\.option .*\bautostop\b", resumed, re.MULTILINE)
+
+
+def state_log(edges_ps, voltages):
+    """Write a sweep log with known edges and the saved node voltages."""
+    extra = "\n".join(f"s{index}                  =  {value:.6e}" for index, value in enumerate(voltages))
+    return measure_log(edges_ps, extra)
+
+
+def test_sweep_saves_and_resumes_state(monkeypatch, tmp_path):
+    print("sweep: the node voltages at the last timed rise go to state.json, and the next sweep starts from them")
+    runs = fake_sweeps(monkeypatch, lambda run: set())
+    run = blocks.spice.run
+
+    def with_state(deck, folder):
+        return run(deck, folder) + state_log([], [0.7, 0.0, 0.52, 0.31])
+
+    monkeypatch.setattr(blocks.spice, "run", with_state)
+    codes = [(1, 0, 31, 0), (1, 0, 0, 0)]
+    table, _ = blocks.run_sweep(codes, [300.0, 310.0], tmp_path / "head", "* header\n", 1.05, nodes=NODES)
+    state = json.loads((tmp_path / "head" / "state.json").read_text())
+    assert state == {"n0": 0.7, "n4": 0.0, "vhi": 0.52, "xdco.xstage0.vp0p": 0.31}
+    assert "resume" not in runs[0]
+
+    resume = {"code": codes[-1], "period_ps": table[codes[-1]], "state": state}
+    blocks.run_sweep([(1, 7, 31, 0)], [280.0], tmp_path / "next", "* header\n", 1.05, nodes=NODES, resume=resume)
+    assert runs[1]["resume"]["code"] == [1, 0, 0, 0]
+    assert runs[1]["segments"][0]["after_ps"] == blocks.RESUME_PS
+    written = (tmp_path / "next" / "sweep_codes.spice").read_text()
+    assert ".ic v(n0)=0.7 v(n4)=0 v(vhi)=0.52 v(xdco.xstage0.vp0p)=0.31" in written
+
+
+def test_resumed_first_code_settling_waits_longer(monkeypatch, tmp_path):
+    print("sweep: a resumed first code still settling reruns with twice the time after the change")
+    wait = blocks.RESUME_PS
+    runs = fake_sweeps(monkeypatch, lambda run: {0} if run == 1 else set())
+    resume = {"code": (1, 0, 0, 0), "period_ps": 320.0, "state": {"n0": 0.1}}
+    blocks.run_sweep([(1, 7, 31, 0), (1, 7, 30, 0)], [300.0, 290.0], tmp_path / "later", "* header\n", 1.05,
+                     resume=resume)
+    assert [plan["segments"][0]["after_ps"] for plan in runs] == [wait, 2 * wait]
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "huge"])
+def test_saved_state_checked(garble):
+    print(f"saved state: a {garble} voltage fails the sweep")
+    plan, edges = known_sweep()
+    voltages = [0.7, 0.0, 0.52, 0.31]
+    text = state_log(edges, voltages)
+    if garble == "missing":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("s3 "))
+    elif garble == "text":
+        text = text.replace("s1                  =  ", "s1                  =  x")
+    elif garble == "huge":
+        text = text.replace(f"s2                  =  {0.52:.6e}", "s2                  =  5.2e+03")
+    assert blocks.sweep_state(state_log(edges, voltages), NODES)["vhi"] == pytest.approx(0.52)
+    with pytest.raises(blocks.SweepError):
+        blocks.sweep_state(text, NODES)
+
+
+def op_log(names):
+    rows = "\n".join(f"\t{name:40s}\t7.000000e-01" for name in names)
+    return (f"\n\tNode                                  Voltage\n\t----                                  -------\n"
+            f"\t----\t-------\n{rows}\n\n\tSource\tCurrent\n\t------\t-------\n\tvsupply#branch\t-1.0e-04\n")
+
+
+def test_state_nodes_read_from_the_operating_point(monkeypatch, tmp_path):
+    print("state nodes: every circuit node but the sources' own and the devices' internal ones")
+    ring = [f"n{index}" for index in range(8)] + [f"xdco.xstage0.vp{index}p" for index in range(60)]
+    names = ["vdd", "en", "enable_source", "c0_source", "c0", "vhi", "vlo", "xdco.xstage0.nleg0pp#dint", *ring]
+    monkeypatch.setattr(blocks.spice, "write_cells", lambda folder: None)
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, expect=(): op_log(names))
+    nodes = blocks.state_nodes(tmp_path, "* header\n")
+    assert nodes == ["en", "c0", "vhi", "vlo", *ring]
+    assert ".op" in (tmp_path / "state_nodes.sp").read_text()
+
+    # A log without the table, or with too few nodes, fails
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, expect=(): "Total analysis time = 1\n")
+    with pytest.raises(blocks.SweepError):
+        blocks.state_nodes(tmp_path, "* header\n")
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, expect=(): op_log(["n0", "vhi", "vlo"]))
+    with pytest.raises(blocks.SweepError):
+        blocks.state_nodes(tmp_path, "* header\n")
+
+
+def test_tables_chain_each_temperature_and_range(monkeypatch, tmp_path):
+    print("dco tables: each temperature and range runs in one chain, slowest coarse code first, each sweep "
+          "after the first resumed from the last code of the one before")
+    calls = []
+    lock = threading.Lock()
+
+    def run_sweep(codes, periods, folder, header, margin, step_scale=1.0, settle_limit=None, nodes=(), resume=None):
+        with lock:
+            calls.append({"folder": Path(folder).name, "codes": [tuple(code) for code in codes],
+                          "resume": resume and tuple(resume["code"]), "nodes": tuple(nodes)})
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "state.json").write_text(json.dumps({"n0": 0.1}))
+        return {tuple(code): 1e3 * linear_period(*code) for code in codes}, 1e-5
+
+    monkeypatch.setattr(blocks, "run_sweep", run_sweep)
+    monkeypatch.setattr(blocks, "state_nodes", lambda folder, header: ["n0"])
+    corner = blocks.spice.corners()["tt"]
+    result = blocks.dco_tables("tt", corner, tmp_path, 2.0)
+    assert len(result["tables"][25.0]) == len(blocks.corner_codes())
+
+    # Check each chain's order and where each sweep resumed from
+    # A sweep resumes from the last code of the sweep before it of its
+    # temperature and range, slower coarse codes first, and a finder sweep
+    # from the end of its range's chain.
+    last = {}
+    heads = finders = 0
+    for call in calls:
+        if call["folder"].endswith("_rough"):
+            assert call["resume"] is None and call["nodes"] == ()
+            continue
+        temp = call["folder"].split("_")[0]
+        band = call["codes"][0][0]
+        assert {code[0] for code in call["codes"]} == {band} and call["nodes"] == ("n0",)
+        key = (temp, band)
+        if key not in last:
+            assert call["resume"] is None
+            heads += 1
+        else:
+            assert call["resume"] == last[key]["codes"][-1]
+            if call["folder"].startswith(f"{temp}_finder"):
+                finders += 1
+            elif "_finder" not in last[key]["folder"]:
+                assert min(code[1] for code in call["codes"]) >= min(code[1] for code in last[key]["codes"])
+        last[key] = call
+    assert finders >= 1 and heads == len(last) and heads < len(calls) / 3
+
+
+def test_a_change_of_coarse_bit_5_waits_longer():
+    print("resume: a change of coarse bit 5 waits RESUME_BIT5_PS, any other change RESUME_PS")
+    assert blocks.resume_wait((0, 16, 0, 0), (0, 32, 31, 0)) == blocks.RESUME_BIT5_PS
+    assert blocks.resume_wait((2, 0, 0, 0), (2, 32, 31, 1)) == blocks.RESUME_BIT5_PS
+    assert blocks.resume_wait((2, 63, 0, 0), (2, 31, 16, 0)) == blocks.RESUME_BIT5_PS
+    assert blocks.resume_wait((2, 32, 0, 0), (2, 63, 31, 1)) == blocks.RESUME_PS
+    assert blocks.resume_wait((1, 7, 31, 0), (1, 8, 0, 0)) == blocks.RESUME_PS
+    assert blocks.RESUME_PS < blocks.RESUME_BIT5_PS < blocks.WARM_PS

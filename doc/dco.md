@@ -61,7 +61,7 @@ The DCO has 504 transistors, of which 304 are bank varactors. bank_bias has one 
 | bench/decks/dco_frequency.sp | Ramps the supply in 50 ps with the ring held, releases en at 150 ps and times rising edges 3 to 7 of n0 (four periods). Codes come from `.param` lines through 200 ohm. Each node carries a real phase_buf and tap_buf, whose outputs carry 4 fF and 0.5 fF. |
 | bench/decks/dco_start.sp | Starts two rings at range 3 from the state with out_p equal to out_n at every stage. One is released by en, the other has en tied high. |
 | bench/decks/dco_capacitance.sp | Swings one node's parts across the supply in 20 ps and prints each part's charge as a capacitance. |
-| bench/decks/dco_sweep.sp | Starts the ring as the frequency deck does and keeps it running while the codes step through a list. bench/blocks.py writes the code lines into sweep_codes.spice, each a PWL source through 200 ohm with 20 ps edges, and the timed edges of n0 for each code. The loads are those of the frequency deck. It runs on KLU, which gave the frequency deck's edges to six digits in 60% of the time. |
+| bench/decks/dco_sweep.sp | Starts the ring as the frequency deck does and keeps it running while the codes step through a list. bench/blocks.py writes the code lines into sweep_codes.spice, each a PWL source through 200 ohm with 20 ps edges, and the timed edges of n0 for each code. For a resumed sweep it also writes every node's starting voltage there and sets the supply and enable sources to stay up. The loads are those of the frequency deck. It runs on KLU, which gave the frequency deck's edges to six digits in 60% of the time. |
 
 bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, wires=W, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With `settled=True` it skips 2.5 ns worth of rises more before the same four periods, and `steps_ps` replaces each code's largest time step, which is how the sweep is compared with it. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
 
@@ -85,7 +85,9 @@ The DCO is measured with the sweep deck at three temperatures, all at the corner
 | Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures, coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
 | Finder codes, corner's temperature | every code the finder solves on the corner's table at N = 12 and 16 with each of its five counts off by -1, 0 or +1, at p = 0 |
 
-The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period. A carry code (coarse c-1, fine 31) whose period lies from the fastest code of coarse c to 2% above it is timed at the end of that sweep instead of in a sweep of its own, which leaves 48 sweeps at tt. In each sweep the first code is timed from the first rise 1.8 ns after the enable, and every later code from the second rise after its change (the third after a change of more than 6% in period). After a change of coarse code the rises are counted from 500 ps after the change. Three periods are timed for each code at 80 steps a period of the sweep's fastest code, and ngspice stops at the sweep's last timed edge (the autostop option). A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows, a timestep too small reruns it with a shorter step, and a first code that is the sweep's worst and over the 0.05% reruns it with twice the time before its first timed edge, twice at most in all.
+The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period. A carry code (coarse c-1, fine 31) whose period lies from the fastest code of coarse c to 2% above it is timed at the end of that sweep instead of in a sweep of its own, which leaves 48 sweeps at tt.
+
+The sweeps of one temperature and range run one after another as a chain, slowest coarse code first, and the finder's sweeps continue their range's chain at the corner's temperature. The first sweep of a chain starts the ring from the enable and times its first code from the first rise 1.8 ns after it. These 12 first sweeps at tt and the rough runs are the bench's own start-ups of the ring. Every sweep saves each node's voltage at its last timed rise (164 nodes), and the next sweep of its chain starts from those voltages with the supply and enable already up. It changes to its own first code at once with real edges and times it from the first rise 500 ps later, or 1.2 ns later when the change moves coarse bit 5. Every later code is timed from the second rise after its change (the third after a change of more than 6% in period). After a change of coarse code the rises are counted from 500 ps after the change. Three periods are timed for each code at 80 steps a period of the sweep's fastest code and a Newton tolerance (reltol) of 1e-2, and ngspice stops at the sweep's last timed edge (the autostop option). A sweep fails when a timed edge leaves its code's window, when a measure is missing or when the first and last timed periods of a code differ by more than 0.05%. A window miss reruns the sweep with longer windows, a timestep too small reruns it with a shorter step, and a first code that is the sweep's worst and over the 0.05% reruns it with twice the time before its first timed edge, twice at most in all.
 
 Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
@@ -160,19 +162,51 @@ A sweep that timed range 3's coarse 32 codes (tt) at other phases of the ring an
 
 ### Cost of the sweep
 
-A time point of the sweep deck costs about 9.4 ms of CPU, nearly all of it in the BSIM-CMG loads of four Newton iterations, so a sweep costs its stop time over its step. In the tt run at wires 2 before the carry codes joined other sweeps (schematic, 58 ngspice runs), the planned steps went as below.
+A time point of the sweep deck costs about 9.4 ms of CPU, nearly all of it in the BSIM-CMG loads of four Newton iterations, so a sweep costs its stop time over its step.
 
-| Part of a sweep | Steps | Share |
+Joining the carry codes (c-1, fine 31) to the sweeps of coarse c and stopping at the last timed edge brought the tt run at wires 2 from 105,224 to 99,622 time points (53 runs, build/blocksfast/tt_run1). Its tables equal the earlier run's in every digit except the four joined codes and one finder code, which moved by -14 to +25 ppm. At ff_cold that plan took 2 rough runs and 38 sweeps, 76,740 time points, with no sweep rerun (wires 2, schematic, build/blocksfast/ff_cold_run1).
+
+Chaining the sweeps and reltol 1e-2 then cut the DCO tables' cost as below. You compare two runs of `bench/blocks.py --corner tt --wires 2 --processes 3` (schematic), each started from a small launcher script that moves its run folder out of build/blocks, the first with a warm-up in every sweep (build/blocksfast_base/tt_wires2) and the second with the chains (build/blocksfast_new/run3/tt_wires2). Each ran 3 rough runs and 50 sweeps, and the second resumed 38 of them. The first run's model part stopped because its launcher script lacked a main guard for the model's process pool, so it was run again on that run's record, and its CPU and wall times are added to the whole bench.
+
+| Time points of the sweeps | Warm-up in every sweep | Chained |
 |---|---|---|
-| Warm-up, enable to the first code's timing | 35,074 | 34% |
-| Settling, change to the first timed rise | 16,077 | 16% |
-| Timed periods | 40,372 | 39% |
-| Window after the last timed rise | 11,990 | 12% |
-| All | 103,512 | |
+| Warm-up, enable or change to the first code's timing | 31,922 | 16,954 |
+| Settling, change to the first timed rise | 17,372 | 17,338 |
+| Timed periods | 40,385 | 40,385 |
+| Window after the last timed rise | 8,284 | 8,481 |
+| Edges and start | 1,659 | 1,424 |
+| All | 99,622 | 84,582 |
 
-Joining the carry codes (c-1, fine 31) to the sweeps of coarse c and stopping at the last timed edge brought the tt run at wires 2 from 105,224 to 99,622 time points (53 runs, build/blocksfast/tt_run1). Its tables equal the earlier run's in every digit except the four joined codes and one finder code, which moved by -14 to +25 ppm, and every figure the bench prints other than dco_sweeps and the CPU and wall times is unchanged.
+| Cost | Warm-up in every sweep | Chained |
+|---|---|---|
+| ngspice analysis of the sweeps (s) | 2162 | 1458 |
+| DCO tables, CPU (s) | 2143 | 1462 |
+| DCO tables, wall (s) | 961 | 694 |
+| Whole bench, CPU (s) | 2943 | 2153 |
+| Whole bench, wall (s) | 1046 | 765 |
 
-At ff_cold the same plan took 2 rough runs and 38 sweeps, 76,740 time points, with no sweep rerun (wires 2, schematic, build/blocksfast/ff_cold_run1).
+The DCO tables took 32% less CPU, but other jobs loaded the 8 cores more during the first run (load average 5 to 7 against 3 to 4). The time points fell by 15% and reltol 1e-2 takes 12% fewer Newton iterations a point (range 1, coarse 63, tt, 3508 points), so at equal load you should expect about 26% less.
+
+Against the first run, the second moved the table periods and the finder's codes as below. The 38 first codes of resumed sweeps moved by +8 ppm on average with a spread of 35 ppm rms, and the 109 codes timed later in their sweeps, whose phases moved too, by -4 ppm with 29 ppm rms.
+
+| Codes | Count | Change in period (ppm) |
+|---|---|---|
+| Table at -40 C | 31 | -45.6 to +70.0 |
+| Table at 25 C | 92 | -90.8 to +79.4, worst at range 0, coarse 32, fine 31 |
+| Table at 125 C | 31 | -52.4 to +32.6 |
+| Finder codes at 25 C | 5 | -11.0 to +43.0 |
+
+| Figure | Warm-up in every sweep | Chained |
+|---|---|---|
+| dco_low_ghz, dco_high_ghz | 1.69724, 10.8077 | 1.69734, 10.8079 |
+| band_overlap_mhz, range_overlap_mhz | 40.32, 2359.78 | 40.19, 2359.66 |
+| model_finder_steps | 0.1302 | 0.1295 |
+| model_lock_cycles, N = 12 and 16 | 1548, 1546 | 1548, 1546 |
+| model_bandwidth_mhz | 17.98 | 17.25 |
+| monitor_flag_cycles, monitor_false_alarms | 103, 0 | 103, 0 |
+| model_rj_ps | 0.908 | 0.887 |
+
+The proportional steps moved by up to 14% (range 1, 1.313 to 1.127 MHz), within the scatter the Accuracy of the sweep section gives for a difference of two codes 0.04% apart, and the model's bandwidth follows them. The jitter step's own code changed between the two runs, so model_rj_ps does not compare the DCO tables alone.
 
 The following were tried and left out.
 
@@ -180,8 +214,14 @@ The following were tried and left out.
 |---|---|---|
 | 50 steps a period instead of 80 | 37% fewer steps, counted on the tt plan | about 0.17% lower, from the table above |
 | Pairing (c-1, fine 31) with (c, fine 0) in one sweep | 2% fewer steps at tt | (c, fine 0) up to 113 ppm higher (range 3, tt) |
+| Chains of ranges 0 and 1, and of 2 and 3 (build/blocksfast_new/run1) | 6 starts instead of 12 | range 1's first code 816 ppm unsettled 420 ps after the change from range 0 (25 C), rerun, and 146 ppm off at 125 C |
+| Every resumed first code timed 500 ps after its change (build/blocksfast_new/run2) | 80,829 time points | range 3's coarse 32 fine 31 149 ppm long after coarse 16 fine 0 (25 C) |
+| Ending each sweep on the next sweep's first code, held 200 ps, and timing it 200 ps after the restart | as many points as a wait after the change, since the last window runs in full | within 26 ppm of the warm-up (range 3, coarse 63, tt) |
 | reltol 1e-2, abstol 1e-8, vntol 1e-3 | 16% fewer Newton iterations | a period 52 ppm shorter |
 | reltol 2e-3 or 5e-3 | 3% to 6% fewer Newton iterations | a period 6 to 8 ppm shorter |
+| reltol 5e-3, counted again | 8% fewer Newton iterations | periods 3 to 9 ppm shorter (range 1, coarse 63, tt) |
+| reltol 2e-2 | 16% fewer Newton iterations | periods 5 to 20 ppm shorter (range 1, coarse 63, tt) |
+| reltol 1e-2 with vntol 1e-5 | 13% fewer Newton iterations | as reltol 1e-2 alone |
 
 ## Results of the blocks bench
 

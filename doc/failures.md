@@ -235,5 +235,11 @@ The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff
 ### Circuit fault not caught once the jitter step was in the blocks bench
 In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet.
 
+### Sweep started from another range's state
+To cut the blocks bench's warm-ups, each sweep starts from the node voltages its chain's previous sweep saved. A sweep started from the state of the previous range (range 0 coarse 63 into range 1 coarse 0, tt) was still settling 420 ps after the change, 816 ppm apart in its first and last timed periods, and reran at 25 C and read 146 ppm off at 125 C. A range change settles slowly, so a chain now never changes range.
+
+### First code after a coarse bit 5 change read long
+In the chained sweeps a first code timed 500 ps after a change of coarse bit 5 read 149 ppm long (range 3, coarse 16 fine 0 to coarse 32 fine 31, 25 C). The wait after such a change is now 1.2 ns.
+
 ### Kicked ring stopped at 50 steps a period
 To cut the jitter step's CPU the kicked ring run was tried at 50 steps a period (5 ps at tt). It stopped on a timestep too small early in the run. It runs at 70 steps a period, which moved model_rj_ps by 0.2% against 100.
