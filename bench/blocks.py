@@ -859,11 +859,12 @@ def tap_step(corner_name, folder, wires):
 
 
 # Checks of the ISF that a finished jitter run can fail
-ISF_CHECKS = ("twice the charge moved the shift", "kicks differ from node 0's shifted ISF")
+ISF_CHECKS = ("twice the charge moved the shift", "kicks differ from node 0's shifted ISF",
+              "linearity not checked")
 
 
 def jitter_unmeasured(name, status, result):
-    """Return whether a step is the jitter step whose ISF failed its linearity or symmetry check.
+    """Return whether the jitter step's ISF failed, or could not judge, its linearity or symmetry check.
 
     Its ngspice runs finished, so the other figures stand and the record is
     written without the jitter measurement. model_rj_ps is then not printed,

@@ -543,6 +543,8 @@ def test_only_a_failed_isf_check_leaves_the_other_figures_standing():
     miss = "JitterError: twice the charge moved the shift 12.9% from twice, over 10%"
     assert blocks.jitter_unmeasured("jitter", "failed", miss)
     assert blocks.jitter_unmeasured("jitter", "failed", "JitterError: node 2's kicks differ from node 0's shifted ISF by 30%")
+    assert blocks.jitter_unmeasured("jitter", "failed", "JitterError: fewer than two double kicks fell where the "
+                                    "ISF is strong, linearity not checked")
     assert not blocks.jitter_unmeasured("dco", "failed", miss)
     assert not blocks.jitter_unmeasured("jitter", "ok", miss)
     assert not blocks.jitter_unmeasured("jitter", "failed", "JitterError: raw file is cut short")

@@ -233,7 +233,7 @@ With the phases bench, sign-off has nine corner jobs of three heavy benches. Wit
 The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. A start that holds the code lines until the supply has settled, or more retries with a changed step, is the next step, and neither was built. Since the seeds start from the nominal run's stored state, only the code search and the nominal run still pass through the enable. The nominal bench alone at ff_cold, wires 1, still stopped in the coarse-63 search run at all three steps, about 96 ps after the enable (singular matrix at n6, trouble with node r0).
 
 ### Circuit fault not caught once the jitter step was in the blocks bench
-In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet.
+In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet. After the kicks were placed one period apart, the faulty copy at ff_cold stopped the jitter step on a third ISF message, fewer than two double kicks where the ISF is strong so that linearity could not be judged, and the bench again wrote no record. That message now also leaves model_rj_ps unmeasured.
 
 ### Sweep started from another range's state
 To cut the blocks bench's warm-ups, each sweep starts from the node voltages its chain's previous sweep saved. A sweep started from the state of the previous range (range 0 coarse 63 into range 1 coarse 0, tt) was still settling 420 ps after the change, 816 ppm apart in its first and last timed periods, and reran at 25 C and read 146 ppm off at 125 C. A range change settles slowly, so a chain now never changes range.
