@@ -8,7 +8,7 @@ the corner's block figures, all three in d_cosim under Icarus.
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -39,8 +39,12 @@ BRIDGE_PS = COSIM_DELAY_PS + 0.5 * 20.0 + 2 * INVERTER_PS
 
 # Breakpoints every PACE_PS over a window about each reference edge, so the
 # step stays short where the detector switches
-PACE_PS = 3.0
-PACE_WINDOW_PS = (-150.0, 200.0)
+# ngspice cuts the step after each breakpoint and doubles it from there, so
+# a 4 ps grid gives steps of 2.1 ps at most in the windows (1.6 ps on a 3 ps
+# grid) and 18% fewer time points. The window holds every feedback edge
+# with about 50 ps to spare (-52 to +106 ps from its centre at tt, wires 2).
+PACE_PS = 4.0
+PACE_WINDOW_PS = (-100.0, 160.0)
 
 # Second attempt after a collapsed step: time points moved and steps shortened
 # The collapse depends on where the time points fall, so a moved grid
@@ -52,6 +56,13 @@ RETRY_SCALE = 0.8
 # Window after a reference step, when feedback edges wander far from the
 # reference edges
 PACE_STEP_WINDOW_PS = (-650.0, 650.0)
+
+# Pace points a source
+# ngspice finds a PWL source's value by scanning its points from the first
+# one at every load, so one source over the whole run costs more each cycle
+# (a quarter of the CPU of a 430-cycle run at tt). Short sources on nodes of
+# their own keep each scan short and give the same breakpoints.
+PACE_POINTS = 2000
 
 # Logic clock: the reference lagging by a clock tree's insertion delay, and
 # the window in which the logic's falling edge samples the decision
@@ -70,10 +81,16 @@ SETTLE_LIMIT = 700
 # TIE of the held lock, taken in the last gear over this many cycles or more
 TIE_CYCLES = 100
 
-# Early stop margin: the logic's own estimate of held lock runs a little longer
-DONE_CYCLES = 220
-DONE_MARGIN = 10
-DONE_PHASE_PS = 23.0
+# Early stop: the wrapper's own test of held lock, a few cycles longer
+# The wrapper's phase estimate reads about 10 ps below the phase at the
+# detector's pins (9.7 ps at tt, wires 2), as ref_buf is faster and fb's
+# inverters slower than it assumes. So its 30 ps window sits near the
+# bench's 25 ps one on the early side. On the late side its held lock may
+# start a few cycles before the bench's, which the ten extra cycles cover.
+# A run whose early stop comes before the bench's lock runs again to its end.
+DONE_CYCLES = HOLD_CYCLES + 10
+DONE_MARGIN = 3
+DONE_PHASE_PS = 30.0
 
 # Cycles from the first reference edge to the release (reset, sync, one
 # measurement cycle, restart into manual mode, hold)
@@ -230,23 +247,42 @@ def window_pwl(edges):
     return "\n".join("+ " + point for point in points)
 
 
-def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None):
-    """Return PWL points every PACE_PS over a window about each reference edge.
+def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None, pace_ps=PACE_PS):
+    """Return PWL points every pace_ps over a window about each reference edge.
 
-    Each point is a breakpoint, so the time step stays at PACE_PS or less
-    where the detector switches and grows to MAX_STEP_PS between. Points of
+    Each point is a breakpoint, so the time step stays under pace_ps where
+    the detector switches and grows to MAX_STEP_PS between. Points of
     overlapping windows fall on one grid and merge.
     """
     times = set()
     for index, (time, period) in enumerate(zip(edges, periods)):
         window = PACE_STEP_WINDOW_PS if step_edge is not None and index >= step_edge else PACE_WINDOW_PS
         for centre in (time, time + 0.5 * period):
-            first = int(np.ceil((centre + window[0]) / PACE_PS))
-            last = int(np.floor((centre + window[1]) / PACE_PS))
+            first = int(np.ceil((centre + window[0]) / pace_ps))
+            last = int(np.floor((centre + window[1]) / pace_ps))
             times.update(range(first, last + 1))
-    points = ["0 0"] + [f"{(slot * PACE_PS + shift_ps) * 1e-12:.6e} {(slot % 2) * 1e-3:g}"
+    points = ["0 0"] + [f"{(slot * pace_ps + shift_ps) * 1e-12:.6e} {(slot % 2) * 1e-3:g}"
                         for slot in sorted(times) if slot > 0]
     return "\n".join("+ " + point for point in points)
+
+
+def pace_sources(pace_text, size=PACE_POINTS):
+    """Return the pace points as PWL sources of `size` points each.
+
+    The first source drives the deck's pace node, each later one a node of
+    its own with the same 1 Mohm load. Every source starts from 0 at time 0.
+    """
+    points = [line for line in pace_text.splitlines() if line.strip() != "+ 0 0"]
+    if size < 1:
+        raise SettleError("a pace source needs one point or more")
+    lines = []
+    for index, first in enumerate(range(0, max(len(points), 1), size)):
+        node = "pace" if index == 0 else f"pace_{index}"
+        name = "Vpace" if index == 0 else f"Vpace_{index}"
+        lines += [f"{name} {node} 0 pwl(", "+ 0 0", *points[first:first + size], "+ )"]
+        if index:
+            lines.append(f"Rpace_{index} {node} 0 1meg")
+    return "\n".join(lines)
 
 
 def stimulus_text(setup, attempt=0):
@@ -260,8 +296,8 @@ def stimulus_text(setup, attempt=0):
              "Vref ref_src 0 pwl(", reference_pwl(edges, periods), "+ )",
              "Vlogic_clk logic_clk 0 pwl(", reference_pwl(edges + LOGIC_CLOCK_PS, periods), "+ )",
              "Vsample_window sample_window 0 pwl(", window_pwl(edges), "+ )",
-             "Vpace pace 0 pwl(", pace_pwl(edges + REF_BUF_PS, periods, RETRY_SHIFT_PS * attempt,
-                                           setup.step_cycle if setup.step else None), "+ )",
+             pace_sources(pace_pwl(edges + REF_BUF_PS, periods, RETRY_SHIFT_PS * attempt,
+                                   setup.step_cycle if setup.step else None, PACE_PS * RETRY_SCALE ** attempt)),
              ".csparam stop_time={:.6e}".format(stop * 1e-12),
              f".csparam max_step={MAX_STEP_PS * RETRY_SCALE ** attempt * 1e-12:.3e}",
              f".param cosim_delay={COSIM_DELAY_PS * 1e-12:.3e}"]
@@ -535,7 +571,23 @@ def run(setup, folder, corner=None, timeout=None, *, wires):
     record = analyse(folder, setup, vdd)
     print(f"settle: {record['phase_error_ps'].size} cycles recorded, first phase error "
           f"{record['phase_error_ps'][0]:.1f} ps", file=sys.stderr, flush=True)
+
+    # Run to the end when the early stop came before the bench's lock
+    if setup.early_stop and stopped_early(record):
+        print(f"settle: the wrapper stopped at cycle {record['phase_error_ps'].size} before the bench's "
+              f"{HOLD_CYCLES} cycles of held lock, running again to the end", file=sys.stderr, flush=True)
+        (folder / f"{DECK.stem}.log").rename(folder / f"{DECK.stem}_early.log")
+        return run(replace(setup, early_stop=False), folder, corner, timeout, wires=wires)
     return record
+
+
+def stopped_early(record):
+    """Return True when a run ended before its settling limit with no lock the bench confirms."""
+    size = record["phase_error_ps"].size
+    if size > SETTLE_LIMIT:
+        return False
+    return settle_cycle(record["phase_error_ps"], record["fine_integer"], hold=HOLD_CYCLES,
+                        phase_ps=PHASE_WINDOW_PS, span=SPAN_CODES) is None
 
 
 def main():

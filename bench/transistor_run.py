@@ -34,11 +34,14 @@ TARGET_GHZ = 4.0
 MAX_STEP_PS = 3.0
 FAST_PROCESS_STEP_PS = 1.8
 
-# Clock the logic at 2 GHz until the release
-# The logic only counts these edges, and the short cycles save about 40 ns
-# of transistor time. The cycle after the release is a full reference period.
-FAST_PS = 500.0
-RESET_PS = 750.0
+# Clock the logic every 150 ps until the release
+# The logic only counts these edges, and the short cycles save about 54 ns
+# of transistor time in each of the two runs. hold_n follows its edge by
+# 26 ps at tt (wires 2), well inside the half cycle check_release allows,
+# and the codes reach the DCO 1.05 ns, five of its 200 ps time constants,
+# before the release. The cycle after the release is a full reference period.
+FAST_PS = 150.0
+RESET_PS = 1.5 * FAST_PS
 RELEASE_LIMIT = 40
 
 # hold_n rises once for the finder's first gate and once at the release

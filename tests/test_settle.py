@@ -110,9 +110,14 @@ def test_reference_edges_and_step():
 
 
 def test_stimulus_holds_three_sources_and_run_length():
-    say("stimulus: reference, logic clock, sample window, stop after the last edge")
+    say("stimulus: reference, logic clock, sample window, pace in short sources, stop after the last edge")
     text = settle.stimulus_text(stand_in_setup())
-    assert text.count("pwl(") == 4
+    pace = text.count("Vpace")
+    edges = settle.reference_edges(stand_in_setup(), 35) + settle.REF_BUF_PS
+    points = len(settle.pace_pwl(edges, np.full(35, 4000.0)).splitlines())
+    assert pace == -(-(points - 1) // settle.PACE_POINTS) and pace >= 2
+    assert text.count("pwl(") == 3 + pace
+    assert "Vpace pace 0 pwl(" in text and text.count("Rpace_") == pace - 1
     stop = float(text.split(".csparam stop_time=")[1].split()[0])
     assert stop * 1e12 > settle.FIRST_EDGE_PS + (settle.RELEASE_CYCLES + 20) * 4000.0
 
@@ -357,7 +362,40 @@ def test_pace_points_cover_each_edge_and_rise():
     assert np.all(np.diff(times) > 0)
     assert np.any(np.abs(times - 1000.0) < 3.0) and np.any(np.abs(times - 3000.0) < 3.0)
     assert not np.any((times > 1300.0) & (times < 2800.0))
-    assert np.diff(times[(times > 900.0) & (times < 1100.0)]) == pytest.approx(3.0)
+    assert np.diff(times[(times > 900.0) & (times < 1100.0)]) == pytest.approx(settle.PACE_PS)
+
+
+def test_pace_sources_split_the_points_in_order():
+    say("stimulus: 7 pace points in sources of 3 keep every point once, each source from 0 at time 0")
+    edges = np.array([1000.0, 5000.0])
+    text = settle.pace_pwl(edges, np.full(2, 4000.0))
+    points = text.splitlines()[1:]
+    sources = settle.pace_sources("\n".join(["+ 0 0"] + points[:7]), size=3)
+    lines = sources.splitlines()
+    assert [line.split()[0] for line in lines if not line.startswith("+")] == [
+        "Vpace", "Vpace_1", "Rpace_1", "Vpace_2", "Rpace_2"]
+    assert lines[0] == "Vpace pace 0 pwl(" and "Vpace_2 pace_2 0 pwl(" in lines
+    assert lines.count("+ 0 0") == 3
+    kept = [line for line in lines if line.startswith("+ ") and line not in ("+ 0 0", "+ )")]
+    assert kept == points[:7]
+    with pytest.raises(settle.SettleError):
+        settle.pace_sources(text, size=0)
+
+
+def test_early_stop_before_the_bench_lock_is_found():
+    say("settle: a run that stops before 200 held cycles runs again, a held or given-up run does not")
+    assert not settle.stopped_early(locked_record(37, cycles=300))
+    assert settle.stopped_early(locked_record(150, cycles=300))
+    assert not settle.stopped_early(locked_record(650, cycles=settle.SETTLE_LIMIT + 2))
+
+
+def test_config_stops_on_the_wrapper_lock_only_when_asked():
+    say("config: the early stop waits 210 held cycles and 303 cycles, none without early stop")
+    text = settle.config_text(stand_in_setup())
+    assert "DONE_CYCLES = 210;" in text and "DONE_AFTER = 303;" in text
+    assert "DONE_PHASE_PS = 30.0000;" in text and f"GIVE_UP = {settle.SETTLE_LIMIT + 1};" in text
+    text = settle.config_text(stand_in_setup(early_stop=False))
+    assert "DONE_CYCLES = 1000000;" in text and "GIVE_UP = 1000000;" in text
 
 
 def test_pace_windows_widen_after_a_step():

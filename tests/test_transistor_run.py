@@ -90,9 +90,10 @@ def test_stimulus_centres_each_edge_and_sets_the_run():
     edges = transistor_run.reference_edges(2, 0.0, 3)
     text = transistor_run.stimulus_text(edges, 9000.0, "test")
     assert text.startswith("* Ten-cycle run stimulus")
-    assert "+ 4.900000e-10 0" in text and "+ 5.100000e-10 {vdd}" in text
-    assert "+ 7.400000e-10 {vdd}" in text and "+ 7.600000e-10 0" in text
-    assert "+ 4.990000e-09 0" in text
+    assert f"+ {(FAST_PS - 10) * 1e-12:.6e} 0" in text and f"+ {(FAST_PS + 10) * 1e-12:.6e} {{vdd}}" in text
+    assert f"+ {(1.5 * FAST_PS - 10) * 1e-12:.6e} {{vdd}}" in text
+    assert f"+ {(1.5 * FAST_PS + 10) * 1e-12:.6e} 0" in text
+    assert f"+ {(2 * FAST_PS + REFERENCE_PS - 10) * 1e-12:.6e} 0" in text
     assert ".csparam stop_time=9.000000e-09" in text
 
 
@@ -110,7 +111,7 @@ def test_logic_releases_on_the_fourteenth_edge(tmp_path):
     assert transistor_run.build_logic(tmp_path, (1, 32, 16)) == 14
     assert (tmp_path / "tran_logic.vvp").exists()
     times, steps = transistor_run.read_steps(tmp_path / transistor_run.STEPS)
-    assert times[:3] * 1e12 == pytest.approx([500.0, 1000.0, 1500.0])
+    assert times[:3] * 1e12 == pytest.approx([FAST_PS, 2 * FAST_PS, 3 * FAST_PS])
     assert not np.any(steps)
 
 

@@ -111,14 +111,16 @@ Both runs, N = 16 and N = 12, start the same way.
 | Gains | model/filter.py Gains() |
 | Run length | 950 cycles at most |
 
-The logic's wrapper estimates the phase error itself and raises done once its own lock test (23 ps) has held 220 cycles, the run is 110 cycles into the last gear and timbre_ctrl's lock detector has flagged lock, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
+The logic's wrapper estimates the phase error itself and raises done once its own lock test (30 ps) has held 210 cycles, the run is 103 cycles into the last gear and timbre_ctrl's lock detector has flagged lock, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
+
+The wrapper's estimate reads about 10 ps below the phase at the detector's pins, because ref_buf is faster and fb's two inverters are slower than the wrapper assumes. Its 30 ps window therefore sits close to the bench's 25 ps one on the early side. On the late side it is looser, so its held lock may begin a few cycles before the bench's, which the 10 cycles beyond the bench's 200 cover. When the bench still finds no held lock in a run that stopped this way, it runs the same setup once more without the early stop.
 
 ### Numerical settings
 
 | Setting | Value | Reason |
 |---|---|---|
 | Method | trap | the team's rule |
-| Time step over each reference edge | a time point every 3 ps from 150 ps before to 200 ps after each rising and falling edge at the detector, and 650 ps each side after a reference step | a longer step over the detector's 1.7 ps regeneration, or over a feedback edge that the step pushes far from the reference, collapses the step a few cycles later |
+| Time step over each reference edge | a breakpoint every 4 ps from 100 ps before to 160 ps after each rising and falling edge at the detector, and 650 ps each side after a reference step, which keeps every step there at 2.1 ps or less | a longer step over the detector's 1.7 ps regeneration, or over a feedback edge that the step pushes far from the reference, collapses the step a few cycles later. The feedback edges of both runs at tt lie from 52 ps before to 106 ps after the window's centre |
 | Largest time step elsewhere | 30 ps | nothing switches there |
 | xtrtol | 7 | XSPICE otherwise cuts trtol to 1 for the whole deck, under which the step collapses too |
 | d_cosim output delay | 40 ps | longer than the largest step, so no output cuts a step back |
@@ -127,9 +129,11 @@ The logic's wrapper estimates the phase error itself and raises done once its ow
 | `.ic` on q and qb | 0 and vdd | the DC solution leaves the latch at its metastable midpoint |
 | rshunt | 1 Gohm | every node keeps a path to ground |
 | Reference input pin | 50 fF | 50 ohm into the ref_buf gate alone is a 20 fs pole, which trap can ring on; added as a precaution, not shown to be needed |
-| Second attempt | time points moved by 1.5 ps and every step 0.8 times as long | the collapse depends on where the time points fall, so a run that collapses runs once more |
+| Second attempt | breakpoints moved by 1.5 ps and 0.8 times as far apart, largest step 0.8 times as long | the collapse depends on where the time points fall, so a run that collapses runs once more |
 
-The time points come from Vpace in stimulus.spice, a PWL source with a breakpoint every 3 ps over each window.
+The breakpoints come from PWL sources in stimulus.spice, Vpace and Vpace_1 onwards, each holding 2,000 of them on a node of its own. ngspice scans a PWL source's points from the first one whenever it loads the source, so one source over the whole run made each cycle dearer than the one before, and the scan took about a quarter of the CPU of a 430-cycle run at tt. ngspice also cuts the step after each breakpoint and lets it double from there, so the windows hold most of the run's time points. On the 4 ps grid the N = 16 settling run at tt, wires 2, takes 18% fewer time points than on a 3 ps grid, where the steps in the windows reach 1.6 ps.
+
+Before the release fb is held low, but the windows are still needed there. Both settling runs at tt, wires 2, paced only from the cycle before the release, collapsed at the first reference edge (1.03 ns).
 
 The model takes the logic clock lag plus half a DCO period as its code delay.
 
@@ -155,6 +159,47 @@ Both the settling setup and the model start at the lock code with no phase error
 The 16-cycle average removes the bang-bang dither, which would otherwise set the difference cycle by cycle. On a response of twice the size the measure reads about 100%, and on a response of the wrong sign about 200% (tests/test_settle.py).
 
 ## Results
+
+### CPU time at tt, wires 2
+
+Both columns come from `build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2` on the schematic blocks, the earlier one on the bench before the changes below and the present one on the bench as it stands. Each step's CPU is the sum over its ngspice runs as the operating system counted them, and its wall the sum of their run times. Other jobs shared the eight cores both times, more of them during the earlier run.
+
+| Step | ngspice runs | Earlier CPU (s) | Present CPU (s) | Earlier wall (s) | Present wall (s) |
+|---|---|---|---|---|---|
+| DCO frequencies | 18 | 245.9 | 190.5 | 246.5 | 190.4 |
+| Detector | 26 | 150.1 | 107.3 | 150.7 | 107.3 |
+| Dividers | 2 | 179.5 | 131.2 | 180.4 | 131.2 |
+| Finder in Icarus | none | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| Ten-cycle run, pre-run | 1 | 155.4 | 85.9 | 156.1 | 86.0 |
+| Ten-cycle run, ten cycles | 1 | 715.9 | 650.3 | 719.8 | 652.1 |
+| Settling run, N = 16 | 1 | 416.7 | 114.1 | 423.8 | 116.5 |
+| Settling run, N = 12 | 1 | 394.0 | 113.3 | 398.9 | 116.6 |
+| loop_cpu_s, bench wall | | 2,261.8 | 1,395.7 | 1,468 | 1,013 |
+
+The DCO, detector and divider runs are the same decks in both columns, and they took 25% less CPU in the present run, so part of the cut is the lighter load. The same command on the earlier bench, run again later at a heavier load, printed the same figures in 2,446.6 CPU seconds. A run of the present bench with a 3 ps grid, whose block steps took within 2% of the earlier run's CPU, took 1,759.8 CPU seconds, and in settling runs made side by side the 4 ps grid took 23% less CPU than the 3 ps one. At the earlier run's load the present bench therefore takes about 1,670 CPU seconds, 26% less.
+
+| Change | Effect at tt, wires 2 |
+|---|---|
+| Pace breakpoints of the settling runs split over short PWL sources | the same time points, without the scan that took a quarter of a 430-cycle run |
+| Early stop of the settling runs at the wrapper's 30 ps test held 210 cycles and cycle 303 | N = 16 stops at cycle 314 in place of 425, N = 12 at 306 in place of 383 |
+| Pace windows of -100 to +160 ps with a breakpoint every 4 ps, in place of -150 to +200 ps every 3 ps | 36% fewer time points a cycle in the N = 16 run |
+| Ten-cycle run's logic clocked every 150 ps until the release, in place of 500 ps | the pre-run simulates 6.9 ns in place of 11.8 ns, the main run 47.0 ns in place of 51.8 ns |
+
+| Figure | Earlier | Present |
+|---|---|---|
+| settle_cycles | 104 | 104 |
+| settle_tie_pp_ps | 32.45 | 27.97 |
+| settle_lock_flag_cycles | 194 | 194 |
+| finder_miss_steps | 0.115 | 0.115 |
+| tran_count_errors | 0 | 0 |
+| tran_wrong_sign | 0 | 0 |
+| tran_power_mw | 1.1617 | 1.1617 |
+| tran_tie_pp_ps | 21.51 | 21.50 |
+| tran_counter_errors, tran_counter_cycles | 0, 13 | 0, 13 |
+| release_n16_periods, release_n12_periods | 16.30, 12.22 | 16.30, 12.22 |
+| duty_n16_pct, duty_n12_pct | 49.71, 49.82 | 49.71, 49.82 |
+
+Both settling runs make the same decisions as before up to cycle 306 at N = 16 and 254 at N = 12, and settle and flag lock on the same cycles. settle_tie_pp_ps moves because the TIE runs from cycle 200 to the end of the run. The earlier stop ran 225 and 183 cycles of it, the present one 114 and 106, and over the present cycles the earlier runs read 27.97 and 30.12 ps. At N = 12 the 4 ps grid then takes another dither path from cycle 255 and reads 23.33 ps, so the worse of the two is now N = 16's. The ten-cycle run's first phase error is -0.5 ps in place of -0.3 ps, and its largest 21.7 ps in place of 21.9 ps.
 
 ### Loop bench at tt
 
@@ -236,4 +281,4 @@ Step run against the model at tt, N = 16, run by a short driver that called benc
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py`.

@@ -98,7 +98,9 @@ The logic runs with the tracking gains in every gear (Ki = 1/16, kf = 0), since 
 
 ### Start in lock
 
-The logic is clocked at 2 GHz until the release, which saves about 40 ns of transistor time, and every later reference cycle is 4 ns long. The release edge comes from a short Icarus run of the same logic. It is the 14th edge, the last rise of hold_n. The first edge after reset starts the finder's first measurement, so hold_n also rises for one cycle at edge 4, before the manual mode restarts the sequence and holds the dividers again. A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
+The logic is clocked every 150 ps until the release, which saves about 54 ns of transistor time in each of the two runs, and every later reference cycle is 4 ns long. hold_n follows its clock edge by 26 ps at tt (wires 2), and the check on the release allows half a fast cycle. The manual codes reach the DCO 1.05 ns before the release, five of its 200 ps time constants. The release edge comes from a short Icarus run of the same logic. It is the 14th edge, the last rise of hold_n. The first edge after reset starts the finder's first measurement, so hold_n also rises for one cycle at edge 4, before the manual mode restarts the sequence and holds the dividers again. A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
+
+The loop bench guide gives the CPU time of the pre-run and the ten cycles at tt, wires 2, before and after the fast cycles went from 500 ps to 150 ps (section CPU time at tt, wires 2).
 
 ### Figures
 
@@ -115,7 +117,7 @@ Reference edges 1 to 10 after the release are judged, with the feedback edges ne
 | tran_counter_cycles | counter cycles judged |
 | tran_counter_missed, tran_counter_close | prescaler edges that moved no count bit, and Gray steps that reached the logic within one time step of a sampling instant |
 | tran_devices | transistors in the analog top |
-| tran_cpu_s | CPU time of the run, code search and pre-run included |
+| tran_cpu_s | CPU time of the run, code search and pre-run included. Inside the loop bench it also counts any settling run that ends meanwhile |
 
 p = 1 speeds the DCO up, so it is the right correction when fb arrives late. The p read after edge k + 1 carries the decision of edge k, because the logic samples early on the falling edge and acts on the next rising edge.
 
