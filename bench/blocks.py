@@ -115,6 +115,11 @@ SETTLE_LIMIT = 5e-4
 PROCESSES = 3
 MODEL_PROCESSES = 2
 
+# Niceness of the bench and its ngspice runs
+# Under signoff the loop bench's ten-cycle run ends the run last, so this
+# bench gives way to it when the corner jobs share the cores.
+NICENESS = 5
+
 
 class SweepError(spice.SimulationError):
     pass
@@ -1085,6 +1090,9 @@ def main():
     parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once, at most 3")
     spice.add_wires_argument(parser)
     args = parser.parse_args()
+
+    # Give way to the loop bench's long runs
+    os.nice(NICENESS)
     if args.plot is not None:
         paths = args.plot or sorted(str(path) for path in (ROOT / "build" / "signoff").glob("**/blocks_*.json")
                                     if json.loads(path.read_text()).get("wires") == args.wires)

@@ -40,6 +40,11 @@ SEEDS = (101, 202, 303, 404, 505, 606, 707, 808, 909, 1010, 1111, 1212, 1313, 14
 PROCESSES = 2
 RETRIES = 2
 
+# Niceness of the bench and its ngspice runs
+# Under signoff the loop and blocks benches end the run last, so the seeds
+# give way to them when the corner jobs share the cores.
+NICENESS = 10
+
 # Run timing
 # The supply and code lines ramp up over RAMP_PS and the enable rises at
 # START_PS. Codes move on 20 ps edges through 200 ohm.
@@ -686,6 +691,9 @@ def main():
     parser.add_argument("--nominal", action="store_true",
                         help="run the codes and the nominal run only, and print the nominal figures")
     args = parser.parse_args()
+
+    # Give way to the loop and blocks benches
+    os.nice(NICENESS)
 
     # Find the corner and the run folder
     under_signoff = "SIGNOFF_CORNER" in os.environ
