@@ -151,7 +151,8 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - Every schematic transistor is one instance of its whole fin count, so one offset applies
        to each transistor. The spacing budget is redone on that basis before the phase buffers
        are sized for spacing.
-     - The phases bench with one 15 mV offset per transistor. Not built yet.
+     - The phases bench draws one 15 mV offset per schematic transistor, 30 seeds at every
+       corner.
    * - S2
      - Locked at Ki = 1/16, a 2% jump reverses the detector every 25 cycles. No run reaches 4/Ki
        and the integrator never pins, so lock stays asserted while the loop slips.
@@ -210,8 +211,8 @@ L1 to L6 came from that reading.
        taps, 30 seeds, N = 12 and 16, every corner, doubled wire loads). The latch took the
        worst spacing at tt from 11.99 to 6.76 ps. The ring's fixed legs set most of what is
        left, so the row stays open at 7.22 ps (ss_hot, N = 12) with its three attempts in
-       the failure notes. The nominal spacing row and the faults fault_layout and
-       fault_circuit guard the section's symmetry.
+       the failure notes. The nominal spacing row (the short phases_nominal bench) and the
+       faults fault_layout and fault_circuit guard the section's symmetry.
    * - L2
      - The agreement figure (71%) compares the model with the settling run, whose oscillator
        is the model's own fit and whose filter is bit-matched, so dither cannot explain it.

@@ -19,31 +19,31 @@ ref_in ─► ref_buf ─┬──────────────► bbpd �
 
 ## Results
 
-Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone, which runs `signoff run -j 9 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
+Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone, which runs `signoff run -j 12 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | Lowest and highest DCO frequency (GHz) | 1.70, 10.81 | 1.37, 7.86 | 1.97, 14.46 | 2.8, 4.3 | blocks | schematic |
-| Worst band overlap at the carries (MHz) | 40.3 | 29.9 | 51.3 | 0 | blocks | schematic |
+| Worst band overlap at the carries (MHz) | 40.2 | 29.8 | 51.4 | 0 | blocks | schematic |
 | Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 | blocks | schematic |
-| Finder error at its solved codes (coarse steps) | 0.130 | 0.153 | 0.065 | 1 | blocks | model, DCO measured at those codes |
-| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1612 | 1548 | 2000 | blocks | model |
+| Finder error at its solved codes (coarse steps) | 0.130 | 0.150 | 0.065 | 1 | blocks | model, DCO measured at those codes |
+| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model |
 | Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
-| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.98 | 17.37 | 17.59 | 25 | blocks | model |
-| Monitor latency after a 2% step (cycles) | 103 | 101 | 101 | 128 | blocks | model with logic |
+| Tracking bandwidth at 5 ps peak modulation (MHz) | 17.25 | 16.44 | 17.37 | 25 | blocks | model |
+| Monitor latency after a 2% step (cycles) | 103 | 101 | 103 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
-| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.91 | 1.34 | 0.64 | 5 | blocks | estimate from ISF and .noise, schematic and model |
-| Worst adjacent phase spacing error, 30 seeds (ps) | 6.76 | 7.22 | 6.71 | 4 (2.5 stretch) | phases | schematic |
-| Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases | schematic |
+| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.89 | 1.20 | 0.70 | 5 | blocks | estimate from ISF and .noise, schematic and model |
+| Worst adjacent phase spacing error, 30 seeds (ps) | 6.77 | 7.22 | 6.70 | 4 (2.5 stretch) | phases | schematic |
+| Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases_nominal | schematic |
 | Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 104 | 100 | 101 | 700 | loop, settling run | schematic detector, fitted oscillator |
 | Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
 | Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt | loop, ten-cycle transistor run | schematic |
-| Deterministic TIE in held lock (ps pp) | 32.5 | 21.1 | 16.2 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
+| Deterministic TIE in held lock (ps pp) | 28.0 | 21.1 | 22.6 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | loop, ten-cycle transistor run | schematic |
 | Failed cases of 13 | 0 | | | 0 | logic | logic around the model |
 
-The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The TIE and spacing stretch rows are missed at every corner. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
+The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row and the held-lock TIE are missed at every corner, and the ten-cycle TIE at tt and ss_hot. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -61,7 +61,7 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make loop` | Builds the environment and the logic, then runs the loop bench at the typical corner through `signoff sim` |
 | `make logic` | Builds the environment and the logic, then runs the logic bench through `signoff sim` |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |
-| `make signoff` | Runs `signoff run -j 9 signoff/timbre.toml`, every bench at every corner |
+| `make signoff` | Runs `signoff run -j 12 signoff/timbre.toml`, every bench at every corner |
 | `make margins-schematic`, `make margins-layout`, `make margins` | Run the specification's rows at wires 1 and at the locked wires 2, then write the datasheet's margin table from both runs |
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |

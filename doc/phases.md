@@ -87,15 +87,15 @@ The bench keeps 600 and 400 ps. At 500 ps seed 202 moved by 0.044 ps at N = 16, 
 
 ## Results
 
-Schematic with the layout stand-in (wires = 2), one run of `build/venv/bin/python bench/phases.py --wires 2 --corner CORNER --processes 1` at each corner, with the complement latch. spacing_error_ps is the larger of the two codes, the 3.0 GHz one at every corner. The specification's limit is 4 ps (2.5 ps stretch), and no corner meets it.
+Schematic with the layout stand-in (wires = 2), from the CI run's phases bench (the seeds, started from the nominal run's state) and phases_nominal bench (the nominal rows), one run of each a corner under `signoff run -j 12`, with the complement latch. spacing_error_ps is the larger of the two codes, the 3.0 GHz one at every corner. The specification's limit is 4 ps (2.5 ps stretch), and no corner meets it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| spacing_error_n12_ps | 6.76 | 7.22 | 6.71 |
-| spacing_error_n16_ps | 5.07 | 5.30 | 4.66 |
+| spacing_error_n12_ps | 6.77 | 7.22 | 6.70 |
+| spacing_error_n16_ps | 5.08 | 5.33 | 4.65 |
 | spacing_sigma_ps | 2.05 | 2.06 | 2.09 |
-| phase_spread_ps | 8.66 | 8.70 | 8.92 |
-| nominal_spacing_error_ps | 0.01 | 0.10 | 0.04 |
+| phase_spread_ps | 8.67 | 8.70 | 8.91 |
+| phases_nominal spacing_error_ps | 0.01 | 0.10 | 0.04 |
 | 4.0 GHz code (range, coarse, fine) | 1, 45, 11 | 2, 43, 12 | 1, 32, 20 |
 | 3.0 GHz code (range, coarse, fine) | 0, 44, 16 | 1, 43, 17 | 0, 32, 13 |
 | period_n16_ps | 250.08 | 249.73 | 249.96 |
@@ -105,9 +105,10 @@ Schematic with the layout stand-in (wires = 2), one run of `build/venv/bin/pytho
 | phase_power_n16_mw | 0.34 | 0.31 | 0.41 |
 | phase_power_n12_mw | 0.26 | 0.24 | 0.31 |
 | seeds | 30 | 30 | 30 |
-| cpu_s | 771 | 743 | 840 |
+| cpu_s, phases | 1294 | 1244 | 1341 |
+| cpu_s, phases_nominal | 131 | 142 | 202 |
 
-Other ngspice runs shared the machine during these runs, so their CPU figures include some contention. They started every seed from the enable. The nominal rows (nominal_spacing_error_ps, the codes, the periods, the rises and the powers) come from the nominal run, which nominal mode now runs alone and prints with nominal_spacing_error_ps as its spacing_error_ps.
+The twelve corner jobs of sign-off shared the eight cores during these runs, so the CPU figures include their contention. The nominal rows (the codes, the periods, the rises and the powers) come from the phases_nominal bench.
 
 The 3.0 GHz code has a stage delay a third longer, and its range drives each node with one leg fewer than the 4.0 GHz code's, so one offset moves a larger share of a stage's current. The section's power stays far inside the architecture's 3.0 mW budget for the phases (Budgets).
 
@@ -134,7 +135,7 @@ One run of nominal mode at ff_cold with wires = 1 (schematic) failed. The range 
 
 ## Test faults
 
-Two deliberate slips, each a patch under tests/faults/ applied to a copy of the tree, check that the bench catches a wrong phase section. fault_layout.patch gives ph5 10 fF of route that the other phases lack, as a line taken round one lane's samplers would add. fault_circuit.patch takes ph5's buffer input from n4 in place of n5. Each was run with `bench/phases.py --wires 2 --corner CORNER --processes 1` in its patched copy (schematic, wires = 2). Both show their error with no mismatch, so they stay caught once the section meets the limit. Nominal mode was not run on the faulty copies.
+Two deliberate slips, each a patch under tests/faults/ applied to a copy of the tree, check that the bench catches a wrong phase section. fault_layout.patch gives ph5 10 fF of route that the other phases lack, as a line taken round one lane's samplers would add. fault_circuit.patch takes ph5's buffer input from n4 in place of n5. Each was run with `bench/phases.py --wires 2 --corner CORNER --processes 1` in its patched copy (schematic, wires = 2), before nominal mode existed. Both show their error with no mismatch, so they stay caught once the section meets the limit. In the CI run signoff ran the phases_nominal bench on each faulty copy, which read 4.65 to 12.13 ps (fault_layout) and 9.56 to 11.09 ps (fault_circuit) over the three corners, the same nominal figures as the table below.
 
 | Figure (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
