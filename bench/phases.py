@@ -318,6 +318,16 @@ def rising_crossings(time, voltage, level):
     return np.array(found)
 
 
+def read_waves(path):
+    """Return a raw file's waves, failing when it is missing or holds no time."""
+    if not path.exists():
+        raise PhaseError(f"{path.name} was not written")
+    waves = spice.read_raw_ascii(path)
+    if "time" not in waves:
+        raise PhaseError(f"{path.name} holds no time")
+    return waves
+
+
 def read_edges(path, vdd, stop):
     """Return the rising edges of ph0 to ph7 at vdd/2 from a run's raw file.
 
@@ -325,11 +335,7 @@ def read_edges(path, vdd, stop):
     waves it has.
     """
     path = Path(path)
-    if not path.exists():
-        raise PhaseError(f"{path.name} was not written")
-    waves = spice.read_raw_ascii(path)
-    if "time" not in waves:
-        raise PhaseError(f"{path.name} holds no time")
+    waves = read_waves(path)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise PhaseError(f"{path.name} ends at {waves['time'][-1] * 1e12:.1f} ps, before {stop * 1e12:.1f} ps")
     edges = []
@@ -431,11 +437,7 @@ def start_lines(path, time_ps):
     sample within a step of time_ps fails.
     """
     path = Path(path)
-    if not path.exists():
-        raise PhaseError(f"{path.name} was not written")
-    waves = spice.read_raw_ascii(path)
-    if "time" not in waves:
-        raise PhaseError(f"{path.name} holds no time")
+    waves = read_waves(path)
     time = waves["time"]
     earlier = np.nonzero(time <= time_ps * 1e-12 * (1 + 1e-9))[0]
     if earlier.size == 0 or time[earlier[-1]] < (time_ps - STEP_LIMIT_PS) * 1e-12:
