@@ -40,9 +40,10 @@ SEEDS = (101, 202, 303, 404, 505, 606, 707, 808, 909, 1010, 1111, 1212, 1313, 14
 PROCESSES = 2
 RETRIES = 2
 
-# Niceness of the bench and its ngspice runs
+# Niceness of the seeds and their ngspice runs
 # Under signoff the loop and blocks benches end the run last, so the seeds
-# give way to them when the corner jobs share the cores.
+# give way to them when the corner jobs share the cores. Nominal mode keeps
+# its share: niced as far, it starved past its time-out under sign-off.
 NICENESS = 10
 
 # Run timing
@@ -695,7 +696,8 @@ def main():
     args = parser.parse_args()
 
     # Give way to the loop and blocks benches
-    os.nice(NICENESS)
+    if not args.nominal:
+        os.nice(NICENESS)
 
     # Find the corner and the run folder
     under_signoff = "SIGNOFF_CORNER" in os.environ
