@@ -66,7 +66,7 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed 647 tests, met every row that is not in signoff/pending and caught three of the four faults, and ended SIGNOFF FAIL after 84 minutes of wall time (sign-off rows 38 minutes, faults 44). fault_circuit_model was not caught because its blocks run at ff_cold stopped when the jitter step's ISF failed its linearity check on the faulty DCO. The blocks bench now leaves only model_rj_ps unmeasured in that case. That change and the run time are open (doc/failures.md).
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/. The last whole CI run that passed (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed 677 tests, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 61 minutes of wall time (specification check 41 minutes, faults 17). The blocks and phases benches have since been niced, so that the loop bench's ten-cycle run no longer runs alone at the end, and a later whole run took 55 minutes. That run failed because the nominal phases bench, niced as well, was starved past its time-out. Nominal mode now keeps its full share (doc/failures.md), and in a specification check alone on that tree the nominal phases bench finished at every corner within 8 minutes. That check had not ended when this was written, and no whole run of this tree has been made.
 
 ## Layout of the repository
 
