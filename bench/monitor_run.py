@@ -1,8 +1,10 @@
-"""Monitor logic against the model"""
+"""Monitor logic against the model, and a corner's model figures"""
 
 import argparse
+import contextlib
 import json
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -15,6 +17,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 RUN = ROOT / "build" / "model" / "monitor"
+FIGURES_RUN = ROOT / "build" / "model"
+FIGURE_LINE = re.compile(r"^\w+ = ")
 TEST_DIR = ROOT / "tests" / "cocotb"
 SOURCES = (ROOT / "rtl" / "timbre_counter.sv", ROOT / "rtl" / "timbre_monitor.sv",
            TEST_DIR / "monitor_harness.sv")
@@ -233,14 +237,182 @@ def step_traces(cases):
     return traces
 
 
+# Corner figures
+
+def stderr_log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def ramp_job(corner, n, start_c, end_c, cycles, folder):
+    """Run one ramp and replay its record into the RTL, in a worker process."""
+    from model.corner import ramp_step
+
+    result, model_cpu = ramp_step(corner, n, start_c, end_c, cycles)
+    trace = Trace.of(f"ramp N = {n} {start_c:g} to {end_c:g} C", result.record, quiet_from=result.lock_cycle)
+    replay = run([trace], folder, log=lambda message: None)
+    if replay.false_alarms != result.alarms:
+        raise RuntimeError(f"{trace.name}: the closed loop raised {result.alarms} alarms, the replay "
+                           f"{replay.false_alarms}")
+    result.record = None
+    return result, model_cpu, replay
+
+
+def short_job(corner, folder):
+    """Run the finder, cold starts, bandwidth and monitor cases, and replay the monitor's, in a worker process."""
+    from model.corner import short_steps
+
+    lines = []
+    log = lines.append
+    found = short_steps(corner, log)
+    cases = found.pop("cases")
+    traces = step_traces(cases) + [Trace.of(f"lock N = {n}", record, quiet_from=locked)
+                                   for n, record, locked in found.pop("holds")]
+    replay = run(traces, folder, log=log) if traces else None
+    found["cpu"]["monitor_rtl"] = replay.cpu_s if replay else 0.0
+
+    # Hold the closed loop's own alarm to the replay's
+    for case, traced in zip(cases, replay.traces if replay else []):
+        if case.latency != traced.latency:
+            raise RuntimeError(f"{traced.name}: the closed loop's alarm came after {case.latency} cycles, the "
+                               f"replay's after {traced.latency}")
+    found.update(replay=replay, lines=lines)
+    return found
+
+
+def quiet_short_job(corner, folder):
+    with contextlib.redirect_stdout(sys.stderr):
+        return short_job(corner, folder)
+
+
+def quiet_ramp_job(corner, n, start_c, end_c, cycles, folder):
+    with contextlib.redirect_stdout(sys.stderr):
+        return ramp_job(corner, n, start_c, end_c, cycles, folder)
+
+
+def figures(record, folder=None, processes=2, ramp_cycles=None, log=stderr_log):
+    """Return the model's figures of one corner record, printing each step and its CPU time.
+
+    The monitor figures come from replaying the model's records into the
+    RTL. The ramps run in `processes` worker processes beside the other steps.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from model.corner import RAMPS, finder_periods, load
+    from model.system import RAMP_CYCLES
+
+    wall = time.time()
+    corner = load(record)
+
+    # Refuse a record without finder rows before the long steps start
+    finder_periods(corner)
+
+    # Set up the run folder
+    folder = Path(folder) if folder else FIGURES_RUN / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles = ramp_cycles or RAMP_CYCLES
+    log(f"model: corner {corner.name} at {corner.temperature:g} C, tables at "
+        f"{', '.join(f'{value:g}' for value in corner.table.temperatures)} C, "
+        f"{sum(corner.table.extra)} rows off the grid left out")
+    if corner.defaulted:
+        log(f"model: the record gives no {', '.join(corner.defaulted)}, so the plant's defaults stand")
+
+    # Start the ramps and the other steps side by side
+    with ProcessPoolExecutor(max_workers=max(1, processes), mp_context=get_context("spawn")) as pool:
+        short = pool.submit(quiet_short_job, corner, folder / "monitor_steps")
+        ramps = [pool.submit(quiet_ramp_job, corner, n, start, end, cycles, folder / f"monitor_ramp_n{n}_{index}")
+                 for n in (12, 16) for index, (start, end) in enumerate(RAMPS)]
+        found = short.result()
+        for line in found["lines"]:
+            log(line)
+        ramp_results = [job.result() for job in ramps]
+
+    # Report each step
+    cpu = dict(found["cpu"])
+    log(f"model: finder {found['finder']:.3f} coarse steps ({cpu['finder']:.1f} CPU s)")
+    log(f"model: reset to lock {found['lock'][12]} cycles at N = 12, {found['lock'][16]} at N = 16 "
+        f"({cpu['lock']:.1f} CPU s)")
+    log("model: bandwidth " + ", ".join(f"{value:.2f} MHz at N = {n}" for n, value in sorted(found["bandwidth"].items()))
+        + f" ({cpu['bandwidth']:.1f} CPU s)")
+    slips = unlocks = ramp_alarms = 0
+    cpu["ramp_model"] = cpu["ramp_rtl"] = 0.0
+    for result, model_cpu, replay in ramp_results:
+        slips += result.slips
+        unlocks += result.unlocks
+        ramp_alarms += result.alarms
+        cpu["ramp_model"] += model_cpu
+        cpu["ramp_rtl"] += replay.cpu_s
+        locked = ("never locked at its starting temperature, counted as" if result.lock_cycle is None
+                  else f"locked at edge {result.lock_cycle},")
+        log(f"model: ramp N = {result.n} {result.start_c:g} to {result.end_c:g} C {locked} "
+            f"{result.slips} slips, {result.unlocks} losses of lock, coarse "
+            f"{result.coarse_span[0]} to {result.coarse_span[1]}, RTL alarms {replay.false_alarms} "
+            f"({model_cpu:.1f} CPU s, replay {replay.cpu_s:.1f} CPU s)")
+    log(f"model: ramps {slips} slips, {unlocks} losses of lock ({cpu['ramp_model']:.1f} CPU s, replay "
+        f"{cpu['ramp_rtl']:.1f} CPU s)")
+    replay = found["replay"]
+    monitored = found["monitored"] == [12, 16]
+    if monitored:
+        false_alarms = replay.false_alarms + sum(result[2].false_alarms for result in ramp_results)
+        log(f"model: monitor worst {replay.flag_cycles} cycles from a 2% DCO step to the alarm, "
+            f"{false_alarms} false alarms ({cpu['monitor_model']:.1f} CPU s, replay {cpu['monitor_rtl']:.1f} CPU s)")
+    else:
+        log(f"model: monitor figures not measured, since only N = {found['monitored']} locked at the corner's "
+            "temperature")
+    total = sum(cpu.values())
+    log(f"model: {total:.1f} CPU s over every step, {time.time() - wall:.1f} s wall on {processes} processes")
+
+    # Leave out a figure whose run never locked
+    # Its row then reads as not measured, which fails it as a miss would.
+    bandwidth = found["bandwidth"]
+    result = {
+        "model_finder_steps": found["finder"],
+        "model_lock_cycles": max(found["lock"].values()),
+        "model_ramp_slips": slips,
+        "model_ramp_unlocks": unlocks,
+    }
+    if sorted(bandwidth) == [12, 16]:
+        result["model_bandwidth_mhz"] = max(bandwidth.values())
+    else:
+        log("model: model_bandwidth_mhz not measured, since the loop never locked at N = "
+            f"{sorted({12, 16} - set(bandwidth))}")
+    if monitored:
+        result["monitor_flag_cycles"] = replay.flag_cycles
+        result["monitor_false_alarms"] = false_alarms
+    result["model_lock_n12_cycles"] = found["lock"][12]
+    result["model_lock_n16_cycles"] = found["lock"][16]
+    for n, value in sorted(bandwidth.items()):
+        result[f"model_bandwidth_n{n}_mhz"] = value
+    result["model_ramp_alarms"] = ramp_alarms
+    result.update({f"model_cpu_{name}_s": value for name, value in cpu.items()})
+    for name, value in result.items():
+        log(f"{name} = {value:.6g}")
+    return result
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Replay the model's monitor cases and ramps into the RTL")
+    parser = argparse.ArgumentParser(description="Replay the model's monitor cases and ramps into the RTL, or run "
+                                                 "every model figure of a corner record")
     parser.add_argument("record", help="corner record (JSON) of the blocks bench")
+    parser.add_argument("--figures", action="store_true",
+                        help="every model figure, as the blocks bench forms them, on worker processes")
+    parser.add_argument("--processes", type=int, default=2, help="worker processes of --figures")
     parser.add_argument("--ramp-cycles", type=int, default=None, help="ramp length in reference cycles")
-    parser.add_argument("--folder", default=str(RUN))
+    parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
 
-    from model.corner import load
+    # Import by package name so the worker processes find the jobs
+    if arguments.figures:
+        from bench.monitor_run import figures as corner_figures
+
+        found = corner_figures(arguments.record, folder=arguments.folder, processes=arguments.processes,
+                               ramp_cycles=arguments.ramp_cycles,
+                               log=lambda message: None if FIGURE_LINE.match(message) else stderr_log(message))
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        return 0
+
+    from model.corner import RAMPS, load
     from model.system import RAMP_CYCLES, monitor_cases, ramp
 
     corner = load(arguments.record)
@@ -249,13 +421,13 @@ def main():
     for n in (12, 16):
         traces += step_traces(monitor_cases(corner.table, corner.delays, n, corner.temperature, log=report))
     for n in (12, 16):
-        for start, end in ((-40.0, 125.0), (125.0, -40.0)):
+        for start, end in RAMPS:
             result = ramp(corner.table, corner.delays, n, start, end, cycles=cycles)
             report(f"ramp N = {n} {start:g} to {end:g} C: locked at edge {result.lock_cycle}, model alarms "
                    f"{result.alarms}")
             traces.append(Trace.of(f"ramp N = {n} {start:g} to {end:g} C", result.record,
                                    quiet_from=result.lock_cycle))
-    result = run(traces, arguments.folder)
+    result = run(traces, arguments.folder or RUN)
     print(f"monitor_flag_cycles = {result.flag_cycles}")
     print(f"monitor_false_alarms = {result.false_alarms}")
     print(json.dumps({"edges": result.edges, "cpu_s": round(result.cpu_s, 1)}), file=sys.stderr)

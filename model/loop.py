@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from bench.measure import settle_cycle
+from .settling import settle_cycle
 
 from .dco import Dco, DcoTable, linear_table
 from .filter import FINE_MAX, Gains, LoopFilter

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench.measure import settle_cycle  # noqa: E402
+from model.settling import settle_cycle  # noqa: E402
 from model.bandwidth import bandwidth_mhz  # noqa: E402
 from model.dco import linear_table  # noqa: E402
 from model.filter import Gains  # noqa: E402

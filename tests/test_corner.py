@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import monitor_run  # noqa: E402
-from model.corner import RecordError, figures, finder_step, load, synthetic_record  # noqa: E402
+from model.corner import RecordError, finder_step, load, synthetic_record  # noqa: E402
 from model.finder import finder_error_steps, solved_codes  # noqa: E402
 from model.system import cold_start  # noqa: E402
 
@@ -97,7 +97,7 @@ def test_record_without_finder_rows_loads_but_is_not_judged():
         finder_step(corner, print)
     bare = {key: value for key, value in record().items() if key != "finder_rows"}
     with pytest.raises(RecordError, match="finder_rows"):
-        figures(bare, folder=RUN / "figures_bare", processes=1, ramp_cycles=100)
+        monitor_run.figures(bare, folder=RUN / "figures_bare", processes=1, ramp_cycles=100)
 
 
 def test_missing_finder_code_fails():
@@ -254,7 +254,7 @@ def test_replay_refuses_bad_traces(monkeypatch):
 
 def test_figures_on_the_synthetic_record():
     print("figures: the synthetic tt record with 5,000-cycle ramps on two processes")
-    found = figures(RECORD, folder=RUN / "figures", processes=2, ramp_cycles=5000)
+    found = monitor_run.figures(RECORD, folder=RUN / "figures", processes=2, ramp_cycles=5000)
     for name in ("model_finder_steps", "model_lock_cycles", "model_ramp_slips", "model_ramp_unlocks",
                  "model_bandwidth_mhz", "monitor_flag_cycles", "monitor_false_alarms"):
         assert np.isfinite(found[name]), name

@@ -213,28 +213,6 @@ def test_tie_refuses_bad_input():
         measure.tie_peak_to_peak([0.0, 2e-10, 1e-10, 3e-10], 100e-12)
 
 
-# Lock settling
-
-def test_settle_cycle_finds_the_start_of_held_lock():
-    phase = np.concatenate((np.full(30, 80.0), np.full(250, 5.0)))
-    code = np.full(280, 16.0)
-    assert measure.settle_cycle(phase, code) == 30
-    assert measure.settle_cycle(phase[:100], code[:100]) is None
-
-
-def test_settle_cycle_needs_a_steady_code():
-    phase = np.zeros(300)
-    code = np.concatenate((np.arange(50.0), np.full(250, 20.0)))
-    assert measure.settle_cycle(phase, code) == 50
-
-
-def test_settle_cycle_refuses_garbled_records():
-    with pytest.raises(MeasureError):
-        measure.settle_cycle(np.zeros(10), np.zeros(9))
-    with pytest.raises(MeasureError):
-        measure.settle_cycle([np.nan] * 300, np.zeros(300))
-
-
 # Counter count steps
 
 def counter_record(counts, latency=2, period=4000.0, delay=35.0):

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.measure import settle_cycle  # noqa: E402
+from model.settling import settle_cycle  # noqa: E402
 from model.bandwidth import BandwidthError, corner_frequency, jitter_transfer, phasor  # noqa: E402
 from model.dco import DcoTable, TableError, linear_table  # noqa: E402
 from model.filter import Gains, LoopFilter, thermometer, trace  # noqa: E402

@@ -10,8 +10,8 @@ The loop model follows timbre-rx's bang-bang loop one reference edge at a time. 
 | model/bandwidth.py | tone fit, jitter transfer and its -3 dB point |
 | model/plant.py | `Plant` (DCO over temperature, held dividers, count_fe, detector), `Delays`, `TemperatureProfile` |
 | model/system.py | `System` (plant and `Control` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
-| model/corner.py | `load` and `figures` of a blocks bench record, `synthetic_record` |
-| bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus |
+| model/corner.py | `load` of a blocks bench record, the model's steps of one corner (`short_steps`, `ramp_step`), `synthetic_record` |
+| bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus, and `figures` of a blocks bench record |
 | model/study.py | the gain study behind the first results below |
 | model/plots.py | the four plots under doc/plots named model_*.png |
 
@@ -72,7 +72,7 @@ The monitor cases step the DCO, not the reference. The monitor exists to tell th
 
 ## Corner figures
 
-`figures(record)` in model/corner.py runs every step above on one corner's record and returns the blocks bench's model figures. The record is the blocks bench's JSON (a dict, or the path of its file).
+`figures(record)` in bench/monitor_run.py runs every step above on one corner's record through model/corner.py, replays the monitor's records into the RTL, and returns the blocks bench's model figures. The record is the blocks bench's JSON (a dict, or the path of its file).
 
 | Key | Content |
 |---|---|
@@ -160,7 +160,7 @@ Run everything from the repository root with the project's venv.
 | Command | What it does | CPU time |
 |---|---|---|
 | `build/venv/bin/python model/study.py` | gain study, prints every result below | 30 s |
-| `build/venv/bin/python model/corner.py RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 80 s on two processes |
+| `build/venv/bin/python bench/monitor_run.py --figures RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 80 s on two processes |
 | `build/venv/bin/python model/corner.py --write-synthetic PATH` | writes the synthetic tt-like record | 1 s |
 | `build/venv/bin/python bench/monitor_run.py RECORD` | the monitor cases and ramps of one record against the RTL alone, in one process | 75 s |
 | `build/venv/bin/python model/plots.py` | redraws the four plots (`--only NAME`, `--record RECORD`) | 20 s |
@@ -174,7 +174,7 @@ From your own script you call the model as follows.
 ```python
 from model.dco import DcoTable
 from model.loop import LoopParameters, simulate, step_response
-from bench.measure import settle_cycle
+from model.settling import settle_cycle
 
 parameters = LoopParameters(table=DcoTable.from_csv("dco_tt.csv"), n=16, coarse=30, fine_preset=18)
 record = simulate(parameters)
@@ -187,7 +187,8 @@ response = step_response(parameters, step=0.005)
 The closed loop runs from a corner record as follows.
 
 ```python
-from model.corner import figures, load
+from bench.monitor_run import figures
+from model.corner import load
 from model.system import cold_start, ramp
 
 corner = load("tests/cases/model_corner_tt.json")
@@ -205,7 +206,7 @@ To compare the RTL with the filter, drive both with the same early bits and comp
 
 ## Gain study results
 
-Every figure here comes from the model on the synthetic linear table, in the run of model/study.py, and takes the worst over both signs of error and five DCO phases at release. No transistor table has been fed in yet. The settle cycle is the settling measure of bench/measure.py.
+Every figure here comes from the model on the synthetic linear table, in the run of model/study.py, and takes the worst over both signs of error and five DCO phases at release. No transistor table has been fed in yet. The settle cycle is the held-lock measure of model/settling.py, which the settling run of the loop bench also uses.
 
 | Figure | N = 12 | N = 16 |
 |---|---|---|
