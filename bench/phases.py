@@ -67,16 +67,20 @@ CYCLES = 2
 STEPS_PER_PERIOD = 125
 ORDER = (12, 16)
 
-# Seed runs: settling from the nominal run's state and after a code change
+# Seed runs: settling from the nominal run's state and after a code change, timed cycles
 # Each seed starts with the supply, the enable and the first code up and its
 # nodes at the nominal run's voltages at the end of its first window. Timed
 # in one long run from that state, seeds 606, 808, 1616, 101, 202 and 2424
 # (tt) came within 0.025 ps of their runs from the enable from 500 ps after
 # the start and 350 ps after the code change on, and within 0.07 ps at 450
 # and 300 ps. These settings moved their single spacings by up to 0.024 ps,
-# and 100 steps a period by up to 0.095 ps.
+# and 100 steps a period by up to 0.095 ps. One timed cycle in place of two
+# moved single spacings by up to 0.021 ps (30 seeds, tt) for a fifth fewer
+# timepoints. Each code at its own step from its own state moved them by up
+# to 0.074 ps at N = 12 for 7% fewer.
 SEED_SETTLE_PS = 600.0
 SEED_CODE_SETTLE_PS = 400.0
+SEED_CYCLES = 1
 
 # Periods a window holds beyond its timed cycles, for the guess's error
 WINDOW_SLACK = 1.1
@@ -86,9 +90,14 @@ SEARCH_SETTLE_PS = 500.0
 SEARCH_CYCLES = 2
 SEARCH_STEPS_PER_PERIOD = 50
 
-# Largest step of any run
+# Largest step of any run, and of any run on the ff process
 # The ring's start aborted on a timestep too small at 5.6 ps and 5.0 ps (tt).
+# At ff_cold with wires 1 the code search (50 steps a period, 3.1 to 3.8 ps)
+# stopped 60 to 100 ps after the enable at every step down to 2.4 ps, with
+# no sign of the held codes or the enable's edge, and passed at 2.0 and 1.6 ps.
+# 2 ps is also the step the nominal run and the seeds take at 4 GHz.
 STEP_LIMIT_PS = 4.0
+FAST_STEP_LIMIT_PS = 2.0
 
 # Rough periods of the range mids at tt, and the process's factor, to place the search windows
 # A window too short for its timed cycles reruns the search 1.5 times as long.
@@ -182,14 +191,20 @@ def code_levels(code):
     return levels
 
 
-def plan_run(codes, periods_ps, start_settle_ps, settle_ps, cycles, steps_per_period, running=False):
+def step_limit_ps(process):
+    """Return the largest step of a run on a process."""
+    return FAST_STEP_LIMIT_PS if process == "ff" else STEP_LIMIT_PS
+
+
+def plan_run(codes, periods_ps, start_settle_ps, settle_ps, cycles, steps_per_period, running=False,
+             step_limit=STEP_LIMIT_PS):
     """Place each code's window in one transient.
 
     Returns the windows (code, change_ps, from_ps, to_ps), the stop time, the
-    step and whether the run starts running. The first code is set from the
-    start and is timed start_settle_ps after the enable, or after time 0 in a
-    run that starts running from a stored state. The others move at the end
-    of the window before and settle for settle_ps.
+    step, no longer than step_limit, and whether the run starts running. The
+    first code is set from the start and is timed start_settle_ps after the
+    enable, or after time 0 in a run that starts running from a stored state.
+    The others move at the end of the window before and settle for settle_ps.
     """
     if not codes or len(codes) != len(periods_ps) or min(periods_ps) <= 0:
         raise ValueError("a run needs one positive guessed period for each code")
@@ -201,7 +216,7 @@ def plan_run(codes, periods_ps, start_settle_ps, settle_ps, cycles, steps_per_pe
         windows.append({"code": tuple(code), "change_ps": change, "from_ps": begin, "to_ps": end})
         change = end
     return {"windows": windows, "tstop_ps": change, "running": running,
-            "tstep_ps": min(STEP_LIMIT_PS, min(periods_ps) / steps_per_period)}
+            "tstep_ps": min(step_limit, min(periods_ps) / steps_per_period)}
 
 
 def run_lines(plan):
@@ -376,7 +391,7 @@ def section_power(time, current, vdd, start, stop):
 
 def nominal_figures(folder, header, codes):
     """Return the sampler clock's slowest rise and the phase section's power at each ratio of the nominal run."""
-    ratios, plan = spacing_plan(codes)
+    ratios, plan, _ = spacing_plan(codes)
     vdd = vdd_of(header)
     waves = spice.read_raw_ascii(Path(folder) / "nominal" / RAW)
     if "i(vphases)" not in waves:
@@ -505,14 +520,15 @@ def vdd_of(header):
     return float(found[-1])
 
 
-def search(folder, header, codes, guess_ps):
+def search(folder, header, codes, guess_ps, process):
     """Time nominal codes in one run and return each window's (period_ps, errors_ps).
 
     A window that holds too few cycles for a guess on the short side reruns
     the search with every guess 1.5 times as long, twice at most.
     """
     for attempt in range(RETRIES + 1):
-        plan = plan_run(codes, guess_ps, SEARCH_SETTLE_PS, SEARCH_SETTLE_PS, SEARCH_CYCLES, SEARCH_STEPS_PER_PERIOD)
+        plan = plan_run(codes, guess_ps, SEARCH_SETTLE_PS, SEARCH_SETTLE_PS, SEARCH_CYCLES, SEARCH_STEPS_PER_PERIOD,
+                        step_limit=step_limit_ps(process))
         try:
             return run_plan(folder, header, plan, cycles=SEARCH_CYCLES)
         except MeasureError as error:
@@ -532,7 +548,7 @@ def find_codes(folder, header, process):
     mids = [(band, finder.MID_COARSE, finder.MID_FINE) for band in range(RANGES)]
     guess = [period * GUESS_PROCESS[process] for period in GUESS_PERIOD_PS]
     report("phases: timing the four range mids")
-    mid_ps = [period for period, _ in search(Path(folder) / "mids", header, mids, guess)]
+    mid_ps = [period for period, _ in search(Path(folder) / "mids", header, mids, guess, process)]
     report("phases: range mids " + ", ".join(f"{1e3 / period:.3f}" for period in mid_ps) + " GHz")
 
     # Pick the ranges and time their coarse 63
@@ -541,7 +557,7 @@ def find_codes(folder, header, process):
     tops = [(band, finder.TOP_COARSE, finder.MID_FINE) for band in bands]
     report("phases: timing coarse 63 of range " + " and ".join(str(band) for band in bands))
     top_ps = dict(zip(bands, (period for period, _ in search(Path(folder) / "tops", header, tops,
-                                                               [0.75 * mid_ps[band] for band in bands]))))
+                                                               [0.75 * mid_ps[band] for band in bands], process))))
 
     # Solve as the finder does
     codes, steps = {}, {}
@@ -572,35 +588,37 @@ def check_codes(periods_ps, codes, steps_ps):
                              f"coarse step ({steps_ps[ratio]:.2f} ps) from {TARGETS_GHZ[ratio]} GHz")
 
 
-def spacing_plan(codes, seed_run=False):
-    """Return the ratios in run order and the plan of a spacing run.
+def spacing_plan(codes, seed_run=False, process="tt"):
+    """Return the ratios in run order, the plan of a spacing run and its timed cycles.
 
-    The nominal run starts from the supply ramp and a seed run from the
-    nominal run's stored state.
+    The nominal run starts from the supply ramp and times two cycles a code,
+    and a seed run starts from the nominal run's stored state and times one.
     """
     ratios = list(ORDER)
     if seed_run:
-        settle = {"start_settle_ps": SEED_SETTLE_PS, "settle_ps": SEED_CODE_SETTLE_PS, "running": True}
+        settle = {"start_settle_ps": SEED_SETTLE_PS, "settle_ps": SEED_CODE_SETTLE_PS, "cycles": SEED_CYCLES,
+                  "running": True}
     else:
-        settle = {"start_settle_ps": START_SETTLE_PS, "settle_ps": SETTLE_PS}
-    return ratios, plan_run([codes[ratio] for ratio in ratios], [1e3 / TARGETS_GHZ[ratio] for ratio in ratios],
-                            cycles=CYCLES, steps_per_period=STEPS_PER_PERIOD, **settle)
+        settle = {"start_settle_ps": START_SETTLE_PS, "settle_ps": SETTLE_PS, "cycles": CYCLES}
+    plan = plan_run([codes[ratio] for ratio in ratios], [1e3 / TARGETS_GHZ[ratio] for ratio in ratios],
+                    steps_per_period=STEPS_PER_PERIOD, step_limit=step_limit_ps(process), **settle)
+    return ratios, plan, settle["cycles"]
 
 
 def state_time_ps(codes):
     """Return the time of the nominal run's stored state: the end of its first window."""
-    _, plan = spacing_plan(codes)
+    _, plan, _ = spacing_plan(codes)
     return plan["windows"][0]["to_ps"]
 
 
-def nominal_run(folder, header, codes, steps, state):
+def nominal_run(folder, header, codes, steps, state, process="tt"):
     """Run both codes with no mismatch, check the codes, and return {N: (period_ps, errors_ps)}.
 
     With state the run also stores its node voltages for the seed runs.
     """
     report("phases: nominal run at both codes, no mismatch")
-    ratios, plan = spacing_plan(codes)
-    results = run_plan(Path(folder) / "nominal", header, plan, None,
+    ratios, plan, cycles = spacing_plan(codes, process=process)
+    results = run_plan(Path(folder) / "nominal", header, plan, None, cycles,
                        state_ps=state_time_ps(codes) if state else None)
     nominal = dict(zip(ratios, results))
     check_codes({ratio: period for ratio, (period, _) in nominal.items()}, codes, steps)
@@ -610,20 +628,18 @@ def nominal_run(folder, header, codes, steps, state):
     return nominal
 
 
-def run_seed(folder, header, codes, seed, start):
+def run_seed(folder, header, codes, seed, start, process="tt"):
     """Return {N: (period_ps, errors_ps)} of one seed, started from the nominal run's state."""
-    ratios, plan = spacing_plan(codes, seed_run=True)
-    results = run_plan(Path(folder) / f"seed_{seed}", header, plan, seed, start=start)
+    ratios, plan, cycles = spacing_plan(codes, seed_run=True, process=process)
+    results = run_plan(Path(folder) / f"seed_{seed}", header, plan, seed, cycles, start=start)
     return dict(zip(ratios, results))
 
 
 def measure_nominal(folder, header, process):
     """Return the nominal run's figures: its worst spacing error, the periods, the rise and the power."""
-    cpu_start = spice.cpu_seconds()
-
     # Find the codes and run them with no mismatch
     codes, steps = find_codes(folder, header, process)
-    nominal = nominal_run(folder, header, codes, steps, state=False)
+    nominal = nominal_run(folder, header, codes, steps, state=False, process=process)
 
     # Gather the figures
     worst = {ratio: float(np.max(np.abs(errors))) for ratio, (_, errors) in nominal.items()}
@@ -634,7 +650,6 @@ def measure_nominal(folder, header, process):
     for ratio, (period, _) in sorted(nominal.items()):
         figures[f"period_n{ratio}_ps"] = period
     figures.update(nominal_figures(folder, header, codes))
-    figures["cpu_s"] = spice.cpu_seconds() - cpu_start
     return figures
 
 
@@ -644,20 +659,18 @@ def measure(folder, header, process, seeds, processes):
     The search and nominal runs must pass; a seed that fails is reported and
     left out of the figures.
     """
-    cpu_start = spice.cpu_seconds()
-
     # Find the codes, check them and store the state the seeds start from
     codes, steps = find_codes(folder, header, process)
-    nominal_run(folder, header, codes, steps, state=True)
+    nominal_run(folder, header, codes, steps, state=True, process=process)
     start = start_lines(Path(folder) / "nominal" / STATE, state_time_ps(codes))
     report(f"phases: seeds start from {start.count('.ic ')} node voltages of the nominal run at "
            f"{state_time_ps(codes):.1f} ps, settle {SEED_SETTLE_PS:g} ps and {SEED_CODE_SETTLE_PS:g} ps "
-           f"after the code change")
+           f"after the code change, and time {SEED_CYCLES} cycle a code")
 
     # Run the seeds, two at a time by default
     def one(seed):
         try:
-            result = run_seed(folder, header, codes, seed, start)
+            result = run_seed(folder, header, codes, seed, start, process)
         except (spice.SimulationError, MeasureError) as error:
             report(f"phases: seed {seed} failed: {error}")
             return seed, None
@@ -679,11 +692,11 @@ def measure(folder, header, process, seeds, processes):
     # Gather the figures
     figures = summarise(runs) if runs else {}
     figures["seeds"] = len(runs)
-    figures["cpu_s"] = spice.cpu_seconds() - cpu_start
     return figures, failed
 
 
 def main():
+    cpu_start = spice.cpu_seconds()
     parser = argparse.ArgumentParser(description="Run the phases bench at one corner.")
     parser.add_argument("--wires", type=float, required=True, help="wire load factor of the layout stand-in")
     parser.add_argument("--corner", choices=sorted(spice.corners()),
@@ -693,6 +706,7 @@ def main():
                         help="ngspice runs at once")
     parser.add_argument("--nominal", action="store_true",
                         help="run the codes and the nominal run only, and print the nominal figures")
+    parser.add_argument("--folder", type=Path, help="run folder outside signoff, build/phases/CORNER by default")
     args = parser.parse_args()
 
     # Give way to the loop and blocks benches
@@ -701,14 +715,24 @@ def main():
 
     # Find the corner and the run folder
     under_signoff = "SIGNOFF_CORNER" in os.environ
-    if under_signoff and args.corner:
-        parser.error("the corner comes from signoff's environment under signoff")
+    if under_signoff and (args.corner or args.folder):
+        parser.error("the corner and the folder come from signoff's environment under signoff")
     corner_name = None if under_signoff else (args.corner or "tt")
     label = os.environ["SIGNOFF_CORNER"] if under_signoff else corner_name
-    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else RUN / label
+    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else (args.folder or RUN / label)
     process = os.environ["SIGNOFF_PROCESS"] if under_signoff else spice.corners()[corner_name]["process"]
     header = spice.deck_header(args.wires, spice.corners()[corner_name] if corner_name else None)
     report(f"phases bench at {label}, wires {args.wires:g}, folder {folder}")
+
+    # Measure, then give the CPU seconds last whether the bench passed or failed
+    try:
+        return measure_mode(args, folder, header, process)
+    finally:
+        print(f"cpu_s = {spice.cpu_seconds() - cpu_start:.6g}", flush=True)
+
+
+def measure_mode(args, folder, header, process):
+    """Run the mode the arguments name, print its figures and return the exit status."""
 
     # Measure the nominal run alone
     if args.nominal:

@@ -279,13 +279,60 @@ def test_running_plan_starts_at_its_code():
 
 def test_seed_plan_is_shorter_than_the_nominal():
     codes = {12: (0, 44, 16), 16: (1, 45, 11)}
-    _, nominal = phases.spacing_plan(codes)
-    _, seed = phases.spacing_plan(codes, seed_run=True)
-    print(f"nominal run to {nominal['tstop_ps']:.0f} ps, seed run to {seed['tstop_ps']:.0f} ps")
+    _, nominal, nominal_cycles = phases.spacing_plan(codes)
+    _, seed, seed_cycles = phases.spacing_plan(codes, seed_run=True)
+    print(f"nominal run to {nominal['tstop_ps']:.0f} ps timing {nominal_cycles} cycles a code, "
+          f"seed run to {seed['tstop_ps']:.0f} ps timing {seed_cycles}")
     assert not nominal["running"] and seed["running"]
     assert seed["tstop_ps"] < nominal["tstop_ps"]
     assert seed["tstep_ps"] == nominal["tstep_ps"]
     assert phases.state_time_ps(codes) == pytest.approx(nominal["windows"][1]["change_ps"])
+    assert (nominal_cycles, seed_cycles) == (2, 1)
+
+
+def test_seed_window_holds_one_cycle_and_its_slack():
+    print("a seed window is 2.1 periods long and starts 600 ps after the start and 400 ps after the code change")
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    _, seed, _ = phases.spacing_plan(codes, seed_run=True)
+    first, second = seed["windows"]
+    assert first["from_ps"] == pytest.approx(phases.SEED_SETTLE_PS)
+    assert first["to_ps"] - first["from_ps"] == pytest.approx(2.1 * 1e3 / 3.0)
+    assert second["from_ps"] == pytest.approx(first["to_ps"] + phases.EDGE_PS + phases.SEED_CODE_SETTLE_PS)
+    assert second["to_ps"] - second["from_ps"] == pytest.approx(2.1 * 250.0)
+
+
+def test_one_cycle_window_times_its_last_whole_cycle():
+    print("edges with ph3 1 ps late in the third cycle only: one timed cycle over 2.1 periods reads it")
+    edges = ring_edges(cycles=4, start=1e-9)
+    edges[3][2] += 1e-12
+    rows = phases.cycle_edges(edges, 1.4e-9, 1.4e-9 + 2.1 * PERIOD)
+    period, errors = phases.spacing(rows, 1)
+    assert period == pytest.approx(PERIOD)
+    assert errors[2] == pytest.approx(1e-12) and errors[3] == pytest.approx(-1e-12)
+
+
+def test_fast_process_limits_the_step():
+    print("on the ff process every run's step is 2 ps at most, the code search's too")
+    codes = {12: (0, 44, 16), 16: (1, 45, 11)}
+    guess = [300.0, 200.0]
+    slow = phases.plan_run([(0, 32, 16), (1, 32, 16)], guess, 500.0, 500.0, 2, 50,
+                           step_limit=phases.step_limit_ps("tt"))
+    fast = phases.plan_run([(0, 32, 16), (1, 32, 16)], guess, 500.0, 500.0, 2, 50,
+                           step_limit=phases.step_limit_ps("ff"))
+    assert slow["tstep_ps"] == pytest.approx(4.0) and fast["tstep_ps"] == pytest.approx(2.0)
+    assert slow["windows"] == fast["windows"]
+    for seed_run in (False, True):
+        plans = [phases.spacing_plan(codes, seed_run, process)[1] for process in ("tt", "ss", "ff")]
+        assert [plan["tstep_ps"] for plan in plans] == [pytest.approx(2.0)] * 3
+
+
+def test_search_takes_the_process_step(monkeypatch, tmp_path):
+    print("the code search on the ff process runs at 2 ps, at tt at 50 steps a period")
+    seen = []
+    monkeypatch.setattr(phases, "run_plan", lambda folder, header, plan, cycles: seen.append(plan["tstep_ps"]))
+    phases.search(tmp_path, "* header\n", [(0, 32, 16)], [150.0], "ff")
+    phases.search(tmp_path, "* header\n", [(0, 32, 16)], [150.0], "tt")
+    assert seen == [pytest.approx(2.0), pytest.approx(150.0 / phases.SEARCH_STEPS_PER_PERIOD)]
 
 
 def test_code_levels_and_range():
@@ -395,8 +442,8 @@ def test_missing_or_garbled_state_fails(tmp_path):
 
 def test_running_plan_needs_a_state(tmp_path):
     codes = {12: (0, 44, 16), 16: (1, 45, 11)}
-    _, seed = phases.spacing_plan(codes, seed_run=True)
-    _, nominal = phases.spacing_plan(codes)
+    _, seed, _ = phases.spacing_plan(codes, seed_run=True)
+    _, nominal, _ = phases.spacing_plan(codes)
     print("a seed plan with no state, and a nominal plan with one, both fail before any run")
     with pytest.raises(phases.PhaseError):
         phases.run_plan(tmp_path / "seed", "* no header\n", seed, 101)
@@ -444,6 +491,7 @@ def test_bench_fails_when_a_run_fails(monkeypatch, tmp_path):
         raise spice.SimulationError("phases.sp: ngspice exit 1")
 
     print("the code search run fails: the bench exits 1")
+    monkeypatch.setattr(phases.os, "nice", lambda increment: 0)
     monkeypatch.setattr(phases, "RUN", tmp_path)
     monkeypatch.setattr(phases, "find_codes", broken)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
@@ -453,14 +501,45 @@ def test_bench_fails_when_a_run_fails(monkeypatch, tmp_path):
 
 def test_bench_needs_every_seed(monkeypatch, tmp_path, capsys):
     print("29 seeds measured: the bench prints its figures and exits 1; 30 exits 0")
+    monkeypatch.setattr(phases.os, "nice", lambda increment: 0)
     monkeypatch.setattr(phases, "RUN", tmp_path)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(sys, "argv", ["phases.py", "--wires", "2", "--corner", "tt"])
     monkeypatch.setattr(phases, "measure", lambda *args: ({"spacing_error_ps": 3.0, "seeds": 29}, [707]))
     assert phases.main() == 1
-    assert "spacing_error_ps = 3" in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert "spacing_error_ps = 3" in printed and printed[-1].startswith("cpu_s = ")
     monkeypatch.setattr(phases, "measure", lambda *args: ({"spacing_error_ps": 3.0, "seeds": 30}, []))
     assert phases.main() == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("cpu_s = ")
+
+
+def test_only_mismatch_mode_is_niced(monkeypatch, tmp_path):
+    print("mismatch mode gives way by 10, nominal mode keeps its full share")
+    niced = []
+    monkeypatch.setattr(phases.os, "nice", lambda increment: niced.append(increment) or 0)
+    monkeypatch.setattr(phases, "RUN", tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(phases, "measure", lambda *args: ({"spacing_error_ps": 3.0, "seeds": 30}, []))
+    monkeypatch.setattr(phases, "measure_nominal", lambda *args: {"spacing_error_ps": 0.01})
+    monkeypatch.setattr(sys, "argv", ["phases.py", "--nominal", "--wires", "2", "--corner", "tt"])
+    assert phases.main() == 0 and niced == []
+    monkeypatch.setattr(sys, "argv", ["phases.py", "--wires", "2", "--corner", "tt"])
+    assert phases.main() == 0 and niced == [phases.NICENESS]
+
+
+def test_folder_option_sets_the_run_folder(monkeypatch, tmp_path):
+    print("--folder puts the runs where it says outside signoff, and is refused under signoff")
+    seen = []
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["phases.py", "--nominal", "--wires", "1", "--corner", "ff_cold",
+                                      "--folder", str(tmp_path / "ff")])
+    monkeypatch.setattr(phases, "measure_nominal", lambda folder, header, process: seen.append((folder, process)) or {})
+    assert phases.main() == 0
+    assert seen == [(tmp_path / "ff", "ff")]
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SystemExit):
+        phases.main()
 
 
 def test_mismatch_mode_gives_seed_figures_only(monkeypatch, tmp_path):
@@ -469,19 +548,19 @@ def test_mismatch_mode_gives_seed_figures_only(monkeypatch, tmp_path):
     errors = np.array([1.0, -1.0, 0, 0, 0, 0, 0, 0])
     started = []
 
-    def seed_run(folder, header, codes_, seed, start):
-        started.append(start)
+    def seed_run(folder, header, codes_, seed, start, process):
+        started.append((start, process))
         return {12: (333.3, errors * seed), 16: (250.0, errors)}
 
     monkeypatch.setattr(phases, "find_codes", lambda *args: (codes, {12: 3.0, 16: 3.0}))
     monkeypatch.setattr(phases, "nominal_run", lambda *args, **kwargs: {12: (333.3, errors), 16: (250.0, errors)})
     monkeypatch.setattr(phases, "start_lines", lambda path, time_ps: ".ic v(n0)=0.1\n")
     monkeypatch.setattr(phases, "run_seed", seed_run)
-    figures, failed = phases.measure(tmp_path, "* header\n", "tt", (1, 2), 1)
+    figures, failed = phases.measure(tmp_path, "* header\n", "ff", (1, 2), 1)
     assert failed == [] and figures["seeds"] == 2
     assert figures["spacing_error_ps"] == pytest.approx(2.0)
-    assert started == [".ic v(n0)=0.1\n"] * 2
-    assert not any(name.startswith(("nominal", "period", "phase_rise", "phase_power")) for name in figures)
+    assert started == [(".ic v(n0)=0.1\n", "ff")] * 2
+    assert not any(name.startswith(("nominal", "period", "phase_rise", "phase_power", "cpu")) for name in figures)
 
 
 def test_nominal_mode_gives_the_nominal_figures(monkeypatch, tmp_path):
@@ -508,16 +587,22 @@ def test_nominal_option_runs_the_nominal_alone(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(sys, "argv", ["phases.py", "--nominal", "--wires", "2", "--corner", "tt"])
     monkeypatch.setattr(phases, "measure", lambda *args: pytest.fail("the seeds ran in nominal mode"))
-    monkeypatch.setattr(phases, "measure_nominal", lambda *args: {"spacing_error_ps": 0.01, "cpu_s": 90.0})
+    monkeypatch.setattr(phases, "measure_nominal", lambda *args: {"spacing_error_ps": 0.01})
+    capsys.readouterr()
     assert phases.main() == 0
-    assert "spacing_error_ps = 0.01" in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "spacing_error_ps = 0.01"
+    assert re.fullmatch(r"cpu_s = \d\S*", printed[-1]), printed
 
     def broken(*args):
         raise spice.SimulationError("phases.sp: ngspice exit 1")
 
+    print("a failed nominal run still prints its CPU seconds last")
     monkeypatch.setattr(phases, "measure_nominal", broken)
+    capsys.readouterr()
     assert phases.main() == 1
-    assert "spacing_error_ps" not in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1 and printed[0].startswith("cpu_s = ")
 
 
 def test_wires_has_no_default(monkeypatch):

@@ -29,7 +29,7 @@ The bench first finds the codes at which the receiver works. One nominal run (no
 
 Each of 30 fixed seeds runs both codes in one transient, N = 12 first and then N = 16, so the same offsets see both frequencies. The deck sets `.options seed=N`, and every transistor line of the ring, the bias cell, the section and the prescaler carries `delvtrand={agauss(0,0.015,1)}`, so each expanded instance draws one threshold offset of 15 mV sigma whatever its fin count. The bench prints this in its log.
 
-The nominal run starts from the supply ramp. The ring is enabled 100 ps into the run, the first code is timed 900 ps after the enable and the second 600 ps after its code change. A seed run starts where the nominal run's first window ends. The nominal run writes the voltage of every node at that instant, and each seed run takes them as initial conditions (`.ic`) with the supply, the enable and the 3.0 GHz code up from time 0. ngspice solves the models' internal nodes in the operating point with these nodes held, and the ring runs on from there with the seed's offsets. The seed's first code is timed 600 ps after the start and the second 400 ps after its code change. Every window holds two whole cycles at 125 steps a 4 GHz period. The rising edges of ph0 to ph7 are found at vdd/2 by a cubic through the samples either side. The spacing error of phase k is the time from ph(k) to ph(k+1), ph7 to the next ph0 included, less an eighth of that seed's own period at that code, averaged over the two cycles.
+The nominal run starts from the supply ramp. The ring is enabled 100 ps into the run, the first code is timed 900 ps after the enable and the second 600 ps after its code change. A seed run starts where the nominal run's first window ends. The nominal run writes the voltage of every node at that instant, and each seed run takes them as initial conditions (`.ic`) with the supply, the enable and the 3.0 GHz code up from time 0. ngspice solves the models' internal nodes in the operating point with these nodes held, and the ring runs on from there with the seed's offsets. The seed's first code is timed 600 ps after the start and the second 400 ps after its code change. The nominal run times two whole cycles of each code and a seed run one, each window 1.1 periods longer than its timed cycles. Both take 125 steps a 4 GHz period (2 ps), and the code search 50 steps a period. No run takes a step longer than 4 ps, or 2 ps on the ff process, where the ring's start stops on longer steps (Start at ff_cold with wires 1). The rising edges of ph0 to ph7 are found at vdd/2 by a cubic through the samples either side. The spacing error of phase k is the time from ph(k) to ph(k+1), ph7 to the next ph0 included, less an eighth of that seed's own period at that code, averaged over the timed cycles.
 
 ### Running the bench
 
@@ -40,7 +40,7 @@ The bench has two modes. You run each at one corner.
 | mismatch | `build/venv/bin/python bench/phases.py --wires 2 --corner tt` | code search, nominal run storing its state, 30 seeds |
 | nominal | `build/venv/bin/python bench/phases.py --nominal --wires 2 --corner tt` | code search, nominal run |
 
-A route or a connection that differs between phases shows in the nominal run before any offset is drawn, so nominal mode catches it without the seeds. Under signoff the bench takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER. It runs two ngspice at once (`--processes 1` for one), and `--seeds N` runs the first N seeds for trials.
+A route or a connection that differs between phases shows in the nominal run before any offset is drawn, so nominal mode catches it without the seeds. Under signoff the bench takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER or the folder that `--folder` names. It runs two ngspice at once (`--processes 1` for one), and `--seeds N` runs the first N seeds for trials.
 
 Both modes exit non-zero when a run fails, when an edge is missing or out of order, or when a code misses its target by more than a coarse step. Mismatch mode also fails when the stored state is missing, garbled or short of a ring or phase node, and when fewer than 30 seeds are measured. A run that stops on a timestep too small reruns with a step 0.8 times as long, twice at most.
 
@@ -53,7 +53,7 @@ Mismatch mode prints the seeds' figures.
 | spacing_sigma_ps | standard deviation of all spacing errors |
 | phase_spread_ps | largest spread of the eight phase errors about their mean in any seed and code |
 | seeds | seeds measured |
-| cpu_s | CPU seconds of the bench and its ngspice runs |
+| cpu_s | CPU seconds of the bench and its ngspice runs, printed last, also when the bench fails |
 
 Nominal mode prints the nominal run's figures.
 
@@ -64,9 +64,9 @@ Nominal mode prints the nominal run's figures.
 | period_ps, period_n12_ps, period_n16_ps | nominal period at the 4.0 GHz code, and at each code |
 | phase_rise_n12_ps, phase_rise_n16_ps | slowest 20 to 80% rise of any sampler clock |
 | phase_power_n12_mw, phase_power_n16_mw | power of the whole section (taps, buffers, samplers, latches) |
-| cpu_s | CPU seconds of the bench and its ngspice runs |
+| cpu_s | CPU seconds of the bench and its ngspice runs, printed last, also when the bench fails |
 
-tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. It checks the .ic lines taken from a written state, the failures on a missing, cut-short or incomplete state, the cut of a state in ngspice on a small RC deck, and the figures and exit status of both modes. tests/cases/phases_raw.py writes its raw test files into a temporary folder when the tests run.
+tests/test_phases.py checks the spacing arithmetic on edge lists with known answers, the worst over seeds in both orders, the failures on missing, misplaced and garbled input, and that the deck sets its seed and every transistor line carries one offset. It checks the .ic lines taken from a written state, the failures on a missing, cut-short or incomplete state, the cut of a state in ngspice on a small RC deck, and the figures and exit status of both modes. It also checks the 2 ps step limit on the ff process, the code search's step on each process, the seed windows of one timed cycle, the run folder option, that only mismatch mode is niced, and that both modes print cpu_s last whether they pass or fail. tests/cases/phases_raw.py writes its raw test files into a temporary folder when the tests run.
 
 ### Step and settling
 
@@ -84,6 +84,10 @@ The bench's own seed runs then checked whole settings against the baseline.
 | 600 and 400 ps from the state | all 30 | 0.029 | 0.019 | 1437 |
 
 The bench keeps 600 and 400 ps. At 500 ps seed 202 moved by 0.044 ps at N = 16, and at 600 ps by 0.010 ps. The seed runs keep 125 steps a period. At 100 steps a period with the same settling the six seeds moved single spacings by up to 0.095 ps and a seed's worst by 0.039 ps.
+
+A seed run times one cycle of each code, where it timed two, so each window is one period shorter. A settled run with no noise repeats its edges from cycle to cycle, so the second cycle adds little. Against two cycles, on all 30 seeds at tt, one cycle moved no spacing by more than a few hundredths of a picosecond, for a fifth fewer timepoints (Results, One timed cycle a seed). The nominal run keeps two cycles.
+
+Each code from a stored state of its own was also tried, the nominal run storing a second state at the end of its 4.0 GHz window and each seed running each code in its own transient at 125 steps of that code's period (2.67 ps at 3.0 GHz). In a trial version of the bench (`--seeds 6 --corner tt --wires 2`, schematic), against the same seeds of the two-cycle run in Results, it saved 7% of the timepoints and 5% of the iterations, but the longer 3.0 GHz step moved single spacings by up to 0.074 ps and a seed's worst by 0.064 ps at N = 12. At N = 16, with 600 ps of settling from its own state, they moved by 0.016 ps at most. Kept at 2 ps, the 3.0 GHz run with its own 600 ps of settling would make the two runs longer than one, so the bench keeps one run a seed.
 
 ## Results
 
@@ -131,7 +135,57 @@ The machine carried other runs during both, with a load near 8 on its 8 cores du
 
 One run of nominal mode, `bench/phases.py --nominal --wires 2 --corner tt` (schematic), gave spacing_error_ps = 0.0109 ps and the tt nominal rows of the Results table, in 100 CPU seconds.
 
-One run of nominal mode at ff_cold with wires = 1 (schematic) failed. The range mids run passed at its second shorter step. The coarse 63 run stopped on a timestep too small at its step and at both shorter ones, the last time 96 ps after the enable with ngspice naming node r0. The seeds no longer pass through the enable, but the code search and the nominal run still do.
+### One timed cycle a seed
+
+Two runs in mismatch mode, `bench/phases.py --corner tt --wires 2 --processes 1` (schematic), give the bench before and after the seeds timed one cycle of each code. Both ran the same codes (range 1, coarse 45, fine 11 and range 0, coarse 44, fine 16), and their nominal runs and stored states are equal to the last digit.
+
+| Figure, tt | Two timed cycles | One timed cycle |
+|---|---|---|
+| spacing_error_ps (N = 12) | 6.767 | 6.771 |
+| spacing_error_n16_ps | 5.076 | 5.078 |
+| spacing_sigma_ps | 2.049 | 2.049 |
+| phase_spread_ps | 8.666 | 8.664 |
+| largest move of a single spacing, N = 12 and N = 16 (ps) | reference | 0.020, 0.021 |
+| largest move of a seed's worst, N = 12 and N = 16 (ps) | reference | 0.015, 0.019 |
+| timepoints of the 30 seeds | 43110 | 34350 |
+| Newton iterations of the 30 seeds | 170402 | 135544 |
+| ngspice analysis seconds of the 30 seeds | 1260 | 999 |
+| cpu_s | 1232 | 1103 |
+| wall time (min) | 24.2 | 18.4 |
+
+Other runs loaded the machine near 8 during the first and near 6 during the second, and the first's code search took 131 s of analysis where the second's took 63 s. The timepoints and iterations give the saving better than cpu_s, 20% of the seeds' work.
+
+### Start at ff_cold with wires 1
+
+Nominal mode at ff_cold with wires = 1 (schematic) failed before this change. The range mids run passed only at its second shorter step, 2.0 ps. The coarse 63 run stopped on a timestep too small at 3.77, 3.02 and 2.41 ps, each time 60 to 100 ps after the enable with ngspice naming node r0. Trials of that run gave these results.
+
+| Trial of the coarse 63 run at 2.41 ps, ff_cold, wires = 1 | Result |
+|---|---|
+| code lines held low until 60 ps and raised by 80 ps, after the supply | stopped at 160 ps |
+| enable edge of 100 ps in place of 20 ps | stopped at 218 ps |
+| Gear integration | stopped at 218 ps |
+| trtol 1 in place of 7 | stopped at 196 ps, as before |
+| without KLU | stopped at 160 ps |
+| start to 400 ps at 1 ps, then the run from that state at 3.77, 3.02 and 2.41 ps | the run from the state stopped 6 ps after its start |
+| the whole run at 2.0 ps or 1.6 ps | passed |
+
+The step sets the failure, not the codes or the enable, and ngspice's truncation control does not shorten the step where the first cycles need it. Every run of the bench on the ff process therefore takes 2 ps at most, the step the nominal run and the seeds already take at 4 GHz. Only the code search's step changes there, from 3.1 to 3.8 ps to 2 ps. At tt and ss nothing changes, and at tt with wires = 2 nominal mode gave the same waves, to the last digit, before and after. The bench has not run at ff_cold with wires = 2 since the change, so the ff_cold codes and figures of Results come from the longer search step.
+
+The runs below (`bench/phases.py --nominal --corner ff_cold --wires 1`, then `bench/phases.py --corner ff_cold --wires 1 --processes 1`, schematic) passed with no retry. Both solved range 1, coarse 32, fine 19 for 4.0 GHz and range 0, coarse 32, fine 12 for 3.0 GHz.
+
+| Figure, ff_cold, wires = 1 | Value |
+|---|---|
+| spacing_error_n12_ps | 6.71 |
+| spacing_error_n16_ps | 4.65 |
+| spacing_sigma_ps | 2.12 |
+| phase_spread_ps | 9.08 |
+| seeds | 30 |
+| cpu_s, mismatch mode | 1189 |
+| nominal spacing_error_ps (N = 12, N = 16) | 0.019, 0.038 |
+| period_n16_ps, period_n12_ps | 250.10, 333.51 |
+| phase_rise_n16_ps, phase_rise_n12_ps | 9.0, 10.6 |
+| phase_power_n16_mw, phase_power_n12_mw | 0.35, 0.27 |
+| cpu_s, nominal mode | 201 |
 
 ## Test faults
 
