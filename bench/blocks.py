@@ -14,6 +14,8 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent))
@@ -110,6 +112,13 @@ CHUNK = 10
 # 0.18% seen) above the numerical jitter of single periods.
 RETRIES = 2
 SETTLE_LIMIT = 5e-4
+
+# Halvings of the detector's 300 ps skew bracket
+# The model reads the offset alone, and ngspice prints the edge times behind
+# it to 0.01 ps. 18 halvings place the last probe within 0.0011 ps of the
+# flip. 16 moved the offset at tt by one printed digit, 2.84 to 2.85 ps. The
+# detector's own bench keeps 24 for its resolve window.
+DETECTOR_STEPS = 18
 
 # ngspice processes at once over the transistor steps, and the model's processes
 PROCESSES = 3
@@ -484,14 +493,86 @@ def finder_codes(model_table):
 
 def finder_summaries(record):
     """Return the finder's summary at N = 12 and 16 on a record's corner table and finder rows."""
-    from model.finder import finder_error_steps
-
     if "finder_rows" not in record:
         raise ValueError("the record has no finder_rows")
     rows = record["tables"][temperature_key(record["temperature"])]
     model_table = corner_model_table(rows, record["temperature"])
     measured = {tuple(int(value) for value in row[:3]): float(row[4]) for row in record["finder_rows"]}
+    return summaries_on(model_table, measured)
+
+
+def summaries_on(model_table, measured):
+    """Return the finder's summary at N = 12 and 16 on a table and the periods measured at its codes."""
+    from model.finder import finder_error_steps
+
     return {n: finder_error_steps(model_table, n, measured=measured) for n in TARGETS_GHZ}
+
+
+# The corner table's grid, as model.corner.load reads a blocks record
+GRID_COARSE = (0, 32, dco.COARSE_MAX)
+GRID_FINE = (0, 16, dco.FINE_MAX)
+
+
+class FinderTable:
+    """The corner's DCO table as the finder reads it, from the grid codes measured so far.
+
+    A code of the blocks bench's grid (coarse 0, 32 and 63, fine 0, 16 and 31,
+    p = 0) reads as measured, rounded as the record's rows are, and any other
+    code through model.dco's bilinear reading of its grid cell. Wherever the
+    grid points a reading weighs equal the blocks bench's, the reading equals
+    its table's to every bit. Codes off the grid are left out, as the model
+    leaves out the carries.
+
+    With a guess, a reading that weighs a grid point not measured returns the
+    guess and keeps the point in `missing`. Without one it raises TableError.
+    """
+
+    def __init__(self, periods, guess=None):
+        self.periods = {tuple(code[:3]): round(float(period), 5) for code, period in periods.items()
+                        if code[1] in GRID_COARSE and code[2] in GRID_FINE and code[3] == 0}
+        self.guess = guess
+        self.missing = set()
+
+    def reading(self, range_code, coarse, fine, fill):
+        """Return the bilinear reading with every grid point not measured set to fill, a dict or a value."""
+        from model.dco import DcoTable
+
+        def value(point):
+            if point in self.periods:
+                return self.periods[point]
+            return fill.get(point, 0.0) if isinstance(fill, dict) else fill
+
+        grid = [[value((range_code, grid_coarse, grid_fine)) for grid_fine in GRID_FINE]
+                for grid_coarse in GRID_COARSE]
+        entry = {"coarse": np.array(GRID_COARSE, dtype=float), "fine": np.array(GRID_FINE, dtype=float),
+                 "period": np.array(grid, dtype=float)}
+        return float(DcoTable._bilinear(entry, coarse, fine))
+
+    def period(self, range_code, coarse, fine, p=0):
+        """Return the period in ps at p = 0."""
+        from model.dco import TableError
+
+        if p:
+            raise TableError("the finder reads the DCO at p = 0 only")
+        if (range_code, coarse, fine) in self.periods:
+            return self.periods[(range_code, coarse, fine)]
+        found = self.reading(range_code, coarse, fine, 0.0)
+        if found == self.reading(range_code, coarse, fine, 1.0):
+            return found
+
+        # Find the grid points the reading weighs
+        absent = [(range_code, grid_coarse, grid_fine) for grid_coarse in GRID_COARSE for grid_fine in GRID_FINE
+                  if (range_code, grid_coarse, grid_fine) not in self.periods]
+        needed = {point for point in absent if self.reading(range_code, coarse, fine, {point: 1.0}) != found}
+        if self.guess is None:
+            raise TableError(f"range {range_code} coarse {coarse} fine {fine} reads grid points "
+                             f"{sorted(needed)} that were not measured")
+        self.missing |= needed
+        return self.guess((range_code, coarse, fine, 0))
+
+    def table(self, temperature):
+        """Return this table, as model.corner's Corner.table.table does for the corner's temperature."""
+        return self
 
 
 def guess_period_ps(code, process, temp, corner_temp):
@@ -706,47 +787,46 @@ def clear_sweeps(folder):
             shutil.rmtree(old)
 
 
-def dco_tables(corner_name, corner, folder, wires):
-    """Measure the DCO tables at the corner's temperature and at both ends."""
-    folder = Path(folder)
-    corner_temp = float(corner["temp"])
-    temps = sorted({corner_temp, *ENDS_C})
+class Chains:
+    """One bench run's DCO sweeps, chained by temperature and range.
 
-    clear_sweeps(folder)
-    headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp, wires) for temp in temps}
-    process = corner["process"]
-    settles = []
+    Every sweep of a chain saves its last state, and the next sweep of that
+    temperature and range resumes from it, also across calls of run.
+    """
 
-    def sweep(temp, label, codes, periods, margin, rough=False):
-        table, worst = run_sweep(codes, periods, folder / f"t{temperature_key(temp)}_{label}", headers[temp],
-                                 margin, ROUGH_STEP if rough else 1.0, None if rough else SETTLE_LIMIT)
-        if not rough:
-            settles.append(worst)
+    def __init__(self, folder, headers, nodes):
+        self.folder = Path(folder)
+        self.headers = headers
+        self.nodes = nodes
+        self.states = {}
+        self.settles = []
+
+    def rough(self, temp, label, codes, periods, margin):
+        """Run one rough sweep at three times the step, outside the chains and the settling check."""
+        table, _ = run_sweep(codes, periods, self.folder / f"t{temperature_key(temp)}_{label}", self.headers[temp],
+                             margin, ROUGH_STEP, None)
         return temp, table
 
-    # Save each sweep's last state for the next sweep of its chain, or the finder's
-    nodes = state_nodes(folder / "nodes", headers[corner_temp])
-    report(f"blocks: a saved state holds {len(nodes)} nodes")
-    states = {}
-
-    def chain(items, margin):
+    def chain(self, items, margin):
         """Run one temperature and range's sweeps in turn, each resumed from the last one's state if any."""
         found = []
         for temp, label, codes, periods in items:
             key = (temp, codes[0][0])
             resume = None
-            if key in states:
-                code, period, saved = states[key]
+            if key in self.states:
+                code, period, saved = self.states[key]
                 resume = {"code": code, "period_ps": period, "state": json.loads(saved.read_text())}
-            sweep_folder = folder / f"t{temperature_key(temp)}_{label}"
-            table, worst = run_sweep(codes, periods, sweep_folder, headers[temp], margin, nodes=nodes, resume=resume)
-            settles.append(worst)
-            states[key] = (tuple(codes[-1]), table[tuple(codes[-1])], sweep_folder / "state.json")
+            sweep_folder = self.folder / f"t{temperature_key(temp)}_{label}"
+            table, worst = run_sweep(codes, periods, sweep_folder, self.headers[temp], margin, nodes=self.nodes,
+                                     resume=resume)
+            self.settles.append(worst)
+            self.states[key] = (tuple(codes[-1]), table[tuple(codes[-1])], sweep_folder / "state.json")
             found.append((temp, table))
         return found
 
-    def sweeps(work, margin=MARGIN_SCALED):
-        tables = {temp: {} for temp in temps}
+    def run(self, work, margin=MARGIN_SCALED):
+        """Run the work's sweeps, (temp, label, codes, periods) each; return {temp: {code: period_ps}}."""
+        tables = {temp: {} for temp in self.headers}
 
         # Chain the sweeps of each temperature and range, slowest coarse code first
         # A chain never changes range. Resumed from range 0's coarse 63, range
@@ -760,20 +840,45 @@ def dco_tables(corner_name, corner, folder, wires):
         def points(items):
             total = 0.0
             for index, (temp, _, codes, periods) in enumerate(items):
-                wait = RESUME_BIT5_PS if index or (temp, codes[0][0]) in states else START_PS + WARM_PS
+                wait = RESUME_BIT5_PS if index or (temp, codes[0][0]) in self.states else START_PS + WARM_PS
                 total += (wait + (SETTLE_RISE + TIMED) * margin * sum(periods)) / min(periods)
             return total
 
         order = sorted(chains, key=lambda key: -points(chains[key]))
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            for job in [pool.submit(chain, chains[key], margin) for key in order]:
+            for job in [pool.submit(self.chain, chains[key], margin) for key in order]:
                 for temp, table in job.result():
                     tables[temp].update(table)
         return tables
 
-    def chunked(temp, codes, periods, prefix="sweep"):
-        return [(temp, f"{prefix}{index}", part, [periods[code] for code in part])
-                for index, part in enumerate(chunks(codes, [periods[code] for code in codes]))]
+
+def chunked(temp, codes, periods, prefix="sweep"):
+    """Return the work items of a temperature's codes, in sweeps of one range and coarse code."""
+    return [(temp, f"{prefix}{index}", part, [periods[code] for code in part])
+            for index, part in enumerate(chunks(codes, [periods[code] for code in codes]))]
+
+
+def scaled_period_ps(code, process, temp, corner_temp, mids_ps):
+    """Return a code's guessed period scaled by its range's measured mid, {mid code: period_ps}."""
+    mid = (code[0], 32, 16, 0)
+    return guess_period_ps(code, process, temp, corner_temp) * mids_ps[mid] / guess_period_ps(
+        mid, process, temp, corner_temp)
+
+
+def dco_tables(corner_name, corner, folder, wires):
+    """Measure the DCO tables at the corner's temperature and at both ends."""
+    folder = Path(folder)
+    corner_temp = float(corner["temp"])
+    temps = sorted({corner_temp, *ENDS_C})
+
+    clear_sweeps(folder)
+    headers = {temp: dco.header_text(corner_name, None if temp == corner_temp else temp, wires) for temp in temps}
+    process = corner["process"]
+
+    # Save each sweep's last state for the next sweep of its chain, or the finder's
+    nodes = state_nodes(folder / "nodes", headers[corner_temp])
+    report(f"blocks: a saved state holds {len(nodes)} nodes")
+    chains = Chains(folder, headers, nodes)
 
     # Find the range mids roughly at every temperature
     # These runs take three times the step and change range between codes,
@@ -781,8 +886,8 @@ def dco_tables(corner_name, corner, folder, wires):
     # tables.
     mids = mid_codes()
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        jobs = [pool.submit(sweep, temp, "rough", mids, [guess_period_ps(code, process, temp, corner_temp)
-                                                          for code in mids], MARGIN_GUESS, True)
+        jobs = [pool.submit(chains.rough, temp, "rough", mids, [guess_period_ps(code, process, temp, corner_temp)
+                                                                for code in mids], MARGIN_GUESS)
                 for temp in temps]
         rough = dict(job.result() for job in jobs)
     for temp in temps:
@@ -791,9 +896,7 @@ def dco_tables(corner_name, corner, folder, wires):
 
     # Scale each guess by its range's rough mid
     def scaled(code, temp):
-        mid = (code[0], 32, 16, 0)
-        return guess_period_ps(code, process, temp, corner_temp) * rough[temp][mid] / guess_period_ps(
-            mid, process, temp, corner_temp)
+        return scaled_period_ps(code, process, temp, corner_temp, rough[temp])
 
     # Sweep the corner's codes and the picked ranges at both ends
     ranges = set()
@@ -805,7 +908,7 @@ def dco_tables(corner_name, corner, folder, wires):
         codes = corner_codes() if temp == corner_temp else end_codes(ranges)
         work += chunked(temp, codes, {code: scaled(code, temp) for code in codes})
     report(f"blocks: {sum(len(item[2]) for item in work)} codes in {len(work)} sweeps")
-    tables = sweeps(work)
+    tables = chains.run(work)
 
     # Add any range the measured mids pick that the rough ones missed
     missing = set()
@@ -818,7 +921,7 @@ def dco_tables(corner_name, corner, folder, wires):
             codes = [code for code in end_codes(missing) if code not in tables[temp]]
             if codes:
                 work += chunked(temp, codes, {code: scaled(code, temp) for code in codes}, "added")
-        for temp, table in sweeps(work).items():
+        for temp, table in chains.run(work).items():
             tables[temp].update(table)
 
     # Measure the codes the finder solves on the corner's table
@@ -836,9 +939,101 @@ def dco_tables(corner_name, corner, folder, wires):
     report(f"blocks: {len(fresh)} finder codes in {len(work)} sweeps, {len(codes) - len(fresh)} already in the "
            "table")
     found = dict(tables[corner_temp])
-    found.update(sweeps(work, MARGIN_GUESS)[corner_temp] if work else {})
+    found.update(chains.run(work, MARGIN_GUESS)[corner_temp] if work else {})
     finder_rows = table_rows({code: found[code] for code in codes})
-    return {"tables": tables, "finder_rows": finder_rows, "settle_ppm": 1e6 * max(settles), "sweeps": len(settles)}
+    return {"tables": tables, "finder_rows": finder_rows, "settle_ppm": 1e6 * max(chains.settles),
+            "sweeps": len(chains.settles)}
+
+
+def finder_tables(corner_name, corner, folder, wires):
+    """Measure on transistors what the finder reads at the corner's temperature.
+
+    Three rounds of sweeps, each of the codes that a reading of the finder on
+    the codes measured so far finds missing: the range mids, then coarse 63
+    at fine 16 of every range the finder picks at N = 12 and 16 with any
+    count offset, then the grid points the error's coarse step reads and the
+    codes the finder solves. Returns the grid rows and the finder rows.
+    """
+    from model.finder import finder_error_steps
+
+    folder = Path(folder)
+    temp = float(corner["temp"])
+    process = corner["process"]
+    clear_sweeps(folder)
+    headers = {temp: dco.header_text(corner_name, None, wires)}
+    nodes = state_nodes(folder / "nodes", headers[temp])
+    report(f"finder: a saved state holds {len(nodes)} nodes")
+    chains = Chains(folder, headers, nodes)
+
+    # Time the range mids, one chain a range
+    mids = mid_codes()
+    work = chunked(temp, mids, {code: guess_period_ps(code, process, temp, temp) for code in mids}, "mid")
+    grid = chains.run(work, MARGIN_GUESS)[temp]
+    report(f"finder: range mids at {temp:g} C: " + ", ".join(f"{1e3 / grid[code]:.4f}" for code in mids) + " GHz")
+
+    def guess(code):
+        return scaled_period_ps(code, process, temp, temp, grid)
+
+    def measure(codes, label, margin):
+        codes = sorted(set(codes) - set(grid))
+        if codes:
+            report(f"finder: {label} {', '.join(map(str, codes))}")
+            work = chunked(temp, codes, {code: guess(code) for code in codes}, label)
+            return chains.run(work, margin)[temp]
+        return {}
+
+    # Time coarse 63 of every range the finder picks
+    probe = FinderTable(grid, guess)
+    finder_codes(probe)
+    grid.update(measure([(*point, 0) for point in probe.missing], "top", MARGIN_SCALED))
+
+    # Time the grid points the error reads at the solved codes
+    probe = FinderTable(grid, guess)
+    solved = finder_codes(probe)
+    if probe.missing:
+        raise SweepError(f"the finder still reads {sorted(probe.missing)} with its five counts measured")
+    for n, codes in solved.items():
+        report(f"finder: N = {n} solves {', '.join(map(str, codes)) or 'no code'} on the {temp:g} C mids and tops")
+    codes = sorted({(*code, 0) for found in solved.values() for code in found})
+    stand_in = {code[:3]: guess(code) for code in codes}
+    for n in TARGETS_GHZ:
+        finder_error_steps(probe, n, measured=stand_in)
+    grid.update(measure([(*point, 0) for point in probe.missing], "grid", MARGIN_SCALED))
+
+    # Time the solved codes
+    # Their guesses take no bank shape, which a coarse bit of the wrong weight
+    # misses by several percent, so these windows take the rough margin.
+    found = dict(grid)
+    found.update(measure(codes, "finder", MARGIN_GUESS))
+    return {"grid_rows": table_rows(grid), "finder_rows": table_rows({code: found[code] for code in codes}),
+            "settle_ppm": 1e6 * max(chains.settles), "sweeps": len(chains.settles)}
+
+
+def finder_figures(result, name, temp):
+    """Return the finder's figures from finder_tables' rows, model_finder_steps as the model forms it."""
+    from types import SimpleNamespace
+
+    from model.corner import finder_step
+
+    table = FinderTable(table_from_rows(result["grid_rows"]))
+    measured = {code[:3]: period for code, period in check_finder_rows(result["finder_rows"]).items()}
+    figures = {}
+    for n, summary in summaries_on(table, measured).items():
+        report(f"finder: {summary.line()}")
+        codes = summary.nominal_codes
+        figures.update({f"finder_n{n}_range": codes[0], f"finder_n{n}_coarse": codes[1],
+                        f"finder_n{n}_fine": codes[2]})
+        if math.isfinite(summary.worst_steps):
+            figures[f"finder_n{n}_steps"] = summary.worst_steps
+
+    # Form the row's figure with the model's own step
+    # finder_step reads only these of the model's Corner.
+    corner = SimpleNamespace(name=name, temperature=temp, table=table, finder_periods=measured)
+    with contextlib.redirect_stdout(sys.stderr):
+        figures["model_finder_steps"] = finder_step(corner, report)
+    figures["finder_codes"] = len(measured)
+    figures["finder_grid_codes"] = len(result["grid_rows"])
+    return figures
 
 
 def dividers_step(corner_name, folder, wires):
@@ -848,9 +1043,10 @@ def dividers_step(corner_name, folder, wires):
 
 
 def detector_step(corner_name, folder, wires):
+    """Measure the detector's offsets to DETECTOR_STEPS halvings of the skew."""
     import detector
 
-    return detector.measure(corner_name, Path(folder) / "detector", wires=wires)
+    return detector.measure(corner_name, Path(folder) / "detector", wires=wires, steps=DETECTOR_STEPS)
 
 
 def tap_step(corner_name, folder, wires):
@@ -936,13 +1132,13 @@ MODEL_ROWS = ("model_finder_steps", "model_lock_cycles", "model_ramp_slips", "mo
 
 def model_figures(record, folder=None):
     """Run the model part on a record and return its figures."""
-    from model.corner import figures
+    from bench.monitor_run import figures
 
     # Keep the model's own lines off the figure stream
     with contextlib.redirect_stdout(sys.stderr):
         found = figures(record, folder=folder, processes=MODEL_PROCESSES)
     if not isinstance(found, dict) or not found:
-        raise ValueError("model.corner.figures returned no figures")
+        raise ValueError("bench.monitor_run.figures returned no figures")
 
     # Estimate the random jitter from the ISF and device noise
     # A record without the jitter step's measurement leaves model_rj_ps
@@ -1078,6 +1274,44 @@ def compare(record_path, output, wires):
 
 
 # Bench
+def finder_main(corner_name, corner, folder, wires, processes):
+    """Run the finder bench at one corner: print its figures, and return the exit status."""
+    label = corner["name"]
+    temp = float(corner["temp"])
+    report(f"finder bench at {label}, wires {wires:g}, folder {folder}")
+    cpu_start, wall_start = spice.cpu_seconds(), time.time()
+    steps = {"finder": (finder_tables, (corner_name, corner, folder / "dco", wires), False)}
+    status, result, cpu, wall = run_steps(steps, max(1, min(processes, PROCESSES)))["finder"]
+    report(f"finder: DCO {'done' if status == 'ok' else 'failed: ' + result}, {cpu:.0f} CPU s, {wall:.0f} s")
+
+    # Judge the finder on what was measured
+    failed = status != "ok"
+    figures = {}
+    if not failed:
+        try:
+            for row in result["finder_rows"]:
+                report(f"finder: code {tuple(row[:3])} measured at {1e3 / row[4]:.5f} GHz")
+            figures = finder_figures(result, label, temp)
+            figures["finder_settle_ppm"] = result["settle_ppm"]
+            figures["finder_sweeps"] = result["sweeps"]
+            record = {"corner": label, "temperature": temp, "source": "schematic", "wires": wires,
+                      "grid_rows": result["grid_rows"], "finder_rows": result["finder_rows"]}
+            path = folder / f"finder_{label}.json"
+            path.write_text(json.dumps(record, indent=1))
+            report(f"finder: rows written to {path}")
+        except Exception as error:
+            failed = True
+            figures = {}
+            report(f"finder: figures failed: {type(error).__name__}: {error}")
+            traceback.print_exc(file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    print(f"cpu_finder_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - cpu_start:.1f}")
+    print(f"wall_s = {time.time() - wall_start:.1f}")
+    return 1 if failed else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the blocks bench at one corner.")
     parser.add_argument("--corner", default=None, choices=sorted(spice.corners()),
@@ -1088,11 +1322,17 @@ def main():
     parser.add_argument("--compare", metavar="RECORD",
                         help="measure a few of a record's codes with the single-code bench")
     parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once, at most 3")
+    parser.add_argument("--finder", action="store_true",
+                        help="measure only what the finder reads at the corner and print its figures")
+    parser.add_argument("--folder", help="run folder outside signoff, build/blocks/CORNER by default")
     spice.add_wires_argument(parser)
     args = parser.parse_args()
 
     # Give way to the loop bench's long runs
-    os.nice(NICENESS)
+    # The short finder bench keeps its full share, so that it ends well inside
+    # its time-out when the corner jobs share the cores.
+    if not args.finder:
+        os.nice(NICENESS)
     if args.plot is not None:
         paths = args.plot or sorted(str(path) for path in (ROOT / "build" / "signoff").glob("**/blocks_*.json")
                                     if json.loads(path.read_text()).get("wires") == args.wires)
@@ -1108,12 +1348,18 @@ def main():
     under_signoff = "SIGNOFF_CORNER" in os.environ
     if under_signoff and args.corner:
         parser.error("the corner comes from signoff's environment under signoff")
+    if under_signoff and args.folder:
+        parser.error("the run folder comes from signoff's environment under signoff")
     corner_name = None if under_signoff else (args.corner or "tt")
     corner = spice.corner_from_environment() if under_signoff else spice.corners()[corner_name]
     label = corner["name"]
     local = label if args.wires == 1.0 else f"{label}_wires{args.wires:g}"
-    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else RUN / local
+    if args.finder:
+        local = f"finder_{local}"
+    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else Path(args.folder or RUN / local)
     folder.mkdir(parents=True, exist_ok=True)
+    if args.finder:
+        return finder_main(corner_name, corner, folder, args.wires, args.processes)
     report(f"blocks bench at {label}, wires {args.wires:g}, folder {folder}")
     failed = False
     cpu_start, wall_start = spice.cpu_seconds(), time.time()

@@ -121,12 +121,14 @@ def run_decide(folder, vdd, shift_rise, shift_fall):
     return values, rise, fall
 
 
-def measure(corner_name=None, folder=None, *, wires):
-    """Return the detector and reference receiver figures at one corner."""
+def measure(corner_name=None, folder=None, *, wires, steps=STEPS):
+    """Return the detector and reference receiver figures at one corner, bisecting the flips `steps` times."""
     label = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
     if wires != 1.0:
         label += f"_wires{wires:g}"
     folder = Path(folder) if folder else ROOT / "build" / "detector" / label
+    if steps < 1:
+        raise ValueError(f"the bisection needs one step or more, not {steps}")
     cpu_start = spice.cpu_seconds()
     vdd = prepare(folder, corner_name, wires)
 
@@ -147,7 +149,7 @@ def measure(corner_name=None, folder=None, *, wires):
     early_state = {"rise": 1, "fall": 0}
     probes = {"rise": [], "fall": []}
     unsettled = {"rise": 0, "fall": 0}
-    for step in range(STEPS):
+    for step in range(steps):
         middle = {edge: sum(bracket[edge]) / 2 for edge in bracket}
         values, rise, fall = run_decide(folder, vdd, middle["rise"], middle["fall"])
         for edge, (state, settled, delay) in (("rise", rise), ("fall", fall)):
@@ -159,7 +161,7 @@ def measure(corner_name=None, folder=None, *, wires):
                 bracket[edge][1] = middle[edge]
             probes[edge].append((middle[edge], delay, state == early_state[edge], settled))
         last = values
-        report(f"  step {step + 1} of {STEPS}: brackets {1e12 * (bracket['rise'][1] - bracket['rise'][0]):.2e} ps")
+        report(f"  step {step + 1} of {steps}: brackets {1e12 * (bracket['rise'][1] - bracket['rise'][0]):.2e} ps")
 
     # Keep the probes for review
     with open(folder / "bbpd_probes.csv", "w") as handle:

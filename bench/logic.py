@@ -2,11 +2,13 @@
 
 Builds timbre_ctrl from every file in rtl/ for Icarus, runs the cocotb cases
 of tests/cocotb/logic_cases.py in one simulation, each a closed loop with the
-model's plant on the typical record, and prints "failures = N" and
-"cases = M" as its last two lines. cases counts the cases that ran and
-failures those that failed; each failed case goes to stderr with its
-reason. The bench exits non-zero when it can't run: a missing tool, a build
-error, a crash of the simulator, or a case that never reported.
+model's plant on the typical record, and prints "failures = N",
+"cases = M" and "cpu_s = S" as its last three lines. cases counts the cases
+that ran and failures those that failed; each failed case goes to stderr
+with its reason. cpu_s is the CPU time of the bench and its finished
+children, the Icarus build and simulation with cocotb among them. The
+bench exits non-zero when it can't run: a missing tool, a build error, a
+crash of the simulator, or a case that never reported.
 """
 
 import json
@@ -43,6 +45,15 @@ class Outcome:
 
 def report(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    """Return the CPU seconds of this process and its finished children."""
+    import resource
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_folder():
@@ -159,6 +170,7 @@ def main():
         failures, cases = figures(outcomes)
     except BenchError as error:
         report(f"logic: can't run: {error}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
 
     for outcome in outcomes:
@@ -169,6 +181,7 @@ def main():
     report(f"logic: {cases} cases in {time.monotonic() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -476,8 +476,8 @@ def test_parser_real_log_cut_short():
 # Model part
 def test_model_figures_checked(monkeypatch):
     record = record_of(linear_table())
-    corner = types.ModuleType("model.corner")
-    monkeypatch.setitem(sys.modules, "model.corner", corner)
+    corner = types.ModuleType("bench.monitor_run")
+    monkeypatch.setitem(sys.modules, "bench.monitor_run", corner)
 
     corner.figures = lambda record, folder=None, processes=2: {"model_finder_steps": 0.4}
     assert blocks.model_figures(record) == {"model_finder_steps": 0.4}
@@ -488,7 +488,7 @@ def test_model_figures_checked(monkeypatch):
 
 
 def test_model_part_missing_fails(monkeypatch):
-    monkeypatch.setitem(sys.modules, "model.corner", None)
+    monkeypatch.setitem(sys.modules, "bench.monitor_run", None)
     with pytest.raises(ImportError):
         blocks.model_figures(record_of(linear_table()))
 
@@ -760,3 +760,148 @@ def test_a_change_of_coarse_bit_5_waits_longer():
     assert blocks.resume_wait((2, 32, 0, 0), (2, 63, 31, 1)) == blocks.RESUME_PS
     assert blocks.resume_wait((1, 7, 31, 0), (1, 8, 0, 0)) == blocks.RESUME_PS
     assert blocks.RESUME_PS < blocks.RESUME_BIT5_PS < blocks.WARM_PS
+
+
+# Finder bench
+def bent_period(band, coarse, fine, proportional=0):
+    """Return the period in ps of a DCO whose coarse bank bends between its grid points."""
+    from model.corner import linear_period
+
+    linear = linear_period(band, coarse, fine, proportional, 1.0, range0_mid_ghz=2.56, range_ratio=1.34,
+                           period_ratio=2.2, fine_per_coarse=10.03, p_fraction=0.29)
+    return linear * (1.0 + 4e-3 * ((coarse - 32) / 31.0) * ((coarse - 63) / 31.0))
+
+
+def known_sweeps(monkeypatch, period=bent_period, fail=None):
+    """Replace the sweeps with a known table, and return the list of (label, codes) swept."""
+    calls = []
+    lock = threading.Lock()
+
+    def run_sweep(codes, periods, folder, header, margin, step_scale=1.0, settle_limit=None, nodes=(),
+                  resume=None):
+        codes = [tuple(code) for code in codes]
+        if fail is not None and fail in codes:
+            raise blocks.SweepError(f"code {fail}: k0_span not in the sweep log")
+        with lock:
+            calls.append((Path(folder).name, codes))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "state.json").write_text(json.dumps({"n0": 0.1}))
+        return {code: period(*code) for code in codes}, 1e-5
+
+    monkeypatch.setattr(blocks, "run_sweep", run_sweep)
+    monkeypatch.setattr(blocks, "state_nodes", lambda folder, header: ["n0"])
+    return calls
+
+
+def blocks_finder_steps(period=bent_period):
+    """Return model_finder_steps as the blocks bench forms it: full corner table, rows at the solved codes."""
+    from model.corner import finder_step, load
+
+    record = synthetic()
+    table = {code: period(*code) for code in blocks.corner_codes()}
+    record["tables"]["25"] = blocks.table_rows(table)
+    model_table = blocks.corner_model_table(record["tables"]["25"], 25.0)
+    codes = sorted({(*code, 0) for found in blocks.finder_codes(model_table).values() for code in found})
+    record["finder_rows"] = blocks.table_rows({code: period(*code) for code in codes})
+    return finder_step(load(record), print), codes
+
+
+def test_finder_bench_measures_what_the_finder_reads(monkeypatch, tmp_path):
+    print("finder bench: on a known table it sweeps the mids, the picked tops, the grid the step reads and the "
+          "solved codes, and forms the blocks bench's figure")
+    calls = known_sweeps(monkeypatch)
+    corner = blocks.spice.corners()["tt"]
+    result = blocks.finder_tables("tt", corner, tmp_path, 2.0)
+    rounds = {}
+    for label, codes in calls:
+        rounds.setdefault(label.split("_")[1].rstrip("0123456789"), []).extend(codes)
+    for name, codes in rounds.items():
+        print(f"  {name}: {sorted(codes)}")
+
+    # Check each round's codes against the finder on the known table
+    expected, codes = blocks_finder_steps()
+    assert sorted(rounds["mid"]) == blocks.mid_codes()
+    picked = sorted({code[0] for code in codes})
+    assert sorted(rounds["top"]) == [(band, 63, 16, 0) for band in picked]
+    assert sorted(rounds["finder"]) == [code for code in codes if code[1:3] not in ((32, 16), (63, 16))]
+    assert all(code[0] in picked and code[1] in (0, 32, 63) and code[2] in (0, 31) for code in rounds["grid"])
+    assert [tuple(row[:4]) for row in result["finder_rows"]] == codes
+    assert len(result["grid_rows"]) < 20
+
+    # Form the figure as the blocks bench does
+    figures = blocks.finder_figures(result, "tt", 25.0)
+    print(f"  model_finder_steps = {figures['model_finder_steps']:.6f}, blocks bench {expected:.6f}")
+    assert figures["model_finder_steps"] == expected
+    assert figures["finder_codes"] == len(codes)
+    for n in (12, 16):
+        assert (figures[f"finder_n{n}_range"], figures[f"finder_n{n}_coarse"], figures[f"finder_n{n}_fine"]) \
+            in [code[:3] for code in codes]
+
+
+def test_finder_table_reads_as_the_model_table():
+    print("finder table: with the whole grid it reads every code as the model's table does, and a grid point it "
+          "lacks fails a reading that weighs it")
+    from model.dco import TableError
+
+    table = blocks.table_from_rows(blocks.table_rows({code: bent_period(*code) for code in blocks.corner_codes()}))
+    model_table = blocks.corner_model_table(blocks.table_rows(table), 25.0)
+    finder_table = blocks.FinderTable(table)
+    for code in [(0, 44, 14), (1, 44, 16), (1, 31, 20), (2, 0, 0), (3, 63, 31), (0, 45, 31)]:
+        assert finder_table.period(*code) == model_table.period(*code)
+
+    # Leave out one grid point
+    grid = {code: period for code, period in table.items() if code != (1, 63, 0, 0)}
+    partial = blocks.FinderTable(grid)
+    assert partial.period(1, 44, 16) == model_table.period(1, 44, 16)
+    with pytest.raises(TableError, match=r"\(1, 63, 0\)"):
+        partial.period(1, 44, 15)
+    guessed = blocks.FinderTable(grid, guess=lambda code: 123.0)
+    assert guessed.period(1, 44, 15) == 123.0 and guessed.missing == {(1, 63, 0)}
+
+
+def test_finder_bench_fails_on_a_missing_or_garbled_measurement(monkeypatch, tmp_path):
+    print("finder bench: a solved code or grid point missing, or a garbled row, fails the figures")
+    from model.dco import TableError
+
+    known_sweeps(monkeypatch)
+    result = blocks.finder_tables("tt", blocks.spice.corners()["tt"], tmp_path, 2.0)
+
+    # Drop a solved code
+    broken = dict(result, finder_rows=result["finder_rows"][1:])
+    with pytest.raises(ValueError, match="no measured period"):
+        blocks.finder_figures(broken, "tt", 25.0)
+
+    # Drop a top
+    top = next(row for row in result["grid_rows"] if row[1:3] == [63, 16])
+    broken = dict(result, grid_rows=[row for row in result["grid_rows"] if row is not top])
+    with pytest.raises(TableError):
+        blocks.finder_figures(broken, "tt", 25.0)
+
+    # Garble a row
+    for garble in ([*result["finder_rows"][0][:4], -250.0], [*result["finder_rows"][0][:3], 1, 250.0],
+                   result["finder_rows"][0][:4], [*result["finder_rows"][0][:4], float("nan")]):
+        broken = dict(result, finder_rows=[garble] + result["finder_rows"][1:])
+        with pytest.raises(ValueError):
+            blocks.finder_figures(broken, "tt", 25.0)
+
+
+def test_finder_bench_prints_no_figure_after_a_failed_sweep(monkeypatch, tmp_path, capsys):
+    print("finder bench: a sweep that fails leaves model_finder_steps unprinted and the exit status 1")
+    known_sweeps(monkeypatch, fail=(1, 63, 16, 0))
+    status = blocks.finder_main("tt", blocks.spice.corners()["tt"], tmp_path, 2.0, 1)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1
+    assert not re.search(r"^model_finder_steps = ", printed, re.MULTILINE)
+    assert re.search(r"^cpu_s = \d", printed, re.MULTILINE)
+
+
+# Detector step
+def test_detector_bisection_needs_a_step(tmp_path):
+    print("detector: the blocks bench bisects fewer times than the detector's bench, to under 0.002 ps, and "
+          "never zero times")
+    import detector
+
+    with pytest.raises(ValueError):
+        detector.measure("tt", tmp_path, wires=2.0, steps=0)
+    assert 300.0 / 2 ** blocks.DETECTOR_STEPS < 0.002 and blocks.DETECTOR_STEPS < detector.STEPS

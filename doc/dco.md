@@ -75,7 +75,7 @@ build/venv/bin/python bench/dco.py --corner tt --wires 2 --targets --plot
 
 ## Blocks bench
 
-bench/blocks.py is the command of the sign-off bench "blocks". At one corner it measures the DCO tables on transistors, the dividers' and detector's delays and the tap buffer's delay, writes them into one record, and then runs the loop model on that record (model/corner.py). It prints every figure as "name = value" and exits non-zero when a simulation fails, when a figure can't be formed or when the model part is missing. The DCO figures are printed whenever the tables were measured, but the record is written and the model run only when every step passed.
+bench/blocks.py is the command of the sign-off bench "blocks". At one corner it measures the DCO tables on transistors, the dividers' and detector's delays and the tap buffer's delay, writes them into one record, and then runs the loop model on that record (the model through bench/monitor_run.py, which also replays the monitor logic). It prints every figure as "name = value" and exits non-zero when a simulation fails, when a figure can't be formed or when the model part is missing. The DCO figures are printed whenever the tables were measured, but the record is written and the model run only when every step passed.
 
 The DCO is measured with the sweep deck at three temperatures, all at the corner's process, supply and passives. The corner's own temperature gets the full table, and the other two of -40, 25 and 125 C get the codes the temperature ramp needs.
 
@@ -91,7 +91,7 @@ The sweeps of one temperature and range run one after another as a chain, slowes
 
 Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
-The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure`) and the tap buffer's from the tap deck of bench/buffers.py. Every deck takes the corner's wire load times the bench's `--wires`, which signoff sets to the locked 2. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
+The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure` with 18 halvings) and the tap buffer's from the tap deck of bench/buffers.py. The random jitter step is bench/jitter.py (`measure`), described in the random jitter guide. Every deck takes the corner's wire load times the bench's `--wires`, which signoff sets to the locked 2. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
 
 You run the bench at one corner under signoff, which leaves the decks, logs and the record under build/signoff/timbre.sim.blocks/spec/blocks/CORNER, with
 
@@ -99,7 +99,7 @@ You run the bench at one corner under signoff, which leaves the decks, logs and 
 signoff sim signoff/timbre.toml blocks --corner tt
 ```
 
-Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any corner of bench/spice.py into build/blocks/NAME. `--plot` draws doc/plots/dco_tuning_corners.png from the records it is given, or from every record under build/signoff. `--compare RECORD` measures eight of a record's codes with the single-code bench, as it is and settled at each code's sweep step, and writes build/blocks/compare.json.
+Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any corner of bench/spice.py into build/blocks/NAME, or into the folder `--folder` names. `--plot` draws doc/plots/dco_tuning_corners.png from the records it is given, or from every record under build/signoff. `--compare RECORD` measures eight of a record's codes with the single-code bench, as it is and settled at each code's sweep step, and writes build/blocks/compare.json.
 
 | Figure | Meaning |
 |---|---|
@@ -113,9 +113,10 @@ Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any 
 | rangeN_proportional_mhz, rangeN_proportional_units | frequency step of p at coarse 32 fine 16, in MHz and in fine steps |
 | dco_sweep_settle_ppm, dco_sweeps | worst difference of a code's first and last timed periods, and the sweeps run |
 | finder_codes | codes in finder_rows |
-| the dividers', detector's and tap buffer's figures | as their own benches print them |
-| cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_model_s | CPU seconds of each step |
-| model_... and monitor_... | as model/corner.py returns them |
+| the dividers', detector's and tap buffer's figures | as their own benches print them, the detector's at 18 halvings |
+| cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_jitter_s, cpu_model_s | CPU seconds of each step |
+| cpu_total_s, wall_total_s | CPU seconds of the whole bench with its ngspice runs, and its wall seconds |
+| model_... and monitor_... | as bench/monitor_run.py returns them |
 
 The record is JSON with the keys below. The model reads it with model.corner.load.
 
@@ -222,6 +223,97 @@ The following were tried and left out.
 | reltol 5e-3, counted again | 8% fewer Newton iterations | periods 3 to 9 ppm shorter (range 1, coarse 63, tt) |
 | reltol 2e-2 | 16% fewer Newton iterations | periods 5 to 20 ppm shorter (range 1, coarse 63, tt) |
 | reltol 1e-2 with vntol 1e-5 | 13% fewer Newton iterations | as reltol 1e-2 alone |
+
+### Cost of the blocks bench
+
+You compare two runs of `bench/blocks.py --corner tt --wires 2 --processes 2` (schematic), each from an archive of the tree in its own folder. The first ran the tree as it was committed (build/blocks_cut_before). The second ran it with the finder bench's changes to the sweep code, the divider runs stopped three periods after the release's N periods and 16 halvings of the detector's bracket (build/blocks_cut_after). Other benches loaded the 8 cores during both runs (load average 7 to 8), and the same sweeps took 5% less CPU in the second run.
+
+| Step | What the rows read of it | CPU, first run (s) | CPU, second run (s) |
+|---|---|---|---|
+| DCO tables, 3 rough runs and 50 sweeps | every code, through the DCO rows and the model | 1490 | 1409 |
+| Dividers, 2 release runs | fb_delay_n12_ps and fb_delay_n16_ps, since the release and duty rows read the loop bench | 232 | 108 |
+| Detector, 26 runs in the first and 18 in the second | bbpd_offset_rise_ps | 178 | 95 |
+| Tap buffer | tap_buf_delay_ps | 2 | 1 |
+| Random jitter | model_rj_ps | 217 | 185 |
+| Model | every model row | 141 | 198 |
+| Whole bench | | 2262 | 1998 |
+
+The second run's DCO tables and finder rows equal the first run's to every digit, and so does the jitter step's record. The two cuts moved the delays the model reads as below.
+
+| Figure | First run | Second run | 16 halvings alone, model on the first run's record |
+|---|---|---|---|
+| fb_delay_n12_ps, fb_delay_n16_ps | 73.859, 74.151 | 73.721, 74.005 | 73.859, 74.151 |
+| bbpd_offset_rise_ps | 2.84 | 2.85 | 2.85 |
+| model_finder_steps, model_lock_cycles | 0.1295, 1548 | 0.1295, 1548 | 0.1295, 1548 |
+| model_bandwidth_mhz, N = 12 and 16 | 17.245, 17.030 | 17.384, 17.061 | 17.324, 17.153 |
+| monitor_flag_cycles, monitor_false_alarms | 103, 0 | 102, 0 | 103, 0 |
+| model_ramp_slips, model_ramp_unlocks | 0, 0 | 0, 0 | 0, 0 |
+| model_rj_ps | 0.88693 | 0.88701 | 0.88695 |
+
+Neither cut stays as tried. The delay is the first fb edge's latency less N clk periods, and the period is the mean over the clk edges after the release. With about half the clk edges the mean moved by 0.009 to 0.012 ps a period, so the delay moved by 0.14 ps and the model's bandwidth by 0.8%, and the dividers keep their whole runs. ngspice prints the detector's edge times to 0.01 ps, so its offset moves in steps of 0.01 ps. After 16 halvings the last probe lay up to 0.0046 ps from the flip and read one step higher, which moved the bandwidth by 0.5% and 0.7%. The bench takes 18 halvings, which place the last probe within 0.0011 ps of the flip. One detector run at tt with 18 halvings (`detector.measure("tt", ..., wires=2.0, steps=18)`, build/blocks_cut_detector18) printed every figure the first run printed, bbpd_offset_rise_ps 2.84 among them, except the search resolution (0.0011 ps) and the slowest decision among the probes (93.4 ps against 118.5 ps), which no row reads. The record the model reads is then the first run's, so every model figure at tt is the first run's. It took 139 CPU seconds against 178, 20 runs against 26, so the cut saves about 40 CPU seconds a corner, 2% of the bench. It has not been run at ss_hot or ff_cold, where the offset may lie nearer a printed step.
+
+The following were looked at and left as they are.
+
+| Part | Share at tt | Why it stays |
+|---|---|---|
+| Rough runs of the range mids, 3 sweeps | 4,414 of the 86,670 time points the sweeps plan (5.1%) | They pick the end tables' ranges and scale every later window to a 5% margin. Without them each window would take the 25% margin. |
+| p = 1 rows of range 3 at the corner's temperature, less coarse 32 fine 16 and coarse 63 fine 31 | 3,098 time points (3.6%) | No model step reads range 3 at tt, but these rows sit inside range 3's chain, so cutting them times every later code of that chain at another phase, which moves dco_high_ghz by up to about 90 ppm (Accuracy of the sweep). The two whole runs were spent on the cuts above. |
+| The random jitter step's three short runs | 61 of its 263 s of ngspice analysis | They find the 4.0 GHz code from range 1 and 2's mids and range 1's coarse 63, which the DCO tables measure too, but the jitter step runs beside the DCO step. Waiting for the tables would move its 200 s of ISF and noise runs to the end of the bench. |
+| Three timed periods a code, 80 steps a period, the settling rises, the 0.05% check | the timed periods alone are about half the time points | Each was set against the sweep's accuracy (Accuracy of the sweep), so fewer would cost every table code resolution. |
+| The blocks bench's own finder codes, 2 sweeps | 2,770 time points | The specification's finder row reads the blocks bench's model_finder_steps. |
+
+## Finder bench
+
+`bench/blocks.py --finder` is the command of the sign-off bench "finder". At one corner it measures on transistors only what the frequency finder reads at the corner's temperature, with the blocks bench's own sweeps, chains and finder code, and forms model_finder_steps as the blocks bench does. The project's row finder_short holds it to 1 coarse step, and the planted coarse bank fault is judged on that row, so sign-off does not rerun the whole blocks bench for it.
+
+The bench sweeps in rounds. Each round takes the codes that a reading of the finder (model/finder.py) on the codes measured so far finds missing.
+
+| Round | Codes | Window margin |
+|---|---|---|
+| Mids | every range at coarse 32, fine 16, one chain a range started from the enable | 25%, on the guessed period |
+| Tops | coarse 63 at fine 16 of every range the finder picks at N = 12 and 16 with any of its count offsets | 5%, on the guess scaled by the measured mid |
+| Grid | the points of the corner table's grid that the coarse step reads at the solved codes and at the closed form's code | 5%, as the tops |
+| Finder codes | every code the finder solves at N = 12 and 16 with each of its five counts off by -1, 0 and +1 | 25%, as in the blocks bench |
+
+The corner table's grid is the blocks bench's, every range at coarse 0, 32 and 63 and fine 0, 16 and 31. The bench reads a grid code as measured and any other code with the model's own bilinear reading of its grid cell (model/dco.py). Where the grid points equal the blocks bench's, every period and coarse step it reads equals the blocks bench's to every bit, which the unit tests check on a bank with curvature. A reading that weighs a grid point not measured fails, and so does a finder code without a measured period or a garbled row. The figure comes from the model's own finder step (model/corner.py).
+
+You run it at one corner with
+
+```
+build/venv/bin/python bench/blocks.py --finder --corner tt --wires 2 --processes 1 --folder build/finder_tt
+```
+
+or under signoff with `signoff sim signoff/timbre.toml finder --corner tt`. It runs at the normal priority, since it is short, and writes finder_CORNER.json with the grid rows and the finder rows into its folder.
+
+| Figure | Meaning |
+|---|---|
+| model_finder_steps | worst finder error over the 243 count cases of each N, worse of N = 12 and 16, in coarse steps |
+| finder_n12_range, finder_n12_coarse, finder_n12_fine, and the same at N = 16 | the code at exact counts |
+| finder_n12_steps, finder_n16_steps | worst error at each N, left out when the error bit is set |
+| finder_codes, finder_grid_codes | finder codes and grid points measured |
+| finder_settle_ppm, finder_sweeps | as dco_sweep_settle_ppm and dco_sweeps |
+| cpu_finder_s, cpu_s, wall_s | CPU seconds of the sweeps, CPU seconds of the whole bench with its ngspice runs, and wall seconds |
+
+### Results of the finder bench
+
+Schematic, `bench/blocks.py --finder --corner NAME --wires 2 --processes 1`, one run a corner, on this tree (build/finder_tt_clean and the like) and on a copy of it with the coarse bank fault's patch applied (build/finder_fault). The blocks bench's figures come from the CI run (timbre-rx, Results), and at tt the blocks runs of this tree (Cost of the blocks bench) read 0.1295. The blocks bench's faulty figures are those of the CI run and of the later blocks run at ff_cold in the failure notes (Circuit fault not caught once the jitter step was in the blocks bench), made before the sweeps were chained.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Codes at exact counts, N = 12 | 0, 44, 16 | 1, 43, 17 | 0, 32, 13 |
+| Codes at exact counts, N = 16 | 1, 45, 11 | 2, 43, 11 | 1, 32, 20 |
+| Finder codes, grid points, sweeps | 6, 14, 12 | 6, 12, 12 | 4, 10, 12 |
+| model_finder_steps | 0.1297 | 0.1472 | 0.0644 |
+| Blocks bench, CI run | 0.130 | 0.150 | 0.065 |
+| CPU (s) | 238.5 | 219.3 | 163.6 |
+| Wall (s) | 249 | 227 | 166 |
+| model_finder_steps with the fault | 1.172 | 7.233 | 10.471 |
+| Blocks bench with the fault | 1.04 | 7.23 | 10.57 |
+| CPU with the fault (s) | 155.5 | 183.1 | 182.0 |
+
+Every clean figure meets the row, and every faulty one misses it. The clean figures lie within 0.003 steps of the blocks bench's. The two benches time the same codes in other sweeps, so their periods differ by up to 98 ppm at tt (coarse 63 at fine 16), which moves a count now and then and with it one of the codes solved. At tt the finder bench solved (1, 45, 12) at N = 16 as well, and the worst case stayed at (0, 44, 15), -0.130 steps in both benches. With the fault the finder bench reads 0.13 steps more than the CI run at tt. That run's sweeps were planned before the chains, and its codes were not compared here. On the faulty copy one sweep at tt and two at ss_hot were rerun with windows 1.3 times as long, since the faulty bank's coarse 63 runs slower than its guess scaled by the mid. The clean runs reran no sweep.
+
+The bench costs 164 to 239 CPU seconds a corner, against 2262 for the whole blocks bench at tt (Cost of the blocks bench). The CPU times come from a machine that other benches shared (load average 7 to 8 on 8 cores). A second run at tt with the bench as it stands (build/finder_tt_final) wrote the same rows to every digit in 176 CPU seconds. Under signoff (`signoff sim signoff/timbre.toml finder --corner ff_cold --out build/finder_signoff_ff_cold`, three ngspice at once) the bench read the same figures at ff_cold and met finder_short in 200 CPU seconds and 117 s of wall time.
 
 ## Results of the blocks bench
 
