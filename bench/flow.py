@@ -1,0 +1,317 @@
+"""Flow bench
+
+Takes timbre_ctrl from every file in rtl/ through the stock OpenROAD flow on
+ASAP7 (flow/run.sh, two cores), reads the routed design back at the slow and
+the fast corner, and measures its power at the typical corner with register
+activity from a simulation in lock at N = 16. Prints "name = value" lines:
+
+    setup_slack_ns, hold_slack_ns   worse of the slow and fast corners, 5% derate
+    route_violations                the detailed router's final count
+    flow_cells                      cells without fill, decap and tap cells
+    core_area_um2                   the core's area
+    logic_power_mw                  typical corner, reference at 250 MHz
+    cpu_s                           CPU seconds of the bench and its children
+
+Progress goes to stderr. The bench exits non-zero when a step fails or a
+figure can't be read.
+"""
+
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+for folder in (ROOT, FLOW, ROOT / "tests" / "cocotb"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+TOP = "timbre_ctrl"
+CORNERS = ("slow", "fast")
+TOOLS = ("openroad", "yosys", "klayout", "iverilog", "vvp")
+ACTIVITY_CYCLES = 1024
+SEED = 1
+INPUT_PORTS = ("early",)
+
+# Gray count bits: at N = 16 the prescaler moves g four steps a reference
+# cycle, one bit a step, so each bit toggles once a cycle on average. The
+# simulation samples g once a cycle and would miss those toggles.
+GRAY_ACTIVITY = {f"g[{bit}]": (1.0, 0.5) for bit in range(4)}
+
+FIGURE = re.compile(r"^figure: (\w+) = (\S+)\s*$")
+VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+REGISTER = re.compile(r"^\s*DFF\w*ASAP7\w*\s+\\(\S+?)\$_[A-Z0-9]+(?:_[A-Z0-9]+)*_\s", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def report(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def run_folder():
+    """Return the bench's folder: signoff's own when it runs the bench, build/flow otherwise."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) / "flow" if folder else ROOT / "build" / "flow"
+
+
+def synth_cells(text):
+    """Return the cell count of the top module in Yosys's synth_stat.txt."""
+    section = text.split(f"=== {TOP} ===", 1)
+    if len(section) != 2:
+        raise BenchError(f"the synthesis report has no section for {TOP}")
+    counts = re.findall(r"^\s*(\d+)\s+[\d.]+\s+cells\s*$", section[1], re.MULTILINE)
+    if not counts:
+        raise BenchError("the synthesis report gives no cell count")
+    return int(counts[0])
+
+
+def route_violations(text):
+    """Return the detailed router's last violation count from its log."""
+    counts = VIOLATIONS.findall(text)
+    if not counts:
+        raise BenchError("the detailed route log gives no violation count")
+    if "[INFO DRT-0198] Complete detail routing." not in text:
+        raise BenchError("the detailed route log does not say that routing completed")
+    return int(counts[-1])
+
+
+def figures(text, names):
+    """Return {name: float} of the 'figure: NAME = VALUE' lines of a report, each name once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"the report gives {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = math.nan
+        if not math.isfinite(found[name]):
+            raise BenchError(f"the report gives {name} = {value}, not a number")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the report gives no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def worse(slow, fast):
+    """Return the worse (lower) of two slacks."""
+    return min(slow, fast)
+
+
+def register_names(netlist):
+    """Return the RTL names of the registers in a Yosys netlist, such as filter.integrator[3]."""
+    names = REGISTER.findall(netlist)
+    if not names:
+        raise BenchError("the netlist names no register")
+    if len(set(names)) != len(names):
+        raise BenchError("the netlist names a register twice")
+    return names
+
+
+def activity_tcl(record, registers):
+    """Return the Tcl that flow/power.tcl sources: per-cycle transitions and duty of each register and input.
+
+    Registers and early come from the record, the Gray count bits from GRAY_ACTIVITY.
+
+    Fails when the record misses a register or an input, or counts no cycle.
+    """
+    cycles = record.get("cycles", 0)
+    if cycles < 2:
+        raise BenchError(f"the activity record holds {cycles} cycles")
+    transitions, high = record.get("transitions", {}), record.get("high", {})
+
+    def entry(name):
+        if name not in transitions or name not in high:
+            raise BenchError(f"the activity record has no {name}")
+        return f"{{{name}}} {{{transitions[name] / (cycles - 1):.5f} {high[name] / cycles:.5f}}}"
+
+    lines = ["# Activity in lock at N = 16, written by bench/flow.py", "set register_activity {"]
+    lines += [f"    {entry(name)}" for name in registers]
+    lines += ["}", "set input_activity {"]
+    lines += [f"    {entry(name)}" for name in INPUT_PORTS]
+    lines += [f"    {{{name}}} {{{activity:.5f} {duty:.5f}}}" for name, (activity, duty) in GRAY_ACTIVITY.items()]
+    lines += ["}"]
+    return "\n".join(lines) + "\n"
+
+
+def total_power_mw(text):
+    """Return the total power in mW from report_power's JSON."""
+    try:
+        total = float(json.loads(text)["Total"]["total"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"can't read the total power from report_power's JSON ({error})") from None
+    if not math.isfinite(total) or total <= 0:
+        raise BenchError(f"report_power gives a total power of {total} W")
+    return total * 1e3
+
+
+def results_folder(work):
+    return work / "results" / "asap7" / TOP / "base"
+
+
+def run_flow(work, log, *arguments, env=None):
+    """Run flow/run.sh in the work folder, its output to the log, and report the flow's stages."""
+    command = [str(FLOW / "run.sh"), str(work), *arguments]
+    with open(log, "a") as stream:
+        stream.write(f"$ {' '.join(command)}\n")
+        stream.flush()
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env={**os.environ, **(env or {})}, cwd=ROOT)
+        output = []
+        for line in process.stdout:
+            stream.write(line)
+            output.append(line)
+            if line.startswith("Running ") and ", stage " in line:
+                report(f"flow: {line.strip()}")
+        process.wait()
+    if process.returncode != 0:
+        raise BenchError(f"flow/run.sh {' '.join(arguments)} exited with {process.returncode}; see {log}")
+    return "".join(output)
+
+
+def run_script(work, log, script, name, env):
+    """Run an OpenROAD script in the flow's environment and return its output."""
+    return run_flow(work, log, "run", f"RUN_SCRIPT={script}", f"RUN_LOG_NAME_STEM={name}", env=env)
+
+
+def simulate_activity(work, registers):
+    """Run the logic to lock at N = 16 in Icarus and return the activity record."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"can't load cocotb ({error})") from None
+    folder = work / "activity"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "registers.txt").write_text("\n".join(registers) + "\n")
+    record = folder / "activity.json"
+    runner = get_runner("icarus")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ps", "1ps"),
+                     always=True, log_file=folder / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the activity build failed ({error})") from None
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        runner.test(test_module="activity", hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
+                    results_xml=str(folder / "results.xml"), seed=SEED,
+                    extra_env={"TIMBRE_REGISTERS": str(folder / "registers.txt"),
+                               "TIMBRE_ACTIVITY": str(record), "TIMBRE_CYCLES": str(ACTIVITY_CYCLES)})
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the activity simulation failed ({error})") from None
+    finally:
+        sys.stdout.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
+    results = (folder / "results.xml").read_text() if (folder / "results.xml").is_file() else ""
+    if "<testcase" not in results or "<failure" in results or "<error" in results:
+        raise BenchError(f"the activity simulation did not pass; see {folder / 'results.xml'}")
+    if not record.is_file():
+        raise BenchError("the activity simulation wrote no record")
+    return json.loads(record.read_text())
+
+
+def measure(work):
+    """Run the flow and return the bench's figures, cpu_s aside."""
+    log = work / "flow.log"
+    results = results_folder(work)
+    reports = work / "reports" / "asap7" / TOP / "base"
+    logs = work / "logs" / "asap7" / TOP / "base"
+
+    # Synthesise and count cells
+    started = time.monotonic()
+    run_flow(work, log, "synth")
+    cells = synth_cells((reports / "synth_stat.txt").read_text())
+    registers = register_names((results / "1_2_yosys.v").read_text())
+    report(f"flow: {cells} cells after synthesis, {len(registers)} registers, {time.monotonic() - started:.0f} s")
+
+    # Place, route and finish
+    run_flow(work, log, "finish")
+    report(f"flow: finished in {time.monotonic() - started:.0f} s")
+    violations = route_violations((logs / "5_2_route.log").read_text())
+
+    # Read the timing of each corner
+    timing = {}
+    for corner in CORNERS:
+        output = run_script(work, log, FLOW / "timing.tcl", f"timbre_timing_{corner}", {"TIMBRE_CORNER": corner})
+        timing[corner] = figures(output, ("setup_slack_ps", "hold_slack_ps", "flow_cells", "core_area_um2",
+                                          "timing_done"))
+        report(f"flow: {corner} corner setup slack {timing[corner]['setup_slack_ps']:.1f} ps, "
+               f"hold slack {timing[corner]['hold_slack_ps']:.1f} ps")
+
+    # Record the activity in lock and read the power
+    report(f"flow: simulating lock at N = 16 for register activity over {ACTIVITY_CYCLES} cycles")
+    record = simulate_activity(work, registers)
+    activity = work / "activity" / "activity.tcl"
+    activity.write_text(activity_tcl(record, registers))
+    power_json = work / "activity" / "power.json"
+    output = run_script(work, log, FLOW / "power.tcl", "timbre_power",
+                        {"TIMBRE_ACTIVITY_TCL": str(activity), "TIMBRE_POWER_JSON": str(power_json)})
+    matched = figures(output, ("registers_matched", "registers_unmatched", "power_done"))
+    if matched["registers_unmatched"] or matched["registers_matched"] != len(registers):
+        raise BenchError(f"{matched['registers_unmatched']:.0f} registers of the routed design have no activity, "
+                         f"{matched['registers_matched']:.0f} of {len(registers)} have")
+    power = total_power_mw(power_json.read_text())
+
+    return {
+        "setup_slack_ns": worse(*(timing[corner]["setup_slack_ps"] for corner in CORNERS)) / 1e3,
+        "hold_slack_ns": worse(*(timing[corner]["hold_slack_ps"] for corner in CORNERS)) / 1e3,
+        "route_violations": violations,
+        "flow_cells": int(timing["slow"]["flow_cells"]),
+        "core_area_um2": timing["slow"]["core_area_um2"],
+        "logic_power_mw": power,
+    }
+
+
+def main():
+    started = time.monotonic()
+    work = run_folder()
+    try:
+        for tool in TOOLS:
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} is not on PATH")
+        if not (Path(os.environ.get("FLOW_HOME", "")) / "Makefile").is_file():
+            raise BenchError("FLOW_HOME names no flow Makefile")
+
+        # Start from an empty folder, so that make runs every step
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        report(f"flow: running in {work}")
+        values = measure(work)
+    except (BenchError, OSError) as error:
+        report(f"flow: can't run: {error}")
+        return 1
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    report(f"flow: done in {time.monotonic() - started:.0f} s of wall time")
+    print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"route_violations = {values['route_violations']}")
+    print(f"flow_cells = {values['flow_cells']}")
+    print(f"core_area_um2 = {values['core_area_um2']:.2f}")
+    print(f"logic_power_mw = {values['logic_power_mw']:.4f}")
+    print(f"cpu_s = {values['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

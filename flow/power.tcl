@@ -1,0 +1,55 @@
+# Power of the routed timbre_ctrl at the typical corner
+# Run through the flow's 'make run' like flow/timing.tcl. Reads the final
+# database and its parasitics with the typical libraries alone, sets the
+# activity from $TIMBRE_ACTIVITY_TCL, and writes report_power's JSON to
+# $TIMBRE_POWER_JSON.
+
+source $::env(PLATFORM_TCL)
+
+# Read the typical libraries
+foreach lib $::env(TC_NLDM_LIB_FILES) { read_liberty $lib }
+
+# Read the routed design, its parasitics and constraints
+read_db $::env(RESULTS_DIR)/6_final.odb
+set spef $::env(RESULTS_DIR)/6_final.spef
+read_spef $spef
+set ::clock_tree_built 1
+source $::env(TIMBRE_SDC)
+read_spef $spef
+
+# Set the activity measured in lock
+# The file sets register_activity and input_activity, dicts of RTL names to
+# {transitions-per-cycle duty}. Yosys names each register after its RTL bit,
+# such as 'filter.integrator[3]$_DFF_PN0_'. The kit's registers drive QN, so
+# the duty is the share of cycles with Q low.
+source $::env(TIMBRE_ACTIVITY_TCL)
+set matched 0
+set unmatched {}
+foreach inst [all_registers -cells] {
+    set name [string map {\\ ""} [get_full_name $inst]]
+    if {![regexp {^(.+)\$_[A-Z0-9]+(?:_[A-Z0-9]+)*_$} $name -> register]
+        || ![dict exists $register_activity $register]} {
+        lappend unmatched $name
+        continue
+    }
+    lassign [dict get $register_activity $register] activity duty
+    set output [get_pins -of_objects $inst -filter "direction == output"]
+    if {[llength $output] != 1 || [get_property [lindex $output 0] lib_pin_name] ne "QN"} {
+        lappend unmatched $name
+        continue
+    }
+    set_power_activity -pins $output -activity $activity -duty [expr {1.0 - $duty}]
+    incr matched
+}
+dict for {port values} $input_activity {
+    lassign $values activity duty
+    set_power_activity -input_ports [get_ports $port] -activity $activity -duty $duty
+}
+puts "figure: registers_matched = $matched"
+puts "figure: registers_unmatched = [llength $unmatched]"
+foreach name $unmatched { puts "unmatched register: $name" }
+
+# Report
+report_power
+report_power -format json -digits 5 > $::env(TIMBRE_POWER_JSON)
+puts "figure: power_done = 1"

@@ -1,0 +1,56 @@
+# Timing, area and cells of the routed timbre_ctrl at one corner
+# Run through the flow's 'make run' (flow/run.sh WORK run RUN_SCRIPT=...),
+# which sets the flow's variables, with TIMBRE_CORNER set to slow or fast.
+# Reads the final database and its extracted parasitics with that corner's
+# libraries alone, the SDC read as after the clock tree, and prints
+# 'figure: NAME = VALUE' lines.
+
+source $::env(PLATFORM_TCL)
+set corner $::env(TIMBRE_CORNER)
+if {$corner ni {slow fast}} { error "TIMBRE_CORNER is $corner, not slow or fast" }
+
+# Read the corner's libraries
+foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty $lib }
+
+# Read the routed design and its parasitics
+read_db $::env(RESULTS_DIR)/6_final.odb
+set spef $::env(RESULTS_DIR)/6_final.spef
+read_spef $spef
+
+# Read the constraints as the repaired design saw them
+# The SDC's loads change the parasitic networks, so the SPEF is read again.
+set ::clock_tree_built 1
+source $::env(TIMBRE_SDC)
+read_spef $spef
+
+# Report the setup and hold slack, in ps
+puts "timing: $corner corner"
+puts "figure: setup_slack_ps = [format %.2f [worst_slack -max]]"
+puts "figure: hold_slack_ps = [format %.2f [worst_slack -min]]"
+report_checks -path_delay max -format full_clock_expanded -digits 1
+report_checks -path_delay min -format full_clock_expanded -digits 1
+
+# List what the constraints leave out
+check_setup -verbose
+
+# Count the cells without fill, decap and tap cells
+set block [ord::get_db_block]
+set cells 0
+set physical 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getType] in {CORE_SPACER CORE_WELLTAP} || [$master isFiller]} {
+        incr physical
+    } else {
+        incr cells
+    }
+}
+puts "figure: flow_cells = $cells"
+puts "figure: physical_cells = $physical"
+
+# Measure the core
+set core [$block getCoreArea]
+set micron [$block getDbUnitsPerMicron]
+puts "figure: core_area_um2 = [format %.2f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]"
+report_design_area
+puts "figure: timing_done = 1"
