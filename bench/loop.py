@@ -3,20 +3,25 @@
 Measures the block figures the runs need at one corner, lets the finder
 logic solve the preset codes from the DCO's gate counts
 (bench/finder_codes.py), then runs the settling run at N = 16 and 12
-(bench/settle.py), the ten-cycle transistor run (bench/transistor_run.py)
-and the 0.5% reference step in the settling setup against the model
-(model.loop.simulate). Prints each figure as
-"name = value" and exits non-zero when a simulation fails.
+(bench/settle.py), the ten-cycle transistor run (bench/transistor_run.py,
+started as soon as N = 16's codes are known) and the 0.5% reference step
+in the settling setup against the model (model.loop.simulate). Prints each
+figure as "name = value", then the CPU of the bench and of each step, and
+exits non-zero when a simulation fails.
 """
 
 import argparse
 import os
+import subprocess
 import sys
+import tempfile
 import threading
+import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -52,6 +57,16 @@ STEP_SMOOTH = 16
 # ngspice processes at once, over every bench this script calls
 PROCESSES = 3
 
+# Halvings of the detector's 300 ps bracket, as in the blocks bench
+# The ten-cycle run's dead zone is the only detector figure the bench takes.
+# ngspice prints the edge times behind the offset to 0.01 ps, and 18 halvings
+# place the last probe within 0.0011 ps of the flip. The detector bench's own
+# 24 would cost six more runs.
+DETECTOR_STEPS = 18
+
+# Steps whose ngspice CPU the bench prints, by run folder
+CPU_STEPS = ("dco", "detector", "dividers", "tran_prerun", "tran_main", "settle_n16", "settle_n12", "step_n16")
+
 
 class LoopError(RuntimeError):
     pass
@@ -61,19 +76,113 @@ def report(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def limit_processes(count):
-    """Let at most `count` ngspice runs go at once, whichever bench starts them."""
+class Ledger:
+    """CPU seconds and ngspice runs of each step, by the run folder under the bench's folder."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        self.seconds = {}
+        self.runs = {}
+        self.lock = threading.Lock()
+        self.local = threading.local()
+
+    def step_of(self, deck, folder):
+        """Return the step a run belongs to: its folder's first part, the ten-cycle run by its stimulus."""
+        try:
+            parts = Path(folder).resolve().relative_to(self.folder).parts
+        except ValueError:
+            return "other"
+        if not parts:
+            return "other"
+        if parts[0] == "transistor_run":
+            stimulus = Path(folder) / "stimulus.spice"
+            title = stimulus.read_text().split("\n", 1)[0] if stimulus.exists() else ""
+            return "tran_prerun" if "pre-run" in title else "tran_main"
+        return parts[0]
+
+    def charge(self, seconds):
+        """Add one finished ngspice run to the step this thread is running."""
+        step = getattr(self.local, "step", None) or "other"
+        with self.lock:
+            self.seconds[step] = self.seconds.get(step, 0.0) + seconds
+            self.runs[step] = self.runs.get(step, 0) + 1
+
+
+def counted_run(ledger):
+    """Return a subprocess.run for spice.run that charges each ngspice run's CPU to its step.
+
+    subprocess.run reaps its child itself, so a child's CPU can't be told
+    apart from that of runs finishing at the same time. wait4 returns the
+    child's own usage.
+    """
+    def run(args, *, cwd=None, capture_output=False, text=False, timeout=None):
+        with tempfile.TemporaryFile() as output, tempfile.TemporaryFile() as errors:
+            pipe = {"stdout": output, "stderr": errors} if capture_output else {}
+            process = subprocess.Popen(args, cwd=cwd, **pipe)
+            deadline = None if timeout is None else time.monotonic() + timeout
+
+            # Wait for the run, polling only when a timeout is set
+            while True:
+                pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() > deadline:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    process.returncode = -9
+                    raise subprocess.TimeoutExpired(args, timeout)
+                time.sleep(0.2)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            ledger.charge(usage.ru_utime + usage.ru_stime)
+
+            # Hand the output back as subprocess.run does
+            streams = []
+            for handle in (output, errors):
+                handle.seek(0)
+                data = handle.read() if capture_output else None
+                streams.append(data.decode(errors="replace") if text and data is not None else data)
+        return subprocess.CompletedProcess(args, process.returncode, *streams)
+
+    return run
+
+
+def limit_processes(count, ledger=None):
+    """Let at most `count` ngspice runs go at once, whichever bench starts them.
+
+    With a ledger, each run's CPU is charged to its step.
+    """
     gate = threading.BoundedSemaphore(count)
     run = spice.run
     if getattr(run, "gated", False):
         return
+    if ledger is not None:
+        spice.subprocess = SimpleNamespace(run=counted_run(ledger), TimeoutExpired=subprocess.TimeoutExpired)
 
-    def gated(*args, **kwargs):
+    def gated(deck, folder, *args, **kwargs):
         with gate:
-            return run(*args, **kwargs)
+            if ledger is not None:
+                ledger.local.step = ledger.step_of(deck, folder)
+            try:
+                return run(deck, folder, *args, **kwargs)
+            finally:
+                if ledger is not None:
+                    ledger.local.step = None
 
     gated.gated = True
     spice.run = gated
+
+
+def cpu_figures(ledger, total):
+    """Return loop_cpu_<step>_s for every step that ran, and the rest as loop_cpu_other_s.
+
+    The rest is the bench's own Python, the finder and logic compiles and
+    Icarus outside ngspice.
+    """
+    steps = [step for step in CPU_STEPS if step in ledger.seconds]
+    steps += sorted(set(ledger.seconds) - set(CPU_STEPS) - {"other"})
+    figures = {f"loop_cpu_{step}_s": ledger.seconds[step] for step in steps}
+    figures["loop_cpu_other_s"] = total - sum(figures.values())
+    return figures
 
 
 def oscillator_from_frequencies(divide, range_code, coarse, fine_ghz, proportional_ghz, divider_delay_ps,
@@ -104,47 +213,62 @@ def oscillator_from_frequencies(divide, range_code, coarse, fine_ghz, proportion
                              source=source, coarse_step_ps=coarse_step_ps)
 
 
-def dco_figures(corner_name, folder, wires):
+def dco_figures(corner_name, folder, wires, ready=None):
     """Solve the finder's codes for both targets and measure the DCO around them.
 
     The range mids and the picked ranges' coarse 63 are measured on
     transistors, turned into gate counts and solved by the finder logic.
+    The fine bank is measured one N at a time in DIVIDES order, and
+    ready(divide, entry) is called as each N's figures are complete.
     """
     import dco
     import finder_codes
 
     folder = Path(folder)
     dco_folder = folder / "dco"
+    table = {}
+
+    # Measure each code once
+    # A solved coarse code of 32 or 63 meets a mid or a top again at fine 16.
+    def measure(codes):
+        fresh = [code for code in dict.fromkeys(codes) if code not in table]
+        if fresh:
+            table.update(zip(fresh, dco.measure(fresh, corner_name, wires=wires, folder=dco_folder)))
+        return [table[code] for code in codes]
 
     def measure_tops(bands):
-        return dco.measure([(band, dco.COARSE_MAX, 16, 0) for band in bands], corner_name, wires=wires,
-                           folder=dco_folder)
+        return measure([(band, dco.COARSE_MAX, 16, 0) for band in bands])
 
     # Let the finder logic pick the range and solve the codes
-    mids = dco.measure([(band, 32, 16, 0) for band in range(dco.RANGES)], corner_name, wires=wires,
-                       folder=dco_folder)
+    mids = measure([(band, 32, 16, 0) for band in range(dco.RANGES)])
     report("loop: range mids " + ", ".join(f"{value:.3f}" for value in mids) + " GHz")
     solved = finder_codes.find_codes(folder / "finder", mids, measure_tops, DIVIDES, GATE_PHASE)
 
     # Measure the fine bank and p at each solved coarse code
-    codes = []
-    for divide in DIVIDES:
-        band, coarse = solved[divide]["range"], solved[divide]["coarse"]
-        codes += [(band, coarse, fine, 0) for fine in FIT_FINE]
-        codes.append((band, coarse, PROPORTIONAL_FINE, 1))
-    values = dco.measure(codes, corner_name, wires=wires, folder=dco_folder)
-    table = dict(zip(codes, values))
     result = {}
     for divide in DIVIDES:
         entry = solved[divide]
         band, coarse = entry["range"], entry["coarse"]
+        measure([(band, coarse, fine, 0) for fine in FIT_FINE] + [(band, coarse, PROPORTIONAL_FINE, 1)])
         mid_ps, top_ps = 1e3 / mids[band], 1e3 / entry["top_ghz"]
         result[divide] = {"range": band, "coarse": coarse, "finder_fine": entry["fine"],
                           "counts_mid": entry["counts_mid"], "count_top": entry["count_top"],
                           "coarse_step_ps": (mid_ps - top_ps) / (dco.COARSE_MAX - 32),
                           "fine_ghz": {fine: table[(band, coarse, fine, 0)] for fine in FIT_FINE},
                           "proportional_ghz": table[(band, coarse, PROPORTIONAL_FINE, 1)]}
+        if ready is not None:
+            ready(divide, result[divide])
     return result
+
+
+def transistor_codes(entry):
+    """Return the ten-cycle run's (range, coarse, fine): the finder's codes and the fine code nearest lock."""
+    codes = sorted(entry["fine_ghz"])
+    periods = settle.fit_periods(codes, [1e3 / entry["fine_ghz"][code] for code in codes])
+    lock = settle.lock_fine(periods, settle.REFERENCE_PS / 16)
+    if lock is None:
+        raise LoopError(f"N = 16: the fine bank at coarse {entry['coarse']} misses the target")
+    return entry["range"], entry["coarse"], int(round(lock))
 
 
 def finder_miss(oscillator, finder_fine, coarse_step_ps):
@@ -163,25 +287,6 @@ def finder_miss(oscillator, finder_fine, coarse_step_ps):
         end = 0 if target > periods[0] else settle.FINE_CODES - 1
         exact = end + (periods[end] - target) / fine_step
     return (finder_fine - exact) * fine_step / coarse_step_ps
-
-
-def block_figures(corner_name, folder, wires):
-    """Measure the DCO, divider and detector figures, three ngspice runs at most."""
-    import detector
-    import dividers
-
-    folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        detector_job = pool.submit(detector.measure, corner_name, folder / "detector", wires=wires)
-
-        def oscillator_side():
-            found = dco_figures(corner_name, folder, wires)
-            return found, dividers.measure(corner_name, folder / "dividers", wires=wires)
-
-        dco_job = pool.submit(oscillator_side)
-        found, divider = dco_job.result()
-        detected = detector_job.result()
-    return found, divider, detected
 
 
 def oscillators(found, divider):
@@ -337,81 +442,110 @@ def main():
                         help="run the reference step against the model")
     parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", PROCESSES)),
                         help="ngspice runs at once, at most 3 (LOOP_PROCESSES sets it under signoff)")
+    parser.add_argument("--folder", help="run folder outside signoff, build/loop/CORNER by default")
     spice.add_wires_argument(parser)
     args = parser.parse_args()
     if args.skip and "SIGNOFF_CORNER" in os.environ:
         parser.error("--skip leaves out figures, so it is refused under signoff")
+    if args.folder and "SIGNOFF_DIR" in os.environ:
+        parser.error("--folder is refused under signoff, which gives the run folder")
 
     cpu_start = spice.cpu_seconds()
     corner_name = None if "SIGNOFF_CORNER" in os.environ else (args.corner or "tt")
     label = os.environ.get("SIGNOFF_CORNER", corner_name)
     corner = None if corner_name is None else spice.corners()[corner_name]
     local = label if args.wires == 1.0 else f"{label}_wires{args.wires:g}"
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "loop" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "loop" / local
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
+    else:
+        folder = Path(args.folder).resolve() if args.folder else ROOT / "build" / "loop" / local
     folder.mkdir(parents=True, exist_ok=True)
-    limit_processes(max(1, min(args.processes, PROCESSES)))
+    ledger = Ledger(folder)
+    limit_processes(max(1, min(args.processes, PROCESSES)), ledger)
     report(f"loop bench at {label}, wires {args.wires:g}, folder {folder}")
     failed = False
     figures = {}
 
+    jobs = {}
+    results = {}
     try:
-        # Measure the blocks the runs need
-        report("loop: measuring DCO, dividers and detector")
-        found, divider, detected = block_figures(corner_name, folder, args.wires)
-        for name in ("release_n12_periods", "release_n16_periods", "duty_n12_pct", "duty_n16_pct"):
-            figures[name] = divider[name]
-        fitted = oscillators(found, divider)
-        for divide, oscillator in fitted.items():
-            report(f"loop: N = {divide} fitted, period {oscillator.periods_ps[16]:.3f} ps at fine 16, "
-                   f"fine code {(oscillator.periods_ps[0] - oscillator.periods_ps[-1]) / 31:.4f} ps, "
-                   f"coarse code {oscillator.coarse_step_ps:.4f} ps, "
-                   f"p {oscillator.proportional_ps:.4f} ps, divider {oscillator.divider_delay_ps:.1f} ps")
+        with ThreadPoolExecutor(max_workers=6) as pool:
+            try:
+                # Measure the detector beside the oscillator side
+                import detector
+                import dividers
 
-        # Print the finder's codes and how far they land from the target
-        misses = []
-        for divide in DIVIDES:
-            entry = found[divide]
-            miss = finder_miss(fitted[divide], entry["finder_fine"], entry["coarse_step_ps"])
-            misses.append(abs(miss))
-            figures[f"finder_range_n{divide}"] = entry["range"]
-            figures[f"finder_coarse_n{divide}"] = entry["coarse"]
-            figures[f"finder_fine_n{divide}"] = entry["finder_fine"]
-            figures[f"finder_miss_n{divide}_steps"] = miss
-        figures["finder_miss_steps"] = max(misses)
+                report("loop: measuring DCO, dividers and detector")
+                detector_job = pool.submit(detector.measure, corner_name, folder / "detector", wires=args.wires,
+                                           steps=DETECTOR_STEPS)
 
-        # Run the transistor run, the settling runs and the step side by side
-        # The transistor run is the longest, so it takes the first slot.
-        jobs = {}
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            if "transistor" not in args.skip:
-                import transistor_run
+                # Start the ten-cycle run once N = 16's codes are known
+                # It is the longest run, and it needs the detector's figures only
+                # for its analysis, so it starts ahead of the other block runs.
+                def dead_zone():
+                    detected = detector_job.result()
+                    return detected["bbpd_offset_rise_ps"], detected["bbpd_resolve_window_ps"]
 
-                entry = found[16]
-                codes = (entry["range"], entry["coarse"], int(round(settle.lock_fine(
-                    fitted[16].periods_ps, settle.REFERENCE_PS / 16))))
-                dead_zone = (detected["bbpd_offset_rise_ps"], detected["bbpd_resolve_window_ps"])
-                jobs["transistor"] = pool.submit(transistor_run.run, folder / "transistor_run", corner_name,
-                                                 codes, dead_zone, wires=args.wires)
-            for divide in DIVIDES:
-                if divide == 12 and "n12" in args.skip:
-                    continue
-                jobs[f"settle_n{divide}"] = pool.submit(settling_run, fitted[divide],
-                                                        folder / f"settle_n{divide}", corner, args.wires)
-            # Leave the step out unless asked
-            # It takes about 8 CPU minutes at tt and its one step reads the
-            # bang-bang dither at the step instant as much as the response.
-            if args.step and "step" not in args.skip:
-                jobs["step"] = pool.submit(step_run, fitted[16], detected, folder / "step_n16", corner,
-                                           args.wires)
-            results = {}
-            for name, job in jobs.items():
-                try:
-                    results[name] = job.result()
-                except Exception as error:
-                    failed = True
-                    report(f"loop: {name} failed: {error}")
-                    traceback.print_exc(file=sys.stderr)
+                def ready(divide, entry):
+                    if divide != 16 or "transistor" in args.skip:
+                        return
+                    import transistor_run
 
+                    jobs["transistor"] = pool.submit(transistor_run.run, folder / "transistor_run", corner_name,
+                                                     transistor_codes(entry), dead_zone, wires=args.wires)
+
+                found = dco_figures(corner_name, folder, args.wires, ready)
+                divider = dividers.measure(corner_name, folder / "dividers", wires=args.wires)
+                for name in ("release_n12_periods", "release_n16_periods", "duty_n12_pct", "duty_n16_pct"):
+                    figures[name] = divider[name]
+                fitted = oscillators(found, divider)
+                for divide, oscillator in fitted.items():
+                    report(f"loop: N = {divide} fitted, period {oscillator.periods_ps[16]:.3f} ps at fine 16, "
+                           f"fine code {(oscillator.periods_ps[0] - oscillator.periods_ps[-1]) / 31:.4f} ps, "
+                           f"coarse code {oscillator.coarse_step_ps:.4f} ps, "
+                           f"p {oscillator.proportional_ps:.4f} ps, divider {oscillator.divider_delay_ps:.1f} ps")
+
+                # Print the finder's codes and how far they land from the target
+                misses = []
+                for divide in DIVIDES:
+                    entry = found[divide]
+                    miss = finder_miss(fitted[divide], entry["finder_fine"], entry["coarse_step_ps"])
+                    misses.append(abs(miss))
+                    figures[f"finder_range_n{divide}"] = entry["range"]
+                    figures[f"finder_coarse_n{divide}"] = entry["coarse"]
+                    figures[f"finder_fine_n{divide}"] = entry["finder_fine"]
+                    figures[f"finder_miss_n{divide}_steps"] = miss
+                figures["finder_miss_steps"] = max(misses)
+
+                # Run the settling runs and the step beside the ten-cycle run
+                for divide in DIVIDES:
+                    if divide == 12 and "n12" in args.skip:
+                        continue
+                    jobs[f"settle_n{divide}"] = pool.submit(settling_run, fitted[divide],
+                                                            folder / f"settle_n{divide}", corner, args.wires)
+
+                # Leave the step out unless asked
+                # It takes about 8 CPU minutes at tt and its one step reads the
+                # bang-bang dither at the step instant as much as the response.
+                if args.step and "step" not in args.skip:
+                    jobs["step"] = pool.submit(step_run, fitted[16], detector_job.result(), folder / "step_n16",
+                                               corner, args.wires)
+                detector_job.result()
+            finally:
+                # Collect every run started, also after a failure
+                for name, job in jobs.items():
+                    try:
+                        results[name] = job.result()
+                    except Exception as error:
+                        failed = True
+                        report(f"loop: {name} failed: {error}")
+                        traceback.print_exc(file=sys.stderr)
+    except Exception as error:
+        failed = True
+        report(f"loop: failed: {error}")
+        traceback.print_exc(file=sys.stderr)
+
+    try:
         # Take the worse settling run
         settled = [results[name] for name in ("settle_n16", "settle_n12") if name in results]
         if settled:
@@ -435,10 +569,14 @@ def main():
         report(f"loop: failed: {error}")
         traceback.print_exc(file=sys.stderr)
 
-    # Print every figure
+    # Print every figure, then the CPU of the bench and of each step
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"loop_cpu_s = {spice.cpu_seconds() - cpu_start:.1f}")
+    total = spice.cpu_seconds() - cpu_start
+    print(f"loop_cpu_s = {total:.1f}")
+    for name, value in cpu_figures(ledger, total).items():
+        print(f"{name} = {value:.1f}")
+    report("loop: ngspice runs by step " + ", ".join(f"{step} {count}" for step, count in ledger.runs.items()))
     sys.exit(1 if failed else 0)
 
 

@@ -48,8 +48,13 @@ RELEASE_LIMIT = 40
 HOLD_RISES = 2
 RELEASE_MARGIN = 8
 
+# Pre-run: longest wait for the first feedback edge after its reference edge
+PRERUN_LIMIT_PS = 800.0
+
 # Read p this long after the edge that applies a decision
-SAMPLE_PS = 500.0
+# p settles 27 ps after its edge at tt (wires 2), and the run ends 100 ps
+# after the last read.
+SAMPLE_PS = 150.0
 
 # Counter check: read count_step this long after each logic clock edge, and
 # judge from this many cycles before the release, while the dividers are held
@@ -290,8 +295,12 @@ def reference_edges(release, shift_ps, count):
     return np.concatenate((fast, slow))
 
 
-def stimulus_text(edges, stop_ps, label, step_ps=MAX_STEP_PS):
-    """Return stimulus.spice: reference source and run length."""
+def stimulus_text(edges, stop_ps, label, step_ps=MAX_STEP_PS, stop_level=None, stop_after_ps=0.0):
+    """Return stimulus.spice: reference source, run length and the pre-run's stop.
+
+    With a stop level the run ends at the first time point after
+    stop_after_ps where fb and ref_clk both stand above it, else at stop_ps.
+    """
     half = 0.5 * EDGE_PS
     periods = np.diff(np.append(edges, edges[-1] + REFERENCE_PS))
     points = ["0 0"]
@@ -303,11 +312,14 @@ def stimulus_text(edges, stop_ps, label, step_ps=MAX_STEP_PS):
              "Vref ref_src 0 pwl("] + ["+ " + point for point in points] + [
              "+ )",
              f".csparam stop_time={stop_ps * 1e-12:.6e}",
-             f".csparam max_step={step_ps * 1e-12:.6e}"]
+             f".csparam max_step={step_ps * 1e-12:.6e}",
+             f".csparam stop_on_feedback={0 if stop_level is None else 1}",
+             f".csparam stop_level={0.0 if stop_level is None else stop_level:.6g}",
+             f".csparam stop_after={stop_after_ps * 1e-12:.6e}"]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(folder, timeout):
+def run_deck(folder, timeout, expect=("tran",)):
     """Run the deck, passing the Icarus bridge's time reversal message alone.
 
     A rejected time step after the logic has advanced makes the bridge print
@@ -316,7 +328,7 @@ def run_deck(folder, timeout):
     other failure still stops the run.
     """
     try:
-        return spice.run(DECK, folder, timeout=timeout)
+        return spice.run(DECK, folder, timeout=timeout, expect=expect)
     except spice.SimulationError as error:
         log = Path(folder) / (DECK.stem + ".log")
         if not log.exists():
@@ -324,7 +336,7 @@ def run_deck(folder, timeout):
         text = log.read_text()
         cleaned = re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!", "", text)
         count = len(re.findall(r"time reversal", text))
-        finished = re.search(r"Total analysis time", cleaned)
+        finished = re.search(r"Total analysis time", cleaned) or not expect
         bad = spice.failures(cleaned)
         if count == 0 or bad or not finished:
             raise error
@@ -332,14 +344,18 @@ def run_deck(folder, timeout):
         return text
 
 
-def simulate(folder, edges, stop_ps, label, timeout, step_ps=MAX_STEP_PS):
-    """Run the deck once in the folder and return its waveforms."""
+def simulate(folder, edges, stop_ps, label, timeout, step_ps=MAX_STEP_PS, stop_level=None, stop_after_ps=0.0):
+    """Run the deck once in the folder and return its waveforms.
+
+    With a stop level the run may end before stop_ps (stimulus_text), so its
+    log shows the stop in place of an analysis time.
+    """
     folder = Path(folder)
-    (folder / "stimulus.spice").write_text(stimulus_text(edges, stop_ps, label, step_ps))
+    (folder / "stimulus.spice").write_text(stimulus_text(edges, stop_ps, label, step_ps, stop_level, stop_after_ps))
     (folder / RAW).unlink(missing_ok=True)
     (folder / STEPS).unlink(missing_ok=True)
-    report(f"transistor run: {label} to {stop_ps / 1000:.1f} ns, step {step_ps:g} ps at most")
-    run_deck(folder, timeout)
+    report(f"transistor run: {label} to {stop_ps / 1000:.1f} ns at most, step {step_ps:g} ps at most")
+    run_deck(folder, timeout, expect=("tran",) if stop_level is None else ())
     if not (folder / RAW).exists():
         raise spice.SimulationError(f"{DECK.name}: no waveforms written, see {folder}")
     waves = spice.read_raw_ascii(folder / RAW)
@@ -586,7 +602,8 @@ def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_
 
     codes is (range, coarse, fine) for 4.0 GHz, measured by the DCO bench when
     None. detector is (offset, resolve window) in ps, measured by the detector
-    bench when None. wires scales every wire load (the layout stand-in).
+    bench when None, or a function returning them, called once the runs are
+    done. wires scales every wire load (the layout stand-in).
     """
     folder = Path(folder)
     cpu_start = spice.cpu_seconds()
@@ -599,28 +616,34 @@ def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_
         codes = lock_codes(corner_name, folder, wires)
     if detector is None:
         detector = detector_figures(corner_name, folder, wires)
-    offset_ps, window_ps = detector
     texts = [(folder / "cells.spice").read_text()] + [(ROOT / "analog" / name).read_text()
                                                      for name in ("dco.sp", "phases.sp", "timbre_analog.sp")]
     devices = count_devices(texts, "timbre_analog")
     report(f"transistor run at {label}, wires {wires:g}: {devices} devices in the analog top, range {codes[0]}, "
-           f"coarse {codes[1]}, fine {codes[2]}, detector offset {offset_ps:.2f} ps, window {window_ps:.2g} ps")
+           f"coarse {codes[1]}, fine {codes[2]}")
 
     # Build the logic and find the release edge
     release = build_logic(folder, codes)
     report(f"transistor run: dividers released on reference edge {release}")
 
     # Find where the first feedback edge lands
+    # The pre-run stops once fb and the reference edge after the release have
+    # both risen. fb stands high until N/2 DCO periods after the release, so
+    # the stop waits until both are low, three quarters of a cycle on.
     edges = reference_edges(release, 0.0, release + 2)
-    waves = simulate(folder, edges, edges[release - 1] + REFERENCE_PS + 800.0, "pre-run", timeout, step)
+    waves = simulate(folder, edges, edges[release - 1] + REFERENCE_PS + PRERUN_LIMIT_PS, "pre-run", timeout,
+                     step, stop_level=0.5 * vdd, stop_after_ps=edges[release - 1] + 0.75 * REFERENCE_PS)
     check_release(waves, edges, release, vdd)
     shift = first_phase(waves, release, vdd)
-    report(f"transistor run: first feedback edge {shift:.1f} ps after its reference edge")
+    report(f"transistor run: first feedback edge {shift:.1f} ps after its reference edge, "
+           f"pre-run stopped at {1e9 * waves['time'][-1]:.2f} ns")
 
     # Run the ten cycles with the reference moved onto it
     edges = reference_edges(release, shift, release + CYCLES + 2)
     waves = simulate(folder, edges, edges[release + CYCLES] + SAMPLE_PS + 100.0, "ten cycles", timeout, step)
     check_release(waves, edges, release, vdd)
+    offset_ps, window_ps = detector() if callable(detector) else detector
+    report(f"transistor run: detector offset {offset_ps:.3f} ps, resolve window {window_ps:.2g} ps")
     figures = analyse(waves, release, vdd, offset_ps, window_ps)
     step_times, steps = read_steps(folder / STEPS)
     tolerance = step * 1e-12

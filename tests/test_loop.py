@@ -1,6 +1,7 @@
 """Finder codes in the loop bench"""
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -164,3 +165,113 @@ def test_finder_miss_beyond_the_fine_bank():
     assert loop.finder_miss(oscillator, 20.0, step) == pytest.approx(-2.0, rel=1e-3)
     with pytest.raises(loop.LoopError):
         loop.finder_miss(oscillator, 20.0, 0.0)
+
+
+def test_dco_figures_measure_each_code_once_and_hand_on_n16_first(tmp_path, monkeypatch):
+    say("loop: a solved coarse 32 reuses the range mid, and N = 16's fine bank is handed on before N = 12's")
+    import dco
+
+    asked = []
+
+    def measure(codes, corner_name=None, *, wires, folder=None):
+        asked.extend(codes)
+        return [linear_dco(*code) for code in codes]
+
+    def find_codes(folder, mids, measure_tops, divides, phase):
+        tops = measure_tops([1, 0])
+        return {16: {"range": 1, "coarse": 32, "fine": 16, "counts_mid": [], "count_top": 0, "top_ghz": tops[0]},
+                12: {"range": 0, "coarse": 63, "fine": 16, "counts_mid": [], "count_top": 0, "top_ghz": tops[1]}}
+
+    monkeypatch.setattr(dco, "measure", measure)
+    monkeypatch.setattr(finder_codes, "find_codes", find_codes)
+    handed = []
+    found = loop.dco_figures("tt", tmp_path, 2, lambda divide, entry: handed.append((divide, len(asked))))
+    assert len(asked) == len(set(asked)) == 4 + 2 + 2 * len(loop.FIT_FINE)
+    assert [divide for divide, _ in handed] == [16, 12]
+    assert handed[0][1] == 4 + 2 + len(loop.FIT_FINE)
+    assert found[16]["fine_ghz"][16] == pytest.approx(linear_dco(1, 32, 16))
+    assert found[12]["fine_ghz"][16] == pytest.approx(linear_dco(0, 63, 16))
+
+
+def test_transistor_codes_take_the_fine_code_nearest_lock():
+    say("loop: the ten-cycle run starts at the finder's range and coarse code and the fine code nearest 4 GHz")
+    target = settle.REFERENCE_PS / 16
+    fine_ghz = {fine: 1e3 / (target * (1.0 + 0.001 * (20.3 - fine))) for fine in loop.FIT_FINE}
+    assert loop.transistor_codes({"range": 1, "coarse": 44, "fine_ghz": fine_ghz}) == (1, 44, 20)
+    slow = {fine: 0.9 * value for fine, value in fine_ghz.items()}
+    with pytest.raises(loop.LoopError):
+        loop.transistor_codes({"range": 1, "coarse": 44, "fine_ghz": slow})
+
+
+# CPU of each step
+
+def test_ledger_names_each_run_by_its_folder(tmp_path):
+    say("loop: runs are charged to the step of their folder, the ten-cycle run's two by their stimulus")
+    ledger = loop.Ledger(tmp_path)
+    assert ledger.step_of("dco_frequency.sp", tmp_path / "dco" / "r1_c44_f20_p0") == "dco"
+    assert ledger.step_of("bbpd_decide.sp", tmp_path / "detector") == "detector"
+    assert ledger.step_of("settle_loop.sp", tmp_path / "settle_n12") == "settle_n12"
+    assert ledger.step_of("deck.sp", tmp_path.parent) == "other"
+    run = tmp_path / "transistor_run"
+    run.mkdir()
+    (run / "stimulus.spice").write_text("* Ten-cycle run stimulus (pre-run), written by bench/transistor_run.py\n")
+    assert ledger.step_of("tran_cycles.sp", run) == "tran_prerun"
+    (run / "stimulus.spice").write_text("* Ten-cycle run stimulus (ten cycles), written by bench/transistor_run.py\n")
+    assert ledger.step_of("tran_cycles.sp", run) == "tran_main"
+
+
+def test_counted_run_charges_the_childs_own_cpu(tmp_path):
+    say("loop: a child's CPU goes to the step its thread is running, with its output handed back")
+    ledger = loop.Ledger(tmp_path)
+    run = loop.counted_run(ledger)
+    ledger.local.step = "dco"
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\nprint('done')"
+    result = run([sys.executable, "-c", busy], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0 and result.stdout.strip() == "done"
+    assert 0.25 < ledger.seconds["dco"] < 2.0 and ledger.runs["dco"] == 1
+
+    # Keep the exit code and stderr of a failing run
+    result = run([sys.executable, "-c", "import sys; sys.exit('broken')"], capture_output=True, text=True)
+    assert result.returncode == 1 and "broken" in result.stderr
+    assert ledger.runs["dco"] == 2
+
+
+def test_counted_run_stops_at_its_timeout(tmp_path):
+    ledger = loop.Ledger(tmp_path)
+    with pytest.raises(subprocess.TimeoutExpired):
+        loop.counted_run(ledger)([sys.executable, "-c", "import time; time.sleep(30)"], capture_output=True,
+                                 text=True, timeout=0.5)
+
+
+def test_cpu_figures_add_up_to_the_bench(tmp_path):
+    say("loop: the steps' CPU and the rest add up to loop_cpu_s")
+    ledger = loop.Ledger(tmp_path)
+    ledger.seconds = {"tran_main": 600.0, "dco": 190.0, "other": 1.0, "settle_n16": 110.0}
+    figures = loop.cpu_figures(ledger, 1000.0)
+    assert list(figures) == ["loop_cpu_dco_s", "loop_cpu_tran_main_s", "loop_cpu_settle_n16_s", "loop_cpu_other_s"]
+    assert figures["loop_cpu_other_s"] == pytest.approx(100.0)
+    assert sum(figures.values()) == pytest.approx(1000.0)
+
+
+def test_gated_ngspice_run_is_charged_to_its_step(tmp_path, monkeypatch):
+    say("loop: an ngspice run through the bench's gate is charged to the step of its folder")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so a gated run can't be checked")
+    import spice
+
+    monkeypatch.setattr(spice, "run", spice.run)
+    monkeypatch.setattr(spice, "subprocess", spice.subprocess)
+    ledger = loop.Ledger(tmp_path)
+    loop.limit_processes(1, ledger)
+    folder = tmp_path / "dividers"
+    folder.mkdir()
+    deck = folder / "rc.sp"
+    deck.write_text("* RC\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 1p 20n\n"
+                    ".meas tran settled find v(b) at=20n\n.end\n")
+    spice.run(deck, folder)
+    assert ledger.runs == {"dividers": 1} and ledger.seconds["dividers"] > 0
+
+
+def test_detector_halvings_reach_below_the_printed_edge_times():
+    say("loop: the detector's last probe lies closer to the flip than half the 0.01 ps ngspice prints")
+    assert 300.0 / 2 ** loop.DETECTOR_STEPS < 0.005

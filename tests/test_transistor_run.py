@@ -1,6 +1,8 @@
 """Ten-cycle transistor run tests"""
 
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -95,6 +97,79 @@ def test_stimulus_centres_each_edge_and_sets_the_run():
     assert f"+ {(1.5 * FAST_PS + 10) * 1e-12:.6e} 0" in text
     assert f"+ {(2 * FAST_PS + REFERENCE_PS - 10) * 1e-12:.6e} 0" in text
     assert ".csparam stop_time=9.000000e-09" in text
+
+
+def test_stimulus_stops_only_the_pre_run():
+    print("stimulus: the pre-run stops on fb and ref_clk at the given level, the ten cycles run to their end")
+    edges = transistor_run.reference_edges(2, 0.0, 3)
+    main = transistor_run.stimulus_text(edges, 9000.0, "ten cycles")
+    assert ".csparam stop_on_feedback=0" in main
+    prerun = transistor_run.stimulus_text(edges, 9000.0, "pre-run", stop_level=0.35, stop_after_ps=3000.0)
+    assert ".csparam stop_on_feedback=1" in prerun and ".csparam stop_level=0.35" in prerun
+    assert ".csparam stop_after=3.000000e-09" in prerun
+    assert ".csparam stop_time=9.000000e-09" in prerun
+
+
+def control_block(deck):
+    """Return the lines of a deck's .control block."""
+    lines = deck.read_text().splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+@pytest.mark.parametrize("fb_ps, stop_ns", [(4300.0, 4.3), (3950.0, 4.0), (None, 9.0)])
+def test_deck_stops_at_the_later_of_fb_and_ref_clk(tmp_path, fb_ps, stop_ns):
+    print(f"pre-run: fb rising at {fb_ps} ps and the reference at 4000 ps end the deck at {stop_ns} ns")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the deck's stop can't be checked")
+
+    # Stand in for the top: fb high until 2.3 ns as after the release, ref_clk high over 1 to 1.1 ns and from 4 ns
+    rise = "" if fb_ps is None else f" {fb_ps - 10:.0f}p 0 {fb_ps + 10:.0f}p 0.7"
+    control = [line for line in control_block(transistor_run.DECK)
+               if not line.startswith(("write", "set filetype", "rusage", "save"))]
+    deck = ["* Pre-run stop check", "Vref ref_clk 0 pwl(0 0 1n 0 1.01n 0.7 1.1n 0.7 1.11n 0 4n 0 4.01n 0.7)",
+            f"Vfb fb 0 pwl(0 0.7 2.3n 0.7 2.31n 0{rise})", "Rref ref_clk 0 1k", "Rfb fb 0 1k",
+            ".csparam stop_time=9e-9", ".csparam max_step=10e-12", ".csparam stop_on_feedback=1",
+            ".csparam stop_level=0.35", ".csparam stop_after=3e-9",
+            ".control", *control, "let last = time[length(time) - 1]", "print last", ".endc", ".end"]
+    (tmp_path / "stop.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"^last\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    assert found, result.stdout + result.stderr
+    assert float(found[-1]) == pytest.approx(stop_ns * 1e-9, abs=15e-12)
+
+
+def test_detector_figures_are_asked_for_after_the_runs(tmp_path, monkeypatch):
+    print("run: a detector given as a function is called once, after both ngspice runs")
+    calls = []
+    monkeypatch.setattr(transistor_run, "prepare", lambda folder, corner, wires: (VDD, 3.0))
+    monkeypatch.setattr(transistor_run, "count_devices", lambda texts, top: 965)
+    monkeypatch.setattr(transistor_run, "build_logic", lambda folder, codes: RELEASE)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+
+    def simulate(folder, edges, stop_ps, label, timeout, step_ps=3.0, stop_level=None, stop_after_ps=0.0):
+        calls.append((label, stop_level))
+        if stop_level is not None:
+            assert stop_after_ps == pytest.approx(edges[RELEASE - 1] + 0.75 * REFERENCE_PS)
+        return {"time": np.array([0.0, 1e-12 * stop_ps])}
+
+    def detector():
+        calls.append("detector")
+        return 2.0, 1.0
+
+    def analyse(waves, release, vdd, offset, window):
+        calls.append(("analyse", offset, window))
+        return {"tran_counts": [16], "tran_phase_errors_ps": [0.0], "tran_corrections": [1]}
+
+    monkeypatch.setattr(transistor_run, "simulate", simulate)
+    monkeypatch.setattr(transistor_run, "check_release", lambda waves, edges, release, vdd: None)
+    monkeypatch.setattr(transistor_run, "first_phase", lambda waves, release, vdd: 12.0)
+    monkeypatch.setattr(transistor_run, "analyse", analyse)
+    monkeypatch.setattr(transistor_run, "read_steps", lambda path: (np.zeros(1), np.zeros(1, dtype=int)))
+    monkeypatch.setattr(transistor_run, "counter_figures", lambda *args: {
+        "tran_counter_errors": 0, "tran_counter_cycles": 13, "tran_counter_missed": 0, "tran_counter_close": 0,
+        "tran_counter_expected": [4], "tran_counter_read": [4], "tran_counter_wrong": []})
+    transistor_run.run(tmp_path, "tt", (1, 44, 20), detector, wires=2.0)
+    assert calls == [("pre-run", 0.5 * VDD), ("ten cycles", None), "detector", ("analyse", 2.0, 1.0)]
 
 
 def test_config_refuses_codes_outside_the_banks():
@@ -219,7 +294,7 @@ def test_device_count_expands_children():
 # Log check around the logic bridge
 
 def failing_run(text):
-    def run(deck, folder, timeout=600):
+    def run(deck, folder, timeout=600, expect=("tran",)):
         (Path(folder) / (deck.stem + ".log")).write_text(text)
         raise transistor_run.spice.SimulationError("'Error:' in the log")
     return run
@@ -230,6 +305,16 @@ def test_bridge_time_reversal_alone_passes(tmp_path, monkeypatch):
             "Total analysis time (seconds) = 182.2\n")
     monkeypatch.setattr(transistor_run.spice, "run", failing_run(text))
     assert "Total analysis time" in transistor_run.run_deck(tmp_path, 10)
+
+
+def test_stopped_pre_run_with_time_reversal_passes(tmp_path, monkeypatch):
+    print("pre-run: a run ended by its stop, with only the bridge's time reversal, passes without an analysis time")
+    text = ("Error: time reversal (6.0275e-09->6.027040337e-09) in Icarus Shim VPI!\n"
+            "Simulation interrupted due to stop breakpoint at 6.45e-09\n")
+    monkeypatch.setattr(transistor_run.spice, "run", failing_run(text))
+    assert "interrupted" in transistor_run.run_deck(tmp_path, 10, expect=())
+    with pytest.raises(transistor_run.spice.SimulationError):
+        transistor_run.run_deck(tmp_path, 10)
 
 
 def test_other_failures_still_stop_the_run(tmp_path, monkeypatch):

@@ -201,6 +201,11 @@ Cw_sel_b sel_b 0 {cwire}
 .control
 save v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in)
 save v(g0_in) v(g1_in) v(g2_in) v(g3_in)
+
+* End the pre-run once fb and its reference edge have risen
+if $&stop_on_feedback
+  stop when time > $&stop_after when v(fb) > $&stop_level when v(ref_clk) > $&stop_level
+end
 tran $&max_step $&stop_time 0 $&max_step
 set filetype=ascii
 write tran_cycles.raw v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in) v(g0_in) v(g1_in) v(g2_in) v(g3_in)

@@ -6,7 +6,7 @@ The loop bench closes the timbre-rx loop in ngspice at one corner. A full lock o
 - The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16, and the control logic reads the transistor count_fe every cycle.
 - The step run applies a 0.5% reference frequency step in the settling setup and in the model (model/loop.py) and compares the two responses. It runs only when you ask for it (see Step run at tt).
 
-Before these runs the bench measures again, on transistors, every block figure they need, and the finder logic (rtl/timbre_finder.sv) solves the preset codes of both runs from the DCO's measured frequencies, as the frequency-estimation start-up does on the chip. Benches share no results.
+Before these runs the bench measures again, on transistors, every block figure they need, and the finder logic (rtl/timbre_finder.sv) solves the preset codes of both runs from the DCO's measured frequencies, as the frequency-estimation start-up does on the chip. Benches share no results. The ten-cycle run is the longest, and it needs the detector's figures only for its analysis, so it starts as soon as the DCO figures at N = 16 are in, while the detector, the N = 12 codes and the dividers are still being measured.
 
 ## Running it
 
@@ -16,15 +16,29 @@ signoff runs the bench as the command bench "loop" at each corner. You run it yo
 build/venv/bin/python bench/loop.py --corner tt --wires 2
 ```
 
-or through signoff with `signoff sim signoff/timbre.toml loop --corner tt`. It reports progress on stderr, prints each figure as `name = value`, prints its CPU time as loop_cpu_s and exits non-zero when a simulation fails. It never has more than three ngspice runs going at once.
+or through signoff with `signoff sim signoff/timbre.toml loop --corner tt`. It reports progress on stderr, prints each figure as `name = value`, then its CPU time as loop_cpu_s and each step's share of it, and exits non-zero when a simulation fails. It never has more than three ngspice runs going at once.
 
 | Option | Environment under signoff | Effect |
 |---|---|---|
 | `--step` | none | adds the step run |
 | `--skip n12 transistor` | none, refused under signoff | leaves parts out while you work |
 | `--processes 2` | LOOP_PROCESSES=2 | fewer ngspice runs at once while others share the machine |
+| `--folder build/loop_mine` | none, refused under signoff | another run folder, so that two runs at the same corner do not share one |
 
 Run folders are build/loop/CORNER/ outside signoff and $SIGNOFF_DIR/loop/ under it.
+
+Each step's CPU is the sum over its ngspice runs, each counted by the operating system when the run ends, so the figures stay apart while runs overlap. A run belongs to the step whose folder it runs in.
+
+| Figure | Step |
+|---|---|
+| loop_cpu_dco_s | DCO frequencies (bench/dco.py) |
+| loop_cpu_detector_s | detector (bench/detector.py) |
+| loop_cpu_dividers_s | dividers (bench/dividers.py) |
+| loop_cpu_tran_prerun_s | ten-cycle run, pre-run |
+| loop_cpu_tran_main_s | ten-cycle run, ten cycles |
+| loop_cpu_settle_n16_s, loop_cpu_settle_n12_s | settling runs, a second attempt or a rerun without the early stop included |
+| loop_cpu_step_n16_s | step run, when you ask for it |
+| loop_cpu_other_s | the rest of loop_cpu_s: the bench's own Python, the finder and logic compiles and Icarus outside ngspice |
 
 bench/settle.py runs one settling run with stand-in figures (0.1% of period per fine code, p a quarter of that), which is handy while the block benches change:
 
@@ -39,9 +53,11 @@ build/venv/bin/python bench/settle.py --corner tt --wires 2 --divide 16
 | DCO frequency at every range's coarse 32 and the picked ranges' coarse 63, all at fine 16 | bench/dco.py | the gate counts from which the finder logic solves range, coarse and fine (see Finder codes) |
 | DCO frequency at fine 0, 8, 16, 24 and 31, and at fine 16 with p = 1 | bench/dco.py | the period of every fine code and the proportional step |
 | Divider delay beyond N periods, N = 12 and 16 | bench/dividers.py | the feedback edge's place after the DCO edge |
-| bbpd offset and resolve window, ref_buf delay | bench/detector.py | the transistor run's dead zone and the model's detector offset |
+| bbpd offset and resolve window, from 18 halvings of a 300 ps bracket | bench/detector.py | the transistor run's dead zone and the model's detector offset |
 
-The period is close to linear in switched capacitance, so the fit joins the five measured fine codes by straight lines. One coarse code is the period difference between coarse 32 and 63 at fine 16 over 31 codes.
+The period is close to linear in switched capacitance, so the fit joins the five measured fine codes by straight lines. One coarse code is the period difference between coarse 32 and 63 at fine 16 over 31 codes. Each code is measured once, so a solved coarse code of 32 or 63 takes its fine 16 from the range's mid or top.
+
+The detector bench halves its bracket 24 times, down to 2e-5 ps, for its resolve window. The loop bench reads only the offset, for the ten-cycle run's dead zone, and ngspice prints the edge times behind it to 0.01 ps. It stops after 18 halvings, as the blocks bench does, which puts the last probe within 0.0011 ps of the flip and saves six runs.
 
 ## Finder codes
 
@@ -162,9 +178,9 @@ The 16-cycle average removes the bang-bang dither, which would otherwise set the
 
 ### CPU time at tt, wires 2
 
-Both columns come from `build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2` on the schematic blocks, the earlier one on the bench before the changes below and the present one on the bench as it stands. Each step's CPU is the sum over its ngspice runs as the operating system counted them, and its wall the sum of their run times. Other jobs shared the eight cores both times, more of them during the earlier run.
+Both columns come from `build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2` on the schematic blocks, the earlier one on the bench before the changes below and the later one after them. Each step's CPU is the sum over its ngspice runs as the operating system counted them, and its wall the sum of their run times. Other jobs shared the eight cores both times, more of them during the earlier run.
 
-| Step | ngspice runs | Earlier CPU (s) | Present CPU (s) | Earlier wall (s) | Present wall (s) |
+| Step | ngspice runs | Earlier CPU (s) | Later CPU (s) | Earlier wall (s) | Later wall (s) |
 |---|---|---|---|---|---|
 | DCO frequencies | 18 | 245.9 | 190.5 | 246.5 | 190.4 |
 | Detector | 26 | 150.1 | 107.3 | 150.7 | 107.3 |
@@ -176,7 +192,7 @@ Both columns come from `build/venv/bin/python bench/loop.py --corner tt --wires 
 | Settling run, N = 12 | 1 | 394.0 | 113.3 | 398.9 | 116.6 |
 | loop_cpu_s, bench wall | | 2,261.8 | 1,395.7 | 1,468 | 1,013 |
 
-The DCO, detector and divider runs are the same decks in both columns, and they took 25% less CPU in the present run, so part of the cut is the lighter load. The same command on the earlier bench, run again later at a heavier load, printed the same figures in 2,446.6 CPU seconds. A run of the present bench with a 3 ps grid, whose block steps took within 2% of the earlier run's CPU, took 1,759.8 CPU seconds, and in settling runs made side by side the 4 ps grid took 23% less CPU than the 3 ps one. At the earlier run's load the present bench therefore takes about 1,670 CPU seconds, 26% less.
+The DCO, detector and divider runs are the same decks in both columns, and they took 25% less CPU in the later run, so part of the cut is the lighter load. The same command on the earlier bench, run again later at a heavier load, printed the same figures in 2,446.6 CPU seconds. A run of the later bench with a 3 ps grid, whose block steps took within 2% of the earlier run's CPU, took 1,759.8 CPU seconds, and in settling runs made side by side the 4 ps grid took 23% less CPU than the 3 ps one. At the earlier run's load the later bench therefore takes about 1,670 CPU seconds, 26% less.
 
 | Change | Effect at tt, wires 2 |
 |---|---|
@@ -185,7 +201,7 @@ The DCO, detector and divider runs are the same decks in both columns, and they 
 | Pace windows of -100 to +160 ps with a breakpoint every 4 ps, in place of -150 to +200 ps every 3 ps | 36% fewer time points a cycle in the N = 16 run |
 | Ten-cycle run's logic clocked every 150 ps until the release, in place of 500 ps | the pre-run simulates 6.9 ns in place of 11.8 ns, the main run 47.0 ns in place of 51.8 ns |
 
-| Figure | Earlier | Present |
+| Figure | Earlier | Later |
 |---|---|---|
 | settle_cycles | 104 | 104 |
 | settle_tie_pp_ps | 32.45 | 27.97 |
@@ -199,7 +215,55 @@ The DCO, detector and divider runs are the same decks in both columns, and they 
 | release_n16_periods, release_n12_periods | 16.30, 12.22 | 16.30, 12.22 |
 | duty_n16_pct, duty_n12_pct | 49.71, 49.82 | 49.71, 49.82 |
 
-Both settling runs make the same decisions as before up to cycle 306 at N = 16 and 254 at N = 12, and settle and flag lock on the same cycles. settle_tie_pp_ps moves because the TIE runs from cycle 200 to the end of the run. The earlier stop ran 225 and 183 cycles of it, the present one 114 and 106, and over the present cycles the earlier runs read 27.97 and 30.12 ps. At N = 12 the 4 ps grid then takes another dither path from cycle 255 and reads 23.33 ps, so the worse of the two is now N = 16's. The ten-cycle run's first phase error is -0.5 ps in place of -0.3 ps, and its largest 21.7 ps in place of 21.9 ps.
+Both settling runs make the same decisions as before up to cycle 306 at N = 16 and 254 at N = 12, and settle and flag lock on the same cycles. settle_tie_pp_ps moves because the TIE runs from cycle 200 to the end of the run. The earlier stop ran 225 and 183 cycles of it, the later one 114 and 106, and over the later cycles the earlier runs read 27.97 and 30.12 ps. At N = 12 the 4 ps grid then takes another dither path from cycle 255 and reads 23.33 ps, so the worse of the two is now N = 16's. The ten-cycle run's first phase error is -0.5 ps in place of -0.3 ps, and its largest 21.7 ps in place of 21.9 ps.
+
+### Work no row reads, cut at tt, wires 2
+
+The bench was searched for ngspice work whose results no figure reads. The table gives what was found and the change made.
+
+| Step | Found | Change |
+|---|---|---|
+| Detector | 24 halvings of the skew bracket, to 2e-5 ps, where the bench reads only the offset and ngspice prints the edge times behind it to 0.01 ps | 18 halvings, as in the blocks bench, so 20 runs in place of 26 |
+| DCO frequencies | a solved coarse code of 32 or 63 measured again at fine 16, where the range's mid or top already gave it | each code measured once, which saves no run at tt and two at ff_cold, whose codes are coarse 32 |
+| Ten-cycle run, pre-run | 800 ps simulated past the reference edge after the release, where only the first feedback edge is needed | stops at the first time point after both have risen, 6.44 ns in place of 6.90 ns |
+| Ten-cycle run, ten cycles | p read 500 ps after each edge and the run ending 100 ps after the last read, where p settles 27 ps after its edge | p read at 150 ps, so the run ends at 46.7 ns in place of 47.0 ns |
+| Ten-cycle run, start | started only once every block figure was in, though the detector's figures serve only its analysis | starts once the N = 16 codes are in |
+
+Both columns below come from `build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2 --folder FOLDER` on the schematic blocks, each on a copy of the same tree, one with the bench before these changes and its CPU figures added, one with the bench as it stands. They ran one after the other while other jobs shared the eight cores, more of them during the second run. Its 18 DCO runs, the same decks in both, took 33% more CPU, and so did each of its detector runs. The runs and simulated times in the table do not depend on the load.
+
+| Step | ngspice runs, before and after | Work, before and after | Before CPU (s) | After CPU (s) |
+|---|---|---|---|---|
+| DCO frequencies | 18, 18 | the same codes | 239.4 | 317.6 |
+| Detector | 26, 20 | 24 and 18 halvings | 133.4 | 133.0 |
+| Dividers | 2, 2 | the same decks | 148.8 | 220.0 |
+| Ten-cycle run, pre-run | 1, 1 | 6.90 and 6.44 ns | 113.8 | 107.8 |
+| Ten-cycle run, ten cycles | 1, 1 | 47.0 and 46.7 ns, 16,059 and 15,942 time points | 612.3 | 751.1 |
+| Settling run, N = 16 | 1, 1 | 314 cycles in both | 181.9 | 211.1 |
+| Settling run, N = 12 | 1, 1 | 306 cycles in both | 136.5 | 213.6 |
+| Rest (loop_cpu_other_s) | | | 2.6 | 3.1 |
+| loop_cpu_s | | | 1,568.9 | 1,957.5 |
+| Ten-cycle run's start, bench wall (s) | | | 295, 1,095 | 155, 1,113 |
+
+At the first run's load the cut comes to about 43 CPU seconds, 2.7% of the bench: 31 s of detector runs, 8 s of pre-run and 4 s of the ten cycles. The ten-cycle run ends last in both runs and now starts 140 s earlier, so at equal load the bench ends about as much sooner. A third run, made before the detector's halvings were cut, printed the same figures as both.
+
+| Figure | Before | After |
+|---|---|---|
+| release_n16_periods, release_n12_periods | 16.2966, 12.2216 | 16.2966, 12.2216 |
+| duty_n16_pct, duty_n12_pct | 49.7068, 49.8244 | 49.7068, 49.8244 |
+| Finder's codes at N = 16 and 12 | 1 44 21, 0 44 15 | 1 44 21, 0 44 15 |
+| finder_miss_steps | 0.115121 | 0.115121 |
+| settle_cycles, settle_lock_flag_cycles | 104, 194 | 104, 194 |
+| settle_tie_pp_ps | 27.969 | 27.969 |
+| tran_count_errors, tran_wrong_sign | 0, 0 | 0, 0 |
+| tran_power_mw | 1.16173 | 1.16173 |
+| tran_tie_pp_ps | 21.5034 | 21.5034 |
+| tran_counter_errors, tran_counter_cycles | 0, 13 | 0, 13 |
+| Detector offset, the ten-cycle run's dead zone (ps) | 2.840 | 2.840 |
+| First feedback edge after its reference edge in the pre-run (ps) | 324.2 | 324.2 |
+
+Every figure reads the same to the six digits printed. The ten-cycle run's phase errors run from -0.5 to 21.7 ps in both. The one inside the dead zone lies 2.3 ps within it, and the smallest outside it, 10.5 ps, 7.7 ps beyond it.
+
+The rest of the bench's work is read. The finder takes the four range mids and the picked ranges' tops, the fit takes the five fine codes and p at each N, and the two divider runs give the release and duty rows and the divider delay. The settling runs stop 10 cycles after the bench's 200 of held lock, and the held-lock TIE needs 100 cycles of the last gear. The ten-cycle run's step limit sets nearly every time point. A longer limit collapses the step, at ff_cold even with XSPICE's usual truncation tolerance, and that tolerance alone saves no time point at tt (failure notes). The pre-run repeats the main run's first 6.4 ns, since the logic's state in Icarus cannot be carried from one ngspice run into the next.
 
 ### Loop bench at tt
 
@@ -281,4 +345,4 @@ Step run against the model at tt, N = 16, run by a short driver that called benc
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.
