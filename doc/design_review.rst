@@ -90,8 +90,8 @@ that is not built yet, the row says so, and the part stands in ``signoff/pending
      - serious
      - Coarse units of about 8 to 10 fins, fine units of about one fin, and a per-node
        capacitance table.
-     - ``bench/dco.py`` prints each range's period ratio, and ``doc/dco_capacitance.md`` keeps
-       the table. The blocks bench prints each range's period ratio and holds the dco_low,
+     - ``bench/dco.py`` prints each range's period ratio, and the DCO node capacitance guide
+       keeps the table. The blocks bench prints each range's period ratio and holds the dco_low,
        dco_high, band_overlap and range_overlap rows.
    * - R9
      - A monitor that compares only in lock loses lock within 64 cycles of a 2% error and never
@@ -220,7 +220,7 @@ L1 to L6 came from that reading.
      - Start both runs from the same logged state, fit the code delay from a transistor run,
        and find the difference before averaging anything.
      - step_mismatch_pct at every corner in the loop bench, with the cause in the failure
-       notes. Not built yet, it comes with the flow and release step.
+       notes. Not built yet, the model-agreement step covers it.
    * - L3
      - The sigma-delta dithers a 6.7 ps-a-cycle fine unit at the reference rate and p is
        registered, so held TIE stays at 30 to 33 ps in the model and gains alone cannot reach
@@ -258,3 +258,209 @@ L1 to L6 came from that reading.
        run reads count_fe through the counter logic every cycle.
      - Loop bench at every corner: the finder logic's codes under Icarus (finder_loop row),
        and the counter's count errors in the ten-cycle run (counter_tran row).
+
+Review of the layout stand-in
+-----------------------------
+
+Once every bench ran at the doubled wire loads of the layout stand-in, with 30 seeds on
+the phases bench and the random jitter estimate in the blocks bench, the netlists,
+benches, block guides and the logs of a CI run on a clean clone were read against the rows
+still open. Cases M1 to M9 came from that reading, and their figures are that CI run's
+(schematic, wires 2). A case still open names the later step that covers it: the
+phase-spacing step, the deterministic-jitter and drift-headroom step, the model-agreement
+step, or the flow and sign-off budget step, which is under way. A sentence marked
+**Result of the CI run** waits for the figures of the CI run of the flow and sign-off
+budget step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The worst adjacent spacing of 30 seeds is 6.7 to 7.2 ps at N = 12 and 4.7 to 5.3 ps
+       at N = 16, over the 4 ps limit. At 3.0 GHz the ring sits in range 0, where the fixed
+       leg alone drives each transition and spends much of it near threshold, so offsets on
+       the fixed legs alone give up to 4.6 ps rms a spacing at N = 12, far above the plan's
+       1.2 ps sigma a stage. The best of three phase-section attempts reached 6.3 ps.
+     - serious
+     - Open, covered by the phase-spacing step. The ring and phase section change together,
+       by more conducting drive at the operating points, stronger coupling inside the ring,
+       averaging of adjacent phases or more overdrive where each phase is sensed, and each
+       technique is first judged on a breakdown by device group.
+     - spacing and spacing_stretch rows of the phases bench, 30 seeds at every corner, both
+       still missed and listed in ``signoff/pending``. The bench has no group-breakdown
+       mode yet.
+   * - M2
+     - Sign-off took 61 to 72 minutes on 8 cores, against an aim of 30 and a hard ceiling
+       of 120. fault_circuit_model reran the whole blocks bench at three corners, a sixth
+       of the CPU, and the ten-cycle run's main ngspice run took 651 s at ss_hot under
+       load, over the plan's 10 minutes a run. The flow and the step runs still to come
+       would bring the run close to the ceiling, where nothing lands.
+     - serious
+     - Under way in the flow and sign-off budget step. Faults rerun only short benches,
+       every bench prints its CPU time, and CI stays under 45 minutes with the flow. In this
+       tree fault_circuit_model reruns the short finder bench (finder_short row) in place of
+       the blocks bench, fault_layout and fault_circuit rerun phases_nominal, and
+       fault_logic reruns the logic bench. The blocks bench prints cpu_total_s, the loop
+       bench loop_cpu_s, and the finder, phases, phases_nominal and logic benches cpu_s.
+       **Result of the CI run:** ______ .
+     - CI wall time in the project overview (Set-up and running), with a CPU table by bench
+       and corner, which is not there yet.
+   * - M3
+     - The model runs on default code, release and count delays (150, 40 and 30 ps) where
+       the specification asks for parameters from block simulations at the same corner. The
+       code delay sets the loop's latency, so the held TIE, the bandwidth and the step
+       response all rest on an assumed figure.
+     - serious
+     - Open, covered by the model-agreement step. The blocks bench measures each bank's
+       code-to-period delay, the release delay and the count delay on transistors, and the
+       model reads them from the record. The blocks bench's record gives none of the three
+       yet, and the model's log names each delay left at its default.
+     - Parameter table of the loop model guide (Parameters) with the deck of each figure,
+       and the agreement row (step_mismatch_pct of the loop bench, in ``signoff/pending``).
+   * - M4
+     - At ff_cold with wires 1 the phases bench stopped on a timestep too small about 96 ps
+       after the ring's enable, in the code search, through both retries, so the datasheet's
+       margin table has no phase figures there. A bench that cannot start at a supported
+       condition hides what its row would show.
+     - moderate
+     - Under way in the flow and sign-off budget step, with a start that holds the code
+       lines until the supply settles or whatever the failure shows. In this tree the
+       phases bench limits its step to 2 ps on the ff process, the step at which its own
+       notes record the code search passing at ff_cold with wires 1. The failure notes keep
+       the stop. **Result of the CI run:** ______ .
+     - Margin table of the datasheet (Margins with doubled wire loads) filled at both wire
+       loads and three corners, written by ``make margins``.
+   * - M5
+     - The range plan puts the 3.0 GHz code in range 0 at tt and ff_cold, where one device a
+       side drives each transition, and the DCO reaches 1.70 to 10.81 GHz at tt where the
+       corners need a span of about 2.5 to 1. The reach beyond that is paid for in mismatch
+       at the operating points.
+     - moderate
+     - Open, covered by the phase-spacing step as part of M1's first technique. Leg weights
+       and range plan are chosen so that both operating points sit in ranges where most of
+       the drive conducts.
+     - Group breakdown of the phases bench at both codes, not built yet, and the dco_low,
+       dco_high and range_overlap rows of the blocks bench at every corner.
+   * - M6
+     - model/corner.py and bench/monitor_run.py imported each other, so the model hung on
+       a bench and could be neither read nor tested below it.
+     - minor
+     - The corner's model figures and the replay of the monitor into the RTL now sit in
+       ``bench/monitor_run.py`` (figures), which the blocks bench calls. model/corner.py
+       gives the model's part as functions that return figures and records (short_steps,
+       ramp_step) and imports nothing from bench/. The held-lock measure settle_cycle moved
+       from the benches' waveform measurements into model/settling.py, which the settling
+       run imports from the model.
+     - ``tests/test_layers.py`` parses every module under model/ and fails on any import
+       from bench/ and on any module it cannot parse, and it passes on this tree. The monitor figures of the synthetic tt
+       record read the same before and after the move (``bench/monitor_run.py --figures``,
+       monitor_flag_cycles 102, monitor_false_alarms 0).
+   * - M7
+     - The ten-cycle transistor run starts from preset codes, and its phase error climbs
+       from -0.5 to 21.7 ps over six cycles before p turns it, so tran_tie_pp_ps (13.5 to
+       24.4 ps) shows the preset's residual and not the held lock's dither, as R15
+       foresaw.
+     - minor
+     - Both TIE rows stay as they are. The analog top level guide (Results) says that the
+       ten-cycle TIE shows the preset's residual and that the stretch row is better judged
+       on the settling run's held lock, and the datasheet (Closed loop) names the settling
+       run's figure as the TIE in held lock. The loop bench guide does not say so yet.
+     - tie_settled_stretch row of the loop bench for the held lock, with tie_stretch kept.
+   * - M8
+     - At a gear change the lock detector takes the filter's new ki shift one cycle late,
+       so for that cycle its run limit of 4/Ki belongs to the previous gear.
+     - minor
+     - Open, covered by the deterministic-jitter and drift-headroom step. The detector
+       judges each cycle with that cycle's gear.
+     - A logic bench case across the gear change, not built yet.
+   * - M9
+     - The DCO drifts 21 to 26% between -40 and 125 C, where the plan counted on 15%. With
+       2.27 to 2.89 of period ratio a range, the nearest-0.95 pick solves coarse 24 to 47.
+       A part that solves coarse 24 hot at ss keeps 27% of headroom down to coarse 0 as it
+       cools, against up to 26% of drift, a margin of about one point that only the fine
+       span covers. The ramps start only from the codes solved at the three CI corners
+       (coarse 32 to 45), never from either end of the pick.
+     - moderate
+     - Open, covered by the deterministic-jitter and drift-headroom step. The model ramps
+       from both ends of the pick, on tables scaled to a process point between the corners
+       so that the target sits at the pick's lowest and highest code. Where the coarse code
+       saturates, the range pick changes and the ramp does not.
+     - Model ramps from the pick's highest code cold and its lowest code hot at every
+       corner, as project rows, not built yet. ramp_slips and ramp_unlocks of the blocks
+       bench cover the codes solved at the corners, and the failure notes keep the wider
+       drift.
+
+Review of the phase-spacing change
+----------------------------------
+
+The plan's Phase spacing section and its changed budgets went to one reviewer, with the
+requirements and the measured figures above, to be broken by reading. Each of P1 to P5
+changed the plan. All five are open and covered by the phase-spacing step, and P5's wall
+time also by the flow and sign-off budget step, which is under way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A random sigma of 1.25 ps with the worst seed at 3.1 sigma is too loose for these
+       fixed seeds, whose worst sits at 3.30 sigma at tt and 3.52 at ss_hot, and a
+       systematic error adds to a spacing in full. It would give 4.33 ps at tt and 4.60 ps
+       at ss_hot. The 480 spacings hold about 90 independent samples, since a seed's eight
+       spacings sum to zero, the latch ties spacing k to k+4 and N = 16 is a scaled copy of
+       N = 12.
+     - serious
+     - Random sigma at most (4.0 - 0.3) / 3.52 = 1.05 ps, 0.85 ps for the ring and 0.6 ps
+       for the phase section, with the systematic part added linearly, and every technique
+       judged on the worst of the 30 seeds.
+     - spacing row of the phases bench, 30 seeds at every corner.
+   * - P2
+     - Leg averaging was credited with 0.5 to 0.6, which the seeds contradict. N = 16 runs
+       one range above N = 12 on the same seeds, and its error fell to 0.75 at tt, the
+       stage-delay ratio, where fin weighting predicts 0.574 (0.74 against 0.60 at ss_hot,
+       0.69 against 0.57 at ff_cold). The extra leg bought 0.93 to 1.0. At 3.0 GHz at tt the
+       same 13 seeds gave 1.91 ps rms in range 0 (coarse 44) and 1.88 ps rms in range 1
+       (coarse 25, fine 13).
+     - serious
+     - Range 0 is measured against ranges 2 and 3 with offsets on the leg group alone, at
+       one corner and frequency, before any re-weighting or larger banks. The budget
+       carries 1.0 until then.
+     - Group breakdown of the phases bench, not built yet.
+   * - P3
+     - Phase averaging was credited with the ideal 0.64, but an interpolator on the ring's
+       slow edges draws its own 15 mV offsets. An imbalance of about 16% rms between its
+       halves moves its output by a quarter of that times 41.7 ps, about 1.6 ps rms a
+       spacing, which cancels the gain (2.06 ps against 2.0 ps now).
+     - serious
+     - The interpolator counts inside the phase section's 0.6 ps and is measured alone
+       against the ideal average's 4.33 ps.
+     - Group breakdown of the phases bench, not built yet.
+   * - P4
+     - Stronger coupling inside the ring was credited with 0.7, but the complement latch
+       at the outputs already averages each node with its complement. What is left is each
+       stage's common error, which no coupling between the halves reaches.
+     - minor
+     - No credit in the budget. The coupling is measured with the output latch in place.
+     - Group breakdown of the phases bench, not built yet.
+   * - P5
+     - The CPU figures of 82 to 96 core-minutes a corner give 31 to 36 minutes on 8 cores
+       at perfect packing before faults, logic and flow, so 45 minutes needs cuts of at
+       least 20 minutes. Group-breakdown runs in CI would add 21 to 22 core-minutes a group
+       and corner.
+     - serious
+     - Faults rerun only short benches, group runs are make targets outside CI, and the
+       measured wall time stands in the row. In this tree no group run exists, and CI runs
+       ``make test`` and then ``signoff run -j 12`` on each configuration, with the faults
+       as M2 gives them. **Result of the CI run:** ______ .
+     - CI wall time in the project overview (Set-up and running).

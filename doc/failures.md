@@ -236,7 +236,7 @@ With the phases bench, sign-off has nine corner jobs of three heavy benches. Wit
 The second CI run with the faster benches niced the blocks bench by 5 and the whole phases script by 10, so that the loop bench's ten-cycle run would not end the run last. The specification check took 33 minutes where it had taken 41, but the phases_nominal bench, niced by 10 with a 10-minute time-out, had not finished at any corner, because a process at that niceness gets under a tenth of a core among two dozen busier ones. Its row then read as unmeasured, so both phase faults could catch nothing and sign-off failed. Nominal mode now keeps its share, its time-out is 30 minutes and the seeds' 60 (the seeds finished in about 30 minutes of wall time at niceness 10).
 
 ### Phases bench stopped at ff_cold with the schematic's wire loads
-The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. A start that holds the code lines until the supply has settled, or more retries with a changed step, is the next step, and neither was built. Since the seeds start from the nominal run's stored state, only the code search and the nominal run still pass through the enable. The nominal bench alone at ff_cold, wires 1, still stopped in the coarse-63 search run at all three steps, about 96 ps after the enable (singular matrix at n6, trouble with node r0).
+The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. The cause and the fix, a 2 ps step on the ff process, are in the note Phases bench start at ff_cold with wires 1 below. Since the seeds start from the nominal run's stored state, only the code search and the nominal run still pass through the enable. The nominal bench alone at ff_cold, wires 1, still stopped in the coarse-63 search run at all three steps, about 96 ps after the enable (singular matrix at n6, trouble with node r0).
 
 ### Circuit fault not caught once the jitter step was in the blocks bench
 In the CI run the fault with coarse bit 4 at bit 3's weight moved the finder row to 1.04 steps at tt and 7.23 at ss_hot, but at ff_cold the jitter step's ISF failed its linearity check (12.9% against 10%) on the faulty DCO. The blocks bench then exited non-zero, signoff voided every figure of that run, and a row with a voided corner does not count as caught. The blocks bench now writes the record and runs the model when the jitter step fails only its ISF linearity or symmetry check, and leaves model_rj_ps unprinted, which fails the jitter row as unmeasured. With the change, one blocks run of the faulty copy at ff_cold (`signoff sim`) read the finder at 10.57 steps, a missed row, with model_rj_ps left unmeasured. The change has unit tests but has not been through a whole CI run yet. After the kicks were placed one period apart, the faulty copy at ff_cold stopped the jitter step on a third ISF message, fewer than two double kicks where the ISF is strong so that linearity could not be judged, and the bench again wrote no record. That message now also leaves model_rj_ps unmeasured.
@@ -249,3 +249,16 @@ In the chained sweeps a first code timed 500 ps after a change of coarse bit 5 r
 
 ### Kicked ring stopped at 50 steps a period
 To cut the jitter step's CPU the kicked ring run was tried at 50 steps a period (5 ps at tt). It stopped on a timestep too small early in the run. It runs at 70 steps a period, which moved model_rj_ps by 0.2% against 100.
+
+### Ten-cycle run at 3 ps on the fast process
+To cut the ten-cycle run's CPU at ff_cold, its 1.8 ps step limit was tried at 3 ps with the truncation tolerance kept at 7 (`set xtrtol=7`), in case XSPICE's trtol of 1 had caused the earlier collapse. The pre-run stopped on a timestep too small at 0.39 ns, where the enable starts the ring (range 1, coarse 32, fine 20, wires 2), as it had at 3 ps with trtol 1. At tt the same option left the time points unchanged (16,063 against 16,066) and the run no cheaper, since the 3 ps limit sets nearly every step. The run keeps 1.8 ps on the ff process and trtol 1.
+
+### Phases bench start at ff_cold with wires 1
+What failed: nominal mode of the phases bench at ff_cold with wires 1 stopped in the coarse 63 search run on a timestep too small at 3.77, 3.02 and 2.41 ps, each time 60 to 100 ps after the enable (singular matrix at n6, trouble with node r0). The range mids run passed only at its second retry, 2.0 ps.
+Cause: the code search takes 50 steps a period, 3.1 to 3.8 ps on the ff process, and the ring's first cycles on the fastest devices with the lightest wire loads need a shorter step, which ngspice's truncation control does not choose (trtol 1 stopped at the same instant). Codes held low until the supply had settled, a slower enable edge and Gear integration each stopped the same way, and so did the run continued from a state stored after a 1 ps start.
+Fix: every run of the phases bench on the ff process takes at most 2 ps, the step its nominal run and seeds already take at 4 GHz. ff_cold with wires 1 then passed with no retry in nominal mode and with all 30 seeds, and runs at tt and ss are unchanged (phase section guide, Start at ff_cold with wires 1).
+
+### Flow over its time budget
+What failed: the flow bench must fit in about 10 minutes of wall time on two cores. The first whole run (`flow/run.sh build/flow_try2`, 50% utilisation, placement density 0.60, no cell padding) took 19.6 minutes and 1960 CPU seconds, 12.6 minutes of it in the detailed router.
+Cause: the detailed router on ASAP7 spends 6 to 8 CPU minutes on each of its first two iterations for these 4,200 cells, since the first leaves 769 to 864 violations, most of them end-of-line keep-outs on M2. The 412 registers are the kit's DFFASRHQNx1, each with a tie cell on its unused set pin. The area script and synthesis without the kit's adder cells gave more cells (3930 and 4115 against 3729), so neither was routed.
+Fix: one site of padding each side of a cell, 40% utilisation and density 0.55 cut the global route stage from 140 to 49 s and the detailed router's CPU by a quarter. The flow then took 14.4 minutes and the bench 1488 CPU seconds in the run of the flow guide, still over the budget. No fix that keeps two cores was found: the flow's CPU alone fills over 11 minutes of two cores.

@@ -109,7 +109,7 @@ Reference edges 1 to 10 after the release are judged, with the feedback edges ne
 | Figure | Meaning |
 |---|---|
 | tran_count_errors | cycles whose count of rising tap edges (the prescaler clock) between consecutive fb edges differs from 16 |
-| tran_wrong_sign | decisions whose p, read 500 ps after the next reference edge, has the wrong sign for a phase error (fb minus ref_clk at the bbpd pins) larger than the detector's offset plus resolve window |
+| tran_wrong_sign | decisions whose p, read 150 ps after the next reference edge, has the wrong sign for a phase error (fb minus ref_clk at the bbpd pins) larger than the detector's offset plus resolve window |
 | tran_power_mw | mean supply power of the analog top over the ten cycles, logic not included |
 | tran_tie_pp_ps | peak-to-peak TIE of ph0's rising edges against a grid of the reference period over 16, phase fitted by least squares |
 | tran_first_phase_ps, tran_phase_min_ps, tran_phase_max_ps | phase error at the first judged edge, and its extremes |
