@@ -13,7 +13,7 @@ $(error signoff/timbre.limits.toml sets no wires in [vars])
 endif
 MARGINS := build/margins
 
-.PHONY: all venv rtl tables plots test loop blocks logic signoff margins margins-schematic margins-layout clean
+.PHONY: all venv rtl tables plots test loop blocks finder logic flow signoff margins margins-schematic margins-layout clean
 
 all: venv rtl
 
@@ -53,9 +53,17 @@ loop: all
 blocks: all
 	$(SIGNOFF) sim $(CONFIG) blocks --corner tt
 
+# Run the short finder bench at the typical corner
+finder: all
+	$(SIGNOFF) sim $(CONFIG) finder --corner tt
+
 # Run the logic bench
 logic: all
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# Take the logic through the OpenROAD flow and read its figures
+flow: all
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # Run every sign-off check at every corner
 signoff: all

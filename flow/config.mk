@@ -30,6 +30,15 @@ export PLACE_DENSITY     = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Global route with less of M2
+# The detailed router's first two passes dominate the flow's CPU time, and
+# fewer M2 straps leave it fewer violations to repair (Design failures, Flow
+# over its time budget).
+export FASTROUTE_TCL = $(TIMBRE_FLOW)/fastroute.tcl
+
+# Skip the per-stage metric reports, which no figure reads
+export SKIP_REPORT_METRICS = 1
+
 # Repair with margins, in ps
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20

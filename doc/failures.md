@@ -262,3 +262,16 @@ Fix: every run of the phases bench on the ff process takes at most 2 ps, the ste
 What failed: the flow bench must fit in about 10 minutes of wall time on two cores. The first whole run (`flow/run.sh build/flow_try2`, 50% utilisation, placement density 0.60, no cell padding) took 19.6 minutes and 1960 CPU seconds, 12.6 minutes of it in the detailed router.
 Cause: the detailed router on ASAP7 spends 6 to 8 CPU minutes on each of its first two iterations for these 4,200 cells, since the first leaves 769 to 864 violations, most of them end-of-line keep-outs on M2. The 412 registers are the kit's DFFASRHQNx1, each with a tie cell on its unused set pin. The area script and synthesis without the kit's adder cells gave more cells (3930 and 4115 against 3729), so neither was routed.
 Fix: one site of padding each side of a cell, 40% utilisation and density 0.55 cut the global route stage from 140 to 49 s and the detailed router's CPU by a quarter. The flow then took 14.4 minutes and the bench 1488 CPU seconds in the run of the flow guide, still over the budget. No fix that keeps two cores was found: the flow's CPU alone fills over 11 minutes of two cores.
+Tried after that: one change a run to the flow of the run above, each run as `NUM_CORES=2 flow/run.sh build/flowspeed_NAME finish VARIABLE=VALUE`, two at a time, read with bench/flow.py's own functions and flow/timing.tcl at both corners. The detailed router's violation counts repeat exactly from run to run, but its CPU time does not: its first pass over one global route took 7.1 and 6.1 CPU minutes in two runs, and over another 5.9 and 7.5, under different load, so CPU differences under 20% below are noise.
+
+| Change | Violations after each pass | Route CPU (s) | Flow CPU (s) | Setup, hold slack, worse corner (ps) | Cells |
+|---|---|---|---|---|---|
+| None (run of the flow guide before this) | 864, 42, 9, 0 | 1038 | 1402 | 167.6, 19.7 | 4194 |
+| SKIP_REPAIR_TIE_FANOUT=1, one tie cell for all 412 set pins | 779, 48, 5, 0 | 1189 | 1608 | 147.0, 19.4 | 3770 |
+| CORE_UTILIZATION=30, PLACE_DENSITY=0.45 | 759, 36, 19, 0 | 1054 | 1480 | 141.8, 19.2 | 4203 |
+| MAX_ROUTING_LAYER=M5, its last stages with SKIP_REPORT_METRICS=1 | 736, 50, 20, 0 | 1093 | 1481 | 128.9, 20.0 | 4190 |
+| Global router given 40% of M2 instead of 75% (flow/fastroute.tcl) | 724, 35, 5, 0 | 913 | 1324 | 170.6, 19.9 | 4194 |
+| The same with SKIP_REPORT_METRICS=1, run by the bench | 724, 35, 5, 0 | 1051 | 1395 | 170.6, 19.9 | 4194 |
+| Global router given 20% of M2, with SKIP_REPORT_METRICS=1 | 643, 32, 21, 0 | 1025 | 1367 | 171.8, 19.6 | 4194 |
+
+Every run routed clean and met setup and hold at both corners. No change made the first pass clean, so the router always ran its second full pass, and the two full passes cost 12.6 to 15.4 CPU minutes in every run. The M2 setting and the skipped metric reports are kept in flow/config.mk, since they cut the violations, the shorter later passes and the report stage without worsening any figure, but the bench's CPU time (1498 s) did not fall measurably. The flow is still over its budget.

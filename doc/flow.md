@@ -46,6 +46,8 @@ flow/config.mk holds the settings and flow/post_cts.tcl the repair after the clo
 | SLOW_LIB_FILES, FAST_LIB_FILES | $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | the kit's RVT libraries at 0.63 V and 0.77 V |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.55 | room for the padding, the tie cells and the repair buffers, and a shorter detailed route (Design failures, Flow over its time budget) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | a site each side of a cell for pin access on M1 and M2 |
+| FASTROUTE_TCL | flow/fastroute.tcl | the kit's global route settings with 40% of M2's tracks for the global router instead of 75%, which leaves the detailed router fewer M2 violations after its first pass (Design failures, Flow over its time budget) |
+| SKIP_REPORT_METRICS | 1 | no figure reads the flow's per-stage metric reports |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps, 20 ps | repair aims past zero at both corners |
 | SKIP_CTS_REPAIR_TIMING | 1 | the flow's own repair after the tree is replaced by POST_CTS_TCL |
 | POST_CTS_TCL | flow/post_cts.tcl | sets ::clock_tree_built 1, sources the SDC again so the port budgets follow the tree, then repair_timing_helper and detailed_placement |
@@ -61,27 +63,27 @@ For the power it runs the logic from reset to lock at N = 16 in Icarus around th
 
 ## Results
 
-Every figure below comes from one run of the bench on this tree, `signoff sim signoff/timbre.toml flow` (which runs `build/venv/bin/python bench/flow.py`), with two cores for the flow while other benches shared the machine's eight (load average 5 to 10). Slack, violations, cells and area come from the routed layout with the flow's extracted parasitics. The power comes from the same layout with the activity of the logic simulation in lock.
+Every figure below comes from one run of the bench on this tree, `SIGNOFF_DIR=build/flowspeed_final build/venv/bin/python bench/flow.py` (the command that `signoff sim signoff/timbre.toml flow` runs), with two cores for the flow while other runs shared the machine's eight (load average 3 to 5). Slack, violations, cells and area come from the routed layout with the flow's extracted parasitics. The power comes from the same layout with the activity of the logic simulation in lock.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Cells after synthesis (412 registers) | 3729 | |
-| Setup slack, worse corner (slow), early_sample to filter.fine_code[4] in half a cycle | 0.1676 ns | 0 |
-| Setup slack at the fast corner | 0.3801 ns | 0 |
-| Hold slack, worse corner (fast), counter.sample_first[3] to counter.sample_second[3] | 0.0197 ns | 0 |
-| Hold slack at the slow corner | 0.0391 ns | 0 |
+| Setup slack, worse corner (slow), early_sample to filter.fine_code[4] in half a cycle | 0.1706 ns | 0 |
+| Setup slack at the fast corner | 0.3799 ns | 0 |
+| Hold slack, worse corner (fast), counter.sample_first[3] to counter.sample_second[3] | 0.0199 ns | 0 |
+| Hold slack at the slow corner | 0.0398 ns | 0 |
 | Detailed router's final violations | 0 | 0 |
 | flow_cells (no fill, decap or tap cells, tie cells included) | 4194 | |
 | Tie cells, one for each register's unused set pin and two more | 414 | |
 | Core area | 1183.2 um2 | |
 | Standard cell area, 44% of the core | 517 um2 | |
-| Logic power at 250 MHz, typical corner | 0.3088 mW | |
-| Wall time of the flow, synthesis to final GDS | 866 s | |
-| Wall time of the bench | 910 s | |
-| CPU time of the bench and its children | 1488 s | |
+| Logic power at 250 MHz, typical corner | 0.3082 mW | |
+| Wall time of the flow, synthesis to final GDS | 870 s | |
+| Wall time of the bench | 925 s | |
+| CPU time of the bench and its children | 1498 s | |
 
-The power splits into 0.099 mW in the registers, 0.107 mW in the logic between them and 0.103 mW in the clock tree. The detailed route stage takes 9.1 of the flow's 14.4 minutes of wall time and 1038 of its 1402 CPU seconds. On two cores the flow can't finish in 10 minutes, since its CPU time alone fills over 11 minutes of two cores (Design failures, Flow over its time budget).
+The power splits into 0.099 mW in the registers, 0.107 mW in the logic between them and 0.102 mW in the clock tree. The detailed route stage takes 8.6 of the flow's 13.9 minutes of stage wall time and 1051 of its 1395 CPU seconds, and its first two passes over the whole design take 904 of them. On two cores the flow can't finish in 10 minutes, since its CPU time alone fills over 11 minutes of two cores (Design failures, Flow over its time budget).
 
 ![Routed timbre_ctrl, M1 to M5](plots/flow_layout.png)
 
-doc/plots/flow_layout.png shows M1 (grey), M2 (blue), M3 (green), M4 (orange) and M5 (red) of the final GDS of the same run, drawn by flow/layout_png.py.
+doc/plots/flow_layout.png shows M1 (grey), M2 (blue), M3 (green), M4 (orange) and M5 (red) of the final GDS of the run above, drawn by flow/layout_png.py.
