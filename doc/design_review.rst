@@ -269,8 +269,8 @@ still open. Cases M1 to M9 came from that reading, and their figures are that CI
 (schematic, wires 2). A case still open names the later step that covers it: the
 phase-spacing step, the deterministic-jitter and drift-headroom step, the model-agreement
 step, or the flow and sign-off budget step, which is under way. A sentence marked
-**Result of the CI run** waits for the figures of the CI run of the flow and sign-off
-budget step.
+**Result of the CI run** gives the figures of the CI run on a clean clone of commit
+56bcb5f, which the project overview records.
 
 .. list-table::
    :header-rows: 1
@@ -307,10 +307,13 @@ budget step.
        tree fault_circuit_model reruns the short finder bench (finder_short row) in place of
        the blocks bench, fault_layout and fault_circuit rerun phases_nominal, and
        fault_logic reruns the logic bench. The blocks bench prints cpu_total_s, the loop
-       bench loop_cpu_s, and the finder, phases, phases_nominal and logic benches cpu_s.
-       **Result of the CI run:** ______ .
-     - CI wall time in the project overview (Set-up and running), with a CPU table by bench
-       and corner, which is not there yet.
+       bench loop_cpu_s, and the finder, phases, phases_nominal, logic and flow benches
+       cpu_s. **Result of the CI run:** 3215 s of wall time with the flow, over the 45
+       minutes. The faults took 278 s, and the specification check 2888 s for 21,354 CPU
+       seconds, 7.4 cores busy on average. The blocks and loop benches' cuts saved about 2%
+       each, so the rest of the cut is still open in this step.
+     - CI wall time in the project overview (Set-up and running), with its CPU table by
+       bench and corner.
    * - M3
      - The model runs on default code, release and count delays (150, 40 and 30 ps) where
        the specification asks for parameters from block simulations at the same corner. The
@@ -333,7 +336,9 @@ budget step.
        lines until the supply settles or whatever the failure shows. In this tree the
        phases bench limits its step to 2 ps on the ff process, the step at which its own
        notes record the code search passing at ff_cold with wires 1. The failure notes keep
-       the stop. **Result of the CI run:** ______ .
+       the stop. **Result of the CI run:** at wires 2 the phases bench ran at every corner
+       with the 2 ps step and met every row it met before (spacing_nominal 0.011, 0.098 and
+       0.042 ps). The wires-1 run for the margin table is recorded with the table.
      - Margin table of the datasheet (Margins with doubled wire loads) filled at both wire
        loads and three corners, written by ``make margins``.
    * - M5
@@ -461,6 +466,6 @@ time also by the flow and sign-off budget step, which is under way.
      - serious
      - Faults rerun only short benches, group runs are make targets outside CI, and the
        measured wall time stands in the row. In this tree no group run exists, and CI runs
-       ``make test`` and then ``signoff run -j 12`` on each configuration, with the faults
-       as M2 gives them. **Result of the CI run:** ______ .
+       ``make test`` beside ``signoff run -j 17`` on each configuration, with the faults
+       as M2 gives them. **Result of the CI run:** 53.6 minutes in all, as M2 gives it.
      - CI wall time in the project overview (Set-up and running).

@@ -19,7 +19,7 @@ ref_in ─► ref_buf ─┬──────────────► bbpd �
 
 ## Results
 
-Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone, which runs `signoff run -j 12 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables) or the model with the logic. The datasheet (doc/datasheet.md) has every figure at every corner.
+Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone of commit 56bcb5f, which runs `signoff run -j 17 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables), the model with the logic, or the routed logic (the OpenROAD flow's layout with its extracted parasitics). The datasheet (doc/datasheet.md) has every figure at every corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -27,31 +27,36 @@ Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone
 | Worst band overlap at the carries (MHz) | 40.2 | 29.8 | 51.4 | 0 | blocks | schematic |
 | Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 | blocks | schematic |
 | Finder error at its solved codes (coarse steps) | 0.130 | 0.150 | 0.065 | 1 | blocks | model, DCO measured at those codes |
+| Finder error on the codes the finder bench measures and solves (coarse steps) | 0.130 | 0.147 | 0.064 | 1, project row | finder | model, DCO measured at those codes |
 | Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model |
 | Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
 | Tracking bandwidth at 5 ps peak modulation (MHz) | 17.25 | 16.44 | 17.37 | 25 | blocks | model |
 | Monitor latency after a 2% step (cycles) | 103 | 101 | 103 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
 | Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.89 | 1.20 | 0.70 | 5 | blocks | estimate from ISF and .noise, schematic and model |
-| Worst adjacent phase spacing error, 30 seeds (ps) | 6.77 | 7.22 | 6.70 | 4 (2.5 stretch) | phases | schematic |
+| Worst adjacent phase spacing error, 30 seeds (ps) | 6.77 | 7.22 | 6.68 | 4 (2.5 stretch) | phases | schematic |
 | Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases_nominal | schematic |
 | Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 104 | 100 | 101 | 700 | loop, settling run | schematic detector, fitted oscillator |
 | Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
-| Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt | loop, ten-cycle transistor run | schematic |
+| Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt, with the logic | loop, ten-cycle transistor run | schematic |
+| Power of the logic with the PLL at 4 GHz (mW) | 0.31 | | | 24 at tt, with the analog top | flow, typical library | routed logic, activity of the logic simulated in lock |
 | Deterministic TIE in held lock (ps pp) | 28.0 | 21.1 | 22.6 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | loop, ten-cycle transistor run | schematic |
 | Failed cases of 13 | 0 | | | 0 | logic | logic around the model |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 0.171, 0.020 | | | 0, 0 | flow | routed logic |
+| Router violations | 0 | | | 0 | flow | routed logic |
+| Logic cells and core area (um2) | 4194, 1183 | | | none | flow | routed logic |
 
-The power leaves out the logic, which is not simulated at transistor level. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row and the held-lock TIE are missed at every corner, and the ten-cycle TIE at tt and ss_hot. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step and the logic's timing through the flow are not measured yet. They and every part not built yet are listed in signoff/pending, which CI prints.
+The analog top's power comes from the transistor run and the logic's from the flow's power report on the routed layout, so together they take 1.47 mW of the 24 mW at tt. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row and the held-lock TIE are missed at every corner, and the ten-cycle TIE at tt and ss_hot. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step is not measured yet. It and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row, fault_circuit takes one phase buffer's input from the wrong ring node, and fault_layout gives one phase line a long route that the others lack. The last two move the spacing with no mismatch, which the short phases_nominal bench measures.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the project's benches at the typical, slow and fast corners and holds every figure to the specification's limits, which are kept unchanged in signoff/timbre.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet. Each planted fault under tests/faults is a patch that sign-off applies to a copy of the project, and it must turn a met row into a missed one: fault_logic drops the lock detector's window-count rule and fails a logic bench case, fault_circuit_model gives a coarse bit of the DCO the wrong weight and moves the model's finder row of the short finder bench (finder_short), fault_circuit takes one phase buffer's input from the wrong ring node, and fault_layout gives one phase line a long route that the others lack. The last two move the spacing with no mismatch, which the short phases_nominal bench measures. No fault reruns the blocks or the loop bench.
 
 ## Set-up and running
 
-You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Verilog, Verilator, Yosys, the ASAP7 kit under $PDK_ROOT) and a Python 3 with venv. The Makefile builds a virtual environment in build/venv with the packages in requirements.txt.
+You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow under $FLOW_HOME, KLayout, the ASAP7 kit under $PDK_ROOT) and a Python 3 with venv. The Makefile builds a virtual environment in build/venv with the packages in requirements.txt.
 
 | Command | What it does |
 |---|---|
@@ -59,14 +64,30 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `signoff sim signoff/timbre.toml phases --corner tt` | Runs the phases bench (30 mismatch seeds) at the typical corner |
 | `signoff sim signoff/timbre.toml phases_nominal --corner tt` | Runs the phase section with no mismatch at the typical corner |
 | `make loop` | Builds the environment and the logic, then runs the loop bench at the typical corner through `signoff sim` |
+| `make finder` | Builds the environment and the logic, then runs the short finder bench at the typical corner through `signoff sim` |
 | `make logic` | Builds the environment and the logic, then runs the logic bench through `signoff sim` |
+| `make flow` | Builds the environment and the logic, then runs the flow bench through `signoff sim`: the logic through the OpenROAD flow, its timing at both corners and its power |
+| `flow/run.sh build/flow_mine` | Runs the OpenROAD flow by hand, RTL to final GDS, in build/flow_mine (doc/flow.md has the other targets) |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |
-| `make signoff` | Runs `signoff run -j 12 signoff/timbre.toml`, every bench at every corner |
+| `make signoff` | Runs `signoff run -j 12 signoff/timbre.toml`, every bench at every corner (CI gives it 17 slots) |
 | `make margins-schematic`, `make margins-layout`, `make margins` | Run the specification's rows at wires 1 and at the locked wires 2, then write the datasheet's margin table from both runs |
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` and then `signoff run` on each configuration in signoff/. The last whole CI run that passed (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed 677 tests, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 61 minutes of wall time (specification check 41 minutes, faults 17). The blocks and phases benches have since been niced, so that the loop bench's ten-cycle run no longer runs alone at the end, and a later whole run took 55 minutes. That run failed because the nominal phases bench, niced as well, was starved past its time-out. Nominal mode now keeps its full share (doc/failures.md), and in a specification check alone on that tree the nominal phases bench finished at every corner within 8 minutes. That check had not ended when this was written, and no whole run of this tree has been made.
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 56bcb5f with an empty HOME, 8 cores) passed 753 tests, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 3215 s (53.6 minutes) of wall time. The specification check took 2888 s and the faults 278 s, and the tests ran beside the specification check in 412 s. That is over the 45 minutes that the architecture's CPU budget asks for. The specification check kept 7.4 of the 8 cores busy on average, so only less CPU brings it under 45 minutes, not a better order of jobs.
+
+The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load: the blocks bench took 2262 CPU s at tt on a lightly loaded machine (doc/dco.md) and 2995 s here.
+
+| Bench | tt | ss_hot | ff_cold | All corners |
+|---|---|---|---|---|
+| blocks | 2995 | 2346 | 2644 | 7984 |
+| loop | 1907 | 1895 | 2566 | 6368 |
+| phases | 1452 | 1382 | 1533 | 4367 |
+| phases_nominal | 144 | 145 | 192 | 482 |
+| finder | 266 | 213 | 219 | 698 |
+| flow (no corners) | 1405 | | | 1405 |
+| logic (no corners) | 50 | | | 50 |
+| Specification check | | | | 21354 |
 
 ## Layout of the repository
 
@@ -74,6 +95,7 @@ CI runs `.ci/run`, which installs its packages, builds, runs `make test` and the
 |---|---|
 | analog/ | One ngspice subcircuit a block, and timbre_analog, the analog top level |
 | rtl/ | The control logic in SystemVerilog |
+| flow/ | The OpenROAD flow's configuration, constraints and scripts for the logic |
 | model/ | The edge-by-edge loop model in Python |
 | bench/ | Bench drivers in Python and plain ngspice decks in bench/decks |
 | tests/ | Unit tests, with inputs written here in tests/cases, cocotb modules in tests/cocotb and the planted faults in tests/faults |
