@@ -6,16 +6,9 @@
 
 source $::env(PLATFORM_TCL)
 
-# Read the typical libraries
-foreach lib $::env(TC_NLDM_LIB_FILES) { read_liberty $lib }
-
-# Read the routed design, its parasitics and constraints
-read_db $::env(RESULTS_DIR)/6_final.odb
-set spef $::env(RESULTS_DIR)/6_final.spef
-read_spef $spef
-set ::clock_tree_built 1
-source $::env(TIMBRE_SDC)
-read_spef $spef
+# Read the routed design with the typical libraries
+source [file join [file dirname [info script]] read_routed.tcl]
+read_routed $::env(TC_NLDM_LIB_FILES)
 
 # Set the activity measured in lock
 # The file sets register_activity and input_activity, dicts of RTL names to

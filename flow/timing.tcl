@@ -9,19 +9,9 @@ source $::env(PLATFORM_TCL)
 set corner $::env(TIMBRE_CORNER)
 if {$corner ni {slow fast}} { error "TIMBRE_CORNER is $corner, not slow or fast" }
 
-# Read the corner's libraries
-foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty $lib }
-
-# Read the routed design and its parasitics
-read_db $::env(RESULTS_DIR)/6_final.odb
-set spef $::env(RESULTS_DIR)/6_final.spef
-read_spef $spef
-
-# Read the constraints as the repaired design saw them
-# The SDC's loads change the parasitic networks, so the SPEF is read again.
-set ::clock_tree_built 1
-source $::env(TIMBRE_SDC)
-read_spef $spef
+# Read the routed design with the corner's libraries
+source [file join [file dirname [info script]] read_routed.tcl]
+read_routed $::env([string toupper $corner]_LIB_FILES)
 
 # Report the setup and hold slack, in ps
 puts "timing: $corner corner"

@@ -2,7 +2,7 @@
 
 timbre-rx is an all-digital bang-bang PLL on ASAP7 that multiplies a 250 MHz reference by 12 or 16 and drives eight 45-degree phases at 3.0 or 4.0 GHz into the quarter-rate samplers of four receive lanes. A four-stage pseudo-differential ring with range, coarse, fine and proportional banks is the oscillator. A sense-amplifier detector samples the divided clock on each reference edge, and a geared proportional-integral filter with a sigma-delta on the fine code closes the loop. At start-up a frequency finder counts prescaler edges over 256 reference cycles at each range's mid code, picks the range, measures that range's fastest coarse code and solves the coarse and fine codes by linear interpolation in the reciprocal of the count, so the loop only has to acquire inside its fine range. In lock a drift tracker steps the coarse code as temperature moves, a lock detector watches the integrator, the decisions and the 64-cycle count, and a frequency monitor raises an alarm when the count strays.
 
-This is a pre-layout design. Every figure here names its run and says whether it comes from the schematic (transistor netlists in ngspice on the kit's BSIM-CMG models) or from the model (model/, the edge-by-edge loop model). Nothing is drawn yet, so no figure comes from an extracted layout. In its place every sign-off bench runs with the layout stand-in, which doubles the wire load on every local net, and the margin table near the end gives every row at both wire loads.
+This is a pre-layout design of the analog blocks. Every figure here names its run and says whether it comes from the schematic (transistor netlists in ngspice on the kit's BSIM-CMG models), from the model (model/, the edge-by-edge loop model) or from the logic's routed layout. No analog block is drawn yet, so no analog figure comes from an extracted layout. In its place every analog sign-off bench runs with the layout stand-in, which doubles the wire load on every local net, and the margin table near the end gives every row at both wire loads. The logic alone goes through the OpenROAD flow, and its timing and power come from its routed layout with the flow's extracted parasitics (Logic).
 
 ## Operating conditions
 
@@ -20,24 +20,26 @@ The analog top level is analog/timbre_analog.sp, whose ports are listed in the a
 
 ## Start-up and tracking
 
-The blocks bench measures the DCO on transistors at each corner and at -40 and 125 C, then runs the model and the SystemVerilog monitor on those tables. Every figure below comes from the blocks bench of the CI run of this tree (`.ci/run`, which runs `signoff run -j 12 signoff/timbre.toml` with wires 2), one run a corner, with the oscillator figures from the schematic and the rest from the model (the monitor rows from the model with the logic).
+The blocks bench measures the DCO on transistors at each corner and at -40 and 125 C, then runs the model and the SystemVerilog monitor on those tables. Every figure below comes from the CI run of this tree (`.ci/run` on a clean clone, which runs `signoff run -j 17 signoff/timbre.toml` with wires 2), one run a corner, with the oscillator figures from the schematic and the rest from the model (the monitor rows from the model with the logic). The two finder bench rows come from the short finder bench, and every other row from the blocks bench.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
 | Lowest DCO frequency (GHz) | 1.697 | 1.369 | 1.971 | 2.8 at most | schematic |
 | Highest DCO frequency (GHz) | 10.81 | 7.86 | 14.46 | 4.3 at least | schematic |
 | Worst band overlap at the carries (MHz) | 40.2 | 29.8 | 51.4 | 0 at least | schematic |
-| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 at least | schematic |
+| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3643 | 0 at least | schematic |
 | Finder error at the solved codes, counts off by one (coarse steps) | 0.130 | 0.150 | 0.065 | 1 | model, DCO measured at the solved codes |
+| Finder error on the finder bench, finder_short (coarse steps) | 0.130 | 0.147 | 0.064 | 1 | model, DCO measured at the codes the finder counts and solves |
 | Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | model |
 | Cycle slips in four 1 ms ramps between -40 and 125 C | 0 | 0 | 0 | 0 | model |
 | Losses of lock in those ramps | 0 | 0 | 0 | 0 | model |
 | Tracking bandwidth at 5 ps peak modulation (MHz) | 17.25 | 16.44 | 17.37 | 25 | model |
 | Monitor latency after a 2% step, worst of 64 onsets (cycles) | 103 | 101 | 103 | 128 | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | model with logic |
-| Bench CPU time (s) | 2242 | 1840 | 2042 | none | |
+| Bench CPU time (s) | 2995 | 2346 | 2644 | none | |
+| Finder bench CPU time (s) | 266 | 213 | 219 | none | |
 
-The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. Reset to lock moves in steps of the 64-cycle window, because 1351 cycles of it are the fixed measurement, solve and hold sequence and the lock detector flags lock at a window boundary. The bench's wall time was 30 to 32 minutes a corner in the CI run, where the three corners of the loop, blocks, phases and phases_nominal benches share eight cores, and the random jitter step took 196 to 314 CPU seconds of it. That is over the 12 minutes a corner the architecture allows (failure notes).
+The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. The finder bench (finder_short, figure finder.model_finder_steps) measures only the codes the finder counts and solves, which are the range mids, coarse 63 of the ranges it picks, the grid points its coarse step reads and the codes it solves, and then runs the model's finder on them the same way. The planted coarse bank fault is judged on its row, so sign-off never reruns the whole blocks bench for it. Reset to lock moves in steps of the 64-cycle window, because 1351 cycles of it are the fixed measurement, solve and hold sequence and the lock detector flags lock at a window boundary. The blocks bench's wall time was 38 to 41 minutes a corner in the CI run, where the seventeen jobs of sign-off (three corners each of the blocks, finder, loop, phases and phases_nominal benches, the logic bench and the flow bench) share eight cores, and the random jitter step took 205 to 332 CPU seconds of it. The whole specification check took 2888 s, over the 45 minutes the architecture allows the whole CI (Budgets).
 
 ![DCO tuning at the three corners, blocks bench, schematic](plots/dco_tuning_corners.png)
 
@@ -72,25 +74,36 @@ From the loop bench of the same CI run, one run a corner, with wires 2. The find
 | Wrong divider counts in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
 | Wrong-sign corrections in ten cycles | 0 | 0 | 0 | 0 | ten-cycle transistor run, N = 16 | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0, project row | ten-cycle transistor run, N = 16 | schematic |
-| Power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt | ten-cycle transistor run | schematic |
 | Deterministic TIE in held lock (ps pp) | 28.0 | 21.1 | 22.6 | 15, stretch | settling run | schematic detector, fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | ten-cycle transistor run | schematic |
-| Loop bench CPU time (s) | 1733 | 1707 | 2067 | none | loop bench | |
+| Loop bench CPU time (s) | 1907 | 1895 | 2566 | none | loop bench | |
 
-The settling run keeps the transistor ref_buf and bbpd and uses a behavioural oscillator and dividers fitted to their transistor benches at the same corner. The ten-cycle run has every analog block on transistors and the whole timbre_ctrl in Icarus through d_cosim, reading count_fe every cycle, and starts in lock at N = 16. Its power covers the analog top only, and it rose from 1.02 mW at tt with the complement latches and the doubled wire loads. The logic's share is not simulated (the architecture budgets 0.5 mW for it). Both TIE figures come from runs without device noise, so they are deterministic TIE, never random jitter. The held-lock TIE spans the cycles from 200 to the settling run's end, about 100 to 115 cycles, since each run stops once the logic's wrapper has seen lock held. The release-to-lock figure is the project's own bound, the specification's 2,000 cycles less the 1351 the sequence spends before the release.
+The settling run keeps the transistor ref_buf and bbpd and uses a behavioural oscillator and dividers fitted to their transistor benches at the same corner. The ten-cycle run has every analog block on transistors and the whole timbre_ctrl in Icarus through d_cosim, reading count_fe every cycle, and starts in lock at N = 16. Both TIE figures come from runs without device noise, so they are deterministic TIE, never random jitter. The held-lock TIE spans the cycles from 200 to the settling run's end, about 100 to 115 cycles, since each run stops once the logic's wrapper has seen lock held. The release-to-lock figure is the project's own bound, the specification's 2,000 cycles less the 1351 the sequence spends before the release.
+
+## Power at 4 GHz
+
+The analog top's power comes from the loop bench's ten-cycle transistor run of the CI run (tran_power_mw), one run a corner with wires 2, in lock at N = 16 with every analog block on transistors. It covers the analog top only, and it rose from 1.02 mW at tt with the complement latches and the doubled wire loads (analog top guide, Earlier runs). The logic's power comes from the flow bench of the same run (logic_power_mw). It is the flow's estimate on the routed layout with the flow's extracted parasitics and the kit's typical libraries (TT, 0.70 V), with the activity of the logic simulation in lock at N = 16 (Logic). The flow bench estimates power with the typical libraries alone, so the logic and the sum have no figure at ss_hot and ff_cold.
+
+| Part | tt | ss_hot | ff_cold | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Analog top (mW) | 1.16 | 0.97 | 1.76 | none | loop bench, ten-cycle transistor run | schematic |
+| Logic at 250 MHz (mW) | 0.308 | not estimated | not estimated | none | flow bench | flow's estimate, typical library, routed layout |
+| Sum (mW) | 1.47 | | | 24 at tt | | both rows above |
 
 ## Phase spacing
 
-The phases bench runs the ring, the eight phase buffers with their sampler loads, the complement latches and the taps for 30 fixed seeds, each transistor with its own 15 mV sigma threshold offset (delvtrand), at the 3.0 and 4.0 GHz codes. The phase section guide (doc/phases.md) describes the bench and the circuit. Every figure below comes from the CI run's phases bench, schematic, one run a corner, and the spacing with no mismatch and the power from its phases_nominal bench, which runs the nominal case alone. Each seed starts from the nominal run's node voltages, with its own offsets drawn.
+The phases bench runs the ring, the eight phase buffers with their sampler loads, the complement latches and the taps for 30 fixed seeds, each transistor with its own 15 mV sigma threshold offset (delvtrand), at the 3.0 and 4.0 GHz codes. The phase section guide (doc/phases.md) describes the bench and the circuit. Every figure below comes from the CI run's phases bench, schematic, one run a corner, and the spacing with no mismatch, the power and the nominal bench's CPU time from its phases_nominal bench, which runs the nominal case alone. Each seed starts from the nominal run's node voltages, with its own offsets drawn.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Worst adjacent spacing error, N = 12 (ps) | 6.77 | 7.22 | 6.70 | 4 (2.5 stretch) |
-| Worst adjacent spacing error, N = 16 (ps) | 5.08 | 5.33 | 4.65 | 4 (2.5 stretch) |
+| Worst adjacent spacing error, N = 12 (ps) | 6.77 | 7.22 | 6.68 | 4 (2.5 stretch) |
+| Worst adjacent spacing error, N = 16 (ps) | 5.08 | 5.36 | 4.67 | 4 (2.5 stretch) |
 | Spacing error sigma (ps) | 2.05 | 2.06 | 2.09 | none |
-| Worst spread of the eight phases in one seed (ps) | 8.67 | 8.70 | 8.91 | none |
+| Worst spread of the eight phases in one seed (ps) | 8.66 | 8.70 | 8.89 | none |
 | Spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row (phases_nominal bench) |
 | Phase section power at 4 GHz (mW) | 0.34 | 0.31 | 0.41 | none |
+| Phases bench CPU time (s) | 1452 | 1382 | 1533 | none |
+| phases_nominal bench CPU time (s) | 144 | 145 | 192 | none |
 
 The specification's 4 ps is missed at every corner, at N = 12 most. The ring's own stage mismatch, mostly its fixed legs, sets the error. The complement latch halved it, and the attempts that did not meet the row are in the failure notes.
 
@@ -113,7 +126,7 @@ The fixed legs of the ring give most of the DCO's noise. The loop's error transf
 
 ## Logic
 
-The logic bench (`signoff sim signoff/timbre.toml logic`) runs timbre_ctrl in Icarus under cocotb around the model's plant on the tt tables. It ran 13 cases with 0 failures in 14 s on one process. The cases are listed in the logic guide.
+The logic bench (`signoff sim signoff/timbre.toml logic`) runs timbre_ctrl in Icarus under cocotb around the model's plant on the tt tables. Every figure below comes from its run in the CI run of this tree, model with the logic. The cases are listed in the logic guide.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -122,6 +135,22 @@ The logic bench (`signoff sim signoff/timbre.toml logic`) runs timbre_ctrl in Ic
 | Reset to lock, N = 16 and 12 (cycles) | 1545 and 1548 | 2000 |
 | Monitor alarm after a 2% step, 16 onsets (cycles) | 29 to 93 | 128 |
 | Relock after a 2% step (cycles) | 1600 | 2000 |
+| Wall time of the 13 cases (s) | 162 | none |
+| Bench CPU time (s) | 50.3 | none |
+
+The flow bench (`signoff sim signoff/timbre.toml flow`) takes timbre_ctrl through the kit's stock OpenROAD flow to a routed layout, then times it at the kit's slow and fast corners with a 5% derate and estimates its power at the typical corner. The flow guide (Logic through the OpenROAD flow, How the bench measures) says how it measures. Every figure below is the flow bench's, from its run in the CI run of this tree. Slack, violations, cells and area come from the routed layout with the flow's extracted parasitics. The power is the flow's estimate on the same layout with the kit's typical libraries, with the activity of the logic simulation in lock at N = 16.
+
+| Figure | Flow bench figure | Value | Limit |
+|---|---|---|---|
+| Worst setup slack, worse of the slow and fast corners (ns) | setup_slack_ns | 0.1706 | 0 at least (slack_setup) |
+| Worst hold slack, worse of the slow and fast corners (ns) | hold_slack_ns | 0.0199 | 0 at least (slack_hold) |
+| Detailed router's final violations | route_violations | 0 | 0 (route_clean) |
+| Cells, fill, decap and tap cells left out | flow_cells | 4194 | none |
+| Core area (um2) | core_area_um2 | 1183.2 | none |
+| Logic power at 250 MHz, typical corner (mW) | logic_power_mw | 0.3082 | none, see Power at 4 GHz |
+| Bench CPU time (s) | cpu_s | 1405 | none |
+
+In that run the flow took 1372 s from synthesis to its final report and the bench 1424 s of wall time, with two cores for the flow while the other sixteen jobs of sign-off shared the machine's eight. The setup slack is the slow corner's and the hold slack the fast corner's. The layout has no LVS, since the flow's own check fails as installed.
 
 ## Loop model
 
@@ -137,17 +166,19 @@ The model guide (doc/model.md) holds the gain study on a synthetic linear table 
 
 ## Dividers, detector and buffers
 
-From `bench/dividers.py`, `bench/detector.py` and `bench/buffers.py`, schematic at the schematic's wire loads (wires 1), run before the layout stand-in. The block guides (doc/dividers.md, doc/detector.md, doc/buffers.md) hold the crossings too.
+Every figure below comes from the schematic. The divider and detector rows come from the CI run of this tree at wires 2, where the loop bench runs `bench/dividers.py` and the blocks bench runs `bench/detector.py`, one run a corner. The CI run does not give the other three, which come from `bench/dividers.py --run speed` and `bench/buffers.py` at the schematic's wire loads (wires 1), run before the layout stand-in. The block guides (doc/dividers.md, doc/detector.md, doc/buffers.md) hold the wires 1 figures of every row and the crossings too.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| div34 duty at N = 12 (%) | 49.86 | 49.80 | 49.90 |
-| First feedback edge after release, N = 16 (DCO periods) | 16.236 | 16.334 | 16.172 |
-| Highest prescaler input that divides correctly (GHz) | 33.5 | 22.5 | above 35.5 |
-| bbpd clock-to-q, q rising (ps) | 18.2 | 26.2 | 13.1 |
-| bbpd timing offset, d rising (ps) | 2.31 | 3.92 | 1.71 |
-| phase_buf delay with four sampler loads (ps) | 20.8 | 24.4 | 17.8 |
-| Phase spacing estimate, worst of 30 seeds (ps) | 4.2 | 4.5 | 4.0 |
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| div34 duty at N = 12 (%) | 49.82 | 49.73 | 49.87 | CI run, loop bench, wires 2 |
+| First feedback edge after release, N = 16 (DCO periods) | 16.297 | 16.434 | 16.206 | CI run, loop bench, wires 2 |
+| Highest prescaler input that divides correctly (GHz) | 33.5 | 22.5 | above 35.5 | bench/dividers.py --run speed, wires 1 |
+| bbpd clock-to-q, q rising (ps) | 22.4 | 33.6 | 15.5 | CI run, blocks bench, wires 2 |
+| bbpd timing offset, d rising (ps) | 2.84 | 5.02 | 1.89 | CI run, blocks bench, wires 2 |
+| phase_buf delay with four sampler loads (ps) | 20.8 | 24.4 | 17.8 | bench/buffers.py, wires 1 |
+| Phase spacing estimate, worst of 30 seeds (ps) | 4.2 | 4.5 | 4.0 | bench/buffers.py, wires 1 |
+
+The doubled wire loads make the detector slower and its offset larger than at wires 1 (detector guide, Results).
 
 The phase spacing estimate is a linear sensitivity estimate from bench/buffers.py, with one 15 mV offset on each schematic transistor of a buffer driven by a shaped node. It holds the first buffer alone, before the complement latch. The phases bench above, on the ring itself, is the figure of record.
 
@@ -284,4 +315,8 @@ A margin is the distance inside the row's limit in the row's unit, negative outs
 
 ## Not yet met or not yet built
 
-signoff/pending lists every open row with its reason. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (failure notes). The flow, and with it the logic's timing and power, is still to come. The model's agreement with the settling run on a reference step is not measured in CI. The TIE and spacing stretch rows are missed at every corner.
+signoff/pending lists every open row with its reason, and two rows stay open. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (failure notes). The model's agreement with the settling run on a reference step is not measured in CI, because the loop bench leaves the step run out. One 0.5% step at tt read 71% against the model, and its cause is not found yet.
+
+The flow is built. Its rows are met in the CI run, slack_setup by the flow bench's setup_slack_ns, slack_hold by its hold_slack_ns and route_clean by its route_violations (Logic). Its power estimate gives the logic's share of the power (Power at 4 GHz).
+
+The stretch rows gate nothing. The spacing stretch row and the held-lock TIE stretch row are missed at every corner, and the ten-cycle TIE stretch row at tt and ss_hot.

@@ -296,7 +296,7 @@ or under signoff with `signoff sim signoff/timbre.toml finder --corner tt`. It r
 
 ### Results of the finder bench
 
-Schematic, `bench/blocks.py --finder --corner NAME --wires 2 --processes 1`, one run a corner, on this tree (build/finder_tt_clean and the like) and on a copy of it with the coarse bank fault's patch applied (build/finder_fault). The blocks bench's figures come from the CI run (timbre-rx, Results), and at tt the blocks runs of this tree (Cost of the blocks bench) read 0.1295. The blocks bench's faulty figures are those of the CI run and of the later blocks run at ff_cold in the failure notes (Circuit fault not caught once the jitter step was in the blocks bench), made before the sweeps were chained.
+Schematic, `bench/blocks.py --finder --corner NAME --wires 2 --processes 1`, one run a corner, on this tree (build/finder_tt_clean and the like) and on a copy of it with the coarse bank fault's patch applied (build/finder_fault). The blocks bench's figures come from the CI run (timbre-rx, Results), and at tt the blocks runs of this tree (Cost of the blocks bench) read 0.1295. The blocks bench's faulty figures are those of an earlier CI run, which judged the fault on the blocks bench, and of the later blocks run at ff_cold in the failure notes (Circuit fault not caught once the jitter step was in the blocks bench), made before the sweeps were chained. The CI run judges the fault on this bench, and there it read the model_finder_steps of the table below at every corner, clean and with the fault.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -308,10 +308,10 @@ Schematic, `bench/blocks.py --finder --corner NAME --wires 2 --processes 1`, one
 | CPU (s) | 238.5 | 219.3 | 163.6 |
 | Wall (s) | 249 | 227 | 166 |
 | model_finder_steps with the fault | 1.172 | 7.233 | 10.471 |
-| Blocks bench with the fault | 1.04 | 7.23 | 10.57 |
+| Blocks bench with the fault, earlier runs | 1.04 | 7.23 | 10.57 |
 | CPU with the fault (s) | 155.5 | 183.1 | 182.0 |
 
-Every clean figure meets the row, and every faulty one misses it. The clean figures lie within 0.003 steps of the blocks bench's. The two benches time the same codes in other sweeps, so their periods differ by up to 98 ppm at tt (coarse 63 at fine 16), which moves a count now and then and with it one of the codes solved. At tt the finder bench solved (1, 45, 12) at N = 16 as well, and the worst case stayed at (0, 44, 15), -0.130 steps in both benches. With the fault the finder bench reads 0.13 steps more than the CI run at tt. That run's sweeps were planned before the chains, and its codes were not compared here. On the faulty copy one sweep at tt and two at ss_hot were rerun with windows 1.3 times as long, since the faulty bank's coarse 63 runs slower than its guess scaled by the mid. The clean runs reran no sweep.
+Every clean figure meets the row, and every faulty one misses it. The clean figures lie within 0.003 steps of the blocks bench's. The two benches time the same codes in other sweeps, so their periods differ by up to 98 ppm at tt (coarse 63 at fine 16), which moves a count now and then and with it one of the codes solved. At tt the finder bench solved (1, 45, 12) at N = 16 as well, and the worst case stayed at (0, 44, 15), -0.130 steps in both benches. With the fault the finder bench reads 0.13 steps more than the earlier CI run's blocks bench at tt. That run's sweeps were planned before the chains, and its codes were not compared here. On the faulty copy one sweep at tt and two at ss_hot were rerun with windows 1.3 times as long, since the faulty bank's coarse 63 runs slower than its guess scaled by the mid. The clean runs reran no sweep.
 
 The bench costs 164 to 239 CPU seconds a corner, against 2262 for the whole blocks bench at tt (Cost of the blocks bench). The CPU times come from a machine that other benches shared (load average 7 to 8 on 8 cores). A second run at tt with the bench as it stands (build/finder_tt_final) wrote the same rows to every digit in 176 CPU seconds. Under signoff (`signoff sim signoff/timbre.toml finder --corner ff_cold --out build/finder_signoff_ff_cold`, three ngspice at once) the bench read the same figures at ff_cold and met finder_short in 200 CPU seconds and 117 s of wall time.
 

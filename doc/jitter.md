@@ -130,7 +130,7 @@ The tt column is the step as described above, `bench/jitter.py --corner tt --wir
 | model_rj_ps | 0.893 | 0.908 | 1.339 | 0.639 |
 | CPU of the step (s) | see Cost of the step | 177 | 180 | 263 |
 
-In the CI run the blocks bench, with the step as described above and wires 2, read model_rj_ps at 0.887, 1.202 and 0.701 ps at tt, ss_hot and ff_cold, the limit cycle at 2.96, 3.90 and 4.66 ps rms and the noise-gain bandwidth at 32.1, 22.4 and 21.4 MHz. The datasheet takes those figures. The step took 203, 196 and 314 CPU seconds there, the last with the short runs repeated at shorter steps after a timestep too small.
+In the CI run the blocks bench, with the step as described above and wires 2, read model_rj_ps at 0.887, 1.202 and 0.701 ps at tt, ss_hot and ff_cold, the limit cycle at 2.96, 3.90 and 4.66 ps rms and the noise-gain bandwidth at 32.1, 22.4 and 21.4 MHz. The datasheet takes those figures. The step took 212, 205 and 332 CPU seconds there, the last with the short runs repeated at shorter steps after a timestep too small.
 
 The fixed legs give most of the ring's noise, then the switched legs and the latch. The banks, the buffer inputs and the other devices add under 0.2 ps together at every corner. In the loop the DCO noise peaks near 15 MHz at tt, where |1 - H| rises above one, and the band from 5 to 40 MHz holds 96% of the DCO's share. The linear bandwidth with the modulation's gain lies 9% (ss_hot) to 32% (tt) above the model's measured one, since the detector's gain under a sinusoid and a dither is not the Gaussian one. The step's CPU time at ff_cold includes the short runs that were repeated at shorter steps after a timestep too small.
 

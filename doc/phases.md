@@ -91,14 +91,14 @@ Each code from a stored state of its own was also tried, the nominal run storing
 
 ## Results
 
-Schematic with the layout stand-in (wires = 2), from the CI run's phases bench (the seeds, started from the nominal run's state) and phases_nominal bench (the nominal rows), one run of each a corner under `signoff run -j 12`, with the complement latch. spacing_error_ps is the larger of the two codes, the 3.0 GHz one at every corner. The specification's limit is 4 ps (2.5 ps stretch), and no corner meets it.
+Schematic with the layout stand-in (wires = 2), from the CI run's phases bench (the seeds, started from the nominal run's state) and phases_nominal bench (the nominal rows), one run of each a corner under `signoff run -j 17`, with the complement latch. spacing_error_ps is the larger of the two codes, the 3.0 GHz one at every corner. The specification's limit is 4 ps (2.5 ps stretch), and no corner meets it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| spacing_error_n12_ps | 6.77 | 7.22 | 6.70 |
-| spacing_error_n16_ps | 5.08 | 5.33 | 4.65 |
+| spacing_error_n12_ps | 6.77 | 7.22 | 6.68 |
+| spacing_error_n16_ps | 5.08 | 5.36 | 4.67 |
 | spacing_sigma_ps | 2.05 | 2.06 | 2.09 |
-| phase_spread_ps | 8.67 | 8.70 | 8.91 |
+| phase_spread_ps | 8.66 | 8.70 | 8.89 |
 | phases_nominal spacing_error_ps | 0.01 | 0.10 | 0.04 |
 | 4.0 GHz code (range, coarse, fine) | 1, 45, 11 | 2, 43, 12 | 1, 32, 20 |
 | 3.0 GHz code (range, coarse, fine) | 0, 44, 16 | 1, 43, 17 | 0, 32, 13 |
@@ -109,10 +109,10 @@ Schematic with the layout stand-in (wires = 2), from the CI run's phases bench (
 | phase_power_n16_mw | 0.34 | 0.31 | 0.41 |
 | phase_power_n12_mw | 0.26 | 0.24 | 0.31 |
 | seeds | 30 | 30 | 30 |
-| cpu_s, phases | 1294 | 1244 | 1341 |
-| cpu_s, phases_nominal | 131 | 142 | 202 |
+| cpu_s, phases | 1452 | 1382 | 1533 |
+| cpu_s, phases_nominal | 144 | 145 | 192 |
 
-The twelve corner jobs of sign-off shared the eight cores during these runs, so the CPU figures include their contention. The nominal rows (the codes, the periods, the rises and the powers) come from the phases_nominal bench.
+The seventeen jobs of sign-off shared the eight cores during these runs, so the CPU figures include their contention. The nominal rows (the codes, the periods, the rises and the powers) come from the phases_nominal bench.
 
 The 3.0 GHz code has a stage delay a third longer, and its range drives each node with one leg fewer than the 4.0 GHz code's, so one offset moves a larger share of a stage's current. The section's power stays far inside the architecture's 3.0 mW budget for the phases (Budgets).
 
@@ -169,7 +169,7 @@ Nominal mode at ff_cold with wires = 1 (schematic) failed before this change. Th
 | start to 400 ps at 1 ps, then the run from that state at 3.77, 3.02 and 2.41 ps | the run from the state stopped 6 ps after its start |
 | the whole run at 2.0 ps or 1.6 ps | passed |
 
-The step sets the failure, not the codes or the enable, and ngspice's truncation control does not shorten the step where the first cycles need it. Every run of the bench on the ff process therefore takes 2 ps at most, the step the nominal run and the seeds already take at 4 GHz. Only the code search's step changes there, from 3.1 to 3.8 ps to 2 ps. At tt and ss nothing changes, and at tt with wires = 2 nominal mode gave the same waves, to the last digit, before and after. The bench has not run at ff_cold with wires = 2 since the change, so the ff_cold codes and figures of Results come from the longer search step.
+The step sets the failure, not the codes or the enable, and ngspice's truncation control does not shorten the step where the first cycles need it. Every run of the bench on the ff process therefore takes 2 ps at most, the step the nominal run and the seeds already take at 4 GHz. Only the code search's step changes there, from 3.1 to 3.8 ps to 2 ps. At tt and ss nothing changes, and at tt with wires = 2 nominal mode gave the same waves, to the last digit, before and after. The CI run of Results ran ff_cold with wires = 2 after the change and solved the same codes there as an earlier CI run with the longer search step.
 
 The runs below (`bench/phases.py --nominal --corner ff_cold --wires 1`, then `bench/phases.py --corner ff_cold --wires 1 --processes 1`, schematic) passed with no retry. Both solved range 1, coarse 32, fine 19 for 4.0 GHz and range 0, coarse 32, fine 12 for 3.0 GHz.
 
