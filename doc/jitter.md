@@ -134,7 +134,7 @@ In the CI run the blocks bench, with the step as described above and wires 2, re
 
 The fixed legs give most of the ring's noise, then the switched legs and the latch. The banks, the buffer inputs and the other devices add under 0.2 ps together at every corner. In the loop the DCO noise peaks near 15 MHz at tt, where |1 - H| rises above one, and the band from 5 to 40 MHz holds 96% of the DCO's share. The linear bandwidth with the modulation's gain lies 9% (ss_hot) to 32% (tt) above the model's measured one, since the detector's gain under a sinusoid and a dither is not the Gaussian one. The step's CPU time at ff_cold includes the short runs that were repeated at shorter steps after a timestep too small.
 
-Inside the blocks bench at tt the earlier step added 177 CPU seconds to the 1254 of the other transistor steps. With two ngspice slots the bench took 762 s of wall time. It was not run with its own three slots here, so its wall time under signoff is not measured. The present step has not been run inside the blocks bench.
+Inside the blocks bench at tt the earlier step added 177 CPU seconds to the 1254 of the other transistor steps. With two ngspice slots the bench took 762 s of wall time. It was not run with its own three slots here, so its wall time under signoff is not measured. The present step ran inside the blocks bench of the CI runs, whose CPU the results table gives.
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
