@@ -1,20 +1,4 @@
-"""Flow bench
-
-Takes timbre_ctrl from every file in rtl/ through the stock OpenROAD flow on
-ASAP7 (flow/run.sh, two cores), reads the routed design back at the slow and
-the fast corner, and measures its power at the typical corner with register
-activity from a simulation in lock at N = 16. Prints "name = value" lines:
-
-    setup_slack_ns, hold_slack_ns   worse of the slow and fast corners, 5% derate
-    route_violations                the detailed router's final count
-    flow_cells                      cells without fill, decap and tap cells
-    core_area_um2                   the core's area
-    logic_power_mw                  typical corner, reference at 250 MHz
-    cpu_s                           CPU seconds of the bench and its children
-
-Progress goes to stderr. The bench exits non-zero when a step fails or a
-figure can't be read.
-"""
+"""Flow bench"""
 
 import json
 import math

@@ -1,8 +1,5 @@
 # Power of the routed timbre_ctrl at the typical corner
-# Run through the flow's 'make run' like flow/timing.tcl. Reads the final
-# database and its parasitics with the typical libraries alone, sets the
-# activity from $TIMBRE_ACTIVITY_TCL, and writes report_power's JSON to
-# $TIMBRE_POWER_JSON.
+# Run by the flow's 'make run' with TIMBRE_ACTIVITY_TCL and TIMBRE_POWER_JSON set.
 
 source $::env(PLATFORM_TCL)
 

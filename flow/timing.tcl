@@ -1,9 +1,5 @@
 # Timing, area and cells of the routed timbre_ctrl at one corner
-# Run through the flow's 'make run' (flow/run.sh WORK run RUN_SCRIPT=...),
-# which sets the flow's variables, with TIMBRE_CORNER set to slow or fast.
-# Reads the final database and its extracted parasitics with that corner's
-# libraries alone, the SDC read as after the clock tree, and prints
-# 'figure: NAME = VALUE' lines.
+# Run by the flow's 'make run' with TIMBRE_CORNER set to slow or fast.
 
 source $::env(PLATFORM_TCL)
 set corner $::env(TIMBRE_CORNER)
