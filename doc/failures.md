@@ -275,3 +275,8 @@ Tried after that: one change a run to the flow of the run above, each run as `NU
 | Global router given 20% of M2, with SKIP_REPORT_METRICS=1 | 643, 32, 21, 0 | 1025 | 1367 | 171.8, 19.6 | 4194 |
 
 Every run routed clean and met setup and hold at both corners. No change made the first pass clean, so the router always ran its second full pass, and the two full passes cost 12.6 to 15.4 CPU minutes in every run. The M2 setting and the skipped metric reports are kept in flow/config.mk, since they cut the violations, the shorter later passes and the report stage without worsening any figure, but the bench's CPU time (1498 s) did not fall measurably. The flow is still over its budget.
+
+### Sign-off over its budget with the flow
+What failed: the CI run on a clean clone of commit 56bcb5f, with the flow bench and the short finder bench in it and no fault rerunning the blocks or the loop bench, took 3215 s (53.6 minutes) against the 45 minutes of the architecture's CPU budget. The faults took 278 s where they had taken 17 minutes, but the specification check took 2888 s.
+Cause: the work, not the order of jobs. The specification check spent 21,354 CPU seconds and kept 7.4 of the 8 cores busy on average, so no order of jobs brings it under about 44 minutes. The flow adds 1405 CPU s, the finder bench 698 and the tests, run beside sign-off, about 410. Each bench's CPU also grows with the machine's load, because concurrent ngspice runs share the caches and memory. The loop bench at tt took 1569 CPU s on a lightly loaded machine, 1958 s beside five other jobs (load 8 to 10) and 1907 s in CI (load up to 25), so the growth comes with any full machine and a pool that lets fewer runs start at once would not remove it. The cuts measured so far, 18 detector halvings in the blocks and loop benches, one measurement of each DCO code in the loop bench, a shorter ten-cycle pre-run and one timed cycle a seed in the phases bench, saved about 2% of the blocks and loop benches and 20% of the phases seeds' time points (block guides).
+Fix: not found yet. The check needs about 4,500 CPU s less (a fifth) at the same resolution. The largest single runs are the ten-cycle run at ff_cold (1401 CPU s at a 1.8 ps step), the blocks bench's DCO tables (about 1,500 to 2,000 CPU s a corner) and the 30 phases seeds (1382 to 1533 CPU s a corner), and the two divider runs at a fixed 1 ps step cost 223 CPU s a corner in each of the blocks and loop benches.
