@@ -67,14 +67,14 @@ flow: all
 
 # Run every sign-off check at every corner
 signoff: all
-	$(SIGNOFF) run -j 12 $(CONFIG)
+	$(SIGNOFF) run -j 17 $(CONFIG)
 
 # Run the specification check once and save its report, values and commands
 # signoff exits 1 when a row fails, which still leaves a whole report.
 define save_run
 	rm -rf $(MARGINS)/$(1)
 	mkdir -p $(MARGINS)
-	$(SIGNOFF) run -j 12 $(CONFIG) --only spec $(2) --out $(MARGINS)/$(1); test $$? -le 1
+	$(SIGNOFF) run -j 17 $(CONFIG) --only spec $(2) --out $(MARGINS)/$(1); test $$? -le 1
 	cp $(MARGINS)/$(1)/report.json $(MARGINS)/report_$(1).json
 	cp $(MARGINS)/$(1)/spec/values.csv $(MARGINS)/values_$(1).csv
 	cat $(MARGINS)/$(1)/spec/*/*/command.log.cmd > $(MARGINS)/commands_$(1).txt

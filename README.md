@@ -69,7 +69,7 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make flow` | Builds the environment and the logic, then runs the flow bench through `signoff sim`: the logic through the OpenROAD flow, its timing at both corners and its power |
 | `flow/run.sh build/flow_mine` | Runs the OpenROAD flow by hand, RTL to final GDS, in build/flow_mine (doc/flow.md has the other targets) |
 | `make test` | Builds the environment and the logic, then runs every unit test with pytest |
-| `make signoff` | Runs `signoff run -j 12 signoff/timbre.toml`, every bench at every corner (CI gives it 17 slots) |
+| `make signoff` | Runs `signoff run -j 17 signoff/timbre.toml`, every bench at every corner, with a slot for every job as CI gives it |
 | `make margins-schematic`, `make margins-layout`, `make margins` | Run the specification's rows at wires 1 and at the locked wires 2, then write the datasheet's margin table from both runs |
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
