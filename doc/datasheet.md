@@ -186,34 +186,34 @@ The phase spacing estimate is a linear sensitivity estimate from bench/buffers.p
 
 Nothing analog is drawn on ASAP7, so the layout stand-in doubles the wire load on every local net (wires 2, as the sign-off configuration locks it), and wires 1 is the schematic estimate.
 
-The phases bench has no figures at wires 1, because that run stopped at ff_cold on a timestep too small and signoff then leaves the bench's rows without values (failure notes). At wires 2 every row that was met before stays met.
+Run S below was made on this tree with `make margins-schematic` (the sources of commit 56bcb5f with the flow scripts' shared reader and the blocks bench's 60-minute time-out, which change no figure) and Run L is the CI run that the tables above come from. The sources digest that the generator prints is the same for both runs and for earlier ones, so it does not tell the trees apart. In Run S the phases bench ran at ff_cold with wires 1 and read 6.706 ps at N = 12 and 4.649 ps at N = 16, and at tt 6.627 and 4.950 ps (its logs under build/margins/wires1/spec/phases). At ss_hot it had finished 10 of its 30 seeds when it reached its 60-minute time-out, so signoff kept no spacing figure of that run and the table shows none for the row. The phases and blocks benches of that run had been starved by their niceness beside the other jobs, and were reniced to 0 after 40 minutes so that the other corners could finish.
 
-The table below was written before the benches were made faster to fit sign-off's time budget, so its Run L is the CI run of the tree of that time (sources edec11f5). The tables above come from a later CI run, in which no row crossed its limit and the largest moves were the settling run's held-lock TIE (32.5 to 28.0 ps at tt, a shorter held span), the random jitter at ss_hot (1.34 to 1.20 ps) and the tracking bandwidth (17.98 to 17.25 MHz at tt).
+At wires 2 every row that was met before stays met, and the flow's rows are the same at both wire loads because the flow bench takes no wire factor.
 
 <!-- margins: begin, written by bench/margins.py -->
-Run S is `make margins-schematic` (signoff 1.6c, sources c23a5be5, verdict FAIL) at wires 1. Run L is the CI run of this tree (`.ci/run` on a clean clone, `signoff run -j 9 signoff/timbre.toml`) (signoff 1.6c, sources edec11f5, verdict FAIL) at wires 2. The sources digest stands for the files signoff read.
+Run S is `make margins-schematic` (signoff 1.6c, sources c23a5be5, verdict PARTIAL) at wires 1. Run L is the CI run of this tree (`.ci/run` on a clean clone of commit 56bcb5f, `signoff run -j 17 signoff/timbre.toml`) (signoff 1.6c, sources edec11f5, verdict OPEN) at wires 2. The sources digest stands for the files signoff read.
 
 A margin is the distance inside the row's limit in the row's unit, negative outside it. A row with two bounds takes the nearer one. Moved is the margin at wires 2 less the margin at wires 1. Status is signoff's verdict on the row in each run, over all its corners. A stretch row gates nothing and has no verdict. Each row's description in the specification says whether its figure comes from the schematic or the model, and none comes from an extracted layout.
 
 | Row | Limit | Corner | Run S, wires 1 | Margin | Run L, wires 2 | Margin | Moved | Status |
 |---|---|---|---|---|---|---|---|---|
-| dco_low | at most 2.8 GHz | tt | 1.6992 | +1.101 | 1.6972 | +1.103 | +0.00198 | S pass, L pass |
-|  |  | ss_hot | 1.3719 | +1.428 | 1.3692 | +1.431 | +0.00268 |  |
-|  |  | ff_cold | 1.9727 | +0.8273 | 1.9709 | +0.829 | +0.00173 |  |
-| dco_high | at least 4.3 GHz | tt | 10.856 | +6.556 | 10.808 | +6.508 | -0.0487 | S pass, L pass |
-|  |  | ss_hot | 7.9095 | +3.609 | 7.8645 | +3.564 | -0.04499 |  |
-|  |  | ff_cold | 14.512 | +10.21 | 14.464 | +10.16 | -0.048 |  |
-| band_overlap | at least 0 MHz | tt | 40.39 | +40.39 | 40.32 | +40.32 | -0.0705 | S pass, L pass |
-|  |  | ss_hot | 29.926 | +29.93 | 29.851 | +29.85 | -0.0753 |  |
-|  |  | ff_cold | 51.401 | +51.4 | 51.338 | +51.34 | -0.0626 |  |
-| range_overlap | at least 0 MHz | tt | 2361.8 | +2362 | 2359.8 | +2360 | -2.01 | S pass, L pass |
-|  |  | ss_hot | 1483.5 | +1483 | 1480 | +1480 | -3.48 |  |
-|  |  | ff_cold | 3644.4 | +3644 | 3643.5 | +3644 | -0.9 |  |
-| finder | at most 1 steps | tt | 0.15071 | +0.8493 | 0.13018 | +0.8698 | +0.02053 | S pass, L pass |
-|  |  | ss_hot | 0.11153 | +0.8885 | 0.15271 | +0.8473 | -0.04118 |  |
-|  |  | ff_cold | 0.090075 | +0.9099 | 0.064716 | +0.9353 | +0.02536 |  |
+| dco_low | at most 2.8 GHz | tt | 1.6993 | +1.101 | 1.6973 | +1.103 | +0.00197 | S pass, L pass |
+|  |  | ss_hot | 1.372 | +1.428 | 1.3693 | +1.431 | +0.00269 |  |
+|  |  | ff_cold | 1.9728 | +0.8272 | 1.971 | +0.829 | +0.00181 |  |
+| dco_high | at least 4.3 GHz | tt | 10.857 | +6.557 | 10.808 | +6.508 | -0.0487 | S pass, L pass |
+|  |  | ss_hot | 7.9094 | +3.609 | 7.8644 | +3.564 | -0.04492 |  |
+|  |  | ff_cold | 14.512 | +10.21 | 14.464 | +10.16 | -0.0484 |  |
+| band_overlap | at least 0 MHz | tt | 40.257 | +40.26 | 40.187 | +40.19 | -0.0694 | S pass, L pass |
+|  |  | ss_hot | 29.843 | +29.84 | 29.779 | +29.78 | -0.0638 |  |
+|  |  | ff_cold | 51.426 | +51.43 | 51.354 | +51.35 | -0.0727 |  |
+| range_overlap | at least 0 MHz | tt | 2361.8 | +2362 | 2359.7 | +2360 | -2.11 | S pass, L pass |
+|  |  | ss_hot | 1483.5 | +1483 | 1480 | +1480 | -3.49 |  |
+|  |  | ff_cold | 3644.4 | +3644 | 3643.5 | +3643 | -0.97 |  |
+| finder | at most 1 steps | tt | 0.15013 | +0.8499 | 0.12954 | +0.8705 | +0.02059 | S pass, L pass |
+|  |  | ss_hot | 0.11166 | +0.8883 | 0.15009 | +0.8499 | -0.03843 |  |
+|  |  | ff_cold | 0.083919 | +0.9161 | 0.065265 | +0.9347 | +0.01865 |  |
 | lock_time | at most 2000 cycles | tt | 1548 | +452 | 1548 | +452 | 0 | S pass, L pass |
-|  |  | ss_hot | 1548 | +452 | 1612 | +388 | -64 |  |
+|  |  | ss_hot | 1548 | +452 | 1548 | +452 | 0 |  |
 |  |  | ff_cold | 1548 | +452 | 1548 | +452 | 0 |  |
 | ramp_slips | at most 0 slips | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
@@ -221,25 +221,25 @@ A margin is the distance inside the row's limit in the row's unit, negative outs
 | ramp_unlocks | at most 0 events | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
 |  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
-| jitter | at most 5 ps | tt | 0.94336 | +4.057 | 0.90823 | +4.092 | +0.03513 | S pass, L pass |
-|  |  | ss_hot | 1.3386 | +3.661 | 1.344 | +3.656 | -0.00536 |  |
-|  |  | ff_cold | 0.62708 | +4.373 | 0.63894 | +4.361 | -0.01186 |  |
-| bandwidth | at most 25 MHz | tt | 17.416 | +7.584 | 17.985 | +7.015 | -0.569 | S pass, L pass |
-|  |  | ss_hot | 15.659 | +9.341 | 17.365 | +7.635 | -1.706 |  |
-|  |  | ff_cold | 17.138 | +7.862 | 17.59 | +7.41 | -0.4514 |  |
+| jitter | at most 5 ps | tt | 0.88273 | +4.117 | 0.88693 | +4.113 | -0.004198 | S pass, L pass |
+|  |  | ss_hot | 1.3282 | +3.672 | 1.2021 | +3.798 | +0.1262 |  |
+|  |  | ff_cold | 0.6523 | +4.348 | 0.70071 | +4.299 | -0.04841 |  |
+| bandwidth | at most 25 MHz | tt | 18.202 | +6.798 | 17.245 | +7.755 | +0.9568 | S pass, L pass |
+|  |  | ss_hot | 16.552 | +8.448 | 16.435 | +8.565 | +0.1165 |  |
+|  |  | ff_cold | 17.368 | +7.632 | 17.372 | +7.628 | -0.0035 |  |
 | monitor_latency | at most 128 cycles | tt | 102 | +26 | 103 | +25 | -1 | S pass, L pass |
-|  |  | ss_hot | 102 | +26 | 101 | +27 | +1 |  |
-|  |  | ff_cold | 103 | +25 | 101 | +27 | +2 |  |
+|  |  | ss_hot | 101 | +27 | 101 | +27 | 0 |  |
+|  |  | ff_cold | 102 | +26 | 103 | +25 | -1 |  |
 | monitor_quiet | at most 0 alarms | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | 0 | 0 | 0 | 0 | 0 |  |
 |  |  | ff_cold | 0 | 0 | 0 | 0 | 0 |  |
-| spacing | at most 4 ps | tt | — (pending) | — | 6.7627 | -2.763 | — | S error (pending), L fail (pending) |
-|  |  | ss_hot | — (pending) | — | 7.2167 | -3.217 | — |  |
-|  |  | ff_cold | — (pending) | — | 6.7105 | -2.711 | — |  |
-| spacing_stretch | at most 2.5 ps | tt | — (not measured) | — | 6.7627 | -4.263 | — | stretch |
-|  |  | ss_hot | — (not measured) | — | 7.2167 | -4.717 | — |  |
-|  |  | ff_cold | — (not measured) | — | 6.7105 | -4.211 | — |  |
-| lock_tt_settle | at most 700 cycles | tt | 199 | +501 | 104 | +596 | +95 | S pass, L pass |
+| spacing | at most 4 ps | tt | — (pending) | — | 6.7706 | -2.771 | — | S error (pending), L fail (pending) |
+|  |  | ss_hot | — (pending) | — | 7.2191 | -3.219 | — |  |
+|  |  | ff_cold | — (pending) | — | 6.6789 | -2.679 | — |  |
+| spacing_stretch | at most 2.5 ps | tt | — (not measured) | — | 6.7706 | -4.271 | — | stretch |
+|  |  | ss_hot | — (not measured) | — | 7.2191 | -4.719 | — |  |
+|  |  | ff_cold | — (not measured) | — | 6.6789 | -4.179 | — |  |
+| lock_tt_settle | at most 700 cycles | tt | 103 | +597 | 104 | +596 | -1 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
 | lock_tt_count | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
@@ -248,7 +248,7 @@ A margin is the distance inside the row's limit in the row's unit, negative outs
 | lock_tt_sign | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
-| lock_settle | at most 700 cycles | tt | 199 | +501 | 104 | +596 | +95 | S pass, L pass |
+| lock_settle | at most 700 cycles | tt | 103 | +597 | 104 | +596 | -1 | S pass, L pass |
 |  |  | ss_hot | 100 | +600 | 100 | +600 | 0 |  |
 |  |  | ff_cold | 107 | +593 | 101 | +599 | +6 |  |
 | lock_count | at most 0 cycles | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
@@ -263,25 +263,25 @@ A margin is the distance inside the row's limit in the row's unit, negative outs
 | power | at most 24 mW | tt | 1.0996 | +22.9 | 1.1617 | +22.84 | -0.06214 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
-| tie_stretch | at most 15 ps | tt | 21.43 | -6.43 | 21.512 | -6.512 | -0.0823 | stretch |
-|  |  | ss_hot | 19.347 | -4.347 | 24.409 | -9.409 | -5.062 |  |
-|  |  | ff_cold | 12.568 | +2.432 | 13.547 | +1.453 | -0.9795 |  |
-| tie_settled_stretch | at most 15 ps | tt | 26.801 | -11.8 | 32.45 | -17.45 | -5.649 | stretch |
+| tie_stretch | at most 15 ps | tt | 21.425 | -6.425 | 21.503 | -6.503 | -0.0784 | stretch |
+|  |  | ss_hot | 19.342 | -4.342 | 24.391 | -9.391 | -5.049 |  |
+|  |  | ff_cold | 12.582 | +2.418 | 13.462 | +1.538 | -0.8797 |  |
+| tie_settled_stretch | at most 15 ps | tt | 22.777 | -7.777 | 27.969 | -12.97 | -5.192 | stretch |
 |  |  | ss_hot | 31.511 | -16.51 | 21.14 | -6.14 | +10.37 |  |
-|  |  | ff_cold | 27.35 | -12.35 | 16.195 | -1.195 | +11.16 |  |
+|  |  | ff_cold | 26.281 | -11.28 | 22.649 | -7.649 | +3.632 |  |
 | logic_failures | at most 0 cases | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
 | logic_cases | at least 8 cases | tt | 13 | +5 | 13 | +5 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
-| slack_setup | at least 0 ns | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+| slack_setup | at least 0 ns | tt | 0.1706 | +0.1706 | 0.1706 | +0.1706 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
-| slack_hold | at least 0 ns | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+| slack_hold | at least 0 ns | tt | 0.0199 | +0.0199 | 0.0199 | +0.0199 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
-| route_clean | at most 0 violations | tt | — (pending) | — | — (pending) | — | — | S fail (pending), L fail (pending) |
+| route_clean | at most 0 violations | tt | 0 | 0 | 0 | 0 | 0 | S pass, L pass |
 |  |  | ss_hot | — (tt only) | — | — (tt only) | — | — |  |
 |  |  | ff_cold | — (tt only) | — | — (tt only) | — | — |  |
 | release_n16 | at least 16, at most 17 periods | tt | 16.235 | +0.2355 | 16.297 | +0.2966 | +0.0611 | S pass, L pass |
@@ -296,9 +296,12 @@ A margin is the distance inside the row's limit in the row's unit, negative outs
 | duty_n16 | at least 49, at most 51 % | tt | 49.881 | +0.8809 | 49.707 | +0.7068 | -0.1741 | S pass, L pass |
 |  |  | ss_hot | 49.764 | +0.7639 | 49.506 | +0.5057 | -0.2582 |  |
 |  |  | ff_cold | 49.93 | +0.9302 | 49.839 | +0.8386 | -0.0916 |  |
-| spacing_nominal | at most 0.5 ps | tt | — (not measured) | — | 0.010853 | +0.4891 | — | S error, L pass |
-|  |  | ss_hot | — (not measured) | — | 0.098283 | +0.4017 | — |  |
-|  |  | ff_cold | — (not measured) | — | 0.042091 | +0.4579 | — |  |
+| finder_short | at most 1 steps | tt | 0.14926 | +0.8507 | 0.12968 | +0.8703 | +0.01958 | S pass, L pass |
+|  |  | ss_hot | 0.11491 | +0.8851 | 0.14718 | +0.8528 | -0.03228 |  |
+|  |  | ff_cold | 0.086913 | +0.9131 | 0.064376 | +0.9356 | +0.02254 |  |
+| spacing_nominal | at most 0.5 ps | tt | 0.014851 | +0.4851 | 0.010853 | +0.4891 | +0.003997 | S pass, L pass |
+|  |  | ss_hot | 0.10021 | +0.3998 | 0.098283 | +0.4017 | +0.001925 |  |
+|  |  | ff_cold | 0.037879 | +0.4621 | 0.042091 | +0.4579 | -0.004213 |  |
 | finder_loop | at most 1 steps | tt | 0.13482 | +0.8652 | 0.11512 | +0.8849 | +0.0197 | S pass, L pass |
 |  |  | ss_hot | 0.14918 | +0.8508 | 0.1188 | +0.8812 | +0.03038 |  |
 |  |  | ff_cold | 0.029119 | +0.9709 | 0.020202 | +0.9798 | +0.008917 |  |
