@@ -338,7 +338,9 @@ step, or the flow and sign-off budget step, which is under way. A sentence marke
        notes record the code search passing at ff_cold with wires 1. The failure notes keep
        the stop. **Result of the CI run:** at wires 2 the phases bench ran at every corner
        with the 2 ps step and met every row it met before (spacing_nominal 0.011, 0.098 and
-       0.042 ps). The wires-1 run for the margin table is recorded with the table.
+       0.042 ps). In the wires-1 run of the margin table it started at ff_cold and read
+       6.706 ps at N = 12, and at ss_hot it reached its 60-minute time-out after 10 of
+       30 seeds, so that cell of the table stays empty.
      - Margin table of the datasheet (Margins with doubled wire loads) filled at both wire
        loads and three corners, written by ``make margins``.
    * - M5
