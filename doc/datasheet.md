@@ -186,7 +186,7 @@ The phase spacing estimate is a linear sensitivity estimate from bench/buffers.p
 
 Nothing analog is drawn on ASAP7, so the layout stand-in doubles the wire load on every local net (wires 2, as the sign-off configuration locks it), and wires 1 is the schematic estimate.
 
-Run S below was made on this tree with `make margins-schematic` (the sources of commit 56bcb5f with the flow scripts' shared reader and the blocks bench's 60-minute time-out, which change no figure) and Run L is the CI run that the tables above come from. The sources digest that the generator prints is the same for both runs and for earlier ones, so it does not tell the trees apart. In Run S the phases bench ran at ff_cold with wires 1 and read 6.706 ps at N = 12 and 4.649 ps at N = 16, and at tt 6.627 and 4.950 ps (its logs under build/margins/wires1/spec/phases). At ss_hot it had finished 10 of its 30 seeds when it reached its 60-minute time-out, so signoff kept no spacing figure of that run and the table shows none for the row. The phases and blocks benches of that run had been starved by their niceness beside the other jobs, and were reniced to 0 after 40 minutes so that the other corners could finish.
+Run S below was made on this tree with `make margins-schematic` (the sources of commit 56bcb5f with the flow scripts' shared reader and the blocks bench's 60-minute time-out, which change no figure) and Run L is the CI run that the tables above come from. The sources digest that the generator prints is the same for both runs and for earlier ones, so it does not tell the trees apart. In Run S the phases bench ran at ff_cold with wires 1 and read 6.706 ps at N = 12 and 4.649 ps at N = 16, and at tt 6.627 and 4.950 ps (its logs under build/margins/wires1/spec/phases). At ss_hot it had finished 10 of its 30 seeds when it reached its 60-minute time-out, so signoff kept no spacing figure of that run and the table shows none for the row. The phases bench run alone afterwards at ss_hot with wires 1 (`signoff sim signoff/timbre.toml phases --corner ss_hot -D wires=1`, same tree) read 7.004 ps at N = 12 and 4.922 ps at N = 16, against 7.219 and 5.359 ps at wires 2. The phases and blocks benches of that run had been starved by their niceness beside the other jobs, and were reniced to 0 after 40 minutes so that the other corners could finish.
 
 At wires 2 every row that was met before stays met, and the flow's rows are the same at both wire loads because the flow bench takes no wire factor.
 
