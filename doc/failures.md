@@ -233,7 +233,7 @@ To keep the blocks bench under 12 minutes a corner with the jitter step, 50 step
 With the phases bench, sign-off has nine corner jobs of three heavy benches. With one slot a core the slowest loop corner waited for a free slot and ran alone at the end, which kept an earlier run's specification check going for over 45 minutes. CI now gives signoff nine slots. Even so the benches share eight cores, and in the CI run the blocks bench took 27 to 30 minutes of wall time a corner (1731 to 2175 CPU seconds with the jitter step) against the 12 minutes the architecture allows, and the specification check 38 minutes. The fix came in four parts. The phase section's nominal run became its own short bench (phases_nominal, about 100 CPU s at tt), so the two phase faults rerun it in place of the 30 seeds. The seeds start from the nominal run's stored state (17% fewer time points). The DCO sweeps run in chains by range and temperature, each from the state its predecessor saved (15% fewer time points and 12.5% fewer Newton iterations at tt). The jitter step's kicks lie one period apart and its .noise takes 10 bias points (44 to 53% less CPU at tt). CI gives signoff twelve slots, one for each corner job. The loop bench's settling runs split their pace breakpoints over short PWL sources, pace on a 4 ps grid and stop on the wrapper's own test of held lock, and the ten-cycle run clocks the logic every 150 ps before the release, 26% less CPU at tt by an equal-load estimate. The settling runs' TIE now spans 106 to 114 held cycles at tt, against 183 to 225 before, so settle_tie_pp_ps read 27.97 ps where the longer runs read 32.45 ps. Over the same cycles the old runs read 27.97 and 30.12 ps. With these changes the CI run took 61 minutes (specification check 41, faults 17) and ended SIGNOFF OPEN with all four faults caught. The loop bench's ten-cycle run at ff_cold then ran alone for the check's last 6 minutes, so the blocks and phases benches now run niced and leave it their cores. In the next CI run that cut the specification check to 33 minutes and the whole run to 55, but starved the nominal phases bench (next note).
 
 ### Nominal phases bench starved past its time-out
-The second CI run with the faster benches niced the blocks bench by 5 and the whole phases script by 10, so that the loop bench's ten-cycle run would not end the run last. The specification check took 33 minutes where it had taken 41, but the phases_nominal bench, niced by 10 with a 10-minute time-out, had not finished at any corner, because a process at that niceness gets under a tenth of a core among two dozen busier ones. Its row then read as unmeasured, so both phase faults could catch nothing and sign-off failed. Nominal mode now keeps its share, its time-out is 30 minutes and the seeds' 60 (the seeds finished in about 30 minutes of wall time at niceness 10).
+The second CI run with the faster benches niced the blocks bench by 5 and the whole phases script by 10, so that the loop bench's ten-cycle run would not end the run last. The specification check took 33 minutes where it had taken 41, but the phases_nominal bench, niced by 10 with a 10-minute time-out, had not finished at any corner, because a process at that niceness gets under a tenth of a core among two dozen busier ones. Its row then read as unmeasured, so both phase faults could catch nothing and sign-off failed. Nominal mode now keeps its share, its time-out is 30 minutes and the seeds' 60 (the seeds finished in about 30 minutes of wall time at niceness 10). After the wires-1 run of the margin table ran past 60 minutes at one corner, the seeds and the loop bench have 75 minutes and the blocks bench 60.
 
 ### Phases bench stopped at ff_cold with the schematic's wire loads
 The run at wires 1 for the margin table (`make margins-schematic`) stopped at ff_cold in the bench's coarse-63 timing run, on a timestep too small at 196 ps, just after the ring's enable, after both of its retries at 0.8 times the step. At wires 2 the same run needed one retry, in the CI run too. The margin table therefore has no phases figures at ff_cold at wires 1. The cause and the fix, a 2 ps step on the ff process, are in the note Phases bench start at ff_cold with wires 1 below. Since the seeds start from the nominal run's stored state, only the code search and the nominal run still pass through the enable. The nominal bench alone at ff_cold, wires 1, still stopped in the coarse-63 search run at all three steps, about 96 ps after the enable (singular matrix at n6, trouble with node r0).
