@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,8 @@ FLOW = ROOT / "flow"
 for folder in (ROOT, FLOW, ROOT / "tests" / "cocotb"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
+
+from bench.spice import cpu_seconds  # noqa: E402
 
 TOP = "timbre_ctrl"
 CORNERS = ("slow", "fast")
@@ -283,9 +284,7 @@ def main():
         report(f"flow: can't run: {error}")
         return 1
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    values["cpu_s"] = cpu_seconds()
     report(f"flow: done in {time.monotonic() - started:.0f} s of wall time")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")

@@ -26,6 +26,8 @@ for folder in (ROOT, CASES_FOLDER):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+from bench.spice import cpu_seconds  # noqa: E402
+
 TOP = "timbre_ctrl"
 MODULE = "logic_cases"
 SEED = 1
@@ -45,15 +47,6 @@ class Outcome:
 
 def report(message):
     print(message, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    """Return the CPU seconds of this process and its finished children."""
-    import resource
-
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_folder():
