@@ -74,6 +74,12 @@ Cw_g3_load g3_load 0 {cwire}
 set filetype=ascii
 run
 write div_speed.raw v(clk) v(pre) v(fb) v(g0) v(g1) v(g2) v(g3)
+
+* End here, printing the run's statistics
+* Without quit, batch ngspice ran the transient a second time after this
+* block, and that run's measures read failed.
+rusage all
+quit
 .endc
 
 .end
