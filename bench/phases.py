@@ -37,7 +37,9 @@ SEEDS = (101, 202, 303, 404, 505, 606, 707, 808, 909, 1010, 1111, 1212, 1313, 14
          1616, 1717, 1818, 1919, 2020, 2121, 2222, 2323, 2424, 2525, 2626, 2727, 2828, 2929, 3030)
 
 # ngspice runs at once, and reruns of a run that stops on a timestep too small
-PROCESSES = 2
+# Under signoff the seeds end the run, and two a corner left two of the eight
+# cores idle for its last seven minutes.
+PROCESSES = 3
 RETRIES = 2
 
 # Niceness of the seeds and their ngspice runs
@@ -667,7 +669,7 @@ def measure(folder, header, process, seeds, processes):
            f"{state_time_ps(codes):.1f} ps, settle {SEED_SETTLE_PS:g} ps and {SEED_CODE_SETTLE_PS:g} ps "
            f"after the code change, and time {SEED_CYCLES} cycle a code")
 
-    # Run the seeds, two at a time by default
+    # Run the seeds, three at a time by default
     def one(seed):
         try:
             result = run_seed(folder, header, codes, seed, start, process)

@@ -40,7 +40,7 @@ The bench has two modes. You run each at one corner.
 | mismatch | `build/venv/bin/python bench/phases.py --wires 2 --corner tt` | code search, nominal run storing its state, 30 seeds |
 | nominal | `build/venv/bin/python bench/phases.py --nominal --wires 2 --corner tt` | code search, nominal run |
 
-A route or a connection that differs between phases shows in the nominal run before any offset is drawn, so nominal mode catches it without the seeds. Under signoff the bench takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER or the folder that `--folder` names. It runs two ngspice at once (`--processes 1` for one), and `--seeds N` runs the first N seeds for trials.
+A route or a connection that differs between phases shows in the nominal run before any offset is drawn, so nominal mode catches it without the seeds. Under signoff the bench takes the corner from signoff's environment and works in $SIGNOFF_DIR, and outside signoff in build/phases/CORNER or the folder that `--folder` names. It runs three ngspice at once (`--processes 1` for one), and `--seeds N` runs the first N seeds for trials.
 
 Both modes exit non-zero when a run fails, when an edge is missing or out of order, or when a code misses its target by more than a coarse step. Mismatch mode also fails when the stored state is missing, garbled or short of a ring or phase node, and when fewer than 30 seeds are measured. A run that stops on a timestep too small reruns with a step 0.8 times as long, twice at most.
 
