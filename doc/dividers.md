@@ -53,7 +53,7 @@ count_fe keeps counting from where it was when the prescaler stops and restarts,
 
 In every deck the clock comes from a 15 ps source behind 50 ohm through an nfin=3 inverter and a driver, as tap_buf drives it, and hold_n and sel come from logic-sized inverters. fb is loaded by an nfin=4 inverter and each g bit by an nfin=1 inverter. The decks start from 0 V with `uic`, because the chain's operating point does not converge, and hold_n sets the dividers before the release.
 
-You run one corner with `build/venv/bin/python bench/dividers.py --corner tt --wires 2`. The loop bench calls `measure(corner_name=None, folder=..., wires=W)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps. `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 110 to 155 CPU seconds and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
+You run one corner with `build/venv/bin/python bench/dividers.py --corner tt --wires 2`. The loop bench calls `measure(corner_name=None, folder=..., wires=W)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps. `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 111 to 136 CPU seconds at tt and ff_cold (wires 2, beside other runs) and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
 
 ## Results
 

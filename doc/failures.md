@@ -279,4 +279,16 @@ Every run routed clean and met setup and hold at both corners. No change made th
 ### Sign-off over its budget with the flow
 What failed: the CI run on a clean clone of commit 56bcb5f, with the flow bench and the short finder bench in it and no fault rerunning the blocks or the loop bench, took 3215 s (53.6 minutes) against the 45 minutes of the architecture's CPU budget. The faults took 278 s where they had taken 17 minutes, but the specification check took 2888 s.
 Cause: the work, not the order of jobs. The specification check spent 21,354 CPU seconds and kept 7.4 of the 8 cores busy on average, so no order of jobs brings it under about 44 minutes. The flow adds 1405 CPU s, the finder bench 698 and the tests, run beside sign-off, about 410. Each bench's CPU also grows with the machine's load, because concurrent ngspice runs share the caches and memory. The loop bench at tt took 1569 CPU s on a lightly loaded machine, 1958 s beside five other jobs (load 8 to 10) and 1907 s in CI (load up to 25), so the growth comes with any full machine and a pool that lets fewer runs start at once would not remove it. The cuts measured so far, 18 detector halvings in the blocks and loop benches, one measurement of each DCO code in the loop bench, a shorter ten-cycle pre-run and one timed cycle a seed in the phases bench, saved about 2% of the blocks and loop benches and 20% of the phases seeds' time points (block guides).
-Fix: not found yet. The check needs about 4,500 CPU s less (a fifth) at the same resolution. The largest single runs are the ten-cycle run at ff_cold (1401 CPU s at a 1.8 ps step), the blocks bench's DCO tables (about 1,500 to 2,000 CPU s a corner) and the 30 phases seeds (1382 to 1533 CPU s a corner), and the two divider runs at a fixed 1 ps step cost 223 CPU s a corner in each of the blocks and loop benches.
+Fix: partly found. Two changes that move no figure are in. The divider decks ran their transient twice, since batch ngspice started the netlist's analysis again after a control block with no quit, so each divider run now ends with quit (111 to 136 CPU s for both runs of a corner against 212 to 283 s, every figure equal to the last digit at tt and ff_cold, wires 2). The phases bench runs three seeds at once, since in the CI run its seeds ran alone on six of the eight cores for the last seven minutes. Together they save about 700 CPU s and about three minutes of wall time, short of the fifth the budget needs.
+
+Tried after that: four cuts that change a step or a count, each measured on a copy of the tree against the present setting on the same codes (schematic, wires 2, two cores each, beside other runs). None keeps resolution, so none is taken.
+
+| Cut | Saving | What it moved |
+|---|---|---|
+| DCO sweeps timed over 2 periods instead of 3 (range 1 and 3, tt, 23 codes each) | 15% of the sweeps' CPU | the proportional step by 17% at range 1 and 5% at range 3, each code's period by up to 80 ppm |
+| DCO sweeps at 60 steps a period instead of 80 (same codes) | 20% | every period 593 to 879 ppm longer, the settling check's worst spread 447 ppm against its 500 ppm limit, the proportional step by 30% |
+| Ten-cycle main run at ff_cold at 3 ps from the 1.8 ps pre-run's shift | none, it failed | stopped on a timestep too small at 0.387 ns on the enable, as the pre-run did, since the main run starts again from the supply ramp |
+| Ten-cycle main run at ff_cold at 2.4 ps | 276 CPU s of 1335 | one wrong-sign decision where there was none, tran_tie_pp_ps from 13.46 to 15.61 ps, the first phase error by 2.26 ps |
+| Divider runs at 1.5 and 2 ps instead of 1 ps (tt and ff_cold) | 25% and 50% | fb_delay by 0.13 and 0.28 ps at ff_cold, against 0.03 ps between 1 ps and a 0.5 ps reference |
+
+A pool of slots shared by every bench would not help either. Sixteen copies of one DCO sweep at once took 88.4 CPU s each, the same as eight at once, and eighteen phases seeds at once took less CPU each than six. The same sweep alone took 77.8 s, and all 53 DCO decks of the CI run's tt blocks bench, eight at once, took 1838 CPU s against 1409 s for the bench's DCO step on a lighter machine. So a full machine costs each run 14% to 30% more whatever the number of jobs. The profile of a settling run shows 70% of its time in the BSIM-CMG model's evaluation and the maths library under it, so the work is the devices' evaluations, and only fewer time points or fewer devices would cut it.
