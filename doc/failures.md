@@ -291,4 +291,14 @@ Tried after that: four cuts that change a step or a count, each measured on a co
 | Ten-cycle main run at ff_cold at 2.4 ps | 276 CPU s of 1335 | one wrong-sign decision where there was none, tran_tie_pp_ps from 13.46 to 15.61 ps, the first phase error by 2.26 ps |
 | Divider runs at 1.5 and 2 ps instead of 1 ps (tt and ff_cold) | 25% and 50% | fb_delay by 0.13 and 0.28 ps at ff_cold, against 0.03 ps between 1 ps and a 0.5 ps reference |
 
-A pool of slots shared by every bench would not help either. Sixteen copies of one DCO sweep at once took 88.4 CPU s each, the same as eight at once, and eighteen phases seeds at once took less CPU each than six. The same sweep alone took 77.8 s, and all 53 DCO decks of the CI run's tt blocks bench, eight at once, took 1838 CPU s against 1409 s for the bench's DCO step on a lighter machine. So a full machine costs each run 14% to 30% more whatever the number of jobs. The profile of a settling run shows 70% of its time in the BSIM-CMG model's evaluation and the maths library under it, so the work is the devices' evaluations, and only fewer time points or fewer devices would cut it.
+A pool of slots shared by every bench would not help either. Sixteen copies of one DCO sweep at once took 88.4 CPU s each, the same as eight at once, and eighteen phases seeds at once took less CPU each than six. The same sweep alone took 77.8 s, and all 53 DCO decks of the CI run's tt blocks bench, eight at once, took 1838 CPU s against 1409 s for the bench's DCO step on a lighter machine. So a full machine costs each run 14% to 30% more whatever the number of jobs. The profile of a settling run shows 70% of its time in the BSIM-CMG model's evaluation and the maths library under it, so the work is the devices' evaluations, and only fewer time points or fewer devices would cut it. The flow bench gives the same picture. Run with OMP_WAIT_POLICY=PASSIVE (build/flow_exp/passive) it took 1454 CPU s with the CI run's figures, and its detailed router took as long with one core as with two (6.7 and 8.0 CPU minutes for its first two passes, build/flow_exp/one, stopped after them), so the router's time is its own work and not threads waiting.
+
+### Lock detector one cycle late at a gear change
+What failed: timbre_ctrl fed the lock detector the ki shift of the filter's gear register, which holds the gear of the last update. On the first update of a new gear the detector judged the run of decisions with the previous gear's limit (4 << ki shift), so a run that the new gear allows could drop the lock. The logic bench's gear_change case shows it. With gear 0 ending at the update where a 0.6% DCO step's run reaches 9, the logic as it was dropped the lock at that first gear-1 update (edge 1590), on a run of 9 that gear 1's limit of 32 allows.
+Cause: the ki shift mux in timbre_ctrl read the registered gear, one cycle behind the gear that timbre_pi applies.
+Fix: timbre_pi gives the gear of the update it applies (update_gear), and timbre_ctrl takes the ki shift of that gear. model/control.py takes the gear of the filter's cycle count. The gear_change case passes with the fix.
+
+### Gain registers that stop the loop
+What failed: the ki shifts and kf registers stored any value. A ki shift of 7 stops the integrator, and only the Python model refused it. Around the logic bench's tt plant in the model, with every other gain at its reset value, a ki shift of 0 in gear 1 or of 0 to 2 in gear 2, a kf of 0 in gear 0 and a kf of 15, 16, 24 or 31 in gear 1 (the values tried there) also kept the loop from locking within 2,000 cycles or from holding lock at N = 16.
+Cause: no range check on a written gain.
+Fix: the register block clamps each field to the ranges of the logic guide's register map and sets a clamped-write status bit. The ranges are checked one field at a time only. Some combinations inside them still fail at tt (ki shifts 1, 2 and 3 with kf 1, 0 and 0 never lock), and no range was checked at ss_hot or ff_cold.
