@@ -30,6 +30,10 @@ WORD_MAX = 0xFFFF
 # Fastest code the sequence visits
 CLAMP_CODE = (3, MID_COARSE, MID_FINE)
 
+# Gains the loop locks with, lowest and highest of each gear
+KI_SHIFT_RANGES = ((0, 6), (1, 6), (3, 6))
+KF_RANGES = ((1, 31), (0, 14), (0, 31))
+
 
 def check_bit(name, value):
     if value not in (0, 1, True, False):
@@ -48,6 +52,11 @@ def clamp_manual(range_code, coarse, fine):
     if (range_code, coarse, fine) > CLAMP_CODE:
         return CLAMP_CODE
     return range_code, coarse, fine
+
+
+def clamp_gains(values, ranges):
+    """Return the gains of the three gears, each clamped to its range."""
+    return tuple(min(max(value, low), high) for value, (low, high) in zip(values, ranges))
 
 
 def fine_of(word):
@@ -99,6 +108,7 @@ class Registers:
         self.lock_span = 4
         self.run_limit = 16
         self.lock_lost = 0
+        self.write_clamped = 0
 
     @property
     def gains(self):
@@ -130,7 +140,7 @@ class Registers:
         if address == STATUS:
             return (status.state | status.locked << 4 | self.lock_lost << 5 | status.finder_error << 6
                     | status.coarse_limit << 7 | status.alarm << 8 | status.armed << 9
-                    | status.busy << 10)
+                    | status.busy << 10 | self.write_clamped << 11)
         if address == CODES:
             return status.range_code | status.coarse_code << 2 | status.fine_integer << 8
         if address == LAST_COUNT:
@@ -152,6 +162,7 @@ class Registers:
 
         # Write the control fields
         self.restart = int(write_enable and address == CONTROL and data >> 2 & 1)
+        clamped = 0
         if write_enable:
             if address == CONTROL:
                 self.enable = data & 1
@@ -159,12 +170,17 @@ class Registers:
                 self.manual = data >> 3 & 1
                 self.auto_relock = data >> 4 & 1
             elif address == MANUAL:
-                self.manual_range, self.manual_coarse, self.manual_fine = clamp_manual(
-                    data & 0x3, data >> 2 & 0x3F, data >> 8 & 0x1F)
+                written = (data & 0x3, data >> 2 & 0x3F, data >> 8 & 0x1F)
+                self.manual_range, self.manual_coarse, self.manual_fine = clamp_manual(*written)
+                clamped = (self.manual_range, self.manual_coarse, self.manual_fine) != written
             elif address == KI_SHIFTS:
-                self.ki_shift = (data & 7, data >> 3 & 7, data >> 6 & 7)
+                written = (data & 7, data >> 3 & 7, data >> 6 & 7)
+                self.ki_shift = clamp_gains(written, KI_SHIFT_RANGES)
+                clamped = self.ki_shift != written
             elif address == KF:
-                self.kf = (data & 0x1F, data >> 5 & 0x1F, data >> 10 & 0x1F)
+                written = (data & 0x1F, data >> 5 & 0x1F, data >> 10 & 0x1F)
+                self.kf = clamp_gains(written, KF_RANGES)
+                clamped = self.kf != written
             elif address == GEAR0:
                 self.gear_length = (data & 0x1FF, self.gear_length[1])
             elif address == GEAR1:
@@ -172,11 +188,15 @@ class Registers:
             elif address == THRESHOLDS:
                 self.threshold, self.lock_span, self.run_limit = data & 0xF, data >> 4 & 0xF, data >> 8 & 0x3F
 
-        # Hold a loss of lock until read
+        # Hold a loss of lock and a clamped write until read
         if lost:
             self.lock_lost = 1
         elif clear:
             self.lock_lost = 0
+        if clamped:
+            self.write_clamped = 1
+        elif clear:
+            self.write_clamped = 0
 
 
 @dataclass(frozen=True)
@@ -350,7 +370,7 @@ class Control:
         gate_start, finder_start, div_sel = sequencer.gate_start, sequencer.finder_start, sequencer.div_sel
         inputs = self.sequencer_input()
         recentre = self.drift_request().recentre
-        ki_shift = registers.ki_shift[self.filter.output.gear]
+        ki_shift = registers.ki_shift[registers.gains.gear(self.filter.cycle)]
         arm, disarm = self.monitor_arm, sequencer.reset_request(inputs)
         clear_alarm = registers.clear_alarm(bus.address, bus.read_enable)
         lost = self.lock_detector.lost

@@ -75,7 +75,12 @@ module timbre_ctrl (
     // Tracking
     logic [4:0]  fine_integer;
     logic [4:0]  fine_code;
+    logic [1:0]  update_gear;
+
+    // Keep the last update's gear, which only testbenches read
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [1:0]  gear;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [2:0]  ki_shift;
     logic        coarse_up;
     logic        coarse_down;
@@ -239,7 +244,8 @@ module timbre_ctrl (
         .f             (f),
         .p             (p),
         .fine_integer  (fine_integer),
-        .gear          (gear)
+        .gear          (gear),
+        .update_gear   (update_gear)
     );
 
     timbre_drift drift (
@@ -254,9 +260,11 @@ module timbre_ctrl (
         .limit         (coarse_limit)
     );
 
-    // Pick the integral shift of the last update's gear
+    // Pick the integral shift of the update being judged
+    // The gear register holds the last update's gear and lags by one cycle
+    // at a gear change, so the run limit takes the gear of the update itself.
     always_comb begin
-        case (gear)
+        case (update_gear)
             2'd0:    ki_shift = ki_shift0;
             2'd1:    ki_shift = ki_shift1;
             default: ki_shift = ki_shift2;

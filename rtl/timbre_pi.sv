@@ -21,7 +21,8 @@ module timbre_pi (
     output logic [30:0] f,
     output logic        p,
     output logic [4:0]  fine_integer,
-    output logic [1:0]  gear
+    output logic [1:0]  gear,
+    output logic [1:0]  update_gear
 );
 
     logic [10:0] integrator;
@@ -123,6 +124,7 @@ module timbre_pi (
     end
 
     assign fine_integer = integrator[10:6];
+    assign update_gear = gear_next;
 
     // Encode the fine code as a thermometer
     for (genvar i = 0; i < 31; i++) begin : thermometer

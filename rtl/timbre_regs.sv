@@ -69,12 +69,31 @@ module timbre_regs (
     localparam logic [5:0] CLAMP_COARSE = 6'd32;
     localparam logic [4:0] CLAMP_FINE   = 5'd16;
 
+    // Gains the loop locks with, one field at a time
+    localparam logic [2:0] SHIFT_HIGH  = 3'd6;
+    localparam logic [2:0] SHIFT1_LOW  = 3'd1;
+    localparam logic [2:0] SHIFT2_LOW  = 3'd3;
+    localparam logic [4:0] KF0_LOW     = 5'd1;
+    localparam logic [4:0] KF1_HIGH    = 5'd14;
+
     logic       lock_lost;
+    logic       write_clamped;
+    logic       clamped;
     logic       above_clamp;
     logic       unused_bit;
     logic [1:0] written_range;
     logic [5:0] written_coarse;
     logic [4:0] written_fine;
+    logic [2:0] written_shift0;
+    logic [2:0] written_shift1;
+    logic [2:0] written_shift2;
+    logic [2:0] kept_shift0;
+    logic [2:0] kept_shift1;
+    logic [2:0] kept_shift2;
+    logic [4:0] written_kf0;
+    logic [4:0] written_kf1;
+    logic [4:0] kept_kf0;
+    logic [4:0] kept_kf1;
 
     assign clear_alarm = read_enable && address == STATUS;
 
@@ -88,6 +107,28 @@ module timbre_regs (
     assign above_clamp = written_range == CLAMP_RANGE
                          && (written_coarse > CLAMP_COARSE
                              || (written_coarse == CLAMP_COARSE && written_fine > CLAMP_FINE));
+
+    // Clamp the gains
+    // A ki shift of 7 stops the integrator, and the other clamped values
+    // keep the loop from locking or holding lock at the typical corner.
+    assign written_shift0 = write_data[2:0];
+    assign written_shift1 = write_data[5:3];
+    assign written_shift2 = write_data[8:6];
+    assign kept_shift0 = (written_shift0 > SHIFT_HIGH) ? SHIFT_HIGH : written_shift0;
+    assign kept_shift1 = (written_shift1 > SHIFT_HIGH) ? SHIFT_HIGH
+                       : (written_shift1 < SHIFT1_LOW) ? SHIFT1_LOW : written_shift1;
+    assign kept_shift2 = (written_shift2 > SHIFT_HIGH) ? SHIFT_HIGH
+                       : (written_shift2 < SHIFT2_LOW) ? SHIFT2_LOW : written_shift2;
+    assign written_kf0 = write_data[4:0];
+    assign written_kf1 = write_data[9:5];
+    assign kept_kf0 = (written_kf0 < KF0_LOW) ? KF0_LOW : written_kf0;
+    assign kept_kf1 = (written_kf1 > KF1_HIGH) ? KF1_HIGH : written_kf1;
+
+    // Flag a write that was clamped
+    assign clamped = write_enable
+                     && ((address == MANUAL && above_clamp)
+                         || (address == KI_SHIFTS && {kept_shift2, kept_shift1, kept_shift0} != write_data[8:0])
+                         || (address == KF && {kept_kf1, kept_kf0} != write_data[9:0]));
 
     // Write the control fields
     always_ff @(posedge clk or negedge reset_n) begin
@@ -127,13 +168,13 @@ module timbre_regs (
                         manual_fine <= above_clamp ? CLAMP_FINE : written_fine;
                     end
                     KI_SHIFTS: begin
-                        ki_shift0 <= write_data[2:0];
-                        ki_shift1 <= write_data[5:3];
-                        ki_shift2 <= write_data[8:6];
+                        ki_shift0 <= kept_shift0;
+                        ki_shift1 <= kept_shift1;
+                        ki_shift2 <= kept_shift2;
                     end
                     KF: begin
-                        kf0 <= write_data[4:0];
-                        kf1 <= write_data[9:5];
+                        kf0 <= kept_kf0;
+                        kf1 <= kept_kf1;
                         kf2 <= write_data[14:10];
                     end
                     GEAR0: gear0_cycles <= write_data[8:0];
@@ -162,6 +203,17 @@ module timbre_regs (
         end
     end
 
+    // Hold a clamped write until read
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            write_clamped <= 1'b0;
+        end else if (clamped) begin
+            write_clamped <= 1'b1;
+        end else if (clear_alarm) begin
+            write_clamped <= 1'b0;
+        end
+    end
+
     // Read any address
     always_comb begin
         case (address)
@@ -172,8 +224,8 @@ module timbre_regs (
             GEAR0:       read_data = {7'd0, gear0_cycles};
             GEAR1:       read_data = {7'd0, gear1_cycles};
             THRESHOLDS:  read_data = {2'd0, run_limit, lock_span, threshold};
-            STATUS:      read_data = {5'd0, busy, armed, alarm, coarse_limit, finder_error,
-                                      lock_lost, locked, state};
+            STATUS:      read_data = {4'd0, write_clamped, busy, armed, alarm, coarse_limit,
+                                      finder_error, lock_lost, locked, state};
             CODES:       read_data = {3'd0, fine_integer, coarse_code, range_code};
             LAST_COUNT:  read_data = {6'd0, last_count};
             ALARM_COUNT: read_data = {6'd0, alarm_count};

@@ -359,14 +359,15 @@ def test_model_rejects_garbled_inputs():
     with pytest.raises(ValueError, match="already holds"):
         control.read(STATUS)
 
-    # A ki shift of 7 is refused at the edge that would use it
+    # Clamp a ki shift of 7 and flag it in the status
     control = Control()
     for _ in range(RESET_CYCLES):
         control.clock(0, 0)
     control.write(KI_SHIFTS, 7)
     control.clock(0, 0)
-    with pytest.raises(ValueError, match="ki_shift"):
-        control.clock(0, 0)
+    control.clock(0, 0)
+    assert control.registers.ki_shift == (6, 1, 3)
+    assert control.peek(STATUS) >> 11 & 1
 
 
 def test_plant_counts_and_decides():
@@ -477,7 +478,9 @@ def test_register_write_and_read_back(simulator):
 
     # Write every field with its spare bits set, then read it back
     writes = [(MANUAL, 0xE000 | 2 | 45 << 2 | 9 << 8, 2 | 45 << 2 | 9 << 8),
-              (KI_SHIFTS, 0xFE00 | 6 | 0 << 3 | 5 << 6, 6 | 5 << 6),
+              (KI_SHIFTS, 0xFE00 | 6 | 1 << 3 | 5 << 6, 6 | 1 << 3 | 5 << 6),
+              (KI_SHIFTS, 7 | 0 << 3 | 2 << 6, 6 | 1 << 3 | 3 << 6),
+              (KF, 0 | 31 << 5 | 31 << 10, 1 | 14 << 5 | 31 << 10),
               (KF, 0x8000 | 31 | 0 << 5 | 17 << 10, 31 | 17 << 10),
               (GEAR0, 0xFFFF, 511),
               (GEAR1, 0xFE00, 0),
@@ -893,8 +896,6 @@ def test_random_bus_and_inputs(simulator):
                                         LAST_COUNT, ALARM_COUNT, FINE_CODE, GATE_COUNT, 0x07, 0x1F]
                                        + [CONTROL] * (generator.random() < 0.05))
             data = generator.randrange(1 << 16)
-            if address == KI_SHIFTS:
-                data = generator.randrange(7) | generator.randrange(7) << 3 | generator.randrange(7) << 6
             if generator.random() < 0.5:
                 session.write(address, data)
             else:

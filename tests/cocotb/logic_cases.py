@@ -56,9 +56,31 @@ RESET_WORDS = {
 ADDRESSES = tuple(range(32))
 RESET_OUTPUTS = {"r": 0, "c": 32, "fine": 16, "p": 0, "hold_n": 0, "div_sel": 1, "locked": 0, "alarm": 0}
 
+# Gear change under a run of decisions (gear 0's ki shift at reset, gear 1's)
+GEAR_STEP = 0.006
+GEAR_STEP_AFTER = 32
+KI_SHIFT_GEAR0 = 1
+KI_SHIFT_GEAR1 = 3
+GEAR_HOLD = 256
+GEAR0_LONGEST = 511
+
+# Gain words outside the register map's ranges, each with the word it is stored as
+CLAMPED_WORDS = (
+    (KI_SHIFTS, (7, 3, 4), (6, 3, 4)),
+    (KI_SHIFTS, (1, 0, 4), (1, 1, 4)),
+    (KI_SHIFTS, (1, 7, 4), (1, 6, 4)),
+    (KI_SHIFTS, (1, 3, 0), (1, 3, 3)),
+    (KI_SHIFTS, (1, 3, 1), (1, 3, 3)),
+    (KI_SHIFTS, (1, 3, 2), (1, 3, 3)),
+    (KI_SHIFTS, (1, 3, 7), (1, 3, 6)),
+    (KF, (0, 1, 0), (1, 1, 0)),
+    *((KF, (2, kf1, 0), (2, 14, 0)) for kf1 in range(15, 32)),
+)
+CLAMP_HOLD = 512
+
 CASES = ("reset", "cold_start_n16", "cold_start_n12", "window_edges", "finder_error", "no_false_lock",
          "drift_recentring", "coarse_limits", "pinned_loss", "loss_and_relock", "monitor", "restart_and_change_of_n",
-         "registers")
+         "registers", "gear_change", "clamped_gains")
 
 
 def progress(message):
@@ -650,7 +672,7 @@ async def registers(dut):
         check(word == expected, f"address {address:#04x} reads {word:#06x} after reset, not {expected:#06x}")
 
     # Write and read back each field
-    patterns = {KI_SHIFTS: (0x1FF, 0x0B5, 0x14A), KF: (0x7FFF, 0x2D6B, 0x5294), GEAR0: (0x1FF, 0x0AA, 0x155),
+    patterns = {KI_SHIFTS: (0x1B6, 0x0CD, 0x14A), KF: (0x7DDF, 0x2D6B, 0x5154), GEAR0: (0x1FF, 0x0AA, 0x155),
                 GEAR1: (0x1FF, 0x155, 0x0AA), THRESHOLDS: (0x3FFF, 0x2A5A, 0x15A5)}
     for address, words in patterns.items():
         for word in words:
@@ -658,6 +680,7 @@ async def registers(dut):
             read = await bench.peek(address)
             check(read == word, f"address {address:#04x}: wrote {word:#06x}, read {read:#06x}")
         await bench.write(address, RESET_WORDS[address])
+    check(not Status.of(await bench.peek(STATUS)).clamped, "the clamped-write bit is set after writes in range")
     await bench.write(CONTROL, control_word(restart=1))
     await bench.step()
     read = await bench.peek(CONTROL)
@@ -709,3 +732,104 @@ async def registers(dut):
     check(near, f"manual lock at a window count of {count}")
     await steady(bench, 128, 1)
     bench.log(f"manual mode at range 1 coarse 40 fine 18 locked {locked - since} cycles after the write")
+
+
+def gain_word(address, gains):
+    """Return the word of three gear fields, three bits each for ki shifts and five for kf."""
+    width = 3 if address == KI_SHIFTS else 5
+    return gains[0] | gains[1] << width | gains[2] << 2 * width
+
+
+def run_of(bench, edge):
+    """Return the run of equal decisions that the logic judges at an edge (decided in the cycle before it)."""
+    last = bench.samples[edge - 1].early
+    run = 0
+    while run < edge and bench.samples[edge - 1 - run].early == last:
+        run += 1
+    return run
+
+
+async def gear_change_run(dut, gear0_cycles):
+    """Lock in gear 0, lasting gear0_cycles updates, and step the DCO; return the bench, the gears and the edges."""
+    bench = await start(dut, "gear_change")
+    await bench.write(GEAR0, gear0_cycles)
+    gear = Probe(bench, "filter.gear")
+    locked = await lock(bench, bench.release_edge)
+    released = max(sample.cycle for sample in bench.samples[:locked] if not sample.hold_n) + 1
+    check(gear.values[locked] == 0, f"locked at edge {locked} in gear {gear.values[locked]}, not gear 0")
+    await bench.run(GEAR_STEP_AFTER)
+    step = bench.edge + 1
+    bench.plant.step_frequency(step, GEAR_STEP)
+    return bench, gear, released, locked, step
+
+
+@cocotb.test()
+async def gear_change(dut):
+    """At a gear change the lock detector's run limit is the new gear's, from the first update of that gear."""
+    limit0, limit1 = 4 << KI_SHIFT_GEAR0, 4 << KI_SHIFT_GEAR1
+
+    # Find the edge where a step's run first passes gear 0's limit
+    bench, gear, released, locked, step = await gear_change_run(dut, GEAR0_LONGEST)
+    sample = await bench.run(GEAR_HOLD, until=lambda sample: not sample.locked)
+    check(sample is not None, f"a {GEAR_STEP:+.1%} step in gear 0 kept lock, so the case can't judge")
+    fell = sample.cycle
+    run = run_of(bench, fell)
+    check(run == limit0 + 1 and gear.values[fell] == 0,
+          f"in gear 0 the lock fell at edge {fell} on a run of {run} in gear {gear.values[fell]}, not on a run of "
+          f"{limit0 + 1} in gear 0, so the case can't judge")
+    update = fell - released - 1
+    first = [sample.early for sample in bench.samples[:fell]]
+    bench.log(f"released at edge {released}, locked at {locked}, DCO {GEAR_STEP:+.1%} at {step}, lock fell at "
+              f"{fell} (update {update}) on a run of {run} over gear 0's limit of {limit0}")
+    bench.clock.stop()
+
+    # Start gear 1 at that update and keep the lock
+    bench, gear, released_again, locked_again, step_again = await gear_change_run(dut, update)
+    check((released_again, locked_again, step_again) == (released, locked, step),
+          f"the second run released, locked and stepped at edges {released_again}, {locked_again} and {step_again}, "
+          f"not {released}, {locked} and {step}")
+    await bench.run(fell + GEAR_HOLD - bench.edge)
+    check([sample.early for sample in bench.samples[:fell]] == first,
+          "the decisions before the gear change differ from the first run's, so the case can't judge")
+    check(gear.values[fell - 1] == 0 and gear.values[fell] == 1,
+          f"gear {gear.values[fell - 1]} at edge {fell - 1} and {gear.values[fell]} at edge {fell}, not the change "
+          "from 0 to 1")
+    dropped = next((sample.cycle for sample in bench.since(locked) if not sample.locked), None)
+    check(dropped is None,
+          f"the lock fell at edge {dropped}, the first update of gear 1, on a run of {run_of(bench, fell)} that gear "
+          f"1's limit of {limit1} allows" if dropped == fell else f"the lock fell at edge {dropped}")
+    longest = max(run_of(bench, edge) for edge in range(fell, bench.edge + 1))
+    check(longest <= limit1, f"a run of {longest} in gear 1 passes its limit of {limit1}, so the case can't judge")
+    bench.log(f"gear 1 from update {update} (edge {fell}): lock held through a run of {run_of(bench, fell)} at the "
+              f"change and runs up to {longest} in the {GEAR_HOLD} cycles after it, under gear 1's limit of {limit1}")
+
+
+@cocotb.test()
+async def clamped_gains(dut):
+    """Every gain outside the register map's ranges is clamped, flagged in the status and the loop still locks."""
+    stored_settings = []
+    for _, _, stored in CLAMPED_WORDS:
+        if stored not in stored_settings:
+            stored_settings.append(stored)
+    for stored in stored_settings:
+        bench = await start(dut, "clamped_gains")
+        for address, written, kept in CLAMPED_WORDS:
+            if kept != stored:
+                continue
+
+            # Write the bad word, read it back and the status bit
+            await bench.write(address, gain_word(address, written))
+            word = await bench.peek(address)
+            check(word == gain_word(address, kept),
+                  f"address {address:#04x}: wrote {written}, read {word:#06x}, not {kept}")
+            status = Status.of(await bench.read(STATUS))
+            check(status.clamped, f"address {address:#04x}: wrote {written} and the clamped-write bit reads 0")
+            status = Status.of(await bench.peek(STATUS))
+            check(not status.clamped, "the clamped-write bit did not clear on a status read")
+            bench.log(f"address {address:#04x}: wrote {written}, stored {kept}, clamped-write bit set and cleared")
+
+        # Lock from reset with the stored gains and hold it through the gears
+        locked = await lock(bench, bench.release_edge, what=f"lock with {stored}")
+        await steady(bench, CLAMP_HOLD, 1)
+        bench.log(f"gains {stored}: locked {locked - bench.release_edge} cycles after reset and held {CLAMP_HOLD}")
+        bench.clock.stop()

@@ -75,11 +75,13 @@ class Status:
     alarm: int
     armed: int
     busy: int
+    clamped: int
 
     @classmethod
     def of(cls, word):
         return cls(state=word & 0xF, locked=word >> 4 & 1, lost=word >> 5 & 1, error=word >> 6 & 1,
-                   limit=word >> 7 & 1, alarm=word >> 8 & 1, armed=word >> 9 & 1, busy=word >> 10 & 1)
+                   limit=word >> 7 & 1, alarm=word >> 8 & 1, armed=word >> 9 & 1, busy=word >> 10 & 1,
+                   clamped=word >> 11 & 1)
 
 
 @dataclass(frozen=True)

@@ -26,6 +26,7 @@ module tracking_pi_tb;
     logic        p;
     logic [4:0]  fine_integer;
     logic [1:0]  gear;
+    logic [1:0]  update_gear;
 
     timbre_pi dut (.*);
 

@@ -1,0 +1,186 @@
+"""Gain register and gear tests"""
+
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.control import (CONTROL, GEAR0, GEAR1, KF, KF_RANGES, KI_SHIFT_RANGES, KI_SHIFTS, STATUS,  # noqa: E402
+                           Control)
+from model.corner import load  # noqa: E402
+from model.plant import Plant, TemperatureProfile  # noqa: E402
+from model.sequencer import State  # noqa: E402
+
+RECORD = ROOT / "tests" / "cases" / "logic_tt_record.json"
+RESET_CYCLES = 3
+CLAMPED_BIT = 1 << 11
+N12_CONTROL = 0b10001
+START_LIMIT = 2000
+HOLD_CYCLES = 600
+RESET_GAINS = {KI_SHIFTS: (1, 3, 4), KF: (2, 1, 0)}
+FIELD_WIDTH = {KI_SHIFTS: 3, KF: 5}
+FIELD_TOP = {KI_SHIFTS: 7, KF: 31}
+RANGES = {KI_SHIFTS: KI_SHIFT_RANGES, KF: KF_RANGES}
+NAMES = {KI_SHIFTS: "ki shift", KF: "kf"}
+
+
+def word(address, gains):
+    width = FIELD_WIDTH[address]
+    return gains[0] | gains[1] << width | gains[2] << 2 * width
+
+
+def with_field(address, gear, value):
+    gains = list(RESET_GAINS[address])
+    gains[gear] = value
+    return tuple(gains)
+
+
+def out_of_reset():
+    control = Control()
+    for _ in range(RESET_CYCLES):
+        control.clock(0, 0)
+    return control
+
+
+@lru_cache(maxsize=1)
+def corner():
+    return load(RECORD)
+
+
+def closed_loop(gains, n16):
+    """Run from reset around the logic bench's plant; return the lock edge and the edges unlocked after it.
+
+    gains maps KI_SHIFTS and KF to the three gears' values, set in the
+    registers directly so that values outside the ranges can be tried.
+    """
+    record = corner()
+    plant = Plant(record.table, record.delays, TemperatureProfile(record.temperature))
+    control = Control()
+    early, _ = plant.sample(0)
+    locked = None
+    unlocked = 0
+    for edge in range(1, START_LIMIT + HOLD_CYCLES + 1):
+        if edge == RESET_CYCLES + 1:
+            control.registers.ki_shift = tuple(gains[KI_SHIFTS])
+            control.registers.kf = tuple(gains[KF])
+            if not n16:
+                control.write(CONTROL, N12_CONTROL)
+        next_early, code = plant.sample(edge)
+        output = control.clock(early, code)
+        plant.apply(edge, output.r, output.c, output.fine, output.p, output.hold_n, output.div_sel)
+        early = next_early
+        if locked is None and output.locked:
+            locked = edge
+        elif locked is not None and not output.locked:
+            unlocked += 1
+        if locked is None and edge >= START_LIMIT:
+            break
+    return locked, unlocked
+
+
+# Register clamp
+
+@pytest.mark.parametrize("address", [KI_SHIFTS, KF])
+def test_every_field_value_is_clamped_to_its_range(address):
+    print(f"registers: every {NAMES[address]} value of each gear, stored value and clamped-write bit")
+    for gear, (low, high) in enumerate(RANGES[address]):
+        for value in range(FIELD_TOP[address] + 1):
+            control = out_of_reset()
+            control.write(address, word(address, with_field(address, gear, value)))
+            control.clock(0, 0)
+            stored = min(max(value, low), high)
+            assert control.peek(address) == word(address, with_field(address, gear, stored))
+            assert bool(control.peek(STATUS) & CLAMPED_BIT) == (stored != value), (gear, value)
+
+
+def test_clamped_bit_holds_until_a_status_read():
+    print("registers: clamped-write bit kept by writes in range and other reads, cleared by a status read")
+    control = out_of_reset()
+    control.write(KI_SHIFTS, word(KI_SHIFTS, (7, 3, 4)))
+    control.clock(0, 0)
+    control.write(KF, word(KF, (2, 1, 0)))
+    control.clock(0, 0)
+    control.read(KI_SHIFTS)
+    control.clock(0, 0)
+    assert control.peek(STATUS) & CLAMPED_BIT
+    assert control.read(STATUS) & CLAMPED_BIT
+    control.clock(0, 0)
+    assert not control.peek(STATUS) & CLAMPED_BIT
+
+
+def test_manual_clamp_sets_the_clamped_bit():
+    print("registers: a manual code above range 3 coarse 32 fine 16 sets the clamped-write bit")
+    control = out_of_reset()
+    control.write(1, 3 | 40 << 2 | 5 << 8)
+    control.clock(0, 0)
+    assert control.peek(STATUS) & CLAMPED_BIT
+
+
+# Lock detector across a gear change
+
+def test_lock_detector_takes_the_gear_of_the_update():
+    print("control: the lock detector's ki shift at each update across gears of two updates")
+    control = out_of_reset()
+    control.write(GEAR0, 2)
+    control.clock(0, 0)
+    control.write(GEAR1, 2)
+    control.clock(0, 0)
+    control.write(CONTROL, 0b11011)
+    control.clock(0, 0)
+
+    # Record the shift handed to the lock detector at each tracked edge
+    shifts = []
+    judge = control.lock_detector.clock
+
+    def recorded(enable, clear, n16, early, fine_integer, ki_shift, *rest):
+        if enable:
+            shifts.append(ki_shift)
+        return judge(enable, clear, n16, early, fine_integer, ki_shift, *rest)
+
+    control.lock_detector.clock = recorded
+    for _ in range(40):
+        if control.clock(0, 0).state == State.TRACK and len(shifts) >= 6:
+            break
+    assert shifts[:6] == [1, 1, 3, 3, 4, 4]
+
+
+# Ranges against the closed loop
+
+EDGES = [(address, gear, value) for address in (KI_SHIFTS, KF)
+         for gear, (low, high) in enumerate(RANGES[address]) for value in sorted({low, high})]
+
+
+@pytest.mark.parametrize("n16", [1, 0])
+@pytest.mark.parametrize("address, gear, value", EDGES)
+def test_loop_locks_at_each_end_of_each_range(address, gear, value, n16):
+    gains = dict(RESET_GAINS)
+    gains[address] = with_field(address, gear, value)
+    print(f"loop: {NAMES[address]} {value} in gear {gear}, N = {16 if n16 else 12}, lock within {START_LIMIT} cycles "
+          f"and held {HOLD_CYCLES}")
+    locked, unlocked = closed_loop(gains, n16)
+    assert locked is not None and locked <= START_LIMIT
+    assert unlocked == 0
+
+
+OUTSIDE = [(KI_SHIFTS, 1, 0), (KI_SHIFTS, 2, 2), (KF, 0, 0), (KF, 1, 15)]
+
+
+@pytest.mark.parametrize("address, gear, value", OUTSIDE)
+def test_loop_fails_just_outside_a_range(address, gear, value):
+    gains = dict(RESET_GAINS)
+    gains[address] = with_field(address, gear, value)
+    print(f"loop: {NAMES[address]} {value} in gear {gear}, N = 16, no lock or a loss of lock")
+    locked, unlocked = closed_loop(gains, 1)
+    assert locked is None or unlocked > 0
+
+
+def test_loop_fails_with_a_combination_inside_the_ranges():
+    print("loop: ki shifts 1, 2 and 3 with kf 1, 0 and 0, each inside its range, N = 16 and 12, no lock")
+    gains = {KI_SHIFTS: (1, 2, 3), KF: (1, 0, 0)}
+    for n16 in (1, 0):
+        locked, _ = closed_loop(gains, n16)
+        assert locked is None

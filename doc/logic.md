@@ -53,8 +53,8 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | | | [3] manual | 0 | 1 skips the measurements and releases at the manual codes. A change restarts the sequence |
 | | | [4] auto_relock | 1 | 1 restarts the sequence when lock is lost |
 | 0x01 | manual codes | [1:0] range, [7:2] coarse, [12:8] fine | 0, 32, 16 | Codes of manual mode, clamped on write (see below) |
-| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 4 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code. Use 0 to 6, since 7 stops the integrator and the Python model refuses it |
-| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the fine code in gears 0, 1 and 2 |
+| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 4 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
+| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the fine code in gears 0, 1 and 2, clamped on write (see below) |
 | 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
 | 0x05 | gear 1 cycles | [8:0] | 100 | Updates spent in gear 1. Gear 2 lasts until the next restart |
 | 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions |
@@ -67,6 +67,15 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 
 The manual code is clamped at range 3, coarse 32, fine 16, the fastest code the sequence measures at its range mids. A written code above it in the order (range, coarse, fine) is stored as that code, so range 3 coarse 40 fine 5 reads back as range 3 coarse 32 fine 16, and range 3 coarse 32 fine 10 is kept.
 
+The gains are clamped field by field to the ranges below. A written value outside its range is stored as the nearer end of the range, and the other fields of the word are kept, so a ki shifts word of 7, 0 and 2 reads back as 6, 1 and 3. A shift of 7 stops the integrator. The value just beyond each other end (a ki shift of 0 in gear 1 or 2 in gear 2, a kf of 0 in gear 0 or 15 in gear 1) kept the loop from locking within 2,000 cycles, or from holding lock, at N = 16 in the model around the logic bench's tt plant with every other gain at its reset value (tests/test_model_gains.py). The same test shows lock within 2,000 cycles and no loss for 600 cycles after it at each end of each range at N = 12 and 16. The ranges hold one field at a time. Some combinations inside them still fail to lock at tt, and the same test shows that ki shifts 1, 2 and 3 with kf 1, 0 and 0 never lock at either N, so change one gain at a time from the reset values and check the lock before you change another. The gear lengths (0x04, 0x05) take any value.
+
+| Field | Gear 0 | Gear 1 | Gear 2 |
+|---|---|---|---|
+| ki shift | 0 to 6 | 1 to 6 | 3 to 6 |
+| kf | 1 to 31 | 0 to 14 | 0 to 31 |
+
+A write that the block clamps, of the gains or of the manual code, sets the clamped-write bit of the status register.
+
 | Status bit | Name | Function |
 |---|---|---|
 | [3:0] | state | Sequencer state, from the table in the next section |
@@ -77,6 +86,7 @@ The manual code is clamped at range 3, coarse 32, fine 16, the fastest code the 
 | [8] | alarm | As the alarm port, cleared by a read strobe on this address |
 | [9] | monitor armed | The monitor compares every window |
 | [10] | busy | The finder's divider is running |
+| [11] | clamped write | Set by a write that was clamped, cleared by a read strobe on this address. A clamped write on the edge of the strobe keeps it set |
 
 ## Start-up sequence
 
@@ -157,7 +167,7 @@ timbre_drift compares the integrator's integer part with the window 4 to 27 whil
 
 ## Lock detector
 
-timbre_lockdet runs while the sequencer tracks and starts afresh otherwise. A window is good when the integer part stays within lock_span codes, no run of more than run_limit equal decisions occurs, no loss rule fires and the window count is within 1 of 16 N (256 or 192). Two good windows in a row set locked. Once locked, lost pulses and locked falls when the integer part sits at 0 or 31 for 16 cycles, when more than 4 << ki_shift decisions in a row agree, or when a window count differs from 16 N by 2 or more. timbre_ctrl gives it the ki shift of the gear of the filter's last update. A move of more than one code in a cycle is taken as a recentring and restarts the span.
+timbre_lockdet runs while the sequencer tracks and starts afresh otherwise. A window is good when the integer part stays within lock_span codes, no run of more than run_limit equal decisions occurs, no loss rule fires and the window count is within 1 of 16 N (256 or 192). Two good windows in a row set locked. Once locked, lost pulses and locked falls when the integer part sits at 0 or 31 for 16 cycles, when more than 4 << ki_shift decisions in a row agree, or when a window count differs from 16 N by 2 or more. timbre_ctrl gives it the ki shift of the gear in which the filter applies the same decision (timbre_pi's update_gear), so at a gear change the run limit is the new gear's from that gear's first update. A move of more than one code in a cycle is taken as a recentring and restarts the span.
 
 ## Monitor
 
@@ -192,7 +202,7 @@ Run `build/venv/bin/python -m pytest -v tests/test_rtl.py` and `make rtl` from t
 | test_manual_clamp_in_both_orders, test_fine_code_encoding, test_plant_counts_and_decides | The model's clamp and fine code read-back, and the test oscillator's counts and decisions against worked values |
 | test_reset_leaves_no_unknown_output | No output is X or Z before or after any edge, with the reset held for six cycles under bus writes, again in a gate and again in lock, and every output takes its reset value while rst_n is low |
 | test_register_reset_values | Every address after reset against the table above |
-| test_register_write_and_read_back | Every field written with its spare bits set, unused addresses, five manual codes around the clamp, writes to read-only addresses, and the self-clearing restart |
+| test_register_write_and_read_back | Every field written with its spare bits set, a ki shifts word and a kf word outside the ranges, unused addresses, five manual codes around the clamp, writes to read-only addresses, and the self-clearing restart |
 | test_read_strobe_clears_sticky_bits | Lock lost and alarm after a 2% step, kept by a read of another address and cleared by a read of the status |
 | test_full_sequence_matches_model | The whole sequence at N = 16 and 12, with the state order, every state's length, the release edge above, the codes of each measurement, the hold at the solved code, lock within 2,000 cycles and the monitor armed at the first lock |
 | test_restart_and_change_of_n_mid_sequence | A restart in the second gate, a change to N = 12 in the top measurement and back to 16 in lock, div_sel with hold_n, and the monitor disarmed and armed again |
@@ -235,6 +245,8 @@ After each rising edge the harness reads every output and fails the case on an X
 | monitor | At both N and both signs, four onsets each, the alarm comes within 128 cycles of a 2% step, shows the deviating count and is cleared by a status read |
 | restart_and_change_of_n | A restart and a change of N during a measurement and during tracking restart the sequence, which locks at the new N |
 | registers | Reset values, write and read back, the manual clamp at range 3 coarse 32 fine 16, and manual mode locking at given codes |
+| gear_change | At the change from gear 0 to gear 1 the lock detector judges a run with gear 1's limit. A first run from reset with a long gear 0 steps the DCO by 0.6% in lock and finds the update at which a run first passes gear 0's limit of 8 and the lock falls. A second run starts gear 1 at that update and must keep the lock there and for 256 cycles after it |
+| clamped_gains | Every ki shift and kf value outside its range, written one field at a time, reads back clamped and sets the clamped-write bit, which a status read clears. The loop then locks from reset within 2,000 cycles with each stored word and holds lock for 512 cycles |
 
 You run it with `signoff sim signoff/timbre.toml logic` or alone with `build/venv/bin/python bench/logic.py`. It prints progress on stderr and "failures = N" and "cases = M" on stdout, and exits non-zero when it can't run (a missing tool, a build error, a simulator crash or a case that never reported). A register write in the first two edges after rst_n rises is lost, because the registers leave reset on the second edge, so the harness waits for it.
 
