@@ -865,6 +865,23 @@ def scaled_period_ps(code, process, temp, corner_temp, mids_ps):
         mid, process, temp, corner_temp)
 
 
+def needed_ranges(process, mids_ghz):
+    """Return the ranges the end temperatures' tables need, from {temperature: range mids in GHz}.
+
+    These are the ranges the finder picks at any of the temperatures, and
+    the ranges the model's ramps from both ends of the pick start in.
+    """
+    from model.corner import pick_end_ranges
+
+    ranges = set()
+    for mids in mids_ghz.values():
+        ranges |= picked_ranges(mids)
+    ends = pick_end_ranges(process, {temp: mids_ghz[temp] for temp in ENDS_C})
+    for found in ends.values():
+        ranges |= set(found)
+    return ranges
+
+
 def dco_tables(corner_name, corner, folder, wires):
     """Measure the DCO tables at the corner's temperature and at both ends."""
     folder = Path(folder)
@@ -899,10 +916,8 @@ def dco_tables(corner_name, corner, folder, wires):
         return scaled_period_ps(code, process, temp, corner_temp, rough[temp])
 
     # Sweep the corner's codes and the picked ranges at both ends
-    ranges = set()
-    for temp in temps:
-        ranges |= picked_ranges([1e3 / rough[temp][code] for code in mids])
-    report(f"blocks: finder picks ranges {sorted(ranges)} at N = 12 and 16")
+    ranges = needed_ranges(process, {temp: [1e3 / rough[temp][code] for code in mids] for temp in temps})
+    report(f"blocks: finder and the ends of its pick take ranges {sorted(ranges)} at N = 12 and 16")
     work = []
     for temp in temps:
         codes = corner_codes() if temp == corner_temp else end_codes(ranges)
@@ -911,9 +926,7 @@ def dco_tables(corner_name, corner, folder, wires):
     tables = chains.run(work)
 
     # Add any range the measured mids pick that the rough ones missed
-    missing = set()
-    for temp in temps:
-        missing |= picked_ranges([1e3 / tables[temp][code] for code in mids]) - ranges
+    missing = needed_ranges(process, {temp: [1e3 / tables[temp][code] for code in mids] for temp in temps}) - ranges
     if missing:
         report(f"blocks: measured mids also pick ranges {sorted(missing)}")
         work = []
@@ -1127,7 +1140,58 @@ def run_steps(steps, processes=PROCESSES):
 
 
 MODEL_ROWS = ("model_finder_steps", "model_lock_cycles", "model_ramp_slips", "model_ramp_unlocks",
-              "model_bandwidth_mhz", "monitor_flag_cycles", "monitor_false_alarms")
+              "model_bandwidth_mhz", "monitor_flag_cycles", "monitor_false_alarms", "model_pick_ramp_slips",
+              "model_pick_ramp_unlocks", "model_pick_coarse_high", "model_pick_coarse_low")
+
+
+def pick_figures(record, processes=MODEL_PROCESSES, cycles=None):
+    """Ramp the model from both ends of the range pick at N = 12 and 16 and return its figures.
+
+    A ramp that the record's tables can't carry leaves out the rows it
+    bears on, which then read as not measured.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+
+    from model.corner import PICK_ENDS, load, pick_ramp_job
+
+    corner = load(record)
+    jobs = [(n, end) for n in (12, 16) for end in PICK_ENDS]
+    with ProcessPoolExecutor(max_workers=max(1, processes), mp_context=multiprocessing.get_context("spawn")) as pool:
+        futures = [pool.submit(pick_ramp_job, corner, n, end, cycles) for n, end in jobs]
+        results = [future.result() for future in futures]
+
+    # Report each ramp
+    found, ran = {}, {end: [] for end in PICK_ENDS}
+    for found_end, result, cpu in results:
+        report(f"blocks: model {found_end.line()}")
+        key = f"model_pick_{found_end.end}_n{found_end.n}"
+        found[f"{key}_factor"] = found_end.factor
+        if result is None:
+            continue
+        locked = ("never locked, counted as" if result.lock_cycle is None
+                  else f"locked at edge {result.lock_cycle} in range {result.range_code} coarse {result.start_coarse},")
+        report(f"blocks: model pick {found_end.end} N = {found_end.n} ramp {result.start_c:g} to {result.end_c:g} C "
+               f"{locked} {result.slips} slips, {result.unlocks} losses of lock, coarse {result.coarse_span[0]} to "
+               f"{result.coarse_span[1]}, drift limit {result.coarse_limit} ({cpu:.1f} CPU s)")
+        if found_end.coarse is not None:
+            found[f"{key}_solved_coarse"] = found_end.coarse
+        found[f"{key}_slips"] = result.slips
+        found[f"{key}_unlocks"] = result.unlocks
+        found[f"{key}_coarse_min"], found[f"{key}_coarse_max"] = result.coarse_span
+        found[f"{key}_cpu_s"] = cpu
+        ran[found_end.end].append(result)
+
+    # Total the rows over the ramps that ran, and only when all of them ran
+    whole = {end: len(results) == len(jobs) // len(PICK_ENDS) for end, results in ran.items()}
+    done = ran["high"] + ran["low"]
+    if all(whole.values()):
+        found["model_pick_ramp_slips"] = sum(result.slips for result in done)
+        found["model_pick_ramp_unlocks"] = sum(result.unlocks for result in done)
+    if whole["high"]:
+        found["model_pick_coarse_high"] = max(result.coarse_span[1] for result in ran["high"])
+    if whole["low"]:
+        found["model_pick_coarse_low"] = min(result.coarse_span[0] for result in ran["low"])
+    return found
 
 
 def model_figures(record, folder=None):
@@ -1152,6 +1216,14 @@ def model_figures(record, folder=None):
         found.update(estimate)
     else:
         report("blocks: model_rj_ps not measured, the record has no jitter measurement")
+
+    # Ramp from both ends of the range pick
+    # A failure here leaves only the pick's rows unmeasured.
+    try:
+        found.update(pick_figures(record))
+    except Exception as error:
+        report(f"blocks: model pick ramps failed: {type(error).__name__}: {error}")
+        traceback.print_exc(file=sys.stderr)
     for name, value in found.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model figure {name} is {value!r}")
@@ -1159,7 +1231,8 @@ def model_figures(record, folder=None):
     # Name the figures a loop that never locked left unmeasured
     for name in MODEL_ROWS:
         if name not in found:
-            report(f"blocks: {name} not measured, the model's loop never locked for it (see the model's log)")
+            report(f"blocks: {name} not measured, the model's loop never locked for it or its ramp could not run "
+                   "(see the model's log)")
     return found
 
 

@@ -1,11 +1,14 @@
 """Corner record and model steps of one corner"""
 
+import itertools
 import json
 import math
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -350,6 +353,213 @@ def short_steps(corner, log):
     cpu["monitor_model"] = time.process_time() - started
     return {"finder": finder, "lock": lock, "starts": starts, "bandwidth": bandwidth, "cases": cases,
             "holds": holds, "monitored": monitored, "cpu": cpu}
+
+
+# Ends of the range pick
+
+# Start and end temperatures of each end's ramp, the highest code from cold and the lowest from hot
+PICK_ENDS = {"high": (-40.0, 125.0), "low": (125.0, -40.0)}
+
+# Sum of two adjacent ranges' mid counts, over the target's, where the pick switches
+PICK_SWITCH = 2 * PICK_RATIO
+
+# Offsets on each mid count, the search window about a switch and the bisection's end
+PICK_OFFSETS = (-1, 0, 1)
+PICK_WINDOW = 0.02
+PICK_TOLERANCE = 1e-9
+
+
+class TableAt:
+    """A TemperatureTable read at one temperature, with DcoTable's period()."""
+
+    def __init__(self, table, temperature):
+        self.source = table
+        self.temperature = temperature
+
+    def period(self, range_code, coarse, fine, p=0):
+        return self.source.period(range_code, coarse, fine, p, self.temperature)
+
+
+def scaled_table(table, factor):
+    """Return a TemperatureTable with every period of `table` multiplied by factor.
+
+    The rows that `table` left off its grids (the carries) stay out.
+    """
+    tables = {}
+    for index, temperature in enumerate(table.temperatures):
+        rows = [grid.rows for grid in table.grids[index].values()]
+        rows += [np.array([[range_code, *code, period] for code, period in points.items()], dtype=float)
+                 for range_code, points in table.points[index].items()]
+        stacked = np.concatenate(rows)
+        stacked[:, 4] = stacked[:, 4] * factor
+        tables[temperature] = stacked
+    return TemperatureTable(tables)
+
+
+def factor_sides(name):
+    """Return the signs of log(factor) that keep a scaled table between the corners.
+
+    A factor above 1 lengthens every period. The slow corner can only
+    shorten them and the fast corner only lengthen them.
+    """
+    return {"ss": (-1,), "ff": (1,)}.get(name[:2], (-1, 1))
+
+
+def pick_set(mid_periods, factor, n):
+    """Return the ranges the finder picks from scaled mids over every combination of count offsets."""
+    from model.finder import COUNT_MAX, count_from_frequency, pick_range
+
+    counts = [count_from_frequency(1e3 / (period * factor), 0.5) for period in mid_periods]
+    return {pick_range([min(max(count + offset, 0), COUNT_MAX) for count, offset in zip(counts, combination)],
+                       int(n == 16))
+            for combination in itertools.product(PICK_OFFSETS, repeat=len(counts))}
+
+
+def pick_switch(name, mids_ghz, n, end):
+    """Return the range and the closed form's factor of the switch nearest the corner at one end.
+
+    mids_ghz are the range mids at the ramp's starting temperature.
+    """
+    target = TARGET_GHZ[n]
+    switches = [(low + (end == "low"), (mids_ghz[low] + mids_ghz[low + 1]) / (PICK_SWITCH * target))
+                for low in range(len(mids_ghz) - 1)]
+    sides = factor_sides(name)
+    allowed = [(range_code, factor) for range_code, factor in switches
+               if any(side * math.log(factor) >= 0 for side in sides)]
+    if not allowed:
+        raise RecordError(f"no switch of the pick at N = {n} lies between the corners from {name}")
+    return min(allowed, key=lambda item: abs(math.log(item[1])))
+
+
+def pick_end_ranges(name, mids_ghz):
+    """Return {temperature: ranges} that the pick's end ramps need as grids, from the mids at each end.
+
+    mids_ghz maps -40 and 125 C to the four range mids in GHz. A ramp needs
+    its range's grid at both end temperatures.
+    """
+    ranges = set()
+    for n in TARGET_GHZ:
+        for end, (start_c, _) in PICK_ENDS.items():
+            ranges.add(pick_switch(name, mids_ghz[start_c], n, end)[0])
+    return {temperature: sorted(ranges) for temperature in END_TEMPERATURES}
+
+
+@dataclass
+class PickEnd:
+    """One end of the range pick at one N: the scaled table's process point and what the finder solves there.
+
+    codes are the finder's codes over every combination of count offsets on
+    its five counts, nominal its code at exact counts and position the
+    closed form's real coarse code. missing names what the record lacks for
+    the ramp, None when the ramp can run.
+    """
+
+    n: int
+    end: str
+    start_c: float
+    end_c: float
+    range_code: int
+    factor: float
+    codes: tuple = ()
+    nominal: tuple = None
+    position: float = math.nan
+    missing: str = None
+
+    @property
+    def coarse(self):
+        """Return the pick's highest solved coarse code at the high end, its lowest at the low end."""
+        coarses = [code[1] for code in self.codes]
+        return (max(coarses) if self.end == "high" else min(coarses)) if coarses else None
+
+    def line(self):
+        head = (f"pick {self.end} N = {self.n}: range {self.range_code}, periods x {self.factor:.5f} "
+                f"({100 * (self.factor - 1):+.2f}%)")
+        if self.missing:
+            return f"{head}, no ramp figures: {self.missing}"
+        return (f"{head}, the finder solves {', '.join(map(str, self.codes))} at {self.start_c:g} C "
+                f"(exact counts {self.nominal}, closed form coarse {self.position:.2f})")
+
+
+def pick_end(corner, n, end):
+    """Return the process point nearest the corner where the finder solves its highest or lowest code.
+
+    Adjacent ranges a and a + 1 with mid frequencies f(a) and f(a + 1)
+    switch the pick where their counts sum to 1.9 times the target's, so
+    periods scaled by (f(a) + f(a + 1)) / (1.9 f(target)) put a range's
+    mid at the switch. Below its switch with the next range up a range
+    solves its highest code, and above its switch with the next range down
+    its lowest. Of the switches that keep the table between the corners
+    the one nearest the corner is taken at the ramp's starting
+    temperature, and a bisection moves it to the last factor at which
+    every combination of count offsets -1, 0 and +1 on the four mids still
+    picks the range.
+    """
+    from model.finder import closed_form, finder_cases, solved_codes
+
+    start_c, end_c = PICK_ENDS[end]
+    table = corner.table
+    mids = table.mid_periods(start_c)
+    target = TARGET_GHZ[n]
+    range_code, factor = pick_switch(corner.name, [1e3 / period for period in mids], n, end)
+
+    # Move to the last factor that picks the range under every offset
+    def inside(value):
+        return pick_set(mids, value, n) == {range_code}
+
+    grow = 1 if end == "high" else -1
+    inner, outer = factor * (1 - grow * PICK_WINDOW), factor * (1 + grow * PICK_WINDOW)
+    if not inside(inner) or inside(outer):
+        raise RecordError(f"the pick of range {range_code} at N = {n} does not switch within "
+                          f"{PICK_WINDOW:.0%} of periods x {factor:.4f}")
+    while abs(outer - inner) > PICK_TOLERANCE * factor:
+        middle = 0.5 * (inner + outer)
+        if inside(middle):
+            inner = middle
+        else:
+            outer = middle
+    found = PickEnd(n=n, end=end, start_c=start_c, end_c=end_c, range_code=range_code, factor=inner)
+
+    # Ramp only a range that both end tables hold as a grid
+    for temperature in (start_c, end_c):
+        if range_code not in table.grids[table.temperatures.index(temperature)]:
+            found.missing = f"the record has no grid of range {range_code} at {temperature:g} C"
+            return found
+
+    # Solve on the scaled table at the starting temperature
+    at = TableAt(scaled_table(table, found.factor), start_c)
+    found.codes = tuple(solved_codes(at, n, PICK_OFFSETS))
+    _, found.nominal, (_, period_mid, period_top) = finder_cases(at, n, PICK_OFFSETS)
+    found.position = closed_form(period_mid, period_top, 1e3 / target)
+    return found
+
+
+def pick_ramp_step(corner, n, end, cycles=None):
+    """Return one end of the pick and its ramp on the scaled table, with the ramp's CPU time.
+
+    The ramp is None when the record lacks a table the ramp needs, before it
+    starts or at a code it reaches (a relock in another range).
+    """
+    from model.system import RAMP_CYCLES, ramp
+
+    found = pick_end(corner, n, end)
+    if found.missing:
+        return found, None, 0.0
+    scaled = scaled_table(corner.table, found.factor)
+    started = time.process_time()
+    try:
+        result = ramp(scaled, corner.delays, n, found.start_c, found.end_c, cycles or RAMP_CYCLES)
+    except TableError as error:
+        found.missing = f"the ramp reached a code the record lacks ({error})"
+        return found, None, time.process_time() - started
+    return found, result, time.process_time() - started
+
+
+def pick_ramp_job(corner, n, end, cycles=None):
+    """Run pick_ramp_step in a worker process and return it without the ramp's record."""
+    found, result, cpu = pick_ramp_step(corner, n, end, cycles)
+    if result is not None:
+        result.record = None
+    return found, result, cpu
 
 
 def main():

@@ -347,6 +347,22 @@ def bandwidth_hz(gains, detector_gain):
     return corner_frequency(frequency / 1e6, np.abs(reference)) * 1e6
 
 
+def peaking(gains, detector_gain):
+    """Return the peaks of |H| and of |1 - H| in dB, each with its frequency in Hz.
+
+    |1 - H| carries the DCO's own noise to the output, so its peak above one
+    is where the loop amplifies that noise.
+    """
+    frequency = grid(1e3, gains.reference_hz / 2)
+    reference, error = transfers(gains, detector_gain, frequency)
+    found = {}
+    for name, transfer in (("reference", reference), ("error", error)):
+        decibels = 20 * np.log10(np.abs(transfer))
+        index = int(np.argmax(decibels))
+        found[name] = (float(decibels[index]), float(frequency[index]))
+    return found
+
+
 @dataclass
 class Estimate:
     """Integrated jitter in s rms over the band and its parts."""
@@ -464,6 +480,9 @@ def figures(jitter_record, corner_record, log=print, bandwidth_mhz=None):
         f"timing error, linear bandwidth {found.bandwidth_hz / 1e6:.2f} MHz")
     log(f"jitter: with the gain that 5 ps peak modulation and the limit cycle set, the linear bandwidth is "
         f"{modulated / 1e6:.2f} MHz against the model's own measured {measured / 1e6:.2f} MHz")
+    peaks = peaking(gains, found.detector_gain)
+    log(f"jitter: |H| peaks at {peaks['reference'][0]:+.2f} dB at {peaks['reference'][1] / 1e6:.2f} MHz, and the DCO's "
+        f"error transfer |1 - H| at {peaks['error'][0]:+.2f} dB at {peaks['error'][1] / 1e6:.2f} MHz")
     log("jitter: an estimate from the ISF and .noise at the cycle's bias points, folded through the loop's "
         "linear transfer, not a noisy transient")
     for group in GROUPS:
@@ -472,6 +491,8 @@ def figures(jitter_record, corner_record, log=print, bandwidth_mhz=None):
               "rj_buffer_ps": found.buffer * 1e12, "rj_reference_ps": found.reference * 1e12,
               "rj_bandwidth_mhz": found.bandwidth_hz / 1e6, "rj_modulated_bandwidth_mhz": modulated / 1e6,
               "rj_model_bandwidth_mhz": measured / 1e6,
+              "rj_peaking_db": peaks["reference"][0], "rj_error_peaking_db": peaks["error"][0],
+              "rj_error_peak_mhz": peaks["error"][1] / 1e6,
               "rj_limit_cycle_ps": limit_cycle * 1e12}
     return result, found
 

@@ -261,6 +261,9 @@ class Ramp:
     coarse_span: tuple
     cpu_s: float
     record: Record
+    range_code: int = None
+    start_coarse: int = None
+    coarse_limit: int = 0
 
 
 def ramp(table, delays, n, start_c, end_c, cycles=RAMP_CYCLES, tail=RAMP_TAIL_CYCLES, dco_phase=0.0,
@@ -284,7 +287,9 @@ def ramp(table, delays, n, start_c, end_c, cycles=RAMP_CYCLES, tail=RAMP_TAIL_CY
     coarse = record.coarse[after:]
     return Ramp(n=n, start_c=start_c, end_c=end_c, lock_cycle=locked, slips=record.slips(after),
                 unlocks=record.unlocks(after), alarms=record.alarms(after),
-                coarse_span=(int(coarse.min()), int(coarse.max())), cpu_s=system.cpu_s, record=record)
+                coarse_span=(int(coarse.min()), int(coarse.max())), cpu_s=system.cpu_s, record=record,
+                range_code=int(record.range_code[after]), start_coarse=int(coarse[0]),
+                coarse_limit=system.control.drift.limit)
 
 
 @dataclass

@@ -82,7 +82,7 @@ The DCO is measured with the sweep deck at three temperatures, all at the corner
 | Table | Codes |
 |---|---|
 | Corner's temperature | every range at coarse 0, 32 and 63, fine 0, 16 and 31, p = 0 and 1 (72), and the carries of coarse bits 3 to 5 (coarse 7 and 8, 15 and 16, 31 and 32 at fine 31 and 0, 24) |
-| Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures, coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
+| Other temperatures | every range's mid (coarse 32, fine 16), and for each range the finder picks at N = 12 or 16 at any of the three temperatures or that the model's ramps from both ends of its pick start in (Loop model, Ends of the range pick), coarse 0, 32 and 63 at fine 0, 16 and 31 and p = 1 at coarse 32 fine 16 |
 | Finder codes, corner's temperature | every code the finder solves on the corner's table at N = 12 and 16 with each of its five counts off by -1, 0 or +1, at p = 0 |
 
 The bench first times the four range mids roughly at each temperature (three times the step). These pick the ranges and scale each code's guessed period, which sets the code's window in its sweep. Their values stay out of the tables. The codes are then swept in groups of one range and one coarse code, in order of period. A carry code (coarse c-1, fine 31) whose period lies from the fastest code of coarse c to 2% above it is timed at the end of that sweep instead of in a sweep of its own, which leaves 48 sweeps at tt.

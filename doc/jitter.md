@@ -100,6 +100,8 @@ Inside the blocks bench the step runs beside the DCO sweeps through the bench's 
 | rj_bandwidth_mhz | -3 dB of H with the noise's detector gain |
 | rj_modulated_bandwidth_mhz | the same with the gain that 5 ps peak modulation sets |
 | rj_model_bandwidth_mhz | the model's own measured bandwidth at 5 ps peak modulation |
+| rj_peaking_db | peak of \|H\| in dB, 1 kHz to 125 MHz |
+| rj_error_peaking_db, rj_error_peak_mhz | peak of \|1 - H\|, the DCO noise's transfer to the output, in dB, and its frequency |
 | rj_limit_cycle_ps | rms of the locked phase error in the model |
 
 ## Results
@@ -131,6 +133,14 @@ The tt column is the step as described above, `bench/jitter.py --corner tt --wir
 | CPU of the step (s) | see Cost of the step | 177 | 180 | 263 |
 
 In the CI run the blocks bench, with the step as described above and wires 2, read model_rj_ps at 0.887, 1.202 and 0.701 ps at tt, ss_hot and ff_cold, the limit cycle at 2.96, 3.90 and 4.66 ps rms and the noise-gain bandwidth at 32.1, 22.4 and 21.4 MHz. The datasheet takes those figures. The step took 212, 205 and 332 CPU seconds there, the last with the short runs repeated at shorter steps after a timestep too small.
+
+The peaking figures were added after that run. The model part alone on that run's three blocks records (`model.jitter.figures` with the CI run's measured bandwidths) gives the peaks below, with every other figure equal to the CI run's.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rj_peaking_db | 12.97 | 12.26 | 12.37 |
+| rj_error_peaking_db | 13.13 | 12.21 | 12.30 |
+| rj_error_peak_mhz | 16.7 | 12.3 | 11.9 |
 
 The fixed legs give most of the ring's noise, then the switched legs and the latch. The banks, the buffer inputs and the other devices add under 0.2 ps together at every corner. In the loop the DCO noise peaks near 15 MHz at tt, where |1 - H| rises above one, and the band from 5 to 40 MHz holds 96% of the DCO's share. The linear bandwidth with the modulation's gain lies 9% (ss_hot) to 32% (tt) above the model's measured one, since the detector's gain under a sinusoid and a dither is not the Gaussian one. The step's CPU time at ff_cold includes the short runs that were repeated at shorter steps after a timestep too small.
 

@@ -10,7 +10,7 @@ The loop model follows timbre-rx's bang-bang loop one reference edge at a time. 
 | model/bandwidth.py | tone fit, jitter transfer and its -3 dB point |
 | model/plant.py | `Plant` (DCO over temperature, held dividers, count_fe, detector), `Delays`, `TemperatureProfile` |
 | model/system.py | `System` (plant and `Control` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
-| model/corner.py | `load` of a blocks bench record, the model's steps of one corner (`short_steps`, `ramp_step`), `synthetic_record` |
+| model/corner.py | `load` of a blocks bench record, the model's steps of one corner (`short_steps`, `ramp_step`), the ends of the range pick (`pick_end`, `pick_ramp_step`), `synthetic_record` |
 | bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus, and `figures` of a blocks bench record |
 | model/study.py | the gain study behind the first results below |
 | model/plots.py | the four plots under doc/plots named model_*.png |
@@ -65,6 +65,7 @@ The phase error of edge k is the lag of the fb edge paired with edge k at releas
 |---|---|---|
 | Cold start | From reset through the five gates, pick, solve, hold, release, geared acquisition and lock detection at N = 12 and 16, with the DCO phase at reset 0, 0.2, 0.4, 0.6 and 0.8 (these place the first DCO edge after the release across a whole period). | model_lock_cycles, the latest edge of the lock flag |
 | Ramp | A cold start at -40 or 125 C, then from the first lock a linear ramp to the other end over 250,000 reference cycles (1 ms), and 512 cycles at the end, at N = 12 and 16. | model_ramp_slips and model_ramp_unlocks, totals over the four ramps from the first lock |
+| Pick-end ramp | The same ramp on the corner's tables scaled to a process point where the finder solves its highest code at -40 C or its lowest at 125 C (Ends of the range pick, below). | model_pick_ramp_slips, model_pick_ramp_unlocks, model_pick_coarse_high and model_pick_coarse_low |
 | Monitor | Lock at the corner's temperature, then after 128 cycles a 2% step of the DCO's frequency, of each sign, at 64 onsets one cycle apart, so at every position in the 64-cycle window, at N = 12 and 16. | monitor_flag_cycles, the worst cycles from the onset to the alarm |
 | Lock hold | Lock at the corner's temperature and 2,048 cycles more, at N = 12 and 16. | part of monitor_false_alarms |
 
@@ -90,6 +91,7 @@ A missing key, a table at neither end temperature or not at the corner's own, a 
 | model_finder_steps | `model.finder.finder_error_steps` with the record's finder rows as `measured`, worse of N = 12 and 16. A case with the error bit set counts as 64 steps. | the corner's own temperature for the codes and the coarse step, the finder rows for the frequency |
 | model_lock_cycles | cold starts, worst of both N and five phases | the corner's own temperature |
 | model_ramp_slips, model_ramp_unlocks | the four ramps | all three, linear in temperature |
+| model_pick_ramp_slips, model_pick_ramp_unlocks, model_pick_coarse_high, model_pick_coarse_low | the four pick-end ramps, run by the blocks bench's model part (`pick_figures` in bench/blocks.py) | all three, scaled |
 | model_bandwidth_mhz | `model.bandwidth` at 5 ps peak modulation, on model/loop.py at the codes where each N locked in the cold start, worse of N = 12 and 16 | the corner's own temperature |
 | monitor_flag_cycles | monitor cases, replayed into the RTL | the corner's own temperature |
 | monitor_false_alarms | alarms after the first lock in the lock holds, in the monitor cases before their onset, and in the four ramps, replayed into the RTL | all three |
@@ -120,6 +122,56 @@ At tt the blocks bench's run `signoff sim signoff/timbre.toml blocks --corner tt
 
 The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the weight of bit 3. On a copy with it, the same bench at tt (`--out build/finderfix/fault_tt`, schematic) solved (0, 34, 18) and (1, 35, 15) at exact counts, which read +0.753 and +1.038 coarse steps measured against +0.080 and +0.028 on the table. The model's finder step read 0.882 at N = 12 and 1.171 at N = 16. In that run the ramp from -40 C at N = 16 never locked, so the model part stopped with an error and the bench printed no model figure. The ramp now counts as a loss of lock, and in a sign-off run of the fault on a clean clone the N = 12 loop never locked at ff_cold, so the bandwidth and monitor figures are now left out there instead of stopping the bench.
 
+### Ends of the range pick
+
+The corner's ramps start from the codes the finder solves at the corner. A part between the corners can solve any code that the range pick allows, from about coarse 24 to 47, and then has less of the coarse bank left for the drift. So the blocks bench also ramps the model from both ends of the pick at N = 12 and 16. Each ramp runs on the corner's tables with every period, at every code and temperature, multiplied by one factor, and the scaled table stands for a process point between the corners. The scaling keeps each range's shape, the ranges' ratios and the drift in percent, which a real process point would move a little as well.
+
+The ends follow from the finder's rule. The pick takes the range whose mid count R is nearest 0.95 of the target's count R_t, the smallest |20 R - 19 R_t|, and a tie keeps the lower range. Two adjacent ranges a and a + 1 therefore switch where R(a) + R(a + 1) = 1.9 R_t. A factor s on every period divides every count by s, so range a's mid meets its switch with a + 1 at s = (f(a) + f(a + 1)) / (1.9 f_t), with the mid frequencies f at the ramp's starting temperature and the target f_t. The solve's position x = 32 + 31 (W_mid - W_t) / (W_mid - W_top) rises as the range's counts fall. A range thus solves its highest code just below its switch with the range above and its lowest code just above its switch with the range below.
+
+| End | Cold start at | Ramp to | Factor |
+|---|---|---|---|
+| Highest code | -40 C | 125 C | just below the switch of range a with a + 1 |
+| Lowest code | 125 C | -40 C | just above the switch of range a - 1 with a |
+
+`pick_end(corner, n, end)` works each end out as follows.
+
+| Step | Rule |
+|---|---|
+| Choose the switch | Of the three switches, the one nearest a factor of 1 that keeps the table between the corners. The slow corner (ss) takes factors up to 1 only, the fast corner (ff) factors from 1 up, and tt either |
+| Place it exactly | A bisection, to 1e-9 of the factor, finds the last factor at which all 81 combinations of count offsets -1, 0 and +1 on the four mids still pick the range. The plant's own counts lie within a count of the exact ones, so its finder picks that range too |
+| Solve | `solved_codes` on the scaled table at the starting temperature, bit-exact over the 243 count offsets, gives the codes. The highest end's coarse figure is their highest coarse code and the lowest end's their lowest |
+| Ramp | `ramp` on the scaled table, as for the corner's own ramps |
+
+A ramp needs its range's grid at both end temperatures. When the record holds that range at its mid alone, or a relock reaches a code the record lacks, the ramp gives no figures, and the rows it bears on are left out and fail as not measured. `pick_end_ranges(name, mids)` gives the ranges the four ramps need, from the range mids at -40 and 125 C.
+
+| Figure | Content |
+|---|---|
+| model_pick_ramp_slips, model_pick_ramp_unlocks | totals over the four ramps from their first lock, printed only when all four ran |
+| model_pick_coarse_high | the highest coarse code that the two ramps from the highest end reach |
+| model_pick_coarse_low | the lowest coarse code that the two ramps from the lowest end reach |
+| model_pick_END_nN_factor, _solved_coarse, _slips, _unlocks, _coarse_min, _coarse_max, _cpu_s | each ramp's factor, its finder's coarse code and its figures, END high or low |
+
+Coarse 63 or 0 is the end of the bank. A ramp that reaches it has no drift headroom left, and the fix is a change of the range pick, not of the ramp.
+
+At tt these figures come from the blocks bench's model part (`model_figures` in bench/blocks.py, which runs `pick_figures`) on the schematic record of the CI run of commit 56bcb5f, wires 2, with the ramps on two processes. That run's records of ss_hot and ff_cold lacked one grid each, so those two corners come from whole blocks runs of this tree (`bench/blocks.py --corner CORNER --wires 2 --processes 2`, build/pick_grids), whose DCO step now also measures the ranges the pick's ends need. Every other figure of those two runs equals the CI run's.
+
+| Corner | N | End | Range | Factor | Finder's coarse codes | Coarse reached | Slips, losses of lock |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | highest | 0 | 1.1194 | 44 and 45 | 55 | 0, 0 |
+| tt | 12 | lowest | 1 | 0.9138 | 26 | 10 | 0, 0 |
+| tt | 16 | highest | 1 | 1.1173 | 45 | 56 | 0, 0 |
+| tt | 16 | lowest | 2 | 0.9171 | 25 and 26 | 9 | 0, 0 |
+| ss_hot | 12 | highest | 0 | 0.9766 | 46 | 58 | 0, 0 |
+| ss_hot | 12 | lowest | 1 | 0.7946 | 25 and 26 | 7 | 0, 0 |
+| ss_hot | 16 | highest | 1 | 0.9730 | 46 | 58 | 0, 0 |
+| ss_hot | 16 | lowest | 2 | 0.7975 | 25 | 7 | 0, 0 |
+| ff_cold | 12 | highest | 0 | 1.2233 | 43 | 53 | 0, 0 |
+| ff_cold | 12 | lowest | 1 | 1.0084 | 27 | 13 | 0, 0 |
+| ff_cold | 16 | highest | 1 | 1.2208 | 44 | 53 | 0, 0 |
+| ff_cold | 16 | lowest | 2 | 1.0105 | 26 | 12 | 0, 0 |
+
+No ramp saturated the coarse code or set the drift tracker's limit bit, and each locked at 1,546 or 1,548 edges in the range the pick chose, at one of the finder's codes. The highest end left 5 to 10 coarse codes at the top of the bank, and the lowest end 7 to 13 at the bottom. The drift takes 9 to 12 codes up and 14 to 18 down, because a coarse step is wider in frequency at the fast end of a range. The ramps took 28 to 41 CPU s each and added 105 to 124 CPU s to each corner's model part, which took 297 to 325 CPU s and 176 to 184 s of wall time in all. Run alone on two processes, the pick-end ramps of one corner took 61 to 83 s of wall time.
+
 ## Parameters
 
 `LoopParameters` holds the plain figures that a bench can replace with measured ones.
@@ -141,7 +193,7 @@ The circuit fault tests/faults/fault_circuit_model.patch gives coarse bit 4 the 
 
 With these delays a DCO on target starts with a 100 ps phase error.
 
-The filter gains below are the model's choice and the defaults of `Gains()`. The register block sets them through the filter's ports.
+The filter gains below are the model's choice and the defaults of `Gains()`. The register block sets them through the filter's ports and clamps a written gain to the ranges of the register map (Loop control logic, Registers), while `Gains()` itself takes any ki shift from 0 to 6 and any kf from 0 to 31.
 
 | Gain | Gear 0 | Gear 1 | Gear 2 |
 |---|---|---|---|
