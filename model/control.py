@@ -34,6 +34,9 @@ CLAMP_CODE = (3, MID_COARSE, MID_FINE)
 KI_SHIFT_RANGES = ((0, 6), (1, 6), (3, 6))
 KF_RANGES = ((1, 31), (0, 14), (0, 31))
 
+# Thresholds the loop locks with: monitor threshold, lock span, run limit
+THRESHOLD_RANGES = ((0, 15), (1, 15), (8, 63))
+
 
 def check_bit(name, value):
     if value not in (0, 1, True, False):
@@ -186,7 +189,10 @@ class Registers:
             elif address == GEAR1:
                 self.gear_length = (self.gear_length[0], data & 0x1FF)
             elif address == THRESHOLDS:
-                self.threshold, self.lock_span, self.run_limit = data & 0xF, data >> 4 & 0xF, data >> 8 & 0x3F
+                written = (data & 0xF, data >> 4 & 0xF, data >> 8 & 0x3F)
+                kept = tuple(min(max(value, low), high) for value, (low, high) in zip(written, THRESHOLD_RANGES))
+                self.threshold, self.lock_span, self.run_limit = kept
+                clamped = kept != written
 
         # Hold a loss of lock and a clamped write until read
         if lost:

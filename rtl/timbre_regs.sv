@@ -76,6 +76,10 @@ module timbre_regs (
     localparam logic [4:0] KF0_LOW     = 5'd1;
     localparam logic [4:0] KF1_HIGH    = 5'd14;
 
+    // Lock detector settings the loop locks with, one field at a time
+    localparam logic [3:0] SPAN_LOW    = 4'd1;
+    localparam logic [5:0] RUN_LOW     = 6'd8;
+
     logic       lock_lost;
     logic       write_clamped;
     logic       clamped;
@@ -94,6 +98,10 @@ module timbre_regs (
     logic [4:0] written_kf1;
     logic [4:0] kept_kf0;
     logic [4:0] kept_kf1;
+    logic [3:0] written_span;
+    logic [5:0] written_run;
+    logic [3:0] kept_span;
+    logic [5:0] kept_run;
 
     assign clear_alarm = read_enable && address == STATUS;
 
@@ -124,11 +132,19 @@ module timbre_regs (
     assign kept_kf0 = (written_kf0 < KF0_LOW) ? KF0_LOW : written_kf0;
     assign kept_kf1 = (written_kf1 > KF1_HIGH) ? KF1_HIGH : written_kf1;
 
+    // Clamp the lock detector's span and run limit
+    // Below these the loop locked late or never at the typical corner.
+    assign written_span = write_data[7:4];
+    assign written_run = write_data[13:8];
+    assign kept_span = (written_span < SPAN_LOW) ? SPAN_LOW : written_span;
+    assign kept_run = (written_run < RUN_LOW) ? RUN_LOW : written_run;
+
     // Flag a write that was clamped
     assign clamped = write_enable
                      && ((address == MANUAL && above_clamp)
                          || (address == KI_SHIFTS && {kept_shift2, kept_shift1, kept_shift0} != write_data[8:0])
-                         || (address == KF && {kept_kf1, kept_kf0} != write_data[9:0]));
+                         || (address == KF && {kept_kf1, kept_kf0} != write_data[9:0])
+                         || (address == THRESHOLDS && {kept_run, kept_span} != write_data[13:4]));
 
     // Write the control fields
     always_ff @(posedge clk or negedge reset_n) begin
@@ -181,8 +197,8 @@ module timbre_regs (
                     GEAR1: gear1_cycles <= write_data[8:0];
                     THRESHOLDS: begin
                         threshold <= write_data[3:0];
-                        lock_span <= write_data[7:4];
-                        run_limit <= write_data[13:8];
+                        lock_span <= kept_span;
+                        run_limit <= kept_run;
                     end
                     default: begin
                     end

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.control import (CONTROL, GEAR0, GEAR1, KF, KF_RANGES, KI_SHIFT_RANGES, KI_SHIFTS, STATUS,  # noqa: E402
-                           Control)
+                           THRESHOLD_RANGES, THRESHOLDS, Control)
 from model.corner import load  # noqa: E402
 from model.plant import Plant, TemperatureProfile  # noqa: E402
 from model.sequencer import State  # noqa: E402
@@ -27,6 +27,12 @@ FIELD_TOP = {KI_SHIFTS: 7, KF: 31}
 RANGES = {KI_SHIFTS: KI_SHIFT_RANGES, KF: KF_RANGES}
 NAMES = {KI_SHIFTS: "ki shift", KF: "kf"}
 
+# Thresholds register: monitor threshold, lock span and run limit
+RESET_THRESHOLDS = (2, 4, 16)
+THRESHOLD_SHIFTS = (0, 4, 8)
+THRESHOLD_TOPS = (15, 15, 63)
+THRESHOLD_NAMES = ("monitor threshold", "lock span", "run limit")
+
 
 def word(address, gains):
     width = FIELD_WIDTH[address]
@@ -37,6 +43,16 @@ def with_field(address, gear, value):
     gains = list(RESET_GAINS[address])
     gains[gear] = value
     return tuple(gains)
+
+
+def thresholds_word(fields):
+    return sum(value << shift for value, shift in zip(fields, THRESHOLD_SHIFTS))
+
+
+def with_threshold(field, value):
+    fields = list(RESET_THRESHOLDS)
+    fields[field] = value
+    return tuple(fields)
 
 
 def out_of_reset():
@@ -51,11 +67,12 @@ def corner():
     return load(RECORD)
 
 
-def closed_loop(gains, n16):
+def closed_loop(gains, n16, thresholds=RESET_THRESHOLDS):
     """Run from reset around the logic bench's plant; return the lock edge and the edges unlocked after it.
 
-    gains maps KI_SHIFTS and KF to the three gears' values, set in the
-    registers directly so that values outside the ranges can be tried.
+    gains maps KI_SHIFTS and KF to the three gears' values and thresholds holds
+    the monitor threshold, lock span and run limit, all set in the registers
+    directly so that values outside the ranges can be tried.
     """
     record = corner()
     plant = Plant(record.table, record.delays, TemperatureProfile(record.temperature))
@@ -67,6 +84,7 @@ def closed_loop(gains, n16):
         if edge == RESET_CYCLES + 1:
             control.registers.ki_shift = tuple(gains[KI_SHIFTS])
             control.registers.kf = tuple(gains[KF])
+            control.registers.threshold, control.registers.lock_span, control.registers.run_limit = thresholds
             if not n16:
                 control.write(CONTROL, N12_CONTROL)
         next_early, code = plant.sample(edge)
@@ -95,6 +113,18 @@ def test_every_field_value_is_clamped_to_its_range(address):
             stored = min(max(value, low), high)
             assert control.peek(address) == word(address, with_field(address, gear, stored))
             assert bool(control.peek(STATUS) & CLAMPED_BIT) == (stored != value), (gear, value)
+
+
+def test_every_threshold_value_is_clamped_to_its_range():
+    print("registers: every monitor threshold, lock span and run limit, stored value and clamped-write bit")
+    for field, (low, high) in enumerate(THRESHOLD_RANGES):
+        for value in range(THRESHOLD_TOPS[field] + 1):
+            control = out_of_reset()
+            control.write(THRESHOLDS, thresholds_word(with_threshold(field, value)))
+            control.clock(0, 0)
+            stored = min(max(value, low), high)
+            assert control.peek(THRESHOLDS) == thresholds_word(with_threshold(field, stored))
+            assert bool(control.peek(STATUS) & CLAMPED_BIT) == (stored != value), (field, value)
 
 
 def test_clamped_bit_holds_until_a_status_read():
@@ -184,3 +214,25 @@ def test_loop_fails_with_a_combination_inside_the_ranges():
     for n16 in (1, 0):
         locked, _ = closed_loop(gains, n16)
         assert locked is None
+
+
+# Thresholds against the closed loop
+
+THRESHOLD_EDGES = [(field, value) for field, (low, high) in enumerate(THRESHOLD_RANGES) for value in (low, high)]
+
+
+@pytest.mark.parametrize("n16", [1, 0])
+@pytest.mark.parametrize("field, value", THRESHOLD_EDGES)
+def test_loop_locks_at_each_end_of_each_threshold_range(field, value, n16):
+    print(f"loop: {THRESHOLD_NAMES[field]} {value}, N = {16 if n16 else 12}, lock within {START_LIMIT} cycles "
+          f"and held {HOLD_CYCLES}")
+    locked, unlocked = closed_loop(RESET_GAINS, n16, with_threshold(field, value))
+    assert locked is not None and locked <= START_LIMIT
+    assert unlocked == 0
+
+
+@pytest.mark.parametrize("field, value", [(1, 0), (2, 7)])
+def test_loop_fails_just_below_a_threshold_range(field, value):
+    print(f"loop: {THRESHOLD_NAMES[field]} {value}, N = 16, no lock within {START_LIMIT} cycles")
+    locked, _ = closed_loop(RESET_GAINS, 1, with_threshold(field, value))
+    assert locked is None

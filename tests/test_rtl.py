@@ -484,7 +484,8 @@ def test_register_write_and_read_back(simulator):
               (KF, 0x8000 | 31 | 0 << 5 | 17 << 10, 31 | 17 << 10),
               (GEAR0, 0xFFFF, 511),
               (GEAR1, 0xFE00, 0),
-              (THRESHOLDS, 0xC000 | 15 | 0 << 4 | 63 << 8, 15 | 63 << 8)]
+              (THRESHOLDS, 0xC000 | 15 | 3 << 4 | 63 << 8, 15 | 3 << 4 | 63 << 8),
+              (THRESHOLDS, 0 | 0 << 4 | 7 << 8, 0 | 1 << 4 | 8 << 8)]
 
     # Clamp manual codes above range 3 coarse 32 fine 16
     for range_code, coarse, fine, kept in ((3, 40, 5, (3, 32, 16)), (3, 32, 17, (3, 32, 16)),

@@ -78,9 +78,16 @@ CLAMPED_WORDS = (
 )
 CLAMP_HOLD = 512
 
+# Lock spans and run limits below the register map's ranges, each with the fields it is stored as
+# (monitor threshold, lock span, run limit)
+CLAMPED_THRESHOLDS = (
+    ((2, 0, 16), (2, 1, 16)),
+    *(((2, 4, run_limit), (2, 4, 8)) for run_limit in range(8)),
+)
+
 CASES = ("reset", "cold_start_n16", "cold_start_n12", "window_edges", "finder_error", "no_false_lock",
          "drift_recentring", "coarse_limits", "pinned_loss", "loss_and_relock", "monitor", "restart_and_change_of_n",
-         "registers", "gear_change", "clamped_gains")
+         "registers", "gear_change", "clamped_gains", "clamped_thresholds")
 
 
 def progress(message):
@@ -832,4 +839,40 @@ async def clamped_gains(dut):
         locked = await lock(bench, bench.release_edge, what=f"lock with {stored}")
         await steady(bench, CLAMP_HOLD, 1)
         bench.log(f"gains {stored}: locked {locked - bench.release_edge} cycles after reset and held {CLAMP_HOLD}")
+        bench.clock.stop()
+
+
+def thresholds_word(fields):
+    """Return the thresholds word of a monitor threshold, lock span and run limit."""
+    threshold, lock_span, run_limit = fields
+    return threshold | lock_span << 4 | run_limit << 8
+
+
+@cocotb.test()
+async def clamped_thresholds(dut):
+    """Every lock span and run limit below the register map's ranges is clamped, flagged and the loop still locks."""
+    stored_settings = []
+    for _, stored in CLAMPED_THRESHOLDS:
+        if stored not in stored_settings:
+            stored_settings.append(stored)
+    for stored in stored_settings:
+        bench = await start(dut, "clamped_thresholds")
+        for written, kept in CLAMPED_THRESHOLDS:
+            if kept != stored:
+                continue
+
+            # Write the bad word, read it back and the status bit
+            await bench.write(THRESHOLDS, thresholds_word(written))
+            word = await bench.peek(THRESHOLDS)
+            check(word == thresholds_word(kept), f"thresholds: wrote {written}, read {word:#06x}, not {kept}")
+            status = Status.of(await bench.read(STATUS))
+            check(status.clamped, f"thresholds: wrote {written} and the clamped-write bit reads 0")
+            status = Status.of(await bench.peek(STATUS))
+            check(not status.clamped, "the clamped-write bit did not clear on a status read")
+            bench.log(f"thresholds: wrote {written}, stored {kept}, clamped-write bit set and cleared")
+
+        # Lock from reset with the stored thresholds and hold it
+        locked = await lock(bench, bench.release_edge, what=f"lock with thresholds {stored}")
+        await steady(bench, CLAMP_HOLD, 1)
+        bench.log(f"thresholds {stored}: locked {locked - bench.release_edge} cycles after reset and held {CLAMP_HOLD}")
         bench.clock.stop()

@@ -57,7 +57,7 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the fine code in gears 0, 1 and 2, clamped on write (see below) |
 | 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
 | 0x05 | gear 1 cycles | [8:0] | 100 | Updates spent in gear 1. Gear 2 lasts until the next restart |
-| 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions |
+| 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions, clamped on write (see below) |
 | 0x08 | status | see below | 0 | Read only |
 | 0x09 | codes | [1:0] range, [7:2] coarse, [12:8] fine integer part | 0, 32, 16 | Read only |
 | 0x0A | last window count | [9:0] | 0 | Read only, the count of the last 64-cycle window |
@@ -74,7 +74,15 @@ The gains are clamped field by field to the ranges below. A written value outsid
 | ki shift | 0 to 6 | 1 to 6 | 3 to 6 |
 | kf | 1 to 31 | 0 to 14 | 0 to 31 |
 
-A write that the block clamps, of the gains or of the manual code, sets the clamped-write bit of the status register.
+The lock span and the run limit are clamped from below in the same way, field by field. Every value of each field was run from reset in the model around the logic bench's tt plant, with the other two fields at their reset values and the gains at theirs. A lock span of 0 kept the loop from locking within 2,000 cycles at N = 12 and 16, and so did a run limit of 7 or less at N = 16 and of 6 or less at N = 12. tests/test_model_gains.py checks a lock span of 0 and a run limit of 7 at N = 16, and lock within 2,000 cycles with no loss for 600 cycles after it at each end of each range below at N = 12 and 16. The monitor threshold never stopped lock, so it takes any value. A threshold of 0 raises the alarm at the first window after lock, since every count differs from 16 N by 0 or more.
+
+| Field | Range |
+|---|---|
+| Monitor threshold | 0 to 15 |
+| Lock span | 1 to 15 |
+| Run limit | 8 to 63 |
+
+A write that the block clamps, of the gains, the thresholds or the manual code, sets the clamped-write bit of the status register.
 
 | Status bit | Name | Function |
 |---|---|---|
@@ -202,7 +210,7 @@ Run `build/venv/bin/python -m pytest -v tests/test_rtl.py` and `make rtl` from t
 | test_manual_clamp_in_both_orders, test_fine_code_encoding, test_plant_counts_and_decides | The model's clamp and fine code read-back, and the test oscillator's counts and decisions against worked values |
 | test_reset_leaves_no_unknown_output | No output is X or Z before or after any edge, with the reset held for six cycles under bus writes, again in a gate and again in lock, and every output takes its reset value while rst_n is low |
 | test_register_reset_values | Every address after reset against the table above |
-| test_register_write_and_read_back | Every field written with its spare bits set, a ki shifts word and a kf word outside the ranges, unused addresses, five manual codes around the clamp, writes to read-only addresses, and the self-clearing restart |
+| test_register_write_and_read_back | Every field written with its spare bits set, a ki shifts word, a kf word and a thresholds word outside the ranges, unused addresses, five manual codes around the clamp, writes to read-only addresses, and the self-clearing restart |
 | test_read_strobe_clears_sticky_bits | Lock lost and alarm after a 2% step, kept by a read of another address and cleared by a read of the status |
 | test_full_sequence_matches_model | The whole sequence at N = 16 and 12, with the state order, every state's length, the release edge above, the codes of each measurement, the hold at the solved code, lock within 2,000 cycles and the monitor armed at the first lock |
 | test_restart_and_change_of_n_mid_sequence | A restart in the second gate, a change to N = 12 in the top measurement and back to 16 in lock, div_sel with hold_n, and the monitor disarmed and armed again |
@@ -247,6 +255,7 @@ After each rising edge the harness reads every output and fails the case on an X
 | registers | Reset values, write and read back, the manual clamp at range 3 coarse 32 fine 16, and manual mode locking at given codes |
 | gear_change | At the change from gear 0 to gear 1 the lock detector judges a run with gear 1's limit. A first run from reset with a long gear 0 steps the DCO by 0.6% in lock and finds the update at which a run first passes gear 0's limit of 8 and the lock falls. A second run starts gear 1 at that update and must keep the lock there and for 256 cycles after it |
 | clamped_gains | Every ki shift and kf value outside its range, written one field at a time, reads back clamped and sets the clamped-write bit, which a status read clears. The loop then locks from reset within 2,000 cycles with each stored word and holds lock for 512 cycles |
+| clamped_thresholds | A lock span of 0 and each run limit from 0 to 7, written one field at a time, read back clamped and set the clamped-write bit, which a status read clears. The loop then locks from reset within 2,000 cycles with each stored word at N = 16 and holds lock for 512 cycles |
 
 You run it with `signoff sim signoff/timbre.toml logic` or alone with `build/venv/bin/python bench/logic.py`. It prints progress on stderr and "failures = N" and "cases = M" on stdout, and exits non-zero when it can't run (a missing tool, a build error, a simulator crash or a case that never reported). A register write in the first two edges after rst_n rises is lost, because the registers leave reset on the second edge, so the harness waits for it.
 
