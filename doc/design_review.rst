@@ -383,9 +383,11 @@ step, or the flow and sign-off budget step, which is under way. A sentence marke
      - At a gear change the lock detector takes the filter's new ki shift one cycle late,
        so for that cycle its run limit of 4/Ki belongs to the previous gear.
      - minor
-     - Open, covered by the deterministic-jitter and drift-headroom step. The detector
-       judges each cycle with that cycle's gear.
-     - A logic bench case across the gear change, not built yet.
+     - Closed. timbre_pi gives the gear of the update it applies, and the lock detector
+       takes that gear's ki shift, in the RTL and in the model.
+     - The logic bench's gear_change case, which fails on the RTL before the change (the
+       lock fell on the first update of gear 1 on a run of 9 that its limit of 32 allows),
+       and the model test test_lock_detector_takes_the_gear_of_the_update.
    * - M9
      - The DCO drifts 21 to 26% between -40 and 125 C, where the plan counted on 15%. With
        2.27 to 2.89 of period ratio a range, the nearest-0.95 pick solves coarse 24 to 47.
@@ -394,14 +396,15 @@ step, or the flow and sign-off budget step, which is under way. A sentence marke
        span covers. The ramps start only from the codes solved at the three CI corners
        (coarse 32 to 45), never from either end of the pick.
      - moderate
-     - Open, covered by the deterministic-jitter and drift-headroom step. The model ramps
-       from both ends of the pick, on tables scaled to a process point between the corners
-       so that the target sits at the pick's lowest and highest code. Where the coarse code
-       saturates, the range pick changes and the ramp does not.
-     - Model ramps from the pick's highest code cold and its lowest code hot at every
-       corner, as project rows, not built yet. ramp_slips and ramp_unlocks of the blocks
-       bench cover the codes solved at the corners, and the failure notes keep the wider
-       drift.
+     - Closed. The model ramps from both ends of the pick at N = 12 and 16, on tables
+       scaled to the process point between the corners where the finder solves its highest
+       code at -40 C or its lowest at 125 C, and the blocks bench measures the grids those
+       ramps need. No ramp saturated the coarse code, so the range pick stays.
+     - The project rows pick_ramp_slips, pick_ramp_unlocks, pick_coarse_high and
+       pick_coarse_low of the blocks bench at every corner (Loop model, Ends of the range
+       pick). The model on the tt record of the CI run of 56bcb5f and whole blocks runs
+       at ss_hot and ff_cold gave 0 slips, 0 losses of lock, coarse 53 to 58 at the top
+       and 7 to 12 at the bottom.
 
 Review of the phase-spacing change
 ----------------------------------
