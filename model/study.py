@@ -16,6 +16,7 @@ from model.bandwidth import bandwidth_mhz  # noqa: E402
 from model.dco import linear_table  # noqa: E402
 from model.filter import Gains  # noqa: E402
 from model.loop import LoopParameters, finder_case, simulate, step_response  # noqa: E402
+from model import jitter  # noqa: E402
 
 FINDER_ERROR = 0.004
 COARSE_STEP = 0.0103
@@ -161,11 +162,261 @@ def step(gains):
                   f"longest run of equal decisions {longest_run(record.early[1000:])}", flush=True)
 
 
+# Deterministic jitter study
+OPTION_SETS = {
+    "reference dither, p registered": ("reference", "register"),
+    "reference dither, p direct": ("reference", "none"),
+    "prescaler dither, p registered": ("prescaler", "register"),
+    "prescaler dither, p direct": ("prescaler", "none"),
+}
+FINAL_KI_SHIFTS = (4, 5, 6)
+P_SCALES = (1.0, 2.0, 4.0)
+LOCK_FRACTIONS = 16
+HELD_FROM = 1000
+HELD_CYCLES = 1000
+TIE_LIMIT_PS = 15.0
+STEP = 0.005
+
+
+class ScaledProportional:
+    """A DCO table whose proportional step is scaled by a factor."""
+
+    def __init__(self, table, scale):
+        self.table = table
+        self.scale = scale
+        self.grids = table.grids
+
+    def period(self, range_code, coarse, fine, p=0):
+        period = self.table.period(range_code, coarse, fine)
+        return period - self.scale * self.grids[range_code]["p_step"] if p else period
+
+    def fine_step(self, range_code, coarse, fine=16):
+        return self.table.fine_step(range_code, coarse, fine)
+
+
+def option_parameters(parameters, options, ki_shift, p_scale):
+    """Return parameters with an option set, a final ki shift and a scaled p step."""
+    dither_rate, p_latency = OPTION_SETS[options]
+    gains = replace(parameters.gains, ki_shift=parameters.gains.ki_shift[:-1] + (ki_shift,))
+    return replace(parameters, table=ScaledProportional(parameters.table, p_scale), gains=gains,
+                   dither_rate=dither_rate, p_latency=p_latency)
+
+
+def held_tie(parameters):
+    """Return the held lock's TIE peak to peak over every DCO edge, its phase error rms and its slips."""
+    record = simulate(replace(parameters, cycles=HELD_FROM + HELD_CYCLES))
+    edges = record.dco_edges(HELD_FROM, HELD_FROM + HELD_CYCLES)
+    residual = edges - np.arange(edges.size) * parameters.reference.period_ps / parameters.n
+    residual -= residual.mean()
+    error = record.phase_error_ps[HELD_FROM:]
+    return float(np.ptp(residual)), float(np.std(error)), record.slips
+
+
+def lock_cases(corner, n):
+    """Return the corner's loop at N, its reference set at each lock fraction of the fine code."""
+    from model.system import cold_start
+
+    # Take the codes of the closed loop's cold start
+    system, locked = cold_start(corner.table, corner.delays, n, corner.temperature, 0.0)
+    if locked is None:
+        raise RuntimeError(f"{corner.name}: the closed loop never locked at N = {n}")
+    system.run(HELD_CYCLES)
+    record = system.record()
+    range_code, coarse = int(record.range_code[-1]), int(record.coarse[-1])
+    fine = int(math.floor(np.mean(record.fine[locked + 1:])))
+    table = corner.table.table(corner.temperature)
+    base = LoopParameters(table=table, n=n, range_code=range_code, coarse=coarse, fine_preset=fine,
+                          divider_delay_ps=corner.delays.divider(n),
+                          detector_offset_ps=corner.delays.detector_offset_ps,
+                          code_delay_ps=corner.delays.code_delay_ps,
+                          release_delay_ps=corner.delays.release_delay_ps)
+
+    # Place the lock at each fraction by the reference period
+    cases = []
+    for index in range(LOCK_FRACTIONS):
+        fraction = index / LOCK_FRACTIONS
+        period = n * table.period(range_code, coarse, fine + fraction)
+        cases.append(replace(base, reference=replace(base.reference, period_ps=period)))
+    return cases, table.fine_step(range_code, coarse, fine), table.grids[range_code]["p_step"]
+
+
+def step_slips(parameters):
+    """Return the slips of a 0.5% reference step each way from lock, and the larger peak phase error."""
+    slips, peak = 0, 0.0
+    for size in (STEP, -STEP):
+        try:
+            response = step_response(parameters, step=size, lock_cycles=1000, cycles=1500)
+        except RuntimeError:
+            return None, None
+        slips += response.slips
+        peak = max(peak, float(np.max(np.abs(response.phase_error_ps[response.cycle >= 0]))))
+    return slips, peak
+
+
+def study_open_loop(gains, detector_gain, frequency_hz, direct_p, p_delay):
+    """Return A(z) of model/jitter.py, with the p path a cycle earlier when p is direct.
+
+    A direct p moves the codes from this edge plus a fraction dp of a cycle,
+    so its path is N g K_bb ((1 - dp) + dp z^-1) Kp / (z - 1).
+    """
+    if not direct_p:
+        return jitter.open_loop(gains, detector_gain, frequency_hz)
+    z = np.exp(2j * math.pi * np.asarray(frequency_hz, dtype=float) / gains.reference_hz)
+    d = gains.code_delay
+    gain = gains.n * gains.fine_step_s * detector_gain
+    integral = ((1 - d) + d / z) / z * gains.integral_codes / (1 - 1 / z)
+    proportional = ((1 - p_delay) + p_delay / z) * gains.proportional_codes
+    return gain * (integral + proportional) / (z - 1)
+
+
+def error_peaking(gains, limit_cycle_s, sources, direct_p, p_delay):
+    """Return the peak of |1 - H| in dB and its frequency, at the locked detector gain.
+
+    The detector gain comes from the limit cycle and the random jitter that
+    |1 - H| passes, solved together as in model/jitter.py.
+    """
+    low = jitter.grid(jitter.FLOOR_HZ, gains.reference_hz / 2)
+    source = sources(low)
+    sigma = max(limit_cycle_s, 1e-15)
+    for _ in range(jitter.GAIN_ITERATIONS):
+        error = 1 / (1 + study_open_loop(gains, jitter.bang_bang_gain(sigma), low, direct_p, p_delay))
+        updated = math.sqrt(limit_cycle_s ** 2 + jitter.integrate(low, source * np.abs(error) ** 2))
+        if abs(updated - sigma) < 1e-6 * sigma:
+            sigma = updated
+            break
+        sigma = updated
+    frequency = jitter.grid(1e3, gains.reference_hz / 2)
+    error = 1 / (1 + study_open_loop(gains, jitter.bang_bang_gain(sigma), frequency, direct_p, p_delay))
+    decibels = 20 * np.log10(np.abs(error))
+    index = int(np.argmax(decibels))
+    return float(decibels[index]), float(frequency[index])
+
+
+def corner_sources(record_path):
+    """Return the DCO's and the reference's noise PSD of a corner record's jitter part, or None."""
+    import json
+
+    record = json.loads(Path(record_path).read_text())
+    if "jitter" not in record:
+        return None
+    ring, buffers = jitter.load(record["jitter"])
+    ring_sources = jitter.ring_sources(ring)
+
+    def sources(frequency):
+        return (jitter.ring_psd(ring_sources, frequency)
+                + jitter.edge_psd(buffers["reference"], jitter.REFERENCE_HZ, frequency))
+    return sources
+
+
+def corner_job(job):
+    """Run one corner, N, option set, ki shift and p scale: TIE over the fractions, steps and peaking."""
+    record_path, n, options, ki_shift, p_scale = job
+    from model.corner import load
+
+    corner = load(record_path)
+    cases, fine_step, p_step = lock_cases(corner, n)
+    ties, spreads, slips = [], [], 0
+    for parameters in cases:
+        tie, spread, slipped = held_tie(option_parameters(parameters, options, ki_shift, p_scale))
+        ties.append(tie)
+        spreads.append(spread)
+        slips += slipped
+    stepped, peak = step_slips(option_parameters(cases[LOCK_FRACTIONS // 2], options, ki_shift, p_scale))
+
+    # Fold the loop's linear gains at this lock
+    sources = corner_sources(record_path)
+    peaking = None
+    if sources is not None:
+        parameters = option_parameters(cases[0], options, ki_shift, p_scale)
+        gains = jitter.LoopGains(fine_step_s=fine_step * 1e-12, proportional_codes=p_scale * p_step / fine_step / 2,
+                                 integral_codes=(64 >> ki_shift) / 64,
+                                 code_delay=parameters.code_delay_ps / parameters.reference.period_ps, n=n)
+        peaking = error_peaking(gains, float(np.mean(spreads)) * 1e-12, sources,
+                                parameters.p_latency == "none",
+                                parameters.p_delay_ps / parameters.reference.period_ps)
+    return {"corner": corner.name, "n": n, "options": options, "ki_shift": ki_shift, "p_scale": p_scale,
+            "tie_ps": ties, "held_slips": slips, "step_slips": stepped, "step_peak_ps": peak,
+            "peaking": peaking, "p_units": p_scale * p_step / fine_step}
+
+
+def settling_job(job):
+    """Return the worst settle cycle from the study's start cases under one option set."""
+    options, ki_shift, p_scale, cycles = job
+    dither_rate, p_latency = OPTION_SETS[options]
+    gains = Gains(ki_shift=Gains().ki_shift[:-1] + (ki_shift,))
+    cases = []
+    for n in (12, 16):
+        for sign in (1, -1):
+            error = sign * FINDER_ERROR
+            table = linear_table(n * 1e3 / 4000.0 * (1.0 + error), p_fraction=0.25 * p_scale)
+            cases += start_cases(n, error, gains, cycles, table=table, dither_rate=dither_rate,
+                                 p_latency=p_latency)
+    return worst_settle(cases)
+
+
+def deterministic_jitter(records, cycles, processes):
+    """Run the deterministic jitter study on corner records and print each row and the choice."""
+    import multiprocessing
+
+    print(f"Deterministic jitter study (model): held TIE over {LOCK_FRACTIONS} lock fractions on each corner's "
+          f"table, DCO edges between reference edges {HELD_FROM} and {HELD_FROM + HELD_CYCLES - 1}", flush=True)
+    choices = list(itertools.product(OPTION_SETS, FINAL_KI_SHIFTS, P_SCALES))
+    jobs = [(record, n, *choice) for choice in choices for record in records for n in (12, 16)]
+    results = {}
+    with multiprocessing.Pool(processes) as pool:
+        settled = dict(zip(choices, pool.map(settling_job, [(*choice, cycles) for choice in choices])))
+        for row in pool.imap(corner_job, jobs):
+            peaking = "n/a" if row["peaking"] is None else f"{row['peaking'][0]:+.1f} dB at " \
+                                                           f"{row['peaking'][1] / 1e6:.1f} MHz"
+            stepped = "never locked before the step" if row["step_slips"] is None else \
+                f"{row['step_slips']} (peak {row['step_peak_ps']:.0f} ps)"
+            print(f"  {row['options']:31s} Ki 1/{1 << row['ki_shift']:<3d}"
+                  f" p x{row['p_scale']:.0f} ({row['p_units']:.2f} unit) {row['corner']:8s} N = {row['n']}: "
+                  f"held TIE {min(row['tie_ps']):.1f} to {max(row['tie_ps']):.1f} ps pp, held slips "
+                  f"{row['held_slips']}, 0.5% step slips {stepped}, |1 - H| {peaking}", flush=True)
+            results.setdefault((row["options"], row["ki_shift"], row["p_scale"]), []).append(row)
+
+    # Summarise each choice
+    print("Summary, worst over corners, N and lock fractions (model)")
+    passing = []
+    for choice in choices:
+        rows = results[choice]
+        tie = max(max(row["tie_ps"]) for row in rows)
+        slips = sum(row["held_slips"] + (row["step_slips"] if row["step_slips"] is not None else 1) for row in rows)
+        stepped = [row["step_peak_ps"] for row in rows if row["step_peak_ps"] is not None]
+        peaks = [row["peaking"][0] for row in rows if row["peaking"] is not None]
+        peak = max(peaks) if len(peaks) == len(rows) else None
+        settle = settled[choice]
+        met = (tie < TIE_LIMIT_PS and slips == 0 and settle is not None and settle <= SETTLE_LIMIT
+               and peak is not None)
+        options, ki_shift, p_scale = choice
+        step_peak = max(stepped) if stepped else float("nan")
+        peaking = "n/a" if peak is None else f"{peak:+.1f} dB"
+        print(f"  {options:31s} Ki 1/{1 << ki_shift:<3d} p x{p_scale:.0f}: held TIE {tie:.1f} ps pp, slips {slips}, "
+              f"step peak {step_peak:.0f} ps, settle_cycle {text(settle)}, |1 - H| peak {peaking}"
+              f"{', meets' if met else ''}", flush=True)
+        if met:
+            passing.append((tie, peak, choice))
+    if not passing:
+        print("no choice meets the held TIE, the step and the settling targets")
+        return 1
+    # Take the lowest TIE, then the lowest peaking
+    tie, peak, (options, ki_shift, p_scale) = min(passing)
+    print(f"recommended: {options}, final Ki 1/{1 << ki_shift}, p step x{p_scale:.0f} of the bank's, "
+          f"held TIE {tie:.1f} ps pp, |1 - H| peak {peak:+.1f} dB")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the loop gain study on the model")
     parser.add_argument("--cycles", type=int, default=1500)
     parser.add_argument("--long-cycles", type=int, default=8000)
+    parser.add_argument("--jitter", nargs="+", metavar="RECORD",
+                        help="run only the deterministic jitter study on these blocks bench records")
+    parser.add_argument("--processes", type=int, default=2)
     arguments = parser.parse_args()
+    if arguments.jitter:
+        return deterministic_jitter(arguments.jitter, arguments.cycles, arguments.processes)
     gains = Gains()
     print(f"Gains: ki_shift {gains.ki_shift}, gear lengths {gains.gear_length}, kf {gains.kf}")
 

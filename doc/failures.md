@@ -301,9 +301,14 @@ Fix: timbre_pi gives the gear of the update it applies (update_gear), and timbre
 ### Gain registers that stop the loop
 What failed: the ki shifts and kf registers stored any value. A ki shift of 7 stops the integrator, and only the Python model refused it. Around the logic bench's tt plant in the model, with every other gain at its reset value, a ki shift of 0 in gear 1 or of 0 to 2 in gear 2, a kf of 0 in gear 0 and a kf of 15, 16, 24 or 31 in gear 1 (the values tried there) also kept the loop from locking within 2,000 cycles or from holding lock at N = 16.
 Cause: no range check on a written gain.
-Fix: the register block clamps each field to the ranges of the logic guide's register map and sets a clamped-write status bit. The ranges are checked one field at a time only. Some combinations inside them still fail at tt (ki shifts 1, 2 and 3 with kf 1, 0 and 0 never lock), and no range was checked at ss_hot or ff_cold. The thresholds register takes values that stop or delay lock as well, and it is not clamped yet. At tt in the model a run limit of 4 or less never locked, a run limit of 6 and a lock span of 0 each locked only at cycle 2186, and monitor thresholds of 0 and 1 did not stop lock.
+Fix: the register block clamps each field to the ranges of the logic guide's register map and sets a clamped-write status bit. The ranges are checked one field at a time only. Some combinations inside them still fail at tt (ki shifts 1, 2 and 3 with kf 1, 0 and 0 never lock), and no range was checked at ss_hot or ff_cold. The thresholds register took values that stop or delay lock as well. At tt in the model a run limit of 4 or less never locked, a run limit of 6 and a lock span of 0 each locked only at cycle 2186, and monitor thresholds of 0 and 1 did not stop lock. The register block now clamps the lock span to 1 to 15 and the run limit to 8 to 63 and sets the same bit. With every value of each field run at tt in the model, one field at a time, these are the values that locked within 2,000 cycles and held lock at N = 12 and 16. The monitor threshold never stopped lock and is not clamped.
 
 ### Pick-end ramps without their end tables
 What failed: the blocks bench's model part ramps the model from both ends of the range pick, and two of the twelve ramps had no table to run on in the CI run's records of commit 56bcb5f. At ss_hot the N = 12 ramp from the pick's highest code needs range 0's grid at -40 C, and at ff_cold the N = 16 ramp from its lowest code needs range 2's grid at 125 C. Both records hold those ranges at their mids alone, so pick_ramp_slips, pick_ramp_unlocks and pick_coarse_high at ss_hot, and the first two and pick_coarse_low at ff_cold, read as not measured.
 Cause: the DCO step measures grids at the end temperatures only for the ranges that the finder picks at the corner's own process, and the pick's ends lie at other process points.
 Fix: the DCO step's tables at the end temperatures take the ranges that `pick_end_ranges` in model/corner.py gives from the rough mids, as well as the picked ones, which adds one grid of nine codes at ss_hot and at ff_cold. Whole blocks runs of both corners then ran all four ramps, with every other figure equal to the CI run's.
+
+### Held TIE over the stretch row from the fine code's dither
+What failed: in the model, on the tables of the CI run's blocks records at tt, ss_hot and ff_cold, the held lock's deterministic TIE spans 7.2 to 31.8 ps pp over sixteen lock fractions of the fine code, against the 15 ps stretch row. A final Ki of 1/64 with the present logic still reaches 17.4 ps and slips on a 0.5% reference step at ss_hot, twice at each N.
+Cause: the sigma-delta dithers a fine unit of about 6.7 ps a reference cycle at the reference rate, and p waits a register, so the proportional path acts a cycle late and the error transfer peaks near 15 MHz. Gains alone cannot reach 15 ps.
+Fix: in the model, the fine code's dither clocked from the prescaler and p driven from the detector's decision without the register. With a final Ki of 1/32 and the bank's own p step the held TIE is at most 6.6 ps, no reference step slips, and the peak of the error transfer falls from +12.8 to +3.9 dB (Loop model, Deterministic jitter study). The RTL and the schematic run do not have the change yet.

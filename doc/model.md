@@ -12,7 +12,7 @@ The loop model follows timbre-rx's bang-bang loop one reference edge at a time. 
 | model/system.py | `System` (plant and `Control` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
 | model/corner.py | `load` of a blocks bench record, the model's steps of one corner (`short_steps`, `ramp_step`), the ends of the range pick (`pick_end`, `pick_ramp_step`), `synthetic_record` |
 | bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus, and `figures` of a blocks bench record |
-| model/study.py | the gain study behind the first results below |
+| model/study.py | the gain study behind the first results below, and with `--jitter` the deterministic jitter study |
 | model/plots.py | the four plots under doc/plots named model_*.png |
 
 ## Equations
@@ -212,6 +212,7 @@ Run everything from the repository root with the project's venv.
 | Command | What it does | CPU time |
 |---|---|---|
 | `build/venv/bin/python model/study.py` | gain study, prints every result below | 30 s |
+| `build/venv/bin/python model/study.py --jitter RECORD ...` | deterministic jitter study on blocks records (Deterministic jitter study) | 12 minutes on two processes |
 | `build/venv/bin/python bench/monitor_run.py --figures RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 80 s on two processes |
 | `build/venv/bin/python model/corner.py --write-synthetic PATH` | writes the synthetic tt-like record | 1 s |
 | `build/venv/bin/python bench/monitor_run.py RECORD` | the monitor cases and ramps of one record against the RTL alone, in one process | 75 s |
@@ -315,6 +316,86 @@ A closed-loop edge costs about 50 us of CPU time, four fifths of it in `Control.
 
 ![Ramp from -40 to 125 C at N = 16](plots/model_ramp_n16.png)
 
+## Deterministic jitter study
+
+The held lock's deterministic TIE misses the specification's 15 ps stretch row, because the sigma-delta dithers a fine unit worth about 6.7 ps a reference cycle at the reference rate and p waits a register. model/loop.py has two options that change this, and `python model/study.py --jitter` weighs them with the final Ki and the proportional step. Every figure in this section comes from the model, not from the schematic or a layout.
+
+### Options
+
+Both options are off by default, so `LoopParameters` runs the present logic unless you set them.
+
+| Parameter | Default | Other value | Meaning |
+|---|---|---|---|
+| dither_rate | "reference" | "prescaler" | clock of the fine code's sigma-delta |
+| p_latency | "register" | "none" | p from the filter's register, or from the detector's decision of the same edge |
+| dither_delay_ps | 150 | | DCO edge of a prescaler count to the dithered fine code at the DCO, prescaler rate only |
+| p_delay_ps | 150 | | reference edge to p at the DCO, p_latency "none" only, more than the detector offset |
+
+The two delays are assumed, as the code delay is, and no bench measures them.
+
+With the prescaler rate the sigma-delta counts on every fourth DCO edge from the release (DCO phase 0, 4, 8, ...), N / 4 times a reference cycle.
+
+| Step | Rule |
+|---|---|
+| prescaler count m | A = A + (I mod 64), carry c = 1 when A reaches 64, then A = A mod 64 |
+| fine code from count m | F = min(max(floor(I / 64) + c + kf[g] s, 0), 31), at the DCO phase 4m edge plus t_dither |
+| reference update | I and kf[g] s change at t(k) + t_code, and F takes them with the last carry |
+| direct p | p = 1 when the decision of edge k is late, from t(k) + t_p |
+
+One fine unit then lasts a quarter of a reference cycle at N = 16 and a third at N = 12. The model reads the integrator at each count as it stands, so the logic needs a safe hand-over of the integrator from the reference clock to the prescaler clock, which the model does not check. `LoopRecord.dco_edges(first, last)` returns every rising DCO edge between two reference edges.
+
+### Method
+
+The study runs each option set with final ki shifts 4, 5 and 6 (Ki 1/16, 1/32 and 1/64, gears 0 and 1 unchanged) and the p step at 1, 2 and 4 times the bank's own step, on each corner's table at its own temperature and at N = 12 and 16.
+
+| Figure | How it is taken |
+|---|---|
+| held TIE | The closed loop's cold start at the corner gives the range, coarse code and whole fine code F0 of the held lock. The reference period is set so that the lock falls at F0 + j/16 for j = 0 to 15. Each run starts at fine F0 and the TIE is the peak to peak of every DCO edge between reference edges 1,000 and 1,999 against a grid of the reference period over N, mean removed, as the loop bench takes its settled TIE. The worst of the sixteen is kept. |
+| slips | Held runs, and a 0.5% reference step of each sign after 1,000 cycles of lock at j = 8, followed for 1,500 cycles |
+| settling | The gain study's start cases, the finder's codes 0.4% off with a 100 ps start, five DCO phases, both N, on the synthetic linear table with its p step scaled the same |
+| peaking of abs(1 - H) | model/jitter.py's linear loop at the lock's fine and p steps, with the detector gain solved from the held phase error's rms and the corner record's ring and reference noise as model/jitter.py solves it. With a direct p the study drops the register's cycle from the p path. The linear model sees the dither rate only through the held phase error's rms. |
+
+The corner tables come from the blocks records of the CI run of commit 56bcb5f (schematic, wires 2). At the held lock the fine step is 0.144 to 0.170% of the period and the bank's p step 0.28 to 0.29 of a fine unit.
+
+### Results
+
+The run was `build/venv/bin/python model/study.py --jitter TT SS_HOT FF_COLD --processes 2` on this tree, each argument that CI run's blocks record of the corner (build/signoff/timbre/spec/blocks/CORNER/blocks_CORNER.json in its clone). It took 12.4 minutes of wall time on two processes. Each cell gives the worst held TIE in ps pp over the corners, both N and the sixteen lock fractions, then the highest peak of abs(1 - H). The present logic is the first row's first cell.
+
+| Dither | p | Final Ki | p step x1 | p step x2 | p step x4 |
+|---|---|---|---|---|---|
+| reference | registered | 1/16 | 31.8, +12.8 dB | 21.5, +9.0 dB | 29.4, +11.1 dB |
+| reference | registered | 1/32 | 19.0, +6.6 dB | 21.3, +8.0 dB | 28.9, +11.5 dB |
+| reference | registered | 1/64 | 17.4, +5.1 dB, 4 slips | 19.0, +7.8 dB | 29.3, +11.5 dB |
+| reference | direct | 1/16 | 21.7, +8.4 dB | 17.4, +2.6 dB | 21.6, +4.7 dB |
+| reference | direct | 1/32 | 14.5, +2.7 dB | 15.1, +2.7 dB | 21.7, +5.1 dB |
+| reference | direct | 1/64 | 15.1, +1.5 dB, 4 slips | 13.2, +2.8 dB | 21.7, +4.9 dB |
+| prescaler | registered | 1/16 | 21.3, +14.0 dB | 16.0, +12.3 dB | 21.6, +15.7 dB |
+| prescaler | registered | 1/32 | 10.8, +11.2 dB | 13.4, +12.6 dB | 21.5, +15.8 dB |
+| prescaler | registered | 1/64 | 9.1, +10.5 dB, 4 slips | 12.7, +15.2 dB | 21.3, +15.3 dB |
+| prescaler | direct | 1/16 | 9.0, +5.9 dB | 9.0, +6.5 dB | 14.4, +9.0 dB |
+| prescaler | direct | 1/32 | 6.6, +3.9 dB | 8.0, +7.0 dB | 14.4, +10.0 dB |
+| prescaler | direct | 1/64 | 6.3, +4.6 dB, 4 slips | 7.4, +9.0 dB | 14.4, +9.8 dB |
+
+The slips are those of the 0.5% step at ss_hot, two at each N, where the phase error reaches half a reference period (2,007 to 2,009 ps). No held run slipped. Every choice settles within 102 cycles, against the 700 of the settling target.
+
+| Figure | Present logic | Recommended |
+|---|---|---|
+| options | reference dither, p registered | prescaler dither, p direct |
+| final Ki | 1/16 | 1/32 |
+| p step | the bank's, 0.28 to 0.29 of a fine unit | the bank's, unchanged |
+| held TIE, tt (ps pp) | 9.5 to 31.8 | 3.4 to 6.6 |
+| held TIE, ss_hot (ps pp) | 7.2 to 28.0 | 3.1 to 5.8 |
+| held TIE, ff_cold (ps pp) | 8.7 to 29.6 | 3.4 to 6.3 |
+| peak phase error of a 0.5% step, worst (ps) | 574 | 1,057 |
+| slips | 0 | 0 |
+| settle cycle from the finder's codes, worst | 102 | 79 |
+| peak of abs(1 - H), tt | +12.8 dB at 14.5 MHz | +3.7 dB at 78.9 MHz |
+| peak of abs(1 - H), worst corner | +12.8 dB | +3.9 dB |
+
+The study recommends the prescaler-rate dither, a direct p, a final Ki of 1/32 and the bank's own p step. Of the choices with no slip and a held TIE under 15 ps it has the lowest TIE, and its peak of abs(1 - H) is 8.9 dB lower than the present logic's. A direct p alone reaches 14.5 ps, too close to the row, and the prescaler dither alone raises the peaking, because the smaller limit cycle raises the detector's gain. A p step four times the bank's (1.13 to 1.18 fine units) holds 14.4 ps or more in every row, and in half of its runs abs(1 - H) peaks at 125 MHz, half the reference rate, where the loop alternates. A Ki of 1/64 slips on the step at ss_hot with the bank's p step. The peak phase error of the recommended step, 1,057 ps at ss_hot, leaves about half of the 2,000 ps before a slip.
+
+These are model figures only. The RTL, the analog top and the loop bench have neither option, so the held TIE of the settling run and its stretch row are unchanged until they do.
+
 ## Not yet modelled
 
-The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py has them. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
+The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py and the logic have them. model/loop.py's edge model alone has the prescaler-rate dither and the direct p as options, for the deterministic jitter study. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
