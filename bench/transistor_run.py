@@ -69,8 +69,13 @@ COUNTER_LATENCY = 2
 PAIR_PS = 10.0
 
 # Tracking gains, as after the gears: Ki = 1/16, no acquisition term
+# The gains go to gear 2 and both gear lengths to 0, so the run tracks in
+# the final gear from its first update. Gear 0 may not take kf 0 (the
+# register block clamps it to 1), so gears 0 and 1 keep in-range words that
+# no update reads.
 KI_SHIFT = 4
 KF = 0
+KF_UNUSED = 1
 
 # Logic wrapper for d_cosim
 # The Icarus bridge passes 32 bits of a port at most, so the outputs leave in
@@ -91,8 +96,10 @@ module tran_logic (
     localparam logic [4:0] MANUAL = 5'h01;
     localparam logic [4:0] KI_SHIFTS = 5'h02;
     localparam logic [4:0] KF_GAINS = 5'h03;
+    localparam logic [4:0] GEAR0 = 5'h04;
+    localparam logic [4:0] GEAR1 = 5'h05;
     localparam logic [4:0] CODES = 5'h09;
-    localparam integer WRITES = 4;
+    localparam integer WRITES = 6;
 
     logic        clock;
     logic        rst_n;
@@ -156,7 +163,11 @@ module tran_logic (
         write_address[2] = KI_SHIFTS;
         write_word[2] = {7'd0, KI_SHIFT, KI_SHIFT, KI_SHIFT};
         write_address[3] = KF_GAINS;
-        write_word[3] = {1'b0, KF, KF, KF};
+        write_word[3] = {1'b0, KF, KF_UNUSED, KF_UNUSED};
+        write_address[4] = GEAR0;
+        write_word[4] = 16'd0;
+        write_address[5] = GEAR1;
+        write_word[5] = 16'd0;
         address = CODES;
         write_data = 16'd0;
         write_enable = 1'b0;
@@ -249,6 +260,7 @@ def config_text(codes):
              f"localparam logic [4:0] FINE_PRESET = 5'd{fine};",
              f"localparam logic [2:0] KI_SHIFT = 3'd{KI_SHIFT};",
              f"localparam logic [4:0] KF = 5'd{KF};",
+             f"localparam logic [4:0] KF_UNUSED = 5'd{KF_UNUSED};",
              f"localparam integer RESET_PS = {RESET_PS:.0f};",
              f"localparam integer FAST_PS = {FAST_PS:.0f};",
              f"localparam integer RELEASE_LIMIT = {RELEASE_LIMIT};",
