@@ -311,7 +311,11 @@ step, or the flow and sign-off budget step, which is under way. A sentence marke
        cpu_s. **Result of the CI run:** 3215 s of wall time with the flow, over the 45
        minutes. The faults took 278 s, and the specification check 2888 s for 21,354 CPU
        seconds, 7.4 cores busy on average. The blocks and loop benches' cuts saved about 2%
-       each, so the rest of the cut is still open in this step.
+       each. A later CI run of commit 8665b34, with the divider decks' double run removed,
+       three phases seeds at once and the pick-end ramps added, took 3142 s (52.4 minutes,
+       21,373 CPU s in its specification check). The five cuts measured that change a step
+       or a count each lose resolution (failure notes), so the budget stands in
+       signoff/pending as budget:ci_minutes after three recorded attempts.
      - CI wall time in the project overview (Set-up and running), with its CPU table by
        bench and corner.
    * - M3
@@ -472,5 +476,5 @@ time also by the flow and sign-off budget step, which is under way.
      - Faults rerun only short benches, group runs are make targets outside CI, and the
        measured wall time stands in the row. In this tree no group run exists, and CI runs
        ``make test`` beside ``signoff run -j 17`` on each configuration, with the faults
-       as M2 gives them. **Result of the CI run:** 53.6 minutes in all, as M2 gives it.
+       as M2 gives them. **Result of the CI run:** 52.4 minutes in all (commit 8665b34), as M2 gives it.
      - CI wall time in the project overview (Set-up and running).

@@ -33,6 +33,8 @@ Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone
 | Tracking bandwidth at 5 ps peak modulation (MHz) | 17.25 | 16.44 | 17.37 | 25 | blocks | model |
 | Monitor latency after a 2% step (cycles) | 103 | 101 | 103 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
+| Slips and losses of lock in the ramps from both ends of the range pick | 0, 0 | 0, 0 | 0, 0 | 0, 0, project rows | blocks | model, scaled tables |
+| Coarse codes reached from the pick's ends, highest and lowest | 56, 9 | 58, 7 | 53, 12 | 62 and 1, project rows | blocks | model, scaled tables |
 | Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.89 | 1.20 | 0.70 | 5 | blocks | estimate from ISF and .noise, schematic and model |
 | Worst adjacent phase spacing error, 30 seeds (ps) | 6.77 | 7.22 | 6.68 | 4 (2.5 stretch) | phases | schematic |
 | Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases_nominal | schematic |
@@ -40,13 +42,13 @@ Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone
 | Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
 | Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt, with the logic | loop, ten-cycle transistor run | schematic |
-| Power of the logic with the PLL at 4 GHz (mW) | 0.31 | | | 24 at tt, with the analog top | flow, typical library | routed logic, activity of the logic simulated in lock |
+| Power of the logic with the PLL at 4 GHz (mW) | 0.30 | | | 24 at tt, with the analog top | flow, typical library | routed logic, activity of the logic simulated in lock |
 | Deterministic TIE in held lock (ps pp) | 28.0 | 21.1 | 22.6 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | loop, ten-cycle transistor run | schematic |
-| Failed cases of 13 | 0 | | | 0 | logic | logic around the model |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 0.171, 0.020 | | | 0, 0 | flow | routed logic |
+| Failed cases of 16 | 0 | | | 0 | logic | logic around the model |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 0.143, 0.019 | | | 0, 0 | flow | routed logic |
 | Router violations | 0 | | | 0 | flow | routed logic |
-| Logic cells and core area (um2) | 4194, 1183 | | | none | flow | routed logic |
+| Logic cells and core area (um2) | 4272, 1204 | | | none | flow | routed logic |
 
 The analog top's power comes from the transistor run and the logic's from the flow's power report on the routed layout, so together they take 1.47 mW of the 24 mW at tt. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row and the held-lock TIE are missed at every corner, and the ten-cycle TIE at tt and ss_hot. Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step is not measured yet. It and every part not built yet are listed in signoff/pending, which CI prints.
 
@@ -74,20 +76,20 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 56bcb5f with an empty HOME, 8 cores) passed 753 tests, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 3215 s (53.6 minutes) of wall time. The specification check took 2888 s and the faults 278 s, and the tests ran beside the specification check in 412 s. That is over the 45 minutes that the architecture's CPU budget asks for. The specification check kept 7.4 of the 8 cores busy on average, so only less CPU brings it under 45 minutes, not a better order of jobs.
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 8665b34 with an empty HOME, 8 cores) passed 832 tests, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 3142 s (52.4 minutes) of wall time. The specification check took 2792 s and the faults 311 s, and the tests ran beside the specification check in 513 s. That is over the 45 minutes that the architecture's CPU budget asks for, and the budget stands in signoff/pending. The specification check kept 7.7 of the 8 cores busy on average, so only less CPU brings it under 45 minutes, not a better order of jobs (doc/failures.md, Sign-off over its budget with the flow).
 
-The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load: the blocks bench took 2262 CPU s at tt on a lightly loaded machine (doc/dco.md) and 2995 s here.
+The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load: the blocks bench took 2262 CPU s at tt on a lightly loaded machine (doc/dco.md) and 2822 s here.
 
 | Bench | tt | ss_hot | ff_cold | All corners |
 |---|---|---|---|---|
-| blocks | 2995 | 2346 | 2644 | 7984 |
-| loop | 1907 | 1895 | 2566 | 6368 |
-| phases | 1452 | 1382 | 1533 | 4367 |
-| phases_nominal | 144 | 145 | 192 | 482 |
-| finder | 266 | 213 | 219 | 698 |
-| flow (no corners) | 1405 | | | 1405 |
-| logic (no corners) | 50 | | | 50 |
-| Specification check | | | | 21354 |
+| blocks | 2822 | 2345 | 2671 | 7838 |
+| loop | 1990 | 1996 | 2518 | 6504 |
+| phases | 1371 | 1304 | 1487 | 4161 |
+| phases_nominal | 164 | 161 | 205 | 530 |
+| finder | 292 | 234 | 231 | 757 |
+| flow (no corners) | 1522 | | | 1522 |
+| logic (no corners) | 61 | | | 61 |
+| Specification check | | | | 21373 |
 
 ## Layout of the repository
 

@@ -36,10 +36,13 @@ The blocks bench measures the DCO on transistors at each corner and at -40 and 1
 | Tracking bandwidth at 5 ps peak modulation (MHz) | 17.25 | 16.44 | 17.37 | 25 | model |
 | Monitor latency after a 2% step, worst of 64 onsets (cycles) | 103 | 101 | 103 | 128 | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | model with logic |
-| Bench CPU time (s) | 2995 | 2346 | 2644 | none | |
-| Finder bench CPU time (s) | 266 | 213 | 219 | none | |
+| Cycle slips and losses of lock in the four ramps from both ends of the range pick | 0, 0 | 0, 0 | 0, 0 | 0, 0, project rows | model, tables scaled to a process point between the corners |
+| Highest coarse code reached, ramps from the pick's highest code, -40 to 125 C | 56 | 58 | 53 | 62, project row | model, scaled tables |
+| Lowest coarse code reached, ramps from the pick's lowest code, 125 to -40 C | 9 | 7 | 12 | 1 at least, project row | model, scaled tables |
+| Bench CPU time (s) | 2822 | 2345 | 2671 | none | |
+| Finder bench CPU time (s) | 292 | 234 | 231 | none | |
 
-The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. The finder bench (finder_short, figure finder.model_finder_steps) measures only the codes the finder counts and solves, which are the range mids, coarse 63 of the ranges it picks, the grid points its coarse step reads and the codes it solves, and then runs the model's finder on them the same way. The planted coarse bank fault is judged on its row, so sign-off never reruns the whole blocks bench for it. Reset to lock moves in steps of the 64-cycle window, because 1351 cycles of it are the fixed measurement, solve and hold sequence and the lock detector flags lock at a window boundary. The blocks bench's wall time was 38 to 41 minutes a corner in the CI run, where the seventeen jobs of sign-off (three corners each of the blocks, finder, loop, phases and phases_nominal benches, the logic bench and the flow bench) share eight cores, and the random jitter step took 205 to 332 CPU seconds of it. The whole specification check took 2888 s, over the 45 minutes the architecture allows the whole CI (Budgets).
+The finder's row is judged on the frequencies the DCO gives on transistors at every code the finder solves, with each of the five counts off by -1, 0 and +1. The finder bench (finder_short, figure finder.model_finder_steps) measures only the codes the finder counts and solves, which are the range mids, coarse 63 of the ranges it picks, the grid points its coarse step reads and the codes it solves, and then runs the model's finder on them the same way. The planted coarse bank fault is judged on its row, so sign-off never reruns the whole blocks bench for it. Reset to lock moves in steps of the 64-cycle window, because 1351 cycles of it are the fixed measurement, solve and hold sequence and the lock detector flags lock at a window boundary. The blocks bench's transistor steps took 35 to 39 minutes of wall time a corner in the CI run, where the seventeen jobs of sign-off (three corners each of the blocks, finder, loop, phases and phases_nominal benches, the logic bench and the flow bench) share eight cores, and the random jitter step took 225 to 348 CPU seconds of it. The whole specification check took 2792 s, over the 45 minutes the architecture allows the whole CI (Budgets).
 
 ![DCO tuning at the three corners, blocks bench, schematic](plots/dco_tuning_corners.png)
 
@@ -76,7 +79,7 @@ From the loop bench of the same CI run, one run a corner, with wires 2. The find
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0, project row | ten-cycle transistor run, N = 16 | schematic |
 | Deterministic TIE in held lock (ps pp) | 28.0 | 21.1 | 22.6 | 15, stretch | settling run | schematic detector, fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 21.5 | 24.4 | 13.5 | 15, stretch | ten-cycle transistor run | schematic |
-| Loop bench CPU time (s) | 1907 | 1895 | 2566 | none | loop bench | |
+| Loop bench CPU time (s) | 1990 | 1996 | 2518 | none | loop bench | |
 
 The settling run keeps the transistor ref_buf and bbpd and uses a behavioural oscillator and dividers fitted to their transistor benches at the same corner. The ten-cycle run has every analog block on transistors and the whole timbre_ctrl in Icarus through d_cosim, reading count_fe every cycle, and starts in lock at N = 16. Both TIE figures come from runs without device noise, so they are deterministic TIE, never random jitter. The held-lock TIE spans the cycles from 200 to the settling run's end, about 100 to 115 cycles, since each run stops once the logic's wrapper has seen lock held. The release-to-lock figure is the project's own bound, the specification's 2,000 cycles less the 1351 the sequence spends before the release.
 
@@ -87,7 +90,7 @@ The analog top's power comes from the loop bench's ten-cycle transistor run of t
 | Part | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Analog top (mW) | 1.16 | 0.97 | 1.76 | none | loop bench, ten-cycle transistor run | schematic |
-| Logic at 250 MHz (mW) | 0.308 | not estimated | not estimated | none | flow bench | flow's estimate, typical library, routed layout |
+| Logic at 250 MHz (mW) | 0.305 | not estimated | not estimated | none | flow bench | flow's estimate, typical library, routed layout |
 | Sum (mW) | 1.47 | | | 24 at tt | | both rows above |
 
 ## Phase spacing
@@ -102,8 +105,8 @@ The phases bench runs the ring, the eight phase buffers with their sampler loads
 | Worst spread of the eight phases in one seed (ps) | 8.66 | 8.70 | 8.89 | none |
 | Spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row (phases_nominal bench) |
 | Phase section power at 4 GHz (mW) | 0.34 | 0.31 | 0.41 | none |
-| Phases bench CPU time (s) | 1452 | 1382 | 1533 | none |
-| phases_nominal bench CPU time (s) | 144 | 145 | 192 | none |
+| Phases bench CPU time (s) | 1371 | 1304 | 1487 | none |
+| phases_nominal bench CPU time (s) | 164 | 161 | 205 | none |
 
 The specification's 4 ps is missed at every corner, at N = 12 most. The ring's own stage mismatch, mostly its fixed legs, sets the error. The complement latch halved it, and the attempts that did not meet the row are in the failure notes.
 
@@ -119,6 +122,8 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | Phase buffer share (ps rms) | 0.009 | 0.013 | 0.007 | none |
 | Locked limit cycle at the detector (ps rms) | 2.96 | 3.90 | 4.66 | none |
 | -3 dB bandwidth of the linear transfer (MHz) | 32.1 | 22.4 | 21.4 | none |
+| Peak of the reference transfer abs(H) (dB) | 12.97 | 12.26 | 12.37 | none |
+| Peak of the DCO's error transfer abs(1 - H) (dB, at MHz) | 13.13 at 16.7 | 12.21 at 12.3 | 12.30 at 11.9 | none |
 
 The fixed legs of the ring give most of the DCO's noise. The loop's error transfer peaks near 15 MHz, so most of the DCO's share comes from offset frequencies near the loop's bandwidth. The detector's aperture noise is not estimated.
 
@@ -131,26 +136,26 @@ The logic bench (`signoff sim signoff/timbre.toml logic`) runs timbre_ctrl in Ic
 | Figure | Value | Limit |
 |---|---|---|
 | Failed cases | 0 | 0 |
-| Cases run | 13 | 8 at least |
+| Cases run | 16 | 8 at least |
 | Reset to lock, N = 16 and 12 (cycles) | 1545 and 1548 | 2000 |
 | Monitor alarm after a 2% step, 16 onsets (cycles) | 29 to 93 | 128 |
 | Relock after a 2% step (cycles) | 1600 | 2000 |
-| Wall time of the 13 cases (s) | 162 | none |
-| Bench CPU time (s) | 50.3 | none |
+| Wall time of the 16 cases (s) | 175 | none |
+| Bench CPU time (s) | 61.0 | none |
 
 The flow bench (`signoff sim signoff/timbre.toml flow`) takes timbre_ctrl through the kit's stock OpenROAD flow to a routed layout, then times it at the kit's slow and fast corners with a 5% derate and estimates its power at the typical corner. The flow guide (Logic through the OpenROAD flow, How the bench measures) says how it measures. Every figure below is the flow bench's, from its run in the CI run of this tree. Slack, violations, cells and area come from the routed layout with the flow's extracted parasitics. The power is the flow's estimate on the same layout with the kit's typical libraries, with the activity of the logic simulation in lock at N = 16.
 
 | Figure | Flow bench figure | Value | Limit |
 |---|---|---|---|
-| Worst setup slack, worse of the slow and fast corners (ns) | setup_slack_ns | 0.1706 | 0 at least (slack_setup) |
-| Worst hold slack, worse of the slow and fast corners (ns) | hold_slack_ns | 0.0199 | 0 at least (slack_hold) |
+| Worst setup slack, worse of the slow and fast corners (ns) | setup_slack_ns | 0.1429 | 0 at least (slack_setup) |
+| Worst hold slack, worse of the slow and fast corners (ns) | hold_slack_ns | 0.0191 | 0 at least (slack_hold) |
 | Detailed router's final violations | route_violations | 0 | 0 (route_clean) |
-| Cells, fill, decap and tap cells left out | flow_cells | 4194 | none |
-| Core area (um2) | core_area_um2 | 1183.2 | none |
-| Logic power at 250 MHz, typical corner (mW) | logic_power_mw | 0.3082 | none, see Power at 4 GHz |
-| Bench CPU time (s) | cpu_s | 1405 | none |
+| Cells, fill, decap and tap cells left out | flow_cells | 4272 | none |
+| Core area (um2) | core_area_um2 | 1203.7 | none |
+| Logic power at 250 MHz, typical corner (mW) | logic_power_mw | 0.3047 | none, see Power at 4 GHz |
+| Bench CPU time (s) | cpu_s | 1522 | none |
 
-In that run the flow took 1372 s from synthesis to its final report and the bench 1424 s of wall time, with two cores for the flow while the other sixteen jobs of sign-off shared the machine's eight. The setup slack is the slow corner's and the hold slack the fast corner's. The layout has no LVS, since the flow's own check fails as installed.
+In that run the flow took 1473 s from synthesis to its final report and the bench 1524 s of wall time, with two cores for the flow while the other sixteen jobs of sign-off shared the machine's eight. The setup slack is the slow corner's and the hold slack the fast corner's. The layout has no LVS, since the flow's own check fails as installed.
 
 ## Loop model
 
@@ -186,7 +191,7 @@ The phase spacing estimate is a linear sensitivity estimate from bench/buffers.p
 
 Nothing analog is drawn on ASAP7, so the layout stand-in doubles the wire load on every local net (wires 2, as the sign-off configuration locks it), and wires 1 is the schematic estimate.
 
-Run S below was made on this tree with `make margins-schematic` (the sources of commit 56bcb5f with the flow scripts' shared reader and the blocks bench's 60-minute time-out, which change no figure) and Run L is the CI run that the tables above come from. The sources digest that the generator prints is the same for both runs and for earlier ones, so it does not tell the trees apart. In Run S the phases bench ran at ff_cold with wires 1 and read 6.706 ps at N = 12 and 4.649 ps at N = 16, and at tt 6.627 and 4.950 ps (its logs under build/margins/wires1/spec/phases). At ss_hot it had finished 10 of its 30 seeds when it reached its 60-minute time-out, so signoff kept no spacing figure of that run and the table shows none for the row. The phases bench run alone afterwards at ss_hot with wires 1 (`signoff sim signoff/timbre.toml phases --corner ss_hot -D wires=1`, same tree) read 7.004 ps at N = 12 and 4.922 ps at N = 16, against 7.219 and 5.359 ps at wires 2. The phases and blocks benches of that run had been starved by their niceness beside the other jobs, and were reniced to 0 after 40 minutes so that the other corners could finish.
+Run S below was made on this tree with `make margins-schematic` (the sources of commit 56bcb5f with the flow scripts' shared reader and the blocks bench's 60-minute time-out, which change no figure) and Run L is the CI run of that commit. The tables above come from a later CI run of this tree (commit 8665b34), after the logic's register clamps, the lock detector's gear and the model's ramps from both ends of the range pick. There the rows of this table read as in Run L except the logic and flow rows, which the tables above give, and the pick-end rows, which came later and are in Start-up and tracking. The sources digest that the generator prints is the same for both runs and for earlier ones, so it does not tell the trees apart. In Run S the phases bench ran at ff_cold with wires 1 and read 6.706 ps at N = 12 and 4.649 ps at N = 16, and at tt 6.627 and 4.950 ps (its logs under build/margins/wires1/spec/phases). At ss_hot it had finished 10 of its 30 seeds when it reached its 60-minute time-out, so signoff kept no spacing figure of that run and the table shows none for the row. The phases bench run alone afterwards at ss_hot with wires 1 (`signoff sim signoff/timbre.toml phases --corner ss_hot -D wires=1`, same tree) read 7.004 ps at N = 12 and 4.922 ps at N = 16, against 7.219 and 5.359 ps at wires 2. The phases and blocks benches of that run had been starved by their niceness beside the other jobs, and were reniced to 0 after 40 minutes so that the other corners could finish.
 
 At wires 2 every row that was met before stays met, and the flow's rows are the same at both wire loads because the flow bench takes no wire factor.
 

@@ -293,6 +293,8 @@ Tried after that: four cuts that change a step or a count, each measured on a co
 
 A pool of slots shared by every bench would not help either. Sixteen copies of one DCO sweep at once took 88.4 CPU s each, the same as eight at once, and eighteen phases seeds at once took less CPU each than six. The same sweep alone took 77.8 s, and all 53 DCO decks of the CI run's tt blocks bench, eight at once, took 1838 CPU s against 1409 s for the bench's DCO step on a lighter machine. So a full machine costs each run 14% to 30% more whatever the number of jobs. The profile of a settling run shows 70% of its time in the BSIM-CMG model's evaluation and the maths library under it, so the work is the devices' evaluations, and only fewer time points or fewer devices would cut it. The flow bench gives the same picture. Run with OMP_WAIT_POLICY=PASSIVE (build/flow_exp/passive) it took 1454 CPU s with the CI run's figures, and its detailed router took as long with one core as with two (6.7 and 8.0 CPU minutes for its first two passes, build/flow_exp/one, stopped after them), so the router's time is its own work and not threads waiting.
 
+Result: two whole CI runs on clean clones with these cuts in, of commits c8a9d33 and 8665b34, took 3272 s and 3142 s (52.4 minutes), the specification check 2939 s and 2792 s. They also carry the work added since: the model's ramps from both ends of the range pick (about 110 CPU s a corner), the nine DCO codes those ramps need at ss_hot and ff_cold, and the logic's register clamps. The benches spent 22,612 and 21,373 CPU s, against 21,354 in the run of 56bcb5f, and the second run kept 7.7 of the 8 cores busy in its specification check. These are the third attempt. With the first cuts and the five measured candidates before them, the budget is missed after three recorded attempts, and it stands in signoff/pending with its best figure. The work at the present resolution fills about 50 minutes of the machine.
+
 ### Lock detector one cycle late at a gear change
 What failed: timbre_ctrl fed the lock detector the ki shift of the filter's gear register, which holds the gear of the last update. On the first update of a new gear the detector judged the run of decisions with the previous gear's limit (4 << ki shift), so a run that the new gear allows could drop the lock. The logic bench's gear_change case shows it. With gear 0 ending at the update where a 0.6% DCO step's run reaches 9, the logic as it was dropped the lock at that first gear-1 update (edge 1590), on a run of 9 that gear 1's limit of 32 allows.
 Cause: the ki shift mux in timbre_ctrl read the registered gear, one cycle behind the gear that timbre_pi applies.
@@ -312,3 +314,8 @@ Fix: the DCO step's tables at the end temperatures take the ranges that `pick_en
 What failed: in the model, on the tables of the CI run's blocks records at tt, ss_hot and ff_cold, the held lock's deterministic TIE spans 7.2 to 31.8 ps pp over sixteen lock fractions of the fine code, against the 15 ps stretch row. A final Ki of 1/64 with the present logic still reaches 17.4 ps and slips on a 0.5% reference step at ss_hot, twice at each N.
 Cause: the sigma-delta dithers a fine unit of about 6.7 ps a reference cycle at the reference rate, and p waits a register, so the proportional path acts a cycle late and the error transfer peaks near 15 MHz. Gains alone cannot reach 15 ps.
 Fix: in the model, the fine code's dither clocked from the prescaler and p driven from the detector's decision without the register. With a final Ki of 1/32 and the bank's own p step the held TIE is at most 6.6 ps, no reference step slips, and the peak of the error transfer falls from +12.8 to +3.9 dB (Loop model, Deterministic jitter study). The RTL and the schematic run do not have the change yet.
+
+### Ten-cycle run moved by the gain clamps
+What failed: in the CI run of commit c8a9d33 the ten-cycle run's TIE read 35.8, 25.7 and 28.4 ps at tt, ss_hot and ff_cold, against 21.5, 24.4 and 13.5 ps in the run of 56bcb5f, with no count error and no wrong sign at any corner.
+Cause: the run's logic wrapper wrote kf 0 into every gear so that the run tracks with the final gains from its start in gear 0, and the register block now clamps a kf of 0 in gear 0 to 1.
+Fix: the wrapper writes the tracking gains into gear 2 and both gear lengths as 0, so the run tracks in the last gear from its first update, and gears 0 and 1 keep words inside their ranges.

@@ -94,7 +94,7 @@ Unless you pass them with `--codes RANGE COARSE FINE` and `--detector OFFSET_PS 
 | Supplies | the top on its own source, whose current gives the power, and the logic's cells on a second source |
 | Solver | trap, KLU, step limit 3 ps (1.8 ps on the ff process), 100 Mohm shunt on every node, ring nodes started in the held state |
 
-The logic runs with the tracking gains in every gear (Ki = 1/16, kf = 0), since the loop is taken as already locked.
+The logic runs in the last gear from its first update with the tracking gains (Ki = 1/16, kf = 0), since the loop is taken as already locked. The wrapper writes both gear lengths as 0, because the register block clamps a kf of 0 in gear 0 to 1.
 
 ### Start in lock
 
