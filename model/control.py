@@ -57,8 +57,8 @@ def clamp_manual(range_code, coarse, fine):
     return range_code, coarse, fine
 
 
-def clamp_gains(values, ranges):
-    """Return the gains of the three gears, each clamped to its range."""
+def clamp_fields(values, ranges):
+    """Return a register's fields, each clamped to its (lowest, highest) range."""
     return tuple(min(max(value, low), high) for value, (low, high) in zip(values, ranges))
 
 
@@ -178,11 +178,11 @@ class Registers:
                 clamped = (self.manual_range, self.manual_coarse, self.manual_fine) != written
             elif address == KI_SHIFTS:
                 written = (data & 7, data >> 3 & 7, data >> 6 & 7)
-                self.ki_shift = clamp_gains(written, KI_SHIFT_RANGES)
+                self.ki_shift = clamp_fields(written, KI_SHIFT_RANGES)
                 clamped = self.ki_shift != written
             elif address == KF:
                 written = (data & 0x1F, data >> 5 & 0x1F, data >> 10 & 0x1F)
-                self.kf = clamp_gains(written, KF_RANGES)
+                self.kf = clamp_fields(written, KF_RANGES)
                 clamped = self.kf != written
             elif address == GEAR0:
                 self.gear_length = (data & 0x1FF, self.gear_length[1])
@@ -190,7 +190,7 @@ class Registers:
                 self.gear_length = (self.gear_length[0], data & 0x1FF)
             elif address == THRESHOLDS:
                 written = (data & 0xF, data >> 4 & 0xF, data >> 8 & 0x3F)
-                kept = tuple(min(max(value, low), high) for value, (low, high) in zip(written, THRESHOLD_RANGES))
+                kept = clamp_fields(written, THRESHOLD_RANGES)
                 self.threshold, self.lock_span, self.run_limit = kept
                 clamped = kept != written
 
@@ -376,7 +376,8 @@ class Control:
         gate_start, finder_start, div_sel = sequencer.gate_start, sequencer.finder_start, sequencer.div_sel
         inputs = self.sequencer_input()
         recentre = self.drift_request().recentre
-        ki_shift = registers.ki_shift[registers.gains.gear(self.filter.cycle)]
+        gains = registers.gains
+        ki_shift = gains.ki_shift[gains.gear(self.filter.cycle)]
         arm, disarm = self.monitor_arm, sequencer.reset_request(inputs)
         clear_alarm = registers.clear_alarm(bus.address, bus.read_enable)
         lost = self.lock_detector.lost
@@ -384,7 +385,7 @@ class Control:
         # Clock every block
         self.finder.clock(div_sel, finder_start, counter_output.gate_done, counter_output.gate_count)
         self.counter.clock(gray, clear, gate_start, track)
-        self.filter.gains = registers.gains
+        self.filter.gains = gains
         if load:
             self.filter.release(sequencer.fine_preset)
         else:
