@@ -811,6 +811,18 @@ async def gear_change(dut):
               f"change and runs up to {longest} in the {GEAR_HOLD} cycles after it, under gear 1's limit of {limit1}")
 
 
+async def write_clamped(bench, address, word, kept_word, what, kept):
+    """Write a word outside the register map's ranges, and check its clamped read-back and the status bit."""
+    await bench.write(address, word)
+    read = await bench.peek(address)
+    check(read == kept_word, f"{what}, read {read:#06x}, not {kept}")
+    status = Status.of(await bench.read(STATUS))
+    check(status.clamped, f"{what} and the clamped-write bit reads 0")
+    status = Status.of(await bench.peek(STATUS))
+    check(not status.clamped, "the clamped-write bit did not clear on a status read")
+    bench.log(f"{what}, stored {kept}, clamped-write bit set and cleared")
+
+
 @cocotb.test()
 async def clamped_gains(dut):
     """Every gain outside the register map's ranges is clamped, flagged in the status and the loop still locks."""
@@ -824,16 +836,8 @@ async def clamped_gains(dut):
             if kept != stored:
                 continue
 
-            # Write the bad word, read it back and the status bit
-            await bench.write(address, gain_word(address, written))
-            word = await bench.peek(address)
-            check(word == gain_word(address, kept),
-                  f"address {address:#04x}: wrote {written}, read {word:#06x}, not {kept}")
-            status = Status.of(await bench.read(STATUS))
-            check(status.clamped, f"address {address:#04x}: wrote {written} and the clamped-write bit reads 0")
-            status = Status.of(await bench.peek(STATUS))
-            check(not status.clamped, "the clamped-write bit did not clear on a status read")
-            bench.log(f"address {address:#04x}: wrote {written}, stored {kept}, clamped-write bit set and cleared")
+            await write_clamped(bench, address, gain_word(address, written), gain_word(address, kept),
+                                f"address {address:#04x}: wrote {written}", kept)
 
         # Lock from reset with the stored gains and hold it through the gears
         locked = await lock(bench, bench.release_edge, what=f"lock with {stored}")
@@ -861,15 +865,8 @@ async def clamped_thresholds(dut):
             if kept != stored:
                 continue
 
-            # Write the bad word, read it back and the status bit
-            await bench.write(THRESHOLDS, thresholds_word(written))
-            word = await bench.peek(THRESHOLDS)
-            check(word == thresholds_word(kept), f"thresholds: wrote {written}, read {word:#06x}, not {kept}")
-            status = Status.of(await bench.read(STATUS))
-            check(status.clamped, f"thresholds: wrote {written} and the clamped-write bit reads 0")
-            status = Status.of(await bench.peek(STATUS))
-            check(not status.clamped, "the clamped-write bit did not clear on a status read")
-            bench.log(f"thresholds: wrote {written}, stored {kept}, clamped-write bit set and cleared")
+            await write_clamped(bench, THRESHOLDS, thresholds_word(written), thresholds_word(kept),
+                                f"thresholds: wrote {written}", kept)
 
         # Lock from reset with the stored thresholds and hold it
         locked = await lock(bench, bench.release_edge, what=f"lock with thresholds {stored}")
