@@ -1,7 +1,7 @@
 * Analog top level
 .subckt timbre_analog ref_in en r0 r1 c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
-+ p sel hold_n ref_clk early early_b fb g0 g1 g2 g3
++ p sel hold_n ref_clk early early_b fb quarter g0 g1 g2 g3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * Receive the reference

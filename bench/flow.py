@@ -24,15 +24,30 @@ TOOLS = ("openroad", "yosys", "klayout", "iverilog", "vvp")
 ACTIVITY_CYCLES = 1024
 SEED = 1
 INPUT_PORTS = ("early",)
+PRESCALER_NET = "prescaler"
+
+# Periods in lock at N = 16 with the PLL at 4 GHz, in ps
+REFERENCE_PS = 4000.0
+PRESCALER_PS = 1000.0
 
 # Gray count bits: at N = 16 the prescaler moves g four steps a reference
 # cycle, one bit a step, so each bit toggles once a cycle on average. The
 # simulation samples g once a cycle and would miss those toggles.
 GRAY_ACTIVITY = {f"g[{bit}]": (1.0, 0.5) for bit in range(4)}
 
+# Figures of timing.tcl, and which way each gets worse
+TIMING = ("setup_slack_ps", "hold_slack_ps", "flow_cells", "core_area_um2", "prescaler_setup_slack_ps",
+          "prescaler_hold_slack_ps", "crossing_slack_ps", "prescaler_to_f_ps", "early_to_p_ps",
+          "early_to_p_slack_ps", "other_crossings", "timing_done")
+SLACKS = ("setup_slack", "hold_slack", "prescaler_setup_slack", "prescaler_hold_slack", "crossing_slack",
+          "early_to_p_slack")
+DELAYS = ("early_to_p", "prescaler_to_f")
+
 FIGURE = re.compile(r"^figure: (\w+) = (\S+)\s*$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 REGISTER = re.compile(r"^\s*DFF\w*ASAP7\w*\s+\\(\S+?)\$_[A-Z0-9]+(?:_[A-Z0-9]+)*_\s", re.MULTILINE)
+CLOCKED = re.compile(r"^\s*DFF\w*ASAP7\w*\s+\\(\S+?)\$_[A-Z0-9]+(?:_[A-Z0-9]+)*_\s*\((?:(?!\);).)*?"
+                     r"\.CLK\(\s*([^)\s]+)\s*\)", re.MULTILINE | re.DOTALL)
 
 
 class BenchError(RuntimeError):
@@ -107,30 +122,62 @@ def register_names(netlist):
     return names
 
 
-def activity_tcl(record, registers):
-    """Return the Tcl that flow/power.tcl sources: per-cycle transitions and duty of each register and input.
+def prescaler_registers(netlist):
+    """Return the RTL names of the registers that the prescaler port clocks in a Yosys netlist."""
+    names = [name for name, clock in CLOCKED.findall(netlist) if clock == PRESCALER_NET]
+    if not names:
+        raise BenchError(f"the netlist names no register clocked by {PRESCALER_NET}")
+    return names
 
-    Registers and early come from the record, the Gray count bits from GRAY_ACTIVITY.
 
-    Fails when the record misses a register or an input, or counts no cycle.
+def activity_tcl(record, registers, prescaler=()):
+    """Return the Tcl that flow/power.tcl sources: transitions per ps and duty of each register and input.
+
+    Registers and early come from the record, the Gray count bits from GRAY_ACTIVITY. A register
+    in prescaler was sampled on each prescaler edge and toggles at most once a prescaler period
+    (PRESCALER_PS); the others once a reference period (REFERENCE_PS).
+
+    Fails when the record misses a register or an input, or counts no cycle or no prescaler edge.
     """
     cycles = record.get("cycles", 0)
     if cycles < 2:
         raise BenchError(f"the activity record holds {cycles} cycles")
+    edges = record.get("prescaler_edges", 0)
+    if prescaler and edges < 2:
+        raise BenchError(f"the activity record holds {edges} prescaler edges")
     transitions, high = record.get("transitions", {}), record.get("high", {})
 
     def entry(name):
         if name not in transitions or name not in high:
             raise BenchError(f"the activity record has no {name}")
-        return f"{{{name}}} {{{transitions[name] / (cycles - 1):.5f} {high[name] / cycles:.5f}}}"
+        samples, period = (edges, PRESCALER_PS) if name in prescaler else (cycles, REFERENCE_PS)
+        return f"{{{name}}} {{{transitions[name] / (samples - 1) / period:.6e} {high[name] / samples:.5f}}}"
 
-    lines = ["# Activity in lock at N = 16, written by bench/flow.py", "set register_activity {"]
+    lines = ["# Activity in lock at N = 16 in transitions per ps, written by bench/flow.py",
+             "set register_activity {"]
     lines += [f"    {entry(name)}" for name in registers]
     lines += ["}", "set input_activity {"]
     lines += [f"    {entry(name)}" for name in INPUT_PORTS]
-    lines += [f"    {{{name}}} {{{activity:.5f} {duty:.5f}}}" for name, (activity, duty) in GRAY_ACTIVITY.items()]
+    lines += [f"    {{{name}}} {{{activity / REFERENCE_PS:.6e} {duty:.5f}}}"
+              for name, (activity, duty) in GRAY_ACTIVITY.items()]
     lines += ["}"]
     return "\n".join(lines) + "\n"
+
+
+def corner_figures(timing):
+    """Return the worse of the slow and fast corners for each slack and delay, in ns and ps.
+
+    Fails when a corner finds a path between the two clocks that the crossing's constraints leave
+    to the clocks' edges.
+    """
+    for corner, values in timing.items():
+        if values["other_crossings"]:
+            raise BenchError(f"the {corner} corner finds {values['other_crossings']:.0f} paths between the "
+                             "reference and prescaler clocks that no constraint of the crossing covers")
+    slow, fast = timing["slow"], timing["fast"]
+    worst = {f"{name}_ns": worse(slow[f"{name}_ps"], fast[f"{name}_ps"]) / 1e3 for name in SLACKS}
+    worst.update({f"{name}_ps": max(slow[f"{name}_ps"], fast[f"{name}_ps"]) for name in DELAYS})
+    return worst
 
 
 def total_power_mw(text):
@@ -173,7 +220,7 @@ def run_script(work, log, script, name, env):
     return run_flow(work, log, "run", f"RUN_SCRIPT={script}", f"RUN_LOG_NAME_STEM={name}", env=env)
 
 
-def simulate_activity(work, registers):
+def simulate_activity(work, registers, prescaler):
     """Run the logic to lock at N = 16 in Icarus and return the activity record."""
     try:
         from cocotb_tools.runner import get_runner
@@ -182,6 +229,7 @@ def simulate_activity(work, registers):
     folder = work / "activity"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "registers.txt").write_text("\n".join(registers) + "\n")
+    (folder / "prescaler_registers.txt").write_text("\n".join(prescaler) + "\n")
     record = folder / "activity.json"
     runner = get_runner("icarus")
     sources = sorted((ROOT / "rtl").glob("*.sv"))
@@ -197,6 +245,7 @@ def simulate_activity(work, registers):
         runner.test(test_module="activity", hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
                     results_xml=str(folder / "results.xml"), seed=SEED,
                     extra_env={"TIMBRE_REGISTERS": str(folder / "registers.txt"),
+                               "TIMBRE_PRESCALER_REGISTERS": str(folder / "prescaler_registers.txt"),
                                "TIMBRE_ACTIVITY": str(record), "TIMBRE_CYCLES": str(ACTIVITY_CYCLES)})
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"the activity simulation failed ({error})") from None
@@ -223,8 +272,11 @@ def measure(work):
     started = time.monotonic()
     run_flow(work, log, "synth")
     cells = synth_cells((reports / "synth_stat.txt").read_text())
-    registers = register_names((results / "1_2_yosys.v").read_text())
-    report(f"flow: {cells} cells after synthesis, {len(registers)} registers, {time.monotonic() - started:.0f} s")
+    netlist = (results / "1_2_yosys.v").read_text()
+    registers = register_names(netlist)
+    prescaler = prescaler_registers(netlist)
+    report(f"flow: {cells} cells after synthesis, {len(registers)} registers, {len(prescaler)} of them on the "
+           f"prescaler clock, {time.monotonic() - started:.0f} s")
 
     # Place, route and finish
     run_flow(work, log, "finish")
@@ -235,16 +287,20 @@ def measure(work):
     timing = {}
     for corner in CORNERS:
         output = run_script(work, log, FLOW / "timing.tcl", f"timbre_timing_{corner}", {"TIMBRE_CORNER": corner})
-        timing[corner] = figures(output, ("setup_slack_ps", "hold_slack_ps", "flow_cells", "core_area_um2",
-                                          "timing_done"))
-        report(f"flow: {corner} corner setup slack {timing[corner]['setup_slack_ps']:.1f} ps, "
-               f"hold slack {timing[corner]['hold_slack_ps']:.1f} ps")
+        timing[corner] = values = figures(output, TIMING)
+        report(f"flow: {corner} corner setup slack {values['setup_slack_ps']:.1f} ps, "
+               f"hold slack {values['hold_slack_ps']:.1f} ps")
+        report(f"flow: {corner} corner prescaler domain setup slack {values['prescaler_setup_slack_ps']:.1f} ps, "
+               f"hold slack {values['prescaler_hold_slack_ps']:.1f} ps, crossing slack "
+               f"{values['crossing_slack_ps']:.1f} ps, early to p {values['early_to_p_ps']:.1f} ps, "
+               f"prescaler to f {values['prescaler_to_f_ps']:.1f} ps")
+    worst = corner_figures(timing)
 
     # Record the activity in lock and read the power
     report(f"flow: simulating lock at N = 16 for register activity over {ACTIVITY_CYCLES} cycles")
-    record = simulate_activity(work, registers)
+    record = simulate_activity(work, registers, prescaler)
     activity = work / "activity" / "activity.tcl"
-    activity.write_text(activity_tcl(record, registers))
+    activity.write_text(activity_tcl(record, registers, prescaler))
     power_json = work / "activity" / "power.json"
     output = run_script(work, log, FLOW / "power.tcl", "timbre_power",
                         {"TIMBRE_ACTIVITY_TCL": str(activity), "TIMBRE_POWER_JSON": str(power_json)})
@@ -254,9 +310,12 @@ def measure(work):
                          f"{matched['registers_matched']:.0f} of {len(registers)} have")
     power = total_power_mw(power_json.read_text())
 
+    corners = {f"{name[:-3]}_{corner}_ns": timing[corner][name] / 1e3
+               for name in (f"{slack}_ps" for slack in SLACKS[2:]) for corner in CORNERS}
+    corners.update({f"{name}_{corner}_ps": timing[corner][f"{name}_ps"] for name in DELAYS for corner in CORNERS})
     return {
-        "setup_slack_ns": worse(*(timing[corner]["setup_slack_ps"] for corner in CORNERS)) / 1e3,
-        "hold_slack_ns": worse(*(timing[corner]["hold_slack_ps"] for corner in CORNERS)) / 1e3,
+        **worst,
+        **corners,
         "route_violations": violations,
         "flow_cells": int(timing["slow"]["flow_cells"]),
         "core_area_um2": timing["slow"]["core_area_um2"],
@@ -288,6 +347,12 @@ def main():
     report(f"flow: done in {time.monotonic() - started:.0f} s of wall time")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    for name in SLACKS[2:]:
+        for suffix in ("slow_ns", "fast_ns", "ns"):
+            print(f"{name}_{suffix} = {values[f'{name}_{suffix}']:.4f}")
+    for name in DELAYS:
+        for suffix in ("slow_ps", "fast_ps", "ps"):
+            print(f"{name}_{suffix} = {values[f'{name}_{suffix}']:.2f}")
     print(f"route_violations = {values['route_violations']}")
     print(f"flow_cells = {values['flow_cells']}")
     print(f"core_area_um2 = {values['core_area_um2']:.2f}")

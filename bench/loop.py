@@ -347,12 +347,22 @@ def model_parameters(oscillator, detected, setup):
     preset_period = oscillator.periods_ps[setup.fine_preset]
     first_edge = (setup.reference_ps + setup.start_phase_ps - oscillator.divider_delay_ps
                   - oscillator.divide * preset_period)
+
+    # Time the dither and p as the settling wrapper does
+    # Its prescaler edge comes one divider delay after its DCO edge and
+    # changes the fine code at once, and it sees the word of a reference edge
+    # once the lagging logic clock has risen. The model takes the hand-over
+    # only below its p delay, so it sees each word up to the difference
+    # earlier than the wrapper does.
+    handover = settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS - oscillator.divider_delay_ps
     return LoopParameters(table=table, n=oscillator.divide, range_code=oscillator.range_code,
                           coarse=oscillator.coarse, fine_preset=setup.fine_preset, gains=gains,
                           reference=Reference(period_ps=setup.reference_ps),
                           divider_delay_ps=oscillator.divider_delay_ps, release_delay_ps=first_edge,
                           detector_offset_ps=detected.get("bbpd_offset_rise_ps", 0.0),
-                          code_delay_ps=settle.LOGIC_CLOCK_PS + 0.5 * period)
+                          code_delay_ps=settle.LOGIC_CLOCK_PS + 0.5 * period,
+                          handover_ps=min(max(handover, 0.0), settle.P_DELAY_PS - 1.0),
+                          dither_delay_ps=oscillator.divider_delay_ps, p_delay_ps=settle.P_DELAY_PS)
 
 
 def smooth(values, width):

@@ -70,6 +70,14 @@ LOGIC_CLOCK_PS = 300.0
 WINDOW_PS = (2200.0, 2400.0)
 REF_BUF_PS = 20.0
 
+# The wrapper takes the decision 50 ps before the logic's falling edge,
+# inside the window, and holds it for the logic's p to the next window
+DECISION_LEAD_PS = 50.0
+
+# p at the oscillator after the reference edge at the detector, as the
+# model's default p delay until a bench measures it
+P_DELAY_PS = 150.0
+
 # Lock as bench/measure.py's settle_cycle judges it
 HOLD_CYCLES = 200
 PHASE_WINDOW_PS = 25.0
@@ -304,6 +312,20 @@ def stimulus_text(setup, attempt=0):
     return "\n".join(lines) + "\n"
 
 
+def decision_ps(setup):
+    """Return when the wrapper takes the decision, after the logic clock's rising edge.
+
+    That is DECISION_LEAD_PS before the logic's earliest falling edge, and
+    it must fall inside the sample window, clear of its 20 ps edges.
+    """
+    halves = [0.5 * setup.reference_ps] + ([0.5 * setup.reference_ps / (1.0 + setup.step)] if setup.step else [])
+    taken = min(halves) - DECISION_LEAD_PS
+    if not WINDOW_PS[0] + 0.5 * EDGE_PS < LOGIC_CLOCK_PS + taken < WINDOW_PS[1] - 0.5 * EDGE_PS:
+        raise SettleError(f"the decision {LOGIC_CLOCK_PS + taken:.1f} ps after the reference edge lies outside "
+                          f"the sample window {WINDOW_PS}")
+    return taken
+
+
 def config_text(setup):
     """Return settle_config.vh for the logic wrapper."""
     oscillator = setup.oscillator
@@ -329,6 +351,8 @@ def config_text(setup):
               f"localparam real RESET_PS = {RESET_PS:.4f};",
               f"localparam real REFERENCE_PS = {setup.reference_ps:.6f};",
               f"localparam real CLOCK_LEAD_PS = {LOGIC_CLOCK_PS - REF_BUF_PS:.4f};",
+              f"localparam real DECISION_PS = {decision_ps(setup):.4f};",
+              f"localparam real P_DELAY_PS = {P_DELAY_PS:.4f};",
               f"localparam real START_PHASE_PS = {setup.start_phase_ps:.4f};",
               f"localparam real DIVIDER_DELAY_PS = {oscillator.divider_delay_ps:.6f};",
               f"localparam real FB_DELAY_PS = {oscillator.divider_delay_ps - BRIDGE_PS:.6f};",
@@ -348,19 +372,27 @@ def config_text(setup):
     lines += [f"        default: table_period = {oscillator.periods_ps[0]:.8f};",
               "    endcase",
               "endfunction"]
+    if LOGIC_CLOCK_PS - REF_BUF_PS - P_DELAY_PS >= oscillator.periods_ps.min():
+        raise SettleError(f"a period of {oscillator.periods_ps.min():.1f} ps may begin twice between p reaching "
+                          f"the oscillator and the logic's clock edge")
     if oscillator.divider_delay_ps + oscillator.periods_ps.min() <= BRIDGE_PS:
         raise SettleError(f"divider delay {oscillator.divider_delay_ps} ps and a period are shorter than the bridge")
     return "\n".join(lines) + "\n"
 
 
 def read_log(path):
-    """Read the logic wrapper's log: release, cycle records and oscillator edges."""
+    """Read the logic wrapper's log: release, cycle records and oscillator edges.
+
+    Each oscillator edge comes with the fine code and p of the period it
+    starts, as the oscillator saw them.
+    """
     path = Path(path)
     if not path.exists():
         raise SettleError(f"{path}: no log from the logic")
     release = None
     cycles = []
     edges = []
+    edge_codes = []
     feedback = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
@@ -371,8 +403,11 @@ def read_log(path):
         try:
             if parts[0] == "H" and len(parts) == 2:
                 release = float(parts[1])
-            elif parts[0] == "D" and len(parts) == 2:
+            elif parts[0] == "D" and len(parts) == 4:
                 edges.append(float(parts[1]))
+                edge_codes.append((int(parts[2]), int(parts[3])))
+                if not 0 <= edge_codes[-1][0] < FINE_CODES or edge_codes[-1][1] not in (0, 1):
+                    raise ValueError(line)
             elif parts[0] == "B" and len(parts) == 2:
                 feedback.append(float(parts[1]))
             elif parts[0] == "R" and len(parts) == 10:
@@ -388,6 +423,11 @@ def read_log(path):
     record = {name: table[:, column] for column, name in enumerate(names)}
     record["release_ps"] = release
     record["edges_ps"] = np.array(edges)
+    codes = np.array(edge_codes, dtype=int).reshape(-1, 2)
+    record["edge_fine"] = codes[:, 0]
+    record["edge_p"] = codes[:, 1]
+    if np.any(np.diff(record["edges_ps"]) <= 0):
+        raise SettleError(f"{path}: oscillator edges out of order")
     record["feedback_edges_ps"] = np.array(feedback)
     return record
 
@@ -496,7 +536,8 @@ def analyse(folder, setup, vdd):
               "fine_integer": log["fine_integer"][match], "fine": log["fine"][match],
               "early": log["early"][match], "p": log["p"][match], "coarse": log["coarse"][match],
               "locked": log["locked"][match],
-              "edges_ps": log["edges_ps"], "release_ps": release, "lost_edges": lost}
+              "edges_ps": log["edges_ps"], "edge_fine": log["edge_fine"], "edge_p": log["edge_p"],
+              "release_ps": release, "lost_edges": lost}
     return record
 
 

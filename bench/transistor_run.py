@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "decks" / "tran_cycles.sp"
 RAW = "tran_cycles.raw"
 STEPS = "tran_steps.txt"
+CODES = "tran_codes.txt"
 COUNT_BITS = ("v(g0_in)", "v(g1_in)", "v(g2_in)", "v(g3_in)")
 
 DIVIDE = 16
@@ -37,24 +39,33 @@ FAST_PROCESS_STEP_PS = 1.8
 # Clock the logic every 150 ps until the release
 # The logic only counts these edges, and the short cycles save about 54 ns
 # of transistor time in each of the two runs. hold_n follows its edge by
-# 26 ps at tt (wires 2), well inside the half cycle check_release allows,
-# and the codes reach the DCO 1.05 ns, five of its 200 ps time constants,
-# before the release. The cycle after the release is a full reference period.
+# 26 ps at tt (wires 2), well inside the half cycle check_release allows.
+# The cycle after the release is a full reference period.
 FAST_PS = 150.0
 RESET_PS = 1.5 * FAST_PS
 RELEASE_LIMIT = 40
 
-# hold_n rises once for the finder's first gate and once at the release
-HOLD_RISES = 2
+# Give the preset word time to cross on the prescaler clock
+# The cycles from the edge that toggles handover in HOLD to the edge that
+# holds the dividers again last this long together. The dither takes the
+# word on the second prescaler edge after the toggle, which comes 2 ns after
+# it at most near 4 GHz, and the fine code then reaches the DCO 1 ns or more
+# before the release.
+CROSS_PS = 2500.0
+
+# hold_n rises for the finder's first gate, on entering HOLD and at the release
+HOLD_RISES = 3
 RELEASE_MARGIN = 8
 
 # Pre-run: longest wait for the first feedback edge after its reference edge
 PRERUN_LIMIT_PS = 800.0
 
-# Read p this long after the edge that applies a decision
-# p settles 27 ps after its edge at tt (wires 2), and the run ends 100 ps
-# after the last read.
+# Read p this long after the reference edge whose decision it carries
+# p follows the detector with no register, and the model takes 150 ps from
+# the reference edge to p at the DCO. The run ends 250 ps after the last
+# judged reference edge.
 SAMPLE_PS = 150.0
+END_PS = 250.0
 
 # Counter check: read count_step this long after each logic clock edge, and
 # judge from this many cycles before the release, while the dividers are held
@@ -68,24 +79,24 @@ COUNTER_LATENCY = 2
 # Pair a logged logic edge with the clock pin's crossing within this time
 PAIR_PS = 10.0
 
-# Tracking gains, as after the gears: Ki = 1/16, no acquisition term
+# Tracking gains, as after the gears: Ki = 1/32, no acquisition term
 # The gains go to gear 2 and both gear lengths to 0, so the run tracks in
-# the final gear from its first update. Gear 0 may not take kf 0 (the
-# register block clamps it to 1), so gears 0 and 1 keep in-range words that
-# no update reads.
-KI_SHIFT = 4
+# the final gear from its first update. Gears 0 and 1 may not take kf 0 (the
+# register block clamps gear 0's kf to 2 to 14 and gear 1's to 1 to 13), so
+# they keep in-range words that no update reads.
+KI_SHIFT = 5
 KF = 0
-KF_UNUSED = 1
+KF_UNUSED = 2
 
 # Logic wrapper for d_cosim
 # The Icarus bridge passes 32 bits of a port at most, so the outputs leave in
 # two halves. The deck lists both MSB first, high half first, and the input
-# as {clock, early, g3, g2, g1, g0}.
+# as {clock, prescaler, early, g3, g2, g1, g0}.
 LOGIC = """// Ten-cycle run logic
 `timescale 1ps/1fs
 
 module tran_logic (
-    input  logic [5:0]  in_bits,
+    input  logic [6:0]  in_bits,
     output logic [20:0] out_high,
     output logic [20:0] out_low
 );
@@ -117,7 +128,7 @@ module tran_logic (
     logic        alarm;
     logic [3:0]  count_step;
 
-    assign clock = in_bits[5];
+    assign clock = in_bits[6];
     assign {out_high, out_low} = {r, c, f, p, hold_n, div_sel};
 
     // Hold reset over the first reference edge
@@ -128,6 +139,7 @@ module tran_logic (
 
     timbre_ctrl control (
         .clk          (clock),
+        .prescaler    (in_bits[5]),
         .rst_n        (rst_n),
         .early        (in_bits[4]),
         .g            (in_bits[3:0]),
@@ -203,9 +215,41 @@ module tran_logic (
         $fflush(step_file);
     end
 
+    // Log the fine code and p on each change
+    // The thermometer's bits change one by one within a time step, so the
+    // log waits 1 fs and writes a line only when the code or p has moved.
+    integer code_file;
+    integer fine_now;
+    integer fine_logged = -1;
+    logic   p_logged = 1'bx;
+
+    function automatic integer fine_count(input logic [30:0] code);
+        integer i;
+        fine_count = 0;
+        for (i = 0; i < 31; i = i + 1) begin
+            if (code[i] === 1'b1) fine_count = fine_count + 1;
+        end
+    endfunction
+
+    initial begin
+        code_file = $fopen("tran_codes.txt", "w");
+        $fdisplay(code_file, "# fine code and p of the logic at each change");
+    end
+
+    always @(f or p) begin
+        #0.001;
+        fine_now = fine_count(f);
+        if (fine_now != fine_logged || p !== p_logged) begin
+            $fdisplay(code_file, "C %0.4f %0d %b", $realtime, fine_now, p);
+            $fflush(code_file);
+            fine_logged = fine_now;
+            p_logged = p;
+        end
+    end
+
 endmodule
 
-// Find the reference edge that releases the dividers
+// Find the reference edges that move hold_n and handover
 module tran_release;
 
     `include "tran_config.vh"
@@ -214,12 +258,14 @@ module tran_release;
     logic [20:0] out_high;
     logic [20:0] out_low;
     logic        released = 1'b0;
+    logic        handover = 1'b0;
     integer      count = 0;
 
-    tran_logic logic_top (.in_bits({clock, 5'd0}), .out_high(out_high), .out_low(out_low));
+    tran_logic logic_top (.in_bits({clock, 6'd0}), .out_high(out_high), .out_low(out_low));
 
-    // Take the last rise of hold_n
-    // The dividers run for one cycle before the manual mode takes over.
+    // Print each rise and fall of hold_n and each toggle of handover
+    // The last rise is the release. The toggle in HOLD starts the preset's
+    // crossing, which the prescaler must clock before hold_n falls.
     initial begin
         #(FAST_PS);
         repeat (RELEASE_LIMIT) begin
@@ -229,7 +275,14 @@ module tran_release;
             if (out_low[1] === 1'b1 && !released) begin
                 $display("hold_rise = %0d", count);
             end
+            if (out_low[1] === 1'b0 && released) begin
+                $display("hold_fall = %0d", count);
+            end
+            if (logic_top.control.handover !== handover) begin
+                $display("handover = %0d", count);
+            end
             released = out_low[1] === 1'b1;
+            handover = logic_top.control.handover;
             #(FAST_PS / 2 - 1) clock = 1'b0;
             #(FAST_PS / 2);
         end
@@ -242,6 +295,25 @@ endmodule
 
 class RunError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Hold:
+    """Reference edges, counted from 1, that move hold_n and handover before the release.
+
+    release is the last rise of hold_n, toggle the last handover toggle
+    before it (the preset word in HOLD) and fall the edge after the toggle
+    on which hold_n falls. toggle and fall are None when the preset word
+    is the reset word, which has nothing to cross.
+    """
+
+    release: int
+    toggle: int = None
+    fall: int = None
+
+    @property
+    def crossing(self):
+        return None if self.toggle is None else (self.toggle, self.fall)
 
 
 def report(message):
@@ -269,7 +341,7 @@ def config_text(codes):
 
 
 def build_logic(folder, codes):
-    """Compile the logic for d_cosim and return the releasing reference edge."""
+    """Compile the logic for d_cosim and return the edges of its hold sequence (Hold)."""
     folder = Path(folder)
     (folder / "tran_config.vh").write_text(config_text(codes))
     (folder / "tran_logic.sv").write_text(LOGIC)
@@ -287,22 +359,58 @@ def build_logic(folder, codes):
     # Count edges to the release, the last rise of hold_n
     result = subprocess.run(["vvp", "-n", "tran_release.vvp"], cwd=folder, capture_output=True,
                             text=True)
-    rises = [int(value) for value in re.findall(r"hold_rise = (\d+)", result.stdout)]
-    if result.returncode != 0 or not rises:
-        raise RunError(f"the logic never released the dividers:\n{result.stdout}{result.stderr}")
+    if result.returncode != 0:
+        raise RunError(f"the release probe failed:\n{result.stdout}{result.stderr}")
+    return hold_sequence(result.stdout)
+
+
+def hold_sequence(text):
+    """Return the Hold edges from the release probe's output.
+
+    The dividers must run from the preset's toggle until hold_n falls, so
+    that the prescaler clocks the preset word across before the release.
+    """
+    rises = [int(value) for value in re.findall(r"hold_rise = (\d+)", text)]
+    falls = [int(value) for value in re.findall(r"hold_fall = (\d+)", text)]
+    toggles = [int(value) for value in re.findall(r"handover = (\d+)", text)]
+    if not rises:
+        raise RunError(f"the logic never released the dividers:\n{text}")
     if len(rises) > HOLD_RISES or rises[-1] > RELEASE_LIMIT - RELEASE_MARGIN:
-        raise RunError(f"hold_n rose on edges {rises}, once or twice and by edge "
+        raise RunError(f"hold_n rose on edges {rises}, at most {HOLD_RISES} times and by edge "
                        f"{RELEASE_LIMIT - RELEASE_MARGIN} expected")
-    return rises[-1]
+    release = rises[-1]
+
+    # Find the preset's toggle and the hold that follows it
+    toggles = [edge for edge in toggles if edge < release]
+    if not toggles:
+        return Hold(release=release)
+    toggle = toggles[-1]
+    high = [rise for rise in rises[:-1] if rise <= toggle]
+    if not high or any(high[-1] < fall <= toggle for fall in falls):
+        raise RunError(f"handover toggled on edge {toggle} with the dividers held (hold_n rose on {rises}, "
+                       f"fell on {falls})")
+    after = [edge for edge in falls if toggle < edge < release]
+    if not after or any(toggle < rise < after[0] for rise in rises):
+        raise RunError(f"hold_n did not fall between the toggle on edge {toggle} and the release on edge "
+                       f"{release} (falls {falls})")
+    return Hold(release=release, toggle=toggle, fall=after[0])
 
 
-def reference_edges(release, shift_ps, count):
-    """Return the rising reference edges in ps: 2 GHz to the release, then 250 MHz.
+def reference_edges(release, shift_ps, count, crossing=None):
+    """Return the rising reference edges in ps: FAST_PS apart to the release, then 250 MHz.
 
     Edge `release` (counted from 1) raises hold_n. Every later edge moves by
     shift_ps, which aligns the first feedback edge with edge release + 1.
+    crossing is (toggle, fall): the cycles from edge toggle to edge fall
+    then last CROSS_PS together, so the prescaler clocks the preset across.
     """
-    fast = FAST_PS * np.arange(1, release + 1)
+    periods = np.full(release, FAST_PS)
+    if crossing is not None:
+        toggle, fall = crossing
+        if not 1 <= toggle < fall <= release:
+            raise RunError(f"crossing cycles from edge {toggle} to {fall} lie outside the {release} before the release")
+        periods[toggle:fall] = max(FAST_PS, CROSS_PS / (fall - toggle))
+    fast = np.cumsum(periods)
     slow = fast[-1] + shift_ps + REFERENCE_PS * np.arange(1, count - release + 1)
     return np.concatenate((fast, slow))
 
@@ -366,13 +474,14 @@ def simulate(folder, edges, stop_ps, label, timeout, step_ps=MAX_STEP_PS, stop_l
     (folder / "stimulus.spice").write_text(stimulus_text(edges, stop_ps, label, step_ps, stop_level, stop_after_ps))
     (folder / RAW).unlink(missing_ok=True)
     (folder / STEPS).unlink(missing_ok=True)
+    (folder / CODES).unlink(missing_ok=True)
     report(f"transistor run: {label} to {stop_ps / 1000:.1f} ns at most, step {step_ps:g} ps at most")
     run_deck(folder, timeout, expect=("tran",) if stop_level is None else ())
     if not (folder / RAW).exists():
         raise spice.SimulationError(f"{DECK.name}: no waveforms written, see {folder}")
     waves = spice.read_raw_ascii(folder / RAW)
     missing = [name for name in ("time", "v(ref_clk)", "v(fb)", "v(xtop.tap)", "v(p)", "v(ph0)",
-                                 "v(hold_n)", "i(vanalog)", "v(xtop.quarter)", "v(clock_in)", *COUNT_BITS)
+                                 "v(hold_n)", "i(vanalog)", "v(quarter)", "v(clock_in)", *COUNT_BITS)
                if name not in waves]
     if missing:
         raise spice.SimulationError(f"{RAW} lacks {', '.join(missing)}")
@@ -388,7 +497,7 @@ def check_release(waves, edges, release, vdd):
     rise = crossings(waves["time"], waves["v(hold_n)"], vdd / 2)
     fall = crossings(waves["time"], waves["v(hold_n)"], vdd / 2, rising=False)
     if not 1 <= rise.size <= HOLD_RISES:
-        raise RunError(f"hold_n rose {rise.size} times, once or twice expected")
+        raise RunError(f"hold_n rose {rise.size} times, once to {HOLD_RISES} times expected")
     if np.any(fall > rise[-1]):
         raise RunError("hold_n fell after the release")
     clock = clock_edges(waves, "v(ref_clk)", vdd)
@@ -399,11 +508,17 @@ def check_release(waves, edges, release, vdd):
 
 
 def first_phase(waves, release, vdd):
-    """Return the first feedback edge minus reference edge release + 1, in ps."""
+    """Return the first feedback edge after the release minus reference edge release + 1, in ps.
+
+    The dividers also run while the preset crosses, so fb may rise before the release too.
+    """
     clock = clock_edges(waves, "v(ref_clk)", vdd)
     feedback = clock_edges(waves, "v(fb)", vdd)
-    if clock.size < release + 1 or feedback.size < 1:
-        raise RunError("the pre-run shows no reference edge or no feedback edge after the release")
+    if clock.size < release + 1:
+        raise RunError("the pre-run shows no reference edge after the release")
+    feedback = feedback[feedback > clock[release - 1]]
+    if feedback.size < 1:
+        raise RunError("the pre-run shows no feedback edge after the release")
     return 1e12 * (feedback[0] - clock[release])
 
 
@@ -425,8 +540,8 @@ def analyse(waves, release, vdd, offset_ps, window_ps):
     counts = divider_counts(oscillator, nearest)
 
     # Read the correction that follows each decision
-    # The decision of edge k reaches p just after edge k + 1.
-    applied = levels(time, waves["v(p)"], judged[1:] + SAMPLE_PS * 1e-12, vdd / 2)
+    # p follows the detector's decision of edge k just after edge k.
+    applied = levels(time, waves["v(p)"], judged[:-1] + SAMPLE_PS * 1e-12, vdd / 2)
     wrong = wrong_signs(1e12 * errors[:CYCLES], applied.astype(int), offset_ps, window_ps)
 
     # Power and TIE over the ten cycles
@@ -472,6 +587,90 @@ def read_steps(path):
     return np.array(times), np.array(steps, dtype=int)
 
 
+def read_codes(path):
+    """Read the logic's fine code and p log: (time in s, fine code, p) at each change."""
+    path = Path(path)
+    if not path.exists():
+        raise RunError(f"{path}: no fine code and p log from the logic")
+    times, fines, values = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 4 or words[0] != "C" or not re.fullmatch(r"\d+", words[2]) or words[3] not in "01":
+            raise RunError(f"{path}:{number}: garbled or unknown code line '{line.strip()}'")
+        try:
+            times.append(float(words[1]) * 1e-12)
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: garbled time '{line.strip()}'") from error
+        if int(words[2]) > 31:
+            raise RunError(f"{path}:{number}: fine code {words[2]} outside the bank")
+        fines.append(int(words[2]))
+        values.append(int(words[3]))
+    if not times:
+        raise RunError(f"{path}: no codes logged")
+    if np.any(np.diff(times) < 0):
+        raise RunError(f"{path}: times go backwards")
+    return np.array(times), np.array(fines, dtype=int), np.array(values, dtype=int)
+
+
+def check_crossing(waves, code_times, fines, release, fine_preset, vdd):
+    """Check that the preset crossed into the prescaler domain by the release.
+
+    The logic's fine code at its release edge (its clock pin's crossing)
+    must be the preset. Returns the time of that edge in s.
+    """
+    instants = crossings(waves["time"], waves["v(clock_in)"], vdd / 2)
+    if instants.size < release:
+        raise RunError(f"the logic's clock pin shows {instants.size} edges, the release is edge {release}")
+    at_release = np.searchsorted(code_times, instants[release - 1], side="right") - 1
+    if at_release < 0 or fines[at_release] != fine_preset:
+        seen = "none" if at_release < 0 else str(fines[at_release])
+        raise RunError(f"the preset fine code {fine_preset} had not crossed by the release: the logic drove "
+                       f"fine {seen} at its release edge")
+    return instants[release - 1]
+
+
+def code_figures(waves, code_times, fines, judged, vdd):
+    """Return the fine code and p figures from the logic's log and the waveform.
+
+    Each judged cycle's fine codes are weighted by their time, and p's delay
+    runs from a reference edge to p's crossing at the analog top, for every
+    judged edge after which p moves.
+    """
+    time = waves["time"]
+
+    # Weigh each judged cycle's fine codes by their time
+    means = []
+    for start, stop in zip(judged[:-1], judged[1:]):
+        inside = (code_times > start) & (code_times < stop)
+        points = np.concatenate(([start], code_times[inside], [stop]))
+        first = np.searchsorted(code_times, start, side="right") - 1
+        codes = np.concatenate(([fines[max(first, 0)]], fines[inside]))
+        means.append(float(np.sum(codes * np.diff(points)) / (stop - start)))
+
+    # Count the fine code's changes over the judged cycles
+    first = max(np.searchsorted(code_times, judged[0], side="right") - 1, 0)
+    window = (code_times > judged[0]) & (code_times < judged[-1])
+    codes = np.concatenate(([fines[first]], fines[window]))
+    changes = int(np.count_nonzero(np.diff(codes)))
+
+    # Time p from each judged reference edge it follows
+    moves = np.sort(np.concatenate((crossings(time, waves["v(p)"], vdd / 2),
+                                    crossings(time, waves["v(p)"], vdd / 2, rising=False))))
+    delays = []
+    for start, stop in zip(judged[:-1], judged[1:]):
+        after = moves[(moves > start) & (moves < stop)]
+        if after.size:
+            delays.append(after[0] - start)
+    return {
+        "tran_fine_mean": np.array(means),
+        "tran_fine_changes": changes,
+        "tran_p_delay_ps": 1e12 * max(delays) if delays else float("nan"),
+        "tran_p_moves": len(delays),
+    }
+
+
 def counter_figures(waves, step_times, steps, release, vdd, tolerance_s):
     """Return the counter figures: count_step against the prescaler edges on the waveform.
 
@@ -484,7 +683,7 @@ def counter_figures(waves, step_times, steps, release, vdd, tolerance_s):
     """
     time = waves["time"]
     instants = crossings(time, waves["v(clock_in)"], vdd / 2)
-    prescaler = crossings(time, waves["v(xtop.quarter)"], vdd / 2)
+    prescaler = crossings(time, waves["v(quarter)"], vdd / 2)
     bits = [crossings(time, waves[name], vdd / 2, rising=rising) for name in COUNT_BITS
             for rising in (True, False)]
     arrivals, missed = gray_arrivals(prescaler, np.concatenate(bits))
@@ -635,37 +834,51 @@ def run(folder, corner_name=None, codes=None, detector=None, timeout=None, step_
            f"coarse {codes[1]}, fine {codes[2]}")
 
     # Build the logic and find the release edge
-    release = build_logic(folder, codes)
-    report(f"transistor run: dividers released on reference edge {release}")
+    hold = build_logic(folder, codes)
+    release, crossing = hold.release, hold.crossing
+    report(f"transistor run: dividers released on reference edge {release}, "
+           + ("the preset word is the reset word" if crossing is None else
+              f"the preset toggled on edge {hold.toggle} and crosses until hold_n falls on edge {hold.fall}"))
 
     # Find where the first feedback edge lands
     # The pre-run stops once fb and the reference edge after the release have
     # both risen. fb stands high until N/2 DCO periods after the release, so
     # the stop waits until both are low, three quarters of a cycle on.
-    edges = reference_edges(release, 0.0, release + 2)
+    edges = reference_edges(release, 0.0, release + 2, crossing)
     waves = simulate(folder, edges, edges[release - 1] + REFERENCE_PS + PRERUN_LIMIT_PS, "pre-run", timeout,
                      step, stop_level=0.5 * vdd, stop_after_ps=edges[release - 1] + 0.75 * REFERENCE_PS)
     check_release(waves, edges, release, vdd)
+    code_times, fines, _ = read_codes(folder / CODES)
+    check_crossing(waves, code_times, fines, release, codes[2], vdd)
     shift = first_phase(waves, release, vdd)
     report(f"transistor run: first feedback edge {shift:.1f} ps after its reference edge, "
            f"pre-run stopped at {1e9 * waves['time'][-1]:.2f} ns")
 
     # Run the ten cycles with the reference moved onto it
-    edges = reference_edges(release, shift, release + CYCLES + 2)
-    waves = simulate(folder, edges, edges[release + CYCLES] + SAMPLE_PS + 100.0, "ten cycles", timeout, step)
+    edges = reference_edges(release, shift, release + CYCLES + 2, crossing)
+    waves = simulate(folder, edges, edges[release + CYCLES] + END_PS, "ten cycles", timeout, step)
     check_release(waves, edges, release, vdd)
+    code_times, fines, _ = read_codes(folder / CODES)
+    released = check_crossing(waves, code_times, fines, release, codes[2], vdd)
+    report(f"transistor run: fine code {codes[2]} crossed by the release at {1e9 * released:.3f} ns")
     offset_ps, window_ps = detector() if callable(detector) else detector
     report(f"transistor run: detector offset {offset_ps:.3f} ps, resolve window {window_ps:.2g} ps")
     figures = analyse(waves, release, vdd, offset_ps, window_ps)
     step_times, steps = read_steps(folder / STEPS)
     tolerance = step * 1e-12
     figures.update(counter_figures(waves, step_times, steps, release, vdd, tolerance))
+    judged = clock_edges(waves, "v(ref_clk)", vdd)[release:release + CYCLES + 1]
+    figures.update(code_figures(waves, code_times, fines, judged, vdd))
     figures["tran_devices"] = devices
     figures["tran_cpu_s"] = spice.cpu_seconds() - cpu_start
     report("transistor run: counts " + " ".join(str(int(count)) for count in figures["tran_counts"]))
     report("transistor run: phase errors " + " ".join(f"{value:.1f}" for value in figures["tran_phase_errors_ps"])
            + " ps")
     report("transistor run: corrections p " + " ".join(str(int(value)) for value in figures["tran_corrections"]))
+    report("transistor run: mean fine code a cycle " + " ".join(f"{value:.2f}" for value in figures["tran_fine_mean"])
+           + f", {figures['tran_fine_changes']} changes in ten cycles")
+    report(f"transistor run: p moved after {figures['tran_p_moves']} of {CYCLES} judged edges"
+           + (f", {figures['tran_p_delay_ps']:.1f} ps after the edge at most" if figures["tran_p_moves"] else ""))
     report("transistor run: prescaler edges a cycle from the waveform "
            + " ".join(str(int(value)) for value in figures["tran_counter_expected"])
            + ", count_step " + " ".join(str(int(value)) for value in figures["tran_counter_read"])

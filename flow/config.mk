@@ -13,8 +13,18 @@ export VERILOG_FILES      = $(sort $(wildcard $(TIMBRE_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TIMBRE_FLOW)/timbre_ctrl.sdc
 
+# Map for the reference clock
+# The flow would take the first -period of the SDC. The prescaler domain is a
+# few registers that repair meets at its own period, with LVT cells.
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
 # Synthesise at the slow corner
 export CORNER = WC
+
+# Use the kit's LVT cells beside its RVT cells, RVT first
+# The fine dither's add, carry and clamp miss the prescaler clock with RVT
+# cells alone (Design failures, Dither over the fastest prescaler rate).
+export ASAP7_USE_VT = RVT LVT
 
 # Repair at the slow and the fast corner
 export CORNERS         = slow fast
@@ -29,6 +39,10 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Leave the ports unbuffered
+# A buffer at early and another at p took 65 of the 90 ps from early to p.
+export DONT_BUFFER_PORTS = 1
 
 # Global route with less of M2
 # The detailed router's first two passes dominate the flow's CPU time, and

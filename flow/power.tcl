@@ -4,14 +4,17 @@
 source $::env(PLATFORM_TCL)
 
 # Read the routed design with the typical libraries
+# The prescaler runs at 1 GHz with the PLL at 4 GHz.
+set ::prescaler_period 1000
 source [file join [file dirname [info script]] read_routed.tcl]
 read_routed $::env(TC_NLDM_LIB_FILES)
 
 # Set the activity measured in lock
 # The file sets register_activity and input_activity, dicts of RTL names to
-# {transitions-per-cycle duty}. Yosys names each register after its RTL bit,
-# such as 'filter.integrator[3]$_DFF_PN0_'. The kit's registers drive QN, so
-# the duty is the share of cycles with Q low.
+# {transitions-per-ps duty}. Densities, since OpenSTA scales an -activity by
+# the fastest clock's period whatever -clock says. Yosys names each register
+# after its RTL bit, such as 'filter.integrator[3]$_DFF_PN0_'. The kit's
+# registers drive QN, so the duty is the share of cycles with Q low.
 source $::env(TIMBRE_ACTIVITY_TCL)
 set matched 0
 set unmatched {}
@@ -28,12 +31,14 @@ foreach inst [all_registers -cells] {
         lappend unmatched $name
         continue
     }
-    set_power_activity -pins $output -activity $activity -duty [expr {1.0 - $duty}]
+    set_power_activity -pins $output -density $activity -duty [expr {1.0 - $duty}]
     incr matched
 }
+# Hold the host's inputs still, as in lock
+set_power_activity -input -density 0
 dict for {port values} $input_activity {
     lassign $values activity duty
-    set_power_activity -input_ports [get_ports $port] -activity $activity -duty $duty
+    set_power_activity -input_ports [get_ports $port] -density $activity -duty $duty
 }
 puts "figure: registers_matched = $matched"
 puts "figure: registers_unmatched = [llength $unmatched]"

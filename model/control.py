@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .counter import Counter
 from .drift import Drift
-from .filter import Gains, LoopFilter, thermometer
+from .filter import Gains, LoopFilter
 from .finder import Finder
 from .lockdet import LockDetector
 from .monitor import Monitor
@@ -31,8 +31,8 @@ WORD_MAX = 0xFFFF
 CLAMP_CODE = (3, MID_COARSE, MID_FINE)
 
 # Gains the loop locks with, lowest and highest of each gear
-KI_SHIFT_RANGES = ((0, 6), (1, 6), (3, 6))
-KF_RANGES = ((1, 31), (0, 14), (0, 31))
+KI_SHIFT_RANGES = ((1, 6), (2, 6), (4, 6))
+KF_RANGES = ((2, 14), (1, 13), (0, 31))
 
 # Thresholds the loop locks with: monitor threshold, lock span, run limit
 THRESHOLD_RANGES = ((0, 15), (1, 15), (8, 63))
@@ -60,15 +60,6 @@ def clamp_manual(range_code, coarse, fine):
 def clamp_fields(values, ranges):
     """Return a register's fields, each clamped to its (lowest, highest) range."""
     return tuple(min(max(value, low), high) for value, (low, high) in zip(values, ranges))
-
-
-def fine_of(word):
-    """Return the fine code of a thermometer word, as the status register encodes it."""
-    fine = 0
-    for weight in (16, 8, 4, 2, 1):
-        if word >> (fine + weight - 1) & 1:
-            fine += weight
-    return fine
 
 
 @dataclass(frozen=True)
@@ -104,7 +95,7 @@ class Registers:
         self.manual_range = 0
         self.manual_coarse = MID_COARSE
         self.manual_fine = MID_FINE
-        self.ki_shift = (1, 3, 4)
+        self.ki_shift = (1, 3, 5)
         self.kf = (2, 1, 0)
         self.gear_length = (100, 100)
         self.threshold = 2
@@ -207,19 +198,29 @@ class Registers:
 
 @dataclass(frozen=True)
 class ControlOutput:
-    """Outputs of timbre_ctrl just after one rising edge."""
+    """Reference-domain outputs of timbre_ctrl just after one rising edge.
+
+    base, fraction, clear and handover are the word and toggle that
+    timbre_dither takes on the prescaler clock, and base_code is the fine
+    code before the dither's carry. The outputs f and p are not here: f comes
+    from the prescaler domain (filter.Dither) and p = track and not early
+    follows the detector with no register.
+    """
 
     r: int
     c: int
-    f: int
-    fine: int
-    p: int
     hold_n: int
     div_sel: int
     locked: int
     alarm: int
     count_step: int
     state: State
+    track: int
+    base: int
+    fraction: int
+    clear: int
+    handover: int
+    base_code: int
 
 
 @dataclass
@@ -242,7 +243,8 @@ class Control:
     and read() returns the combinational read data of the present cycle and
     clears the sticky bits at that edge when it reads the status register.
     rst_n = 0 asserts the asynchronous reset for the whole cycle, which the
-    logic releases on the second rising edge with rst_n high.
+    logic releases on the second rising edge with rst_n high. timbre_dither
+    (filter.Dither) shares that reset: hold it in reset while reset_n is 0.
     """
 
     def __init__(self, settle_cycles=SETTLE_CYCLES, hold_cycles=HOLD_CYCLES):
@@ -268,6 +270,10 @@ class Control:
     def reset_n(self):
         return self.reset_sync[1]
 
+    def p(self, early):
+        """Return the proportional bit for the detector's present early bit, with no register."""
+        return int(self.sequencer.track and not early)
+
     @property
     def locked(self):
         """Return the lock detector's flag, dropped outside tracking."""
@@ -280,7 +286,7 @@ class Control:
                       lost=self.lock_detector.lost, finder_error=self.sequencer.error,
                       coarse_limit=self.drift.limit, alarm=self.monitor.alarm, armed=self.monitor.armed,
                       busy=self.finder.output.busy, range_code=self.sequencer.r, coarse_code=self.sequencer.c,
-                      fine_integer=filter_output.integrator >> 6, fine_code=filter_output.fine,
+                      fine_integer=filter_output.integrator >> 6, fine_code=filter_output.base_code,
                       last_count=self.monitor.last_count, alarm_count=self.monitor.alarm_count,
                       gate_count=self.counter.output.gate_count)
 
@@ -309,11 +315,13 @@ class Control:
 
     def output(self):
         filter_output = self.filter.output
-        return ControlOutput(r=self.sequencer.r, c=self.sequencer.c, f=thermometer(filter_output.fine),
-                             fine=filter_output.fine, p=filter_output.p, hold_n=self.sequencer.hold_n,
+        return ControlOutput(r=self.sequencer.r, c=self.sequencer.c, hold_n=self.sequencer.hold_n,
                              div_sel=self.sequencer.div_sel, locked=self.locked,
                              alarm=self.monitor.alarm, count_step=self.counter.output.step,
-                             state=self.sequencer.state)
+                             state=self.sequencer.state, track=self.sequencer.track,
+                             base=filter_output.base, fraction=filter_output.fraction,
+                             clear=filter_output.clear, handover=filter_output.handover,
+                             base_code=filter_output.base_code)
 
     def clock(self, early, gray, rst_n=1):
         """Run one reference cycle and return the outputs after its rising edge."""
@@ -389,7 +397,7 @@ class Control:
         if load:
             self.filter.release(sequencer.fine_preset)
         else:
-            self.filter.clock(self.early_sample, recentre)
+            self.filter.clock(self.early_sample, recentre, hold_word=sequencer.leaving(inputs))
         self.drift.clock(track, clear, fine_integer, sequencer.c)
         self.lock_detector.clock(track, clear, div_sel, self.early_sample, fine_integer, ki_shift,
                                  counter_output.window_done, counter_output.window_count,

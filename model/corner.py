@@ -25,7 +25,7 @@ CARRIES = (8, 16, 32)
 # Delays the record must give, and those with a default when absent
 REQUIRED_DELAYS = ("fb_delay_n12_ps", "fb_delay_n16_ps", "bbpd_offset_rise_ps")
 DEFAULT_DELAYS = {"tap_buf_delay_ps": 0.0, "code_delay_ps": 150.0, "release_delay_ps": 40.0,
-                  "count_delay_ps": 30.0}
+                  "count_delay_ps": 30.0, "handover_ps": 0.0, "dither_delay_ps": 150.0, "p_delay_ps": 150.0}
 
 
 class RecordError(ValueError):
@@ -126,7 +126,8 @@ def load(record):
                               detector_offset_ps=values["bbpd_offset_rise_ps"],
                               code_delay_ps=values["code_delay_ps"],
                               release_delay_ps=values["release_delay_ps"],
-                              count_delay_ps=values["count_delay_ps"])
+                              count_delay_ps=values["count_delay_ps"], handover_ps=values["handover_ps"],
+                              dither_delay_ps=values["dither_delay_ps"], p_delay_ps=values["p_delay_ps"])
     except ValueError as error:
         raise RecordError(str(error)) from None
 
@@ -297,7 +298,9 @@ def bandwidth_step(corner, starts, log):
         parameters = LoopParameters(table=table, n=n, range_code=start.range_code, coarse=start.coarse,
                                     fine_preset=start.fine_preset, divider_delay_ps=corner.delays.divider(n),
                                     detector_offset_ps=corner.delays.detector_offset_ps,
-                                    code_delay_ps=corner.delays.code_delay_ps)
+                                    code_delay_ps=corner.delays.code_delay_ps, handover_ps=corner.delays.handover_ps,
+                                    dither_delay_ps=corner.delays.dither_delay_ps,
+                                    p_delay_ps=corner.delays.p_delay_ps)
         log(f"  bandwidth N = {n} at range {start.range_code} coarse {start.coarse} fine {start.fine_preset}")
         found[n], _, _ = bandwidth_mhz(parameters, amplitude_ps=BANDWIDTH_AMPLITUDE_PS)
         log(f"  bandwidth N = {n}: {found[n]:.2f} MHz")

@@ -31,6 +31,9 @@ HOLD_CYCLES = 2048
 # Peak reference modulation of the model's bandwidth figure
 MODULATION_S = 5e-12
 
+# DCO edges a prescaler period
+PRESCALE = 4
+
 
 class JitterRecordError(ValueError):
     pass
@@ -259,14 +262,31 @@ def edge_psd(edge, rate_hz, frequency_hz):
 # Loop
 @dataclass(frozen=True)
 class LoopGains:
-    """Linear gains of the locked loop at N = 16."""
+    """Linear gains of the locked loop at N = 16.
+
+    integral_delay is the mean delay, in reference cycles, from the edge that
+    clocks a decision into the integrator to the dithered fine code at the
+    DCO, and p_delay the delay from the decision's own edge to p at the DCO.
+    """
 
     fine_step_s: float
     proportional_codes: float
     integral_codes: float
-    code_delay: float
+    integral_delay: float
+    p_delay: float
     n: int = N
     reference_hz: float = REFERENCE_HZ
+
+
+def integral_delay(n, dither_delay_ps, handover_ps=0.0, reference_ps=1e12 / REFERENCE_HZ):
+    """Return the integral path's mean delay in reference cycles after the edge that clocks the integrator.
+
+    The toggle reaches sync1 on the first prescaler count after the edge plus
+    the hand-over, half a prescaler period later on average, the dither takes
+    the word one prescaler period after that, and its fine code reaches the
+    DCO the dither delay after the count.
+    """
+    return (handover_ps + dither_delay_ps) / reference_ps + 1.5 * PRESCALE / n
 
 
 def bang_bang_gain(sigma_s):
@@ -279,17 +299,19 @@ def bang_bang_gain(sigma_s):
 def open_loop(gains, detector_gain, frequency_hz):
     """Return A(z) of the loop, the feedback edge's time over the timing error.
 
-    The decision of cycle k sets the codes from the next reference edge plus
-    the code delay, a fraction d of a cycle, so N fine steps of period move
-    the next feedback edge by ((1 - d) + d z^-1). The integral and
-    proportional paths act on the decision's sign:
-    A = N g K_bb ((1 - d) + d z^-1) z^-1 (Ki / (1 - z^-1) + Kp) / (z - 1).
+    The decision of edge k drives p from edge k plus a fraction dp of a
+    cycle, with no register, and enters the integrator at edge k + 1, whose
+    fine code reaches the DCO a fraction di of a cycle later through the
+    prescaler-clocked dither. A code held for a fraction of a cycle moves the
+    next feedback edge by that fraction of N fine steps of period, so
+    A = N g K_bb (z^-1 ((1 - di) + di z^-1) Ki / (1 - z^-1) + ((1 - dp) + dp z^-1) Kp) / (z - 1).
     """
     z = np.exp(2j * math.pi * np.asarray(frequency_hz, dtype=float) / gains.reference_hz)
-    d = gains.code_delay
+    di, dp = gains.integral_delay, gains.p_delay
     gain = gains.n * gains.fine_step_s * detector_gain
-    paths = gains.integral_codes / (1 - 1 / z) + gains.proportional_codes
-    return gain * ((1 - d) + d / z) / z * paths / (z - 1)
+    integral = ((1 - di) + di / z) / z * gains.integral_codes / (1 - 1 / z)
+    proportional = ((1 - dp) + dp / z) * gains.proportional_codes
+    return gain * (integral + proportional) / (z - 1)
 
 
 def transfers(gains, detector_gain, frequency_hz):
@@ -415,8 +437,10 @@ def locked_loop(corner):
     """Return the loop gains at the lock at N = 16, the limit cycle's rms and the lock's codes.
 
     The model's cold start locks at the corner's temperature, then holds
-    HOLD_CYCLES cycles. The fine step and the proportional step are the
-    table's at the locked codes; the integral gain is the final gear's.
+    HOLD_CYCLES cycles, with the fine code dithered on the prescaler clock.
+    The fine step and the proportional step are the table's at the locked
+    codes; the integral gain is the final gear's, and the delays are the
+    corner's.
     """
     from model.filter import UNIT, Gains
     from model.system import cold_start
@@ -439,8 +463,11 @@ def locked_loop(corner):
     p_step = table.grids[range_code]["p_step"]
     gains = Gains()
     integral = (UNIT >> gains.ki_shift[-1]) / UNIT
+    delays = corner.delays
     loop = LoopGains(fine_step_s=fine_step * 1e-12, proportional_codes=p_step / fine_step / 2,
-                     integral_codes=integral, code_delay=corner.delays.code_delay_ps * 1e-12 * REFERENCE_HZ)
+                     integral_codes=integral,
+                     integral_delay=integral_delay(N, delays.dither_delay_ps, delays.handover_ps),
+                     p_delay=delays.p_delay_ps * 1e-12 * REFERENCE_HZ)
     codes = {"range": range_code, "coarse": coarse, "fine": fine, "fine_step_ps": fine_step, "p_step_ps": p_step}
     return loop, float(np.std(error)) * 1e-12, codes
 
@@ -454,7 +481,8 @@ def measured_bandwidth(corner, codes):
                                 coarse=codes["coarse"], fine_preset=int(round(codes["fine"])),
                                 divider_delay_ps=corner.delays.divider(N),
                                 detector_offset_ps=corner.delays.detector_offset_ps,
-                                code_delay_ps=corner.delays.code_delay_ps)
+                                code_delay_ps=corner.delays.code_delay_ps, handover_ps=corner.delays.handover_ps,
+                                dither_delay_ps=corner.delays.dither_delay_ps, p_delay_ps=corner.delays.p_delay_ps)
     found, _, _ = bandwidth_mhz(parameters, amplitude_ps=5.0)
     return found * 1e6
 

@@ -2,6 +2,7 @@
 
 import math
 from bisect import bisect_right
+from collections import deque
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -9,14 +10,10 @@ import numpy as np
 from .settling import settle_cycle
 
 from .dco import Dco, DcoTable, linear_table
-from .filter import FINE_MAX, FRACTION_BITS, UNIT, Gains, LoopFilter
+from .filter import FINE_MAX, Dither, Gains, LoopFilter
 
 REFERENCE_PERIOD_PS = 4000.0
 PRESCALE = 4
-
-# Clocks of the fine code's dither, and latencies of the proportional path
-DITHER_RATES = ("reference", "prescaler")
-P_LATENCIES = ("register", "none")
 
 
 @dataclass(frozen=True)
@@ -59,29 +56,33 @@ class LoopParameters:
     dco_phase: float = 0.0
     cycles: int = 1000
 
-    # Dither and proportional options, the present logic by default
-    dither_rate: str = "reference"
-    p_latency: str = "register"
+    # Hand-over to the prescaler domain, its fine code's delay and p's delay
+    handover_ps: float = 0.0
     dither_delay_ps: float = 150.0
     p_delay_ps: float = 150.0
 
     def __post_init__(self):
-        if self.dither_rate not in DITHER_RATES:
-            raise ValueError(f"dither_rate must be one of {', '.join(DITHER_RATES)}: {self.dither_rate!r}")
-        if self.p_latency not in P_LATENCIES:
-            raise ValueError(f"p_latency must be one of {', '.join(P_LATENCIES)}: {self.p_latency!r}")
-
         # The p bank cannot move before the detector samples
-        if self.p_latency == "none" and not self.p_delay_ps > self.detector_offset_ps:
+        if not self.p_delay_ps > max(self.detector_offset_ps, 0.0):
             raise ValueError(f"p_delay_ps ({self.p_delay_ps}) must exceed the detector offset "
-                             f"({self.detector_offset_ps})")
-        if self.dither_rate == "prescaler" and not self.dither_delay_ps > 0:
-            raise ValueError(f"dither_delay_ps must be positive: {self.dither_delay_ps}")
+                             f"({self.detector_offset_ps}) and 0")
+
+        # A count's update and p must be known before the count, and its code must follow the sample
+        if not 0.0 <= self.handover_ps < self.p_delay_ps:
+            raise ValueError(f"handover_ps ({self.handover_ps}) must lie from 0 to below p_delay_ps "
+                             f"({self.p_delay_ps})")
+        if not (self.dither_delay_ps > 0 and self.handover_ps + self.dither_delay_ps > self.detector_offset_ps):
+            raise ValueError(f"dither_delay_ps ({self.dither_delay_ps}) must be positive and bring a count's fine "
+                             "code after the detector's sample")
 
 
 @dataclass
 class LoopRecord:
-    """Per reference cycle record of one run."""
+    """Per reference cycle record of one run.
+
+    fine is the fine code at the DCO at each edge's sample, and p the p of
+    each edge's decision.
+    """
 
     reference_ps: np.ndarray
     feedback_ps: np.ndarray
@@ -154,73 +155,85 @@ class Detector:
 class Codes:
     """The fine and p codes at the DCO, changed in time order.
 
-    At the reference rate the fine code is the filter's, sigma-delta and all.
-    At the prescaler rate a first-order sigma-delta adds the integrator's
-    fraction on every prescaler count (DCO phase 0, 4, 8, ...) and the fine
-    code floor(I / 64) + c + kf s follows each count after dither_delay_ps.
-    The integrator is read as it stands at each count.
+    The prescaler counts on every fourth DCO edge from the release (DCO
+    phase 0, 4, 8, ...). Each count clocks the dither (filter.Dither) with
+    the toggle and word that the hand-over rule gives it, and its fine code
+    reaches the DCO dither_delay_ps after the count's DCO edge. p of edge k's
+    decision reaches the DCO p_delay_ps after edge k. The dither starts with
+    the preset word taken, as the hold leaves it.
     """
 
-    def __init__(self, parameters, dco, output):
-        self.gains = parameters.gains
-        self.prescaled = parameters.dither_rate == "prescaler"
-        self.dither_delay_ps = parameters.dither_delay_ps
+    def __init__(self, parameters, dco, preset):
         self.dco = dco
+        self.dither_delay_ps = parameters.dither_delay_ps
         self.count = 0
-        self.accumulator = 0
-        self.carry = 0
-        self.take(output)
-        self.p = output.p
+        self.fine = self.pending_fine = preset.base_code
+        self.p = self.pending_p = 0
 
-    def take(self, output):
-        """Latch the filter's integrator, its proportional term and its fine code."""
-        self.integrator = output.integrator
-        self.proportional = self.gains.kf[output.gear] * output.sign
-        self.filter_fine = output.fine
+        # Take the preset word as the hold does
+        dither = self.dither = Dither()
+        dither.sync1 = dither.sync2 = preset.handover
+        dither.base, dither.fraction, dither.accumulator, dither.fine = preset.base, 0, 0, preset.base_code
+        self.fine_times, self.fine_values = deque(), deque()
+        self.p_time, self.p_value = math.inf, 0
 
-    @property
-    def fine(self):
-        if not self.prescaled:
-            return self.filter_fine
-        fine = (self.integrator >> FRACTION_BITS) + self.carry + self.proportional
-        return min(max(fine, 0), FINE_MAX)
-
-    def edge_time(self, phase):
-        """Return when the DCO reaches a phase, on the changes made so far."""
-        dco = self.dco
-        i = max(bisect_right(dco.phases, phase) - 1, 0)
-        return dco.starts[i] + (phase - dco.phases[i]) * dco.periods[i]
-
-    def dither_until(self, time):
-        """Apply every prescaler count's fine code that reaches the DCO before a time."""
-        while self.prescaled:
-            arrival = self.edge_time(PRESCALE * self.count) + self.dither_delay_ps
-            if arrival >= time:
+    def apply_until(self, time):
+        """Apply every change that reaches the DCO at or before a time."""
+        fine_times, dco = self.fine_times, self.dco
+        while True:
+            first = fine_times[0] if fine_times else math.inf
+            if self.p_time < first:
+                first = self.p_time
+            if first > time or first == math.inf:
                 return
+            if self.p_time == first:
+                self.p, self.p_time = self.p_value, math.inf
+            else:
+                fine_times.popleft()
+                self.fine = self.fine_values.popleft()
+            dco.change(first, self.fine, self.p)
 
-            # Accumulate the fraction on this count
-            total = self.accumulator + (self.integrator & (UNIT - 1))
-            self.carry = total >> FRACTION_BITS
-            self.accumulator = total & (UNIT - 1)
+    def set_p(self, time, p):
+        """Take p at a time."""
+        if p == self.pending_p:
+            return
+        self.apply_until(self.p_time)
+        self.p_time, self.p_value = time, p
+        self.pending_p = p
+
+    def count_until(self, before, output):
+        """Clock the dither on every prescaler count before a time, with one update's toggle and word."""
+        dco, fine_times = self.dco, self.fine_times
+        starts, phases, periods = dco.starts, dco.phases, dco.periods
+        word = (output.handover, output.base, output.fraction, output.clear)
+        while True:
+            target = PRESCALE * self.count
+            i = max(bisect_right(phases, target) - 1, 0)
+            edge = starts[i] + (target - phases[i]) * periods[i]
+            first = fine_times[0] if fine_times else math.inf
+            if self.p_time < first:
+                first = self.p_time
+            if first < edge and first < before:
+                self.apply_until(first)
+                continue
+            if edge >= before:
+                return
             self.count += 1
-            self.dco.change(arrival, self.fine, self.p)
-
-    def apply(self, time, output=None, p=None):
-        """Change the filter's codes, p or both at a time."""
-        self.dither_until(time)
-        if output is not None:
-            self.take(output)
-        if p is not None:
-            self.p = p
-        self.dco.change(time, self.fine, self.p)
+            fine = self.dither.edge(*word)
+            if fine != self.pending_fine:
+                fine_times.append(edge + self.dither_delay_ps)
+                self.fine_values.append(fine)
+                self.pending_fine = fine
 
 
 def simulate(parameters):
     """Run the loop from the released state and return its record.
 
-    With p_latency "register" p follows the filter's register, set from the
-    decision of edge k at edge k + 1 plus code_delay_ps. With "none" the
-    decision of edge k drives p itself from edge k plus p_delay_ps.
+    Edge k clocks the filter with edge k - 1's decision, the detector takes
+    edge k's decision, p follows that decision from edge k plus p_delay_ps,
+    and the dither runs on every prescaler count up to the next edge plus
+    handover_ps with this update's word. fine holds the fine code at the DCO
+    at edge k's sample, p the p of edge k's decision.
     """
     cycles = parameters.cycles
     reference = parameters.reference.edges(cycles)
@@ -228,13 +241,12 @@ def simulate(parameters):
     divider = Divider(parameters.n, parameters.divider_delay_ps)
     detector = Detector(parameters.detector_offset_ps)
     loop_filter = LoopFilter(parameters.gains, parameters.fine_preset)
-    direct_p = parameters.p_latency == "none"
 
     # Run the DCO at the preset codes through the release
     preset = loop_filter.output
-    held_period = dco.period(preset.fine, preset.p)
+    held_period = dco.period(preset.base_code, 0)
     first_edge = reference[0] + parameters.release_delay_ps + parameters.dco_phase * held_period
-    dco.start(reference[0], -(first_edge - reference[0]) / held_period, preset.fine, preset.p)
+    dco.start(reference[0], -(first_edge - reference[0]) / held_period, preset.base_code, 0)
     codes = Codes(parameters, dco, preset)
 
     early = np.zeros(cycles, dtype=int)
@@ -242,30 +254,24 @@ def simulate(parameters):
     p = np.zeros(cycles, dtype=int)
     integrator = np.zeros(cycles, dtype=int)
     gear = np.zeros(cycles, dtype=int)
+    output = preset
 
     for k in range(cycles):
         # Take the decision of the cycle before
-        output = loop_filter.output
-        changes = []
         if k >= 1:
             output = loop_filter.clock(early[k - 1])
-            changes.append((reference[k] + parameters.code_delay_ps, output, None if direct_p else output.p))
 
-        # Decide on this edge, after the changes that reach the DCO before the divider's sample
-        sample = reference[k] + parameters.detector_offset_ps - parameters.divider_delay_ps
-        for change in changes:
-            if change[0] < sample:
-                codes.apply(*change)
-        codes.dither_until(sample)
+        # Decide on this edge, after the changes that reach the DCO before the sample
+        codes.apply_until(reference[k] + parameters.detector_offset_ps)
+        fine[k] = codes.fine
         early[k] = detector.early(divider, dco, reference[k])
 
-        # Drive p from this decision, then apply the rest in time order
-        later = [change for change in changes if change[0] >= sample]
-        if direct_p:
-            later.append((reference[k] + parameters.p_delay_ps, None, 0 if early[k] else 1))
-        for change in sorted(later, key=lambda change: change[0]):
-            codes.apply(*change)
-        fine[k], p[k], integrator[k], gear[k] = codes.fine, codes.p, output.integrator, output.gear
+        # Drive p from this decision, then dither up to the next edge
+        p[k] = 0 if early[k] else 1
+        codes.set_p(reference[k] + parameters.p_delay_ps, p[k])
+        codes.count_until(reference[k + 1] + parameters.handover_ps, output)
+        integrator[k], gear[k] = output.integrator, output.gear
+    codes.apply_until(reference[-1])
 
     # Pair each reference edge with its nearest feedback edge
     feedback = divider.edges(dco, reference[-1])

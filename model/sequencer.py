@@ -10,6 +10,9 @@ TOP_COARSE = 63
 MID_FINE = 16
 MEASUREMENTS = 5
 
+# Cycles of HOLD with the dividers running, for the preset to cross
+PRESET_CYCLES = 2
+
 
 class State(IntEnum):
     """State codes, as the status register reads them."""
@@ -63,14 +66,19 @@ class SequencerOutput:
 class Sequencer:
     """timbre_seq: measures four ranges and the picked range's top, then holds, releases and tracks.
 
+    HOLD keeps the dividers running for its first PRESET_CYCLES cycles, so
+    that the preset crosses to the prescaler domain, then holds them until
+    the release.
+
     The decoded outputs (load, track, counter_clear, gate_start, finder_start,
     error) are properties of the present registers, and reset_request() is the
     combinational restart of one cycle's register fields.
     """
 
     def __init__(self, settle_cycles=SETTLE_CYCLES, hold_cycles=HOLD_CYCLES):
-        if settle_cycles < 1 or hold_cycles < 1:
-            raise ValueError(f"settle and hold need a cycle or more: {settle_cycles}, {hold_cycles}")
+        if settle_cycles < 1 or hold_cycles <= PRESET_CYCLES:
+            raise ValueError(f"settle needs a cycle or more and hold more than {PRESET_CYCLES}: "
+                             f"{settle_cycles}, {hold_cycles}")
         self.settle_cycles = int(settle_cycles)
         self.hold_cycles = int(hold_cycles)
         self.reset()
@@ -111,6 +119,11 @@ class Sequencer:
     def error(self):
         return int(self.state == State.ERROR)
 
+    def leaving(self, inputs):
+        """Return 1 when this cycle's edge leaves tracking for a restart."""
+        relock = self.track and inputs.lost and inputs.auto_relock
+        return int(bool(self.track and (self.reset_request(inputs) or relock)))
+
     def reset_request(self, inputs):
         """Return 1 for a restart, enable low, or a new N or mode in these inputs."""
         return int(bool(inputs.restart) or not inputs.enable or inputs.n16 != self.div_sel
@@ -135,6 +148,7 @@ class Sequencer:
             self.measurement = 0
             if self.manual_mode:
                 self.state = State.HOLD
+                self.hold_n = 1
                 self.r, self.c, self.fine_preset = inputs.manual_range, inputs.manual_coarse, inputs.manual_fine
             else:
                 self.state = State.SETTLE
@@ -177,11 +191,12 @@ class Sequencer:
                     self.park()
                 else:
                     self.state = State.HOLD
-                    self.hold_n = 0
                     self.c, self.fine_preset = inputs.finder_coarse, inputs.finder_fine
 
-        # Release both dividers on one edge
+        # Let the preset cross on the prescaler clock, hold, then release both dividers on one edge
         elif state == State.HOLD:
+            if self.timer == PRESET_CYCLES - 1:
+                self.hold_n = 0
             if self.timer == self.hold_cycles - 1:
                 self.state = State.TRACK
                 self.hold_n = 1

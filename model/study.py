@@ -110,7 +110,8 @@ def sensitivity(cycles):
                     table = linear_table(4.0 * (1 + sign * per_coarse * fraction), fine_fraction=fraction,
                                          fine_per_coarse=per_coarse, p_fraction=p_fraction)
                     cases += [LoopParameters(table=table, n=16, gains=gains, cycles=cycles, dco_phase=phase,
-                                             code_delay_ps=code_delay, detector_offset_ps=offset)
+                                             code_delay_ps=code_delay, dither_delay_ps=code_delay,
+                                             p_delay_ps=code_delay, detector_offset_ps=offset)
                               for phase in (0.0, 0.5)]
                 settled = worst_settle(cases)
                 worst = None if settled is None or worst is None else max(worst, settled)
@@ -163,12 +164,6 @@ def step(gains):
 
 
 # Deterministic jitter study
-OPTION_SETS = {
-    "reference dither, p registered": ("reference", "register"),
-    "reference dither, p direct": ("reference", "none"),
-    "prescaler dither, p registered": ("prescaler", "register"),
-    "prescaler dither, p direct": ("prescaler", "none"),
-}
 FINAL_KI_SHIFTS = (4, 5, 6)
 P_SCALES = (1.0, 2.0, 4.0)
 LOCK_FRACTIONS = 16
@@ -194,12 +189,10 @@ class ScaledProportional:
         return self.table.fine_step(range_code, coarse, fine)
 
 
-def option_parameters(parameters, options, ki_shift, p_scale):
-    """Return parameters with an option set, a final ki shift and a scaled p step."""
-    dither_rate, p_latency = OPTION_SETS[options]
+def choice_parameters(parameters, ki_shift, p_scale):
+    """Return parameters with a final ki shift and a scaled p step."""
     gains = replace(parameters.gains, ki_shift=parameters.gains.ki_shift[:-1] + (ki_shift,))
-    return replace(parameters, table=ScaledProportional(parameters.table, p_scale), gains=gains,
-                   dither_rate=dither_rate, p_latency=p_latency)
+    return replace(parameters, table=ScaledProportional(parameters.table, p_scale), gains=gains)
 
 
 def held_tie(parameters):
@@ -225,11 +218,12 @@ def lock_cases(corner, n):
     range_code, coarse = int(record.range_code[-1]), int(record.coarse[-1])
     fine = int(math.floor(np.mean(record.fine[locked + 1:])))
     table = corner.table.table(corner.temperature)
+    delays = corner.delays
     base = LoopParameters(table=table, n=n, range_code=range_code, coarse=coarse, fine_preset=fine,
-                          divider_delay_ps=corner.delays.divider(n),
-                          detector_offset_ps=corner.delays.detector_offset_ps,
-                          code_delay_ps=corner.delays.code_delay_ps,
-                          release_delay_ps=corner.delays.release_delay_ps)
+                          divider_delay_ps=delays.divider(n), detector_offset_ps=delays.detector_offset_ps,
+                          code_delay_ps=delays.code_delay_ps, release_delay_ps=delays.release_delay_ps,
+                          handover_ps=delays.handover_ps, dither_delay_ps=delays.dither_delay_ps,
+                          p_delay_ps=delays.p_delay_ps)
 
     # Place the lock at each fraction by the reference period
     cases = []
@@ -253,40 +247,15 @@ def step_slips(parameters):
     return slips, peak
 
 
-def study_open_loop(gains, detector_gain, frequency_hz, direct_p, p_delay):
-    """Return A(z) of model/jitter.py, with the p path a cycle earlier when p is direct.
-
-    A direct p moves the codes from this edge plus a fraction dp of a cycle,
-    so its path is N g K_bb ((1 - dp) + dp z^-1) Kp / (z - 1).
-    """
-    if not direct_p:
-        return jitter.open_loop(gains, detector_gain, frequency_hz)
-    z = np.exp(2j * math.pi * np.asarray(frequency_hz, dtype=float) / gains.reference_hz)
-    d = gains.code_delay
-    gain = gains.n * gains.fine_step_s * detector_gain
-    integral = ((1 - d) + d / z) / z * gains.integral_codes / (1 - 1 / z)
-    proportional = ((1 - p_delay) + p_delay / z) * gains.proportional_codes
-    return gain * (integral + proportional) / (z - 1)
-
-
-def error_peaking(gains, limit_cycle_s, sources, direct_p, p_delay):
+def error_peaking(gains, limit_cycle_s, sources):
     """Return the peak of |1 - H| in dB and its frequency, at the locked detector gain.
 
     The detector gain comes from the limit cycle and the random jitter that
     |1 - H| passes, solved together as in model/jitter.py.
     """
-    low = jitter.grid(jitter.FLOOR_HZ, gains.reference_hz / 2)
-    source = sources(low)
-    sigma = max(limit_cycle_s, 1e-15)
-    for _ in range(jitter.GAIN_ITERATIONS):
-        error = 1 / (1 + study_open_loop(gains, jitter.bang_bang_gain(sigma), low, direct_p, p_delay))
-        updated = math.sqrt(limit_cycle_s ** 2 + jitter.integrate(low, source * np.abs(error) ** 2))
-        if abs(updated - sigma) < 1e-6 * sigma:
-            sigma = updated
-            break
-        sigma = updated
+    _, sigma = jitter.locked_detector_gain(gains, limit_cycle_s, sources, lambda frequency: 0.0 * frequency)
     frequency = jitter.grid(1e3, gains.reference_hz / 2)
-    error = 1 / (1 + study_open_loop(gains, jitter.bang_bang_gain(sigma), frequency, direct_p, p_delay))
+    _, error = jitter.transfers(gains, jitter.bang_bang_gain(sigma), frequency)
     decibels = 20 * np.log10(np.abs(error))
     index = int(np.argmax(decibels))
     return float(decibels[index]), float(frequency[index])
@@ -309,48 +278,47 @@ def corner_sources(record_path):
 
 
 def corner_job(job):
-    """Run one corner, N, option set, ki shift and p scale: TIE over the fractions, steps and peaking."""
-    record_path, n, options, ki_shift, p_scale = job
+    """Run one corner, N, final ki shift and p scale: TIE over the fractions, steps and peaking."""
+    record_path, n, ki_shift, p_scale = job
     from model.corner import load
 
     corner = load(record_path)
     cases, fine_step, p_step = lock_cases(corner, n)
     ties, spreads, slips = [], [], 0
     for parameters in cases:
-        tie, spread, slipped = held_tie(option_parameters(parameters, options, ki_shift, p_scale))
+        tie, spread, slipped = held_tie(choice_parameters(parameters, ki_shift, p_scale))
         ties.append(tie)
         spreads.append(spread)
         slips += slipped
-    stepped, peak = step_slips(option_parameters(cases[LOCK_FRACTIONS // 2], options, ki_shift, p_scale))
+    stepped, peak = step_slips(choice_parameters(cases[LOCK_FRACTIONS // 2], ki_shift, p_scale))
 
     # Fold the loop's linear gains at this lock
     sources = corner_sources(record_path)
     peaking = None
     if sources is not None:
-        parameters = option_parameters(cases[0], options, ki_shift, p_scale)
+        parameters = cases[0]
+        period = parameters.reference.period_ps
         gains = jitter.LoopGains(fine_step_s=fine_step * 1e-12, proportional_codes=p_scale * p_step / fine_step / 2,
                                  integral_codes=(64 >> ki_shift) / 64,
-                                 code_delay=parameters.code_delay_ps / parameters.reference.period_ps, n=n)
-        peaking = error_peaking(gains, float(np.mean(spreads)) * 1e-12, sources,
-                                parameters.p_latency == "none",
-                                parameters.p_delay_ps / parameters.reference.period_ps)
-    return {"corner": corner.name, "n": n, "options": options, "ki_shift": ki_shift, "p_scale": p_scale,
+                                 integral_delay=jitter.integral_delay(n, parameters.dither_delay_ps,
+                                                                      parameters.handover_ps, period),
+                                 p_delay=parameters.p_delay_ps / period, n=n)
+        peaking = error_peaking(gains, float(np.mean(spreads)) * 1e-12, sources)
+    return {"corner": corner.name, "n": n, "ki_shift": ki_shift, "p_scale": p_scale,
             "tie_ps": ties, "held_slips": slips, "step_slips": stepped, "step_peak_ps": peak,
             "peaking": peaking, "p_units": p_scale * p_step / fine_step}
 
 
 def settling_job(job):
-    """Return the worst settle cycle from the study's start cases under one option set."""
-    options, ki_shift, p_scale, cycles = job
-    dither_rate, p_latency = OPTION_SETS[options]
+    """Return the worst settle cycle from the study's start cases with a final ki shift and p scale."""
+    ki_shift, p_scale, cycles = job
     gains = Gains(ki_shift=Gains().ki_shift[:-1] + (ki_shift,))
     cases = []
     for n in (12, 16):
         for sign in (1, -1):
             error = sign * FINDER_ERROR
             table = linear_table(n * 1e3 / 4000.0 * (1.0 + error), p_fraction=0.25 * p_scale)
-            cases += start_cases(n, error, gains, cycles, table=table, dither_rate=dither_rate,
-                                 p_latency=p_latency)
+            cases += start_cases(n, error, gains, cycles, table=table)
     return worst_settle(cases)
 
 
@@ -360,7 +328,7 @@ def deterministic_jitter(records, cycles, processes):
 
     print(f"Deterministic jitter study (model): held TIE over {LOCK_FRACTIONS} lock fractions on each corner's "
           f"table, DCO edges between reference edges {HELD_FROM} and {HELD_FROM + HELD_CYCLES - 1}", flush=True)
-    choices = list(itertools.product(OPTION_SETS, FINAL_KI_SHIFTS, P_SCALES))
+    choices = list(itertools.product(FINAL_KI_SHIFTS, P_SCALES))
     jobs = [(record, n, *choice) for choice in choices for record in records for n in (12, 16)]
     results = {}
     with multiprocessing.Pool(processes) as pool:
@@ -370,11 +338,10 @@ def deterministic_jitter(records, cycles, processes):
                                                            f"{row['peaking'][1] / 1e6:.1f} MHz"
             stepped = "never locked before the step" if row["step_slips"] is None else \
                 f"{row['step_slips']} (peak {row['step_peak_ps']:.0f} ps)"
-            print(f"  {row['options']:31s} Ki 1/{1 << row['ki_shift']:<3d}"
-                  f" p x{row['p_scale']:.0f} ({row['p_units']:.2f} unit) {row['corner']:8s} N = {row['n']}: "
-                  f"held TIE {min(row['tie_ps']):.1f} to {max(row['tie_ps']):.1f} ps pp, held slips "
-                  f"{row['held_slips']}, 0.5% step slips {stepped}, |1 - H| {peaking}", flush=True)
-            results.setdefault((row["options"], row["ki_shift"], row["p_scale"]), []).append(row)
+            print(f"  Ki 1/{1 << row['ki_shift']:<3d} p x{row['p_scale']:.0f} ({row['p_units']:.2f} unit) "
+                  f"{row['corner']:8s} N = {row['n']}: held TIE {min(row['tie_ps']):.1f} to "
+                  f"{max(row['tie_ps']):.1f} ps pp, held slips {row['held_slips']}, 0.5% step slips {stepped}, |1 - H| {peaking}", flush=True)
+            results.setdefault((row["ki_shift"], row["p_scale"]), []).append(row)
 
     # Summarise each choice
     print("Summary, worst over corners, N and lock fractions (model)")
@@ -389,10 +356,10 @@ def deterministic_jitter(records, cycles, processes):
         settle = settled[choice]
         met = (tie < TIE_LIMIT_PS and slips == 0 and settle is not None and settle <= SETTLE_LIMIT
                and peak is not None)
-        options, ki_shift, p_scale = choice
+        ki_shift, p_scale = choice
         step_peak = max(stepped) if stepped else float("nan")
         peaking = "n/a" if peak is None else f"{peak:+.1f} dB"
-        print(f"  {options:31s} Ki 1/{1 << ki_shift:<3d} p x{p_scale:.0f}: held TIE {tie:.1f} ps pp, slips {slips}, "
+        print(f"  Ki 1/{1 << ki_shift:<3d} p x{p_scale:.0f}: held TIE {tie:.1f} ps pp, slips {slips}, "
               f"step peak {step_peak:.0f} ps, settle_cycle {text(settle)}, |1 - H| peak {peaking}"
               f"{', meets' if met else ''}", flush=True)
         if met:
@@ -401,8 +368,8 @@ def deterministic_jitter(records, cycles, processes):
         print("no choice meets the held TIE, the step and the settling targets")
         return 1
     # Take the lowest TIE, then the lowest peaking
-    tie, peak, (options, ki_shift, p_scale) = min(passing)
-    print(f"recommended: {options}, final Ki 1/{1 << ki_shift}, p step x{p_scale:.0f} of the bank's, "
+    tie, peak, (ki_shift, p_scale) = min(passing)
+    print(f"recommended: final Ki 1/{1 << ki_shift}, p step x{p_scale:.0f} of the bank's, "
           f"held TIE {tie:.1f} ps pp, |1 - H| peak {peak:+.1f} dB")
     return 0
 

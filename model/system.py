@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .control import CONTROL, Control
+from .filter import Dither
 from .loop import REFERENCE_PERIOD_PS
 from .plant import Plant, TemperatureProfile
 from .sequencer import State
@@ -36,8 +37,12 @@ class ClosedLoopError(RuntimeError):
 class Record:
     """Per reference edge record of one closed-loop run.
 
-    Entry k holds the samples at edge k (phase error, decision, Gray code), the
-    logic's outputs after edge k and the DCO after those codes. phase_error_ps
+    Entry k holds the samples at edge k (phase error, decision, Gray code) and
+    the logic's outputs after edge k. fine is the fine code at the DCO at edge
+    k's sample (the detector's sampling instant), which the prescaler domain
+    set from the words of earlier updates. p is the p that edge k's decision
+    drives after the edge. frequency_ghz is the DCO's mean frequency from edge
+    k to edge k + 1, under every code change in that cycle. phase_error_ps
     is unwrapped against the fb edge paired with the edge at release, so a
     slip shows as a jump of a whole reference period, and is NaN unless the
     logic tracked in the cycle before the edge. drive packs the inputs
@@ -101,9 +106,14 @@ class Record:
 class System:
     """Plant and timbre_ctrl's model in a closed loop, one reference edge a step.
 
-    The run starts with the logic in reset and the DCO at its reset codes.
-    At N = 12 the control register is written in the first cycle out of
-    reset, which restarts the sequence as a change of N does.
+    Each step samples edge k, clocks the reference domain (Control), drives
+    p from edge k's decision and the track flag, then clocks the prescaler
+    domain (Dither) on every prescaler count up to the next edge, each with
+    the toggle and word that the hand-over rule (Delays.handover_ps) gives
+    it, and hands its fine codes to the plant. The run starts with the logic
+    in reset and the DCO at its reset codes. At N = 12 the control register
+    is written in the first cycle out of reset, which restarts the sequence
+    as a change of N does.
     """
 
     def __init__(self, table, delays, n=16, temperature_c=25.0, dco_phase=0.0):
@@ -112,24 +122,30 @@ class System:
         self.n = n
         self.plant = Plant(table, delays, TemperatureProfile(temperature_c), dco_phase=dco_phase)
         self.control = Control()
+        self.dither = Dither()
         self.k = 0
         self.cpu_s = 0.0
+
+        # Pass over the counts of a dither that stands still, which change nothing
+        self.skip_still = True
 
         # Keep edge 0, which the logic sees in reset, so entry k is edge k
         self.early, code = self.plant.sample(0)
         plant, output = self.plant, self.control.output()
-        first = {"phase_error_ps": math.nan, "frequency_ghz": plant.frequency_ghz, "temperature_c": plant.temperature,
-                 "range_code": output.r, "coarse": output.c, "fine": output.fine, "p": output.p,
-                 "integrator": self.control.filter.integrator, "locked": 0, "lost": 0, "alarm": 0,
-                 "state": int(output.state), "early": self.early, "gray": code, "drive": 0, "window": 0,
-                 "release": -1}
+        first = {"phase_error_ps": math.nan,
+                 "frequency_ghz": plant.mean_frequency_ghz(0.0, plant.reference_period_ps),
+                 "temperature_c": plant.temperature, "range_code": output.r, "coarse": output.c,
+                 "fine": plant.sample_fine, "p": 0, "integrator": self.control.filter.integrator, "locked": 0,
+                 "lost": 0, "alarm": 0, "state": int(output.state), "early": self.early, "gray": code, "drive": 0,
+                 "window": 0, "release": -1}
         self.columns = {name: [value] for name, value in first.items()}
 
     def copy(self):
         """Return an independent copy that shares the table."""
         twin = copy.copy(self)
-        twin.plant = copy.copy(self.plant)
+        twin.plant = self.plant.copy()
         twin.control = copy.deepcopy(self.control)
+        twin.dither = copy.copy(self.dither)
         twin.columns = {name: list(values) for name, values in self.columns.items()}
         return twin
 
@@ -143,8 +159,11 @@ class System:
         if step and not self.k < step_edge <= self.k + cycles:
             raise ValueError(f"a step at edge {step_edge} lies outside edges {self.k + 1} to {self.k + cycles}")
         started = time.process_time()
-        plant, control = self.plant, self.control
-        sample, apply, clock = plant.sample, plant.apply, control.clock
+        plant, control, dither = self.plant, self.control, self.dither
+        sample, apply, set_p, clock = plant.sample, plant.apply, plant.set_p, control.clock
+        skip_counts, clock_counts, dither_edge = plant.skip_counts, plant.clock_counts, dither.edge
+        period = plant.reference_period_ps
+        handover_ps = plant.delays.handover_ps
 
         # Only rst_n replaces the logic's blocks, and these runs never assert it
         sequencer, registers = control.sequencer, control.registers
@@ -157,6 +176,7 @@ class System:
         for k in range(self.k + 1, self.k + 1 + cycles):
             # Sample at the reference edge
             next_early, code = sample(k)
+            fine = plant.sample_fine
             if k == step_edge:
                 plant.step_frequency(k, step_fraction)
 
@@ -164,7 +184,7 @@ class System:
             if self.n == 12 and registers.n16 and control.reset_n and not control.bus.write_enable:
                 control.write(CONTROL, N12_CONTROL)
 
-            # Note the counter and monitor inputs, then clock the logic
+            # Note the counter and monitor inputs, then clock the reference domain
             state = sequencer.state
             if control.reset_n:
                 drive = (RESET_N | sequencer.counter_clear * CLEAR | sequencer.gate_start * GATE_START
@@ -173,16 +193,29 @@ class System:
             else:
                 drive = 0
             output = clock(early, code)
-            apply(k, output.r, output.c, output.fine, output.p, output.hold_n, output.div_sel)
+            p = int(output.track and not next_early)
+            set_p(k, p)
+            apply(k, output.r, output.c, hold_n=output.hold_n, n16=output.div_sel)
+
+            # Clock the prescaler domain on every count that sees this update
+            before = (k + 1) * period + handover_ps
+            # A dither that has taken its word and holds no fraction stands still, so its counts are skipped
+            if not control.reset_n:
+                dither.reset()
+                skip_counts(before)
+            elif self.skip_still and dither.sync1 == dither.sync2 == output.handover and not dither.fraction:
+                skip_counts(before)
+            else:
+                clock_counts(before, dither_edge, output.handover, output.base, output.fraction, output.clear)
 
             # Record the edge
             phase_error.append(plant.phase_error_ps if state == State.TRACK else math.nan)
-            frequency.append(1e3 / plant.period_ps)
+            frequency.append(plant.mean_frequency_ghz(k * period, (k + 1) * period))
             temperature.append(plant.temperature)
             range_codes.append(output.r)
             coarses.append(output.c)
-            fines.append(output.fine)
-            ps.append(output.p)
+            fines.append(fine)
+            ps.append(p)
             integrators.append(control.filter.integrator)
             lockeds.append(output.locked)
             losts.append(control.lock_detector.lost)

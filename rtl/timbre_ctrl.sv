@@ -3,6 +3,7 @@
 
 module timbre_ctrl (
     input  logic        clk,
+    input  logic        prescaler,
     input  logic        rst_n,
     input  logic        early,
     input  logic [3:0]  g,
@@ -57,6 +58,7 @@ module timbre_ctrl (
     logic        gate_start;
     logic        finder_start;
     logic        reset_request;
+    logic        leaving;
     logic        finder_failed;
 
     // Counter and finder
@@ -74,8 +76,12 @@ module timbre_ctrl (
 
     // Tracking
     logic [4:0]  fine_integer;
-    logic [4:0]  fine_code;
+    logic [4:0]  base_code;
     logic [1:0]  update_gear;
+    logic signed [6:0] dither_base;
+    logic [5:0]  dither_fraction;
+    logic        dither_clear;
+    logic        handover;
 
     // Keep the last update's gear, which only testbenches read
     /* verilator lint_off UNUSEDSIGNAL */
@@ -132,7 +138,7 @@ module timbre_ctrl (
         .range_code    (r),
         .coarse_code   (c),
         .fine_integer  (fine_integer),
-        .fine_code     (fine_code),
+        .fine_code     (base_code),
         .last_count    (last_count),
         .alarm_count   (alarm_count),
         .gate_count    (gate_count),
@@ -191,6 +197,7 @@ module timbre_ctrl (
         .gate_start    (gate_start),
         .finder_start  (finder_start),
         .reset_request (reset_request),
+        .leaving       (leaving),
         .error         (finder_failed)
     );
 
@@ -225,28 +232,46 @@ module timbre_ctrl (
     );
 
     timbre_pi filter (
-        .clk           (clk),
-        .reset_n       (reset_n),
-        .load          (load),
-        .track         (track),
-        .early         (early_sample),
-        .recentre_up   (coarse_down),
-        .recentre_down (coarse_up),
-        .fine_preset   (fine_preset),
-        .ki_shift0     (ki_shift0),
-        .ki_shift1     (ki_shift1),
-        .ki_shift2     (ki_shift2),
-        .kf0           (kf0),
-        .kf1           (kf1),
-        .kf2           (kf2),
-        .gear0_cycles  (gear0_cycles),
-        .gear1_cycles  (gear1_cycles),
-        .f             (f),
-        .p             (p),
-        .fine_integer  (fine_integer),
-        .gear          (gear),
-        .update_gear   (update_gear)
+        .clk             (clk),
+        .reset_n         (reset_n),
+        .load            (load),
+        .track           (track),
+        .hold_word       (leaving),
+        .early           (early_sample),
+        .recentre_up     (coarse_down),
+        .recentre_down   (coarse_up),
+        .fine_preset     (fine_preset),
+        .ki_shift0       (ki_shift0),
+        .ki_shift1       (ki_shift1),
+        .ki_shift2       (ki_shift2),
+        .kf0             (kf0),
+        .kf1             (kf1),
+        .kf2             (kf2),
+        .gear0_cycles    (gear0_cycles),
+        .gear1_cycles    (gear1_cycles),
+        .dither_base     (dither_base),
+        .dither_fraction (dither_fraction),
+        .dither_clear    (dither_clear),
+        .handover        (handover),
+        .base_code       (base_code),
+        .fine_integer    (fine_integer),
+        .gear            (gear),
+        .update_gear     (update_gear)
     );
+
+    // Dither the fine code on the prescaler clock
+    timbre_dither dither (
+        .clk             (prescaler),
+        .reset_n         (reset_n),
+        .handover        (handover),
+        .dither_base     (dither_base),
+        .dither_fraction (dither_fraction),
+        .dither_clear    (dither_clear),
+        .f               (f)
+    );
+
+    // Drive p from the detector with no register
+    assign p = track && !early;
 
     timbre_drift drift (
         .clk           (clk),
@@ -306,15 +331,5 @@ module timbre_ctrl (
         .last_count    (last_count),
         .alarm_count   (alarm_count)
     );
-
-    // Encode the fine thermometer for the status register
-    always_comb begin
-        fine_code = 5'd0;
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-            if (f[(fine_code | (5'd1 << bit_index)) - 5'd1]) begin
-                fine_code = fine_code | (5'd1 << bit_index);
-            end
-        end
-    end
 
 endmodule

@@ -6,6 +6,7 @@ module timbre_pi (
     input  logic        reset_n,
     input  logic        load,
     input  logic        track,
+    input  logic        hold_word,
     input  logic        early,
     input  logic        recentre_up,
     input  logic        recentre_down,
@@ -18,17 +19,18 @@ module timbre_pi (
     input  logic [4:0]  kf2,
     input  logic [8:0]  gear0_cycles,
     input  logic [8:0]  gear1_cycles,
-    output logic [30:0] f,
-    output logic        p,
+    output logic signed [6:0] dither_base,
+    output logic [5:0]  dither_fraction,
+    output logic        dither_clear,
+    output logic        handover,
+    output logic [4:0]  base_code,
     output logic [4:0]  fine_integer,
     output logic [1:0]  gear,
     output logic [1:0]  update_gear
 );
 
     logic [10:0] integrator;
-    logic [5:0]  accumulator;
     logic [9:0]  cycle;
-    logic [4:0]  fine_code;
 
     logic [9:0]  gear1_start;
     logic [9:0]  gear2_start;
@@ -39,9 +41,8 @@ module timbre_pi (
     logic signed [12:0] recentring;
     logic signed [12:0] moved;
     logic [10:0] integrator_next;
-    logic [6:0]  carry_sum;
-    logic [7:0]  fine_sum;
-    logic [4:0]  fine_next;
+    logic signed [6:0] base_next;
+    logic        word_changes;
 
     // Pick the gear of this cycle
     assign gear1_start = {1'b0, gear0_cycles};
@@ -83,39 +84,47 @@ module timbre_pi (
                            : moved[11] ? 11'd2047
                            : moved[10:0];
 
-    // Dither the last fine unit
-    assign carry_sum = {1'b0, accumulator} + {1'b0, integrator_next[5:0]};
+    // Add the acquisition term to the whole codes
+    // The base spans -31 to 62 and is not clamped, so that the dither's carry
+    // adds to the true sum.
+    assign base_next = !early ? $signed({2'b00, integrator_next[10:6]}) + $signed({2'b00, kf})
+                              : $signed({2'b00, integrator_next[10:6]}) - $signed({2'b00, kf});
 
-    // Add the carry and the acquisition term
-    assign fine_sum = !early ? {3'd0, integrator_next[10:6]} + {7'd0, carry_sum[6]} + {3'd0, kf}
-                             : {3'd0, integrator_next[10:6]} + {7'd0, carry_sum[6]} - {3'd0, kf};
-
-    // Clamp to the fine bank
-    assign fine_next = fine_sum[7] ? 5'd0
-                     : (fine_sum[6:5] != 2'd0) ? 5'd31
-                     : fine_sum[4:0];
+    // Compare the next word with the present one
+    assign word_changes = load ? !dither_clear || dither_base != $signed({2'b00, fine_preset})
+                                 || dither_fraction != 6'd0
+                               : dither_clear || dither_base != base_next
+                                 || dither_fraction != integrator_next[5:0];
 
     // Load the preset or track the detector
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             integrator <= 11'd1024;
-            accumulator <= 6'd0;
-            fine_code <= 5'd16;
-            p <= 1'b0;
+            dither_base <= 7'sd16;
+            dither_fraction <= 6'd0;
+            dither_clear <= 1'b1;
+            handover <= 1'b0;
             gear <= 2'd0;
             cycle <= 10'd0;
         end else if (load) begin
             integrator <= {fine_preset, 6'd0};
-            accumulator <= 6'd0;
-            fine_code <= fine_preset;
-            p <= 1'b0;
+            dither_base <= $signed({2'b00, fine_preset});
+            dither_fraction <= 6'd0;
+            dither_clear <= 1'b1;
+            handover <= handover ^ word_changes;
             gear <= 2'd0;
             cycle <= 10'd0;
         end else if (track) begin
             integrator <= integrator_next;
-            accumulator <= carry_sum[5:0];
-            fine_code <= fine_next;
-            p <= !early;
+            // Keep the word on the edge that leaves tracking
+            // That edge stops the prescaler and the next load changes the
+            // word again, so two flips of the toggle would cancel unseen.
+            if (!hold_word) begin
+                dither_base <= base_next;
+                dither_fraction <= integrator_next[5:0];
+                dither_clear <= 1'b0;
+                handover <= handover ^ word_changes;
+            end
             gear <= gear_next;
             if (cycle != 10'd1023) begin
                 cycle <= cycle + 10'd1;
@@ -126,9 +135,9 @@ module timbre_pi (
     assign fine_integer = integrator[10:6];
     assign update_gear = gear_next;
 
-    // Encode the fine code as a thermometer
-    for (genvar i = 0; i < 31; i++) begin : thermometer
-        assign f[i] = (5'(i) < fine_code);
-    end
+    // Clamp the base to the fine bank for the status register
+    assign base_code = dither_base < 0 ? 5'd0
+                     : dither_base > 7'sd31 ? 5'd31
+                     : dither_base[4:0];
 
 endmodule

@@ -71,10 +71,13 @@ module timbre_regs (
 
     // Gains the loop locks with, one field at a time
     localparam logic [2:0] SHIFT_HIGH  = 3'd6;
-    localparam logic [2:0] SHIFT1_LOW  = 3'd1;
-    localparam logic [2:0] SHIFT2_LOW  = 3'd3;
-    localparam logic [4:0] KF0_LOW     = 5'd1;
-    localparam logic [4:0] KF1_HIGH    = 5'd14;
+    localparam logic [2:0] SHIFT0_LOW  = 3'd1;
+    localparam logic [2:0] SHIFT1_LOW  = 3'd2;
+    localparam logic [2:0] SHIFT2_LOW  = 3'd4;
+    localparam logic [4:0] KF0_LOW     = 5'd2;
+    localparam logic [4:0] KF0_HIGH    = 5'd14;
+    localparam logic [4:0] KF1_LOW     = 5'd1;
+    localparam logic [4:0] KF1_HIGH    = 5'd13;
 
     // Lock detector settings the loop locks with, one field at a time
     localparam logic [3:0] SPAN_LOW    = 4'd1;
@@ -118,19 +121,22 @@ module timbre_regs (
 
     // Clamp the gains
     // A ki shift of 7 stops the integrator, and the other clamped values
-    // keep the loop from locking or holding lock at the typical corner.
+    // keep the loop from locking or holding lock at one corner or more.
     assign written_shift0 = write_data[2:0];
     assign written_shift1 = write_data[5:3];
     assign written_shift2 = write_data[8:6];
-    assign kept_shift0 = (written_shift0 > SHIFT_HIGH) ? SHIFT_HIGH : written_shift0;
+    assign kept_shift0 = (written_shift0 > SHIFT_HIGH) ? SHIFT_HIGH
+                       : (written_shift0 < SHIFT0_LOW) ? SHIFT0_LOW : written_shift0;
     assign kept_shift1 = (written_shift1 > SHIFT_HIGH) ? SHIFT_HIGH
                        : (written_shift1 < SHIFT1_LOW) ? SHIFT1_LOW : written_shift1;
     assign kept_shift2 = (written_shift2 > SHIFT_HIGH) ? SHIFT_HIGH
                        : (written_shift2 < SHIFT2_LOW) ? SHIFT2_LOW : written_shift2;
     assign written_kf0 = write_data[4:0];
     assign written_kf1 = write_data[9:5];
-    assign kept_kf0 = (written_kf0 < KF0_LOW) ? KF0_LOW : written_kf0;
-    assign kept_kf1 = (written_kf1 > KF1_HIGH) ? KF1_HIGH : written_kf1;
+    assign kept_kf0 = (written_kf0 > KF0_HIGH) ? KF0_HIGH
+                    : (written_kf0 < KF0_LOW) ? KF0_LOW : written_kf0;
+    assign kept_kf1 = (written_kf1 > KF1_HIGH) ? KF1_HIGH
+                    : (written_kf1 < KF1_LOW) ? KF1_LOW : written_kf1;
 
     // Clamp the lock detector's span and run limit
     // Below these the loop locked late or never at the typical corner.
@@ -159,7 +165,7 @@ module timbre_regs (
             manual_fine <= 5'd16;
             ki_shift0 <= 3'd1;
             ki_shift1 <= 3'd3;
-            ki_shift2 <= 3'd4;
+            ki_shift2 <= 3'd5;
             kf0 <= 5'd2;
             kf1 <= 5'd1;
             kf2 <= 5'd0;

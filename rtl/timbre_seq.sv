@@ -44,6 +44,7 @@ module timbre_seq #(
     output logic       gate_start,
     output logic       finder_start,
     output logic       reset_request,
+    output logic       leaving,
     output logic       error
 );
 
@@ -64,6 +65,7 @@ module timbre_seq #(
     localparam int TIMER_WIDTH = $clog2((SETTLE_CYCLES > HOLD_CYCLES ? SETTLE_CYCLES : HOLD_CYCLES) + 1);
     localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST = TIMER_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [TIMER_WIDTH-1:0] HOLD_LAST = TIMER_WIDTH'(HOLD_CYCLES - 1);
+    localparam logic [TIMER_WIDTH-1:0] PRESET_LAST = TIMER_WIDTH'(1);
 
     logic [TIMER_WIDTH-1:0] timer;
     logic [2:0]             measurement;
@@ -81,6 +83,9 @@ module timbre_seq #(
     // Restart on request, on a new mode, or on a loss of lock
     assign reset_request = restart || !enable || n16 != div_sel || manual != manual_mode;
     assign relock = track && lost && auto_relock;
+
+    // Flag the edge that leaves tracking for a restart
+    assign leaving = track && (reset_request || relock);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -111,6 +116,7 @@ module timbre_seq #(
                     measurement <= 3'd0;
                     if (manual_mode) begin
                         state <= HOLD;
+                        hold_n <= 1'b1;
                         r <= manual_range;
                         c <= manual_coarse;
                         fine_preset <= manual_fine;
@@ -162,12 +168,12 @@ module timbre_seq #(
                     end
                 end
 
-                // Hold the dividers at the solved code, or park at the safe code
+                // Hold at the solved code, or park at the safe code
                 SOLVE: begin
                     if (solve_done) begin
-                        hold_n <= 1'b0;
                         if (finder_error) begin
                             state <= ERROR;
+                            hold_n <= 1'b0;
                             r <= 2'd0;
                             c <= MID_COARSE;
                         end else begin
@@ -178,9 +184,14 @@ module timbre_seq #(
                     end
                 end
 
-                // Release both dividers on one edge
+                // Let the preset cross, hold, then release both dividers on one edge
+                // The prescaler clocks the dither, so the dividers run for the
+                // first two cycles while the preset word crosses.
                 HOLD: begin
                     timer <= timer + 1'b1;
+                    if (timer == PRESET_LAST) begin
+                        hold_n <= 1'b0;
+                    end
                     if (timer == HOLD_LAST) begin
                         state <= TRACK;
                         hold_n <= 1'b1;

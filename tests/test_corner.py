@@ -52,7 +52,18 @@ def test_record_loads_with_its_tables_and_delays():
     assert corner.table.extra == [0, 20, 0]
     assert corner.delays.divider_n16_ps == pytest.approx(58.9 + 12.0)
     assert corner.delays.detector_offset_ps == pytest.approx(2.31)
-    assert set(corner.defaulted) == {"release_delay_ps", "count_delay_ps"}
+    assert set(corner.defaulted) == {"release_delay_ps", "count_delay_ps", "handover_ps", "dither_delay_ps",
+                                     "p_delay_ps"}
+    assert (corner.delays.handover_ps, corner.delays.dither_delay_ps, corner.delays.p_delay_ps) == (0.0, 150.0, 150.0)
+
+    # Take the prescaler domain's delays from the record when it gives them
+    given = copy.deepcopy(record())
+    given["delays"].update({"handover_ps": 20.0, "dither_delay_ps": 120.0, "p_delay_ps": 130.0})
+    delays = load(given).delays
+    assert (delays.handover_ps, delays.dither_delay_ps, delays.p_delay_ps) == (20.0, 120.0, 130.0)
+    given["delays"]["handover_ps"] = 100.0
+    with pytest.raises(RecordError):
+        load(given)
 
     # Hot is slower at every code the table holds
     for range_code in (0, 1, 2):
@@ -253,8 +264,9 @@ def test_replay_refuses_bad_traces(monkeypatch):
 # Figures
 
 def test_figures_on_the_synthetic_record():
-    print("figures: the synthetic tt record with 5,000-cycle ramps on two processes")
-    found = monitor_run.figures(RECORD, folder=RUN / "figures", processes=2, ramp_cycles=5000)
+    print("figures: the synthetic tt record with 20,000-cycle ramps on two processes")
+    # A shorter ramp outruns the final gear's Ki of 1/32
+    found = monitor_run.figures(RECORD, folder=RUN / "figures", processes=2, ramp_cycles=20000)
     for name in ("model_finder_steps", "model_lock_cycles", "model_ramp_slips", "model_ramp_unlocks",
                  "model_bandwidth_mhz", "monitor_flag_cycles", "monitor_false_alarms"):
         assert np.isfinite(found[name]), name

@@ -131,7 +131,8 @@ def test_end_ranges_list_the_ramps_ranges():
 
 def test_short_pick_ramp_locks_at_the_solved_code():
     print("pick: a short ramp from the low end locks in the picked range at a solved coarse code")
-    found, result, cpu = pick_ramp_step(corner(), 16, "low", cycles=3000)
+    # A shorter ramp outruns the final gear's Ki of 1/32
+    found, result, cpu = pick_ramp_step(corner(), 16, "low", cycles=20000)
     print(f"  {found.line()}, locked at edge {result.lock_cycle} coarse {result.start_coarse}, "
           f"coarse {result.coarse_span}, {cpu:.1f} CPU s")
     assert result.lock_cycle is not None and result.range_code == found.range_code

@@ -16,6 +16,12 @@ CASES = ROOT / "tests" / "cases" / "flow"
 TIMING = ("setup_slack_ps", "hold_slack_ps", "flow_cells", "core_area_um2", "timing_done")
 
 
+def corner(**changes):
+    """Return one corner's timing figures as timing.tcl prints them, in ps."""
+    values = flow.figures(read("timing_prescaler.txt"), flow.TIMING)
+    return {**values, **changes}
+
+
 def read(name):
     return (CASES / name).read_text()
 
@@ -98,7 +104,18 @@ def test_refuses_a_garbled_power_report():
 
 
 def test_names_the_registers_by_their_rtl_bits():
-    assert flow.register_names(read("netlist.v")) == ["counter.fill[0]", "early_sample", "filter.integrator[10]"]
+    assert flow.register_names(read("netlist.v")) == ["counter.fill[0]", "early_sample", "filter.integrator[10]",
+                                                      "dither.fine_code[4]", "dither.sync1", "prescaler_seen"]
+
+
+def test_names_the_registers_on_the_prescaler_clock():
+    assert flow.prescaler_registers(read("netlist.v")) == ["dither.fine_code[4]", "dither.sync1"]
+
+
+def test_refuses_a_netlist_without_a_prescaler_register():
+    text = read("netlist.v").replace(".CLK(prescaler)", ".CLK(clk)")
+    with pytest.raises(BenchError, match="no register clocked by prescaler"):
+        flow.prescaler_registers(text)
 
 
 def test_refuses_a_netlist_without_registers():
@@ -106,15 +123,25 @@ def test_refuses_a_netlist_without_registers():
         flow.register_names("module timbre_ctrl(clk);\nendmodule\n")
 
 
-def test_writes_each_register_and_input_activity():
-    names = ["counter.fill[0]", "filter.integrator[10]"]
-    transitions = {"counter.fill[0]": 0, "filter.integrator[10]": 5, **{name: 4 for name in flow.INPUT_PORTS}}
-    high = {"counter.fill[0]": 11, "filter.integrator[10]": 3, **{name: 5 for name in flow.INPUT_PORTS}}
-    text = flow.activity_tcl({"cycles": 11, "transitions": transitions, "high": high}, names)
-    assert "    {counter.fill[0]} {0.00000 1.00000}\n" in text
-    assert "    {filter.integrator[10]} {0.50000 0.27273}\n" in text
-    assert "    {early} {0.40000 0.45455}\n" in text
-    assert "    {g[3]} {1.00000 0.50000}\n" in text
+def test_writes_each_register_and_input_activity_per_ps():
+    names = ["counter.fill[0]", "filter.integrator[10]", "dither.accumulator[0]"]
+    transitions = {"counter.fill[0]": 0, "filter.integrator[10]": 5, "dither.accumulator[0]": 22,
+                   **{name: 4 for name in flow.INPUT_PORTS}}
+    high = {"counter.fill[0]": 11, "filter.integrator[10]": 3, "dither.accumulator[0]": 20,
+            **{name: 5 for name in flow.INPUT_PORTS}}
+    record = {"cycles": 11, "prescaler_edges": 45, "transitions": transitions, "high": high}
+    text = flow.activity_tcl(record, names, ["dither.accumulator[0]"])
+    assert "    {counter.fill[0]} {0.000000e+00 1.00000}\n" in text
+    assert "    {filter.integrator[10]} {1.250000e-04 0.27273}\n" in text
+    assert "    {dither.accumulator[0]} {5.000000e-04 0.44444}\n" in text
+    assert "    {early} {1.000000e-04 0.45455}\n" in text
+    assert "    {g[3]} {2.500000e-04 0.50000}\n" in text
+
+
+def test_refuses_an_activity_record_without_prescaler_edges():
+    record = {"cycles": 11, "prescaler_edges": 1, "transitions": {"dither.sync1": 0}, "high": {"dither.sync1": 0}}
+    with pytest.raises(BenchError, match="holds 1 prescaler edges"):
+        flow.activity_tcl(record, ["dither.sync1"], ["dither.sync1"])
 
 
 def test_refuses_an_activity_record_without_a_register():
@@ -123,3 +150,36 @@ def test_refuses_an_activity_record_without_a_register():
         flow.activity_tcl(record, ["counter.fill[0]"])
     with pytest.raises(BenchError, match="holds 0 cycles"):
         flow.activity_tcl({"transitions": {}, "high": {}}, ["counter.fill[0]"])
+
+
+def test_reads_the_prescaler_and_crossing_figures():
+    values = corner()
+    assert values["prescaler_setup_slack_ps"] == 112.35
+    assert values["crossing_slack_ps"] == 230.8
+    assert values["early_to_p_ps"] == 41.6
+    assert values["other_crossings"] == 0
+
+
+def test_refuses_timing_without_the_crossing():
+    text = read("timing_prescaler.txt").replace("figure: crossing_slack_ps = 230.80\n", "")
+    with pytest.raises(BenchError, match="no crossing_slack_ps"):
+        flow.figures(text, flow.TIMING)
+
+
+def test_takes_the_worse_corner_of_each_slack_and_delay():
+    slow = corner()
+    fast = corner(prescaler_setup_slack_ps=260.0, prescaler_hold_slack_ps=12.5, crossing_slack_ps=-3.0,
+                  early_to_p_ps=20.0, prescaler_to_f_ps=170.0, setup_slack_ps=300.0, hold_slack_ps=12.5)
+    worst = flow.corner_figures({"slow": slow, "fast": fast})
+    assert worst["prescaler_setup_slack_ns"] == pytest.approx(0.11235)
+    assert worst["prescaler_hold_slack_ns"] == pytest.approx(0.0125)
+    assert worst["crossing_slack_ns"] == pytest.approx(-0.003)
+    assert worst["setup_slack_ns"] == pytest.approx(0.0184)
+    assert worst["hold_slack_ns"] == pytest.approx(0.0125)
+    assert worst["early_to_p_ps"] == 41.6
+    assert worst["prescaler_to_f_ps"] == 170.0
+
+
+def test_refuses_a_crossing_left_to_the_clock_edges():
+    with pytest.raises(BenchError, match="fast corner finds 2 paths"):
+        flow.corner_figures({"slow": corner(), "fast": corner(other_crossings=2.0)})

@@ -3,6 +3,7 @@
 import json
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -206,7 +207,8 @@ def test_detector_gain_for_a_gaussian():
         estimate.bang_bang_gain(0.0)
 
 
-GAINS = estimate.LoopGains(fine_step_s=1e-12, proportional_codes=0.15, integral_codes=1 / 16, code_delay=0.0375)
+GAINS = estimate.LoopGains(fine_step_s=1e-12, proportional_codes=0.15, integral_codes=1 / 32,
+                           integral_delay=estimate.integral_delay(16, 150.0), p_delay=0.0375)
 
 
 def test_loop_transfer_limits():
@@ -218,6 +220,25 @@ def test_loop_transfer_limits():
     assert abs(reference + error - 1).max() < 1e-12
     bandwidth = estimate.bandwidth_hz(GAINS, gain)
     assert 1e3 < bandwidth < 100e6
+
+
+def test_integral_delay_of_the_hand_over():
+    print("integral path: half a prescaler period, one more to take the word, and the dither delay")
+    assert estimate.integral_delay(16, 150.0) == pytest.approx(0.375 + 0.0375)
+    assert estimate.integral_delay(12, 0.0, handover_ps=40.0) == pytest.approx(0.5 + 0.01)
+
+
+def test_open_loop_paths():
+    print("open loop: the p path has no register's cycle, the integral path waits an edge and the hand-over")
+    frequency = np.array([1e3, 1e4, 60e6])
+    z = np.exp(2j * math.pi * frequency / estimate.REFERENCE_HZ)
+    only_p = replace(GAINS, integral_codes=0.0)
+    expected = 16 * 1e-12 * 2e10 * ((1 - 0.0375) + 0.0375 / z) * 0.15 / (z - 1)
+    assert estimate.open_loop(only_p, 2e10, frequency) == pytest.approx(expected)
+    only_i = replace(GAINS, proportional_codes=0.0)
+    delay = GAINS.integral_delay
+    expected = 16 * 1e-12 * 2e10 * ((1 - delay) + delay / z) / z / 32 / (1 - 1 / z) / (z - 1)
+    assert estimate.open_loop(only_i, 2e10, frequency) == pytest.approx(expected)
 
 
 def test_dco_noise_is_suppressed_as_f_squared_below_the_bandwidth():

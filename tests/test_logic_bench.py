@@ -108,7 +108,10 @@ def bench_with(errors=(), counts=()):
 
     from logic_harness import Bench
 
-    bench = Bench(dut=None, plant=SimpleNamespace(reference_period_ps=4000.0), name="test", log=print)
+    from model.plant import Delays
+
+    plant = SimpleNamespace(reference_period_ps=4000.0, delays=Delays())
+    bench = Bench(dut=None, plant=plant, name="test", log=print)
     bench.errors = [float(error) for error in errors]
     bench.counts = list(counts)
     return bench
@@ -134,3 +137,20 @@ def test_window_count_takes_the_last_64_cycles():
     for edge in (30, 200):
         with pytest.raises(AssertionError, match="no count"):
             bench.window_count(edge)
+
+
+def test_harness_refuses_a_p_delay_before_its_drive():
+    from types import SimpleNamespace
+
+    from logic_harness import Bench, CaseFailure
+
+    from model.plant import Delays
+
+    plant = SimpleNamespace(reference_period_ps=4000.0, delays=Delays(p_delay_ps=2.0))
+    with pytest.raises(CaseFailure, match="p delay"):
+        Bench(dut=None, plant=plant, name="test", log=print)
+
+
+def test_cases_follow_the_preset_hold_and_the_final_gain():
+    assert logic_cases.HOLD_CYCLES - logic_cases.PRESET_CYCLES == 6
+    assert logic_cases.RESET_WORDS[logic_cases.KI_SHIFTS] >> 6 == logic_cases.KI_SHIFT_TRACKING == 5

@@ -1,4 +1,4 @@
-"""Loop model dither and p options"""
+"""Loop model's dither and p"""
 
 import sys
 from dataclasses import replace
@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model.dco import linear_table  # noqa: E402
 from model.filter import Gains  # noqa: E402
 from model.loop import PRESCALE, LoopParameters, finder_case, simulate  # noqa: E402
+
+TIE_STRETCH_PS = 15.0
 
 
 def held_case(fraction, **changes):
@@ -29,43 +31,28 @@ def held_tie(record, parameters, first=1000):
     return float(np.ptp(residual - residual.mean()))
 
 
-def test_unknown_options_and_early_p_fail():
-    print("loop options: unknown rate, unknown latency, p before the sample")
+def test_delays_out_of_order_fail():
+    print("loop: p before the sample, a hand-over outside 0 to the p delay, no dither delay")
     table = linear_table(4.0)
-    with pytest.raises(ValueError):
-        LoopParameters(table=table, dither_rate="dco")
-    with pytest.raises(ValueError):
-        LoopParameters(table=table, p_latency="half")
-    with pytest.raises(ValueError):
-        LoopParameters(table=table, p_latency="none", p_delay_ps=5.0, detector_offset_ps=10.0)
-    with pytest.raises(ValueError):
-        LoopParameters(table=table, dither_rate="prescaler", dither_delay_ps=0.0)
+    for bad in ({"p_delay_ps": 5.0, "detector_offset_ps": 10.0}, {"p_delay_ps": 0.0}, {"handover_ps": -1.0},
+                {"handover_ps": 150.0}, {"dither_delay_ps": 0.0},
+                {"dither_delay_ps": 5.0, "detector_offset_ps": 10.0}):
+        with pytest.raises(ValueError):
+            LoopParameters(table=table, **bad)
 
 
-def test_defaults_are_the_present_logic():
-    print("loop options: the defaults match the named present options edge for edge")
-    parameters = finder_case(16, 0.004, cycles=600, dco_phase=0.25)
-    named = replace(parameters, dither_rate="reference", p_latency="register")
-    first, second = simulate(parameters), simulate(named)
-    assert np.array_equal(first.phase_error_ps, second.phase_error_ps)
-    assert np.array_equal(first.fine, second.fine)
+def test_p_follows_the_decision_of_its_own_edge():
+    print("loop: p is the decision of the same edge, with no register")
+    record = simulate(finder_case(16, 0.004, cycles=400))
+    assert np.array_equal(record.p, 1 - record.early)
 
 
-def test_registered_p_follows_the_decision_before_and_direct_p_this_one():
-    print("loop options: p of the register lags the decision a cycle, direct p does not")
-    registered = simulate(finder_case(16, 0.004, cycles=400))
-    direct = simulate(finder_case(16, 0.004, cycles=400, p_latency="none"))
-    assert np.array_equal(registered.p[1:], 1 - registered.early[:-1])
-    assert np.array_equal(direct.p, 1 - direct.early)
-
-
-def test_prescaler_dither_changes_the_fine_code_within_a_cycle():
-    print("loop options: the prescaler-rate dither changes the code N / 4 times a cycle")
-    parameters = held_case(0.5, dither_rate="prescaler")
+def test_dither_changes_the_fine_code_within_a_cycle():
+    print("loop: the prescaler-clocked dither changes the code up to N / 4 times a cycle")
+    parameters = held_case(0.5)
     record = simulate(parameters)
     changes = len(record.dco.starts) - 1
-    counts = (parameters.cycles - 1) + parameters.cycles * parameters.n // PRESCALE
-    assert abs(changes - counts) <= parameters.n // PRESCALE + 1
+    assert changes <= parameters.cycles * (1 + parameters.n // PRESCALE) + 1
 
     # Check the periods alternate inside a held cycle at half a code
     start, end = record.reference_ps[1200], record.reference_ps[1201]
@@ -73,19 +60,33 @@ def test_prescaler_dither_changes_the_fine_code_within_a_cycle():
     assert len(set(np.round(periods, 6))) >= 2
 
 
-def test_held_lock_locks_and_both_options_cut_the_tie():
-    print("loop options: held TIE at half a code, present logic against both options")
-    present = held_case(0.5)
-    both = held_case(0.5, dither_rate="prescaler", p_latency="none")
-    before, after = simulate(present), simulate(both)
-    assert before.slips == after.slips == 0
-    tie_before, tie_after = held_tie(before, present), held_tie(after, both)
-    print(f"  held TIE {tie_before:.1f} ps pp before, {tie_after:.1f} ps pp after")
-    assert tie_after < 0.6 * tie_before
+@pytest.mark.parametrize("n", [16, 12])
+def test_each_sample_sees_the_last_update_in_the_last_gear(n):
+    print(f"loop: at N = {n} the fine code at each sample comes from the update of the edge before")
+    parameters = replace(finder_case(n, 0.002, cycles=600), gains=Gains(gear_length=(0, 0)))
+    record = simulate(parameters)
+    offset = record.fine[2:] - (record.integrator[1:-1] >> 6)
+    assert set(np.unique(offset)) <= {0, 1}
+
+
+def test_handover_delays_the_take_without_losing_the_lock():
+    print("loop: a 40 ps hand-over moves the counts that see each update, and the loop still locks")
+    record = simulate(finder_case(16, 0.004, cycles=800, handover_ps=40.0))
+    assert record.slips == 0 and np.max(np.abs(record.phase_error_ps[400:])) < 25.0
+
+
+def test_held_lock_keeps_under_the_stretch_row():
+    print("loop: held TIE at half a code and at a whole code, N = 16")
+    for fraction in (0.0, 0.5):
+        parameters = held_case(fraction)
+        record = simulate(parameters)
+        tie = held_tie(record, parameters)
+        print(f"  lock at fine 16 + {fraction}: held TIE {tie:.1f} ps pp, slips {record.slips}")
+        assert record.slips == 0 and tie < TIE_STRETCH_PS
 
 
 def test_dco_edges_lie_inside_the_cycles_asked():
-    print("loop options: DCO edges of a stretch of cycles")
+    print("loop: DCO edges of a stretch of cycles")
     parameters = held_case(0.0, cycles=300)
     record = simulate(parameters)
     edges = record.dco_edges(100, 200)
@@ -95,6 +96,6 @@ def test_dco_edges_lie_inside_the_cycles_asked():
         record.dco_edges(200, 100)
 
 
-def test_options_keep_the_gains_untouched():
-    print("loop options: Gains() keeps its defaults")
-    assert Gains() == Gains(ki_shift=(1, 3, 4), gear_length=(100, 100), kf=(2, 1, 0))
+def test_final_gear_takes_ki_one_32nd():
+    print("loop: Gains() ends in ki shift 5")
+    assert Gains() == Gains(ki_shift=(1, 3, 5), gear_length=(100, 100), kf=(2, 1, 0))

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model.settling import settle_cycle  # noqa: E402
 from model.bandwidth import BandwidthError, corner_frequency, jitter_transfer, phasor  # noqa: E402
 from model.dco import DcoTable, TableError, linear_table  # noqa: E402
-from model.filter import Gains, LoopFilter, thermometer, trace  # noqa: E402
+from model.filter import Dither, Gains, LoopFilter, thermometer, trace  # noqa: E402
 from model.loop import finder_case, lock_code, simulate, step_response  # noqa: E402
 from model.study import longest_run, worst_settle  # noqa: E402
 
@@ -36,10 +36,10 @@ def test_filter_hand_worked_cycles():
     print("filter: preset 16, late, late, early, early in gear 0")
     outputs = trace([0, 0, 1, 1], Gains(), fine_preset=16)
     assert columns(outputs, "integrator") == [1056, 1088, 1056, 1024]
-    assert columns(outputs, "accumulator") == [32, 32, 0, 0]
-    assert columns(outputs, "carry") == [0, 0, 1, 0]
-    assert columns(outputs, "fine") == [18, 19, 15, 14]
-    assert columns(outputs, "p") == [1, 1, 0, 0]
+    assert columns(outputs, "base") == [18, 19, 14, 14]
+    assert columns(outputs, "fraction") == [32, 0, 32, 0]
+    assert columns(outputs, "clear") == [0, 0, 0, 0]
+    assert columns(outputs, "handover") == [1, 0, 1, 0]
     assert columns(outputs, "sign") == [1, 1, -1, -1]
 
 
@@ -49,24 +49,41 @@ def test_filter_gear_changes():
     outputs = trace([0] * 6, gains, fine_preset=10)
     assert columns(outputs, "gear") == [0, 0, 1, 1, 2, 2]
     assert columns(outputs, "integrator") == [672, 704, 712, 720, 724, 728]
-    assert columns(outputs, "carry") == [0, 0, 0, 0, 1, 0]
-    assert columns(outputs, "fine") == [12, 13, 12, 12, 12, 11]
+    assert columns(outputs, "base") == [12, 13, 12, 12, 11, 11]
+    assert columns(outputs, "fraction") == [32, 0, 8, 16, 20, 24]
 
 
 def test_filter_saturates_at_both_ends():
-    print("filter: saturation at codes 31 and 0")
-    high = trace([0, 0, 0], Gains(), fine_preset=31)
+    print("filter: saturation at codes 31 and 0, the base unclamped, the toggle still on a kept word")
+    high_filter = LoopFilter(Gains(), fine_preset=31)
+    assert (high_filter.output.word, high_filter.output.handover) == ((1, 31, 0), 1)
+    high = [high_filter.clock(0) for _ in range(3)]
     assert columns(high, "integrator") == [2016, 2047, 2047]
-    assert columns(high, "fine") == [31, 31, 31]
+    assert columns(high, "base") == [33, 33, 33]
+    assert columns(high, "base_code") == [31, 31, 31]
+    assert columns(high, "handover") == [0, 1, 1]
     low = trace([1, 1], Gains(), fine_preset=0)
     assert columns(low, "integrator") == [0, 0]
-    assert columns(low, "fine") == [0, 0]
+    assert columns(low, "base") == [-2, -2]
+    assert columns(low, "base_code") == [0, 0]
+    assert columns(low, "handover") == [0, 0]
+
+
+def test_filter_load_toggles_only_on_a_new_word():
+    print("filter: a load of the reset word keeps the toggle, a new preset or a track update flips it")
+    loop_filter = LoopFilter(Gains())
+    assert (loop_filter.output.word, loop_filter.output.handover) == ((1, 16, 0), 0)
+    assert loop_filter.release(16).handover == 0
+    assert loop_filter.release(20).handover == 1
+    assert loop_filter.release(20).handover == 1
+    assert loop_filter.clock(0).handover == 0
+    assert loop_filter.release(20).word == (1, 20, 0) and loop_filter.output.handover == 1
 
 
 def test_filter_held_state_and_bad_inputs():
     print("filter: held state, thermometer and rejected inputs")
     loop_filter = LoopFilter(Gains(), fine_preset=7)
-    assert (loop_filter.output.fine, loop_filter.output.p, loop_filter.integrator) == (7, 0, 448)
+    assert (loop_filter.output.base, loop_filter.output.clear, loop_filter.integrator) == (7, 1, 448)
     assert thermometer(0) == 0 and thermometer(3) == 0b111 and thermometer(31) == 2 ** 31 - 1
     with pytest.raises(ValueError):
         loop_filter.clock(2)
@@ -76,6 +93,64 @@ def test_filter_held_state_and_bad_inputs():
         Gains(kf=(2, 1))
     with pytest.raises(ValueError):
         LoopFilter(Gains(), fine_preset=32)
+
+
+def test_final_gain_is_a_thirty_second():
+    print("filter: the reset gains step 1/32 of a fine code in gear 2")
+    assert Gains().ki_shift == (1, 3, 5)
+    assert Gains().kf == (2, 1, 0)
+
+
+# Dither on the prescaler clock
+
+def test_dither_hand_worked_edges():
+    print("dither: a word of base 21 fraction 48 crosses, dithers 3 carries in 4, then a load clears it")
+    dither = Dither()
+    fines = [dither.edge(1, 21, 48, 0) for _ in range(6)]
+    assert fines == [16, 21, 22, 22, 22, 21]
+    assert (dither.sync1, dither.sync2, dither.base, dither.fraction, dither.accumulator) == (1, 1, 21, 48, 48)
+    fines = [dither.edge(0, 10, 0, 1) for _ in range(3)]
+    assert fines == [22, 10, 10]
+    assert dither.accumulator == 0
+
+
+def test_dither_takes_a_word_once_and_keeps_the_accumulator():
+    print("dither: a track word keeps the accumulator, and a word seen without a toggle is not taken")
+    dither = Dither()
+    for _ in range(3):
+        dither.edge(1, 5, 40, 0)
+    assert (dither.base, dither.accumulator) == (5, 16)
+
+    # A changed word without a toggle stays out
+    assert dither.edge(1, 9, 0, 1) == 5
+    assert (dither.base, dither.fraction, dither.accumulator) == (5, 40, 56)
+
+    # The toggle takes it and keeps the accumulator, since clear is 0
+    assert dither.edge(0, 9, 8, 0) == 6 and dither.accumulator == 32
+    assert dither.edge(0, 9, 8, 0) == 9 and dither.accumulator == 40
+
+
+def test_dither_clamps_to_the_bank():
+    print("dither: bases below 0 and above 31 clamp, with and without the carry")
+    for base, fraction, fines in ((-2, 63, [0, 0]), (31, 63, [31, 31]), (40, 0, [31, 31]), (-1, 32, [0, 0]),
+                                  (0, 32, [0, 1])):
+        dither = Dither()
+        dither.edge(1, base, fraction, 1)
+        assert [dither.edge(1, base, fraction, 1) for _ in range(2)] == fines, (base, fraction)
+    dither.reset()
+    assert (dither.sync1, dither.sync2, dither.base, dither.fraction, dither.accumulator, dither.fine) == \
+        (0, 0, 16, 0, 0, 16)
+
+
+def test_dither_mean_is_the_integrator():
+    print("dither: the mean fine code over 64 edges is the integrator over 64, plus kf")
+    for integrator in (16 * 64 + 1, 20 * 64 + 37, 3 * 64 + 63):
+        dither = Dither()
+        base, fraction = integrator >> 6, integrator & 63
+        dither.edge(1, base, fraction, 1)
+        dither.edge(1, base, fraction, 1)
+        fines = [dither.edge(1, base, fraction, 1) for _ in range(64)]
+        assert sum(fines) == 64 * base + fraction
 
 
 # Loop lock

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.counter import binary_to_gray, gray_to_binary  # noqa: E402
 from model.dco import TableError, TemperatureTable  # noqa: E402
-from model.plant import Delays, Plant, TemperatureProfile  # noqa: E402
+from model.filter import Dither  # noqa: E402
+from model.plant import PRESCALE, Delays, Plant, TemperatureProfile  # noqa: E402
 
 REFERENCE_PS = 4000.0
 
@@ -37,7 +38,7 @@ def released_plant(period, n16=1, delays=None, dco_phase=0.0):
     """Return a plant at coarse 32 fine 16 released on edge 0."""
     plant = Plant(flat_table(period), delays or Delays(), dco_phase=dco_phase)
     plant.sample(0)
-    plant.apply(0, 0, 32, 16, 0, 1, n16)
+    plant.apply(0, 0, 32, hold_n=1, n16=n16, fine=16, p=0)
     return plant
 
 
@@ -110,7 +111,7 @@ def test_held_divider_first_edge_after_n_periods(n16, n):
     # Held fb reads high
     assert plant.fb(0.0) == 1 and plant.fb(3000.0) == 1
     plant.sample(0)
-    plant.apply(0, 0, 32, 16, 0, 1, n16)
+    plant.apply(0, 0, 32, hold_n=1, n16=n16, fine=16, p=0)
 
     # First DCO edge after the release at 40 ps: the phase starts at -0.3, so edge 0 is at 75 ps
     assert plant.anchor == 0
@@ -161,12 +162,12 @@ def test_code_change_keeps_phase_and_lands_after_code_delay():
     table = TemperatureTable({25.0: grid_rows(250.0)})
     plant = Plant(table, Delays(code_delay_ps=200.0))
     plant.sample(0)
-    plant.apply(0, 0, 32, 16, 0, 1, 1)
+    plant.apply(0, 0, 32, hold_n=1, n16=1, fine=16, p=0)
     before = plant.phase(4000.0 + 200.0)
     plant.sample(1)
-    plant.apply(1, 0, 32, 26, 0, 1, 1)
-    assert plant.period_ps == pytest.approx(250.0 - 4.0)
+    plant.apply(1, 0, 32, hold_n=1, n16=1, fine=26, p=0)
     assert plant.phase(4200.0) == pytest.approx(before)
+    assert plant.period_ps == pytest.approx(250.0 - 4.0)
     assert plant.phase(4200.0 + 246.0) == pytest.approx(before + 1.0)
 
 
@@ -177,7 +178,8 @@ def test_temperature_moves_the_period():
     plant = Plant(table, Delays(code_delay_ps=150.0), profile=profile)
     for k in range(0, 51):
         plant.sample(k)
-        plant.apply(k, 0, 32, 16, 0, 1, 1)
+        plant.apply(k, 0, 32, hold_n=1, n16=1, fine=16, p=0)
+    plant.advance(50 * REFERENCE_PS + 150.0)
     assert plant.temperature == pytest.approx(25.0 + 100.0 * (50 * REFERENCE_PS + 150.0) / (100 * REFERENCE_PS))
     assert plant.period_ps == pytest.approx(250.0 + 20.0 * (plant.temperature - 25.0) / 100.0)
 
@@ -190,7 +192,7 @@ def window_count(period, n16, cycles=64, start=8):
     codes = []
     for k in range(1, start + cycles + 1):
         codes.append(plant.sample(k)[1])
-        plant.apply(k, 0, 32, 16, 0, 1, n16)
+        plant.apply(k, 0, 32, hold_n=1, n16=n16, fine=16, p=0)
     counts = [gray_to_binary(code) for code in codes]
     return sum((counts[i + 1] - counts[i]) % 16 for i in range(start - 1, start - 1 + cycles))
 
@@ -224,14 +226,14 @@ def test_count_holds_through_a_hold():
     plant = released_plant(250.0)
     for k in range(1, 5):
         plant.sample(k)
-        plant.apply(k, 0, 32, 16, 0, 1, 1)
+        plant.apply(k, 0, 32, hold_n=1, n16=1, fine=16, p=0)
     plant.sample(5)
-    plant.apply(5, 0, 32, 16, 0, 0, 1)
+    plant.apply(5, 0, 32, hold_n=0, n16=1, fine=16, p=0)
     held = plant.count(6 * REFERENCE_PS)
     assert held == plant.count(9 * REFERENCE_PS)
     assert abs(held - (5 * REFERENCE_PS + 40.0) / 1000.0) <= 1.0
     plant.sample(10)
-    plant.apply(10, 0, 32, 16, 0, 1, 1)
+    plant.apply(10, 0, 32, hold_n=1, n16=1, fine=16, p=0)
     assert plant.count(11 * REFERENCE_PS) - held in (4, 5)
 
 
@@ -245,6 +247,133 @@ def test_bad_inputs_fail():
         Delays(code_delay_ps=0.0, detector_offset_ps=10.0)
     with pytest.raises(ValueError):
         Delays(divider_n16_ps=math.nan)
+    with pytest.raises(TypeError):
+        released_plant(250.0).apply(1, 0, 32, 16, 0, 1, 1)
     plant = Plant(flat_table(250.0))
+    plant.apply(0, 2, 32, hold_n=1, n16=1, fine=16, p=0)
     with pytest.raises(TableError):
-        plant.apply(0, 2, 32, 16, 0, 1, 1)
+        plant.advance(200.0)
+
+
+# Changes inside a reference cycle
+
+def test_new_delays_are_checked():
+    print("delays: hand-over, dither and p delays outside what the model's order allows are refused")
+    assert (Delays().handover_ps, Delays().dither_delay_ps, Delays().p_delay_ps) == (0.0, 150.0, 150.0)
+    for bad in ({"handover_ps": -1.0}, {"handover_ps": 41.0}, {"p_delay_ps": 10.0, "detector_offset_ps": 20.0},
+                {"p_delay_ps": 0.0}, {"p_delay_ps": 3950.0}, {"handover_ps": 30.0, "p_delay_ps": 20.0},
+                {"dither_delay_ps": 0.0},
+                {"dither_delay_ps": 30.0, "detector_offset_ps": 35.0, "release_delay_ps": 0.0},
+                {"dither_delay_ps": math.inf}):
+        with pytest.raises(ValueError):
+            Delays(**bad)
+    Delays(handover_ps=40.0, dither_delay_ps=5.0, release_delay_ps=40.0)
+    Delays(p_delay_ps=20.0, detector_offset_ps=10.0)
+
+
+def test_prescaler_counts_fall_on_every_fourth_dco_edge_and_stop_while_held():
+    print("prescaler: counts on DCO edges 0, 4, 8, ... after the release, none while held")
+    period = 250.0
+    plant = Plant(flat_table(period), Delays(), dco_phase=0.3)
+    assert plant.next_count(1e9) is None
+    plant.sample(0)
+    plant.apply(0, 0, 32, hold_n=1, n16=1)
+    first = 0.3 * period
+    edges = []
+    edge = plant.next_count(REFERENCE_PS)
+    while edge is not None:
+        edges.append(edge)
+        edge = plant.next_count(REFERENCE_PS)
+    expected = [first + PRESCALE * period * m for m in range(len(edges))]
+    assert len(edges) == 4 and edges == pytest.approx(expected)
+
+    # A count past the limit is not taken
+    assert plant.next_count(REFERENCE_PS) is None
+    assert plant.next_count(2 * REFERENCE_PS) == pytest.approx(first + 4 * PRESCALE * period)
+
+    # Hold the dividers at edge 1
+    plant.sample(1)
+    plant.apply(1, 0, 32, hold_n=0, n16=1)
+    assert plant.next_count(1e9) is None
+
+
+def test_fine_code_of_a_count_moves_the_next_count_exactly():
+    print("dither: a count's fine code lands the dither delay after it, and the next count follows the new period")
+    plant = released_plant(250.0, delays=Delays(release_delay_ps=0.0), dco_phase=0.5)
+    first = plant.next_count(REFERENCE_PS)
+    assert first == pytest.approx(125.0)
+    plant.set_fine(first, 26)
+    second = plant.next_count(REFERENCE_PS)
+
+    # Fine 26 is 4 ps shorter from 275 ps on: 0.6 periods at 250, 3.4 at 246
+    assert second == pytest.approx(275.0 + 3.4 * 246.0)
+    assert plant.phase(275.0) == pytest.approx(0.6)
+    assert plant.codes[2] == 26
+
+
+def test_p_lands_after_the_p_delay_and_changes_before_the_sample_count():
+    print("p: edge k's p reaches the DCO at the p delay; a fine code before the sample moves it")
+    delays = Delays(divider_n16_ps=0.0, release_delay_ps=0.0, p_delay_ps=100.0)
+    plant = Plant(flat_table(250.0), delays)
+    plant.sample(0)
+    plant.apply(0, 0, 32, hold_n=1, n16=1)
+    plant.set_p(0, 1)
+    plant.advance(99.0)
+    assert plant.codes[3] == 0
+    plant.advance(100.0)
+    assert plant.codes[3] == 1 and plant.period_ps == pytest.approx(249.9)
+
+    # A fine code that lands before edge 1's sample is in it, one after it is not
+    fast = released_plant(250.0, delays=Delays(divider_n16_ps=0.0, release_delay_ps=0.0))
+    fast.set_fine(3800.0, 31)
+    fast.set_fine(3950.0, 0)
+    fast.sample(1)
+    assert fast.sample_fine == 31 and fast.codes[2] == 31
+    assert fast.phase_at(4000.0) == pytest.approx(3950.0 / 250.0 + 50.0 / 244.0)
+
+
+def test_clocked_counts_match_counts_taken_one_by_one():
+    print("dither: clock_counts matches next_count and set_fine, and skip_counts a dither that stands still")
+    plants = [released_plant(250.0, dco_phase=0.4) for _ in range(4)]
+    dithers = [Dither() for _ in range(3)]
+    moving, still = (1, 17, 37, 0), (0, 16, 0, 1)
+    for k in range(1, 12):
+        before = (k + 1) * REFERENCE_PS
+        for plant in plants:
+            plant.sample(k)
+            plant.apply(k, 0, 32, hold_n=1, n16=1)
+            plant.set_p(k, k % 2)
+        plants[0].clock_counts(before, dithers[0].edge, *moving)
+        edge = plants[1].next_count(before)
+        while edge is not None:
+            plants[1].set_fine(edge, dithers[1].edge(*moving))
+            edge = plants[1].next_count(before)
+        plants[2].clock_counts(before, dithers[2].edge, *still)
+        plants[3].skip_counts(before)
+        assert plants[0].counts == plants[1].counts and plants[2].counts == plants[3].counts
+        assert plants[0].times == plants[1].times and plants[0].codes == plants[1].codes
+        assert plants[2].codes == plants[3].codes
+    assert dithers[0].fine in (17, 18) and dithers[2].fine == 16
+
+
+def test_frequency_step_rescales_the_cycle_it_starts():
+    print("frequency step: from the edge on, with the changes already held rescaled")
+    plant = released_plant(250.0, delays=Delays(release_delay_ps=0.0))
+    plant.sample(1)
+    plant.set_fine(3900.0, 26)
+    plant.advance(4100.0)
+    before = plant.phase_at(4000.0)
+    plant.step_frequency(1, 0.02)
+    assert plant.phase_at(4000.0) == pytest.approx(before)
+    assert plant.phase_at(4100.0) == pytest.approx(before + 50.0 * 1.02 / 250.0 + 50.0 * 1.02 / 246.0)
+    assert plant.frequency_ghz == pytest.approx(1.02e3 / 246.0)
+
+
+def test_copy_is_independent():
+    print("plant: a copy keeps its own segments and changes")
+    plant = released_plant(250.0)
+    twin = plant.copy()
+    twin.set_fine(100.0, 26)
+    twin.advance(300.0)
+    assert plant.codes[2] == 16 and twin.codes[2] == 26
+    assert len(plant.times) < len(twin.times)

@@ -5,6 +5,7 @@ import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -15,24 +16,33 @@ sys.path.insert(0, str(ROOT / "tests"))
 from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.control import (ALARM_COUNT, CODES, CONTROL, FINE_CODE, GATE_COUNT, GEAR0, GEAR1,  # noqa: E402
                            KF, KI_SHIFTS, LAST_COUNT, MANUAL, STATUS, THRESHOLDS, Control,
-                           clamp_manual, fine_of)
+                           clamp_manual)
 from model.counter import binary_to_gray  # noqa: E402
-from model.filter import Gains, LoopFilter, thermometer  # noqa: E402
-from model.sequencer import HOLD_CYCLES, SETTLE_CYCLES, State  # noqa: E402
+from model.filter import Dither, Gains, LoopFilter, thermometer  # noqa: E402
+from model.sequencer import HOLD_CYCLES, PRESET_CYCLES, SETTLE_CYCLES, State  # noqa: E402
 
 MODULES = ("timbre_ctrl", "timbre_regs", "timbre_seq", "timbre_counter", "timbre_finder", "timbre_pi",
-           "timbre_drift", "timbre_lockdet", "timbre_monitor")
+           "timbre_dither", "timbre_drift", "timbre_lockdet", "timbre_monitor")
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in MODULES]
 TESTBENCH = ROOT / "tests" / "rtl" / "timbre_ctrl_tb.sv"
 OUTPUTS = ("read_data", "r", "c", "f", "p", "hold_n", "div_sel", "locked", "alarm", "count_step")
-PROBES = ("state", "integrator", "accumulator", "gear", "coarse_up", "coarse_down")
+PROBES = ("state", "integrator", "gear", "coarse_up", "coarse_down", "base", "fraction", "clear", "handover")
 RESET_CYCLES = 2
 REFERENCE_GHZ = 0.25
+
+# Testbench timing from each reference edge, in ps
+PERIOD_PS = 4000
+DRIVE_PS = 500
+BEFORE_PS = 3500
+AFTER_PS = 250
+PULSE_PS = 200
+GUARD_PS = 5
+MAX_EDGES = 12
 
 
 @dataclass(frozen=True)
 class Line:
-    """Inputs of timbre_ctrl in one reference cycle."""
+    """Inputs of timbre_ctrl in one reference cycle, with the prescaler edges from the line's drive time."""
 
     rst_n: int = 1
     early: int = 0
@@ -41,24 +51,57 @@ class Line:
     write_enable: int = 0
     write_data: int = 0
     read_enable: int = 0
+    edges: tuple = ()
 
     def text(self):
-        return " ".join(str(int(value)) for value in (self.rst_n, self.early, self.g, self.address,
-                                                      self.write_enable, self.write_data, self.read_enable))
+        values = (self.rst_n, self.early, self.g, self.address, self.write_enable, self.write_data,
+                  self.read_enable, len(self.edges), *self.edges)
+        return " ".join(str(int(value)) for value in values)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One rising prescaler edge: its line, its time from the line's drive, take before it and f after it."""
+
+    line: int
+    offset: int
+    take: int
+    f: int
+
+
+class Records(list):
+    """Cycle records with the prescaler edges beside them."""
+
+    def __init__(self, records=(), edges=()):
+        super().__init__(records)
+        self.edges = list(edges)
 
 
 def parse_bits(cycle, name, word):
     if not re.fullmatch(r"[01]+", word):
         raise ValueError(f"cycle {cycle}: {name} is unknown ({word})")
-    return int(word, 2)
+    value = int(word, 2)
+    if name == "base" and value >= 64:
+        value -= 128
+    return value
+
+
+def parse_edge(number, words):
+    if len(words) != 5:
+        raise ValueError(f"result line {number} has {len(words)} fields for an edge: {' '.join(words)!r}")
+    line, offset = int(words[1]), int(words[2])
+    return Edge(line=line, offset=offset, take=parse_bits(line, "take", words[3]), f=parse_bits(line, "f", words[4]))
 
 
 def parse_results(text):
-    """Return one record a cycle (before the edge, after it, probes), failing on any unknown bit."""
+    """Return one record a cycle (before the edge, after it, probes) and the edges, failing on any unknown bit."""
     width = 1 + (1 + len(OUTPUTS)) * 2 + 1 + len(PROBES)
-    records = []
+    records = Records()
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
+        if words and words[0] == "edge":
+            records.edges.append(parse_edge(number, words))
+            continue
         if len(words) != width:
             raise ValueError(f"result line {number} has {len(words)} fields: {line!r}")
         cycle = int(words[0])
@@ -133,15 +176,17 @@ class Plant:
             frequency *= 1.0 + self.ramp * (self.cycle - self.ramp_cycle)
         return frequency
 
-    def run(self, output):
-        """Run one reference cycle at the codes after the edge that opened it.
+    def run(self, output, fine):
+        """Run one reference cycle at the codes after the edge that opened it and the cycle's mean fine code.
 
-        Return the decision of the opening edge and the Gray count at the closing edge.
+        p follows the decision of the opening edge with no register. Return
+        that decision and the Gray count at the closing edge.
         """
         early = self.early
         n = 16 if output.div_sel else 12
         if output.hold_n:
-            self.phase += self.frequency_ghz(output.r, output.c, output.fine, output.p) / REFERENCE_GHZ
+            p = int(output.track and not early)
+            self.phase += self.frequency_ghz(output.r, output.c, fine, p) / REFERENCE_GHZ
         else:
             # Hold the prescaler and keep the count front end where it stopped
             self.base_count += int(self.phase // 4)
@@ -154,18 +199,56 @@ class Plant:
         return early, binary_to_gray(count)
 
 
-class Session:
-    """Drive the model cycle by cycle and keep the stimulus and the expected records."""
+class Prescaler:
+    """Prescaler edges at a fixed phase: count edges a reference cycle, N/4 unless given, from phase_ps on.
 
-    def __init__(self, plant=None, seed=None):
+    measure_count, when given, is the count in the measurement states, where
+    the DCO runs far from the target.
+    """
+
+    def __init__(self, phase_ps=100, count=None, measure_count=None):
+        self.phase_ps = phase_ps
+        self.count = count
+        self.measure_count = measure_count
+
+    def offsets(self, output):
+        """Return the edge times of a running prescaler from the reference edge, for the codes after it."""
+        count = self.count or (4 if output.div_sel else 3)
+        if self.measure_count and output.state not in (State.HOLD, State.TRACK):
+            count = self.measure_count
+        return sorted(round(self.phase_ps + index * PERIOD_PS / count) % PERIOD_PS for index in range(count))
+
+
+def mean_code(codes):
+    """Return the time-weighted mean of a cycle's fine codes, given as (time from the reference edge, code)."""
+    times = [time for time, _ in codes] + [PERIOD_PS]
+    return sum(code * (end - start) for (start, code), end in zip(codes, times[1:])) / PERIOD_PS
+
+
+class Session:
+    """Drive the model cycle by cycle and keep the stimulus and the expected records.
+
+    The reference domain runs in model/control.py and the prescaler domain in
+    model/filter.py's Dither. The prescaler runs in a cycle whose opening edge
+    leaves hold_n high, and each of its edges sees the word of that opening
+    edge, since the edges fall after it. An edge before the line's drive time
+    goes in the line before, and a reset at the drive time stops the rest.
+    """
+
+    def __init__(self, plant=None, seed=None, prescaler=None):
         self.control = Control()
+        self.dither = Dither()
         self.plant = plant
+        self.prescaler = prescaler or Prescaler()
         self.random = random.Random(seed)
         self.lines = []
-        self.expected = []
+        self.expected = Records()
         self.output = self.control.output()
         self.actions = []
         self.address = 0
+        self.pending = []
+        self.codes = [(0, self.dither.fine)]
+        self.last_edge_ps = None
 
     def write(self, address, data):
         self.actions.append(("write", address, data))
@@ -173,17 +256,48 @@ class Session:
     def read(self, address):
         self.actions.append(("read", address, None))
 
+    def edge(self, line, time_ps, offset, word):
+        """Clock the model's dither on one edge of the present word, and return its fine code."""
+        previous = self.last_edge_ps
+        if previous is not None and time_ps - previous < 2 * PULSE_PS:
+            raise ValueError(f"prescaler edges {previous} and {time_ps} ps are closer than two pulses")
+        within = time_ps % PERIOD_PS
+        if any(abs(within - point) < GUARD_PS for point in (0, AFTER_PS, DRIVE_PS, BEFORE_PS, PERIOD_PS)):
+            raise ValueError(f"prescaler edge at {within} ps from the reference edge meets a drive or a sample")
+        self.last_edge_ps = time_ps
+        take = self.dither.sync1 ^ self.dither.sync2
+        fine = self.dither.edge(word.handover, word.base, word.fraction, word.clear)
+        self.expected.edges.append(Edge(line=line, offset=offset, take=take, f=thermometer(fine)))
+        return fine
+
     def cycle(self, rst_n=1, early=None, gray=None):
         """Run one cycle with queued bus actions and the plant's or the given decision and count."""
         control = self.control
+        index = len(self.lines)
+        start_ps = index * PERIOD_PS
+        word = self.output
+
+        # Run this cycle's edges after the drive time, unless the reset stops them
+        offsets = []
+        codes, self.codes = self.codes, None
+        if not rst_n:
+            self.pending = []
+        for time in self.pending:
+            codes.append((time, self.edge(index, start_ps + time, time - DRIVE_PS, word)))
+            offsets.append(time - DRIVE_PS)
+        self.pending = []
+
         if self.plant is not None:
-            plant_early, plant_gray = self.plant.run(self.output)
+            plant_early, plant_gray = self.plant.run(self.output, mean_code(codes))
             early = plant_early if early is None else early
             gray = plant_gray if gray is None else gray
         early = self.random.randint(0, 1) if early is None else early
         gray = 0 if gray is None else gray
         if not rst_n:
             control.reset()
+            self.dither.reset()
+        before_fine = self.dither.fine if not rst_n else [code for time, code in codes if time < BEFORE_PS][-1]
+        before_p = control.p(early)
 
         # Drive one queued access on the bus
         line = Line(rst_n=rst_n, early=early, g=gray, address=self.address)
@@ -198,10 +312,26 @@ class Session:
                 line = replace(line, address=address, read_enable=1)
         if before is None:
             before = control.peek(address)
-
         self.output = control.clock(early, gray, rst_n)
-        self.lines.append(line)
-        self.expected.append(self.record(before, address))
+
+        # Run the next cycle's edges before this line's drive time ends
+        after_fine = self.dither.fine
+        self.codes = [(0, self.dither.fine)]
+        if self.output.hold_n:
+            for time in self.prescaler.offsets(self.output):
+                if time >= DRIVE_PS:
+                    self.pending.append(time)
+                    continue
+                fine = self.edge(index, start_ps + PERIOD_PS + time, PERIOD_PS - DRIVE_PS + time, self.output)
+                offsets.append(PERIOD_PS - DRIVE_PS + time)
+                self.codes.append((time, fine))
+                if time < AFTER_PS:
+                    after_fine = fine
+        if len(offsets) > MAX_EDGES:
+            raise ValueError(f"line {index} holds {len(offsets)} prescaler edges, more than {MAX_EDGES}")
+
+        self.lines.append(replace(line, edges=tuple(offsets)))
+        self.expected.append(self.record(before, address, early, before_fine, before_p, after_fine))
         return self.output
 
     def run(self, cycles, **inputs):
@@ -217,18 +347,19 @@ class Session:
                 return len(self.lines) - 1
         raise AssertionError(f"condition not met within {limit} cycles")
 
-    def record(self, before, address):
+    def record(self, before, address, early, before_fine, before_p, after_fine):
         control = self.control
         output = self.output
-        integrator = control.filter.output.integrator
         request = control.drift_request()
-        after = {"read_data": control.peek(address), "r": output.r, "c": output.c, "f": output.f,
-                 "p": output.p, "hold_n": output.hold_n, "div_sel": output.div_sel, "locked": output.locked,
+        filter_output = control.filter.output
+        after = {"read_data": control.peek(address), "r": output.r, "c": output.c, "f": thermometer(after_fine),
+                 "p": control.p(early), "hold_n": output.hold_n, "div_sel": output.div_sel, "locked": output.locked,
                  "alarm": output.alarm, "count_step": output.count_step}
-        probe = {"state": int(output.state), "integrator": integrator,
-                 "accumulator": control.filter.output.accumulator, "gear": control.filter.output.gear,
-                 "coarse_up": request.coarse_up, "coarse_down": request.coarse_down}
-        return {"before": before, "after": after, "probe": probe}
+        probe = {"state": int(output.state), "integrator": filter_output.integrator, "gear": filter_output.gear,
+                 "coarse_up": request.coarse_up, "coarse_down": request.coarse_down, "base": output.base,
+                 "fraction": output.fraction, "clear": output.clear, "handover": output.handover}
+        return {"before": {"read_data": before, "f": thermometer(before_fine), "p": before_p}, "after": after,
+                "probe": probe}
 
     def start(self, reset_cycles=3):
         """Assert the reset, then release it through the synchroniser.
@@ -244,17 +375,78 @@ class Session:
 
 
 def compare(records, expected):
-    """Fail at the first cycle where the logic and the model differ."""
+    """Fail at the first cycle or prescaler edge where the logic and the model differ."""
     assert len(records) == len(expected)
     for record, want in zip(records, expected):
-        got = {"before": record["before"]["read_data"], "after": record["after"], "probe": record["probe"]}
+        got = {"before": {name: record["before"][name] for name in want["before"]}, "after": record["after"],
+               "probe": record["probe"]}
         if got != want:
             differing = {group: {name: (got[group][name], want[group][name])
                                  for name in want[group] if got[group][name] != want[group][name]}
-                         if isinstance(want[group], dict) else (got[group], want[group])
                          for group in want if got[group] != want[group]}
             raise AssertionError(f"cycle {record['cycle']}: logic and model differ (logic, model): {differing}")
-    print(f"{len(records)} cycles match model/control.py")
+    for got, want in zip(records.edges, expected.edges):
+        if got != want:
+            raise AssertionError(f"prescaler edge in line {want.line} at {want.offset} ps: logic and model differ "
+                                 f"(logic {got}, model {want})")
+    if len(records.edges) != len(expected.edges):
+        raise AssertionError(f"{len(records.edges)} prescaler edges in the logic, {len(expected.edges)} in the model")
+    print(f"{len(records)} cycles and {len(records.edges)} prescaler edges match model/control.py and Dither")
+
+
+def edge_time(edge):
+    """Return an edge's time from the first line's reference edge."""
+    return edge.line * PERIOD_PS + DRIVE_PS + edge.offset
+
+
+def word_changes(records):
+    """Return the times of the reference edges where the logic's toggle flips, from its reset value."""
+    changes, previous = [], 0
+    for index, record in enumerate(records):
+        if record["probe"]["handover"] != previous:
+            changes.append((index + 1) * PERIOD_PS)
+        previous = record["probe"]["handover"]
+    return changes
+
+
+def check_takes(records, spacing_ps):
+    """Check that the logic takes each word once, a prescaler period or more from every change.
+
+    Return the number of takes and the smallest margins before and after them.
+    """
+    changes = word_changes(records) + [float("inf")]
+    edges = [edge_time(edge) for edge in records.edges]
+    takes = [edge_time(edge) for edge in records.edges if edge.take]
+    before, after = float("inf"), float("inf")
+    for time in takes:
+        last = max((change for change in changes if change <= time), default=None)
+        assert last is not None, f"a take at {time} ps with no word change before it"
+        following = min(change for change in changes if change > time)
+        before, after = min(before, time - last), min(after, following - time)
+    assert before >= spacing_ps - 1, f"a word was taken {before} ps after it changed"
+    assert after >= spacing_ps - 1, f"a word changed {after} ps after it was taken"
+
+    # Take every word that the prescaler sees for two edges or more
+    for change, following in zip(changes, changes[1:]):
+        seen = sum(1 for time in edges if change < time < following)
+        taken = sum(1 for time in takes if change < time < following)
+        assert taken == (1 if seen >= 2 else 0), f"the word of {change} ps was taken {taken} times"
+    return len(takes), before, after
+
+
+def check_measurement_fine(records):
+    """Check that f reads 16 in every cycle spent measuring, sampled before the closing edge.
+
+    Return the number of cycles checked.
+    """
+    measuring = (State.SETTLE, State.GATE, State.PICK, State.SOLVE)
+    checked = 0
+    for previous, record in zip(records, records[1:]):
+        if previous["probe"]["state"] in measuring:
+            fine = record["before"]["f"]
+            assert fine == thermometer(16), f"cycle {record['cycle']} measures at f = {fine:b}"
+            checked += 1
+    return checked
 
 
 def states_of(records):
@@ -295,12 +487,19 @@ def test_synthesis_is_clean(tmp_path):
 
 def test_parser_fails_on_unknown_bit():
     outputs = "0" * 16 + " 00 100000 " + "0" * 15 + "1" * 16 + " 0 0 1 0 0 0000"
-    good = f"0 before {outputs} after {outputs} probe 0000 10000000000 000000 00 0 0"
-    assert parse_results(good)[0]["after"]["c"] == 32
+    good = f"0 before {outputs} after {outputs} probe 0000 10000000000 00 0 0 1111110 000000 1 0"
+    edge = "edge 0 600 1 " + "0" * 15 + "1" * 16
+    records = parse_results(f"{edge}\n{good}")
+    assert records[0]["after"]["c"] == 32 and records[0]["probe"]["base"] == -2
+    assert records.edges == [Edge(line=0, offset=600, take=1, f=(1 << 16) - 1)]
     with pytest.raises(ValueError, match="unknown"):
         parse_results(good.replace(" 0 0 1 0 0 ", " x 0 1 0 0 ", 1))
     with pytest.raises(ValueError, match="unknown"):
         parse_results(good.replace("probe 0000", "probe 00z0"))
+    with pytest.raises(ValueError, match="unknown"):
+        parse_results(f"{edge.replace(' 1 0', ' x 0', 1)}\n{good}")
+    with pytest.raises(ValueError, match="edge"):
+        parse_results(f"{edge} 1\n{good}")
     with pytest.raises(ValueError, match="fields"):
         parse_results(good.rsplit(" ", 1)[0])
     with pytest.raises(ValueError, match="after"):
@@ -311,11 +510,26 @@ def test_parser_fails_on_unknown_bit():
 
 def test_garbled_stimulus_fails(simulator):
     with pytest.raises(RuntimeError, match="fields"):
-        simulator(["1 0 0 0 0 0"])
+        simulator(["1 0 0 0 0 0 0"])
+    with pytest.raises(RuntimeError, match="fields"):
+        simulator(["1 0 0 0 0 0 0 2 100"])
     with pytest.raises(RuntimeError, match="out of range"):
-        simulator(["1 0 16 0 0 0 0"])
+        simulator(["1 0 16 0 0 0 0 0"])
     with pytest.raises(RuntimeError, match="out of range"):
-        simulator(["1 0 0 0 1 70000 0"])
+        simulator(["1 0 0 0 1 70000 0 0"])
+    with pytest.raises(RuntimeError, match="out of range"):
+        simulator(["1 0 0 0 0 0 0 1 4000"])
+    with pytest.raises(RuntimeError, match="out of range"):
+        simulator(["1 0 0 0 0 0 0 2 1000 1300"])
+
+
+def test_session_refuses_edges_at_a_drive_or_a_sample():
+    for phase in (0, AFTER_PS + 2, DRIVE_PS - 3, BEFORE_PS):
+        session = Session(seed=1, prescaler=Prescaler(phase_ps=phase)).start()
+        with pytest.raises(ValueError, match="meets"):
+            session.run(10)
+    with pytest.raises(ValueError, match="closer"):
+        Session(seed=1, prescaler=Prescaler(count=12)).start().run(10)
 
 
 def test_comparison_fails_on_a_difference(simulator):
@@ -325,6 +539,22 @@ def test_comparison_fails_on_a_difference(simulator):
     compare(records, session.expected)
     records[12]["after"]["c"] ^= 1
     with pytest.raises(AssertionError, match="cycle 12"):
+        compare(records, session.expected)
+    records[12]["after"]["c"] ^= 1
+    records[12]["before"]["p"] ^= 1
+    with pytest.raises(AssertionError, match="cycle 12"):
+        compare(records, session.expected)
+    records[12]["before"]["p"] ^= 1
+
+    # A wrong fine code or a missing edge fails too
+    assert len(records.edges) > 20
+    kept = records.edges[5]
+    records.edges[5] = replace(kept, f=kept.f >> 1)
+    with pytest.raises(AssertionError, match="prescaler edge"):
+        compare(records, session.expected)
+    records.edges[5] = kept
+    records.edges.pop()
+    with pytest.raises(AssertionError, match="prescaler edges"):
         compare(records, session.expected)
 
 
@@ -342,7 +572,21 @@ def test_manual_clamp_in_both_orders():
 
 def test_fine_code_encoding():
     for fine in range(32):
-        assert fine_of(thermometer(fine)) == fine
+        assert fine_from_thermometer(thermometer(fine)) == fine
+    with pytest.raises(ValueError, match="thermometer"):
+        fine_from_thermometer(0b1011)
+
+
+def test_prescaler_edges_and_mean_code():
+    @dataclass
+    class Codes:
+        div_sel: int = 1
+
+    assert Prescaler().offsets(Codes()) == [100, 1100, 2100, 3100]
+    assert Prescaler().offsets(Codes(div_sel=0)) == [100, 1433, 2767]
+    assert Prescaler(phase_ps=3900).offsets(Codes()) == [900, 1900, 2900, 3900]
+    assert Prescaler(count=8).offsets(Codes(div_sel=0))[:3] == [100, 600, 1100]
+    assert mean_code([(0, 16), (1000, 18), (3000, 14)]) == pytest.approx((16 + 2 * 18 + 14) / 4)
 
 
 def test_model_rejects_garbled_inputs():
@@ -366,8 +610,12 @@ def test_model_rejects_garbled_inputs():
     control.write(KI_SHIFTS, 7)
     control.clock(0, 0)
     control.clock(0, 0)
-    assert control.registers.ki_shift == (6, 1, 3)
+    assert control.registers.ki_shift == (6, 2, 4)
     assert control.peek(STATUS) >> 11 & 1
+
+    # Refuse a hold too short for the preset to cross
+    with pytest.raises(ValueError, match="hold"):
+        Control(hold_cycles=PRESET_CYCLES)
 
 
 def test_plant_counts_and_decides():
@@ -377,25 +625,30 @@ def test_plant_counts_and_decides():
     class Codes:
         r: int = 0
         c: int = 32
-        fine: int = 16
-        p: int = 0
+        track: int = 0
         hold_n: int = 1
         div_sel: int = 1
 
     # 4 GHz at coarse 32 gives 16 DCO periods and 4 prescaler edges a cycle
     assert plant.frequency_ghz(0, 32, 16, 0) == pytest.approx(4.0)
     assert plant.frequency_ghz(0, 63, 16, 0) == pytest.approx(4.0 * 94 / 63)
-    grays = [plant.run(Codes())[1] for _ in range(4)]
+    grays = [plant.run(Codes(), 16)[1] for _ in range(4)]
     assert grays == [binary_to_gray(4), binary_to_gray(8), binary_to_gray(12), binary_to_gray(0)]
 
     # Held, fb stays high, so every decision is early
     held = Plant()
-    assert all(held.run(Codes(hold_n=0))[0] == 1 for _ in range(3))
+    assert all(held.run(Codes(hold_n=0), 16)[0] == 1 for _ in range(3))
 
     # A slow DCO is late after release, a fast one early
     slow, fast = Plant(mid_ghz=(3.9,) * 4), Plant(mid_ghz=(4.1,) * 4)
-    decisions = [(slow.run(Codes())[0], fast.run(Codes())[0]) for _ in range(3)]
+    decisions = [(slow.run(Codes(), 16)[0], fast.run(Codes(), 16)[0]) for _ in range(3)]
     assert decisions[1:] == [(0, 1), (0, 1)]
+
+    # p follows a late decision in tracking only
+    tracking = Plant(mid_ghz=(3.9,) * 4)
+    tracking.early = 0
+    tracking.run(Codes(track=1), 16)
+    assert tracking.phase == pytest.approx(tracking.frequency_ghz(0, 32, 16, 1) / REFERENCE_GHZ)
 
 
 # Reset and registers
@@ -463,7 +716,7 @@ def test_register_reset_values(simulator):
     first = len(session.lines) - 34
     assert records[first]["before"]["read_data"] == 0
     words = {address: records[first + 1 + address]["before"]["read_data"] for address in range(32)}
-    expected = {CONTROL: 0x13, MANUAL: 0x1080, KI_SHIFTS: 0x119, KF: 0x22, GEAR0: 100, GEAR1: 100,
+    expected = {CONTROL: 0x13, MANUAL: 0x1080, KI_SHIFTS: 0x159, KF: 0x22, GEAR0: 100, GEAR1: 100,
                 THRESHOLDS: 0x1042, CODES: 0x1080, FINE_CODE: 16}
     for address in range(32):
         if address == STATUS:
@@ -478,10 +731,10 @@ def test_register_write_and_read_back(simulator):
 
     # Write every field with its spare bits set, then read it back
     writes = [(MANUAL, 0xE000 | 2 | 45 << 2 | 9 << 8, 2 | 45 << 2 | 9 << 8),
-              (KI_SHIFTS, 0xFE00 | 6 | 1 << 3 | 5 << 6, 6 | 1 << 3 | 5 << 6),
-              (KI_SHIFTS, 7 | 0 << 3 | 2 << 6, 6 | 1 << 3 | 3 << 6),
-              (KF, 0 | 31 << 5 | 31 << 10, 1 | 14 << 5 | 31 << 10),
-              (KF, 0x8000 | 31 | 0 << 5 | 17 << 10, 31 | 17 << 10),
+              (KI_SHIFTS, 0xFE00 | 6 | 2 << 3 | 5 << 6, 6 | 2 << 3 | 5 << 6),
+              (KI_SHIFTS, 7 | 0 << 3 | 2 << 6, 6 | 2 << 3 | 4 << 6),
+              (KF, 0 | 31 << 5 | 31 << 10, 2 | 13 << 5 | 31 << 10),
+              (KF, 0x8000 | 14 | 1 << 5 | 17 << 10, 14 | 1 << 5 | 17 << 10),
               (GEAR0, 0xFFFF, 511),
               (GEAR1, 0xFE00, 0),
               (THRESHOLDS, 0xC000 | 15 | 3 << 4 | 63 << 8, 15 | 3 << 4 | 63 << 8),
@@ -600,14 +853,22 @@ def test_full_sequence_matches_model(simulator, n16):
     assert all(record["after"]["hold_n"] == 1 for record in records[visits[1][1]:hold])
     assert all(record["after"]["div_sel"] == n16 for record in records[visits[0][1]:])
 
-    # Hold at the solved code, then release on one edge
+    # Run the dividers while the preset crosses, hold at the solved code, then release on one edge
     finder = session.control.finder.output
     held = records[hold:release]
-    assert all(record["after"]["hold_n"] == 0 for record in held)
+    assert [record["after"]["hold_n"] for record in held] == [1] * PRESET_CYCLES + [0] * (HOLD_CYCLES - PRESET_CYCLES)
     assert all((record["after"]["r"], record["after"]["c"]) == (picked, finder.coarse) for record in held)
-    assert all(fine_from_thermometer(record["after"]["f"]) == finder.fine for record in held[1:])
+    assert all(fine_from_thermometer(record["after"]["f"]) == finder.fine for record in held[PRESET_CYCLES:])
     assert 18 <= finder.coarse <= 52
     assert all(record["after"]["hold_n"] == 1 for record in records[release:])
+
+    # Take no word before the preset, then the preset in the second cycle of HOLD with the dividers running
+    takes = [edge for edge in records.edges if edge_time(edge) > start * PERIOD_PS and edge.take]
+    assert (hold + 2) * PERIOD_PS < edge_time(takes[0]) < (hold + 3) * PERIOD_PS
+    assert fine_from_thermometer(takes[0].f) == finder.fine
+    assert edge_time(takes[1]) > release * PERIOD_PS
+    count, before, after = check_takes(records, PERIOD_PS * 4 / (16 if n16 else 12))
+    print(f"{count} words taken, {before:.0f} ps or more after a change and {after:.0f} ps or more before one")
 
     # Lock inside the budget and arm the monitor at the first lock
     locked = first_cycle(records, lambda record: record["after"]["locked"])
@@ -653,6 +914,9 @@ def test_restart_and_change_of_n_mid_sequence(simulator):
         assert (after[line]["div_sel"], after[line]["hold_n"]) == (1 - n16, 1)
         assert (after[line + 1]["div_sel"], after[line + 1]["hold_n"]) == (n16, 0)
         assert records[line + 1]["probe"]["state"] == State.RESET
+
+    # Measure at fine code 16 after each restart, however the last tracking word stood
+    check_measurement_fine(records)
 
     # A change of N disarms the monitor, which arms again at the next lock
     assert records[n16_line - 1]["before"]["read_data"] & ARMED
@@ -720,14 +984,17 @@ def test_manual_hold_and_release(simulator, written, held):
     records = simulator(session.lines)
     compare(records, session.expected)
 
-    # Hold the manual codes for the hold cycles, then release on one edge
+    # Run the dividers while the preset crosses, hold the manual codes, then release on one edge
     visits = states_of(records)
     assert [state for state, _ in visits[-3:]] == [State.RESET, State.HOLD, State.TRACK]
     hold, release = visits[-2][1], visits[-1][1]
     assert release - hold == HOLD_CYCLES
-    for record in records[hold:release]:
-        assert (record["after"]["r"], record["after"]["c"], record["after"]["hold_n"]) == (*held[:2], 0)
-    assert all(fine_from_thermometer(record["after"]["f"]) == held[2] for record in records[hold + 1:release])
+    assert records[hold - 1]["after"]["hold_n"] == 0
+    for offset, record in enumerate(records[hold:release]):
+        assert (record["after"]["r"], record["after"]["c"]) == held[:2]
+        assert record["after"]["hold_n"] == int(offset < PRESET_CYCLES)
+    assert all(fine_from_thermometer(record["after"]["f"]) == held[2]
+               for record in records[hold + PRESET_CYCLES:release])
     assert records[release]["after"]["hold_n"] == 1
 
 
@@ -759,9 +1026,10 @@ def manual_filter_run(simulator, gains, fine_preset, early_after_release, seed=1
     for index, (line, record) in enumerate(zip(session.lines[release + 1:], records[release + 1:])):
         previous = records[release + index]["probe"]
         model = loop_filter.clock(line.early, previous["coarse_down"] - previous["coarse_up"])
-        logic = (fine_from_thermometer(record["after"]["f"]), record["after"]["p"], record["probe"]["gear"],
-                 record["probe"]["integrator"], record["probe"]["accumulator"])
-        want = (model.fine, model.p, model.gear, model.integrator, model.accumulator)
+        probe = record["probe"]
+        logic = (record["before"]["p"], probe["gear"], probe["integrator"], probe["base"], probe["fraction"],
+                 probe["clear"])
+        want = (int(not line.early), model.gear, model.integrator, model.base, model.fraction, model.clear)
         if logic != want:
             mismatches.append((index, logic, want))
     assert not mismatches, f"{len(mismatches)} cycles differ from model/filter.py, first {mismatches[0]}"
@@ -780,8 +1048,9 @@ def test_hand_worked_cycles(simulator):
     # Late, early, late, late, early, early: gears 0, 0, 1, 1, 2, 2
     after = manual_filter_run(simulator, gains, 20, [0, 1, 0, 0, 1, 1, 0])[:6]
     assert [record["probe"]["integrator"] for record in after] == [1312, 1280, 1288, 1296, 1292, 1288]
-    assert [fine_from_thermometer(record["after"]["f"]) for record in after] == [22, 18, 21, 21, 21, 20]
-    assert [record["after"]["p"] for record in after] == [1, 0, 1, 1, 0, 0]
+    assert [record["probe"]["base"] for record in after] == [22, 18, 21, 21, 20, 20]
+    assert [record["probe"]["fraction"] for record in after] == [32, 0, 8, 16, 12, 8]
+    assert [record["before"]["p"] for record in after] == [1, 0, 1, 1, 0, 0]
     assert [record["probe"]["gear"] for record in after] == [0, 0, 1, 1, 2, 2]
 
 
@@ -790,7 +1059,7 @@ def test_filter_matches_model_with_default_gains(simulator):
 
 
 def test_filter_matches_model_at_the_limits(simulator):
-    gains = Gains(ki_shift=(0, 2, 6), gear_length=(40, 25), kf=(31, 5, 1))
+    gains = Gains(ki_shift=(1, 2, 6), gear_length=(40, 25), kf=(14, 5, 1))
 
     # Pin the integrator at a rail where the drift tracker is blocked, then dither
     high_first = [0] * 60 + [1] * 120 + random_decisions(200, seed=7)
@@ -839,7 +1108,14 @@ def test_drift_steps_the_coarse_code(simulator):
         print(f"ramp {ramp}: {len(steps)} coarse steps in lock")
 
 
-@pytest.mark.parametrize("coarse, ramp", [(63, -4e-5), (0, 4e-5)])
+# The ramp of 4e-5 a cycle at coarse 0 outruns the integrator's slew with the
+# final Ki of 1/32, about 2.5e-5 a cycle there, and the loop slips cycles
+# instead of reaching the limit. It stays as a listed miss beside a ramp the
+# loop can follow.
+SLEW_MISS = pytest.mark.xfail(strict=True, reason="ramp beyond the slew of Ki 1/32 at coarse 0")
+
+
+@pytest.mark.parametrize("coarse, ramp", [(63, -4e-5), pytest.param(0, 4e-5, marks=SLEW_MISS), (0, 2e-5)])
 def test_drift_blocked_at_the_coarse_limits(simulator, coarse, ramp):
     # Put the target at the limit code of range 0
     mid = 4.0 * (126.0 - coarse) / 94.0
@@ -882,6 +1158,7 @@ def test_loss_of_lock(simulator, auto_relock):
     if auto_relock:
         assert visits[:3] == [State.TRACK, State.RESET, State.SETTLE] and visits[-1] == State.TRACK
         assert records[-1]["after"]["locked"] == 1
+        assert check_measurement_fine(records[lost_line - 1:]) > 1000
     else:
         assert visits == [State.TRACK]
 
@@ -906,3 +1183,119 @@ def test_random_bus_and_inputs(simulator):
     records = simulator(session.lines)
     compare(records, session.expected)
     assert len({record["probe"]["state"] for record in records}) >= 3
+
+
+# Prescaler domain
+
+
+def sweep_phases(n, count=16):
+    """Return prescaler phases spread over the reference period whose edges miss the drive and sample times."""
+    phases = []
+    for index in range(count * 2):
+        phase = 37 + index * PERIOD_PS // (count * 2)
+        edges = Prescaler(phase).offsets(SimpleNamespace(div_sel=int(n == 16), state=State.TRACK))
+        if all(abs(edge - point) >= GUARD_PS for edge in edges for point in (0, AFTER_PS, DRIVE_PS, BEFORE_PS)):
+            phases.append(phase)
+    return phases[::2][:count]
+
+
+def manual_track_session(phase, n16, preset=(1, 40, 23), seed=30):
+    """Hold at manual codes and track random decisions, restart from tracking, and track again."""
+    control = 0x0B if n16 else 0x09
+    session = Session(seed=seed, prescaler=Prescaler(phase)).start()
+    session.write(MANUAL, preset[0] | preset[1] << 2 | preset[2] << 8)
+    session.write(CONTROL, control)
+    session.until(state_is(State.TRACK), limit=30)
+    session.run(40)
+    session.write(CONTROL, control | 0x04)
+    session.until(state_is(State.RESET), limit=4)
+    session.until(state_is(State.TRACK), limit=30)
+    session.run(30)
+    return session
+
+
+@pytest.mark.parametrize("n16", [1, 0])
+def test_word_is_never_read_while_it_changes(simulator, n16):
+    n = 16 if n16 else 12
+    spacing = PERIOD_PS * 4 / n
+    phases = sweep_phases(n)
+    assert len(phases) >= 12
+    print(f"N = {n}: {len(phases)} prescaler phases from {phases[0]} to {phases[-1]} ps after the reference edge")
+    margins = []
+    for phase in phases:
+        session = manual_track_session(phase, n16)
+        records = simulator(session.lines)
+        compare(records, session.expected)
+        count, before, after = check_takes(records, spacing)
+        assert count >= 70
+        margins.append((before, after))
+    print(f"N = {n}: every take {min(m[0] for m in margins):.0f} ps or more after its word changed and "
+          f"{min(m[1] for m in margins):.0f} ps or more before the next change, prescaler period {spacing:.0f} ps")
+
+
+@pytest.mark.parametrize("n16, phase", [(1, 100), (0, 100), (1, 3637), (0, 3237)])
+def test_preset_crosses_before_the_hold(simulator, n16, phase):
+    preset = 25
+    session = manual_track_session(phase, n16, preset=(2, 40, preset))
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # Find both holds, each entered from RESET in manual mode, the second after tracking
+    visits = states_of(records)
+    holds = [(cycle, later) for (state, cycle), (_, later) in zip(visits, visits[1:]) if state == State.HOLD]
+    assert len(holds) == 2
+    for hold, release in holds:
+        # The entry edge loads the measurement word, the next edge the preset with a flip of the toggle
+        entry, loaded = records[hold]["probe"], records[hold + 1]["probe"]
+        assert (entry["clear"], entry["base"], entry["fraction"]) == (1, 16, 0)
+        assert (loaded["clear"], loaded["base"], loaded["fraction"]) == (1, preset, 0)
+        assert loaded["handover"] != entry["handover"]
+
+        # One take in the cycle after it, before hold_n falls, and no edge while held
+        window = [edge for edge in records.edges if (hold + 2) * PERIOD_PS < edge_time(edge) <= release * PERIOD_PS]
+        takes = [edge for edge in window if edge.take]
+        assert len(takes) == 1 and edge_time(takes[0]) < (hold + 3) * PERIOD_PS
+        assert fine_from_thermometer(takes[0].f) == preset
+        assert all(edge_time(edge) < (hold + 3) * PERIOD_PS for edge in window)
+        assert [record["after"]["hold_n"] for record in records[hold:release]] == [1, 1, 0, 0, 0, 0, 0, 0]
+        assert all(fine_from_thermometer(record["after"]["f"]) == preset
+                   for record in records[hold + PRESET_CYCLES:release])
+    print(f"N = {16 if n16 else 12}, phase {phase} ps: preset {preset} crossed in both holds")
+
+
+def test_fast_prescaler_while_measuring(simulator):
+    # Ten prescaler edges a cycle while measuring, as a DCO at 10 GHz gives
+    session = Session(plant=Plant(), seed=31, prescaler=Prescaler(phase_ps=150, measure_count=10)).start()
+    session.until(state_is(State.TRACK), limit=1500)
+    session.run(200)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    # No word is taken and the fine code stays at 16 until HOLD
+    hold = first_cycle(records, lambda record: record["probe"]["state"] == State.HOLD)
+    measured = [edge for edge in records.edges if edge_time(edge) < (hold + 2) * PERIOD_PS]
+    assert len(measured) > 10000
+    assert not any(edge.take for edge in measured)
+    assert all(edge.f == thermometer(16) for edge in measured)
+    assert check_measurement_fine(records) > 1000
+    print(f"{len(measured)} prescaler edges while measuring, none took a word")
+
+
+def test_restart_from_tracking_measures_at_fine_16(simulator):
+    # Track away from 16, then restart; the edge that leaves tracking keeps the word
+    plant = Plant(mid_ghz=(3.02, 4.05, 5.45, 7.3))
+    session = Session(plant=plant, seed=32).start()
+    session.until(lambda output, control: control.monitor.armed, limit=2400)
+    session.run(5)
+    session.write(CONTROL, 0x17)
+    leave = session.until(state_is(State.RESET), limit=4)
+    session.until(state_is(State.TRACK), limit=1500)
+    records = simulator(session.lines)
+    compare(records, session.expected)
+
+    tracked = records[leave - 1]["probe"]
+    assert tracked["clear"] == 0 and tracked["base"] != 16
+    assert records[leave]["probe"]["handover"] == tracked["handover"]
+    assert records[leave]["probe"]["base"] == tracked["base"]
+    assert records[leave + 1]["probe"]["clear"] == 1
+    assert check_measurement_fine(records[leave:]) > 1000

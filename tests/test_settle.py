@@ -150,8 +150,8 @@ def write_log(path, lines):
 def test_read_log(tmp_path):
     say("log: release, cycles and edges read back")
     path = write_log(tmp_path / "settle_log.txt", [
-        "# settle_top N=16 fine_preset=12", "H 45000.0", "D 45030.0",
-        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "D 45280.0",
+        "# settle_top N=16 fine_preset=12", "H 45000.0", "D 45030.0 12 1",
+        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "D 45280.0 13 0",
         "R 1 49000.0 49100.0 1 13 14 1 45 1"])
     record = settle.read_log(path)
     assert record["release_ps"] == 45000.0
@@ -159,6 +159,8 @@ def test_read_log(tmp_path):
     assert list(record["coarse"]) == [44, 45]
     assert list(record["locked"]) == [0, 1]
     assert list(record["edges_ps"]) == [45030.0, 45280.0]
+    assert list(record["edge_fine"]) == [12, 13]
+    assert list(record["edge_p"]) == [1, 0]
 
 
 @pytest.mark.parametrize("lines", [
@@ -167,6 +169,10 @@ def test_read_log(tmp_path):
     ["H 45000.0", "R 0 45000.0 x 0 12 12 0 44 0"],
     ["R 0 45000.0 0 0 12 12 0 44 0"],
     ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "# error: hold_n fell at 9.0 ps, the sequence restarted"],
+    ["H 1.0", "D 5.0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "D 5.0 32 0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "D 5.0 12 2", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "D 5.0 12 0", "D 4.0 12 0", "R 0 1 0 0 1 1 0 44 0"],
     [],
 ])
 def test_read_log_refuses_garbled_logs(tmp_path, lines):
@@ -505,3 +511,54 @@ def test_wrapper_follows_the_coarse_code(tmp_path):
     assert 4 <= record["fine_integer"][-1] <= 27
     frequency = settle.cycle_frequency(record["feedback_ps"][-60:], 16)
     assert np.mean(frequency) == pytest.approx(4.0, rel=2e-4)
+
+
+def test_config_carries_the_decision_and_p_delay():
+    say("config: the decision 50 ps before the logic's earliest falling edge, p 150 ps after the reference edge")
+    text = settle.config_text(stand_in_setup())
+    assert "localparam real DECISION_PS = 1950.0000;" in text
+    assert f"localparam real P_DELAY_PS = {settle.P_DELAY_PS:.4f};" in text
+    stepped = settle.config_text(stand_in_setup(step=0.005, step_cycle=5))
+    assert f"localparam real DECISION_PS = {2000.0 / 1.005 - 50.0:.4f};" in stepped
+
+
+def test_config_refuses_a_decision_outside_the_window(monkeypatch):
+    say("config: a decision outside the sample window, or a period shorter than p's lead, fails")
+    monkeypatch.setattr(settle, "DECISION_LEAD_PS", 150.0)
+    with pytest.raises(settle.SettleError):
+        settle.config_text(stand_in_setup())
+    monkeypatch.setattr(settle, "DECISION_LEAD_PS", 50.0)
+    short = stand_in_setup()
+    short.oscillator.periods_ps = short.oscillator.periods_ps * 0.5
+    with pytest.raises(settle.SettleError):
+        settle.config_text(short)
+
+
+def test_wrapper_dithers_on_the_prescaler_and_applies_p_from_its_delay(tmp_path):
+    say("cosim: the preset crosses before the release, every period follows its logged fine code and p, "
+        "p takes each decision P_DELAY_PS after its reference edge, and the fine code dithers")
+    setup = stand_in_setup(fine_preset=12, cycles=400, early_stop=False)
+    _, log = ideal_run(tmp_path, setup, cycles=420)
+    record = settle.read_log(log)
+    oscillator = setup.oscillator
+    edges, fine, p = record["edges_ps"], record["edge_fine"], record["edge_p"]
+
+    # The first period runs at the preset, not at the reset code 16
+    assert fine[0] == 12
+    assert edges[0] > record["release_ps"] - settle.REFERENCE_PS
+
+    # Each period is the table's at its fine code, less p's step
+    expected = oscillator.periods_ps[fine[:-1]] - p[:-1] * oscillator.proportional_ps
+    assert np.diff(edges) == pytest.approx(expected, abs=1e-3)
+
+    # p is track and not the decision of the last edge at least P_DELAY_PS old
+    edge = np.searchsorted(record["reference_ps"] + settle.P_DELAY_PS, edges, side="right") - 1
+    taken = edge >= 0
+    assert np.all(p[taken] == 1 - record["early"][edge[taken]])
+    assert np.any(np.diff(p) != 0)
+
+    # The fine code moves inside a reference period in the held lock
+    late = edges > record["reference_ps"][-100]
+    per_cycle = [set(fine[late & (edges >= start) & (edges < start + settle.REFERENCE_PS)])
+                 for start in record["reference_ps"][-100:-1]]
+    assert max(len(codes) for codes in per_cycle) == 2

@@ -182,6 +182,52 @@ def test_copy_runs_apart_from_its_source():
     assert system.record().frequency_ghz[-1] < twin.record().frequency_ghz[-1]
 
 
+def test_prescaler_domain_takes_each_update_and_the_preset_crosses_before_the_hold():
+    print("system: the dither takes the preset before the dividers are held, then each update in gear 2")
+    system = System(corner().table, corner().delays, n=16, temperature_c=25.0, dco_phase=0.6)
+    locked = system.run(START_LIMIT, stop_at_lock=True)
+    system.run(600)
+    record = system.record()
+    release = system.plant.release_cycle
+    preset = system.control.sequencer.fine_preset
+
+    # Hold: two cycles with the dividers running, then held at the preset until the release
+    hold = np.flatnonzero(record.state == State.HOLD)
+    assert hold.size == 8 and hold[-1] + 1 == release
+    assert np.all(record.fine[hold[-1] - 2:release + 1] == preset)
+
+    # In gear 2 the fine code at each sample is the last update's integer part or one above
+    tracked = np.arange(release + 203, record.cycles)
+    offset = record.fine[tracked] - (record.integrator[tracked - 1] >> 6)
+    assert set(np.unique(offset)) <= {0, 1} and locked is not None
+
+    # p follows this edge's decision while tracking
+    tracking = record.state == State.TRACK
+    assert np.array_equal(record.p, (tracking & (record.early == 0)).astype(int))
+
+
+@pytest.mark.parametrize("n", [16, 12])
+def test_skipped_counts_change_nothing(n):
+    print(f"system: passing over a still dither's counts gives the same run, N = {n}")
+    records = []
+    for skip in (True, False):
+        system = System(corner().table, corner().delays, n=n, temperature_c=25.0, dco_phase=0.2)
+        system.skip_still = skip
+        system.run(1800)
+        records.append(system.record())
+    for name in ("phase_error_ps", "frequency_ghz", "fine", "p", "integrator", "early", "gray", "locked"):
+        assert np.array_equal(getattr(records[0], name), getattr(records[1], name), equal_nan=True), name
+
+
+def test_early_p_and_a_late_hand_over_still_lock():
+    print("system: p 30 ps after the edge, before the release, and a 20 ps hand-over")
+    from dataclasses import replace
+
+    delays = replace(corner().delays, p_delay_ps=30.0, handover_ps=20.0)
+    system, locked = cold_start(corner().table, delays, 16, 25.0, 0.4)
+    assert locked is not None and locked < START_LIMIT and system.record().slips() == 0
+
+
 def test_bad_arguments_fail():
     print("system: N other than 12 or 16, and a temperature outside the tables")
     with pytest.raises(ValueError):

@@ -14,16 +14,19 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from logic_tools import StimulusRunner, compile_testbench, lint, synthesise  # noqa: E402
 from model.drift import Drift  # noqa: E402
-from model.filter import Gains, LoopFilter  # noqa: E402
+from model.filter import Dither, Gains, LoopFilter  # noqa: E402
 from model.lockdet import LockDetector, window_target  # noqa: E402
 from model.monitor import Monitor  # noqa: E402
 
 RTL = ROOT / "rtl"
 TESTBENCHES = ROOT / "tests" / "rtl"
-MODULES = ("timbre_pi", "timbre_drift", "timbre_lockdet", "timbre_monitor")
+MODULES = ("timbre_pi", "timbre_dither", "timbre_drift", "timbre_lockdet", "timbre_monitor")
 GAIN_INPUTS = ("ki_shift0", "ki_shift1", "ki_shift2", "kf0", "kf1", "kf2", "gear0_cycles", "gear1_cycles")
 RESET_ROWS = 2
 WINDOW = 64
+
+# Seven-bit two's complement outputs
+SIGNED = ("base", "held_base")
 
 
 @dataclass(frozen=True)
@@ -51,19 +54,24 @@ def gain_values(gains):
     return dict(zip(GAIN_INPUTS, (*gains.ki_shift, *gains.kf, *gains.gear_length)))
 
 
+WORD = ("base", "fraction", "clear", "handover", "base_code")
 PI = Bench("tracking_pi_tb", ("timbre_pi",),
-           ("reset_n", "load", "track", "early", "recentre_up", "recentre_down", "fine_preset") + GAIN_INPUTS,
-           ("f", "p", "fine_integer", "gear", "integrator", "accumulator"),
-           {"reset_n": 1, "load": 0, "track": 1, "early": 0, "recentre_up": 0, "recentre_down": 0,
+           ("reset_n", "load", "track", "hold_word", "early", "recentre_up", "recentre_down", "fine_preset")
+           + GAIN_INPUTS,
+           WORD + ("fine_integer", "gear", "integrator"),
+           {"reset_n": 1, "load": 0, "track": 1, "hold_word": 0, "early": 0, "recentre_up": 0, "recentre_down": 0,
             "fine_preset": 16, **gain_values(Gains())})
+DITHER = Bench("tracking_dither_tb", ("timbre_dither",),
+               ("reset_n", "handover", "base", "fraction", "clear"),
+               ("f", "take", "sync1", "sync2", "held_base", "held_fraction", "accumulator"),
+               {"reset_n": 1, "handover": 0, "base": 16, "fraction": 0, "clear": 1})
 DRIFT = Bench("tracking_drift_tb", ("timbre_drift",),
               ("reset_n", "enable", "clear", "fine_integer", "coarse"),
               ("coarse_up", "coarse_down", "limit"),
               {"reset_n": 1, "enable": 1, "clear": 0, "fine_integer": 16, "coarse": 32})
 RECENTRE = Bench("tracking_recentre_tb", ("timbre_pi", "timbre_drift"),
                  ("reset_n", "load", "early", "fine_preset", "coarse_preset") + GAIN_INPUTS,
-                 ("f", "p", "fine_integer", "gear", "integrator", "accumulator", "coarse", "coarse_up",
-                  "coarse_down", "limit"),
+                 WORD + ("fine_integer", "gear", "integrator", "coarse", "coarse_up", "coarse_down", "limit"),
                  {"reset_n": 1, "load": 0, "early": 0, "fine_preset": 16, "coarse_preset": 32,
                   **gain_values(Gains())})
 LOCKDET = Bench("tracking_lockdet_tb", ("timbre_lockdet",),
@@ -101,6 +109,8 @@ def parse_results(text, bench, cycles):
             if not re.fullmatch(r"[01]+", word):
                 raise ValueError(f"cycle {number}: {name} is unknown ({word})")
             record[name] = int(word, 2)
+            if name in SIGNED and record[name] >= 64:
+                record[name] -= 128
         if "f" in record:
             record["fine"] = fine_from_thermometer(record.pop("f"))
         records.append(record)
@@ -161,8 +171,9 @@ def gains_of(rows):
 
 def filter_view(loop_filter):
     output = loop_filter.output
-    return {"p": output.p, "fine_integer": output.integrator >> 6, "gear": output.gear,
-            "integrator": output.integrator, "accumulator": output.accumulator, "fine": output.fine}
+    return {"base": output.base, "fraction": output.fraction, "clear": output.clear, "handover": output.handover,
+            "base_code": output.base_code, "fine_integer": output.integrator >> 6, "gear": output.gear,
+            "integrator": output.integrator}
 
 
 def pi_model(rows):
@@ -172,9 +183,22 @@ def pi_model(rows):
         if row["load"]:
             loop_filter.release(row["fine_preset"])
         elif row["track"]:
-            loop_filter.clock(row["early"], row["recentre_up"] - row["recentre_down"])
+            loop_filter.clock(row["early"], row["recentre_up"] - row["recentre_down"], hold_word=row["hold_word"])
 
     return replay(rows, lambda: LoopFilter(gains, 16), step, lambda loop_filter, row: filter_view(loop_filter))
+
+
+def dither_model(rows):
+    def step(dither, row):
+        base = row["base"] - 128 if row["base"] >= 64 else row["base"]
+        dither.edge(row["handover"], base, row["fraction"], row["clear"])
+
+    def observe(dither, row):
+        return {"fine": dither.fine, "take": dither.sync1 ^ dither.sync2, "sync1": dither.sync1,
+                "sync2": dither.sync2, "held_base": dither.base, "held_fraction": dither.fraction,
+                "accumulator": dither.accumulator}
+
+    return replay(rows, Dither, step, observe)
 
 
 def drift_model(rows):
@@ -274,6 +298,7 @@ def pi_random_rows(seed, cycles, gains):
             bias = generator.choice((0.5, 0.5, 0.1, 0.9, 0.0, 1.0))
         recentre = generator.random()
         values = {"early": int(generator.random() < bias), "track": int(generator.random() < 0.97),
+                  "hold_word": int(generator.random() < 0.03),
                   "recentre_up": int(recentre < 0.04 or recentre > 0.995),
                   "recentre_down": int(0.04 <= recentre < 0.08 or recentre > 0.995)}
         if generator.random() < 0.005:
@@ -430,6 +455,11 @@ def test_synthesis_is_clean(module, tmp_path):
     assert not re.search(r"^Warning:", done.stdout, re.MULTILINE), done.stdout[-3000:]
     assert "Build succeeded: 0 errors, 0 warnings" in done.stdout
     assert re.search(r"\$_DFF\w*_PN0", done.stdout), "no flop with an asynchronous reset in the netlist"
+    cells = re.findall(r"^\s+(\d+) cells$", done.stdout, re.MULTILINE)
+    last = done.stdout.split("Printing statistics")[-1]
+    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", last, re.MULTILINE))
+    assert cells, "yosys printed no cell count"
+    print(f"{module}: {cells[-1]} generic cells, {flops} of them flops")
 
 
 @pytest.mark.parametrize("top", ("tracking_latch", "tracking_unreset"))
@@ -453,7 +483,9 @@ def test_parser_fails_on_unknown_or_missing_results():
     with pytest.raises(ValueError, match="numbered"):
         parse_results(good.replace("1 1 0", "2 1 0"), MONITOR, 2)
     with pytest.raises(ValueError, match="thermometer"):
-        parse_results("0 " + "0" * 30 + "10 0 10000 00 10000000000 000000\n", PI, 1)
+        parse_results("0 " + "0" * 29 + "10 0 0 0 0010000 000000 000000\n", DITHER, 1)
+    signed = parse_results("0 1111110 000000 1 0 00000 10000 00 10000000000\n", PI, 1)[0]
+    assert (signed["base"], signed["clear"]) == (-2, 1)
 
 
 def test_garbled_stimulus_fails(simulate):
@@ -516,9 +548,11 @@ def test_recentring_keeps_gear_and_moves_640(simulate):
     # Worked by hand: gear 0 steps 32 with kf 2, gear 1 steps 8 with kf 1, gear 2 steps 4
     assert [record["integrator"] for record in recentred] == [1312, 1344, 1992, 2000, 1356, 1352, 1356]
     assert [record["integrator"] for record in plain] == [1312, 1344, 1352, 1360, 1356, 1352, 1356]
-    assert [record["accumulator"] for record in recentred] == [32, 32, 40, 56, 4, 12, 24]
-    assert [record["fine"] for record in recentred] == [22, 23, 31, 31, 22, 21, 21]
-    for name in ("accumulator", "gear", "p"):
+    assert [record["fraction"] for record in recentred] == [32, 0, 8, 16, 12, 8, 12]
+    assert [record["base"] for record in recentred] == [22, 23, 32, 32, 21, 21, 21]
+    assert [record["base_code"] for record in recentred] == [22, 23, 31, 31, 21, 21, 21]
+    assert [record["base"] for record in plain] == [22, 23, 22, 22, 21, 21, 21]
+    for name in ("gear", "clear"):
         assert [record[name] for record in recentred] == [record[name] for record in plain]
     assert [record["gear"] for record in recentred] == [0, 0, 1, 1, 2, 2, 2]
 
@@ -793,3 +827,62 @@ def test_monitor_threshold(simulate, threshold, alarms):
         if run_both(simulate, MONITOR, rows, monitor_model)[-1]["alarm"]:
             raised.append(offset)
     assert raised == alarms
+
+
+# Filter word and toggle
+
+def test_word_holds_and_toggles_as_the_model(simulate):
+    gains = Gains(ki_shift=(1, 3, 5), gear_length=(5, 5), kf=(2, 1, 0))
+    rows = PI.reset(**gain_values(gains)) + [PI.row(load=1, track=0, fine_preset=16, **gain_values(gains)),
+                                             PI.row(load=1, track=0, fine_preset=20, **gain_values(gains))]
+    rows += [PI.row(early=bit, **gain_values(gains)) for bit in (0, 1, 0)]
+    rows += [PI.row(early=1, hold_word=1, **gain_values(gains)), PI.row(load=1, track=0, **gain_values(gains)),
+             PI.row(track=0, **gain_values(gains))]
+    records = run_both(simulate, PI, rows, pi_model)[RESET_ROWS + 1:]
+
+    # A reload of the reset word keeps the toggle, a new preset and each update flip it
+    assert [record["handover"] for record in records] == [0, 1, 0, 1, 0, 0, 1]
+    assert [record["clear"] for record in records] == [1, 1, 0, 0, 0, 0, 1]
+
+    # The leaving edge steps the integrator and keeps the word
+    assert records[5]["integrator"] == records[4]["integrator"] - 32
+    assert (records[5]["base"], records[5]["fraction"]) == (records[4]["base"], records[4]["fraction"])
+
+
+# Dither on the prescaler clock
+
+def dither_random_rows(seed, cycles):
+    """Return words that change now and then, with toggles sometimes early, late or doubled."""
+    generator = random.Random(seed)
+    rows = DITHER.reset()
+    handover, base, fraction, clear = 0, 16, 0, 1
+    for _ in range(cycles):
+        if generator.random() < 0.1:
+            base = generator.choice((-64, -31, -1, 0, 1, 30, 31, 32, 62, 63, generator.randint(-40, 70) % 128))
+            base = base - 128 if base >= 64 else base
+            fraction = generator.choice((0, 1, 32, 63, generator.randint(0, 63)))
+            clear = int(generator.random() < 0.3)
+        if generator.random() < 0.12:
+            handover ^= 1
+        rows.append(DITHER.row(reset_n=int(generator.random() > 0.003), handover=handover, base=base % 128,
+                               fraction=fraction, clear=clear))
+    return rows
+
+
+def test_dither_matches_model(simulate):
+    rows = dither_random_rows(71, 20000)
+    records = run_both(simulate, DITHER, rows, dither_model)
+    takes = sum(record["take"] for record in records)
+    rails = {record["fine"] for record in records} & {0, 31}
+    print(f"{takes} words taken, rails reached {sorted(rails)}")
+    assert takes >= 500 and rails == {0, 31}
+
+
+def test_dither_hand_worked_edges(simulate):
+    # Base 21 fraction 48 crosses, carries 3 edges in 4, then a load of 10 clears the accumulator
+    rows = DITHER.reset() + [DITHER.row(handover=1, base=21, fraction=48, clear=0) for _ in range(6)]
+    rows += [DITHER.row(handover=0, base=10, fraction=0, clear=1) for _ in range(3)]
+    rows.append(DITHER.row(handover=0, base=10, fraction=0, clear=1))
+    records = run_both(simulate, DITHER, rows, dither_model)[RESET_ROWS + 1:]
+    assert [record["fine"] for record in records] == [16, 21, 22, 22, 22, 21, 22, 10, 10]
+    assert [record["take"] for record in records] == [1, 0, 0, 0, 0, 0, 1, 0, 0]

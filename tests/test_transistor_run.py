@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import transistor_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from transistor_run import CYCLES, DIVIDE, FAST_PS, REFERENCE_PS, RunError  # noqa: E402
+from transistor_run import CROSS_PS, CYCLES, DIVIDE, FAST_PS, REFERENCE_PS, Hold, RunError  # noqa: E402
 
 VDD = 0.7
 RELEASE = 12
@@ -61,8 +61,8 @@ def waves(errors_ps, corrections, counts=None, jitter_ps=None, current=-10e-3):
     if jitter_ps is not None:
         phase[: len(jitter_ps)] += 1e-12 * np.asarray(jitter_ps)
 
-    # p after the edge that follows each decision
-    changes = [(judged[k + 1] + 50e-12, value) for k, value in enumerate(corrections)]
+    # p just after the edge of each decision
+    changes = [(judged[k] + 50e-12, value) for k, value in enumerate(corrections)]
     hold = [(edges[RELEASE - 1] + 30e-12, 1)]
     return {
         "time": time,
@@ -86,6 +86,19 @@ def test_reference_edges_switch_to_the_reference_period_after_release():
     edges = transistor_run.reference_edges(RELEASE, 37.0, RELEASE + 3)
     assert edges[:RELEASE] == pytest.approx(FAST_PS * np.arange(1, RELEASE + 1))
     assert np.diff(edges[RELEASE - 1:]) == pytest.approx([REFERENCE_PS + 37.0, REFERENCE_PS, REFERENCE_PS])
+
+
+def test_reference_edges_give_the_preset_time_to_cross():
+    print("stimulus: the cycles from the preset's toggle to the fall of hold_n last CROSS_PS together")
+    edges = transistor_run.reference_edges(14, 0.0, 16, (7, 8))
+    periods = np.diff(np.concatenate(([0.0], edges)))
+    assert periods[7] == pytest.approx(CROSS_PS)
+    assert np.delete(periods[:14], 7) == pytest.approx(FAST_PS)
+    spread = np.diff(transistor_run.reference_edges(14, 0.0, 16, (5, 9)))
+    assert spread[4:8] == pytest.approx(CROSS_PS / 4)
+    for crossing in ((0, 8), (8, 8), (7, 15)):
+        with pytest.raises(RunError):
+            transistor_run.reference_edges(14, 0.0, 16, crossing)
 
 
 def test_stimulus_centres_each_edge_and_sets_the_run():
@@ -143,7 +156,7 @@ def test_detector_figures_are_asked_for_after_the_runs(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(transistor_run, "prepare", lambda folder, corner, wires: (VDD, 3.0))
     monkeypatch.setattr(transistor_run, "count_devices", lambda texts, top: 965)
-    monkeypatch.setattr(transistor_run, "build_logic", lambda folder, codes: RELEASE)
+    monkeypatch.setattr(transistor_run, "build_logic", lambda folder, codes: Hold(RELEASE, 7, 8))
     (tmp_path / "cells.spice").write_text("* cells\n")
 
     def simulate(folder, edges, stop_ps, label, timeout, step_ps=3.0, stop_level=None, stop_after_ps=0.0):
@@ -168,8 +181,14 @@ def test_detector_figures_are_asked_for_after_the_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(transistor_run, "counter_figures", lambda *args: {
         "tran_counter_errors": 0, "tran_counter_cycles": 13, "tran_counter_missed": 0, "tran_counter_close": 0,
         "tran_counter_expected": [4], "tran_counter_read": [4], "tran_counter_wrong": []})
+    monkeypatch.setattr(transistor_run, "read_codes", lambda path: (np.zeros(1), np.full(1, 20), np.zeros(1)))
+    monkeypatch.setattr(transistor_run, "check_crossing", lambda *args: (calls.append("crossed"), 0.0)[1])
+    monkeypatch.setattr(transistor_run, "clock_edges", lambda waves, name, vdd: np.zeros(RELEASE + CYCLES + 1))
+    monkeypatch.setattr(transistor_run, "code_figures", lambda *args: {
+        "tran_fine_mean": np.full(CYCLES, 20.0), "tran_fine_changes": 0, "tran_p_delay_ps": 40.0, "tran_p_moves": 1})
     transistor_run.run(tmp_path, "tt", (1, 44, 20), detector, wires=2.0)
-    assert calls == [("pre-run", 0.5 * VDD), ("ten cycles", None), "detector", ("analyse", 2.0, 1.0)]
+    assert calls == [("pre-run", 0.5 * VDD), "crossed", ("ten cycles", None), "crossed", "detector",
+                     ("analyse", 2.0, 1.0)]
 
 
 def test_config_refuses_codes_outside_the_banks():
@@ -180,15 +199,60 @@ def test_config_refuses_codes_outside_the_banks():
 
 
 def test_logic_releases_on_the_fourteenth_edge(tmp_path):
-    print("logic: the manual codes release the dividers on edge 14, after one measurement cycle")
+    print("logic: the manual codes release the dividers on edge 14, after one measurement cycle, and the "
+          "preset toggles on edge 7 with hold_n high until edge 8")
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on PATH, so this check can't run")
-    assert transistor_run.build_logic(tmp_path, (1, 32, 16)) == 14
+    assert transistor_run.build_logic(tmp_path, (1, 32, 20)) == Hold(14, 7, 8)
     assert (tmp_path / "tran_logic.vvp").exists()
     times, steps = transistor_run.read_steps(tmp_path / transistor_run.STEPS)
     assert times[:3] * 1e12 == pytest.approx([FAST_PS, 2 * FAST_PS, 3 * FAST_PS])
     assert not np.any(steps)
 
+    # With no prescaler edge the fine code stays at its reset value, and p follows track
+    code_times, fines, values = transistor_run.read_codes(tmp_path / transistor_run.CODES)
+    assert set(fines) == {16}
+    assert values[0] == 0 and values[-1] == 1
+
+    # The reset word's fine code 16 has nothing to cross
+    assert transistor_run.build_logic(tmp_path, (1, 32, 16)) == Hold(14)
+
+
+PROBE = "hold_rise = 4\nhold_fall = 5\nhold_rise = 6\nhandover = 7\nhold_fall = 8\nhold_rise = 14\nhandover = 15\n"
+
+
+def test_hold_sequence_reads_the_probe():
+    print("logic: the probe's rises, falls and toggles give the release, the toggle and the fall")
+    assert transistor_run.hold_sequence(PROBE) == Hold(14, 7, 8)
+    assert transistor_run.hold_sequence(PROBE).crossing == (7, 8)
+    assert transistor_run.hold_sequence(PROBE.replace("handover = 7\n", "")).crossing is None
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    PROBE.replace("hold_fall = 8\n", ""),
+    PROBE.replace("handover = 7", "handover = 5"),
+    PROBE.replace("hold_fall = 8\n", "hold_fall = 7\n"),
+    "hold_rise = 2\nhold_rise = 4\nhold_rise = 6\nhandover = 7\nhold_fall = 8\nhold_rise = 14\n",
+    PROBE.replace("hold_rise = 14", "hold_rise = 33"),
+])
+def test_hold_sequence_refuses_a_preset_that_cannot_cross(text):
+    print(f"logic: refuses the probe output {text!r}")
+    with pytest.raises(RunError):
+        transistor_run.hold_sequence(text)
+
+
+
+def test_first_phase_skips_feedback_edges_before_the_release():
+    print("pre-run: fb edges while the preset crosses are not the first edge after the release")
+    edges = 1e-12 * transistor_run.reference_edges(RELEASE, 0.0, RELEASE + 2)
+    time = np.arange(0.0, edges[-1] + 1e-9, STEP)
+    feedback = [edges[RELEASE - 6] + 100e-12, edges[RELEASE] + 37e-12]
+    data = {"time": time, "v(ref_clk)": square(time, edges, 0.5 * FAST_PS), "v(fb)": square(time, feedback, 500.0)}
+    assert transistor_run.first_phase(data, RELEASE, VDD) == pytest.approx(37.0, abs=0.5)
+    data["v(fb)"] = square(time, feedback[:1], 500.0)
+    with pytest.raises(RunError):
+        transistor_run.first_phase(data, RELEASE, VDD)
 
 # Figures from known waveforms
 
@@ -345,7 +409,7 @@ def counter_waves(latency=transistor_run.COUNTER_LATENCY, delay_ps=35.0):
     # Gray count at the inverting count pins
     gray = [count % 16 ^ (count % 16 >> 1) for count in range(1, prescaler.size + 1)]
     data = {"time": time, "v(clock_in)": square(time, instants, 0.5 * FAST_PS),
-            "v(xtop.quarter)": square(time, prescaler, 500.0)}
+            "v(quarter)": square(time, prescaler, 500.0)}
     for bit in range(4):
         changes = [(when, 1 - (value >> bit & 1)) for when, value in zip(arrivals, gray)]
         data[f"v(g{bit}_in)"] = level(time, changes, start=1)
@@ -398,7 +462,7 @@ def test_counter_check_counts_a_missed_prescaler_edge():
     edges = 1e-12 * transistor_run.reference_edges(RELEASE, 0.0, RELEASE + CYCLES + 1)
     quarter = np.arange(edges[RELEASE - 1] + 1100e-12, data["time"][-1] - 600e-12, 1000e-12)
     extra = edges[RELEASE + 4] + 600e-12
-    data["v(xtop.quarter)"] = square(data["time"], np.sort(np.append(quarter, extra)), 200.0)
+    data["v(quarter)"] = square(data["time"], np.sort(np.append(quarter, extra)), 200.0)
     figures = counter(data, times, steps)
     assert figures["tran_counter_missed"] == 1
     assert figures["tran_counter_errors"] == 1
@@ -436,3 +500,65 @@ def test_read_steps_reads_times_and_steps(tmp_path):
     times, steps = transistor_run.read_steps(path)
     assert times == pytest.approx([500e-12, 4500e-12, 8500e-12])
     assert list(steps) == [0, 4, 15]
+
+
+# Fine code and p
+
+def write_codes(path, lines):
+    path.write_text("# fine code and p\n" + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("lines", [
+    ["C 0.0 16 0", "C 10.0 16 x"],
+    ["C 0.0 16 0", "C 10.0 32 1"],
+    ["C 0.0 16"],
+    ["D 0.0 16 0"],
+    ["C five 16 0"],
+    ["C 10.0 16 0", "C 5.0 17 0"],
+    [],
+])
+def test_read_codes_refuses_garbled_logs(tmp_path, lines):
+    print(f"codes: refuses the log {lines}")
+    with pytest.raises(RunError):
+        transistor_run.read_codes(write_codes(tmp_path / "tran_codes.txt", lines))
+    with pytest.raises(RunError):
+        transistor_run.read_codes(tmp_path / "none.txt")
+
+
+def code_waves(p_changes):
+    """Return a clock pin with the run's edges and p with the given changes, with code log times."""
+    edges = 1e-12 * transistor_run.reference_edges(RELEASE, 0.0, RELEASE + CYCLES + 1)
+    time = np.arange(0.0, edges[-1] + 1e-9, STEP)
+    return edges, {"time": time, "v(clock_in)": square(time, edges + 20e-12, 0.5 * FAST_PS),
+                   "v(p)": level(time, p_changes)}
+
+
+def test_check_crossing_wants_the_preset_at_the_release():
+    print("codes: the preset fine code at the release edge passes, the reset code fails")
+    edges, data = code_waves([])
+    release_time = edges[RELEASE - 1] + 20e-12
+    crossed = np.array([0.0, release_time - 1e-9]), np.array([16, 21])
+    instant = transistor_run.check_crossing(data, *crossed, RELEASE, 21, VDD)
+    assert instant == pytest.approx(release_time + 5e-12, abs=1.5e-12)
+    late = np.array([0.0, release_time + 50e-12]), np.array([16, 21])
+    for times, fines in (late, (np.array([release_time + 20e-12]), np.array([21]))):
+        with pytest.raises(RunError):
+            transistor_run.check_crossing(data, times, fines, RELEASE, 21, VDD)
+
+
+def test_code_figures_weigh_the_dither_and_time_p():
+    print("codes: a half-time dither reads 20.5 a cycle, and p's delay runs from the reference edge")
+    edges, data = code_waves([])
+    judged = edges[RELEASE:RELEASE + CYCLES + 1]
+    times = [0.0]
+    fines = [20]
+    for start in judged[:-1]:
+        times += [start + 1000e-12, start + 3000e-12]
+        fines += [21, 20]
+    _, data = code_waves([(judged[2] + 60e-12, 1), (judged[5] + 80e-12, 0)])
+    figures = transistor_run.code_figures(data, np.array(times), np.array(fines), judged, VDD)
+    assert figures["tran_fine_mean"] == pytest.approx(np.full(CYCLES, 20.5), abs=1e-3)
+    assert figures["tran_fine_changes"] == 2 * CYCLES
+    assert figures["tran_p_moves"] == 2
+    assert figures["tran_p_delay_ps"] == pytest.approx(80.0, abs=2.0)

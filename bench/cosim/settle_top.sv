@@ -24,13 +24,18 @@ module settle_top (
     localparam logic [4:0] CODES = 5'h09;
     localparam integer WRITES = 6;
 
+    // Edges whose log waits for a decision, far more than a cycle holds
+    localparam integer PENDING = 64;
+
     logic        ref_clk;
     logic        early;
     logic        fb;
     logic        done;
     logic        rst_n;
 
+    logic        prescaler;
     logic [3:0]  g;
+    logic        decision;
     logic [4:0]  address;
     logic [15:0] write_data;
     logic        write_enable;
@@ -60,10 +65,14 @@ module settle_top (
         #(RESET_PS) rst_n = 1'b1;
     end
 
+    // Give the logic the detector's decision of the last window
+    // The deck passes early only inside its sample window, so the wrapper
+    // holds the decision from the window to the next one and p reads it.
     timbre_ctrl control (
         .clk          (ref_clk),
+        .prescaler    (prescaler),
         .rst_n        (rst_n),
-        .early        (early),
+        .early        (decision),
         .g            (g),
         .address      (address),
         .write_data   (write_data),
@@ -85,7 +94,7 @@ module settle_top (
     // The first write lands on the first edge after the reset synchroniser
     // lets go. That edge also starts the finder's first measurement, so the
     // dividers run for one cycle before the manual mode restarts the
-    // sequence. The oscillator below starts only at the release that follows.
+    // sequence. The oscillator below starts only at the release.
     logic [4:0]  write_address [0:WRITES-1];
     logic [15:0] write_word [0:WRITES-1];
     integer      write_index;
@@ -131,12 +140,12 @@ module settle_top (
         end
     endfunction
 
-    // Look up the period of the present codes
+    // Look up the period of the present codes with a given p
     // A coarse step of the drift tracker moves the whole fine table by one
     // coarse step, linear in period as the bank is.
-    function automatic real period_now();
-        period_now = table_period(fine_count(f)) - (p === 1'b1 ? PROPORTIONAL_PS : 0.0)
-                     - COARSE_STEP_PS * ($itor(c) - $itor(COARSE_PRESET));
+    function automatic real period_of(input logic p_value);
+        period_of = table_period(fine_count(f)) - (p_value === 1'b1 ? PROPORTIONAL_PS : 0.0)
+                    - COARSE_STEP_PS * ($itor(c) - $itor(COARSE_PRESET));
     endfunction
 
     // Convert the prescaler count to Gray code
@@ -159,6 +168,26 @@ module settle_top (
     integer run_high;
     real    phase_error;
     logic   started;
+    real    hold_edge;
+    real    hold_period;
+
+    // p at the oscillator and the decision it waits for
+    logic   p_dco;
+    logic   p_new;
+    logic   p_pending;
+    logic   p_taken;
+    real    p_from;
+    real    shift;
+    integer provisional;
+    integer fine_now;
+    integer index;
+    integer flushed;
+    real    pending_time [0:PENDING-1];
+    integer pending_step [0:PENDING-1];
+    integer pending_fine [0:PENDING-1];
+    logic   pending_p [0:PENDING-1];
+    logic   pending_wait [0:PENDING-1];
+    integer pending_count;
 
     initial begin
         log_file = $fopen("settle_log.txt", "w");
@@ -166,8 +195,18 @@ module settle_top (
         fb = 1'b0;
         done = 1'b0;
         started = 1'b0;
+        prescaler = 1'b0;
         g = 4'd0;
+        quarter_count = 0;
+        decision = 1'b0;
+        p_dco = 1'b0;
+        p_pending = 1'b0;
+        p_taken = 1'b0;
+        p_from = 0.0;
+        provisional = 0;
+        pending_count = 0;
         ref_time = 0.0;
+        edge_time = -1.0e9;
         fb_time = -1.0e9;
         cycle = -1;
         held = 0;
@@ -175,8 +214,76 @@ module settle_top (
         run_high = 0;
     end
 
+    // Raise the prescaler and step the Gray count
+    // Each prescaler edge comes one divider delay after its DCO edge, as
+    // the feedback edge does, since the prescaler's edge also clocks div34.
+    // An edge that falls in the wrapper's past is given at once.
+    task automatic count_quarter(input real at, input real high);
+        real wait_ps;
+        wait_ps = at > $realtime ? at - $realtime : 0.0;
+        quarter_count = quarter_count + 1;
+        g <= #(wait_ps) gray_of(quarter_count);
+        prescaler <= #(wait_ps) 1'b1;
+        prescaler <= #(wait_ps + high) 1'b0;
+    endtask
+
+    // Run the dividers while hold_n is high before the release
+    // The preset word crosses on the prescaler clock in HOLD, so the
+    // prescaler counts every fourth DCO edge at the present codes from the
+    // first DCO edge after hold_n rises, until hold_n falls.
+    always @(posedge hold_n) begin
+        #0.001;
+        if (control.track !== 1'b1 && started !== 1'b1) begin
+            hold_period = period_of(1'b0);
+            hold_edge = $realtime + hold_period + DIVIDER_DELAY_PS;
+            while (hold_n === 1'b1 && started !== 1'b1) begin
+                if (hold_edge > $realtime) #(hold_edge - $realtime);
+                if (hold_n === 1'b1 && started !== 1'b1) begin
+                    hold_period = period_of(1'b0);
+                    count_quarter(hold_edge, 2.0 * hold_period);
+                    hold_edge = hold_edge + 4.0 * hold_period;
+                end
+            end
+        end
+    end
+
+    // Log the held edges whose time and p are final
+    // Each line gives an oscillator edge's time and the fine code and p of
+    // the period it starts. An edge is held while its period waits for a
+    // decision, and the newest edge until the next one, since the next
+    // reference edge may place its period after p_from.
+    task automatic flush_edges;
+        flushed = 0;
+        while (flushed < pending_count && pending_wait[flushed] !== 1'b1) begin
+            $fdisplay(log_file, "D %0.4f %0d %0d", pending_time[flushed], pending_fine[flushed],
+                      pending_p[flushed]);
+            flushed = flushed + 1;
+        end
+        for (index = flushed; index < pending_count; index = index + 1) begin
+            pending_time[index - flushed] = pending_time[index];
+            pending_step[index - flushed] = pending_step[index];
+            pending_fine[index - flushed] = pending_fine[index];
+            pending_p[index - flushed] = pending_p[index];
+            pending_wait[index - flushed] = pending_wait[index];
+        end
+        pending_count = pending_count - flushed;
+    endtask
+
+    // Take the decision of each reference edge inside the sample window
+    // The logic's p follows at once. The oscillator applies it from
+    // P_DELAY_PS after the reference edge at the detector, in the past by
+    // then, so the edges since are moved when it differs (see below).
+    always @(posedge ref_clk) begin
+        #(DECISION_PS);
+        decision = early;
+        #0.001;
+        p_new = p;
+        if (started === 1'b1) p_taken = 1'b1;
+    end
+
     // Start the oscillator at the release
-    // The first rising edge is placed so that the first feedback edge,
+    // The release is the rise of hold_n that enters tracking, the last
+    // one. The first rising edge is placed so that the first feedback edge,
     // N periods later, lands START_PHASE_PS after the next reference edge.
     // The logic sees the release CLOCK_LEAD_PS late, so the first edges may
     // lie in its past, even before the release edge for a small start phase:
@@ -184,21 +291,64 @@ module settle_top (
     // period away, is scheduled.
     initial begin
         wait (configured === 1'b1);
-        @(posedge hold_n);
-        edge_time = ref_time + REFERENCE_PS + START_PHASE_PS - DIVIDER_DELAY_PS - DIVIDE * period_now();
+        forever begin
+            @(posedge hold_n);
+            #0.001;
+            if (control.track === 1'b1) break;
+        end
+        p_dco = p;
+        edge_time = ref_time + REFERENCE_PS + START_PHASE_PS - DIVIDER_DELAY_PS - DIVIDE * period_of(p_dco);
         $fdisplay(log_file, "H %0.4f", ref_time);
         started = 1'b1;
         edge_count = 0;
-        quarter_count = 0;
         forever begin
             if (edge_time > $realtime) #(edge_time - $realtime);
-            $fdisplay(log_file, "D %0.4f", edge_time);
+
+            // Apply a decision taken since the last edge
+            // Periods that began at or after p_from ran with the previous p.
+            // Each moves this edge and the later held ones by one
+            // proportional step when the decision changed p. A move of up to
+            // about 1 ps may put this edge in the past, where it is handled
+            // at once.
+            if (p_taken === 1'b1) begin
+                shift = (p_new === p_dco) ? 0.0 : (p_new === 1'b1 ? -PROPORTIONAL_PS : PROPORTIONAL_PS);
+                for (index = 0; index < pending_count; index = index + 1) begin
+                    if (pending_wait[index] === 1'b1) begin
+                        pending_time[index] = pending_time[index] + shift * pending_step[index];
+                        pending_p[index] = p_new;
+                        pending_wait[index] = 1'b0;
+                    end
+                end
+                edge_time = edge_time + shift * provisional;
+                p_dco = p_new;
+                p_taken = 1'b0;
+                p_pending = 1'b0;
+                provisional = 0;
+                if (edge_time > $realtime) #(edge_time - $realtime);
+            end
 
             // Fix each period by the codes at its rising edge
             // Edge times add up in real numbers, so the 1 fs rounding of
             // each delay does not accumulate.
-            period = period_now();
+            period = period_of(p_dco);
+            fine_now = fine_count(f);
             edge_count = edge_count + 1;
+
+            // Hold this edge, waiting when its period's p is not known yet
+            flush_edges;
+            if (pending_count == PENDING) begin
+                $fdisplay(log_file, "# error: more than %0d edges wait for a decision", PENDING);
+                $fflush(log_file);
+                done = 1'b1;
+            end else begin
+                pending_time[pending_count] = edge_time;
+                pending_step[pending_count] = provisional;
+                pending_fine[pending_count] = fine_now;
+                pending_p[pending_count] = p_dco;
+                pending_wait[pending_count] = p_pending === 1'b1 && edge_time >= p_from;
+                pending_count = pending_count + 1;
+                if (p_pending === 1'b1 && edge_time >= p_from) provisional = provisional + 1;
+            end
 
             // Divide by N with 50% duty, one period ahead
             // Scheduling from the edge before leaves room for the bridge delay.
@@ -211,12 +361,9 @@ module settle_top (
                 fb <= #(edge_time + period + FB_DELAY_PS - $realtime) 1'b0;
             end
 
-            // Count the prescaler's rising edges in Gray code
-            // Each one comes with the feedback edge's timing, since the
-            // prescaler's edge also clocks div34.
-            if (edge_count % 4 == 0) begin
-                quarter_count = quarter_count + 1;
-                g <= #(edge_time + period + DIVIDER_DELAY_PS - $realtime) gray_of(quarter_count);
+            // Count the prescaler on the first DCO edge and every fourth after it
+            if (edge_count % 4 == 1) begin
+                count_quarter(edge_time + DIVIDER_DELAY_PS, 2.0 * period);
             end
             edge_time = edge_time + period;
         end
@@ -234,9 +381,28 @@ module settle_top (
     end
 
     // Record each reference edge at the detector
-    // The logic's clock lags the detector's by CLOCK_LEAD_PS.
+    // The logic's clock lags the detector's by CLOCK_LEAD_PS. The decision
+    // of this edge reaches the oscillator P_DELAY_PS after it, and the
+    // periods that begin from then wait for it. Periods are longer than
+    // CLOCK_LEAD_PS - P_DELAY_PS, so only the newest held edge may have
+    // begun one by now.
     always @(posedge ref_clk) begin
         ref_time = $realtime - CLOCK_LEAD_PS;
+        p_from = ref_time + P_DELAY_PS;
+        p_pending = 1'b1;
+        provisional = 0;
+        if (started === 1'b1) begin
+            if (p_taken === 1'b1 || (pending_count > 0 && pending_wait[0] === 1'b1)) begin
+                $fdisplay(log_file, "# error: the decision before %0.4f ps never reached the oscillator", ref_time);
+                $fflush(log_file);
+                done = 1'b1;
+            end
+            if (pending_count > 0 && pending_time[pending_count - 1] >= p_from) begin
+                pending_wait[pending_count - 1] = 1'b1;
+                pending_step[pending_count - 1] = 0;
+                provisional = 1;
+            end
+        end
     end
 
     // Log the decision and codes of the cycle
@@ -247,7 +413,7 @@ module settle_top (
             cycle = cycle + 1;
             phase_error = fb_time - ref_time;
             $fdisplay(log_file, "R %0d %0.4f %0.4f %0d %0d %0d %0d %0d %0d", cycle, ref_time, fb_time,
-                      early, fine_integer, fine_count(f), p, c, locked);
+                      decision, fine_integer, fine_count(f), p, c, locked);
 
             // Flag a long held lock to end the run early
             // The logic's own lock flag must be up too, so a run whose lock

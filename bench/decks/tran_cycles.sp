@@ -56,14 +56,17 @@ Xenable enable_b en vdd_logic 0 logic_out
 
 * Place the analog top
 Xtop ref_in en r0 r1 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17
-+ f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 p sel hold_n ref_clk early early_b fb g0 g1
-+ g2 g3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_analog 0 timbre_analog
++ f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 p sel hold_n ref_clk early early_b fb quarter
++ g0 g1 g2 g3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_analog 0 timbre_analog
 
 * Load the reference clock with four clock pins
 Xclock_pin1 ref_clk clock_in vdd_logic 0 clock_pin
 Xclock_pin2 ref_clk clock_2 vdd_logic 0 clock_pin
 Xclock_pin3 ref_clk clock_3 vdd_logic 0 clock_pin
 Xclock_pin4 ref_clk clock_4 vdd_logic 0 clock_pin
+
+* Load the prescaler output with the dither's clock pin
+Xprescaler_pin quarter prescaler_in vdd_logic 0 clock_pin
 
 * Load the detector and counter outputs with data pins
 Xearly_pin early early_in vdd_logic 0 data_pin
@@ -75,14 +78,17 @@ Xg3_pin g3 g3_in vdd_logic 0 data_pin
 
 * Bridge into the logic
 * The early and count pins invert, so the logic takes their bridges inverted.
-Alogic_in [clock_in early_in g3_in g2_in g1_in g0_in] [clock_d early_b_d g3_bd g2_bd g1_bd g0_bd] logic_in
+* The clock pins do not.
+Alogic_in [clock_in prescaler_in early_in g3_in g2_in g1_in g0_in]
++ [clock_d prescaler_d early_b_d g3_bd g2_bd g1_bd g0_bd] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * Run the logic
 * d_cosim lists each port MSB first, out_high before out_low. The outputs leave
 * inverted, and the output cells invert them back. The logic writes its
-* count steps to tran_steps.txt.
-Alogic [clock_d ~early_b_d ~g3_bd ~g2_bd ~g1_bd ~g0_bd]
+* count steps to tran_steps.txt, and its fine code and p at each change to
+* tran_codes.txt.
+Alogic [clock_d prescaler_d ~early_b_d ~g3_bd ~g2_bd ~g1_bd ~g0_bd]
 + [~r1_bd ~r0_bd ~c5_bd ~c4_bd ~c3_bd ~c2_bd ~c1_bd ~c0_bd ~f30_bd ~f29_bd ~f28_bd ~f27_bd ~f26_bd
 + ~f25_bd ~f24_bd ~f23_bd ~f22_bd ~f21_bd ~f20_bd ~f19_bd ~f18_bd ~f17_bd ~f16_bd ~f15_bd ~f14_bd
 + ~f13_bd ~f12_bd ~f11_bd ~f10_bd ~f9_bd ~f8_bd ~f7_bd ~f6_bd ~f5_bd ~f4_bd ~f3_bd ~f2_bd ~f1_bd
@@ -149,6 +155,7 @@ Cw_clock_in clock_in 0 {cwire}
 Cw_clock_2 clock_2 0 {cwire}
 Cw_clock_3 clock_3 0 {cwire}
 Cw_clock_4 clock_4 0 {cwire}
+Cw_prescaler_in prescaler_in 0 {cwire}
 Cw_early_in early_in 0 {cwire}
 Cw_early_b_in early_b_in 0 {cwire}
 Cw_g0_in g0_in 0 {cwire}
@@ -199,7 +206,7 @@ Cw_hold_n_b hold_n_b 0 {cwire}
 Cw_sel_b sel_b 0 {cwire}
 
 .control
-save v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in)
+save v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(quarter) v(clock_in)
 save v(g0_in) v(g1_in) v(g2_in) v(g3_in)
 
 * End the pre-run once fb and its reference edge have risen
@@ -208,7 +215,7 @@ if $&stop_on_feedback
 end
 tran $&max_step $&stop_time 0 $&max_step
 set filetype=ascii
-write tran_cycles.raw v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(xtop.quarter) v(clock_in) v(g0_in) v(g1_in) v(g2_in) v(g3_in)
+write tran_cycles.raw v(ref_clk) v(fb) v(xtop.tap) v(p) v(ph0) v(hold_n) v(early) i(vanalog) v(quarter) v(clock_in) v(g0_in) v(g1_in) v(g2_in) v(g3_in)
 rusage all
 .endc
 

@@ -31,20 +31,25 @@ MONITOR_LIMIT = 128
 MONITOR_ONSETS = (0, 16, 32, 48)
 STEP = 0.02
 HOLD_CYCLES = 8
+PRESET_CYCLES = 2
 DRIFT_LOW = 4
 DRIFT_HIGH = 27
 RECENTRE = 10
 RECENTRE_BUDGET = 2.0
 UNIT = 64
-KI_SHIFT_TRACKING = 4
+KI_SHIFT_TRACKING = 5
 SAFE_CODE = (0, 32, 16)
 CLAMP_CODE = (3, 32, 16)
 MEASURED_FINE = 16
 
+# Ramp of the coarse limit runs, 65 or 100 C in 32 us, 12 or 19 times the specification's rate
+# At half this length the ramp outruns the final gear's Ki of 1/32 and the lock is lost before the limit.
+LIMIT_RAMP_CYCLES = 8000
+
 # Register reset values (register map)
 RESET_WORDS = {
     CONTROL: control_word(),
-    KI_SHIFTS: 1 | 3 << 3 | 4 << 6,
+    KI_SHIFTS: 1 | 3 << 3 | 5 << 6,
     KF: 2 | 1 << 5 | 0 << 10,
     GEAR0: 100,
     GEAR1: 100,
@@ -66,15 +71,18 @@ GEAR0_LONGEST = 511
 
 # Gain words outside the register map's ranges, each with the word it is stored as
 CLAMPED_WORDS = (
+    (KI_SHIFTS, (0, 3, 4), (1, 3, 4)),
     (KI_SHIFTS, (7, 3, 4), (6, 3, 4)),
-    (KI_SHIFTS, (1, 0, 4), (1, 1, 4)),
+    (KI_SHIFTS, (1, 0, 4), (1, 2, 4)),
+    (KI_SHIFTS, (1, 1, 4), (1, 2, 4)),
     (KI_SHIFTS, (1, 7, 4), (1, 6, 4)),
-    (KI_SHIFTS, (1, 3, 0), (1, 3, 3)),
-    (KI_SHIFTS, (1, 3, 1), (1, 3, 3)),
-    (KI_SHIFTS, (1, 3, 2), (1, 3, 3)),
+    *((KI_SHIFTS, (1, 3, shift2), (1, 3, 4)) for shift2 in range(4)),
     (KI_SHIFTS, (1, 3, 7), (1, 3, 6)),
-    (KF, (0, 1, 0), (1, 1, 0)),
-    *((KF, (2, kf1, 0), (2, 14, 0)) for kf1 in range(15, 32)),
+    (KF, (0, 1, 0), (2, 1, 0)),
+    (KF, (1, 1, 0), (2, 1, 0)),
+    *((KF, (kf0, 1, 0), (14, 1, 0)) for kf0 in range(15, 32)),
+    (KF, (2, 0, 0), (2, 1, 0)),
+    *((KF, (2, kf1, 0), (2, 13, 0)) for kf1 in range(14, 32)),
 )
 CLAMP_HOLD = 512
 
@@ -214,10 +222,16 @@ async def cold_start(dut, n16, name=None, **changes):
     check(not error, f"model/finder.py finds no code for counts {mids} and {top}, so the case can't judge")
     bench.log(f"gate counts {mids} and {top}: model/finder.py solves range {picked} coarse {coarse} fine {fine}")
 
-    # Check the hold and the release at the solved codes
+    # Check the preset's crossing with the dividers running, the hold and the release at the solved codes
     held = [sample for sample in bench.since(edge) if not sample.hold_n]
-    check(len(held) == HOLD_CYCLES, f"hold_n was low for {len(held)} cycles before release, not {HOLD_CYCLES}")
-    check(held[-1].cycle - held[0].cycle == HOLD_CYCLES - 1, "hold_n did not stay low in one stretch")
+    low = HOLD_CYCLES - PRESET_CYCLES
+    check(len(held) == low, f"hold_n was low for {len(held)} cycles before release, not {low}")
+    check(held[-1].cycle - held[0].cycle == low - 1, "hold_n did not stay low in one stretch")
+    crossing = bench.samples[held[0].cycle - PRESET_CYCLES:held[0].cycle]
+    check(all(sample.hold_n and (sample.r, sample.c) == (picked, coarse) for sample in crossing),
+          f"the {PRESET_CYCLES} cycles before the hold show hold_n {[sample.hold_n for sample in crossing]} at "
+          f"codes {[(sample.r, sample.c) for sample in crossing]}, not the dividers running at range {picked} "
+          f"coarse {coarse}")
     last = held[-1]
     check((last.r, last.c, last.fine, last.p) == (picked, coarse, fine, 0),
           f"held at range {last.r} coarse {last.c} fine {last.fine} p {last.p}, not the solved range "
@@ -468,9 +482,9 @@ async def limit_run(bench, coarse_start, coarse_limit, temperature_to):
     # Ramp until the integer part passes its bound at the limit
     plant = bench.plant
     plant.profile = TemperatureProfile.ramp(plant.temperature, temperature_to, (bench.edge + 1) * bench.period_ps,
-                                            4000 * bench.period_ps)
+                                            LIMIT_RAMP_CYCLES * bench.period_ps)
     reached = None
-    for _ in range(4400):
+    for _ in range(LIMIT_RAMP_CYCLES + 400):
         before = bench.samples[-1]
         sample = await bench.step()
         _, _, integer_before = before.codes
@@ -679,7 +693,7 @@ async def registers(dut):
         check(word == expected, f"address {address:#04x} reads {word:#06x} after reset, not {expected:#06x}")
 
     # Write and read back each field
-    patterns = {KI_SHIFTS: (0x1B6, 0x0CD, 0x14A), KF: (0x7DDF, 0x2D6B, 0x5154), GEAR0: (0x1FF, 0x0AA, 0x155),
+    patterns = {KI_SHIFTS: (0x1B6, 0x115, 0x16A), KF: (0x7DAD, 0x2D6B, 0x50C6), GEAR0: (0x1FF, 0x0AA, 0x155),
                 GEAR1: (0x1FF, 0x155, 0x0AA), THRESHOLDS: (0x3FFF, 0x2A5A, 0x15A5)}
     for address, words in patterns.items():
         for word in words:
@@ -709,7 +723,11 @@ async def registers(dut):
     await bench.write(CONTROL, control_word(manual=1))
     since = bench.edge
     sample = await bench.run(4, until=lambda sample: not sample.hold_n)
-    check(sample is not None, "manual mode did not hold the dividers within 4 cycles of the write")
+    check(sample is not None, "manual mode did not restart the sequence within 4 cycles of the write")
+    sample = await bench.run(4, until=lambda sample: sample.hold_n)
+    check(sample is not None, "manual mode did not run the dividers for the preset within 4 cycles")
+    sample = await bench.run(PRESET_CYCLES + 1, until=lambda sample: not sample.hold_n)
+    check(sample is not None, f"manual mode did not hold the dividers {PRESET_CYCLES} cycles after the preset")
     sample = await bench.run(64, until=lambda sample: sample.hold_n)
     check(sample is not None, "manual mode did not release the dividers within 64 cycles")
     last = bench.samples[sample.cycle - 1]

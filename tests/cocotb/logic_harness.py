@@ -1,11 +1,16 @@
 """Closed-loop harness of the logic bench
 
 Runs timbre_ctrl in Icarus edge by edge around the model's plant. After each
-rising reference edge j the harness reads the logic's outputs, hands them to
-the plant (model.plant.Plant.apply), takes the detector's decision and the
-Gray count of edge j + 1 (Plant.sample), and drives g with that count and
-early with the decision of edge j, both DRIVE_PS after the edge, so early is
-settled before the falling edge on which timbre_ctrl samples it.
+rising reference edge j the harness reads the logic's outputs. DRIVE_PS
+after the edge it drives early with the decision of edge j, settled before
+the falling edge on which timbre_ctrl samples it, and the bus, and reads p,
+which the plant takes at the p delay, then hands the range, coarse and hold
+to the plant (model.plant.Plant.apply). It then pulses the prescaler input on
+each prescaler count that sees update j (Plant.next_count, up to edge j + 1
+plus the hand-over), at the count's DCO edge less the hand-over, and reads
+f at the end of each pulse, which the plant takes at the count plus the
+dither delay. Last it takes the decision and the Gray count of edge j + 1
+(Plant.sample) and drives g before that edge.
 """
 
 import math
@@ -25,9 +30,13 @@ from model.control import (ALARM_COUNT, CODES, CONTROL, FINE_CODE, GEAR0, GEAR1,
 from model.plant import binary  # noqa: E402
 from model.sequencer import State  # noqa: E402
 
-# Inputs change this long after a rising edge, reads are taken this long after that
-DRIVE_PS = 500
-READ_PS = 1000
+# Inputs change this long after a rising edge, p and reads this long after that
+DRIVE_PS = 1
+READ_PS = 1
+
+# Prescaler pulse width, and the least gap before the next reference edge
+PULSE_PS = 50
+EDGE_GAP_PS = 2
 
 OUTPUTS = ("read_data", "r", "c", "f", "p", "hold_n", "div_sel", "locked", "alarm", "count_step")
 GRAY_STATES = 16
@@ -89,9 +98,11 @@ class Sample:
     """The logic's outputs just after one rising edge, and the plant around it.
 
     data is read_data at the parked address of the cycle before the edge.
-    count is the prescaler edges the plant counted up to this edge, unwrapped
-    from the Gray codes the harness drove. frequency_ghz is the DCO's frequency
-    over the cycle that starts at this edge.
+    fine is the fine code of f at the edge, p the p that the edge's decision
+    drives. count is the prescaler edges the plant counted up to this edge,
+    unwrapped from the Gray codes the harness drove. frequency_ghz is the
+    DCO's mean frequency over the cycle that starts at this edge, and counts
+    the prescaler pulses of that cycle.
     """
 
     cycle: int
@@ -110,6 +121,7 @@ class Sample:
     early: int
     count: int
     frequency_ghz: float
+    counts: int = 0
 
     @property
     def has_status(self):
@@ -164,6 +176,9 @@ class Bench:
         self.name = name
         self.log_line = log
         self.period_ps = int(round(plant.reference_period_ps))
+        delays = plant.delays
+        if not DRIVE_PS + READ_PS + delays.handover_ps < delays.p_delay_ps:
+            raise CaseFailure(f"the plant's p delay ({delays.p_delay_ps} ps) comes before the harness drives early")
         self.edge = -1
         self.release_edge = None
         self.rst_n = 0
@@ -195,6 +210,7 @@ class Bench:
         self.early_next = early
         self.last_gray = code
         dut.early.value = 0
+        dut.prescaler.value = 0
         dut.g.value = code
         self.clock = Clock(dut.clk, self.period_ps, unit="ps")
         self.clock.start(start_high=False)
@@ -215,6 +231,7 @@ class Bench:
         await ReadOnly()
         self.edge += 1
         edge = self.edge
+        self.now = 0
 
         # Read every output, failing on an unknown bit
         values = {}
@@ -226,34 +243,16 @@ class Bench:
         fine = fine_of(values["f"])
         check(fine is not None, f"cycle {edge}: f = {values['f']:031b} is not a thermometer code")
 
-        # Close the loop through the plant
         plant = self.plant
-        plant.apply(edge, values["r"], values["c"], fine, values["p"], values["hold_n"], values["div_sel"])
-        early_next, gray_next = plant.sample(edge + 1)
         early = self.early_next
-        self.early_next = early_next
-        count = self.count
-        self.count += (binary(gray_next) - binary(self.last_gray)) % GRAY_STATES
-        self.last_gray = gray_next
-        self.counts.append(self.count)
-        self.errors.append(plant.phase_error_ps)
+        parked = self.address
 
-        sample = Sample(cycle=edge, rst_n=self.rst_n, r=values["r"], c=values["c"], fine=fine,
-                        p=values["p"], hold_n=values["hold_n"], div_sel=values["div_sel"],
-                        locked=values["locked"], alarm=values["alarm"], step=values["count_step"],
-                        address=self.address, data=values["read_data"], early=early, count=count,
-                        frequency_ghz=plant.frequency_ghz)
-        self.samples.append(sample)
-        for hook in self.hooks:
-            hook(self, sample)
-
-        # Drive the decision of this edge, the count of the next one and the bus
-        await Timer(DRIVE_PS, unit="ps")
+        # Drive the decision of this edge and the bus, then read p and read_data
+        await self.wait_until(DRIVE_PS)
         if rst_n is not None:
             self.rst_n = rst_n
         dut.rst_n.value = self.rst_n
         dut.early.value = early
-        dut.g.value = gray_next
         address = self.park if self.rotation is None else self.rotation[edge % len(self.rotation)]
         dut.write_enable.value = 0
         dut.read_enable.value = 0
@@ -266,15 +265,82 @@ class Bench:
             dut.read_enable.value = int(strobe)
         dut.address.value = address
         self.address = address
+        await self.wait_until(DRIVE_PS + READ_PS)
+        p = self.resolved("p", edge)
+        word = self.resolved("read_data", edge, f" at {address:#x}") if read is not None else None
+
+        # Hand p and the reference domain's outputs to the plant
+        plant.set_p(edge, p)
+        plant.apply(edge, values["r"], values["c"], hold_n=values["hold_n"], n16=values["div_sel"])
+
+        # Pulse the prescaler on every count that sees this update
+        following = (edge + 1) * plant.reference_period_ps + plant.delays.handover_ps
+        pulses = await self.pulse_counts(edge, following, DRIVE_PS + READ_PS + 1)
+
+        # Take the decision and the count of the next edge, and drive the count with the last write of the cycle
+        start = edge * plant.reference_period_ps
+        frequency = plant.mean_frequency_ghz(start, start + plant.reference_period_ps)
+        early_next, gray_next = plant.sample(edge + 1)
+        self.early_next = early_next
+        count = self.count
+        self.count += (binary(gray_next) - binary(self.last_gray)) % GRAY_STATES
+        self.last_gray = gray_next
+        self.counts.append(self.count)
+        self.errors.append(plant.phase_error_ps)
+        dut.g.value = gray_next
+
+        sample = Sample(cycle=edge, rst_n=self.rst_n, r=values["r"], c=values["c"], fine=fine, p=p,
+                        hold_n=values["hold_n"], div_sel=values["div_sel"], locked=values["locked"],
+                        alarm=values["alarm"], step=values["count_step"], address=parked,
+                        data=values["read_data"], early=early, count=count, frequency_ghz=frequency,
+                        counts=pulses)
+        self.samples.append(sample)
+        for hook in self.hooks:
+            hook(self, sample)
         if read is None:
             return sample
+        return sample, word
 
-        # Take the read data before the next edge
-        await Timer(READ_PS, unit="ps")
-        value = dut.read_data.value
+    def resolved(self, name, edge, where=""):
+        """Return an output's value now, failing on an unknown bit."""
+        value = getattr(self.dut, name).value
         if not value.is_resolvable:
-            raise CaseFailure(f"cycle {edge}: read_data at {address:#x} is unknown ({value})")
-        return sample, int(value)
+            raise CaseFailure(f"cycle {edge}: {name}{where} is unknown ({value})")
+        return int(value)
+
+    async def wait_until(self, offset):
+        """Wait until a time after the present reference edge, in ps."""
+        if offset > self.now:
+            await Timer(offset - self.now, unit="ps")
+            self.now = offset
+
+    async def pulse_counts(self, edge, before, earliest):
+        """Pulse the prescaler on each plant count before a time; return how many.
+
+        Each pulse rises at the count's DCO edge less the hand-over, no earlier
+        than `earliest` ps after the reference edge and ending EDGE_GAP_PS
+        before the next, and f is read as it falls.
+        """
+        plant, dut = self.plant, self.dut
+        reference = edge * plant.reference_period_ps + plant.delays.handover_ps
+        latest = self.period_ps - PULSE_PS - EDGE_GAP_PS
+        pulses = 0
+        count_time = plant.next_count(before)
+        while count_time is not None:
+            rise = min(max(round(count_time - reference), earliest), latest)
+            if rise < self.now + 1:
+                raise CaseFailure(f"cycle {edge}: prescaler counts {PULSE_PS} ps or less apart, faster than the "
+                                  "harness drives them")
+            await self.wait_until(rise)
+            dut.prescaler.value = 1
+            await self.wait_until(rise + PULSE_PS)
+            fine = fine_of(self.resolved("f", edge))
+            check(fine is not None, f"cycle {edge}: f after a prescaler count is not a thermometer code")
+            dut.prescaler.value = 0
+            plant.set_fine(count_time, fine)
+            pulses += 1
+            count_time = plant.next_count(before)
+        return pulses
 
     async def write(self, address, data):
         """Write a register, taken at the next edge.

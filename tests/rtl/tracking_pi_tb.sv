@@ -4,12 +4,13 @@
 module tracking_pi_tb;
 
     localparam int PERIOD = 4000;
-    localparam int FIELDS = 15;
+    localparam int FIELDS = 16;
 
     logic        clk = 1'b0;
     logic        reset_n;
     logic        load;
     logic        track;
+    logic        hold_word;
     logic        early;
     logic        recentre_up;
     logic        recentre_down;
@@ -22,8 +23,11 @@ module tracking_pi_tb;
     logic [4:0]  kf2;
     logic [8:0]  gear0_cycles;
     logic [8:0]  gear1_cycles;
-    logic [30:0] f;
-    logic        p;
+    logic signed [6:0] dither_base;
+    logic [5:0]  dither_fraction;
+    logic        dither_clear;
+    logic        handover;
+    logic [4:0]  base_code;
     logic [4:0]  fine_integer;
     logic [1:0]  gear;
     logic [1:0]  update_gear;
@@ -35,7 +39,7 @@ module tracking_pi_tb;
     integer fields;
     integer cycle;
     integer value [0:FIELDS-1];
-    integer width [0:FIELDS-1] = '{1, 1, 1, 1, 1, 1, 5, 3, 3, 3, 5, 5, 5, 9, 9};
+    integer width [0:FIELDS-1] = '{1, 1, 1, 1, 1, 1, 1, 5, 3, 3, 3, 5, 5, 5, 9, 9};
     string  line;
     string  stimulus_path;
     string  results_path;
@@ -58,10 +62,10 @@ module tracking_pi_tb;
         // Drive one line a reference cycle
         cycle = 0;
         while ($fgets(line, stimulus) != 0) begin
-            fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+            fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
                              value[0], value[1], value[2], value[3], value[4], value[5], value[6],
                              value[7], value[8], value[9], value[10], value[11], value[12], value[13],
-                             value[14]);
+                             value[14], value[15]);
             if (fields != FIELDS) begin
                 $fatal(1, "stimulus line %0d has %0d fields, expected %0d", cycle + 1, fields, FIELDS);
             end
@@ -78,23 +82,24 @@ module tracking_pi_tb;
             reset_n = value[0][0];
             load = value[1][0];
             track = value[2][0];
-            early = value[3][0];
-            recentre_up = value[4][0];
-            recentre_down = value[5][0];
-            fine_preset = value[6][4:0];
-            ki_shift0 = value[7][2:0];
-            ki_shift1 = value[8][2:0];
-            ki_shift2 = value[9][2:0];
-            kf0 = value[10][4:0];
-            kf1 = value[11][4:0];
-            kf2 = value[12][4:0];
-            gear0_cycles = value[13][8:0];
-            gear1_cycles = value[14][8:0];
+            hold_word = value[3][0];
+            early = value[4][0];
+            recentre_up = value[5][0];
+            recentre_down = value[6][0];
+            fine_preset = value[7][4:0];
+            ki_shift0 = value[8][2:0];
+            ki_shift1 = value[9][2:0];
+            ki_shift2 = value[10][2:0];
+            kf0 = value[11][4:0];
+            kf1 = value[12][4:0];
+            kf2 = value[13][4:0];
+            gear0_cycles = value[14][8:0];
+            gear1_cycles = value[15][8:0];
 
             // Record the registers before the next edge
             #(PERIOD * 3 / 4);
-            $fwrite(results, "%0d %b %b %b %b %b %b\n", cycle, f, p, fine_integer, gear,
-                    dut.integrator, dut.accumulator);
+            $fwrite(results, "%0d %b %b %b %b %b %b %b %b\n", cycle, dither_base, dither_fraction, dither_clear,
+                    handover, base_code, fine_integer, gear, dut.integrator);
             cycle = cycle + 1;
         end
 

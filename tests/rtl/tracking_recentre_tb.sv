@@ -20,8 +20,11 @@ module tracking_recentre_tb;
     logic [4:0]  kf2;
     logic [8:0]  gear0_cycles;
     logic [8:0]  gear1_cycles;
-    logic [30:0] f;
-    logic        p;
+    logic signed [6:0] dither_base;
+    logic [5:0]  dither_fraction;
+    logic        dither_clear;
+    logic        handover;
+    logic [4:0]  base_code;
     logic [4:0]  fine_integer;
     logic [1:0]  gear;
     logic [5:0]  coarse;
@@ -30,26 +33,30 @@ module tracking_recentre_tb;
     logic        limit;
 
     timbre_pi filter (
-        .clk           (clk),
-        .reset_n       (reset_n),
-        .load          (load),
-        .track         (!load),
-        .early         (early),
-        .recentre_up   (coarse_down),
-        .recentre_down (coarse_up),
-        .fine_preset   (fine_preset),
-        .ki_shift0     (ki_shift0),
-        .ki_shift1     (ki_shift1),
-        .ki_shift2     (ki_shift2),
-        .kf0           (kf0),
-        .kf1           (kf1),
-        .kf2           (kf2),
-        .gear0_cycles  (gear0_cycles),
-        .gear1_cycles  (gear1_cycles),
-        .f             (f),
-        .p             (p),
-        .fine_integer  (fine_integer),
-        .gear          (gear)
+        .clk             (clk),
+        .reset_n         (reset_n),
+        .load            (load),
+        .track           (!load),
+        .hold_word       (1'b0),
+        .early           (early),
+        .recentre_up     (coarse_down),
+        .recentre_down   (coarse_up),
+        .fine_preset     (fine_preset),
+        .ki_shift0       (ki_shift0),
+        .ki_shift1       (ki_shift1),
+        .ki_shift2       (ki_shift2),
+        .kf0             (kf0),
+        .kf1             (kf1),
+        .kf2             (kf2),
+        .gear0_cycles    (gear0_cycles),
+        .gear1_cycles    (gear1_cycles),
+        .dither_base     (dither_base),
+        .dither_fraction (dither_fraction),
+        .dither_clear    (dither_clear),
+        .handover        (handover),
+        .base_code       (base_code),
+        .fine_integer    (fine_integer),
+        .gear            (gear)
     );
 
     timbre_drift drift (
@@ -137,9 +144,9 @@ module tracking_recentre_tb;
 
             // Record the outputs before the next edge
             #(PERIOD * 3 / 4);
-            $fwrite(results, "%0d %b %b %b %b %b %b %b %b %b %b\n", cycle,
-                    f, p, fine_integer, gear, filter.integrator, filter.accumulator, coarse,
-                    coarse_up, coarse_down, limit);
+            $fwrite(results, "%0d %b %b %b %b %b %b %b %b %b %b %b %b\n", cycle,
+                    dither_base, dither_fraction, dither_clear, handover, base_code, fine_integer, gear,
+                    filter.integrator, coarse, coarse_up, coarse_down, limit);
             cycle = cycle + 1;
         end
 

@@ -319,3 +319,54 @@ Fix: in the model, the fine code's dither clocked from the prescaler and p drive
 What failed: in the CI run of commit c8a9d33 the ten-cycle run's TIE read 35.8, 25.7 and 28.4 ps at tt, ss_hot and ff_cold, against 21.5, 24.4 and 13.5 ps in the run of 56bcb5f, with no count error and no wrong sign at any corner.
 Cause: the run's logic wrapper wrote kf 0 into every gear so that the run tracks with the final gains from its start in gear 0, and the register block now clamps a kf of 0 in gear 0 to 1.
 Fix: the wrapper writes the tracking gains into gear 2 and both gear lengths as 0, so the run tracks in the last gear from its first update, and gears 0 and 1 keep words inside their ranges.
+
+### Dither over the fastest prescaler rate
+What failed: with the prescaler clock timed at the fastest rate the sequence visits, 8.3 GHz over 4 (480 ps), the fine dither's path from sync1 through the word's mux, the 6-bit add of the fraction, the carry into the base and the clamp to the bank took 838 ps at the slow corner before repair (floorplan, ideal clocks, no wires), and the flow's repair after the tree left -435 ps of slack. Mapping the adders from gates instead of the kit's full and half adders, with abc aimed at 480 ps or at 4000 ps, still gave 806 ps. At 833 ps, 1.2 times the prescaler at 4 GHz, the first landed RTL missed by 62.7 ps after the tree's repair (placement parasitics, slow corner), and the RTL that forms the taken and the kept word's codes side by side and selects by take missed by 38.2 ps. These runs are in /work/runs/l3_flow: the 480 ps runs used a stand-in for timbre_dither with the same steps before the RTL landed, and all stopped at the clock tree.
+Cause: the path is about 20 gates deep with the mux first, at 20 to 58 ps a gate and 105 ps from the clock to the register's output with the kit's RVT cells at the slow corner.
+Fix: the prescaler clock is timed at 833 ps, since the dither's registers change only near the target rate and in the measurement states their inputs equal their outputs, so they hold still at any rate (Logic through the OpenROAD flow, The prescaler clock's rate). The flow maps and repairs with the kit's LVT cells beside its RVT cells (ASAP7_USE_VT = RVT LVT), and the routed logic then meets the prescaler clock (Logic through the OpenROAD flow, Results).
+
+### Port buffers on the path from early to p
+What failed: with p driven from the detector's decision, the path from the port early to the port p took 90.3 ps at the slow corner after the tree's repair, against its 80 ps bound.
+Cause: the flow buffers every port, and the input buffer at early and the output buffer at p took 65 ps of the 90.
+Fix: the flow leaves the ports unbuffered (DONT_BUFFER_PORTS = 1), and the path then took 57.1 ps.
+
+### Dither toggle cancelled on a restart from tracking
+What failed: with the hand-over toggle flipping on every edge that changes the dither word, a restart from TRACK (a restart write, enable low, a change of N or mode, or a loss of lock with auto relock) changed the word on two edges in a row with the prescaler held, first by the last tracking update on the edge that leaves TRACK and then by the RESET load of {1, 16, 0}. timbre_dither saw no flip and kept the last tracking word, fraction and all, through the measurements. In the model with the linear oscillator of tests/test_rtl.py, 1341 measurement cycles after one restart ran at a fine code other than 16.
+Cause: a toggle carries only the parity of the word's changes, and two changes while the prescaler is held cancel.
+Fix: timbre_pi keeps the word and the toggle on the edge that leaves tracking (timbre_seq's leaving into timbre_pi's hold_word, Sequencer.leaving in the model), and the integrator updates on it as before. The prescaler is held from that edge, so the kept word costs nothing. test_restart_from_tracking_measures_at_fine_16 and the restarts of test_word_is_never_read_while_it_changes check it in the RTL against the model.
+
+### Drift test ramp beyond the slew of Ki 1/32
+What failed: test_drift_blocked_at_the_coarse_limits ramps the test's linear oscillator by 4e-5 a reference cycle towards coarse 0. With the final Ki of 1/32 the loop slips cycles and never reaches the coarse limit.
+Cause: the integrator follows at most 1/32 of a fine code a cycle, about 2.5e-5 of that oscillator's frequency a cycle at coarse 0, where Ki 1/16 gave 4.9e-5.
+Fix: none in the design. The case stays in the test as a listed miss beside a ramp of 2e-5 a cycle, which reaches the limit.
+
+### Gain and threshold ranges no longer bracket lock
+What failed: with the dither on the prescaler clock, direct p and Ki 1/32, model/system.py's closed loop around the logic bench's tt plant (tests/test_model_gains.py) no longer bears out the register clamps. A ki shift of 0 in gear 0 and a kf of 0 in gear 1 never lock at N = 12, a ki shift of 3 in gear 2 loses lock by the run rule at both N, and a kf of 15 in gear 1, a lock span of 0 and a run limit of 7, all outside the ranges, lock at N = 16.
+Cause: the ranges were set with the reference-rate dither and a registered p, and the loop's dynamics changed with them. The cause of each case was not studied.
+Fix: none yet. The ranges stay as they were, the seven cases stay in the test as listed misses, and the register map in the logic guide lists them.
+
+### Ten-cycle run started from a feedback edge of the preset's crossing
+What failed: the first ten-cycle run with the dither on the prescaler clock (bench/transistor_run.py at tt, wires 2, codes 1 44 21) placed its first feedback edge 4,843 ps before the reference edge after the release, so the main run's reference would have moved by that much.
+Cause: the dividers now run while hold_n is high in HOLD, so that the prescaler clocks the preset word across, and fb rose during that crossing. The pre-run took the first fb edge of the whole run.
+Fix: the pre-run takes the first fb edge after the release edge, and tests/test_transistor_run.py checks it with an fb edge before the release. The run then found the first feedback edge 236.6 ps after its reference edge.
+
+### Dither synchroniser with little time to resolve
+What failed: with timbre_dither written step by step (take selects the word, then the fraction's add, the carry and the clamp), the path from sync1 to the fine code flop took 720 ps of a 1 ns prescaler period, in timbre_dither synthesised alone to the kit's RVT cells at the slow corner and timed in OpenSTA with no placement and no wires. That left sync1 about 235 ps to resolve at 1 GHz.
+Cause: take sat at the head of the dither's longest path.
+Fix: timbre_dither forms the next values of the taken word and of the kept one side by side and lets take choose between them last. The same synthesis gives 375 ps from sync1 and 581 ps on the block's longest path, for 215 generic cells against 153. The function is unchanged and the RTL tests check it against the model edge by edge.
+
+### Logic bench cases on the prescaler dither, direct p and Ki 1/32
+What failed: the first logic bench run of the new logic (`build/venv/bin/python bench/logic.py`) failed coarse_limits and clamped_gains. In coarse_limits the ramp to -40 C over 4,000 cycles lost lock right after the coarse step from 1 to 0, the sequence relocked and the coarse code left the limit. In clamped_gains the stored ki shifts (1, 1, 4) flagged lock 2,185 cycles after reset, over the case's 2,000.
+Cause: the case's ramp (65 C in 16 us, 25 times the specification's rate) outruns the final gear's Ki of 1/32, and the phase error of 76 ps after the recentring gave a run of equal decisions over the lock rule's limit. At twice the length the model's loop keeps lock, with 21 ps of phase error at worst. The slow lock with a gear 1 ki shift of 1 is one more case of Gain and threshold ranges no longer bracket lock, whose ranges were set on the earlier logic: the model's closed loop, reset as the bench resets it, flags lock at the same edge as the RTL, and at other DCO phases at reset 1,742 and 2,063 cycles after it.
+Fix: coarse_limits ramps over 8,000 cycles, 12 to 19 times the specification's rate, and passes. clamped_gains stays as a listed miss until the ranges are set again, and the bench reads 1 failure of 16.
+
+### Held-lock TIE of the settling run taken over the last gear's first cycles
+What failed: the loop bench at tt, wires 2, with the dither on the prescaler clock, direct p and Ki 1/32 (`build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2`) read settle_tie_pp_ps 23.48 ps at N = 12, against the stretch row's 15 ps, where N = 16 read 5.55 ps.
+Cause: the TIE runs from cycle 200, the first of the last gear, to the run's early stop at cycle 315. In the 20 to 30 cycles after the change from gear 1 (Ki 1/8, kf 1) to gear 2 (Ki 1/32, kf 0) the N = 12 run's phase error wandered 22 ps peak to peak, with 19 late decisions in a row and then 12 early ones, while the integrator's integer part sat at 15 for 9 cycles and then at 16 for 21. Why the wander after the change lasts that long was not studied. Taken from cycle 220 the same run reads 8.17 ps, and from cycle 230 6.61 ps. The model's study takes its held TIE from cycle 1,000, long after the change.
+At ss_hot the bench without the ten-cycle run read 14.66 ps at N = 12 and 9.01 ps at N = 16 from cycle 200, and 7.40 and 4.81 ps from cycle 210.
+Fix: none yet. The bench's TIE definition and the gear lengths stay as they are, so the row stays missed at tt.
+
+### Gain ranges after the prescaler dither
+What failed: with the fine code's dither on the prescaler clock, p following the decision with no register and Ki 1/32, the gain registers still accepted values the loop does not lock with. In model/system.py's closed loop on the logic bench's tt record a ki shift of 0 in gear 0 and a kf of 0 in gear 1 never locked at N = 12 and a ki shift of 3 in gear 2 lost lock at both N. The logic bench's clamped_gains case failed, since the stored ki shifts (1, 1, 4) locked 2,185 cycles after reset, over its 2,000.
+Cause: the ranges were set on the reference-rate dither with a registered p, and on the logic bench's record alone. With the new loop the largest integral step of each gear and both ends of gear 0's and gear 1's kf keep the loop from locking or holding lock on one record or more. Why each value fails was not studied.
+Fix: each value of each field ran from reset in the model, the other gains at reset, on the logic bench's record and the tt, ss_hot and ff_cold blocks records of the CI run of commit 8665b34, at N = 12 and 16 and five DCO phases at reset, with lock by cycle 2,000 and no loss for 600 cycles after it. The ranges narrowed to the contiguous passing values around the reset values, ki shifts 1 to 6, 2 to 6 and 4 to 6 and kf 2 to 14, 1 to 13 and 0 to 31, in model/control.py and timbre_regs. The logic bench (`build/venv/bin/python bench/logic.py`) then read 0 failures of 16 cases, with every stored word of clamped_gains locking 1,545 cycles after reset. Loop control logic, Registers, has the ranges and the failing values.

@@ -62,13 +62,13 @@ model/jitter.py states each step as an equation. h(θ) is the ISF in s/C, interp
 | edge's white variance | σ² = (S_w / 2) τ / I², with τ = (vdd/2) / slew |
 | edge train's excess time | S_e(f) = 2σ² / f_edge + K τ² / (f I²) |
 | detector gain | K_bb = √(2/π) / σ_e, σ_e² = σ_lc² + ∫ (S_x + S_ref) \|1 - H\|² df |
-| open loop | A = N g K_bb ((1 - d) + d z⁻¹) z⁻¹ (K_i / (1 - z⁻¹) + K_p) / (z - 1) |
+| open loop | A = N g K_bb (z⁻¹ ((1 - d_i) + d_i z⁻¹) K_i / (1 - z⁻¹) + ((1 - d_p) + d_p z⁻¹) K_p) / (z - 1) |
 | transfers | H = A / (1 + A) for the reference, 1 - H for the DCO |
 | output | S_out = S_x \|1 - H\|² + S_ref \|H\|² + S_phase |
 
 The flicker part takes only the dc of each device's effective ISF, since only that turns slow noise into phase. The edge train's white noise is each edge's own, so it lies flat up to half the edge rate (4 GHz for the phase buffer's rising edges, 250 MHz for the reference).
 
-The loop part comes from the blocks record. The model's cold start locks at N = 16 at the corner's temperature and holds 2048 cycles. σ_lc is the rms of the locked phase error there, the limit cycle of the dither. g is the table's fine step at the locked codes, K_p is the proportional step in fine codes over two (p follows the decision's sign), K_i is the final gear's 1/16, d is the code delay over the reference period and z = exp(j2πf/250 MHz). K_bb and σ_e are solved together. The model also gives the -3 dB bandwidth of H with this gain, and with the gain that 5 ps peak modulation and the limit cycle set, against the model's own measured bandwidth (model/bandwidth.py) as a check.
+The loop part comes from the blocks record. The model's cold start locks at N = 16 at the corner's temperature and holds 2048 cycles, with the fine code dithered on the prescaler clock and p straight from the detector. σ_lc is the rms of the locked phase error there, the limit cycle of the dither. g is the table's fine step at the locked codes, K_p is the proportional step in fine codes over two (p follows the decision's sign), K_i is the final gear's 1/32, and z = exp(j2πf/250 MHz). p reaches the DCO the p delay after the decision's own edge, a fraction d_p of the reference period, with no register's cycle. The integral path waits for the next edge, then for the hand-over to the prescaler domain and the dither delay: the toggle reaches sync1 half a prescaler period after the edge on average, the word is taken one prescaler period later, so d_i = 6 / N plus the hand-over and dither delays over the reference period (0.41 at N = 16 with the default delays). K_bb and σ_e are solved together. The model also gives the -3 dB bandwidth of H with this gain, and with the gain that 5 ps peak modulation and the limit cycle set, against the model's own measured bandwidth (model/bandwidth.py) as a check.
 
 ## Running it
 
@@ -149,6 +149,27 @@ Inside the blocks bench at tt the earlier step added 177 CPU seconds to the 1254
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
 The plot shows L(f) of each source group free-running, the ring's total free-running, the reference receiver and phase buffer in the loop, and the total in the loop. It comes from the earlier step's tt run, drawn by model/jitter.py with `--plot` from that run's blocks record.
+
+### With the prescaler dither, direct p and Ki 1/32
+
+The loop now dithers the fine code on the prescaler clock, drives p straight from the detector and ends in Ki 1/32. The model part alone was rerun on the blocks records of the CI run of commit 8665b34 (schematic, wires 2), `build/venv/bin/python model/jitter.py BLOCKS_RECORD` at each corner, with the default hand-over, dither and p delays. Every figure below is from that run, model only: the ring, edge and noise measurements are that CI run's, and the limit cycle, the loop gains and the measured bandwidth are the new model's.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock (range, coarse, mean fine) | 1, 45, 10.78 | 2, 43, 11.00 | 1, 32, 20.22 |
+| limit cycle (ps rms) | 1.33 | 0.84 | 1.08 |
+| -3 dB bandwidth, noise gain (MHz) | 34.2 | 45.6 | 42.0 |
+| -3 dB bandwidth, modulation gain (MHz) | 15.3 | 14.2 | 14.9 |
+| model's measured bandwidth (MHz) | 13.5 | 12.2 | 13.0 |
+| rj_dco_ps | 0.399 | 0.463 | 0.270 |
+| rj_reference_ps | 0.024 | 0.049 | 0.015 |
+| rj_buffer_ps | 0.009 | 0.013 | 0.007 |
+| model_rj_ps | 0.400 | 0.465 | 0.270 |
+| rj_peaking_db | 3.28 | 2.79 | 2.89 |
+| rj_error_peaking_db | 2.49 | 3.29 | 3.06 |
+| rj_error_peak_mhz | 125 | 125 | 125 |
+
+The dither on the prescaler clock shrinks the limit cycle to a quarter to a half of the earlier logic's (2.96, 3.90 and 4.66 ps rms in the CI run), so the detector's gain and the noise-gain bandwidth rise and the loop suppresses more of the ring's noise. |1 - H| no longer peaks at 12 to 17 MHz but at 125 MHz, half the reference rate, by 2.5 to 3.3 dB, and the estimate falls to 0.27 to 0.47 ps rms. The blocks bench has not run with this model yet, so the datasheet's figures are still the earlier logic's.
 
 ## Cost of the step
 

@@ -1,6 +1,6 @@
 # Loop control logic
 
-The loop control logic is synthesisable SystemVerilog in rtl/ that runs on the reference clock (ref_clk, 250 MHz). It starts the loop by frequency estimation. It counts the prescaler through count_fe's Gray code at the mid code of each of the four ranges, picks a range, counts that range at its top coarse code and solves the coarse and fine codes. It then holds the prescaler and div34, releases both on one reference edge and tracks the detector's early bit with a geared proportional-integral filter. While it tracks, a drift tracker steps the coarse code, a lock detector flags lock and its loss, and a frequency monitor compares every 64-cycle count with the target. A register block holds the settings and the status.
+The loop control logic is synthesisable SystemVerilog in rtl/. Most of it runs on the reference clock (ref_clk, 250 MHz), and the fine code's sigma-delta runs on the prescaler's output, N/4 edges a reference cycle in lock. It starts the loop by frequency estimation. It counts the prescaler through count_fe's Gray code at the mid code of each of the four ranges, picks a range, counts that range at its top coarse code and solves the coarse and fine codes. It then holds the prescaler and div34, releases both on one reference edge and tracks the detector's early bit with a geared proportional-integral filter. While it tracks, a drift tracker steps the coarse code, a lock detector flags lock and its loss, and a frequency monitor compares every 64-cycle count with the target. A register block holds the settings and the status.
 
 The top is timbre_ctrl. It has plain ports only and every file carries `timescale 1ps/1ps`, so you can wrap it for ngspice's d_cosim with one input vector and one output vector. model/control.py is a Python model of the whole top that matches it cycle by cycle.
 
@@ -11,7 +11,8 @@ The top is timbre_ctrl. It has plain ports only and every file carries `timescal
 | timbre_seq | rtl/timbre_seq.sv | model/sequencer.py, Sequencer | Start-up order, hold and release, coarse steps in tracking, error state |
 | timbre_counter | rtl/timbre_counter.sv | model/counter.py, Counter | Gray count synchroniser, per-cycle difference, 256-cycle gate and 64-cycle windows |
 | timbre_finder | rtl/timbre_finder.sv | model/finder.py, Finder | Range pick and coarse and fine solve from the gate counts |
-| timbre_pi | rtl/timbre_pi.sv | model/filter.py, LoopFilter | Geared proportional-integral filter, sigma-delta dither, thermometer encoder |
+| timbre_pi | rtl/timbre_pi.sv | model/filter.py, LoopFilter | Geared proportional-integral filter and the dither word with its hand-over toggle |
+| timbre_dither | rtl/timbre_dither.sv | model/filter.py, Dither | Sigma-delta on the fine code, clocked by the prescaler, and the thermometer encoder |
 | timbre_drift | rtl/timbre_drift.sv | model/drift.py, Drift | Coarse steps with recentring of the integrator |
 | timbre_lockdet | rtl/timbre_lockdet.sv | model/lockdet.py, LockDetector | Lock and loss of lock |
 | timbre_monitor | rtl/timbre_monitor.sv | model/monitor.py, Monitor | Frequency alarm from the first lock on |
@@ -21,6 +22,7 @@ The top is timbre_ctrl. It has plain ports only and every file carries `timescal
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | ref_clk from ref_buf |
+| prescaler | in | 1 | Prescaler output (DCO over 4), the clock of timbre_dither. It has no edges while hold_n is low |
 | rst_n | in | 1 | Asynchronous active-low reset. Every flop takes its reset value while rst_n is low, and the logic leaves reset on the second rising edge of clk with rst_n high |
 | early | in | 1 | Detector output q, sampled on the falling edge of clk |
 | g | in | 4 | Gray count of count_fe, g[0] least significant, asynchronous to clk |
@@ -31,8 +33,8 @@ The top is timbre_ctrl. It has plain ports only and every file carries `timescal
 | read_data | out | 16 | Register at address, combinational |
 | r | out | 2 | Range, 3 is fastest |
 | c | out | 6 | Coarse code, 63 is fastest |
-| f | out | 31 | Fine thermometer, f[i] = 1 for i below the fine code, more ones is faster |
-| p | out | 1 | Proportional element, 1 after a late decision (faster by a quarter fine unit) |
+| f | out | 31 | Fine thermometer from timbre_dither, f[i] = 1 for i below the fine code, more ones is faster. It changes just after a rising prescaler edge |
+| p | out | 1 | Proportional element, track and not early with no register, so 1 while tracking and the detector says late (faster by a quarter fine unit) |
 | hold_n | out | 1 | Active-low hold of the prescaler and div34 |
 | div_sel | out | 1 | div34's sel, 1 for N = 16 and 0 for N = 12 |
 | locked | out | 1 | Lock flag, only ever high while tracking |
@@ -53,8 +55,8 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | | | [3] manual | 0 | 1 skips the measurements and releases at the manual codes. A change restarts the sequence |
 | | | [4] auto_relock | 1 | 1 restarts the sequence when lock is lost |
 | 0x01 | manual codes | [1:0] range, [7:2] coarse, [12:8] fine | 0, 32, 16 | Codes of manual mode, clamped on write (see below) |
-| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 4 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
-| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the fine code in gears 0, 1 and 2, clamped on write (see below) |
+| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 5 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
+| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the dither's base code in gears 0, 1 and 2, clamped on write (see below) |
 | 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
 | 0x05 | gear 1 cycles | [8:0] | 100 | Updates spent in gear 1. Gear 2 lasts until the next restart |
 | 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions, clamped on write (see below) |
@@ -62,19 +64,35 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | 0x09 | codes | [1:0] range, [7:2] coarse, [12:8] fine integer part | 0, 32, 16 | Read only |
 | 0x0A | last window count | [9:0] | 0 | Read only, the count of the last 64-cycle window |
 | 0x0B | alarm count | [9:0] | 0 | Read only, the count of the window that raised the alarm |
-| 0x0C | fine code | [4:0] | 16 | Read only, the fine code that f encodes |
+| 0x0C | fine code | [4:0] | 16 | Read only, the base code, the fine code before the dither's carry clamped to 0 to 31. It comes from the reference domain and never from f |
 | 0x0D | gate count | [11:0] | 0 | Read only, the count of the last 256-cycle gate |
 
 The manual code is clamped at range 3, coarse 32, fine 16, the fastest code the sequence measures at its range mids. A written code above it in the order (range, coarse, fine) is stored as that code, so range 3 coarse 40 fine 5 reads back as range 3 coarse 32 fine 16, and range 3 coarse 32 fine 10 is kept.
 
-The gains are clamped field by field to the ranges below. A written value outside its range is stored as the nearer end of the range, and the other fields of the word are kept, so a ki shifts word of 7, 0 and 2 reads back as 6, 1 and 3. A shift of 7 stops the integrator. The value just beyond each other end (a ki shift of 0 in gear 1 or 2 in gear 2, a kf of 0 in gear 0 or 15 in gear 1) kept the loop from locking within 2,000 cycles, or from holding lock, at N = 16 in the model around the logic bench's tt plant with every other gain at its reset value (tests/test_model_gains.py). The same test shows lock within 2,000 cycles and no loss for 600 cycles after it at each end of each range at N = 12 and 16. The ranges hold one field at a time. Some combinations inside them still fail to lock at tt, and the same test shows that ki shifts 1, 2 and 3 with kf 1, 0 and 0 never lock at either N, so change one gain at a time from the reset values and check the lock before you change another. The gear lengths (0x04, 0x05) take any value.
+The gains are clamped field by field to the ranges below. A written value outside its range is stored as the nearer end of the range, and the other fields of the word are kept, so a ki shifts word of 7, 0 and 2 reads back as 6, 2 and 4. A shift of 7 stops the integrator. The gear lengths (0x04, 0x05) take any value.
 
 | Field | Gear 0 | Gear 1 | Gear 2 |
 |---|---|---|---|
-| ki shift | 0 to 6 | 1 to 6 | 3 to 6 |
-| kf | 1 to 31 | 0 to 14 | 0 to 31 |
+| ki shift | 1 to 6 | 2 to 6 | 4 to 6 |
+| kf | 2 to 14 | 1 to 13 | 0 to 31 |
 
-The lock span and the run limit are clamped from below in the same way, field by field. Every value of each field was run from reset in the model around the logic bench's tt plant, with the other two fields at their reset values and the gains at theirs. A lock span of 0 kept the loop from locking within 2,000 cycles at N = 12 and 16, and so did a run limit of 7 or less at N = 16 and of 6 or less at N = 12. tests/test_model_gains.py checks a lock span of 0 and a run limit of 7 at N = 16, and lock within 2,000 cycles with no loss for 600 cycles after it at each end of each range below at N = 12 and 16. The monitor threshold never stopped lock, so it takes any value. A threshold of 0 raises the alarm at the first window after lock, since every count differs from 16 N by 0 or more.
+The ranges come from the model with the fine code dithered on the prescaler clock, p following the decision with no register and a final Ki of 1/32. Each value from 0 to 6 of each ki shift and from 0 to 31 of each kf ran from reset in model/system.py's closed loop, with every other gain and the gear lengths at their reset values. It ran on four plant records, the logic bench's (tests/cases/logic_tt_record.json) and the blocks bench's tt, ss_hot and ff_cold records of the CI run of commit 8665b34 (schematic, wires 2), at N = 12 and 16 and at DCO phases of 0, 0.2, 0.4, 0.6 and 0.8 periods at reset, 40 runs a value. A value passes when every run locks within 2,000 cycles of reset and holds lock with no loss for 600 cycles after it. Each range is the contiguous set of passing values around the reset value. Gear 2's kf passes at every value, and the ki shifts pass up to 6 in every gear. The table below gives the value just beyond each other end.
+
+| Value | Runs failed of 40 | Result in the model |
+|---|---|---|
+| ki shift 0 in gear 0 | 12 | Never locks, on all four records |
+| ki shift 1 in gear 1 | 14 | Never locks, on all four records at N = 12 and on tt and ss_hot at N = 16 |
+| ki shift 3 in gear 2 | 40 | Locks, then loses lock in 38 runs, and never locks in 2 |
+| kf 1 in gear 0 | 2 | Never locks, at ss_hot and ff_cold at N = 12 |
+| kf 15 in gear 0 | 2 | Never locks, at the CI tt record at N = 16 |
+| kf 0 in gear 1 | 6 | Never locks, on all four records |
+| kf 14 in gear 1 | 9 | Never locks in 5 runs and loses lock in 4, at tt, ss_hot and ff_cold at N = 12 and at tt at N = 16 |
+
+Every higher kf in gears 0 and 1 fails too, in 5 to 29 runs of 40. Every end that moved from the earlier ranges moved inwards. tests/test_model_gains.py runs each end of each range on the logic bench's record at N = 12 and 16 and finds lock and no loss. It also writes the value just beyond each end, checks that it is stored as the end, and runs it at an N and DCO phase where it fails. A kf of 1 or 15 in gear 0 and of 14 in gear 1 lock on the logic bench's record, so the test keeps them as listed misses.
+
+The ranges hold one field at a time. Some combinations inside them fail. On the logic bench's record at DCO phase 0, the 64 combinations of the two ends of every ki shift, of gear 0's and gear 1's kf and of gear 2's kf at 0 and 31, each at N = 12 and 16, locked and held lock in 123 of 128 runs. The 5 that failed all had a ki shift of 6 in gear 1 and a kf of 14 in gear 0, and the test shows ki shifts 1, 6 and 4 with kf 14, 13 and 0 losing lock at both N. Change one gain at a time from the reset values and check the lock before you change another.
+
+The lock span and the run limit are clamped from below in the same way, field by field. With the reference-rate dither, every value of each field was run from reset in the model around the logic bench's tt plant, with the other two fields and the gains at their reset values. A lock span of 0 kept the loop from locking within 2,000 cycles at N = 12 and 16, and so did a run limit of 7 or less at N = 16 and of 6 or less at N = 12. With the present design a lock span of 0 and a run limit of 7 both lock at N = 16 (edge 1738), listed misses of tests/test_model_gains.py, so the low ends are no longer the edge of lock. The same test shows lock within 2,000 cycles with no loss for 600 cycles after it at each end of each range below at N = 12 and 16. The monitor threshold never stopped lock, so it takes any value. A threshold of 0 raises the alarm at the first window after lock, since every count differs from 16 N by 0 or more.
 
 | Field | Range |
 |---|---|
@@ -107,7 +125,7 @@ After reset the sequencer measures the four range mids, picks a range, measures 
 | 2 | GATE | 257 (until the counter's gate_done) | As SETTLE |
 | 3 | PICK | 1 (until the finder's pick_done) | As the last gate |
 | 4 | SOLVE | 35 (until the finder's solve_done) | As the last gate |
-| 5 | HOLD | 8 (parameter HOLD_CYCLES) | Solved range and coarse code, filter loaded with the solved fine code, hold_n = 0 |
+| 5 | HOLD | 8 (parameter HOLD_CYCLES) | Solved range and coarse code, filter loaded with the solved fine code, hold_n = 1 for the first 2 cycles while the preset crosses to the prescaler domain, then 0 |
 | 6 | TRACK | until a restart | hold_n = 1 from the release edge, filter, drift tracker, lock detector and windows running |
 | 7 | ERROR | until a restart | r = 0, c = 32, fine 16, p = 0, hold_n = 0, filter loaded, never tracking |
 
@@ -119,12 +137,12 @@ The sequence as built takes these cycles at either N:
 | Five measurements of settle gap and gate | 1305 |
 | Pick | 1 |
 | Solve | 35 |
-| Hold | 8 |
+| Hold, 2 of them with the dividers running | 8 |
 | From the first edge that sees rst_n high to the release edge | 1351 |
 
 That leaves 649 cycles of the specification's 2,000 for acquisition and lock detection, which the start-up budget puts at 250 and 128 cycles. With the linear test oscillator of tests/test_rtl.py the logic locked 1545 edges after reset at N = 16 and 1547 at N = 12. That oscillator is not one of the measured DCO tables, so the model's lock rows give the figures that count.
 
-The filter is loaded with the fine code of the state's codes in every state but TRACK. In HOLD the fine code reaches the solved value one edge after the range and coarse code, since timbre_pi registers the preset. The release edge moves the state to TRACK and raises hold_n together, and the first filter update follows on the next edge.
+The filter is loaded with the fine code of the state's codes in every state but TRACK. In HOLD the dither word takes the solved fine code one edge after the range and coarse code, since timbre_pi registers the preset, and the prescaler domain takes it within the next cycle. hold_n stays high on entering HOLD and falls on the edge where the hold timer reads 1, two cycles after entry, so the prescaler clocks the preset into timbre_dither before the dividers stop. The release edge moves the state to TRACK and raises hold_n again, and the first filter update follows on the next edge. From SOLVE hold_n is already high, and from RESET in manual mode it rises on the edge that enters HOLD.
 
 When the finder reports an error with the pick, the sequencer skips the top measurement and waits for the solve_done that carries the error. Both paths end in ERROR.
 
@@ -144,22 +162,79 @@ A written restart, enable, n16 or manual acts on the edge after the one that wri
 |---|---|
 | Rising edge k of ref_clk | The detector samples fb and its q resolves within half a period |
 | Falling edge after edge k | timbre_ctrl samples early into a falling-edge flop |
-| Rising edge k+1 | The filter and the lock detector use that sample, so the codes change just after edge k+1 |
+| Rising edge k+1 | The filter and the lock detector use that sample, so the dither word changes just after edge k+1 |
 
-The falling-edge flop gives a half-cycle path (2 ns) into the filter. It maps to an ASAP7 flop with an inverted clock, because the kit has no falling-edge flop with an asynchronous reset.
+p follows the detector's q with no register (p = track and not early), so the decision of edge k drives p as soon as q resolves, a cycle before the integrator takes it. The falling-edge flop gives a half-cycle path (2 ns) into the filter. It maps to an ASAP7 flop with an inverted clock, because the kit has no falling-edge flop with an asynchronous reset.
 
 ## Filter
 
 timbre_pi applies one decision a rising edge while the sequencer tracks. The sign s is -1 for early and +1 for late.
 
-| Register | Width | Update |
-|---|---|---|
-| Integrator I | 11 bits, 6 fractional | I + s × (64 >> ki_shift) + recentring, saturated to 0 and 2047 |
-| Accumulator A | 6 bits | A + I[5:0] of the new I, whose carry is added to the fine code for that cycle |
-| Fine code F | 5 bits | int(I) + carry + kf × s, clamped to 0 and 31 |
-| p | 1 bit | 1 when late, 0 when early |
+| Register | Width | Update on a tracking edge | On a load |
+|---|---|---|---|
+| Integrator I | 11 bits, 6 fractional | I + s × (64 >> ki_shift) + recentring, saturated to 0 and 2047 | preset × 64 |
+| dither_base | 7 bits, signed | floor(I / 64) + kf × s of the new I, not clamped (-31 to 62) | preset |
+| dither_fraction | 6 bits | I[5:0] of the new I | 0 |
+| dither_clear | 1 bit | 0 | 1 |
+| handover | 1 bit | Flips when {dither_clear, dither_base, dither_fraction} takes a new value | As on a tracking edge |
+| Gear | 2 bits | Gear of the update | 0 |
 
-The reset values of registers 0x02 to 0x05 are the model's gains: Ki of 1/2 with kf 2 for the first 100 updates, Ki of 1/8 with kf 1 for the next 100, then Ki of 1/16 with no kf. The gear follows a count of updates since the release, which stops at 1023. The decision sampled in the cycle after the release edge is update 0. A recentring moves I by exactly 640 (10 fine codes) in the same update and keeps A, the gear and the update count. Outside TRACK the filter holds I at the preset times 64 with A = 0, p = 0 and gear 0.
+Reset gives I = 1024, the word {1, 16, 0} and handover 0. base_code, clamp(dither_base, 0, 31), is the fine code before the dither's carry, and the status register reads it.
+
+The edge that leaves TRACK for RESET (a restart, enable low, a change of N or mode, or a loss of lock with auto relock) updates the integrator but keeps the word and the toggle (timbre_seq's leaving drives timbre_pi's hold_word). That edge stops the prescaler, and the load on the next edge changes the word again. Two flips of the toggle with no prescaler edge between them would cancel, and timbre_dither would keep the last tracking word through the measurements.
+
+The reset values of registers 0x02 to 0x05 are the model's gains.
+
+| Gear | Updates | Ki | kf |
+|---|---|---|---|
+| 0 | First 100 | 1/2 | 2 |
+| 1 | Next 100 | 1/8 | 1 |
+| 2 | From then on | 1/32 | 0 |
+
+The gear follows a count of updates since the release, which stops at 1023. The decision sampled in the cycle after the release edge is update 0. A recentring moves I by exactly 640 (10 fine codes) in the same update and keeps the fraction, the gear and the update count, so the dither's accumulator runs on. Outside TRACK the filter holds I at the preset times 64 and gear 0, and the word at {1, preset, 0}.
+
+## Prescaler domain
+
+timbre_dither runs on timbre_ctrl's prescaler input and takes its asynchronous reset from the synchronised reset of the reference domain. The reset is released while hold_n is low, so no prescaler edge comes near its release.
+
+| Register | Width | Reset | Function |
+|---|---|---|---|
+| sync1, sync2 | 1 bit each | 0, 0 | Synchroniser of handover |
+| base | 7 bits, signed | 16 | The word's base, last taken |
+| fraction | 6 bits | 0 | The word's fraction, last taken |
+| accumulator | 6 bits | 0 | First-order sigma-delta on the fraction |
+| fine_code | 5 bits | 16 | The fine code, which f encodes |
+
+On every rising prescaler edge, with every right-hand side as it stood before the edge:
+
+1. take = sync1 xor sync2, so a new word has crossed.
+2. b and fr are the reference domain's dither_base and dither_fraction when take is 1, else base and fraction. The accumulator restarts from 0 when take and dither_clear are both 1.
+3. sum = accumulator + fr in 7 bits, whose bit 6 is the carry.
+4. accumulator takes sum[5:0], base b, fraction fr, and fine_code clamp(b + carry, 0, 31).
+5. sync1 takes handover and sync2 takes sync1.
+
+f[i] = 1 for i below fine_code. The dither adds one fine unit on fraction of every 64 prescaler edges, so the fine code's mean over 64 edges is the integrator plus kf × s. In lock that is 16 reference cycles at N = 16 and 21.3 at N = 12. The logic forms the taken and the kept cases side by side and lets take choose last (Hand-over below), which gives the same values.
+
+### Hand-over
+
+The word changes at most once a reference cycle, on a rising reference edge, and its toggle changes on the same edge. The toggle reaches sync1 at the first or second prescaler edge after that edge, and the word is read one prescaler period later. So the word has been steady for a prescaler period or more when it is read, and it stays steady until the next reference edge, N/4 (3 or 4) prescaler periods after the last. Only sync1 may go metastable. It has one prescaler period to resolve, 1 ns with the DCO at 4 GHz (N = 16) and 1.33 ns at 3 GHz (N = 12), less its path to the next flops. timbre_dither forms the sums and codes of the taken word and of the kept one side by side and lets take choose between them last, so that path skips the fraction's adder and the clamp. timbre_dither synthesised alone to the kit's RVT cells at the slow corner and timed in OpenSTA, with no placement and no wires, gave 375 ps from sync1, against 720 ps with take selecting the word before the adder, so sync1 has about 580 ps to resolve at 1 GHz. The routed logic's figures are the flow's (Logic through the OpenROAD flow).
+
+In the RTL's zero-delay simulation over 16 prescaler phases spread across the reference period (tests/test_rtl.py, test_word_is_never_read_while_it_changes), every take fell this far from the word's changes.
+
+| N | Prescaler period (ps) | Take after the change, least (ps) | Next change after the take, least (ps) |
+|---|---|---|---|
+| 16 | 1000 | 1037 | 2213 |
+| 12 | 1333 | 1370 | 1380 |
+
+The word changes only on these edges, and the prescaler runs near the target rate on each of them except the RESET load.
+
+| Edge | Word after it | Prescaler |
+|---|---|---|
+| Tracking update | {0, base, fraction} | Running at the target |
+| Second edge of HOLD | {1, preset, 0} | Running at the solved or manual codes, held from the next edge |
+| RESET load after tracking | {1, 16, 0} | Held until SETTLE or HOLD, then at range 0 coarse 32 or the manual codes |
+
+In the measurement states the word stays {1, 16, 0}, so once it has been taken every prescaler-domain register holds still however fast the prescaler runs. The tests check it with ten prescaler edges a reference cycle.
 
 ## Counter
 
@@ -183,12 +258,13 @@ timbre_monitor is armed on the first lock after a restart and compares every win
 
 ## Python model
 
-model/control.py models the whole top. Each call of clock() is one reference cycle. The falling edge inside it samples early and the rising edge that ends it clocks every block with the Gray word g.
+model/control.py models the reference domain of the top, and model/filter.py's Dither the prescaler domain. Each call of clock() is one reference cycle. The falling edge inside it samples early and the rising edge that ends it clocks every block with the Gray word g. You run Dither yourself on each prescaler edge with the word that edge sees, and hold it in reset while Control's reset_n is 0.
 
 | Call | Function |
 |---|---|
 | Control(settle_cycles=4, hold_cycles=8) | New model, in reset |
-| clock(early, gray, rst_n=1) | One cycle. Returns a ControlOutput (r, c, f, fine, p, hold_n, div_sel, locked, alarm, count_step, state) as it stands after the rising edge. rst_n = 0 holds the reset for the cycle |
+| clock(early, gray, rst_n=1) | One cycle. Returns a ControlOutput (r, c, hold_n, div_sel, locked, alarm, count_step, state, track, base, fraction, clear, handover, base_code) as it stands after the rising edge. rst_n = 0 holds the reset for the cycle |
+| p(early) | p for the detector's present early bit, int(track and not early) |
 | write(address, data) | Drives a write for the next clock() |
 | read(address) | Returns read_data of the present cycle and drives the read strobe for the next clock() |
 | peek(address) | Returns read_data without a strobe |
@@ -198,13 +274,23 @@ model/control.py models the whole top. Each call of clock() is one reference cyc
 
 A write and a read may share a cycle only on one address, as on the bus. The sub-models are reachable as control.registers, control.sequencer, control.counter, control.finder, control.filter, control.drift, control.lock_detector and control.monitor.
 
+| Call in model/filter.py | Function |
+|---|---|
+| LoopFilter(gains=None, fine_preset=16) | timbre_pi from reset, then a load of fine_preset |
+| release(fine_preset), clock(early, recentre=0, hold_word=False) | A load or a tracking update. Each returns a FilterOutput (integrator, gear, sign, base, fraction, clear, handover, with base_code and word as properties) |
+| Dither() | timbre_dither in reset |
+| Dither.edge(handover, base, fraction, clear) | One rising prescaler edge with the toggle and word it sees. Returns the fine code after it, and sync1, sync2, base, fraction, accumulator and fine hold the registers |
+| Dither.reset() | Asserts the reset |
+
 ## Running the checks
 
-Run `build/venv/bin/python -m pytest -v tests/test_rtl.py` and `make rtl` from the repository. The tests need iverilog, vvp, verilator and yosys on the PATH and fail when one is missing. Most tests drive the Python model in a closed loop with a linear oscillator, held dividers, a detector and a Gray count front end written in the test, record the stimulus, replay it into tests/rtl/timbre_ctrl_tb.sv in Icarus and compare every output and the probes of the state, integrator, accumulator, gear and drift requests with the model on every cycle.
+Run `build/venv/bin/python -m pytest -v tests/test_rtl.py tests/test_tracking.py` and `make rtl` from the repository. The tests need iverilog, vvp, verilator and yosys on the PATH and fail when one is missing. Most tests drive the Python model in a closed loop with a linear oscillator, held dividers, a detector and a Gray count front end written in the test, record the stimulus, replay it into tests/rtl/timbre_ctrl_tb.sv in Icarus and compare every output and the probes of the state, integrator, gear, drift requests, word and toggle with the model on every cycle.
+
+The testbench drives the prescaler input too, with a pulse of 200 ps at each edge time the stimulus gives. A test's prescaler rises N/4 times a reference cycle at a fixed phase (by default 100 ps after each reference edge and a quarter or a third of the period apart) in every cycle whose opening edge leaves hold_n high. Each edge sees the word of the reference edge before it, which is the model's hand-over rule with a hand-over time of 0. The testbench records take before each edge and f after it, and the test compares them with Dither's edge by edge, f and p before and after each reference edge, and p = track and not early.
 
 | Test | What it checks |
 |---|---|
-| test_lint_is_clean | verilator --lint-only -Wall on timbre_ctrl gives no warning |
+| test_lint_is_clean | verilator --lint-only -Wall on timbre_ctrl, timbre_dither included, gives no warning |
 | test_synthesis_is_clean | yosys read_slang and synth -top timbre_ctrl give no warning, pass check -assert and keep the falling-edge flop |
 | test_parser_fails_on_unknown_bit, test_garbled_stimulus_fails, test_comparison_fails_on_a_difference | An unknown bit, a garbled line or a one-bit difference fails the run |
 | test_manual_clamp_in_both_orders, test_fine_code_encoding, test_plant_counts_and_decides | The model's clamp and fine code read-back, and the test oscillator's counts and decisions against worked values |
@@ -219,11 +305,18 @@ Run `build/venv/bin/python -m pytest -v tests/test_rtl.py` and `make rtl` from t
 | test_manual_hold_and_release | An 8-cycle hold at manual codes and one clamped to range 3 coarse 32 fine 16 |
 | test_hand_worked_cycles, test_filter_matches_model_* | Six updates worked by hand across the three gears, and 700, 3 × 380 and 2 × 600 fixed-seed decisions in manual mode against model/filter.py with the recentring that the drift tracker requested, at both rails and both coarse limits |
 | test_drift_steps_the_coarse_code | A frequency ramp of each sign in lock, with each coarse step and its recentring on one edge and the loop kept in TRACK |
-| test_drift_blocked_at_the_coarse_limits | Lock at coarse 63 and 0 with a ramp towards the limit, the code held and the status bit set |
+| test_drift_blocked_at_the_coarse_limits | Lock at coarse 63 and 0 with a ramp towards the limit, the code held and the status bit set. A ramp of 4e-5 a cycle at coarse 0 is a listed miss, since it outruns the integrator's slew with Ki 1/32 (about 2.5e-5 a cycle there) |
 | test_loss_of_lock | A 3% step in lock with auto relock on (restart, measure and lock again, monitor armed throughout) and off (tracking on with the lock-lost bit) |
 | test_random_bus_and_inputs | 4,000 cycles of fixed-seed random bus accesses, Gray counts and decisions with rare resets |
+| test_word_is_never_read_while_it_changes | At N = 16 and 12, 16 prescaler phases across the reference period, each a manual lock, 40 updates, a restart from tracking and 30 more. Every take falls a prescaler period or more after its word's reference edge and a prescaler period or more before the next change, and every word that the prescaler sees twice is taken once |
+| test_preset_crosses_before_the_hold | In both holds of a manual run, the first from reset and the second after tracking, the preset is taken once in HOLD's second cycle, before hold_n falls, with no prescaler edge while held, at two phases and both N |
+| test_fast_prescaler_while_measuring | Ten prescaler edges a cycle through the measurements take no word and keep the fine code at 16 |
+| test_restart_from_tracking_measures_at_fine_16 | The edge that leaves tracking keeps the word and the toggle, and every measurement after the restart reads fine 16 |
+| test_session_refuses_edges_at_a_drive_or_a_sample, test_prescaler_edges_and_mean_code | The test's prescaler refuses an edge on a drive or sample time or two edges closer than two pulses, and places its edges as stated |
 
-The logic has not been through the OpenROAD flow, and nothing here was simulated at gate level.
+tests/test_tracking.py runs timbre_pi, timbre_dither, timbre_drift, timbre_lockdet and timbre_monitor alone in their own testbenches against their models, lints and synthesises each and prints its cell count. Its dither checks are 20,000 fixed-seed prescaler edges of random words and toggles (some doubled and some with no word change) against Dither, and the edges of the hand-worked case in tests/test_model.py.
+
+These tests run the RTL. Nothing here was simulated at gate level.
 
 ## Closed-loop bench
 

@@ -2,8 +2,8 @@
 
 The loop bench closes the timbre-rx loop in ngspice at one corner. A full lock on transistors would take over an hour a corner, so two shorter runs stand in for it, as the specification allows, and a third compares the loop with the model.
 
-- The settling run keeps the transistor ref_buf and bbpd and replaces the oscillator and dividers by a behavioural model fitted to their transistor benches at the same corner. The whole control logic (rtl/timbre_ctrl.sv) runs in Icarus inside d_cosim.
-- The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16, and the control logic reads the transistor count_fe every cycle.
+- The settling run keeps the transistor ref_buf and bbpd and replaces the oscillator and dividers by a behavioural model fitted to their transistor benches at the same corner. The whole control logic (rtl/timbre_ctrl.sv) runs in Icarus inside d_cosim, its fine dither clocked by the behavioural prescaler.
+- The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16. The control logic reads the transistor count_fe every cycle, and the transistor prescaler clocks its fine dither through a clock pin.
 - The step run applies a 0.5% reference frequency step in the settling setup and in the model (model/loop.py) and compares the two responses. It runs only when you ask for it (see Step run at tt).
 
 Before these runs the bench measures again, on transistors, every block figure they need, and the finder logic (rtl/timbre_finder.sv) solves the preset codes of both runs from the DCO's measured frequencies, as the frequency-estimation start-up does on the chip. Benches share no results. The ten-cycle run is the longest, and it needs the detector's figures only for its analysis, so it starts as soon as the DCO figures at N = 16 are in, while the detector, the N = 12 codes and the dividers are still being measured.
@@ -94,9 +94,10 @@ bench/decks/settle_loop.sp holds the circuit and bench/settle.py writes its stim
 | bbpd | transistors, cells.spice | clock from ref_buf, d from two two-fin inverters that stand for div34's output stage |
 | Logic clock pins | 0.87 fF on ref_clk | four two-fin inverter inputs (doc/tables/inverter.csv) |
 | Logic data pins | 0.109 fF on q and qb | one one-fin inverter input each |
-| timbre_ctrl | RTL in Icarus, d_cosim | clocked by the reference lagging 300 ps |
+| timbre_ctrl | RTL in Icarus, d_cosim | reference domain clocked by the reference lagging 300 ps, prescaler domain by the prescaler below |
 | Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, one coarse step per coarse code, hold and release as the specification's timing |
-| Prescaler count g | behavioural, bench/cosim/settle_top.sv | Gray count of every fourth oscillator edge, one divider delay after it |
+| Prescaler clock | behavioural, bench/cosim/settle_top.sv | the first oscillator edge after the dividers start and every fourth after it, one divider delay late, high for two periods, into timbre_ctrl's prescaler port |
+| Prescaler count g | behavioural, bench/cosim/settle_top.sv | Gray count of the prescaler's rising edges, with them |
 
 The wrapper bench/cosim/settle_top.sv has one input vector {ref_clk, early} and one output vector {fb, done}, since the bridge reorders ports. bench/cosim/build.py compiles it with every file of rtl/ and a settle_config.vh that settle.py writes (codes, gains, period table, delays) into the run folder.
 
@@ -109,11 +110,27 @@ The wrapper writes timbre_ctrl's registers through its register port, one word a
 | 0x02, 0x03 | ki shifts and kf of model/filter.py Gains() |
 | 0x04, 0x05 | gear lengths of Gains() |
 
-The first edge after reset also starts the finder's first measurement, so hold_n rises for one cycle before the manual mode restarts the sequence. The manual mode then holds the dividers at the written codes for 8 cycles and releases them on the 14th reference edge. The behavioural oscillator starts only at that release. The wrapper then holds the address at 0x09 and reads the integrator's integer part from read_data.
+The first edge after reset also starts the finder's first measurement, so hold_n rises for one cycle at edge 4 before the manual mode restarts the sequence. The manual mode then enters HOLD with the written codes on edge 6 and keeps hold_n high for two cycles, while the preset word crosses into the prescaler domain (its toggle comes on edge 7), holds the dividers from edge 8 and releases them on the 14th reference edge. The behavioural oscillator starts only at that release, the rise of hold_n on which timbre_ctrl's track goes high, which the wrapper reads inside timbre_ctrl. The wrapper then holds the address at 0x09 and reads the integrator's integer part from read_data.
 
-The behavioural oscillator fixes each period at its rising edge from the fine thermometer count, p and the coarse code. The dividers count rising edges from the release and raise fb N periods after the first edge, then every N periods with 50% duty, one divider delay after the DCO edge. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. While the dividers are held, fb is low, as the model and the loop timing say. The transistor div34 holds fb high, so the decision sampled at the release edge differs from the chip's.
+While hold_n is high before the release, the wrapper runs the prescaler alone at the present codes, from one oscillator period and one divider delay after hold_n rises, and stops it when hold_n falls, so that the dither takes the preset as the chip does. The oscillator's first period therefore runs at the preset fine code, not at the reset code 16.
 
-The prescaler count gives the counter real window counts (4 a cycle at N = 16, 3 at N = 12), so the lock detector judges the oscillator's own frequency and the automatic relock stays on as after reset. The behavioural dividers are not held again once started, so a restart of the sequence (a loss of lock with the automatic relock) cannot be modelled. The wrapper then logs an error and ends the run, and the bench fails.
+The behavioural oscillator fixes each period at its rising edge from the fine thermometer count, p and the coarse code. The fine thermometer comes from timbre_ctrl's dither, which its prescaler clock moves up to four times a reference cycle. The dividers count rising edges from the release and raise fb N periods after the first edge, then every N periods with 50% duty, one divider delay after the DCO edge. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. While the dividers are held, fb is low, as the model and the loop timing say. The transistor div34 holds fb high, so the decision sampled at the release edge differs from the chip's.
+
+The prescaler count gives the counter real window counts (4 a cycle at N = 16, 3 at N = 12, and one more in the cycle of the release as on the chip), so the lock detector judges the oscillator's own frequency and the automatic relock stays on as after reset. The behavioural dividers are not held again once started, so a restart of the sequence (a loss of lock with the automatic relock) cannot be modelled. The wrapper then logs an error and ends the run, and the bench fails.
+
+#### Decision and p
+
+timbre_ctrl drives p straight from its early input (p = track and not early). The deck passes the detector's decision to the bridge only inside the sample window, 2.2 to 2.4 ns after each reference edge, to keep bridge events out of the detector's edges, and the logic's early would read 0 outside it. So the wrapper takes the decision 50 ps before the logic's falling edge, inside the window, and holds it on timbre_ctrl's early input until the next window. The logic's integrator samples it on the falling edge as before, and its p reads the decision of the last reference edge.
+
+The wrapper only learns the decision 2.23 ns after the reference edge, but the chip's p moves a p delay after it. The oscillator therefore applies each decision from P_DELAY_PS (150 ps, the model's default p delay) after the reference edge at the detector. The periods that begin from then until the decision is taken run with the previous p, and once the decision is taken the wrapper moves the oscillator's next edge by one proportional step for each of them when p changed. The logged edges of those periods are held back and logged at their moved times, so the oscillator log is what a p applied at that delay would give. The prescaler, count and feedback edges that the oscillator scheduled in those 2 ns keep their times, which are off by 1.2 ps at most, and a feedback edge falls there only when the phase error exceeds 150 ps.
+
+| Setting | Value |
+|---|---|
+| Decision taken | 1,950 ps after the logic clock's rising edge, 2,230 ps after the reference edge at the detector (less the step's shortening of the half period in a step run) |
+| p at the oscillator | 150 ps after the reference edge at the detector, from the first oscillator edge after that |
+| Fine code at the oscillator | from the prescaler edge, one divider delay after its oscillator edge, to the next oscillator edge |
+
+The wrapper logs each oscillator edge with the fine code and p of the period it starts (D lines of settle_log.txt), so the run's record holds the fine code and p that the oscillator saw.
 
 ### Start and stop
 
@@ -124,7 +141,7 @@ Both runs, N = 16 and N = 12, start the same way.
 | Range and coarse | the finder logic's solution at the corner |
 | Fine preset | the code nearest 0.4% slow at that coarse code |
 | Start phase | fb 100 ps after the reference edge |
-| Gains | model/filter.py Gains() |
+| Gains | model/filter.py Gains(), final Ki 1/32 |
 | Run length | 950 cycles at most |
 
 The logic's wrapper estimates the phase error itself and raises done once its own lock test (30 ps) has held 210 cycles, the run is 103 cycles into the last gear and timbre_ctrl's lock detector has flagged lock, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
@@ -151,7 +168,24 @@ The breakpoints come from PWL sources in stimulus.spice, Vpace and Vpace_1 onwar
 
 Before the release fb is held low, but the windows are still needed there. Both settling runs at tt, wires 2, paced only from the cycle before the release, collapsed at the first reference edge (1.03 ns).
 
-The model takes the logic clock lag plus half a DCO period as its code delay.
+The model takes the logic clock lag plus half a DCO period as its code delay, P_DELAY_PS as its p delay and the divider delay as its dither delay. The wrapper's prescaler sees the word of a reference edge once the lagging logic clock has risen, 280 ps after the reference edge at the detector less the divider delay, about 220 ps at tt. The model takes a hand-over only below its p delay, so the step run's model takes 149 ps and sees each word up to one prescaler count earlier than the wrapper.
+
+## The ten-cycle run's prescaler clock
+
+The analog top's guide describes the ten-cycle run. This section gives what the fine dither on the prescaler clock changes in it.
+
+| Item | Setup |
+|---|---|
+| Prescaler clock | the top's quarter port into one clock pin stand-in (two two-fin inverters, as each of the reference's four), its output on a wire load into the logic's bridge and timbre_ctrl's prescaler port |
+| Logic input vector | {clock, prescaler, early, g3, g2, g1, g0} |
+| Gains | gear 2 from the first update, Ki 1/32 (ki shift 5) and kf 0, both gear lengths 0 |
+| Preset crossing | the cycle from the edge on which handover toggles in HOLD (edge 7) to the edge on which hold_n falls (edge 8) lasts 2.5 ns, the others before the release 150 ps |
+| p read | 150 ps after the reference edge whose decision it carries |
+| Code log | the logic writes its fine code and p at each change to tran_codes.txt |
+
+hold_n now rises three times before the ten cycles: for the finder's first gate on edge 4, on entering HOLD on edge 6, and at the release on edge 14, the last rise. A short Icarus run of the same logic finds these edges and the toggle before the transistor runs. The prescaler runs from edge 6 to edge 8, and the dither takes the preset word on the second prescaler edge after the toggle, about 1 to 2 ns after it near 4 GHz, so the 2.5 ns cycle leaves it room before the dividers hold. The script checks in both transistor runs that the logic's fine code at its release edge is the preset and fails otherwise. A preset of 16 is the reset word, which toggles nothing and needs no long cycle.
+
+p follows the detector with no register, so the p read after edge k carries the decision of edge k. The script prints, beside the loop bench's figures, the mean fine code of each judged cycle, the fine code's changes over the ten cycles (tran_fine_changes), and the longest time from a judged reference edge to p's crossing at the top when p moved (tran_p_delay_ps).
 
 ## Figures
 
@@ -175,6 +209,104 @@ Both the settling setup and the model start at the lock code with no phase error
 The 16-cycle average removes the bang-bang dither, which would otherwise set the difference cycle by cycle. On a response of twice the size the measure reads about 100%, and on a response of the wrong sign about 200% (tests/test_settle.py).
 
 ## Results
+
+The first section below ran on the present logic. The sections after it ran on the logic before the fine dither moved to the prescaler clock, p lost its register and the final Ki went to 1/32.
+
+### Prescaler dither, direct p and Ki 1/32 at tt, wires 2
+
+From `build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2 --folder FOLDER`, the whole bench without the step run, on the logic with the fine dither on the prescaler clock, p straight from the detector and a final Ki of 1/32. The settling runs use the schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted to the schematic DCO and dividers, and the ten-cycle run is the schematic top. The other column is the loop bench at tt in the CI run of commit 8665b34, on the logic before the change. Other jobs shared the eight cores during both.
+
+| Figure | This run | CI run of 8665b34 | Row |
+|---|---|---|---|
+| settle_cycles | 106 | 104 | met (700) |
+| Settling cycle, N = 16 and 12 | 106, 105 | 104, 100 | |
+| settle_tie_pp_ps | 23.48 | 27.97 | stretch row missed (15) |
+| Held-lock TIE, N = 16 and 12 (ps) | 5.55, 23.48 | 27.97, 23.33 | |
+| settle_lock_flag_cycles | 194 | 194 | none |
+| finder_miss_steps | 0.115 | 0.115 | met (1) |
+| tran_count_errors, tran_wrong_sign | 0, 0 | 0, 0 | met (0, 0) |
+| tran_counter_errors, tran_counter_cycles | 0, 13 | 0, 13 | met (0) |
+| tran_power_mw | 1.1618 | 1.1617 | met (24 with the logic) |
+| tran_tie_pp_ps | 18.69 | 21.50 | stretch row missed (15) |
+| release_n16_periods, release_n12_periods | 16.30, 12.22 | 16.30, 12.22 | met |
+| duty_n16_pct, duty_n12_pct | 49.71, 49.82 | 49.71, 49.82 | met |
+| loop_cpu_s | 1,761 | 1,990 | none |
+
+The finder's codes are those of the CI run (range 1, coarse 44, fine 21 at N = 16, range 0, coarse 44, fine 15 at N = 12), and so are the fits (fine code 0.4238 and 0.5621 ps, p 0.1214 and 0.1633 ps, divider 74.2 and 73.9 ps).
+
+| Step | ngspice runs | CPU (s) |
+|---|---|---|
+| DCO frequencies | 18 | 265.5 |
+| Detector | 20 | 124.4 |
+| Dividers | 2 | 93.4 |
+| Ten-cycle run, pre-run | 1 | 140.5 |
+| Ten-cycle run, ten cycles | 1 | 755.6 |
+| Settling run, N = 16 | 1 | 188.8 |
+| Settling run, N = 12 | 1 | 189.8 |
+| Rest | | 2.8 |
+
+The pre-run now simulates 8.70 ns in place of 6.44 ns and the main run 48.9 ns in place of 46.7 ns, for the 2.5 ns cycle in which the preset crosses.
+
+#### Settling runs
+
+Both runs settle and flag lock as before. In held lock the fine code moves inside some reference cycles: of the last gear's cycles from cycle 200, the N = 16 run's oscillator saw two fine codes in 13 of 115 and the N = 12 run's in 25 of 114. Every logged period of both runs is the fitted table's at its logged fine code less p's step, within 1e-4 ps, and every logged p is the decision of the last reference edge at least 150 ps old.
+
+The held-lock TIE runs from cycle 200, the first of the last gear, to the early stop (cycle 316 at N = 16, 315 at N = 12). At N = 12 the phase error wandered 22 ps peak to peak in the first 20 to 30 cycles of the last gear, and that sets its TIE (failure notes, Held-lock TIE of the settling run taken over the last gear's first cycles). The table takes the same TIE from later cycles to the same end.
+
+| TIE from cycle (ps pp) | 210 | 220 | 230 |
+|---|---|---|---|
+| N = 16 | 4.71 | 4.41 | 4.41 |
+| N = 12 | 21.56 | 8.17 | 6.61 |
+
+#### Ten-cycle run
+
+| Figure | This run | CI run of 8665b34 |
+|---|---|---|
+| Preset crossing | toggle on edge 7, the logic's fine code 21 from 2.16 ns, release at 4.48 ns | none, fine 21 from entering HOLD |
+| First feedback edge after its reference edge in the pre-run (ps) | 236.6 | 324.2 |
+| Phase errors (ps) | -0.2, 5.7, 8.4, 9.7, 11.6, 13.3, 15.8, 15.5, 17.2, 17.4, 19.8 | -0.5, 10.5, 14.2, 16.9, 18.0, 19.9, 21.7, 17.6, 18.7, 20.5, 15.7 |
+| p after each judged edge | 0 1 1 1 1 1 1 1 1 1 | 0 1 1 1 1 1 1 1 1 1, each a cycle later behind the register |
+| Mean fine code a cycle | 20.75, then 21.00 to 21.25, 6 changes in ten cycles | |
+| p's crossing after its reference edge (ps) | 65.5, the one change | |
+| Prescaler edges a cycle, count_step | 0 0 0 0 5 4 4 4 4 4 4 4 4, the same | 0 0 0 0 5 4 4 4 4 4 3 5 4, the same |
+| Count steps within 3 ps of a logic clock edge | 2 | 6 |
+
+The run starts in lock at fine 21 where the lock lies at 21.15, so its phase error grows by about 1.6 ps a cycle with p = 1 from the second cycle, and the TIE shows that residual more than the dither. p at the top follows its reference edge by 65.5 ps, well inside the model's 150 ps p delay and the 150 ps at which the run reads it. The same run alone (`build/venv/bin/python bench/transistor_run.py --corner tt --wires 2 --codes 1 44 21 --detector 2.84 0`) gave the same figures in 908 CPU seconds.
+
+#### Settling runs at ss_hot
+
+From `build/venv/bin/python bench/loop.py --corner ss_hot --wires 2 --processes 2 --skip transistor --folder FOLDER`, the bench without the ten-cycle run, in 854 CPU seconds. The finder's codes, the fits and the divider rows are the CI run's.
+
+| Figure | This run | CI run of 8665b34 |
+|---|---|---|
+| settle_cycles | 106 | 100 |
+| Settling cycle, N = 16 and 12 | 106, 101 | 100, 99 |
+| settle_tie_pp_ps | 14.66, stretch row met (15) by 0.34 ps | 21.14 |
+| Held-lock TIE, N = 16 and 12 (ps) | 9.01, 14.66 | 21.14, 15.29 |
+| TIE from cycle 210, N = 16 and 12 (ps) | 4.81, 7.40 | |
+| settle_lock_flag_cycles | 194 | 194 |
+
+As at tt, the first cycles of the last gear set the held-lock TIE.
+
+#### Ten-cycle run at ss_hot and ff_cold
+
+The loop bench has no mode that runs the ten-cycle run alone, so bench/transistor_run.py ran alone at each corner, wires 2, with the codes and the detector offset that the loop bench of the CI run of 8665b34 found there: `--codes 2 42 21 --detector 5.02 0` at ss_hot and `--codes 1 32 20 --detector 1.89 0` at ff_cold (step limit 1.8 ps). Both are schematic.
+
+| Figure | ss_hot | CI ss_hot | ff_cold | CI ff_cold |
+|---|---|---|---|---|
+| tran_count_errors, tran_wrong_sign | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tran_counter_errors, tran_counter_cycles | 0, 13 | 0, 13 | 0, 13 | 0, 13 |
+| tran_power_mw | 0.9652 | 0.9651 | 1.7611 | 1.7610 |
+| tran_tie_pp_ps | 23.88 | 24.39 | 5.55 | 13.46 |
+| Phase error range (ps) | -0.1 to 25.4 | -0.3 to 24.9 | -5.2 to 0.1 | -8.9 to 4.9 |
+| p after each judged edge | 0 1 1 1 1 1 1 1 1 1 | 0 1 1 1 1 1 1 1 1 1 | all 0 | 0 1 1 0 0 0 0 0 0 0 |
+| p's crossing after its reference edge (ps) | 107.9 | | p did not move | |
+| Fine code changes in ten cycles | 6 | | 14 | |
+| First feedback edge in the pre-run (ps) | 181.2 | 268.1 | 326.9 | 164.5 |
+| CPU, pre-run and ten cycles (s) | 128, 781 | 119, 813 | 204, 1,212 | 184, 1,310 |
+| tran_cpu_s | 907 | | 1,414 | |
+
+The preset crossed by the release at both corners. At ss_hot the run starts just below its lock code (21 against 21.04 in the CI run's fit) as at tt, and its phase error grows to 25.4 ps with p = 1, so the row stays missed there. At ff_cold it starts just above it (20 against 19.95), every decision from the release reads early (the largest late error, 0.1 ps, lies inside the 1.89 ps offset), p stays 0 and the dither holds the phase within 5.2 ps. p took 107.9 ps at ss_hot from the reference edge to the top, inside the 150 ps at which the run reads it and the model's 150 ps p delay, with 42 ps to spare.
 
 ### CPU time at tt, wires 2
 
@@ -338,11 +470,12 @@ Step run against the model at tt, N = 16, run by a short driver that called benc
 
 | Part | State |
 |---|---|
-| ss_hot, ff_cold | the bench with the finder logic and the counter has not run there; the earlier settling runs above are the only figures. At tt the ten-cycle run's longer ngspice run took 413 to 476 s, and the earlier ff_cold run at a 1.8 ps step took about 1,000 CPU seconds in all, so its longer run may pass the 10-minute limit of one run |
+| ss_hot, ff_cold | the whole loop bench with the prescaler dither, direct p and Ki 1/32 has not run there. The settling runs ran at ss_hot only, and the ten-cycle run alone at both, with the CI run's codes and detector offsets (Settling runs at ss_hot, Ten-cycle run at ss_hot and ff_cold) |
 | Step run | left out by default, as above |
+| Settling run's p delay | assumed, 150 ps as the model's default, where the ten-cycle run measured less at tt and ss_hot (Ten-cycle run at ss_hot and ff_cold) |
 | Crossings | ss_cold ran once at N = 16 only, with the earlier bench (`bench/loop.py --corner ss_cold --skip transistor n12`): range 2, coarse 27, start -0.452% and 106.9 ps, settled at cycle 92, TIE 18.34 ps, 766 CPU seconds. ff_hot_low was not run |
 | Doubled wire loads | the bench's decks take the corner's wire load as the header gives it, so its figures are the schematic estimate |
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p takes each decision from P_DELAY_PS after its reference edge, and that the fine code moves inside a reference cycle in lock. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.

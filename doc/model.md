@@ -4,12 +4,12 @@ The loop model follows timbre-rx's bang-bang loop one reference edge at a time. 
 
 | Module | Contents |
 |---|---|
-| model/filter.py | `Gains` and `LoopFilter`, the bit-exact filter with its sigma-delta |
+| model/filter.py | `Gains`, `LoopFilter`, the bit-exact filter of the reference domain, and `Dither`, the sigma-delta of the prescaler domain |
 | model/dco.py | `DcoTable` (CSV or synthetic linear table), `TemperatureTable` (tables at several temperatures) and `Dco`, the DCO phase between code changes |
-| model/loop.py | `Reference`, `Divider`, `Detector`, `simulate`, `step_response`, the filter-only loop of the gain study |
+| model/loop.py | `Reference`, `Divider`, `Detector`, `simulate`, `step_response`, the filter and dither loop of the gain study |
 | model/bandwidth.py | tone fit, jitter transfer and its -3 dB point |
-| model/plant.py | `Plant` (DCO over temperature, held dividers, count_fe, detector), `Delays`, `TemperatureProfile` |
-| model/system.py | `System` (plant and `Control` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
+| model/plant.py | `Plant` (DCO over temperature, held dividers, prescaler counts, count_fe, detector, code changes in time order), `Delays`, `TemperatureProfile` |
+| model/system.py | `System` (plant, `Control` and `Dither` in a closed loop), `Record`, and the runs `cold_starts`, `ramp`, `monitor_cases` |
 | model/corner.py | `load` of a blocks bench record, the model's steps of one corner (`short_steps`, `ramp_step`), the ends of the range pick (`pick_end`, `pick_ramp_step`), `synthetic_record` |
 | bench/monitor_run.py | replay of closed-loop records into timbre_counter and timbre_monitor under cocotb on Icarus, and `figures` of a blocks bench record |
 | model/study.py | the gain study behind the first results below, and with `--jitter` the deterministic jitter study |
@@ -19,21 +19,24 @@ The loop model follows timbre-rx's bang-bang loop one reference edge at a time. 
 
 Reference edge k falls at t(k), the sum of the reference periods before it. A frequency step shortens every period from a chosen cycle by the factor 1/(1 + step), and phase modulation adds A sin(2π f t) to each edge.
 
-The DCO phase θ counts periods and grows at 1/T(r, c, F, p), where T comes from the table. New codes take effect at t(k) + t_code and the phase stays continuous across the change. The phase is zero at the first rising DCO edge after the dividers' release, which comes at t(0) + t_release + φ T, with φ between 0 and 1.
+The DCO phase θ counts periods and grows at 1/T(r, c, F, p), where T comes from the table. New range and coarse codes take effect at t(k) + t_code, p at t(k) + t_p and each fine code at its prescaler count's DCO edge plus t_dither, and the phase stays continuous across every change. The phase is zero at the first rising DCO edge after the dividers' release, which comes at t(0) + t_release + φ T, with φ between 0 and 1.
 
 The divider output rises at θ = jN for j = 1, 2, ... plus t_div and stays high for N/2 periods. The held divider stays low, so the first feedback edge lands N DCO periods after the first DCO edge that follows the release. The detector samples the divider output at t(k) + t_offset and reports early when it is high.
 
-The filter takes the decision of edge k at edge k + 1 in gear g(k), with s = -1 when early and +1 when late.
+The filter takes the decision of edge k at edge k + 1 in gear g(k), with s = -1 when early and +1 when late. It forms a word that the prescaler domain takes, and the proportional bit follows the detector with no register.
 
-| Step | Rule |
-|---|---|
-| integrator | I = min(max(I + s (64 >> ki_shift[g]), 0), 2047) |
-| sigma-delta | A = A + (I mod 64), carry c = 1 when A reaches 64, then A = A mod 64 |
-| fine code | F = min(max(floor(I / 64) + c + kf[g] s, 0), 31) |
-| proportional | p = 1 when late, 0 when early |
-| held state | I = 64 F_preset, A = 0, F = F_preset, p = 0 |
+| Step | Clock | Rule |
+|---|---|---|
+| integrator | reference | I = min(max(I + s (64 >> ki_shift[g]), 0), 2047) |
+| word | reference | base B = floor(I / 64) + kf[g] s, unclamped, fraction I mod 64, clear 0 |
+| hand-over | reference | the toggle H flips on every edge that changes the word |
+| take | prescaler | the word is taken on the prescaler edge after the one whose sync1 first holds the new H, and clear empties A |
+| sigma-delta | prescaler | A = A + fraction, carry c = 1 when A reaches 64, then A = A mod 64 |
+| fine code | prescaler | F = min(max(B + c, 0), 31) |
+| proportional | none | p = 1 when tracking and edge k's decision is late, 0 otherwise |
+| held state | reference | I = 64 F_preset, word B = F_preset, fraction 0, clear 1 |
 
-Gear g(k) is 0 for k below the first gear length, 1 for the next gear length and 2 after. The decision sampled at the release edge sees the held divider and reads late. The sigma-delta moves only on edges that apply a decision.
+Gear g(k) is 0 for k below the first gear length, 1 for the next gear length and 2 after. The decision sampled at the release edge sees the held divider and reads late. The prescaler counts N / 4 times a reference cycle, so one fine unit of the sigma-delta lasts a quarter of a cycle at N = 16 and a third at N = 12. The hold runs the dividers for its first two cycles so that the preset crosses before the dividers stop.
 
 The phase error of cycle k is the time of the feedback edge nearest t(k) minus t(k), positive when the feedback is late. A slip is a change in which feedback edge pairs with each reference edge. The DCO frequency of a cycle is the phase it gains over that reference period.
 
@@ -45,21 +48,47 @@ The plant is the analog side of the closed loop, edge by edge. It starts at rese
 |---|---|
 | DCO | The period comes from `TemperatureTable` at the codes and the die temperature, taken at each code change. The phase counts periods and is continuous across code changes, and its whole values are the DCO's rising edges. A DCO phase at reset between 0 and 1 places the first edge. |
 | Temperature | Between two measured temperatures the period is linear in temperature. Outside the measured span the table raises `TableError`. `TemperatureProfile` gives the die temperature against time, constant or a linear ramp. |
-| prescaler | Held, it stops. Released on a reference edge plus the release delay, it rises on the first DCO edge after the release and on every fourth edge after it. |
+| prescaler | Held, it stops and has no edges. Released on a reference edge plus the release delay, it rises on the first DCO edge after the release and on every fourth edge after it. Each rise is a prescaler count, which clocks the dither. |
 | div34 | Held, fb is high, since div34's retiming flop is forced high (Dividers and counter front end, Design). Released, fb first rises N DCO periods after the releasing DCO edge, then every N periods, and is high for N/2 periods. |
 | count_fe | Counts the prescaler's rising edges, each seen after the count delay, and keeps its count through a hold. The logic reads the 4-bit reflected Gray code of the count at each reference edge, g0 the least significant bit. |
 | Detector | Samples fb at the reference edge plus the detector offset. early = 1 when fb is high. |
-| Codes | New codes from the logic take effect at the reference edge plus the code delay. |
+| Codes | Each code change waits for its time and takes effect in time order, as the timing table below gives it. |
 
 The plant holds fb high during a hold, as the schematic does. model/loop.py holds it low. Only the decision sampled on the release edge differs between the two.
 
 Each table temperature is read in its own right. A range whose p = 0 rows hold two or more coarse and fine codes at a temperature is a bilinear grid there, as in `DcoTable`. Rows off that grid (the coarse bank's carries that the blocks bench adds for band overlap) are left out and counted. A range measured at its mid alone answers at that code only, and any other code there raises `TableError` with the range, code and temperature. The ramps therefore need a range's grid at both ends of the span that the ramp crosses.
 
+### Timing of the codes
+
+The range and coarse codes change once a reference cycle, p once a cycle from the detector's decision, and the fine code on every prescaler count. `Delays` holds their timing. The three delays of the prescaler domain are assumed, and no bench measures them yet.
+
+| Delay | Default (ps) | From | To |
+|---|---|---|---|
+| code_delay_ps | 150 | reference edge k | range and coarse codes of update k at the DCO |
+| p_delay_ps | 150 | reference edge k | p of edge k's decision at the DCO |
+| handover_ps | 0 | reference edge k | the earliest prescaler count that sees the toggle and word of update k |
+| dither_delay_ps | 150 | a prescaler count's DCO edge | that count's fine code at the DCO |
+| release_delay_ps | 40 | reference edge k | hold_n of update k at the prescaler, less its setup time |
+
+A count whose DCO edge falls at or after t(k) + handover_ps sees update k, and an earlier one sees update k - 1. The model's order needs code_delay_ps after the detector's sample and the release delay, p_delay_ps after the detector's sample, handover_ps from 0 to the smaller of the release and p delays, and handover_ps plus dither_delay_ps after the detector's sample and the release delay, so `Delays` refuses other values. A blocks record can give each delay under its own name, and the defaults stand for a delay it leaves out.
+
+In reference cycle k the closed loop takes these steps. Each change takes effect at its own time, whatever the order in which the steps hand it over.
+
+| Step | When | What |
+|---|---|---|
+| 1 | t(k) + detector offset | Every change that reaches the DCO before the sample is applied, then the detector samples fb and count_fe's Gray code is read |
+| 2 | edge k | The reference domain clocks with edge k - 1's decision and forms update k |
+| 3 | t(k) + release delay | The dividers are held or released |
+| 4 | t(k) + code delay, t(k) + p delay | Range and coarse of update k, and p = track and not early of edge k, wait for their time |
+| 5 | each count from t(k) + handover_ps to t(k + 1) + handover_ps | The plant finds the count's DCO edge under every change that reaches the DCO before it, the dither takes that edge with update k's toggle and word, and its fine code waits for the edge plus the dither delay |
+
+Every DCO edge time is exact: the phase is a real number, piecewise linear between changes, and a count's edge is found on the segments that hold at its time. A frequency step at edge k rescales the segments after t(k) that the plant already holds.
+
 The phase error of edge k is the lag of the fb edge paired with edge k at release, in ps at the present period, positive when fb is late. It is NaN while the logic is not tracking. It is not wrapped, so a slip shows as a jump of a whole reference period. A slip is a change of the fb edge nearest a reference edge, which is the same as a phase error beyond half a reference period.
 
 ## Closed-loop runs
 
-`System` clocks the plant and `Control` once per reference edge. At edge k the plant samples the detector and count_fe, `Control.clock` runs the cycle that ends at edge k with the decision of edge k - 1 and the Gray code of edge k, and the plant takes the outputs after edge k. The reset pin rises before edge 1 and the logic leaves reset on edge 3. At N = 12 the control register is written on that edge, because its reset value selects N = 16, and the sequence restarts as it does for a change of N. The record holds, for every edge, the phase error, DCO frequency, temperature, codes, integrator, lock flag, loss pulse, alarm, state, decision, Gray code, the window count, and the inputs that timbre_ctrl gives its counter and monitor.
+`System` clocks the plant, `Control` and `Dither` once per reference edge in the order of the table above. At edge k the plant samples the detector and count_fe, `Control.clock` runs the cycle that ends at edge k with the decision of edge k - 1 and the Gray code of edge k, the plant takes the range, coarse and hold after edge k and the p of edge k's decision, and `Dither.edge` runs on each prescaler count that sees update k. A dither that has taken its word and holds a fraction of 0 changes nothing on a count, so the run passes over its counts. The reset pin rises before edge 1 and the logic leaves reset on edge 3. At N = 12 the control register is written on that edge, because its reset value selects N = 16, and the sequence restarts as it does for a change of N. The record holds, for every edge, the phase error, the DCO's mean frequency over the cycle that starts there, temperature, range and coarse codes, the fine code at the DCO at the edge's sample, the p of the edge's decision, integrator, lock flag, loss pulse, alarm, state, decision, Gray code, the window count, and the inputs that timbre_ctrl gives its counter and monitor.
 
 | Run | What it does | Figure |
 |---|---|---|
@@ -81,7 +110,7 @@ The monitor cases step the DCO, not the reference. The monitor exists to tell th
 | temperature | the corner's temperature in C |
 | tables | temperature in C (as text, such as "-40") to rows `[range, coarse, fine, p, period_ps]`. The corner's own temperature holds every range's coarse 0, 32 and 63 at fine 0, 16 and 31, and p = 1 at coarse 32 fine 16. -40 and 125 C hold every range's mid, and the same grid for each range that the finder picks at any of the three temperatures at N = 12 or 16. |
 | finder_rows | rows `[range, coarse, fine, 0, period_ps]` at the corner's own temperature, one for each code the finder solves there at N = 12 or 16. Optional for `load`, required by the figures. |
-| delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40) and count_delay_ps (30) are optional, with the defaults in parentheses. Other keys are ignored. |
+| delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40), count_delay_ps (30), handover_ps (0), dither_delay_ps (150) and p_delay_ps (150) are optional, with the defaults in parentheses. Other keys are ignored. |
 | source | optional text on where the tables came from |
 
 A missing key, a table at neither end temperature or not at the corner's own, a finder row off p = 0 or given twice, a row that is not five finite numbers, a grid with a missing point, a period that does not fall as the code rises, a code twice, or a missing or non-finite delay raises `RecordError`. The plant's divider delay is the fb delay plus tap_buf_delay_ps.
@@ -187,9 +216,12 @@ No ramp saturated the coarse code or set the drift tracker's limit bit, and each
 | release_delay_ps | 40 | reference edge to the dividers' release (t_release) |
 | divider_delay_ps | 60 | DCO edge to feedback edge (t_div) |
 | detector_offset_ps | 0 | shift of the detector's sampling instant (t_offset) |
-| code_delay_ps | 150 | reference edge to new codes at the DCO (t_code) |
+| code_delay_ps | 150 | reference edge to new range and coarse codes at the DCO (t_code), which `simulate` holds fixed |
 | dco_phase | 0 | φ, the DCO's phase at release in periods |
 | cycles | 1000 | reference cycles to run |
+| handover_ps | 0 | reference edge to the earliest prescaler count that sees its update |
+| dither_delay_ps | 150 | a prescaler count's DCO edge to its fine code at the DCO |
+| p_delay_ps | 150 | reference edge to the p of its decision at the DCO, more than the detector offset |
 
 With these delays a DCO on target starts with a 100 ps phase error.
 
@@ -197,7 +229,7 @@ The filter gains below are the model's choice and the defaults of `Gains()`. The
 
 | Gain | Gear 0 | Gear 1 | Gear 2 |
 |---|---|---|---|
-| ki_shift | 1 (Ki = 1/2) | 3 (Ki = 1/8) | 4 (Ki = 1/16) |
+| ki_shift | 1 (Ki = 1/2) | 3 (Ki = 1/8) | 5 (Ki = 1/32) |
 | gear length in reference cycles | 100 | 100 | to the end |
 | kf in fine codes | 2 | 1 | 0 |
 
@@ -211,9 +243,9 @@ Run everything from the repository root with the project's venv.
 
 | Command | What it does | CPU time |
 |---|---|---|
-| `build/venv/bin/python model/study.py` | gain study, prints every result below | 30 s |
-| `build/venv/bin/python model/study.py --jitter RECORD ...` | deterministic jitter study on blocks records (Deterministic jitter study) | 12 minutes on two processes |
-| `build/venv/bin/python bench/monitor_run.py --figures RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 80 s on two processes |
+| `build/venv/bin/python model/study.py` | gain study, prints every result below | 165 s |
+| `build/venv/bin/python model/study.py --jitter RECORD ...` | deterministic jitter study on blocks records (Deterministic jitter study) | 3 minutes on two processes |
+| `build/venv/bin/python bench/monitor_run.py --figures RECORD` | every model figure of one corner record, "name = value" on stdout and each step on stderr | 2 minutes on two processes |
 | `build/venv/bin/python model/corner.py --write-synthetic PATH` | writes the synthetic tt-like record | 1 s |
 | `build/venv/bin/python bench/monitor_run.py RECORD` | the monitor cases and ramps of one record against the RTL alone, in one process | 75 s |
 | `build/venv/bin/python model/plots.py` | redraws the four plots (`--only NAME`, `--record RECORD`) | 20 s |
@@ -259,27 +291,29 @@ To compare the RTL with the filter, drive both with the same early bits and comp
 
 ## Gain study results
 
-Every figure here comes from the model on the synthetic linear table, in the run of model/study.py, and takes the worst over both signs of error and five DCO phases at release. No transistor table has been fed in yet. The settle cycle is the held-lock measure of model/settling.py, which the settling run of the loop bench also uses.
+Every figure here comes from the model on the synthetic linear table, in the run of `build/venv/bin/python model/study.py` on this tree with the prescaler-clocked dither, the direct p and Ki 1/32, and takes the worst over both signs of error and five DCO phases at release. No transistor table has been fed in yet. The settle cycle is the held-lock measure of model/settling.py, which the settling run of the loop bench also uses.
 
 | Figure | N = 12 | N = 16 |
 |---|---|---|
-| settle cycle from the finder's codes 0.4% off with a 100 ps start | 102 | 99 |
-| settle cycle from one coarse step (1.03%) off | 98 | 97 |
-| tracking bandwidth at 5 ps peak modulation | 12.5 MHz | 12.5 MHz |
-| jitter peaking | 9.5 dB | 9.5 dB |
-| locked phase error, peak-to-peak | 12.8 ps | 12.8 ps |
-| longest run of equal decisions in lock | 12 | 12 |
-| peak phase error after a +0.5% reference step | 803 ps | 803 ps |
-| cycles until the phase error stays within 25 ps after that step | 4002 | 4002 |
-| longest run of equal decisions after that step | 161 | 161 |
+| settle cycle from the finder's codes 0.4% off with a 100 ps start | 134 | 102 |
+| settle cycle from one coarse step (1.03%) off | 109 | 105 |
+| tracking bandwidth at 5 ps peak modulation | 9.0 MHz | 9.1 MHz |
+| jitter peaking | 4.5 dB | 4.7 dB |
+| locked phase error, peak-to-peak | 2.3 ps | 2.1 ps |
+| longest run of equal decisions in lock | 3 | 4 |
+| peak phase error after a +0.5% reference step | 1,561 ps | 1,558 ps |
+| cycles until the phase error stays within 25 ps after that step | 5,150 | 4,919 |
+| longest run of equal decisions after that step | 315 | 315 |
 
-The study also tests the fixes of two faults found in the plan. The proportional path alone (kf 0 in every gear) lets the integrator swing over 12 codes in gear 0 and acquisition from one coarse step takes up to 3500 cycles. Gearing kf only in gear 0 brings that to 496 cycles, still over the 250-cycle start-up budget, because gear 1 then rings. Gearing kf in gears 0 and 1 brings it to 148 cycles with the plan's gear lengths, and the chosen gear lengths bring it to the figure in the table. A start 2 ns late, in place of the released state, never settles within 1500 cycles and slips at -0.4%.
+The study also tests the fixes of two faults found in the plan. The proportional path alone (kf 0 in every gear) lets the integrator swing over 13 codes in gear 0 and acquisition from one coarse step takes up to 5,693 cycles. Gearing kf only in gear 0 brings that to 1,777 cycles, still over the 250-cycle start-up budget, because gear 1 then rings. Gearing kf in gears 0 and 1 brings it to 163 cycles with the plan's gear lengths, and the chosen gear lengths bring it to the figure in the table. A start 2 ns late, in place of the released state, never settles within 1500 cycles and slips at both signs of error.
 
-Against the DCO and the delays (fine unit 0.07 to 0.14%, 9.1 to 11.9 fine codes a coarse step, proportional element 0.2 to 0.3 of a fine unit, code delay 100 to 300 ps, detector offset of 10 ps either way) the chosen gains acquire one coarse step within 112 cycles at a fine unit up to 0.1%. At 0.14% the worst case takes 379 cycles, over the start-up budget, so a measured fine unit that large needs a new gain choice.
+Against the DCO and the delays (fine unit 0.07 to 0.14%, 9.1 to 11.9 fine codes a coarse step, proportional element 0.2 to 0.3 of a fine unit, p and dither delays together 100 to 300 ps, detector offset of 10 ps either way) the chosen gains acquire one coarse step within 114 cycles at a fine unit up to 0.1%, and within 217 cycles at 0.14%, inside the start-up budget.
 
 On a synthetic table N = 12 and N = 16 differ only through the DCO's phase at release, because a fine code moves the phase by the same amount each reference cycle at both ratios.
 
-The 0.5% step is slow to recover because only the quarter-unit proportional element damps the last gear. Its runs of equal decisions are longer than the lock detector's loss rule allows in the last gear, so expect a loss-of-lock flag during such a step. In lock the runs stay under the lock rule's limit.
+The 0.5% step is slow to recover because only the quarter-unit proportional element damps the last gear, and Ki 1/32 takes twice as long as 1/16 to follow the step. Its runs of equal decisions are longer than the lock detector's loss rule allows in the last gear, so expect a loss-of-lock flag during such a step. In lock the runs stay under the lock rule's limit.
+
+The plots below were drawn by model/plots.py on the earlier logic, with the reference-rate dither, the registered p and Ki 1/16, and have not been redrawn.
 
 ![Lock from the finder's codes](plots/model_lock.png)
 
@@ -287,30 +321,32 @@ The 0.5% step is slow to recover because only the quarter-unit proportional elem
 
 ## Closed-loop results
 
-These figures come from the model on the synthetic tt-like record (tests/cases/model_corner_tt.json), in one run of `model/corner.py` with two processes. No transistor table has been fed in yet, so none of them is a figure of the design.
+These figures come from the model on the synthetic tt-like record (tests/cases/model_corner_tt.json), with the prescaler-clocked dither, the direct p and Ki 1/32, in one run of `build/venv/bin/python bench/monitor_run.py --figures tests/cases/model_corner_tt.json` with two processes on a machine shared with other jobs. No transistor table has been fed in, so none of them is a figure of the design.
 
 | Figure | N = 12 | N = 16 | Specification's limit |
 |---|---|---|---|
 | finder error (coarse steps) | 0.150 | 0.108 | 1 |
-| cycles from reset to the lock flag | 1,612 | 1,546 | 2,000 |
+| cycles from reset to the lock flag, worst of five DCO phases | 1,740 | 1,738 | 2,000 |
 | cycle slips over both ramps | 0 | 0 | 0 |
 | losses of lock over both ramps | 0 | 0 | 0 |
-| tracking bandwidth | 16.1 MHz | 15.9 MHz | 25 MHz |
-| cycles from a 2% DCO step to the alarm, worst of 128 | 102 | 93 | 128 |
+| tracking bandwidth | 11.7 MHz | 12.0 MHz | 25 MHz |
+| cycles from a 2% DCO step to the alarm, worst of 128 | 101 | 92 | 128 |
 | false alarms after the first lock | 0 | 0 | 0 |
+
+The lock flag comes at edge 1,546 to 1,548 at three of the five DCO phases at N = 12 and four at N = 16, and 64 or 192 cycles later at the others, where the loop needs one or three more of the lock detector's 64-cycle windows.
 
 | Step | CPU time |
 |---|---|
-| finder, both N | 0.03 s |
-| ten cold starts | 0.9 s |
-| bandwidth, both N | 2.6 s |
-| four ramps, model | 50.0 s |
-| four ramps, RTL replay | 16.3 s |
-| monitor cases and lock holds, model | 1.9 s |
-| monitor cases and lock holds, RTL replay (459,480 edges) | 5.7 s |
-| every step | 77.4 s, in 43.2 s on two processes |
+| finder, both N | 0.04 s |
+| ten cold starts | 2.1 s |
+| bandwidth, both N | 12.9 s |
+| four ramps, model | 151.4 s |
+| four ramps, RTL replay | 32.2 s |
+| monitor cases and lock holds, model | 3.9 s |
+| monitor cases and lock holds, RTL replay | 12.1 s |
+| every step | 214.6 s, in 120.6 s on two processes |
 
-A closed-loop edge costs about 50 us of CPU time, four fifths of it in `Control.clock`, so each ramp of 252,000 edges takes 12 to 16 s.
+Each ramp of 252,000 edges took 30 to 43 CPU s there, 120 to 170 us an edge. The same machine's load moves that by a third or more from run to run, so compare CPU times only between runs made side by side.
 
 ![Cold start at N = 16](plots/model_cold_start_n16.png)
 
@@ -318,84 +354,47 @@ A closed-loop edge costs about 50 us of CPU time, four fifths of it in `Control.
 
 ## Deterministic jitter study
 
-The held lock's deterministic TIE misses the specification's 15 ps stretch row, because the sigma-delta dithers a fine unit worth about 6.7 ps a reference cycle at the reference rate and p waits a register. model/loop.py has two options that change this, and `python model/study.py --jitter` weighs them with the final Ki and the proportional step. Every figure in this section comes from the model, not from the schematic or a layout.
-
-### Options
-
-Both options are off by default, so `LoopParameters` runs the present logic unless you set them.
-
-| Parameter | Default | Other value | Meaning |
-|---|---|---|---|
-| dither_rate | "reference" | "prescaler" | clock of the fine code's sigma-delta |
-| p_latency | "register" | "none" | p from the filter's register, or from the detector's decision of the same edge |
-| dither_delay_ps | 150 | | DCO edge of a prescaler count to the dithered fine code at the DCO, prescaler rate only |
-| p_delay_ps | 150 | | reference edge to p at the DCO, p_latency "none" only, more than the detector offset |
-
-The two delays are assumed, as the code delay is, and no bench measures them.
-
-With the prescaler rate the sigma-delta counts on every fourth DCO edge from the release (DCO phase 0, 4, 8, ...), N / 4 times a reference cycle.
-
-| Step | Rule |
-|---|---|
-| prescaler count m | A = A + (I mod 64), carry c = 1 when A reaches 64, then A = A mod 64 |
-| fine code from count m | F = min(max(floor(I / 64) + c + kf[g] s, 0), 31), at the DCO phase 4m edge plus t_dither |
-| reference update | I and kf[g] s change at t(k) + t_code, and F takes them with the last carry |
-| direct p | p = 1 when the decision of edge k is late, from t(k) + t_p |
-
-One fine unit then lasts a quarter of a reference cycle at N = 16 and a third at N = 12. The model reads the integrator at each count as it stands, so the logic needs a safe hand-over of the integrator from the reference clock to the prescaler clock, which the model does not check. `LoopRecord.dco_edges(first, last)` returns every rising DCO edge between two reference edges.
+The held lock's deterministic TIE missed the specification's 15 ps stretch row with the fine code dithered once a reference cycle, a fine unit worth about 6.7 ps, and p from a register. A first run of the study, on model options that read the integrator at each prescaler count as it stood, chose the prescaler-clocked dither, a direct p, a final Ki of 1/32 and the bank's own p step, and the logic now has them. `build/venv/bin/python model/study.py --jitter RECORD ...` weighs the final Ki and the p step on that logic, hand-over included. Every figure in this section comes from the model, not from the schematic or a layout.
 
 ### Method
 
-The study runs each option set with final ki shifts 4, 5 and 6 (Ki 1/16, 1/32 and 1/64, gears 0 and 1 unchanged) and the p step at 1, 2 and 4 times the bank's own step, on each corner's table at its own temperature and at N = 12 and 16.
+The study runs the final ki shifts 4, 5 and 6 (Ki 1/16, 1/32 and 1/64, gears 0 and 1 unchanged) and the p step at 1, 2 and 4 times the bank's own step, on each corner's table at its own temperature and at N = 12 and 16. model/loop.py's loop dithers on the prescaler clock with the hand-over of the timing table above and drives p from each edge's decision, with the corner's delays and the defaults for the three delays the record lacks.
 
 | Figure | How it is taken |
 |---|---|
-| held TIE | The closed loop's cold start at the corner gives the range, coarse code and whole fine code F0 of the held lock. The reference period is set so that the lock falls at F0 + j/16 for j = 0 to 15. Each run starts at fine F0 and the TIE is the peak to peak of every DCO edge between reference edges 1,000 and 1,999 against a grid of the reference period over N, mean removed, as the loop bench takes its settled TIE. The worst of the sixteen is kept. |
+| held TIE | The closed loop's cold start at the corner gives the range, coarse code and whole fine code F0 of the held lock. The reference period is set so that the lock falls at F0 + j/16 for j = 0 to 15. Each run starts at fine F0 and the TIE is the peak to peak of every DCO edge between reference edges 1,000 and 1,999 against a grid of the reference period over N, mean removed, as the loop bench takes its settled TIE. The worst of the sixteen is kept. `LoopRecord.dco_edges(first, last)` gives the edges. |
 | slips | Held runs, and a 0.5% reference step of each sign after 1,000 cycles of lock at j = 8, followed for 1,500 cycles |
 | settling | The gain study's start cases, the finder's codes 0.4% off with a 100 ps start, five DCO phases, both N, on the synthetic linear table with its p step scaled the same |
-| peaking of abs(1 - H) | model/jitter.py's linear loop at the lock's fine and p steps, with the detector gain solved from the held phase error's rms and the corner record's ring and reference noise as model/jitter.py solves it. With a direct p the study drops the register's cycle from the p path. The linear model sees the dither rate only through the held phase error's rms. |
+| peaking of abs(1 - H) | model/jitter.py's linear loop at the lock's fine and p steps, with the detector gain solved from the held phase error's rms and the corner record's ring and reference noise as model/jitter.py solves it. Its p path has no register's cycle and its integral path waits for the hand-over (Random jitter estimate, Model). |
 
-The corner tables come from the blocks records of the CI run of commit 56bcb5f (schematic, wires 2). At the held lock the fine step is 0.144 to 0.170% of the period and the bank's p step 0.28 to 0.29 of a fine unit.
+The corner tables come from the blocks records of the CI run of commit 8665b34 (schematic, wires 2). At the held lock the fine step is 0.144 to 0.170% of the period and the bank's p step 0.28 to 0.29 of a fine unit.
 
 ### Results
 
-The run was `build/venv/bin/python model/study.py --jitter TT SS_HOT FF_COLD --processes 2` on this tree, each argument that CI run's blocks record of the corner (build/signoff/timbre/spec/blocks/CORNER/blocks_CORNER.json in its clone). It took 12.4 minutes of wall time on two processes. Each cell gives the worst held TIE in ps pp over the corners, both N and the sixteen lock fractions, then the highest peak of abs(1 - H). The present logic is the first row's first cell.
+The run was `build/venv/bin/python model/study.py --jitter TT SS_HOT FF_COLD --processes 2` on this tree, each argument that CI run's blocks record of the corner. It took 2.8 minutes of wall time and 329 CPU s on two processes. Each cell gives the worst held TIE in ps pp over the corners, both N and the sixteen lock fractions, then the highest peak of abs(1 - H), which lies at 125 MHz, half the reference rate, in every row.
 
-| Dither | p | Final Ki | p step x1 | p step x2 | p step x4 |
-|---|---|---|---|---|---|
-| reference | registered | 1/16 | 31.8, +12.8 dB | 21.5, +9.0 dB | 29.4, +11.1 dB |
-| reference | registered | 1/32 | 19.0, +6.6 dB | 21.3, +8.0 dB | 28.9, +11.5 dB |
-| reference | registered | 1/64 | 17.4, +5.1 dB, 4 slips | 19.0, +7.8 dB | 29.3, +11.5 dB |
-| reference | direct | 1/16 | 21.7, +8.4 dB | 17.4, +2.6 dB | 21.6, +4.7 dB |
-| reference | direct | 1/32 | 14.5, +2.7 dB | 15.1, +2.7 dB | 21.7, +5.1 dB |
-| reference | direct | 1/64 | 15.1, +1.5 dB, 4 slips | 13.2, +2.8 dB | 21.7, +4.9 dB |
-| prescaler | registered | 1/16 | 21.3, +14.0 dB | 16.0, +12.3 dB | 21.6, +15.7 dB |
-| prescaler | registered | 1/32 | 10.8, +11.2 dB | 13.4, +12.6 dB | 21.5, +15.8 dB |
-| prescaler | registered | 1/64 | 9.1, +10.5 dB, 4 slips | 12.7, +15.2 dB | 21.3, +15.3 dB |
-| prescaler | direct | 1/16 | 9.0, +5.9 dB | 9.0, +6.5 dB | 14.4, +9.0 dB |
-| prescaler | direct | 1/32 | 6.6, +3.9 dB | 8.0, +7.0 dB | 14.4, +10.0 dB |
-| prescaler | direct | 1/64 | 6.3, +4.6 dB, 4 slips | 7.4, +9.0 dB | 14.4, +9.8 dB |
+| Final Ki | p step x1 | p step x2 | p step x4 |
+|---|---|---|---|
+| 1/16 | 9.5, +7.3 dB | 8.0, +8.1 dB | 11.4, +10.1 dB |
+| 1/32 | 6.3, +4.5 dB | 7.7, +7.4 dB | 11.4, +10.2 dB |
+| 1/64 | 5.5, +5.0 dB, 4 slips | 7.2, +9.2 dB | 11.2, +9.9 dB |
 
-The slips are those of the 0.5% step at ss_hot, two at each N, where the phase error reaches half a reference period (2,007 to 2,009 ps). No held run slipped. Every choice settles within 102 cycles, against the 700 of the settling target.
+The slips are those of the 0.5% step at ss_hot with Ki 1/64 and the bank's p step, two at each N, where the phase error reaches half a reference period (2,007 and 2,008 ps). No held run slipped.
 
-| Figure | Present logic | Recommended |
-|---|---|---|
-| options | reference dither, p registered | prescaler dither, p direct |
-| final Ki | 1/16 | 1/32 |
-| p step | the bank's, 0.28 to 0.29 of a fine unit | the bank's, unchanged |
-| held TIE, tt (ps pp) | 9.5 to 31.8 | 3.4 to 6.6 |
-| held TIE, ss_hot (ps pp) | 7.2 to 28.0 | 3.1 to 5.8 |
-| held TIE, ff_cold (ps pp) | 8.7 to 29.6 | 3.4 to 6.3 |
-| peak phase error of a 0.5% step, worst (ps) | 574 | 1,057 |
-| slips | 0 | 0 |
-| settle cycle from the finder's codes, worst | 102 | 79 |
-| peak of abs(1 - H), tt | +12.8 dB at 14.5 MHz | +3.7 dB at 78.9 MHz |
-| peak of abs(1 - H), worst corner | +12.8 dB | +3.9 dB |
+| Figure | Ki 1/32, the bank's p step |
+|---|---|
+| held TIE, tt (ps pp) | 3.4 to 6.3 |
+| held TIE, ss_hot (ps pp) | 3.0 to 5.2 |
+| held TIE, ff_cold (ps pp) | 3.3 to 5.5 |
+| peak phase error of a 0.5% step, worst (ps) | 1,105 at ss_hot |
+| slips | 0 |
+| settle cycle from the finder's codes, worst | 134 |
+| peak of abs(1 - H), worst corner | +4.5 dB |
 
-The study recommends the prescaler-rate dither, a direct p, a final Ki of 1/32 and the bank's own p step. Of the choices with no slip and a held TIE under 15 ps it has the lowest TIE, and its peak of abs(1 - H) is 8.9 dB lower than the present logic's. A direct p alone reaches 14.5 ps, too close to the row, and the prescaler dither alone raises the peaking, because the smaller limit cycle raises the detector's gain. A p step four times the bank's (1.13 to 1.18 fine units) holds 14.4 ps or more in every row, and in half of its runs abs(1 - H) peaks at 125 MHz, half the reference rate, where the loop alternates. A Ki of 1/64 slips on the step at ss_hot with the bank's p step. The peak phase error of the recommended step, 1,057 ps at ss_hot, leaves about half of the 2,000 ps before a slip.
+The study still recommends a final Ki of 1/32 and the bank's own p step. Of the choices with no slip and a held TIE under 15 ps it has the lowest TIE, and its peak of abs(1 - H) is the lowest of all. With the hand-over its worst held TIE is 6.3 ps, against 6.6 ps in the first run, and it settles by cycle 134 from the finder's codes, against 79, still well inside the 700 of the settling target. The step's peak phase error of 1,105 ps leaves about 900 ps before a slip. A p step four times the bank's raises the TIE to 11 ps or more and abs(1 - H) by 5 dB.
 
-These are model figures only. The RTL, the analog top and the loop bench have neither option, so the held TIE of the settling run and its stretch row are unchanged until they do.
+These are model figures only. The loop bench's settling run has not yet run on the new logic, so the schematic's held TIE is not measured.
 
 ## Not yet modelled
 
-The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its period is constant within a reference cycle during a ramp. The detector has no metastable region, and count_fe's Gray code is read without a metastable bit. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The proportional element and the sigma-delta act once a reference cycle, as model/filter.py and the logic have them. model/loop.py's edge model alone has the prescaler-rate dither and the direct p as options, for the deterministic jitter study. The delays that the blocks bench does not measure (tap_buf, code, release and count delays) take the defaults above.
+The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its temperature is taken once a reference cycle, at the range and coarse change, during a ramp. The detector has no metastable region, count_fe's Gray code is read without a metastable bit, and the dither's synchroniser resolves within its prescaler period. The hand-over rule is a time, so the model never shows a prescaler edge that races the reference edge. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The delays that the blocks bench does not measure (tap_buf, code, release, count, hand-over, dither and p delays) take the defaults above, and those of the prescaler domain are assumed, not measured.

@@ -14,7 +14,7 @@ The top is never listed as a cell in signoff/timbre.toml, because a listed paren
 
 ## Ports
 
-Buses are separate ports, LSB first, and the supplies come last.
+Buses are separate ports, LSB first, and the supplies come last. The divider outputs fb, quarter and g0 .. g3 sit together, quarter between the divider it feeds and the count it clocks.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -29,6 +29,7 @@ Buses are separate ports, LSB first, and the supplies come last.
 | ref_clk | output | buffered reference, clock of the detector and the logic |
 | early, early_b | output | detector decision, early = 1 when fb was already high at the ref_clk edge |
 | fb | output | divider output, 50% duty |
+| quarter | output | prescaler output, the DCO over 4, which clocks the logic's fine dither |
 | g0 .. g3 | output | Gray count of the prescaler output, for the frequency finder |
 | ph0 .. ph7 | output | sampler clocks, 45 degrees apart, ph0 from ring node 0 |
 | vdd, vss | supply | 0.7 V nominal |
