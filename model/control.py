@@ -95,9 +95,9 @@ class Registers:
         self.manual_range = 0
         self.manual_coarse = MID_COARSE
         self.manual_fine = MID_FINE
-        self.ki_shift = (1, 3, 5)
+        self.ki_shift = (1, 4, 5)
         self.kf = (2, 1, 0)
-        self.gear_length = (100, 100)
+        self.gear_length = (100, 200)
         self.threshold = 2
         self.lock_span = 4
         self.run_limit = 16

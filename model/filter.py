@@ -23,8 +23,8 @@ class Gains:
     gear_length holds the cycles spent in gears 0 and 1.
     """
 
-    ki_shift: tuple = (1, 3, 5)
-    gear_length: tuple = (100, 100)
+    ki_shift: tuple = (1, 4, 5)
+    gear_length: tuple = (100, 200)
     kf: tuple = (2, 1, 0)
 
     def __post_init__(self):

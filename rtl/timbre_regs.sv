@@ -164,13 +164,13 @@ module timbre_regs (
             manual_coarse <= 6'd32;
             manual_fine <= 5'd16;
             ki_shift0 <= 3'd1;
-            ki_shift1 <= 3'd3;
+            ki_shift1 <= 3'd4;
             ki_shift2 <= 3'd5;
             kf0 <= 5'd2;
             kf1 <= 5'd1;
             kf2 <= 5'd0;
             gear0_cycles <= 9'd100;
-            gear1_cycles <= 9'd100;
+            gear1_cycles <= 9'd200;
             threshold <= 4'd2;
             lock_span <= 4'd4;
             run_limit <= 6'd16;

@@ -97,7 +97,7 @@ def test_filter_held_state_and_bad_inputs():
 
 def test_final_gain_is_a_thirty_second():
     print("filter: the reset gains step 1/32 of a fine code in gear 2")
-    assert Gains().ki_shift == (1, 3, 5)
+    assert Gains().ki_shift == (1, 4, 5)
     assert Gains().kf == (2, 1, 0)
 
 

@@ -396,9 +396,9 @@ def test_early_stop_before_the_bench_lock_is_found():
 
 
 def test_config_stops_on_the_wrapper_lock_only_when_asked():
-    say("config: the early stop waits 210 held cycles and 303 cycles, none without early stop")
+    say("config: the early stop waits 210 held cycles and 403 cycles, none without early stop")
     text = settle.config_text(stand_in_setup())
-    assert "DONE_CYCLES = 210;" in text and "DONE_AFTER = 303;" in text
+    assert "DONE_CYCLES = 210;" in text and "DONE_AFTER = 403;" in text
     assert "DONE_PHASE_PS = 30.0000;" in text and f"GIVE_UP = {settle.SETTLE_LIMIT + 1};" in text
     text = settle.config_text(stand_in_setup(early_stop=False))
     assert "DONE_CYCLES = 1000000;" in text and "GIVE_UP = 1000000;" in text

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.corner import load  # noqa: E402
+from model.filter import Gains  # noqa: E402
 from model.sequencer import State  # noqa: E402
 from model.system import (ARM, N16, RESET_N, WINDOW_ENABLE, Record, System, cold_start,  # noqa: E402
                           monitor_cases, ramp, worst)
@@ -197,7 +198,7 @@ def test_prescaler_domain_takes_each_update_and_the_preset_crosses_before_the_ho
     assert np.all(record.fine[hold[-1] - 2:release + 1] == preset)
 
     # In gear 2 the fine code at each sample is the last update's integer part or one above
-    tracked = np.arange(release + 203, record.cycles)
+    tracked = np.arange(release + sum(Gains().gear_length) + 3, record.cycles)
     offset = record.fine[tracked] - (record.integrator[tracked - 1] >> 6)
     assert set(np.unique(offset)) <= {0, 1} and locked is not None
 

@@ -578,8 +578,9 @@ def test_drift_matches_model(simulate):
 
 
 def test_drift_and_filter_match_model(simulate):
+    # Run 8,000 cycles, as the reset gears leave gear 2 only 100 of every 400
     for seed, gains in ((41, Gains()), (42, Gains(ki_shift=(0, 1, 2), gear_length=(50, 50), kf=(3, 1, 0)))):
-        rows = recentre_random_rows(seed, 6000, gains)
+        rows = recentre_random_rows(seed, 8000, gains)
         records = run_both(simulate, RECENTRE, rows, recentre_model)
         ups = sum(record["coarse_up"] for record in records)
         downs = sum(record["coarse_down"] for record in records)

@@ -46,9 +46,9 @@ vhold hold_source 0 pwl(0 {vdd*running} {ramp} {vdd})
 rhold hold_source hold_n 200
 xprescaler tap hold_n quarter vdd 0 prescaler
 
-* Load the prescaler with the clock pins of div34 and count_fe
-* Their 13 and 24 clock fins at about 0.045 fF each.
-cl_quarter quarter 0 {1.7f*cscale+cwire}
+* Load the prescaler with the clock pins of div34, count_fe and the logic
+* Their 13, 24 and 4 clock fins at about 0.045 fF each.
+cl_quarter quarter 0 {1.85f*cscale+cwire}
 cw_hold_n hold_n 0 {cwire}
 
 * Solve with KLU

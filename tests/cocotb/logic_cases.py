@@ -49,10 +49,10 @@ LIMIT_RAMP_CYCLES = 8000
 # Register reset values (register map)
 RESET_WORDS = {
     CONTROL: control_word(),
-    KI_SHIFTS: 1 | 3 << 3 | 5 << 6,
+    KI_SHIFTS: 1 | 4 << 3 | 5 << 6,
     KF: 2 | 1 << 5 | 0 << 10,
     GEAR0: 100,
-    GEAR1: 100,
+    GEAR1: 200,
     THRESHOLDS: 2 | 4 << 4 | 16 << 8,
     STATUS: 0,
     CODES: 0 | 32 << 2 | 16 << 8,
@@ -65,7 +65,7 @@ RESET_OUTPUTS = {"r": 0, "c": 32, "fine": 16, "p": 0, "hold_n": 0, "div_sel": 1,
 GEAR_STEP = 0.006
 GEAR_STEP_AFTER = 32
 KI_SHIFT_GEAR0 = 1
-KI_SHIFT_GEAR1 = 3
+KI_SHIFT_GEAR1 = 4
 GEAR_HOLD = 256
 GEAR0_LONGEST = 511
 

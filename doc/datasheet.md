@@ -164,8 +164,8 @@ The filter's gains after the release are below. They are the reset values of the
 | Gear | Cycles | Ki | kf (fine codes) |
 |---|---|---|---|
 | 0 | 100 | 1/2 | 2 |
-| 1 | 100 | 1/8 | 1 |
-| 2 | until restart | 1/16 | 0 |
+| 1 | 200 | 1/16 | 1 |
+| 2 | until restart | 1/32 | 0 |
 
 The model guide (doc/model.md) holds the gain study on a synthetic linear table and how the model takes a corner's tables.
 

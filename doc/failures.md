@@ -343,7 +343,7 @@ Fix: none in the design. The case stays in the test as a listed miss beside a ra
 ### Gain and threshold ranges no longer bracket lock
 What failed: with the dither on the prescaler clock, direct p and Ki 1/32, model/system.py's closed loop around the logic bench's tt plant (tests/test_model_gains.py) no longer bears out the register clamps. A ki shift of 0 in gear 0 and a kf of 0 in gear 1 never lock at N = 12, a ki shift of 3 in gear 2 loses lock by the run rule at both N, and a kf of 15 in gear 1, a lock span of 0 and a run limit of 7, all outside the ranges, lock at N = 16.
 Cause: the ranges were set with the reference-rate dither and a registered p, and the loop's dynamics changed with them. The cause of each case was not studied.
-Fix: none yet. The ranges stay as they were, the seven cases stay in the test as listed misses, and the register map in the logic guide lists them.
+Fix: the ranges were set again on the new loop (Gain ranges after the prescaler dither). The threshold cases, a lock span of 0 and a run limit of 7, stay in the test as listed misses.
 
 ### Ten-cycle run started from a feedback edge of the preset's crossing
 What failed: the first ten-cycle run with the dither on the prescaler clock (bench/transistor_run.py at tt, wires 2, codes 1 44 21) placed its first feedback edge 4,843 ps before the reference edge after the release, so the main run's reference would have moved by that much.
@@ -358,15 +358,51 @@ Fix: timbre_dither forms the next values of the taken word and of the kept one s
 ### Logic bench cases on the prescaler dither, direct p and Ki 1/32
 What failed: the first logic bench run of the new logic (`build/venv/bin/python bench/logic.py`) failed coarse_limits and clamped_gains. In coarse_limits the ramp to -40 C over 4,000 cycles lost lock right after the coarse step from 1 to 0, the sequence relocked and the coarse code left the limit. In clamped_gains the stored ki shifts (1, 1, 4) flagged lock 2,185 cycles after reset, over the case's 2,000.
 Cause: the case's ramp (65 C in 16 us, 25 times the specification's rate) outruns the final gear's Ki of 1/32, and the phase error of 76 ps after the recentring gave a run of equal decisions over the lock rule's limit. At twice the length the model's loop keeps lock, with 21 ps of phase error at worst. The slow lock with a gear 1 ki shift of 1 is one more case of Gain and threshold ranges no longer bracket lock, whose ranges were set on the earlier logic: the model's closed loop, reset as the bench resets it, flags lock at the same edge as the RTL, and at other DCO phases at reset 1,742 and 2,063 cycles after it.
-Fix: coarse_limits ramps over 8,000 cycles, 12 to 19 times the specification's rate, and passes. clamped_gains stays as a listed miss until the ranges are set again, and the bench reads 1 failure of 16.
+Fix: coarse_limits ramps over 8,000 cycles, 12 to 19 times the specification's rate, and passes. clamped_gains passed once the ranges were set again (Gain ranges after the prescaler dither).
 
 ### Held-lock TIE of the settling run taken over the last gear's first cycles
 What failed: the loop bench at tt, wires 2, with the dither on the prescaler clock, direct p and Ki 1/32 (`build/venv/bin/python bench/loop.py --corner tt --wires 2 --processes 2`) read settle_tie_pp_ps 23.48 ps at N = 12, against the stretch row's 15 ps, where N = 16 read 5.55 ps.
 Cause: the TIE runs from cycle 200, the first of the last gear, to the run's early stop at cycle 315. In the 20 to 30 cycles after the change from gear 1 (Ki 1/8, kf 1) to gear 2 (Ki 1/32, kf 0) the N = 12 run's phase error wandered 22 ps peak to peak, with 19 late decisions in a row and then 12 early ones, while the integrator's integer part sat at 15 for 9 cycles and then at 16 for 21. Why the wander after the change lasts that long was not studied. Taken from cycle 220 the same run reads 8.17 ps, and from cycle 230 6.61 ps. The model's study takes its held TIE from cycle 1,000, long after the change.
 At ss_hot the bench without the ten-cycle run read 14.66 ps at N = 12 and 9.01 ps at N = 16 from cycle 200, and 7.40 and 4.81 ps from cycle 210.
-Fix: none yet. The bench's TIE definition and the gear lengths stay as they are, so the row stays missed at tt.
+Fix: the bench's TIE definition stays as it is. Gear 1 changed (Phase wander at the last gear), which removed the slow wander but leaves the row missed at tt.
 
 ### Gain ranges after the prescaler dither
 What failed: with the fine code's dither on the prescaler clock, p following the decision with no register and Ki 1/32, the gain registers still accepted values the loop does not lock with. In model/system.py's closed loop on the logic bench's tt record a ki shift of 0 in gear 0 and a kf of 0 in gear 1 never locked at N = 12 and a ki shift of 3 in gear 2 lost lock at both N. The logic bench's clamped_gains case failed, since the stored ki shifts (1, 1, 4) locked 2,185 cycles after reset, over its 2,000.
 Cause: the ranges were set on the reference-rate dither with a registered p, and on the logic bench's record alone. With the new loop the largest integral step of each gear and both ends of gear 0's and gear 1's kf keep the loop from locking or holding lock on one record or more. Why each value fails was not studied.
 Fix: each value of each field ran from reset in the model, the other gains at reset, on the logic bench's record and the tt, ss_hot and ff_cold blocks records of the CI run of commit 8665b34, at N = 12 and 16 and five DCO phases at reset, with lock by cycle 2,000 and no loss for 600 cycles after it. The ranges narrowed to the contiguous passing values around the reset values, ki shifts 1 to 6, 2 to 6 and 4 to 6 and kf 2 to 14, 1 to 13 and 0 to 31, in model/control.py and timbre_regs. The logic bench (`build/venv/bin/python bench/logic.py`) then read 0 failures of 16 cases, with every stored word of clamped_gains locking 1,545 cycles after reset. Loop control logic, Registers, has the ranges and the failing values.
+
+### Phase wander at the last gear
+What failed: in the loop bench's settling run at tt, wires 2, N = 12, the phase error wandered 22 ps peak to peak in the first 20 to 30 cycles of gear 2, after the lock flag had risen at cycle 194, and set settle_tie_pp_ps to 23.48 ps against the stretch row's 15 ps (Held-lock TIE of the settling run taken over the last gear's first cycles).
+Cause: gear 1's integral step of 1/8 code. model/loop.py's simulate, run on that settling run's fitted oscillator, codes and start (bench/loop.py, model_parameters), shows the same wander, 25.4 ps peak to peak over 400 cycles from cycle 200 and 7.3 ps from cycle 220, where the run read 22.9 and 8.0 ps of phase error. On that oscillator a fine code moves the phase 6.75 ps a reference cycle and p 1.96 ps. In gear 1 the integrator swings from 15.75 to 16.38 codes about its held 16.01, and at the change it stood at 16.25, 0.24 codes or 1.6 ps a cycle fast, with the phase error at -14.3 ps. p's step barely covers that error, and Ki 1/32 removes it at 1/32 code (0.21 ps a cycle) a cycle, so the integrator takes 8 cycles to reach the held value and overshoots to 15.75 before the phase turns. The decisions run 17 and then 13 the same way, 30 cycles in all.
+Fix: gear 1 takes Ki 1/16 (ki shift 4) for 200 cycles, and gear 0 and gear 2 are unchanged. Its integrator swings from 15.88 to 16.19 codes and meets gear 2 0.12 codes from the held value. The closed loop of model/system.py, from reset on the tt, ss_hot and ff_cold blocks records of the CI run of commit 8665b34, at N = 12 and 16 and ten DCO phases at reset, gives the figures below.
+
+| Figure (model, 60 runs) | Ki 1/8 for 100 cycles | Ki 1/16 for 200 cycles |
+|---|---|---|
+| Phase error from gear 2's first cycle for 400 cycles, worst (ps pp) | 31.9 | 23.2 |
+| The same, mean of the runs (ps pp) | 16.4 | 15.5 |
+| The same from gear 2's 30th cycle, worst (ps pp) | 13.4 | 5.2 |
+| Reset to lock, worst (cycles) | 1740 | 1676 |
+
+The deterministic jitter study's held TIE and 0.5% steps, run with model/study.py's held_tie and step_slips on the new gains, and the tracking bandwidth of model/bandwidth.py hardly move, since gear 2 is unchanged: a worst held TIE of 6.35 ps against 6.34 ps at tt, no slip, and 13.4 MHz at most. Every value inside the gain registers' ranges still locks on the logic bench's record and the three blocks records at both N and five DCO phases, with the other gains at the new reset values (Loop control logic, Registers). Ki 1/32 in gear 1 gave a lower mean, 13.2 ps, but kept a kf of 13 or 14 in gear 0 and of 11 to 13 in gear 1 from locking in some runs.
+The fix removes the slow wander but not the TIE that the first cycles of gear 2 inherit. Gear 1's kf of 1, the lowest its register takes, keeps a limit cycle of 22 to 33 ps peak to peak, and gear 2 starts wherever that cycle left the phase. With the new gains the loop bench without its ten-cycle run (`build/venv/bin/python bench/loop.py --corner CORNER --wires 2 --processes 2 --skip transistor`) read the settling figures below, each the worse of N = 12 and 16 but the TIE given at both.
+
+| Figure (settling run, wires 2) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settle_cycles | 108 | 107 | 112 |
+| settle_tie_pp_ps at N = 12, N = 16 | 5.56, 21.07 | 12.26, 5.83 | 8.56, 6.69 |
+| settle_lock_flag_cycles | 194 | 194 | 194 |
+
+Before the change the same runs read 23.48 and 5.55 ps at tt and 14.66 and 9.01 ps at ss_hot. At tt and N = 16 the change came at -15.7 ps, on the way to the limit cycle's low end, and the phase reached -23.6 ps before p brought it back over 12 cycles. No gear schedule or gain inside the register ranges keeps every start under 15 ps, so the stretch row stays missed at tt.
+
+### Deterministic TIE stretch rows after the prescaler dither
+What failed: with the fine dither on the prescaler clock, p straight from the detector and Ki 1/32, both 15 ps stretch rows are still missed at tt. The table gives the logic before the change and the two attempts of this step, each from loop bench runs at wires 2 on the schematic.
+
+| Attempt | tran_tie_pp_ps, tt, ss_hot, ff_cold | settle_tie_pp_ps, tt, ss_hot, ff_cold |
+|---|---|---|
+| Logic before the change (CI run of 8665b34) | 21.50, 24.39, 13.46 | 27.97, 21.14, 22.65 |
+| Prescaler dither, direct p, Ki 1/32, gears as before | 18.69, 23.88, 5.55 | 23.48, 14.66, not run |
+| The same with gear 1 at Ki 1/16 for 200 cycles | not run | 21.07, 12.26, 8.56 |
+
+Cause: the ten-cycle run judges ten cycles from a release at codes the finder solved, so its TIE holds the start's frequency error, which p alone corrects at 1.96 ps a cycle. The settling run's TIE starts at the first cycle of the last gear and holds whatever phase gear 1's limit cycle of 22 to 33 ps left there (Phase wander at the last gear). The model's held TIE over every lock fraction, from cycle 1,000, is 6.35 ps at worst.
+Fix: none yet. A kf below one fine code in gear 1, or a change to the last gear on the first change of the decision's sign, would start the last gear nearer zero phase error. Neither is built.
+

@@ -55,10 +55,10 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | | | [3] manual | 0 | 1 skips the measurements and releases at the manual codes. A change restarts the sequence |
 | | | [4] auto_relock | 1 | 1 restarts the sequence when lock is lost |
 | 0x01 | manual codes | [1:0] range, [7:2] coarse, [12:8] fine | 0, 32, 16 | Codes of manual mode, clamped on write (see below) |
-| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 3, 5 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
+| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 4, 5 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
 | 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the dither's base code in gears 0, 1 and 2, clamped on write (see below) |
 | 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
-| 0x05 | gear 1 cycles | [8:0] | 100 | Updates spent in gear 1. Gear 2 lasts until the next restart |
+| 0x05 | gear 1 cycles | [8:0] | 200 | Updates spent in gear 1. Gear 2 lasts until the next restart |
 | 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions, clamped on write (see below) |
 | 0x08 | status | see below | 0 | Read only |
 | 0x09 | codes | [1:0] range, [7:2] coarse, [12:8] fine integer part | 0, 32, 16 | Read only |
@@ -76,21 +76,21 @@ The gains are clamped field by field to the ranges below. A written value outsid
 | ki shift | 1 to 6 | 2 to 6 | 4 to 6 |
 | kf | 2 to 14 | 1 to 13 | 0 to 31 |
 
-The ranges come from the model with the fine code dithered on the prescaler clock, p following the decision with no register and a final Ki of 1/32. Each value from 0 to 6 of each ki shift and from 0 to 31 of each kf ran from reset in model/system.py's closed loop, with every other gain and the gear lengths at their reset values. It ran on four plant records, the logic bench's (tests/cases/logic_tt_record.json) and the blocks bench's tt, ss_hot and ff_cold records of the CI run of commit 8665b34 (schematic, wires 2), at N = 12 and 16 and at DCO phases of 0, 0.2, 0.4, 0.6 and 0.8 periods at reset, 40 runs a value. A value passes when every run locks within 2,000 cycles of reset and holds lock with no loss for 600 cycles after it. Each range is the contiguous set of passing values around the reset value. Gear 2's kf passes at every value, and the ki shifts pass up to 6 in every gear. The table below gives the value just beyond each other end.
+The ranges come from the model with the fine code dithered on the prescaler clock, p following the decision with no register and a final Ki of 1/32. Each value from 0 to 6 of each ki shift and from 0 to 31 of each kf ran from reset in model/system.py's closed loop, with every other gain and the gear lengths at their reset values. It ran on four plant records, the logic bench's (tests/cases/logic_tt_record.json) and the blocks bench's tt, ss_hot and ff_cold records of the CI run of commit 8665b34 (schematic, wires 2), at N = 12 and 16 and at DCO phases of 0, 0.2, 0.4, 0.6 and 0.8 periods at reset, 40 runs a value. A value passes when every run locks within 2,000 cycles of reset and holds lock with no loss for 600 cycles after it. Each range is the contiguous set of passing values around the reset value. The ranges were set with gear 1 at ki shift 3 for 100 cycles. The figures below come from the same runs with the present reset values, gear 1 at ki shift 4 for 200 cycles, where every value inside the ranges passes and every value just beyond an end fails. Gear 2's kf passes at every value, and the ki shifts pass up to 6 in every gear. The table below gives the value just beyond each other end.
 
 | Value | Runs failed of 40 | Result in the model |
 |---|---|---|
-| ki shift 0 in gear 0 | 12 | Never locks, on all four records |
-| ki shift 1 in gear 1 | 14 | Never locks, on all four records at N = 12 and on tt and ss_hot at N = 16 |
-| ki shift 3 in gear 2 | 40 | Locks, then loses lock in 38 runs, and never locks in 2 |
+| ki shift 0 in gear 0 | 11 | Never locks, on all four records |
+| ki shift 1 in gear 1 | 23 | Never locks in 18 runs and loses lock in 5, on all four records |
+| ki shift 3 in gear 2 | 39 | Locks, then loses lock |
 | kf 1 in gear 0 | 2 | Never locks, at ss_hot and ff_cold at N = 12 |
 | kf 15 in gear 0 | 2 | Never locks, at the CI tt record at N = 16 |
-| kf 0 in gear 1 | 6 | Never locks, on all four records |
-| kf 14 in gear 1 | 9 | Never locks in 5 runs and loses lock in 4, at tt, ss_hot and ff_cold at N = 12 and at tt at N = 16 |
+| kf 0 in gear 1 | 1 | Never locks, at the CI tt record at N = 12 |
+| kf 14 in gear 1 | 4 | Loses lock, at tt at N = 16 and at ff_cold at N = 12 |
 
-Every higher kf in gears 0 and 1 fails too, in 5 to 29 runs of 40. Every end that moved from the earlier ranges moved inwards. tests/test_model_gains.py runs each end of each range on the logic bench's record at N = 12 and 16 and finds lock and no loss. It also writes the value just beyond each end, checks that it is stored as the end, and runs it at an N and DCO phase where it fails. A kf of 1 or 15 in gear 0 and of 14 in gear 1 lock on the logic bench's record, so the test keeps them as listed misses.
+Every higher kf in gears 0 and 1 fails too, in 5 to 29 runs of 40. Every end that moved from the earlier ranges moved inwards. tests/test_model_gains.py runs each end of each range on the logic bench's record at N = 12 and 16 and finds lock and no loss. It also writes the value just beyond each end, checks that it is stored as the end, and runs it at an N and DCO phase where it fails. A kf of 1 or 15 in gear 0 and of 0 or 14 in gear 1 lock on the logic bench's record, so the test keeps them as listed misses.
 
-The ranges hold one field at a time. Some combinations inside them fail. On the logic bench's record at DCO phase 0, the 64 combinations of the two ends of every ki shift, of gear 0's and gear 1's kf and of gear 2's kf at 0 and 31, each at N = 12 and 16, locked and held lock in 123 of 128 runs. The 5 that failed all had a ki shift of 6 in gear 1 and a kf of 14 in gear 0, and the test shows ki shifts 1, 6 and 4 with kf 14, 13 and 0 losing lock at both N. Change one gain at a time from the reset values and check the lock before you change another.
+The ranges hold one field at a time. Some combinations inside them fail. On the logic bench's record at DCO phase 0, the 64 combinations of the two ends of every ki shift, of gear 0's and gear 1's kf and of gear 2's kf at 0 and 31, each at N = 12 and 16, locked and held lock in 126 of 128 runs with the present reset gear lengths. The 2 that failed were ki shifts 1, 6 and 4 with kf 14, 13 and 0, which lose lock at both N, as the test shows. Change one gain at a time from the reset values and check the lock before you change another.
 
 The lock span and the run limit are clamped from below in the same way, field by field. With the reference-rate dither, every value of each field was run from reset in the model around the logic bench's tt plant, with the other two fields and the gains at their reset values. A lock span of 0 kept the loop from locking within 2,000 cycles at N = 12 and 16, and so did a run limit of 7 or less at N = 16 and of 6 or less at N = 12. With the present design a lock span of 0 and a run limit of 7 both lock at N = 16 (edge 1738), listed misses of tests/test_model_gains.py, so the low ends are no longer the edge of lock. The same test shows lock within 2,000 cycles with no loss for 600 cycles after it at each end of each range below at N = 12 and 16. The monitor threshold never stopped lock, so it takes any value. A threshold of 0 raises the alarm at the first window after lock, since every count differs from 16 N by 0 or more.
 
@@ -188,7 +188,7 @@ The reset values of registers 0x02 to 0x05 are the model's gains.
 | Gear | Updates | Ki | kf |
 |---|---|---|---|
 | 0 | First 100 | 1/2 | 2 |
-| 1 | Next 100 | 1/8 | 1 |
+| 1 | Next 200 | 1/16 | 1 |
 | 2 | From then on | 1/32 | 0 |
 
 The gear follows a count of updates since the release, which stops at 1023. The decision sampled in the cycle after the release edge is update 0. A recentring moves I by exactly 640 (10 fine codes) in the same update and keeps the fraction, the gear and the update count, so the dither's accumulator runs on. Outside TRACK the filter holds I at the preset times 64 and gear 0, and the word at {1, preset, 0}.
@@ -330,7 +330,7 @@ The logic bench (bench logic of the sign-off configuration) runs timbre_ctrl in 
 | Plant record at tt | tests/cases/logic_tt_record.json, written by tests/cases/logic_tt_record.py from a blocks bench record |
 | Tests of the bench's parsing and counting | tests/test_logic_bench.py |
 
-After each rising edge the harness reads every output and fails the case on an X or Z bit or on a thermometer word with a gap. It hands the codes to the plant, and 500 ps after the edge it drives early with that edge's decision (timbre_ctrl samples it on the falling edge), g with the next edge's count, and the register bus. The harness counts prescaler edges from the Gray codes itself, independently of timbre_counter, and detects a cycle slip as a change of the pairing of reference and feedback edges.
+After each rising edge the harness reads every output and fails the case on an X or Z bit or on a thermometer word with a gap. 1 ps after the edge it drives early with that edge's decision and the register bus, so p is known before any prescaler count, and reads p, which the plant takes at its p delay. It hands the range, coarse code and hold to the plant. It then pulses the prescaler input once for each prescaler count that sees the edge's update (model/plant.py, Plant.next_count), 50 ps wide at the count's DCO edge less the hand-over, and reads f as each pulse falls, which the plant takes at the count plus the dither delay. Last it drives g with the next edge's count. The harness counts prescaler edges from the Gray codes itself, independently of timbre_counter, and detects a cycle slip as a change of the pairing of reference and feedback edges.
 
 | Case | What it checks |
 |---|---|

@@ -229,11 +229,11 @@ The filter gains below are the model's choice and the defaults of `Gains()`. The
 
 | Gain | Gear 0 | Gear 1 | Gear 2 |
 |---|---|---|---|
-| ki_shift | 1 (Ki = 1/2) | 3 (Ki = 1/8) | 5 (Ki = 1/32) |
-| gear length in reference cycles | 100 | 100 | to the end |
+| ki_shift | 1 (Ki = 1/2) | 4 (Ki = 1/16) | 5 (Ki = 1/32) |
+| gear length in reference cycles | 100 | 200 | to the end |
 | kf in fine codes | 2 | 1 | 0 |
 
-The gear lengths are shorter than the 150 cycles given in the architecture, Logic. Both settle on the nominal table, but with 150 cycles the settling measure often holds only after gear 2 begins, and at a fine unit of 0.14% it never holds within 1500 cycles.
+Gear 0 is shorter than the 150 cycles given in the architecture, Logic, and gear 1 longer. With gears of 150 cycles the settling measure often held only after gear 2 began, and at a fine unit of 0.14% it never held within 1500 cycles. Gear 1's Ki of 1/16 over 200 cycles brings the integrator to gear 2 near its held value, so gear 2 starts with no slow wander (failure notes, Phase wander at the last gear).
 
 A DCO table is a CSV file with the header `range,coarse,fine,p,period_ps`. Within each range, the p = 0 rows must fill a grid of two or more coarse and fine codes, and the period must fall as either code rises. The model reads the grid bilinearly. One or more p = 1 rows per range give the proportional step, the mean of their period drops. `linear_table(frequency_ghz, ...)` makes a synthetic table with a fine unit of 0.1% of frequency, 10.3 fine codes a coarse step and a quarter-unit proportional element, each a keyword you can change. A table with a missing grid point, a rising period, a code out of range, a duplicate row or an unreadable entry raises `TableError`.
 

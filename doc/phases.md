@@ -23,7 +23,7 @@ The section has 240 transistors in eight phase_buf and eight tap_buf of four eac
 
 ## The phases bench
 
-bench/phases.py runs the ring (analog/dco.sp with bank_bias), the phase section and the prescaler on the tap in one deck, bench/decks/phases.sp. The code lines and the prescaler's hold come through 200 ohm and the enable through 50 ohm, from sources with 20 ps edges, and each of these nets and the bias levels carries its wire load as in the analog top. The supply ramps up over 50 ps with the ring held. The prescaler's output carries 1.7 fF for the clock pins of div34 and count_fe.
+bench/phases.py runs the ring (analog/dco.sp with bank_bias), the phase section and the prescaler on the tap in one deck, bench/decks/phases.sp. The code lines and the prescaler's hold come through 200 ohm and the enable through 50 ohm, from sources with 20 ps edges, and each of these nets and the bias levels carries its wire load as in the analog top. The supply ramps up over 50 ps with the ring held. The prescaler's output carries 1.85 fF for the clock pins of div34, count_fe and the logic's prescaler clock pin.
 
 The bench first finds the codes at which the receiver works. One nominal run (no mismatch) times the four range mids, which pick each ratio's range as the finder does. A second times coarse 63 of the picked ranges, and the finder's interpolation and rounding give the coarse and fine codes for 3.0 GHz (N = 12) and 4.0 GHz (N = 16). The nominal spacing run then checks that each code runs within one coarse step of its target and gives the systematic error, the sampler clock's rise time and the section's power.
 

@@ -89,17 +89,17 @@ Unless you pass them with `--codes RANGE COARSE FINE` and `--detector OFFSET_PS 
 |---|---|
 | Reference | PWL source with 20 ps edges behind 50 ohm into ref_in |
 | Logic outputs | dac_bridge with 10 ps edges into one INVx1-sized inverter per code and control line, so no ideal source drives a port of the top |
-| Logic inputs | ref_clk loads four two-fin clock pins, and early, early_b and g0 .. g3 each load a one-fin data pin, as on the detector bench. The bridges read one clock pin, the early pin and the four count pins, so every bridge into the logic sees a cell's input devices. |
+| Logic inputs | ref_clk loads four two-fin clock pins and quarter one more, and early, early_b and g0 .. g3 each load a one-fin data pin, as on the detector bench. The bridges read one reference clock pin, the prescaler's clock pin, the early pin and the four count pins, so every bridge into the logic sees a cell's input devices. |
 | Logic registers | written by the wrapper through timbre_ctrl's register port, one word a cycle from the first edge after reset: control (manual = 1, n16 = 1), manual codes, ki shifts and kf |
 | Enable | a PWL register bit through the same output inverter, raised at 60 ps |
 | Supplies | the top on its own source, whose current gives the power, and the logic's cells on a second source |
 | Solver | trap, KLU, step limit 3 ps (1.8 ps on the ff process), 100 Mohm shunt on every node, ring nodes started in the held state |
 
-The logic runs in the last gear from its first update with the tracking gains (Ki = 1/16, kf = 0), since the loop is taken as already locked. The wrapper writes both gear lengths as 0, because the register block clamps a kf of 0 in gear 0 to 1.
+The logic runs in the last gear from its first update with the tracking gains (Ki = 1/32, kf = 0), since the loop is taken as already locked. The wrapper writes both gear lengths as 0 and kf 2 into gears 0 and 1, which those lengths never use, because the register block clamps a kf of 0 in gear 0 to 2.
 
 ### Start in lock
 
-The logic is clocked every 150 ps until the release, which saves about 54 ns of transistor time in each of the two runs, and every later reference cycle is 4 ns long. hold_n follows its clock edge by 26 ps at tt (wires 2), and the check on the release allows half a fast cycle. The manual codes reach the DCO 1.05 ns before the release, five of its 200 ps time constants. The release edge comes from a short Icarus run of the same logic. It is the 14th edge, the last rise of hold_n. The first edge after reset starts the finder's first measurement, so hold_n also rises for one cycle at edge 4, before the manual mode restarts the sequence and holds the dividers again. A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
+The logic is clocked every 150 ps until the release, except for one 2.5 ns cycle in which the preset crosses to the prescaler domain, which saves about 52 ns of transistor time in each of the two runs, and every later reference cycle is 4 ns long. hold_n follows its clock edge by 26 ps at tt (wires 2), and the check on the release allows half a fast cycle. The release edge comes from a short Icarus run of the same logic. It is the 14th edge, the last of three rises of hold_n. The first edge after reset starts the finder's first measurement, so hold_n rises for one cycle at edge 4, before the manual mode restarts the sequence. HOLD then raises hold_n on edge 6 with the manual codes and holds the dividers from edge 8, and the preset word toggles across on edge 7 (the loop bench guide, The ten-cycle run's prescaler clock). A pre-run on transistors then finds where the first rising fb edge lands after the release, and the main run moves every later reference edge by that amount, so the first feedback edge meets its reference edge. The cycle after the release is a full reference period, so the dividers count N DCO periods as they do in the chip.
 
 The loop bench guide gives the CPU time of the pre-run and the ten cycles at tt, wires 2, before and after the fast cycles went from 500 ps to 150 ps (section CPU time at tt, wires 2).
 
