@@ -226,10 +226,15 @@ L1 to L6 came from that reading.
        registered, so held TIE stays at 30 to 33 ps in the model and gains alone cannot reach
        15 ps.
      - moderate (stretch)
-     - Clock the dither from the prescaler, drive p from the decision without a register, and
-       choose the final Ki in the model.
-     - Model sweep of held TIE over lock fractions, and the tie_stretch and
-       tie_settled_stretch rows. Not built yet, it comes with the flow and release step.
+     - Built. timbre_dither runs the fine code's sigma-delta on the prescaler clock and takes
+       the reference domain's word through a toggle synchroniser, p follows the detector's
+       output with no register, and the last gear takes Ki 1/32, gear 1 Ki 1/16 for 200
+       cycles. The model, the logic bench's harness, both runs of the loop bench and the
+       flow carry the prescaler clock.
+     - The model's held TIE over sixteen lock fractions at each corner's table (Loop model,
+       Deterministic jitter study) is 6.35 ps at worst with no slip on a 0.5% step. The
+       tie_stretch and tie_settled_stretch rows stay missed at tt, with the attempts in the
+       failure notes (Deterministic TIE stretch rows after the prescaler dither).
    * - L4
      - timbre_pi could move the integrator only through its load, which also clears the
        gear, fraction and accumulator, so each drift recentring restarted acquisition. The

@@ -295,6 +295,8 @@ A pool of slots shared by every bench would not help either. Sixteen copies of o
 
 Result: two whole CI runs on clean clones with these cuts in, of commits c8a9d33 and 8665b34, took 3272 s and 3142 s (52.4 minutes), the specification check 2939 s and 2792 s. They also carry the work added since: the model's ramps from both ends of the range pick (about 110 CPU s a corner), the nine DCO codes those ramps need at ss_hot and ff_cold, and the logic's register clamps. The benches spent 22,612 and 21,373 CPU s, against 21,354 in the run of 56bcb5f, and the second run kept 7.7 of the 8 cores busy in its specification check. These are the third attempt. With the first cuts and the five measured candidates before them, the budget is missed after three recorded attempts, and it stands in signoff/pending with its best figure. The work at the present resolution fills about 50 minutes of the machine.
 
+Later run: the CI run on a clean clone of commit 10b8bc5, after the loop filter moved its dither to the prescaler clock, took 2717 s (45.3 minutes), with 2459 s for the specification check, 220 s for the faults and 19,026 CPU s in the benches. The benches spent less CPU than in the run of 8665b34 at every corner (blocks 6,955 against 7,838 CPU s, loop 5,808 against 6,504, phases 3,570 against 4,161), although no bench's work was cut and the model's closed loop now costs more an edge. Why the benches took less was not measured, and a bench's CPU moves with the machine's load. The run is over the budget by about 20 s, so the row stays pending.
+
 ### Lock detector one cycle late at a gear change
 What failed: timbre_ctrl fed the lock detector the ki shift of the filter's gear register, which holds the gear of the last update. On the first update of a new gear the detector judged the run of decisions with the previous gear's limit (4 << ki shift), so a run that the new gear allows could drop the lock. The logic bench's gear_change case shows it. With gear 0 ending at the update where a 0.6% DCO step's run reaches 9, the logic as it was dropped the lock at that first gear-1 update (edge 1590), on a run of 9 that gear 1's limit of 32 allows.
 Cause: the ki shift mux in timbre_ctrl read the registered gear, one cycle behind the gear that timbre_pi applies.

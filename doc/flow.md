@@ -144,4 +144,4 @@ The logic's share of the model's delays does not fit them everywhere. From early
 
 ![Routed timbre_ctrl, M1 to M5](plots/flow_layout.png)
 
-doc/plots/flow_layout.png shows M1 (grey), M2 (blue), M3 (green), M4 (orange) and M5 (red) of the final GDS of an earlier run (build/flowspeed_final), before the prescaler clock, drawn by flow/layout_png.py.
+doc/plots/flow_layout.png shows M1 (grey), M2 (blue), M3 (green), M4 (orange) and M5 (red) of the final GDS of the flow bench in the CI run of commit 10b8bc5, with the prescaler clock, drawn by flow/layout_png.py.

@@ -132,7 +132,7 @@ The tt column is the step as described above, `bench/jitter.py --corner tt --wir
 | model_rj_ps | 0.893 | 0.908 | 1.339 | 0.639 |
 | CPU of the step (s) | see Cost of the step | 177 | 180 | 263 |
 
-In the CI run the blocks bench, with the step as described above and wires 2, read model_rj_ps at 0.887, 1.202 and 0.701 ps at tt, ss_hot and ff_cold, the limit cycle at 2.96, 3.90 and 4.66 ps rms and the noise-gain bandwidth at 32.1, 22.4 and 21.4 MHz. The datasheet takes those figures. The step took 212, 205 and 332 CPU seconds there, the last with the short runs repeated at shorter steps after a timestep too small.
+In the CI run the blocks bench, with the step as described above and wires 2, read model_rj_ps at 0.887, 1.202 and 0.701 ps at tt, ss_hot and ff_cold, the limit cycle at 2.96, 3.90 and 4.66 ps rms and the noise-gain bandwidth at 32.1, 22.4 and 21.4 MHz, on the logic before the prescaler dither. The datasheet took those figures until the CI run of 10b8bc5 (below). The step took 212, 205 and 332 CPU seconds there, the last with the short runs repeated at shorter steps after a timestep too small.
 
 The peaking figures were added after that run. The model part alone on that run's three blocks records (`model.jitter.figures` with the CI run's measured bandwidths) gives the peaks below, with every other figure equal to the CI run's.
 
@@ -148,7 +148,7 @@ Inside the blocks bench at tt the earlier step added 177 CPU seconds to the 1254
 
 ![Phase noise at tt](plots/phase_noise_tt.png)
 
-The plot shows L(f) of each source group free-running, the ring's total free-running, the reference receiver and phase buffer in the loop, and the total in the loop. It comes from the earlier step's tt run, drawn by model/jitter.py with `--plot` from that run's blocks record.
+The plot shows L(f) of each source group free-running, the ring's total free-running, the reference receiver and phase buffer in the loop, and the total in the loop. It comes from the tt blocks record of the CI run of commit 10b8bc5 (schematic, wires 2), drawn by `build/venv/bin/python model/jitter.py BLOCKS_RECORD --plot doc/plots/phase_noise_tt.png`, which printed that run's figures again to the last digit.
 
 ### With the prescaler dither, direct p and Ki 1/32
 
@@ -169,7 +169,28 @@ The loop now dithers the fine code on the prescaler clock, drives p straight fro
 | rj_error_peaking_db | 2.49 | 3.29 | 3.06 |
 | rj_error_peak_mhz | 125 | 125 | 125 |
 
-The dither on the prescaler clock shrinks the limit cycle to a quarter to a half of the earlier logic's (2.96, 3.90 and 4.66 ps rms in the CI run), so the detector's gain and the noise-gain bandwidth rise and the loop suppresses more of the ring's noise. |1 - H| no longer peaks at 12 to 17 MHz but at 125 MHz, half the reference rate, by 2.5 to 3.3 dB, and the estimate falls to 0.27 to 0.47 ps rms. The blocks bench has not run with this model yet, so the datasheet's figures are still the earlier logic's.
+The dither on the prescaler clock shrinks the limit cycle to a quarter to a half of the earlier logic's (2.96, 3.90 and 4.66 ps rms in the CI run), so the detector's gain and the noise-gain bandwidth rise and the loop suppresses more of the ring's noise. |1 - H| no longer peaks at 12 to 17 MHz but at 125 MHz, half the reference rate, by 2.5 to 3.3 dB, and the estimate falls to 0.27 to 0.47 ps rms. This rerun had gear 1 at Ki 1/8 for 100 cycles.
+
+### CI run of 10b8bc5
+
+The blocks bench of the CI run of commit 10b8bc5 (`.ci/run` on a clean clone, `signoff run -j 17 signoff/timbre.toml` with wires 2) ran the step and the model on the present logic, with gear 1 at Ki 1/16 for 200 cycles, one run a corner. Every figure below is that run's, an estimate from the ISF and .noise of the schematic, folded through the model. The datasheet takes these figures.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model_rj_ps | 0.475 | 0.619 | 0.302 |
+| rj_dco_ps | 0.4746 | 0.6180 | 0.3017 |
+| rj_reference_ps | 0.021 | 0.036 | 0.013 |
+| rj_buffer_ps | 0.009 | 0.013 | 0.007 |
+| limit cycle, rj_limit_cycle_ps (ps rms) | 1.99 | 1.76 | 1.41 |
+| -3 dB bandwidth, noise gain, rj_bandwidth_mhz (MHz) | 24.0 | 22.9 | 31.2 |
+| -3 dB bandwidth, modulation gain, rj_modulated_bandwidth_mhz (MHz) | 14.6 | 13.5 | 14.6 |
+| model's measured bandwidth, rj_model_bandwidth_mhz (MHz) | 13.5 | 12.2 | 13.0 |
+| rj_peaking_db | 4.06 | 4.03 | 3.34 |
+| rj_error_peaking_db | 2.63 | 2.59 | 2.25 |
+| rj_error_peak_mhz | 16.5 | 15.9 | 125 |
+| CPU of the step, cpu_jitter_s (s) | 194 | 186 | 295 |
+
+Against the model-only rerun above, the limit cycle is larger at every corner and the noise-gain bandwidth lower, so the estimate is higher by 0.08 ps at tt, 0.15 ps at ss_hot and 0.03 ps at ff_cold. The error transfer peaks again near 16 MHz at tt and ss_hot, by 2.6 dB, and at ff_cold at 125 MHz. The specification's 5 ps is met at every corner.
 
 ## Cost of the step
 

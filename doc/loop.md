@@ -210,7 +210,42 @@ The 16-cycle average removes the bang-bang dither, which would otherwise set the
 
 ## Results
 
-The first section below ran on the present logic. The sections after it ran on the logic before the fine dither moved to the prescaler clock, p lost its register and the final Ki went to 1/32.
+The first section below ran on the present logic. The second ran with the fine dither on the prescaler clock, p straight from the detector and Ki 1/32 in the last gear, but with gear 1 at Ki 1/8 for 100 cycles, so its last gear began at cycle 200 and not 300. The sections after them ran on the logic before the fine dither moved to the prescaler clock, p lost its register and the final Ki went to 1/32.
+
+### CI run of 10b8bc5, three corners, wires 2
+
+From the loop bench in the CI run of commit 10b8bc5 (`.ci/run` on a clean clone, `signoff run -j 17 signoff/timbre.toml` with wires 2), one run a corner, on the present logic with gear 1 at Ki 1/16 for 200 cycles. The settling runs use the schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted at the corner, and the ten-cycle run is the schematic top. The datasheet takes these figures.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Finder's codes at N = 16 (range, coarse, fine) | 1, 44, 21 | 2, 42, 20 | 1, 32, 20 | none |
+| Finder's codes at N = 12 (range, coarse, fine) | 0, 44, 15 | 1, 43, 16 | 0, 32, 13 | none |
+| finder_miss_steps | 0.115 | 0.119 | 0.020 | met (1) |
+| settle_cycles | 108 | 107 | 112 | met (700) |
+| Settling cycle, N = 16 and 12 | 108, 105 | 107, 101 | 102, 112 | |
+| settle_tie_pp_ps | 21.07 | 12.26 | 8.56 | stretch (15), missed at tt |
+| Held-lock TIE from cycle 300, N = 16 and 12 (ps) | 21.07, 5.56 | 5.83, 12.26 | 6.69, 8.56 | |
+| settle_lock_flag_cycles | 194 | 194 | 194 | met (649) |
+| tran_count_errors, tran_wrong_sign | 0, 0 | 0, 0 | 0, 0 | met (0, 0) |
+| tran_counter_errors, tran_counter_cycles | 0, 13 | 0, 13 | 0, 13 | met (0, 12 at least) |
+| tran_power_mw | 1.1618 | 0.9652 | 1.7611 | met (24 at tt with the logic) |
+| tran_tie_pp_ps | 18.69 | 23.88 | 5.55 | stretch (15), missed at tt and ss_hot |
+| release_n16_periods, release_n12_periods | 16.30, 12.22 | 16.43, 12.33 | 16.21, 12.16 | met |
+| duty_n16_pct, duty_n12_pct | 49.71, 49.82 | 49.51, 49.73 | 49.84, 49.87 | met |
+| loop_cpu_s | 1,765 | 1,731 | 2,312 | none |
+
+| Step CPU (s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DCO frequencies | 283.1 | 291.0 | 270.5 |
+| Detector | 127.5 | 129.0 | 124.2 |
+| Dividers | 105.7 | 118.5 | 102.2 |
+| Ten-cycle run, pre-run | 139.8 | 128.4 | 227.4 |
+| Ten-cycle run, ten cycles | 721.2 | 674.1 | 1,197.8 |
+| Settling run, N = 16 | 195.2 | 190.2 | 193.3 |
+| Settling run, N = 12 | 189.9 | 197.4 | 193.7 |
+| Rest | 2.3 | 2.6 | 3.1 |
+
+The ten-cycle run starts in lock in the last gear, so gear 1's change does not reach it, and its figures at every corner equal those of the runs in the next section to the digits shown. The settling runs differ, since their last gear now starts at cycle 300. At tt the N = 16 run sets the held-lock TIE, where the N = 12 run set it in the next section. Seventeen jobs shared the eight cores during the CI run.
 
 ### Prescaler dither, direct p and Ki 1/32 at tt, wires 2
 

@@ -313,7 +313,7 @@ On a synthetic table N = 12 and N = 16 differ only through the DCO's phase at re
 
 The 0.5% step is slow to recover because only the quarter-unit proportional element damps the last gear, and Ki 1/32 takes twice as long as 1/16 to follow the step. Its runs of equal decisions are longer than the lock detector's loss rule allows in the last gear, so expect a loss-of-lock flag during such a step. In lock the runs stay under the lock rule's limit.
 
-The plots below were drawn by model/plots.py on the earlier logic, with the reference-rate dither, the registered p and Ki 1/16, and have not been redrawn.
+The plots below were drawn by model/plots.py on the present logic, with the blocks record at tt of the CI run of commit 10b8bc5 (`--record`), and the lock and bandwidth plots use the script's own synthetic cases.
 
 ![Lock from the finder's codes](plots/model_lock.png)
 
@@ -347,6 +347,8 @@ The lock flag comes at edge 1,546 to 1,548 at three of the five DCO phases at N 
 | every step | 214.6 s, in 120.6 s on two processes |
 
 Each ramp of 252,000 edges took 30 to 43 CPU s there, 120 to 170 us an edge. The same machine's load moves that by a third or more from run to run, so compare CPU times only between runs made side by side.
+
+The cold start and ramp plots below come from the same run of model/plots.py, on the blocks record at tt of the CI run of commit 10b8bc5, not on the synthetic record.
 
 ![Cold start at N = 16](plots/model_cold_start_n16.png)
 
