@@ -1072,6 +1072,84 @@ def tap_step(corner_name, folder, wires):
     return {name: value for name, value in figures.items() if name.startswith("tap_buf_delay")}
 
 
+def tracked_code(record):
+    """Return the code the loop tracks at, (range, coarse, fine, 0), and its measured period in ps.
+
+    It is the finder's code at N = 16 at exact counts on the corner's table,
+    read as the model reads the record, with its period from the finder rows.
+    """
+    from model.finder import finder_cases
+
+    rows = record["tables"][temperature_key(record["temperature"])]
+    _, codes, _ = finder_cases(corner_model_table(rows, record["temperature"]), 16)
+    if codes is None:
+        raise ValueError("the finder sets its error bit at N = 16 on the corner's table")
+    periods = {tuple(int(value) for value in row[:3]): float(row[4]) for row in record["finder_rows"]}
+    if codes not in periods:
+        raise ValueError(f"the finder rows lack the finder's code {codes} at N = 16")
+    return (*codes, 0), periods[codes]
+
+
+def code_step(corner_name, folder, wires, code, period_ps):
+    """Measure each bank's delay from its code line to the DCO's period at the tracked code."""
+    import code_delay
+
+    return code_delay.measure(corner_name, Path(folder) / "code_step", wires=wires, codes=code, period_ps=period_ps)
+
+
+# Logic's share of the model's delays, from the routed flow, in ps
+# Each figure is the flow's arrival less the transition of its input port
+# (the kit cell the SDC drives it with), which stands for the analog block's
+# output stage that the bench measures on transistors. ref_to_c runs from the
+# ref_clk port to the c0 port and ref_to_hold_n to the hold_n port, clock
+# tree and register included. ref_to_sync1 runs from the ref_clk port
+# through the tree and the toggle's register to the first synchroniser flop
+# of the dither, plus that flop's setup, and prescaler_to_sync1 is the
+# prescaler clock's tree to that flop. early_to_p and prescaler_to_f are the
+# flow bench's figures (Logic through the OpenROAD flow, Results) less the
+# port's transition. Every output drives the flow's 5 fF port load. The slow
+# and fast figures come from the kit's libraries at 0.63 V and 0.77 V, the
+# typical ones from its TT libraries at 0.70 V, which the flow's power report
+# also reads. The rest come from one run of the flow on this tree, timed path
+# by path at each library (Loop model, Timing of the codes).
+FLOW_DELAYS = {
+    "slow": {"ref_to_c": 394.8, "ref_to_hold_n": 353.2, "early_to_p": 48.3, "prescaler_to_f": 344.5,
+             "ref_to_sync1": 332.0, "prescaler_to_sync1": 74.3},
+    "fast": {"ref_to_c": 187.4, "ref_to_hold_n": 169.2, "early_to_p": 20.5, "prescaler_to_f": 175.1,
+             "ref_to_sync1": 160.2, "prescaler_to_sync1": 39.1},
+    "typical": {"ref_to_c": 260.8, "ref_to_hold_n": 234.7, "early_to_p": 30.6, "prescaler_to_f": 241.1,
+                "ref_to_sync1": 220.2, "prescaler_to_sync1": 51.9},
+}
+FLOW_LIBRARY = {"ss": "slow", "ff": "fast", "tt": "typical"}
+
+
+def model_delays(measured, process):
+    """Return the model's delays from the measured parts and the flow's share, and each delay's parts.
+
+    measured holds the detector's, dividers', tap buffer's and code step's
+    figures. Returns ({name: ps}, {name: [(part, ps)]}).
+    """
+    logic = FLOW_DELAYS[FLOW_LIBRARY[process]]
+    parts = {
+        "code_delay_ps": [("ref_buf", measured["ref_buf_delay_ps"]), ("logic to c0", logic["ref_to_c"]),
+                          ("coarse bank", measured["coarse_bank_delay_ps"])],
+        "p_delay_ps": [("ref_buf", measured["ref_buf_delay_ps"]), ("detector clock to q", measured["bbpd_clk_to_q_ps"]),
+                       ("logic early to p", logic["early_to_p"]), ("p bank", measured["p_bank_delay_ps"])],
+        "release_delay_ps": [("ref_buf", measured["ref_buf_delay_ps"]), ("logic to hold_n", logic["ref_to_hold_n"]),
+                             ("prescaler setup", measured["prescaler_setup_ps"]),
+                             ("less tap_buf", -measured["tap_buf_delay_ps"])],
+        "count_delay_ps": [("tap_buf", measured["tap_buf_delay_ps"]), ("count_fe", measured["count_fe_delay_ps"])],
+        "dither_delay_ps": [("tap_buf", measured["tap_buf_delay_ps"]), ("prescaler", measured["prescaler_delay_ps"]),
+                            ("logic prescaler to f", logic["prescaler_to_f"]),
+                            ("fine bank", measured["fine_bank_delay_ps"])],
+        "handover_ps": [("ref_buf", measured["ref_buf_delay_ps"]), ("logic to sync1", logic["ref_to_sync1"]),
+                        ("less tap_buf", -measured["tap_buf_delay_ps"]),
+                        ("less prescaler", -measured["prescaler_delay_ps"]),
+                        ("less prescaler tree to sync1", -logic["prescaler_to_sync1"])],
+    }
+    return {name: sum(value for _, value in items) for name, items in parts.items()}, parts
+
+
 # Checks of the ISF that a finished jitter run can fail
 ISF_CHECKS = ("twice the charge moved the shift", "kicks differ from node 0's shifted ISF",
               "linearity not checked")
@@ -1465,6 +1543,36 @@ def main():
                     "wires": args.wires,
                     "tables": {temperature_key(temp): table_rows(table) for temp, table in sorted(tables.items())},
                     "finder_rows": results["dco"][1]["finder_rows"], "delays": delays}
+
+        # Step each bank's code line at the code the loop tracks at
+        try:
+            code, period = tracked_code(measured)
+            report(f"blocks: code step at {code}, {period:.2f} ps")
+            steps = {"code": (code_step, (corner_name, folder, args.wires, code, period), True)}
+            results.update(run_steps(steps, max(1, min(args.processes, PROCESSES))))
+        except Exception as error:
+            results["code"] = ("failed", f"{type(error).__name__}: {error}", 0.0, 0.0)
+            traceback.print_exc(file=sys.stderr)
+        status, result, cpu, wall = results["code"]
+        report(f"blocks: code {'done' if status == 'ok' else 'failed: ' + result}, {cpu:.0f} CPU s, {wall:.0f} s")
+        failed |= status != "ok"
+
+        # Form the model's delays from the measured parts
+        if not failed:
+            try:
+                parts = {**delays, **results["code"][1]}
+                found, terms = model_delays(parts, corner["process"])
+                for name, value in found.items():
+                    listed = ", ".join(f"{part} {ps:+.1f}" for part, ps in terms[name])
+                    report(f"blocks: {name} = {value:.1f} ps from {listed} ({FLOW_LIBRARY[corner['process']]} "
+                           "library for the logic)")
+                delays.update({name: value for name, value in results["code"][1].items() if name.endswith("_ps")})
+                delays.update(found)
+            except Exception as error:
+                failed = True
+                report(f"blocks: model delays failed: {type(error).__name__}: {error}")
+                traceback.print_exc(file=sys.stderr)
+        wall_transistor = time.time() - wall_start
         if results["jitter"][0] == "ok":
             measured["jitter"] = results["jitter"][1]
             figures["isf_kicks"] = results["jitter"][1]["isf"]["kicks"]

@@ -18,6 +18,14 @@ RUN = spice.ROOT / "build" / "dividers"
 # DCO frequency for each division ratio
 MODES = {12: {"fdco": 3.0e9, "sel_level": 0}, 16: {"fdco": 4.0e9, "sel_level": 1}}
 
+# Setup search: hold_n's leads before the releasing clk edge, in ps
+# The first run brackets the setup time to 7.5 ps over every corner's span,
+# the second splits that bracket eight ways, to under 1 ps.
+SETUP_LEADS = tuple(7.5 * index for index in range(-1, 7))
+SETUP_SPLIT = 8
+SETUP_FDCO = 4.0e9
+SETUP_HOLD_CYCLES = 4
+
 # Bisection of the input frequency, in Hz
 SPEED_LOW = 4e9
 SPEED_HIGH = 36e9
@@ -148,6 +156,30 @@ def gray_errors(time, clk, bits, level, start):
     return bad, len(codes) - 1
 
 
+def count_delays(time, clk, pre, bits, level, start):
+    """Return the delays from each clk edge that raises the prescaler to pre's rise and to the Gray code's change.
+
+    Each prescaler rise after a time is paired with the last clk rise before
+    it and with the first crossing of any g bit after it. Returns two arrays
+    in seconds: clk to pre, and clk to g.
+    """
+    clk_edges = rising_after(time, clk, level, start)
+    pre_edges = rising_after(time, pre, level, start)
+    changes = np.sort(np.concatenate([np.concatenate([crossings(time, bit, level, True),
+                                                      crossings(time, bit, level, False)]) for bit in bits]))
+    to_pre, to_count = [], []
+    for edge in pre_edges:
+        before = clk_edges[clk_edges < edge]
+        after = changes[changes > edge]
+        if before.size == 0 or after.size == 0:
+            continue
+        to_pre.append(edge - before[-1])
+        to_count.append(after[0] - before[-1])
+    if not to_count:
+        raise MeasureError("no prescaler rise with a clk edge before it and a count change after it")
+    return np.array(to_pre), np.array(to_count)
+
+
 def prepare(folder, corner_name, wires):
     """Make a run folder with the header and cells for a corner, wire loads scaled by wires."""
     folder = Path(folder)
@@ -184,6 +216,10 @@ def run_release(folder, count, hold_shift=0.0):
     # Check the count after release
     bits = [wave[f"v(g{index})"] for index in range(4)]
     found["gray_bad"], found["gray_steps"] = gray_errors(time, wave["v(pre)"], bits, level, release)
+
+    # Time the prescaler and the count from their clk edges
+    to_pre, to_count = count_delays(time, wave["v(clk)"], wave["v(pre)"], bits, level, release)
+    found["prescaler_delays"], found["count_delays"] = to_pre, to_count
     found["power_uw"] = printed["div_power_uw"]
     return found
 
@@ -206,8 +242,8 @@ def release_window(corner_name=None, folder=RUN / "window", shifts=(85e-12, 100e
     return figures
 
 
-def measure(corner_name=None, folder=RUN / "measure", *, wires):
-    """Measure both division ratios at one corner; return figures by name."""
+def measure(corner_name=None, folder=RUN / "measure", *, wires, setup=True):
+    """Measure both division ratios at one corner, and the prescaler's setup time; return figures by name."""
     folder = prepare(folder, corner_name, wires)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(MODES, pool.map(lambda count: run_release(folder, count), MODES)))
@@ -221,7 +257,106 @@ def measure(corner_name=None, folder=RUN / "measure", *, wires):
         figures[f"power_n{count}_uw"] = found["power_uw"]
     figures["gray_bad_steps"] = sum(found["gray_bad"] for found in results.values())
     figures["gray_steps"] = sum(found["gray_steps"] for found in results.values())
+
+    # Time the prescaler's output and the count over both runs' counts
+    to_pre = np.concatenate([found["prescaler_delays"] for found in results.values()])
+    to_count = np.concatenate([found["count_delays"] for found in results.values()])
+    figures["prescaler_delay_ps"] = 1e12 * float(np.mean(to_pre))
+    figures["count_fe_delay_ps"] = 1e12 * float(np.mean(to_count))
+    figures["count_fe_delay_max_ps"] = 1e12 * float(np.max(to_count))
+    figures["count_fe_counts"] = int(to_count.size)
+    if setup:
+        figures.update(setup_time(corner_name, folder / "setup", wires=wires))
     return figures
+
+
+def setup_copies(shifts_ps, period_ps):
+    """Return div_setup_copies.spice: a prescaler copy for each lead of hold_n's source before the clk edge."""
+    edge = period_ps / 2 + (SETUP_HOLD_CYCLES + 1) * period_ps
+    lines = [f"* {len(shifts_ps)} prescaler copies, written by bench/dividers.py"]
+    for index, lead in enumerate(shifts_ps):
+        start = edge - lead
+        lines += [
+            f"Xtap1_{index} clk_in tap{index} vdd 0 div_bench_inverter fins=3",
+            f"Xtap2_{index} tap{index} clk{index} vdd 0 div_bench_inverter fins=6",
+            f"Vhold{index} hold_source{index} 0 PWL(0 {{vdd}} {start:.3f}p {{vdd}} {start + 20:.3f}p 0)",
+            f"Rhold{index} hold_source{index} hold_in{index} 50",
+            f"Xhold{index} hold_in{index} hold_n{index} vdd 0 div_bench_inverter fins=2",
+            f"Xpre{index} clk{index} hold_n{index} out{index} vdd 0 prescaler",
+            f"Xload{index} out{index} load{index} vdd 0 div_bench_inverter fins=4",
+        ]
+        nets = ("tap", "clk", "hold_in", "hold_n", "out", "load")
+        lines += [f"Cw_{net}{index} {net}{index} 0 {{cwire}}" for net in nets]
+    return "\n".join(lines) + "\n"
+
+
+def run_setup(folder, name, shifts_ps):
+    """Run one set of prescaler copies and return (lead in ps, released on that edge) for each."""
+    (folder / f"{name}_copies.spice").write_text(setup_copies(shifts_ps, 1e12 / SETUP_FDCO))
+    vectors = " ".join(f"v(clk{index}) v(hold_n{index}) v(out{index})" for index in range(len(shifts_ps)))
+    text = set_params((DECKS / "div_setup.sp").read_text(), fdco=SETUP_FDCO, hold_cycles=SETUP_HOLD_CYCLES)
+    text, count = re.subn(r"^write div_setup\.raw .*$", f"write {name}.raw {vectors}", text, flags=re.MULTILINE)
+    text, included = re.subn(r"^\.include div_setup_copies\.spice$", f".include {name}_copies.spice", text,
+                             flags=re.MULTILINE)
+    if count != 1 or included != 1:
+        raise MeasureError("div_setup.sp has no write line or copies include")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    spice.run(deck, folder)
+    wave = spice.read_raw_ascii(folder / f"{name}.raw")
+    time = wave["time"]
+    found = []
+    for index in range(len(shifts_ps)):
+        clk, hold_n, out = (wave[f"v({node}{index})"] for node in ("clk", "hold_n", "out"))
+        level = 0.5 * float(np.max(clk))
+        releases = crossings(time, hold_n, level, rising=True)
+        if releases.size == 0:
+            raise MeasureError(f"copy {index}: hold_n never rises")
+        clk_edges = rising_after(time, clk, level, releases[0])
+        out_edges = rising_after(time, out, level, releases[0])
+        if clk_edges.size < 2 or out_edges.size == 0:
+            raise MeasureError(f"copy {index}: no clk edge or prescaler rise after the release")
+        released = bool(out_edges[0] < clk_edges[1])
+        found.append(((clk_edges[0] - releases[0]) * 1e12, released))
+    return found
+
+
+def setup_time(corner_name=None, folder=RUN / "setup", *, wires):
+    """Return the prescaler's setup time for hold_n at its pins, in ps, and the search's resolution.
+
+    It is the least lead of hold_n's rise before a clk edge, both at
+    vdd/2 at the prescaler's pins, for which that edge releases the
+    prescaler. One run brackets it, a second splits the bracket.
+    """
+    folder = prepare(folder, corner_name, wires)
+
+    # Bracket the setup time
+    log("  prescaler setup: bracketing")
+    found = run_setup(folder, "div_setup_bracket", SETUP_LEADS)
+    low, high = setup_bracket(found)
+
+    # Split the bracket, moving the sources by the pins' offset seen in the first run
+    # A lead that wrapped into the next period is left out of the offset.
+    offset = float(np.median([lead - shift for (lead, _), shift in zip(found, SETUP_LEADS)
+                              if abs(lead - shift) < 0.25e12 / SETUP_FDCO]))
+    shifts = [low - offset + (high - low) * (index + 0.5) / SETUP_SPLIT for index in range(SETUP_SPLIT)]
+    log(f"  prescaler setup: splitting {low:.1f} to {high:.1f} ps")
+    low, high = setup_bracket(run_setup(folder, "div_setup_split", shifts))
+    return {"prescaler_setup_ps": 0.5 * (low + high), "prescaler_setup_resolution_ps": high - low}
+
+
+def setup_bracket(found):
+    """Return the largest lead that missed its edge and the smallest that released on it, in ps."""
+    passing = [lead for lead, released in found if released]
+    failing = [lead for lead, released in found if not released]
+    if not passing or not failing:
+        raise MeasureError(f"no bracket of the setup time: leads {[round(lead, 1) for lead, _ in found]} "
+                           f"released {[released for _, released in found]}")
+    low, high = max(failing), min(passing)
+    if low >= high:
+        raise MeasureError(f"the release is not monotonic in the lead: failed at {low:.1f} ps, released at "
+                           f"{high:.1f} ps")
+    return low, high
 
 
 def works_at(folder, frequency):

@@ -297,6 +297,7 @@ def bandwidth_step(corner, starts, log):
             continue
         parameters = LoopParameters(table=table, n=n, range_code=start.range_code, coarse=start.coarse,
                                     fine_preset=start.fine_preset, divider_delay_ps=corner.delays.divider(n),
+                                    release_delay_ps=corner.delays.release_delay_ps,
                                     detector_offset_ps=corner.delays.detector_offset_ps,
                                     code_delay_ps=corner.delays.code_delay_ps, handover_ps=corner.delays.handover_ps,
                                     dither_delay_ps=corner.delays.dither_delay_ps,

@@ -905,3 +905,56 @@ def test_detector_bisection_needs_a_step(tmp_path):
     with pytest.raises(ValueError):
         detector.measure("tt", tmp_path, wires=2.0, steps=0)
     assert 300.0 / 2 ** blocks.DETECTOR_STEPS < 0.002 and blocks.DETECTOR_STEPS < detector.STEPS
+
+
+# Model delays from measured parts
+PARTS = {"ref_buf_delay_ps": 12.0, "bbpd_clk_to_q_ps": 40.0, "prescaler_setup_ps": 15.0, "prescaler_delay_ps": 20.0,
+         "count_fe_delay_ps": 40.0, "tap_buf_delay_ps": 10.0, "coarse_bank_delay_ps": 24.0,
+         "fine_bank_delay_ps": 22.0, "p_bank_delay_ps": 80.0}
+
+
+def test_model_delays_add_the_measured_parts_and_the_flow_share():
+    print("delays: each model delay is its transistor parts plus the logic's share of the corner's library")
+    for process, library in (("tt", "typical"), ("ss", "slow"), ("ff", "fast")):
+        logic = blocks.FLOW_DELAYS[library]
+        found, parts = blocks.model_delays(PARTS, process)
+        assert blocks.FLOW_LIBRARY[process] == library
+        assert found["code_delay_ps"] == pytest.approx(12.0 + logic["ref_to_c"] + 24.0)
+        assert found["p_delay_ps"] == pytest.approx(12.0 + 40.0 + logic["early_to_p"] + 80.0)
+        assert found["release_delay_ps"] == pytest.approx(12.0 + logic["ref_to_hold_n"] + 15.0 - 10.0)
+        assert found["count_delay_ps"] == pytest.approx(10.0 + 40.0)
+        assert found["dither_delay_ps"] == pytest.approx(10.0 + 20.0 + logic["prescaler_to_f"] + 22.0)
+        assert found["handover_ps"] == pytest.approx(12.0 + logic["ref_to_sync1"] - 10.0 - 20.0
+                                                     - logic["prescaler_to_sync1"])
+        assert all(sum(value for _, value in parts[name]) == pytest.approx(found[name]) for name in found)
+    with pytest.raises(KeyError):
+        blocks.model_delays({name: value for name, value in PARTS.items() if name != "p_bank_delay_ps"}, "tt")
+
+
+def test_blocks_record_leaves_the_model_no_default_delay():
+    print("delays: a record with the blocks bench's delays loads with no delay defaulted")
+    from model.corner import DEFAULT_DELAYS, load, synthetic_record
+
+    found, _ = blocks.model_delays(PARTS, "tt")
+    record = synthetic_record()
+    record["delays"] = {"fb_delay_n12_ps": 59.2, "fb_delay_n16_ps": 58.9, "bbpd_offset_rise_ps": 2.3,
+                        "tap_buf_delay_ps": PARTS["tap_buf_delay_ps"], **found}
+    assert set(DEFAULT_DELAYS) <= set(record["delays"])
+    corner = load(record)
+    assert corner.defaulted == ()
+    assert corner.delays.code_delay_ps == pytest.approx(found["code_delay_ps"])
+    assert corner.delays.handover_ps == pytest.approx(found["handover_ps"])
+
+
+@pytest.mark.xfail(strict=True, reason="at tt the measured hand-over (146.5 ps) comes after the p delay (121.2 ps), "
+                   "which the model's order of p and prescaler counts cannot take (Loop model, Timing of the codes)")
+def test_measured_tt_delays_load_into_the_model():
+    print("delays: the parts the blocks bench measured at tt form a record the model loads")
+    from model.corner import load, synthetic_record
+
+    case = json.loads((Path(__file__).resolve().parent / "cases" / "blocks_delay_parts_tt.json").read_text())
+    found, _ = blocks.model_delays(case["parts"], case["process"])
+    print({name: round(value, 1) for name, value in found.items()})
+    record = synthetic_record()
+    record["delays"] = {**case["delays"], "tap_buf_delay_ps": case["parts"]["tap_buf_delay_ps"], **found}
+    assert load(record).defaulted == ()

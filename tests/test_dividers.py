@@ -1,5 +1,6 @@
 """Divider bench measurement tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -182,3 +183,48 @@ def test_gray_errors_fail_on_missing_bit():
     time = np.arange(0, 2e-9, STEP)
     with pytest.raises(MeasureError):
         dividers.gray_errors(time, clock(time), gray_waves(time, [])[:3], LEVEL, 0)
+
+
+def test_count_delays_pair_each_prescaler_rise_with_its_clk_edge_and_count():
+    print("count delay: clk rise to pre rise 20 ps and to the Gray change 45 ps, the bits 20 ps after their edge")
+    time = np.arange(0, 6e-9, STEP)
+    clk_rises = np.arange(0.1e-9, 6e-9, PERIOD / 4)
+    pre_rises = clk_rises[::4] + 20e-12
+    pre = square(time, pre_rises, pre_rises + PERIOD / 2)
+    bits = gray_waves(time, pre_rises + 5e-12, first=3)
+    to_pre, to_count = dividers.count_delays(time, clock(time, PERIOD / 4, 0.1e-9), pre, bits, LEVEL, 0.0)
+    assert to_pre.size == to_count.size >= 20
+    assert to_pre == pytest.approx(20e-12, abs=0.5e-12)
+    assert to_count == pytest.approx(45e-12, abs=1e-12)
+
+
+def test_count_delays_fail_without_a_count_change():
+    print("count delay: a counter that never moves fails")
+    time = np.arange(0, 2e-9, STEP)
+    clk_rises = np.arange(0.1e-9, 2e-9, PERIOD / 4)
+    pre = square(time, clk_rises[::4] + 20e-12, clk_rises[::4] + 20e-12 + PERIOD / 2)
+    flat = [np.zeros(time.size)] * 4
+    with pytest.raises(MeasureError):
+        dividers.count_delays(time, clock(time, PERIOD / 4, 0.1e-9), pre, flat, LEVEL, 0.0)
+
+
+def test_setup_copies_give_every_copy_its_own_tap_hold_and_prescaler():
+    print("setup deck: one tap stand-in, hold driver, prescaler and load a copy, holds released lead ps early")
+    text = dividers.setup_copies([0.0, 10.0], 250.0)
+    for index in (0, 1):
+        for part in (f"Xtap1_{index} clk_in", f"Xtap2_{index} tap{index} clk{index}",
+                     f"Xpre{index} clk{index} hold_n{index} out{index}", f"Xload{index} out{index}"):
+            assert part in text
+    edge = 125.0 + 5 * 250.0
+    assert f"{{vdd}} {edge:.3f}p {{vdd}}" in text
+    assert f"{{vdd}} {edge - 10.0:.3f}p {{vdd}}" in text
+    assert len(re.findall(r"^Cw_", text, re.MULTILINE)) == 12
+
+
+def test_setup_bracket_takes_the_last_miss_and_the_first_release():
+    print("setup: misses at 2 and 9 ps and releases at 16 and 23 ps bracket 9 to 16 ps, a miss above a release fails")
+    assert dividers.setup_bracket([(2.0, False), (9.0, False), (16.0, True), (23.0, True)]) == (9.0, 16.0)
+    with pytest.raises(MeasureError):
+        dividers.setup_bracket([(2.0, False), (9.0, True), (16.0, False)])
+    with pytest.raises(MeasureError):
+        dividers.setup_bracket([(2.0, True), (9.0, True)])

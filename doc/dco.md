@@ -62,6 +62,7 @@ The DCO has 504 transistors, of which 304 are bank varactors. bank_bias has one 
 | bench/decks/dco_start.sp | Starts two rings at range 3 from the state with out_p equal to out_n at every stage. One is released by en, the other has en tied high. |
 | bench/decks/dco_capacitance.sp | Swings one node's parts across the supply in 20 ps and prints each part's charge as a capacitance. |
 | bench/decks/dco_sweep.sp | Starts the ring as the frequency deck does and keeps it running while the codes step through a list. bench/blocks.py writes the code lines into sweep_codes.spice, each a PWL source through 200 ohm with 20 ps edges, and the timed edges of n0 for each code. For a resumed sweep it also writes every node's starting voltage there and sets the supply and enable sources to stay up. The loads are those of the frequency deck. It runs on KLU, which gave the frequency deck's edges to six digits in 60% of the time. |
+| bench/decks/dco_code_step.sp | Starts the ring as the frequency deck does at one code and steps one bank's code lines off the code and back, once at each of a few instants of the ring's period. bench/code_delay.py writes code_step_lines.spice: every held line through 200 ohm as in the sweeps, and every stepped line from the output stage of the kit cell that the flow drives it with (c0 from INVx1, the fine units and p from NOR2x1 with its other input low). Each cell's input comes from a 20 ps edge behind 50 ohm, and its output carries the flow's 5 fF port load and the wire. The loads are those of the frequency deck. The deck writes n0 and every stepped line with its cell input. |
 
 bench/dco.py runs the frequency deck. `measure(codes, corner_name=None, temp=None, wires=W, folder=None)` takes a list of (range, coarse, fine, p) tuples and returns the frequencies in GHz, running two ngspice at once. With `settled=True` it skips 2.5 ns worth of rises more before the same four periods, and `steps_ps` replaces each code's largest time step, which is how the sweep is compared with it. With no corner it takes the corner and cells from signoff's environment, else tt. It also provides `pick_range` and `solve_code`, which pick the range and solve the coarse and fine codes as the frequency finder does. A run that ends before its seventh edge is repeated 1.6 times as long, and a run that aborts on a timestep too small is repeated once with a shorter step.
 
@@ -91,7 +92,7 @@ The sweeps of one temperature and range run one after another as a chain, slowes
 
 Once the tables are in, the bench solves the finder's codes on the corner's table with model/finder.py, bit-exact and read as the model reads the record, and measures them in sweeps of their own. Their guessed periods come from the table's straight lines, so their windows take the 25% margin of the rough runs. A code already in the table is taken from it. The bench prints each code with its frequency and the finder's summary line for each N, which sets the error at the measured codes beside the error read on the table and the closed form. The model judges the finder row on these rows (Loop model, Finder row).
 
-The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure` with 18 halvings) and the tap buffer's from the tap deck of bench/buffers.py. The random jitter step is bench/jitter.py (`measure`), described in the random jitter guide. Every deck takes the corner's wire load times the bench's `--wires`, which signoff sets to the locked 2. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
+The divider delays come from bench/dividers.py (`measure`), the detector's from bench/detector.py (`measure` with 18 halvings) and the tap buffer's from the tap deck of bench/buffers.py. Once the tables are in, the bench steps the coarse, fine and p code lines at the finder's code at N = 16 (Code line delay) and adds the measured parts to the logic's share from the flow to form the model's code, p, hand-over, dither, release and count delays, which it prints part by part and writes into the record (Loop model, Timing of the codes). The random jitter step is bench/jitter.py (`measure`), described in the random jitter guide. Every deck takes the corner's wire load times the bench's `--wires`, which signoff sets to the locked 2. Each step runs in its own process, so the CPU time it prints includes its ngspice runs, and at most three ngspice run at once over all steps. The divider and detector runs take a free slot first.
 
 You run the bench at one corner under signoff, which leaves the decks, logs and the record under build/signoff/timbre.sim.blocks/spec/blocks/CORNER, with
 
@@ -114,7 +115,9 @@ Outside signoff, `build/venv/bin/python bench/blocks.py --corner NAME` runs any 
 | dco_sweep_settle_ppm, dco_sweeps | worst difference of a code's first and last timed periods, and the sweeps run |
 | finder_codes | codes in finder_rows |
 | the dividers', detector's and tap buffer's figures | as their own benches print them, the detector's at 18 halvings |
-| cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_jitter_s, cpu_model_s | CPU seconds of each step |
+| coarse_bank_delay_ps, fine_bank_delay_ps, p_bank_delay_ps, and each bank's least, largest, standard error and cell figures | as bench/code_delay.py returns them |
+| code_delay_ps, p_delay_ps, handover_ps, dither_delay_ps, release_delay_ps, count_delay_ps | the model's delays as the record gives them |
+| cpu_dco_s, cpu_dividers_s, cpu_detector_s, cpu_tap_s, cpu_jitter_s, cpu_code_s, cpu_model_s | CPU seconds of each step |
 | cpu_total_s, wall_total_s | CPU seconds of the whole bench with its ngspice runs, and its wall seconds |
 | model_... and monitor_... | as bench/monitor_run.py returns them |
 
@@ -427,6 +430,42 @@ Adjacent coarse bands overlap at the carries of coarse bits 3 to 5 (`bench/dco.p
 | CPU seconds | 306 | 437 |
 
 Adjacent ranges overlap widely at every corner, since each range's top (coarse 63) is above the next range's mid.
+
+## Code line delay
+
+bench/code_delay.py measures, on transistors at the corner, how long after a code line's 50% crossing at the DCO the ring runs at its new period, for the coarse, fine and p banks. The blocks bench adds these figures to the logic's share to form the model's code, dither and p delays (Loop model, Timing of the codes).
+
+The bench runs dco_code_step.sp at one code. It starts the ring as the frequency deck does, waits 1.8 ns and then steps each bank in turn, first off the code and then back, at instants half a period apart in the ring's phase, eight periods apart. The coarse bank steps c0, one coarse code. The fine bank steps four units at once, each from its own cell, which gives four times one unit's change of period and the same delay a line. p steps alone. For each step the bench fits a straight line to the rises of n0 (edge number against time) before the cell's input moves and another to the rises from three periods after the line's crossing to the next step. Where the two lines cross is the effective time of the change, and the bank's delay is that time less the line's 50% crossing. The bench prints each step with the phase of the line's crossing in the ring's period, its delay and the fit's standard error, and returns each bank's mean over its steps as coarse_bank_delay_ps, fine_bank_delay_ps and p_bank_delay_ps, with the least and largest step, the largest standard error and the cell's mean delay from its input to the line. A step whose standard error exceeds a fifth of a period fails the run.
+
+p moves the period by 0.05%, 0.12 ps at 4 GHz, so the rises must be exact to about 0.001 ps. Straight interpolation between time points moved them by up to 0.015 ps in a sawtooth as the step grid slid along the ring's period, and left p's delay with a standard error of 20 to 29 ps. The bench therefore places each rise on a cubic through the four time points around it. It also keeps ngspice's default Newton tolerance: the sweeps' reltol of 1e-2 saved 7% of the run and gave p a standard error of 35 ps.
+
+The blocks bench steps the code the loop tracks at, the finder's code at N = 16 at exact counts on the corner's table, with its period from the finder rows. `measure(corner_name, folder, wires=W, codes=None, banks=("coarse", "fine", "p"), period_ps=None, instants=2)` takes one code for every bank or a dict of a code a bank (range 1's mid when none is given), and runs the banks of one code in one transient. The period only places the steps and sets the time step, 80 a period. You run it alone with
+
+```
+build/venv/bin/python bench/code_delay.py --corner tt --wires 2 --code 1,45,11,0 --period 250.23
+```
+
+At tt the blocks bench's run (`bench/blocks.py --corner tt --wires 2`, schematic) stepped range 1, coarse 45, fine 11 (250.23 ps) and read the figures below.
+
+| Bank | Step | Phase of the crossing | Delay (ps) | Standard error (ps) | Cell input to line (ps) |
+|---|---|---|---|---|---|
+| coarse (c0) | falls, coarse 45 to 44 | 0.11 | 47.1 | 0.03 | 33.3 |
+| coarse (c0) | rises, back to 45 | 0.55 | 1.0 | 0.03 | 52.5 |
+| fine (f11 to f14) | rise, fine 11 to 15 | 0.96 | 8.6 | 0.2 | 31.2 |
+| fine (f11 to f14) | fall, back to 11 | 0.50 | 36.3 | 0.1 | 27.4 |
+| p | rises | 0.02 | 21.9 | 0.2 | 31.0 |
+| p | falls | 0.51 | 54.3 | 0.2 | 29.1 |
+
+| Figure | tt |
+|---|---|
+| coarse_bank_delay_ps | 24.1 |
+| fine_bank_delay_ps | 22.5 |
+| p_bank_delay_ps | 38.1 |
+| Run length, and CPU in the blocks bench | 14.8 ns, 45 s |
+
+A line that rises, which removes capacitance, took effect 1 to 22 ps after its 50% crossing, and a line that falls 36 to 54 ps after it, so the mean over one step each way is what the model takes for both. The phase matters less than the direction. A second run of the fine and p banks alone at the same code (the command above with `--banks fine p`, whose instants fell at phases 0.10 and 0.65 for fine and 0.16 and 0.65 for p) read 8.7 and 35.9 ps for fine, mean 22.3 ps, and 24.0 and 46.5 ps for p, mean 35.2 ps, in 10.8 ns and 34 CPU s. After p rises the period keeps falling by about 0.003 ps a period for several nanoseconds as bank_bias recovers, so p's fit after the step leans on a period still settling.
+
+The coarse bank's figure is c0's. The heavier coarse lines were not stepped: c5 switches 32 times c0's varactors from the same INVx1, and a drift step across a carry moves them all. The range lines were not stepped either, and the model gives range changes the coarse bank's delay.
 
 ## Not yet done
 

@@ -49,11 +49,22 @@ count_fe keeps counting from where it was when the prescaler stops and restarts,
 |---|---|
 | bench/decks/div_release.sp | prescaler, div34 and count_fe released from hold at one N, fb and the counter loaded by their next stages |
 | bench/decks/div_speed.sp | the same chain at one input frequency with sel high, for the speed search |
-| bench/dividers.py | both release runs at one corner (`--run release`, the default), the bisection of the highest working input frequency (`--run speed`) and the release window (`--run window`) |
+| bench/decks/div_setup.sp | prescaler copies side by side, each with its own tap stand-in and its own hold_n released at its own lead before one clk edge, for the prescaler's setup time |
+| bench/dividers.py | both release runs and the setup search at one corner (`--run release`, the default), the bisection of the highest working input frequency (`--run speed`) and the release window (`--run window`) |
 
 In every deck the clock comes from a 15 ps source behind 50 ohm through an nfin=3 inverter and a driver, as tap_buf drives it, and hold_n and sel come from logic-sized inverters. fb is loaded by an nfin=4 inverter and each g bit by an nfin=1 inverter. The decks start from 0 V with `uic`, because the chain's operating point does not converge, and hold_n sets the dividers before the release.
 
-You run one corner with `build/venv/bin/python bench/dividers.py --corner tt --wires 2`. The loop bench calls `measure(corner_name=None, folder=..., wires=W)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps. `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 111 to 136 CPU seconds at tt and ff_cold (wires 2, beside other runs) and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
+You run one corner with `build/venv/bin/python bench/dividers.py --corner tt --wires 2`. The loop bench calls `measure(corner_name=None, folder=..., wires=W)`, which returns the figures in the first results table under the names fb_delay_n12_ps, fb_delay_n16_ps, release_n12_periods, release_n12_ps, release_n16_periods, release_n16_ps, duty_n12_pct, duty_n16_pct, power_n12_uw, power_n16_uw, gray_bad_steps and gray_steps, and the timing figures below. `setup=False` leaves out the setup search.
+
+| Figure | What it is |
+|---|---|
+| prescaler_delay_ps | clk rise at the prescaler's pin to the prescaler's output rise, mean over every count after the release in both runs |
+| count_fe_delay_ps, count_fe_delay_max_ps | the same clk rise to the first change of a g bit, mean and largest |
+| count_fe_counts | counts timed |
+| prescaler_setup_ps | least lead of hold_n's rise before a clk edge, both at vdd/2 at the prescaler's pins, for which that edge releases the prescaler |
+| prescaler_setup_resolution_ps | width of the bracket the search ends with |
+
+The first two come from the release runs' waveforms and cost no run. The setup search runs div_setup.sp twice at 4.0 GHz. Eight copies with hold_n's source 7.5 ps apart bracket the setup time, and eight more split that bracket, about 12 CPU seconds at tt. Each copy has its own tap stand-in so that the clock edge at each prescaler is the release runs' edge. The blocks bench forms the model's release and count delays from these figures (Loop model, Timing of the codes). `highest_frequency()` returns prescaler_max_ghz and count_fe_max_ghz. The two release runs of one corner take 111 to 136 CPU seconds at tt and ff_cold (wires 2, beside other runs) and run side by side, and a speed search takes 250 to 290 CPU seconds in one process.
 
 ## Results
 
@@ -66,6 +77,14 @@ The figures below come from the schematic. The release runs are `bench/dividers.
 | ff_cold | 12.129, 4043.2 | 16.172, 4043.0 | 43.1 / 42.9 | 49.90 / 49.93 | 5.9 / 7.3 |
 | ss_cold | 12.220, 4073.4 | 16.292, 4073.1 | 73.3 / 73.0 | 49.84 / 49.84 | 4.5 / 5.6 |
 | ff_hot_low | 12.170, 4056.9 | 16.226, 4056.6 | 56.7 / 56.4 | 49.86 / 49.90 | 5.3 / 6.5 |
+
+The timing figures come from the blocks bench's divider step at wires 2 (`bench/blocks.py --corner CORNER --wires 2`, schematic), over the 16 counts after the release in the two release runs. The setup time is the middle of the final bracket, 0.93 to 0.94 ps wide at every corner.
+
+| Corner | Prescaler, clk pin to output (ps) | count_fe, clk pin to g, mean and largest (ps) | Setup time for hold_n (ps) |
+|---|---|---|---|
+| tt | 20.9 | 58.2, 61.4 | 15.5 |
+| ss_hot | 29.0 | 81.4, 88.9 | 23.6 |
+| ff_cold | 15.6 | 43.7, 48.3 | 11.1 |
 
 Every release run at every corner stepped count_fe through its Gray sequence with one bit change per count and no wrong step (12 counts over the two runs).
 

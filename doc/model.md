@@ -60,7 +60,7 @@ Each table temperature is read in its own right. A range whose p = 0 rows hold t
 
 ### Timing of the codes
 
-The range and coarse codes change once a reference cycle, p once a cycle from the detector's decision, and the fine code on every prescaler count. `Delays` holds their timing. The three delays of the prescaler domain are assumed, and no bench measures them yet.
+The range and coarse codes change once a reference cycle, p once a cycle from the detector's decision, and the fine code on every prescaler count. `Delays` holds their timing. The blocks bench gives every delay below in its record, formed from parts it measures on transistors at the corner and from the logic's share in the routed flow. The defaults stand only for a record that leaves a delay out.
 
 | Delay | Default (ps) | From | To |
 |---|---|---|---|
@@ -68,9 +68,52 @@ The range and coarse codes change once a reference cycle, p once a cycle from th
 | p_delay_ps | 150 | reference edge k | p of edge k's decision at the DCO |
 | handover_ps | 0 | reference edge k | the earliest prescaler count that sees the toggle and word of update k |
 | dither_delay_ps | 150 | a prescaler count's DCO edge | that count's fine code at the DCO |
-| release_delay_ps | 40 | reference edge k | hold_n of update k at the prescaler, less its setup time |
+| release_delay_ps | 40 | reference edge k | the earliest DCO edge that the prescaler takes as released: hold_n at the prescaler plus its setup time, less tap_buf's delay |
+| count_delay_ps | 30 | a DCO edge | the Gray count it moves at count_fe's output |
 
-A count whose DCO edge falls at or after t(k) + handover_ps sees update k, and an earlier one sees update k - 1. The model's order needs code_delay_ps after the detector's sample and the release delay, p_delay_ps after the detector's sample, handover_ps from 0 to the smaller of the release and p delays, and handover_ps plus dither_delay_ps after the detector's sample and the release delay, so `Delays` refuses other values. A blocks record can give each delay under its own name, and the defaults stand for a delay it leaves out.
+Each delay is the sum of the parts below. A DCO edge is an edge of ring node 0, and a bank's part runs from its code line's 50% crossing at the DCO to the effective time of the new period. The figures come from the blocks bench's runs `bench/blocks.py --corner CORNER --wires 2` (schematic), whose records the model then refused (below).
+
+| Delay | Parts | Measured by | tt (ps) | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|---|---|---|
+| code_delay_ps | ref_buf, logic from ref_clk to c0, coarse bank | bbpd_decide.sp, the flow, dco_code_step.sp | 301.7 | 437.8 | 228.7 |
+| p_delay_ps | ref_buf, detector clock to q, logic from early to p, p bank | bbpd_decide.sp, the flow, dco_code_step.sp | 121.2 | 167.3 | 97.8 |
+| handover_ps | ref_buf, logic from ref_clk through the toggle's register to the dither's sync1 and its setup, less tap_buf, the prescaler and the prescaler clock's tree to sync1 | bbpd_decide.sp, the flow, buf_tap.sp, div_release.sp | 146.5 | 228.2 | 104.9 |
+| dither_delay_ps | tap_buf, prescaler, logic from the prescaler port to f, fine bank | buf_tap.sp, div_release.sp, the flow, dco_code_step.sp | 302.2 | 416.4 | 231.9 |
+| release_delay_ps | ref_buf, logic from ref_clk to hold_n, prescaler setup, less tap_buf | bbpd_decide.sp, the flow, div_setup.sp, buf_tap.sp | 249.3 | 376.3 | 179.7 |
+| count_delay_ps | tap_buf, count_fe from the prescaler's clk pin to the first g bit that moves | buf_tap.sp, div_release.sp | 76.0 | 103.3 | 57.9 |
+
+The parts measured on transistors read as below in the same runs.
+
+| Part (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_buf, pad to clock | 16.8 | 21.4 | 13.6 |
+| detector clock to q, d settled | 35.6 | 54.1 | 24.4 |
+| tap_buf | 17.7 | 21.9 | 14.2 |
+| prescaler, clk pin to output | 20.9 | 29.0 | 15.6 |
+| prescaler setup for hold_n | 15.5 | 23.6 | 11.1 |
+| count_fe, clk pin to the first g bit | 58.2 | 81.4 | 43.7 |
+| coarse bank | 24.1 | 21.6 | 27.7 |
+| fine bank | 22.5 | 21.0 | 27.1 |
+| p bank | 38.1 | 43.5 | 39.3 |
+
+The logic's share comes from one run of the flow on this tree (`flow/run.sh WORK`), whose routed design was then read at each library with flow/read_routed.tcl and timed path by path with report_checks, outside the flow bench. The bench holds it in `FLOW_DELAYS` in bench/blocks.py. Each figure is the flow's arrival less the transition of its input port, since the SDC drives that port from a kit cell that stands for the analog block's output stage, which the bench measures on transistors. ss_hot takes the slow library (0.63 V), ff_cold the fast one (0.77 V), and tt the kit's typical library (TT, 0.70 V), which is tt's own supply and which the flow's power report also reads. early_to_p and prescaler_to_f at the slow and fast libraries are the flow bench's figures (Logic through the OpenROAD flow, Results) less the port's transition.
+
+| Logic's share (ps) | Slow | Typical | Fast |
+|---|---|---|---|
+| ref_clk to c0, clock tree, register and INVx1 | 394.8 | 260.8 | 187.4 |
+| ref_clk to hold_n | 353.2 | 234.7 | 169.2 |
+| early to p, NOR2x1 | 48.3 | 30.6 | 20.5 |
+| prescaler port to f, clock tree, register and decoder | 344.5 | 241.1 | 175.1 |
+| ref_clk to the dither's sync1, toggle register, and sync1's setup | 332.0 | 220.2 | 160.2 |
+| prescaler clock's tree to sync1 | 74.3 | 51.9 | 39.1 |
+
+The flow times every output into its 5 fF port load. On transistors the c0 line carries its bank as well, and the INVx1 takes 42.9 ps from its input to the line's 50% crossing. That difference is not in the model's code delay.
+
+A count whose DCO edge falls at or after t(k) + handover_ps sees update k, and an earlier one sees update k - 1. The model's order needs code_delay_ps after the detector's sample and the release delay, p_delay_ps after the detector's sample, handover_ps from 0 to the smaller of the release and p delays, and handover_ps plus dither_delay_ps after the detector's sample and the release delay, so `Delays` refuses other values.
+
+At all three corners the measured hand-over comes after the p delay, by 25 ps at tt, 61 ps at ss_hot and 7 ps at ff_cold, so `Delays` refuses the blocks record and the bench's model part stops with a RecordError that names both delays. Every model row then reads as not measured. The rule stands, since the closed loop cannot place such a count. `System.run` clocks the counts of update k up to t(k + 1) + handover_ps before it samples edge k + 1, while p of edge k + 1 already acts from t(k + 1) + p_delay_ps. A count between the two would need a p that the loop has not formed yet. The closed loop would take these delays if it clocked each update's counts only up to the next edge's p time and the rest after it sets that p. The bandwidth step's loop (model/loop.py) has a limit of its own: on the tt record with the hand-over at 110 ps it ran with a dither delay of 150 ps (13.34 MHz) and stopped with "DCO codes must change in time order" at 250 ps and at the measured 302 ps.
+
+Two studies outside the bench ran the model on the tt record of that run. With the six delays left out, so that the defaults stand, it read the CI run's tt figures of commit 10b8bc5: lock in 1612 cycles, bandwidth 13.48 MHz, monitor latency 101 cycles, no alarm, no slip or loss of lock in the ramps or the pick-end ramps (coarse 56 and 9 at the pick's ends) and random jitter 0.475 ps. With every delay as measured and the hand-over set 0.5 ps below the p delay, the closed loop locked in 1612 cycles at N = 12 and 1610 at N = 16 over the five DCO phases, and the four ramps gave no slip, no loss of lock and no alarm. The bandwidth, the monitor's replay and the pick-end ramps were not run in that study.
 
 In reference cycle k the closed loop takes these steps. Each change takes effect at its own time, whatever the order in which the steps hand it over.
 
@@ -110,7 +153,7 @@ The monitor cases step the DCO, not the reference. The monitor exists to tell th
 | temperature | the corner's temperature in C |
 | tables | temperature in C (as text, such as "-40") to rows `[range, coarse, fine, p, period_ps]`. The corner's own temperature holds every range's coarse 0, 32 and 63 at fine 0, 16 and 31, and p = 1 at coarse 32 fine 16. -40 and 125 C hold every range's mid, and the same grid for each range that the finder picks at any of the three temperatures at N = 12 or 16. |
 | finder_rows | rows `[range, coarse, fine, 0, period_ps]` at the corner's own temperature, one for each code the finder solves there at N = 12 or 16. Optional for `load`, required by the figures. |
-| delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40), count_delay_ps (30), handover_ps (0), dither_delay_ps (150) and p_delay_ps (150) are optional, with the defaults in parentheses. Other keys are ignored. |
+| delays | fb_delay_n12_ps, fb_delay_n16_ps (prescaler clock pin to fb) and bbpd_offset_rise_ps are required. tap_buf_delay_ps (0), code_delay_ps (150), release_delay_ps (40), count_delay_ps (30), handover_ps (0), dither_delay_ps (150) and p_delay_ps (150) are optional, with the defaults in parentheses, and the blocks bench gives every one of them (Timing of the codes), so `Corner.defaulted` is empty for its record. Other keys are ignored. |
 | source | optional text on where the tables came from |
 
 A missing key, a table at neither end temperature or not at the corner's own, a finder row off p = 0 or given twice, a row that is not five finite numbers, a grid with a missing point, a period that does not fall as the code rises, a code twice, or a missing or non-finite delay raises `RecordError`. The plant's divider delay is the fb delay plus tap_buf_delay_ps.
@@ -121,7 +164,7 @@ A missing key, a table at neither end temperature or not at the corner's own, a 
 | model_lock_cycles | cold starts, worst of both N and five phases | the corner's own temperature |
 | model_ramp_slips, model_ramp_unlocks | the four ramps | all three, linear in temperature |
 | model_pick_ramp_slips, model_pick_ramp_unlocks, model_pick_coarse_high, model_pick_coarse_low | the four pick-end ramps, run by the blocks bench's model part (`pick_figures` in bench/blocks.py) | all three, scaled |
-| model_bandwidth_mhz | `model.bandwidth` at 5 ps peak modulation, on model/loop.py at the codes where each N locked in the cold start, worse of N = 12 and 16 | the corner's own temperature |
+| model_bandwidth_mhz | `model.bandwidth` at 5 ps peak modulation, on model/loop.py at the codes where each N locked in the cold start and with the record's delays (release, code, hand-over, dither and p), worse of N = 12 and 16 | the corner's own temperature |
 | monitor_flag_cycles | monitor cases, replayed into the RTL | the corner's own temperature |
 | monitor_false_alarms | alarms after the first lock in the lock holds, in the monitor cases before their onset, and in the four ramps, replayed into the RTL | all three |
 
@@ -399,4 +442,4 @@ These are model figures only. The loop bench's settling run has not yet run on t
 
 ## Not yet modelled
 
-The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its temperature is taken once a reference cycle, at the range and coarse change, during a ramp. The detector has no metastable region, count_fe's Gray code is read without a metastable bit, and the dither's synchroniser resolves within its prescaler period. The hand-over rule is a time, so the model never shows a prescaler edge that races the reference edge. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The delays that the blocks bench does not measure (tap_buf, code, release, count, hand-over, dither and p delays) take the defaults above, and those of the prescaler domain are assumed, not measured.
+The loop's edge-by-edge runs carry no random noise. Random jitter is a separate estimate (model/jitter.py, in the random jitter guide) that folds the ring's ISF and device noise into the loop's linear transfer. The DCO takes a code change at once, part way through a period, and its temperature is taken once a reference cycle, at the range and coarse change, during a ramp. The detector has no metastable region, count_fe's Gray code is read without a metastable bit, and the dither's synchroniser resolves within its prescaler period. The hand-over rule is a time, so the model never shows a prescaler edge that races the reference edge. The plant reads the coarse bank as linear between the measured coarse codes, so the carries' steps are not modelled. The blocks bench's delays leave out what follows. The flow times every code port into 5 fF, while on transistors the INVx1 on c0 takes 43 ps at tt into the bank's line. Only c0 of the coarse bank is stepped, and range changes take the coarse bank's delay. The detector's time to resolve is its clock to q with d settled, not near its flip. The logic's share at tt comes from the typical library, not from the flow's own corners.
