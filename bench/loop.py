@@ -5,7 +5,8 @@ logic solve the preset codes from the DCO's gate counts
 (bench/finder_codes.py), then runs the settling run at N = 16 and 12
 (bench/settle.py), the ten-cycle transistor run (bench/transistor_run.py,
 started as soon as N = 16's codes are known) and the 0.5% reference step
-in the settling setup against the model (model.loop.simulate). Prints each
+in the settling setup against the model (model.loop.simulate, started from
+the step run's logged state). Prints each
 figure as "name = value", then the CPU of the bench and of each step, and
 exits non-zero when a simulation fails.
 """
@@ -48,11 +49,30 @@ START_OFFSET = -0.004
 START_PHASE_PS = 100.0
 
 # Reference step: applied this long after the release, then recorded
+# The run starts at the lock code in the last gear, which holds lock within
+# 40 cycles, so 60 cycles before the step leave STEP_BEFORE of held lock to
+# check. The model starts from the run's state STEP_LEAD cycles before the
+# step and both are compared from there. 150 cycles after the step hold the
+# rise, the first phase peak (cycle 91 at tt) and 60 cycles of the overshoot.
 STEP = 0.005
-STEP_LOCK_CYCLES = 100
+STEP_LOCK_CYCLES = 60
 STEP_CYCLES = 150
-STEP_BEFORE = 40
+STEP_BEFORE = 20
+STEP_LEAD = 1
 STEP_SMOOTH = 16
+
+# Pace window after the step: the model's largest phase error over the
+# recorded cycles, a quarter more and 100 ps, as the detector's window
+# needs about 50 ps beyond each feedback edge
+# The phase error reaches 907 ps at tt, wires 2, where +/-650 ps let the
+# time step collapse once fb left the window.
+STEP_WINDOW_SCALE = 1.25
+STEP_WINDOW_SPARE_PS = 100.0
+
+# Delays the model takes from the settling wrapper, in ps, as today's
+# wrapper applies them: p and the fine code change the period at once
+# Measured bank delays, where a bench gives them, add to these.
+BANK_DELAYS = {"coarse_bank_delay_ps": 0.0, "fine_bank_delay_ps": 0.0, "p_bank_delay_ps": 0.0}
 
 # ngspice processes at once, over every bench this script calls
 PROCESSES = 3
@@ -330,18 +350,63 @@ def settling_run(oscillator, folder, corner, wires):
             "start_phase_ps": float(record["phase_error_ps"][0])}
 
 
-def model_parameters(oscillator, detected, setup):
-    """Return model parameters matching the settling setup."""
-    from model.dco import linear_table
+def model_table(oscillator):
+    """Return the model's DCO table as the settling wrapper's oscillator: its 32 periods, p and coarse step.
+
+    The wrapper looks each whole fine code's period up, so the model's grid
+    holds every code, with the next coarse code one coarse step faster.
+    """
+    from model.dco import DcoTable
+
+    coarse = oscillator.coarse
+    other = coarse + 1 if coarse < 63 else coarse - 1
+    rows = []
+    for fine, period in enumerate(oscillator.periods_ps):
+        rows.append((oscillator.range_code, coarse, fine, 0, period))
+        rows.append((oscillator.range_code, other, fine, 0, period - (other - coarse) * oscillator.coarse_step_ps))
+        rows.append((oscillator.range_code, coarse, fine, 1, period - oscillator.proportional_ps))
+    return DcoTable(rows)
+
+
+def model_delays(oscillator, setup, delays=None):
+    """Return the model's p, dither and code delays, in ps, from the wrapper and measured bank delays.
+
+    The wrapper's own delays come from the setup when it carries them
+    (p_delay_ps, dither_delay_ps, code_delay_ps), otherwise from today's
+    wrapper: p P_DELAY_PS after the reference edge, the fine code one
+    divider delay after its DCO edge, and r/c half a period after the logic
+    clock. A measured delay given in `delays` under the same name replaces
+    the wrapper's, and coarse_bank_delay_ps, fine_bank_delay_ps and
+    p_bank_delay_ps add to the code, dither and p delays (BANK_DELAYS, 0 ps,
+    by default).
+    """
+    delays = dict(delays or {})
+    unknown = set(delays) - set(BANK_DELAYS) - {"p_delay_ps", "dither_delay_ps", "code_delay_ps"}
+    if unknown:
+        raise LoopError(f"unknown delays {sorted(unknown)}")
+    if any(not np.isfinite(value) or value < 0 for value in delays.values()):
+        raise LoopError(f"delays must be finite and not negative: {delays}")
+    banks = {**BANK_DELAYS, **{name: delays[name] for name in BANK_DELAYS if name in delays}}
+    period = oscillator.periods_ps[PROPORTIONAL_FINE]
+    wrapper = {"p_delay_ps": getattr(setup, "p_delay_ps", settle.P_DELAY_PS),
+               "dither_delay_ps": getattr(setup, "dither_delay_ps", oscillator.divider_delay_ps),
+               "code_delay_ps": getattr(setup, "code_delay_ps", settle.LOGIC_CLOCK_PS + 0.5 * period)}
+    wrapper.update({name: delays[name] for name in wrapper if name in delays})
+    return {"p_delay_ps": wrapper["p_delay_ps"] + banks["p_bank_delay_ps"],
+            "dither_delay_ps": wrapper["dither_delay_ps"] + banks["fine_bank_delay_ps"],
+            "code_delay_ps": wrapper["code_delay_ps"] + banks["coarse_bank_delay_ps"]}
+
+
+def model_parameters(oscillator, detected, setup, delays=None):
+    """Return model parameters matching the settling setup, on the wrapper's own oscillator table.
+
+    delays maps measured delays to replace or add to the wrapper's (model_delays).
+    """
     from model.filter import Gains
     from model.loop import LoopParameters, Reference
 
-    period = oscillator.periods_ps[PROPORTIONAL_FINE]
-    fine_step = (oscillator.periods_ps[0] - oscillator.periods_ps[-1]) / (settle.FINE_CODES - 1)
-    table = linear_table(1e3 / period, range_code=oscillator.range_code, coarse=oscillator.coarse,
-                         fine=PROPORTIONAL_FINE, fine_fraction=fine_step / period,
-                         p_fraction=oscillator.proportional_ps / fine_step)
     gains = Gains(ki_shift=tuple(setup.ki_shift), gear_length=tuple(setup.gear_length), kf=tuple(setup.kf))
+    timing = model_delays(oscillator, setup, delays)
 
     # Place the model's first DCO edge as the settling run does
     preset_period = oscillator.periods_ps[setup.fine_preset]
@@ -355,14 +420,14 @@ def model_parameters(oscillator, detected, setup):
     # only below its p delay, so it sees each word up to the difference
     # earlier than the wrapper does.
     handover = settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS - oscillator.divider_delay_ps
-    return LoopParameters(table=table, n=oscillator.divide, range_code=oscillator.range_code,
+    return LoopParameters(table=model_table(oscillator), n=oscillator.divide, range_code=oscillator.range_code,
                           coarse=oscillator.coarse, fine_preset=setup.fine_preset, gains=gains,
                           reference=Reference(period_ps=setup.reference_ps),
                           divider_delay_ps=oscillator.divider_delay_ps, release_delay_ps=first_edge,
                           detector_offset_ps=detected.get("bbpd_offset_rise_ps", 0.0),
-                          code_delay_ps=settle.LOGIC_CLOCK_PS + 0.5 * period,
-                          handover_ps=min(max(handover, 0.0), settle.P_DELAY_PS - 1.0),
-                          dither_delay_ps=oscillator.divider_delay_ps, p_delay_ps=settle.P_DELAY_PS)
+                          code_delay_ps=timing["code_delay_ps"],
+                          handover_ps=min(max(handover, 0.0), timing["p_delay_ps"] - 1.0),
+                          dither_delay_ps=timing["dither_delay_ps"], p_delay_ps=timing["p_delay_ps"])
 
 
 def smooth(values, width):
@@ -393,14 +458,131 @@ def step_mismatch(spice_ghz, model_ghz, base_ghz, step=STEP, width=STEP_SMOOTH):
     return float(100.0 * np.max(np.abs(difference)) / (step * base_ghz))
 
 
-def step_run(oscillator, detected, folder, corner, wires):
-    """Apply the 0.5% reference step in the settling setup and in the model.
+def step_window(parameters, lock_cycles):
+    """Return the half width of the pace window after the step, from the model's phase error.
 
-    Both start at the lock code with no phase error and track in the last
-    gear from the release, so the step meets a settled loop early.
+    The model runs from the same release and preset as the step run, and
+    the window covers its largest phase error over the recorded cycles
+    after the step (STEP_WINDOW_SCALE and STEP_WINDOW_SPARE_PS), never less
+    than settle's own.
     """
     from model.loop import simulate
 
+    reference = replace(parameters.reference, step=STEP, step_cycle=lock_cycles)
+    model = simulate(replace(parameters, reference=reference, cycles=lock_cycles + STEP_CYCLES + 2))
+    peak = float(np.max(np.abs(model.phase_error_ps[lock_cycles:])))
+    return max(STEP_WINDOW_SCALE * peak + STEP_WINDOW_SPARE_PS, *np.abs(settle.PACE_STEP_WINDOW_PS)), peak
+
+
+def run_state(record, log, parameters, index):
+    """Return the model's LoopState at the run's cycle `index` (model cycle index + 1).
+
+    The state is the wrapper's at its "S" line, the logic clock's falling
+    edge: the filter's registers and gear count, the dither's accumulator
+    and taken word, the decision of the cycle and the codes at the
+    oscillator. The oscillator's edges give the DCO's phase, placed in the
+    model's time so that the model's feedback edge of the cycle lands at the
+    run's phase error, and the prescaler counts the dither has taken.
+    """
+    from model.filter import FINE_MAX, FRACTION_BITS, UNIT, FilterOutput
+    from model.loop import LoopState
+
+    n = parameters.n
+    cycle = index + 1
+    if index < 2:
+        raise LoopError("a state needs two cycles before it")
+    reference = parameters.reference.edges(cycle + 2)
+    edges, state = record["edges_ps"], record["state"]
+    divider = parameters.divider_delay_ps
+    gains = parameters.gains
+
+    # Map the run's time onto the model's reference
+    origin = record["reference_ps"][index] - reference[cycle]
+    logged = int(np.argmin(np.abs(log["reference_ps"] - record["reference_ps"][index])))
+    instant = (log["reference_ps"][logged] + settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS
+               + 0.5 * (reference[cycle + 1] - reference[cycle]))
+
+    # Check the logged edge count against the edges before the instant
+    counted = int(state["dco_edges"][index])
+    if not (counted >= 1 and edges[counted - 1] <= instant and (counted == edges.size or edges[counted] > instant)):
+        raise LoopError(f"cycle {index}: the state counts {counted} oscillator edges, the log holds "
+                        f"{np.count_nonzero(edges <= instant)} before {instant:.1f} ps")
+
+    # Place the DCO so that the cycle's feedback edge lands where the run's did
+    # Scheduled feedback edge m comes from edge N (m + 1), model phase N (m + 1).
+    scheduled = log["feedback_edges_ps"]
+    feedback = record["feedback_ps"][index]
+    m = int(np.argmin(np.abs(scheduled - feedback)))
+    if abs(scheduled[m] - feedback) > 30.0 or n * (m + 1) + 1 >= edges.size:
+        raise LoopError(f"cycle {index}: no scheduled feedback edge near {feedback:.1f} ps")
+    shift = feedback - divider - edges[n * (m + 1)]
+    time = instant - origin + shift
+
+    # Take the edges from two cycles back as the DCO's history
+    last = counted - 1
+    first = max(int(np.searchsorted(edges, reference[cycle - 2] + origin - shift)) - 1, 0)
+    periods = np.diff(edges[first:last + 2])
+    starts = edges[first:last + 1] - origin + shift
+    phases = np.arange(first, last + 1, dtype=float)
+    fine_dco, p_dco = int(record["fine"][index]), int(record["edge_p"][last])
+    if p_dco != 1 - int(record["early"][index]):
+        raise LoopError(f"cycle {index}: p {p_dco} at the oscillator is not the cycle's decision's")
+    phase = last + (time - starts[-1]) / periods[-1]
+    period = parameters.table.period(parameters.range_code, parameters.coarse, fine_dco, p_dco)
+    sample = np.searchsorted(edges, reference[cycle] + parameters.detector_offset_ps + origin - shift) - 1
+
+    # Form the filter's word of this update and of the one before
+    def word(at):
+        integrator = int(round(state["integrator"][at] * UNIT))
+        gear = int(state["gear"][at])
+        sign = -1 if record["early"][at - 1] else 1
+        return integrator, gear, sign, (integrator >> FRACTION_BITS) + gains.kf[gear] * sign, integrator & (UNIT - 1)
+
+    integrator, gear, sign, base, fraction = word(index)
+    changed = (base, fraction) != word(index - 1)[3:]
+
+    # Count the prescaler edges the dither has taken, and those since the update
+    # The wrapper's prescaler edge comes one divider delay after its DCO edge,
+    # on count 1, 5, 9 and on, and the logic's update at its clock's rise.
+    prescaler = edges[0::4] + divider
+    count = int(np.count_nonzero(prescaler <= instant))
+    update = log["reference_ps"][logged] + settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS
+    since = int(np.count_nonzero((prescaler > update) & (prescaler <= instant)))
+    handover = 0
+    sync1 = handover if since >= 1 or not changed else handover ^ 1
+    sync2 = handover if since >= 2 or not changed else handover ^ 1
+
+    # Check the taken word and the fine code against the dither's registers
+    taken = (int(state["word_base"][index]), int(state["word_fraction"][index]))
+    expected = (base, fraction) if since >= 2 else word(index - 1)[3:]
+    if taken != expected:
+        raise LoopError(f"cycle {index}: the dither holds word {taken}, {expected} expected "
+                        f"({since} prescaler edges since the update)")
+    accumulator = int(state["accumulator"][index])
+    dither_fine = min(max(taken[0] + int(accumulator < taken[1]), 0), FINE_MAX)
+    if dither_fine != fine_dco:
+        raise LoopError(f"cycle {index}: the dither's registers give fine {dither_fine}, the oscillator "
+                        f"has {fine_dco}")
+
+    output = FilterOutput(integrator=integrator, gear=gear, sign=sign, base=base, fraction=fraction, clear=0,
+                          handover=handover)
+    return LoopState(cycle=cycle, time_ps=float(time), output=output, filter_cycle=int(state["gear_cycles"][index]),
+                     early=int(record["early"][index]), dither_sync1=sync1, dither_sync2=sync2,
+                     dither_base=taken[0], dither_fraction=taken[1], dither_accumulator=accumulator,
+                     dither_fine=dither_fine, count=count, fine=fine_dco, p=p_dco,
+                     dco_starts=(*starts, time), dco_phases=(*phases, phase),
+                     dco_periods=(*periods, period), sample_fine=int(record["edge_fine"][sample]))
+
+
+def step_run(oscillator, detected, folder, corner, wires, delays=None):
+    """Apply the 0.5% reference step in the settling setup and in the model from the run's state.
+
+    The run starts at the lock code with no phase error and tracks in the
+    last gear from the release, so the step meets a held lock after
+    STEP_LOCK_CYCLES. The model starts from the run's logged state
+    STEP_BEFORE cycles before the step and runs the same reference. Returns
+    the mismatch (step_mismatch) and the step's pace window.
+    """
     target = settle.REFERENCE_PS / oscillator.divide
     lock = settle.lock_fine(oscillator.periods_ps, target)
     if lock is None:
@@ -408,10 +590,31 @@ def step_run(oscillator, detected, folder, corner, wires):
     setup = settle.Setup(oscillator=oscillator, fine_preset=int(round(lock)), start_phase_ps=0.0,
                          gear_length=(0, 0), cycles=STEP_LOCK_CYCLES + STEP_CYCLES + 2, step=STEP,
                          step_cycle=0, early_stop=False)
+    parameters = model_parameters(oscillator, detected, setup, delays)
 
-    # Find the release edge, then step STEP_LOCK_CYCLES after it
+    # Widen the pace window after the step to the model's phase excursion
+    # settle reads its window when it writes the stimulus, and only runs
+    # with a step use it.
+    window, peak = step_window(parameters, STEP_LOCK_CYCLES)
+    settle.PACE_STEP_WINDOW_PS = (-window, window)
+    report(f"loop: step run paced +/-{window:.0f} ps after the step, for the model's {peak:.0f} ps of phase error")
+
+    # Step STEP_LOCK_CYCLES after the release
     setup.step_cycle = settle.RELEASE_CYCLES + STEP_LOCK_CYCLES
     record = settle.run(setup, folder, corner, wires=wires)
+    result = step_compare(oscillator, detected, setup, record, settle.read_log(Path(folder) / "settle_log.txt"),
+                          folder, delays)
+    return {**result, "window": window, "peak": peak}
+
+
+def step_compare(oscillator, detected, setup, record, log, folder, delays=None):
+    """Compare a finished step run with the model started from its state, and write step_response.csv."""
+    from model.loop import simulate
+
+    target = settle.REFERENCE_PS / oscillator.divide
+    parameters = model_parameters(oscillator, detected, setup, delays)
+
+    # Find the release edge
     edges = settle.reference_edges(setup, settle.RELEASE_CYCLES + 4) + settle.REF_BUF_PS
     release_edge = int(np.argmin(np.abs(edges - record["release_ps"])))
     lock_cycles = setup.step_cycle - release_edge
@@ -422,24 +625,54 @@ def step_run(oscillator, detected, folder, corner, wires):
     if np.max(np.abs(before)) > settle.PHASE_WINDOW_PS:
         raise LoopError(f"step run not locked before the step: {np.max(np.abs(before)):.1f} ps of phase error")
 
-    # Pair feedback interval j with the model's reference cycle j + 1
-    frequency = settle.cycle_frequency(record["feedback_ps"], oscillator.divide)
-    first, last = lock_cycles - 1 - STEP_BEFORE, lock_cycles - 1 + STEP_CYCLES
-    if last > frequency.size:
-        raise LoopError(f"step run holds {frequency.size} cycles, {last} needed")
-    spice_ghz = frequency[first:last]
+    # Take feedback intervals from STEP_LEAD cycles before the step
+    # Run cycle j is the model's cycle j + 1.
+    first = lock_cycles - 1 - STEP_LEAD
+    count = STEP_LEAD + STEP_CYCLES
+    if first + count + 1 > record["feedback_ps"].size:
+        raise LoopError(f"step run holds {record['feedback_ps'].size} cycles, {first + count + 1} needed")
+    spice_ghz = settle.cycle_frequency(record["feedback_ps"][first:first + count + 1], oscillator.divide)
 
-    # Run the model from the same preset and release
-    parameters = model_parameters(oscillator, detected, setup)
+    # Run the model from the run's state at the first compared cycle
     reference = replace(parameters.reference, step=STEP, step_cycle=lock_cycles)
-    model = simulate(replace(parameters, reference=reference, cycles=lock_cycles + STEP_CYCLES))
-    model_ghz = model.frequency_ghz[lock_cycles - STEP_BEFORE:lock_cycles + STEP_CYCLES]
+    parameters = replace(parameters, reference=reference, cycles=lock_cycles + STEP_CYCLES + 1)
+    state = run_state(record, log, parameters, first)
+    model = simulate(parameters, start=state)
+    model_ghz = settle.cycle_frequency(model.feedback_ps[:count + 1], oscillator.divide)
+    report(f"loop: model started at cycle {state.cycle} from the run's state, phase error "
+           f"{model.phase_error_ps[0]:.1f} ps against the run's {record['phase_error_ps'][first]:.1f} ps")
     mismatch = step_mismatch(spice_ghz, model_ghz, 1e3 / target)
     report(f"loop: step response differs from the model by {mismatch:.1f}% of the step at most")
+
+    # Report the figure from states further back, where the dither runs free
+    # The model's dither path before the step moves the figure, so the
+    # spread says how much of it the state start removes.
+    # It prints no figure, so a state it cannot read is reported and passed.
+    spread = []
+    for back in range(STEP_LEAD + 1, STEP_BEFORE + 1):
+        try:
+            earlier = simulate(parameters, start=run_state(record, log, parameters, lock_cycles - 1 - back))
+        except (LoopError, ValueError) as error:
+            report(f"loop: no model from the state {back} cycles before the step: {error}")
+            continue
+        skip = back - STEP_LEAD
+        spread.append(step_mismatch(spice_ghz, settle.cycle_frequency(
+            earlier.feedback_ps[skip:skip + count + 1], oscillator.divide), 1e3 / target))
+    if spread:
+        report(f"loop: from {len(spread)} states {STEP_LEAD + 1} to {STEP_BEFORE} cycles before the step the "
+               f"model reads {min(spread):.2f} to {max(spread):.2f}%")
+
+    cycles = np.arange(-STEP_LEAD, STEP_CYCLES)
     np.savetxt(Path(folder) / "step_response.csv",
-               np.column_stack((np.arange(-STEP_BEFORE, STEP_CYCLES), spice_ghz, model_ghz)),
-               delimiter=",", header="cycle,settling_run_ghz,model_ghz", comments="", fmt="%.6f")
-    return mismatch
+               np.column_stack((cycles, spice_ghz, model_ghz, record["phase_error_ps"][first:first + count],
+                                model.phase_error_ps[:count], record["fine_integer"][first:first + count],
+                                model.fine_integer[:count], record["early"][first:first + count],
+                                model.early[:count])),
+               delimiter=",", header="cycle,settling_run_ghz,model_ghz,settling_run_phase_ps,model_phase_ps,"
+               "settling_run_fine_integer,model_fine_integer,settling_run_early,model_early",
+               comments="", fmt="%.6f")
+    return {"mismatch": mismatch, "spread": (min(spread), max(spread)) if spread else None,
+            "phase_peak": float(np.max(np.abs(record["phase_error_ps"][lock_cycles - 1:first + count])))}
 
 
 def main():
@@ -448,8 +681,6 @@ def main():
                         help="corner outside signoff; signoff's environment sets it otherwise")
     parser.add_argument("--skip", nargs="*", default=[], choices=["n12", "step", "transistor"],
                         help="leave out parts while working; never under signoff")
-    parser.add_argument("--step", action="store_true",
-                        help="run the reference step against the model")
     parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", PROCESSES)),
                         help="ngspice runs at once, at most 3 (LOOP_PROCESSES sets it under signoff)")
     parser.add_argument("--folder", help="run folder outside signoff, build/loop/CORNER by default")
@@ -534,10 +765,8 @@ def main():
                     jobs[f"settle_n{divide}"] = pool.submit(settling_run, fitted[divide],
                                                             folder / f"settle_n{divide}", corner, args.wires)
 
-                # Leave the step out unless asked
-                # It takes about 8 CPU minutes at tt and its one step reads the
-                # bang-bang dither at the step instant as much as the response.
-                if args.step and "step" not in args.skip:
+                # Run the step against the model at N = 16
+                if "step" not in args.skip:
                     jobs["step"] = pool.submit(step_run, fitted[16], detector_job.result(), folder / "step_n16",
                                                corner, args.wires)
                 detector_job.result()
@@ -568,7 +797,7 @@ def main():
             flags = [entry["lock_flag"] or entry["ran"] + 1 for entry in settled]
             figures["settle_lock_flag_cycles"] = max(flags)
         if "step" in results:
-            figures["step_mismatch_pct"] = results["step"]
+            figures["step_mismatch_pct"] = results["step"]["mismatch"]
         if "transistor" in results:
             for name in ("tran_count_errors", "tran_wrong_sign", "tran_power_mw", "tran_tie_pp_ps",
                          "tran_counter_errors", "tran_counter_cycles"):

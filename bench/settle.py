@@ -113,6 +113,13 @@ COARSE_FINE_CODES = 10.03
 AUTO_RELOCK = 1
 
 
+# Loop state logged each cycle, after the cycle number: the integrator in
+# fine codes (integer and six fraction bits), the gear and its cycle count,
+# the dither's accumulator and taken word (base, fraction in 64ths), and the
+# oscillator edges counted since the release
+STATE_NAMES = ("integrator", "gear", "gear_cycles", "accumulator", "word_base", "word_fraction", "dco_edges")
+
+
 class SettleError(RuntimeError):
     pass
 
@@ -394,6 +401,7 @@ def read_log(path):
     edges = []
     edge_codes = []
     feedback = []
+    states = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
         if not parts or parts[0].startswith("#"):
@@ -412,6 +420,8 @@ def read_log(path):
                 feedback.append(float(parts[1]))
             elif parts[0] == "R" and len(parts) == 10:
                 cycles.append([float(value) for value in parts[1:]])
+            elif parts[0] == "S" and len(parts) == 2 + len(STATE_NAMES):
+                states.append([int(parts[1]), float(parts[2]), *(int(value) for value in parts[3:])])
             else:
                 raise ValueError(line)
         except ValueError as error:
@@ -422,6 +432,13 @@ def read_log(path):
     names = ["cycle", "reference_ps", "feedback_ps", "early", "fine_integer", "fine", "p", "coarse", "locked"]
     record = {name: table[:, column] for column, name in enumerate(names)}
     record["release_ps"] = release
+
+    # Pair each cycle with its state line
+    state = np.array(states, dtype=float).reshape(-1, 1 + len(STATE_NAMES))
+    if state.shape[0] != table.shape[0] or np.any(state[:, 0] != record["cycle"]):
+        raise SettleError(f"{path}: {state.shape[0]} state lines for {table.shape[0]} cycle records, "
+                          f"or their cycles differ")
+    record["state"] = {name: state[:, column + 1] for column, name in enumerate(STATE_NAMES)}
     record["edges_ps"] = np.array(edges)
     codes = np.array(edge_codes, dtype=int).reshape(-1, 2)
     record["edge_fine"] = codes[:, 0]
@@ -536,6 +553,7 @@ def analyse(folder, setup, vdd):
               "fine_integer": log["fine_integer"][match], "fine": log["fine"][match],
               "early": log["early"][match], "p": log["p"][match], "coarse": log["coarse"][match],
               "locked": log["locked"][match],
+              "state": {name: values[match] for name, values in log["state"].items()},
               "edges_ps": log["edges_ps"], "edge_fine": log["edge_fine"], "edge_p": log["edge_p"],
               "release_ps": release, "lost_edges": lost}
     return record

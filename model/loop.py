@@ -10,7 +10,7 @@ import numpy as np
 from .settling import settle_cycle
 
 from .dco import Dco, DcoTable, linear_table
-from .filter import FINE_MAX, Dither, Gains, LoopFilter
+from .filter import FINE_MAX, Dither, FilterOutput, Gains, LoopFilter
 
 REFERENCE_PERIOD_PS = 4000.0
 PRESCALE = 4
@@ -76,12 +76,54 @@ class LoopParameters:
                              "code after the detector's sample")
 
 
+@dataclass(frozen=True)
+class LoopState:
+    """The loop at one instant of reference cycle `cycle`, to start a run from.
+
+    time_ps lies after the cycle's decision has reached the DCO as p and
+    before the next edge's update reaches the dither (from the edge plus
+    p_delay_ps to the next edge plus handover_ps). output holds the filter's
+    registers after the cycle's update, filter_cycle the updates since the
+    release (the gear logic's count), early the decision of the cycle.
+    The dither's fields are timbre_dither's registers after the last
+    prescaler count before time_ps, and count the prescaler counts so far
+    (count c falls on DCO phase PRESCALE * c). fine and p are the codes at
+    the DCO, pending the fine changes on their way to it as (time, code).
+    The DCO's history is its piecewise linear phase up to time_ps: segment
+    starts, phases at them and periods, the last one running at the codes
+    at the DCO. sample_fine is the fine code at the DCO at the cycle's
+    sample, for the record (fine when None).
+    """
+
+    cycle: int
+    time_ps: float
+    output: FilterOutput
+    filter_cycle: int
+    early: int
+    dither_sync1: int
+    dither_sync2: int
+    dither_base: int
+    dither_fraction: int
+    dither_accumulator: int
+    dither_fine: int
+    count: int
+    fine: int
+    p: int
+    dco_starts: tuple
+    dco_phases: tuple
+    dco_periods: tuple
+    pending: tuple = ()
+    sample_fine: int = None
+
+
 @dataclass
 class LoopRecord:
     """Per reference cycle record of one run.
 
     fine is the fine code at the DCO at each edge's sample, and p the p of
-    each edge's decision.
+    each edge's decision. A run started from a state holds the cycles from
+    the state's cycle (first_cycle) on, and a run asked to capture one holds
+    it in state.
     """
 
     reference_ps: np.ndarray
@@ -95,6 +137,8 @@ class LoopRecord:
     frequency_ghz: np.ndarray
     slips: int
     dco: Dco = None
+    first_cycle: int = 0
+    state: LoopState = None
 
     @property
     def fine_integer(self):
@@ -177,6 +221,19 @@ class Codes:
         self.fine_times, self.fine_values = deque(), deque()
         self.p_time, self.p_value = math.inf, 0
 
+    def restore(self, state):
+        """Take the dither, the prescaler count and the codes of a state."""
+        dither = self.dither
+        dither.sync1, dither.sync2 = state.dither_sync1, state.dither_sync2
+        dither.base, dither.fraction = state.dither_base, state.dither_fraction
+        dither.accumulator, dither.fine = state.dither_accumulator, state.dither_fine
+        self.count = state.count
+        self.fine, self.pending_fine = state.fine, state.dither_fine
+        self.p = self.pending_p = state.p
+        self.fine_times = deque(time for time, _ in state.pending)
+        self.fine_values = deque(code for _, code in state.pending)
+        self.p_time, self.p_value = math.inf, state.p
+
     def apply_until(self, time):
         """Apply every change that reaches the DCO at or before a time."""
         fine_times, dco = self.fine_times, self.dco
@@ -226,14 +283,18 @@ class Codes:
                 self.pending_fine = fine
 
 
-def simulate(parameters):
-    """Run the loop from the released state and return its record.
+def simulate(parameters, start=None, capture=None):
+    """Run the loop from the released state, or from a state, and return its record.
 
     Edge k clocks the filter with edge k - 1's decision, the detector takes
     edge k's decision, p follows that decision from edge k plus p_delay_ps,
     and the dither runs on every prescaler count up to the next edge plus
     handover_ps with this update's word. fine holds the fine code at the DCO
     at edge k's sample, p the p of edge k's decision.
+
+    start is a LoopState: the run goes on from its instant with the same
+    reference. capture is a (cycle, time_ps) at which the record keeps the
+    loop's state, the instant lying as LoopState describes.
     """
     cycles = parameters.cycles
     reference = parameters.reference.edges(cycles)
@@ -241,6 +302,12 @@ def simulate(parameters):
     divider = Divider(parameters.n, parameters.divider_delay_ps)
     detector = Detector(parameters.detector_offset_ps)
     loop_filter = LoopFilter(parameters.gains, parameters.fine_preset)
+    if start is not None:
+        check_instant(parameters, reference, start.cycle, start.time_ps)
+    if capture is not None:
+        check_instant(parameters, reference, *capture)
+        if start is not None and capture[0] < start.cycle:
+            raise ValueError("the capture must come after the start")
 
     # Run the DCO at the preset codes through the release
     preset = loop_filter.output
@@ -248,49 +315,97 @@ def simulate(parameters):
     first_edge = reference[0] + parameters.release_delay_ps + parameters.dco_phase * held_period
     dco.start(reference[0], -(first_edge - reference[0]) / held_period, preset.base_code, 0)
     codes = Codes(parameters, dco, preset)
+    first = 0
+    output = preset
+
+    # Or take the state's DCO, filter, dither and codes
+    if start is not None:
+        first = start.cycle
+        dco.starts, dco.phases, dco.periods = list(start.dco_starts), list(start.dco_phases), list(start.dco_periods)
+        if not dco.starts or dco.starts[-1] > start.time_ps:
+            raise ValueError("the state's DCO history must end at or before its instant")
+        loop_filter.integrator, loop_filter.cycle = start.output.integrator, start.filter_cycle
+        loop_filter.output = output = start.output
+        codes.restore(start)
 
     early = np.zeros(cycles, dtype=int)
     fine = np.zeros(cycles, dtype=int)
     p = np.zeros(cycles, dtype=int)
     integrator = np.zeros(cycles, dtype=int)
     gear = np.zeros(cycles, dtype=int)
-    output = preset
+    state = None
 
-    for k in range(cycles):
-        # Take the decision of the cycle before
-        if k >= 1:
-            output = loop_filter.clock(early[k - 1])
+    for k in range(first, cycles):
+        if start is not None and k == first:
+            # Take the started cycle's decision and codes from the state
+            early[k], p[k] = start.early, start.p
+            fine[k] = start.fine if start.sample_fine is None else start.sample_fine
+        else:
+            # Take the decision of the cycle before
+            if k >= 1:
+                output = loop_filter.clock(early[k - 1])
 
-        # Decide on this edge, after the changes that reach the DCO before the sample
-        codes.apply_until(reference[k] + parameters.detector_offset_ps)
-        fine[k] = codes.fine
-        early[k] = detector.early(divider, dco, reference[k])
+            # Decide on this edge, after the changes that reach the DCO before the sample
+            codes.apply_until(reference[k] + parameters.detector_offset_ps)
+            fine[k] = codes.fine
+            early[k] = detector.early(divider, dco, reference[k])
 
-        # Drive p from this decision, then dither up to the next edge
-        p[k] = 0 if early[k] else 1
-        codes.set_p(reference[k] + parameters.p_delay_ps, p[k])
+            # Drive p from this decision
+            p[k] = 0 if early[k] else 1
+            codes.set_p(reference[k] + parameters.p_delay_ps, p[k])
+
+        # Keep the state at the instant asked
+        if capture is not None and k == capture[0]:
+            codes.count_until(capture[1], output)
+            state = loop_state(k, capture[1], output, loop_filter.cycle, early[k], fine[k], codes)
+
+        # Dither up to the next edge
         codes.count_until(reference[k + 1] + parameters.handover_ps, output)
         integrator[k], gear[k] = output.integrator, output.gear
     codes.apply_until(reference[-1])
 
     # Pair each reference edge with its nearest feedback edge
+    kept = slice(first, cycles)
     feedback = divider.edges(dco, reference[-1])
-    after = np.clip(np.searchsorted(feedback, reference[:-1]), 1, feedback.size - 1)
+    after = np.clip(np.searchsorted(feedback, reference[kept]), 1, feedback.size - 1)
     before = after - 1
-    nearest = np.where(reference[:-1] - feedback[before] < feedback[after] - reference[:-1], before, after)
-    phase_error = feedback[nearest] - reference[:-1]
+    nearest = np.where(reference[kept] - feedback[before] < feedback[after] - reference[kept], before, after)
+    phase_error = feedback[nearest] - reference[kept]
 
     # Count slips as jumps of the pairing
-    pairing = nearest - np.arange(cycles)
+    pairing = nearest - np.arange(first, cycles)
     slips = int(np.count_nonzero(np.diff(pairing[1:])))
 
     # Average the DCO over each reference cycle
-    phase = np.array([dco.phase(time) for time in reference])
-    frequency = np.diff(phase) / np.diff(reference) * 1e3
+    phase = np.array([dco.phase(time) for time in reference[first:]])
+    frequency = np.diff(phase) / np.diff(reference[first:]) * 1e3
 
-    return LoopRecord(reference_ps=reference[:-1], feedback_ps=feedback[nearest], phase_error_ps=phase_error,
-                      early=early, fine=fine, p=p, integrator=integrator, gear=gear,
-                      frequency_ghz=frequency, slips=slips, dco=dco)
+    return LoopRecord(reference_ps=reference[kept], feedback_ps=feedback[nearest], phase_error_ps=phase_error,
+                      early=early[kept], fine=fine[kept], p=p[kept], integrator=integrator[kept],
+                      gear=gear[kept], frequency_ghz=frequency, slips=slips, dco=dco, first_cycle=first,
+                      state=state)
+
+
+def check_instant(parameters, reference, cycle, time_ps):
+    """Refuse a state's instant outside its cycle's window (see LoopState)."""
+    if not 1 <= cycle < parameters.cycles:
+        raise ValueError(f"cycle {cycle} lies outside the run's 1 to {parameters.cycles - 1}")
+    low = reference[cycle] + max(parameters.p_delay_ps, parameters.handover_ps)
+    high = reference[cycle + 1] + parameters.handover_ps
+    if not low <= time_ps < high:
+        raise ValueError(f"a state of cycle {cycle} must lie from {low:.1f} to below {high:.1f} ps, "
+                         f"not at {time_ps:.1f} ps")
+
+
+def loop_state(cycle, time_ps, output, filter_cycle, early, sample_fine, codes):
+    """Return the loop's state from the filter's output and the codes at an instant."""
+    dither, dco = codes.dither, codes.dco
+    return LoopState(cycle=cycle, time_ps=time_ps, output=output, filter_cycle=filter_cycle, early=int(early),
+                     dither_sync1=dither.sync1, dither_sync2=dither.sync2, dither_base=dither.base,
+                     dither_fraction=dither.fraction, dither_accumulator=dither.accumulator,
+                     dither_fine=dither.fine, count=codes.count, fine=codes.fine, p=codes.p,
+                     dco_starts=tuple(dco.starts), dco_phases=tuple(dco.phases), dco_periods=tuple(dco.periods),
+                     pending=tuple(zip(codes.fine_times, codes.fine_values)), sample_fine=int(sample_fine))
 
 
 def finder_case(n, frequency_error=0.0, gains=None, **changes):

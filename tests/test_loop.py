@@ -1,5 +1,6 @@
 """Finder codes in the loop bench"""
 
+import os
 import shutil
 import subprocess
 import sys
@@ -275,3 +276,23 @@ def test_gated_ngspice_run_is_charged_to_its_step(tmp_path, monkeypatch):
 def test_detector_halvings_reach_below_the_printed_edge_times():
     say("loop: the detector's last probe lies closer to the flip than half the 0.01 ps ngspice prints")
     assert 300.0 / 2 ** loop.DETECTOR_STEPS < 0.005
+
+
+# The step in the bench
+
+def test_the_step_runs_by_default():
+    say("loop: the bench has no --step opt-in, and --step is refused")
+    script = str(ROOT / "bench" / "loop.py")
+    shown = subprocess.run([sys.executable, script, "--help"], capture_output=True, text=True, timeout=60)
+    assert shown.returncode == 0 and "--step" not in shown.stdout
+    refused = subprocess.run([sys.executable, script, "--wires", "2", "--step"], capture_output=True, text=True, timeout=60)
+    assert refused.returncode == 2 and "unrecognized arguments: --step" in refused.stderr
+
+
+def test_skip_step_is_refused_under_signoff():
+    say("loop: --skip step leaves out a figure, so signoff refuses it")
+    script = str(ROOT / "bench" / "loop.py")
+    environment = {**os.environ, "SIGNOFF_CORNER": "tt"}
+    refused = subprocess.run([sys.executable, script, "--wires", "2", "--skip", "step"], capture_output=True, text=True,
+                             timeout=60, env=environment)
+    assert refused.returncode == 2 and "refused under signoff" in refused.stderr

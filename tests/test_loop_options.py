@@ -99,3 +99,66 @@ def test_dco_edges_lie_inside_the_cycles_asked():
 def test_final_gear_takes_ki_one_32nd():
     print("loop: Gains() ends in ki shift 5")
     assert Gains() == Gains(ki_shift=(1, 4, 5), gear_length=(100, 200), kf=(2, 1, 0))
+
+
+# Start from a logged state
+
+def stepped_case(cycles=600, step_cycle=400):
+    """Return a finder start that locks, then a 0.5% reference step."""
+    parameters = finder_case(16, 0.004, cycles=cycles)
+    return replace(parameters, reference=replace(parameters.reference, step=0.005, step_cycle=step_cycle))
+
+
+@pytest.mark.parametrize("cycle, offset_ps", [(380, 2280.0), (399, 150.5), (400, 3800.0), (250, 1000.0)])
+def test_a_run_started_from_its_own_state_repeats_it(cycle, offset_ps):
+    print(f"loop: the state captured at cycle {cycle}, {offset_ps} ps after its edge, gives the same run from there")
+    parameters = stepped_case()
+    full = simulate(parameters)
+    time = parameters.reference.edges(parameters.cycles)[cycle] + offset_ps
+    captured = simulate(parameters, capture=(cycle, time))
+    for name in ("early", "integrator", "phase_error_ps"):
+        assert np.array_equal(getattr(captured, name), getattr(full, name))
+
+    again = simulate(parameters, start=captured.state)
+    assert again.first_cycle == cycle and again.early.size == parameters.cycles - cycle
+    for name in ("early", "fine", "p", "integrator", "gear", "phase_error_ps", "feedback_ps", "frequency_ghz"):
+        assert np.array_equal(getattr(again, name), getattr(full, name)[cycle:]), name
+    assert again.slips == 0
+
+
+def test_a_state_needs_only_the_dco_history_of_its_cycles():
+    print("loop: a state holding two cycles of DCO history repeats the run as one holding all of it")
+    parameters = stepped_case()
+    reference = parameters.reference.edges(parameters.cycles)
+    cycle = 390
+    state = simulate(parameters, capture=(cycle, reference[cycle] + 2280.0)).state
+    keep = [index for index, start in enumerate(state.dco_starts) if start >= reference[cycle - 2]]
+    keep = [keep[0] - 1] + keep
+    short = replace(state, dco_starts=tuple(state.dco_starts[i] for i in keep),
+                    dco_phases=tuple(state.dco_phases[i] for i in keep),
+                    dco_periods=tuple(state.dco_periods[i] for i in keep))
+    assert len(short.dco_starts) < len(state.dco_starts) / 10
+    full = simulate(parameters, start=state)
+    again = simulate(parameters, start=short)
+    for name in ("early", "fine", "integrator", "phase_error_ps", "frequency_ghz"):
+        assert np.array_equal(getattr(again, name), getattr(full, name)), name
+
+
+def test_a_changed_state_changes_the_run():
+    print("loop: a state with the dither's accumulator moved gives another run, so the state is read")
+    parameters = stepped_case()
+    reference = parameters.reference.edges(parameters.cycles)
+    state = simulate(parameters, capture=(390, reference[390] + 2280.0)).state
+    moved = replace(state, dither_accumulator=(state.dither_accumulator + 32) % 64)
+    first = simulate(parameters, start=state)
+    second = simulate(parameters, start=moved)
+    assert not np.array_equal(first.fine, second.fine)
+
+
+@pytest.mark.parametrize("cycle, offset_ps", [(390, 100.0), (390, 4100.0), (0, 2000.0), (600, 2000.0)])
+def test_a_state_outside_its_cycle_fails(cycle, offset_ps):
+    print(f"loop: a state at cycle {cycle}, {offset_ps} ps after its edge, is refused")
+    parameters = stepped_case()
+    time = cycle * parameters.reference.period_ps + offset_ps
+    with pytest.raises(ValueError):
+        simulate(parameters, capture=(cycle, time))

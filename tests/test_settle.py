@@ -151,8 +151,8 @@ def test_read_log(tmp_path):
     say("log: release, cycles and edges read back")
     path = write_log(tmp_path / "settle_log.txt", [
         "# settle_top N=16 fine_preset=12", "H 45000.0", "D 45030.0 12 1",
-        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "D 45280.0 13 0",
-        "R 1 49000.0 49100.0 1 13 14 1 45 1"])
+        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "S 0 12.000000 0 0 0 12 0 3", "D 45280.0 13 0",
+        "R 1 49000.0 49100.0 1 13 14 1 45 1", "S 1 13.265625 1 1 40 -2 17 19"])
     record = settle.read_log(path)
     assert record["release_ps"] == 45000.0
     assert list(record["fine_integer"]) == [12, 13]
@@ -161,6 +161,15 @@ def test_read_log(tmp_path):
     assert list(record["edges_ps"]) == [45030.0, 45280.0]
     assert list(record["edge_fine"]) == [12, 13]
     assert list(record["edge_p"]) == [1, 0]
+    state = record["state"]
+    assert sorted(state) == sorted(settle.STATE_NAMES)
+    assert list(state["integrator"]) == [12.0, 13.265625]
+    assert list(state["gear"]) == [0, 1]
+    assert list(state["gear_cycles"]) == [0, 1]
+    assert list(state["accumulator"]) == [0, 40]
+    assert list(state["word_base"]) == [12, -2]
+    assert list(state["word_fraction"]) == [0, 17]
+    assert list(state["dco_edges"]) == [3, 19]
 
 
 @pytest.mark.parametrize("lines", [
@@ -173,6 +182,13 @@ def test_read_log(tmp_path):
     ["H 1.0", "D 5.0 32 0", "R 0 1 0 0 1 1 0 44 0"],
     ["H 1.0", "D 5.0 12 2", "R 0 1 0 0 1 1 0 44 0"],
     ["H 1.0", "D 5.0 12 0", "D 4.0 12 0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0 3 4"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 x 0 0 12 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12.5 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 1 12.0 0 0 0 12 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0 3", "S 0 12.0 0 0 0 12 0 3"],
     [],
 ])
 def test_read_log_refuses_garbled_logs(tmp_path, lines):
@@ -493,6 +509,16 @@ def test_wrapper_writes_the_registers_and_counts_the_prescaler(tmp_path):
     assert release_edge == pytest.approx(settle.RELEASE_CYCLES)
     assert record["fine_integer"][0] == 12
     assert set(record["coarse"]) == {32}
+
+    # The state lines agree with the cycle records and count edges forward
+    state = record["state"]
+    assert np.all(np.floor(state["integrator"]) == record["fine_integer"])
+    assert np.all(state["integrator"] * 64 == np.round(state["integrator"] * 64))
+    assert set(state["gear"]) <= {0, 1, 2} and state["gear"][-1] == 2
+    assert np.all(np.diff(state["gear_cycles"]) >= 0)
+    assert np.all((state["accumulator"] >= 0) & (state["accumulator"] < 64))
+    assert np.all((state["word_fraction"] >= 0) & (state["word_fraction"] < 64))
+    assert np.all(np.diff(state["dco_edges"]) >= 0) and state["dco_edges"][-1] > 0
 
     # The lock detector needs window counts of 256, so it shows the count works
     flagged = np.nonzero(record["locked"])[0]

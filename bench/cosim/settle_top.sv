@@ -198,6 +198,7 @@ module settle_top (
         prescaler = 1'b0;
         g = 4'd0;
         quarter_count = 0;
+        edge_count = 0;
         decision = 1'b0;
         p_dco = 1'b0;
         p_pending = 1'b0;
@@ -414,6 +415,14 @@ module settle_top (
             phase_error = fb_time - ref_time;
             $fdisplay(log_file, "R %0d %0.4f %0.4f %0d %0d %0d %0d %0d %0d", cycle, ref_time, fb_time,
                       decision, fine_integer, fine_count(f), p, c, locked);
+
+            // Log the loop's state for the model to start from
+            // The integrator is in fine codes with its six fraction bits, the
+            // word is the one the dither has taken, and the edge count places
+            // the prescaler against the oscillator's edges.
+            $fdisplay(log_file, "S %0d %0.6f %0d %0d %0d %0d %0d %0d", cycle,
+                      $itor(control.filter.integrator) / 64.0, control.filter.gear, control.filter.cycle,
+                      control.dither.accumulator, control.dither.base, control.dither.fraction, edge_count);
 
             // Flag a long held lock to end the run early
             // The logic's own lock flag must be up too, so a run whose lock

@@ -129,7 +129,9 @@ With the transistor DCO at tt the settling run at N = 16 limit-cycles at about 6
 A version of the wrapper that toggled a pace output every 3 ps around each feedback edge lagged ngspice by several outputs, since d_cosim hands over one output time per step. d_cosim then asked for a breakpoint in the past, the step was redone, and outputs already queued for the bridge were dropped while the Verilog had moved on. The feedback lost 3 edges in 250 cycles of the step run, and the step response read 849% off the model (24% once the analysis took the edges from the logic's schedule). The pace now comes from a PWL source, so the wrapper's outputs are only fb and done, a few a cycle. The analysis still takes the feedback edges from the logic's schedule, aligned to the waveform, and counts any the waveform misses.
 
 ### One reference step reads the dither state
-With the DCO figures of the tt signoff run the step run completed and read 71% against the model (limit 20%). Both responses agree before the step, but the model's loop sat on one side of its dither when the step came and started 8 cycles later, then overshot further. Shifting the model by up to 12 cycles still left 45%. A single step of a bang-bang loop depends on the dither state at the step instant; a fair figure needs steps at several points of the dither, which costs several times the 463 CPU seconds of one step run. The bench now leaves the step run out unless asked (--step), and the agreement row stays open.
+The step run read 71% against the model (limit 20%) at commit a50be7b, from a driver on the DCO figures of another tt signoff run whose files are gone. The whole loop bench of a50be7b run again at tt (its flags, `--corner tt --skip transistor n12 --step`, wires 1, its own DCO figures) reads 20.4%, not 71%. Cycle by cycle the run and the model take the same late decisions through the ramp, and the run's integrator reaches each code from 20 to 25 two cycles after the model's. At that commit's Ki of 1/16 the run's integrator stood 1/8 code below the model's when the step came, and its phase error at the step edge was 9.1 ps against the model's 3.3 ps. The run's phase peaks at 509 ps against 461 ps, crosses zero 4 cycles later, and overshoots to 4.0378 GHz where the model turns at 4.0337 GHz, 96 cycles after the step. So the misfit was the start state. The model, started from the release, reached the step on another path of its dither. That the 71% came the same way is an inference.
+
+Cause: the model and the run met the step at different states of the integrator and the dither. Fix: the wrapper logs the loop's state each cycle, and the model starts from the run's state one cycle before the step (Agreement with the model in the loop bench guide). The step runs in the loop bench by default again.
 
 ### Settling run collapses without pace before the release
 Both settling runs at tt, wires 2, paced only from the cycle before the release, stopped at the first reference edge (1.03 ns, timestep too small at node vdd). The detector regenerates on every reference edge even while fb is held, and nothing bounds the step there without the breakpoints. The pace windows cover every reference edge from the first.

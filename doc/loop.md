@@ -4,7 +4,7 @@ The loop bench closes the timbre-rx loop in ngspice at one corner. A full lock o
 
 - The settling run keeps the transistor ref_buf and bbpd and replaces the oscillator and dividers by a behavioural model fitted to their transistor benches at the same corner. The whole control logic (rtl/timbre_ctrl.sv) runs in Icarus inside d_cosim, its fine dither clocked by the behavioural prescaler.
 - The ten-cycle transistor run (bench/transistor_run.py) has every analog block on transistors, started in lock at N = 16. The control logic reads the transistor count_fe every cycle, and the transistor prescaler clocks its fine dither through a clock pin.
-- The step run applies a 0.5% reference frequency step in the settling setup and in the model (model/loop.py) and compares the two responses. It runs only when you ask for it (see Step run at tt).
+- The step run applies a 0.5% reference frequency step in the settling setup at N = 16 and compares the response with the model's (model/loop.py), started from the run's logged state one cycle before the step (see Agreement with the model).
 
 Before these runs the bench measures again, on transistors, every block figure they need, and the finder logic (rtl/timbre_finder.sv) solves the preset codes of both runs from the DCO's measured frequencies, as the frequency-estimation start-up does on the chip. Benches share no results. The ten-cycle run is the longest, and it needs the detector's figures only for its analysis, so it starts as soon as the DCO figures at N = 16 are in, while the detector, the N = 12 codes and the dividers are still being measured.
 
@@ -20,8 +20,7 @@ or through signoff with `signoff sim signoff/timbre.toml loop --corner tt`. It r
 
 | Option | Environment under signoff | Effect |
 |---|---|---|
-| `--step` | none | adds the step run |
-| `--skip n12 transistor` | none, refused under signoff | leaves parts out while you work |
+| `--skip n12 step transistor` | none, refused under signoff | leaves parts out while you work |
 | `--processes 2` | LOOP_PROCESSES=2 | fewer ngspice runs at once while others share the machine |
 | `--folder build/loop_mine` | none, refused under signoff | another run folder, so that two runs at the same corner do not share one |
 
@@ -37,7 +36,7 @@ Each step's CPU is the sum over its ngspice runs, each counted by the operating 
 | loop_cpu_tran_prerun_s | ten-cycle run, pre-run |
 | loop_cpu_tran_main_s | ten-cycle run, ten cycles |
 | loop_cpu_settle_n16_s, loop_cpu_settle_n12_s | settling runs, a second attempt or a rerun without the early stop included |
-| loop_cpu_step_n16_s | step run, when you ask for it |
+| loop_cpu_step_n16_s | step run |
 | loop_cpu_other_s | the rest of loop_cpu_s: the bench's own Python, the finder and logic compiles and Icarus outside ngspice |
 
 bench/settle.py runs one settling run with stand-in figures (0.1% of period per fine code, p a quarter of that), which is handy while the block benches change:
@@ -198,15 +197,37 @@ p follows the detector with no register, so the p read after edge k carries the 
 | finder_miss_n16_steps, finder_miss_n12_steps | the finder's fine preset minus the fine code that meets the target at the finder's coarse code (from the fit, extended linearly beyond the bank), in coarse steps, positive when faster than the target | as above |
 | finder_miss_steps | the larger magnitude of the two | as above |
 | tran_count_errors, tran_wrong_sign, tran_power_mw, tran_tie_pp_ps, tran_counter_errors, tran_counter_cycles | as bench/transistor_run.py defines them (see the analog top guide) | ten cycles on transistors, schematic |
-| step_mismatch_pct | the largest difference between the settling run's and the model's DCO frequency per reference cycle, each averaged over 16 cycles, from 40 cycles before to 150 cycles after the step, as a share of the step (0.5% of 4 GHz) | step run at N = 16 against the model |
+| step_mismatch_pct | the largest difference between the step run's and the model's DCO frequency per reference cycle, as Agreement with the model defines it | step run at N = 16, schematic blocks with behavioural oscillator and dividers, against the model |
 
-Phase errors pair each ref_clk crossing at vdd/2 with the nearest feedback edge. The feedback edges are the ones the logic's wrapper scheduled, shifted by their median offset from the fb crossings in the waveform, so an edge that the bridge drops still counts; the run reports how many it dropped. The per-cycle frequency of the settling run is N over the time between feedback edges, and the model gives the DCO's phase advance over each reference period.
+Phase errors pair each ref_clk crossing at vdd/2 with the nearest feedback edge. The feedback edges are the ones the logic's wrapper scheduled, shifted by their median offset from the fb crossings in the waveform, so an edge that the bridge drops still counts; the run reports how many it dropped. The per-cycle frequency of a run is N over the time between its feedback edges, in the step run and in the model alike.
 
-### The step run
+### Agreement with the model
 
-Both the settling setup and the model start at the lock code with no phase error and track in the last gear from the release (gear lengths 0 and 0), so the loop is settled before the step. The reference period shortens by 0.5% on the 100th reference edge after the release. The model runs with the fitted DCO as a linear table (model.dco.linear_table), the measured divider delay and bbpd offset, and the same first DCO edge. step_response.csv in the run folder holds both responses.
+The step run starts at the lock code with no phase error and tracks in the last gear from the release (gear lengths 0 and 0). The reference period shortens by 0.5% 60 reference edges after the release. The bench first checks that every phase error of the 20 cycles before the step lies within 25 ps.
 
-The 16-cycle average removes the bang-bang dither, which would otherwise set the difference cycle by cycle. On a response of twice the size the measure reads about 100%, and on a response of the wrong sign about 200% (tests/test_settle.py).
+The wrapper logs the loop's state at each logic clock's falling edge (an "S" line beside each "R" line). bench/loop.py's run_state turns the line of the cycle before the step into a model.loop.LoopState, and model.loop.simulate runs on from it with the same reference and step.
+
+| State | Taken from |
+|---|---|
+| integrator with its six fraction bits, gear, gear's cycle count | the S line |
+| decision of the cycle and of the two before it, which set the word's sign | the R lines |
+| dither's accumulator and taken word | the S line |
+| dither's hand-over, whether the update's word is taken yet | the prescaler edges since the logic clock's rise |
+| prescaler counts taken | the oscillator edges before the S line, which the S line's edge count checks |
+| fine code and p at the oscillator | the R line and the last oscillator edge |
+| DCO phase and its last two cycles | the logged oscillator edges, placed so that the model's feedback edge lands at the run's phase error |
+
+The model runs on the wrapper's own oscillator (bench/loop.py's model_table) with its 32 periods, p step and coarse step, the measured divider delay and bbpd offset. Its p, dither and code delays are the wrapper's. A dict of measured delays (p_delay_ps, dither_delay_ps, code_delay_ps) replaces them, and coarse_bank_delay_ps, fine_bank_delay_ps and p_bank_delay_ps add to them, 0 ps by default.
+
+#### The measure
+
+step_mismatch_pct takes the DCO frequency per reference cycle, N over the time between feedback edges, in the step run and in the model. It runs from the cycle before the step to 150 cycles after it. Each response is averaged over 16 cycles, which removes the bang-bang dither, and the largest difference of the two averages is taken as a share of the step's frequency change (0.5% of the target). On a response of twice the size the measure reads about 100%, and on one of the wrong sign about 200% (tests/test_settle.py).
+
+One aligned step is the figure, with no average over steps. A step of a bang-bang loop reads the dither's state at the step, the integrator's last fraction, the accumulator and the phase, as much as the loop's response. A model started from the run's state meets the step at the same point of its dither, so the difference left is the model's. Started from states further back, the model's dither runs its own way before the step, and an integrator 1/16 code apart through the ramp moves the figure by about 2 points (Step run at tt). Averaging steps at several points of the dither would remove that too, at the step run's CPU for each step. The bench prints the figure's range over starts 2 to 20 cycles before the step on stderr, so you see how much the state start removes.
+
+#### Pace window after the step
+
+After the step the feedback edge wanders far from the reference edge, and the run's time step collapses once it leaves the pace window. The bench runs the model from the release before the step run and sets settle's window after the step to a quarter more than the model's largest phase error over the recorded cycles, plus 100 ps, never less than settle's +/-650 ps.
 
 ## Results
 
@@ -499,18 +520,35 @@ Each run starts 100 ps late and about 0.4% slow and holds lock from about cycle 
 
 ### Step run at tt
 
-Step run against the model at tt, N = 16, run by a short driver that called bench/loop.py's step_run on the DCO and divider figures of an earlier tt signoff run (p of 0.1229 ps). It completed in 463 CPU seconds and read 71.0%. The two smoothed responses agree to 2% before the step. The settling run starts to climb 8 cycles before the model, whose loop sat on one side of its dither when the step came, and the model then overshoots to 4.039 GHz where the settling run turns at 4.035 GHz. One step of a bang-bang loop depends on the dither state at the step instant as much as on the loop, so the bench leaves the step out by default and prints no step_mismatch_pct. A fair comparison would average steps applied at several points of the dither, which does not fit the CPU budget with this deck.
+`build/venv/bin/python bench/loop.py --corner tt --wires 2 --skip transistor n12 --processes 2` on the present logic, with the wrapper's state lines, the step on by default, schematic blocks and the behavioural oscillator fitted to them. It printed step_mismatch_pct = 0.50 and the same settling figures as the CI run of 10b8bc5 at tt (settle_cycles 108, settle_tie_pp_ps 21.07, settle_lock_flag_cycles 194).
+
+| Step run | Value |
+|---|---|
+| release edge, step after it | edge 13, 60 cycles |
+| largest phase error before the step (20 cycles) | within 25 ps |
+| largest phase error after the step, run | 906.9 ps |
+| the same in the model from the release | 906 ps |
+| pace window after the step | +/-1233 ps |
+| phase error at the model's start, run and model | 3.0 ps |
+| step_mismatch_pct | 0.50% |
+| the same from states 2 to 20 cycles before the step | 0.57 to 2.69% |
+| CPU, ngspice (loop_cpu_step_n16_s) | 211.4 s |
+| CPU of the whole bench (loop_cpu_s) | 533.1 s |
+
+Started one cycle before the step, the model takes the run's decision on every one of the 151 compared cycles, so the 0.50% comes from the frequency the two oscillators make of the same decisions. The model's changes the period at once, where the wrapper's fixes each period at its rising edge. That this is the whole of the 0.50% was not checked. Started 20 cycles before, the model's dither takes 7 decisions of its own up to the step edge and meets it with the integrator 1/8 code above the run's, still 1/16 code above 40 cycles later, and reads 2.69%. Started 10 cycles before, it meets the step 1/16 code above and joins the run's integrator by cycle 40. The same analysis on the step folder of an earlier run of this bench (its comparison failed on a fault of the state reader, since fixed) gave the same figures.
+
+An earlier run of the step, with the model from the release, Ki 1/32 and a pace window of +/-1400 ps and 100 cycles before the step. It completed in 310 CPU seconds and read 2.82%. With +/-650 ps the run stopped on a collapsed time step once the phase error passed 650 ps.
 
 ### What is not done
 
 | Part | State |
 |---|---|
 | ss_hot, ff_cold | the whole loop bench with the prescaler dither, direct p and Ki 1/32 has not run there. The settling runs ran at ss_hot only, and the ten-cycle run alone at both, with the CI run's codes and detector offsets (Settling runs at ss_hot, Ten-cycle run at ss_hot and ff_cold) |
-| Step run | left out by default, as above |
+| Step run | ran at tt only, wires 2. Its figure at ss_hot and ff_cold and its CPU there are not known |
 | Settling run's p delay | assumed, 150 ps as the model's default, where the ten-cycle run measured less at tt and ss_hot (Ten-cycle run at ss_hot and ff_cold) |
 | Crossings | ss_cold ran once at N = 16 only, with the earlier bench (`bench/loop.py --corner ss_cold --skip transistor n12`): range 2, coarse 27, start -0.452% and 106.9 ps, settled at cycle 92, TIE 18.34 ps, 766 CPU seconds. ff_hot_low was not run |
 | Doubled wire loads | the bench's decks take the corner's wire load as the header gives it, so its figures are the schematic estimate |
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p takes each decision from P_DELAY_PS after its reference edge, and that the fine code moves inside a reference cycle in lock. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p takes each decision from P_DELAY_PS after its reference edge, and that the fine code moves inside a reference cycle in lock. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. tests/test_loop_options.py checks that a model run started from the state it captured at a cycle repeats that run from there cycle for cycle, also with only two cycles of DCO history, that a changed state changes the run, and that a state outside its cycle fails. tests/test_loop_state.py writes a model run as the wrapper logs a run and checks that the state read from that log is the model's own and runs on with the same decisions, that a log whose word or edge count disagrees fails, and checks the model's oscillator table, its delays and the pace window after the step. tests/test_loop.py also checks that the step needs no option and that --skip step is refused under signoff. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_loop_options.py tests/test_loop_state.py tests/test_transistor_run.py`.
