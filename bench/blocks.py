@@ -1111,7 +1111,8 @@ def code_step(corner_name, folder, wires, code, period_ps):
 # and fast figures come from the kit's libraries at 0.63 V and 0.77 V, the
 # typical ones from its TT libraries at 0.70 V, which the flow's power report
 # also reads. The rest come from one run of the flow on this tree, timed path
-# by path at each library (Loop model, Timing of the codes).
+# by path at each library by flow/logic_share.tcl and read from its reports
+# (Loop model, Timing of the codes).
 FLOW_DELAYS = {
     "slow": {"ref_to_c": 394.8, "ref_to_hold_n": 353.2, "early_to_p": 48.3, "prescaler_to_f": 344.5,
              "ref_to_sync1": 332.0, "prescaler_to_sync1": 74.3},

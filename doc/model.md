@@ -96,7 +96,7 @@ The parts measured on transistors read as below in the same runs.
 | fine bank | 22.5 | 21.0 | 27.1 |
 | p bank | 38.1 | 43.5 | 39.3 |
 
-The logic's share comes from one run of the flow on this tree (`flow/run.sh WORK`), whose routed design was then read at each library with flow/read_routed.tcl and timed path by path with report_checks, outside the flow bench. The bench holds it in `FLOW_DELAYS` in bench/blocks.py. Each figure is the flow's arrival less the transition of its input port, since the SDC drives that port from a kit cell that stands for the analog block's output stage, which the bench measures on transistors. ss_hot takes the slow library (0.63 V), ff_cold the fast one (0.77 V), and tt the kit's typical library (TT, 0.70 V), which is tt's own supply and which the flow's power report also reads. early_to_p and prescaler_to_f at the slow and fast libraries are the flow bench's figures (Logic through the OpenROAD flow, Results) less the port's transition.
+The logic's share comes from one run of the flow on this tree (`flow/run.sh WORK`), whose routed design was then read at each library by flow/logic_share.tcl (the flow's `make run` with RUN_SCRIPT set to it and TIMBRE_CORNER to slow, fast or typical, as bench/flow.py runs flow/timing.tcl), outside the flow bench. The figures were read from its path reports. The bench holds it in `FLOW_DELAYS` in bench/blocks.py. Each figure is the flow's arrival less the transition of its input port, since the SDC drives that port from a kit cell that stands for the analog block's output stage, which the bench measures on transistors. ss_hot takes the slow library (0.63 V), ff_cold the fast one (0.77 V), and tt the kit's typical library (TT, 0.70 V), which is tt's own supply and which the flow's power report also reads. early_to_p and prescaler_to_f at the slow and fast libraries are the flow bench's figures (Logic through the OpenROAD flow, Results) less the port's transition.
 
 | Logic's share (ps) | Slow | Typical | Fast |
 |---|---|---|---|
