@@ -416,9 +416,7 @@ def model_parameters(oscillator, detected, setup, delays=None):
     # Time the dither and p as the settling wrapper does
     # Its prescaler edge comes one divider delay after its DCO edge and
     # changes the fine code at once, and it sees the word of a reference edge
-    # once the lagging logic clock has risen. The model takes the hand-over
-    # only below its p delay, so it sees each word up to the difference
-    # earlier than the wrapper does.
+    # once the lagging logic clock has risen.
     handover = settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS - oscillator.divider_delay_ps
     return LoopParameters(table=model_table(oscillator), n=oscillator.divide, range_code=oscillator.range_code,
                           coarse=oscillator.coarse, fine_preset=setup.fine_preset, gains=gains,
@@ -426,7 +424,7 @@ def model_parameters(oscillator, detected, setup, delays=None):
                           divider_delay_ps=oscillator.divider_delay_ps, release_delay_ps=first_edge,
                           detector_offset_ps=detected.get("bbpd_offset_rise_ps", 0.0),
                           code_delay_ps=timing["code_delay_ps"],
-                          handover_ps=min(max(handover, 0.0), timing["p_delay_ps"] - 1.0),
+                          handover_ps=handover,
                           dither_delay_ps=timing["dither_delay_ps"], p_delay_ps=timing["p_delay_ps"])
 
 

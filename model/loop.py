@@ -62,15 +62,26 @@ class LoopParameters:
     p_delay_ps: float = 150.0
 
     def __post_init__(self):
+        """Refuse delays the loop's order cannot place.
+
+        The loop clocks the last update's counts up to the sample, sets p,
+        then clocks the rest of them up to the hand-over, so the hand-over
+        may fall before or after the p delay. p must follow the sample that
+        decides it, the hand-over must come before the next edge's sample
+        (the loop ends an update's counts there), and an update's fine codes
+        must follow the sample of the edge that formed it, since its counts
+        after the hand-over are clocked once that sample is taken.
+        """
         # The p bank cannot move before the detector samples
         if not self.p_delay_ps > max(self.detector_offset_ps, 0.0):
             raise ValueError(f"p_delay_ps ({self.p_delay_ps}) must exceed the detector offset "
                              f"({self.detector_offset_ps}) and 0")
 
-        # A count's update and p must be known before the count, and its code must follow the sample
-        if not 0.0 <= self.handover_ps < self.p_delay_ps:
-            raise ValueError(f"handover_ps ({self.handover_ps}) must lie from 0 to below p_delay_ps "
-                             f"({self.p_delay_ps})")
+        # An update's counts must end before the next edge's sample
+        if not 0.0 <= self.handover_ps < self.reference.period_ps + min(self.detector_offset_ps, 0.0):
+            raise ValueError(f"handover_ps ({self.handover_ps}) must lie from 0 to below the next edge's sample")
+
+        # An update's fine codes must follow the sample of the edge that formed it
         if not (self.dither_delay_ps > 0 and self.handover_ps + self.dither_delay_ps > self.detector_offset_ps):
             raise ValueError(f"dither_delay_ps ({self.dither_delay_ps}) must be positive and bring a count's fine "
                              "code after the detector's sample")
@@ -81,8 +92,10 @@ class LoopState:
     """The loop at one instant of reference cycle `cycle`, to start a run from.
 
     time_ps lies after the cycle's decision has reached the DCO as p and
-    before the next edge's update reaches the dither (from the edge plus
-    p_delay_ps to the next edge plus handover_ps). output holds the filter's
+    the last update's counts have been clocked, and before the next edge's
+    sample or hand-over (from the edge plus the larger of p_delay_ps and
+    handover_ps to the next edge plus the smaller of the detector offset,
+    0 when negative, and handover_ps). output holds the filter's
     registers after the cycle's update, filter_cycle the updates since the
     release (the gear logic's count), early the decision of the cycle.
     The dither's fields are timbre_dither's registers after the last
@@ -254,7 +267,10 @@ class Codes:
         """Take p at a time."""
         if p == self.pending_p:
             return
-        self.apply_until(self.p_time)
+
+        # Apply only a p still on its way, since every change after it may come before the new p
+        if self.p_time != math.inf:
+            self.apply_until(self.p_time)
         self.p_time, self.p_value = time, p
         self.pending_p = p
 
@@ -286,11 +302,14 @@ class Codes:
 def simulate(parameters, start=None, capture=None):
     """Run the loop from the released state, or from a state, and return its record.
 
-    Edge k clocks the filter with edge k - 1's decision, the detector takes
-    edge k's decision, p follows that decision from edge k plus p_delay_ps,
-    and the dither runs on every prescaler count up to the next edge plus
-    handover_ps with this update's word. fine holds the fine code at the DCO
-    at edge k's sample, p the p of edge k's decision.
+    Edge k clocks the filter with edge k - 1's decision. The dither runs on
+    every prescaler count up to edge k's sample with update k - 1's word,
+    the detector takes edge k's decision, p follows that decision from edge
+    k plus p_delay_ps, the dither runs update k - 1's word on the counts up
+    to edge k plus handover_ps, which so see edge k's p when it comes
+    first, and then update k's word on the counts up to edge k + 1. fine
+    holds the fine code at the DCO at edge k's sample, p the p of edge k's
+    decision.
 
     start is a LoopState: the run goes on from its instant with the same
     reference. capture is a (cycle, time_ps) at which the record keeps the
@@ -335,6 +354,11 @@ def simulate(parameters, start=None, capture=None):
     gear = np.zeros(cycles, dtype=int)
     state = None
 
+    # Clock the last update's counts up to the sample, or to the hand-over when that comes first
+    handover = parameters.handover_ps
+    sample = min(max(parameters.detector_offset_ps, 0.0), handover)
+    last = output
+
     for k in range(first, cycles):
         if start is not None and k == first:
             # Take the started cycle's decision and codes from the state
@@ -345,6 +369,10 @@ def simulate(parameters, start=None, capture=None):
             if k >= 1:
                 output = loop_filter.clock(early[k - 1])
 
+            # Clock the last update's counts up to the sample
+            if sample > 0.0:
+                codes.count_until(reference[k] + sample, last)
+
             # Decide on this edge, after the changes that reach the DCO before the sample
             codes.apply_until(reference[k] + parameters.detector_offset_ps)
             fine[k] = codes.fine
@@ -354,13 +382,18 @@ def simulate(parameters, start=None, capture=None):
             p[k] = 0 if early[k] else 1
             codes.set_p(reference[k] + parameters.p_delay_ps, p[k])
 
+            # Clock the rest of the last update's counts, which see this edge's p
+            if handover > sample:
+                codes.count_until(reference[k] + handover, last)
+
         # Keep the state at the instant asked
         if capture is not None and k == capture[0]:
             codes.count_until(capture[1], output)
             state = loop_state(k, capture[1], output, loop_filter.cycle, early[k], fine[k], codes)
 
         # Dither up to the next edge
-        codes.count_until(reference[k + 1] + parameters.handover_ps, output)
+        codes.count_until(reference[k + 1], output)
+        last = output
         integrator[k], gear[k] = output.integrator, output.gear
     codes.apply_until(reference[-1])
 
@@ -391,7 +424,7 @@ def check_instant(parameters, reference, cycle, time_ps):
     if not 1 <= cycle < parameters.cycles:
         raise ValueError(f"cycle {cycle} lies outside the run's 1 to {parameters.cycles - 1}")
     low = reference[cycle] + max(parameters.p_delay_ps, parameters.handover_ps)
-    high = reference[cycle + 1] + parameters.handover_ps
+    high = reference[cycle + 1] + min(max(parameters.detector_offset_ps, 0.0), parameters.handover_ps)
     if not low <= time_ps < high:
         raise ValueError(f"a state of cycle {cycle} must lie from {low:.1f} to below {high:.1f} ps, "
                          f"not at {time_ps:.1f} ps")

@@ -43,6 +43,23 @@ class Delays:
     k - 1. dither_delay_ps runs from a prescaler count's DCO edge to its fine
     code at the DCO, and p_delay_ps from reference edge k to the p of edge
     k's decision at the DCO.
+
+    The closed loop (System.run) clocks update k - 1's counts up to edge k's
+    sample, samples, sets edge k's p, clocks the rest of them up to
+    t(k) + handover_ps, and only then holds or releases the dividers and
+    clocks update k's counts. So the hand-over may fall before or after the
+    p delay. These rules guard the hazards that remain:
+    - the code delay follows the sample and the release, which read update
+      k - 1's codes, and ends before the next cycle's samples
+    - the p delay follows the sample that decides it and ends before the
+      next cycle's samples
+    - the hand-over lies from 0 to the release delay, since update k - 1's
+      counts must all be clocked before update k holds or releases the
+      dividers (a later hand-over would clock counts that a held prescaler
+      does not make)
+    - the hand-over plus the dither delay follows the sample and the
+      release, since update k's counts are clocked after both and their
+      fine codes must not act before them
     """
 
     divider_n12_ps: float = 60.0
@@ -72,10 +89,12 @@ class Delays:
             raise ValueError(f"p delay {self.p_delay_ps} ps must follow the detector's sample and leave the next "
                              "cycle's samples after it")
 
-        # A count's update must be known before the count, and its code after the cycle's samples
-        if not 0.0 <= self.handover_ps <= min(self.release_delay_ps, self.p_delay_ps):
+        # The last update's counts must end before its successor holds or releases the dividers
+        if not 0.0 <= self.handover_ps <= self.release_delay_ps:
             raise ValueError(f"hand-over {self.handover_ps} ps must lie from 0 to the release delay "
-                             f"({self.release_delay_ps} ps) and the p delay ({self.p_delay_ps} ps)")
+                             f"({self.release_delay_ps} ps)")
+
+        # An update's fine codes must follow the samples and the release of the edge that formed it
         if not (self.dither_delay_ps > 0 and self.handover_ps + self.dither_delay_ps > latest):
             raise ValueError(f"dither delay {self.dither_delay_ps} ps must be positive and bring a count's fine "
                              "code after the detector's sample and the release of the edge it follows")
@@ -119,10 +138,11 @@ class Plant:
     has no edges. count_fe counts the prescaler's rising edges and keeps its
     count through a hold.
 
-    At reference edge k call sample(k), then set_p(k, p) with the p of
-    edge k's decision, apply(k, ...) with the reference domain's outputs
-    after that edge, and for each prescaler count that next_count(before)
-    returns, set_fine(time, fine) with the fine code after that count.
+    At reference edge k take every prescaler count before the sample
+    (next_count(before) and set_fine(time, fine) with the fine code after
+    the count, or clock_counts), call sample(k), then set_p(k, p) with the
+    p of edge k's decision, take the counts up to the hand-over, and call
+    apply(k, ...) with the reference domain's outputs after that edge.
     Changes wait in time order and take effect when the plant reaches their
     time. The DCO's temperature is taken at each range and coarse change,
     once a reference cycle.
@@ -476,8 +496,9 @@ class Plant:
     def step_frequency(self, k, fraction):
         """Scale the DCO's frequency by 1 + fraction from reference edge k on.
 
-        Call it between sample(k) and apply(k). Segments the plant already
-        holds after edge k are rescaled, so the phase stays exact.
+        Call it once every prescaler count before edge k is taken and
+        before any count after it. Segments the plant already holds after
+        edge k are rescaled, so the phase stays exact.
         """
         time = k * self.reference_period_ps
         self.advance(time)

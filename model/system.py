@@ -106,14 +106,18 @@ class Record:
 class System:
     """Plant and timbre_ctrl's model in a closed loop, one reference edge a step.
 
-    Each step samples edge k, clocks the reference domain (Control), drives
-    p from edge k's decision and the track flag, then clocks the prescaler
-    domain (Dither) on every prescaler count up to the next edge, each with
-    the toggle and word that the hand-over rule (Delays.handover_ps) gives
-    it, and hands its fine codes to the plant. The run starts with the logic
-    in reset and the DCO at its reset codes. At N = 12 the control register
-    is written in the first cycle out of reset, which restarts the sequence
-    as a change of N does.
+    Each step clocks the prescaler domain (Dither) with update k - 1's
+    toggle and word on every count up to edge k's sample, samples edge k,
+    clocks the reference domain (Control), drives p from edge k's decision
+    and the track flag, clocks update k - 1's word on the counts up to
+    t(k) + handover_ps (Delays.handover_ps), which so see edge k's p when it
+    comes first, hands update k's hold and codes to the plant, and clocks
+    update k's word on the counts up to edge k + 1. Each count's fine code
+    goes to the plant. A step of the DCO's frequency at edge k comes after
+    the counts before edge k. The run starts with the logic in reset and
+    the DCO at its reset codes. At N = 12 the control register is written
+    in the first cycle out of reset, which restarts the sequence as a change
+    of N does.
     """
 
     def __init__(self, table, delays, n=16, temperature_c=25.0, dco_phase=0.0):
@@ -132,6 +136,9 @@ class System:
         # Keep edge 0, which the logic sees in reset, so entry k is edge k
         self.early, code = self.plant.sample(0)
         plant, output = self.plant, self.control.output()
+
+        # Keep the word of the last update, which the prescaler domain takes up to the next hand-over
+        self.word = (self.control.reset_n, output.handover, output.base, output.fraction, output.clear)
         first = {"phase_error_ps": math.nan,
                  "frequency_ghz": plant.mean_frequency_ghz(0.0, plant.reference_period_ps),
                  "temperature_c": plant.temperature, "range_code": output.r, "coarse": output.c,
@@ -162,23 +169,46 @@ class System:
         plant, control, dither = self.plant, self.control, self.dither
         sample, apply, set_p, clock = plant.sample, plant.apply, plant.set_p, control.clock
         skip_counts, clock_counts, dither_edge = plant.skip_counts, plant.clock_counts, dither.edge
+        skip_still = self.skip_still
         period = plant.reference_period_ps
         handover_ps = plant.delays.handover_ps
+
+        # Clock the last update's counts up to the sample, or to the hand-over when that comes first
+        sample_ps = min(max(plant.delays.detector_offset_ps, 0.0), handover_ps)
+
+        def count(before, word):
+            """Clock the prescaler domain on every count before a time with one update's word."""
+            reset_n, handover, base, fraction, clear = word
+            if not reset_n:
+                dither.reset()
+                skip_counts(before)
+
+            # A dither that has taken its word and holds no fraction stands still, so its counts are skipped
+            elif skip_still and dither.sync1 == dither.sync2 == handover and not dither.fraction:
+                skip_counts(before)
+            else:
+                clock_counts(before, dither_edge, handover, base, fraction, clear)
 
         # Only rst_n replaces the logic's blocks, and these runs never assert it
         sequencer, registers = control.sequencer, control.registers
         columns = self.columns
         (phase_error, frequency, temperature, range_codes, coarses, fines, ps, integrators, lockeds, losts,
          alarms, states, earlies, grays, drives, windows, releases) = (columns[name] for name in columns)
-        early = self.early
+        early, word = self.early, self.word
         stopped = None
 
         for k in range(self.k + 1, self.k + 1 + cycles):
-            # Sample at the reference edge
-            next_early, code = sample(k)
-            fine = plant.sample_fine
+            edge_ps = k * period
+
+            # Step the DCO at the edge, once every count before it is clocked
             if k == step_edge:
                 plant.step_frequency(k, step_fraction)
+
+            # Clock the last update's counts up to the sample, then sample at the reference edge
+            if sample_ps > 0.0:
+                count(edge_ps + sample_ps, word)
+            next_early, code = sample(k)
+            fine = plant.sample_fine
 
             # Write N = 12 once the reset is released
             if self.n == 12 and registers.n16 and control.reset_n and not control.bus.write_enable:
@@ -195,22 +225,28 @@ class System:
             output = clock(early, code)
             p = int(output.track and not next_early)
             set_p(k, p)
+
+            # Clock the rest of the last update's counts, which see this edge's p
+            if handover_ps > sample_ps:
+                count(edge_ps + handover_ps, word)
+
+            # Hold or release the dividers and send the codes
             apply(k, output.r, output.c, hold_n=output.hold_n, n16=output.div_sel)
 
-            # Clock the prescaler domain on every count that sees this update
-            before = (k + 1) * period + handover_ps
-            # A dither that has taken its word and holds no fraction stands still, so its counts are skipped
-            if not control.reset_n:
+            # Clock this update's counts up to the next edge, as count() does
+            reset_n, handover = control.reset_n, output.handover
+            word = (reset_n, handover, output.base, output.fraction, output.clear)
+            if not reset_n:
                 dither.reset()
-                skip_counts(before)
-            elif self.skip_still and dither.sync1 == dither.sync2 == output.handover and not dither.fraction:
-                skip_counts(before)
+                skip_counts(edge_ps + period)
+            elif skip_still and dither.sync1 == dither.sync2 == handover and not dither.fraction:
+                skip_counts(edge_ps + period)
             else:
-                clock_counts(before, dither_edge, output.handover, output.base, output.fraction, output.clear)
+                clock_counts(edge_ps + period, dither_edge, *word[1:])
 
             # Record the edge
             phase_error.append(plant.phase_error_ps if state == State.TRACK else math.nan)
-            frequency.append(plant.mean_frequency_ghz(k * period, (k + 1) * period))
+            frequency.append(plant.mean_frequency_ghz(edge_ps, edge_ps + period))
             temperature.append(plant.temperature)
             range_codes.append(output.r)
             coarses.append(output.c)
@@ -233,6 +269,7 @@ class System:
                 stopped = k
                 break
 
+        self.word = word
         self.early = early
         self.cpu_s += time.process_time() - started
         return stopped

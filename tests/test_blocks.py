@@ -946,8 +946,6 @@ def test_blocks_record_leaves_the_model_no_default_delay():
     assert corner.delays.handover_ps == pytest.approx(found["handover_ps"])
 
 
-@pytest.mark.xfail(strict=True, reason="at tt the measured hand-over (146.5 ps) comes after the p delay (121.2 ps), "
-                   "which the model's order of p and prescaler counts cannot take (Loop model, Timing of the codes)")
 def test_measured_tt_delays_load_into_the_model():
     print("delays: the parts the blocks bench measured at tt form a record the model loads")
     from model.corner import load, synthetic_record
@@ -957,4 +955,6 @@ def test_measured_tt_delays_load_into_the_model():
     print({name: round(value, 1) for name, value in found.items()})
     record = synthetic_record()
     record["delays"] = {**case["delays"], "tap_buf_delay_ps": case["parts"]["tap_buf_delay_ps"], **found}
-    assert load(record).defaulted == ()
+    corner = load(record)
+    assert corner.defaulted == ()
+    assert corner.delays.handover_ps > corner.delays.p_delay_ps

@@ -32,13 +32,14 @@ def held_tie(record, parameters, first=1000):
 
 
 def test_delays_out_of_order_fail():
-    print("loop: p before the sample, a hand-over outside 0 to the p delay, no dither delay")
+    print("loop: p before the sample, a hand-over outside 0 to the next sample, no dither delay")
     table = linear_table(4.0)
     for bad in ({"p_delay_ps": 5.0, "detector_offset_ps": 10.0}, {"p_delay_ps": 0.0}, {"handover_ps": -1.0},
-                {"handover_ps": 150.0}, {"dither_delay_ps": 0.0},
-                {"dither_delay_ps": 5.0, "detector_offset_ps": 10.0}):
+                {"handover_ps": 4000.0}, {"handover_ps": 3995.0, "detector_offset_ps": -10.0},
+                {"dither_delay_ps": 0.0}, {"dither_delay_ps": 5.0, "detector_offset_ps": 10.0}):
         with pytest.raises(ValueError):
             LoopParameters(table=table, **bad)
+    LoopParameters(table=table, handover_ps=150.0)
 
 
 def test_p_follows_the_decision_of_its_own_edge():

@@ -258,17 +258,18 @@ def test_bad_inputs_fail():
 # Changes inside a reference cycle
 
 def test_new_delays_are_checked():
-    print("delays: hand-over, dither and p delays outside what the model's order allows are refused")
+    print("delays: hand-over, dither and p delays outside what the model's order allows are refused, "
+          "a hand-over past the p delay is taken")
     assert (Delays().handover_ps, Delays().dither_delay_ps, Delays().p_delay_ps) == (0.0, 150.0, 150.0)
     for bad in ({"handover_ps": -1.0}, {"handover_ps": 41.0}, {"p_delay_ps": 10.0, "detector_offset_ps": 20.0},
-                {"p_delay_ps": 0.0}, {"p_delay_ps": 3950.0}, {"handover_ps": 30.0, "p_delay_ps": 20.0},
-                {"dither_delay_ps": 0.0},
+                {"p_delay_ps": 0.0}, {"p_delay_ps": 3950.0}, {"dither_delay_ps": 0.0},
                 {"dither_delay_ps": 30.0, "detector_offset_ps": 35.0, "release_delay_ps": 0.0},
                 {"dither_delay_ps": math.inf}):
         with pytest.raises(ValueError):
             Delays(**bad)
     Delays(handover_ps=40.0, dither_delay_ps=5.0, release_delay_ps=40.0)
     Delays(p_delay_ps=20.0, detector_offset_ps=10.0)
+    Delays(handover_ps=30.0, p_delay_ps=20.0)
 
 
 def test_prescaler_counts_fall_on_every_fourth_dco_edge_and_stop_while_held():

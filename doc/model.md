@@ -109,29 +109,56 @@ The logic's share comes from one run of the flow on this tree (`flow/run.sh WORK
 
 The flow times every output into its 5 fF port load. On transistors the c0 line carries its bank as well, and the INVx1 takes 42.9 ps from its input to the line's 50% crossing. That difference is not in the model's code delay.
 
-A count whose DCO edge falls at or after t(k) + handover_ps sees update k, and an earlier one sees update k - 1. The model's order needs code_delay_ps after the detector's sample and the release delay, p_delay_ps after the detector's sample, handover_ps from 0 to the smaller of the release and p delays, and handover_ps plus dither_delay_ps after the detector's sample and the release delay, so `Delays` refuses other values.
+A count whose DCO edge falls at or after t(k) + handover_ps sees update k, and an earlier one sees update k - 1. The hand-over may fall before or after the p delay, and at all three corners the measured one comes after it (by 25 ps at tt, 61 ps at ss_hot and 7 ps at ff_cold). `Delays` refuses only the delays that the closed loop's order cannot place.
 
-At all three corners the measured hand-over comes after the p delay, by 25 ps at tt, 61 ps at ss_hot and 7 ps at ff_cold, so `Delays` refuses the blocks record and the bench's model part stops with a RecordError that names both delays. Every model row then reads as not measured. The rule stands, since the closed loop cannot place such a count. `System.run` clocks the counts of update k up to t(k + 1) + handover_ps before it samples edge k + 1, while p of edge k + 1 already acts from t(k + 1) + p_delay_ps. A count between the two would need a p that the loop has not formed yet. The closed loop would take these delays if it clocked each update's counts only up to the next edge's p time and the rest after it sets that p. The bandwidth step's loop (model/loop.py) has a limit of its own: on the tt record with the hand-over at 110 ps it ran with a dither delay of 150 ps (13.34 MHz) and stopped with "DCO codes must change in time order" at 250 ps and at the measured 302 ps.
+| Rule | Hazard it guards |
+|---|---|
+| code_delay_ps after the detector's sample and the release delay, and before the next cycle's samples | The sample and the release of edge k read update k - 1's range and coarse |
+| p_delay_ps after the detector's sample, and before the next cycle's samples | p of edge k cannot act before the sample that decides it |
+| handover_ps from 0 to the release delay | Update k - 1's counts are all clocked before update k holds or releases the dividers, so a later hand-over would clock counts that a held prescaler does not make |
+| handover_ps plus dither_delay_ps after the detector's sample and the release delay | Update k's counts are clocked after edge k's sample and release, so their fine codes must not act before them |
 
-Two studies outside the bench ran the model on the tt record of that run. With the six delays left out, so that the defaults stand, it read the CI run's tt figures of commit 10b8bc5: lock in 1612 cycles, bandwidth 13.48 MHz, monitor latency 101 cycles, no alarm, no slip or loss of lock in the ramps or the pick-end ramps (coarse 56 and 9 at the pick's ends) and random jitter 0.475 ps. With every delay as measured and the hand-over set 0.5 ps below the p delay, the closed loop locked in 1612 cycles at N = 12 and 1610 at N = 16 over the five DCO phases, and the four ramps gave no slip, no loss of lock and no alarm. The bandwidth, the monitor's replay and the pick-end ramps were not run in that study.
+model/loop.py's `LoopParameters` keeps the same rules for its p and dither delays and takes a hand-over from 0 to below the next edge's sample. Its loop once stopped with "DCO codes must change in time order" at dither delays of 250 ps and up (on the tt record with the hand-over at 110 ps). Taking a new p with none on its way applied every fine code in the queue, including those due after the new p. It now applies only a p still on its way.
 
-In reference cycle k the closed loop takes these steps. Each change takes effect at its own time, whatever the order in which the steps hand it over.
+The CI run of commit 10b8bc5 ran the model with the six delays left out, so that the defaults stood. The blocks bench then ran once at tt and once at ss_hot on this tree with every delay as measured (`build/venv/bin/python bench/blocks.py --corner CORNER --wires 2`, schematic). Every figure below comes from the model on those runs' tables and delays. ff_cold was not run.
+
+| Row | tt, defaults, CI run of 10b8bc5 | tt, measured delays | ss_hot, measured delays | Limit |
+|---|---|---|---|---|
+| model_lock_cycles | 1612 | 1612 (1610 at N = 16) | 1676 (1610 at N = 16) | 2000 |
+| model_ramp_slips, model_ramp_unlocks | 0, 0 | 0, 0 | 0, 1 (missed) | 0, 0 |
+| model_bandwidth_mhz | 13.48 | 13.40 (13.00 at N = 12) | 12.09 (11.94 at N = 12) | 25 |
+| monitor_flag_cycles | 101 | 101 | 101 | 128 |
+| monitor_false_alarms | 0 | 0 | 0 | 0 |
+| model_pick_ramp_slips, model_pick_ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_pick_coarse_high, model_pick_coarse_low | 56, 9 | 56, 9 | 58, 7 | 62, 1 |
+| model_rj_ps | 0.475 | 0.394 | 0.557 | 5 |
+| model_finder_steps | 0.130 | 0.130 | 0.150 | 1 |
+
+At ss_hot the ramp of N = 12 from -40 C misses model_ramp_unlocks. Its start from reset at -40 C with the DCO phase 0 never raised the lock flag within the 4000 edges it is given, which counts as one loss of lock. It tracks from edge 1355 and rings with no slip, the phase error swinging by up to 1700 ps either way and shrinking only slowly over the next 2600 edges. The step order is not the cause. With the hand-over 0.5 ps below the p delay, the order before and this one both leave phase 0 unlocked and lock phase 0.4 in 1740 edges. The release delay drives it. With the other delays as measured, phase 0 locks in 1612 edges with a release delay of 250 or 300 ps and never with 340 ps or the measured 376 ps, while the hand-over, dither, p and count delays each put back to their defaults leave it unlocked. At phases 0.2 to 0.8 the same start locks in 1612 to 2060 edges. Why the later release leaves this start ringing is not found yet.
+
+At tt the model part took 211 CPU s (cpu_model_s) and 115 s of wall time on two processes, of which the ramps took 81 CPU s and the pick-end ramps 95 CPU s. At ss_hot it took 156 CPU s. With the measured delays `System` clocks up to three spans of counts an edge against one, which cost 5% more CPU than the defaults over three ramps of 40,000 cycles from -40 C at each N (17.3 against 16.4 CPU s).
+
+In reference cycle k the closed loop takes these steps. Each change takes effect at its own time, whatever the order in which the steps hand it over. The sample's bound below is t(k) plus the smaller of the detector offset (0 when negative) and handover_ps.
 
 | Step | When | What |
 |---|---|---|
-| 1 | t(k) + detector offset | Every change that reaches the DCO before the sample is applied, then the detector samples fb and count_fe's Gray code is read |
-| 2 | edge k | The reference domain clocks with edge k - 1's decision and forms update k |
-| 3 | t(k) + release delay | The dividers are held or released |
-| 4 | t(k) + code delay, t(k) + p delay | Range and coarse of update k, and p = track and not early of edge k, wait for their time |
-| 5 | each count from t(k) + handover_ps to t(k + 1) + handover_ps | The plant finds the count's DCO edge under every change that reaches the DCO before it, the dither takes that edge with update k's toggle and word, and its fine code waits for the edge plus the dither delay |
+| 1 | edge k | A frequency step at edge k rescales the DCO's segments after t(k) |
+| 2 | each count up to the sample's bound | The plant finds the count's DCO edge under every change that reaches the DCO before it, the dither takes that edge with update k - 1's toggle and word, and its fine code waits for the edge plus the dither delay |
+| 3 | t(k) + detector offset | Every change that reaches the DCO before the sample is applied, then the detector samples fb and count_fe's Gray code is read |
+| 4 | edge k | The reference domain clocks with edge k - 1's decision and forms update k, and p = track and not early of edge k waits for t(k) + p delay |
+| 5 | each count up to t(k) + handover_ps | As step 2, with update k - 1's word, so a count after the p delay sees edge k's p |
+| 6 | t(k) + release delay, t(k) + code delay | The dividers are held or released, and range and coarse of update k wait for their time |
+| 7 | each count from t(k) + handover_ps to t(k + 1) | As step 2, with update k's toggle and word |
 
-Every DCO edge time is exact: the phase is a real number, piecewise linear between changes, and a count's edge is found on the segments that hold at its time. A frequency step at edge k rescales the segments after t(k) that the plant already holds.
+Every DCO edge time is exact: the phase is a real number, piecewise linear between changes, and a count's edge is found on the segments that hold at its time. model/loop.py's `simulate` takes steps 2 to 5 and 7 in the same order. A `LoopState` of cycle k lies from t(k) plus the larger of the p delay and handover_ps to t(k + 1) plus the sample's bound, and `check_instant` refuses other instants.
+
+The order before this one clocked update k's counts up to t(k + 1) + handover_ps before it sampled edge k + 1, so it needed the hand-over before the p delay. tests/test_model_order.py runs `System` and `simulate` at delays that order took and compares with its records (tests/cases/model_order_records.json, written by tests/cases/model_order_records.py at commit f5015ff). Every column matches to the digit but the fine code at the sample, which the order before read after changes that a count up to the hand-over had already applied. In the case with a 38 ps hand-over at N = 12 it differs at 7 of the 161 edges kept, and the new column is the DCO's code at the sample at every edge. The order before also stepped the DCO's frequency after the counts up to t(k) + handover_ps, so those counts missed the step.
 
 The phase error of edge k is the lag of the fb edge paired with edge k at release, in ps at the present period, positive when fb is late. It is NaN while the logic is not tracking. It is not wrapped, so a slip shows as a jump of a whole reference period. A slip is a change of the fb edge nearest a reference edge, which is the same as a phase error beyond half a reference period.
 
 ## Closed-loop runs
 
-`System` clocks the plant, `Control` and `Dither` once per reference edge in the order of the table above. At edge k the plant samples the detector and count_fe, `Control.clock` runs the cycle that ends at edge k with the decision of edge k - 1 and the Gray code of edge k, the plant takes the range, coarse and hold after edge k and the p of edge k's decision, and `Dither.edge` runs on each prescaler count that sees update k. A dither that has taken its word and holds a fraction of 0 changes nothing on a count, so the run passes over its counts. The reset pin rises before edge 1 and the logic leaves reset on edge 3. At N = 12 the control register is written on that edge, because its reset value selects N = 16, and the sequence restarts as it does for a change of N. The record holds, for every edge, the phase error, the DCO's mean frequency over the cycle that starts there, temperature, range and coarse codes, the fine code at the DCO at the edge's sample, the p of the edge's decision, integrator, lock flag, loss pulse, alarm, state, decision, Gray code, the window count, and the inputs that timbre_ctrl gives its counter and monitor.
+`System` clocks the plant, `Control` and `Dither` once per reference edge in the order of the table above. At edge k `Dither.edge` runs on each prescaler count up to the sample that sees update k - 1, the plant samples the detector and count_fe, `Control.clock` runs the cycle that ends at edge k with the decision of edge k - 1 and the Gray code of edge k, the plant takes the p of edge k's decision, `Dither.edge` runs on the rest of update k - 1's counts, the plant takes the range, coarse and hold after edge k, and `Dither.edge` runs on each count up to edge k + 1 that sees update k. A dither that has taken its word and holds a fraction of 0 changes nothing on a count, so the run passes over its counts. The reset pin rises before edge 1 and the logic leaves reset on edge 3. At N = 12 the control register is written on that edge, because its reset value selects N = 16, and the sequence restarts as it does for a change of N. The record holds, for every edge, the phase error, the DCO's mean frequency over the cycle that starts there, temperature, range and coarse codes, the fine code at the DCO at the edge's sample, the p of the edge's decision, integrator, lock flag, loss pulse, alarm, state, decision, Gray code, the window count, and the inputs that timbre_ctrl gives its counter and monitor.
 
 | Run | What it does | Figure |
 |---|---|---|
@@ -294,8 +321,9 @@ Run everything from the repository root with the project's venv.
 | `build/venv/bin/python model/plots.py` | redraws the four plots (`--only NAME`, `--record RECORD`) | 20 s |
 | `build/venv/bin/python -m pytest tests/test_model.py tests/test_plant.py` | filter, lock, bandwidth, table and plant tests | 2 s |
 | `build/venv/bin/python -m pytest tests/test_system.py tests/test_corner.py` | closed loop, record, replay and figures tests (Icarus needed) | 15 s |
+| `build/venv/bin/python -m pytest tests/test_model_order.py` | step order of `System` and `simulate` against the order before, the measured tt delays, the state window and the delay rules | 2 s |
 
-tests/cases/model_corner_tt.json is the synthetic tt-like record, written by `model/corner.py --write-synthetic` and checked against its generator by tests/test_corner.py. Its period is linear in code (range 0 mid 2.56 GHz at 25 C, ranges 1.34 apart, a period ratio of 2.2 over each range, 10.03 fine codes a coarse step, p = 0.29 of a fine code), and its period is 5.5% shorter at -40 C and 9% longer at 125 C. Its delays are the schematic tt figures of Dividers and counter front end and of Detector and reference receiver, with a 12 ps tap_buf delay and a 150 ps code delay assumed. It is not a measurement.
+tests/cases/model_corner_tt.json is the synthetic tt-like record, written by `model/corner.py --write-synthetic` and checked against its generator by tests/test_corner.py. tests/cases/model_order_records.json holds the records of the step order before this one, written by `build/venv/bin/python tests/cases/model_order_records.py` at commit f5015ff. Run today, the generator writes today's records, so you keep the file as it is. Its period is linear in code (range 0 mid 2.56 GHz at 25 C, ranges 1.34 apart, a period ratio of 2.2 over each range, 10.03 fine codes a coarse step, p = 0.29 of a fine code), and its period is 5.5% shorter at -40 C and 9% longer at 125 C. Its delays are the schematic tt figures of Dividers and counter front end and of Detector and reference receiver, with a 12 ps tap_buf delay and a 150 ps code delay assumed. It is not a measurement.
 
 From your own script you call the model as follows.
 
