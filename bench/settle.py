@@ -31,11 +31,11 @@ RESET_PS = 2500.0
 FINE_CODES = 32
 
 # Feedback path: d_cosim output delay, half the 20 ps bridge edge and the
-# two output inverters. The largest time step stays under the output delay.
+# three output inverters. The largest time step stays under the output delay.
 COSIM_DELAY_PS = 40.0
 MAX_STEP_PS = 30.0
 INVERTER_PS = 5.0
-BRIDGE_PS = COSIM_DELAY_PS + 0.5 * 20.0 + 2 * INVERTER_PS
+BRIDGE_PS = COSIM_DELAY_PS + 0.5 * 20.0 + 3 * INVERTER_PS
 
 # Breakpoints every PACE_PS over a window about each reference edge, so the
 # step stays short where the detector switches
@@ -57,6 +57,12 @@ RETRY_SCALE = 0.8
 # reference edges
 PACE_STEP_WINDOW_PS = (-650.0, 650.0)
 
+# Window about each edge of the logic's clock, one tree lag after the
+# detector's, over the kit flops' clocking and regeneration
+# At ss_hot the flops switched up to 160 ps after the leaf's edge window
+# began, beyond the detector's window, and collapsed the step there.
+PACE_LOGIC_WINDOW_PS = (-20.0, 80.0)
+
 # Pace points a source
 # ngspice finds a PWL source's value by scanning its points from the first
 # one at every load, so one source over the whole run costs more each cycle
@@ -64,19 +70,36 @@ PACE_STEP_WINDOW_PS = (-650.0, 650.0)
 # their own keep each scan short and give the same breakpoints.
 PACE_POINTS = 2000
 
-# Logic clock: the reference lagging by a clock tree's insertion delay, and
-# the window in which the logic's falling edge samples the decision
-LOGIC_CLOCK_PS = 300.0
-WINDOW_PS = (2200.0, 2400.0)
+# Logic clock: ref_clk through the clock tree stand-in (bench/decks/logic_edge.sp)
+# TREE_PS is the stand-in's delay from ref_clk's rise to the leaf's at vdd/2
+# with wires 2 (`bench/settle.py --tree --corner CORNER --wires 2`, deck
+# bench/decks/settle_tree.sp), and the bridge's 1 ps. The wrapper takes each
+# reference edge at the detector as the logic's clock edge less this lag, for
+# its logs and early stop only. LOGIC_CLOCK_PS keeps the lag from the source at tt.
 REF_BUF_PS = 20.0
+TREE_PS = {"tt": 77.9, "ss_hot": 113.6, "ff_cold": 54.5, "ss_cold": 101.6, "ff_hot_low": 71.1}
+LOGIC_CLOCK_PS = REF_BUF_PS + TREE_PS["tt"]
 
-# The wrapper takes the decision 50 ps before the logic's falling edge,
-# inside the window, and holds it for the logic's p to the next window
-DECISION_LEAD_PS = 50.0
+# Delays of the logic's outputs at the oscillator
+# p follows early in the logic at once and reaches the oscillator
+# P_DELAY_PS later: the flow's early_to_p at its slow corner (54.10 ps) and
+# a placeholder for the p bank's switch, the 16 ps that the constraints'
+# 150 ps budget leaves it beside the logic's 80 ps and the detector's 54 ps.
+# The dither and code delays run from the prescaler edge and from the
+# logic's clock edge to the oscillator; they are zero as the wrapper ran
+# before they were exposed, until a bench measures them.
+EARLY_TO_P_PS = 54.10
+P_BANK_PS = 16.0
+P_DELAY_PS = EARLY_TO_P_PS + P_BANK_PS
+DITHER_DELAY_PS = 0.0
+CODE_DELAY_PS = 0.0
 
-# p at the oscillator after the reference edge at the detector, as the
-# model's default p delay until a bench measures it
-P_DELAY_PS = 150.0
+# Kit cells of the logic's edge, from the kit's RVT cell netlist
+KIT_NETLIST = spice.KIT / "netlist" / "asap7sc7p5t_28_R.cdl"
+KIT_CELLS = ("BUFx8_ASAP7_75t_R", "BUFx16f_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R",
+             "DFFASRHQNx1_ASAP7_75t_R")
+EDGE_DECK = ROOT / "bench" / "decks" / "logic_edge.sp"
+TREE_DECK = ROOT / "bench" / "decks" / "settle_tree.sp"
 
 # Lock as bench/measure.py's settle_cycle judges it
 HOLD_CYCLES = 200
@@ -111,6 +134,13 @@ COARSE_FINE_CODES = 10.03
 # The behavioural prescaler gives the logic a real Gray count, so the lock
 # detector's window counts are the oscillator's own.
 AUTO_RELOCK = 1
+
+
+# Loop state logged each cycle, after the cycle number: the integrator in
+# fine codes (integer and six fraction bits), the gear and its cycle count,
+# the dither's accumulator and taken word (base, fraction in 64ths), and the
+# oscillator edges counted since the release
+STATE_NAMES = ("integrator", "gear", "gear_cycles", "accumulator", "word_base", "word_fraction", "dco_edges")
 
 
 class SettleError(RuntimeError):
@@ -156,6 +186,9 @@ class Setup:
     step_cycle: int = 0
     early_stop: bool = True
     reference_ps: float = REFERENCE_PS
+    p_delay_ps: float = P_DELAY_PS
+    dither_delay_ps: float = DITHER_DELAY_PS
+    code_delay_ps: float = CODE_DELAY_PS
 
 
 def fit_periods(fine_codes, periods_ps):
@@ -244,31 +277,25 @@ def reference_pwl(edges, periods):
     return "\n".join("+ " + point for point in points)
 
 
-def window_pwl(edges):
-    """Return PWL points high over the logic's decision sample of each cycle."""
-    half = 0.5 * EDGE_PS
-    points = ["0 0"]
-    for time in edges:
-        for start, level in ((WINDOW_PS[0], ("0", "{vdd}")), (WINDOW_PS[1], ("{vdd}", "0"))):
-            points.append(f"{(time + start - half) * 1e-12:.6e} {level[0]}")
-            points.append(f"{(time + start + half) * 1e-12:.6e} {level[1]}")
-    return "\n".join("+ " + point for point in points)
-
-
-def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None, pace_ps=PACE_PS):
+def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None, pace_ps=PACE_PS, lag_ps=None):
     """Return PWL points every pace_ps over a window about each reference edge.
 
     Each point is a breakpoint, so the time step stays under pace_ps where
-    the detector switches and grows to MAX_STEP_PS between. Points of
-    overlapping windows fall on one grid and merge.
+    the detector switches and grows to MAX_STEP_PS between. A second window
+    follows each edge by the logic clock's lag (the tree's at tt when None),
+    over the kit flops. Points of overlapping windows fall on one grid and
+    merge.
     """
+    lag_ps = TREE_PS["tt"] if lag_ps is None else lag_ps
+    logic = (lag_ps + PACE_LOGIC_WINDOW_PS[0], lag_ps + PACE_LOGIC_WINDOW_PS[1])
     times = set()
     for index, (time, period) in enumerate(zip(edges, periods)):
         window = PACE_STEP_WINDOW_PS if step_edge is not None and index >= step_edge else PACE_WINDOW_PS
         for centre in (time, time + 0.5 * period):
-            first = int(np.ceil((centre + window[0]) / pace_ps))
-            last = int(np.floor((centre + window[1]) / pace_ps))
-            times.update(range(first, last + 1))
+            for start, end in (window, logic):
+                first = int(np.ceil((centre + start) / pace_ps))
+                last = int(np.floor((centre + end) / pace_ps))
+                times.update(range(first, last + 1))
     points = ["0 0"] + [f"{(slot * pace_ps + shift_ps) * 1e-12:.6e} {(slot % 2) * 1e-3:g}"
                         for slot in sorted(times) if slot > 0]
     return "\n".join("+ " + point for point in points)
@@ -293,8 +320,8 @@ def pace_sources(pace_text, size=PACE_POINTS):
     return "\n".join(lines)
 
 
-def stimulus_text(setup, attempt=0):
-    """Return stimulus.spice: reference, logic clock, sample window, pace and run length."""
+def stimulus_text(setup, attempt=0, lag_ps=None):
+    """Return stimulus.spice: reference, pace and run length."""
     count = RELEASE_CYCLES + setup.cycles + 2
     edges = reference_edges(setup, count)
     periods = np.diff(np.append(edges, edges[-1] + edges[-1] - edges[-2]))
@@ -302,32 +329,29 @@ def stimulus_text(setup, attempt=0):
     lines = ["* Settling run stimulus, written by bench/settle.py",
              f"* {setup.cycles} cycles after release, step {setup.step:g} at cycle {setup.step_cycle}",
              "Vref ref_src 0 pwl(", reference_pwl(edges, periods), "+ )",
-             "Vlogic_clk logic_clk 0 pwl(", reference_pwl(edges + LOGIC_CLOCK_PS, periods), "+ )",
-             "Vsample_window sample_window 0 pwl(", window_pwl(edges), "+ )",
              pace_sources(pace_pwl(edges + REF_BUF_PS, periods, RETRY_SHIFT_PS * attempt,
-                                   setup.step_cycle if setup.step else None, PACE_PS * RETRY_SCALE ** attempt)),
+                                   setup.step_cycle if setup.step else None, PACE_PS * RETRY_SCALE ** attempt,
+                                   lag_ps)),
              ".csparam stop_time={:.6e}".format(stop * 1e-12),
              f".csparam max_step={MAX_STEP_PS * RETRY_SCALE ** attempt * 1e-12:.3e}",
              f".param cosim_delay={COSIM_DELAY_PS * 1e-12:.3e}"]
     return "\n".join(lines) + "\n"
 
 
-def decision_ps(setup):
-    """Return when the wrapper takes the decision, after the logic clock's rising edge.
+def tree_ps(corner=None):
+    """Return the clock tree stand-in's lag at a corner, tt when none is named."""
+    name = (corner or spice.corner_from_environment() or {"name": "tt"})["name"]
+    if name not in TREE_PS:
+        raise SettleError(f"no clock tree lag for corner {name}; measure it as doc/loop.md says")
+    return TREE_PS[name]
 
-    That is DECISION_LEAD_PS before the logic's earliest falling edge, and
-    it must fall inside the sample window, clear of its 20 ps edges.
+
+def config_text(setup, lead_ps=None):
+    """Return settle_config.vh for the logic wrapper.
+
+    lead_ps is the logic clock's lag behind ref_clk, the tree's at tt when None.
     """
-    halves = [0.5 * setup.reference_ps] + ([0.5 * setup.reference_ps / (1.0 + setup.step)] if setup.step else [])
-    taken = min(halves) - DECISION_LEAD_PS
-    if not WINDOW_PS[0] + 0.5 * EDGE_PS < LOGIC_CLOCK_PS + taken < WINDOW_PS[1] - 0.5 * EDGE_PS:
-        raise SettleError(f"the decision {LOGIC_CLOCK_PS + taken:.1f} ps after the reference edge lies outside "
-                          f"the sample window {WINDOW_PS}")
-    return taken
-
-
-def config_text(setup):
-    """Return settle_config.vh for the logic wrapper."""
+    lead_ps = TREE_PS["tt"] if lead_ps is None else lead_ps
     oscillator = setup.oscillator
     divide = oscillator.divide
     if divide not in (12, 16):
@@ -350,9 +374,10 @@ def config_text(setup):
               f"localparam logic [8:0] GEAR1_CYCLES = 9'd{setup.gear_length[1]};",
               f"localparam real RESET_PS = {RESET_PS:.4f};",
               f"localparam real REFERENCE_PS = {setup.reference_ps:.6f};",
-              f"localparam real CLOCK_LEAD_PS = {LOGIC_CLOCK_PS - REF_BUF_PS:.4f};",
-              f"localparam real DECISION_PS = {decision_ps(setup):.4f};",
-              f"localparam real P_DELAY_PS = {P_DELAY_PS:.4f};",
+              f"localparam real CLOCK_LEAD_PS = {lead_ps:.4f};",
+              f"localparam real P_DELAY_PS = {setup.p_delay_ps:.4f};",
+              f"localparam real DITHER_DELAY_PS = {setup.dither_delay_ps:.4f};",
+              f"localparam real CODE_DELAY_PS = {setup.code_delay_ps:.4f};",
               f"localparam real START_PHASE_PS = {setup.start_phase_ps:.4f};",
               f"localparam real DIVIDER_DELAY_PS = {oscillator.divider_delay_ps:.6f};",
               f"localparam real FB_DELAY_PS = {oscillator.divider_delay_ps - BRIDGE_PS:.6f};",
@@ -372,11 +397,52 @@ def config_text(setup):
     lines += [f"        default: table_period = {oscillator.periods_ps[0]:.8f};",
               "    endcase",
               "endfunction"]
-    if LOGIC_CLOCK_PS - REF_BUF_PS - P_DELAY_PS >= oscillator.periods_ps.min():
-        raise SettleError(f"a period of {oscillator.periods_ps.min():.1f} ps may begin twice between p reaching "
-                          f"the oscillator and the logic's clock edge")
+    for name in ("p_delay_ps", "dither_delay_ps", "code_delay_ps"):
+        delay = getattr(setup, name)
+        if not (np.isfinite(delay) and 0.0 <= delay < 0.5 * setup.reference_ps):
+            raise SettleError(f"{name} {delay} must lie from 0 to half a reference period")
     if oscillator.divider_delay_ps + oscillator.periods_ps.min() <= BRIDGE_PS:
         raise SettleError(f"divider delay {oscillator.divider_delay_ps} ps and a period are shorter than the bridge")
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells_text(netlist=None, cells=KIT_CELLS):
+    """Return the kit cells of the logic's edge as ngspice subcircuits.
+
+    The kit's netlist names its devices M, which the BSIM-CMG models of this
+    kit do not take, so each device is renamed N and its width dropped (the
+    fin count sets it). A missing netlist or cell fails.
+    """
+    netlist = Path(netlist or KIT_NETLIST)
+    if not netlist.exists():
+        raise SettleError(f"{netlist}: the kit's cell netlist is missing")
+    wanted = {cell.upper(): cell for cell in cells}
+    found = {}
+    current = None
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT" and len(words) > 1 and words[1].upper() in wanted:
+            current = [f".subckt {wanted[words[1].upper()]} {' '.join(words[2:])}"]
+        elif current is not None and head == ".ENDS":
+            current.append(".ends")
+            found[current[0].split()[1]] = current
+            current = None
+        elif current is not None and head.startswith("M"):
+            kept = [word for word in words[1:] if not word.lower().startswith("w=")]
+            if len(kept) < 6:
+                raise SettleError(f"{netlist}: unreadable device line '{line.strip()}'")
+            current.append(f"N{words[0]} {' '.join(kept)}")
+        elif current is not None and not line.startswith("*"):
+            raise SettleError(f"{netlist}: unexpected line '{line.strip()}' in a kit cell")
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise SettleError(f"{netlist}: no cell {', '.join(missing)}")
+    lines = [f"* Kit cells of the logic's edge, written by bench/settle.py from {netlist.name}"]
+    for cell in cells:
+        lines += found[cell]
     return "\n".join(lines) + "\n"
 
 
@@ -394,6 +460,7 @@ def read_log(path):
     edges = []
     edge_codes = []
     feedback = []
+    states = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
         if not parts or parts[0].startswith("#"):
@@ -412,6 +479,8 @@ def read_log(path):
                 feedback.append(float(parts[1]))
             elif parts[0] == "R" and len(parts) == 10:
                 cycles.append([float(value) for value in parts[1:]])
+            elif parts[0] == "S" and len(parts) == 2 + len(STATE_NAMES):
+                states.append([int(parts[1]), float(parts[2]), *(int(value) for value in parts[3:])])
             else:
                 raise ValueError(line)
         except ValueError as error:
@@ -422,6 +491,13 @@ def read_log(path):
     names = ["cycle", "reference_ps", "feedback_ps", "early", "fine_integer", "fine", "p", "coarse", "locked"]
     record = {name: table[:, column] for column, name in enumerate(names)}
     record["release_ps"] = release
+
+    # Pair each cycle with its state line
+    state = np.array(states, dtype=float).reshape(-1, 1 + len(STATE_NAMES))
+    if state.shape[0] != table.shape[0] or np.any(state[:, 0] != record["cycle"]):
+        raise SettleError(f"{path}: {state.shape[0]} state lines for {table.shape[0]} cycle records, "
+                          f"or their cycles differ")
+    record["state"] = {name: state[:, column + 1] for column, name in enumerate(STATE_NAMES)}
     record["edges_ps"] = np.array(edges)
     codes = np.array(edge_codes, dtype=int).reshape(-1, 2)
     record["edge_fine"] = codes[:, 0]
@@ -536,6 +612,7 @@ def analyse(folder, setup, vdd):
               "fine_integer": log["fine_integer"][match], "fine": log["fine"][match],
               "early": log["early"][match], "p": log["p"][match], "coarse": log["coarse"][match],
               "locked": log["locked"][match],
+              "state": {name: values[match] for name, values in log["state"].items()},
               "edges_ps": log["edges_ps"], "edge_fine": log["edge_fine"], "edge_p": log["edge_p"],
               "release_ps": release, "lost_edges": lost}
     return record
@@ -583,16 +660,20 @@ def run(setup, folder, corner=None, timeout=None, *, wires):
         if not re.search(rf"^\s*\.subckt\s+{cell}\b", cells, re.IGNORECASE | re.MULTILINE):
             raise SettleError(f"cells.spice has no {cell}")
 
+    # Write the kit cells and the logic's edge
+    (folder / "kit_cells.spice").write_text(kit_cells_text())
+    (folder / EDGE_DECK.name).write_text(EDGE_DECK.read_text())
+
     # Build the logic and write the stimulus
     for stale in ("settle_log.txt", "settle.raw"):
         (folder / stale).unlink(missing_ok=True)
-    cosim_build.build(folder, config_text(setup))
+    cosim_build.build(folder, config_text(setup, tree_ps(corner)))
 
     # Run, with the log checked by spice.run
     # The stop on held lock ends the transient before its final time, so
     # the log shows the stop rather than an analysis time.
     for attempt in range(ATTEMPTS):
-        (folder / "stimulus.spice").write_text(stimulus_text(setup, attempt))
+        (folder / "stimulus.spice").write_text(stimulus_text(setup, attempt, tree_ps(corner)))
         try:
             text = spice.run(DECK, folder, timeout=timeout, expect=())
             break
@@ -622,6 +703,50 @@ def run(setup, folder, corner=None, timeout=None, *, wires):
     return record
 
 
+def tree_lag(corner, folder, *, wires):
+    """Run settle_tree.sp at a corner and return the leaf's rising and falling lag in ps."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_header(folder, wires, corner)
+    spice.write_cells(folder)
+    (folder / "kit_cells.spice").write_text(kit_cells_text())
+    (folder / EDGE_DECK.name).write_text(EDGE_DECK.read_text())
+    found = spice.measures(spice.run(TREE_DECK, folder))
+    for name in ("tree_rise", "tree_fall"):
+        if not 0.0 < found.get(name, -1.0) < 1e-9:
+            raise SettleError(f"{TREE_DECK.name}: no {name} in the log, or out of range, see {folder}")
+    return found["tree_rise"] * 1e12, found["tree_fall"] * 1e12
+
+
+def setup_from_config(path):
+    """Return the Setup of a settle_config.vh, its oscillator, codes and delays.
+
+    Gains and start phase are read back too. A missing or garbled entry fails.
+    """
+    text = Path(path).read_text()
+
+    def value(name):
+        found = re.search(rf"^localparam \S+(?: \[\d+:0\])? {name} = (?:\d+'[db])?([-0-9.]+);$", text, re.MULTILINE)
+        if found is None:
+            raise SettleError(f"{path}: no {name}")
+        return float(found.group(1))
+
+    periods = [float(period) for period in re.findall(r"^\s+\d+: table_period = ([0-9.]+);$", text, re.MULTILINE)]
+    if len(periods) != FINE_CODES:
+        raise SettleError(f"{path}: {len(periods)} periods, {FINE_CODES} expected")
+    oscillator = Oscillator(divide=int(value("DIVIDE")), periods_ps=np.array(periods),
+                            proportional_ps=value("PROPORTIONAL_PS"), divider_delay_ps=value("DIVIDER_DELAY_PS"),
+                            range_code=int(value("RANGE_PRESET")), coarse=int(value("COARSE_PRESET")),
+                            source=str(path), coarse_step_ps=value("COARSE_STEP_PS"))
+    return Setup(oscillator=oscillator, fine_preset=int(value("FINE_PRESET")),
+                 start_phase_ps=value("START_PHASE_PS"),
+                 ki_shift=tuple(int(value(f"KI_SHIFT{gear}")) for gear in range(3)),
+                 gear_length=(int(value("GEAR0_CYCLES")), int(value("GEAR1_CYCLES"))),
+                 kf=tuple(int(value(f"KF{gear}")) for gear in range(3)), reference_ps=value("REFERENCE_PS"),
+                 p_delay_ps=value("P_DELAY_PS"), dither_delay_ps=value("DITHER_DELAY_PS"),
+                 code_delay_ps=value("CODE_DELAY_PS"))
+
+
 def stopped_early(record):
     """Return True when a run ended before its settling limit with no lock the bench confirms."""
     size = record["phase_error_ps"].size
@@ -638,8 +763,33 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--divide", type=int, default=16, choices=(12, 16))
     parser.add_argument("--cycles", type=int, default=SETTLE_LIMIT + HOLD_CYCLES + 50)
+    parser.add_argument("--tree", action="store_true", help="print the logic clock's lag (TREE_PS) and stop")
+    parser.add_argument("--again", metavar="FOLDER",
+                        help="run the setup of a finished run folder again, in FOLDER_pPS, with --p-delay")
+    parser.add_argument("--p-delay", type=float, help="p delay in ps from early at the logic to the oscillator")
     spice.add_wires_argument(parser)
     args = parser.parse_args()
+    if args.again:
+        setup = setup_from_config(Path(args.again) / "settle_config.vh")
+        if args.p_delay is not None:
+            setup = replace(setup, p_delay_ps=args.p_delay)
+        folder = Path(f"{Path(args.again).resolve()}_p{setup.p_delay_ps:g}")
+        wall_cpu = spice.cpu_seconds()
+        record = run(setup, folder, spice.corners()[args.corner], wires=args.wires)
+        cycles, tie = settle_figures(record, setup)
+        flagged = np.nonzero(record["locked"] > 0)[0]
+        print(f"settle_cycles = {cycles if cycles is not None else 'none'}")
+        print(f"settle_tie_pp_ps = {tie if tie is not None else 'none'}")
+        print(f"settle_lock_flag_cycles = {int(flagged[0]) + 1 if flagged.size else 'none'}")
+        print(f"settle_cpu_s = {spice.cpu_seconds() - wall_cpu:.1f}")
+        return
+    if args.tree:
+        label = args.corner if args.wires == 1.0 else f"{args.corner}_wires{args.wires:g}"
+        rise, fall = tree_lag(spice.corners()[args.corner], ROOT / "build" / "run" / "settle_tree" / label,
+                              wires=args.wires)
+        print(f"tree_rise_ps = {rise:.2f}")
+        print(f"tree_fall_ps = {fall:.2f}")
+        return
 
     # Start 0.4% slow from stand-in figures
     oscillator = stand_in_oscillator(args.divide)

@@ -109,14 +109,15 @@ def test_reference_edges_and_step():
     assert periods[5:] == pytest.approx(4000.0 / 1.005)
 
 
-def test_stimulus_holds_three_sources_and_run_length():
-    say("stimulus: reference, logic clock, sample window, pace in short sources, stop after the last edge")
+def test_stimulus_holds_the_reference_pace_and_run_length():
+    say("stimulus: reference and pace in short sources, no logic clock or window, stop after the last edge")
     text = settle.stimulus_text(stand_in_setup())
     pace = text.count("Vpace")
     edges = settle.reference_edges(stand_in_setup(), 35) + settle.REF_BUF_PS
     points = len(settle.pace_pwl(edges, np.full(35, 4000.0)).splitlines())
     assert pace == -(-(points - 1) // settle.PACE_POINTS) and pace >= 2
-    assert text.count("pwl(") == 3 + pace
+    assert text.count("pwl(") == 1 + pace
+    assert "Vlogic_clk" not in text and "Vsample_window" not in text
     assert "Vpace pace 0 pwl(" in text and text.count("Rpace_") == pace - 1
     stop = float(text.split(".csparam stop_time=")[1].split()[0])
     assert stop * 1e12 > settle.FIRST_EDGE_PS + (settle.RELEASE_CYCLES + 20) * 4000.0
@@ -151,8 +152,8 @@ def test_read_log(tmp_path):
     say("log: release, cycles and edges read back")
     path = write_log(tmp_path / "settle_log.txt", [
         "# settle_top N=16 fine_preset=12", "H 45000.0", "D 45030.0 12 1",
-        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "D 45280.0 13 0",
-        "R 1 49000.0 49100.0 1 13 14 1 45 1"])
+        "R 0 45000.0 -1000000000.0 0 12 12 0 44 0", "S 0 12.000000 0 0 0 12 0 3", "D 45280.0 13 0",
+        "R 1 49000.0 49100.0 1 13 14 1 45 1", "S 1 13.265625 1 1 40 -2 17 19"])
     record = settle.read_log(path)
     assert record["release_ps"] == 45000.0
     assert list(record["fine_integer"]) == [12, 13]
@@ -161,6 +162,15 @@ def test_read_log(tmp_path):
     assert list(record["edges_ps"]) == [45030.0, 45280.0]
     assert list(record["edge_fine"]) == [12, 13]
     assert list(record["edge_p"]) == [1, 0]
+    state = record["state"]
+    assert sorted(state) == sorted(settle.STATE_NAMES)
+    assert list(state["integrator"]) == [12.0, 13.265625]
+    assert list(state["gear"]) == [0, 1]
+    assert list(state["gear_cycles"]) == [0, 1]
+    assert list(state["accumulator"]) == [0, 40]
+    assert list(state["word_base"]) == [12, -2]
+    assert list(state["word_fraction"]) == [0, 17]
+    assert list(state["dco_edges"]) == [3, 19]
 
 
 @pytest.mark.parametrize("lines", [
@@ -173,6 +183,13 @@ def test_read_log(tmp_path):
     ["H 1.0", "D 5.0 32 0", "R 0 1 0 0 1 1 0 44 0"],
     ["H 1.0", "D 5.0 12 2", "R 0 1 0 0 1 1 0 44 0"],
     ["H 1.0", "D 5.0 12 0", "D 4.0 12 0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0 3 4"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 x 0 0 12 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12.5 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 1 12.0 0 0 0 12 0 3"],
+    ["H 1.0", "R 0 1 0 0 1 1 0 44 0", "S 0 12.0 0 0 0 12 0 3", "S 0 12.0 0 0 0 12 0 3"],
     [],
 ])
 def test_read_log_refuses_garbled_logs(tmp_path, lines):
@@ -438,14 +455,14 @@ module ideal_tb;
     logic [1:0] out_bits;
     settle_top top (.in_bits({logic_clk, early}), .out_bits(out_bits));
 
-    // Sample fb at each detector edge, clock the logic 300 ps later
+    // Sample fb at each detector edge, clock the logic the tree's lag later
     initial begin
-        #1000;
+        #(1000 + BUFFER);
         forever begin
-            early = out_bits[1];
-            #300 logic_clk = 1'b1;
+            early = !out_bits[1];
+            #(LEAD) logic_clk = 1'b1;
             #2000 logic_clk = 1'b0;
-            #1700;
+            #(2000 - LEAD);
         end
     end
 
@@ -474,7 +491,8 @@ def ideal_run(tmp_path, setup, cycles=1200):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH, so the wrapper can't be checked")
     (tmp_path / "settle_config.vh").write_text(settle.config_text(setup))
-    (tmp_path / "ideal_tb.sv").write_text(IDEAL_TESTBENCH.replace("CYCLES", str(cycles)))
+    testbench = IDEAL_TESTBENCH.replace("CYCLES", str(cycles)).replace("BUFFER", f"{settle.REF_BUF_PS:g}")
+    (tmp_path / "ideal_tb.sv").write_text(testbench.replace("LEAD", f"{settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS:g}"))
     image = tmp_path / "ideal.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "ideal_tb", "-o", str(image),
                     str(tmp_path / "ideal_tb.sv"), *map(str, build.sources())],
@@ -493,6 +511,16 @@ def test_wrapper_writes_the_registers_and_counts_the_prescaler(tmp_path):
     assert release_edge == pytest.approx(settle.RELEASE_CYCLES)
     assert record["fine_integer"][0] == 12
     assert set(record["coarse"]) == {32}
+
+    # The state lines agree with the cycle records and count edges forward
+    state = record["state"]
+    assert np.all(np.floor(state["integrator"]) == record["fine_integer"])
+    assert np.all(state["integrator"] * 64 == np.round(state["integrator"] * 64))
+    assert set(state["gear"]) <= {0, 1, 2} and state["gear"][-1] == 2
+    assert np.all(np.diff(state["gear_cycles"]) >= 0)
+    assert np.all((state["accumulator"] >= 0) & (state["accumulator"] < 64))
+    assert np.all((state["word_fraction"] >= 0) & (state["word_fraction"] < 64))
+    assert np.all(np.diff(state["dco_edges"]) >= 0) and state["dco_edges"][-1] > 0
 
     # The lock detector needs window counts of 256, so it shows the count works
     flagged = np.nonzero(record["locked"])[0]
@@ -513,30 +541,66 @@ def test_wrapper_follows_the_coarse_code(tmp_path):
     assert np.mean(frequency) == pytest.approx(4.0, rel=2e-4)
 
 
-def test_config_carries_the_decision_and_p_delay():
-    say("config: the decision 50 ps before the logic's earliest falling edge, p 150 ps after the reference edge")
+def test_config_carries_the_delays():
+    say("config: p, dither and code delays from the setup, today's defaults, and no decision window")
     text = settle.config_text(stand_in_setup())
-    assert "localparam real DECISION_PS = 1950.0000;" in text
-    assert f"localparam real P_DELAY_PS = {settle.P_DELAY_PS:.4f};" in text
-    stepped = settle.config_text(stand_in_setup(step=0.005, step_cycle=5))
-    assert f"localparam real DECISION_PS = {2000.0 / 1.005 - 50.0:.4f};" in stepped
+    assert f"localparam real P_DELAY_PS = {settle.EARLY_TO_P_PS + settle.P_BANK_PS:.4f};" in text
+    assert "localparam real DITHER_DELAY_PS = 0.0000;" in text
+    assert "localparam real CODE_DELAY_PS = 0.0000;" in text
+    assert "DECISION_PS" not in text
+    moved = settle.config_text(stand_in_setup(p_delay_ps=95.5, dither_delay_ps=120.0, code_delay_ps=30.0))
+    assert "localparam real P_DELAY_PS = 95.5000;" in moved
+    assert "localparam real DITHER_DELAY_PS = 120.0000;" in moved
+    assert "localparam real CODE_DELAY_PS = 30.0000;" in moved
 
 
-def test_config_refuses_a_decision_outside_the_window(monkeypatch):
-    say("config: a decision outside the sample window, or a period shorter than p's lead, fails")
-    monkeypatch.setattr(settle, "DECISION_LEAD_PS", 150.0)
+@pytest.mark.parametrize("change", [{"p_delay_ps": -1.0}, {"dither_delay_ps": float("nan")},
+                                    {"code_delay_ps": 2500.0}])
+def test_config_refuses_a_delay_outside_half_a_period(change):
+    say(f"config: refuses {change}")
     with pytest.raises(settle.SettleError):
-        settle.config_text(stand_in_setup())
-    monkeypatch.setattr(settle, "DECISION_LEAD_PS", 50.0)
-    short = stand_in_setup()
-    short.oscillator.periods_ps = short.oscillator.periods_ps * 0.5
+        settle.config_text(stand_in_setup(**change))
+
+
+def test_kit_cells_are_read_from_the_kit():
+    say("kit cells: every cell of the logic's edge, devices renamed N, widths dropped")
+    text = settle.kit_cells_text()
+    for cell in settle.KIT_CELLS:
+        assert f".subckt {cell} " in text
+    devices = [line for line in text.splitlines() if line and line[0] not in ".*"]
+    assert devices and all(line.startswith("NMM") for line in devices)
+    assert "w=" not in text.lower().replace("nfin=", "")
+    flop = text[text.index(".subckt DFFASRHQNx1_ASAP7_75t_R"):]
+    assert flop.splitlines()[0].split()[2:] == ["CLK", "D", "QN", "RESETn", "SETn", "VDD", "VSS"]
+
+
+def test_kit_cells_refuse_a_missing_cell_or_netlist(tmp_path):
+    say("kit cells: a missing netlist or cell fails")
     with pytest.raises(settle.SettleError):
-        settle.config_text(short)
+        settle.kit_cells_text(tmp_path / "none.cdl")
+    (tmp_path / "cells.cdl").write_text(".SUBCKT INVx1_ASAP7_75t_R A VDD VSS Y\n"
+                                        "MM0 Y A VSS VSS nmos_rvt w=81.0n l=20n nfin=3\n.ENDS\n")
+    assert "NMM0 Y A VSS VSS nmos_rvt l=20n nfin=3" in settle.kit_cells_text(tmp_path / "cells.cdl",
+                                                                              ("INVx1_ASAP7_75t_R",))
+    with pytest.raises(settle.SettleError):
+        settle.kit_cells_text(tmp_path / "cells.cdl", ("INVx1_ASAP7_75t_R", "nokit_cell"))
+
+
+def test_deck_has_no_ideal_part_between_detector_and_logic():
+    say("deck: no B, E, F, G or H element, early straight into the bridge, the kit flop and a dummy load it")
+    deck = settle.DECK.read_text() + settle.EDGE_DECK.read_text()
+    elements = [line.split()[0] for line in deck.splitlines() if line.strip() and line[0] not in "*.+"]
+    assert not [name for name in elements if name[0].upper() in "BEFGH"]
+    assert "Alogic_in [logic_clk early]" in deck
+    assert "Xearly_load early sample_clk" in deck and "Xearly_b_load early_b sample_clk" in deck
+    assert "DFFASRHQNx1_ASAP7_75t_R" in deck and "NOR2x1_ASAP7_75t_R" in deck
+    stimulus = settle.stimulus_text(stand_in_setup(cycles=5))
+    assert "logic_clk" not in stimulus and "window" not in stimulus
 
 
 def test_wrapper_dithers_on_the_prescaler_and_applies_p_from_its_delay(tmp_path):
     say("cosim: the preset crosses before the release, every period follows its logged fine code and p, "
-        "p takes each decision P_DELAY_PS after its reference edge, and the fine code dithers")
+        "p takes each decision P_DELAY_PS after early changes, and the fine code dithers")
     setup = stand_in_setup(fine_preset=12, cycles=400, early_stop=False)
     _, log = ideal_run(tmp_path, setup, cycles=420)
     record = settle.read_log(log)
@@ -551,8 +615,9 @@ def test_wrapper_dithers_on_the_prescaler_and_applies_p_from_its_delay(tmp_path)
     expected = oscillator.periods_ps[fine[:-1]] - p[:-1] * oscillator.proportional_ps
     assert np.diff(edges) == pytest.approx(expected, abs=1e-3)
 
-    # p is track and not the decision of the last edge at least P_DELAY_PS old
-    edge = np.searchsorted(record["reference_ps"] + settle.P_DELAY_PS, edges, side="right") - 1
+    # p is not the detector's decision of the last edge at least P_DELAY_PS old
+    # The ideal detector changes early on the reference edge itself.
+    edge = np.searchsorted(record["reference_ps"] + setup.p_delay_ps, edges, side="right") - 1
     taken = edge >= 0
     assert np.all(p[taken] == 1 - record["early"][edge[taken]])
     assert np.any(np.diff(p) != 0)
@@ -562,3 +627,36 @@ def test_wrapper_dithers_on_the_prescaler_and_applies_p_from_its_delay(tmp_path)
     per_cycle = [set(fine[late & (edges >= start) & (edges < start + settle.REFERENCE_PS)])
                  for start in record["reference_ps"][-100:-1]]
     assert max(len(codes) for codes in per_cycle) == 2
+
+
+def test_tree_lag_by_corner():
+    say("clock tree: the lag of each corner reaches the wrapper, an unknown corner fails")
+    assert settle.tree_ps({"name": "ss_hot"}) == settle.TREE_PS["ss_hot"]
+    text = settle.config_text(stand_in_setup(), settle.tree_ps({"name": "ff_cold"}))
+    assert f"localparam real CLOCK_LEAD_PS = {settle.TREE_PS['ff_cold']:.4f};" in text
+    with pytest.raises(settle.SettleError):
+        settle.tree_ps({"name": "nokit"})
+
+
+def test_pace_covers_the_logic_clock_after_its_lag():
+    say("stimulus: a second pace window follows each edge by the logic clock's lag")
+    edges = np.array([1000.0, 5000.0])
+    slow = pace_times(settle.pace_pwl(edges, np.full(2, 4000.0), lag_ps=settle.TREE_PS["ss_hot"]))
+    end = 1000.0 + settle.TREE_PS["ss_hot"] + settle.PACE_LOGIC_WINDOW_PS[1]
+    assert np.any(np.abs(slow - end) < settle.PACE_PS) and not np.any((slow > end + 5.0) & (slow < 2800.0))
+    assert np.any(np.abs(slow - (3000.0 + end - 1000.0)) < settle.PACE_PS)
+    typical = pace_times(settle.pace_pwl(edges, np.full(2, 4000.0)))
+    assert typical.size < slow.size
+
+
+def test_setup_read_back_from_its_configuration(tmp_path):
+    say("config: a run folder's settle_config.vh gives back its setup, a garbled one fails")
+    setup = stand_in_setup(p_delay_ps=95.5, fine_preset=11)
+    setup.oscillator.coarse = 40
+    path = tmp_path / "settle_config.vh"
+    path.write_text(settle.config_text(setup))
+    again = settle.setup_from_config(path)
+    assert settle.config_text(again) == settle.config_text(setup)
+    path.write_text(settle.config_text(setup).replace("P_DELAY_PS", "P_DELAY"))
+    with pytest.raises(settle.SettleError):
+        settle.setup_from_config(path)

@@ -3,9 +3,10 @@
 // One input vector and one output vector, since the co-simulation bridge
 // reorders ports. d_cosim lists a vector MSB first:
 //   in_bits  = {ref_clk, early}
-//   out_bits = {fb, done}
+//   out_bits = {fb_n, done}, fb inverted so the bridge starts low
 // The run folder supplies settle_config.vh (codes, gains, oscillator table,
-// delays) and receives settle_log.txt.
+// delays) and receives settle_log.txt. early comes from the detector through
+// the bridge as it is, and ref_clk from the clock tree stand-in's leaf.
 `timescale 1ps/1fs
 
 module settle_top (
@@ -24,9 +25,6 @@ module settle_top (
     localparam logic [4:0] CODES = 5'h09;
     localparam integer WRITES = 6;
 
-    // Edges whose log waits for a decision, far more than a cycle holds
-    localparam integer PENDING = 64;
-
     logic        ref_clk;
     logic        early;
     logic        fb;
@@ -35,7 +33,6 @@ module settle_top (
 
     logic        prescaler;
     logic [3:0]  g;
-    logic        decision;
     logic [4:0]  address;
     logic [15:0] write_data;
     logic        write_enable;
@@ -54,7 +51,7 @@ module settle_top (
 
     assign ref_clk = in_bits[1];
     assign early = in_bits[0];
-    assign out_bits = {fb, done};
+    assign out_bits = {~fb, done};
 
     // Read the integrator's integer part from the codes register
     assign fine_integer = read_data[12:8];
@@ -65,14 +62,12 @@ module settle_top (
         #(RESET_PS) rst_n = 1'b1;
     end
 
-    // Give the logic the detector's decision of the last window
-    // The deck passes early only inside its sample window, so the wrapper
-    // holds the decision from the window to the next one and p reads it.
+    // Run the logic on the detector's output as it is
     timbre_ctrl control (
         .clk          (ref_clk),
         .prescaler    (prescaler),
         .rst_n        (rst_n),
-        .early        (decision),
+        .early        (early),
         .g            (g),
         .address      (address),
         .write_data   (write_data),
@@ -131,6 +126,17 @@ module settle_top (
         configured = 1'b1;
     end
 
+    // Codes and p at the oscillator
+    // Each reaches the oscillator its delay after it changes in the logic.
+    // The behavioural oscillator has no range bank, so r is not delayed.
+    logic        p_dco;
+    logic [30:0] f_dco;
+    logic [5:0]  c_dco;
+
+    always @(p) p_dco <= #(P_DELAY_PS) p;
+    always @(f) f_dco <= #(DITHER_DELAY_PS) f;
+    always @(c) c_dco <= #(CODE_DELAY_PS) c;
+
     // Count the fine thermometer
     function automatic integer fine_count(input logic [30:0] code);
         integer i;
@@ -140,12 +146,12 @@ module settle_top (
         end
     endfunction
 
-    // Look up the period of the present codes with a given p
+    // Look up the period of the codes at the oscillator with a given p
     // A coarse step of the drift tracker moves the whole fine table by one
     // coarse step, linear in period as the bank is.
     function automatic real period_of(input logic p_value);
-        period_of = table_period(fine_count(f)) - (p_value === 1'b1 ? PROPORTIONAL_PS : 0.0)
-                    - COARSE_STEP_PS * ($itor(c) - $itor(COARSE_PRESET));
+        period_of = table_period(fine_count(f_dco)) - (p_value === 1'b1 ? PROPORTIONAL_PS : 0.0)
+                    - COARSE_STEP_PS * ($itor(c_dco) - $itor(COARSE_PRESET));
     endfunction
 
     // Convert the prescaler count to Gray code
@@ -171,40 +177,17 @@ module settle_top (
     real    hold_edge;
     real    hold_period;
 
-    // p at the oscillator and the decision it waits for
-    logic   p_dco;
-    logic   p_new;
-    logic   p_pending;
-    logic   p_taken;
-    real    p_from;
-    real    shift;
-    integer provisional;
-    integer fine_now;
-    integer index;
-    integer flushed;
-    real    pending_time [0:PENDING-1];
-    integer pending_step [0:PENDING-1];
-    integer pending_fine [0:PENDING-1];
-    logic   pending_p [0:PENDING-1];
-    logic   pending_wait [0:PENDING-1];
-    integer pending_count;
-
     initial begin
         log_file = $fopen("settle_log.txt", "w");
         $fdisplay(log_file, "# settle_top N=%0d fine_preset=%0d", DIVIDE, FINE_PRESET);
-        fb = 1'b0;
+        fb = 1'b1;
         done = 1'b0;
         started = 1'b0;
         prescaler = 1'b0;
         g = 4'd0;
         quarter_count = 0;
-        decision = 1'b0;
+        edge_count = 0;
         p_dco = 1'b0;
-        p_pending = 1'b0;
-        p_taken = 1'b0;
-        p_from = 0.0;
-        provisional = 0;
-        pending_count = 0;
         ref_time = 0.0;
         edge_time = -1.0e9;
         fb_time = -1.0e9;
@@ -247,40 +230,6 @@ module settle_top (
         end
     end
 
-    // Log the held edges whose time and p are final
-    // Each line gives an oscillator edge's time and the fine code and p of
-    // the period it starts. An edge is held while its period waits for a
-    // decision, and the newest edge until the next one, since the next
-    // reference edge may place its period after p_from.
-    task automatic flush_edges;
-        flushed = 0;
-        while (flushed < pending_count && pending_wait[flushed] !== 1'b1) begin
-            $fdisplay(log_file, "D %0.4f %0d %0d", pending_time[flushed], pending_fine[flushed],
-                      pending_p[flushed]);
-            flushed = flushed + 1;
-        end
-        for (index = flushed; index < pending_count; index = index + 1) begin
-            pending_time[index - flushed] = pending_time[index];
-            pending_step[index - flushed] = pending_step[index];
-            pending_fine[index - flushed] = pending_fine[index];
-            pending_p[index - flushed] = pending_p[index];
-            pending_wait[index - flushed] = pending_wait[index];
-        end
-        pending_count = pending_count - flushed;
-    endtask
-
-    // Take the decision of each reference edge inside the sample window
-    // The logic's p follows at once. The oscillator applies it from
-    // P_DELAY_PS after the reference edge at the detector, in the past by
-    // then, so the edges since are moved when it differs (see below).
-    always @(posedge ref_clk) begin
-        #(DECISION_PS);
-        decision = early;
-        #0.001;
-        p_new = p;
-        if (started === 1'b1) p_taken = 1'b1;
-    end
-
     // Start the oscillator at the release
     // The release is the rise of hold_n that enters tracking, the last
     // one. The first rising edge is placed so that the first feedback edge,
@@ -296,7 +245,6 @@ module settle_top (
             #0.001;
             if (control.track === 1'b1) break;
         end
-        p_dco = p;
         edge_time = ref_time + REFERENCE_PS + START_PHASE_PS - DIVIDER_DELAY_PS - DIVIDE * period_of(p_dco);
         $fdisplay(log_file, "H %0.4f", ref_time);
         started = 1'b1;
@@ -304,60 +252,23 @@ module settle_top (
         forever begin
             if (edge_time > $realtime) #(edge_time - $realtime);
 
-            // Apply a decision taken since the last edge
-            // Periods that began at or after p_from ran with the previous p.
-            // Each moves this edge and the later held ones by one
-            // proportional step when the decision changed p. A move of up to
-            // about 1 ps may put this edge in the past, where it is handled
-            // at once.
-            if (p_taken === 1'b1) begin
-                shift = (p_new === p_dco) ? 0.0 : (p_new === 1'b1 ? -PROPORTIONAL_PS : PROPORTIONAL_PS);
-                for (index = 0; index < pending_count; index = index + 1) begin
-                    if (pending_wait[index] === 1'b1) begin
-                        pending_time[index] = pending_time[index] + shift * pending_step[index];
-                        pending_p[index] = p_new;
-                        pending_wait[index] = 1'b0;
-                    end
-                end
-                edge_time = edge_time + shift * provisional;
-                p_dco = p_new;
-                p_taken = 1'b0;
-                p_pending = 1'b0;
-                provisional = 0;
-                if (edge_time > $realtime) #(edge_time - $realtime);
-            end
-
-            // Fix each period by the codes at its rising edge
+            // Fix each period by the codes and p at the oscillator at its rising edge
             // Edge times add up in real numbers, so the 1 fs rounding of
             // each delay does not accumulate.
             period = period_of(p_dco);
-            fine_now = fine_count(f);
             edge_count = edge_count + 1;
-
-            // Hold this edge, waiting when its period's p is not known yet
-            flush_edges;
-            if (pending_count == PENDING) begin
-                $fdisplay(log_file, "# error: more than %0d edges wait for a decision", PENDING);
-                $fflush(log_file);
-                done = 1'b1;
-            end else begin
-                pending_time[pending_count] = edge_time;
-                pending_step[pending_count] = provisional;
-                pending_fine[pending_count] = fine_now;
-                pending_p[pending_count] = p_dco;
-                pending_wait[pending_count] = p_pending === 1'b1 && edge_time >= p_from;
-                pending_count = pending_count + 1;
-                if (p_pending === 1'b1 && edge_time >= p_from) provisional = provisional + 1;
-            end
+            $fdisplay(log_file, "D %0.4f %0d %0d", edge_time, fine_count(f_dco), p_dco);
 
             // Divide by N with 50% duty, one period ahead
+            // div34 holds fb high and releases it high, so fb first falls
+            // N/2 periods after the first edge and rises N periods after it.
             // Scheduling from the edge before leaves room for the bridge delay.
             if (edge_count % DIVIDE == 0) begin
                 fb <= #(edge_time + period + FB_DELAY_PS - $realtime) 1'b1;
                 fb_time = edge_time + period + DIVIDER_DELAY_PS;
                 $fdisplay(log_file, "B %0.4f", fb_time);
             end
-            if (edge_count > DIVIDE && edge_count % DIVIDE == DIVIDE / 2) begin
+            if (edge_count % DIVIDE == DIVIDE / 2) begin
                 fb <= #(edge_time + period + FB_DELAY_PS - $realtime) 1'b0;
             end
 
@@ -381,39 +292,28 @@ module settle_top (
     end
 
     // Record each reference edge at the detector
-    // The logic's clock lags the detector's by CLOCK_LEAD_PS. The decision
-    // of this edge reaches the oscillator P_DELAY_PS after it, and the
-    // periods that begin from then wait for it. Periods are longer than
-    // CLOCK_LEAD_PS - P_DELAY_PS, so only the newest held edge may have
-    // begun one by now.
+    // The logic's clock lags the detector's by CLOCK_LEAD_PS.
     always @(posedge ref_clk) begin
         ref_time = $realtime - CLOCK_LEAD_PS;
-        p_from = ref_time + P_DELAY_PS;
-        p_pending = 1'b1;
-        provisional = 0;
-        if (started === 1'b1) begin
-            if (p_taken === 1'b1 || (pending_count > 0 && pending_wait[0] === 1'b1)) begin
-                $fdisplay(log_file, "# error: the decision before %0.4f ps never reached the oscillator", ref_time);
-                $fflush(log_file);
-                done = 1'b1;
-            end
-            if (pending_count > 0 && pending_time[pending_count - 1] >= p_from) begin
-                pending_wait[pending_count - 1] = 1'b1;
-                pending_step[pending_count - 1] = 0;
-                provisional = 1;
-            end
-        end
     end
 
     // Log the decision and codes of the cycle
-    // The detector has resolved by the falling edge, and the feedback edge
-    // nearest the reference edge has passed.
+    // The detector has resolved by the falling edge, where early_sample takes
+    // early, and the feedback edge nearest the reference edge has passed.
     always @(negedge ref_clk) begin
         if (configured === 1'b1 && hold_n === 1'b1) begin
             cycle = cycle + 1;
             phase_error = fb_time - ref_time;
             $fdisplay(log_file, "R %0d %0.4f %0.4f %0d %0d %0d %0d %0d %0d", cycle, ref_time, fb_time,
-                      decision, fine_integer, fine_count(f), p, c, locked);
+                      early, fine_integer, fine_count(f), p, c, locked);
+
+            // Log the loop's state for the model to start from
+            // The integrator is in fine codes with its six fraction bits, the
+            // word is the one the dither has taken, and the edge count places
+            // the prescaler against the oscillator's edges.
+            $fdisplay(log_file, "S %0d %0.6f %0d %0d %0d %0d %0d %0d", cycle,
+                      $itor(control.filter.integrator) / 64.0, control.filter.gear, control.filter.cycle,
+                      control.dither.accumulator, control.dither.base, control.dither.fraction, edge_count);
 
             // Flag a long held lock to end the run early
             // The logic's own lock flag must be up too, so a run whose lock

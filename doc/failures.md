@@ -134,6 +134,29 @@ With the DCO figures of the tt signoff run the step run completed and read 71% a
 ### Settling run collapses without pace before the release
 Both settling runs at tt, wires 2, paced only from the cycle before the release, stopped at the first reference edge (1.03 ns, timestep too small at node vdd). The detector regenerates on every reference edge even while fb is held, and nothing bounds the step there without the breakpoints. The pace windows cover every reference edge from the first.
 
+### Feedback held high put an edge in at time zero
+Once the behavioural dividers held fb high, as div34 does, both settling runs at tt stopped at 57 ps and, on the second attempt, 61 ps (timestep too small). d_cosim outputs start at 0, so the bridge drove fb_src from low to high 40 to 60 ps into the run, as in First edge at time zero above. The logic now drives fb inverted and the deck adds a third two-fin inverter, so the bridge starts low while fb starts high.
+
+### Kit flops regenerate from a metastable start at ss_hot
+With the kit flops on early and early_b, both settling runs at ss_hot stopped at 338 ps and, on the second attempt, 175 ps (timestep too small), before the first reference edge. The operating point left each flop's master and slave near midpoint (0.32 to 0.37 V of 0.665 V), and at ss_hot they resolve a few hundred ps into the run, where no pace window bounds the step. The tt runs resolved them without a collapse. The deck now starts each flop resolved with `.ic` on its master, slave and output, the state its d and the high clock at time zero give.
+
+### Kit flops switch past the detector's pace window at ss_hot
+With the flops started resolved, both settling runs at ss_hot stopped at 1.185 and 1.188 ns, at the first reference edge. The stand-in tree lags ref_clk by 113 ps at ss_hot, so the flops' clock and master switch up to about 170 ps after the edge at the detector, beyond the 160 ps window that bounds the step. A second pace window now follows each rising and falling edge by the corner's clock lag, from 20 ps before to 80 ps after it. At tt it lies inside the detector's window.
+
+### Early stop before the bench's lock at ss_hot, N = 12
+On the deck without ideal parts, with p 70.1 ps after early changes, the ss_hot run at N = 12 held the wrapper's 30 ps test for 210 cycles by cycle 403, while the phase at the detector's pins left the bench's 25 ps window in gear 1 until cycle 231. The bench found no lock at the stop and ran the setup again to its end, 1,572.8 CPU seconds in all. The wrapper's estimate reads about 8 ps below the pins. Fix: none yet. The rerun keeps the figure right at the cost of the CPU.
+
+### Detector slower into the logic's input cells
+With the kit flop and the p gate on early and their dummy on early_b, early crosses vdd/2 a median 38.9 ps (rising) and 63.8 ps (falling) after ref_clk at tt, and 60.0 and 104.7 ps at ss_hot, against 22.4 and 35.6 ps at tt with wires 2, and 26.2 and 41.3 ps at ss_hot with wires 1, on the detector bench, whose outputs drive one one-fin inverter. The outputs now carry about 2 fF each (flop d 0.44 to 0.53 fF, NOR2x1 input 0.66 to 0.94 fF, wires) behind the bbpd's two-fin output NANDs. At ss_hot the falling edge takes about 50 ps more than the 54 ps that the constraints' p budget gives the detector. Fix: none in this deck, which shows it. The detector's output stage or the budget has to change, and the detector bench's loads should match the logic's cells.
+
+### Held-lock TIE at ff_cold over the stretch row on the deck without ideal parts
+What failed: settle_tie_pp_ps at ff_cold reads 22.15 ps (N = 16) on this deck, over the 15 ps stretch row that the CI run of 10b8bc5 met there with 8.56 ps. The same setup with p 110 ps after early gives the same run, and with 132 ps 17.19 ps.
+Cause: gear 1's limit cycle leaves the phase at 18 ps when the last gear starts at cycle 300, and it takes about 20 cycles to decay, inside the TIE's span, as in Held-lock TIE of the settling run taken over the last gear's first cycles. Where the phase stands at the gear change moves with every change of the loop's timing, here the detector's slower outputs, the held-high divider and the logic clock's lag.
+Fix: none yet. tt and ss_hot now meet the row (8.72 and 10.15 ps).
+
+### Logic clock tree stand-in faster than the flow's tree
+The clock tree stand-in, built from the kit's schematic cells (asap7sc7p5t_28_R.cdl) with the flow's tree loads, lags ref_clk by 76.9 ps at tt, where the flow's tree takes about 124 ps with the typical library from its root buffer to the leaf. Wire resistance up to 370 ohm on the branch net added only 7 ps, so the gap is the cells' own parasitics, which the Liberty timing holds and the schematic cells do not. The extracted cell netlist (asap7sc7p5t_28_R.sp) splits each cell into many fingers with sub-ohm resistors and attofarad capacitors, which would multiply the deck's device count and put femtosecond poles into a trap run, so it was not used. Fix: none. The wrapper takes the stand-in's measured lag, and the loop guide gives both figures.
+
 ## Loop model
 
 ### Proportional path fixed at a quarter unit

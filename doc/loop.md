@@ -86,20 +86,46 @@ The settling run starts from the finder's range and coarse code, and the ten-cyc
 
 ### Circuit
 
-bench/decks/settle_loop.sp holds the circuit and bench/settle.py writes its stimulus and builds the logic.
+bench/decks/settle_loop.sp holds the circuit, bench/decks/logic_edge.sp the stand-ins for the logic's clock tree and input cells, and bench/settle.py writes the stimulus, copies the kit cells and builds the logic. No B, E, F, G or H element and no ideal source stands between the detector and the logic.
 
 | Part | Model | Drive and load |
 |---|---|---|
 | ref_buf | transistors, cells.spice | PWL reference with 20 ps edges behind 50 ohm, into a 50 fF input pin |
-| bbpd | transistors, cells.spice | clock from ref_buf, d from two two-fin inverters that stand for div34's output stage |
-| Logic clock pins | 0.87 fF on ref_clk | four two-fin inverter inputs (doc/tables/inverter.csv) |
-| Logic data pins | 0.109 fF on q and qb | one one-fin inverter input each |
-| timbre_ctrl | RTL in Icarus, d_cosim | reference domain clocked by the reference lagging 300 ps, prescaler domain by the prescaler below |
-| Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, one coarse step per coarse code, hold and release as the specification's timing |
+| bbpd | transistors, cells.spice | clock from ref_buf, d from three two-fin inverters behind the bridge that stand for div34's output stage |
+| Logic clock tree | kit cells from the kit's RVT cell netlist (asap7sc7p5t_28_R.cdl), bench/decks/logic_edge.sp | ref_clk into the root BUFx8, a branch BUFx8, a leaf BUFx16f and the leaf's INVx1 for the falling-edge flop, the cells on early_sample's path in the flow's tree |
+| Logic input cells on early | kit cells, bench/decks/logic_edge.sp | DFFASRHQNx1 (early_sample) clocked from the tree's INVx1, NOR2x1 (the p gate) into the p port's load |
+| Dummy on early_b | kit cells, bench/decks/logic_edge.sp | the same flop and gate as on early, on the same clock, so the latch sees balanced loads |
+| Bridge into the logic | adc_bridge at vdd/2, 1 ps delays | reads the tree's leaf as timbre_ctrl's clock and early as it is, with no load of its own |
+| timbre_ctrl | RTL in Icarus, d_cosim | reference domain clocked by the leaf, prescaler domain by the prescaler below |
+| Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, one coarse step per coarse code, hold and release as div34 holds and releases |
 | Prescaler clock | behavioural, bench/cosim/settle_top.sv | the first oscillator edge after the dividers start and every fourth after it, one divider delay late, high for two periods, into timbre_ctrl's prescaler port |
 | Prescaler count g | behavioural, bench/cosim/settle_top.sv | Gray count of the prescaler's rising edges, with them |
 
-The wrapper bench/cosim/settle_top.sv has one input vector {ref_clk, early} and one output vector {fb, done}, since the bridge reorders ports. bench/cosim/build.py compiles it with every file of rtl/ and a settle_config.vh that settle.py writes (codes, gains, period table, delays) into the run folder.
+Each load of the stand-ins comes from the flow's tree after clock tree synthesis, read by OpenSTA with placement parasitics at the slow corner (`flow/run.sh FOLDER cts`, then report_net, report_checks and report_clock_latency on the tree's database in the flow's `run` target, with the slow, fast and typical libraries). That script is not part of the project, and the tree was not routed for these figures. The stand-in keeps one cell a level and lumps the rest of each net as capacitors: the wire (scaled by cscale) and the other cells' input pins (Liberty pin capacitance, mid-range, not scaled).
+
+| Net | Flow's cells | Load in the stand-in (fF) |
+|---|---|---|
+| Logic clk port | root BUFx8 | 5.24 wire |
+| Root to branches | 2 BUFx8 | 2.26 wire, 0.69 for the other branch |
+| Branch to leaves | 13 BUFx16f | 12.32 wire, 22.22 for the other 12 leaves |
+| Leaf to clock pins | 19 clock pins, INVx1 of early_sample among them | 4.63 wire, 6.75 for the other 18 |
+| INVx1 to early_sample's clock | the flop | 0.09 wire and the two kit flops |
+| early | DFFASRHQNx1 D and NOR2x1 A, port unbuffered | 0.45 wire, the cells, and the deck's own wire |
+| p | the p port | 5.40, the constraints' 5 fF port load and its wire |
+
+The stand-in is built from the kit's schematic cells, which carry no parasitics of their own, so it is faster than the flow's tree. From the root buffer's input to the leaf the flow's tree takes about 124 ps with the typical library (140 ps from the driving cell, 16 ps of it the driver's own delay), against 76.9 ps for the stand-in at tt. You measure the stand-in's lag with `build/venv/bin/python bench/settle.py --tree --corner CORNER --wires 2`, which runs bench/decks/settle_tree.sp (ref_buf, the detector on a held fb and the logic's edge as the settling deck connects them).
+
+| Corner | Lag from ref_clk to the leaf at vdd/2, rising and falling (ps) |
+|---|---|
+| tt | 76.89, 75.66 |
+| ss_hot | 112.63, 108.10 |
+| ff_cold | 53.50, 53.32 |
+| ss_cold | 100.59, 97.67 |
+| ff_hot_low | 70.12, 69.77 |
+
+settle.py gives the wrapper the rising lag and the bridge's 1 ps as its clock lag (TREE_PS), which it uses only to date each reference edge at the detector for its log and early stop. A corner without a lag in the table fails.
+
+The wrapper bench/cosim/settle_top.sv has one input vector {ref_clk, early} and one output vector {fb_n, done}, since the bridge reorders ports. fb leaves the logic inverted so that the bridge starts low while div34 holds fb high, and a third inverter restores it. bench/cosim/build.py compiles the wrapper with every file of rtl/ and a settle_config.vh that settle.py writes (codes, gains, period table, delays) into the run folder.
 
 The wrapper writes timbre_ctrl's registers through its register port, one word a cycle from the first edge after the reset synchroniser lets go.
 
@@ -114,23 +140,46 @@ The first edge after reset also starts the finder's first measurement, so hold_n
 
 While hold_n is high before the release, the wrapper runs the prescaler alone at the present codes, from one oscillator period and one divider delay after hold_n rises, and stops it when hold_n falls, so that the dither takes the preset as the chip does. The oscillator's first period therefore runs at the preset fine code, not at the reset code 16.
 
-The behavioural oscillator fixes each period at its rising edge from the fine thermometer count, p and the coarse code. The fine thermometer comes from timbre_ctrl's dither, which its prescaler clock moves up to four times a reference cycle. The dividers count rising edges from the release and raise fb N periods after the first edge, then every N periods with 50% duty, one divider delay after the DCO edge. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. While the dividers are held, fb is low, as the model and the loop timing say. The transistor div34 holds fb high, so the decision sampled at the release edge differs from the chip's.
+The behavioural oscillator fixes each period at its rising edge from the fine thermometer count, p and the coarse code as they stand at the oscillator. The fine thermometer comes from timbre_ctrl's dither, which its prescaler clock moves up to four times a reference cycle. At the release the oscillator's phase is set so that the first fb edge lands the start phase after the next reference edge. The dividers hold fb high, as div34 does, and count rising edges from the release: fb falls N/2 periods after the first edge and rises N periods after it, then every N periods with 50% duty, one divider delay after the DCO edge (model/plant.py Plant.fb and analog/div34.sp, whose retiming stage holds its output high so the first rise comes a whole count N after the release).
 
 The prescaler count gives the counter real window counts (4 a cycle at N = 16, 3 at N = 12, and one more in the cycle of the release as on the chip), so the lock detector judges the oscillator's own frequency and the automatic relock stays on as after reset. The behavioural dividers are not held again once started, so a restart of the sequence (a loss of lock with the automatic relock) cannot be modelled. The wrapper then logs an error and ends the run, and the bench fails.
 
-#### Decision and p
+#### Decision, p and the delays
 
-timbre_ctrl drives p straight from its early input (p = track and not early). The deck passes the detector's decision to the bridge only inside the sample window, 2.2 to 2.4 ns after each reference edge, to keep bridge events out of the detector's edges, and the logic's early would read 0 outside it. So the wrapper takes the decision 50 ps before the logic's falling edge, inside the window, and holds it on timbre_ctrl's early input until the next window. The logic's integrator samples it on the falling edge as before, and its p reads the decision of the last reference edge.
+timbre_ctrl reads early through the bridge as the detector drives it. Its early_sample register samples it on the falling edge of the logic's clock, and its p (track and not early) follows it at once. The wrapper passes each change of p, of the fine code and of the coarse code to the oscillator after a delay of its own, all three fields of settle.Setup written to settle_config.vh.
 
-The wrapper only learns the decision 2.23 ns after the reference edge, but the chip's p moves a p delay after it. The oscillator therefore applies each decision from P_DELAY_PS (150 ps, the model's default p delay) after the reference edge at the detector. The periods that begin from then until the decision is taken run with the previous p, and once the decision is taken the wrapper moves the oscillator's next edge by one proportional step for each of them when p changed. The logged edges of those periods are held back and logged at their moved times, so the oscillator log is what a p applied at that delay would give. The prescaler, count and feedback edges that the oscillator scheduled in those 2 ns keep their times, which are off by 1.2 ps at most, and a feedback edge falls there only when the phase error exceeds 150 ps.
+| Delay | Setup field | Default | Source |
+|---|---|---|---|
+| early at the logic to p at the oscillator | p_delay_ps | 70.1 ps | the flow's early_to_p at its slow corner (54.10 ps, the flow guide) and a placeholder of 16 ps for the p bank's switch, what the constraints' 150 ps p budget leaves beside the logic's 80 ps and the detector's 54 ps |
+| prescaler edge to fine code at the oscillator | dither_delay_ps | 0 | the wrapper before this change, until a bench measures the bank |
+| logic clock to coarse code at the oscillator | code_delay_ps | 0 | as above. The behavioural oscillator has no range bank, so r takes no delay |
 
-| Setting | Value |
+Each period takes p as it stands at the oscillator at the period's rising edge. The wrapper logs each oscillator edge with the fine code and p of the period it starts (D lines of settle_log.txt), so the run's record holds the fine code and p that the oscillator saw.
+
+The detector's own clock to output is in the deck, and with the logic's input cells on its outputs it is slower than on the detector bench, whose outputs drive one one-fin inverter each. The table gives the time from ref_clk's rise to early's crossing at vdd/2, median and range over the cycles of the N = 16 loop bench runs below.
+
+| Corner | early rising (ps) | early falling (ps) | Detector bench, q rising and falling (ps) |
+|---|---|---|---|
+| tt | 38.9, 33.6 to 67.0 | 63.8, 58.4 to 81.4 | 22.4, 35.6 (wires 2) |
+| ss_hot | 60.0, 51.5 to 118.1 | 104.7, 90.5 to 138.9 | 26.2, 41.3 (wires 1) |
+| ff_cold | 23.1, 22.3 to 38.1 | 46.1, 39.0 to 69.9 | 13.1, 20.3 (wires 1) |
+
+So p reaches the oscillator 109 to 134 ps after the reference edge at tt with the default p delay (medians), where the CI's wrapper applied it at 150 ps and the model's default p delay is 150 ps. The constraints give the detector 54 ps of the p budget at ss_hot, which early's falling edge exceeds by about 50 ps here. bench/loop.py's model parameters still hand the model P_DELAY_PS as its delay from the reference edge.
+
+#### Loop state log
+
+At each falling edge of the logic's clock, after the cycle's R line, the wrapper writes the loop's state, so that the model can start from any cycle.
+
+| Field of the S line | What it is |
 |---|---|
-| Decision taken | 1,950 ps after the logic clock's rising edge, 2,230 ps after the reference edge at the detector (less the step's shortening of the half period in a step run) |
-| p at the oscillator | 150 ps after the reference edge at the detector, from the first oscillator edge after that |
-| Fine code at the oscillator | from the prescaler edge, one divider delay after its oscillator edge, to the next oscillator edge |
+| cycle | the R line's cycle |
+| integrator | the filter's integrator in fine codes, its six fraction bits included |
+| gear, gear_cycles | the filter's gear of the last update and its cycle count |
+| accumulator | the dither's sigma-delta accumulator, in 64ths |
+| word_base, word_fraction | the word the dither has taken, base and fraction in 64ths |
+| dco_edges | oscillator edges since the release, so the prescaler's phase against them is known |
 
-The wrapper logs each oscillator edge with the fine code and p of the period it starts (D lines of settle_log.txt), so the run's record holds the fine code and p that the oscillator saw.
+settle.read_log returns them as record["state"], one array a field, and analyse matches them to the cycles as the other per-cycle records. A garbled, missing or mismatched S line fails the run.
 
 ### Start and stop
 
@@ -146,7 +195,7 @@ Both runs, N = 16 and N = 12, start the same way.
 
 The logic's wrapper estimates the phase error itself and raises done once its own lock test (30 ps) has held 210 cycles, the run is 103 cycles into the last gear and timbre_ctrl's lock detector has flagged lock, or once any lock would begin after cycle 701 and so miss the specification's limit. The control block stops the transient there (`stop when`).
 
-The wrapper's estimate reads about 10 ps below the phase at the detector's pins, because ref_buf is faster and fb's two inverters are slower than the wrapper assumes. Its 30 ps window therefore sits close to the bench's 25 ps one on the early side. On the late side it is looser, so its held lock may begin a few cycles before the bench's, which the 10 cycles beyond the bench's 200 cover. When the bench still finds no held lock in a run that stopped this way, it runs the same setup once more without the early stop.
+The wrapper's estimate reads about 8 ps below the phase at the detector's pins (8.2 ps in both runs at tt, wires 2), because fb's three inverters are slower than the wrapper assumes and its clock lag dates the reference edge 1.8 ps late. Its 30 ps window therefore sits close to the bench's 25 ps one on the early side. On the late side it is looser, so its held lock may begin a few cycles before the bench's, which the 10 cycles beyond the bench's 200 cover. When the bench still finds no held lock in a run that stopped this way, it runs the same setup once more without the early stop.
 
 ### Numerical settings
 
@@ -154,21 +203,54 @@ The wrapper's estimate reads about 10 ps below the phase at the detector's pins,
 |---|---|---|
 | Method | trap | the team's rule |
 | Time step over each reference edge | a breakpoint every 4 ps from 100 ps before to 160 ps after each rising and falling edge at the detector, and 650 ps each side after a reference step, which keeps every step there at 2.1 ps or less | a longer step over the detector's 1.7 ps regeneration, or over a feedback edge that the step pushes far from the reference, collapses the step a few cycles later. The feedback edges of both runs at tt lie from 52 ps before to 106 ps after the window's centre |
+| Time step over the logic's clock edges | a breakpoint every 4 ps from 20 ps before to 80 ps after each edge of ref_clk delayed by the corner's clock lag (TREE_PS) | the kit flops switch there. At ss_hot they switch past the detector's window and collapsed the step at the first reference edge. At tt the window lies inside the detector's and adds no point |
 | Largest time step elsewhere | 30 ps | nothing switches there |
 | xtrtol | 7 | XSPICE otherwise cuts trtol to 1 for the whole deck, under which the step collapses too |
 | d_cosim output delay | 40 ps | longer than the largest step, so no output cuts a step back |
-| Logic clock lag | 300 ps | keeps the bridges' events out of the detector's edges |
-| Decision window | 2.2 to 2.4 ns after the reference edge | the logic reads the detector only around its falling edge, for the same reason |
+| Logic clock | the tree stand-in's leaf, 53 to 111 ps after ref_clk | the transistor tree, no ideal copy of the reference |
+| fb at the start | high, through the inverted bridge | a bridge edge at time zero collapses the step |
 | `.ic` on q and qb | 0 and vdd | the DC solution leaves the latch at its metastable midpoint |
+| `.ic` on the kit flops' master, slave and output | each flop's state for its d with the clock high | the DC solution leaves them near midpoint, and at ss_hot they regenerated unpaced and collapsed the step |
 | rshunt | 1 Gohm | every node keeps a path to ground |
 | Reference input pin | 50 fF | 50 ohm into the ref_buf gate alone is a 20 fs pole, which trap can ring on; added as a precaution, not shown to be needed |
 | Second attempt | breakpoints moved by 1.5 ps and 0.8 times as far apart, largest step 0.8 times as long | the collapse depends on where the time points fall, so a run that collapses runs once more |
 
 The breakpoints come from PWL sources in stimulus.spice, Vpace and Vpace_1 onwards, each holding 2,000 of them on a node of its own. ngspice scans a PWL source's points from the first one whenever it loads the source, so one source over the whole run made each cycle dearer than the one before, and the scan took about a quarter of the CPU of a 430-cycle run at tt. ngspice also cuts the step after each breakpoint and lets it double from there, so the windows hold most of the run's time points. On the 4 ps grid the N = 16 settling run at tt, wires 2, takes 18% fewer time points than on a 3 ps grid, where the steps in the windows reach 1.6 ps.
 
-Before the release fb is held low, but the windows are still needed there. Both settling runs at tt, wires 2, paced only from the cycle before the release, collapsed at the first reference edge (1.03 ns).
+Before the release fb is held high, but the windows are still needed there. Both settling runs at tt, wires 2, paced only from the cycle before the release, collapsed at the first reference edge (1.03 ns) in an earlier version of the deck.
 
-The model takes the logic clock lag plus half a DCO period as its code delay, P_DELAY_PS as its p delay and the divider delay as its dither delay. The wrapper's prescaler sees the word of a reference edge once the lagging logic clock has risen, 280 ps after the reference edge at the detector less the divider delay, about 220 ps at tt. The model takes a hand-over only below its p delay, so the step run's model takes 149 ps and sees each word up to one prescaler count earlier than the wrapper.
+bench/loop.py's model parameters take the logic clock lag at tt (LOGIC_CLOCK_PS, 97.9 ps from the source) plus half a DCO period as the model's code delay, P_DELAY_PS as its p delay and the divider delay as its dither delay. The wrapper's prescaler sees the word of a reference edge once the logic's clock has risen, 77.9 ps after the reference edge at the detector less the divider delay, about 4 ps at tt. These parameters were not changed with the settling run and were not run against it here.
+
+### Figures without ideal parts
+
+The columns for this deck come from `build/venv/bin/python bench/loop.py --corner CORNER --wires 2 --skip transistor --processes N --folder FOLDER` on the schematic blocks, with the oscillator and dividers fitted at the corner, one run a corner (processes 1 at tt, 3 at ss_hot and ff_cold). Other jobs shared the eight cores. The CI figures, after each slash, are the CI run of 10b8bc5 above, on the deck with the multiplying source, the 0.109 fF pins and the ideal logic clock.
+
+| Figure, this deck / CI | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| settle_cycles | 107 / 108 | 231 / 107 | 109 / 112 | met (700) |
+| Settling cycle, N = 16 and 12 | 107, 101 / 108, 105 | 104, 231 / 107, 101 | 106, 109 / 102, 112 | |
+| settle_tie_pp_ps | 8.72 / 21.07 | 10.15 / 12.26 | 22.15 / 8.56 | stretch (15), met at tt and ss_hot, missed at ff_cold |
+| Held-lock TIE from cycle 300, N = 16 and 12 (ps) | 5.84, 8.72 / 21.07, 5.56 | 7.04, 10.15 / 5.83, 12.26 | 22.15, 10.38 / 6.69, 8.56 | |
+| settle_lock_flag_cycles | 194 / 194 | 194 / 194 | 258 / 194 | met (649) |
+| Settling run CPU, N = 16 and 12 (s) | 394.8, 454.5 / 195.2, 189.9 | 463.5, 1,572.8 / 190.2, 197.4 | 415.7, 406.5 / 193.3, 193.7 | none |
+
+The p delay moves these figures more than the deck does. The runs below repeat a settling run of the loop bench on its fitted oscillator with another p_delay_ps, with `build/venv/bin/python bench/settle.py --again FOLDER/settle_nN --p-delay PS --corner CORNER --wires 2`, which reads the setup back from the folder's settle_config.vh. 132 ps at tt and 124 ps at ss_hot were chosen as 150 ps less the detector bench's clock to q with q rising at wires 1. The detector is slower in this deck (Decision, p and the delays), so with 132 ps p reaches the oscillator 171 to 196 ps after the reference edge at tt (medians), later than the CI's 150 ps, and with the default 109 to 134 ps.
+
+| Corner, N | p_delay_ps | Settling cycle | Held-lock TIE (ps) | Run |
+|---|---|---|---|---|
+| tt, 16 | 70.1 | 107 | 5.84 | loop bench |
+| tt, 16 | 132 | 107 | 21.19 | again |
+| tt, 12 | 70.1 and 132 | 101 | 8.72 | loop bench and again, identical logs |
+| ss_hot, 12 | 70.1 | 231 | 10.15 | loop bench |
+| ss_hot, 12 | 124 | 103 | 12.79 | again |
+| ff_cold, 16 | 70.1 and 110 | 106 | 22.15 | loop bench and again, the same figures |
+| ff_cold, 16 | 132 | 106 | 17.19 | again |
+
+With the longer delays the figures come back near the CI's at N = 16, tt (21.19 against 21.07 ps) and at N = 12, ss_hot (103 cycles and 12.79 ps against 101 and 12.26). At N = 12, tt, both delays put each change of p into the same oscillator period, so the two runs match to the last line. The held-lock TIE and the settling cycle therefore turn on where p lands against the oscillator's edges, not on the deck's new loads alone. At ff_cold, N = 16, no delay tried brings the TIE under 15 ps: the last gear starts with the phase at 18 ps, which takes about 20 cycles to decay, and those cycles set the TIE (failure notes, Held-lock TIE of the settling run taken over the last gear's first cycles). The default p delay holds a 16 ps placeholder for the p bank, and these figures follow it until a bench measures the bank.
+
+At ss_hot, N = 12, gear 1's limit cycle swings the phase at the detector's pins past 25 ps until the last gear, so the held lock starts at cycle 231. The wrapper's own 30 ps test held 210 cycles by cycle 403 and stopped the run, the bench found no lock there, and the run went again to its end (950 cycles), which is most of its 1,572.8 CPU seconds.
+
+Each settling cycle costs about four times the CPU of the deck before. Two 40-cycle runs at tt with the stand-in oscillator (`bench/settle.py --corner tt --wires 2 --divide 16 --cycles 40`, each run twice by the early stop's rerun), made side by side, took 25.4 CPU seconds on the deck before and 99.4 on this one, with 42,144 and 40,381 time points. The time points did not grow. The BSIM-CMG instances did, from 28 to 116: the tree's 14, two kit flops of 32, two NOR2x1 of 4 and a third fb inverter of 2. The block runs of the tt column took 2.1 times less CPU than the CI's, so at the CI's load its settling runs would take about 830 and 960 CPU seconds in place of 195 and 190, near the ten-cycle run's 674 to 1,198 s that runs beside them. A run that the early stop sends back to its end, as at ss_hot, N = 12, would take about 3,300. The dummy on early_b holds 36 of the 88 new instances. A dummy of the flop's input stage alone would cut the run by about a third, but it would no longer match the latch's load exactly, and it was not tried.
 
 ## The ten-cycle run's prescaler clock
 
@@ -513,4 +595,4 @@ Step run against the model at tt, N = 16, run by a short driver that called benc
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p takes each decision from P_DELAY_PS after its reference edge, and that the fine code moves inside a reference cycle in lock. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p at the oscillator follows the detector's decision of each edge P_DELAY_PS after early changes, and that the fine code moves inside a reference cycle in lock. It also reads the S lines of the loop state, refuses garbled ones, reads the kit cells from the kit's netlist, checks that the deck holds no B, E, F, G or H element and no logic clock or window source, and checks the delay fields and the clock lag by corner. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_transistor_run.py`.
