@@ -69,10 +69,9 @@ STEP_SMOOTH = 16
 STEP_WINDOW_SCALE = 1.25
 STEP_WINDOW_SPARE_PS = 100.0
 
-# Delays the model takes from the settling wrapper, in ps, as today's
-# wrapper applies them: p and the fine code change the period at once
-# Measured bank delays, where a bench gives them, add to these.
-BANK_DELAYS = {"coarse_bank_delay_ps": 0.0, "fine_bank_delay_ps": 0.0, "p_bank_delay_ps": 0.0}
+# Detector's delay from ref_clk to early, looked for this long after each reference edge
+# It runs 39 to 105 ps into the kit cells' loads (tt and ss_hot, wires 2).
+DETECTOR_SEARCH_PS = 400.0
 
 # ngspice processes at once, over every bench this script calls
 PROCESSES = 3
@@ -85,7 +84,8 @@ PROCESSES = 3
 DETECTOR_STEPS = 18
 
 # Steps whose ngspice CPU the bench prints, by run folder
-CPU_STEPS = ("dco", "detector", "dividers", "tran_prerun", "tran_main", "settle_n16", "settle_n12", "step_n16")
+CPU_STEPS = ("dco", "detector", "dividers", "code_step", "tran_prerun", "tran_main", "settle_n16", "settle_n12",
+             "step_n16")
 
 
 class LoopError(RuntimeError):
@@ -320,8 +320,21 @@ def oscillators(found, divider):
     return result
 
 
-def settle_setup(oscillator):
-    """Return the settling run's start: 0.4% slow, fb 100 ps late."""
+def bank_delays(oscillator, corner_name, folder, wires):
+    """Measure each bank's code-to-period delay at the oscillator's lock code (bench/code_delay.py)."""
+    import code_delay
+
+    target = settle.REFERENCE_PS / oscillator.divide
+    lock = settle.lock_fine(oscillator.periods_ps, target)
+    if lock is None:
+        raise LoopError(f"N = {oscillator.divide}: the fine bank at coarse {oscillator.coarse} misses the target")
+    code = (oscillator.range_code, oscillator.coarse, int(round(lock)), 0)
+    found = code_delay.measure(corner_name, folder, wires=wires, codes=code, period_ps=target)
+    return {name: found[name] for name in ("coarse_bank_delay_ps", "fine_bank_delay_ps", "p_bank_delay_ps")}
+
+
+def settle_setup(oscillator, delays=None):
+    """Return the settling run's start: 0.4% slow, fb 100 ps late, with the wrapper's delays (wrapper_delays)."""
     target = settle.REFERENCE_PS / oscillator.divide
     preset, offset = settle.preset_for(oscillator.periods_ps, target, START_OFFSET)
     lock = settle.lock_fine(oscillator.periods_ps, target)
@@ -329,12 +342,13 @@ def settle_setup(oscillator):
         raise LoopError(f"N = {oscillator.divide}: the fine bank at coarse {oscillator.coarse} misses the target")
     report(f"loop: N = {oscillator.divide} locks near fine {lock:.2f}, preset {preset} starts "
            f"{100 * offset:+.3f}% off")
-    return settle.Setup(oscillator=oscillator, fine_preset=preset, start_phase_ps=START_PHASE_PS), offset
+    return settle.Setup(oscillator=oscillator, fine_preset=preset, start_phase_ps=START_PHASE_PS,
+                        **(delays or {})), offset
 
 
-def settling_run(oscillator, folder, corner, wires):
+def settling_run(oscillator, folder, corner, wires, delays=None):
     """Run one settling run and return its figures."""
-    setup, offset = settle_setup(oscillator)
+    setup, offset = settle_setup(oscillator, delays)
     record = settle.run(setup, folder, corner, wires=wires)
     cycles, tie = settle.settle_figures(record, setup)
     ran = record["phase_error_ps"].size
@@ -368,64 +382,86 @@ def model_table(oscillator):
     return DcoTable(rows)
 
 
-def model_delays(oscillator, setup, delays=None):
-    """Return the model's p, dither and code delays, in ps, from the wrapper and measured bank delays.
+def wrapper_delays(corner, banks, divider):
+    """Return the settling wrapper's p, dither and code delays at a corner, in ps.
 
-    The wrapper's own delays come from the setup when it carries them
-    (p_delay_ps, dither_delay_ps, code_delay_ps), otherwise from today's
-    wrapper: p P_DELAY_PS after the reference edge, the fine code one
-    divider delay after its DCO edge, and r/c half a period after the logic
-    clock. A measured delay given in `delays` under the same name replaces
-    the wrapper's, and coarse_bank_delay_ps, fine_bank_delay_ps and
-    p_bank_delay_ps add to the code, dither and p delays (BANK_DELAYS, 0 ps,
-    by default).
+    Each is the logic's share from the routed flow at the corner's library
+    (bench/blocks.py, FLOW_DELAYS) and the bank's own delay that
+    bench/code_delay.py measures at the fitted code. The wrapper changes
+    p a p delay after early changes in the logic, the fine code a dither
+    delay after its prescaler edge, which it places one divider delay after
+    the DCO edge (so the prescaler's own delay counts and div34's does not),
+    and the coarse code a code delay after the logic's clock, which lags
+    ref_clk by the clock tree stand-in's delay.
     """
-    delays = dict(delays or {})
-    unknown = set(delays) - set(BANK_DELAYS) - {"p_delay_ps", "dither_delay_ps", "code_delay_ps"}
-    if unknown:
-        raise LoopError(f"unknown delays {sorted(unknown)}")
-    if any(not np.isfinite(value) or value < 0 for value in delays.values()):
-        raise LoopError(f"delays must be finite and not negative: {delays}")
-    banks = {**BANK_DELAYS, **{name: delays[name] for name in BANK_DELAYS if name in delays}}
+    import blocks
+
+    logic = blocks.FLOW_DELAYS[blocks.FLOW_LIBRARY[corner["process"]]]
+    lag = settle.tree_ps(corner)
+    late_prescaler = divider["fb_delay_n16_ps"] - divider["prescaler_delay_ps"]
+    delays = {"p_delay_ps": logic["early_to_p"] + banks["p_bank_delay_ps"],
+              "dither_delay_ps": logic["prescaler_to_f"] + banks["fine_bank_delay_ps"] - late_prescaler,
+              "code_delay_ps": logic["ref_to_c"] + banks["coarse_bank_delay_ps"] - lag}
+    for name, value in delays.items():
+        if not np.isfinite(value) or value < 0:
+            raise LoopError(f"the wrapper's {name} comes to {value:.1f} ps, which it cannot apply")
+    return delays
+
+
+def detector_delay(folder, vdd):
+    """Return the mean delay from ref_clk's rise to each change of early in a finished run, in ps."""
+    from measure import crossings
+
+    raw = settle.read_raw_binary(Path(folder) / "settle.raw")
+    time_ps = raw["time"] * 1e12
+    reference = crossings(time_ps, raw["v(ref_clk)"], 0.5 * vdd)
+    early = np.asarray(crossings(time_ps, raw["v(early)"], 0.5 * vdd))
+    delays = []
+    for edge in reference:
+        after = early[(early > edge) & (early < edge + DETECTOR_SEARCH_PS)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if len(delays) < 10:
+        raise LoopError(f"{folder}: early changed after only {len(delays)} reference edges")
+    return float(np.mean(delays))
+
+
+def model_delays(oscillator, setup, lag_ps, detector_ps):
+    """Return the model's delays from the reference edge at the detector, in ps, as the wrapper applies them.
+
+    The wrapper takes p, the fine code and the coarse code at the first DCO
+    edge after each reaches the oscillator, where the model changes the
+    period at once. So p and the code delay take half a period more, and the
+    dither delay (from the count's DCO edge) rounds up to whole periods.
+    p changes in the logic when early does, detector_ps after the reference
+    edge. The logic's clock lags it by lag_ps, and a count whose prescaler
+    edge comes after that clock sees the new word.
+    """
     period = oscillator.periods_ps[PROPORTIONAL_FINE]
-    wrapper = {"p_delay_ps": getattr(setup, "p_delay_ps", settle.P_DELAY_PS),
-               "dither_delay_ps": getattr(setup, "dither_delay_ps", oscillator.divider_delay_ps),
-               "code_delay_ps": getattr(setup, "code_delay_ps", settle.LOGIC_CLOCK_PS + 0.5 * period)}
-    wrapper.update({name: delays[name] for name in wrapper if name in delays})
-    return {"p_delay_ps": wrapper["p_delay_ps"] + banks["p_bank_delay_ps"],
-            "dither_delay_ps": wrapper["dither_delay_ps"] + banks["fine_bank_delay_ps"],
-            "code_delay_ps": wrapper["code_delay_ps"] + banks["coarse_bank_delay_ps"]}
+    dither = oscillator.divider_delay_ps + setup.dither_delay_ps
+    return {"p_delay_ps": detector_ps + setup.p_delay_ps + 0.5 * period,
+            "dither_delay_ps": period * max(np.ceil(dither / period), 1.0),
+            "code_delay_ps": lag_ps + setup.code_delay_ps + 0.5 * period,
+            "handover_ps": max(lag_ps - oscillator.divider_delay_ps, 0.0)}
 
 
-def model_parameters(oscillator, detected, setup, delays=None):
-    """Return model parameters matching the settling setup, on the wrapper's own oscillator table.
-
-    delays maps measured delays to replace or add to the wrapper's (model_delays).
-    """
+def model_parameters(oscillator, detected, setup, lag_ps, detector_ps):
+    """Return model parameters matching the settling setup, on the wrapper's own oscillator table."""
     from model.filter import Gains
     from model.loop import LoopParameters, Reference
 
     gains = Gains(ki_shift=tuple(setup.ki_shift), gear_length=tuple(setup.gear_length), kf=tuple(setup.kf))
-    timing = model_delays(oscillator, setup, delays)
+    timing = model_delays(oscillator, setup, lag_ps, detector_ps)
 
     # Place the model's first DCO edge as the settling run does
     preset_period = oscillator.periods_ps[setup.fine_preset]
     first_edge = (setup.reference_ps + setup.start_phase_ps - oscillator.divider_delay_ps
                   - oscillator.divide * preset_period)
-
-    # Time the dither and p as the settling wrapper does
-    # Its prescaler edge comes one divider delay after its DCO edge and
-    # changes the fine code at once, and it sees the word of a reference edge
-    # once the lagging logic clock has risen.
-    handover = settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS - oscillator.divider_delay_ps
     return LoopParameters(table=model_table(oscillator), n=oscillator.divide, range_code=oscillator.range_code,
                           coarse=oscillator.coarse, fine_preset=setup.fine_preset, gains=gains,
                           reference=Reference(period_ps=setup.reference_ps),
                           divider_delay_ps=oscillator.divider_delay_ps, release_delay_ps=first_edge,
-                          detector_offset_ps=detected.get("bbpd_offset_rise_ps", 0.0),
-                          code_delay_ps=timing["code_delay_ps"],
-                          handover_ps=handover,
-                          dither_delay_ps=timing["dither_delay_ps"], p_delay_ps=timing["p_delay_ps"])
+                          detector_offset_ps=detected.get("bbpd_offset_rise_ps", 0.0), **timing)
 
 
 def smooth(values, width):
@@ -472,7 +508,7 @@ def step_window(parameters, lock_cycles):
     return max(STEP_WINDOW_SCALE * peak + STEP_WINDOW_SPARE_PS, *np.abs(settle.PACE_STEP_WINDOW_PS)), peak
 
 
-def run_state(record, log, parameters, index):
+def run_state(record, log, parameters, index, lag_ps):
     """Return the model's LoopState at the run's cycle `index` (model cycle index + 1).
 
     The state is the wrapper's at its "S" line, the logic clock's falling
@@ -497,8 +533,7 @@ def run_state(record, log, parameters, index):
     # Map the run's time onto the model's reference
     origin = record["reference_ps"][index] - reference[cycle]
     logged = int(np.argmin(np.abs(log["reference_ps"] - record["reference_ps"][index])))
-    instant = (log["reference_ps"][logged] + settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS
-               + 0.5 * (reference[cycle + 1] - reference[cycle]))
+    instant = log["reference_ps"][logged] + lag_ps + 0.5 * (reference[cycle + 1] - reference[cycle])
 
     # Check the logged edge count against the edges before the instant
     counted = int(state["dco_edges"][index])
@@ -522,7 +557,7 @@ def run_state(record, log, parameters, index):
     periods = np.diff(edges[first:last + 2])
     starts = edges[first:last + 1] - origin + shift
     phases = np.arange(first, last + 1, dtype=float)
-    fine_dco, p_dco = int(record["fine"][index]), int(record["edge_p"][last])
+    fine_dco, p_dco = int(record["edge_fine"][last]), int(record["edge_p"][last])
     if p_dco != 1 - int(record["early"][index]):
         raise LoopError(f"cycle {index}: p {p_dco} at the oscillator is not the cycle's decision's")
     phase = last + (time - starts[-1]) / periods[-1]
@@ -544,7 +579,7 @@ def run_state(record, log, parameters, index):
     # on count 1, 5, 9 and on, and the logic's update at its clock's rise.
     prescaler = edges[0::4] + divider
     count = int(np.count_nonzero(prescaler <= instant))
-    update = log["reference_ps"][logged] + settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS
+    update = log["reference_ps"][logged] + lag_ps
     since = int(np.count_nonzero((prescaler > update) & (prescaler <= instant)))
     handover = 0
     sync1 = handover if since >= 1 or not changed else handover ^ 1
@@ -558,16 +593,18 @@ def run_state(record, log, parameters, index):
                         f"({since} prescaler edges since the update)")
     accumulator = int(state["accumulator"][index])
     dither_fine = min(max(taken[0] + int(accumulator < taken[1]), 0), FINE_MAX)
-    if dither_fine != fine_dco:
-        raise LoopError(f"cycle {index}: the dither's registers give fine {dither_fine}, the oscillator "
-                        f"has {fine_dco}")
+
+    # Hold a fine code still on its way to the oscillator
+    # The wrapper takes it at the next DCO edge, as the model's dither delay does.
+    next_edge = time + (last + 1 - phase) * period
+    pending = () if dither_fine == fine_dco else ((float(next_edge), dither_fine),)
 
     output = FilterOutput(integrator=integrator, gear=gear, sign=sign, base=base, fraction=fraction, clear=0,
                           handover=handover)
     return LoopState(cycle=cycle, time_ps=float(time), output=output, filter_cycle=int(state["gear_cycles"][index]),
                      early=int(record["early"][index]), dither_sync1=sync1, dither_sync2=sync2,
                      dither_base=taken[0], dither_fraction=taken[1], dither_accumulator=accumulator,
-                     dither_fine=dither_fine, count=count, fine=fine_dco, p=p_dco,
+                     dither_fine=dither_fine, count=count, fine=fine_dco, p=p_dco, pending=pending,
                      dco_starts=(*starts, time), dco_phases=(*phases, phase),
                      dco_periods=(*periods, period), sample_fine=int(record["edge_fine"][sample]))
 
@@ -578,17 +615,23 @@ def step_run(oscillator, detected, folder, corner, wires, delays=None):
     The run starts at the lock code with no phase error and tracks in the
     last gear from the release, so the step meets a held lock after
     STEP_LOCK_CYCLES. The model starts from the run's logged state
-    STEP_BEFORE cycles before the step and runs the same reference. Returns
+    STEP_LEAD cycles before the step and runs the same reference. delays
+    holds the wrapper's p, dither and code delays (wrapper_delays). Returns
     the mismatch (step_mismatch) and the step's pace window.
     """
+    corner = corner or spice.corner_from_environment()
+    lag = settle.tree_ps(corner)
     target = settle.REFERENCE_PS / oscillator.divide
     lock = settle.lock_fine(oscillator.periods_ps, target)
     if lock is None:
         raise LoopError(f"N = {oscillator.divide}: the fine bank misses the target")
     setup = settle.Setup(oscillator=oscillator, fine_preset=int(round(lock)), start_phase_ps=0.0,
                          gear_length=(0, 0), cycles=STEP_LOCK_CYCLES + STEP_CYCLES + 2, step=STEP,
-                         step_cycle=0, early_stop=False)
-    parameters = model_parameters(oscillator, detected, setup, delays)
+                         step_cycle=0, early_stop=False, **(delays or {}))
+
+    # Size the window with the detector bench's delay, lighter loaded than the run's
+    guess = 0.5 * (detected["bbpd_clk_to_q_rise_ps"] + detected["bbpd_clk_to_q_fall_ps"])
+    parameters = model_parameters(oscillator, detected, setup, lag, guess)
 
     # Widen the pace window after the step to the model's phase excursion
     # settle reads its window when it writes the stimulus, and only runs
@@ -600,17 +643,23 @@ def step_run(oscillator, detected, folder, corner, wires, delays=None):
     # Step STEP_LOCK_CYCLES after the release
     setup.step_cycle = settle.RELEASE_CYCLES + STEP_LOCK_CYCLES
     record = settle.run(setup, folder, corner, wires=wires)
+    detector = detector_delay(folder, corner["vdd"])
+    report(f"loop: step run's detector changes early {detector:.1f} ps after ref_clk on average")
     result = step_compare(oscillator, detected, setup, record, settle.read_log(Path(folder) / "settle_log.txt"),
-                          folder, delays)
+                          folder, lag, detector)
     return {**result, "window": window, "peak": peak}
 
 
-def step_compare(oscillator, detected, setup, record, log, folder, delays=None):
-    """Compare a finished step run with the model started from its state, and write step_response.csv."""
+def step_compare(oscillator, detected, setup, record, log, folder, lag_ps, detector_ps):
+    """Compare a finished step run with the model started from its state, and write step_response.csv.
+
+    lag_ps is the logic clock's lag behind ref_clk and detector_ps the run's
+    delay from ref_clk to early (model_delays).
+    """
     from model.loop import simulate
 
     target = settle.REFERENCE_PS / oscillator.divide
-    parameters = model_parameters(oscillator, detected, setup, delays)
+    parameters = model_parameters(oscillator, detected, setup, lag_ps, detector_ps)
 
     # Find the release edge
     edges = settle.reference_edges(setup, settle.RELEASE_CYCLES + 4) + settle.REF_BUF_PS
@@ -634,7 +683,7 @@ def step_compare(oscillator, detected, setup, record, log, folder, delays=None):
     # Run the model from the run's state at the first compared cycle
     reference = replace(parameters.reference, step=STEP, step_cycle=lock_cycles)
     parameters = replace(parameters, reference=reference, cycles=lock_cycles + STEP_CYCLES + 1)
-    state = run_state(record, log, parameters, first)
+    state = run_state(record, log, parameters, first, lag_ps)
     model = simulate(parameters, start=state)
     model_ghz = settle.cycle_frequency(model.feedback_ps[:count + 1], oscillator.divide)
     report(f"loop: model started at cycle {state.cycle} from the run's state, phase error "
@@ -649,7 +698,7 @@ def step_compare(oscillator, detected, setup, record, log, folder, delays=None):
     spread = []
     for back in range(STEP_LEAD + 1, STEP_BEFORE + 1):
         try:
-            earlier = simulate(parameters, start=run_state(record, log, parameters, lock_cycles - 1 - back))
+            earlier = simulate(parameters, start=run_state(record, log, parameters, lock_cycles - 1 - back, lag_ps))
         except (LoopError, ValueError) as error:
             report(f"loop: no model from the state {back} cycles before the step: {error}")
             continue
@@ -756,17 +805,25 @@ def main():
                     figures[f"finder_miss_n{divide}_steps"] = miss
                 figures["finder_miss_steps"] = max(misses)
 
+                # Time the banks at N = 16's lock code and set the wrapper's delays
+                # N = 12's code lies in another range, where the banks were
+                # not stepped, so both runs take N = 16's figures.
+                banks = bank_delays(fitted[16], corner_name, folder / "code_step", args.wires)
+                figures.update(banks)
+                delays = wrapper_delays(corner or spice.corner_from_environment(), banks, divider)
+                report("loop: wrapper delays " + ", ".join(f"{name} {value:.1f} ps" for name, value in delays.items()))
+
                 # Run the settling runs and the step beside the ten-cycle run
                 for divide in DIVIDES:
                     if divide == 12 and "n12" in args.skip:
                         continue
                     jobs[f"settle_n{divide}"] = pool.submit(settling_run, fitted[divide],
-                                                            folder / f"settle_n{divide}", corner, args.wires)
+                                                            folder / f"settle_n{divide}", corner, args.wires, delays)
 
                 # Run the step against the model at N = 16
                 if "step" not in args.skip:
                     jobs["step"] = pool.submit(step_run, fitted[16], detector_job.result(), folder / "step_n16",
-                                               corner, args.wires)
+                                               corner, args.wires, delays)
                 detector_job.result()
             finally:
                 # Collect every run started, also after a failure

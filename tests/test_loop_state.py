@@ -20,6 +20,10 @@ from model.loop import simulate  # noqa: E402
 ORIGIN_PS = 45000.0
 WRAPPER_LEAD_PS = 9.7
 
+# Logic clock's lag behind ref_clk and the detector's delay to early, as a run at tt gives them
+LAG_PS = settle.TREE_PS["tt"]
+DETECTOR_PS = 50.0
+
 
 def say(message):
     print(message, file=sys.stderr, flush=True)
@@ -31,7 +35,7 @@ def stand_in():
     lock = settle.lock_fine(oscillator.periods_ps, settle.REFERENCE_PS / 16)
     setup = settle.Setup(oscillator=oscillator, fine_preset=int(round(lock)), start_phase_ps=0.0,
                          gear_length=(0, 0), cycles=300, step=loop.STEP, step_cycle=0, early_stop=False)
-    parameters = loop.model_parameters(oscillator, {"bbpd_offset_rise_ps": 2.3}, setup)
+    parameters = loop.model_parameters(oscillator, {"bbpd_offset_rise_ps": 2.3}, setup, LAG_PS, DETECTOR_PS)
     reference = replace(parameters.reference, step=loop.STEP, step_cycle=120)
     return oscillator, setup, replace(parameters, reference=reference, cycles=300)
 
@@ -61,7 +65,7 @@ def wrapper_record(parameters, model, states):
     cycles = np.arange(1, parameters.cycles)
 
     # Record each cycle as analyse and read_log give it
-    instants = reference[cycles] - WRAPPER_LEAD_PS + settle.LOGIC_CLOCK_PS - settle.REF_BUF_PS + 0.5 * np.diff(
+    instants = reference[cycles] - WRAPPER_LEAD_PS + LAG_PS + 0.5 * np.diff(
         reference)[cycles]
     fine_now, _ = codes_at(parameters, dco, instants)
     record = {"reference_ps": reference[cycles] + ORIGIN_PS, "feedback_ps": model.feedback_ps[cycles] + ORIGIN_PS,
@@ -101,21 +105,39 @@ def test_model_table_is_the_wrappers_oscillator():
         oscillator.periods_ps[16] - oscillator.coarse_step_ps, abs=1e-9)
 
 
-def test_model_delays_default_replace_and_add():
-    say("step: the wrapper's delays by default, measured ones replacing them, bank delays added")
+def test_model_delays_follow_the_wrapper():
+    say("step: the model's delays are the wrapper's, with the edge the wrapper waits for")
     oscillator = settle.stand_in_oscillator(16, divider_delay_ps=58.9)
-    setup = settle.Setup(oscillator=oscillator, fine_preset=16)
-    default = loop.model_delays(oscillator, setup)
-    assert default == {"p_delay_ps": settle.P_DELAY_PS, "dither_delay_ps": 58.9,
-                       "code_delay_ps": settle.LOGIC_CLOCK_PS + 0.5 * oscillator.periods_ps[16]}
-    measured = loop.model_delays(oscillator, setup, {"p_delay_ps": 120.0, "p_bank_delay_ps": 8.0,
-                                                     "fine_bank_delay_ps": 6.0, "coarse_bank_delay_ps": 20.0})
-    assert measured == {"p_delay_ps": 128.0, "dither_delay_ps": 64.9, "code_delay_ps": default["code_delay_ps"] + 20.0}
-    parameters = loop.model_parameters(oscillator, {}, setup, {"p_bank_delay_ps": 8.0})
-    assert parameters.p_delay_ps == settle.P_DELAY_PS + 8.0
-    for bad in ({"bank_delay_ps": 1.0}, {"p_bank_delay_ps": -1.0}, {"fine_bank_delay_ps": float("nan")}):
-        with pytest.raises(loop.LoopError):
-            loop.model_delays(oscillator, setup, bad)
+    period = oscillator.periods_ps[16]
+    setup = settle.Setup(oscillator=oscillator, fine_preset=16, p_delay_ps=80.0, dither_delay_ps=120.0,
+                         code_delay_ps=150.0)
+    delays = loop.model_delays(oscillator, setup, LAG_PS, DETECTOR_PS)
+    assert delays["p_delay_ps"] == pytest.approx(DETECTOR_PS + 80.0 + 0.5 * period)
+    assert delays["code_delay_ps"] == pytest.approx(LAG_PS + 150.0 + 0.5 * period)
+    assert delays["dither_delay_ps"] == pytest.approx(period * np.ceil((58.9 + 120.0) / period))
+    assert delays["handover_ps"] == pytest.approx(max(LAG_PS - 58.9, 0.0))
+    parameters = loop.model_parameters(oscillator, {}, setup, LAG_PS, DETECTOR_PS)
+    assert parameters.p_delay_ps == pytest.approx(delays["p_delay_ps"])
+
+    # A divider slower than the logic clock's lag hands over at the edge
+    slow = settle.stand_in_oscillator(16, divider_delay_ps=LAG_PS + 30.0)
+    assert loop.model_delays(slow, setup, LAG_PS, DETECTOR_PS)["handover_ps"] == 0.0
+
+
+def test_wrapper_delays_from_the_flow_and_the_banks():
+    say("step: the wrapper's delays add the flow's logic share to the measured banks")
+    import blocks
+
+    corner = dict(settle.spice.corners()["tt"])
+    banks = {"coarse_bank_delay_ps": 24.0, "fine_bank_delay_ps": 22.0, "p_bank_delay_ps": 38.0}
+    divider = {"fb_delay_n16_ps": 100.0, "prescaler_delay_ps": 20.0}
+    delays = loop.wrapper_delays(corner, banks, divider)
+    logic = blocks.FLOW_DELAYS[blocks.FLOW_LIBRARY[corner["process"]]]
+    assert delays["p_delay_ps"] == pytest.approx(logic["early_to_p"] + 38.0)
+    assert delays["dither_delay_ps"] == pytest.approx(logic["prescaler_to_f"] + 22.0 - 80.0)
+    assert delays["code_delay_ps"] == pytest.approx(logic["ref_to_c"] + 24.0 - settle.tree_ps(corner))
+    with pytest.raises(loop.LoopError):
+        loop.wrapper_delays(corner, banks, {"fb_delay_n16_ps": 900.0, "prescaler_delay_ps": 20.0})
 
 
 def test_step_window_covers_the_models_phase_error():
@@ -138,7 +160,7 @@ def test_state_from_the_wrappers_log_is_the_models(index):
     captured = simulate(parameters, capture=(index + 1, instant)).state
     record, log, _ = wrapper_record(parameters, model, {index: captured})
 
-    state = loop.run_state(record, log, parameters, index)
+    state = loop.run_state(record, log, parameters, index, LAG_PS)
     assert state.cycle == captured.cycle and state.time_ps == pytest.approx(instant, abs=1e-6)
     for name in ("integrator", "gear", "sign", "base", "fraction", "clear"):
         assert getattr(state.output, name) == getattr(captured.output, name), name
@@ -166,8 +188,8 @@ def test_state_refuses_a_log_that_disagrees():
     record, log, _ = wrapper_record(parameters, model, {index: captured})
     record["state"]["word_fraction"][index] = (captured.dither_fraction + 1) % 64
     with pytest.raises(loop.LoopError):
-        loop.run_state(record, log, parameters, index)
+        loop.run_state(record, log, parameters, index, LAG_PS)
     record, log, _ = wrapper_record(parameters, model, {index: captured})
     record["state"]["dco_edges"][index] += 1
     with pytest.raises(loop.LoopError):
-        loop.run_state(record, log, parameters, index)
+        loop.run_state(record, log, parameters, index, LAG_PS)

@@ -433,3 +433,17 @@ What failed: with the fine dither on the prescaler clock, p straight from the de
 Cause: the ten-cycle run judges ten cycles from a release at codes the finder solved, so its TIE holds the start's frequency error, which p alone corrects at 1.96 ps a cycle. The settling run's TIE starts at the first cycle of the last gear and holds whatever phase gear 1's limit cycle of 22 to 33 ps left there (Phase wander at the last gear). The model's held TIE over every lock fraction, from cycle 1,000, is 6.35 ps at worst.
 Fix: none yet. A kf below one fine code in gear 1, or a change to the last gear on the first change of the decision's sign, would start the last gear nearer zero phase error. Neither is built.
 
+
+## Measured delays and agreement
+
+### Model refused the measured hand-over
+What failed: once the blocks bench measured every delay, the model refused all three corner records, because the hand-over (146.5, 228.2 and 104.9 ps at tt, ss_hot and ff_cold) came after the p delay (121.2, 167.3 and 97.8 ps), and `Delays` required the opposite. The blocks bench then printed no model row. Cause: the closed loop clocked all of an update's prescaler counts up to the next edge's hand-over before it sampled that edge, so a count between the p time and the hand-over would have needed a p not yet formed. The rule was the model's order, not the circuit's. Fix: the closed loop and model/loop.py clock an update's counts up to the next sample, sample and set p, then clock the rest up to the hand-over (Loop model, Timing of the codes). Records of the old order are reproduced where it was valid (tests/test_model_order.py).
+
+### Fine code queued behind a later p
+What failed: model/loop.py's `simulate` stopped with "DCO codes must change in time order" for dither delays of 250 ps and more, so the bandwidth step could not take the measured 302 ps at tt. Cause: `Codes.set_p` applied every queued change when no p was pending, fine codes due after the new p among them, and the next p then landed before a change already applied. Fix: it applies only a p still on its way, and a test runs the measured tt delays.
+
+### Code step timed by straight interpolation
+What failed: the first code step runs (bench/code_delay.py) read the p bank's delay 20 to 29 ps off between two instants of the same step. Cause: the ring's edges were placed by straight interpolation between two time points, whose error on a 250 ps period moves the fitted phase lines by a few ps, and the p bank's period change is small enough that this shows as tens of ps of delay. Fix: each edge is placed by a cubic through the four time points around it.
+
+### Code step under a loose Newton tolerance
+What failed: with the DCO sweeps' reltol of 1e-2 the p bank's delay read 35 ps off, for 7% less CPU. Cause: the tolerance moves each edge by more than the p step's phase change over a few periods. Fix: the code step keeps ngspice's default tolerance.
