@@ -95,8 +95,8 @@ class Registers:
         self.manual_range = 0
         self.manual_coarse = MID_COARSE
         self.manual_fine = MID_FINE
-        self.ki_shift = (1, 4, 5)
-        self.kf = (2, 1, 0)
+        self.ki_shift = (2, 4, 5)
+        self.kf = (4, 1, 0)
         self.gear_length = (100, 200)
         self.threshold = 2
         self.lock_span = 4

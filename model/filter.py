@@ -23,9 +23,9 @@ class Gains:
     gear_length holds the cycles spent in gears 0 and 1.
     """
 
-    ki_shift: tuple = (1, 4, 5)
+    ki_shift: tuple = (2, 4, 5)
     gear_length: tuple = (100, 200)
-    kf: tuple = (2, 1, 0)
+    kf: tuple = (4, 1, 0)
 
     def __post_init__(self):
         if len(self.ki_shift) != GEARS or len(self.kf) != GEARS or len(self.gear_length) != GEARS - 1:

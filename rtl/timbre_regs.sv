@@ -163,10 +163,11 @@ module timbre_regs (
             manual_range <= 2'd0;
             manual_coarse <= 6'd32;
             manual_fine <= 5'd16;
-            ki_shift0 <= 3'd1;
+            // Gear 0 at Ki 1/4 and kf 4 settles within its 100 updates at ss_hot's delays
+            ki_shift0 <= 3'd2;
             ki_shift1 <= 3'd4;
             ki_shift2 <= 3'd5;
-            kf0 <= 5'd2;
+            kf0 <= 5'd4;
             kf1 <= 5'd1;
             kf2 <= 5'd0;
             gear0_cycles <= 9'd100;

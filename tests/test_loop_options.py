@@ -99,7 +99,7 @@ def test_dco_edges_lie_inside_the_cycles_asked():
 
 def test_final_gear_takes_ki_one_32nd():
     print("loop: Gains() ends in ki shift 5")
-    assert Gains() == Gains(ki_shift=(1, 4, 5), gear_length=(100, 200), kf=(2, 1, 0))
+    assert Gains() == Gains(ki_shift=(2, 4, 5), gear_length=(100, 200), kf=(4, 1, 0))
 
 
 # Start from a logged state

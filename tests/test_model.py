@@ -20,6 +20,9 @@ from model.study import longest_run, worst_settle  # noqa: E402
 
 LINEAR_TABLE = ROOT / "tests" / "cases" / "model_dco_linear.csv"
 
+# Gear 0 at Ki 1/2 and kf 2, which saturates in one step and settles the two study cases apart
+HALF = Gains(ki_shift=(1, 4, 5), gear_length=(100, 200), kf=(2, 1, 0))
+
 
 def columns(outputs, name):
     return [getattr(output, name) for output in outputs]
@@ -33,11 +36,11 @@ def settle_of(parameters):
 # Filter against hand-worked cycles
 
 def test_filter_hand_worked_cycles():
-    print("filter: preset 16, late, late, early, early in gear 0")
+    print("filter: preset 16, late, late, early, early in gear 0 at the reset gains (Ki 1/4, kf 4)")
     outputs = trace([0, 0, 1, 1], Gains(), fine_preset=16)
-    assert columns(outputs, "integrator") == [1056, 1088, 1056, 1024]
-    assert columns(outputs, "base") == [18, 19, 14, 14]
-    assert columns(outputs, "fraction") == [32, 0, 32, 0]
+    assert columns(outputs, "integrator") == [1040, 1056, 1040, 1024]
+    assert columns(outputs, "base") == [20, 20, 12, 12]
+    assert columns(outputs, "fraction") == [16, 32, 16, 0]
     assert columns(outputs, "clear") == [0, 0, 0, 0]
     assert columns(outputs, "handover") == [1, 0, 1, 0]
     assert columns(outputs, "sign") == [1, 1, -1, -1]
@@ -55,14 +58,14 @@ def test_filter_gear_changes():
 
 def test_filter_saturates_at_both_ends():
     print("filter: saturation at codes 31 and 0, the base unclamped, the toggle still on a kept word")
-    high_filter = LoopFilter(Gains(), fine_preset=31)
+    high_filter = LoopFilter(HALF, fine_preset=31)
     assert (high_filter.output.word, high_filter.output.handover) == ((1, 31, 0), 1)
     high = [high_filter.clock(0) for _ in range(3)]
     assert columns(high, "integrator") == [2016, 2047, 2047]
     assert columns(high, "base") == [33, 33, 33]
     assert columns(high, "base_code") == [31, 31, 31]
     assert columns(high, "handover") == [0, 1, 1]
-    low = trace([1, 1], Gains(), fine_preset=0)
+    low = trace([1, 1], HALF, fine_preset=0)
     assert columns(low, "integrator") == [0, 0]
     assert columns(low, "base") == [-2, -2]
     assert columns(low, "base_code") == [0, 0]
@@ -97,8 +100,8 @@ def test_filter_held_state_and_bad_inputs():
 
 def test_final_gain_is_a_thirty_second():
     print("filter: the reset gains step 1/32 of a fine code in gear 2")
-    assert Gains().ki_shift == (1, 4, 5)
-    assert Gains().kf == (2, 1, 0)
+    assert Gains().ki_shift == (2, 4, 5)
+    assert Gains().kf == (4, 1, 0)
 
 
 # Dither on the prescaler clock
@@ -181,8 +184,8 @@ def test_start_is_the_released_state():
 
 def test_worst_settle_picks_the_latest_in_both_orders():
     print("study: worst settle over two cases in both orders")
-    quick = finder_case(16, 0.0103, cycles=700)
-    slow = finder_case(16, 0.004, cycles=700)
+    quick = finder_case(16, 0.0103, HALF, cycles=700)
+    slow = finder_case(16, 0.004, HALF, cycles=700)
     first, second = settle_of(quick), settle_of(slow)
     assert first != second
     assert worst_settle([quick, slow]) == worst_settle([slow, quick]) == max(first, second)

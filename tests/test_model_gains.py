@@ -20,7 +20,7 @@ RESET_CYCLES = 3
 CLAMPED_BIT = 1 << 11
 START_LIMIT = 2000
 HOLD_CYCLES = 600
-RESET_GAINS = {KI_SHIFTS: (1, 4, 5), KF: (2, 1, 0)}
+RESET_GAINS = {KI_SHIFTS: (2, 4, 5), KF: (4, 1, 0)}
 FIELD_WIDTH = {KI_SHIFTS: 3, KF: 5}
 FIELD_TOP = {KI_SHIFTS: 7, KF: 31}
 RANGES = {KI_SHIFTS: KI_SHIFT_RANGES, KF: KF_RANGES}
@@ -165,7 +165,7 @@ def test_lock_detector_takes_the_gear_of_the_update():
     for _ in range(40):
         if control.clock(0, 0).state == State.TRACK and len(shifts) >= 6:
             break
-    assert shifts[:6] == [1, 1, 4, 4, 5, 5]
+    assert shifts[:6] == [2, 2, 4, 4, 5, 5]
 
 
 # Ranges against the closed loop
@@ -174,16 +174,19 @@ EDGES = [(address, gear, value) for address in (KI_SHIFTS, KF)
          for gear, (low, high) in enumerate(RANGES[address]) for value in sorted({low, high})]
 
 # Listed misses, keyed (address, gear or field, value, n16)
-# Four gain values just outside a range lock and hold lock on this record.
-# They fail only on the blocks bench's corner records, which set the ranges
-# with this one (Loop control logic, Registers).
+# Six gain values just outside a range lock and hold lock on this record.
+# The ranges were set with gear 0 at ki shift 1 and kf 2. With gear 0 at
+# ki shift 2 and kf 4 a ki shift of 0 in gear 0, a kf of 1 or 15 in gear 0
+# and a kf of 0 or 14 in gear 1 lock on all four records, and a ki shift of 1
+# in gear 1 locks at N = 12 and DCO phase 0.6 (Loop control logic, Registers).
 MISSES = {
-    (KF, 0, 1, 0): "kf 1 in gear 0 locks on this record; it never locks on the ss_hot and ff_cold records at N = 12",
-    (KF, 0, 15, 1): "kf 15 in gear 0 locks on this record; it never locks on the CI tt record at N = 16",
-    (KF, 1, 0, 0): "kf 0 in gear 1 locks on this record; it never locks on the CI tt record at N = 12 and DCO "
-                   "phase 0.8",
-    (KF, 1, 14, 1): "kf 14 in gear 1 locks on this record; it loses lock on the CI tt record at N = 16 and on "
-                    "the ff_cold record at N = 12",
+    (KI_SHIFTS, 0, 0, 0): "ki shift 0 in gear 0 locks on all four records with gear 0's kf at 4",
+    (KI_SHIFTS, 1, 1, 0): "ki shift 1 in gear 1 locks at N = 12 and DCO phase 0.6 with gear 0 at ki shift 2 and kf 4; "
+                          "it still fails at N = 16",
+    (KF, 0, 1, 0): "kf 1 in gear 0 locks on all four records with gear 0's ki shift at 2",
+    (KF, 0, 15, 1): "kf 15 in gear 0 locks on all four records with gear 0's ki shift at 2",
+    (KF, 1, 0, 0): "kf 0 in gear 1 locks on all four records with gear 0 at ki shift 2 and kf 4",
+    (KF, 1, 14, 1): "kf 14 in gear 1 locks on all four records with gear 0 at ki shift 2 and kf 4",
     ("threshold", 1, 0, 1): "a lock span of 0, outside the range, now locks",
     ("threshold", 2, 7, 1): "a run limit of 7, outside the range, now locks",
 }
@@ -210,7 +213,7 @@ def test_loop_locks_at_each_end_of_each_range(request, address, gear, value, n16
 
 # Value just beyond each end that a field can hold, with the N and DCO phase of a failure
 # A ki shift of 7 stops the integrator, and gear 2's kf takes every value.
-OUTSIDE = [(KI_SHIFTS, 0, 0, 0, 0.0), (KI_SHIFTS, 1, 1, 0, 0.6), (KI_SHIFTS, 2, 3, 1, 0.0),
+OUTSIDE = [(KI_SHIFTS, 0, 0, 0, 0.0), (KI_SHIFTS, 1, 1, 0, 0.6), (KI_SHIFTS, 1, 1, 1, 0.2), (KI_SHIFTS, 2, 3, 1, 0.0),
            (KF, 0, 1, 0, 0.0), (KF, 0, 15, 1, 0.0), (KF, 1, 0, 0, 0.0), (KF, 1, 14, 1, 0.0)]
 
 

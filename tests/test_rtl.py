@@ -716,7 +716,7 @@ def test_register_reset_values(simulator):
     first = len(session.lines) - 34
     assert records[first]["before"]["read_data"] == 0
     words = {address: records[first + 1 + address]["before"]["read_data"] for address in range(32)}
-    expected = {CONTROL: 0x13, MANUAL: 0x1080, KI_SHIFTS: 0x161, KF: 0x22, GEAR0: 100, GEAR1: 200,
+    expected = {CONTROL: 0x13, MANUAL: 0x1080, KI_SHIFTS: 0x162, KF: 0x24, GEAR0: 100, GEAR1: 200,
                 THRESHOLDS: 0x1042, CODES: 0x1080, FINE_CODE: 16}
     for address in range(32):
         if address == STATUS:

@@ -29,7 +29,7 @@ def test_scaled_proportional_scales_only_p():
 def test_choice_parameters_set_the_final_gear_and_p_scale():
     print("jitter study: a final ki shift and a p scale")
     parameters = study.choice_parameters(LoopParameters(table=linear_table(4.0)), 6, 2.0)
-    assert parameters.gains.ki_shift == (1, 4, 6)
+    assert parameters.gains.ki_shift == (2, 4, 6)
     assert parameters.table.scale == 2.0
 
 

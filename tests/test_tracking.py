@@ -54,13 +54,17 @@ def gain_values(gains):
     return dict(zip(GAIN_INPUTS, (*gains.ki_shift, *gains.kf, *gains.gear_length)))
 
 
+# Gains the hand-worked cases assume: gear 0 steps 32 with kf 2
+WORKED_GAINS = Gains(ki_shift=(1, 4, 5), gear_length=(100, 200), kf=(2, 1, 0))
+
+
 WORD = ("base", "fraction", "clear", "handover", "base_code")
 PI = Bench("tracking_pi_tb", ("timbre_pi",),
            ("reset_n", "load", "track", "hold_word", "early", "recentre_up", "recentre_down", "fine_preset")
            + GAIN_INPUTS,
            WORD + ("fine_integer", "gear", "integrator"),
            {"reset_n": 1, "load": 0, "track": 1, "hold_word": 0, "early": 0, "recentre_up": 0, "recentre_down": 0,
-            "fine_preset": 16, **gain_values(Gains())})
+            "fine_preset": 16, **gain_values(WORKED_GAINS)})
 DITHER = Bench("tracking_dither_tb", ("timbre_dither",),
                ("reset_n", "handover", "base", "fraction", "clear"),
                ("f", "take", "sync1", "sync2", "held_base", "held_fraction", "accumulator"),
@@ -73,7 +77,7 @@ RECENTRE = Bench("tracking_recentre_tb", ("timbre_pi", "timbre_drift"),
                  ("reset_n", "load", "early", "fine_preset", "coarse_preset") + GAIN_INPUTS,
                  WORD + ("fine_integer", "gear", "integrator", "coarse", "coarse_up", "coarse_down", "limit"),
                  {"reset_n": 1, "load": 0, "early": 0, "fine_preset": 16, "coarse_preset": 32,
-                  **gain_values(Gains())})
+                  **gain_values(WORKED_GAINS)})
 LOCKDET = Bench("tracking_lockdet_tb", ("timbre_lockdet",),
                 ("reset_n", "enable", "clear", "n16", "early", "fine_integer", "ki_shift", "window_done",
                  "window_count", "lock_span", "run_limit"),

@@ -29,12 +29,16 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model.corner import load  # noqa: E402
+from model.filter import Gains  # noqa: E402
 from model.loop import Reference, finder_case, simulate  # noqa: E402
 from model.system import System  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parent / "model_order_records.json"
 RECORD = Path(__file__).resolve().parent / "model_corner_tt.json"
 DIGITS = 6
+
+# Gains of commit f5015ff, which the kept file holds, set here since the reset gains moved on
+GAINS = Gains(ki_shift=(1, 4, 5), gear_length=(100, 200), kf=(2, 1, 0))
 
 # System cases: N, DCO phase at reset, cycles, delays replaced in the tt record's
 SYSTEM_CASES = {
@@ -82,13 +86,15 @@ def system_case(name):
     n, phase, cycles, changes = SYSTEM_CASES[name]
     corner = load(RECORD)
     system = System(corner.table, replace(corner.delays, **changes), n=n, dco_phase=phase)
+    registers = system.control.registers
+    registers.ki_shift, registers.kf, registers.gear_length = GAINS.ki_shift, GAINS.kf, GAINS.gear_length
     system.run(cycles)
     return system.record()
 
 
 def loop_parameters(name):
     n, error, cycles, changes = LOOP_CASES[name]
-    return finder_case(n, error, cycles=cycles, **changes)
+    return finder_case(n, error, GAINS, cycles=cycles, **changes)
 
 
 def loop_captured():

@@ -49,8 +49,8 @@ LIMIT_RAMP_CYCLES = 8000
 # Register reset values (register map)
 RESET_WORDS = {
     CONTROL: control_word(),
-    KI_SHIFTS: 1 | 4 << 3 | 5 << 6,
-    KF: 2 | 1 << 5 | 0 << 10,
+    KI_SHIFTS: 2 | 4 << 3 | 5 << 6,
+    KF: 4 | 1 << 5 | 0 << 10,
     GEAR0: 100,
     GEAR1: 200,
     THRESHOLDS: 2 | 4 << 4 | 16 << 8,
@@ -61,10 +61,12 @@ RESET_WORDS = {
 ADDRESSES = tuple(range(32))
 RESET_OUTPUTS = {"r": 0, "c": 32, "fine": 16, "p": 0, "hold_n": 0, "div_sel": 1, "locked": 0, "alarm": 0}
 
-# Gear change under a run of decisions (gear 0's ki shift at reset, gear 1's)
+# Gear change under a run of decisions (gear 0's ki shift and kf as written, gear 1's at reset)
+# The reset's gear 0 (ki shift 2, kf 4) keeps lock through the step, so the case writes ki shift 1 and kf 2.
 GEAR_STEP = 0.006
 GEAR_STEP_AFTER = 32
 KI_SHIFT_GEAR0 = 1
+KF_GEAR0 = 2
 KI_SHIFT_GEAR1 = 4
 GEAR_HOLD = 256
 GEAR0_LONGEST = 511
@@ -282,7 +284,7 @@ async def reset(dut):
         elif address != CODES and address != FINE_CODE:
             check(word == expected, f"address {address:#04x} reads {word:#06x} out of reset, not {expected:#06x}")
     await bench.write(THRESHOLDS, 3 | 5 << 4 | 20 << 8)
-    await bench.write(KI_SHIFTS, 2 | 4 << 3 | 5 << 6)
+    await bench.write(KI_SHIFTS, 3 | 4 << 3 | 5 << 6)
     await bench.run(700 - (bench.edge - release))
     status = Status.of(await bench.peek(STATUS))
     check(status.state in (State.SETTLE, State.GATE), f"state {status.state} at edge {bench.edge}, not measuring")
@@ -778,6 +780,8 @@ async def gear_change_run(dut, gear0_cycles):
     """Lock in gear 0, lasting gear0_cycles updates, and step the DCO; return the bench, the gears and the edges."""
     bench = await start(dut, "gear_change")
     await bench.write(GEAR0, gear0_cycles)
+    await bench.write(KI_SHIFTS, KI_SHIFT_GEAR0 | KI_SHIFT_GEAR1 << 3 | KI_SHIFT_TRACKING << 6)
+    await bench.write(KF, KF_GEAR0 | 1 << 5 | 0 << 10)
     gear = Probe(bench, "filter.gear")
     locked = await lock(bench, bench.release_edge)
     released = max(sample.cycle for sample in bench.samples[:locked] if not sample.hold_n) + 1

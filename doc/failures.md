@@ -153,6 +153,32 @@ A start with the first feedback edge 2 ns after the reference edge never settled
 ### Integrator shift for Ki = 1/2
 The filter's rule adds 64 >> ki_shift sixty-fourths of a code, so Ki = 1/2 is ki_shift 1. A shift of 5 gives 1/32 of a code. The model uses shifts 1, 3 and 4.
 
+### Acquisition gears against the measured delays at ss_hot
+What failed: with the code, release and divider delays measured on transistors, the blocks bench's model part at ss_hot read model_ramp_unlocks 1 against a limit of 0. The N = 12 ramp from -40 C, DCO phase 0 at reset, never flagged lock within 4,000 edges.
+Cause: the release delay of 376 ps and the divider delay of 131 ps put the first phase error after the release at about +780 ps, about 400 ps more than with the model's earlier release and divider delays. Gear 0 (Ki 1/2, kf 2) did not settle in its 100 updates. The integrator swung between 3.5 and 28 codes, the drift tracker stepped the coarse code 28, 27 and 28 on the way, and gear 1 began with the integrator at 19 codes where lock lies near 12.5. Gear 1 slewed for about 100 cycles to a phase error of -1416 ps, and the last gear rang at up to 1712 ps for thousands of cycles with no slip and no lock flag. With the release delay set to 340 ps the same start never locks, and with 250 or 300 ps it locks at edge 1612.
+Tried, each in model/system.py's cold starts on the blocks bench's tt, ss_hot and ff_cold records at the corner's temperature, -40 and 125 C, N = 12 and 16 and ten DCO phases at reset (180 runs), and again with 200 to 1,400 ps added to the code, release and dither delays (the margin):
+
+| Change | Runs that never lock | Latest lock from reset | Margin |
+|---|---|---|---|
+| None (gear 0 at Ki 1/2, kf 2) | 1 | 2,956 | 20 of 120 runs never lock at +600 ps |
+| Gear 0 for 150 updates | 0 | 1,676 | 6 of 120 never lock at +600 ps |
+| Gear 0 kf 4 | 0 | 1,612 | 10 of 120 never lock at +1,200 ps |
+| Gear 0 Ki 1/8, kf 4 | 0 | 1,548 | All lock at +1,400 ps. Settling from a 1% finder error in model/loop.py takes up to 279 cycles |
+| Gear 0 Ki 1/4, kf 4 | 0 | 1,548 | All lock at +1,400 ps, latest 1,868 |
+| No coarse steps before the last gear (a patch of the model, not built) | 1 | 2,060 | 25 of 120 never lock at +800 ps |
+| Integrator loaded with its mean over the last 32 updates of gear 0 (a patch of the model, not built) | 0 | 1,676 | 12 of 120 never lock at +400 ps |
+
+Fix: gear 0 at Ki 1/4 (ki shift 2) and kf 4, the reset values of registers 0x02 and 0x03, in model/filter.py, model/control.py and timbre_regs. Gear 0 now settles in about 50 updates with no coarse step, and the ss_hot start above locks at edge 1548. The blocks bench's model part, run on the three records, reads the figures below. Every other gain value inside the register ranges still locks on the four records (Loop control logic, Registers).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model_lock_cycles | 1548 | 1548 | 1548 |
+| model_ramp_unlocks | 0 | 0 | 0 |
+| model_ramp_slips | 0 | 0 | 0 |
+| model_bandwidth_mhz | 13.37 | 12.15 | 12.89 |
+| monitor_flag_cycles | 101 | 101 | 101 |
+| monitor_false_alarms | 0 | 0 | 0 |
+
 ## Logic
 
 ### Icarus sensitivity warnings

@@ -55,8 +55,8 @@ A write takes effect on the rising edge with write_enable high. read_data follow
 | | | [3] manual | 0 | 1 skips the measurements and releases at the manual codes. A change restarts the sequence |
 | | | [4] auto_relock | 1 | 1 restarts the sequence when lock is lost |
 | 0x01 | manual codes | [1:0] range, [7:2] coarse, [12:8] fine | 0, 32, 16 | Codes of manual mode, clamped on write (see below) |
-| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 1, 4, 5 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
-| 0x03 | kf | [4:0], [9:5], [14:10] | 2, 1, 0 | Fine codes of the decision's sign added to the dither's base code in gears 0, 1 and 2, clamped on write (see below) |
+| 0x02 | ki shifts | [2:0], [5:3], [8:6] | 2, 4, 5 | Integral step of gears 0, 1 and 2, 64 >> shift in 1/64 of a fine code, clamped on write (see below) |
+| 0x03 | kf | [4:0], [9:5], [14:10] | 4, 1, 0 | Fine codes of the decision's sign added to the dither's base code in gears 0, 1 and 2, clamped on write (see below) |
 | 0x04 | gear 0 cycles | [8:0] | 100 | Updates spent in gear 0 |
 | 0x05 | gear 1 cycles | [8:0] | 200 | Updates spent in gear 1. Gear 2 lasts until the next restart |
 | 0x06 | thresholds | [3:0] monitor threshold, [7:4] lock span, [13:8] run limit | 2, 4, 16 | Alarm threshold in counts, and the lock detector's span in fine codes and longest run of equal decisions, clamped on write (see below) |
@@ -76,19 +76,19 @@ The gains are clamped field by field to the ranges below. A written value outsid
 | ki shift | 1 to 6 | 2 to 6 | 4 to 6 |
 | kf | 2 to 14 | 1 to 13 | 0 to 31 |
 
-The ranges come from the model with the fine code dithered on the prescaler clock, p following the decision with no register and a final Ki of 1/32. Each value from 0 to 6 of each ki shift and from 0 to 31 of each kf ran from reset in model/system.py's closed loop, with every other gain and the gear lengths at their reset values. It ran on four plant records, the logic bench's (tests/cases/logic_tt_record.json) and the blocks bench's tt, ss_hot and ff_cold records of the CI run of commit 8665b34 (schematic, wires 2), at N = 12 and 16 and at DCO phases of 0, 0.2, 0.4, 0.6 and 0.8 periods at reset, 40 runs a value. A value passes when every run locks within 2,000 cycles of reset and holds lock with no loss for 600 cycles after it. Each range is the contiguous set of passing values around the reset value. The ranges were set with gear 1 at ki shift 3 for 100 cycles. The figures below come from the same runs with the present reset values, gear 1 at ki shift 4 for 200 cycles, where every value inside the ranges passes and every value just beyond an end fails. Gear 2's kf passes at every value, and the ki shifts pass up to 6 in every gear. The table below gives the value just beyond each other end.
+The ranges come from the model with the fine code dithered on the prescaler clock, p following the decision with no register and a final Ki of 1/32. Each value from 0 to 6 of each ki shift and from 0 to 31 of each kf ran from reset in model/system.py's closed loop, with every other gain and the gear lengths at their reset values. It ran on four plant records, the logic bench's (tests/cases/logic_tt_record.json) and the blocks bench's tt, ss_hot and ff_cold records of the CI run of commit 8665b34 (schematic, wires 2), at N = 12 and 16 and at DCO phases of 0, 0.2, 0.4, 0.6 and 0.8 periods at reset, 40 runs a value. A value passes when every run locks within 2,000 cycles of reset and holds lock with no loss for 600 cycles after it. Each range is the contiguous set of passing values around the reset value. The ranges were set with gear 0 at ki shift 1 and kf 2 and gear 1 at ki shift 3 for 100 cycles. The figures below come from the same runs with the present reset values, gear 0 at ki shift 2 and kf 4 and gear 1 at ki shift 4 for 200 cycles, on the logic bench's record and the blocks bench's tt, ss_hot and ff_cold records with the delays measured on transistors. Every value inside the ranges passes. Gear 2's kf passes at every value, and the ki shifts pass up to 6 in every gear. The table below gives the value just beyond each other end. Five of the seven now pass, so those ends lie inside the edge of lock. The ranges are kept as they were set.
 
 | Value | Runs failed of 40 | Result in the model |
 |---|---|---|
-| ki shift 0 in gear 0 | 11 | Never locks, on all four records |
-| ki shift 1 in gear 1 | 23 | Never locks in 18 runs and loses lock in 5, on all four records |
-| ki shift 3 in gear 2 | 39 | Locks, then loses lock |
-| kf 1 in gear 0 | 2 | Never locks, at ss_hot and ff_cold at N = 12 |
-| kf 15 in gear 0 | 2 | Never locks, at the CI tt record at N = 16 |
-| kf 0 in gear 1 | 1 | Never locks, at the CI tt record at N = 12 |
-| kf 14 in gear 1 | 4 | Loses lock, at tt at N = 16 and at ff_cold at N = 12 |
+| ki shift 0 in gear 0 | 0 | Locks on all four records |
+| ki shift 1 in gear 1 | 23 | Never locks, on all four records |
+| ki shift 3 in gear 2 | 40 | Locks, then loses lock |
+| kf 1 in gear 0 | 0 | Locks on all four records. kf 0 never locks in 13 runs |
+| kf 15 in gear 0 | 0 | Locks on all four records, and so do 16 and 17. kf 18 and above never lock in 2 to 23 runs |
+| kf 0 in gear 1 | 0 | Locks on all four records |
+| kf 14 in gear 1 | 0 | Locks on all four records, and so does 15. kf 16 and above lose lock in 8 to 23 runs |
 
-Every higher kf in gears 0 and 1 fails too, in 5 to 29 runs of 40. Every end that moved from the earlier ranges moved inwards. tests/test_model_gains.py runs each end of each range on the logic bench's record at N = 12 and 16 and finds lock and no loss. It also writes the value just beyond each end, checks that it is stored as the end, and runs it at an N and DCO phase where it fails. A kf of 1 or 15 in gear 0 and of 0 or 14 in gear 1 lock on the logic bench's record, so the test keeps them as listed misses.
+tests/test_model_gains.py runs each end of each range on the logic bench's record at N = 12 and 16 and finds lock and no loss. It also writes the value just beyond each end, checks that it is stored as the end, and runs it at an N and DCO phase where it failed with the earlier reset gains. A ki shift of 0 in gear 0, a kf of 1 or 15 in gear 0 and a kf of 0 or 14 in gear 1 lock on the logic bench's record, and so does a ki shift of 1 in gear 1 at N = 12 and DCO phase 0.6, so the test keeps them as listed misses. It also runs a ki shift of 1 in gear 1 at N = 16 and DCO phase 0.2, where it fails.
 
 The ranges hold one field at a time. Some combinations inside them fail. On the logic bench's record at DCO phase 0, the 64 combinations of the two ends of every ki shift, of gear 0's and gear 1's kf and of gear 2's kf at 0 and 31, each at N = 12 and 16, locked and held lock in 126 of 128 runs with the present reset gear lengths. The 2 that failed were ki shifts 1, 6 and 4 with kf 14, 13 and 0, which lose lock at both N, as the test shows. Change one gain at a time from the reset values and check the lock before you change another.
 
@@ -187,7 +187,7 @@ The reset values of registers 0x02 to 0x05 are the model's gains.
 
 | Gear | Updates | Ki | kf |
 |---|---|---|---|
-| 0 | First 100 | 1/2 | 2 |
+| 0 | First 100 | 1/4 | 4 |
 | 1 | Next 200 | 1/16 | 1 |
 | 2 | From then on | 1/32 | 0 |
 
@@ -346,7 +346,7 @@ After each rising edge the harness reads every output and fails the case on an X
 | monitor | At both N and both signs, four onsets each, the alarm comes within 128 cycles of a 2% step, shows the deviating count and is cleared by a status read |
 | restart_and_change_of_n | A restart and a change of N during a measurement and during tracking restart the sequence, which locks at the new N |
 | registers | Reset values, write and read back, the manual clamp at range 3 coarse 32 fine 16, and manual mode locking at given codes |
-| gear_change | At the change from gear 0 to gear 1 the lock detector judges a run with gear 1's limit. A first run from reset with a long gear 0 steps the DCO by 0.6% in lock and finds the update at which a run first passes gear 0's limit of 8 and the lock falls. A second run starts gear 1 at that update and must keep the lock there and for 256 cycles after it |
+| gear_change | At the change from gear 0 to gear 1 the lock detector judges a run with gear 1's limit. A first run from reset with a long gear 0, written to ki shift 1 and kf 2, steps the DCO by 0.6% in lock and finds the update at which a run first passes gear 0's limit of 8 and the lock falls. The reset's gear 0 keeps lock through that step. A second run starts gear 1 at that update and must keep the lock there and for 256 cycles after it |
 | clamped_gains | Every ki shift and kf value outside its range, written one field at a time, reads back clamped and sets the clamped-write bit, which a status read clears. The loop then locks from reset within 2,000 cycles with each stored word and holds lock for 512 cycles |
 | clamped_thresholds | A lock span of 0 and each run limit from 0 to 7, written one field at a time, read back clamped and set the clamped-write bit, which a status read clears. The loop then locks from reset within 2,000 cycles with each stored word at N = 16 and holds lock for 512 cycles |
 
