@@ -61,14 +61,6 @@ STEP_BEFORE = 20
 STEP_LEAD = 1
 STEP_SMOOTH = 16
 
-# Pace window after the step: the model's largest phase error over the
-# recorded cycles, a quarter more and 100 ps, as the detector's window
-# needs about 50 ps beyond each feedback edge
-# The phase error reaches 907 ps at tt, wires 2, where +/-650 ps let the
-# time step collapse once fb left the window.
-STEP_WINDOW_SCALE = 1.25
-STEP_WINDOW_SPARE_PS = 100.0
-
 # Detector's delay from ref_clk to early, looked for this long after each reference edge
 # It runs 39 to 105 ps into the kit cells' loads (tt and ss_hot, wires 2).
 DETECTOR_SEARCH_PS = 400.0
@@ -492,20 +484,20 @@ def step_mismatch(spice_ghz, model_ghz, base_ghz, step=STEP, width=STEP_SMOOTH):
     return float(100.0 * np.max(np.abs(difference)) / (step * base_ghz))
 
 
-def step_window(parameters, lock_cycles):
-    """Return the half width of the pace window after the step, from the model's phase error.
+def step_follow(parameters, lock_cycles):
+    """Return the model's phase error at each cycle from the step, and its largest value, in ps.
 
     The model runs from the same release and preset as the step run, and
-    the window covers its largest phase error over the recorded cycles
-    after the step (STEP_WINDOW_SCALE and STEP_WINDOW_SPARE_PS), never less
-    than settle's own.
+    the step run paces the detector about this lag (settle.PACE_FOLLOW_PS).
     """
     from model.loop import simulate
 
     reference = replace(parameters.reference, step=STEP, step_cycle=lock_cycles)
     model = simulate(replace(parameters, reference=reference, cycles=lock_cycles + STEP_CYCLES + 2))
-    peak = float(np.max(np.abs(model.phase_error_ps[lock_cycles:])))
-    return max(STEP_WINDOW_SCALE * peak + STEP_WINDOW_SPARE_PS, *np.abs(settle.PACE_STEP_WINDOW_PS)), peak
+    follow = model.phase_error_ps[lock_cycles:]
+    if not np.all(np.isfinite(follow)):
+        raise LoopError("the model's step run has no phase error to follow")
+    return tuple(float(value) for value in follow), float(np.max(np.abs(follow)))
 
 
 def run_state(record, log, parameters, index, lag_ps):
@@ -633,21 +625,19 @@ def step_run(oscillator, detected, folder, corner, wires, delays=None):
     guess = 0.5 * (detected["bbpd_clk_to_q_rise_ps"] + detected["bbpd_clk_to_q_fall_ps"])
     parameters = model_parameters(oscillator, detected, setup, lag, guess)
 
-    # Widen the pace window after the step to the model's phase excursion
-    # settle reads its window when it writes the stimulus, and only runs
-    # with a step use it.
-    window, peak = step_window(parameters, STEP_LOCK_CYCLES)
-    settle.PACE_STEP_WINDOW_PS = (-window, window)
-    report(f"loop: step run paced +/-{window:.0f} ps after the step, for the model's {peak:.0f} ps of phase error")
+    # Pace the detector about the model's feedback edge after the step
+    follow, peak = step_follow(parameters, STEP_LOCK_CYCLES)
+    report(f"loop: step run paced {settle.PACE_FOLLOW_PS:.0f} ps each side of the model's phase error after the "
+           f"step, which reaches {peak:.0f} ps")
 
     # Step STEP_LOCK_CYCLES after the release
-    setup.step_cycle = settle.RELEASE_CYCLES + STEP_LOCK_CYCLES
+    setup = replace(setup, step_cycle=settle.RELEASE_CYCLES + STEP_LOCK_CYCLES, step_follow_ps=follow)
     record = settle.run(setup, folder, corner, wires=wires)
     detector = detector_delay(folder, corner["vdd"])
     report(f"loop: step run's detector changes early {detector:.1f} ps after ref_clk on average")
     result = step_compare(oscillator, detected, setup, record, settle.read_log(Path(folder) / "settle_log.txt"),
                           folder, lag, detector)
-    return {**result, "window": window, "peak": peak}
+    return {**result, "peak": peak}
 
 
 def step_compare(oscillator, detected, setup, record, log, folder, lag_ps, detector_ps):

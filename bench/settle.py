@@ -57,6 +57,13 @@ RETRY_SCALE = 0.8
 # reference edges
 PACE_STEP_WINDOW_PS = (-650.0, 650.0)
 
+# Window about the feedback edge that a step run expects, when it gives one
+# A step run's feedback wanders up to about 900 ps from the reference edge
+# (tt, wires 2), and one window wide enough for every cycle paced the whole
+# cycle. Following the model's phase error per cycle, this far each side,
+# keeps the pace on the detector's input edge alone.
+PACE_FOLLOW_PS = 250.0
+
 # Window about each edge of the logic's clock, one tree lag after the
 # detector's, over the kit flops' clocking and regeneration
 # At ss_hot the flops switched up to 160 ps after the leaf's edge window
@@ -189,6 +196,7 @@ class Setup:
     p_delay_ps: float = P_DELAY_PS
     dither_delay_ps: float = DITHER_DELAY_PS
     code_delay_ps: float = CODE_DELAY_PS
+    step_follow_ps: tuple = None
 
 
 def fit_periods(fine_codes, periods_ps):
@@ -277,22 +285,31 @@ def reference_pwl(edges, periods):
     return "\n".join("+ " + point for point in points)
 
 
-def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None, pace_ps=PACE_PS, lag_ps=None):
+def pace_pwl(edges, periods, shift_ps=0.0, step_edge=None, pace_ps=PACE_PS, lag_ps=None, follow=None):
     """Return PWL points every pace_ps over a window about each reference edge.
 
     Each point is a breakpoint, so the time step stays under pace_ps where
     the detector switches and grows to MAX_STEP_PS between. A second window
     follows each edge by the logic clock's lag (the tree's at tt when None),
     over the kit flops. Points of overlapping windows fall on one grid and
-    merge.
+    merge. From step_edge on, the window is PACE_STEP_WINDOW_PS, or with
+    `follow` (the feedback edge's expected lag at each edge from step_edge,
+    the last one held) the usual window and one PACE_FOLLOW_PS each side of
+    that lag.
     """
     lag_ps = TREE_PS["tt"] if lag_ps is None else lag_ps
     logic = (lag_ps + PACE_LOGIC_WINDOW_PS[0], lag_ps + PACE_LOGIC_WINDOW_PS[1])
     times = set()
     for index, (time, period) in enumerate(zip(edges, periods)):
-        window = PACE_STEP_WINDOW_PS if step_edge is not None and index >= step_edge else PACE_WINDOW_PS
+        windows = [PACE_WINDOW_PS, logic]
+        if step_edge is not None and index >= step_edge:
+            if follow is None:
+                windows = [PACE_STEP_WINDOW_PS, logic]
+            else:
+                lag = follow[min(index - step_edge, len(follow) - 1)]
+                windows.append((lag - PACE_FOLLOW_PS, lag + PACE_FOLLOW_PS))
         for centre in (time, time + 0.5 * period):
-            for start, end in (window, logic):
+            for start, end in windows:
                 first = int(np.ceil((centre + start) / pace_ps))
                 last = int(np.floor((centre + end) / pace_ps))
                 times.update(range(first, last + 1))
@@ -331,7 +348,7 @@ def stimulus_text(setup, attempt=0, lag_ps=None):
              "Vref ref_src 0 pwl(", reference_pwl(edges, periods), "+ )",
              pace_sources(pace_pwl(edges + REF_BUF_PS, periods, RETRY_SHIFT_PS * attempt,
                                    setup.step_cycle if setup.step else None, PACE_PS * RETRY_SCALE ** attempt,
-                                   lag_ps)),
+                                   lag_ps, setup.step_follow_ps)),
              ".csparam stop_time={:.6e}".format(stop * 1e-12),
              f".csparam max_step={MAX_STEP_PS * RETRY_SCALE ** attempt * 1e-12:.3e}",
              f".param cosim_delay={COSIM_DELAY_PS * 1e-12:.3e}"]

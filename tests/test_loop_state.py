@@ -140,13 +140,23 @@ def test_wrapper_delays_from_the_flow_and_the_banks():
         loop.wrapper_delays(corner, banks, {"fb_delay_n16_ps": 900.0, "prescaler_delay_ps": 20.0})
 
 
-def test_step_window_covers_the_models_phase_error():
-    say("step: the pace window after the step covers the model's phase error with room")
+def test_step_follows_the_models_phase_error():
+    say("step: the pace after the step follows the model's phase error, cycle by cycle")
     _, _, parameters = stand_in()
-    window, peak = loop.step_window(replace(parameters, reference=replace(parameters.reference, step=0.0)), 60)
+    follow, peak = loop.step_follow(replace(parameters, reference=replace(parameters.reference, step=0.0)), 60)
     assert peak > 300.0
-    assert window == pytest.approx(loop.STEP_WINDOW_SCALE * peak + loop.STEP_WINDOW_SPARE_PS)
-    assert window >= max(abs(value) for value in settle.PACE_STEP_WINDOW_PS)
+    assert len(follow) >= loop.STEP_CYCLES
+    assert max(abs(value) for value in follow) == pytest.approx(peak)
+
+    # Pace each edge from the step about its own lag, the edges before as usual
+    edges = 1000.0 + 4000.0 * np.arange(4)
+    periods = np.full(4, 4000.0)
+    points = settle.pace_pwl(edges, periods, step_edge=2, follow=(600.0, -700.0), lag_ps=80.0)
+    times = np.array([float(line.split()[1]) for line in points.splitlines()[1:]]) * 1e12
+    for edge, lag in ((edges[2], 600.0), (edges[3], -700.0)):
+        near = times[(times > edge + lag - settle.PACE_FOLLOW_PS - 1.0) & (times < edge + lag + settle.PACE_FOLLOW_PS + 1.0)]
+        assert near.size >= 2 * settle.PACE_FOLLOW_PS / settle.PACE_PS - 2
+    assert not np.any((times > edges[1] + 400.0) & (times < edges[1] + 1500.0))
 
 
 @pytest.mark.parametrize("index", [95, 100, 110, 118])

@@ -323,7 +323,7 @@ def test_model_start_matches_the_settling_run():
 
     oscillator = settle.stand_in_oscillator(16)
     setup = settle.Setup(oscillator=oscillator, fine_preset=16, start_phase_ps=60.0, gear_length=(0, 0))
-    parameters = loop.model_parameters(oscillator, {"bbpd_offset_rise_ps": 0.0}, setup)
+    parameters = loop.model_parameters(oscillator, {"bbpd_offset_rise_ps": 0.0}, setup, settle.TREE_PS["tt"], 40.0)
     record = simulate(replace(parameters, cycles=4))
     assert record.phase_error_ps[1] == pytest.approx(60.0, abs=1.0)
 

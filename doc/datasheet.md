@@ -170,7 +170,7 @@ The filter's gains after the release are below. They are the reset values of the
 
 | Gear | Cycles | ki shift | Ki | kf (fine codes) |
 |---|---|---|---|---|
-| 0 | 100 | 1 | 1/2 | 2 |
+| 0 | 100 | 2 | 1/4 | 4 |
 | 1 | 200 | 4 | 1/16 | 1 |
 | 2 | until restart | 5 | 1/32 | 0 |
 

@@ -299,11 +299,11 @@ The filter gains below are the model's choice and the defaults of `Gains()`. The
 
 | Gain | Gear 0 | Gear 1 | Gear 2 |
 |---|---|---|---|
-| ki_shift | 1 (Ki = 1/2) | 4 (Ki = 1/16) | 5 (Ki = 1/32) |
+| ki_shift | 2 (Ki = 1/4) | 4 (Ki = 1/16) | 5 (Ki = 1/32) |
 | gear length in reference cycles | 100 | 200 | to the end |
-| kf in fine codes | 2 | 1 | 0 |
+| kf in fine codes | 4 | 1 | 0 |
 
-Gear 0 is shorter than the 150 cycles given in the architecture, Logic, and gear 1 longer. With gears of 150 cycles the settling measure often held only after gear 2 began, and at a fine unit of 0.14% it never held within 1500 cycles. Gear 1's Ki of 1/16 over 200 cycles brings the integrator to gear 2 near its held value, so gear 2 starts with no slow wander (failure notes, Phase wander at the last gear).
+Gear 0 is shorter than the 150 cycles given in the architecture, Logic, and gear 1 longer. With gears of 150 cycles the settling measure often held only after gear 2 began, and at a fine unit of 0.14% it never held within 1500 cycles. Gear 1's Ki of 1/16 over 200 cycles brings the integrator to gear 2 near its held value, so gear 2 starts with no slow wander (failure notes, Phase wander at the last gear). Gear 0 takes Ki 1/4 and kf 4, where Ki 1/2 and kf 2 left one cold start at ss_hot ringing for thousands of cycles on the measured delays (failure notes, Acquisition gears against the measured delays at ss_hot).
 
 A DCO table is a CSV file with the header `range,coarse,fine,p,period_ps`. Within each range, the p = 0 rows must fill a grid of two or more coarse and fine codes, and the period must fall as either code rises. The model reads the grid bilinearly. One or more p = 1 rows per range give the proportional step, the mean of their period drops. `linear_table(frequency_ghz, ...)` makes a synthetic table with a fine unit of 0.1% of frequency, 10.3 fine codes a coarse step and a quarter-unit proportional element, each a keyword you can change. A table with a missing grid point, a rising period, a code out of range, a duplicate row or an unreadable entry raises `TableError`.
 
