@@ -299,7 +299,16 @@ The wrapper logs the loop's state at each logic clock's falling edge (an "S" lin
 | fine code and p at the oscillator | the R line and the last oscillator edge |
 | DCO phase and its last two cycles | the logged oscillator edges, placed so that the model's feedback edge lands at the run's phase error |
 
-The model runs on the wrapper's own oscillator (bench/loop.py's model_table) with its 32 periods, p step and coarse step, the measured divider delay and bbpd offset. Its p, dither and code delays are the wrapper's. A dict of measured delays (p_delay_ps, dither_delay_ps, code_delay_ps) replaces them, and coarse_bank_delay_ps, fine_bank_delay_ps and p_bank_delay_ps add to them, 0 ps by default.
+The model runs on the wrapper's own oscillator (bench/loop.py's model_table) with its 32 periods, p step and coarse step, the measured divider delay and bbpd offset, and on the wrapper's delays as bench/loop.py's model_delays turns them into the model's.
+
+| Model delay | From the wrapper |
+|---|---|
+| p_delay_ps | the run's own delay from ref_clk to early (the mean over every cycle whose early changes, read from the waveform), the wrapper's p delay, and half a DCO period, as the wrapper takes p at the next DCO edge |
+| code_delay_ps | the clock tree stand-in's lag, the wrapper's code delay, and half a DCO period |
+| dither_delay_ps | the divider delay and the wrapper's dither delay, rounded up to whole DCO periods, as the fine code waits for the next edge |
+| handover_ps | the clock tree stand-in's lag less the divider delay, or 0 when the divider is slower, since the wrapper's prescaler edge comes one divider delay after its DCO edge |
+
+The wrapper's own delays are the loop bench's measured ones (wrapper_delays). The bench steps each bank's code line at N = 16's lock code with bench/code_delay.py, and adds the logic's share from the routed flow at the corner's library (bench/blocks.py, FLOW_DELAYS). p takes early to p and the p bank, the fine code the prescaler port to f and the fine bank less the part of the divider delay after the prescaler, and the coarse code ref_clk to c and the coarse bank less the tree stand-in's lag. The settling runs at N = 16 and 12 take the same delays, N = 12 on N = 16's banks, since its code lies in another range that the bench does not step.
 
 #### The measure
 
@@ -307,9 +316,9 @@ step_mismatch_pct takes the DCO frequency per reference cycle, N over the time b
 
 One aligned step is the figure, with no average over steps. A step of a bang-bang loop reads the dither's state at the step, the integrator's last fraction, the accumulator and the phase, as much as the loop's response. A model started from the run's state meets the step at the same point of its dither, so the difference left is the model's. Started from states further back, the model's dither runs its own way before the step, and an integrator 1/16 code apart through the ramp moves the figure by about 2 points (Step run at tt). Averaging steps at several points of the dither would remove that too, at the step run's CPU for each step. The bench prints the figure's range over starts 2 to 20 cycles before the step on stderr, so you see how much the state start removes.
 
-#### Pace window after the step
+#### Pace after the step
 
-After the step the feedback edge wanders far from the reference edge, and the run's time step collapses once it leaves the pace window. The bench runs the model from the release before the step run and sets settle's window after the step to a quarter more than the model's largest phase error over the recorded cycles, plus 100 ps, never less than settle's +/-650 ps.
+After the step the feedback edge wanders up to about 1 ns from the reference edge, and the run's time step collapses once the detector's input edge falls outside the paced window. The bench runs the model from the release before the step run, and from the step on paces each reference edge's usual window and one of settle.PACE_FOLLOW_PS (250 ps) each side of the model's phase error of that cycle. A single window wide enough for every cycle paced nearly the whole cycle and cost the step run four times the CPU of its lock.
 
 ## Results
 
