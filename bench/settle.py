@@ -98,6 +98,15 @@ CODE_DELAY_PS = 0.0
 KIT_NETLIST = spice.KIT / "netlist" / "asap7sc7p5t_28_R.cdl"
 KIT_CELLS = ("BUFx8_ASAP7_75t_R", "BUFx16f_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NOR2x1_ASAP7_75t_R",
              "DFFASRHQNx1_ASAP7_75t_R")
+
+# Input stages cut from the kit cells that the detector drives, by input pin
+# Each keeps the devices gated by the pin and those in series with them up
+# to the stage's output, and brings out every internal node it shares with
+# the devices cut away, for the deck to tie or load (bench/decks/logic_edge.sp).
+INPUT_CUTS = {"DFFASRHQNx1_ASAP7_75t_R": "D", "NOR2x1_ASAP7_75t_R": "A"}
+INPUT_SUFFIX = "_input"
+RAILS = ("VDD", "VSS")
+
 EDGE_DECK = ROOT / "bench" / "decks" / "logic_edge.sp"
 TREE_DECK = ROOT / "bench" / "decks" / "settle_tree.sp"
 
@@ -411,7 +420,8 @@ def kit_cells_text(netlist=None, cells=KIT_CELLS):
 
     The kit's netlist names its devices M, which the BSIM-CMG models of this
     kit do not take, so each device is renamed N and its width dropped (the
-    fin count sets it). A missing netlist or cell fails.
+    fin count sets it). The input stages of INPUT_CUTS follow the whole
+    cells. A missing netlist or cell fails.
     """
     netlist = Path(netlist or KIT_NETLIST)
     if not netlist.exists():
@@ -443,7 +453,62 @@ def kit_cells_text(netlist=None, cells=KIT_CELLS):
     lines = [f"* Kit cells of the logic's edge, written by bench/settle.py from {netlist.name}"]
     for cell in cells:
         lines += found[cell]
+    for cell, pin in INPUT_CUTS.items():
+        if cell in found:
+            lines += input_stage(found[cell], pin)
     return "\n".join(lines) + "\n"
+
+
+def input_stage(cell_lines, pin):
+    """Return the input stage of a kit cell, as subcircuit lines.
+
+    cell_lines is the cell as kit_cells_text writes it. The stage keeps the
+    devices whose gate is the pin and the devices in series with them through
+    a node no other device touches, up to the stage's output. Its ports are
+    the cell's ports that the kept devices touch, in the cell's order, then
+    each internal node that a kept device shares with a cut one, in the order
+    the kept devices first name them. The subcircuit takes the cell's name
+    with INPUT_SUFFIX.
+    """
+    header = cell_lines[0].split()
+    name, ports = header[1], header[2:]
+    devices = [line.split() for line in cell_lines[1:-1]]
+    if pin not in ports:
+        raise SettleError(f"{name} has no pin {pin}")
+
+    # Take the devices gated by the pin
+    kept = [device for device in devices if device[2] == pin]
+    if not kept:
+        raise SettleError(f"no device of {name} has its gate on {pin}")
+
+    # Add the devices in series through nodes private to the stack
+    def users(node):
+        return [device for device in devices if node in (device[1], device[3])]
+
+    for device in list(kept):
+        for node in (device[1], device[3]):
+            if node in ports or node in RAILS:
+                continue
+            partners = [other for other in users(node) if other is not device]
+            if len(partners) == 1 and partners[0] not in kept and partners[0][2] != node:
+                kept.append(partners[0])
+    kept.sort(key=devices.index)
+
+    # Bring out the nodes shared with cut devices
+    touched = [node for device in kept for node in device[1:5]]
+    cut = [device for device in devices if device not in kept]
+    shared = []
+    for node in touched:
+        if node in ports or node in shared:
+            continue
+        if any(node in other[1:5] for other in cut):
+            shared.append(node)
+    stage_ports = [port for port in ports if port in touched] + shared
+    lines = [f"* Input stage of {name} on {pin}, ports {' '.join(stage_ports)}",
+             f".subckt {name}{INPUT_SUFFIX} {' '.join(stage_ports)}"]
+    lines += [" ".join(device) for device in kept]
+    lines.append(".ends")
+    return lines
 
 
 def read_log(path):

@@ -570,8 +570,41 @@ def test_kit_cells_are_read_from_the_kit():
     devices = [line for line in text.splitlines() if line and line[0] not in ".*"]
     assert devices and all(line.startswith("NMM") for line in devices)
     assert "w=" not in text.lower().replace("nfin=", "")
-    flop = text[text.index(".subckt DFFASRHQNx1_ASAP7_75t_R"):]
+    flop = text[text.index(".subckt DFFASRHQNx1_ASAP7_75t_R "):]
     assert flop.splitlines()[0].split()[2:] == ["CLK", "D", "QN", "RESETn", "SETn", "VDD", "VSS"]
+
+
+def stage_devices(text, cell):
+    """Return the ports and the devices of a cut input stage in kit_cells.spice text."""
+    lines = text[text.index(f".subckt {cell}{settle.INPUT_SUFFIX} "):].splitlines()
+    body = lines[1:lines.index(".ends")]
+    return lines[0].split()[2:], {line.split()[0]: line.split()[1:5] for line in body}
+
+
+def test_input_stages_keep_the_pin_devices_and_their_stacks():
+    say("kit cells: the flop's input stage holds its four d devices, the p gate's its three a devices")
+    text = settle.kit_cells_text()
+    ports, devices = stage_devices(text, "DFFASRHQNx1_ASAP7_75t_R")
+    assert ports == ["D", "VDD", "VSS", "MH", "clkb", "clkn"]
+    assert devices == {"NMM4": ["MH", "clkb", "pd1", "VSS"], "NMM5": ["pd1", "D", "VSS", "VSS"],
+                       "NMM3": ["pu1", "D", "VDD", "VDD"], "NMM1": ["MH", "clkn", "pu1", "VDD"]}
+    ports, devices = stage_devices(text, "NOR2x1_ASAP7_75t_R")
+    assert ports == ["A", "B", "VDD", "VSS", "Y"]
+    assert sorted(devices) == ["NMM2", "NMM3", "NMM4"]
+
+
+def test_input_stage_of_a_made_up_cell():
+    say("kit cells: a stage cut from a two-stage cell brings out the node it shares, a pin absent or gating nothing fails")
+    cell = [".subckt nokit_cell A CK VDD VSS Y", "N1 n1 A VSS VSS nmos_rvt l=20n nfin=1",
+            "N2 x CK n1 VSS nmos_rvt l=20n nfin=1", "N3 x A VDD VDD pmos_rvt l=20n nfin=1",
+            "N4 Y x VSS VSS nmos_rvt l=20n nfin=1", "N5 Y x VDD VDD pmos_rvt l=20n nfin=1", ".ends"]
+    lines = settle.input_stage(cell, "A")
+    assert lines[1] == ".subckt nokit_cell_input A CK VDD VSS x"
+    assert [line.split()[0] for line in lines[2:-1]] == ["N1", "N2", "N3"]
+    with pytest.raises(settle.SettleError):
+        settle.input_stage(cell, "B")
+    with pytest.raises(settle.SettleError):
+        settle.input_stage(cell, "Y")
 
 
 def test_kit_cells_refuse_a_missing_cell_or_netlist(tmp_path):
@@ -587,13 +620,17 @@ def test_kit_cells_refuse_a_missing_cell_or_netlist(tmp_path):
 
 
 def test_deck_has_no_ideal_part_between_detector_and_logic():
-    say("deck: no B, E, F, G or H element, early straight into the bridge, the kit flop and a dummy load it")
+    say("deck: no B, E, F, G or H element, early straight into the bridge, the kit cells' input stages "
+        "and a matched dummy load it")
     deck = settle.DECK.read_text() + settle.EDGE_DECK.read_text()
     elements = [line.split()[0] for line in deck.splitlines() if line.strip() and line[0] not in "*.+"]
     assert not [name for name in elements if name[0].upper() in "BEFGH"]
     assert "Alogic_in [logic_clk early]" in deck
-    assert "Xearly_load early sample_clk" in deck and "Xearly_b_load early_b sample_clk" in deck
-    assert "DFFASRHQNx1_ASAP7_75t_R" in deck and "NOR2x1_ASAP7_75t_R" in deck
+    assert "Xearly_load early logic_clk sample_clk vdd 0 early_load" in deck
+    assert "Xearly_b_load early_b logic_clk sample_clk vdd 0 early_load" in deck
+    assert "Xsample d vdd vss mh leaf sample_clk DFFASRHQNx1_ASAP7_75t_R_input" in deck
+    assert "Xp d vss vdd vss p NOR2x1_ASAP7_75t_R_input" in deck
+    assert ".ic v(xearly_load.mh)={vdd} v(xearly_b_load.mh)=0" in deck
     stimulus = settle.stimulus_text(stand_in_setup(cycles=5))
     assert "logic_clk" not in stimulus and "window" not in stimulus
 

@@ -2,12 +2,13 @@
 *
 * Bench stand-ins for the edge of timbre_ctrl that the detector and ref_buf
 * see, built from the kit's own cells (kit_cells.spice, which bench/settle.py
-* writes from the kit's RVT cell netlist). Each size and load is the routed
-* flow's at clock tree synthesis: the tree that reaches early_sample and the
-* cells and wire on early, read with placement parasitics at the slow corner.
-* Pin loads off the path are the Liberty pin capacitances, taken mid-range.
-* Kit cell pins: BUF and INV (A VDD VSS Y), NOR2 (A B VDD VSS Y),
-* DFFASRHQN (CLK D QN RESETn SETn VDD VSS).
+* writes from the kit's RVT cell netlist). Each size and load is the flow's
+* after clock tree synthesis: the tree that reaches early_sample and the
+* cells and wire on early, as flow/clock_tree.tcl reports them with placement
+* parasitics at the slow corner. Pin loads off the path are the Liberty pin
+* capacitances, taken mid-range.
+* Kit cell pins: BUF and INV (A VDD VSS Y), NOR2 input stage (A B VDD VSS Y),
+* DFFASRHQN input stage (D VDD VSS MH clkb clkn).
 
 * Clock tree from the logic's clk port to early_sample's clock pin
 * The flow builds three buffer levels (BUFx8, BUFx8, BUFx16f) to 24 leaves
@@ -31,13 +32,22 @@ Csample_wire sample_clk vss {0.09f*cscale} $ inverter to flop wire
 
 * Load of the detector's early output inside the logic
 * The flow maps early_sample to DFFASRHQNx1 and p = track and not early to
-* NOR2x1 with not track on B, and leaves the port unbuffered. The flop's
-* reset and set pins sit high in tracking, as does not track's low on B.
+* NOR2x1 with not track on B, and leaves the port unbuffered. Only the input
+* stage of each cell is here (kit_cells.spice, cut by bench/settle.py): the
+* devices gated by the pin and those in series with them to the stage's
+* output. The flop's clocked pair takes the tree's leaf for clkb and the
+* INVx1's output for clkn, the edges that the cell's own clock inverters
+* repeat. Each node the cut leaves open carries the cut devices' gate and
+* drain capacitance as a capacitor, the mean over the flop's four states of
+* clock and d in the BSIM-CMG operating point at tt. The master node holds
+* its level as charge while the clock is high, where the cut keeper held it.
 * The same load on early_b keeps the detector's latch balanced.
-.subckt early_load d sample_clk vdd vss
+.subckt early_load d leaf sample_clk vdd vss
 Cd_wire d vss {0.45f*cscale} $ port to both pins wire, the flow's estimate
-Xsample sample_clk d qn vdd vdd vdd vss DFFASRHQNx1_ASAP7_75t_R $ early_sample, the kit flop
-Cqn qn vss {cwire} $ flop output wire into the filter
-Xp d vss vdd vss p NOR2x1_ASAP7_75t_R $ the p gate
+Xsample d vdd vss mh leaf sample_clk DFFASRHQNx1_ASAP7_75t_R_input $ early_sample's input stage
+Cmh mh vss 0.18f $ cut master, MM7 and MM6 gates, MM9 and MM10 drains
+Cclk sample_clk vss 0.08f $ cut clock pin (MM20, MM21), 0.18 fF, less MM1's gate here
+Xp d vss vdd vss p NOR2x1_ASAP7_75t_R_input $ the p gate's input stage
 Cp p vss {5.4f*cscale} $ p port load of the flow's constraints and its wire
+Cp_cut p vss 0.03f $ cut MM1's drain, its gate on B held low
 .ends early_load

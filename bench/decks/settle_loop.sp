@@ -18,15 +18,11 @@
 * Its DC solution is the metastable midpoint, which the bridge would read.
 .ic v(early)=0 v(early_b)={vdd}
 
-* Start the kit flops resolved
-* Their DC solution leaves master and slave near midpoint, and at ss_hot they
-* regenerate a few hundred ps in, where no pace bounds the step. The clock is
-* high at time zero, so each master holds the inverse of its d and the
-* transparent slave follows it.
-.ic v(xearly_load.xsample.mh)={vdd} v(xearly_load.xsample.ms)=0 v(xearly_load.xsample.sh)=0
-+ v(xearly_load.xsample.ss)={vdd} v(xearly_load.qn)={vdd}
-.ic v(xearly_b_load.xsample.mh)=0 v(xearly_b_load.xsample.ms)={vdd} v(xearly_b_load.xsample.sh)={vdd}
-+ v(xearly_b_load.xsample.ss)=0 v(xearly_b_load.qn)=0
+* Start the kit flops' masters resolved
+* Their DC solution leaves the master node near midpoint, and at ss_hot the
+* whole flops regenerated a few hundred ps in, where no pace bounds the step.
+* The clock is high at time zero, so each master holds the inverse of its d.
+.ic v(xearly_load.mh)={vdd} v(xearly_b_load.mh)=0
 
 * Supply
 Vsup vdd 0 {vdd}
@@ -57,8 +53,8 @@ Xtree ref_clk logic_clk sample_clk vdd 0 clock_tree
 * Load the detector outputs with the logic's input cells
 * early drives the kit flop of early_sample and the p gate, and early_b a
 * matched dummy of both, so the latch sees balanced loads.
-Xearly_load early sample_clk vdd 0 early_load
-Xearly_b_load early_b sample_clk vdd 0 early_load
+Xearly_load early logic_clk sample_clk vdd 0 early_load
+Xearly_b_load early_b logic_clk sample_clk vdd 0 early_load
 
 * Bridge into the logic
 * early enters as it is, with no gate: the bridge reads it at every time

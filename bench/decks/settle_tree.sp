@@ -12,10 +12,7 @@
 * Integrate by trap, with a 1 Gohm path to ground at every node
 .options method=trap rshunt=1e9
 .ic v(early)=0 v(early_b)={vdd}
-.ic v(xearly_load.xsample.mh)={vdd} v(xearly_load.xsample.ms)=0 v(xearly_load.xsample.sh)=0
-+ v(xearly_load.xsample.ss)={vdd} v(xearly_load.qn)={vdd}
-.ic v(xearly_b_load.xsample.mh)=0 v(xearly_b_load.xsample.ms)={vdd} v(xearly_b_load.xsample.sh)={vdd}
-+ v(xearly_b_load.xsample.ss)=0 v(xearly_b_load.qn)=0
+.ic v(xearly_load.mh)={vdd} v(xearly_b_load.mh)=0
 
 * Supply and reference through 50 ohm into the pin, as the settling deck
 Vsup vdd 0 {vdd}
@@ -31,8 +28,8 @@ Xbbpd ref_clk 0 early early_b vdd 0 bbpd
 Cw_early early 0 {cwire}
 Cw_early_b early_b 0 {cwire}
 Xtree ref_clk logic_clk sample_clk vdd 0 clock_tree
-Xearly_load early sample_clk vdd 0 early_load
-Xearly_b_load early_b sample_clk vdd 0 early_load
+Xearly_load early logic_clk sample_clk vdd 0 early_load
+Xearly_b_load early_b logic_clk sample_clk vdd 0 early_load
 
 * Measure the leaf's lag behind ref_clk, in seconds
 .tran 0.5p 1.2n

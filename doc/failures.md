@@ -433,3 +433,8 @@ What failed: with the fine dither on the prescaler clock, p straight from the de
 Cause: the ten-cycle run judges ten cycles from a release at codes the finder solved, so its TIE holds the start's frequency error, which p alone corrects at 1.96 ps a cycle. The settling run's TIE starts at the first cycle of the last gear and holds whatever phase gear 1's limit cycle of 22 to 33 ps left there (Phase wander at the last gear). The model's held TIE over every lock fraction, from cycle 1,000, is 6.35 ps at worst.
 Fix: none yet. A kf below one fine code in gear 1, or a change to the last gear on the first change of the decision's sign, would start the last gear nearer zero phase error. Neither is built.
 
+
+### Clock lag deck after the cut of the detector's loads
+What failed: with early and early_b loaded by the kit cells' input stages, `build/venv/bin/python bench/settle.py --tree --corner tt --wires 2` stopped with ngspice's ".ic syntax error" on bench/decks/settle_tree.sp.
+Cause: the deck's `.ic` lines still named the whole flop's master, slave and output nodes, which the input stage no longer has. ngspice warns on one missing node and fails on several.
+Fix: settle_tree.sp and settle_loop.sp set only the input stage's master node (xearly_load.mh and xearly_b_load.mh), and tests/test_settle.py checks the settling deck's line. The deck then read 76.92 and 75.72 ps at tt.

@@ -92,15 +92,15 @@ bench/decks/settle_loop.sp holds the circuit, bench/decks/logic_edge.sp the stan
 | ref_buf | transistors, cells.spice | PWL reference with 20 ps edges behind 50 ohm, into a 50 fF input pin |
 | bbpd | transistors, cells.spice | clock from ref_buf, d from three two-fin inverters behind the bridge that stand for div34's output stage |
 | Logic clock tree | kit cells from the kit's RVT cell netlist (asap7sc7p5t_28_R.cdl), bench/decks/logic_edge.sp | ref_clk into the root BUFx8, a branch BUFx8, a leaf BUFx16f and the leaf's INVx1 for the falling-edge flop, the cells on early_sample's path in the flow's tree |
-| Logic input cells on early | kit cells, bench/decks/logic_edge.sp | DFFASRHQNx1 (early_sample) clocked from the tree's INVx1, NOR2x1 (the p gate) into the p port's load |
-| Dummy on early_b | kit cells, bench/decks/logic_edge.sp | the same flop and gate as on early, on the same clock, so the latch sees balanced loads |
+| Logic input stages on early | input stages cut from the kit cells by bench/settle.py, bench/decks/logic_edge.sp | the input stage of DFFASRHQNx1 (early_sample) clocked from the tree's leaf and INVx1, the input stage of NOR2x1 (the p gate) into the p port's load |
+| Dummy on early_b | the same, bench/decks/logic_edge.sp | the same two stages as on early, on the same clock, so the latch sees balanced loads |
 | Bridge into the logic | adc_bridge at vdd/2, 1 ps delays | reads the tree's leaf as timbre_ctrl's clock and early as it is, with no load of its own |
 | timbre_ctrl | RTL in Icarus, d_cosim | reference domain clocked by the leaf, prescaler domain by the prescaler below |
 | Oscillator and dividers | behavioural, bench/cosim/settle_top.sv | period per fine code from the fit, one coarse step per coarse code, hold and release as div34 holds and releases |
 | Prescaler clock | behavioural, bench/cosim/settle_top.sv | the first oscillator edge after the dividers start and every fourth after it, one divider delay late, high for two periods, into timbre_ctrl's prescaler port |
 | Prescaler count g | behavioural, bench/cosim/settle_top.sv | Gray count of the prescaler's rising edges, with them |
 
-Each load of the stand-ins comes from the flow's tree after clock tree synthesis, read by OpenSTA with placement parasitics at the slow corner (`flow/run.sh FOLDER cts`, then report_net, report_checks and report_clock_latency on the tree's database in the flow's `run` target, with the slow, fast and typical libraries). That script is not part of the project, and the tree was not routed for these figures. The stand-in keeps one cell a level and lumps the rest of each net as capacitors: the wire (scaled by cscale) and the other cells' input pins (Liberty pin capacitance, mid-range, not scaled).
+Each load of the stand-ins comes from the flow's tree after clock tree synthesis, read by OpenSTA with placement parasitics at the slow corner. You get the report with `flow/run.sh FOLDER cts` and then `TIMBRE_CORNER=slow flow/run.sh FOLDER run RUN_SCRIPT=$PWD/flow/clock_tree.tcl`, which walks from early_sample's clock pin back to the clk port and prints each net's wire and pin loads, early's and p's nets, the tree's latency and early_sample's paths. TIMBRE_CORNER also takes fast and typical. The tree was not routed for these figures. The stand-in keeps one cell a level and lumps the rest of each net as capacitors: the wire (scaled by cscale) and the other cells' input pins (Liberty pin capacitance, mid-range, not scaled).
 
 | Net | Flow's cells | Load in the stand-in (fF) |
 |---|---|---|
@@ -108,21 +108,39 @@ Each load of the stand-ins comes from the flow's tree after clock tree synthesis
 | Root to branches | 2 BUFx8 | 2.26 wire, 0.69 for the other branch |
 | Branch to leaves | 13 BUFx16f | 12.32 wire, 22.22 for the other 12 leaves |
 | Leaf to clock pins | 19 clock pins, INVx1 of early_sample among them | 4.63 wire, 6.75 for the other 18 |
-| INVx1 to early_sample's clock | the flop | 0.09 wire and the two kit flops |
-| early | DFFASRHQNx1 D and NOR2x1 A, port unbuffered | 0.45 wire, the cells, and the deck's own wire |
+| INVx1 to early_sample's clock | the flop | 0.09 wire, and for each of the two flops its input stage's clkn device and 0.08 for the rest of its clock pin |
+| early | DFFASRHQNx1 D and NOR2x1 A, port unbuffered | 0.45 wire, the two input stages, and the deck's own wire |
 | p | the p port | 5.40, the constraints' 5 fF port load and its wire |
 
 The stand-in is built from the kit's schematic cells, which carry no parasitics of their own, so it is faster than the flow's tree. From the root buffer's input to the leaf the flow's tree takes about 124 ps with the typical library (140 ps from the driving cell, 16 ps of it the driver's own delay), against 76.9 ps for the stand-in at tt. You measure the stand-in's lag with `build/venv/bin/python bench/settle.py --tree --corner CORNER --wires 2`, which runs bench/decks/settle_tree.sp (ref_buf, the detector on a held fb and the logic's edge as the settling deck connects them).
 
 | Corner | Lag from ref_clk to the leaf at vdd/2, rising and falling (ps) |
 |---|---|
-| tt | 76.89, 75.66 |
-| ss_hot | 112.63, 108.10 |
-| ff_cold | 53.50, 53.32 |
-| ss_cold | 100.59, 97.67 |
-| ff_hot_low | 70.12, 69.77 |
+| tt | 76.92, 75.72 |
+| ss_hot | 112.68, 108.18 |
+| ff_cold | 53.53, 53.38 |
+| ss_cold | 100.63, 97.75 |
+| ff_hot_low | 70.16, 69.84 |
 
 settle.py gives the wrapper the rising lag and the bridge's 1 ps as its clock lag (TREE_PS), which it uses only to date each reference edge at the detector for its log and early stop. A corner without a lag in the table fails.
+
+#### Input stages on early and early_b
+
+The plan's review, L5, asks that the detector drive the input devices of the kit flop that samples it. bench/settle.py (input_stage) cuts them from the kit's CDL netlist and writes them into kit_cells.spice beside the whole cells. For each cell it keeps the devices gated by the input pin and the devices in series with them through a node no other device touches, and it brings out each node that a kept device shares with a cut one.
+
+| Cell, pin | Devices kept | Nodes brought out | How the deck drives or loads them |
+|---|---|---|---|
+| DFFASRHQNx1, D | MM5 and MM3 on D, MM4 and MM1 in series to the master node | MH, clkb, clkn | clkb from the tree's leaf and clkn from the INVx1's output. MH carries 0.18 fF for the cut gates of MM7 and MM6 and drains of MM9 and MM10 |
+| NOR2x1, A | MM2 and MM3 on A, MM4 (gate on B, held low) in series to Y | none | Y carries the p port's load and 0.03 fF for the cut MM1's drain |
+
+Each capacitor stands for the cut devices' BSIM-CMG operating-point capacitance at tt (cgg for a gate, cdd for a drain), the mean of the flop's four states of clock and d, and does not scale with the corner. sample_clk also carries 0.08 fF a flop, the cut clock inverters' gates (MM20 and MM21, 0.18 fF) less MM1's gate now on it (0.10 fF). The leaf takes each flop's MM4 gate (0.10 fF), which the cell's own inverter drove. With these the tree lag (the table above) reads 0.03 to 0.08 ps longer at every corner than with whole cells (76.89 and 75.66 ps at tt), so TREE_PS, taken with whole cells, stands within 0.1 ps.
+
+The cut changes two things you should know.
+
+- The master node is lumped, not held. While the clock is high the cell's keeper holds MH at the sampled level. Here its capacitance holds the level as charge, and against a d of the other level it leaks 17 mV in 2 ns at tt (0.4 mV from a low level).
+- The clocked pair switches early. In the whole cell clkb follows the clock pin by 4.7 to 5.0 ps at tt and clkn by 8.3 ps. Here clkn switches with the clock pin and clkb with the leaf, one INVx1 before it. Keeping the cell's two clock inverters in each stage cost 8 more devices and 29% more CPU in the 40-cycle run below (66.7 against 51.8 s).
+
+The capacitances, the leak and the clock inverters' delays come from one-off ngspice runs of the cells alone at tt, which the project does not keep.
 
 The wrapper bench/cosim/settle_top.sv has one input vector {ref_clk, early} and one output vector {fb_n, done}, since the bridge reorders ports. fb leaves the logic inverted so that the bridge starts low while div34 holds fb high, and a third inverter restores it. bench/cosim/build.py compiles the wrapper with every file of rtl/ and a settle_config.vh that settle.py writes (codes, gains, period table, delays) into the run folder.
 
@@ -155,12 +173,12 @@ timbre_ctrl reads early through the bridge as the detector drives it. Its early_
 
 Each period takes p as it stands at the oscillator at the period's rising edge. The wrapper logs each oscillator edge with the fine code and p of the period it starts (D lines of settle_log.txt), so the run's record holds the fine code and p that the oscillator saw.
 
-The detector's own clock to output is in the deck, and with the logic's input cells on its outputs it is slower than on the detector bench, whose outputs drive one one-fin inverter each. The table gives the time from ref_clk's rise to early's crossing at vdd/2, median and range over the cycles of the N = 16 loop bench runs below.
+The detector's own clock to output is in the deck, and with the logic's input stages on its outputs it is slower than on the detector bench, whose outputs drive one one-fin inverter each. The table gives the time from ref_clk's rise to early's crossing at vdd/2, median and range over the cycles of the N = 16 loop bench runs below. The tt and ss_hot rows come from the deck with the input stages (Input stages in place of whole cells), the ff_cold row from the deck with whole cells.
 
 | Corner | early rising (ps) | early falling (ps) | Detector bench, q rising and falling (ps) |
 |---|---|---|---|
-| tt | 38.9, 33.6 to 67.0 | 63.8, 58.4 to 81.4 | 22.4, 35.6 (wires 2) |
-| ss_hot | 60.0, 51.5 to 118.1 | 104.7, 90.5 to 138.9 | 26.2, 41.3 (wires 1) |
+| tt | 38.9, 33.6 to 67.0 | 63.8, 58.4 to 81.3 | 22.4, 35.6 (wires 2) |
+| ss_hot | 60.0, 51.5 to 117.7 | 104.8, 90.4 to 139.0 | 26.2, 41.3 (wires 1) |
 | ff_cold | 23.1, 22.3 to 38.1 | 46.1, 39.0 to 69.9 | 13.1, 20.3 (wires 1) |
 
 So p reaches the oscillator 109 to 134 ps after the reference edge at tt with the default p delay (medians), where the CI's wrapper applied it at 150 ps and the model's default p delay is 150 ps. The constraints give the detector 54 ps of the p budget at ss_hot, which early's falling edge exceeds by about 50 ps here. bench/loop.py's model parameters still hand the model P_DELAY_PS as its delay from the reference edge.
@@ -209,7 +227,7 @@ The wrapper's estimate reads about 8 ps below the phase at the detector's pins (
 | Logic clock | the tree stand-in's leaf, 53 to 111 ps after ref_clk | the transistor tree, no ideal copy of the reference |
 | fb at the start | high, through the inverted bridge | a bridge edge at time zero collapses the step |
 | `.ic` on q and qb | 0 and vdd | the DC solution leaves the latch at its metastable midpoint |
-| `.ic` on the kit flops' master, slave and output | each flop's state for its d with the clock high | the DC solution leaves them near midpoint, and at ss_hot they regenerated unpaced and collapsed the step |
+| `.ic` on the input stages' master node | each stage's level for its d with the clock high | the DC solution leaves it near midpoint. The whole flops of the earlier deck regenerated unpaced at ss_hot and collapsed the step |
 | rshunt | 1 Gohm | every node keeps a path to ground |
 | Reference input pin | 50 fF | 50 ohm into the ref_buf gate alone is a 20 fs pole, which trap can ring on; added as a precaution, not shown to be needed |
 | Second attempt | breakpoints moved by 1.5 ps and 0.8 times as far apart, largest step 0.8 times as long | the collapse depends on where the time points fall, so a run that collapses runs once more |
@@ -222,9 +240,9 @@ bench/loop.py's model parameters take the logic clock lag at tt (LOGIC_CLOCK_PS,
 
 ### Figures without ideal parts
 
-The columns for this deck come from `build/venv/bin/python bench/loop.py --corner CORNER --wires 2 --skip transistor --processes N --folder FOLDER` on the schematic blocks, with the oscillator and dividers fitted at the corner, one run a corner (processes 1 at tt, 3 at ss_hot and ff_cold). Other jobs shared the eight cores. The CI figures, after each slash, are the CI run of 10b8bc5 above, on the deck with the multiplying source, the 0.109 fF pins and the ideal logic clock.
+The columns for the deck with whole kit cells on early and early_b come from `build/venv/bin/python bench/loop.py --corner CORNER --wires 2 --skip transistor --processes N --folder FOLDER` on the schematic blocks, with the oscillator and dividers fitted at the corner, one run a corner (processes 1 at tt, 3 at ss_hot and ff_cold). Other jobs shared the eight cores. The CI figures, after each slash, are the CI run of 10b8bc5 above, on the deck with the multiplying source, the 0.109 fF pins and the ideal logic clock.
 
-| Figure, this deck / CI | tt | ss_hot | ff_cold | Row |
+| Figure, whole cells / CI | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
 | settle_cycles | 107 / 108 | 231 / 107 | 109 / 112 | met (700) |
 | Settling cycle, N = 16 and 12 | 107, 101 / 108, 105 | 104, 231 / 107, 101 | 106, 109 / 102, 112 | |
@@ -249,7 +267,31 @@ With the longer delays the figures come back near the CI's at N = 16, tt (21.19 
 
 At ss_hot, N = 12, gear 1's limit cycle swings the phase at the detector's pins past 25 ps until the last gear, so the held lock starts at cycle 231. The wrapper's own 30 ps test held 210 cycles by cycle 403 and stopped the run, the bench found no lock there, and the run went again to its end (950 cycles), which is most of its 1,572.8 CPU seconds.
 
-Each settling cycle costs about four times the CPU of the deck before. Two 40-cycle runs at tt with the stand-in oscillator (`bench/settle.py --corner tt --wires 2 --divide 16 --cycles 40`, each run twice by the early stop's rerun), made side by side, took 25.4 CPU seconds on the deck before and 99.4 on this one, with 42,144 and 40,381 time points. The time points did not grow. The BSIM-CMG instances did, from 28 to 116: the tree's 14, two kit flops of 32, two NOR2x1 of 4 and a third fb inverter of 2. The block runs of the tt column took 2.1 times less CPU than the CI's, so at the CI's load its settling runs would take about 830 and 960 CPU seconds in place of 195 and 190, near the ten-cycle run's 674 to 1,198 s that runs beside them. A run that the early stop sends back to its end, as at ss_hot, N = 12, would take about 3,300. The dummy on early_b holds 36 of the 88 new instances. A dummy of the flop's input stage alone would cut the run by about a third, but it would no longer match the latch's load exactly, and it was not tried.
+#### Input stages in place of whole cells
+
+The whole cells made each settling cycle about four times as dear as the deck before them, so the deck now loads early and early_b with the cells' input stages alone (Input stages on early and early_b). You compare the decks with a 40-cycle run at tt on the stand-in oscillator (`build/venv/bin/python bench/settle.py --corner tt --wires 2 --divide 16 --cycles 40`, run twice by the early stop's rerun), two decks side by side at a time, with other jobs on the eight cores. Every deck took 40,390 time points, except the deck before the kit cells with 42,144.
+
+| Deck, 40-cycle run at tt | BSIM-CMG devices | CPU (s) |
+|---|---|---|
+| Before the kit cells (multiplying source, ideal logic clock) | 28 | 25.4 |
+| Whole kit cells on early and early_b | 116 | 99.4, 107.7, 112.9 |
+| Input stages with each flop's two clock inverters | 66 | 66.7 |
+| Input stages, this deck | 58 | 51.8 |
+
+The loads fell from 72 devices to 14, and at about 1.05 CPU seconds a device in this run they cost about a fifth of what the whole cells did. The early edges of both 40-cycle runs, two rising and two falling, land within 0.002 ps of the whole cells'.
+
+The loop bench (`build/venv/bin/python bench/loop.py --corner CORNER --wires 2 --skip transistor step --folder FOLDER`, three processes, other jobs sharing the cores) then read the figures below against the whole cells' columns above.
+
+| Figure, input stages / whole cells | tt | ss_hot |
+|---|---|---|
+| settle_cycles | 107 / 107 | 231 / 231 |
+| Settling cycle, N = 16 and 12 | 107, 101 / 107, 101 | 104, 231 / 104, 231 |
+| settle_tie_pp_ps | 8.72 / 8.72 | 10.15 / 10.15 |
+| Held-lock TIE, N = 16 and 12 (ps) | 5.84, 8.72 / 5.84, 8.72 | 7.04, 10.15 / 7.04, 10.15 |
+| settle_lock_flag_cycles | 194 / 194 | 194 / 194 |
+| Settling run CPU, N = 16 and 12 (s) | 259.4, 262.1 / 394.8, 454.5 | 260.6, 862.9 / 463.5, 1,572.8 |
+
+Every run recorded as many cycles as with whole cells (403, and 950 at ss_hot, N = 12, which the early stop sent back to its end again). Each logic log holds the same decisions, codes, p and oscillator edges as the whole cells' log. Only the logic's dates of a few reference edges moved, one edge in each run by 0.7 to 1.0 ps and 17 edges at ss_hot, N = 12, by 0.8 to 0.9 ps. At tt the block runs of this bench took more CPU than those of the whole cells' run (DCO 161.2 against 134.4 s, dividers 85.0 in four runs against 45.6 in two), so the cores were busier there, and the settling runs' saving at tt, 34% and 42%, is smaller than at ss_hot, 44% and 45%, and the 40-cycle run's 54%. ff_cold did not run on this deck.
 
 ## The ten-cycle run's prescaler clock
 
@@ -633,4 +675,4 @@ An earlier run of the step, with the model from the release, Ki 1/32 and a pace 
 
 ## Tests
 
-tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p at the oscillator follows the detector's decision of each edge P_DELAY_PS after early changes, and that the fine code moves inside a reference cycle in lock. It also reads the S lines of the loop state, refuses garbled ones, reads the kit cells from the kit's netlist, checks that the deck holds no B, E, F, G or H element and no logic clock or window source, and checks the delay fields and the clock lag by corner. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. tests/test_loop_options.py checks that a model run started from the state it captured at a cycle repeats that run from there cycle for cycle, also with only two cycles of DCO history, that a changed state changes the run, and that a state outside its cycle fails. tests/test_loop_state.py writes a model run as the wrapper logs a run and checks that the state read from that log is the model's own and runs on with the same decisions, that a log whose word or edge count disagrees fails, and checks the model's oscillator table, its delays and the pace window after the step. tests/test_loop.py also checks that the step needs no option and that --skip step is refused under signoff. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_loop_options.py tests/test_loop_state.py tests/test_transistor_run.py`.
+tests/test_settle.py checks the fit, the stimulus and its split pace sources, the early stop's settings and the rerun of a run that stopped before the bench's lock, the log and raw readers, the settling figures and the step measure on inputs with known answers, and that garbled or missing input fails. Around an ideal detector in Icarus it checks that the wrapper's first period runs at the crossed preset, that every logged period is the table's at its logged fine code less p's step, that p at the oscillator follows the detector's decision of each edge P_DELAY_PS after early changes, and that the fine code moves inside a reference cycle in lock. It also reads the S lines of the loop state, refuses garbled ones, reads the kit cells from the kit's netlist, checks the input stages cut from the flop and the p gate and the cut of a made-up cell, checks that the deck holds no B, E, F, G or H element and no logic clock or window source and loads early and early_b with the same input stages, and checks the delay fields and the clock lag by corner. tests/test_loop.py runs the finder logic on hand-worked and model-checked counts, checks that a finder error or a garbled finder output fails, and feeds the DCO figures a stand-in DCO to check that the runs take the finder's codes, that no code is measured twice and that N = 16's figures are handed on before N = 12's are measured. It also checks the CPU figures: each run's step by its folder, a busy child's CPU, exit code and output, the time-out, a small ngspice run through the bench's gate, and that the steps add up to loop_cpu_s. tests/test_transistor_run.py checks the pre-run's stop on a small deck in ngspice with the ten-cycle deck's own control lines, and that the detector's figures are asked for only after both runs. It also checks the hold sequence that the release probe finds in the logic (release on edge 14, toggle on edge 7, hold from edge 8) and refuses a preset that cannot cross, the long crossing cycle, the first feedback edge after the release with an fb edge before it, the code log's reader, the fine code at the release, and the fine code's mean and p's delay on known waveforms. tests/test_loop_options.py checks that a model run started from the state it captured at a cycle repeats that run from there cycle for cycle, also with only two cycles of DCO history, that a changed state changes the run, and that a state outside its cycle fails. tests/test_loop_state.py writes a model run as the wrapper logs a run and checks that the state read from that log is the model's own and runs on with the same decisions, that a log whose word or edge count disagrees fails, and checks the model's oscillator table, its delays and the pace window after the step. tests/test_loop.py also checks that the step needs no option and that --skip step is refused under signoff. You run them with `build/venv/bin/python -m pytest -q tests/test_settle.py tests/test_loop.py tests/test_loop_options.py tests/test_loop_state.py tests/test_transistor_run.py`.
