@@ -217,10 +217,14 @@ L1 to L6 came from that reading.
      - The agreement figure (71%) compares the model with the settling run, whose oscillator
        is the model's own fit and whose filter is bit-matched, so dither cannot explain it.
      - serious
-     - Start both runs from the same logged state, fit the code delay from a transistor run,
-       and find the difference before averaging anything.
-     - step_mismatch_pct at every corner in the loop bench, with the cause in the failure
-       notes. Not built yet, the model-agreement step covers it.
+     - Built. The wrapper logs the loop's state each cycle, and the model starts from the
+       step run's state one cycle before the step, on the wrapper's oscillator and delays
+       with the run's own detector delay. The step is in the loop bench at every corner. A
+       rerun of the step at the commit that read 71% read 20.4%, its run starting the step
+       1/8 code below the model (failure notes, One reference step reads the dither state).
+     - step_mismatch_pct at every corner in the loop bench (loop guide, Agreement with the
+       model), the state tests in ``tests/test_loop_state.py`` and
+       ``tests/test_loop_options.py``.
    * - L3
      - The sigma-delta dithers a 6.7 ps-a-cycle fine unit at the reference rate and p is
        registered, so held TIE stays at 30 to 33 ps in the model and gains alone cannot reach
@@ -250,10 +254,12 @@ L1 to L6 came from that reading.
        multiplying source, loads the detector with pin capacitors, and clocks the logic from
        an ideal copy of the reference.
      - moderate
-     - Remove the multiplying source, load the detector with the kit flop's input devices,
-       and clock the logic through a transistor clock-tree stand-in.
-     - Settling run at every corner after the change. Not built yet, it comes with the flow
-       and release step.
+     - Built. early drives the logic through the bridge with no source between, loaded by
+       the input stages of the kit cells the flow maps the sampling flop and the p gate to,
+       and early_b by the same. The logic is clocked from ref_clk through a stand-in of the
+       flow's clock tree in kit cells. The behavioural divider holds fb high as div34 does.
+     - Settling runs at every corner in the loop bench, and the deck test in
+       ``tests/test_settle.py`` that refuses a B, E, F, G or H element.
    * - L6
      - The frequency-estimation start-up was not in the landed loop: a Python helper picked
        the preset codes, no logic counted the prescaler, and the ten-cycle run never read
@@ -329,12 +335,15 @@ step, or the flow and sign-off budget step, which is under way. A sentence marke
        code delay sets the loop's latency, so the held TIE, the bandwidth and the step
        response all rest on an assumed figure.
      - serious
-     - Open, covered by the model-agreement step. The blocks bench measures each bank's
-       code-to-period delay, the release delay and the count delay on transistors, and the
-       model reads them from the record. The blocks bench's record gives none of the three
-       yet, and the model's log names each delay left at its default.
-     - Parameter table of the loop model guide (Parameters) with the deck of each figure,
-       and the agreement row (step_mismatch_pct of the loop bench, in ``signoff/pending``).
+     - Built. The blocks bench steps each bank's code line on transistors
+       (bench/code_delay.py), measures the prescaler's hold setup and the count path, adds
+       the logic's share from the routed flow, and writes every delay the model uses into
+       its record. The model's step order changed so that it takes the measured hand-over,
+       and gear 0 moved to Ki 1/4 and kf 4 so that every cold start locks on the measured
+       delays.
+     - Parameter table of the loop model guide (Timing of the codes) with the deck of each
+       figure, the test that a blocks record leaves the model no default delay, and the
+       agreement row.
    * - M4
      - At ff_cold with wires 1 the phases bench stopped on a timestep too small about 96 ps
        after the ring's enable, in the code search, through both retries, so the datasheet's
