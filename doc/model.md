@@ -60,7 +60,7 @@ Each table temperature is read in its own right. A range whose p = 0 rows hold t
 
 ### Timing of the codes
 
-The range and coarse codes change once a reference cycle, p once a cycle from the detector's decision, and the fine code on every prescaler count. `Delays` holds their timing. The blocks bench gives every delay below in its record, formed from parts it measures on transistors at the corner and from the logic's share in the routed flow. The defaults stand only for a record that leaves a delay out.
+The range and coarse codes change once a reference cycle, p once a cycle from the detector's decision, and the fine code on every prescaler count. `Delays` holds their timing. The blocks bench gives every delay below in its record, formed from parts it measures on transistors at the corner and from the logic's share in the routed flow. The defaults stand only for a record that leaves a delay out. The logic bench's record (tests/cases/logic_tt_record.json) is such a record, so the logic bench's plant still runs on the defaults, and its harness (tests/cocotb/logic_harness.py) still clocks all of an update's counts before the next sample, which refuses a hand-over after the p delay. Moving the logic bench onto measured delays is not done yet.
 
 | Delay | Default (ps) | From | To |
 |---|---|---|---|
@@ -134,7 +134,7 @@ The CI run of commit 10b8bc5 ran the model with the six delays left out, so that
 | model_rj_ps | 0.475 | 0.394 | 0.557 | 5 |
 | model_finder_steps | 0.130 | 0.130 | 0.150 | 1 |
 
-At ss_hot the ramp of N = 12 from -40 C misses model_ramp_unlocks. Its start from reset at -40 C with the DCO phase 0 never raised the lock flag within the 4000 edges it is given, which counts as one loss of lock. It tracks from edge 1355 and rings with no slip, the phase error swinging by up to 1700 ps either way and shrinking only slowly over the next 2600 edges. The step order is not the cause. With the hand-over 0.5 ps below the p delay, the order before and this one both leave phase 0 unlocked and lock phase 0.4 in 1740 edges. The release delay drives it. With the other delays as measured, phase 0 locks in 1612 edges with a release delay of 250 or 300 ps and never with 340 ps or the measured 376 ps, while the hand-over, dither, p and count delays each put back to their defaults leave it unlocked. At phases 0.2 to 0.8 the same start locks in 1612 to 2060 edges. Why the later release leaves this start ringing is not found yet.
+With the gear 0 of that run (Ki 1/2, kf 2), the ramp of N = 12 from -40 C at ss_hot missed model_ramp_unlocks. Its start from reset at -40 C with the DCO phase 0 began tracking with a phase error of 772 ps (the measured release and divider delays), gear 0 swung the integrator from 12 to 23, 4 and 27 over its 100 cycles, so gear 1 began near 19 where lock lies near 12.5, and the slow gears then rang with up to 1700 ps of phase error for thousands of cycles. Gear 0 now takes Ki 1/4 and kf 4. On the tt and ss_hot records above and on the ff_cold record of the same step, every cold start at N = 12 and 16, ten DCO phases and -40, 25 and 125 C flags lock, by edge 1548 at the corner's temperature, and gear 0 settles in about 50 updates (failure notes, Acquisition gears against the measured delays at ss_hot). With it the model rows read lock 1548 cycles at each corner, ramp slips and unlocks 0 and 0, bandwidth 13.37, 12.15 and 12.89 MHz at tt, ss_hot and ff_cold, and the monitor, pick-end and finder rows as in the table. The CI run gives each corner's figures.
 
 At tt the model part took 211 CPU s (cpu_model_s) and 115 s of wall time on two processes, of which the ramps took 81 CPU s and the pick-end ramps 95 CPU s. At ss_hot it took 156 CPU s. With the measured delays `System` clocks up to three spans of counts an edge against one, which cost 5% more CPU than the defaults over three ramps of 40,000 cycles from -40 C at each N (17.3 against 16.4 CPU s).
 
