@@ -676,9 +676,7 @@ An earlier run of the step, with the model from the release, Ki 1/32 and a pace 
 
 | Part | State |
 |---|---|
-| ss_hot, ff_cold | the whole loop bench with the prescaler dither, direct p and Ki 1/32 has not run there. The settling runs ran at ss_hot only, and the ten-cycle run alone at both, with the CI run's codes and detector offsets (Settling runs at ss_hot, Ten-cycle run at ss_hot and ff_cold) |
-| Step run | ran at tt only, wires 2. Its figure at ss_hot and ff_cold and its CPU there are not known |
-| Settling run's p delay | assumed, 150 ps as the model's default, where the ten-cycle run measured less at tt and ss_hot (Ten-cycle run at ss_hot and ff_cold) |
+| Settling run at N = 12 | takes N = 16's bank delays, since the bench steps the banks at N = 16's code alone |
 | Crossings | ss_cold ran once at N = 16 only, with the earlier bench (`bench/loop.py --corner ss_cold --skip transistor n12`): range 2, coarse 27, start -0.452% and 106.9 ps, settled at cycle 92, TIE 18.34 ps, 766 CPU seconds. ff_hot_low was not run |
 | Doubled wire loads | the bench's decks take the corner's wire load as the header gives it, so its figures are the schematic estimate |
 
