@@ -19,7 +19,7 @@ ref_in ─► ref_buf ─┬──────────────► bbpd �
 
 ## Results
 
-Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone of commit 10b8bc5, which runs `signoff run -j 17 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables), the model with the logic, or the routed logic (the OpenROAD flow's layout with its extracted parasitics). The datasheet (doc/datasheet.md) has every figure at every corner.
+Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone of commit 90d7000, which runs `signoff run -j 17 signoff/timbre.toml` with the layout stand-in's doubled wire loads) and names its source: the schematic (transistor netlists in ngspice), the model (model/, edge by edge on the corner's transistor tables), the model with the logic, or the routed logic (the OpenROAD flow's layout with its extracted parasitics). The datasheet (doc/datasheet.md) has every figure at every corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -28,29 +28,30 @@ Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone
 | Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 | blocks | schematic |
 | Finder error at its solved codes (coarse steps) | 0.130 | 0.150 | 0.065 | 1 | blocks | model, DCO measured at those codes |
 | Finder error on the codes the finder bench measures and solves (coarse steps) | 0.130 | 0.147 | 0.064 | 1, project row | finder | model, DCO measured at those codes |
-| Reset to lock, N = 12 and 16 (cycles) | 1612 | 1612 | 1612 | 2000 | blocks | model |
+| Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model, delays measured on transistors at the corner |
 | Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
-| Tracking bandwidth at 5 ps peak modulation (MHz) | 13.48 | 12.22 | 12.97 | 25 | blocks | model |
+| Tracking bandwidth at 5 ps peak modulation (MHz) | 13.38 | 12.15 | 12.89 | 25 | blocks | model |
 | Monitor latency after a 2% step (cycles) | 101 | 100 | 101 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
 | Slips and losses of lock in the ramps from both ends of the range pick | 0, 0 | 0, 0 | 0, 0 | 0, 0, project rows | blocks | model, scaled tables |
 | Coarse codes reached from the pick's ends, highest and lowest | 56, 9 | 58, 7 | 53, 12 | 62 and 1, project rows | blocks | model, scaled tables |
-| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.48 | 0.62 | 0.30 | 5 | blocks | estimate from ISF and .noise, schematic and model |
+| Random jitter, 10 kHz to 125 MHz, N = 16 (ps rms) | 0.47 | 0.64 | 0.36 | 5 | blocks | estimate from ISF and .noise, schematic and model |
 | Worst adjacent phase spacing error, 30 seeds (ps) | 6.77 | 7.22 | 6.68 | 4 (2.5 stretch) | phases | schematic |
 | Phase spacing error with no mismatch (ps) | 0.01 | 0.10 | 0.04 | 0.5, project row | phases_nominal | schematic |
-| Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 108 | 107 | 112 | 700 | loop, settling run | schematic detector, fitted oscillator |
+| Settling from the finder's codes, 0.4% and 100 ps off (cycles) | 108 | 249 | 106 | 700 | loop, settling run | schematic detector into the logic's input cells, fitted oscillator |
 | Wrong divider counts and wrong-sign corrections in ten cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle transistor run | schematic |
 | Counter cycles that miscount count_fe, of 13 | 0 | 0 | 0 | 0 | loop, ten-cycle transistor run | schematic |
 | Supply power at 4 GHz, analog top (mW) | 1.16 | 0.97 | 1.76 | 24 at tt, with the logic | loop, ten-cycle transistor run | schematic |
-| Power of the logic with the PLL at 4 GHz (mW) | 0.41 | | | 24 at tt, with the analog top | flow, typical library | routed logic, activity of the logic simulated in lock |
-| Deterministic TIE in held lock (ps pp) | 21.1 | 12.3 | 8.6 | 15, stretch | loop, settling run | schematic detector, fitted oscillator |
+| Power of the logic with the PLL at 4 GHz (mW) | 0.42 | | | 24 at tt, with the analog top | flow, typical library | routed logic, activity of the logic simulated in lock |
+| Deterministic TIE in held lock (ps pp) | 14.6 | 14.2 | 16.9 | 15, stretch | loop, settling run | schematic detector into the logic's input cells, fitted oscillator |
+| Model against the settling run on a 0.5% reference step (%) | 0.27 | 0.23 | 0.005 | 20 | loop, step run | model from the run's logged state, against schematic detector and fitted oscillator |
 | Deterministic TIE in ten cycles (ps pp) | 18.7 | 23.9 | 5.6 | 15, stretch | loop, ten-cycle transistor run | schematic |
 | Failed cases of 16 | 0 | | | 0 | logic | logic around the model |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 0.026, 0.019 | | | 0, 0 | flow | routed logic |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 0.025, 0.019 | | | 0, 0 | flow | routed logic |
 | Router violations | 0 | | | 0 | flow | routed logic |
-| Logic cells and core area (um2) | 4449, 1276 | | | none | flow | routed logic |
+| Logic cells and core area (um2) | 4450, 1276 | | | none | flow | routed logic |
 
-The analog top's power comes from the transistor run and the logic's from the flow's power report on the routed layout, so together they take 1.57 mW of the 24 mW at tt. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row is missed at every corner, the held-lock TIE at tt and the ten-cycle TIE at tt and ss_hot (doc/failures.md, Deterministic TIE stretch rows after the prescaler dither). Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model's agreement with the settling run on a reference step is not measured yet. It and every part not built yet are listed in signoff/pending, which CI prints.
+The analog top's power comes from the transistor run and the logic's from the flow's power report on the routed layout, so together they take 1.58 mW of the 24 mW at tt. The TIE figures come from runs without device noise, so they are deterministic TIE and never random jitter. The spacing stretch row is missed at every corner, the held-lock TIE at ff_cold and the ten-cycle TIE at tt and ss_hot (doc/failures.md, Deterministic TIE stretch rows after the prescaler dither, and Held-lock TIE at ff_cold over the stretch row on the deck without ideal parts). Phase spacing misses the specification's 4 ps at every corner after three recorded attempts (doc/failures.md), and the ring's own stage mismatch sets it. The random jitter is an estimate from the ring's impulse sensitivity and device noise, not a noisy transient. The model runs on delays that the blocks bench measures on transistors at the corner, with the logic's share from the routed flow (doc/model.md, Timing of the codes). The settling run has no ideal part between the detector and the logic, and the step run starts the model from the run's logged state one cycle before the step (doc/loop.md, Agreement with the model). Phase spacing and every part not built yet are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -76,20 +77,20 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 10b8bc5 with an empty HOME, 8 cores) passed 905 tests with 7 listed misses, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 2717 s (45.3 minutes) of wall time. The specification check took 2459 s and the faults 220 s, and the tests ran beside the specification check in 501 s. That is over the 45 minutes that the architecture's CPU budget asks for, and the budget stands in signoff/pending. The specification check kept 7.7 of the 8 cores busy on average, so only less CPU brings it under 45 minutes, not a better order of jobs (doc/failures.md, Sign-off over its budget with the flow).
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 90d7000 with an empty HOME, 8 cores) passed 980 tests with 9 listed misses, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 1840 s (30.7 minutes) of wall time, inside the architecture's 45 minutes. The specification check took 1689 s and the faults 130 s, and the tests ran beside the specification check in 262 s. The time fell from the 2717 s of the run of 10b8bc5 mostly because this machine runs the benches faster: the phases bench, whose code did not change, took 1897 CPU s over its three corners against 3570, and the flow 799 against 1539. The loop bench did more work (the code step, the step run and the kit cells' input stages in the settling deck) and still took 5645 CPU s against 5808.
 
-The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load: the blocks bench took 2262 CPU s at tt on a lightly loaded machine (doc/dco.md) and 2554 s here.
+The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load.
 
 | Bench | tt | ss_hot | ff_cold | All corners |
 |---|---|---|---|---|
-| blocks | 2554 | 2072 | 2328 | 6955 |
-| loop | 1765 | 1731 | 2312 | 5808 |
-| phases | 1193 | 1131 | 1246 | 3570 |
-| phases_nominal | 128 | 127 | 176 | 431 |
-| finder | 234 | 192 | 182 | 608 |
-| flow (no corners) | 1539 | | | 1539 |
-| logic (no corners) | 114 | | | 114 |
-| Specification check | | | | 19026 |
+| blocks | 1445 | 1235 | 1368 | 4048 |
+| loop | 1600 | 2155 | 1890 | 5645 |
+| phases | 632 | 602 | 663 | 1897 |
+| phases_nominal | 74 | 71 | 99 | 244 |
+| finder | 126 | 102 | 100 | 328 |
+| flow (no corners) | 799 | | | 799 |
+| logic (no corners) | 61 | | | 61 |
+| Specification check | | | | 13022 |
 
 ## Layout of the repository
 
