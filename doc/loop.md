@@ -163,7 +163,7 @@ The prescaler count gives the counter real window counts (4 a cycle at N = 16, 3
 
 #### Decision, p and the delays
 
-timbre_ctrl reads early through the bridge as the detector drives it. Its early_sample register samples it on the falling edge of the logic's clock, and its p (track and not early) follows it at once. The wrapper passes each change of p, of the fine code and of the coarse code to the oscillator after a delay of its own, all three fields of settle.Setup written to settle_config.vh.
+timbre_ctrl reads early through the bridge as the detector drives it. Its early_sample register samples it on the falling edge of the logic's clock, and its p (track and not early) follows it at once. The wrapper passes each change of p, of the fine code and of the coarse code to the oscillator after a delay of its own, all three fields of settle.Setup written to settle_config.vh. The loop bench sets all three from its own measurement at the corner (Agreement with the model, wrapper_delays), and the defaults below stand only for a run outside the bench.
 
 | Delay | Setup field | Default | Source |
 |---|---|---|---|
@@ -181,7 +181,7 @@ The detector's own clock to output is in the deck, and with the logic's input st
 | ss_hot | 60.0, 51.5 to 117.7 | 104.8, 90.4 to 139.0 | 26.2, 41.3 (wires 1) |
 | ff_cold | 23.1, 22.3 to 38.1 | 46.1, 39.0 to 69.9 | 13.1, 20.3 (wires 1) |
 
-So p reaches the oscillator 109 to 134 ps after the reference edge at tt with the default p delay (medians), where the CI's wrapper applied it at 150 ps and the model's default p delay is 150 ps. The constraints give the detector 54 ps of the p budget at ss_hot, which early's falling edge exceeds by about 50 ps here. bench/loop.py's model parameters still hand the model P_DELAY_PS as its delay from the reference edge.
+So p reaches the oscillator 109 to 134 ps after the reference edge at tt with the default p delay (medians), where the earlier wrapper applied it at 150 ps. The constraints give the detector 54 ps of the p budget at ss_hot, which early's falling edge exceeds by about 50 ps here. The step run's model takes the detector's delay from the run's own waveform (Agreement with the model).
 
 #### Loop state log
 
@@ -364,11 +364,45 @@ After the step the feedback edge wanders up to about 1 ns from the reference edg
 
 ## Results
 
-The first section below ran on the present logic. The second ran with the fine dither on the prescaler clock, p straight from the detector and Ki 1/32 in the last gear, but with gear 1 at Ki 1/8 for 100 cycles, so its last gear began at cycle 200 and not 300. The sections after them ran on the logic before the fine dither moved to the prescaler clock, p lost its register and the final Ki went to 1/32.
+The first section below is the CI run of the present tree. The second ran on the settling deck with the multiplying source, the pin capacitors and the ideal logic clock, gear 0 at Ki 1/2 and kf 2, and no step run. The third ran with the fine dither on the prescaler clock, p straight from the detector and Ki 1/32 in the last gear, but with gear 1 at Ki 1/8 for 100 cycles, so its last gear began at cycle 200 and not 300. The sections after them ran on the logic before the fine dither moved to the prescaler clock, p lost its register and the final Ki went to 1/32.
+
+### CI run of 90d7000, three corners, wires 2
+
+From the loop bench in the CI run of commit 90d7000 (`.ci/run` on a clean clone, `signoff run -j 17 signoff/timbre.toml` with wires 2), one run a corner. The settling and step runs have no ideal part between the detector and the logic, take the delays the bench measures at the corner, and gear 0 runs at Ki 1/4 and kf 4. The ten-cycle run writes its own gains and did not change. The datasheet takes these figures.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Bank delays, coarse, fine and p (ps) | 23.4, 22.6, 44.7 | 21.3, 20.0, 44.9 | 27.9, 26.2, 31.8 | none |
+| Wrapper's p, dither and code delays (ps) | 75.3, 210.5, 206.3 | 93.2, 284.9, 302.5 | 52.3, 165.3, 160.8 | none |
+| settle_cycles | 108 | 249 | 106 | met (700) |
+| Settling cycle, N = 16 and 12 | 108, 102 | 109, 249 | 104, 106 | |
+| settle_tie_pp_ps | 14.59 | 14.22 | 16.91 | stretch (15), missed at ff_cold |
+| Held-lock TIE, N = 16 and 12 (ps) | 14.59, 9.25 | 4.90, 14.22 | 8.82, 16.91 | |
+| settle_lock_flag_cycles | 194 | 194 | 194 | met (649) |
+| step_mismatch_pct | 0.274 | 0.227 | 0.0048 | met (20) |
+| The same from states 2 to 20 cycles before the step (%) | 2.42 to 4.85 | 0.23 to 3.87 | 0.00 to 3.05 | |
+| Largest phase error after the step, model (ps) | 907 | 1047 | 955 | |
+| Detector's mean delay from ref_clk to early in the step run (ps) | 42.1 | 67.5 | 26.3 | |
+| tran_tie_pp_ps | 18.69 | 23.88 | 5.55 | stretch (15), missed at tt and ss_hot |
+| loop_cpu_s | 1,600 | 2,155 | 1,890 | none |
+
+| Step CPU (s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DCO frequencies | 155.8 | 160.5 | 154.7 |
+| Detector | 67.2 | 68.2 | 66.4 |
+| Dividers | 79.8 | 82.6 | 71.6 |
+| Code step | 56.4 | 55.3 | 57.3 |
+| Ten-cycle run, pre-run | 78.9 | 79.2 | 128.4 |
+| Ten-cycle run, ten cycles | 468.4 | 420.9 | 725.4 |
+| Settling run, N = 16 | 227.5 | 252.9 | 244.7 |
+| Settling run, N = 12 | 251.3 | 802.8 | 220.5 |
+| Step run | 212.7 | 230.1 | 219.4 |
+
+The other rows (finder codes and miss, counts, signs, counter, power, release and duty) read as in the CI run of 10b8bc5 below. The machine of this run took about half the CPU of the last one for the same work (the DCO frequencies step, unchanged, 155.8 s against 283.1 s at tt). At ss_hot the N = 12 settling run's wrapper stopped early before the bench's lock and ran again to its end, which is most of its 802.8 s.
 
 ### CI run of 10b8bc5, three corners, wires 2
 
-From the loop bench in the CI run of commit 10b8bc5 (`.ci/run` on a clean clone, `signoff run -j 17 signoff/timbre.toml` with wires 2), one run a corner, on the present logic with gear 1 at Ki 1/16 for 200 cycles. The settling runs use the schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted at the corner, and the ten-cycle run is the schematic top. The datasheet takes these figures.
+From the loop bench in the CI run of commit 10b8bc5 (`.ci/run` on a clean clone, `signoff run -j 17 signoff/timbre.toml` with wires 2), one run a corner, on the present logic with gear 1 at Ki 1/16 for 200 cycles. The settling runs use the schematic ref_buf and bbpd with the behavioural oscillator and dividers fitted at the corner, and the ten-cycle run is the schematic top.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
@@ -653,7 +687,7 @@ Each run starts 100 ps late and about 0.4% slow and holds lock from about cycle 
 
 ### Step run at tt
 
-`build/venv/bin/python bench/loop.py --corner tt --wires 2 --skip transistor n12 --processes 2` on the present logic, with the wrapper's state lines, the step on by default, schematic blocks and the behavioural oscillator fitted to them. It printed step_mismatch_pct = 0.50 and the same settling figures as the CI run of 10b8bc5 at tt (settle_cycles 108, settle_tie_pp_ps 21.07, settle_lock_flag_cycles 194).
+`build/venv/bin/python bench/loop.py --corner tt --wires 2 --skip transistor n12 --processes 2` on the tree before the settling deck lost its ideal parts and the model its default delays, with the wrapper's state lines, the step on by default, schematic blocks and the behavioural oscillator fitted to them. It printed step_mismatch_pct = 0.50 and the same settling figures as the CI run of 10b8bc5 at tt (settle_cycles 108, settle_tie_pp_ps 21.07, settle_lock_flag_cycles 194).
 
 | Step run | Value |
 |---|---|
