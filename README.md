@@ -25,13 +25,13 @@ Each figure below comes from the CI run of this tree (`.ci/run` on a clean clone
 |---|---|---|---|---|---|---|
 | Lowest and highest DCO frequency (GHz) | 1.70, 10.81 | 1.37, 7.86 | 1.97, 14.46 | 2.8, 4.3 | blocks | schematic |
 | Worst band overlap at the carries (MHz) | 40.2 | 29.8 | 51.4 | 0 | blocks | schematic |
-| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3644 | 0 | blocks | schematic |
+| Worst overlap of adjacent ranges (MHz) | 2360 | 1480 | 3643 | 0 | blocks | schematic |
 | Finder error at its solved codes (coarse steps) | 0.130 | 0.150 | 0.065 | 1 | blocks | model, DCO measured at those codes |
 | Finder error on the codes the finder bench measures and solves (coarse steps) | 0.130 | 0.147 | 0.064 | 1, project row | finder | model, DCO measured at those codes |
 | Reset to lock, N = 12 and 16 (cycles) | 1548 | 1548 | 1548 | 2000 | blocks | model, delays measured on transistors at the corner |
 | Slips and losses of lock in 1 ms ramps between -40 and 125 C | 0, 0 | 0, 0 | 0, 0 | 0, 0 | blocks | model |
 | Tracking bandwidth at 5 ps peak modulation (MHz) | 13.38 | 12.15 | 12.89 | 25 | blocks | model |
-| Monitor latency after a 2% step (cycles) | 101 | 100 | 101 | 128 | blocks | model with logic |
+| Monitor latency after a 2% step (cycles) | 101 | 101 | 101 | 128 | blocks | model with logic |
 | Monitor alarms in lock and through the ramps | 0 | 0 | 0 | 0 | blocks | model with logic |
 | Slips and losses of lock in the ramps from both ends of the range pick | 0, 0 | 0, 0 | 0, 0 | 0, 0, project rows | blocks | model, scaled tables |
 | Coarse codes reached from the pick's ends, highest and lowest | 56, 9 | 58, 7 | 53, 12 | 62 and 1, project rows | blocks | model, scaled tables |
