@@ -155,6 +155,7 @@ With the kit flop and the p gate on early and their dummy on early_b, early cros
 What failed: settle_tie_pp_ps at ff_cold reads 22.15 ps (N = 16) on this deck, over the 15 ps stretch row that the CI run of 10b8bc5 met there with 8.56 ps. The same setup with p 110 ps after early gives the same run, and with 132 ps 17.19 ps.
 Cause: gear 1's limit cycle leaves the phase at 18 ps when the last gear starts at cycle 300, and it takes about 20 cycles to decay, inside the TIE's span, as in Held-lock TIE of the settling run taken over the last gear's first cycles. Where the phase stands at the gear change moves with every change of the loop's timing, here the detector's slower outputs, the held-high divider and the logic clock's lag.
 Fix: none yet. tt and ss_hot now meet the row (8.72 and 10.15 ps).
+Later run: in the CI run of 90d7000, with the measured delays in the wrapper and gear 0 at Ki 1/4 and kf 4, the row reads 14.59, 14.22 and 16.91 ps at tt, ss_hot and ff_cold, worst at N = 12 at ff_cold (N = 16 there 8.82 ps), so it is still missed at ff_cold. Measuring the TIE from the lock flag, or a sub-unit kf in gear 1, would start it nearer zero phase error. Neither is built.
 
 ### Logic clock tree stand-in faster than the flow's tree
 The clock tree stand-in, built from the kit's schematic cells (asap7sc7p5t_28_R.cdl) with the flow's tree loads, lags ref_clk by 76.9 ps at tt, where the flow's tree takes about 124 ps with the typical library from its root buffer to the leaf. Wire resistance up to 370 ohm on the branch net added only 7 ps, so the gap is the cells' own parasitics, which the Liberty timing holds and the schematic cells do not. The extracted cell netlist (asap7sc7p5t_28_R.sp) splits each cell into many fingers with sub-ohm resistors and attofarad capacitors, which would multiply the deck's device count and put femtosecond poles into a trap run, so it was not used. Fix: none. The wrapper takes the stand-in's measured lag, and the loop guide gives both figures.
