@@ -233,16 +233,9 @@ class System:
             # Hold or release the dividers and send the codes
             apply(k, output.r, output.c, hold_n=output.hold_n, n16=output.div_sel)
 
-            # Clock this update's counts up to the next edge, as count() does
-            reset_n, handover = control.reset_n, output.handover
-            word = (reset_n, handover, output.base, output.fraction, output.clear)
-            if not reset_n:
-                dither.reset()
-                skip_counts(edge_ps + period)
-            elif skip_still and dither.sync1 == dither.sync2 == handover and not dither.fraction:
-                skip_counts(edge_ps + period)
-            else:
-                clock_counts(edge_ps + period, dither_edge, *word[1:])
+            # Clock this update's counts up to the next edge
+            word = (control.reset_n, output.handover, output.base, output.fraction, output.clear)
+            count(edge_ps + period, word)
 
             # Record the edge
             phase_error.append(plant.phase_error_ps if state == State.TRACK else math.nan)
