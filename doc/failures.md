@@ -480,3 +480,9 @@ What failed: the first code step runs (bench/code_delay.py) read the p bank's de
 
 ### Code step under a loose Newton tolerance
 What failed: with the DCO sweeps' reltol of 1e-2 the p bank's delay read 35 ps off, for 7% less CPU. Cause: the tolerance moves each edge by more than the p step's phase change over a few periods. Fix: the code step keeps ngspice's default tolerance.
+
+### Step run paced over the whole cycle
+What failed: with the settling deck carrying the kit cells, the step run took 923 CPU s at tt, four times its lock's share. Cause: one pace window after the step, wide enough for the largest phase error (+/-1234 ps about both reference edges), put a breakpoint every 4 ps over nearly the whole cycle. Fix: from the step on, the run paces the usual window and 250 ps each side of the model's phase error of each cycle, which gave the same step_mismatch_pct (0.274% at tt) in 476 CPU s on the same deck.
+
+### Model's delays left on the old wrapper's timing
+What failed: after the settling deck lost its ideal parts, bench/loop.py still handed the model the wrapper's p delay as a delay from the reference edge, and took the hand-over and code delay from the old 300 ps logic clock, where p now follows early's own crossing and the logic clock lags by the tree stand-in's 78 ps at tt. Cause: the model's delays were written for the wrapper that took p retroactively from a fixed time. Fix: model_delays adds the run's measured delay from ref_clk to early to the p delay, takes the tree's lag at the corner, and rounds each change to the DCO edge at which the wrapper applies it (Agreement with the model).
