@@ -16,7 +16,7 @@ This is a pre-layout design of the analog blocks. Every figure here names its ru
 
 ## Interfaces
 
-The analog top level is analog/timbre_analog.sp, whose ports are listed in the analog top guide (doc/top.md). The logic is rtl/timbre_ctrl.sv, whose ports, registers, sequence and decision timing are in the logic guide (doc/logic.md). Codes count switched-out capacitance, so a higher range, coarse or fine code is faster, and p = 1 speeds the DCO by about a quarter of a fine step. Out of reset the logic starts the sequence at N = 16 by itself. You select N = 12, manual codes, gains and thresholds through the register port, and you read lock, lock lost, the finder's error bit, the coarse-limit bit, the monitor's alarm and the last window count there.
+The analog top level is analog/timbre_analog.sp, whose ports are listed in the analog top guide (doc/top.md). The logic is rtl/timbre_ctrl.sv, whose ports, registers, sequence and decision timing are in the logic guide (doc/logic.md). Codes count switched-out capacitance, so a higher range, coarse or fine code is faster, and p = 1 speeds the DCO by about a quarter of a fine step. Out of reset the logic starts the sequence at N = 16 by itself. Hold en low while the supply comes up and raise it before you release rst_n, so that the ring starts from the split state that its hold sets. A ring powered up with en already high can stay static, with out_p equal to out_n at every stage, and a restart of the logic does not start it. A low pulse on en does. You select N = 12, manual codes, gains and thresholds through the register port, and you read lock, lock lost, the finder's error bit, the coarse-limit bit, the monitor's alarm and the last window count there.
 
 ## Start-up and tracking
 

@@ -6,7 +6,7 @@ Every bank unit is an nmos_slvt varactor at l=60n whose gate sits on the ring no
 
 The proportional element is one more one-fin varactor per node whose source and drain (the plate) switch between two levels from bank_bias. Over the capacitance bench's corners the one-fin varactor's capacitance falls by the same fraction of a unit for the same fraction of vdd, so bank_bias is a supply divider. It sets vlo to 0.1 vdd and vhi to 0.255 vdd, which moves a quarter of a fine unit's capacitance, and its 25 kohm divider draws 20 uW at tt. In frequency the step comes out slightly larger (see Results).
 
-The ring also has a static state with out_p equal to out_n at every stage. While en is low, a hold pair pulls n0 low and n4 high and the decoder drops every stage to its fixed leg, so the hold wins at every range. When en rises the ring starts from that split state. Dummy devices give the other six nodes the same drain load as the hold.
+The ring also has a static state with out_p equal to out_n at every stage. While en is low, a hold pair pulls n0 low and n4 high and the decoder drops every stage to its fixed leg, so the hold wins at every range. When en rises the ring starts from that split state. Only en leaves the static state, so en must rise after the supply. Dummy devices give the other six nodes the same drain load as the hold.
 
 ```
          in_p ──┬── fixed leg ──────────────┬── out_p ──┬── coarse bank c0..c5 (1, 2, 4, 8, 16, 32 units)

@@ -19,7 +19,7 @@ Buses are separate ports, LSB first, and the supplies come last. The divider out
 | Port | Direction | Function |
 |---|---|---|
 | ref_in | input | 250 MHz reference from the pad |
-| en | input | DCO and bias enable, active high |
+| en | input | DCO and bias enable, active high. Hold it low until vdd has settled, and raise it before the logic leaves reset |
 | r0, r1 | input | DCO range, 3 is fastest |
 | c0 .. c5 | input | coarse code, 63 is fastest |
 | f0 .. f30 | input | fine thermometer, more ones is faster |
