@@ -77,9 +77,9 @@ You need the tools of the machine (ngspice 45 with XSPICE and OSDI, Icarus Veril
 | `make tables` | Regenerates the device and delay tables in doc/tables |
 | `make plots` | Regenerates the committed plots in doc/plots |
 
-CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 90d7000 with an empty HOME, 8 cores) passed 980 tests with 9 listed misses, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 1840 s (30.7 minutes) of wall time, inside the architecture's 45 minutes. The specification check took 1689 s and the faults 130 s, and the tests ran beside the specification check in 262 s. A later whole CI run, of commit 8a983ff, whose one code change makes the model's closed loop clock each update's counts through one shared step, printed every value of the specification check identical to the run of 90d7000 and took 1620 s (27.0 minutes), with 1491 s for the specification check, 111 s for the faults and 253 s for the tests. The time fell from the 2717 s of the run of 10b8bc5 mostly because this machine runs the benches faster: the phases bench, whose code did not change, took 1897 CPU s over its three corners against 3570, and the flow 799 against 1539. The loop bench did more work (the code step, the step run and the kit cells' input stages in the settling deck) and still took 5645 CPU s against 5808. The CI run of commit 41640a2, whose one change is in the documents, printed the same figures as the run of 90d7000 for each row compared (DCO range, finder, random jitter, bandwidth and both TIE rows, at the datasheet's precision) but took 3339 s (55.6 minutes), with 3110 s for the specification check and 195 s for the faults, because every bench took 1.5 to 2.0 times the CPU of the run of 90d7000 on this slower machine (24,194 CPU s in all). The architecture's 45 minutes are therefore open again in signoff/pending.
+CI runs `.ci/run`, which installs its packages, builds, runs `make test` beside sign-off and then prints the tests' log, and runs `signoff run` on each configuration in signoff/. The last whole CI run (`.ci/run` on a clean clone of commit 41640a2 with an empty HOME, 8 cores) passed 980 tests with 9 listed misses, met every row that is not in signoff/pending, caught all four faults and ended SIGNOFF OPEN after 3339 s (55.6 minutes) of wall time, over the architecture's 45 minutes, so that budget stands in signoff/pending. The specification check took 3110 s and the faults 195 s, and the tests ran beside the specification check in 465 s. Its one change from commit 8a983ff is in the documents, and the rows compared with the run of 90d7000 (DCO range, finder, random jitter, bandwidth and both TIE rows) read the same at the datasheet's precision. The whole CI run of 8a983ff took 1620 s (27.0 minutes) and that of 90d7000 1840 s (30.7 minutes). The run of 41640a2 took longer because every bench took 1.5 to 2.0 times the CPU of the run of 90d7000 on this slower machine (24,194 CPU s in all against 13,022). The run of 90d7000 had in turn fallen from the 2717 s of the run of 10b8bc5 mostly because its machine ran the benches faster: the phases bench, whose code did not change, took 1897 CPU s over its three corners against 3570, and the flow 799 against 1539. The loop bench did more work (the code step, the step run and the kit cells' input stages in the settling deck) and still took 5645 CPU s against 5808.
 
-The benches printed the CPU seconds below in that run, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load.
+The benches printed the CPU seconds below in the run of 90d7000, each with its ngspice, Icarus or OpenROAD children. A bench's CPU grows with the machine's load.
 
 | Bench | tt | ss_hot | ff_cold | All corners |
 |---|---|---|---|---|

@@ -349,9 +349,9 @@ Result: two whole CI runs on clean clones with these cuts in, of commits c8a9d33
 
 Later run: the CI run on a clean clone of commit 10b8bc5, after the loop filter moved its dither to the prescaler clock, took 2717 s (45.3 minutes), with 2459 s for the specification check, 220 s for the faults and 19,026 CPU s in the benches. The benches spent less CPU than in the run of 8665b34 at every corner (blocks 6,955 against 7,838 CPU s, loop 5,808 against 6,504, phases 3,570 against 4,161), although no bench's work was cut and the model's closed loop now costs more an edge. Why the benches took less was not measured, and a bench's CPU moves with the machine's load. The run is over the budget by about 20 s, so the row stays pending.
 
-Latest run: the CI run on a clean clone of commit 90d7000 took 1840 s (30.7 minutes), with 1689 s for the specification check, 130 s for the faults and 13,022 CPU s in the benches, so the budget is met and its row left signoff/pending. No bench's work was cut for it, and the loop bench added the code step, the step run and the kit cells' input stages in the settling deck. Most of the fall comes from the machine: the phases bench, whose code did not change, took 1,897 CPU s against 3,570, and the flow bench 799 against 1,539. On a machine as slow as the earlier ones the run would again take about 45 minutes.
+Run of 90d7000: the CI run on a clean clone of commit 90d7000 took 1840 s (30.7 minutes), with 1689 s for the specification check, 130 s for the faults and 13,022 CPU s in the benches, so the budget is met and its row left signoff/pending. No bench's work was cut for it, and the loop bench added the code step, the step run and the kit cells' input stages in the settling deck. Most of the fall comes from the machine: the phases bench, whose code did not change, took 1,897 CPU s against 3,570, and the flow bench 799 against 1,539. On a machine as slow as the earlier ones the run would again take about 45 minutes.
 
-Run after that: the CI run on a clean clone of commit 41640a2, whose only change from 8a983ff is in the documents, took 3339 s (55.6 minutes), with 3110 s for the specification check, 195 s for the faults and 24,194 CPU s in the benches. The rows compared with the run of 90d7000 (DCO range, finder, random jitter, bandwidth and both TIE rows) read the same at the datasheet's precision. Every bench took 1.5 to 2.0 times its CPU of that run (phases 3,645 against 1,897, loop 10,163 against 5,645), so the machine, not the work, moved the time, and the budget row is back in signoff/pending.
+Latest run: the CI run on a clean clone of commit 41640a2, whose only change from 8a983ff is in the documents, took 3339 s (55.6 minutes), with 3110 s for the specification check, 195 s for the faults and 24,194 CPU s in the benches. The rows compared with the run of 90d7000 (DCO range, finder, random jitter, bandwidth and both TIE rows) read the same at the datasheet's precision. Every bench took 1.5 to 2.0 times its CPU of that run (phases 3,645 against 1,897, loop 10,163 against 5,645), so the machine, not the work, moved the time, and the budget row is back in signoff/pending.
 
 ### Lock detector one cycle late at a gear change
 What failed: timbre_ctrl fed the lock detector the ki shift of the filter's gear register, which holds the gear of the last update. On the first update of a new gear the detector judged the run of decisions with the previous gear's limit (4 << ki shift), so a run that the new gear allows could drop the lock. The logic bench's gear_change case shows it. With gear 0 ending at the update where a 0.6% DCO step's run reaches 9, the logic as it was dropped the lock at that first gear-1 update (edge 1590), on a run of 9 that gear 1's limit of 32 allows.
